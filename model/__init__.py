@@ -1,0 +1,1 @@
+"""pam4tx model: NumPy and scikit-rf (the bench channel is model/channel.py)."""

@@ -1,0 +1,170 @@
+"""Running ngspice for the project's benches.
+
+A bench run under `signoff run` gets its corner header ($SIGNOFF_HEADER: models, .temp, .param vdd,
+res_scale, cap_scale, rext_scale, wire_scale) and its cells ($SIGNOFF_NETLIST). Run by hand (make
+targets), the same two files are written here from the locked corner table and the cell files, so a
+bench sees the same deck either way.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "pam4tx.limits.toml"
+OSDI = "asap7/models/osdi/bsimcmg.osdi"
+MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+
+class SimError(RuntimeError):
+    """A simulation that did not run to its end, or whose output can't be read."""
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimError("PDK_ROOT is not set")
+    p = Path(root)
+    if not (p / OSDI).is_file():
+        raise SimError(f"the ASAP7 OSDI model is missing: {p / OSDI}")
+    return p
+
+
+def corners() -> dict[str, dict]:
+    """The locked corners, by name."""
+    with open(LIMITS, "rb") as f:
+        data = tomllib.load(f)
+    return {c["name"]: c for c in data["corner"]}
+
+
+def corner_params(corner: str, **override) -> dict:
+    """vdd, temp, process and the passive scales of one corner, with overrides (wire_scale=2.0)."""
+    table = corners()
+    if corner not in table:
+        raise SimError(f"no corner named {corner!r}; the corners are {', '.join(table)}")
+    c = table[corner]
+    p = {"corner": corner, "process": c["process"], "vdd": float(c["vdd"]), "temp": float(c["temp"])}
+    p.update({k: float(v) for k, v in c.get("params", {}).items()})
+    p.update({k: float(v) for k, v in override.items()})
+    return p
+
+
+def header_text(corner: str, **override) -> str:
+    p = corner_params(corner, **override)
+    lines = [f"* corner {corner} (written by pam4tx.spice from the locked corner table)",
+             f".include {pdk_root() / 'asap7/models/ngspice' / MODELS[p['process']]}",
+             f".temp {p['temp']:g}", f".param vdd={p['vdd']:g}"]
+    for k in ("res_scale", "cap_scale", "rext_scale", "wire_scale"):
+        lines.append(f".param {k}={p[k]:g}")
+    return "\n".join(lines) + "\n"
+
+
+def signoff_env() -> dict | None:
+    """The corner that signoff gave this bench, or None when run by hand."""
+    if not os.environ.get("SIGNOFF_HEADER"):
+        return None
+    env = {"corner": os.environ.get("SIGNOFF_CORNER", "")}
+    for k in ("VDD", "TEMP"):
+        env[k.lower()] = float(os.environ[f"SIGNOFF_{k}"])
+    for k in ("RES_SCALE", "CAP_SCALE", "REXT_SCALE", "WIRE_SCALE"):
+        env[k.lower()] = float(os.environ[f"SIGNOFF_{k}"])
+    env["process"] = os.environ.get("SIGNOFF_PROCESS", "")
+    return env
+
+
+def header_and_cells(workdir: Path, corner: str = "tt", cells: list[str] | None = None,
+                     **override) -> tuple[Path, Path]:
+    """Paths of the corner header and the cells netlist for a bench.
+
+    Under signoff: $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as given. By hand: written into workdir,
+    the header from the locked table at `corner` and the cells from circuits/<cell>.sp.
+    """
+    workdir.mkdir(parents=True, exist_ok=True)
+    if os.environ.get("SIGNOFF_HEADER"):
+        return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    hdr = workdir / "header.spice"
+    hdr.write_text(header_text(corner, **override))
+    net = workdir / "cells.spice"
+    names = cells if cells is not None else sorted(p.stem for p in (ROOT / "circuits").glob("*.sp"))
+    text = []
+    for n in names:
+        f = ROOT / "circuits" / f"{n}.sp"
+        if not f.is_file():
+            raise SimError(f"cell file missing: {f}")
+        text.append(f.read_text())
+    net.write_text("* cells of the bench\n" + "\n".join(text))
+    return hdr, net
+
+
+ERROR_PATTERNS = [r"^\s*error", r"fatal", r"aborted", r"singular matrix", r"timestep too small",
+                  r"no convergence", r"could not find", r"unknown subckt", r"unable to find definition",
+                  r"is not defined", r"simulation interrupted", r"measure .* failed"]
+
+
+def run(deck: Path, workdir: Path, timeout_s: float = 3600, may_fail: tuple[str, ...] = ()) -> str:
+    """Run `ngspice -b deck` in workdir with one thread and the ASAP7 OSDI model; return the log.
+
+    Fails (SimError) on a non-zero exit, a time-out, or an error line in the log: ngspice aborts some
+    ASAP7 runs with exit code 0, so the log is read. `may_fail` lists measure names allowed to fail.
+    """
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(
+        f"set num_threads=1\nosdi {pdk_root() / OSDI}\n")
+    try:
+        proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True,
+                              text=True, timeout=timeout_s)
+    except FileNotFoundError as e:
+        raise SimError("ngspice is not installed") from e
+    except subprocess.TimeoutExpired as e:
+        raise SimError(f"ngspice timed out after {timeout_s} s on {deck}") from e
+    log = proc.stdout + proc.stderr
+    (workdir / (Path(deck).stem + ".log")).write_text(log)
+    if proc.returncode != 0:
+        raise SimError(f"ngspice exited {proc.returncode} on {deck}; see {workdir}")
+    for line in log.splitlines():
+        low = line.lower()
+        if any(re.search(p, low) for p in ERROR_PATTERNS):
+            if any(m.lower() in low for m in may_fail):
+                continue
+            raise SimError(f"ngspice reported a failure on {deck}: {line.strip()}")
+    return log
+
+
+def read_wrdata(path: Path, ncols: int | None = None):
+    """Read an ngspice `wrdata` file: columns of (x, y) pairs; returns x and the y columns.
+
+    Fails on a missing, empty or garbled file.
+    """
+    import numpy as np
+    path = Path(path)
+    if not path.is_file():
+        raise SimError(f"simulation output missing: {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as e:
+        raise SimError(f"simulation output garbled: {path}: {e}") from e
+    if data.size == 0 or data.shape[0] < 2:
+        raise SimError(f"simulation output empty: {path}")
+    if data.shape[1] % 2:
+        raise SimError(f"simulation output has an odd column count: {path}")
+    if ncols is not None and data.shape[1] != 2 * ncols:
+        raise SimError(f"simulation output has {data.shape[1] // 2} signals, expected {ncols}: {path}")
+    if not np.all(np.isfinite(data)):
+        raise SimError(f"simulation output has non-finite values: {path}")
+    x = data[:, 0]
+    ys = [data[:, 2 * i + 1] for i in range(data.shape[1] // 2)]
+    return x, ys
+
+
+def meas_values(log: str) -> dict[str, float]:
+    """`name = value` lines of ngspice's .meas/print output."""
+    out = {}
+    for m in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", log, re.M):
+        try:
+            out[m.group(1).lower()] = float(m.group(2))
+        except ValueError:
+            pass
+    return out

@@ -1,0 +1,29 @@
+# pam4tx: floorplan and wire loads
+
+Wire capacitance is 0.2 fF/um of routed length, times `cap_scale`; wires of the driver and its
+pre-drivers also times `wire_scale`. Every local net (inside a block, between neighbouring devices) carries
+0.15 fF times `cap_scale`. Lengths are estimates on the floorplan below, before layout.
+
+## Floorplan (one slice, about 120 um x 60 um)
+
+```
+ +--------------------+-----------------+-------------------------------+------+
+ | logic (d2g flops)  | ser21 x24       | mux4 x6 | predrv | SST units  | pads |
+ | clkdiv             | clkbuf x4 (CK)  |         |        | P and N    |      |
+ +--------------------+-----------------+-------------------------------+------+
+```
+
+## Nets between blocks
+
+| net | from -> to | length (um) | load (fF, nominal) | scaled by |
+|---|---|---|---|---|
+| d2g[47:0] | logic flops -> ser21 da/db | 30 | 6.0 | cap_scale |
+| ck0/90/180/270 (buffered) | clkbuf -> 6 mux4 + 6 ser21 retime + clkdiv | 60 | 12.0 | cap_scale |
+| ck2g, ck2g_b | clkdiv -> 24 ser21 (and the logic) | 80 | 16.0 | cap_scale |
+| sel23 | clkdiv -> 12 ser21 (groups 2-3) | 40 | 8.0 | cap_scale |
+| q[23:0] | ser21 -> mux4 d | 10 | 2.0 | cap_scale |
+| mux4 y (main) | mux4 -> predrv of all main-capable units, P and N | 40 | 8.0 | cap_scale, wire_scale |
+| mux4 y (pre, post) | mux4 -> predrv of the pre or post units, P and N | 30 | 6.0 | cap_scale, wire_scale |
+| unit out | SST unit -> pad, per side | 20 | 4.0 | cap_scale, wire_scale |
+
+Loads inside a block (pre-driver to leg gates, leg to output) are stated in that block's file.
