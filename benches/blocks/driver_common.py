@@ -1,0 +1,150 @@
+"""Shared deck pieces of the driver's benches (benches/driver_block.py, benches/blocks/driver_tran.py).
+
+Data enter each stream through a source, 100 ohm and a bench inverter (8-fin, on vdd_bench), so the
+streams have a real source impedance; the stream's wire and the driver's inputs load it. Each pad is
+terminated by 50 ohm to a bench node at vdd/2 (equivalent to 100 ohm across for the differential signal).
+"""
+from __future__ import annotations
+
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+STREAMS = ("prem", "prel", "mainm", "mainl", "postm", "postl")
+CELLS = ["predrv", "sst_unit", "sst_trim", "pad"]
+
+
+def netlist(path: Path, **opts) -> Path:
+    """Run the driver's Tcl netlister; options as keywords (kpost=6, zpu_p=30, trim="0,0", codes="pins")."""
+    args = ["tclsh", str(ROOT / "circuits/top/driver.tcl"), "-out", str(path)]
+    for k, v in opts.items():
+        args += [f"-{k}", str(v)]
+    p = subprocess.run(args, capture_output=True, text=True)
+    if p.returncode != 0:
+        raise RuntimeError(f"driver netlister failed: {p.stderr.strip()}")
+    return path
+
+
+def code_ports(path: Path) -> list[str]:
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("* code ports, in order:"):
+            return line.split(":", 1)[1].split()
+    return []
+
+
+def deck_head(hdr: Path, cells: Path, drv: Path, title: str, rterm: float = 50.0) -> list[str]:
+    codes = code_ports(drv)
+    # code pins: a source through 10 ohm (the code register's output); an ideal source straight on
+    # the gates stops the transient at its first time point (docs/failures/driver.md)
+    return [
+        f"* {title}",
+        f".include {hdr}", f".include {cells}", f".include {drv}",
+        ".subckt bench_inv in out vddb vss",
+        "* bench stand-in for the mux4 output stage (8-fin inverter on vdd_bench)",
+        "Np out in vddb vddb pmos_lvt l=20n nfin=8",
+        "Nn out in vss vss nmos_lvt l=20n nfin=8",
+        ".ends bench_inv",
+        "vtx vdd_tx 0 {vdd}", "vbench vdd_bench 0 {vdd}", "vterm vmid 0 {vdd/2}",
+        *[f"v_{s} s_{s} 0 0\nr_{s} s_{s} i_{s} 100\nxb_{s} i_{s} {s} vdd_bench 0 bench_inv" for s in STREAMS],
+        *[f"vc_{c} cs_{c} 0 0\nrc_{c} cs_{c} {c} 10" for c in codes],
+        f"xdrv {' '.join(STREAMS)} padp padn {' '.join(codes)} vdd_tx 0 driver",
+        f"rlp padp vmid {rterm}", f"rln padn vmid {rterm}",
+    ]
+
+
+def stream_alters(bits: dict[str, int], vdd_expr: str) -> list[str]:
+    """alter lines that put stream s at logic bits[s] (the bench inverter inverts the source)."""
+    out = []
+    for s, b in bits.items():
+        out.append(f"alter v_{s} dc = {0 if b else vdd_expr}")
+    return out
+
+
+def code_alters(codes: list[str], values: dict[str, int], vdd: float) -> list[str]:
+    """alter lines for code ports: values maps (pu|pd, p|n) spelled 'pu_p' to a 0..63 code."""
+    out = []
+    for c in codes:
+        # c is en_pu_p5 or en_pu_b_p5
+        parts = c.split("_")
+        d = parts[1]
+        comp = parts[2] == "b"
+        side_bit = parts[-1]
+        side, bit = side_bit[0], int(side_bit[1:])
+        v = (values[f"{d}_{side}"] >> bit) & 1
+        if comp:
+            v = 1 - v
+        out.append(f"alter vc_{c} dc = {vdd if v else 0}")
+    return out
+
+
+def pwl(times_values: list[tuple[float, float]]) -> str:
+    return "PWL(" + " ".join(f"{t:.4g} {v:.6g}" for t, v in times_values) + ")"
+
+
+def stepped(values: list[float], hold: float, edge: float = 15e-12) -> str:
+    """A PWL that holds values[k] over [k*hold, (k+1)*hold) with `edge` transitions (real edges)."""
+    tv = [(0.0, values[0])]
+    for k in range(1, len(values)):
+        t = k * hold
+        tv.append((t, values[k - 1]))
+        tv.append((t + edge, values[k]))
+    return pwl(tv)
+
+
+def states_deck(hdr: Path, cells: Path, drv: Path, states: list[dict], vdd: float, hold: float,
+                out: str, title: str) -> str:
+    """A transient that steps through static states, each held `hold`; writes v(padp) v(padn) to out.
+
+    A state: {"bits": {stream: 0|1}, "codes": {"pu_p": c, ...} (pins netlists), "dvt": termination offset}.
+    Unset bits are 0; codes carry over from the previous state; dvt defaults to 0.
+    (A DC operating point of the whole driver needs ~500 Newton iterations of gmin stepping, ~3 s; a
+    held state of a transient settles in ~100 ps for less: docs/failures/driver.md.)
+    """
+    codes = code_ports(drv)
+    head = deck_head(hdr, cells, drv, title)
+    n = len(states)
+    src = {}
+    for s in STREAMS:
+        src[f"v_{s}"] = [0.0 if st.get("bits", {}).get(s, 0) else vdd for st in states]
+    cur = {}
+    codevals = {c: [] for c in codes}
+    for st in states:
+        cur.update(st.get("codes", {}))
+        for c in codes:
+            parts = c.split("_")
+            d, comp, sb = parts[1], parts[2] == "b", parts[-1]
+            key = f"{d}_{sb[0]}"
+            if key not in cur:
+                raise ValueError(f"state without a code for {key}")
+            v = (cur[key] >> int(sb[1:])) & 1
+            codevals[c].append(vdd * (1 - v if comp else v))
+    vt = [vdd / 2 + st.get("dvt", 0.0) for st in states]
+    lines = []
+    for line in head:
+        name = line.split()[0] if line.strip() else ""
+        if name.startswith("v_") and name in src:
+            parts = line.split("\n")
+            parts[0] = f"{name} s_{name[2:]} 0 {stepped(src[name], hold)}"
+            line = "\n".join(parts)
+        elif name.startswith("vc_"):
+            parts = line.split("\n")
+            parts[0] = f"{name} cs_{name[3:]} 0 {stepped(codevals[name[3:]], hold)}"
+            line = "\n".join(parts)
+        elif name == "vterm":
+            line = f"vterm vmid 0 {stepped(vt, hold)}"
+        lines.append(line)
+    T = n * hold
+    # straight to gmin stepping: the plain first Newton attempt from zero hits a singular matrix
+    lines += [".options noopiter", ".control", "set noaskquit", f"tran 1p {T:.4g}", f"wrdata {out} v(padp) v(padn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sample_states(path: Path, n: int, hold: float, before: float = 3e-12):
+    """(vp, vn) at the end of each held state, from the wrdata file."""
+    import numpy as np
+    from pam4tx import spice
+    t, (vp, vn) = spice.read_wrdata(path, 2)
+    if t[-1] < n * hold - 2 * before:
+        raise spice.SimError(f"{path}: transient ended at {t[-1]:.3g} s, before its {n} states")
+    ts = np.arange(1, n + 1) * hold - before
+    return np.interp(ts, t, vp), np.interp(ts, t, vn)

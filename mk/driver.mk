@@ -1,0 +1,30 @@
+# mk/driver.mk: the SST driver's targets (included by the Makefile).
+#   make blocks-driver     block benches of the driver at typical: DC levels, impedance, pad-node
+#                          capacitance and return loss (driver_block.py), and the 16 GBd transient
+#   make driver-dc-table   the R2 table at typical -> docs/driver_dc_table.md (and docs/plots/driver_rl.png)
+#   make driver-codes      impedance code search at the five corners -> benches/lane_codes.toml
+#   make build/driver/driver.sp   the driver's wiring (KPOST, KPRE, ZPU, ZPD, TRIM), by the Tcl netlister
+PYTHON ?= python3
+KPOST ?= 0
+KPRE ?= 0
+ZPU ?= 28
+ZPD ?= 28
+TRIM ?= 0,0
+
+.PHONY: blocks-driver driver-dc-table driver-codes driver-netlist
+
+build/driver/driver.sp: circuits/top/driver.tcl
+	@mkdir -p $(dir $@)
+	tclsh circuits/top/driver.tcl -out $@ -kpost $(KPOST) -kpre $(KPRE) -zpu $(ZPU) -zpd $(ZPD) -trim $(TRIM)
+
+driver-netlist: build/driver/driver.sp
+
+blocks-driver:
+	$(PYTHON) benches/driver_block.py --corner tt
+	$(PYTHON) benches/blocks/driver_tran.py --corner tt
+
+driver-dc-table:
+	$(PYTHON) benches/driver_block.py --corner tt --table
+
+driver-codes:  ## JOBS=N runs N corners at once, each in its own run folder
+	JOBS=$(or $(JOBS),1) $(PYTHON) benches/driver_block.py --lane-codes

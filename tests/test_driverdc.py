@@ -1,0 +1,142 @@
+"""Tests of the driver's measurements (pam4tx.driverdc) on signals with known answers."""
+import math
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pam4tx import driverdc as dd
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_trim_neutral_moves_nothing():
+    ch = dd.trim_segments(0, 0)
+    assert dd.trim_sums(ch) == (0, 0)
+    assert sorted(set(ch)) == [0, 1]          # +M 2 units against -M 2 units
+
+
+@pytest.mark.parametrize("ti,to", [(16, 0), (0, 16), (-16, 0), (0, -16), (5, -3), (-7, 9), (16, 16), (-16, 16)])
+def test_trim_reaches_and_signs(ti, to):
+    a, b = dd.trim_sums(dd.trim_segments(ti, to))
+    assert a - b == 2 * ti      # inner levels move by 2 ti eighths
+    assert a + b == 2 * to      # outer levels by 2 to eighths
+
+
+def test_trim_every_code_reachable():
+    for ti in range(-16, 17, 3):
+        for to in range(-16, 17, 5):
+            a, b = dd.trim_sums(dd.trim_segments(ti, to))
+            assert (a, b) == (ti + to, to - ti)
+
+
+@pytest.mark.parametrize("bad", [(17, 0), (0, -17), (1.5, 0), (True, 0)])
+def test_trim_out_of_range_fails(bad):
+    with pytest.raises(ValueError):
+        dd.trim_segments(*bad)
+
+
+def test_trim_map_matches_tcl_netlister():
+    codes = [(0, 0), (16, 0), (-5, 7), (3, -16), (11, 11)]
+    env = dict(os.environ, PAM4TX_TRIMMAP=";".join(f"{a},{b}" for a, b in codes))
+    p = subprocess.run(["tclsh", str(ROOT / "circuits/top/driver.tcl"), "-out", "-"], env=env,
+                       capture_output=True, text=True, check=True)
+    lines = p.stdout.split("\n")
+    for (a, b), line in zip(codes, lines):
+        key, *ch = line.split()
+        assert key == f"{a},{b}"
+        assert tuple(int(c) for c in ch) == dd.trim_segments(a, b)
+
+
+def test_trim_step_is_073_mv_at_tt():
+    assert dd.trim_step_v(0.7) == pytest.approx(0.729e-3, rel=0.01)
+
+
+def test_levels_ratio_rlm_swing():
+    even = [-0.3, -0.1, 0.1, 0.3]
+    assert dd.inner_outer_ratio(even) == pytest.approx(1 / 3)
+    assert dd.rlm(even) == pytest.approx(1.0)
+    assert dd.swing_vppd(even) == pytest.approx(0.6)
+    compressed = [-0.3, -0.06, 0.06, 0.3]      # inner step 0.12 of mean 0.2
+    assert dd.rlm(compressed) == pytest.approx(0.6)
+    # the worst step is the smallest, whichever side it sits on
+    assert dd.rlm([-0.3, -0.14, 0.1, 0.3]) == pytest.approx(0.16 / 0.2)
+    assert dd.rlm([-0.3, -0.1, 0.14, 0.3]) == pytest.approx(0.16 / 0.2)
+
+
+@pytest.mark.parametrize("bad", [[0.3, 0.1, -0.1, -0.3], [-0.3, -0.1, 0.1], [-0.3, float("nan"), 0.1, 0.3], None])
+def test_levels_garbled_fail(bad):
+    with pytest.raises((ValueError, TypeError)):
+        dd.inner_outer_ratio(bad)
+
+
+def test_zout_two_terms_known():
+    # Thevenin 0.525 V behind 50 ohm into 50 ohm to vt: v = (0.525 + vt) / 2
+    z = dd.zout_two_terms((0.525 + 0.35) / 2, 0.35, (0.525 + 0.37) / 2, 0.37, 50.0)
+    assert z == pytest.approx(50.0)
+    z = dd.zout_two_terms(0.525 - (0.525 - 0.35) * 100 / 125, 0.35, 0.525 - (0.525 - 0.37) * 100 / 125, 0.37, 25.0)
+    assert z == pytest.approx(100.0)
+
+
+def test_zout_garbled_fails():
+    with pytest.raises(ValueError):
+        dd.zout_two_terms(0.4, 0.35, 0.4, 0.35, 50)      # no step
+    with pytest.raises(ValueError):
+        dd.zout_two_terms(0.45, 0.35, 0.43, 0.37, 50)    # pad moved against the termination
+    with pytest.raises(ValueError):
+        dd.zout_two_terms(float("nan"), 0.35, 0.4, 0.37, 50)
+
+
+def test_zout_two_loads_known():
+    vth, z, vt = 0.6, 40.0, 0.35
+    v = lambda r: vt + (vth - vt) * r / (r + z)
+    assert dd.zout_two_loads(v(50), 50, v(40), 40, vt) == pytest.approx(40.0)
+    assert dd.zout_two_loads(v(40), 40, v(50), 50, vt) == pytest.approx(40.0)
+
+
+def test_deemphasis_and_steps():
+    assert dd.deemphasis_db(0.6, 0.3) == pytest.approx(20 * math.log10(2))
+    assert dd.deemphasis_db(0.3, 0.6) < 0                 # swapped inputs give the opposite sign
+    assert dd.ideal_deemphasis_db(18, 60) == pytest.approx(7.96, abs=0.01)
+    assert dd.ideal_deemphasis_db(10, 60) == pytest.approx(3.52, abs=0.01)
+    assert dd.steps_db([0, 0.5, 1.7, 2.0]) == pytest.approx(1.2)
+    assert dd.steps_db([2.0, 1.7, 0.5, 0]) == pytest.approx(1.2)
+    with pytest.raises(ValueError):
+        dd.steps_db([1.0])
+    with pytest.raises(ValueError):
+        dd.deemphasis_db(0.5, 0)
+
+
+def test_cap_from_admittance():
+    f = np.array([1e9, 8e9])
+    y = 1 / 50 + 2j * np.pi * f * 100e-15
+    assert dd.cap_from_admittance(f, y) == pytest.approx([100e-15, 100e-15])
+    with pytest.raises(ValueError):
+        dd.cap_from_admittance(f, y[:1])
+
+
+def test_return_loss_known():
+    assert dd.return_loss_db([100.0]) [0] > 100
+    # 50 ohm per side with 300 fF at 8 GHz: x = w C R = 0.754; |G| = x / sqrt(4 + x^2)
+    w = 2 * np.pi * 8e9
+    zside = 50 / (1 + 1j * w * 300e-15 * 50)
+    x = w * 300e-15 * 50
+    assert dd.return_loss_db([2 * zside])[0] == pytest.approx(-20 * math.log10(x / math.sqrt(4 + x * x)), rel=1e-6)
+    # 150 ohm and 66.7 ohm are both |G| = 0.2: 13.98 dB, whichever side of 100
+    assert dd.return_loss_db([150.0])[0] == pytest.approx(13.98, abs=0.01)
+    assert dd.return_loss_db([200 / 3])[0] == pytest.approx(13.98, abs=0.01)
+    with pytest.raises(ValueError):
+        dd.return_loss_db([])
+
+
+def test_nearest_code_and_step():
+    codes = [0, 1, 2, 3]
+    assert dd.nearest_code(codes, [60, 52, 48.5, 45]) == 2
+    assert dd.nearest_code(codes[::-1], [45, 48.5, 52, 60]) == 2
+    assert dd.code_step_pct([60, 52, 48.5, 45], 2) == pytest.approx(100 * 3.5 / 48.5)
+    with pytest.raises(ValueError):
+        dd.nearest_code(codes, [50, 51])
+    with pytest.raises(ValueError):
+        dd.nearest_code(codes, [50, 51, float("nan"), 49])
