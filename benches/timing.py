@@ -1,0 +1,323 @@
+#!/usr/bin/env python3
+"""Bench `timing`: the serialiser (clkbuf x4, clkdiv, ser21 x24, mux4 x6) on transistors, R1.
+
+Feeds the four raw 4 GHz quarter phases (PULSE, 15 ps edges, through 50 ohm), rstb (PWL through
+200 ohm, released while CK0 is low) and the 48 d2g lines (PWL with 15 ps edges into one transistor
+inverter each on vdd_bench, standing for the logic's flops), launched at R + 40 ps on every ck2g rising
+edge R, with a PRBS7 pattern in which every line toggles. Loads: predrv inputs as stated stand-ins,
+37 fF on each main output and 14 fF on each pre/post output (with the 8/6 fF wires inside the
+serialiser: ~45 and ~20 fF), 3 fF of logic clock input on ck2g and ck1g.
+
+Two ngspice runs, one after the other: a short one (clkbuf and clkdiv with lumped stand-ins for the
+gates they drive) finds the first ck2g rising edge after reset; the main one (the whole serialiser,
+about 3.3 ns) launches four words on the edges it found and checks that R fell within 25 ps of them.
+Supplies ramp from 0 in 50 ps and the runs start without an operating point (uic), rstb low.
+--launch-ps moves the launch (default R + 40 ps) to check the +-100 ps of launch spread.
+
+Prints:
+  ser21_margin_min_ps    least sample-to-edge margin over every flop and select of every ser21
+                         (captures of da and db on ck2g falling, re-time of db on ck2g rising,
+                         the select against its sel input and the retime flop against the select
+                         node, both sampled on ckret rising), setup and hold side; a comment line
+                         names the worst element
+  mux4_slot_order_ok     1 when every mux4 output carries slots 0..7 of each word in order, else 0
+  t0_after_r_ps          T0 (the buffered-CK0 rise at which slot 0 leaves) after R
+  t_div_ps               buffered CK0 rise -> ck2g rise (R)
+  mux4_delay_ps          median buffered-phase rise -> mux4 output crossing
+  mux4_delay_spread_ps   largest spread of that delay on one output (data-dependent delay + skew)
+  quarter_phase_skew_ps  largest error of the buffered phases from 62.5 ps spacing
+  serializer_power_uw    mean power from vdd_tx over whole 2 GHz cycles
+Exits non-zero when a simulation fails or a measurement can't be made.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from pam4tx import spice, timing  # noqa: E402
+
+TOP = ROOT / "circuits" / "top" / "serializer.sp"
+CELLS = ["clkbuf", "clkdiv", "ser21", "mux4"]
+PERIOD = 250e-12          # 4 GHz quarter phases
+UI = PERIOD / 4
+T_CK0 = 100e-12           # first raw CK0 rise (50 % point of the source)
+EDGE = 15e-12             # source edges
+T_RELEASE = T_CK0 + 1.5 * PERIOD + 40e-12   # rstb release: raw CK0 falling edge + 40 ps
+T_LAUNCH = 40e-12         # the logic's clock-to-d2g after R
+NWORDS = 4
+MUX_DELAY_MIN = 15e-12    # clock-to-y of the mux4 is looked for in [15, 77.5) ps (4 gates, >= 15 ps)
+STREAMS = [("prem", 0, 1), ("prel", 0, 0), ("mainm", 1, 1), ("mainl", 1, 0),
+           ("postm", 2, 1), ("postl", 2, 0)]
+LOADS = {"prem": 14e-15, "prel": 14e-15, "mainm": 37e-15, "mainl": 37e-15,
+         "postm": 14e-15, "postl": 14e-15}
+
+
+def prbs7(n: int, seed: int = 0x5A) -> np.ndarray:
+    """x^7 + x^6 + 1, fixed seed."""
+    s = seed & 0x7F
+    out = np.zeros(n, dtype=int)
+    for i in range(n):
+        b = ((s >> 6) ^ (s >> 5)) & 1
+        s = ((s << 1) | b) & 0x7F
+        out[i] = b
+    return out
+
+
+def words(nwords: int) -> np.ndarray:
+    """words[k, line]: word 0 is held before reset, words 1..nwords are launched on R_1..R_n."""
+    seq = prbs7(127)
+    w = np.zeros((nwords + 1, 48), dtype=int)
+    for k in range(1, nwords + 1):
+        for n in range(48):
+            w[k, n] = seq[(48 * k + 5 * n) % 127]
+    w[0] = 1 - w[1]                      # every line toggles at least once
+    return w
+
+
+def ser21_instances(top: Path) -> list[dict]:
+    """The ser21 instances of the serialiser as written (da, db, sel, ckret nets), read from the file
+    that the bench includes, so the bench measures the wiring as it is."""
+    if not top.is_file():
+        raise spice.SimError(f"serialiser netlist missing: {top}")
+    inst = []
+    for line in top.read_text().splitlines():
+        line = line.split(";")[0].strip()
+        f = line.split()
+        if len(f) >= 11 and f[0].lower().startswith("x") and f[-1].lower() == "ser21":
+            inst.append({"name": f[0].lower(), "da": f[1].lower(), "db": f[2].lower(),
+                         "ck2g": f[3].lower(), "sel": f[5].lower(), "ckret": f[6].lower(),
+                         "q": f[7].lower()})
+    if len(inst) != 24:
+        raise spice.SimError(f"expected 24 ser21 instances in {top}, found {len(inst)}")
+    return inst
+
+
+def deck_text(hdr: Path, net: Path, t_stop: float, wr: str, vectors: list[str],
+              wordtab: np.ndarray | None, r_times: list[float], vdd: float,
+              launch: float = T_LAUNCH) -> str:
+    L = [f"* timing bench of the serialiser (benches/timing.py), {len(r_times)} launches",
+         f".include {hdr}", f".include {net}", f".include {TOP}",
+         # supplies ramp up in 50 ps and the run starts without an operating point (uic): the
+         # dynamic nodes of the TSPC flops and C2MOS latches have none, and ngspice's operating
+         # point of the whole serialiser fails (docs/failures/serializer.md)
+         "Vtx vdd_tx 0 PWL(0 0 50p {vdd})", "Vbench vdd_bench 0 PWL(0 0 50p {vdd})",
+         # default abstol (1 pA) makes ngspice take ~25 Newton iterations a point on ASAP7 (same file)
+         ".option abstol=1e-10 vntol=1e-5"]
+    for k, ph in enumerate((0, 90, 180, 270)):
+        td = T_CK0 + k * UI - EDGE / 2
+        L.append(f"Vck{ph} ck{ph}_src 0 PULSE(0 {{vdd}} {td:.4e} {EDGE:.1e} {EDGE:.1e} "
+                 f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})")
+        L.append(f"Rck{ph} ck{ph}_src ck{ph} 50")
+    L.append(f"Vrst rstb_src 0 PWL(0 0 {T_RELEASE - EDGE / 2:.4e} 0 {T_RELEASE + EDGE / 2:.4e} {{vdd}})")
+    L.append("Rrst rstb_src rstb 200")
+    # d2g drivers: PWL (the complement of the bit) into an inverter, standing for the logic's flops
+    for n in range(48):
+        pts = []
+        if wordtab is None:
+            pts = [(0.0, 1), (t_stop, 1)]
+        else:
+            v = 1 - wordtab[0, n]
+            pts = [(0.0, v)]
+            for k, r in enumerate(r_times, start=1):
+                nv = 1 - wordtab[k, n]
+                t = r + launch - EDGE / 2
+                pts += [(t, v), (t + EDGE, nv)]
+                v = nv
+            pts.append((t_stop, v))
+        pwl = " ".join(f"{t:.4e} {{{val}*vdd}}" for t, val in pts)
+        L.append(f"Vd{n} ds{n} 0 PWL({pwl})")
+        L.append(f"Ndp{n} d2g{n} ds{n} vdd_bench vdd_bench pmos_lvt l=20n nfin=3")
+        L.append(f"Ndn{n} d2g{n} ds{n} 0 0 nmos_lvt l=20n nfin=3")
+    ports = " ".join(f"d2g{n}" for n in range(47, -1, -1))
+    L.append(f"xser {ports} ck0 ck90 ck180 ck270 rstb prem prel mainm mainl postm postl ck2g ck1g "
+             "vdd_tx 0 serializer")
+    for o, c in LOADS.items():
+        L.append(f"Cl_{o} {o} 0 {{{c:.3e}*cap_scale}}   ; stand-in for the predrv inputs of both sides")
+    L.append("Cl_ck2g ck2g 0 {3f*cap_scale}   ; stand-in for the logic's clock input")
+    L.append("Cl_ck1g ck1g 0 {3f*cap_scale}   ; stand-in for the logic's clock input")
+    L += [".control", f"tran 1p {t_stop:.4e} 0 1p uic",
+          f"wrdata {wr} " + " ".join(vectors), "quit", ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def edges_deck(hdr: Path, net: Path, t_stop: float, wr: str) -> str:
+    """Run 1: the clock buffers and the divider alone, with lumped stand-ins for the gates of
+    the 24 ser21 and 6 mux4 that they drive (the main run checks the edges it predicts)."""
+    L = ["* timing bench, run 1: ck2g edges after reset (benches/timing.py)",
+         f".include {hdr}", f".include {net}",
+         "Vtx vdd_tx 0 PWL(0 0 50p {vdd})", ".option abstol=1e-10 vntol=1e-5"]
+    for k, ph in enumerate((0, 90, 180, 270)):
+        td = T_CK0 + k * UI - EDGE / 2
+        L.append(f"Vck{ph} ck{ph}_src 0 PULSE(0 {{vdd}} {td:.4e} {EDGE:.1e} {EDGE:.1e} "
+                 f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})")
+        L.append(f"Rck{ph} ck{ph}_src ck{ph} 50")
+        L.append(f"xcb{ph} ck{ph} ckb{ph} vdd_tx 0 clkbuf")
+        L.append(f"Cl_ckb{ph} ckb{ph} 0 {{(12f+8f)*cap_scale}}   ; wire + ~110 gate fins")
+    L.append(f"Vrst rstb_src 0 PWL(0 0 {T_RELEASE - EDGE / 2:.4e} 0 {T_RELEASE + EDGE / 2:.4e} {{vdd}})")
+    L.append("Rrst rstb_src rstb 200")
+    L.append("xdiv ckb0 ckb180 rstb ck2g ck2g_b sel23 ck1g vdd_tx 0 clkdiv")
+    L.append("Cl_ck2g ck2g 0 {(16f+3f+12f)*cap_scale}   ; wire + logic + ~240 gate fins")
+    L.append("Cl_ck2g_b ck2g_b 0 {(16f+8f)*cap_scale}   ; wire + ~170 gate fins")
+    L.append("Cl_sel23 sel23 0 {(8f+5f)*cap_scale}")
+    L.append("Cl_ck1g ck1g 0 {3f*cap_scale}")
+    L += [".control", f"tran 1p {t_stop:.4e} 0 1p uic", f"wrdata {wr} v(ck2g)", "quit", ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def load(path: Path, names: list[str]) -> tuple[np.ndarray, dict]:
+    t, ys = spice.read_wrdata(path, ncols=len(names))
+    return t, dict(zip(names, ys))
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--workdir", default=None)
+    ap.add_argument("--launch-ps", type=float, default=T_LAUNCH * 1e12,
+                    help="d2g launch after R (default 40); the contract holds 40 +- 100")
+    a = ap.parse_args()
+    launch = a.launch_ps * 1e-12
+    env = spice.signoff_env()
+    corner = env["corner"] if env else a.corner
+    vdd = env["vdd"] if env else spice.corner_params(corner)["vdd"]
+    work = Path(a.workdir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "timing" / corner).resolve()
+    hdr, net = spice.header_and_cells(work, corner, cells=CELLS)
+    hdr, net = Path(hdr).resolve(), Path(net).resolve()
+    vth = vdd / 2
+    inst = ser21_instances(TOP)
+
+    # run 1: clocks and reset only, to find the ck2g rising edges at the serialiser's ck2g port
+    t1_stop = T_RELEASE + 5 * PERIOD
+    names1 = ["ck2g"]
+    d1 = work / "edges.sp"
+    d1.write_text(edges_deck(hdr, net, t1_stop, "edges.dat"))
+    spice.run(d1, work)
+    t, w = load(work / "edges.dat", names1)
+    r = timing.crossings(t, w["ck2g"], vth, "rise")
+    r = r[r > T_RELEASE]
+    if r.size < 2:
+        raise spice.SimError("the divider gave fewer than two ck2g rising edges after reset")
+    r1 = float(r[0])
+    if abs((r[1] - r[0]) - 2 * PERIOD) > 3e-12:
+        raise spice.SimError(f"ck2g period after reset is {(r[1] - r[0]) * 1e12:.1f} ps, not 500")
+    r_times = [r1 + 2 * PERIOD * k for k in range(NWORDS)]
+
+    # run 2: the whole serialiser, four words
+    t_stop = r_times[-1] + 2 * PERIOD * 2 + 100e-12
+    sigs = ["ck2g", "xser.sel23", "xser.ckb0", "xser.ckb90", "xser.ckb180", "xser.ckb270"]
+    sigs += [f"d2g{n}" for n in range(48)]
+    sigs += [f"xser.{i['name']}.b2" for i in inst] + [f"xser.{i['name']}.x" for i in inst]
+    sigs += [o for o, _, _ in STREAMS]
+    wt = words(NWORDS)
+    d2 = work / "timing.sp"
+    d2.write_text(deck_text(hdr, net, t_stop, "timing.dat", [f"v({s})" for s in sigs] + ["vtx#branch"],
+                          wt, r_times, vdd, launch))
+    spice.run(d2, work)
+    t, w = load(work / "timing.dat", sigs + ["ivtx"])
+
+    def net_wave(n: str) -> np.ndarray:
+        n = n.lower()
+        key = n if n in w else f"xser.{n}"
+        if key not in w:
+            raise timing.TimingError(f"net {n} was not saved by the bench")
+        return w[key]
+
+    edges = {}
+    def e(n, d="both"):
+        k = (n.lower(), d)
+        if k not in edges:
+            edges[k] = timing.crossings(t, net_wave(n), vth, d)
+        return edges[k]
+
+    r_meas = e("ck2g", "rise")
+    r_meas = r_meas[r_meas > T_RELEASE]
+    # run 1's lumped loads put R within ~10 ps of the main run's; the logic's launch spread is
+    # +-100 ps, so 25 ps is a loose check that the launches fell where the bench meant them
+    if r_meas.size < NWORDS + 1 or np.max(np.abs(r_meas[:NWORDS] - np.array(r_times))) > 25e-12:
+        raise timing.TimingError("the ck2g edges of the main run are not where run 1 put them")
+    launch_after_r = float(np.median(np.array(r_times) + launch - r_meas[:NWORDS]))
+    ckb0 = e("ckb0", "rise")
+    tdiv = timing.delays_after(r_meas, ckb0)
+    t_div = float(np.median(tdiv))
+    # samples taken on the words sent: captures from R_1, re-time from R_2 - 200 ps
+    win_cap = (r_times[0] + 100e-12, t_stop)
+    win_ret = (r_times[1] - 200e-12, t_stop)
+
+    def within(x, win):
+        return x[(x >= win[0]) & (x <= win[1])]
+
+    els = []
+    for i in inst:
+        nm = i["name"]
+        ck = i["ck2g"]
+        els.append(timing.Element(f"{nm}.capture_da", within(e(ck, "fall"), win_cap), e(i["da"])))
+        els.append(timing.Element(f"{nm}.capture_db", within(e(ck, "fall"), win_cap), e(i["db"])))
+        els.append(timing.Element(f"{nm}.retime_db", within(e(ck, "rise"), win_ret), e(f"{nm}.b2")))
+        els.append(timing.Element(f"{nm}.select", within(e(i["ckret"], "rise"), win_ret), e(i["sel"])))
+        els.append(timing.Element(f"{nm}.retime", within(e(i["ckret"], "rise"), win_ret), e(f"{nm}.x")))
+    least, _ = timing.worst(els)
+    side = "setup" if least.setup <= least.hold else "hold"
+
+    # slot order at the six outputs
+    rises = [e(f"ckb{p}", "rise") for p in (0, 90, 180, 270)]
+    allrise = np.sort(np.concatenate(rises))
+    t0s = [float(ckb0[ckb0 <= rr + 1e-12][-1]) for rr in r_meas[1:]]   # T0 of word k = CK0 before R_{k+1}
+    ok = 1
+    spread = 0.0
+    dly_all = []
+    nchecked = 0
+    for o, tap, bit in STREAMS:
+        ye = e(o)
+        ye = ye[ye > t0s[0] - 10e-12]
+        dl = timing.delays_after(ye, allrise, least=MUX_DELAY_MIN)
+        dly_all.append(dl)
+        spread = max(spread, float(np.max(dl) - np.min(dl)))
+        tmux = float(np.median(dl))
+        for k, t0 in enumerate(t0s[:NWORDS], start=1):
+            ts = t0 + np.arange(8) * UI + tmux + UI / 2
+            if ts[-1] > t[-1]:
+                continue
+            got = timing.sample_bits(t, net_wave(o), ts, vth)
+            want = np.array([wt[k, tap * 16 + j * 2 + bit] for j in range(8)])
+            nchecked += 1
+            if not np.array_equal(got, want):
+                ok = 0
+    if nchecked < 6 * (NWORDS - 1):
+        raise timing.TimingError(f"only {nchecked} words reached the outputs within the run")
+    tmux_all = float(np.median(np.concatenate(dly_all)))
+    skew = timing.quarter_phase_skew(rises, PERIOD)
+    # power over whole 2 GHz cycles of the word traffic
+    sel = (t >= r_times[1]) & (t <= r_times[1] + 3 * 2 * PERIOD)
+    if np.count_nonzero(sel) < 10:
+        raise timing.TimingError("too few points for the power")
+    p_uw = -float(np.trapezoid(w["ivtx"][sel], t[sel]) / (t[sel][-1] - t[sel][0])) * vdd * 1e6
+
+    print(f"# timing bench, corner {corner}, schematic (ngspice, ASAP7)")
+    print(f"ser21_margin_min_ps = {least.least * 1e12:.1f}")
+    print(f"# worst element: {least.name}, {side} side")
+    print(f"mux4_slot_order_ok = {ok}")
+    print(f"words_checked = {nchecked}")
+    print(f"d2g_launch_after_r_ps = {launch_after_r * 1e12:.1f}")
+    print(f"t_div_ps = {t_div * 1e12:.1f}")
+    print(f"t0_after_r_ps = {(t0s[0] - r_meas[0]) * 1e12:.1f}")
+    print(f"mux4_delay_ps = {tmux_all * 1e12:.1f}")
+    print(f"slot0_after_r_ps = {(t0s[0] - r_meas[0] + tmux_all) * 1e12:.1f}")
+    print(f"mux4_delay_spread_ps = {spread * 1e12:.1f}")
+    print(f"quarter_phase_skew_ps = {skew * 1e12:.2f}")
+    print(f"serializer_power_uw = {p_uw:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimError, timing.TimingError) as err:
+        print(f"timing bench failed: {err}", file=sys.stderr)
+        sys.exit(1)

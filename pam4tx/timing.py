@@ -1,0 +1,156 @@
+"""Sample-to-edge timing of the serialiser (architecture, section 2, R1).
+
+A sampling element (flop, latch pair or select) samples its data input on edges of its clock. Its
+margin at one sample is the time to the nearest edge of the data input, before (setup side) or after
+(hold side); the element's margin is the least over its samples, and the block's figure the least over
+its elements. Edges are crossings of a threshold (vdd/2), linearly interpolated between points.
+
+Every function here fails (TimingError) on a missing, empty or garbled input, and on a data input with
+no edge at all: a check that can't see edges can't pass.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+
+class TimingError(ValueError):
+    """An input that the timing measurement can't use."""
+
+
+def _wave(t, v) -> tuple[np.ndarray, np.ndarray]:
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.ndim != 1:
+        raise TimingError("a waveform is two 1-D arrays")
+    if t.size < 2 or t.size != v.size:
+        raise TimingError(f"waveform of {t.size} times and {v.size} values")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise TimingError("waveform holds non-finite values")
+    if np.any(np.diff(t) <= 0):
+        raise TimingError("waveform times do not increase")
+    return t, v
+
+
+def crossings(t, v, level: float, direction: str = "both") -> np.ndarray:
+    """Times at which v crosses `level`: direction 'rise', 'fall' or 'both'."""
+    if direction not in ("rise", "fall", "both"):
+        raise TimingError(f"direction must be rise, fall or both, not {direction!r}")
+    if not np.isfinite(level):
+        raise TimingError("crossing level is not finite")
+    t, v = _wave(t, v)
+    above = v >= level
+    idx = np.nonzero(above[1:] != above[:-1])[0]
+    rising = above[idx + 1]
+    if direction == "rise":
+        idx = idx[rising]
+    elif direction == "fall":
+        idx = idx[~rising]
+    v0, v1 = v[idx], v[idx + 1]
+    frac = (level - v0) / (v1 - v0)
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def sample_margins(samples, edges) -> tuple[np.ndarray, np.ndarray]:
+    """Per sample: (time since the last edge before it, time to the first edge after it).
+
+    inf where no edge lies on that side. Fails when there are no samples or no edges.
+    """
+    s = np.asarray(samples, dtype=float)
+    e = np.sort(np.asarray(edges, dtype=float))
+    if s.size == 0:
+        raise TimingError("no sampling edge in the window")
+    if e.size == 0:
+        raise TimingError("the data input has no edge: nothing to measure against")
+    if not (np.all(np.isfinite(s)) and np.all(np.isfinite(e))):
+        raise TimingError("non-finite edge times")
+    k = np.searchsorted(e, s, side="right")   # e[k-1] <= s < e[k]
+    before = np.where(k > 0, s - e[np.clip(k - 1, 0, e.size - 1)], np.inf)
+    after = np.where(k < e.size, e[np.clip(k, 0, e.size - 1)] - s, np.inf)
+    return before, after
+
+
+@dataclass
+class Element:
+    """One sampling element: its clock edges (times) and its data input's edges (times)."""
+    name: str
+    samples: np.ndarray
+    edges: np.ndarray
+
+
+@dataclass
+class Margin:
+    name: str
+    setup: float   # least time from a data edge to the sample that follows it
+    hold: float    # least time from a sample to the data edge that follows it
+
+    @property
+    def least(self) -> float:
+        return min(self.setup, self.hold)
+
+
+def element_margin(el: Element) -> Margin:
+    before, after = sample_margins(el.samples, el.edges)
+    return Margin(el.name, float(np.min(before)), float(np.min(after)))
+
+
+def worst(elements: list[Element]) -> tuple[Margin, list[Margin]]:
+    """The element with the least margin, and every element's margin."""
+    if not elements:
+        raise TimingError("no elements to measure")
+    ms = [element_margin(el) for el in elements]
+    least = min(ms, key=lambda m: m.least)
+    if not np.isfinite(least.least):
+        raise TimingError("no element has a data edge on either side of a sample")
+    return least, ms
+
+
+def quarter_phase_skew(rises: list, period: float) -> float:
+    """Largest |error| of phases 1..3 from k*period/4 after phase 0, over their rising edges.
+
+    rises: four arrays of rising-edge times (phase 0, 90, 180, 270). Each edge of phase k is paired
+    with the latest phase-0 edge before it.
+    """
+    if len(rises) != 4:
+        raise TimingError("four quarter phases are needed")
+    r0 = np.sort(np.asarray(rises[0], dtype=float))
+    if r0.size == 0:
+        raise TimingError("phase 0 has no rising edge")
+    worst_err = 0.0
+    for k in (1, 2, 3):
+        rk = np.asarray(rises[k], dtype=float)
+        i = np.searchsorted(r0, rk, side="right") - 1
+        ok = i >= 0
+        if not np.any(ok):
+            raise TimingError(f"phase {k * 90} has no rising edge after one of phase 0")
+        err = (rk[ok] - r0[i[ok]]) - k * period / 4
+        worst_err = max(worst_err, float(np.max(np.abs(err))))
+    return worst_err
+
+
+def delays_after(events, references, least: float = 0.0) -> np.ndarray:
+    """For each event, the time since the latest reference edge at least `least` before it.
+
+    With references every T, the delay is found in [least, least + T): a delay close to T is not
+    mistaken for one close to 0 when `least` is set below the smallest physical delay.
+    """
+    ev = np.asarray(events, dtype=float)
+    ref = np.sort(np.asarray(references, dtype=float))
+    if ev.size == 0 or ref.size == 0:
+        raise TimingError("no events or no reference edges")
+    i = np.searchsorted(ref, ev - least, side="right") - 1
+    if np.any(i < 0):
+        raise TimingError("an event comes before every reference edge")
+    return ev - ref[i]
+
+
+def sample_bits(t, v, times, level: float) -> np.ndarray:
+    """Logic values (v > level) of a waveform at the given times (all inside its span)."""
+    t, v = _wave(t, v)
+    times = np.asarray(times, dtype=float)
+    if times.size == 0:
+        raise TimingError("no sampling times")
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise TimingError("a sampling time lies outside the waveform")
+    return (np.interp(times, t, v) > level).astype(int)

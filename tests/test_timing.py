@@ -1,0 +1,163 @@
+"""pam4tx.timing on known signals: edge trains with known margins."""
+import numpy as np
+import pytest
+
+from pam4tx import timing
+
+PS = 1e-12
+
+
+def square(t, t_rise, period, width, vdd=0.7, edge=10 * PS):
+    """A trapezoid clock: rises at t_rise + k*period (50 % point), high for `width`."""
+    ph = np.mod(t - t_rise + edge / 2, period)
+    v = np.where(ph < edge, ph / edge,
+                 np.where(ph < width, 1.0,
+                          np.where(ph < width + edge, 1.0 - (ph - width) / edge, 0.0)))
+    return vdd * v
+
+
+T = np.arange(0, 2000) * PS
+
+
+def test_crossings_rise_and_fall_are_not_swapped():
+    v = square(T, 100 * PS, 250 * PS, 125 * PS)
+    r = timing.crossings(T, v, 0.35, "rise")
+    f = timing.crossings(T, v, 0.35, "fall")
+    assert r[:3] == pytest.approx(np.array([100, 350, 600]) * PS, abs=0.2 * PS)
+    assert f[:3] == pytest.approx(np.array([225, 475, 725]) * PS, abs=0.2 * PS)
+    both = timing.crossings(T, v, 0.35)
+    assert both.size == r.size + f.size
+
+
+def test_margin_known_setup_and_hold():
+    # samples every 250 ps at 100 + k*250; data edges 40 ps after each sample and 210 before the next
+    clk = square(T, 100 * PS, 250 * PS, 125 * PS)
+    data = square(T, 140 * PS, 500 * PS, 250 * PS)
+    s = timing.crossings(T, clk, 0.35, "rise")
+    e = timing.crossings(T, data, 0.35)
+    m = timing.element_margin(timing.Element("ff", s, e))
+    assert m.hold == pytest.approx(40 * PS, abs=0.5 * PS)      # a factor of 2 would give 20 or 80
+    assert m.setup == pytest.approx(210 * PS, abs=0.5 * PS)
+    assert m.least == pytest.approx(40 * PS, abs=0.5 * PS)
+
+
+def test_margin_on_the_falling_edge_differs():
+    # the same data sampled on the clock's falling edge (225 + k*250): 85 ps after an edge at 140
+    clk = square(T, 100 * PS, 250 * PS, 125 * PS)
+    data = square(T, 140 * PS, 500 * PS, 250 * PS)
+    s = timing.crossings(T, clk, 0.35, "fall")
+    e = timing.crossings(T, data, 0.35)
+    m = timing.element_margin(timing.Element("ff", s, e))
+    assert m.setup == pytest.approx(85 * PS, abs=0.5 * PS)
+    assert m.hold == pytest.approx(165 * PS, abs=0.5 * PS)
+
+
+def test_worst_picks_the_least_in_both_orders():
+    s = np.array([100, 350, 600]) * PS
+    a = timing.Element("a", s, np.array([130, 380, 630]) * PS)     # hold 30 ps
+    b = timing.Element("b", s, np.array([50, 300, 550]) * PS)      # setup 50 ps
+    for order in ([a, b], [b, a]):
+        least, ms = timing.worst(order)
+        assert least.name == "a"
+        assert least.least == pytest.approx(30 * PS)
+        assert len(ms) == 2
+    c = timing.Element("c", s, np.array([80, 330, 580]) * PS)      # setup 20 ps beats hold 30
+    for order in ([a, c], [c, a]):
+        least, _ = timing.worst(order)
+        assert least.name == "c" and least.setup == pytest.approx(20 * PS)
+
+
+def test_a_data_input_without_edges_fails():
+    with pytest.raises(timing.TimingError):
+        timing.element_margin(timing.Element("stuck", np.array([1e-10]), np.array([])))
+    with pytest.raises(timing.TimingError):
+        timing.element_margin(timing.Element("no clock", np.array([]), np.array([1e-10])))
+    with pytest.raises(timing.TimingError):
+        timing.worst([])
+
+
+def test_garbled_waveforms_fail():
+    v = square(T, 100 * PS, 250 * PS, 125 * PS)
+    with pytest.raises(timing.TimingError):
+        timing.crossings(T[:-1], v, 0.35)                  # length mismatch
+    bad = v.copy(); bad[10] = np.nan
+    with pytest.raises(timing.TimingError):
+        timing.crossings(T, bad, 0.35)                     # non-finite
+    with pytest.raises(timing.TimingError):
+        timing.crossings(T[::-1], v, 0.35)                 # time running backwards
+    with pytest.raises(timing.TimingError):
+        timing.crossings(T, v, 0.35, "up")                 # unknown direction
+    with pytest.raises(timing.TimingError):
+        timing.crossings(np.array([]), np.array([]), 0.35)
+
+
+def test_quarter_phase_skew_known():
+    r0 = np.array([100, 350, 600]) * PS
+    good = [r0, r0 + 62.5 * PS, r0 + 125 * PS, r0 + 187.5 * PS]
+    assert timing.quarter_phase_skew(good, 250 * PS) == pytest.approx(0, abs=1e-15)
+    late = [r0, r0 + 62.5 * PS, r0 + 128 * PS, r0 + 187.5 * PS - 1 * PS]
+    assert timing.quarter_phase_skew(late, 250 * PS) == pytest.approx(3 * PS)
+    early = [r0, r0 + 60.5 * PS, r0 + 125 * PS, r0 + 187.5 * PS]   # sign: early counts too
+    assert timing.quarter_phase_skew(early, 250 * PS) == pytest.approx(2 * PS)
+    with pytest.raises(timing.TimingError):
+        timing.quarter_phase_skew(good[:3], 250 * PS)
+
+
+def test_delays_after_reference():
+    ref = np.array([0, 62.5, 125, 187.5]) * PS
+    ev = np.array([30, 92.5, 160]) * PS
+    assert timing.delays_after(ev, ref) == pytest.approx(np.array([30, 30, 35]) * PS)
+    with pytest.raises(timing.TimingError):
+        timing.delays_after(np.array([-1 * PS]), ref)
+    # a delay of 61 ps, 1 ps short of a UI: found as 61 (and 64 as 64) once delays below 15 ps
+    # are ruled out; without that it wraps to ~0
+    ev2 = np.array([61, 62.5 + 64, 125 + 61]) * PS
+    assert timing.delays_after(ev2, ref, least=15 * PS) == pytest.approx(np.array([61, 64, 61]) * PS)
+    assert timing.delays_after(ev2, ref)[1] == pytest.approx(1.5 * PS)
+
+
+def test_sample_bits_reads_a_known_pattern_in_order():
+    bits = [0, 1, 1, 0, 1, 0, 0, 1]
+    t = np.arange(0, 8 * 62.5, 0.5) * PS
+    v = 0.7 * np.array(bits)[np.minimum((t / (62.5 * PS)).astype(int), 7)]
+    got = timing.sample_bits(t, v, (np.arange(8) * 62.5 + 31.25) * PS, 0.35)
+    assert list(got) == bits
+    assert list(got[::-1]) != bits                          # the order is seen
+    with pytest.raises(timing.TimingError):
+        timing.sample_bits(t, v, np.array([1e-6]), 0.35)    # outside the waveform
+
+
+# --- the timing bench's own inputs: the wiring it reads and the words it sends -------------------
+import importlib.util  # noqa: E402
+from pathlib import Path  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location(
+    "timing_bench", Path(__file__).resolve().parent.parent / "benches" / "timing.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+
+def test_bench_reads_the_wiring_as_written(tmp_path):
+    inst = bench.ser21_instances(bench.TOP)
+    assert len(inst) == 24
+    by = {i["name"]: i for i in inst}
+    # main MSB, group 2: slots 2 and 6 -> lines 16 + 2*2 + 1 = 21 and 16 + 6*2 + 1 = 29
+    g = by["xs1_1_2"]
+    assert (g["da"], g["db"], g["sel"], g["ckret"]) == ("d2g21", "d2g29", "sel23", "ckb0")
+    g = by["xs2_0_1"]          # post LSB, group 1: lines 32 + 2 = 34, 32 + 10 = 42
+    assert (g["da"], g["db"], g["sel"], g["ckret"]) == ("d2g34", "d2g42", "ck2g", "ckb270")
+    # a netlist with an instance missing can't be measured
+    bad = tmp_path / "s.sp"
+    bad.write_text("\n".join(l for l in bench.TOP.read_text().splitlines()
+                             if not l.startswith("xs1_1_2 ")))
+    with pytest.raises(bench.spice.SimError):
+        bench.ser21_instances(bad)
+    with pytest.raises(bench.spice.SimError):
+        bench.ser21_instances(tmp_path / "missing.sp")
+
+
+def test_bench_words_toggle_every_line():
+    w = bench.words(bench.NWORDS)
+    assert w.shape == (bench.NWORDS + 1, 48)
+    assert np.all(w.max(axis=0) == 1) and np.all(w.min(axis=0) == 0)
+    assert 0.3 < w[1:].mean() < 0.7
