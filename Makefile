@@ -1,7 +1,7 @@
 # pam4tx: PAM4 transmitter slice, 16 GBd, ASAP7 LVT.
 #   make setup    install the Python packages the benches and the model import
 #   make lane     the lane at typical (CORNER=tt): PRBS through the transistor lane and the channel
-#   make test     pytest on the measurements and models, then each block's short bench at typical
+#   make test     pytest on the measurements and models, and each block's short bench at typical
 #   make signoff  the sign-off (signoff run signoff/pam4tx.toml)
 PYTHON ?= python3
 CORNER ?= tt
@@ -20,7 +20,9 @@ pytest:
 
 blocks: blocks-serializer blocks-driver
 
-test: pytest blocks
+# The tests run side by side (one ngspice job each); each stops on its first failure.
+test:
+	$(MAKE) --no-print-directory -j3 pytest blocks-serializer blocks-driver
 
 signoff:
 	signoff run signoff/pam4tx.toml

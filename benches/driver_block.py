@@ -205,7 +205,7 @@ def main(argv=None) -> int:
             print(f"rl_min_db = {rl.min():.2f}")
             print(f"rl_min_at_ghz = {f[int(np.argmin(rl))] / 1e9:.2f}")
             out.update(f=f, rl=rl)
-            if a.corner == "tt":
+            if a.table:
                 plot_rl(f, rl, a.corner)
         if a.table:
             rows = []
