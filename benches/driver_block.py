@@ -30,7 +30,7 @@ from pam4tx import driverdc as dd  # noqa: E402
 from pam4tx import spice  # noqa: E402
 import driver_common as dc  # noqa: E402
 
-HOLD = 250e-12  # the level settles to < 0.3 mV in ~200 ps after a data change (slow tail, docs/failures/driver.md)
+HOLD = 250e-12  # the level settles to < 0.3 mV in ~200 ps after a data change (slow tail, docs/failures.md)
 DVT = 0.02
 RT = 50.0
 LEVELS = {"m3": (0, 0), "m1": (0, 1), "p1": (1, 0), "p3": (1, 1)}
@@ -57,7 +57,7 @@ class Bench:
         """Impedances at code c on all four (pull-up and pull-down, both sides): P up / N down at +3.
 
         One run per level with the data static from the operating point on, so only the 20 mV
-        termination step moves the pad (a data change leaves a slow tail: docs/failures/driver.md).
+        termination step moves the pad (a data change leaves a slow tail: docs/failures.md).
         """
         z = {}
         for lvl, kp, kn in (("p3", "pu_p", "pd_n"), ("m3", "pd_p", "pu_n")):

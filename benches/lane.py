@@ -1,0 +1,360 @@
+#!/usr/bin/env python3
+"""lane: a 127-symbol PRBS7 through the transistor lane (serialiser, driver, pads) and the channel.
+
+Command bench `lane`, every corner. Run from the project's root:
+
+    python3 benches/lane.py [--corner tt] [--wire-scale 2.0] [--pre 2 --post 6] [--deck-only]
+
+Under `signoff run` it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST and works in $SIGNOFF_DIR (the wire
+scale is then already in the header); by hand it writes the corner's header and cells into
+build/lane/<corner>/ (build/lane/<corner>_wires<scale>/ for another wire scale).
+
+Three ngspice runs, one after another, all decks written by circuits/top/lane.tcl:
+  1. clock: clocks, rstb and the serialiser with its d2g drivers held idle, ~3 ns: the times of ck2g's
+     rising edges after the release of rstb (the logic launches on them).
+  2. flight: a 20 ps step through 50 ohm into one side of the channel with the far end's 50 ohm and
+     150 fF: the cable's flight time (50 % crossing), which sizes the lane run.
+  3. lane: idle (-3) until the launch cycle, one run-in word (eight +3, eight -3), then PRBS7
+     (pam4tx.prbs), launched on each ck2g rising edge + LOGIC_TCQ, 20 ps edges; run for the run-in,
+     127 symbols, the pipeline, the flight and a margin.
+Then pam4tx.eye measures the far end: delay found once from the known start, slicer at the middle
+eye's centre, three thresholds at the level means, errors over the 127 PRBS symbols; energy per bit from
+vdd_tx over one whole PRBS period (127 symbols) at the pads.
+
+FFE: the lane setting is `--pre`/`--post` tap units (default pre 2, post 14 of the driver's 56 tap
+units), a parameter of this bench; the driver codes (impedance, trim) are the corner's first-cut static
+codes from benches/lane_codes.toml. Why pre 2 / post 14: the first setting, pre 2 / post 6, closed the
+tt eye (4 symbol errors, docs/failures.md); a linear fit of that run's far end predicted the
+largest smallest eye near pre 1-2 / post 14-15, and pre 2 / post 14 opened it.
+
+Prints `name = value`; exits non-zero when any simulation or measurement fails.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from pam4tx import eye, prbs, spice  # noqa: E402
+
+UI = 62.5e-12
+CK2G_PERIOD = 500e-12
+LOGIC_TCQ = 20e-12          # the logic's clock-to-q: its edge starts 20 ps after ck2g rises at the port
+#                             (source 50 % at R + 30 ps, d2g at the serialiser ~R + 45 ps: the
+#                             serialiser's header asks for R + 40 ps +- 100 ps)
+LOGIC_EDGE = 20e-12         # d2g source edge (0-100 %), before the 1 kOhm and the inverter pair
+RST_RELEASE = 755e-12       # rstb's ramp starts here, 50 % at 765 ps: low for 3 CK0 periods and
+#                             40 ps after the raw CK0 falls (100 + 125 + 2*250 ps, 50 % points), as the
+#                             serialiser's header asks (CK0 low at the divider, >= 40 ps before its rise)
+LAUNCH_EDGE = 1             # the run-in is launched on this ck2g rising edge after the release (0 = first)
+PIPELINE = 700e-12          # launch to pad: 500 ps to slot 0 at the mux, + mux, pre-driver and pad, bound
+MARGIN = 300e-12            # after the last compared symbol (the eye's +-1 UI grid and settling)
+CLOCK_RUN = 3.2e-9
+FLIGHT_RUN = 12e-9
+N_COMPARE = 127
+
+SERIALIZER = ROOT / "circuits/top/serializer.sp"
+DRIVER_TCL = ROOT / "circuits/top/driver.tcl"
+CHANNEL = ROOT / "model/spice/channel.sp"
+LANE_TCL = ROOT / "circuits/top/lane.tcl"
+CODES = ROOT / "benches/lane_codes.toml"
+STANDINS = ROOT / "tests/cases/standins.sp"
+SER_CELLS = ["clkbuf", "clkdiv", "ser21", "mux4"]
+DRV_CELLS = ["predrv", "sst_unit", "sst_trim", "pad"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def fmt(x: float) -> str:
+    return f"{x * 1e12:.3f}p"
+
+
+# ---- stand-ins (tests only: never under signoff) ----------------------------------------------
+def standin_text(names: set[str], npre: int, npost: int) -> str:
+    """The stand-in subcircuits asked for, cut from tests/cases/standins.sp."""
+    text = STANDINS.read_text()
+    blocks = {m.group(1).lower(): m.group(0)
+              for m in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text)}
+    out = ["* stand-ins cut from tests/cases/standins.sp (behavioural; test only)"]
+    if "serializer" in names:
+        out += re.findall(r"(?im)^\.model\s+sb_.*$", text)
+        out += [blocks["sb_ser21"], blocks["sb_mux4"], blocks["serializer"]]
+    if "driver" in names:
+        out.append(blocks["driver"].replace("npre=2 npost=6", f"npre={npre} npost={npost}"))
+    return "\n".join(out) + "\n"
+
+
+# ---- codes ----------------------------------------------------------------------------------
+def read_codes(corner: str, path: Path = CODES) -> dict:
+    if not path.is_file():
+        raise BenchError(f"no driver codes: {path}")
+    with open(path, "rb") as f:
+        table = tomllib.load(f)
+    if corner not in table:
+        raise BenchError(f"{path} holds no codes for corner {corner}")
+    return table[corner]
+
+
+DRIVER_CODE_KEYS = ("zpu", "zpd", "zpu_p", "zpd_p", "zpu_n", "zpd_n", "trim", "trim_p", "trim_n")
+
+
+def driver_codes(entry: dict) -> dict:
+    """The driver.tcl options of a lane_codes.toml entry (its other keys are notes of the search)."""
+    codes = {k: entry[k] for k in DRIVER_CODE_KEYS if k in entry}
+    if not any(k.startswith("zpu") for k in codes) or not any(k.startswith("zpd") for k in codes):
+        raise BenchError(f"the codes {entry} hold no pull-up or pull-down impedance code")
+    return codes
+
+
+def driver_netlist(workdir: Path, codes: dict, npre: int, npost: int) -> Path:
+    """Run circuits/top/driver.tcl for the corner's codes and the lane's FFE setting."""
+    if not DRIVER_TCL.is_file():
+        raise BenchError(f"driver netlister missing: {DRIVER_TCL}")
+    out = workdir / "driver.sp"
+    args = ["tclsh", str(DRIVER_TCL), "-out", str(out), "-kpre", str(npre), "-kpost", str(npost)]
+    for k, v in sorted(codes.items()):
+        args += [f"-{k}", str(v)]
+    p = subprocess.run(args, capture_output=True, text=True, cwd=ROOT)
+    if p.returncode != 0 or not out.is_file():
+        raise BenchError(f"driver.tcl failed: {p.stderr.strip()}")
+    return out
+
+
+# ---- decks ----------------------------------------------------------------------------------
+def lane_deck(workdir: Path, mode: str, header: Path, cells: Path, ser: Path, drv: Path | None,
+              chan: Path | None, stim: Path, stop: float) -> Path:
+    deck = workdir / f"{mode}.sp"
+    args = ["tclsh", str(LANE_TCL), "-out", str(deck), "-mode", mode, "-header", str(header),
+            "-cells", str(cells), "-serializer", str(ser), "-stim", str(stim), "-stop", fmt(stop),
+            "-rst_release", f"{RST_RELEASE:.6g}"]
+    if mode == "lane":
+        args += ["-driver", str(drv), "-channel", str(chan)]
+    p = subprocess.run(args, capture_output=True, text=True, cwd=ROOT)
+    if p.returncode != 0:
+        raise BenchError(f"lane.tcl failed: {p.stderr.strip()}")
+    return deck
+
+
+def flight_deck(workdir: Path, header: Path, chan: Path, vdd: float) -> Path:
+    """A step through one side of the channel into the far end's 50 ohm || 150 fF (written by lane.tcl)."""
+    deck = workdir / "flight.sp"
+    args = ["tclsh", str(LANE_TCL), "-out", str(deck), "-mode", "flight", "-header", str(header),
+            "-channel", str(chan), "-stop", fmt(FLIGHT_RUN)]
+    p = subprocess.run(args, capture_output=True, text=True, cwd=ROOT)
+    if p.returncode != 0:
+        raise BenchError(f"lane.tcl failed: {p.stderr.strip()}")
+    return deck
+
+
+def write_stim(path: Path, lines: np.ndarray, edges: np.ndarray, vdd: float) -> None:
+    """48 PWL sources: cycle c's values from edges[c] + LOGIC_TCQ, LOGIC_EDGE ramps; before: cycle 0."""
+    if len(edges) < lines.shape[0]:
+        raise BenchError("fewer ck2g edges than stimulus cycles")
+    out = ["* d2g stimulus, written by benches/lane.py from pam4tx.prbs: line i = tap*16 + slot*2 + bit",
+           f"* launched at each ck2g rising edge + {LOGIC_TCQ * 1e12:.0f} ps, {LOGIC_EDGE * 1e12:.0f} ps edges"]
+    for i in range(48):
+        pts = [(0.0, lines[0, i])]
+        for c in range(1, lines.shape[0]):
+            if lines[c, i] != lines[c - 1, i]:
+                t0 = edges[c] + LOGIC_TCQ
+                pts += [(t0, lines[c - 1, i]), (t0 + LOGIC_EDGE, lines[c, i])]
+        body = " ".join(f"{fmt(t)} {vdd * b:g}" for t, b in pts)
+        words = body.split()
+        rows = [" ".join(words[j:j + 16]) for j in range(0, len(words), 16)]
+        out.append(f"Vd2g{i} d2g_src{i} 0 PWL(" + "\n+ ".join(rows) + ")")
+    path.write_text("\n".join(out) + "\n")
+
+
+def rising_edges(t, v, level, after=0.0):
+    """Times where v rises through level (linear interpolation), after `after`."""
+    s = v - level
+    i = np.flatnonzero((s[:-1] < 0) & (s[1:] >= 0))
+    te = t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
+    return te[te > after]
+
+
+def ck2g_edges(workdir: Path, vdd: float, n_total: int) -> np.ndarray:
+    t, (ck2g, _ck0) = spice.read_wrdata(workdir / "ck2g.txt", ncols=2)
+    e = rising_edges(t, ck2g, vdd / 2, RST_RELEASE)
+    if e.size < 3:
+        raise BenchError(f"ck2g rose {e.size} times after rstb's release in {CLOCK_RUN * 1e9:.1f} ns; "
+                         "the divider does not run")
+    per = np.diff(e)
+    if np.any(np.abs(per - CK2G_PERIOD) > 3e-12):
+        raise BenchError(f"ck2g periods after release {np.round(per * 1e12, 1)} ps, not 500 ps")
+    return np.concatenate([e, e[-1] + CK2G_PERIOD * np.arange(1, n_total - e.size + 1)])
+
+
+def flight_time(workdir: Path) -> float:
+    t, (vin, vout) = spice.read_wrdata(workdir / "flight.txt", ncols=2)
+    half = 0.5 * vout[-1]
+    if not half > 0.05 * vin.max():
+        raise BenchError("the channel passes no step (far end under 5 % of the source)")
+    ti = rising_edges(t, vin, 0.5 * vin[-1])
+    to = rising_edges(t, vout, half)
+    if ti.size < 1 or to.size < 1:
+        raise BenchError("no 50 % crossing in the flight run")
+    return float(to[0] - ti[0])
+
+
+# ---- main -----------------------------------------------------------------------------------
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--wire-scale", type=float, default=None)
+    ap.add_argument("--pre", type=int, default=2, help="pre-cursor units of the lane's FFE setting")
+    ap.add_argument("--post", type=int, default=14, help="post-cursor units of the lane's FFE setting")
+    ap.add_argument("--codes", default=str(CODES), help="driver codes per corner (TOML)")
+    ap.add_argument("--standin", default="", help="test only: serializer,driver stand-ins")
+    ap.add_argument("--deck-only", action="store_true", help="write the lane deck (runs the clock run)")
+    ap.add_argument("--measure-only", action="store_true",
+                    help="measure the outputs already in the run folder again (no simulation)")
+    ap.add_argument("--dir", default=None, help="run folder (default build/lane/<corner>)")
+    a = ap.parse_args(argv)
+    t_wall = time.time()
+
+    env = spice.signoff_env()
+    standins = {s for s in a.standin.split(",") if s}
+    if standins - {"serializer", "driver"}:
+        raise BenchError(f"unknown stand-in {standins}")
+    if env and standins:
+        raise BenchError("stand-ins are test parts and are refused under signoff")
+    corner = env["corner"] if env else a.corner
+    if env:
+        vdd = env["vdd"]
+        workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/lane" / corner)
+        wire = env["wire_scale"]
+    else:
+        over = {} if a.wire_scale is None else {"wire_scale": a.wire_scale}
+        p = spice.corner_params(corner, **over)
+        vdd, wire = p["vdd"], p["wire_scale"]
+        sub = corner if wire == 1.0 else f"{corner}_wires{wire:g}"
+        workdir = Path(a.dir) if a.dir else ROOT / "build/lane" / sub
+    workdir.mkdir(parents=True, exist_ok=True)
+    workdir = workdir.resolve()
+    cells = ([] if "serializer" in standins else SER_CELLS) + ([] if "driver" in standins else DRV_CELLS)
+    over = {} if (env or a.wire_scale is None) else {"wire_scale": a.wire_scale}
+    header, cellnet = spice.header_and_cells(workdir, corner, cells=cells, **over)
+
+    st = {}
+    for name in standins:
+        st[name] = workdir / f"standin_{name}.sp"
+        st[name].write_text(standin_text({name}, a.pre, a.post))
+    ser = st.get("serializer", SERIALIZER)
+    if not ser.is_file():
+        raise BenchError(f"serialiser missing: {ser}")
+    if "driver" in standins:
+        codes = {"pre": a.pre, "post": a.post}
+        drv = st["driver"]
+    else:
+        codes = driver_codes(read_codes(corner, Path(a.codes)))
+        drv = driver_netlist(workdir, codes, a.pre, a.post)
+    if not CHANNEL.is_file():
+        raise BenchError(f"channel missing: {CHANNEL}")
+
+    # 1. clock run: ck2g edges after release, d2g held idle
+    idle = prbs.idle_lines()[None, :]
+    stim0 = workdir / "stim_idle.sp"
+    write_stim(stim0, idle, np.array([0.0]), vdd)
+    clock = lane_deck(workdir, "clock", header, cellnet, ser, None, None, stim0, CLOCK_RUN)
+    if not a.measure_only:
+        spice.run(clock, workdir)
+
+    # 2. flight through the channel
+    fdeck = flight_deck(workdir, header, CHANNEL, vdd)
+    if not a.measure_only:
+        spice.run(fdeck, workdir)
+    flight = flight_time(workdir)
+
+    # 3. the lane
+    n_probe = 64
+    edges = ck2g_edges(workdir, vdd, n_probe)
+    t_launch = edges[LAUNCH_EDGE]
+    stop = t_launch + PIPELINE + (len(prbs.RUN_IN) + N_COMPARE) * UI + flight + MARGIN
+    n_cyc = int(np.ceil((stop - edges[0]) / CK2G_PERIOD)) + 2
+    edges = ck2g_edges(workdir, vdd, n_cyc)
+    n_idle = prbs.SLOTS * LAUNCH_EDGE
+    stream, first = prbs.lane_stream(n_idle, prbs.SLOTS * n_cyc - n_idle - len(prbs.RUN_IN))
+    lines = prbs.d2g_cycles(stream)
+    stim = workdir / "stim.sp"
+    if a.measure_only:
+        stim = workdir / "stim_check.sp"
+    write_stim(stim, lines, edges, vdd)
+    if a.measure_only and stim.read_text() != (workdir / "stim.sp").read_text():
+        raise BenchError("the run folder's stimulus differs from the one this bench would write")
+    deck = workdir / "lane.sp" if a.measure_only else \
+        lane_deck(workdir, "lane", header, cellnet, ser, drv, CHANNEL, stim, stop)
+    kind = "stand-ins " + "+".join(sorted(standins)) if standins else "schematic"
+    print(f"lane_deck = {deck}")
+    print(f"kind = {kind}")
+    if a.deck_only:
+        return 0
+    t_sim = time.time()
+    if not a.measure_only:
+        spice.run(deck, workdir)
+    t_sim = time.time() - t_sim
+
+    # the lane's own ck2g must rise where the clock run said (the stimulus is timed on those edges)
+    tc, (ck,) = spice.read_wrdata(workdir / "ck2g_lane.txt", ncols=1)
+    seen = rising_edges(tc, ck, vdd / 2, RST_RELEASE)
+    n = min(seen.size, edges.size)
+    if n < 3 or np.max(np.abs(seen[:n] - edges[:n])) > 3e-12:
+        raise BenchError("the lane's ck2g edges differ from the clock run's by more than 3 ps")
+    t, (vp, vn) = spice.read_wrdata(workdir / "far.txt", ncols=2)
+    tp, (pp, pn) = spice.read_wrdata(workdir / "pads.txt", ncols=2)
+    ts, (vs, isup) = spice.read_wrdata(workdir / "supply.txt", ncols=2)
+    e = eye.measure(t, vp - vn, UI, stream, first, n_max=N_COMPARE, min_symbols=N_COMPARE)
+    pad_delay = eye.find_delay(tp, pp - pn, UI, stream, first)
+    # ngspice's source current flows into its + node: the power delivered is -v * i
+    epb = eye.energy_pj_per_bit(ts, -vs * isup, pad_delay + first * UI, UI, N_COMPARE)
+    bits = 2 * e.symbols_compared
+    title = f"lane bench, {corner}, {kind}, {bits} bits"
+    png = eye.plot_eye(e, t, vp - vn, workdir / "eye.png", title)
+
+    print(f"corner = {corner}")
+    print(f"wire_scale = {wire:g}")
+    print("codes = " + " ".join(f"{k}={v}" for k, v in sorted(codes.items())))
+    print(f"ffe_pre_units = {a.pre}")
+    print(f"ffe_post_units = {a.post}")
+    print(f"symbol_errors = {e.symbol_errors}")
+    print(f"symbols_compared = {e.symbols_compared}")
+    print(f"eye_height_min_mv = {e.eye_height_min_mv:.2f}")
+    print(f"eye_width_min_ui = {e.eye_width_min_ui:.3f}")
+    print(f"energy_pj_per_bit = {epb:.4f}")
+    print(f"bits_simulated = {bits}")
+    print("eye_heights_mv = " + " ".join(f"{h:.2f}" for h in e.heights_mv))
+    print("eye_widths_ui = " + " ".join(f"{w:.3f}" for w in e.widths_ui))
+    print("thresholds_mv = " + " ".join(f"{1e3 * x:.2f}" for x in e.thresholds_v))
+    print(f"level_means_mv = " + " ".join(f"{1e3 * x:.2f}" for x in e.level_means_v))
+    print(f"far_end_delay_ns = {e.delay_s * 1e9:.4f}")
+    print(f"pad_delay_ns = {pad_delay * 1e9:.4f}")
+    print(f"channel_flight_ns = {flight * 1e9:.4f}")
+    print(f"slicer_phase_ui = {e.phase_ui:.3f}")
+    print(f"sim_stop_ns = {stop * 1e9:.3f}")
+    if a.measure_only:
+        print("measure_only = 1 (outputs of an earlier run measured again)")
+    else:
+        print(f"lane_run_wall_s = {t_sim:.0f}")
+    print(f"bench_wall_s = {time.time() - t_wall:.0f}")
+    print(f"eye_png = {png}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, spice.SimError, eye.EyeError) as err:
+        print(f"lane: FAILED: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,165 @@
+# lane.tcl: the lane deck -- serialiser, driver, pads and channel, with the bench's sources and loads.
+#
+# Wiring only: it includes the corner header, the cells netlist, circuits/top/serializer.sp, the driver
+# netlist that circuits/top/driver.tcl wrote for the corner's codes, and model/spice/channel_10db.sp,
+# and adds the bench around them:
+#   - vdd_tx: its own source (0 -> vdd in 50 ps at start-up, then DC), the supply of every IP block
+#     (its current is the IP's energy); vdd_bench: the logic's launch drivers and clock pins, the same.
+#   - four 4 GHz quarter phases CK0/90/180/270 from PULSE sources (15 ps edges, 50 % duty at their
+#     midpoints; all low at t = 0, CK0's first rise at 100 ps) through 50 ohm into the serialiser;
+#   - rstb: a PWL with a 20 ps edge, released at -rst_release (seconds), through 200 ohm;
+#   - the 48 d2g lines: PWL sources (the stimulus file written by benches/lane.py from pam4tx/prbs.py),
+#     each through 1 kOhm into a transistor inverter pair on vdd_bench (the logic's flop output) and the
+#     6 fF wire of circuits/wires.md into the serialiser;
+#   - ck2g and ck1g each load one inverter on vdd_bench (the logic's clock pin);
+#   - driver pads into channel_10db per side; far end 50 ohm per side to a common node (100 ohm
+#     differential) and 150 fF per side to ground (bench parts, not scaled with the IP's corners);
+#   - .tran 1p <stop>, and wrdata of the far end, the pads, the vdd_tx supply and ck2g.
+# Mode "clock" (the bench's first short run) leaves out the driver and channel: clocks, rstb, the
+# serialiser with its d2g drivers held at the stimulus file's values, and ck2g written out; each
+# serialiser output then carries the 6 fF of its wire to the pre-drivers.
+# Mode "flight" (the bench's second short run): a 20 ps step from a 50 ohm source into one side of the
+# channel, with the far end's 50 ohm and 150 fF; writes the source and far-end voltages.
+#
+# usage: tclsh lane.tcl -out deck.sp -header H -cells C -serializer S [-driver D -channel CH]
+#                       -stim STIM -stop 18n -rst_release 7.55e-10 [-mode lane|clock]
+#        tclsh lane.tcl -out deck.sp -mode flight -header H -channel CH -stop 12n
+
+proc die {msg} { puts stderr "lane.tcl: $msg"; exit 1 }
+
+array set opt {-mode lane -rst_release 7.55e-10 -driver "" -channel ""}
+foreach {k v} $argv {
+    if {![string match -* $k]} { die "bad argument $k" }
+    set opt($k) $v
+}
+if {$opt(-mode) ni {lane clock flight}} { die "mode must be lane, clock or flight" }
+if {$opt(-mode) eq "flight"} {
+    foreach k {-out -header -channel -stop} {
+        if {![info exists opt($k)]} { die "missing $k" }
+    }
+    foreach f [list $opt(-header) $opt(-channel)] {
+        if {![file isfile $f]} { die "no such file: $f" }
+    }
+    set fh [open $opt(-out) w]
+    puts $fh [join [list \
+        "* pam4tx channel flight (one side), written by circuits/top/lane.tcl" \
+        ".include [file normalize $opt(-header)]" \
+        ".include [file normalize $opt(-channel)]" \
+        "Vstep src 0 PWL(0 0 100p 0 120p {vdd/2})" \
+        "Rsrc src in 50" \
+        "Xch in far channel_10db" \
+        "Rfar far 0 50" \
+        "Cfar far 0 150f" \
+        ".tran 1p $opt(-stop)" \
+        ".control" "run" "wrdata flight.txt v(in) v(far)" ".endc" ".end"] "\n"]
+    close $fh
+    exit 0
+}
+foreach k {-out -header -cells -serializer -stim -stop} {
+    if {![info exists opt($k)]} { die "missing $k" }
+}
+set files [list $opt(-header) $opt(-cells) $opt(-serializer) $opt(-stim)]
+if {$opt(-mode) eq "lane"} {
+    if {$opt(-driver) eq "" || $opt(-channel) eq ""} { die "lane mode needs -driver and -channel" }
+    lappend files $opt(-driver) $opt(-channel)
+}
+foreach f $files {
+    if {![file isfile $f]} { die "no such file: $f" }
+}
+
+set d {}
+proc out {args} { global d; lappend d [join $args " "] }
+
+out "* pam4tx lane deck ($opt(-mode)), written by circuits/top/lane.tcl"
+out ".include [file normalize $opt(-header)]"
+out ".include [file normalize $opt(-cells)]"
+out ".include [file normalize $opt(-serializer)]"
+if {$opt(-mode) eq "lane"} {
+    out ".include [file normalize $opt(-driver)]"
+    out ".include [file normalize $opt(-channel)]"
+}
+out ".include [file normalize $opt(-stim)]"
+out ""
+out "* supplies: vdd_tx feeds the IP alone; vdd_bench the logic's stand-in drivers and clock pins. Both"
+out "* rise from 0 in 50 ps at start-up (an operating point with every node at 0, as the serialiser's"
+out "* own bench starts), then hold {vdd}; rstb clears the divider afterwards"
+out "Vvdd_tx vdd_tx 0 PWL(0 0 50p {vdd})"
+out "Vvdd_bench vdd_bench 0 PWL(0 0 50p {vdd})"
+out ""
+out "* quarter phases, 4 GHz: 15 ps edges, 110 ps flat top (50 % at the midpoints), 50 ohm source;"
+out "* all four low at t = 0 (a clean operating point), CK0's first rise at 100 ps (50 %), CK90 62.5 ps later ..."
+foreach {name k} {ck0 0 ck90 1 ck180 2 ck270 3} {
+    set td [format %.1fp [expr {100.0 + 62.5 * $k - 7.5}]]
+    out "V$name ${name}_src 0 PULSE(0 {vdd} $td 15p 15p 110p 250p)"
+    out "R$name ${name}_src $name 50"
+}
+out ""
+out "* rstb: low, then released with a 20 ps edge through 200 ohm"
+set tr [expr {double($opt(-rst_release))}]
+out "Vrstb rstb_src 0 PWL(0 0 [format %.4g $tr] 0 [format %.4g [expr {$tr + 20e-12}]] {vdd})"
+out "Rrstb rstb_src rstb 200"
+out ""
+out "* d2g: stimulus PWL -> 1 kOhm -> inverter pair (the logic's flop output, vdd_bench) -> 6 fF wire"
+for {set i 0} {$i < 48} {incr i} {
+    out "Rd2g$i d2g_src$i d2g_in$i 1k"
+    out "Nd2g_pa$i d2g_mid$i d2g_in$i vdd_bench vdd_bench pmos_lvt l=20n nfin=2 ; first stage: light load on the 1 kOhm"
+    out "Nd2g_na$i d2g_mid$i d2g_in$i 0 0 nmos_lvt l=20n nfin=2"
+    out "Nd2g_pb$i d2g$i d2g_mid$i vdd_bench vdd_bench pmos_lvt l=20n nfin=4 ; flop output: 6 fF wire in ~15 ps"
+    out "Nd2g_nb$i d2g$i d2g_mid$i 0 0 nmos_lvt l=20n nfin=3"
+    out "Cd2g_mid$i d2g_mid$i 0 {0.15f*cap_scale}"
+    out "Cd2g_w$i d2g$i 0 {6f*cap_scale} ; d2g wire, 30 um (circuits/wires.md)"
+}
+out ""
+set dl {}
+for {set i 47} {$i >= 0} {incr i -1} { lappend dl d2g$i }
+out "Xser [join $dl { }] ck0 ck90 ck180 ck270 rstb prem prel mainm mainl postm postl ck2g ck1g vdd_tx 0 serializer"
+out ""
+out "* the logic's clock pins on ck2g and ck1g: one inverter each (vdd_bench)"
+foreach c {ck2g ck1g} {
+    out "Nlg_p$c ${c}_lg $c vdd_bench vdd_bench pmos_lvt l=20n nfin=2"
+    out "Nlg_n$c ${c}_lg $c 0 0 nmos_lvt l=20n nfin=2"
+    out "Clg_$c ${c}_lg 0 {0.15f*cap_scale}"
+}
+out ""
+if {$opt(-mode) eq "lane"} {
+    out "Xdrv prem prel mainm mainl postm postl padp padn vdd_tx 0 driver"
+    out ""
+    out "* channel, one per side, and the far end: 50 ohm per side to a common node, 150 fF per side"
+    out "Xchp padp farp channel_10db"
+    out "Xchn padn farn channel_10db"
+    out "Rfarp farp farcm 50"
+    out "Rfarn farn farcm 50"
+    out "Cfarp farp 0 150f"
+    out "Cfarn farn 0 150f"
+} else {
+    out "* clock mode: serialiser outputs carry their wire to the pre-drivers only"
+    foreach s {prem prel mainm mainl postm postl} { out "Cw_$s $s 0 {6f*cap_scale}" }
+}
+out ""
+out "* operating point: straight to gmin stepping (the plain first Newton solve meets a singular matrix"
+out "* at zero bias on a d2g inverter's middle node, and recovers through gmin stepping anyway)"
+out ".option noopiter"
+out "* current and voltage tolerances: with the default abstol of 1 pA, below the numerical noise of ~2200"
+out "* ASAP7 devices many at Vds = 0, ngspice needs several times the Newton iterations a point (the"
+out "* serialiser's notes in docs/failures.md); 100 pA and 10 uV lie far below every current and level timed"
+out ".option abstol=1e-10 vntol=1e-5"
+out ".tran 1p $opt(-stop)"
+out ".control"
+if {$opt(-mode) eq "lane"} {
+    out "save v(farp) v(farn) v(padp) v(padn) v(vdd_tx) i(vvdd_tx) v(ck2g)"
+    out "run"
+    out "wrdata far.txt v(farp) v(farn)"
+    out "wrdata pads.txt v(padp) v(padn)"
+    out "wrdata supply.txt v(vdd_tx) i(vvdd_tx)"
+    out "wrdata ck2g_lane.txt v(ck2g)"
+} else {
+    out "save v(ck2g) v(ck0)"
+    out "run"
+    out "wrdata ck2g.txt v(ck2g) v(ck0)"
+}
+out ".endc"
+out ".end"
+
+set fh [open $opt(-out) w]
+puts $fh [join $d "\n"]
+close $fh

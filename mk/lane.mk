@@ -1,0 +1,26 @@
+# lane.mk: the lane bench (included by the Makefile).
+#   make lane        CORNER=tt: PRBS7 through the transistor lane and channel (benches/lane.py), figures
+#                    printed; at tt the eye plot goes to docs/plots/lane_eye_tt.png
+#   make lane-deck   write the corner's lane deck only (circuits/top/lane.tcl; the bench's short clock
+#                    run gives the ck2g edges that time the d2g stimulus)
+#   WIRE_SCALE=2     the doubled-wire study (build/lane/<corner>_wires2/)
+#   make lane-standin the bench on behavioural stand-ins (test parts), to prove its plumbing fast
+PYTHON ?= python3
+CORNER ?= tt
+LANE_ARGS = --corner $(CORNER) $(if $(WIRE_SCALE),--wire-scale $(WIRE_SCALE))
+
+.PHONY: lane lane-deck
+lane:
+	$(PYTHON) benches/lane.py $(LANE_ARGS)
+	@if [ "$(CORNER)" = tt ] && [ -z "$(WIRE_SCALE)" ]; then \
+	  mkdir -p docs/plots && cp build/lane/tt/eye.png docs/plots/lane_eye_tt.png && \
+	  echo "eye plot: docs/plots/lane_eye_tt.png"; fi
+
+lane-deck:
+	$(PYTHON) benches/lane.py $(LANE_ARGS) --deck-only
+
+# The bench's plumbing on behavioural stand-ins (tests/cases/standins.sp; never the landed lane):
+# about 1.5 minutes; figures printed as "stand-ins", not schematic.
+.PHONY: lane-standin
+lane-standin:
+	$(PYTHON) benches/lane.py --corner tt --standin serializer,driver --dir build/lane_standin/tt
