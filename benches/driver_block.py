@@ -95,8 +95,10 @@ class Bench:
             step[k] = 100 * max(nb)
         return table, found, step
 
-    def levels(self, codes: dict, name="lv", kpost=0, kpre=0):
+    def levels(self, codes: dict, name="lv", kpost=0, kpre=0, trim: str | None = None):
         opts = {"zpu_p": codes["pu_p"], "zpd_p": codes["pd_p"], "zpu_n": codes["pu_n"], "zpd_n": codes["pd_n"]}
+        if trim is not None:
+            opts["trim"] = trim
         vt0, vt1 = self.vdd / 2, self.vdd / 2 + DVT
         lv, zp, zn, vps, vns = [], [], [], [], []
         for lvl in ("m3", "m1", "p1", "p3"):
@@ -161,11 +163,17 @@ def main(argv=None) -> int:
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--table", action="store_true", help="also the R2 table (docs/driver_dc_table.md)")
     ap.add_argument("--codes-only", action="store_true", help="code search, levels and impedance only")
+    ap.add_argument("--trim-range", action="store_true",
+                    help="levels at the trim code's four extremes (second review of the plan, case 4)")
+    ap.add_argument("--zcode", type=int, default=None,
+                    help="impedance code for all four legs instead of the corner's first-cut codes (with --trim-range)")
     ap.add_argument("--lane-codes", action="store_true",
                     help="code search at the five corners, one after another -> benches/lane_codes.toml")
     a = ap.parse_args(argv)
     if a.lane_codes:
         return lane_codes()
+    if a.trim_range:
+        return trim_range(a.corner, a.zcode)
     wd = Path(__import__("os").environ.get("SIGNOFF_DIR") or ROOT / "build" / "driver_block" / a.corner)
     t0 = time.time()
     try:
@@ -225,6 +233,47 @@ def main(argv=None) -> int:
 
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+
+
+def trim_range(corner: str, zcode: int | None) -> int:
+    """Levels at the trim extremes: inner (ti) and outer (to) each +-16 quarter units alone.
+
+    Prints each shift of the inner and outer levels as a percentage of the neutral level step
+    (differential), the figure that the plan asks to reach +-8 % (the second review of the plan found
+    that two units of trim give only +-5 %; the driver has four).
+    """
+    env = spice.signoff_env()
+    if env:
+        corner = env["corner"]
+    wd = Path(__import__("os").environ.get("SIGNOFF_DIR") or ROOT / "build" / "driver_trim" / corner)
+    try:
+        b = Bench(corner, wd)
+        if zcode is not None:
+            codes = {k: zcode for k in ("pu_p", "pd_p", "pu_n", "pd_n")}
+        else:
+            # the corner's first-cut impedance codes (benches/lane_codes.toml, made by make driver-codes)
+            with open(ROOT / "benches" / "lane_codes.toml", "rb") as f:
+                entry = __import__("tomllib").load(f)[corner]
+            codes = {"pu_p": entry["zpu_p"], "pd_p": entry["zpd_p"], "pu_n": entry["zpu_n"], "pd_n": entry["zpd_n"]}
+        lv0 = b.levels(codes, name="t0", trim="0,0")[0]
+        step = (lv0[3] - lv0[0]) / 3
+        print(f"corner = {corner}")
+        print("codes = " + " ".join(f"{k}={v}" for k, v in codes.items()))
+        print(f"level_step_mv = {1e3 * step:.2f}")
+        worst = []
+        for ti, to in ((16, 0), (-16, 0), (0, 16), (0, -16)):
+            lv = b.levels(codes, name=f"t{ti:+d}_{to:+d}", trim=f"{ti},{to}")[0]
+            inner = ((lv[2] - lv[1]) - (lv0[2] - lv0[1])) / 2 / step * 100
+            outer = ((lv[3] - lv[0]) - (lv0[3] - lv0[0])) / 2 / step * 100
+            tag = f"ti{ti:+d}_to{to:+d}".replace("+", "p").replace("-", "m")
+            print(f"{tag}_inner_shift_pct = {inner:.2f}")
+            print(f"{tag}_outer_shift_pct = {outer:.2f}")
+            worst.append(abs(inner) if ti else abs(outer))
+        print(f"trim_range_min_pct = {min(worst):.2f}")
+    except (spice.SimError, ValueError, RuntimeError) as e:
+        print(f"driver_block: FAILED: {e}", file=sys.stderr)
+        return 1
+    return 0
 
 
 def _corner_codes(c):

@@ -320,7 +320,10 @@ def main(argv=None) -> int:
     # ngspice's source current flows into its + node: the power delivered is -v * i
     epb = eye.energy_pj_per_bit(ts, -vs * isup, pad_delay + first * UI, UI, N_COMPARE)
     bits = 2 * e.symbols_compared
-    title = f"lane bench, {corner}, {kind}, {bits} bits"
+    # bits that left the pads in the simulated time, from the run-in on (the rest of the PRBS goes on
+    # through the cable's flight); only the compared ones are judged
+    sent = 2 * int((stop - pad_delay) / UI - (first - len(prbs.RUN_IN)))
+    title = f"lane bench, {corner}, {kind}, {bits} bits compared"
     png = eye.plot_eye(e, t, vp - vn, workdir / "eye.png", title)
 
     print(f"corner = {corner}")
@@ -333,7 +336,8 @@ def main(argv=None) -> int:
     print(f"eye_height_min_mv = {e.eye_height_min_mv:.2f}")
     print(f"eye_width_min_ui = {e.eye_width_min_ui:.3f}")
     print(f"energy_pj_per_bit = {epb:.4f}")
-    print(f"bits_simulated = {bits}")
+    print(f"bits_compared = {bits}")
+    print(f"bits_simulated = {sent}")
     print("eye_heights_mv = " + " ".join(f"{h:.2f}" for h in e.heights_mv))
     print("eye_widths_ui = " + " ".join(f"{w:.3f}" for w in e.widths_ui))
     print("thresholds_mv = " + " ".join(f"{1e3 * x:.2f}" for x in e.thresholds_v))

@@ -50,7 +50,10 @@ two units span +-5.8 mV, +-5 %, short of the +-8 % that the plan promises.
 Status: fixed in the driver: 56 tap units (28 always main, 18 main or post, 10 main or pre) and four
 units of trim. Because each segment chooses M, L, not M or not L, the reachable shifts satisfy
 abs(da) + abs(db) <= 4 units, which gives the inner and the outer levels +-2 units each, +-10 % of a
-level step, independently, in eighth-unit steps.
+level step, independently, in eighth-unit steps. Run: the driver's DC levels at the four trim extremes
+at typical (benches/driver_block.py --trim-range, schematic) moved the inner levels +-10.84 % and the
+outer +-10.79 % of a level step, each with the other set unmoved; the project row ``trim_range``
+(>= 8 %, the `trim` bench) holds it at every corner.
 
 5. No check times the routed logic's d2g outputs against the half-cycle capture
 -------------------------------------------------------------------------------

@@ -28,3 +28,8 @@ driver-dc-table:
 
 driver-codes:  ## JOBS=N runs N corners at once, each in its own run folder
 	JOBS=$(or $(JOBS),1) $(PYTHON) benches/driver_block.py --lane-codes
+
+# The trim's reach at $(CORNER): levels at the four trim extremes (the sign-off's `trim` bench).
+.PHONY: driver-trim
+driver-trim:
+	$(PYTHON) benches/driver_block.py --corner $(CORNER) --trim-range

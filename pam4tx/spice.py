@@ -124,13 +124,34 @@ def run(deck: Path, workdir: Path, timeout_s: float = 3600, may_fail: tuple[str,
     (workdir / (Path(deck).stem + ".log")).write_text(log)
     if proc.returncode != 0:
         raise SimError(f"ngspice exited {proc.returncode} on {deck}; see {workdir}")
-    for line in log.splitlines():
-        low = line.lower()
-        if any(re.search(p, low) for p in ERROR_PATTERNS):
-            if any(m.lower() in low for m in may_fail):
-                continue
-            raise SimError(f"ngspice reported a failure on {deck}: {line.strip()}")
+    bad = log_failures(log, may_fail)
+    if bad:
+        raise SimError(f"ngspice reported a failure on {deck}: {bad[0]}")
     return log
+
+
+def log_failures(log: str, may_fail: tuple[str, ...] = ()) -> list[str]:
+    """The lines of an ngspice log that say a run failed.
+
+    A "singular matrix" warning met while ngspice steps gmin or sources for the operating point is no
+    failure when that stepping then completes (the point was found); anywhere else it is one.
+    """
+    lines = log.splitlines()
+    out = []
+    for i, line in enumerate(lines):
+        low = line.lower()
+        if not any(re.search(p, low) for p in ERROR_PATTERNS):
+            continue
+        if any(m.lower() in low for m in may_fail):
+            continue
+        if "singular matrix" in low and "warning" in low:
+            rest = [x.lower() for x in lines[i + 1:]]
+            done = next((j for j, x in enumerate(rest) if "stepping completed" in x), None)
+            failed = next((j for j, x in enumerate(rest) if "failed" in x or "error" in x), None)
+            if done is not None and (failed is None or done < failed):
+                continue
+        out.append(line.strip())
+    return out
 
 
 def read_wrdata(path: Path, ncols: int | None = None):
