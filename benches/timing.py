@@ -42,6 +42,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from pam4tx import spice, timing  # noqa: E402
+from pam4tx.prbs import prbs7_bits  # noqa: E402
 
 TOP = ROOT / "circuits" / "top" / "serializer.sp"
 CELLS = ["clkbuf", "clkdiv", "ser21", "mux4"]
@@ -59,20 +60,11 @@ LOADS = {"prem": 14e-15, "prel": 14e-15, "mainm": 37e-15, "mainl": 37e-15,
          "postm": 14e-15, "postl": 14e-15}
 
 
-def prbs7(n: int, seed: int = 0x5A) -> np.ndarray:
-    """x^7 + x^6 + 1, fixed seed."""
-    s = seed & 0x7F
-    out = np.zeros(n, dtype=int)
-    for i in range(n):
-        b = ((s >> 6) ^ (s >> 5)) & 1
-        s = ((s << 1) | b) & 0x7F
-        out[i] = b
-    return out
 
 
 def words(nwords: int) -> np.ndarray:
     """words[k, line]: word 0 is held before reset, words 1..nwords are launched on R_1..R_n."""
-    seq = prbs7(127)
+    seq = prbs7_bits(127, 0x5A).astype(int)   # x^7 + x^6 + 1, fixed seed
     w = np.zeros((nwords + 1, 48), dtype=int)
     for k in range(1, nwords + 1):
         for n in range(48):

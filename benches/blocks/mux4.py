@@ -14,22 +14,16 @@ from pathlib import Path
 import numpy as np
 
 from serializer_common import PRELUDE, PERIOD, T_CK0, UI, EDGE, main, phase_sources, power_uw, run, setup, edge_time, timing
+from pam4tx.prbs import prbs7_bits  # noqa: E402 (serializer_common puts the project on sys.path)
 
 NSYM = 48
 
 
-def prbs7(n, seed=0x3C):
-    s, out = seed, []
-    for _ in range(n):
-        b = ((s >> 6) ^ (s >> 5)) & 1
-        s = ((s << 1) | b) & 0x7F
-        out.append(b)
-    return np.array(out)
 
 
 def bench(corner: str) -> int:
     work, hdr, net, vdd = setup("mux4", corner, ["clkbuf", "mux4"])
-    bits = prbs7(NSYM)
+    bits = prbs7_bits(NSYM, 0x3C).astype(int)
     t_first = T_CK0 + 3 * PERIOD          # CK0 rise (raw) of symbol 0
     L = [f".include {hdr}", f".include {net}", "* mux4 block bench (benches/blocks/mux4.py)",
          *PRELUDE]

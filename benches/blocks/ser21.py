@@ -15,23 +15,17 @@ from pathlib import Path
 import numpy as np
 
 from serializer_common import PRELUDE, PERIOD, T_CK0, EDGE, main, phase_sources, power_uw, run, setup, timing
+from pam4tx.prbs import prbs7_bits  # noqa: E402 (serializer_common puts the project on sys.path)
 
 NW = 4
 T_REL = T_CK0 + 1.5 * PERIOD + 40e-12
 
 
-def prbs7(n, seed=0x15):
-    s, out = seed, []
-    for _ in range(n):
-        b = ((s >> 6) ^ (s >> 5)) & 1
-        s = ((s << 1) | b) & 0x7F
-        out.append(b)
-    return np.array(out)
 
 
 def bench(corner: str) -> int:
     work, hdr, net, vdd = setup("ser21", corner, ["clkbuf", "clkdiv", "ser21", "mux4"])
-    bits = prbs7(4 * (NW + 1)).reshape(NW + 1, 4)     # per word: da0, db0, da2, db2
+    bits = prbs7_bits(4 * (NW + 1), 0x15).astype(int).reshape(NW + 1, 4)     # per word: da0, db0, da2, db2
     bits[0] = 1 - bits[1]
     r_raw = [T_CK0 + 2 * PERIOD + 2 * PERIOD * k for k in range(NW)]   # raw CK0 rises that make R_k
     L = [f".include {hdr}", f".include {net}", "* ser21 block bench (benches/blocks/ser21.py)",
