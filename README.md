@@ -36,12 +36,13 @@ replica and calibration selector, the model, the driver and model benches and th
 
 ## Results
 
-Figures from the schematic (transistors, ngspice 45, ASAP7 BSIM-CMG; no layout is extracted), run by
-hand on 2026-12-20 with `make lane CORNER=<corner>` (benches/lane.py; the same script is the sign-off's
-`lane` bench), FFE pre 2 / post 14 units, first-cut static impedance codes from `make driver-codes`
-(benches/lane_codes.toml), neutral trim. Each lane run compares 127 PRBS7 symbols (254 bits) after the
-run-in and cable flight, out of 480 bits sent through the pads in 16.95 ns of simulated time: a count of
-bits, not an error rate. The codes are not yet those of the calibration logic (not built).
+Figures from the schematic (transistors, ngspice 45, ASAP7 BSIM-CMG; no layout is extracted), made by
+the `lane` bench (benches/lane.py) in `signoff run signoff/pam4tx.toml` of CI on a clean clone,
+2026-12-20 (the same as `make lane CORNER=<corner>` by hand). FFE pre 2 / post 14 units, first-cut
+static impedance codes from `make driver-codes` (benches/lane_codes.toml), neutral trim. Each lane run
+compares 127 PRBS7 symbols (254 bits) after the run-in and cable flight, out of 480 bits sent through the
+pads in 16.95 ns of simulated time: a count of bits, not an error rate. The codes are not yet those of
+the calibration logic (not built).
 
 | figure (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -50,6 +51,7 @@ bits, not an error rate. The codes are not yet those of the calibration logic (n
 | smallest far-end eye width, UI (>= 0.25 at ss) | 0.324 | 0.314 | 0.312 | 0.329 | 0.328 |
 | energy retimer to pad, pJ/bit (<= 0.5 at tt) | 0.342 | 0.297 | 0.303 | 0.368 | 0.387 |
 | impedance codes PU/PD (first cut) | 27/27 | 40/39 | 42/41 | 14/14 | 15/15 |
+| study, all driver and pre-driver wires x2: smallest eye, mV | | 45.6 | 44.9 | | |
 
 Blocks and channel (schematic or model as marked; sign-off rows named where there is one):
 

@@ -18,7 +18,8 @@ those of the specification; a figure that is not a sign-off figure says so.
 
 ## Lane (PRBS through the transistor lane, pads and channel)
 
-Run by hand, 2026-12-20, `make lane CORNER=<corner>` (benches/lane.py), schematic; FFE pre 2 / post 14
+Run by hand, 2026-12-20, `make lane CORNER=<corner>` (benches/lane.py), schematic, and again by the
+sign-off's `lane` bench in CI (same figures within 0.05 mV); FFE pre 2 / post 14
 units; first-cut impedance codes (benches/lane_codes.toml); neutral trim. 127 PRBS7 symbols (254 bits)
 compared per corner; 480 bits leave the pads in 16.95 ns of simulated time. The transient has no noise
 and no jitter (ngspice's devices are silent in transient), so these are pattern eyes, not rates.
@@ -30,6 +31,11 @@ and no jitter (ngspice's devices are silent in transient), so these are pattern 
 | ss_hot | 0 / 127 | 52.0, 57.9, 45.9 | 0.312 | 0.303 | 1190 |
 | ff_cold | 0 / 127 | 61.7, 63.7, 55.3 | 0.329 | 0.368 | 2237 |
 | ff_hot | 0 / 127 | 62.4, 63.7, 55.4 | 0.328 | 0.387 | 1289 |
+
+Wire-load study (all driver and pre-driver wires doubled, `wire_scale` = 2, the sign-off's stretch rows
+at the slow corners): smallest eye 45.6 mV at ss_cold (47.2 with nominal wires) and 44.9 mV at ss_hot
+(45.9), widths 0.319 and 0.316 UI, no symbol error; RLM and impedance under doubled wires need the
+driver bench (not built).
 
 The lane runs of the ff corners above were made before the lane deck took `abstol = 1e-10` (a 4 ns
 piece of the ff_cold deck ran in 260 s with it, against more than 410 s for 3 ns without); the
