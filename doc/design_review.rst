@@ -53,7 +53,8 @@ abs(da) + abs(db) <= 4 units, which gives the inner and the outer levels +-2 uni
 level step, independently, in eighth-unit steps. Run: the driver's DC levels at the four trim extremes
 at typical (benches/driver_block.py --trim-range, schematic) moved the inner levels +-10.84 % and the
 outer +-10.79 % of a level step, each with the other set unmoved; the project row ``trim_range``
-(>= 8 %, the `trim` bench) holds it at every corner.
+(>= 8 %, the `trim` bench) holds it at every corner: 10.79, 10.70, 10.90, 10.36 and 10.18 % at tt,
+ss_cold, ss_hot, ff_cold and ff_hot in the sign-off run of CI.
 
 5. No check times the routed logic's d2g outputs against the half-cycle capture
 -------------------------------------------------------------------------------

@@ -66,7 +66,7 @@ Blocks and channel (schematic or model as marked; sign-off rows named where ther
 | post-cursor range / largest step | 8.93 dB / 0.83 dB | >= 7 / <= 1 | driver DC table at tt, schematic |
 | pre-cursor range / largest step | 3.83 dB / 0.47 dB | >= 3 / <= 1 | driver DC table at tt, schematic |
 | differential return loss to 8 GHz, with pad | 12.8 dB (tt) | >= 8 | driver block bench .ac, schematic |
-| level trim reach, inner and outer each alone | +-10.84 % / +-10.79 % of a level step (tt) | >= 8 % (project row `trim_range`) | `trim` bench (driver_block.py --trim-range), schematic |
+| level trim reach, inner and outer each alone, least of the two | 10.79 (tt) / 10.70 / 10.90 / 10.36 / 10.18 % of a level step | >= 8 % (project row `trim_range`) | `trim` bench in CI's sign-off, schematic, all five corners |
 | pad-node capacitance beside the 150 fF pad | 50 fF at 1 GHz, 40 fF at 8 GHz (tt) | <= 130 fF (driver's share <= 115) | driver block bench .ac, schematic |
 
 Not built yet, and so not met: the `driver` bench with calibration on the model and mismatch seeds
