@@ -62,6 +62,13 @@ LOADS = {"prem": 14e-15, "prel": 14e-15, "mainm": 37e-15, "mainl": 37e-15,
 
 
 
+
+def phase_source(ph: int) -> list[str]:
+    """One 4 GHz quarter phase from the bench: a PULSE with real edges through 50 ohm."""
+    td = T_CK0 + (ph // 90) * UI - EDGE / 2
+    return [f"Vck{ph} ck{ph}_src 0 PULSE(0 {{vdd}} {td:.4e} {EDGE:.1e} {EDGE:.1e} "
+            f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})", f"Rck{ph} ck{ph}_src ck{ph} 50"]
+
 def words(nwords: int) -> np.ndarray:
     """words[k, line]: word 0 is held before reset, words 1..nwords are launched on R_1..R_n."""
     seq = prbs7_bits(127, 0x5A).astype(int)   # x^7 + x^6 + 1, fixed seed
@@ -102,11 +109,8 @@ def deck_text(hdr: Path, net: Path, t_stop: float, wr: str, vectors: list[str],
          "Vtx vdd_tx 0 PWL(0 0 50p {vdd})", "Vbench vdd_bench 0 PWL(0 0 50p {vdd})",
          # default abstol (1 pA) makes ngspice take ~25 Newton iterations a point on ASAP7 (same file)
          ".option abstol=1e-10 vntol=1e-5"]
-    for k, ph in enumerate((0, 90, 180, 270)):
-        td = T_CK0 + k * UI - EDGE / 2
-        L.append(f"Vck{ph} ck{ph}_src 0 PULSE(0 {{vdd}} {td:.4e} {EDGE:.1e} {EDGE:.1e} "
-                 f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})")
-        L.append(f"Rck{ph} ck{ph}_src ck{ph} 50")
+    for ph in (0, 90, 180, 270):
+        L += phase_source(ph)
     L.append(f"Vrst rstb_src 0 PWL(0 0 {T_RELEASE - EDGE / 2:.4e} 0 {T_RELEASE + EDGE / 2:.4e} {{vdd}})")
     L.append("Rrst rstb_src rstb 200")
     # d2g drivers: PWL (the complement of the bit) into an inverter, standing for the logic's flops
@@ -145,11 +149,8 @@ def edges_deck(hdr: Path, net: Path, t_stop: float, wr: str) -> str:
     L = ["* timing bench, run 1: ck2g edges after reset (benches/timing.py)",
          f".include {hdr}", f".include {net}",
          "Vtx vdd_tx 0 PWL(0 0 50p {vdd})", ".option abstol=1e-10 vntol=1e-5"]
-    for k, ph in enumerate((0, 90, 180, 270)):
-        td = T_CK0 + k * UI - EDGE / 2
-        L.append(f"Vck{ph} ck{ph}_src 0 PULSE(0 {{vdd}} {td:.4e} {EDGE:.1e} {EDGE:.1e} "
-                 f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})")
-        L.append(f"Rck{ph} ck{ph}_src ck{ph} 50")
+    for ph in (0, 90, 180, 270):
+        L += phase_source(ph)
         L.append(f"xcb{ph} ck{ph} ckb{ph} vdd_tx 0 clkbuf")
         L.append(f"Cl_ckb{ph} ckb{ph} 0 {{(12f+8f)*cap_scale}}   ; wire + ~110 gate fins")
     L.append(f"Vrst rstb_src 0 PWL(0 0 {T_RELEASE - EDGE / 2:.4e} 0 {T_RELEASE + EDGE / 2:.4e} {{vdd}})")

@@ -134,20 +134,13 @@ if {$cpre > 0} {
     emit "Cb_prem prem vss {[format %.4g $cpre]f*cap_scale}"
     emit "Cb_prel prel vss {[format %.4g $cpre]f*cap_scale}"
 }
-proc codes_of {s} {
+# Code pins of side s, high bit first, bits hi..lo of each: the units take all six (5..0), the trim
+# segments the top three (5..3).
+proc codes_of {s {lo 0}} {
     set r {}
     foreach d {pu pd} {
         foreach pol {"" "_b"} {
-            for {set i 5} {$i >= 0} {incr i -1} { lappend r en_${d}${pol}_$s$i }
-        }
-    }
-    return [join $r { }]
-}
-proc topcodes_of {s} {
-    set r {}
-    foreach d {pu pd} {
-        foreach pol {"" "_b"} {
-            for {set i 5} {$i >= 3} {incr i -1} { lappend r en_${d}${pol}_$s$i }
+            for {set i 5} {$i >= $lo} {incr i -1} { lappend r en_${d}${pol}_$s$i }
         }
     }
     return [join $r { }]
@@ -177,7 +170,7 @@ foreach s {p n} {
         if {$s eq "n"} { set plus [expr {!$plus}] }
         set pos [expr {$plus ? "vdd" : "vss"}]; set posb [expr {$plus ? "vss" : "vdd"}]
         set mult [format %g [expr {$w / 8.0}]]
-        emit "Xt_${s}_[lindex $cname $c] mainm mainl $selm $sell $pos $posb [topcodes_of $s] out$s vdd vss sst_trim mult=$mult nseg=$nseg"
+        emit "Xt_${s}_[lindex $cname $c] mainm mainl $selm $sell $pos $posb [codes_of $s 3] out$s vdd vss sst_trim mult=$mult nseg=$nseg"
     }
 }
 emit "Xpad_p outp padp vdd vss pad"
