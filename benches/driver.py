@@ -176,13 +176,18 @@ def main(argv=None) -> int:
         say(f"{seed}.decisions", cal["decisions"])
         say(f"{seed}.cpu_seconds", f"{cpu_seconds() - t_seed:.0f}")
 
-    # FFE, return loss and the trim with data running, once a corner: no mismatch, at the first
-    # seed's codes. The wire-load study asks for RLM and impedance only, so these are left out there.
+    # return loss at every wire scale; FFE table and the trim with data running at nominal wires only,
+    # once a corner, no mismatch, at the first seed's codes
+    codes, trim = first_codes
+    rl = dl.return_loss(wd / "ac", header, cells, vdd, codes, trim, env["cap_scale"], extra)
+    say("rl_min_db", f"{rl['rl_min_db']:.2f}")
+    say("rl_min_at_ghz", f"{rl['rl_min_at_hz'] / 1e9:.2f}")
+    say("pad_node_cap_1g_ff", f"{1e15 * rl['pad_node_cap_1g_f']:.1f}")
+    say("pad_node_cap_8g_ff", f"{1e15 * rl['pad_node_cap_8g_f']:.1f}")
     if env["wire_scale"] != 1.0:
-        say("note", f"wire-load study at wire_scale {env['wire_scale']:g}: seeds {' '.join(seeds)}; FFE table, "
-                    "return loss and running trim not run (the study covers RLM and impedance)")
+        say("note", f"wire-load study at wire_scale {env['wire_scale']:g}: seeds {' '.join(seeds)}; FFE table "
+                    "and running trim not run (the study covers RLM, impedance and return loss)")
     else:
-        codes, trim = first_codes
         say("ffe_codes", f"zpu={codes['pu_p']} zpd={codes['pd_p']} trim_inner={trim[0]} trim_outer={trim[1]}")
         ffe = dl.ffe_table(wd / "ffe", header, cells, vdd, codes, trim, extra)
         post = [ffe["post"][k] for k in range(19)]
@@ -193,11 +198,6 @@ def main(argv=None) -> int:
         say("pre_step_max_db", f"{dd.steps_db(pre):.3f}")
         say("post_db", " ".join(f"{x:.3f}" for x in post))
         say("pre_db", " ".join(f"{x:.3f}" for x in pre))
-        rl = dl.return_loss(wd / "ac", header, cells, vdd, codes, trim, env["cap_scale"], extra)
-        say("rl_min_db", f"{rl['rl_min_db']:.2f}")
-        say("rl_min_at_ghz", f"{rl['rl_min_at_hz'] / 1e9:.2f}")
-        say("pad_node_cap_1g_ff", f"{1e15 * rl['pad_node_cap_1g_f']:.1f}")
-        say("pad_node_cap_8g_ff", f"{1e15 * rl['pad_node_cap_8g_f']:.1f}")
         # the trim with data running is shown once, at typical
         if corner == "tt":
             run = dl.running_trim(wd / "running", header, cells, vdd, codes, RUNNING_TRIM, extra=extra)

@@ -18,8 +18,10 @@ Three ngspice runs, one after another, all decks written by circuits/top/lane.tc
      (pam4tx.prbs), launched on each ck2g rising edge + LOGIC_TCQ, 20 ps edges; run for the run-in,
      127 symbols, the pipeline, the flight and a margin.
 Then pam4tx.eye measures the far end: delay found once from the known start (sought near the pads'
-delay plus the flight time), slicer at the middle eye's centre, three thresholds at the level means, errors over the 127 PRBS symbols; energy per bit from
-vdd_tx over one whole PRBS period (127 symbols) at the pads.
+delay plus the flight time), slicer at the middle eye's centre, three thresholds at the level means,
+errors over the 127 PRBS symbols. Energy per bit is taken over one whole PRBS period (127 symbols) at
+the pads from each group's own supply (clock buffers, divider and 2:1 stages, muxes, pre-drivers with
+the trim front ends, output stage with the pads) and the calibration path's, and in total.
 
 Before the lane, the bench calibrates as the part would (benches/lane_model.py): it measures the
 calibration path's block curves at its corner, lets the logic calibrate on the model's plant, takes the
@@ -78,6 +80,10 @@ STANDINS = ROOT / "tests/cases/standins.sp"
 SER_CELLS = ["clkbuf", "clkdiv", "ser21", "mux4"]
 DRV_CELLS = ["predrv", "sst_unit", "sst_trim", "pad"]
 CAL_CELLS = ["selector", "comparator", "refladder", "replica"]
+# the IP's block groups, each on its own supply in the lane deck (supply_<group>.txt); calpath is the
+# calibration path in mission mode, on the pads only when the bench calibrates
+SUPPLY_GROUPS = ("clock", "ser", "mux", "predrv", "out")
+CALPATH = "calpath"
 
 
 class BenchError(RuntimeError):
@@ -265,6 +271,29 @@ def flight_time(workdir: Path) -> float:
     return float(to[0] - ti[0])
 
 
+def energy_by_group(workdir: Path, groups, t_start: float, n_symbols: int = N_COMPARE) -> dict[str, float]:
+    """Energy per bit (pJ) of each group's supply over n_symbols from t_start, and under "total" that of
+    their summed power. Every group must deliver energy, and all must come from one run (one time grid).
+    """
+    out, total, grid = {}, None, None
+    for g in groups:
+        t, (v, i) = spice.read_wrdata(workdir / f"supply_{g}.txt", ncols=2)
+        if grid is None:
+            grid = t
+        elif t.shape != grid.shape or not np.array_equal(t, grid):
+            raise BenchError(f"supply_{g}.txt has another time grid than supply_{groups[0]}.txt")
+        # ngspice's source current flows into its + node: the power delivered is -v * i
+        p = -v * i
+        out[g] = eye.energy_pj_per_bit(t, p, t_start, UI, n_symbols)
+        if not out[g] > 0:
+            raise BenchError(f"supply {g} delivers {out[g]:.4g} pJ a bit: a current of the wrong sign or no load")
+        total = p if total is None else total + p
+    if grid is None:
+        raise BenchError("no supply groups to measure")
+    out["total"] = eye.energy_pj_per_bit(grid, total, t_start, UI, n_symbols)
+    return out
+
+
 def delay_near(t, v, stream, first: int, expect: float) -> float:
     """eye.find_delay with the known start sought within 8 UI of where symbol 0 is expected to start.
 
@@ -414,13 +443,12 @@ def main(argv=None) -> int:
         raise BenchError("the lane's ck2g edges differ from the clock run's by more than 3 ps")
     t, (vp, vn) = spice.read_wrdata(workdir / "far.txt", ncols=2)
     tp, (pp, pn) = spice.read_wrdata(workdir / "pads.txt", ncols=2)
-    ts, (vs, isup) = spice.read_wrdata(workdir / "supply.txt", ncols=2)
     # symbol 0 (the idle word) was launched on the first ck2g edge and leaves the mux4 SLOT0 later
     pad_delay = delay_near(tp, pp - pn, stream, first, edges[0] + SLOT0)
     e = eye.measure(t, vp - vn, UI, stream, first, delay=delay_near(t, vp - vn, stream, first, pad_delay + flight),
                     n_max=N_COMPARE, min_symbols=N_COMPARE)
-    # ngspice's source current flows into its + node: the power delivered is -v * i
-    epb = eye.energy_pj_per_bit(ts, -vs * isup, pad_delay + first * UI, UI, N_COMPARE)
+    groups = SUPPLY_GROUPS + ((CALPATH,) if padload is not None else ())
+    energy = energy_by_group(workdir, groups, pad_delay + first * UI, N_COMPARE)
     bits = 2 * e.symbols_compared
     # bits that left the pads in the simulated time, from the run-in on (the rest of the PRBS goes on
     # through the cable's flight); only the compared ones are judged
@@ -437,7 +465,12 @@ def main(argv=None) -> int:
     print(f"symbols_compared = {e.symbols_compared}")
     print(f"eye_height_min_mv = {e.eye_height_min_mv:.2f}")
     print(f"eye_width_min_ui = {e.eye_width_min_ui:.3f}")
-    print(f"energy_pj_per_bit = {epb:.4f}")
+    print(f"energy_pj_per_bit = {energy['total']:.4f}")
+    for g in SUPPLY_GROUPS:
+        print(f"energy_{g}_pj_per_bit = {energy[g]:.4f}")
+    print(f"energy_sum_pj_per_bit = {sum(energy[g] for g in SUPPLY_GROUPS):.4f}")
+    if CALPATH in energy:
+        print(f"energy_{CALPATH}_pj_per_bit = {energy[CALPATH]:.4f}")
     print(f"bits_compared = {bits}")
     print(f"bits_simulated = {sent}")
     if model is not None:

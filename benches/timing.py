@@ -132,8 +132,9 @@ def deck_text(hdr: Path, net: Path, t_stop: float, wr: str, vectors: list[str],
         L.append(f"Ndp{n} d2g{n} ds{n} vdd_bench vdd_bench pmos_lvt l=20n nfin=3")
         L.append(f"Ndn{n} d2g{n} ds{n} 0 0 nmos_lvt l=20n nfin=3")
     ports = " ".join(f"d2g{n}" for n in range(47, -1, -1))
+    # the serialiser's three supply groups on one source
     L.append(f"xser {ports} ck0 ck90 ck180 ck270 rstb prem prel mainm mainl postm postl ck2g ck1g "
-             "vdd_tx 0 serializer")
+             "vdd_tx vdd_tx vdd_tx 0 serializer")
     for o, c in LOADS.items():
         L.append(f"Cl_{o} {o} 0 {{{c:.3e}*cap_scale}}   ; stand-in for the predrv inputs of both sides")
     L.append("Cl_ck2g ck2g 0 {3f*cap_scale}   ; stand-in for the logic's clock input")

@@ -1,37 +1,39 @@
 * sst_trim: trim segment of one side, a static pick of M, L, not M or not L
 .subckt sst_trim mm ml selm sell pos posb en_pu5 en_pu4 en_pu3 en_pu_b5 en_pu_b4 en_pu_b3
-+ en_pd5 en_pd4 en_pd3 en_pd_b5 en_pd_b4 en_pd_b3 out vdd vss params: mult=1 nseg=1
++ en_pd5 en_pd4 en_pd3 en_pd_b5 en_pd_b4 en_pd_b3 out vdd_front vdd vss params: mult=1 nseg=1
+* the front end has its own supply, vdd_front, so that its energy is booked with the pre-drivers;
+* on chip vdd_front and vdd are the one vdd_tx
 * front end, one a segment (m = nseg)
 NA1 x mm na1 vss nmos_lvt l=20n nfin=2 m={nseg}
 NA2 na1 selm vss vss nmos_lvt l=20n nfin=2 m={nseg}
 NA3 x ml na2 vss nmos_lvt l=20n nfin=2 m={nseg}
 NA4 na2 sell vss vss nmos_lvt l=20n nfin=2 m={nseg}
-NA5 x mm pa1 vdd pmos_lvt l=20n nfin=2 m={nseg}
-NA6 x selm pa1 vdd pmos_lvt l=20n nfin=2 m={nseg}
-NA7 pa1 ml vdd vdd pmos_lvt l=20n nfin=2 m={nseg}
-NA8 pa1 sell vdd vdd pmos_lvt l=20n nfin=2 m={nseg}
+NA5 x mm pa1 vdd_front pmos_lvt l=20n nfin=2 m={nseg}
+NA6 x selm pa1 vdd_front pmos_lvt l=20n nfin=2 m={nseg}
+NA7 pa1 ml vdd_front vdd_front pmos_lvt l=20n nfin=2 m={nseg}
+NA8 pa1 sell vdd_front vdd_front pmos_lvt l=20n nfin=2 m={nseg}
 Cna1 na1 vss {0.15f*cap_scale*nseg}
 Cna2 na2 vss {0.15f*cap_scale*nseg}
 Cpa1 pa1 vss {0.15f*cap_scale*nseg}
 Cx x vss {0.15f*cap_scale*nseg}
 * polarity, pass gate (y1 = x) and matched inverter (y2 = !x)
-NT1 y1 vdd x vss nmos_lvt l=20n nfin=1 m={nseg}
-NT2 y1 vss x vdd pmos_lvt l=20n nfin=1 m={nseg}
-NI0p y2 x vdd vdd pmos_lvt l=20n nfin=1 m={nseg}
+NT1 y1 vdd_front x vss nmos_lvt l=20n nfin=1 m={nseg}
+NT2 y1 vss x vdd_front pmos_lvt l=20n nfin=1 m={nseg}
+NI0p y2 x vdd_front vdd_front pmos_lvt l=20n nfin=1 m={nseg}
 NI0n y2 x vss vss nmos_lvt l=20n nfin=1 m={nseg}
 Cy1 y1 vss {0.15f*cap_scale*nseg}
 Cy2 y2 vss {0.15f*cap_scale*nseg}
 * static pick, pos high takes y1 and the pad goes up on a 1
 NS1 w pos y1 vss nmos_lvt l=20n nfin=1 m={nseg}
-NS2 w posb y1 vdd pmos_lvt l=20n nfin=1 m={nseg}
+NS2 w posb y1 vdd_front pmos_lvt l=20n nfin=1 m={nseg}
 NS3 w posb y2 vss nmos_lvt l=20n nfin=1 m={nseg}
-NS4 w pos y2 vdd pmos_lvt l=20n nfin=1 m={nseg}
+NS4 w pos y2 vdd_front pmos_lvt l=20n nfin=1 m={nseg}
 Cw w vss {0.15f*cap_scale*nseg}
-NI1p z w vdd vdd pmos_lvt l=20n nfin=3 m={nseg}
+NI1p z w vdd_front vdd_front pmos_lvt l=20n nfin=3 m={nseg}
 NI1n z w vss vss nmos_lvt l=20n nfin=3 m={nseg}
 Cz z vss {0.15f*cap_scale*nseg}
 * sized for the 2-unit segment, ~8 fF
-NI2p d z vdd vdd pmos_lvt l=20n nfin=10 m={nseg}
+NI2p d z vdd_front vdd_front pmos_lvt l=20n nfin=10 m={nseg}
 NI2n d z vss vss nmos_lvt l=20n nfin=10 m={nseg}
 * data line wire, 5 um
 Cwd d vss {1.0f*cap_scale*wire_scale*nseg}

@@ -5,12 +5,12 @@
 #                     and the model's eyes
 #   make model-plot   the same at tt with the bathtub estimate -> doc/plots/bathtub_tt.png
 #   make model-test   pytest of the model, the step bench's measurements and RLM
-#   MODEL_PRE, MODEL_POST   the FFE setting of the lane-condition eye (the lane's pre 2 / post 14)
+#   MODEL_PRE, MODEL_POST   the FFE setting of the lane-condition eye (the lane's model-chosen pre 1 / post 15)
 #   LANE_MV           the lane's smallest eye at CORNER, to print the agreement figure
 PYTHON ?= python3
 CORNER ?= tt
-MODEL_PRE ?= 2
-MODEL_POST ?= 14
+MODEL_PRE ?= 1
+MODEL_POST ?= 15
 MODEL_ARGS = --model --pre $(MODEL_PRE) --post $(MODEL_POST) $(if $(LANE_MV),--lane-mv $(LANE_MV))
 
 .PHONY: model model-bench model-plot model-test

@@ -12,11 +12,12 @@ set phases {0 90 180 270}
 
 set ports {}
 for {set n 47} {$n >= 0} {incr n -1} { lappend ports d2g$n }
-lappend ports ck0 ck90 ck180 ck270 rstb prem prel mainm mainl postm postl ck2g ck1g vdd vss
+lappend ports ck0 ck90 ck180 ck270 rstb prem prel mainm mainl postm postl ck2g ck1g vdd_clock vdd_ser vdd_mux vss
 
 set title [string trim {
 * serializer: wiring of the serialiser, clkbuf x4, clkdiv, ser21 x24 and mux4 x6
 * written by scripts/serializer.tcl (make serializer-netlist), do not edit
+* supplies: vdd_clock clkbuf, vdd_ser clkdiv and ser21, vdd_mux mux4 (one vdd_tx on chip)
 }]
 set f_ports [join $ports " "]
 
@@ -24,11 +25,11 @@ puts $f $title
 puts $f ".subckt serializer $f_ports"
 puts $f "* clock buffers"
 foreach p $phases {
-    puts $f "xcb$p ck$p ckb$p vdd vss clkbuf"
+    puts $f "xcb$p ck$p ckb$p vdd_clock vss clkbuf"
     puts $f "Cw_ckb$p ckb$p vss {12f*cap_scale}"
 }
 puts $f "* divider"
-puts $f "xdiv ckb0 ckb180 rstb ck2g ck2g_b sel23 ck1g vdd vss clkdiv"
+puts $f "xdiv ckb0 ckb180 rstb ck2g ck2g_b sel23 ck1g vdd_ser vss clkdiv"
 puts $f "Cw_ck2g ck2g vss {16f*cap_scale}"
 puts $f "Cw_ck2g_b ck2g_b vss {16f*cap_scale}"
 puts $f "Cw_sel23 sel23 vss {8f*cap_scale}"
@@ -45,13 +46,13 @@ for {set t 0} {$t < 3} {incr t} {
             set db [expr {$t*16 + ($i+4)*2 + $bit}]
             set sel [expr {$i < 2 ? "ck2g" : "sel23"}]
             set ckret ckb[lindex $phases [expr {($i+2) % 4}]]
-            puts $f "xs${t}_${bit}_$i d2g$da d2g$db ck2g ck2g_b $sel $ckret q${t}_${bit}_$i vdd vss ser21\
+            puts $f "xs${t}_${bit}_$i d2g$da d2g$db ck2g ck2g_b $sel $ckret q${t}_${bit}_$i vdd_ser vss ser21\
  ; group $i: slots $i and [expr {$i+4}], select on $sel, retime on $ckret"
             puts $f "Cw_q${t}_${bit}_$i q${t}_${bit}_$i vss {2f*cap_scale}"
         }
         set wire [expr {$tap eq "main" ? "8f" : "6f"}]
         puts $f "xm${t}_$bit q${t}_${bit}_0 q${t}_${bit}_1 q${t}_${bit}_2 q${t}_${bit}_3 ckb0 ckb90 ckb180 ckb270\
- $tap$bn vdd vss mux4 drive=$drive($tap)"
+ $tap$bn vdd_mux vss mux4 drive=$drive($tap)"
         puts $f "Cw_$tap$bn $tap$bn vss {$wire*cap_scale*wire_scale}"
     }
 }

@@ -107,7 +107,15 @@ def test_lane_tcl_wires_the_bench_and_fails_on_missing_files(tmp_path):
             "-driver", f["drv"], "-channel", f["chan"], "-stim", f["stim"], "-stop", "16n")
     assert r.returncode == 0, r.stderr
     d = deck.read_text()
-    assert "Vvdd_tx vdd_tx 0 PWL(0 0 50p {vdd})" in d and "vdd_tx 0 serializer" in d and "vdd_tx 0 driver" in d
+    # one supply a block group, each feeding its group only and written to its own file
+    for g in lane.SUPPLY_GROUPS:
+        assert f"Vvdd_{g} vdd_{g} 0 PWL(0 0 50p {{vdd}})" in d
+        assert f"wrdata supply_{g}.txt v(vdd_{g}) i(vvdd_{g})" in d
+        assert f"i(vvdd_{g})" in re.search(r"^save .*$", d, re.M).group(0)
+    assert "ck2g ck1g vdd_clock vdd_ser vdd_mux 0 serializer" in d
+    assert "padp padn vdd_predrv vdd_out 0 driver" in d
+    assert not re.search(r"^[^*].*\bvdd_tx\b", d, re.M)     # no calibration path without -padload
+    assert not re.search(r"^wrdata supply\.txt", d, re.M)
     assert len(re.findall(r"^Rd2g\d+ d2g_src\d+ d2g_in\d+ 1k$", d, re.M)) == 48
     assert len(re.findall(r"^Nd2g_[pn]\d+ d2g\d+ d2g_in\d+ ", d, re.M)) == 48 * 2
     assert len(re.findall(r"^N\S+ .* (n|p)mos_lvt l=20n", d, re.M)) == 48 * 2 + 4
@@ -127,6 +135,91 @@ def test_lane_tcl_wires_the_bench_and_fails_on_missing_files(tmp_path):
     r = tcl("-out", deck, "-header", f["header"], "-cells", f["cells"], "-serializer", f["ser"],
             "-driver", f["drv"], "-channel", f["chan"], "-stim", f["stim"], "-stop", "16n")
     assert r.returncode != 0 and "no such file" in r.stderr
+
+
+def test_lane_tcl_puts_the_calibration_path_on_its_own_supply(tmp_path):
+    f = {}
+    for n in ("header", "cells", "ser", "drv", "chan", "stim", "padload"):
+        f[n] = tmp_path / f"{n}.sp"
+        f[n].write_text(f"* {n}\n")
+    deck = tmp_path / "lane.sp"
+    r = tcl("-out", deck, "-header", f["header"], "-cells", f["cells"], "-serializer", f["ser"],
+            "-driver", f["drv"], "-channel", f["chan"], "-stim", f["stim"], "-stop", "16n",
+            "-padload", f["padload"])
+    assert r.returncode == 0, r.stderr
+    d = deck.read_text()
+    assert "Vvdd_tx vdd_tx 0 PWL(0 0 50p {vdd})" in d
+    assert f"wrdata supply_{lane.CALPATH}.txt v(vdd_tx) i(vvdd_tx)" in d
+    sources = re.findall(r"^V(vdd_\w+) ", d, re.M)
+    assert sorted(sources) == sorted([f"vdd_{g}" for g in lane.SUPPLY_GROUPS] + ["vdd_tx", "vdd_bench"])
+
+
+def test_lane_tcl_clock_mode_has_the_serialiser_supplies_only(tmp_path):
+    f = {}
+    for n in ("header", "cells", "ser", "stim"):
+        f[n] = tmp_path / f"{n}.sp"
+        f[n].write_text(f"* {n}\n")
+    deck = tmp_path / "clock.sp"
+    r = tcl("-out", deck, "-mode", "clock", "-header", f["header"], "-cells", f["cells"], "-serializer",
+            f["ser"], "-stim", f["stim"], "-stop", "2n")
+    assert r.returncode == 0, r.stderr
+    d = deck.read_text()
+    assert sorted(re.findall(r"^V(vdd_\w+) ", d, re.M)) == ["vdd_bench", "vdd_clock", "vdd_mux", "vdd_ser"]
+    assert "vdd_clock vdd_ser vdd_mux 0 serializer" in d
+
+
+def supplies(path, t, watts, vdd=0.7):
+    """supply_<group>.txt files of constant supplies: each source's current flows into its + node."""
+    for g, w in watts.items():
+        wr(path / f"supply_{g}.txt", t, np.full_like(t, vdd), np.full_like(t, -w / vdd))
+
+
+def test_energy_by_group_known_constant_power(tmp_path):
+    t = np.arange(0, 12e-9, 2e-12)
+    watts = {"clock": 1.0e-3, "ser": 2.0e-3, "mux": 0.5e-3, "predrv": 3.0e-3, "out": 4.0e-3}
+    supplies(tmp_path, t, watts)
+    e = lane.energy_by_group(tmp_path, tuple(watts), 2e-9, 127)
+    # constant power P over 127 symbols of 2 bits at 62.5 ps: P * 31.25 ps a bit
+    for g, w in watts.items():
+        assert e[g] == pytest.approx(w * 31.25e-12 * 1e12, rel=1e-9), g
+    assert e["clock"] == pytest.approx(0.03125, rel=1e-9)
+    assert e["total"] == pytest.approx(sum(watts.values()) * 31.25, rel=1e-9)
+    assert e["total"] == pytest.approx(sum(e[g] for g in watts), rel=1e-12)
+
+
+def test_energy_by_group_window_is_the_prbs_period(tmp_path):
+    t = np.arange(0, 12e-9, 1e-12)
+    w = np.where((t >= 2e-9) & (t < 2e-9 + 127 * lane.UI), 2e-3, 50e-3)    # other power outside the window
+    wr(tmp_path / "supply_out.txt", t, np.full_like(t, 0.7), -w / 0.7)
+    e = lane.energy_by_group(tmp_path, ("out",), 2e-9, 127)
+    assert e["out"] == pytest.approx(2e-3 * 31.25, rel=2e-3)
+
+
+def test_energy_by_group_fails_on_a_swapped_sign(tmp_path):
+    t = np.arange(0, 12e-9, 2e-12)
+    supplies(tmp_path, t, {"clock": 1e-3, "ser": 2e-3})
+    wr(tmp_path / "supply_ser.txt", t, np.full_like(t, 0.7), np.full_like(t, 2e-3 / 0.7))   # sign swapped
+    with pytest.raises(lane.BenchError):
+        lane.energy_by_group(tmp_path, ("clock", "ser"), 2e-9, 127)
+    with pytest.raises(lane.BenchError):
+        lane.energy_by_group(tmp_path, ("ser", "clock"), 2e-9, 127)
+
+
+def test_energy_by_group_fails_on_a_missing_column_file_or_grid(tmp_path):
+    t = np.arange(0, 12e-9, 2e-12)
+    supplies(tmp_path, t, {"clock": 1e-3, "mux": 1e-3})
+    wr(tmp_path / "supply_mux.txt", t, np.full_like(t, 0.7))                 # the current column missing
+    with pytest.raises(lane.spice.SimError):
+        lane.energy_by_group(tmp_path, ("clock", "mux"), 2e-9, 127)
+    with pytest.raises(lane.spice.SimError):
+        lane.energy_by_group(tmp_path, ("clock", "predrv"), 2e-9, 127)      # no such file
+    supplies(tmp_path, t, {"mux": 1e-3})
+    supplies(tmp_path, t[::2], {"clock": 1e-3})                             # another run's grid
+    with pytest.raises(lane.BenchError):
+        lane.energy_by_group(tmp_path, ("clock", "mux"), 2e-9, 127)
+    supplies(tmp_path, t[t < 5e-9], {"clock": 1e-3})                        # ends inside the window
+    with pytest.raises(lane.eye.EyeError):
+        lane.energy_by_group(tmp_path, ("clock",), 2e-9, 127)
 
 
 def clock_sources(tmp_path):

@@ -48,6 +48,10 @@ def bench(corner: str) -> int:
     print(f"clkbuf_power_uw = {p:.0f}")
     ok = max(np.max(tr[1:]), np.max(tf[1:])) <= 15e-12
     print(f"clkbuf_edge_ok = {int(ok)}")
+    high = timing.delays_after(fout[fout > 0.4e-9], rout)
+    print(f"clkbuf_duty_cycle_pct = {100 * np.median(high) / PERIOD:.2f}")
+    print(f"clkbuf_dcd_ps = {(np.median(dfall) - np.median(drise)) * 1e12:.2f}   "
+          "(delay of the falling edge less that of the rising edge)")
     return 0 if ok else 1
 
 

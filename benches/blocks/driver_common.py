@@ -81,7 +81,7 @@ def deck_head(hdr: Path, cells: Path, drv: Path, title: str, rterm: float = 50.0
         "vtx vdd_tx 0 {vdd}", "vbench vdd_bench 0 {vdd}", "vterm vmid 0 {vdd/2}",
         *[f"v_{s} s_{s} 0 0\nr_{s} s_{s} i_{s} 100\nxb_{s} i_{s} {s} vdd_bench 0 bench_inv" for s in STREAMS],
         *[f"vc_{c} cs_{c} 0 0\nrc_{c} cs_{c} {c} 1k" for c in codes + trims],
-        f"xdrv {' '.join(STREAMS)} padp padn {' '.join(codes + trims)} vdd_tx 0 driver",
+        f"xdrv {' '.join(STREAMS)} padp padn {' '.join(codes + trims)} vdd_tx vdd_tx 0 driver",
         f"rlp padp vmid {rterm}", f"rln padn vmid {rterm}",
     ]
 

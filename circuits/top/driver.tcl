@@ -109,7 +109,9 @@ if {$trimnets eq "pins"} {
     emit "* trim ports, in order: [join $trimports { }]"
     append ports " [join $trimports { }]"
 }
-emit ".subckt driver $ports vdd vss"
+emit "* supplies: vdd_predrv the pre-drivers and the trim segments' front ends, vdd_out the legs and pads\
+ (one vdd_tx on chip)"
+emit ".subckt driver $ports vdd_predrv vdd_out vss"
 
 # code register outputs, static
 if {$codes eq "ties"} {
@@ -117,7 +119,7 @@ if {$codes eq "ties"} {
         foreach d {pu pd} {
             for {set i 5} {$i >= 0} {incr i -1} {
                 set bit [expr {($code($d,$s) >> $i) & 1}]
-                set t [expr {$bit ? "vdd" : "vss"}]; set tb [expr {$bit ? "vss" : "vdd"}]
+                set t [expr {$bit ? "vdd_out" : "vss"}]; set tb [expr {$bit ? "vss" : "vdd_out"}]
                 emit "Rtie_en_${d}_$s$i en_${d}_$s$i $t {10*res_scale}"
                 emit "Rtie_en_${d}_b_$s$i en_${d}_b_$s$i $tb {10*res_scale}"
             }
@@ -146,12 +148,12 @@ if {$cpre > 0} {
 }
 
 # units with the same tap select are one instance, mult = count
-foreach {cls n bm bl sel selb} [list main $nmain vss vss vdd vss post $kpost postm postl vss vdd pre $kpre prem prel vss vdd] {
+foreach {cls n bm bl sel selb} [list main $nmain vss vss vdd_predrv vss post $kpost postm postl vss vdd_predrv pre $kpre prem prel vss vdd_predrv] {
     if {$n == 0} { continue }
     emit "* $cls tap, $n units a side"
-    emit "Xpd_$cls mainm mainl $bm $bl $sel $selb pm_$cls pl_$cls nm_$cls nl_$cls vdd vss predrv mult=$n"
-    emit "Xu_p_$cls pm_$cls pl_$cls [join [codes_of p] { }] outp vdd vss sst_unit mult=$n"
-    emit "Xu_n_$cls nm_$cls nl_$cls [join [codes_of n] { }] outn vdd vss sst_unit mult=$n"
+    emit "Xpd_$cls mainm mainl $bm $bl $sel $selb pm_$cls pl_$cls nm_$cls nl_$cls vdd_predrv vss predrv mult=$n"
+    emit "Xu_p_$cls pm_$cls pl_$cls [join [codes_of p] { }] outp vdd_out vss sst_unit mult=$n"
+    emit "Xu_n_$cls nm_$cls nl_$cls [join [codes_of n] { }] outn vdd_out vss sst_unit mult=$n"
 }
 
 # Trim: with ties, segments of one choice are one instance (mult = their weight in units, nseg = their
@@ -163,7 +165,7 @@ foreach s {p n} {
         emit "* trim side [string toupper $s], six segments on pins"
         for {set i 0} {$i < 6} {incr i} {
             set mult [format %g [expr {[lindex $W $i] / 8.0}]]
-            emit "Xt_${s}_$i mainm mainl tselm_$s$i tsell_$s$i tpos_$s$i tposb_$s$i [join [codes_of $s 3] { }] out$s vdd vss sst_trim mult=$mult nseg=1"
+            emit "Xt_${s}_$i mainm mainl tselm_$s$i tsell_$s$i tpos_$s$i tposb_$s$i [join [codes_of $s 3] { }] out$s vdd_predrv vdd_out vss sst_trim mult=$mult nseg=1"
         }
         continue
     }
@@ -176,17 +178,17 @@ foreach s {p n} {
             if {[lindex $ch $i] == $c} { incr w [lindex $W $i]; incr nseg }
         }
         if {$nseg == 0} { continue }
-        set selm [expr {$c < 2 ? "vdd" : "vss"}]; set sell [expr {$c < 2 ? "vss" : "vdd"}]
+        set selm [expr {$c < 2 ? "vdd_predrv" : "vss"}]; set sell [expr {$c < 2 ? "vss" : "vdd_predrv"}]
         set plus [expr {$c % 2 == 0}]
         if {$s eq "n"} { set plus [expr {!$plus}] }
-        set pos [expr {$plus ? "vdd" : "vss"}]; set posb [expr {$plus ? "vss" : "vdd"}]
+        set pos [expr {$plus ? "vdd_predrv" : "vss"}]; set posb [expr {$plus ? "vss" : "vdd_predrv"}]
         set mult [format %g [expr {$w / 8.0}]]
-        emit "Xt_${s}_[lindex $cname $c] mainm mainl $selm $sell $pos $posb [join [codes_of $s 3] { }] out$s vdd vss sst_trim mult=$mult nseg=$nseg"
+        emit "Xt_${s}_[lindex $cname $c] mainm mainl $selm $sell $pos $posb [join [codes_of $s 3] { }] out$s vdd_predrv vdd_out vss sst_trim mult=$mult nseg=$nseg"
     }
 }
 
-emit "Xpad_p outp padp vdd vss pad"
-emit "Xpad_n outn padn vdd vss pad"
+emit "Xpad_p outp padp vdd_out vss pad"
+emit "Xpad_n outn padn vdd_out vss pad"
 emit ".ends driver"
 if {$out eq "-"} {
     puts [join $L "\n"]

@@ -3,8 +3,11 @@
 # Wiring only: it includes the corner header, the cells netlist, circuits/top/serializer.sp, the driver
 # netlist that circuits/top/driver.tcl wrote for the corner's codes, and model/spice/channel_10db.sp,
 # and adds the bench around them:
-#   - vdd_tx: its own source (0 -> vdd in 50 ps at start-up, then DC), the supply of every IP block
-#     (its current is the IP's energy); vdd_bench: the logic's launch drivers and clock pins, the same.
+#   - one source for each group of IP blocks (0 -> vdd in 50 ps at start-up, then DC), so that each
+#     group's energy is measured alone: vdd_clock (clkbuf), vdd_ser (clkdiv, ser21), vdd_mux (mux4),
+#     vdd_predrv (predrv, the trim segments' front ends), vdd_out (sst_unit, the trim legs, pads); with
+#     -padload, vdd_tx feeds the calibration path in mission mode; vdd_bench: the logic's launch
+#     drivers and clock pins, the same ramp.
 #   - four 4 GHz quarter phases CK0/90/180/270, trapezoids (15 ps edges, 50 % duty at their midpoints;
 #     all low at t = 0, CK0's first rise at 100 ps) through 50 ohm into the serialiser;
 #   - rstb: a PWL with a 20 ps edge, released at -rst_release (seconds), through 200 ohm;
@@ -14,7 +17,7 @@
 #   - ck2g and ck1g each load one inverter on vdd_bench (the logic's clock pin);
 #   - driver pads into channel_10db per side; far end 50 ohm per side to a common node (100 ohm
 #     differential) and 150 fF per side to ground (bench parts, not scaled with the IP's corners);
-#   - .tran 1p <stop> 0 2p, and wrdata of the far end, the pads, the vdd_tx supply and ck2g.
+#   - .tran 1p <stop> 0 2p, and wrdata of the far end, the pads, each supply (supply_<group>.txt) and ck2g.
 # Mode "clock" (the bench's first short run) leaves out the driver and channel: clocks, rstb, the
 # serialiser with its d2g drivers held at the stimulus file's values, and ck2g written out; each
 # serialiser output then carries the 6 fF of its wire to the pre-drivers.
@@ -84,10 +87,19 @@ if {$opt(-mode) eq "lane"} {
 }
 out ".include [file normalize $opt(-stim)]"
 out ""
-out "* supplies: vdd_tx feeds the IP alone; vdd_bench the logic's launch drivers and clock pins. Both"
-out "* rise from 0 in 50 ps at start-up (an operating point with every node at 0, as the serialiser's"
-out "* own bench starts), then hold {vdd}; rstb clears the divider afterwards"
-out "Vvdd_tx vdd_tx 0 PWL(0 0 50p {vdd})"
+# supply groups and their nets; the driver's two and the calibration path's only where they are in the deck
+set supplies {clock vdd_clock ser vdd_ser mux vdd_mux}
+if {$opt(-mode) eq "lane"} {
+    lappend supplies predrv vdd_predrv out vdd_out
+    if {$opt(-padload) ne ""} { lappend supplies calpath vdd_tx }
+}
+out "* supplies, one a group of IP blocks so that each group's energy is measured alone: vdd_clock clkbuf,"
+out "* vdd_ser clkdiv and ser21, vdd_mux mux4, vdd_predrv predrv and the trim segments' front ends, vdd_out"
+out "* sst_unit, the trim legs and the pads, vdd_tx the calibration path in mission mode; vdd_bench the"
+out "* logic's launch drivers and clock pins. All rise from 0 in 50 ps at start-up (an operating point with"
+out "* every node at 0, as the serialiser's own bench starts), then hold {vdd}; rstb clears the divider"
+out "* afterwards"
+foreach {group net} $supplies { out "V$net $net 0 PWL(0 0 50p {vdd})" }
 out "Vvdd_bench vdd_bench 0 PWL(0 0 50p {vdd})"
 out ""
 out "* quarter phases, 4 GHz: 15 ps edges, 110 ps flat top (50 % at the midpoints), 50 ohm source;"
@@ -118,7 +130,7 @@ for {set i 0} {$i < 48} {incr i} {
 out ""
 set dl {}
 for {set i 47} {$i >= 0} {incr i -1} { lappend dl d2g$i }
-out "Xser [join $dl { }] ck0 ck90 ck180 ck270 rstb prem prel mainm mainl postm postl ck2g ck1g vdd_tx 0 serializer"
+out "Xser [join $dl { }] ck0 ck90 ck180 ck270 rstb prem prel mainm mainl postm postl ck2g ck1g vdd_clock vdd_ser vdd_mux 0 serializer"
 out ""
 out "* the logic's clock pins on ck2g and ck1g: one inverter each (vdd_bench)"
 foreach c {ck2g ck1g} {
@@ -128,7 +140,7 @@ foreach c {ck2g ck1g} {
 }
 out ""
 if {$opt(-mode) eq "lane"} {
-    out "Xdrv prem prel mainm mainl postm postl padp padn vdd_tx 0 driver"
+    out "Xdrv prem prel mainm mainl postm postl padp padn vdd_predrv vdd_out 0 driver"
     out ""
     out "* channel, one per side, and the far end: 50 ohm per side to a common node, 150 fF per side"
     out "Xchp padp farp channel_10db"
@@ -158,11 +170,13 @@ out "* lane bench)"
 out ".tran 1p $opt(-stop) 0 2p"
 out ".control"
 if {$opt(-mode) eq "lane"} {
-    out "save v(farp) v(farn) v(padp) v(padn) v(vdd_tx) i(vvdd_tx) v(ck2g)"
+    set probes {}
+    foreach {group net} $supplies { lappend probes "v($net) i(v$net)" }
+    out "save v(farp) v(farn) v(padp) v(padn) [join $probes { }] v(ck2g)"
     out "run"
     out "wrdata far.txt v(farp) v(farn)"
     out "wrdata pads.txt v(padp) v(padn)"
-    out "wrdata supply.txt v(vdd_tx) i(vvdd_tx)"
+    foreach {group net} $supplies { out "wrdata supply_$group.txt v($net) i(v$net)" }
     out "wrdata ck2g_lane.txt v(ck2g)"
 } else {
     out "save v(ck2g) v(ck0)"

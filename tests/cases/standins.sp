@@ -12,6 +12,8 @@
 * driver: a Thevenin source per side, vdd * (share of 60 units pulled up), behind 50 ohm, 150 fF pad;
 * 56 tap units (npre pre, npost post, the rest main; MSB 2/3 and LSB 1/3 of a unit) and 4 trim units
 * held at mid level.
+* Each supply port draws a known DC current through its own resistor (vdd^2 / R: 15.31 fJ a bit at
+* 32 Gb/s and 0.7 V for 1 kOhm), so the lane's energy by group reads a known figure per group.
 
 .model sb_adc adc_bridge(in_low=0.34 in_high=0.36 rise_delay=1e-12 fall_delay=1e-12)
 .model sb_dac dac_bridge(out_low=0.0 out_high=0.7 out_undef=0.35 t_rise=15e-12 t_fall=15e-12)
@@ -41,7 +43,7 @@ Aa3 [d3 w3] a3 sb_and
 Ao [a0 a1 a2 a3] y sb_or
 .ends sb_mux4
 
-.subckt serializer d2g47 d2g46 d2g45 d2g44 d2g43 d2g42 d2g41 d2g40 d2g39 d2g38 d2g37 d2g36 d2g35 d2g34 d2g33 d2g32 d2g31 d2g30 d2g29 d2g28 d2g27 d2g26 d2g25 d2g24 d2g23 d2g22 d2g21 d2g20 d2g19 d2g18 d2g17 d2g16 d2g15 d2g14 d2g13 d2g12 d2g11 d2g10 d2g9 d2g8 d2g7 d2g6 d2g5 d2g4 d2g3 d2g2 d2g1 d2g0 ck0 ck90 ck180 ck270 rstb prem prel mainm mainl postm postl ck2g ck1g vdd vss
+.subckt serializer d2g47 d2g46 d2g45 d2g44 d2g43 d2g42 d2g41 d2g40 d2g39 d2g38 d2g37 d2g36 d2g35 d2g34 d2g33 d2g32 d2g31 d2g30 d2g29 d2g28 d2g27 d2g26 d2g25 d2g24 d2g23 d2g22 d2g21 d2g20 d2g19 d2g18 d2g17 d2g16 d2g15 d2g14 d2g13 d2g12 d2g11 d2g10 d2g9 d2g8 d2g7 d2g6 d2g5 d2g4 d2g3 d2g2 d2g1 d2g0 ck0 ck90 ck180 ck270 rstb prem prel mainm mainl postm postl ck2g ck1g vdd_clock vdd_ser vdd_mux vss
 Aadc_d [d2g0 d2g1 d2g2 d2g3 d2g4 d2g5 d2g6 d2g7 d2g8 d2g9 d2g10 d2g11 d2g12 d2g13 d2g14 d2g15 d2g16 d2g17 d2g18 d2g19 d2g20 d2g21 d2g22 d2g23 d2g24 d2g25 d2g26 d2g27 d2g28 d2g29 d2g30 d2g31 d2g32 d2g33 d2g34 d2g35 d2g36 d2g37 d2g38 d2g39 d2g40 d2g41 d2g42 d2g43 d2g44 d2g45 d2g46 d2g47] [g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 g32 g33 g34 g35 g36 g37 g38 g39 g40 g41 g42 g43 g44 g45 g46 g47] sb_adc
 Aadc_c [ck0 ck90 ck180 ck270 rstb] [c0 c90 c180 c270 rb] sb_adc
 * clkdiv: ck2g toggles on CK0, ck1g on ck2g, both cleared while rstb is low; sel23 = ck2g on CK180
@@ -104,14 +106,18 @@ Ro_postm o_postm postm 50
 Ro_postl o_postl postl 50
 Ro_ck2g o_ck2g ck2g 50
 Ro_ck1g o_ck1g ck1g 50
+* known supply currents
+Rsup_clock vdd_clock vss 2k
+Rsup_ser vdd_ser vss 4k
+Rsup_mux vdd_mux vss 8k
 .ends serializer
 
 * driver stand-in: Thevenin source per side behind 50 ohm, 150 fF pad per side
-.subckt driver prem prel mainm mainl postm postl padp padn vdd vss params: npre=2 npost=6
-Bthp thp vss V = v(vdd,vss) * (2 + (56-{npre}-{npost})*(2*v(mainm,vss) + v(mainl,vss))/(3*v(vdd,vss))
-+    + ({npre})*(2*v(prem,vss) + v(prel,vss))/(3*v(vdd,vss)) + ({npost})*(2*v(postm,vss) + v(postl,vss))/(3*v(vdd,vss))) / 60
+.subckt driver prem prel mainm mainl postm postl padp padn vdd_predrv vdd_out vss params: npre=2 npost=6
+Bthp thp vss V = v(vdd_out,vss) * (2 + (56-{npre}-{npost})*(2*v(mainm,vss) + v(mainl,vss))/(3*v(vdd_out,vss))
++    + ({npre})*(2*v(prem,vss) + v(prel,vss))/(3*v(vdd_out,vss)) + ({npost})*(2*v(postm,vss) + v(postl,vss))/(3*v(vdd_out,vss))) / 60
 * N side: every unit's complement, so the N Thevenin voltage is vdd minus the P one
-Bthn thn vss V = v(vdd,vss) - v(thp,vss)
+Bthn thn vss V = v(vdd_out,vss) - v(thp,vss)
 Rsp thp padp 50
 Rsn thn padn 50
 Cpp padp vss 150f
@@ -122,6 +128,7 @@ Ctap3 mainm vss 2f
 Ctap4 mainl vss 2f
 Ctap5 postm vss 2f
 Ctap6 postl vss 2f
-* a DC path for the supply, so that its current is not zero: 1 kOhm
-Rsup vdd vss 1k
+* known supply currents
+Rsup_predrv vdd_predrv vss 16k
+Rsup_out vdd_out vss 1k
 .ends driver

@@ -1,11 +1,12 @@
 # Blocks of the data path
 
-The data path from the logic's d2g lines to the pads is built from eight leaf blocks, each one
-subcircuit in `circuits/`. The serialiser (clkbuf, clkdiv, ser21 and mux4) turns 48 d2g lines at 2 GHz
-into six 16 GBd streams, the MSB and LSB of the pre, main and post taps. The driver (predrv, sst_unit,
-sst_trim and pad) weights those streams into pad P and pad N. Every port list ends with `vdd vss`, which
-the tables below leave out. Loads between blocks are those of the floorplan (Floorplan and wire loads),
-and the measured figures of each block are in the datasheet.
+The data path from the logic's d2g lines to the pads is built from eight leaf blocks, each one subcircuit
+in `circuits/`. The serialiser (clkbuf, clkdiv, ser21 and mux4) turns 48 d2g lines at 2 GHz into six
+16 GBd streams, the MSB and LSB of the pre, main and post taps. The driver (predrv, sst_unit, sst_trim
+and pad) weights those streams into pad P and pad N. Every port list ends with `vdd vss`, which the
+tables below leave out. sst_trim has one supply port more, and the wiring levels have one supply port for
+each group of blocks (Supplies and energy by block). Loads between blocks are those of the floorplan
+(Floorplan and wire loads), and the measured figures of each block are in the datasheet.
 
 ## clkbuf
 
@@ -139,6 +140,10 @@ scripts/serializer.tcl (`make serializer-netlist`) and is not edited by hand.
 | `rstb` | input | reset, active low |
 | `prem`, `prel`, `mainm`, `mainl`, `postm`, `postl` | output | the six 16 GBd streams |
 | `ck2g`, `ck1g` | output | clocks of the logic |
+| `vdd_clock` | supply | the four clkbuf |
+| `vdd_ser` | supply | clkdiv and the 24 ser21 |
+| `vdd_mux` | supply | the six mux4 |
+| `vss` | supply | ground |
 
 Pre and post arrive already inverted by the logic and nothing inverts them here, so every output
 carries its d2g bits as sent. The wiring holds the floorplan's loads (times `cap_scale`): 6 fF on each
@@ -247,6 +252,7 @@ differential level alike.
 | `en_pu5` .. `en_pu3`, `en_pu_b5` .. `en_pu_b3` | input | top three bits of the units' pull-up code and complement |
 | `en_pd5` .. `en_pd3`, `en_pd_b5` .. `en_pd_b3` | input | top three bits of the units' pull-down code and complement |
 | `out` | output | the side's output bus |
+| `vdd_front` | supply | the front end, placed before `vdd vss` (the legs are on `vdd`) |
 | `mult` | parameter | weight in units of the segments in the instance |
 | `nseg` | parameter | number of segments in the instance (front ends) |
 
@@ -269,8 +275,11 @@ stands for the smaller physical devices of the 1/8 to 1/2 segments.
 
 The front end is an AOI22 select (2 fins), a pass gate or inverter for the polarity (the splitter of
 predrv), a static pick of two pass gates, an inverter of 3 fins and an inverter of 10 fins into the data
-line. It has one pass gate more than the units' pre-driver. The data line carries about 45 fins of leg
-gates, 6 gate nodes and 1 fF of wire, about 4 fF a unit of weight.
+line. It has one pass gate more than the units' pre-driver. It does the pre-driver's work for the
+segment, so it is on its own supply port, `vdd_front`, and the lane books its energy with the
+pre-drivers. The legs, with their gating transmission gates and pull-off devices, are on `vdd`. On chip
+both ports are `vdd_tx`. The data line carries about 45 fins of leg gates, 6 gate nodes and 1 fF of wire,
+about 4 fF a unit of weight.
 
 The segment takes the top three bits of the units' impedance code. Its base leg is 0.689 (0.645 plus half
 the three dropped bits) and its binary legs are 0.4, 0.2 and 0.1. The trim is 4/60 of the side, so the
@@ -292,3 +301,45 @@ with 1 ohm of series metal. The 1 ohm is an estimate for a wide top-metal strap 
 two nodes. The pad is 150 fF times `cap_scale`. The capacitance beside the pad must stay within 130 fF
 nominal. The driver's share (drains, wire and leg nodes) is kept within 115 fF, which leaves 15 fF for
 the off-state switch of the calibration selector.
+
+## Supplies and energy by block
+
+On chip every block is on the one supply `vdd_tx`. The wiring levels bring it out as one port for each
+group of blocks, so that the lane deck can feed each group from its own source and measure its energy
+alone. Every other bench ties the ports of a level to its one supply node.
+
+| level | supply port | blocks on it |
+|---|---|---|
+| serializer | `vdd_clock` | clkbuf x4 |
+| serializer | `vdd_ser` | clkdiv, ser21 x24 |
+| serializer | `vdd_mux` | mux4 x6 |
+| driver | `vdd_predrv` | predrv, the front ends of sst_trim (`vdd_front`), the static trim selects |
+| driver | `vdd_out` | sst_unit, the legs of sst_trim, pad, the static impedance code |
+
+The gate charge of an enabled calibration leg in sst_unit and sst_trim flows from the data line through
+the leg's transmission gate, so it is drawn by the buffer that drives the data line and booked with the
+pre-drivers. The pull-off devices, which hold the disabled legs' gates static, and the wells of the
+transmission gates are on the legs' supply. They carry only leakage and the charge coupled from the data
+line, so the output stage's share is the current of the leg devices into the pads and the termination
+and their crowbar current.
+
+| group | cells | supply | energy (pJ/bit) | share (%) |
+|---|---|---|---|---|
+| clock buffers | clkbuf x4 | `vdd_clock` | 0.0053 | 1.6 |
+| divider and 2:1 stages | clkdiv, ser21 x24 | `vdd_ser` | 0.0045 | 1.3 |
+| muxes | mux4 x6 | `vdd_mux` | 0.0110 | 3.2 |
+| pre-drivers and trim front ends | predrv, front end of sst_trim | `vdd_predrv` | 0.0982 | 28.7 |
+| output stage | sst_unit, legs of sst_trim, pad | `vdd_out` | 0.2233 | 65.2 |
+| sum of the groups | | | 0.3423 | 100 |
+
+The figures are from the lane bench at tt, run by hand (`python3 benches/lane.py --corner tt`, run
+folder build/energy/lane_tt), schematic, on commit 14ef006 with the supply split applied. They are
+taken over the 127 compared PRBS symbols at the lane's codes (zpu 27, zpd 27, neutral trim) and FFE
+setting (pre 1, post 15). The lane prints them as `energy_<group>_pj_per_bit` and their sum as
+`energy_sum_pj_per_bit`.
+
+The calibration path in mission mode is on the pads in the lane and has its own source, `vdd_tx`
+(`energy_calpath_pj_per_bit`, 0.0106 pJ/bit in the same run). All of it but about 0.01 uW is drawn by
+the bench's dividers that stand for the replica nodes and the ladder behind the selector (0.339 mW), not
+by the selector or the comparator. `energy_pj_per_bit` is the energy of all six sources (0.3529 pJ/bit in the
+same run), the figure drawn from the one `vdd_tx` before the supplies were split.

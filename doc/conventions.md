@@ -63,6 +63,8 @@ The draws depend on the whole netlist text, so every deck of one seed in a bench
 
 ## Supplies
 
-The `vdd` of every IP block is the net `vdd_tx` in the lane and driver decks, fed by its own source, so
-that the IP's energy is measured alone. Bench stand-ins (the logic's launch drivers, clock sources) use
-`vdd_bench`.
+In the lane deck each block group has its own supply and source, so that its energy is measured alone:
+`vdd_clock` (clkbuf), `vdd_ser` (clkdiv and ser21), `vdd_mux` (mux4), `vdd_predrv` (predrv and the
+sst_trim front ends) and `vdd_out` (sst_unit, the sst_trim legs and the pads), with the calibration path
+on `vdd_tx`. The other decks tie these ports to `vdd_tx`. Bench stand-ins (the logic's launch drivers,
+clock sources) use `vdd_bench`.
