@@ -245,7 +245,11 @@ def first_cut_codes(corner: str) -> dict:
     """The corner's first-cut codes (benches/lane_codes.toml, made by make driver-codes)."""
     import tomllib
     with open(ROOT / "benches" / "lane_codes.toml", "rb") as f:
-        entry = tomllib.load(f)[corner]
+        table = tomllib.load(f)
+    if corner not in table:
+        raise spice.SimError(f"benches/lane_codes.toml holds no first-cut codes for corner {corner}: "
+                             "run without --quick for the code search")
+    entry = table[corner]
     return {"pu_p": entry["zpu_p"], "pd_p": entry["zpd_p"], "pu_n": entry["zpu_n"], "pd_n": entry["zpd_n"]}
 
 

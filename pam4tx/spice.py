@@ -3,7 +3,8 @@
 A bench run under `signoff run` gets its corner header ($SIGNOFF_HEADER: models, .temp, .param vdd,
 res_scale, cap_scale, rext_scale, wire_scale) and its cells ($SIGNOFF_NETLIST). Run by hand (make
 targets), the same two files are written here from the locked corner table and the cell files, so a
-bench sees the same deck either way.
+bench sees the same deck either way. By hand a bench also takes the crossed corners of
+benches/crossed_corners.toml (make crossed), which signoff never sees.
 """
 from __future__ import annotations
 
@@ -16,7 +17,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pam4tx.limits.toml"
 OSDI = "asap7/models/osdi/bsimcmg.osdi"
+CROSSED = ROOT / "benches" / "crossed_corners.toml"
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+SCALES = ("res_scale", "cap_scale", "rext_scale", "wire_scale")
+# the specification's ranges, which bound every crossed corner
+RANGES = {"vdd": (0.665, 0.735), "temp": (-20.0, 85.0), "res_scale": (0.85, 1.15), "cap_scale": (0.85, 1.15),
+          "rext_scale": (0.99, 1.01), "wire_scale": (1.0, 1.0)}
 
 
 class SimError(RuntimeError):
@@ -34,10 +40,48 @@ def pdk_root() -> Path:
 
 
 def corners() -> dict[str, dict]:
-    """The locked corners, by name."""
-    with open(LIMITS, "rb") as f:
-        data = tomllib.load(f)
-    return {c["name"]: c for c in data["corner"]}
+    """The locked corners, then the crossed corners of the hand-run study, by name."""
+    table = {c["name"]: c for c in _corner_table(LIMITS)}
+    if CROSSED.is_file():
+        for c in _corner_table(CROSSED):
+            if c["name"] in table:
+                raise SimError(f"{CROSSED.name}: {c['name']!r} is already a corner")
+            _check_range(c)
+            table[c["name"]] = c
+    return table
+
+
+def crossed_corners() -> list[str]:
+    """Names of the crossed corners, in the order of their table (none without the table)."""
+    return [c["name"] for c in _corner_table(CROSSED)] if CROSSED.is_file() else []
+
+
+def _corner_table(path: Path) -> list[dict]:
+    try:
+        with open(path, "rb") as f:
+            data = tomllib.load(f)
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise SimError(f"corner table unreadable: {path}: {e}") from e
+    rows = data.get("corner")
+    if not rows:
+        raise SimError(f"corner table holds no [[corner]]: {path}")
+    for c in rows:
+        missing = [k for k in ("name", "process", "vdd", "temp") if k not in c]
+        missing += [k for k in SCALES if k not in c.get("params", {})]
+        if missing:
+            raise SimError(f"{path.name}: corner {c.get('name', '?')!r} lacks {', '.join(missing)}")
+        if c["process"] not in MODELS:
+            raise SimError(f"{path.name}: corner {c['name']!r} has no process model {c['process']!r}")
+    return rows
+
+
+def _check_range(c: dict) -> None:
+    """A crossing must stay inside the specification's ranges of supply, temperature and passives."""
+    p = c["params"]
+    values = {"vdd": c["vdd"], "temp": c["temp"], **{k: p[k] for k in RANGES if k in p}}
+    for k, (lo, hi) in RANGES.items():
+        if not lo - 1e-9 <= float(values[k]) <= hi + 1e-9:
+            raise SimError(f"{CROSSED.name}: corner {c['name']!r} has {k} = {values[k]}, outside {lo}..{hi}")
 
 
 def corner_params(corner: str, **override) -> dict:
@@ -54,10 +98,11 @@ def corner_params(corner: str, **override) -> dict:
 
 def header_text(corner: str, **override) -> str:
     p = corner_params(corner, **override)
-    lines = [f"* corner {corner} (written by pam4tx.spice from the locked corner table)",
+    table = "crossed corner table" if corner in crossed_corners() else "locked corner table"
+    lines = [f"* corner {corner} (written by pam4tx.spice from the {table})",
              f".include {pdk_root() / 'asap7/models/ngspice' / MODELS[p['process']]}",
              f".temp {p['temp']:g}", f".param vdd={p['vdd']:g}"]
-    for k in ("res_scale", "cap_scale", "rext_scale", "wire_scale"):
+    for k in SCALES:
         lines.append(f".param {k}={p[k]:g}")
     return "\n".join(lines) + "\n"
 

@@ -18,7 +18,7 @@ phase.
 | `in` | input | raw quarter phase from the bench |
 | `out` | output | buffered quarter phase |
 
-Each buffer drives six mux4 (two NMOS gates of 3 fins and two PMOS gates of 4 fins each), six ser21
+Each buffer drives six mux4 (14 fins of gate each: NMOS of 3, 2 and 1 fins, PMOS of 4, 3 and 1), six ser21
 retime clocks (four gates, 6 fins), the clkdiv on CK0 and CK180 (TSPC clock gates) and the 12 fF wire of
 the floorplan. That is about 130 fins of gate and 21 fF in all (estimate). The output edge must stay
 within 15 ps (20-80 %) into that load at every corner, and ss_hot sets the size.
@@ -123,10 +123,16 @@ high) and CK(i + 1) low, so each window opens and closes on one pair of compleme
 arrives 125 ps before its window (ser21 retime) and m always switches on a clock edge. The data device
 therefore sits at the rail and the clock devices next to m.
 
-The output stage is three inverters (y = not m = d_i), the last two scaled by `drive`. Each phase input
-loads two NMOS gates of 3 fins and two PMOS gates of 4 fins. The P to N ratios were set on the block bench
-(benches/blocks/mux4.py, schematic) so that the rising and falling delays of y agree within about 1.5 ps
-at tt and ss_hot. The block has 30 devices.
+Between windows the inner nodes of a stack float, and the side whose data device is off joins them to m
+as its window opens. Without a reset that charge remembers the bits two to five symbols back, and the
+clock-to-y delay moved by 3.4 ps (main) and 4.3 ps (pre, post) with the pattern at ss_hot. Each branch
+therefore has two 1-fin resets, t_b to vss on CK(i + 2) and s_b to vdd while CK(i) is low, which conduct
+in the two windows before its own. The middle clock devices have one fin less than the outer ones (NMOS
+2, PMOS 3) so that each phase still loads 14 fins of gate a mux4.
+
+The output stage is three inverters (y = not m = d_i), the last two scaled by `drive`. The P to N
+ratios were set on the block bench (benches/blocks/mux4.py, schematic) so that the rising and falling
+delays of y agree within about 1.5 ps at tt and ss_hot. The block has 38 devices.
 
 ## Serialiser wiring
 

@@ -114,12 +114,18 @@ by hand.
   loads (ss_cold is close to tt).
 - Fix: 32/27 fins with a 7/6 first stage: 8.9 ps at tt, 13.4 ps at ss_hot.
 
-### mux4 data-dependent delay at ss_hot (open)
+### mux4 data-dependent delay at ss_hot
 - Symptom (block bench, final sizes): 3.4 ps on a main output and 4.3 ps on a pre/post output at
-  ss_hot, against 3.1 ps (0.05 UI) in the budget. At tt the figures are 1.6 and 2.2 ps.
-- Cause, as far as it was broken down at ss_hot: branch to branch ~1 ps, preceding bits <= 2.2 ps,
-  rise against fall 0.9 ps (main) and 2.0 ps (pre/post).
-- Fix: none yet. Driving the main stream at 1.25 or pre/post at 0.55 did not help.
+  ss_hot, and 3.13 ps on a pre/post output at ss_cold, against 3.1 ps (0.05 UI) in the budget. At tt
+  the figures were 1.6 and 2.2 ps. Driving the main stream at 1.25 or pre/post at 0.55 did not help.
+- Cause: a fit over 127 symbols at ss_hot showed no part for the branch and 0.7-0.9 ps for each of
+  the bits n-2 to n-5. The inner nodes of each branch's stacks float between windows, and the side
+  whose data device is off shares their charge with m as its window opens.
+- Fix: two 1-fin resets a branch (t_b to vss on CK(i + 2), s_b to vdd while CK(i) is low), with the
+  middle clock devices one fin smaller and o2 at 16/15 fins so the phase load stays at 14 fins a mux4.
+  Block bench by hand after the change: 0.63-1.65 ps at every corner (1.08 / 1.65 ps at ss_hot); timing
+  bench: margins unchanged (68.8 ps at tt, 47.6 ps at ss_hot), mux4 delay spread 1.3-2.2 ps. The record
+  is in the attempts of budget-mux4-ddj (doc/attempts).
 
 ## Driver
 
@@ -392,16 +398,17 @@ Runs are by benches/lane.py unless stated otherwise.
 
 ### The ff_cold lane stopped with "timestep too small"
 - Symptom: in the CI run of 2026-12-21 the lane at ff_cold stopped at 3.11 ns ("timestep too small",
-  "singular matrix" at serialiser and mux4 nodes). By hand, pieces of the same deck: the trapezoidal
-  rule stopped at the same instant with KLU or Sparse 1.3, reltol 1e-3, or rshunt 1e12 or 1e9; a 1 ps
-  maximum step and gear integration ran through. With the codes of a later calibration the deck ran
-  through with the trapezoidal rule but stopped gear at 8.42 ns (also with itl4 40, and with rshunt
-  1e9 at 9.67 ns). Without the calibration path on the pads it stopped at 3.11 ns as well.
-- Cause: not found; no source has a corner there, and the instant moves with the codes, not with the
-  solver or the tolerances.
-- Fix: the lane bench runs the deck again with gear when the trapezoidal rule stops with "timestep
-  too small", and prints that it did; both runs' CPU seconds count. On the tt deck gear moved the
-  smallest eye by 0.05 mV and its width by 0.001 UI (one eye by 0.69 mV), at the same cost (927 CPU-s).
+  "singular matrix" at serialiser and mux4 nodes). The trapezoidal rule stopped at the same instant
+  with KLU or Sparse 1.3, reltol 1e-3, rshunt 1e12 or 1e9, trtol, itl4, vntol, gmin or the model's
+  gate-current flags, and without the channel, the driver or the calibration path; a 1.99 ps maximum
+  step only moved the stop to 13.7 ns. Gear ran through.
+- Cause: a Newton failure at one point of the 2 ps grid in the middle of a buffered clock edge, at a
+  mux4 whose floating NMOS inner node meets m. A reproducer of two mux4 and four clkbuf stopped in 5 of
+  21 step settings with the old cell and in none with the inner nodes reset. Why Newton fails there
+  was not isolated.
+- Fix: the mux4 resets of the entry above. With them the ff_cold lane deck (first version of the
+  resets) ran through with the trapezoidal rule in 941 CPU-s, 1.96 CPU-s a bit, and its eyes agreed
+  with a gear run within 0.34 mV. The bench keeps its gear fallback, and prints it when it is used.
 
 ## Logic
 

@@ -1,0 +1,115 @@
+# lane-cpu-per-bit: the ff_cold lane's CPU time a bit
+
+The lane bench is asked to cost at most 2 CPU-s a simulated bit. At ff_cold the trapezoidal run of the
+lane deck stopped with "timestep too small" at 3.11 ns, and the bench ran the whole deck again with gear,
+counting both runs: 2.52 CPU-s a bit in the CI run of 4b2a41a, 2.23 in that of c68b64e and 2.45 in that of
+14ef006 (1176 CPU-s for 480 bits). The other six lane runs took 1.61 to 1.72.
+
+## Attempts
+
+| # | what was tried | run | ff_cold CPU-s a bit | result |
+|---|---|---|---|---|
+| 1 | on "timestep too small" the bench runs the deck again with gear and counts both runs | CI | 2.23 to 2.52 | recorded in the failure note The ff_cold lane stopped with "timestep too small" |
+| 2 | maximum step 1.99 ps instead of 2 ps | trial 1 | stopped at 13.675 ns | the stop moves, it does not go |
+| 3 | mux4 with its stacks' inner nodes reset (the change of budget-mux4-ddj, first version) | trials 2 and 3 | 1.96, trapezoidal run complete | met on a copy; the cell change is for the lead |
+
+## Where and why the run stops
+
+All runs below are copies of the CI run's ff_cold folder of 14ef006 (lane.sp with its header, cells,
+driver, pad load and stimulus; serializer.sp and channel.sp from git HEAD), run by hand with
+`ngspice -b`, one thread, in build/attempts/lane_ff_cold/<name>. The short ones stop at 3.4 ns.
+
+The trapezoidal run stops at the step after 3.112224 ns. ngspice divides the step by eight each time
+Newton fails, down to 2.5e-24 s, and names a node that differs from run to run (padp, ck0, cal_a). The named node is only the first one in the node list that moved between iterations, so the
+whole solution was failing, not one node. The instant is the middle of the buffered CK0 rise (ckb0 at
+0.29 V, rising 80 mV/ps), 5 ps after the raw CK0 ramp ends. The second stop found (trial 1, 13.675 ns)
+is again mid-edge, there of the buffered CK90.
+
+| change to the deck (3.4 ns runs) | stops at 3.112 ns |
+|---|---|
+| none (diag1) | yes |
+| kit model copy with igcmod = 0 (noigc), with gidlmod = 0 (nogidl) | yes, yes |
+| `xmu` 0.45 and 0.49 (damped trapezoidal rule) | yes, yes |
+| `trtol` 1e4 (no step control from truncation error) | yes |
+| `itl4` 100 (Newton iterations a step) | yes |
+| channel replaced by 50 ohm a side (nochan) | yes |
+| driver replaced by its input loads (nodrv) | yes |
+| trim segments removed (notrim) | yes |
+| maximum step 1.99 ps (step199) | no |
+| mux4s removed (nomux), ser21s removed (noser21) | no, no |
+| data of the main LSB mux4 tied to vss (tie_xm1_0) | no |
+| data of the post LSB mux4 tied to vss (tie_xm2_0) | yes |
+
+Earlier by hand (the failure note): KLU or Sparse 1.3, reltol 1e-3 and rshunt 1e12 or 1e9 did not help, a
+1 ps step and gear ran through. The stop is therefore a state of the serialiser sampled at one instant of
+the 2 ps grid, not a tolerance, a model option, the channel or the driver. At that step in the main LSB
+mux4 the NMOS inner node t0b of branch 0, whose data is 0, floats at 0.56 to 0.67 V and moves +54 mV and
+then -100 mV in consecutive steps while the m-side device turns on, and the PMOS inner node s1b of branch
+1 sits at 0.86 V, pumped 0.125 V above vdd by the clock edges.
+
+A small deck reproduces it: the mux4 block bench's deck at ff_cold (two mux4 and four clkbuf) with the
+lane's options and clocks as B sources, trapezoidal, 2 ns (build/attempts/lane_ff_cold/repro). With the
+maximum step scanned from 1.80 to 2.20 ps in 0.02 ps steps (21 runs, repro/scan.sh):
+
+| deck | runs stopped, of 21 |
+|---|---|
+| mux4 of HEAD | 5 (at the buffered CK90 rises of 0.424 and 0.674 ns) |
+| vntol 1e-5 | 5 |
+| gmin 1e-10 | 5 |
+| rshunt 1e9 | 4 |
+| mux4 with the PMOS inner-node resets only | 5 |
+| mux4 with the NMOS inner-node resets only | 0 |
+| mux4 with both resets, first version | 0 |
+| mux4 with both resets, proposed version | 0 |
+| the same two decks run to 8.9 ns with data (HEAD, proposed) | 5, 0 |
+
+The stops come from the NMOS inner nodes of the mux4 branch whose data device is off: they float
+between windows at about vdd - Vtn and are joined to m by the m-side device as its gate rises, which
+Newton fails to follow at any step from certain points of the 2 ps grid. Why Newton fails there was not
+isolated further (single devices swept across the same biases showed no discontinuity). Resetting those
+nodes to vss while the branch is away from m removes the stops. That reset is the change that brings the
+mux4's data-dependent delay under budget (record of budget-mux4-ddj).
+
+## Trials
+
+| trial | deck | integration | end | CPU-s (ngspice) | CPU-s a bit (480 bits) |
+|---|---|---|---|---|---|
+| 1 (trial1_step199) | HEAD, maximum step 1.99 ps | trapezoidal | stopped at 13.675 ns | 709 | - |
+| 2 (trial2_mux4reset_trap) | mux4 with 1-fin resets on both inner nodes | trapezoidal | complete, 16.94 ns | 941 | 1.96 |
+| 3 (trial3_mux4reset_gear) | the same deck | gear | complete | 1076 | - |
+
+Eye figures of trials 2 and 3 and of the CI run, measured as benches/lane.py of HEAD measures them, with
+the CI folder's clock run and flight (build/attempts/lane_ff_cold/eyecheck/eye_of.py), schematic:
+
+| run | errors | eyes lower, middle, upper (mV) | widths (UI) | level means (mV) |
+|---|---|---|---|---|
+| CI 14ef006, HEAD mux4, gear | 0/127 | 63.47, 69.15, 61.57 | 0.417, 0.496, 0.349 | -133.45, -47.42, 37.36, 120.34 |
+| trial 2, reset mux4, trapezoidal | 0/127 | 64.69, 69.29, 63.12 | 0.426, 0.506, 0.353 | -135.15, -48.93, 36.34, 119.82 |
+| trial 3, reset mux4, gear | 0/127 | 64.35, 69.02, 63.25 | 0.429, 0.505, 0.354 | -134.84, -48.88, 36.08, 119.31 |
+
+Between trials 2 and 3 (the same deck, the two integration methods) the eyes differ by at most 0.34 mV,
+the widths by 0.003 UI and the level means by 0.51 mV. The far-end differential waveforms (far.txt) over
+the compared window (8.64 to 16.70 ns) differ by up to 6.29 mV (1.78 mV rms) as they stand. Almost all of
+it is a common delay: the gear waveform lies 0.70 ps later, and with that taken out (as the eye
+measurement takes out its own delay) they agree within 1.67 mV (0.42 mV rms); their slow parts (250 ps
+averages) agree within 0.87 mV. So the 0.5 mV asked for holds for the eye heights, and for the
+waveforms in rms after the common delay, but not as a largest difference. The difference is that of the
+two integration methods at a 2 ps step on the same circuit, not of the remedy.
+
+## Conclusion
+
+The trapezoidal lane at ff_cold stops on the floating NMOS inner nodes of the mux4 stacks at buffered
+clock edges; no solver option, tolerance or step tried in the bench deck removes it, and a different
+maximum step only moves it (13.675 ns). With the inner nodes reset, the trapezoidal run completes in
+941 CPU-s, 1.96 CPU-s a bit, under the 2 asked for though with little margin, and the gear fallback is no
+longer used.
+
+Proposed for the lead: adopt the mux4 change of budget-mux4-ddj (a change of circuits/mux4.sp, not of
+benches/lane.py or circuits/top/lane.tcl). The bench's gear fallback can stay as it is. Not run: the full
+lane with the proposed (load-neutral) version of the cell, which the reproducer and the block benches
+cover, and the lane at the other corners with either version.
+
+## Adopted
+
+The load-neutral mux4 of budget-mux4-ddj is in circuits/mux4.sp. The CPU time a bit of the lane at
+every corner with it is that of the sign-off run named in the datasheet.
