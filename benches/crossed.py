@@ -431,16 +431,23 @@ def fmt(v: float | None) -> str:
     return f"{v:.4g}"
 
 
-def sources(records: list[dict]) -> list[str]:
-    """Which commit, and which circuit files changed against it, each bench's runs were made on."""
-    groups: dict[tuple, set] = {}
+def sources(records: list[dict], crossings: list[str]) -> list[str]:
+    """Which commit, and which circuit files changed against it, the runs were made on."""
+    groups: dict[tuple, dict[str, set]] = {}
     for r in records:
         key = (r.get("commit", "an unrecorded commit"), tuple(r.get("circuits_changed", [])))
-        groups.setdefault(key, set()).add(r["bench"])
+        groups.setdefault(key, {}).setdefault(r["bench"], set()).add(r["crossing"])
     out = []
-    for (commit, changed), names in sorted(groups.items()):
+    for (commit, changed), benches_at in sorted(groups.items()):
         state = "no circuit file changed" if not changed else "changed in the working tree: " + ", ".join(changed)
-        out.append(f"Runs of {', '.join(sorted(names))} were made on commit {commit} ({state}).")
+        by_set: dict[tuple, list[str]] = {}
+        for name, where in benches_at.items():
+            by_set.setdefault(tuple(c for c in crossings if c in where), []).append(name)
+        parts = []
+        for where, names in by_set.items():
+            at = "every crossing" if len(where) == len(crossings) else ", ".join(where)
+            parts.append(f"{', '.join(sorted(names))} at {at}")
+        out.append(f"On commit {commit} ({state}): {'; '.join(sorted(parts))}.")
     return out
 
 
@@ -505,7 +512,7 @@ def summary(out: Path = OUT, runs: Path = RUNS) -> int:
             L.append(f"\n{c}: {r.status}: {r.error}")
     cpu = sum(r.get("cpu_s", 0) for r in records)
     wall = busy_time([(r["start"], r["end"]) for r in records])
-    L += [""] + sources(records)
+    L += ["", "The runs were made on these sources:", ""] + [f"- {x}" for x in sources(records, crossings)]
     L += ["", "## Time", "",
           f"{len(records)} runs of {len(results)}, {cpu:.0f} CPU-s in all ({cpu / 3600:.2f} CPU-h), "
           f"{wall:.0f} s ({wall / 3600:.2f} h) of wall time with at least one run going"

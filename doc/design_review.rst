@@ -6,7 +6,7 @@ the review of the plan, R12 to R16 from the review of the calibration plan after
 cases 1 to 5 from the second review of the plan. The reviews worked their cases on paper, so the figures
 under "failing case" are theirs. The figures under "status" come from the runs named there, which are
 schematic (ngspice 45 with the kit's BSIM-CMG models) or model, as marked. "The CI run" is the sign-off
-run of CI on a clean clone of commit c68b64e (2026-12-21), which runs the ``lane``, ``model``,
+run of CI on a clean clone of commit 2fc1f3c (2026-12-21), which runs the ``lane``, ``model``,
 ``driver``, ``comparator`` and ``timing`` benches at every corner and the ``logic`` bench once.
 
 A finding is done when its test or run has been made and passes. An open finding waits for the part
@@ -66,7 +66,9 @@ that carries its fix, or for its test, and stands on the pending list until that
      - Done, one miss listed. The CI run prints the found codes beside every figure. Lane and model:
        found pull-up code equal to the replica's crossing at four corners, one below at ss_cold (38
        against 39). Driver: within one code for 24 of 25 seed runs; seed mc4 at ss_cold found 37
-       against 39 (on signoff/pending; Design failures, comparator and selector).
+       against 39 (on signoff/pending; Design failures, comparator and selector). A fourth attempt, a
+       slope correction in the sequencer, found 38 on a copy and is not adopted yet (attempts record
+       r4-found-code).
    * - R5
      - Pull-down calibrated against the calibrated pull-up doubles the code error. At ss_hot with rext
        1.01 the impedance stack reaches 13 % (56.5 ohm).
@@ -86,7 +88,7 @@ that carries its fix, or for its test, and stands on the pending list until that
        figure when the lane eye is not positive.
      - Pytest of the agreement figure on known eyes. ``model_agreement`` at every corner.
      - Done. Pytest of the agreement figure on known eyes (tests/test_model_eye.py).
-       ``model_agreement`` in the CI run: 8.61, 10.51, 10.31, 5.61 and 7.81 % at tt, ss_cold,
+       ``model_agreement`` in the CI run: 4.68, 2.17, 1.24, 3.11 and 4.75 % at tt, ss_cold,
        ss_hot, ff_cold and ff_hot.
    * - R7
      - A shorted far end puts every level at vdd/2 and an open one makes the levels linear from 0 to
@@ -104,8 +106,10 @@ that carries its fix, or for its test, and stands on the pending list until that
        model for the largest smallest eye.
      - Lane eye rows at the slow corners. The model's pattern eye at ss_hot at least 30 mV.
      - Done. The CI run: the model chooses pre 1 / post 15 at every corner; its pattern eye at ss_hot
-       is 54.15 mV (model). The lane at that setting and the found codes: smallest eye 56.51, 51.62
-       and 49.09 mV at tt, ss_cold and ss_hot (127 symbols, schematic).
+       is 54.15 mV (model). The lane at that setting and the found codes: smallest eye 58.63, 55.84
+       and 53.48 mV at tt, ss_cold and ss_hot (127 symbols, schematic). The link budget at tt and
+       ss_hot (Link budget) gives 52.98 and 42.29 mV for the same eyes, its serialiser lines added at
+       their peaks.
    * - R9
      - The return-loss capacitance budget was worked at 50 ohm. At 55 ohm and 345 fF the return loss is
        7.62 dB.

@@ -100,12 +100,38 @@ def table(rows: list[dict], run_name: str) -> str:
     return "\n".join(out) + "\n"
 
 
+def lane_table(run: Path) -> str:
+    """One row a lane run: codes found, errors, the three eyes, width, energy, agreement, CPU a bit."""
+    out = ["| corner | codes found zpu/zpd, trim inner/outer | FFE pre/post | errors / compared | eyes lower, middle, "
+           "upper (mV) | smallest width (UI) | energy (pJ/bit) | model agreement (%) | lane CPU-s a bit |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    folders = [(c, c) for c in CORNERS] + [(f"{c}, wires x2", f"{c}_wire_scale_2.0") for c in ("ss_cold", "ss_hot")]
+    for label, name in folders:
+        path = run / "spec" / "lane" / name / "command.log"
+        log = read_log(path)
+        need = ("found_codes", "ffe_pre_units", "ffe_post_units", "symbol_errors", "symbols_compared",
+                "eye_heights_mv", "eye_width_min_ui", "energy_pj_per_bit", "model_eye_error_pct", "cpu_s_per_bit")
+        missing = [k for k in need if k not in log]
+        if missing:
+            raise StudyError(f"{path}: no figure {', '.join(missing)}")
+        codes = dict(kv.split("=") for kv in log["found_codes"].split())
+        out.append(f"| {label} | {codes['zpu']}/{codes['zpd']}, {codes['trim_inner']}/{codes['trim_outer']} | "
+                   f"{log['ffe_pre_units']}/{log['ffe_post_units']} | {log['symbol_errors']} / {log['symbols_compared']} | "
+                   f"{', '.join(log['eye_heights_mv'].split())} | {log['eye_width_min_ui']} | {log['energy_pj_per_bit']} | "
+                   f"{log['model_eye_error_pct']} | {log['cpu_s_per_bit']} |")
+    return "\n".join(out) + "\n"
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("run", type=Path)
     ap.add_argument("--name", default="")
+    ap.add_argument("--lanes", action="store_true", help="the table of lane runs in place of the electrical table")
     a = ap.parse_args(argv)
     try:
+        if a.lanes:
+            sys.stdout.write(lane_table(a.run))
+            return 0
         rows = [row(a.run, spec) for spec in ROWS]
     except StudyError as err:
         print(f"datasheet_table: {err}", file=sys.stderr)

@@ -167,9 +167,10 @@ def test_run_records_the_commit(tmp_path):
 
 
 def test_sources_group_the_runs_by_commit():
-    recs = [{"bench": "mux4", "commit": "aaa", "circuits_changed": []},
-            {"bench": "clkbuf", "commit": "aaa", "circuits_changed": []},
-            {"bench": "driver_tran", "commit": "bbb", "circuits_changed": ["circuits/mux4.sp"]}]
-    assert crossed.sources(recs) == [
-        "Runs of clkbuf, mux4 were made on commit aaa (no circuit file changed).",
-        "Runs of driver_tran were made on commit bbb (changed in the working tree: circuits/mux4.sp)."]
+    recs = [{"bench": "mux4", "crossing": "a", "commit": "aaa", "circuits_changed": []},
+            {"bench": "mux4", "crossing": "b", "commit": "aaa", "circuits_changed": []},
+            {"bench": "clkbuf", "crossing": "a", "commit": "aaa", "circuits_changed": []},
+            {"bench": "clkbuf", "crossing": "b", "commit": "bbb", "circuits_changed": ["circuits/mux4.sp"]}]
+    assert crossed.sources(recs, ["a", "b"]) == [
+        "On commit aaa (no circuit file changed): clkbuf at a; mux4 at every crossing.",
+        "On commit bbb (changed in the working tree: circuits/mux4.sp): clkbuf at b."]

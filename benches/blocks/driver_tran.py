@@ -1,6 +1,8 @@
 """Block bench: 16 GBd transient of the driver alone (schematic, transistors), FFE off, neutral trim.
 
-  python3 benches/blocks/driver_tran.py [--corner tt] [--zpu 28] [--zpd 28]
+  python3 benches/blocks/driver_tran.py [--corner tt] [--zpu N --zpd N]
+
+Without --zpu and --zpd the corner's first-cut codes of benches/lane_codes.toml are taken.
 
 A short PAM4 pattern (16 symbols) enters the main streams from PWL sources with 15 ps edges through
 100 ohm and a bench inverter; each pad is loaded by 50 ohm to vdd/2. Prints the pad's 20-80 % rise and
@@ -42,14 +44,21 @@ def crossing(t, v, level, t0, rising=True):
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corner", default="tt")
-    ap.add_argument("--zpu", type=int, default=28)
-    ap.add_argument("--zpd", type=int, default=28)
+    ap.add_argument("--zpu", type=int, default=None)
+    ap.add_argument("--zpd", type=int, default=None)
     a = ap.parse_args(argv)
+    if (a.zpu is None) != (a.zpd is None):
+        ap.error("give both --zpu and --zpd, or neither")
     wd = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "driver_tran" / a.corner).resolve()
     try:
         hdr, cells = (Path(x).resolve() for x in spice.header_and_cells(wd, a.corner, cells=dc.CELLS))
         env = spice.signoff_env()
         vdd = env["vdd"] if env else spice.corner_params(a.corner)["vdd"]
+        if a.zpu is None:
+            sys.path.insert(0, str(ROOT / "benches"))
+            from driver_block import first_cut_codes
+            first = first_cut_codes(a.corner)
+            a.zpu, a.zpd = first["pu_p"], first["pd_p"]
         drv = dc.netlist(wd / "driver.sp", zpu=a.zpu, zpd=a.zpd)
         head = dc.deck_head(hdr, cells, drv, f"driver transient, 16 GBd PAM4, corner {a.corner}")
         msb = [1 if s > 0 else 0 for s in PATTERN]
@@ -89,7 +98,7 @@ def main(argv=None) -> int:
         f80 = crossing(t, vd, centre(9) + 0.8 * (centre(8) - centre(9)), tf, False)
         f20 = crossing(t, vd, centre(9) + 0.2 * (centre(8) - centre(9)), tf, False)
         print(f"corner = {a.corner}")
-        print(f"codes_pu_pd = {a.zpu}")
+        print(f"codes_pu_pd = {a.zpu} {a.zpd}")
         print(f"pad_rise_20_80_ps = {1e12 * (r80 - r20):.1f}")
         print(f"pad_fall_80_20_ps = {1e12 * (f20 - f80):.1f}")
         print(f"latency_source_to_pad_ps = {1e12 * lat:.1f}")

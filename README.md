@@ -42,53 +42,53 @@ The blocks and their ports: doc/blocks.md (data path), doc/calibration.md and do
 
 Figures from the schematic (transistors, ngspice 45, ASAP7 BSIM-CMG, ideal resistors and capacitors
 scaled by the corner, estimated wire loads; nothing is extracted) or from the model, as marked, made by
-`signoff run signoff/pam4tx.toml` in CI on a clean clone of commit c68b64e (2026-12-21, 48 min 36 s on
-8 cores). Each bench at each corner runs its own calibration: it measures the calibration path's curves
-on transistors, runs the RTL sequencer in Icarus against the model built from them, and applies the
-codes found. Each lane run compares 127 PRBS7 symbols (254 bits) at the far end, out of 478-480 bits
-sent in 16.95 ns of simulated time: a count of bits, not an error rate. The transient has neither noise
-nor jitter.
+`signoff run signoff/pam4tx.toml` in CI on a clean clone of commit 2fc1f3c (2026-12-21). Each bench at
+each corner runs its own calibration: it measures the calibration path's curves on transistors, runs
+the RTL sequencer in Icarus against the model built from them, and applies the codes found. Each lane
+run compares 127 PRBS7 symbols (254 bits) at the far end, out of 478-480 bits sent in 16.95 ns of
+simulated time: a count of bits, not an error rate. The transient has neither noise nor jitter. The
+datasheet (doc/datasheet.md) gives minimum, typical and maximum over the corners and seeds.
 
 | figure (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | codes found by the logic, zpu/zpd, trim inner/outer (lane) | 27/27, 0/0 | 38/38, 0/0 | 42/40, 0/1 | 15/14, 0/2 | 16/16, 0/0 |
-| replica's crossing code, pull-up/pull-down | 27/27 | 39/39 | 42/40 | 15/15 | 16/16 |
 | symbol errors / symbols compared (0 / >= 127), schematic | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 |
-| smallest far-end eye height, mV (>= 20 at ss), schematic | 56.51 | 51.62 | 49.09 | 61.57 | 59.70 |
-| smallest far-end eye width, UI (>= 0.25 at ss), schematic | 0.343 | 0.336 | 0.330 | 0.349 | 0.340 |
-| energy retimer to pad, pJ/bit (<= 0.5 at tt), schematic | 0.353 | 0.306 | 0.309 | 0.389 | 0.370 |
-| model against lane, smallest eye, % (<= 20) | 8.61 | 10.51 | 10.31 | 5.61 | 7.81 |
+| smallest far-end eye height, mV (>= 20 at ss), schematic | 58.63 | 55.84 | 53.48 | 63.06 | 61.44 |
+| smallest far-end eye width, UI (>= 0.25 at ss), schematic | 0.350 | 0.347 | 0.345 | 0.351 | 0.345 |
+| energy retimer to pad, pJ/bit (<= 0.5 at tt), schematic | 0.353 | 0.306 | 0.309 | 0.388 | 0.370 |
+| model against lane, smallest eye, % (<= 20) | 4.68 | 2.17 | 1.24 | 3.11 | 4.75 |
 | model's lane-condition eye at its FFE (pre 1, post 15), mV (>= 30 at ss_hot) | 61.38 | 57.05 | 54.15 | 65.03 | 64.36 |
 | model, 1e-12 eye at 10 dB, estimate, mV (stretch, >= 10) | 31.72 | 27.83 | 28.89 | 31.17 | 32.49 |
 | model, 1e-12 eye at 14 dB, estimate, mV (stretch, >= 0) | 13.46 | 11.08 | 11.55 | 15.40 | 15.13 |
 | DC swing, FFE off, worst of five seeds, Vppd (>= 0.40 at ss) | 0.654 | 0.612 | 0.616 | 0.693 | 0.686 |
 | RLM after trim, worst of five seeds (>= 0.95) | 0.9881 | 0.9905 | 0.9898 | 0.9906 | 0.9884 |
-| RLM before trim, worst of five seeds (stretch) | 0.9975 | 0.9953 | 0.9952 | 0.9921 | 0.9977 |
 | output impedance, every level and side, five seeds, ohm (45..55) | 48.95..50.75 | 48.50..52.46 | 47.46..53.05 | 49.45..50.80 | 48.60..49.91 |
 | post-cursor range / largest step, dB (>= 7 / <= 1) | 8.86 / 0.82 | 8.93 / 0.83 | 8.92 / 0.83 | 8.74 / 0.80 | 8.93 / 0.83 |
 | pre-cursor range / largest step, dB (>= 3 / <= 1) | 3.81 / 0.47 | 3.83 / 0.47 | 3.82 / 0.47 | 3.77 / 0.46 | 3.83 / 0.47 |
 | differential return loss to 8 GHz, dB (>= 8) | 12.68 | 11.66 | 11.86 | 13.39 | 12.90 |
 | level trim reach, least of inner and outer, % of a level step (>= 8) | 10.77 | 10.29 | 10.90 | 10.20 | 11.24 |
 | comparator: wrong decisions on 1 mV at 0.10 and 0.62 V, 65 mV apart (0) | 0 / 36 | 0 / 36 | 0 / 36 | 0 / 36 | 0 / 36 |
-| comparator noise, rms, mV (largest of three common modes) | 1.49 | 0.83 | 1.20 | 1.27 | 1.64 |
 | 2:1 stage, least sample-to-edge margin, ps (>= 40) | 68.8 | 54.4 | 47.6 | 81.8 | 78.2 |
 
 The rows from the driver bench are the worst over the five named mismatch seeds (`mc1`..`mc5`,
 threshold shifts of 15 mV / sqrt(m)); its FFE and return-loss figures are at the first seed's codes
 without mismatch. The logic bench ran 32 cases with no failure and no unknown output bit after reset.
-The channel: 17.00 dB for 5 m of cable at 2.56 GHz and 9.98 dB for the whole channel at 8 GHz; the
-SPICE pulse agrees with the inverse FFT of S21 within 0.19 %.
 
-With every driver and pre-driver wire doubled (`wire_scale` = 2, the stretch rows, own calibration):
-smallest eye 51.12 mV (ss_cold) and 52.84 mV (ss_hot), widths 0.340 and 0.353 UI, no symbol error;
-RLM after trim at least 0.9946 and impedance 46.83..53.35 ohm over tt, ss_hot and ff_cold, two seeds
-each.
+- Energy by block at tt (each group on its own supply in the lane deck): output stage 0.2233,
+  pre-drivers and trim front ends 0.0982, muxes 0.0112, clock buffers 0.0054, divider and 2:1 stages
+  0.0045 pJ/bit, 0.3426 in all, and 0.0106 for the calibration path's bench loads on the pads.
+- Link budget (doc/link_budget.md, model and block benches against the lane): budget eye 52.98 mV
+  against the lane's 58.63 mV at tt, and 42.29 against 53.48 mV at ss_hot.
+- Wires doubled (doc/wire_study.md, own calibration): smallest eye 54.11 mV (ss_cold) and 52.40 mV
+  (ss_hot), energy +0.020 pJ/bit, return loss -0.17 dB at most, impedance 46.83..53.35 ohm.
+- Crossed corners (doc/corners.md, by hand on every block's shortest bench at seven crossings): every
+  sign-off row and first-cut constraint met.
 
-Not met or not built, each on signoff/pending: the OpenROAD flow of the logic and its six slack and
-routing rows, its layout fault, the link budget, the mux4's data-dependent delay against its share of
-the timing budget at ss_hot, and two items found in this run and listed there (the found pull-up code
-two codes from the replica's crossing at ss_cold for one seed, and the lane's CPU time a bit at
-ff_cold, 2.23 s against 2, where its deck ran twice). The lane's CPU time a bit elsewhere: 1.61-1.72 s.
+Not met or not built, each on signoff/pending: the OpenROAD flow of the logic with its six slack and
+routing rows and its layout fault; the found pull-up code two codes from the replica's crossing for one
+seed at ss_cold; the lane's CPU time a bit over 2 s in three runs of a loaded CI run; the ISI and
+serialiser shares of the architecture's timing budget; and the ladder's settling before the first
+decision after a large step.
 
 ## Use
 
@@ -103,9 +103,11 @@ make setup && make lane      # install the Python packages, then the lane at typ
 make test                    # the tests: pytest, the serialiser's and driver's block benches, synthesis of the RTL
 ```
 
-Other targets: `make model-bench CORNER=ss_hot` (the model bench), `make driver-bench CORNER=ss_cold`, `make comparator`, `make logic-bench`,
-`make logic-trace`, `make channel`, `make timing CORNER=ss_hot`, `make curves-cases` (the logic
-bench's committed curves), `make blocks`, `make signoff`. CI is `.ci/run`; it prints signoff/pending
+Other targets: `make model-bench CORNER=ss_hot` (the model bench), `make driver-bench CORNER=ss_cold`,
+`make comparator`, `make logic-bench`, `make logic-trace`, `make channel`, `make timing CORNER=ss_hot`,
+`make curves-cases` (the logic bench's committed curves), `make blocks`, `make signoff`,
+`make link-budget`, `make crossed JOBS=3` (the crossed corners, by hand), and, from a sign-off run in
+`SIGNOFF_RUN`, `make datasheet-table`, `make wire-study` and `make datasheet-plots`. CI is `.ci/run`; it prints signoff/pending
 and its own time.
 
 ## Layout of the repository
@@ -120,4 +122,8 @@ and its own time.
   `make curves-cases`) and the planted faults under `tests/faults/`.
 - `signoff/` the locked limits (copied unchanged), the configuration and the pending list.
 - `doc/` the datasheet, the blocks (data path, calibration path, comparator and selector, ladder and
-  replica, logic, model), conventions, the design review table, design failures and plots.
+  replica, logic, model), the link budget, the wire-load study, the corners and crossings,
+  conventions, the design review table, design failures, the attempts on open rows (`doc/attempts/`)
+  and plots.
+- `scripts/` the serialiser's netlister and the generators of the datasheet's tables and wire-study
+  plot.

@@ -331,21 +331,22 @@ and their crowbar current.
 
 | group | cells | supply | energy (pJ/bit) | share (%) |
 |---|---|---|---|---|
-| clock buffers | clkbuf x4 | `vdd_clock` | 0.0053 | 1.6 |
+| clock buffers | clkbuf x4 | `vdd_clock` | 0.0054 | 1.6 |
 | divider and 2:1 stages | clkdiv, ser21 x24 | `vdd_ser` | 0.0045 | 1.3 |
-| muxes | mux4 x6 | `vdd_mux` | 0.0110 | 3.2 |
+| muxes | mux4 x6 | `vdd_mux` | 0.0112 | 3.3 |
 | pre-drivers and trim front ends | predrv, front end of sst_trim | `vdd_predrv` | 0.0982 | 28.7 |
 | output stage | sst_unit, legs of sst_trim, pad | `vdd_out` | 0.2233 | 65.2 |
-| sum of the groups | | | 0.3423 | 100 |
+| sum of the groups | | | 0.3426 | 100 |
 
-The figures are from the lane bench at tt, run by hand (`python3 benches/lane.py --corner tt`, run
-folder build/energy/lane_tt), schematic, on commit 14ef006 with the supply split applied. They are
-taken over the 127 compared PRBS symbols at the lane's codes (zpu 27, zpd 27, neutral trim) and FFE
+The figures are from the sign-off's `lane` bench at tt in the CI run of commit 2fc1f3c, schematic. They
+are taken over the 127 compared PRBS symbols at the lane's codes (zpu 27, zpd 27, neutral trim) and FFE
 setting (pre 1, post 15). The lane prints them as `energy_<group>_pj_per_bit` and their sum as
 `energy_sum_pj_per_bit`.
 
 The calibration path in mission mode is on the pads in the lane and has its own source, `vdd_tx`
 (`energy_calpath_pj_per_bit`, 0.0106 pJ/bit in the same run). All of it but about 0.01 uW is drawn by
 the bench's dividers that stand for the replica nodes and the ladder behind the selector (0.339 mW), not
-by the selector or the comparator. `energy_pj_per_bit` is the energy of all six sources (0.3529 pJ/bit in the
-same run), the figure drawn from the one `vdd_tx` before the supplies were split.
+by the selector or the comparator. `energy_pj_per_bit` is the energy of all six sources (0.3532 pJ/bit in the same run). Before the
+supplies were split the one `vdd_tx` gave 0.3529 pJ/bit (CI run of commit 14ef006, before the mux4
+change), and a run by hand with the split and the old mux4 gave 0.3529 again, with the groups summing to
+0.3423.

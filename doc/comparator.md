@@ -150,8 +150,8 @@ build/comparator/block/<c>/ and build/comparator/selector/<c>/):
 | supply current, clocked at 125 MHz / clock stopped low | 26.9 uA / 5.2 nA (36.9 nA at ss_hot) |
 | selector on-resistance, 0.10 to 0.62 V | 1.45 to 2.38 kOhm |
 | selector off-state load on each pad, 1 and 8 GHz, 2 fF of it wire | 2.09 fF |
-| selector leakage per node, every select low, tt / ss_hot / ff_hot | 35 / 727 / 220 pA |
-| shift of a node by that leakage (pads 25 Ohm, replica nodes taken at 1 kOhm) | 0.73 uV or less |
+| selector leakage per node, every select low, ss_hot (a trial by hand with the parked comparator input, Corners and crossings) | 4.27 nA |
+| shift of a node by that leakage (pads 25 Ohm, replica nodes taken at 1 kOhm) | 4.3 uV at ss_hot, 9.4 uV at the hot ff crossings |
 | `cin` within 0.1 mV after a select change from 0.62 to 0.10 V, tt / ss_hot / ff_hot | 1.12 / 1.76 / 0.82 ns |
 
 The kick reaches the ladder's stand-in as a pulse that returns in the reset half; the ladder needs

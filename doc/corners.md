@@ -3,7 +3,7 @@
 The sign-off corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, listed in the datasheet's operating
 conditions) move the transistors, the supply, the temperature and the passives together: slow devices
 with the low supply and the high resistor, capacitor and bench-resistor scales, fast devices with the
-opposite. The specification allows each of them to move on its own, so six crossed corners are kept in
+opposite. The specification allows each of them to move on its own, so seven crossed corners are kept in
 benches/crossed_corners.toml. Every hand-run bench takes them as `--corner <crossing>`, and
 `make crossed JOBS=3` runs every block's shortest bench at each of them and writes the results to
 Crossed corners (doc/crossed_corners.md). They are a study by hand and never a sign-off corner.
@@ -18,40 +18,49 @@ Crossed corners (doc/crossed_corners.md). They are a study by hand and never a s
 | x_ff_cold_slowrc | ff, -20 C, 0.735 V | 1.15, 1.15, 1.01 | the fastest devices against the largest loads |
 | x_ss_hot_slowrc_lowrext | ss, 85 C, 0.665 V | 1.15, 1.15, 0.99 | top of the impedance code range |
 | x_ff_cold_fastrc_highrext | ff, -20 C, 0.735 V | 0.85, 0.85, 1.01 | bottom of the impedance code range |
+| x_ss_cold_lowres_highcap | ss, -20 C, 0.665 V | 0.85, 1.15, 0.99 | least resistance in front of the legs' device capacitance, with the largest pad |
 
-The last two differ from ss_hot and ff_cold in the bench resistor alone. They matter for the impedance
-calibration, which needs the most legs when slow devices and high leg resistors meet a low bench resistor
-and the fewest in the opposite case. Resistors and capacitors were not split (res 1.15 with cap 0.85 or
-the reverse), because every RC product in these blocks (ladder, pre-driver wires, pad) is largest with
-both high, and the return loss is worst with the capacitance high and the most legs on, which
-x_ss_hot_slowrc_lowrext already holds. Every crossing uses `wire_scale` 1.
+x_ss_hot_slowrc_lowrext and x_ff_cold_fastrc_highrext differ from ss_hot and ff_cold in the bench resistor
+alone. The impedance calibration needs the most legs when slow devices and high leg resistors meet a low
+bench resistor, and the fewest in the opposite case.
+
+x_ss_cold_lowres_highcap splits the passives. The driver block bench was first run by hand at two such
+splits (res 0.85, cap 1.15): the return loss came out 11.20 dB with ff devices at -20 C and 0.735 V and
+11.08 dB with ss devices at -20 C and 0.665 V, below the 11.60 dB of x_ff_cold_slowrc and the 11.66 dB of
+ss_cold. A smaller leg resistor hides less of the device capacitance behind it from the pad, so the
+capacitance beside the pad rose to 84.5 fF against 66.6 fF at ss_cold. The table keeps the worse of the
+two. The reverse split (res 1.15, cap 0.85) was not run, because it hides the device capacitance better
+and lowers the pad's, and every RC product of these blocks (ladder, pre-driver wires, pad) is largest with
+both scales high. Every crossing uses `wire_scale` 1.
 
 ## Results
 
-`make crossed JOBS=3` ran by hand on 2026-12-21 on the working tree of commit 14ef006: 78 runs (13
-benches at 6 crossings, schematic, and model for the model bench) in 4.12 CPU-hours and 84 minutes. The
-six driver_tran runs were made again on commit 89ea937 and gave the same figures. Each run ended normally
+`make crossed JOBS=3` ran by hand on 2026-12-21: 91 runs (13 benches at 7 crossings, schematic, and model
+for the model bench) in 4.81 CPU-hours. The first six crossings ran on commit 14ef006, the seventh on
+2fc1f3c, and the benches that hold the mux4 (clkbuf, ser21, mux4, timing) ran again at every crossing on
+2fc1f3c after its mux4 change. The driver_tran runs of the first six crossings were made on 89ea937, whose
+supply split of the driver gave the same figures as 14ef006 to the last digit. Each run ended normally
 and met every sign-off row, first-cut constraint and test of its own that Crossed corners applies to it.
 The figures nearest their limits were these:
 
 | figure (limit) | crossings, worst | crossing | sign-off corners, worst |
 |---|---|---|---|
 | 2:1 stage margin (>= 40 ps) | 47.6 ps | x_ss_hot_slowrc_lowrext | 47.6 ps (ss_hot) |
-| clkbuf output edge (<= 15 ps) | 13.4 ps | x_ss_hot_slowrc_lowrext | 13.4 ps (ss_hot) |
-| return loss, driver block (>= 8 dB) | 11.60 dB | x_ff_cold_slowrc | 11.66 dB (ss_cold) |
+| clkbuf output edge (<= 15 ps) | 13.3 ps | x_ss_hot_slowrc_lowrext | 13.4 ps (ss_hot) |
+| return loss, driver block (>= 8 dB) | 11.08 dB | x_ss_cold_lowres_highcap | 11.66 dB (ss_cold) |
 | driver impedance at the replica's crossings (45..55 ohm) | 49.12 / 50.87 ohm | x_ff_hot_lowvdd_fastrc / x_ff_cold_fastrc_highrext | 49.14 / 50.47 ohm |
 | replica crossing codes (off the rails 0 and 63) | 13 and 43 | x_ff_cold_fastrc_highrext, x_ss_hot_slowrc_lowrext | 15 and 42 |
 | half the code step (1.3 % budget) | 1.29 % (code 16) | x_ff_hot_lowvdd_fastrc | 1.29 % (ff_hot, code 15) |
-| comparator's slowest decision (< 4 ns) | 1443 ps | x_ss_hot_slowrc_lowrext | 1497 ps (ss_cold) |
+| comparator's slowest decision (< 4 ns) | 1497 ps | x_ss_cold_lowres_highcap | 1497 ps (ss_cold) |
 | lane-condition eye of the model (>= 30 mV) | 56.48 mV | x_ss_hot_slowrc_lowrext | 54.15 mV (ss_hot) |
 | 1e-12 eye, 10 dB (stretch, >= 10 mV) | 29.53 mV | x_ss_cold_fastrc | 27.83 mV (ss_cold) |
 | ladder, error at the next decision (<= 0.25 LSB) | 0.096 LSB | x_ss_hot_slowrc_lowrext | 0.064 LSB (ss_cold) |
+| mux4 data-dependent delay (3.1 ps budget) | 1.65 ps | x_ss_hot_slowrc_lowrext | |
 
 The sign-off corners' figures are those of the datasheet and of Calibration references (CI run of commit
-c68b64e and the block benches by hand). No crossing is worse than a sign-off corner by more than a few
-tenths of an ohm, a dB or a ps, so the sign-off corners bound these blocks. The mux4's data-dependent
-delay (4.29 ps at x_ss_hot_slowrc_lowrext) is over its 3.1 ps budget as at ss_hot, an item already on the
-pending list.
+c68b64e and the block benches by hand). Only the return loss at x_ss_cold_lowres_highcap is worse than
+every sign-off corner by more than a few tenths, and it keeps 3 dB of margin. The sign-off corners bound
+the other figures of these blocks.
 
 The benches that do not see the bench resistor give the same figures at x_ss_hot_slowrc_lowrext and
 x_ff_cold_fastrc_highrext as at ss_hot and ff_cold, to the last digit printed (comparator bench 0 errors,
@@ -65,12 +74,12 @@ The ladder's settling was measured with the next code set 1 ns after a decision,
 logic's search (module cal_search) registers the next ladder code one `ck1g` cycle after it samples the
 decision, 5 ns after the `ckcal` edge, which leaves 3 ns at the default `ckcal_half` of 4. The slowest
 step of the ladder bench takes 4.08 to 6.20 ns to settle to 0.25 LSB at the crossings, more than 3 ns at
-every one. The ladder bench with its code delay set to 5 ns (a copy by hand, at x_ss_hot_slowrc_lowrext, which for
-the ladder is ss_hot) gave errors at the next decision of 11.86 LSB (1023 to 511), 9.80 LSB (0 to 1023),
-6.08 LSB (906 to 256), 0.18 LSB (256 to 0) and 0.46 LSB for the one-code carry 511 to 512, against at most
-0.096 LSB with 7 ns. The first decision after every ladder step is therefore taken against an unsettled
-reference. The vote over `nvote` decisions (7 by default) can outweigh that one decision, but the
-ladder's stated settling does not hold with the logic's timing. Discarding the first decision after a
+every one. The ladder bench with its code delay set to 5 ns (a copy by hand, at x_ss_hot_slowrc_lowrext,
+which for the ladder is ss_hot) gave errors at the next decision of 11.86 LSB (1023 to 511), 9.80 LSB (0
+to 1023), 6.08 LSB (906 to 256), 0.18 LSB (256 to 0) and 0.46 LSB for the one-code carry 511 to 512,
+against at most 0.096 LSB with 7 ns. The first decision after every ladder step is therefore taken against
+an unsettled reference. The vote over `nvote` decisions (7 by default) can outweigh that one decision, but
+the ladder's stated settling does not hold with the logic's timing. Discarding the first decision after a
 ladder step, as the logic already does after a change of node, swap or level, would leave 11 ns. With
 `ckcal_half` = 8 the window is 7 ns, at twice the calibration time.
 
@@ -88,6 +97,7 @@ parked comparator input. It shifts a replica node by 4.3 uV at most (9.4 uV at t
 The transistor lane and the `driver` bench (five mismatch seeds) were not run at any crossing. The
 model's eyes at every crossing lie above those of ss_hot, and the driver's impedance at the replica's
 crossings stays within 49.1 to 50.9 ohm, so neither run is needed to close these crossings. If one
-`driver` run is made, x_ss_hot_slowrc_lowrext is the one to take, because its target impedance is the
-lowest (49.5 ohm) where the seeds spread most (47.46 to 53.05 ohm at ss_hot). The trim's reach
-(`--trim-range`) and the driver's DC table were not run either.
+`driver` run is made, x_ss_cold_lowres_highcap is the one to take, because it holds the lowest return
+loss, which that bench measures at the codes its calibration found. x_ss_hot_slowrc_lowrext comes next,
+because its target impedance is the lowest (49.5 ohm) where the seeds spread most (47.46 to 53.05 ohm at
+ss_hot). The trim's reach (`--trim-range`) and the driver's DC table were not run either.

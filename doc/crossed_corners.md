@@ -19,6 +19,7 @@ curves measured at the crossing and codes found by the RTL on them.
 | x_ff_cold_slowrc | ff | 0.735 | -20 | 1.15 | 1.15 | 1.01 | the fastest devices against the largest resistors, capacitors and wire loads |
 | x_ss_hot_slowrc_lowrext | ss | 0.665 | 85 | 1.15 | 1.15 | 0.99 | top of the impedance code range: slow hot devices and high leg resistors against a low bench resistor |
 | x_ff_cold_fastrc_highrext | ff | 0.735 | -20 | 0.85 | 0.85 | 1.01 | bottom of the impedance code range, where one code is the largest share of the conductance |
+| x_ss_cold_lowres_highcap | ss | 0.665 | -20 | 0.85 | 1.15 | 0.99 | small leg resistors hide less of the legs' device capacitance from the pad, against the largest pad capacitance |
 
 ## Benches and comparisons
 
@@ -69,32 +70,33 @@ Each run's log and record are in build/crossed/<crossing>/<bench>/ (bench.log, r
 
 ## Results
 
-| bench | x_ss_cold_fastrc | x_ff_hot_lowvdd_slowrc | x_ff_hot_lowvdd_fastrc | x_ff_cold_slowrc | x_ss_hot_slowrc_lowrext | x_ff_cold_fastrc_highrext |
-|---|---|---|---|---|---|---|
-| clkbuf | pass | pass | pass | pass | pass | pass |
-| clkdiv | pass | pass | pass | pass | pass | pass |
-| ser21 | pass | pass | pass | pass | pass | pass |
-| mux4 | pass | pass | pass | pass | pass; over, not gating: data-dependent delay | pass |
-| timing | pass | pass | pass | pass | pass | pass |
-| driver_block | pass | pass | pass | pass | pass | pass |
-| driver_tran | pass | pass | pass | pass | pass | pass |
-| comparator_block | pass | pass | pass | pass | pass | pass |
-| selector_block | pass | pass | pass | pass | pass | pass |
-| refladder | pass; over, not gating: settling, the logic's window | pass; over, not gating: settling, the logic's window | pass; over, not gating: settling, the logic's window | pass; over, not gating: settling, the logic's window | pass; over, not gating: settling, the logic's window | pass; over, not gating: settling, the logic's window |
-| replica | pass | pass | pass | pass | pass | pass |
-| comparator | pass | pass | pass | pass | pass | pass |
-| model | pass | pass | pass | pass | pass | pass |
+| bench | x_ss_cold_fastrc | x_ff_hot_lowvdd_slowrc | x_ff_hot_lowvdd_fastrc | x_ff_cold_slowrc | x_ss_hot_slowrc_lowrext | x_ff_cold_fastrc_highrext | x_ss_cold_lowres_highcap |
+|---|---|---|---|---|---|---|---|
+| clkbuf | pass | pass | pass | pass | pass | pass | pass |
+| clkdiv | pass | pass | pass | pass | pass | pass | pass |
+| ser21 | pass | pass | pass | pass | pass | pass | pass |
+| mux4 | pass | pass | pass | pass | pass | pass | pass |
+| timing | pass | pass | pass | pass | pass | pass | pass |
+| driver_block | pass | pass | pass | pass | pass | pass | pass |
+| driver_tran | pass | pass | pass | pass | pass | pass | pass |
+| comparator_block | pass | pass | pass | pass | pass | pass | pass |
+| selector_block | pass | pass | pass | pass | pass | pass | pass |
+| refladder | pass; over, not gating: settling, the logic's window | pass; over, not gating: settling, the logic's window | pass; over, not gating: settling, the logic's window | pass; over, not gating: settling, the logic's window | pass; over, not gating: settling, the logic's window | pass; over, not gating: settling, the logic's window | pass; over, not gating: settling, the logic's window |
+| replica | pass | pass | pass | pass | pass | pass | pass |
+| comparator | pass | pass | pass | pass | pass | pass | pass |
+| model | pass | pass | pass | pass | pass | pass | pass |
 
 ### clkbuf
 
 | crossing | status | clkbuf_rise_20_80_ps | clkbuf_fall_20_80_ps | clkbuf_delay_rise_ps | clkbuf_power_uw | output edge (ps) |
 |---|---|---|---|---|---|---|
-| x_ss_cold_fastrc | pass | 9.5 | 9.2 | 17.9 | 33 | 9.5 |
-| x_ff_hot_lowvdd_slowrc | pass | 9.1 | 8.8 | 16.1 | 44 | 9.1 |
-| x_ff_hot_lowvdd_fastrc | pass | 7.7 | 7.5 | 14.9 | 37 | 7.7 |
-| x_ff_cold_slowrc | pass | 7.2 | 7.3 | 13.9 | 54 | 7.3 |
-| x_ss_hot_slowrc_lowrext | pass | 13.4 | 12.6 | 21.2 | 40 | 13.4 |
-| x_ff_cold_fastrc_highrext | pass | 6.2 | 6.2 | 12.9 | 46 | 6.2 |
+| x_ss_cold_fastrc | pass | 9.4 | 9.7 | 18.0 | 33 | 9.7 |
+| x_ff_hot_lowvdd_slowrc | pass | 9.0 | 9.3 | 16.1 | 44 | 9.3 |
+| x_ff_hot_lowvdd_fastrc | pass | 7.7 | 8.0 | 15.0 | 38 | 8 |
+| x_ff_cold_slowrc | pass | 7.2 | 7.8 | 13.9 | 54 | 7.8 |
+| x_ss_hot_slowrc_lowrext | pass | 13.3 | 13.2 | 21.2 | 40 | 13.3 |
+| x_ff_cold_fastrc_highrext | pass | 6.2 | 6.6 | 13.0 | 46 | 6.6 |
+| x_ss_cold_lowres_highcap | pass | 11.4 | 11.6 | 19.6 | 39 | 11.6 |
 
 ### clkdiv
 
@@ -106,6 +108,7 @@ Each run's log and record are in build/crossed/<crossing>/<bench>/ (bench.log, r
 | x_ff_cold_slowrc | pass | 29.3 | 26.2 | 1.8 | 22.4 | 13.2 | 1 |
 | x_ss_hot_slowrc_lowrext | pass | 47.6 | 41.9 | 2.4 | 35.2 | 24.4 | 1 |
 | x_ff_cold_fastrc_highrext | pass | 27.3 | 24.3 | 1.7 | 20.4 | 11.3 | 1 |
+| x_ss_cold_lowres_highcap | pass | 42.8 | 37.9 | 2.6 | 31.8 | 20.6 | 1 |
 
 ### ser21
 
@@ -113,32 +116,35 @@ Each run's log and record are in build/crossed/<crossing>/<bench>/ (bench.log, r
 |---|---|---|---|---|---|---|
 | x_ss_cold_fastrc | pass | g0.retime | 27.2 | 27.2 | 31.1 | 62.8 |
 | x_ff_hot_lowvdd_slowrc | pass | g0.retime | 24.3 | 24.3 | 24.4 | 69.6 |
-| x_ff_hot_lowvdd_fastrc | pass | g0.retime | 20.6 | 20.7 | 28 | 76.3 |
+| x_ff_hot_lowvdd_fastrc | pass | g0.retime | 20.6 | 20.7 | 28 | 76.2 |
 | x_ff_cold_slowrc | pass | g0.retime | 20.0 | 20.0 | 24.9 | 79.2 |
-| x_ss_hot_slowrc_lowrext | pass | g0.retime | 35.7 | 35.7 | 27.7 | 46.6 |
+| x_ss_hot_slowrc_lowrext | pass | g0.retime | 35.7 | 35.7 | 27.7 | 46.5 |
 | x_ff_cold_fastrc_highrext | pass | g0.retime | 17.0 | 17.0 | 28.6 | 84.7 |
+| x_ss_cold_lowres_highcap | pass | g0.retime | 32.7 | 32.7 | 26.3 | 52.7 |
 
 ### mux4
 
 | crossing | status | mux4_main_delay_ps | mux4_main_rise_20_80_ps | mux4_prepost_rise_20_80_ps | slot order, both outputs | data-dependent delay (ps) |
 |---|---|---|---|---|---|---|
-| x_ss_cold_fastrc | pass | 44.0 | 13.1 | 11.8 | 1 | 2.75 |
-| x_ff_hot_lowvdd_slowrc | pass | 39.9 | 12.6 | 11.4 | 1 | 2.02 |
-| x_ff_hot_lowvdd_fastrc | pass | 36.6 | 9.8 | 8.8 | 1 | 1.82 |
-| x_ff_cold_slowrc | pass | 32.8 | 10.0 | 9.0 | 1 | 1.29 |
-| x_ss_hot_slowrc_lowrext | pass | 54.1 | 20.3 | 18.2 | 1 | 4.29 (over) |
-| x_ff_cold_fastrc_highrext | pass | 30.0 | 7.7 | 7.0 | 1 | 1.51 |
+| x_ss_cold_fastrc | pass | 48.5 | 13.1 | 11.7 | 1 | 0.84 |
+| x_ff_hot_lowvdd_slowrc | pass | 44.1 | 12.6 | 11.2 | 1 | 1.25 |
+| x_ff_hot_lowvdd_fastrc | pass | 41.0 | 9.7 | 8.7 | 1 | 1.44 |
+| x_ff_cold_slowrc | pass | 36.4 | 9.9 | 8.9 | 1 | 1.13 |
+| x_ss_hot_slowrc_lowrext | pass | 59.0 | 20.2 | 18.1 | 1 | 1.65 |
+| x_ff_cold_fastrc_highrext | pass | 33.9 | 7.7 | 6.9 | 1 | 1.54 |
+| x_ss_cold_lowres_highcap | pass | 53.1 | 17.2 | 15.4 | 1 | 0.63 |
 
 ### timing
 
 | crossing | status | worst_element | t_div_ps | mux4_delay_ps | slot0_after_r_ps | serializer_power_uw | 2:1 stage margin (ps) | slot order | quarter-phase skew (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| x_ss_cold_fastrc | pass | xs0_0_0.retime, setup side | 41.4 | 40.8 | 499.4 | 612 | 61.3 | 1 | 0.6 |
-| x_ff_hot_lowvdd_slowrc | pass | xs0_0_0.retime, setup side | 36.5 | 36.6 | 500.1 | 834 | 68.7 | 1 | 0.66 |
-| x_ff_hot_lowvdd_fastrc | pass | xs0_0_0.retime, setup side | 33.8 | 33.5 | 499.8 | 692 | 73.4 | 1 | 0.7 |
-| x_ff_cold_slowrc | pass | xs0_0_0.retime, setup side | 30.3 | 30.2 | 499.9 | 1015 | 78.5 | 1 | 0.55 |
-| x_ss_hot_slowrc_lowrext | pass | xs0_0_0.retime, setup side | 49.8 | 50.1 | 500.4 | 767 | 47.6 | 1 | 0.67 |
-| x_ff_cold_fastrc_highrext | pass | xs0_1_3.select, hold side | 28.2 | 27.6 | 499.5 | 841 | 81.8 | 1 | 0.56 |
+| x_ss_cold_fastrc | pass | xs0_0_0.retime, setup side | 41.4 | 44.4 | 502.9 | 625 | 61.3 | 1 | 0.53 |
+| x_ff_hot_lowvdd_slowrc | pass | xs0_0_0.retime, setup side | 36.5 | 40.1 | 503.5 | 852 | 68.7 | 1 | 0.56 |
+| x_ff_hot_lowvdd_fastrc | pass | xs0_0_0.retime, setup side | 33.8 | 37.2 | 503.3 | 709 | 73.4 | 1 | 0.58 |
+| x_ff_cold_slowrc | pass | xs0_0_0.retime, setup side | 30.3 | 33.2 | 502.8 | 1037 | 78.5 | 1 | 0.48 |
+| x_ss_hot_slowrc_lowrext | pass | xs0_0_0.retime, setup side | 49.9 | 54.2 | 504.2 | 779 | 47.6 | 1 | 0.59 |
+| x_ff_cold_fastrc_highrext | pass | xs0_1_3.select, hold side | 28.2 | 30.9 | 502.6 | 862 | 81.8 | 1 | 0.5 |
+| x_ss_cold_lowres_highcap | pass | xs0_0_0.retime, setup side | 45.4 | 49.0 | 503.5 | 768 | 54.4 | 1 | 0.53 |
 
 ### driver_block
 
@@ -150,6 +156,7 @@ Each run's log and record are in build/crossed/<crossing>/<bench>/ (bench.log, r
 | x_ff_cold_slowrc | pass | 35 | 35 | 0.9992 | 0.766 | 8.00 | 49.89 | 50.25 | 0.6852 | 11.6 | 71 | 0.62 |
 | x_ss_hot_slowrc_lowrext | pass | 42 | 41 | 0.9977 | 0.693 | 8.00 | 50.04 | 50.54 | 0.6204 | 12.01 | 67.1 | 0.525 |
 | x_ff_cold_fastrc_highrext | pass | 14 | 14 | 0.9926 | 0.766 | 8.00 | 50.11 | 50.31 | 0.6871 | 13.39 | 61.9 | 0.71 |
+| x_ss_cold_lowres_highcap | pass | 19 | 18 | 0.9955 | 0.693 | 8.00 | 49.93 | 50.94 | 0.6224 | 11.08 | 87.3 | 0.715 |
 
 ### driver_tran
 
@@ -161,6 +168,7 @@ Each run's log and record are in build/crossed/<crossing>/<bench>/ (bench.log, r
 | x_ff_cold_slowrc | pass | 35/35 | 9.6 | 9.8 | 63.2 | 7.2 | 20.59 |
 | x_ss_hot_slowrc_lowrext | pass | 42/41 | 13.2 | 11.2 | 104.8 | 11.5 | 18.68 |
 | x_ff_cold_fastrc_highrext | pass | 14/14 | 7.9 | 8.0 | 56.8 | 6.1 | 6.94 |
+| x_ss_cold_lowres_highcap | pass | 19/18 | 12.1 | 25.5 | 93.4 | 9.0 | 19.97 |
 
 ### comparator_block
 
@@ -172,6 +180,7 @@ Each run's log and record are in build/crossed/<crossing>/<bench>/ (bench.log, r
 | x_ff_cold_slowrc | pass | 0.351 | 815 | 52.70 | 8.47 | 1.551 | 822 | 0.37 |
 | x_ss_hot_slowrc_lowrext | pass | -0.147 | 1445 | 46.25 | 51.14 | 0.748 | 1464 | 6.89 |
 | x_ff_cold_fastrc_highrext | pass | 0.557 | 618 | 39.28 | 7.03 | 2.051 | 621 | 0.35 |
+| x_ss_cold_lowres_highcap | pass | -0.133 | 1500 | 46.06 | 5.19 | 0.884 | 1524 | 2.53 |
 
 ### selector_block
 
@@ -183,6 +192,7 @@ Each run's log and record are in build/crossed/<crossing>/<bench>/ (bench.log, r
 | x_ff_cold_slowrc | pass | 1012 | 1709 | 0.105 | 2.396 | 1138 |
 | x_ss_hot_slowrc_lowrext | pass | 1803 | 3462 | 4.268 | 2.384 | 2008 |
 | x_ff_cold_fastrc_highrext | pass | 762 | 1709 | 0.105 | 1.796 | 858 |
+| x_ss_cold_lowres_highcap | pass | 1618 | 3672 | 0.044 | 2.384 | 1817 |
 
 ### refladder
 
@@ -194,6 +204,7 @@ Each run's log and record are in build/crossed/<crossing>/<bench>/ (bench.log, r
 | x_ff_cold_slowrc | pass | 0.7178 | 0.0074 | 0.0067 | 124.86 | 0.0012 | 4.35 | 4.35 (over) |
 | x_ss_hot_slowrc_lowrext | pass | 0.6494 | 0.0017 | 0.4611 | 113.47 | 0.0963 | 6.2 | 6.2 (over) |
 | x_ff_cold_fastrc_highrext | pass | 0.7178 | 0.0053 | 0.0071 | 168.92 | 0.0008 | 4.077 | 4.077 (over) |
+| x_ss_cold_lowres_highcap | pass | 0.6494 | 0.0021 | 0.0055 | 152.82 | 0.079 | 6.146 | 6.146 (over) |
 
 ### replica
 
@@ -205,6 +216,7 @@ Each run's log and record are in build/crossed/<crossing>/<bench>/ (bench.log, r
 | x_ff_cold_slowrc | pass | 1515.00 | 34 | 35 | 1.088 | 1.166 | 50.25 | 50.33 | 34 | 35 | 0.242 |
 | x_ss_hot_slowrc_lowrext | pass | 1485.00 | 43 | 42 | 1.045 | 1.064 | 49.51 | 49.73 | 42 | 43 | 0.113 |
 | x_ff_cold_fastrc_highrext | pass | 1515.00 | 13 | 13 | 1.475 | 1.484 | 50.81 | 50.87 | 13 | 13 | 0.138 |
+| x_ss_cold_lowres_highcap | pass | 1485.00 | 20 | 19 | 1.384 | 1.450 | 49.25 | 49.49 | 19 | 20 | 0.099 |
 
 ### comparator
 
@@ -216,6 +228,7 @@ Each run's log and record are in build/crossed/<crossing>/<bench>/ (bench.log, r
 | x_ff_cold_slowrc | pass | 36 | 1.730 | 1.130 | 0 | 814 |
 | x_ss_hot_slowrc_lowrext | pass | 36 | 0.908 | 1.197 | 0 | 1443 |
 | x_ff_cold_fastrc_highrext | pass | 36 | 2.229 | 1.265 | 0 | 617 |
+| x_ss_cold_lowres_highcap | pass | 36 | 1.098 | 0.830 | 0 | 1497 |
 
 ### model
 
@@ -227,26 +240,30 @@ Each run's log and record are in build/crossed/<crossing>/<bench>/ (bench.log, r
 | x_ff_cold_slowrc | pass | zpu=34 zpd=35 trim_inner=0 trim_outer=0 | zpu=34 zpd=35 | 4938 | 1 | 15 | 0.377 | 63.58 | 33.43 | 14.48 | 0 | 0 |
 | x_ss_hot_slowrc_lowrext | pass | zpu=43 zpd=42 trim_inner=-1 trim_outer=0 | zpu=43 zpd=42 | 4976 | 1 | 15 | 0.371 | 56.48 | 29.72 | 10.97 | 0 | 0 |
 | x_ff_cold_fastrc_highrext | pass | zpu=13 zpd=13 trim_inner=0 trim_outer=1 | zpu=13 zpd=13 | 4952 | 1 | 15 | 0.388 | 63.88 | 30.58 | 15.17 | 0 | 0 |
+| x_ss_cold_lowres_highcap | pass | zpu=19 zpd=19 trim_inner=0 trim_outer=1 | zpu=20 zpd=19 | 4885 | 1 | 15 | 0.372 | 57.9 | 30.01 | 12.07 | 1 | 0 |
 
-Runs of clkbuf, clkdiv, comparator, comparator_block, driver_block, model, mux4, refladder, replica, selector_block, ser21, timing were made on commit 14ef006 (no circuit file changed).
-Runs of driver_tran were made on commit 89ea937 (changed in the working tree: circuits/mux4.sp).
+The runs were made on these sources:
+
+- On commit 14ef006 (no circuit file changed): clkdiv, comparator, comparator_block, driver_block, model, refladder, replica, selector_block at x_ss_cold_fastrc, x_ff_hot_lowvdd_slowrc, x_ff_hot_lowvdd_fastrc, x_ff_cold_slowrc, x_ss_hot_slowrc_lowrext, x_ff_cold_fastrc_highrext.
+- On commit 2fc1f3c (no circuit file changed): clkbuf, mux4, ser21, timing at every crossing; clkdiv, comparator, comparator_block, driver_block, driver_tran, model, refladder, replica, selector_block at x_ss_cold_lowres_highcap.
+- On commit 89ea937 (changed in the working tree: circuits/mux4.sp): driver_tran at x_ss_cold_fastrc, x_ff_hot_lowvdd_slowrc, x_ff_hot_lowvdd_fastrc, x_ff_cold_slowrc, x_ss_hot_slowrc_lowrext, x_ff_cold_fastrc_highrext.
 
 ## Time
 
-78 runs of 78, 14844 CPU-s in all (4.12 CPU-h), 5071 s (1.41 h) of wall time with at least one run going, from 2026-12-21.
+91 runs of 91, 17320 CPU-s in all (4.81 CPU-h), 6200 s (1.72 h) of wall time with at least one run going, from 2026-12-21.
 
 | bench | runs | CPU-s, sum | CPU-s, largest | wall-s, largest |
 |---|---|---|---|---|
-| clkbuf | 6 | 127 | 24 | 24 |
-| clkdiv | 6 | 493 | 87 | 87 |
-| ser21 | 6 | 120 | 21 | 20 |
-| mux4 | 6 | 78 | 14 | 13 |
-| timing | 6 | 1085 | 189 | 190 |
-| driver_block | 6 | 3109 | 598 | 656 |
-| driver_tran | 6 | 169 | 30 | 30 |
-| comparator_block | 6 | 714 | 123 | 126 |
-| selector_block | 6 | 37 | 9 | 8 |
-| refladder | 6 | 5351 | 917 | 961 |
-| replica | 6 | 227 | 47 | 47 |
-| comparator | 6 | 1942 | 369 | 372 |
-| model | 6 | 1391 | 343 | 343 |
+| clkbuf | 7 | 179 | 28 | 28 |
+| clkdiv | 7 | 585 | 92 | 96 |
+| ser21 | 7 | 150 | 23 | 24 |
+| mux4 | 7 | 109 | 16 | 16 |
+| timing | 7 | 1218 | 190 | 192 |
+| driver_block | 7 | 3550 | 598 | 656 |
+| driver_tran | 7 | 197 | 30 | 30 |
+| comparator_block | 7 | 823 | 123 | 126 |
+| selector_block | 7 | 46 | 9 | 8 |
+| refladder | 7 | 6276 | 925 | 961 |
+| replica | 7 | 273 | 47 | 47 |
+| comparator | 7 | 2278 | 369 | 372 |
+| model | 7 | 1637 | 343 | 343 |

@@ -225,6 +225,15 @@ Entries are in the order they were met.
 - Fix: each half leaves out its last two symbols as well as its first eight. The CI run of commit
   c68b64e: -11.71, -11.77, +11.68 and +11.67 mV.
 
+### Block benches of the driver at a corner with no first-cut codes
+- Symptom (crossed corners): `driver_block.py --quick` stopped with a bare KeyError at any corner that
+  benches/lane_codes.toml does not hold, and `driver_tran.py` ran at codes 28/28 at every corner unless
+  told otherwise (tt's first-cut code is 27), printing only the pull-up code.
+- Cause: both took their codes from defaults meant for the first cut at tt.
+- Fix: driver_block fails with a message that names the missing corner and says to run the code
+  search; driver_tran takes the corner's first-cut codes from benches/lane_codes.toml (the same lookup,
+  the same failure) unless both codes are given, and prints both.
+
 ## Lane bench
 
 Runs are by benches/lane.py unless stated otherwise.
@@ -630,3 +639,18 @@ Runs are schematic (ngspice 45, ASAP7 BSIM-CMG), by hand, in build/calref/.
 - Cause: near mid-scale both devices of a one-fin transmission gate have only 0.35 V of overdrive.
 - Fix: two-fin column switches, four-fin row switches and 5 ohm units: 7.2 kOhm at mid-scale and
   8.1 kOhm at code 768, for 137 uA of string current at typical.
+
+### The first decision after a large ladder step is taken before the ladder settles (open)
+- Symptom (crossed corners, a copy of the ladder bench with the next code set 5 ns after the
+  decision, at x_ss_hot_slowrc_lowrext, which for the ladder is ss_hot): at the next decision vref was
+  11.86 LSB off after 1023 to 511, 9.80 LSB after 0 to 1023, 6.08 LSB after 906 to 256 and 0.46 LSB
+  after the one-code carry 511 to 512, against at most 0.096 LSB in the ladder bench, which sets the
+  code 1 ns after the decision.
+- Cause: the logic samples the decision on the `ck1g` edge that takes `ckcal` low and sets the next
+  code one `ck1g` cycle later, 5 ns after the `ckcal` rise, which leaves 3 ns at `ckcal_half` = 4. The
+  ladder's slowest steps take 4.1 to 6.2 ns to settle to 0.25 LSB. The model's plant answers from the
+  ladder's DC taps, so no calibration on the model saw it.
+- Fix: none yet. A step of the search sets its code once and then takes up to `nvote` decisions, so
+  only the first of them is taken early, and the majority of seven outweighs it. Discarding the first
+  decision after a ladder step, as the logic already does after a change of node, swap or level, would
+  leave 11 ns at about 14 % more calibration time. Listed on the pending list (ladder-settling).

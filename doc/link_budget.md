@@ -68,11 +68,11 @@ Voltage in mV, differential at the far end's slicer instant:
 | of which reflections (waves sent back by the terminations) | driver, pads | 0.06 | 0.73 | -0.92 | model | model of the budget's step |
 | of which the pads' low-pass and the impedance on the forward path | driver, pads | -0.85 | -2.70 | -1.90 | model | model of the budget's step |
 | **model's lane-condition eye** |  | **62.44** | **67.48** | **61.38** | model | model of the budget's step |
-| clock phase, DCD and data-dependent delay (0.089 UI peak to peak) | serialiser | 7.13 | 7.04 | 8.40 | model | model with the serialiser's timing figures |
-| the lane's start-up through the cable's tail | lane bench | 3.81 | 1.23 | 2.69 | model | model with the pads of the lane, CI run of commit 14ef006 |
-| **budget eye** |  | **51.49** | **59.22** | **50.29** |  | sum |
-| **lane eye** |  | **59.62** | **64.21** | **56.51** | schematic | lane, CI run of commit 14ef006 |
-| **lane less budget** |  | **8.13** | **4.99** | **6.22** |  |  |
+| clock phase, DCD and data-dependent delay (0.067 UI peak to peak) | serialiser | 4.96 | 4.97 | 5.71 | model | model with the serialiser's timing figures |
+| the lane's start-up through the cable's tail | lane bench | 3.82 | 1.24 | 2.69 | model | model with the pads of the lane, CI run of commit 2fc1f3c |
+| **budget eye** |  | **53.66** | **61.28** | **52.98** |  | sum |
+| **lane eye** |  | **60.58** | **64.18** | **58.63** | schematic | lane, CI run of commit 2fc1f3c |
+| **lane less budget** |  | **6.92** | **2.90** | **5.65** |  |  |
 | ISI of the worst pattern of every cursor (not in the sum) | channel, pads | 57.54 | 57.54 | 57.54 | model | model of the budget's step |
 | the same, matched terminations (not in the sum) | channel | 59.04 | 59.04 | 59.04 | model | model of the budget's step |
 | noise, 1 mV rms at 1e-12 (not in the sum, the lane has none) | allowance | 4.09 | 4.09 | 4.09 | model | model of the budget's step, statistical eye |
@@ -84,29 +84,29 @@ Jitter in UI (62.5 ps):
 | line | block | lower | middle | upper | kind | source |
 |---|---|---|---|---|---|---|
 | ISI, model eye width closure | channel, pads | 0.599 | 0.480 | 0.617 | model | model of the budget's step |
-| the lane's start-up through the cable's tail | lane bench | 0.002 | 0.002 | 0.019 | model | model with the pads of the lane, CI run of commit 14ef006 |
-| quarter-phase skew, 0.58 ps | clkbuf x4 | 0.009 | 0.009 | 0.009 | schematic | timing bench, budget run |
-| duty-cycle distortion of clkbuf, 1.34 ps | clkbuf | 0.021 | 0.021 | 0.021 | schematic | clkbuf bench, budget run |
+| the lane's start-up through the cable's tail | lane bench | 0.002 | 0.002 | 0.019 | model | model with the pads of the lane, CI run of commit 2fc1f3c |
+| quarter-phase skew, 0.53 ps | clkbuf x4 | 0.008 | 0.008 | 0.008 | schematic | timing bench, budget run |
+| duty-cycle distortion of clkbuf, 1.35 ps | clkbuf | 0.022 | 0.022 | 0.022 | schematic | clkbuf bench, budget run |
 | ser21 data-dependent delay, 1.41 ps | ser21 | 0.023 | 0.023 | 0.023 | schematic | ser21 bench, budget run |
-| mux4 data-dependent delay, 2.23 ps (main 1.59, pre/post 2.23) | mux4 | 0.036 | 0.036 | 0.036 | schematic | mux4 bench, budget run |
-| **linear sum** |  | **0.689** | **0.570** | **0.726** |  | sum |
-| **lane, 1 - eye width** |  | **0.603** | **0.522** | **0.657** | schematic | lane, CI run of commit 14ef006 |
-| **budget less lane** |  | **0.086** | **0.048** | **0.069** |  |  |
-| serialiser's clock-to-output spread, 3.0 ps (not in the sum) | serialiser | 0.048 | 0.048 | 0.048 | schematic | timing bench, budget run |
+| mux4 data-dependent delay, 0.92 ps (main 0.92, pre/post 0.31) | mux4 | 0.015 | 0.015 | 0.015 | schematic | mux4 bench, budget run |
+| **linear sum** |  | **0.668** | **0.549** | **0.704** |  | sum |
+| **lane, 1 - eye width** |  | **0.584** | **0.511** | **0.650** | schematic | lane, CI run of commit 2fc1f3c |
+| **budget less lane** |  | **0.084** | **0.038** | **0.054** |  |  |
+| serialiser's clock-to-output spread, 1.6 ps (not in the sum) | serialiser | 0.026 | 0.026 | 0.026 | schematic | timing bench, budget run |
 
-The smallest budget eye is the upper one at 50.29 mV. The lane's smallest eye is its upper one at 56.51 mV, 6.22 mV above the budget, so the budget is conservative by that much. The jitter lines close the upper eye most, by 0.726 UI, and the lane's upper eye is closed by 0.657 UI (width 0.343 UI). The linear sum is 0.069 UI more than the lane shows, so the deterministic parts do not all reach their peaks together. Beyond the model and the start-up, the lane's upper eye loses 2.18 mV and 0.020 UI to everything the linear model leaves out, the serialiser's timing and the driver's unequal edges among them. The serialiser's lines claim 8.40 mV and 0.089 UI of that eye. The lane run's own model gave 62.44, 67.48 and 61.38 mV, and this budget's model repeats them within 0.00 mV.
+The smallest budget eye is the upper one at 52.98 mV. The lane's smallest eye is its upper one at 58.63 mV, 5.65 mV above the budget, so the budget is conservative by that much. The jitter lines close the upper eye most, by 0.704 UI, and the lane's upper eye is closed by 0.650 UI (width 0.350 UI). The linear sum is 0.054 UI more than the lane shows, so the deterministic parts do not all reach their peaks together. Beyond the model and the start-up, the lane's upper eye loses 0.06 mV and 0.013 UI to everything the linear model leaves out, the serialiser's timing and the driver's unequal edges among them. The serialiser's lines claim 5.71 mV and 0.067 UI of that eye. The lane run's own model gave 62.44, 67.48 and 61.38 mV, and this budget's model repeats them within 0.00 mV.
 
 Against the shares of the architecture's budgets:
 
 | share in the architecture | architecture | this budget, worst eye |
 |---|---|---|
 | residual ISI after FFE | 24 mV | 18.68 mV |
-| level placement, reflections, clock phase and DCD | 12 mV | 6.40 mV |
-| smallest eye, about 44 mV expected at the slow corners (limit 20 mV) | 44 mV | 50.29 mV |
+| level placement, reflections, clock phase and DCD | 12 mV | 4.23 mV |
+| smallest eye, about 44 mV expected at the slow corners (limit 20 mV) | 44 mV | 52.98 mV |
 | ISI | 0.4 UI | 0.617 UI |
-| quarter-phase skew | 0.03 UI | 0.009 UI |
-| data-dependent delay of ser21 and mux4 | 0.05 UI | 0.058 UI |
-| smallest eye width, limit 0.25 UI | 0.25 UI | 0.274 UI (1 - linear sum) |
+| quarter-phase skew | 0.03 UI | 0.008 UI |
+| data-dependent delay of ser21 and mux4 | 0.05 UI | 0.037 UI |
+| smallest eye width, limit 0.25 UI | 0.25 UI | 0.296 UI (1 - linear sum) |
 
 ## ss_hot
 
@@ -127,11 +127,11 @@ Voltage in mV, differential at the far end's slicer instant:
 | of which reflections (waves sent back by the terminations) | driver, pads | 0.96 | 1.07 | 0.67 | model | model of the budget's step |
 | of which the pads' low-pass and the impedance on the forward path | driver, pads | 1.78 | -0.68 | -0.73 | model | model of the budget's step |
 | **model's lane-condition eye** |  | **54.15** | **62.69** | **56.60** | model | model of the budget's step |
-| clock phase, DCD and data-dependent delay (0.142 UI peak to peak) | serialiser | 11.92 | 12.90 | 15.26 | model | model with the serialiser's timing figures |
-| the lane's start-up through the cable's tail | lane bench | 3.96 | 0.61 | 4.09 | model | model with the pads of the lane, CI run of commit 14ef006 |
-| **budget eye** |  | **38.26** | **49.18** | **37.26** |  | sum |
-| **lane eye** |  | **52.18** | **60.08** | **49.09** | schematic | lane, CI run of commit 14ef006 |
-| **lane less budget** |  | **13.92** | **10.90** | **11.83** |  |  |
+| clock phase, DCD and data-dependent delay (0.099 UI peak to peak) | serialiser | 7.88 | 8.41 | 10.02 | model | model with the serialiser's timing figures |
+| the lane's start-up through the cable's tail | lane bench | 3.98 | 0.62 | 4.10 | model | model with the pads of the lane, CI run of commit 2fc1f3c |
+| **budget eye** |  | **42.29** | **53.67** | **42.48** |  | sum |
+| **lane eye** |  | **55.39** | **59.71** | **53.48** | schematic | lane, CI run of commit 2fc1f3c |
+| **lane less budget** |  | **13.10** | **6.04** | **11.00** |  |  |
 | ISI of the worst pattern of every cursor (not in the sum) | channel, pads | 52.65 | 52.65 | 52.65 | model | model of the budget's step |
 | the same, matched terminations (not in the sum) | channel | 51.37 | 51.37 | 51.37 | model | model of the budget's step |
 | noise, 1 mV rms at 1e-12 (not in the sum, the lane has none) | allowance | 4.45 | 4.45 | 4.45 | model | model of the budget's step, statistical eye |
@@ -143,45 +143,45 @@ Jitter in UI (62.5 ps):
 | line | block | lower | middle | upper | kind | source |
 |---|---|---|---|---|---|---|
 | ISI, model eye width closure | channel, pads | 0.615 | 0.504 | 0.636 | model | model of the budget's step |
-| the lane's start-up through the cable's tail | lane bench | 0.002 | 0.002 | 0.020 | model | model with the pads of the lane, CI run of commit 14ef006 |
-| quarter-phase skew, 0.67 ps | clkbuf x4 | 0.011 | 0.011 | 0.011 | schematic | timing bench, budget run |
-| duty-cycle distortion of clkbuf, 1.63 ps | clkbuf | 0.026 | 0.026 | 0.026 | schematic | clkbuf bench, budget run |
-| ser21 data-dependent delay, 2.27 ps | ser21 | 0.036 | 0.036 | 0.036 | schematic | ser21 bench, budget run |
-| mux4 data-dependent delay, 4.29 ps (main 3.39, pre/post 4.29) | mux4 | 0.069 | 0.069 | 0.069 | schematic | mux4 bench, budget run |
-| **linear sum** |  | **0.759** | **0.647** | **0.798** |  | sum |
-| **lane, 1 - eye width** |  | **0.615** | **0.550** | **0.670** | schematic | lane, CI run of commit 14ef006 |
-| **budget less lane** |  | **0.144** | **0.097** | **0.128** |  |  |
-| serialiser's clock-to-output spread, 5.1 ps (not in the sum) | serialiser | 0.082 | 0.082 | 0.082 | schematic | timing bench, budget run |
+| the lane's start-up through the cable's tail | lane bench | 0.002 | 0.002 | 0.020 | model | model with the pads of the lane, CI run of commit 2fc1f3c |
+| quarter-phase skew, 0.59 ps | clkbuf x4 | 0.009 | 0.009 | 0.009 | schematic | timing bench, budget run |
+| duty-cycle distortion of clkbuf, 1.69 ps | clkbuf | 0.027 | 0.027 | 0.027 | schematic | clkbuf bench, budget run |
+| ser21 data-dependent delay, 2.25 ps | ser21 | 0.036 | 0.036 | 0.036 | schematic | ser21 bench, budget run |
+| mux4 data-dependent delay, 1.65 ps (main 1.08, pre/post 1.65) | mux4 | 0.026 | 0.026 | 0.026 | schematic | mux4 bench, budget run |
+| **linear sum** |  | **0.716** | **0.604** | **0.755** |  | sum |
+| **lane, 1 - eye width** |  | **0.588** | **0.534** | **0.655** | schematic | lane, CI run of commit 2fc1f3c |
+| **budget less lane** |  | **0.128** | **0.070** | **0.100** |  |  |
+| serialiser's clock-to-output spread, 2.1 ps (not in the sum) | serialiser | 0.034 | 0.034 | 0.034 | schematic | timing bench, budget run |
 
-The smallest budget eye is the upper one at 37.26 mV. The lane's smallest eye is its upper one at 49.09 mV, 11.83 mV above the budget, so the budget is conservative by that much. The jitter lines close the upper eye most, by 0.798 UI, and the lane's upper eye is closed by 0.670 UI (width 0.330 UI). The linear sum is 0.128 UI more than the lane shows, so the deterministic parts do not all reach their peaks together. Beyond the model and the start-up, the lane's upper eye loses 3.42 mV and 0.014 UI to everything the linear model leaves out, the serialiser's timing and the driver's unequal edges among them. The serialiser's lines claim 15.26 mV and 0.142 UI of that eye. The lane run's own model gave 54.15, 62.69 and 56.60 mV, and this budget's model repeats them within 0.00 mV.
+The smallest budget eye is the lower one at 42.29 mV. The lane's smallest eye is its upper one at 53.48 mV, 11.19 mV above the budget, so the budget is conservative by that much. The jitter lines close the upper eye most, by 0.755 UI, and the lane's upper eye is closed by 0.655 UI (width 0.345 UI). The linear sum is 0.100 UI more than the lane shows, so the deterministic parts do not all reach their peaks together. Beyond the model and the start-up, the lane's upper eye loses -0.98 mV and -0.001 UI to everything the linear model leaves out, the serialiser's timing and the driver's unequal edges among them. The serialiser's lines claim 10.02 mV and 0.099 UI of that eye. The lane run's own model gave 54.15, 62.69 and 56.60 mV, and this budget's model repeats them within 0.00 mV.
 
 Against the shares of the architecture's budgets:
 
 | share in the architecture | architecture | this budget, worst eye |
 |---|---|---|
 | residual ISI after FFE | 24 mV | 14.77 mV |
-| level placement, reflections, clock phase and DCD | 12 mV | 15.10 mV |
-| smallest eye, about 44 mV expected at the slow corners (limit 20 mV) | 44 mV | 37.26 mV |
+| level placement, reflections, clock phase and DCD | 12 mV | 10.59 mV |
+| smallest eye, about 44 mV expected at the slow corners (limit 20 mV) | 44 mV | 42.29 mV |
 | ISI | 0.4 UI | 0.636 UI |
-| quarter-phase skew | 0.03 UI | 0.011 UI |
-| data-dependent delay of ser21 and mux4 | 0.05 UI | 0.105 UI |
-| smallest eye width, limit 0.25 UI | 0.25 UI | 0.202 UI (1 - linear sum) |
+| quarter-phase skew | 0.03 UI | 0.009 UI |
+| data-dependent delay of ser21 and mux4 | 0.05 UI | 0.062 UI |
+| smallest eye width, limit 0.25 UI | 0.25 UI | 0.245 UI (1 - linear sum) |
 
 ## Runs
 
-Run by `make link-budget` on 2026-12-21 from the working tree at commit 14ef006 with uncommitted changes, one ngspice job at a time. The lane runs were read from their folders and not run again.
+Run by `make link-budget` on 2026-12-21 from the working tree at commit 2fc1f3c with uncommitted changes, one ngspice job at a time. The lane runs were read from their folders and not run again.
 
 | corner | run | kind | folder | CPU (s) |
 |---|---|---|---|---|
-| tt | the transistor lane at tt (read, not run), CI run of commit 14ef006 | schematic | /work/ci_runs/14ef006/spec/lane/tt |  |
-| tt | driver step bench (benches/blocks/driver_step.py), the lane's pad load | schematic | build/budget/tt/step | 50 |
-| tt | clkbuf block bench (benches/blocks/clkbuf.py) | schematic | build/budget/tt/clkbuf | 20 |
-| tt | ser21 block bench (benches/blocks/ser21.py) | schematic | build/budget/tt/ser21 | 19 |
-| tt | mux4 block bench (benches/blocks/mux4.py) | schematic | build/budget/tt/mux4 | 14 |
-| tt | serialiser timing bench (benches/timing.py) | schematic | build/budget/tt/timing | 159 |
-| ss_hot | the transistor lane at ss_hot (read, not run), CI run of commit 14ef006 | schematic | /work/ci_runs/14ef006/spec/lane/ss_hot |  |
-| ss_hot | driver step bench (benches/blocks/driver_step.py), the lane's pad load | schematic | build/budget/ss_hot/step | 62 |
-| ss_hot | clkbuf block bench (benches/blocks/clkbuf.py) | schematic | build/budget/ss_hot/clkbuf | 24 |
+| tt | the transistor lane at tt (read, not run), CI run of commit 2fc1f3c | schematic | build/signoff/pam4tx/spec/lane/tt |  |
+| tt | driver step bench (benches/blocks/driver_step.py), the lane's pad load | schematic | build/budget/tt/step | 55 |
+| tt | clkbuf block bench (benches/blocks/clkbuf.py) | schematic | build/budget/tt/clkbuf | 25 |
+| tt | ser21 block bench (benches/blocks/ser21.py) | schematic | build/budget/tt/ser21 | 22 |
+| tt | mux4 block bench (benches/blocks/mux4.py) | schematic | build/budget/tt/mux4 | 15 |
+| tt | serialiser timing bench (benches/timing.py) | schematic | build/budget/tt/timing | 203 |
+| ss_hot | the transistor lane at ss_hot (read, not run), CI run of commit 2fc1f3c | schematic | build/signoff/pam4tx/spec/lane/ss_hot |  |
+| ss_hot | driver step bench (benches/blocks/driver_step.py), the lane's pad load | schematic | build/budget/ss_hot/step | 63 |
+| ss_hot | clkbuf block bench (benches/blocks/clkbuf.py) | schematic | build/budget/ss_hot/clkbuf | 26 |
 | ss_hot | ser21 block bench (benches/blocks/ser21.py) | schematic | build/budget/ss_hot/ser21 | 20 |
-| ss_hot | mux4 block bench (benches/blocks/mux4.py) | schematic | build/budget/ss_hot/mux4 | 14 |
-| ss_hot | serialiser timing bench (benches/timing.py) | schematic | build/budget/ss_hot/timing | 156 |
+| ss_hot | mux4 block bench (benches/blocks/mux4.py) | schematic | build/budget/ss_hot/mux4 | 16 |
+| ss_hot | serialiser timing bench (benches/timing.py) | schematic | build/budget/ss_hot/timing | 193 |

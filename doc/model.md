@@ -115,7 +115,7 @@ worst pattern of every cursor.
   inverter, so their edges differ.
 - The pre and post taps pass their own mux4 (edges 18-20 ps against 11-13 ps on main) and pre-drivers,
   with their own delays. The model gives every tap the main path's edge.
-- The serialiser's data-dependent delay (mux4: 1.6-2.2 ps at tt, 3.4-4.3 ps at ss_hot), the
+- The serialiser's data-dependent delay (mux4 before its resets: 1.6-2.2 ps at tt, 3.4-4.3 ps at ss_hot), the
   quarter-phase skew and the clock's duty cycle.
 - The driver's impedance is linear and the same at every level. The measured impedances lie within
   0.6 ohm of their mean at every corner.
@@ -123,11 +123,13 @@ worst pattern of every cursor.
 
 ## Results
 
-In the sign-off (`model` and `lane` benches, CI on a clean clone of commit c68b64e, 2026-12-21) the
+In the sign-off (`model` and `lane` benches, CI on a clean clone of commit 2fc1f3c, 2026-12-21) the
 model is built at the codes that the logic found and the lane runs at the model's FFE choice (pre 1,
 post 15 at every corner). The lane-condition eyes and the agreement with the lane are in the datasheet:
-`model_eye_error_pct` 8.61, 10.51, 10.31, 5.61 and 7.81 % at tt, ss_cold, ss_hot, ff_cold and ff_hot,
-and the smallest pattern eye at ss_hot 54.15 mV (model). The rest of this section is the first
+`model_eye_error_pct` 4.68, 2.17, 1.24, 3.11 and 4.75 % at tt, ss_cold, ss_hot, ff_cold and ff_hot,
+and the smallest pattern eye at ss_hot 54.15 mV (model). Before the mux4 resets (CI run of commit
+c68b64e) the agreement was 5.61 to 10.51 %, the lane's eyes then lying lower by the mux4's
+data-dependent delay, which the model does not hold. The rest of this section is the first
 comparison, by hand, at the first-cut codes and the lane's earlier FFE setting.
 
 Every row below comes from `make model CORNER=<corner> LANE_MV=<lane>` (benches/blocks/driver_step.py

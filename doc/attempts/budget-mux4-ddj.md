@@ -112,7 +112,7 @@ The data-dependent delay of mux4 is set by the charge that the off side's inner 
 windows. Resetting them in the two windows before each window removes the memory of bits n-3 to n-5 and
 leaves the one-symbol settling of m and the rise/fall balance: 1.08 / 1.65 ps at ss_hot and at most
 1.65 ps at every corner, against 3.1 ps, with the clock load, the 2:1 stage's margins and the phase skew
-kept. The change is the diff below (build/attempts/mux4/proposed/mux4.diff), for the lead to adopt. The
+kept. The change is the diff below, adopted as recorded at the end. The
 documents that describe the cell (mux4 and clkbuf in Blocks of the data path: the gates each phase loads
 and the device count, 30 to 38) would change with it.
 

@@ -11,7 +11,7 @@ counting both runs: 2.52 CPU-s a bit in the CI run of 4b2a41a, 2.23 in that of c
 |---|---|---|---|---|
 | 1 | on "timestep too small" the bench runs the deck again with gear and counts both runs | CI | 2.23 to 2.52 | recorded in the failure note The ff_cold lane stopped with "timestep too small" |
 | 2 | maximum step 1.99 ps instead of 2 ps | trial 1 | stopped at 13.675 ns | the stop moves, it does not go |
-| 3 | mux4 with its stacks' inner nodes reset (the change of budget-mux4-ddj, first version) | trials 2 and 3 | 1.96, trapezoidal run complete | met on a copy; the cell change is for the lead |
+| 3 | mux4 with its stacks' inner nodes reset (the change of budget-mux4-ddj, first version) | trials 2 and 3 | 1.96, trapezoidal run complete | met on a copy; adopted with the mux4 cell |
 
 ## Where and why the run stops
 
@@ -104,7 +104,7 @@ maximum step only moves it (13.675 ns). With the inner nodes reset, the trapezoi
 941 CPU-s, 1.96 CPU-s a bit, under the 2 asked for though with little margin, and the gear fallback is no
 longer used.
 
-Proposed for the lead: adopt the mux4 change of budget-mux4-ddj (a change of circuits/mux4.sp, not of
+Proposed: the mux4 change of budget-mux4-ddj (a change of circuits/mux4.sp, not of
 benches/lane.py or circuits/top/lane.tcl). The bench's gear fallback can stay as it is. Not run: the full
 lane with the proposed (load-neutral) version of the cell, which the reproducer and the block benches
 cover, and the lane at the other corners with either version.

@@ -118,7 +118,7 @@ bench's own.
 With the slope taken from the two measurements the logic already makes, the found codes at ss_cold mc4
 are within one code of the crossing on the bench's plant (38 against 39) and on the fine-curve plant (40
 against 39), and every other corner and seed stays within one code. The row would be met by this RTL
-change; the lead decides whether to adopt it. The diff (build/attempts/r4/cal_sequencer.diff):
+change, which is not adopted yet (see the end of this record). The diff:
 
 ```diff
 --- a/rtl/cal_sequencer.sv
