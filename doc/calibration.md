@@ -81,7 +81,10 @@ measured the same way at each corner with the driver bench's load and no mismatc
 - The swapped searches leave an error of about o s / 2 where the comparator's offset o moves with
   common mode at slope s. Replica node A and node B sit near vdd/2, where the n and p input pairs
   hand over and s is largest; at ss_cold with mismatch this put the pull-up code up to two codes
-  below the replica's crossing (Design failures, comparator and selector). A replica node away from the
-  hand-over would remove it.
+  below the replica's crossing (Design failures, comparator and selector). A slope correction in the
+  sequencer removes it on a copy (attempts record r4-found-code), and is not in the logic yet.
+- The logic sets the next ladder code 3 ns before the next decision, less than the ladder needs after a
+  large step, so the first vote of such a step is taken early. The model's plant holds no ladder
+  settling, so no calibration on the model shows it (Design failures, reference ladder and replica).
 - The trim steps of seeds other than the first are taken from the first seed. The found codes are
   checked on the transistor driver of each seed, so this can cost accuracy but cannot hide an error.

@@ -126,8 +126,8 @@ READY. With CTRL bit 9, the ladder and select overrides and STATUS bit 10 a node
 | fail | a calibration state fails (STATUS `fail`, CAUSE) | -3 held, codes as they were | idle |
 
 The PRBS checker takes `word`, or the generator itself with CTRL `check_loop`, and counts bit errors in
-CHECK_ERRORS after it locks. The override registers take their pins in every state, for bring-up by hand
-or for codes set after READY.
+CHECK_ERRORS after it locks. The codes of the states in STATUS and of the causes in CAUSE are listed in
+Logic (Calibration).
 
 ## Bring-up
 
