@@ -86,7 +86,7 @@ without mismatch. The logic bench ran 32 cases with no failure and no unknown ou
 
 Not met or not built, each on signoff/pending: the OpenROAD flow of the logic with its six slack and
 routing rows and its layout fault; the found pull-up code two codes from the replica's crossing for one
-seed at ss_cold; the lane's CPU time a bit over 2 s in three runs of a loaded CI run; the ISI and
+seed at ss_cold; the lane's CPU time a bit, 2.00 to 2.18 s at the ff corners and with doubled wires against 2; the ISI and
 serialiser shares of the architecture's timing budget; and the ladder's settling before the first
 decision after a large step.
 

@@ -218,9 +218,9 @@ pad-node capacitance are taken at the first seed's codes without mismatch.
 Each lane run calibrates itself first. It measures the calibration path's curves on transistors at its
 corner, runs the RTL sequencer in Icarus against the model built from them, and then runs the
 transistor lane at the codes found and at the FFE setting with the model's largest smallest eye. The
-runs are those of the CI run of commit 2fc1f3c (sign-off `lane` bench, schematic). That run shared the machine with
-other simulations for its first 35 minutes, which raised its CPU time a bit (1.61 s at tt in the CI run of commit 14ef006, before the mux4
-change, on a machine to itself).
+runs are those of the CI run of commit 2fc1f3c (sign-off `lane` bench, schematic). Its CPU time a bit, 1.97 to 2.16 s (1.96 to 2.18 s
+in the CI run of commit bf30461), is up from 1.61 s at tt in the CI run of commit 14ef006, before the
+supplies were split and the mux4 resets added. The cause of the rise is not isolated.
 
 | corner | codes found zpu/zpd, trim inner/outer | FFE pre/post | errors / compared | eyes lower, middle, upper (mV) | smallest width (UI) | energy (pJ/bit) | model agreement (%) | lane CPU-s a bit |
 |---|---|---|---|---|---|---|---|---|

@@ -111,5 +111,11 @@ cover, and the lane at the other corners with either version.
 
 ## Adopted
 
-The load-neutral mux4 of budget-mux4-ddj is in circuits/mux4.sp. The CPU time a bit of the lane at
-every corner with it is that of the sign-off run named in the datasheet.
+The load-neutral mux4 of budget-mux4-ddj is in circuits/mux4.sp. In the CI run of commit bf30461 (machine
+otherwise idle) no lane stopped on the time step or ran again with gear, and the lane took 1.96, 1.97,
+1.99, 2.18 and 2.00 CPU-s a bit at tt, ss_cold, ss_hot, ff_cold and ff_hot, 2.01 and 2.08 with doubled
+wires. Every run is dearer than before the change (1.61 at tt in the CI run of commit 14ef006), with the
+same output grid (8685 points at tt); the supplies were split in the same commits, and which of the two
+changes costs the time was not isolated. The row stays unmet after three attempts. Its best figure is
+2.18 CPU-s a bit at ff_cold (2.23 with the gear re-run before the change), and the cost of the lane deck's
+step and tolerances is to be taken up with the cost work of the logic's flow.
