@@ -155,15 +155,7 @@ def test_lane_tcl_puts_the_calibration_path_on_its_own_supply(tmp_path):
 
 
 def test_lane_tcl_clock_mode_has_the_serialiser_supplies_only(tmp_path):
-    f = {}
-    for n in ("header", "cells", "ser", "stim"):
-        f[n] = tmp_path / f"{n}.sp"
-        f[n].write_text(f"* {n}\n")
-    deck = tmp_path / "clock.sp"
-    r = tcl("-out", deck, "-mode", "clock", "-header", f["header"], "-cells", f["cells"], "-serializer",
-            f["ser"], "-stim", f["stim"], "-stop", "2n")
-    assert r.returncode == 0, r.stderr
-    d = deck.read_text()
+    d = clock_deck(tmp_path)
     assert sorted(re.findall(r"^V(vdd_\w+) ", d, re.M)) == ["vdd_bench", "vdd_clock", "vdd_mux", "vdd_ser"]
     assert "vdd_clock vdd_ser vdd_mux 0 serializer" in d
 
@@ -222,7 +214,8 @@ def test_energy_by_group_fails_on_a_missing_column_file_or_grid(tmp_path):
         lane.energy_by_group(tmp_path, ("clock",), 2e-9, 127)
 
 
-def clock_sources(tmp_path):
+def clock_deck(tmp_path):
+    """The clock-mode deck that lane.tcl writes around placeholder includes."""
     f = {}
     for n in ("header", "cells", "ser", "stim"):
         f[n] = tmp_path / f"{n}.sp"
@@ -231,7 +224,11 @@ def clock_sources(tmp_path):
     r = tcl("-out", deck, "-mode", "clock", "-header", f["header"], "-cells", f["cells"], "-serializer",
             f["ser"], "-stim", f["stim"], "-stop", "2n")
     assert r.returncode == 0, r.stderr
-    return {m.group(1): m.group(2) for m in re.finditer(r"^B(ck\d+) \S+ 0 V = (.*)$", deck.read_text(), re.M)}
+    return deck.read_text()
+
+
+def clock_sources(tmp_path):
+    return {m.group(1): m.group(2) for m in re.finditer(r"^B(ck\d+) \S+ 0 V = (.*)$", clock_deck(tmp_path), re.M)}
 
 
 def evaluate(expr, time, vdd=0.7):
