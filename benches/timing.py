@@ -3,30 +3,51 @@
 
 Feeds the four raw 4 GHz quarter phases (PULSE, 15 ps edges, through 50 ohm), rstb (PWL through
 200 ohm, released while CK0 is low) and the 48 d2g lines (PWL with 15 ps edges into one transistor
-inverter each on vdd_bench, standing for the logic's flops), launched at R + 40 ps on every ck2g rising
-edge R, with a PRBS7 pattern in which every line toggles. Loads: predrv inputs as stated stand-ins,
-37 fF on each main output and 14 fF on each pre/post output (with the 8/6 fF wires inside the
-serialiser: ~45 and ~20 fF), 3 fF of logic clock input on ck2g and ck1g.
+inverter each on vdd_bench, standing for the logic's flops), with a PRBS7 pattern. Loads: predrv
+inputs as stated stand-ins, 37 fF on each main output and 14 fF on each pre/post output (with the
+8/6 fF wires inside the serialiser: ~45 and ~20 fF), 3 fF of logic clock input on ck2g and ck1g.
+
+The d2g lines may change within R + 40 ps +-100 ps of a ck2g rise R at the serialiser's ck2g port.
+The bench launches its four words alternately at the two ends of that window, at the serialiser's
+d2g ports: word 1 late (R + 140 ps), word 2 early (R - 60 ps), word 3 late, word 4 early. Each launch
+is aimed 10 ps past its end, because run 1 predicts R a few ps late, and the bench fails when an
+edge falls short of its end. On the lines that change on both, the data of words 1 and 3 is then
+held for less than 300 ps (late, then early). Every line toggles into word 1 (word 0 is its
+complement) and into word 4 (the complement of word 3), so every line is captured right after a
+late and after an early launch. Words 1 to 3 are PRBS7 and catch a slot or word out of order.
 
 Two ngspice runs, one after the other: a short one (clkbuf and clkdiv with lumped stand-ins for the
-gates they drive) finds the first ck2g rising edge after reset; the main one (the whole serialiser,
-about 3.3 ns) launches four words on the edges it found and checks that R fell within 25 ps of them.
-Supplies ramp from 0 in 50 ps and the runs start without an operating point (uic), rstb low.
---launch-ps moves the launch (default R + 40 ps) to check the +-100 ps of launch spread.
+gates they drive, and one ser21 whose da and db are driven as the main run drives d2g) finds the
+first ck2g rising edge after reset and the delay of the d2g drivers, rising and falling. The main
+one (the whole serialiser, about 3.3 ns) sets each d2g source that much ahead of its aimed port
+crossing, checks that R fell within 25 ps of where run 1 put it, that every d2g line changed on
+exactly the words that change it, each edge within 25 ps of its aim, and that the edges reached
+their ends. Supplies ramp from 0 in 50 ps and the runs start without an operating point (uic),
+rstb low. For hand runs, --launch-ps EARLY LATE moves the two ends.
 
 Prints:
   ser21_margin_min_ps    least sample-to-edge margin over every flop and select of every ser21
                          (captures of da and db on ck2g falling, re-time of db on ck2g rising,
                          the select against its sel input and the retime flop against the select
-                         node, both sampled on ckret rising), setup and hold side; a comment line
-                         names the worst element
-  mux4_slot_order_ok     1 when every mux4 output carries slots 0..7 of each word in order, else 0
-  t0_after_r_ps          T0 (the buffered-CK0 rise at which slot 0 leaves) after R
-  t_div_ps               buffered CK0 rise -> ck2g rise (R)
-  mux4_delay_ps          median buffered-phase rise -> mux4 output crossing
+                         node, both sampled on ckret rising), setup and hold side, over all words
+                         and so both window ends; a comment line names the worst element
+  ser21_margin_early_ps  least margin of the captures (d2g against ck2g falling) charged to the
+  ser21_margin_late_ps   d2g edges of the early or of the late launches: the time since the
+                         capture before the edge (hold) or to the capture after it (setup); the
+                         other elements see no d2g edge and do not move with the launch
+  mux4_slot_order_ok     1 when every mux4 output carries slots 0..7 of each word in order, else 0;
+                         the _early_ok and _late_ok figures take the words of one end only
+  d2g_launch_early_after_r_ps, d2g_launch_late_after_r_ps
+                         latest early and earliest late d2g port crossing after its R (measured R);
+                         a comment line gives both ranges
+  short_windows          captures of a line whose data was held 300 ps or less (late, then early)
+  t0_after_r_ps          T0 (the buffered-CK0 rise at which slot 0 of word 1 leaves) after R_1
+  t_div_ps               buffered CK0 rise -> ck2g rise (R), median over the words
+  mux4_delay_ps          median buffered-phase rise -> mux4 output crossing, over all outputs and words
   mux4_delay_spread_ps   largest spread of that delay on one output (data-dependent delay + skew)
-  quarter_phase_skew_ps  largest error of the buffered phases from 62.5 ps spacing
-  serializer_power_uw    mean power from vdd_tx over whole 2 GHz cycles
+  quarter_phase_skew_ps  largest error of the buffered phases from 62.5 ps spacing, whole run
+  serializer_power_uw    mean power from vdd_tx over the three 2 GHz cycles from R_2 (words 2 to 4,
+                         both ends)
 Exits non-zero when a simulation fails or a measurement can't be made.
 """
 from __future__ import annotations
@@ -51,7 +72,12 @@ UI = PERIOD / 4
 T_CK0 = 100e-12           # first raw CK0 rise (50 % point of the source)
 EDGE = 15e-12             # source edges
 T_RELEASE = T_CK0 + 1.5 * PERIOD + 40e-12   # rstb release: raw CK0 falling edge + 40 ps
-T_LAUNCH = 40e-12         # the logic's clock-to-d2g after R
+WINDOW = (-60e-12, 140e-12)   # d2g at the serialiser's port may change within R + 40 +- 100 ps
+# Aim 10 ps past each end: run 1 puts R 1 to 7 ps later than the main run does, and a launch that
+# falls short of an end fails the bench.
+LAUNCH_GUARD = 10e-12
+LAUNCH_TOL = 25e-12           # a d2g edge this far from where it was aimed means a bad launch
+PROBE_SOURCE = (T_RELEASE + 300e-12, T_RELEASE + 800e-12)   # run 1's d2g sources fall, then rise
 NWORDS = 4
 MUX_DELAY_MIN = 15e-12    # clock-to-y of the mux4 is looked for in [15, 77.5) ps (4 gates, >= 15 ps)
 STREAMS = [("prem", 0, 1), ("prel", 0, 0), ("mainm", 1, 1), ("mainl", 1, 0),
@@ -70,14 +96,51 @@ def phase_source(ph: int) -> list[str]:
             f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})", f"Rck{ph} ck{ph}_src ck{ph} 50"]
 
 def words(nwords: int) -> np.ndarray:
-    """words[k, line]: word 0 is held before reset, words 1..nwords are launched on R_1..R_n."""
+    """words[k, line]: word 0 is held before reset, words 1..nwords are launched on R_1..R_n.
+
+    Every line toggles into the first word (a late launch) and into the last (an early one).
+    """
+    if nwords < 3:
+        raise ValueError("the bench needs at least three words")
     seq = prbs7_bits(127, 0x5A).astype(int)   # x^7 + x^6 + 1, fixed seed
     w = np.zeros((nwords + 1, 48), dtype=int)
-    for k in range(1, nwords + 1):
+    for k in range(1, nwords):
         for n in range(48):
             w[k, n] = seq[(48 * k + 5 * n) % 127]
-    w[0] = 1 - w[1]                      # every line toggles at least once
+    w[0] = 1 - w[1]
+    w[nwords] = 1 - w[nwords - 1]
     return w
+
+
+def launch_plan(nwords: int, early: float = WINDOW[0], late: float = WINDOW[1],
+                guard: float = LAUNCH_GUARD) -> list[tuple[str, float]]:
+    """(end, aimed d2g port crossing after R) of words 1..nwords: late, early, late, ...
+
+    Word 1 has no capture before it, so it takes the late end, whose setup side it tests.
+    """
+    return [("late", late + guard) if k % 2 else ("early", early - guard) for k in range(1, nwords + 1)]
+
+
+def ends_reached(launched: dict[str, list[float]], early: float, late: float) -> tuple[float, float]:
+    """The latest early and the earliest late d2g crossing after R; fails unless every early one
+    lies at or before `early` and every late one at or after `late`."""
+    for end in ("early", "late"):
+        if not launched.get(end):
+            raise timing.TimingError(f"no d2g edge was launched at the {end} end")
+    last_early, first_late = max(launched["early"]), min(launched["late"])
+    if last_early > early or first_late < late:
+        raise timing.TimingError(f"the launches fell short of the window: early edges up to R + "
+                                 f"{last_early * 1e12:.1f} ps, late from R + {first_late * 1e12:.1f} ps")
+    return last_early, first_late
+
+
+def short_windows(w: np.ndarray, plan: list[tuple[str, float]]) -> int:
+    """Captures of a line whose word was launched late and replaced by an early launch (300 ps)."""
+    n = 0
+    for k in range(1, len(plan)):
+        if plan[k - 1][0] == "late" and plan[k][0] == "early":
+            n += int(np.count_nonzero((w[k] != w[k - 1]) & (w[k + 1] != w[k])))
+    return n
 
 
 def ser21_instances(top: Path) -> list[dict]:
@@ -98,9 +161,22 @@ def ser21_instances(top: Path) -> list[dict]:
     return inst
 
 
+def d2g_source_times(wordtab: np.ndarray, r_times: list[float], plan: list[tuple[str, float]],
+                     t_drv: dict[str, float]) -> np.ndarray:
+    """50 % times of the d2g sources (line n, word k) that put the driven port edge at R_k + the
+    plan's offset: the port rises when its bit goes 0 -> 1 and the source, inverted, falls."""
+    if len(r_times) != len(plan) or wordtab.shape[0] != len(plan) + 1:
+        raise ValueError("one R and one launch per word")
+    t = np.zeros((len(plan), wordtab.shape[1]))
+    for k, (r, (_, off)) in enumerate(zip(r_times, plan), start=1):
+        rising = wordtab[k] > wordtab[k - 1]
+        t[k - 1] = r + off - np.where(rising, t_drv["rise"], t_drv["fall"])
+    return t
+
+
 def deck_text(hdr: Path, net: Path, t_stop: float, wr: str, vectors: list[str],
               wordtab: np.ndarray | None, r_times: list[float], vdd: float,
-              launch: float = T_LAUNCH) -> str:
+              plan: list[tuple[str, float]] | None = None, t_drv: dict[str, float] | None = None) -> str:
     L = [f"* timing bench of the serialiser (benches/timing.py), {len(r_times)} launches",
          f".include {hdr}", f".include {net}", f".include {TOP}",
          # supplies ramp up in 50 ps and the run starts without an operating point (uic): the
@@ -114,6 +190,8 @@ def deck_text(hdr: Path, net: Path, t_stop: float, wr: str, vectors: list[str],
     L.append(f"Vrst rstb_src 0 PWL(0 0 {T_RELEASE - EDGE / 2:.4e} 0 {T_RELEASE + EDGE / 2:.4e} {{vdd}})")
     L.append("Rrst rstb_src rstb 200")
     # d2g drivers: PWL (the complement of the bit) into an inverter, standing for the logic's flops
+    if wordtab is not None:
+        t_src = d2g_source_times(wordtab, r_times, plan, t_drv)
     for n in range(48):
         pts = []
         if wordtab is None:
@@ -121,9 +199,9 @@ def deck_text(hdr: Path, net: Path, t_stop: float, wr: str, vectors: list[str],
         else:
             v = 1 - wordtab[0, n]
             pts = [(0.0, v)]
-            for k, r in enumerate(r_times, start=1):
+            for k in range(1, len(r_times) + 1):
                 nv = 1 - wordtab[k, n]
-                t = r + launch - EDGE / 2
+                t = t_src[k - 1, n] - EDGE / 2
                 pts += [(t, v), (t + EDGE, nv)]
                 v = nv
             pts.append((t_stop, v))
@@ -146,10 +224,21 @@ def deck_text(hdr: Path, net: Path, t_stop: float, wr: str, vectors: list[str],
 
 def edges_deck(hdr: Path, net: Path, t_stop: float, wr: str) -> str:
     """Run 1: the clock buffers and the divider alone, with lumped stand-ins for the gates of
-    the 24 ser21 and 6 mux4 that they drive (the main run checks the edges it predicts)."""
+    the 24 ser21 and 6 mux4 that they drive (the main run checks the edges it predicts), and two
+    d2g drivers into one ser21 with the serialiser's 6 fF d2g wires, for the drivers' delay."""
     L = ["* timing bench, run 1: ck2g edges after reset (benches/timing.py)",
          f".include {hdr}", f".include {net}",
-         "Vtx vdd_tx 0 PWL(0 0 50p {vdd})", ".option abstol=1e-10 vntol=1e-5"]
+         "Vtx vdd_tx 0 PWL(0 0 50p {vdd})", "Vbench vdd_bench 0 PWL(0 0 50p {vdd})",
+         ".option abstol=1e-10 vntol=1e-5"]
+    t_fall, t_rise = PROBE_SOURCE
+    for line in ("pda", "pdb"):
+        L.append(f"Vs_{line} s_{line} 0 PWL(0 {{vdd}} {t_fall - EDGE / 2:.4e} {{vdd}} {t_fall + EDGE / 2:.4e} 0 "
+                 f"{t_rise - EDGE / 2:.4e} 0 {t_rise + EDGE / 2:.4e} {{vdd}})")
+        L.append(f"Np_{line} {line} s_{line} vdd_bench vdd_bench pmos_lvt l=20n nfin=3")
+        L.append(f"Nn_{line} {line} s_{line} 0 0 nmos_lvt l=20n nfin=3")
+        L.append(f"Cw_{line} {line} 0 {{6f*cap_scale}}")
+    L.append("xprobe pda pdb ck2g ck2g_b sel23 ckb0 pq vdd_tx 0 ser21")
+    L.append("Cl_pq pq 0 {2f*cap_scale}")
     for ph in (0, 90, 180, 270):
         L += phase_source(ph)
         L.append(f"xcb{ph} ck{ph} ckb{ph} vdd_tx 0 clkbuf")
@@ -161,8 +250,27 @@ def edges_deck(hdr: Path, net: Path, t_stop: float, wr: str) -> str:
     L.append("Cl_ck2g_b ck2g_b 0 {(16f+8f)*cap_scale}   ; wire + ~170 gate fins")
     L.append("Cl_sel23 sel23 0 {(8f+5f)*cap_scale}")
     L.append("Cl_ck1g ck1g 0 {3f*cap_scale}")
-    L += [".control", f"tran 1p {t_stop:.4e} 0 1p uic", f"wrdata {wr} v(ck2g)", "quit", ".endc", ".end"]
+    L += [".control", f"tran 1p {t_stop:.4e} 0 1p uic", f"wrdata {wr} v(ck2g) v(pda) v(pdb)",
+          "quit", ".endc", ".end"]
     return "\n".join(L) + "\n"
+
+
+def driver_delays(t: np.ndarray, lines: list[np.ndarray], vth: float) -> dict[str, float]:
+    """Delay of the d2g drivers of run 1 from the source's 50 % time to the port's crossing,
+    for a rising and a falling port, averaged over the probe lines."""
+    t_fall, t_rise = PROBE_SOURCE
+    d = {"rise": [], "fall": []}
+    for v in lines:
+        for kind, t_src in (("rise", t_fall), ("fall", t_rise)):
+            c = timing.crossings(t, v, vth, kind)
+            c = c[(c > t_src - 5e-12) & (c < t_src + 100e-12)]
+            if c.size != 1:
+                raise timing.TimingError(f"the d2g probe gave {c.size} {kind} crossings after its source")
+            d[kind].append(float(c[0] - t_src))
+    out = {k: float(np.mean(x)) for k, x in d.items()}
+    if not all(0 < x < 50e-12 for x in out.values()):
+        raise timing.TimingError(f"d2g driver delays out of range: {out}")
+    return out
 
 
 def load(path: Path, names: list[str]) -> tuple[np.ndarray, dict]:
@@ -170,14 +278,28 @@ def load(path: Path, names: list[str]) -> tuple[np.ndarray, dict]:
     return t, dict(zip(names, ys))
 
 
+def launch_ends(values: list[float] | None) -> tuple[float, float]:
+    """(early, late) window ends after R, in seconds, from --launch-ps (ps)."""
+    if not values:
+        return WINDOW
+    if len(values) != 2 or values[0] > values[1]:
+        raise ValueError("--launch-ps takes two values, EARLY <= LATE")
+    return values[0] * 1e-12, values[1] * 1e-12
+
+
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--workdir", default=None)
-    ap.add_argument("--launch-ps", type=float, default=T_LAUNCH * 1e12,
-                    help="d2g launch after R (default 40); the contract holds 40 +- 100")
+    ap.add_argument("--launch-ps", type=float, nargs=2, default=None, metavar=("EARLY", "LATE"),
+                    help="window ends of the d2g ports after R (default -60 140, R + 40 +- 100); "
+                         "the launches aim 10 ps past them")
     a = ap.parse_args()
-    launch = a.launch_ps * 1e-12
+    try:
+        early, late = launch_ends(a.launch_ps)
+    except ValueError as err:
+        ap.error(str(err))
+    plan = launch_plan(NWORDS, early, late)
     env = spice.signoff_env()
     corner = env["corner"] if env else a.corner
     vdd = env["vdd"] if env else spice.corner_params(corner)["vdd"]
@@ -187,9 +309,9 @@ def main() -> int:
     vth = vdd / 2
     inst = ser21_instances(TOP)
 
-    # run 1: clocks and reset only, to find the ck2g rising edges at the serialiser's ck2g port
+    # run 1: the ck2g rising edges at the serialiser's ck2g port, and the d2g drivers' delay
     t1_stop = T_RELEASE + 5 * PERIOD
-    names1 = ["ck2g"]
+    names1 = ["ck2g", "pda", "pdb"]
     d1 = work / "edges.sp"
     d1.write_text(edges_deck(hdr, net, t1_stop, "edges.dat"))
     spice.run(d1, work)
@@ -202,6 +324,7 @@ def main() -> int:
     if abs((r[1] - r[0]) - 2 * PERIOD) > 3e-12:
         raise spice.SimError(f"ck2g period after reset is {(r[1] - r[0]) * 1e12:.1f} ps, not 500")
     r_times = [r1 + 2 * PERIOD * k for k in range(NWORDS)]
+    t_drv = driver_delays(t, [w["pda"], w["pdb"]], vth)
 
     # run 2: the whole serialiser, four words
     t_stop = r_times[-1] + 2 * PERIOD * 2 + 100e-12
@@ -210,9 +333,12 @@ def main() -> int:
     sigs += [f"xser.{i['name']}.b2" for i in inst] + [f"xser.{i['name']}.x" for i in inst]
     sigs += [o for o, _, _ in STREAMS]
     wt = words(NWORDS)
+    n_short = short_windows(wt, plan)
+    if n_short == 0:
+        raise timing.TimingError("no line is launched late and then early: the short window goes untested")
     d2 = work / "timing.sp"
     d2.write_text(deck_text(hdr, net, t_stop, "timing.dat", [f"v({s})" for s in sigs] + ["vtx#branch"],
-                          wt, r_times, vdd, launch))
+                          wt, r_times, vdd, plan, t_drv))
     spice.run(d2, work)
     t, w = load(work / "timing.dat", sigs + ["ivtx"])
 
@@ -232,14 +358,32 @@ def main() -> int:
 
     r_meas = e("ck2g", "rise")
     r_meas = r_meas[r_meas > T_RELEASE]
-    # run 1's lumped loads put R within ~10 ps of the main run's; the logic's launch spread is
-    # +-100 ps, so 25 ps is a loose check that the launches fell where the bench meant them
+    # run 1's lumped loads put R 1 to 7 ps after the main run's, so 25 ps is a loose check of the
+    # clocks; the d2g edges are checked one by one below
     if r_meas.size < NWORDS + 1 or np.max(np.abs(r_meas[:NWORDS] - np.array(r_times))) > 25e-12:
         raise timing.TimingError("the ck2g edges of the main run are not where run 1 put them")
-    launch_after_r = float(np.median(np.array(r_times) + launch - r_meas[:NWORDS]))
     ckb0 = e("ckb0", "rise")
     tdiv = timing.delays_after(r_meas, ckb0)
     t_div = float(np.median(tdiv))
+
+    # d2g edges at the ports: each within 25 ps of its aim, on exactly the words that change the line
+    r_words = r_meas[:NWORDS]
+    expected = r_words + np.array([off for _, off in plan])
+    line_edges = {}
+    launched = {"early": [], "late": []}
+    for n in range(48):
+        en = e(f"d2g{n}")
+        en = en[en > T_RELEASE]
+        try:
+            k = timing.assign_edges(en, expected, LAUNCH_TOL)
+        except timing.TimingError as err:
+            raise timing.TimingError(f"d2g{n}: {err}") from err
+        if not np.array_equal(np.sort(k), np.nonzero(wt[1:, n] != wt[:-1, n])[0]):
+            raise timing.TimingError(f"d2g{n} did not toggle on the words that change it")
+        line_edges[f"d2g{n}"] = (en, k)
+        for x, j in zip(en, k):
+            launched[plan[j][0]].append(x - r_words[j])
+    last_early, first_late = ends_reached(launched, early, late)
     # samples taken on the words sent: captures from R_1, re-time from R_2 - 200 ps
     win_cap = (r_times[0] + 100e-12, t_stop)
     win_ret = (r_times[1] - 200e-12, t_stop)
@@ -248,25 +392,37 @@ def main() -> int:
         return x[(x >= win[0]) & (x <= win[1])]
 
     els = []
+    by_end = {"early": (np.inf, ""), "late": (np.inf, "")}
     for i in inst:
         nm = i["name"]
         ck = i["ck2g"]
-        els.append(timing.Element(f"{nm}.capture_da", within(e(ck, "fall"), win_cap), e(i["da"])))
-        els.append(timing.Element(f"{nm}.capture_db", within(e(ck, "fall"), win_cap), e(i["db"])))
+        cap = within(e(ck, "fall"), win_cap)
+        for port in ("da", "db"):
+            els.append(timing.Element(f"{nm}.capture_{port}", cap, e(i[port])))
+            en, k = line_edges[i[port]]
+            hold, setup = timing.edge_margins(cap, en)
+            for x_hold, x_setup, j in zip(hold, setup, k):
+                m = min(x_hold, x_setup)
+                if m < by_end[plan[j][0]][0]:
+                    side = "hold" if x_hold <= x_setup else "setup"
+                    by_end[plan[j][0]] = (m, f"{nm}.capture_{port} ({i[port]}), word {j + 1}, {side} side")
         els.append(timing.Element(f"{nm}.retime_db", within(e(ck, "rise"), win_ret), e(f"{nm}.b2")))
         els.append(timing.Element(f"{nm}.select", within(e(i["ckret"], "rise"), win_ret), e(i["sel"])))
         els.append(timing.Element(f"{nm}.retime", within(e(i["ckret"], "rise"), win_ret), e(f"{nm}.x")))
     least, _ = timing.worst(els)
     side = "setup" if least.setup <= least.hold else "hold"
+    for end, (m, _) in by_end.items():
+        if not np.isfinite(m):
+            raise timing.TimingError(f"no capture lies next to a d2g edge of the {end} end")
 
     # slot order at the six outputs
     rises = [e(f"ckb{p}", "rise") for p in (0, 90, 180, 270)]
     allrise = np.sort(np.concatenate(rises))
     t0s = [float(ckb0[ckb0 <= rr + 1e-12][-1]) for rr in r_meas[1:]]   # T0 of word k = CK0 before R_{k+1}
-    ok = 1
+    order_ok = {"early": 1, "late": 1}
+    checked = {"early": 0, "late": 0}
     spread = 0.0
     dly_all = []
-    nchecked = 0
     for o, tap, bit in STREAMS:
         ye = e(o)
         ye = ye[ye > t0s[0] - 10e-12]
@@ -280,11 +436,14 @@ def main() -> int:
                 continue
             got = timing.sample_bits(t, net_wave(o), ts, vth)
             want = np.array([wt[k, tap * 16 + j * 2 + bit] for j in range(8)])
-            nchecked += 1
+            end = plan[k - 1][0]
+            checked[end] += 1
             if not np.array_equal(got, want):
-                ok = 0
-    if nchecked < 6 * (NWORDS - 1):
-        raise timing.TimingError(f"only {nchecked} words reached the outputs within the run")
+                order_ok[end] = 0
+    nchecked = sum(checked.values())
+    if nchecked < 6 * (NWORDS - 1) or min(checked.values()) == 0:
+        raise timing.TimingError(f"only {nchecked} words reached the outputs within the run ({checked})")
+    ok = min(order_ok.values())
     tmux_all = float(np.median(np.concatenate(dly_all)))
     skew = timing.quarter_phase_skew(rises, PERIOD)
     # power over whole 2 GHz cycles of the word traffic
@@ -294,11 +453,24 @@ def main() -> int:
     p_uw = -float(np.trapezoid(w["ivtx"][sel], t[sel]) / (t[sel][-1] - t[sel][0])) * vdd * 1e6
 
     print(f"# timing bench, corner {corner}, schematic (ngspice, ASAP7)")
+    print(f"# d2g launches alternate late/early, window R + {late * 1e12:.0f} / {early * 1e12:.0f} ps at the "
+          f"d2g ports; driver delay from run 1: rise {t_drv['rise'] * 1e12:.1f}, fall {t_drv['fall'] * 1e12:.1f} ps")
     print(f"ser21_margin_min_ps = {least.least * 1e12:.1f}")
     print(f"# worst element: {least.name}, {side} side")
+    print(f"ser21_margin_early_ps = {by_end['early'][0] * 1e12:.1f}")
+    print(f"# worst early capture: {by_end['early'][1]}")
+    print(f"ser21_margin_late_ps = {by_end['late'][0] * 1e12:.1f}")
+    print(f"# worst late capture: {by_end['late'][1]}")
     print(f"mux4_slot_order_ok = {ok}")
+    print(f"mux4_slot_order_early_ok = {order_ok['early']}")
+    print(f"mux4_slot_order_late_ok = {order_ok['late']}")
     print(f"words_checked = {nchecked}")
-    print(f"d2g_launch_after_r_ps = {launch_after_r * 1e12:.1f}")
+    print(f"short_windows = {n_short}")
+    print(f"d2g_launch_early_after_r_ps = {last_early * 1e12:.1f}")
+    print(f"d2g_launch_late_after_r_ps = {first_late * 1e12:.1f}")
+    print(f"# d2g port crossings after R: early {min(launched['early']) * 1e12:.1f} to "
+          f"{max(launched['early']) * 1e12:.1f} ps, late {min(launched['late']) * 1e12:.1f} to "
+          f"{max(launched['late']) * 1e12:.1f} ps")
     print(f"t_div_ps = {t_div * 1e12:.1f}")
     print(f"t0_after_r_ps = {(t0s[0] - r_meas[0]) * 1e12:.1f}")
     print(f"mux4_delay_ps = {tmux_all * 1e12:.1f}")

@@ -47,7 +47,7 @@ Nr3p rq ry vdd vdd pmos_lvt l=20n nfin=2
 Nr3n1 rq ckret r3t vss nmos_lvt l=20n nfin=1       ; weaker than stage 2, small glitch while ry falls
 Nr3n2 r3t ry vss vss nmos_lvt l=20n nfin=1
 * output to one mux4 input
-Nqp q rq vdd vdd pmos_lvt l=20n nfin=3
+Nqp q rq vdd vdd pmos_lvt l=20n nfin=4          ; 4 against 2, equal q edges: rq falls through 1 fin
 Nqn q rq vss vss nmos_lvt l=20n nfin=2
 * local nets
 C_selb selb vss {0.15f*cap_scale}

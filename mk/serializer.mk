@@ -16,8 +16,9 @@ blocks-serializer:
 	@set -e; for b in $(SER_BLOCKS); do echo "== $$b ($(CORNER))"; \
 	  python3 benches/blocks/$$b.py --corner $(CORNER); done
 
-# The R1 timing bench of the whole serialiser at $(CORNER).
+# The R1 timing bench of the whole serialiser at $(CORNER). LAUNCH_PS="EARLY LATE" moves the ends
+# of the d2g window after R (default -60 140).
 timing: circuits/top/serializer.sp
-	python3 benches/timing.py --corner $(CORNER)
+	python3 benches/timing.py --corner $(CORNER) $(if $(LAUNCH_PS),--launch-ps $(LAUNCH_PS))
 
 .DEFAULT_GOAL := $(_serializer_default_goal)

@@ -8,6 +8,7 @@ curves' own ladder.
 from __future__ import annotations
 
 import json
+import math
 import os
 import sys
 import xml.etree.ElementTree as ET
@@ -16,6 +17,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+from model.plant import Plant, PlantError  # noqa: E402
+
 RTL_DIR = ROOT / "rtl"
 HARNESS_DIR = ROOT / "benches" / "logic"
 TOPLEVEL = "logic_tb"
@@ -101,13 +106,84 @@ def _curves_dict(curves) -> dict:
     raise TypeError(f"curves must be Curves, a dict or a JSON path, not {type(curves).__name__}")
 
 
+# slowest step (1023 to 511) to 0.25 LSB, the ladder bench's copy at ss_hot (Crossed corners, refladder)
+LADDER_SETTLE_NS = 6.2
+SETTLE_STEP_CODES = 512
+SETTLED_LSB = 0.25
+
+
+class SettlingPlant(Plant):
+    """model.plant.Plant with a reference ladder that settles. When the code changes to k at t0,
+
+        vref(t) = V_k + (vref(t0) - V_k) exp(-(t - t0) / tau),   tau = t_settle / ln(512 / 0.25),
+
+    from wherever vref stood, so a step of 512 codes comes within 0.25 LSB of its tap in t_settle
+    (ladder_settle_ns, 0 for the plain plant). The harness reports each code change (set_ladder) and
+    decides at a time (decide_at). After each decision `error_lsb` is |vref - V_k| and `wrong` is set
+    when the settled tap would have decided otherwise, noise aside."""
+
+    def __init__(self, curves, *, ladder_settle_ns: float = LADDER_SETTLE_NS, **faults):
+        super().__init__(curves, **faults)
+        if not (isinstance(ladder_settle_ns, (int, float)) and 0 <= ladder_settle_ns < 1e3):
+            raise PlantError(f"ladder_settle_ns must be a time in ns, not {ladder_settle_ns!r}")
+        self.ladder_settle_ns = float(ladder_settle_ns)
+        self.tau_ns = self.ladder_settle_ns / math.log(SETTLE_STEP_CODES / SETTLED_LSB)
+        lv = self.c.ladder_v
+        self.lsb_v = float(lv[-1] - lv[0]) / (lv.size - 1)
+        self.code, self.code_ns, self.start_v = None, 0.0, 0.0
+        self.step_codes = 0
+        self.now_ns = 0.0
+        self.error_lsb, self.wrong = 0.0, False
+
+    def tap(self, code: int) -> float:
+        return super().ladder(code)
+
+    def vref(self, t_ns: float) -> float:
+        if t_ns < self.code_ns:
+            raise PlantError(f"time {t_ns} ns lies before the last code change at {self.code_ns} ns")
+        tap = self.tap(self.code)
+        if self.tau_ns == 0.0:
+            return tap
+        return tap + (self.start_v - tap) * math.exp(-(t_ns - self.code_ns) / self.tau_ns)
+
+    def set_ladder(self, code: int, t_ns: float) -> None:
+        """The logic drives code k from t_ns; the first code is taken as settled."""
+        start = self.tap(code) if self.code is None else self.vref(t_ns)
+        self.step_codes = 0 if self.code is None else abs(int(code) - self.code)
+        self.code, self.code_ns, self.start_v = int(code), float(t_ns), start
+
+    def ladder(self, code: int) -> float:
+        # a change that the harness did not report is taken as made now
+        if code != self.code:
+            self.set_ladder(code, self.now_ns)
+        return self.vref(self.now_ns)
+
+    def decide(self, select, swap, ladder_code, zpu, zpd, level, ab_p=(0, 0), ab_n=(0, 0)) -> int:
+        decision = super().decide(select, swap, ladder_code, zpu, zpd, level, ab_p, ab_n)
+        v_ref, v_tap = self.ladder(ladder_code), self.tap(ladder_code)
+        self.error_lsb = float(abs(v_ref - v_tap) / self.lsb_v)
+        v_node = self.node(select, zpu, zpd, level, ab_p, ab_n)
+        sense = -1.0 if swap else 1.0
+
+        def above(v):
+            return sense * (v_node - v) + self.offset(0.5 * (v_node + v)) > 0
+
+        self.wrong = bool(self.stuck is None and above(v_ref) != above(v_tap))
+        return decision
+
+    def decide_at(self, t_ns: float, *pins) -> int:
+        """decide_pins() at t_ns."""
+        self.now_ns = float(t_ns)
+        return self.decide_pins(*pins)
+
+
 PLANT_FAULTS = ("load", "offset_v", "extra_offset_v", "outer_compression", "level_shift_v", "stuck",
-                "rext_open", "noise")
+                "rext_open", "noise", "ladder_settle_ns")
 
 
-def make_plant(curves, faults: dict | None = None, seed: int = 1):
-    """model.plant.Plant on the curves, with a case's fault settings (its keyword arguments)."""
-    from model.plant import Curves, Plant, PlantError
+def make_plant(curves, faults: dict | None = None, seed: int = 1) -> SettlingPlant:
+    """The plant on the curves, with a case's fault settings (its keyword arguments)."""
+    from model.plant import Curves
 
     if not isinstance(curves, Curves):
         curves = Curves.from_dict(_curves_dict(curves))
@@ -117,7 +193,7 @@ def make_plant(curves, faults: dict | None = None, seed: int = 1):
         raise PlantError(f"unknown fault settings {sorted(unknown)}; known: {', '.join(PLANT_FAULTS)}")
     if "level_shift_v" in kwargs:
         kwargs["level_shift_v"] = {int(k): float(v) for k, v in kwargs["level_shift_v"].items()}
-    return Plant(curves, noise_seed=seed, **kwargs)
+    return SettlingPlant(curves, noise_seed=seed, **kwargs)
 
 
 def ladder_volts(ladder_v, half_codes: float) -> float:
@@ -167,11 +243,11 @@ def run_calibration(curves, workdir: Path, *, seed: int = 1, faults: dict | None
 
     curves: model.plant.Curves, its dict or a JSON path. faults: keyword arguments of
     model.plant.Plant (load, offset_v, extra_offset_v, outer_compression, level_shift_v, stuck,
-    rext_open, noise). seed: the comparator noise seed. timeout_cycles: ck1g cycles the simulation may
-    take (default: every state's own register time-out, with room). registers: name or address -> value,
-    written before the calibration starts. netlist: a synthesised netlist of pam4tx_logic to run instead
-    of rtl/ (with its hierarchy kept). Raises CalibrationError when the simulation does not end in
-    READY or FAIL.
+    rext_open, noise) and SettlingPlant's ladder_settle_ns. seed: the comparator noise seed.
+    timeout_cycles: ck1g cycles the simulation may take (default: every state's own register
+    time-out, with room). registers: name or address -> value, written before the calibration
+    starts. netlist: a synthesised netlist of pam4tx_logic to run instead of rtl/ (with its hierarchy
+    kept). Raises CalibrationError when the simulation does not end in READY or FAIL.
     """
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)

@@ -71,6 +71,53 @@ def sample_margins(samples, edges) -> tuple[np.ndarray, np.ndarray]:
     return before, after
 
 
+def edge_margins(samples, edges) -> tuple[np.ndarray, np.ndarray]:
+    """Per data edge: (time since the last sample before it, time to the first sample after it).
+
+    The first is the hold side of that sample, the second the setup side of the next one, so a margin
+    can be charged to the edge (and to the launch that made it). inf where no sample lies on that side.
+    """
+    e = np.asarray(edges, dtype=float)
+    s = np.sort(np.asarray(samples, dtype=float))
+    if e.size == 0:
+        raise TimingError("no data edge to measure")
+    if s.size == 0:
+        raise TimingError("no sampling edge: nothing to measure against")
+    if not (np.all(np.isfinite(s)) and np.all(np.isfinite(e))):
+        raise TimingError("non-finite edge times")
+    k = np.searchsorted(s, e, side="right")   # s[k-1] <= e < s[k]
+    since = np.where(k > 0, e - s[np.clip(k - 1, 0, s.size - 1)], np.inf)
+    until = np.where(k < s.size, s[np.clip(k, 0, s.size - 1)] - e, np.inf)
+    return since, until
+
+
+def assign_edges(edges, expected, tol: float) -> np.ndarray:
+    """For each edge, the index of the expected time it lies within `tol` of.
+
+    Fails on an edge near no expected time and on two edges near one: either means the line did not
+    change where and as often as it was meant to. No edges give an empty result (a line that holds).
+    """
+    e = np.asarray(edges, dtype=float)
+    x = np.asarray(expected, dtype=float)
+    if e.ndim != 1 or x.ndim != 1:
+        raise TimingError("edge times are 1-D arrays")
+    if x.size == 0:
+        raise TimingError("no expected edge times")
+    if not (np.all(np.isfinite(e)) and np.all(np.isfinite(x))) or not (np.isfinite(tol) and tol > 0):
+        raise TimingError("non-finite edge times or tolerance")
+    if x.size > 1 and np.min(np.diff(np.sort(x))) <= 2 * tol:
+        raise TimingError("expected edge times closer than twice the tolerance")
+    idx = np.argmin(np.abs(e[:, None] - x[None, :]), axis=1) if e.size else np.zeros(0, dtype=int)
+    off = np.abs(e - x[idx]) if e.size else np.zeros(0)
+    if np.any(off > tol):
+        bad = int(np.argmax(off))
+        raise TimingError(f"an edge at {e[bad] * 1e12:.1f} ps lies {off[bad] * 1e12:.1f} ps from the "
+                          f"nearest expected time, more than {tol * 1e12:.0f} ps")
+    if np.unique(idx).size != idx.size:
+        raise TimingError("two edges near one expected time")
+    return idx
+
+
 @dataclass
 class Element:
     """One sampling element: its clock edges (times) and its data input's edges (times)."""

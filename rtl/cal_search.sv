@@ -34,6 +34,10 @@ module cal_search (
 
     localparam logic [1:0] DECIDE = 2'd0, SEARCH = 2'd1, MEASURE = 2'd2;
 
+    // the ladder takes up to 6.2 ns to settle to 0.25 LSB after a large step (ss_hot), so a decision
+    // counts only when its code has stood this many ck1g cycles at the ckcal rise
+    localparam logic [2:0] LADDER_SETTLE = 3'd7;
+
     // ckcal: high for `half` ck1g cycles, low for `half`
     logic [8:0] count;
     wire  [8:0] period     = {half, 1'b0};
@@ -60,6 +64,25 @@ module cal_search (
     always_ff @(posedge ck1g or negedge rst_n)
         if (!rst_n)       cmp_sampled <= 1'b0;
         else if (at_fall) cmp_sampled <= cmp_out;
+
+    // age of the ladder code: the cycles it will have stood at the next edge
+    logic [9:0] ladder_seen;
+    logic [2:0] ladder_age;
+    logic       early;
+    wire        at_rise = run && count_next == 9'd0;
+    wire        ladder_settled = ladder == ladder_seen && ladder_age == LADDER_SETTLE;
+
+    always_ff @(posedge ck1g or negedge rst_n)
+        if (!rst_n) begin
+            ladder_seen <= '0;
+            ladder_age  <= LADDER_SETTLE;
+            early       <= 1'b0;
+        end else begin
+            ladder_seen <= ladder;
+            if (ladder != ladder_seen)            ladder_age <= 3'd2;
+            else if (ladder_age != LADDER_SETTLE) ladder_age <= ladder_age + 3'd1;
+            if (at_rise) early <= !ladder_settled;
+        end
 
     // request, held until the next process edge
     logic       pending, active, second, discard;
@@ -143,7 +166,7 @@ module cal_search (
                 result    <= '0;
                 ones      <= '0;
                 zeros     <= '0;
-            end else if (at_process && active && discard) begin
+            end else if (at_process && active && (discard || early)) begin
                 discard <= 1'b0;
             end else if (at_process && active) begin
                 decision <= 1'b1;

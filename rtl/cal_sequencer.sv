@@ -67,10 +67,10 @@ module cal_sequencer (
     typedef enum logic [4:0] {
         S_WAIT, S_MEAS_A, S_CODE_TRIAL, S_REFINE, S_NEAR_LOW, S_NEAR_HIGH, S_CODE_END, S_MEAS_A2, S_MEAS_B,
         S_LEVEL, S_LEVEL_CHECK, S_TRIM_TRIAL, S_TRIM_MEAS, S_TRIM_DECIDE, S_TRIM_NEXT,
-        S_TRIM_END, S_TRIM_PICK, S_TRIM_FINAL, S_OUTER_MEAS, S_INNER_START, S_IDLE
+        S_TRIM_END, S_TRIM_PICK, S_TRIM_FINAL, S_OUTER_MEAS, S_INNER_START, S_SETTLE, S_IDLE
     } step_t;
 
-    step_t       step;
+    step_t       step, settle_next;
     logic        issued;
     logic [4:0]  wait_count;
     logic        go;
@@ -107,6 +107,18 @@ module cal_sequencer (
     wire meas_rail     = code_a == 10'd0 || code_a == 10'd1023 || code_b == 10'd0 || code_b == 10'd1023;
     wire meas_window   = meas_node < {pad_low, 1'b0} || meas_node > {pad_high, 1'b0};
 
+    // cal_search's result is registered with what is derived from it, and the steps below act on it one
+    // cycle after done, so no path runs from the codes through the arithmetic into the step
+    logic        done_q, above_q;
+    logic signed [11:0] meas_offset_q;
+    logic        [10:0] meas_node_q;
+    logic        meas_span_bad_q, meas_rail_q, meas_window_q;
+    logic        [13:0] plain_error_q;
+    logic signed [14:0] trim_term_q;
+    logic signed [19:0] trim_value_q, inner_span_q, inner_target_q, outer_target_q;
+    logic        [19:0] trim_error_q;
+    logic        below_q, swing_bad_q, mid_bad_q;
+
     // plain search: node = 2k + 1 - offset, in half codes
     wire signed [13:0] plain_node  = $signed({3'b0, code_a, 1'b1}) - offset;
     wire signed [14:0] plain_delta = plain_node - $signed({4'b0, target});
@@ -128,10 +140,10 @@ module cal_sequencer (
 
     // trim sums in eighth codes, each node 8k + 4 - o less its constant, which cancels
     wire signed [14:0] trim_term = $signed({2'b0, code_a, 3'b0}) - $signed(pad_offset[trim_slot]);
-    wire signed [17:0] sum_next  = part[0] ? sum - trim_term : sum + trim_term;
+    wire signed [17:0] sum_next  = part[0] ? sum - trim_term_q : sum + trim_term_q;
     wire signed [19:0] sum_wide  = {{2{sum[17]}}, sum};
     wire signed [19:0] trim_value = outer ? sum_wide : sum_wide + sum_wide + sum_wide;
-    wire signed [19:0] trim_delta = trim_value - trim_target;
+    wire signed [19:0] trim_delta = trim_value_q - trim_target;
     wire        [19:0] trim_error = trim_delta[19] ? 20'(-trim_delta) : 20'(trim_delta);
 
     // load window on pad P: swing and midpoint of its outer levels
@@ -152,8 +164,9 @@ module cal_sequencer (
     wire        inner_pad   = index[2] ^ index[1];
     wire [12:0] level_acc   = (pair == 2'd0) ? 13'd0 : pad_level[index];
     wire signed [13:0] offset_acc = (pair == 2'd0) ? 14'sd0 : $signed(pad_offset[index]);
-    wire [12:0] level_add   = inner_pad ? {2'b0, meas_node} : {meas_node, 2'b0};
-    wire signed [13:0] offset_add = inner_pad ? $signed({{2{meas_offset[11]}}, meas_offset}) : $signed({meas_offset, 2'b0});
+    wire [12:0] level_add   = inner_pad ? {2'b0, meas_node_q} : {meas_node_q, 2'b0};
+    wire signed [13:0] offset_add = inner_pad ? $signed({{2{meas_offset_q[11]}}, meas_offset_q})
+                                              : $signed({meas_offset_q, 2'b0});
 
     wire calibrating = state != RESET && state != READY && state != FAIL;
     logic [15:0] state_timeout;
@@ -181,6 +194,47 @@ module cal_sequencer (
             else if (ckcal_rise && state_cycles != 16'hffff) state_cycles <= state_cycles + 16'd1;
         end
 
+    // pipeline of the arithmetic: a trim decision and the inner target read sums and levels two
+    // cycles old, so the steps wait three cycles in S_SETTLE after the last write
+    always_ff @(posedge ck1g or negedge rst_n)
+        if (!rst_n) begin
+            done_q          <= 1'b0;
+            above_q         <= 1'b0;
+            meas_offset_q   <= '0;
+            meas_node_q     <= '0;
+            meas_span_bad_q <= 1'b0;
+            meas_rail_q     <= 1'b0;
+            meas_window_q   <= 1'b0;
+            plain_error_q   <= '0;
+            trim_term_q     <= '0;
+            trim_value_q    <= '0;
+            trim_error_q    <= '0;
+            below_q         <= 1'b0;
+            inner_span_q    <= '0;
+            inner_target_q  <= '0;
+            outer_target_q  <= '0;
+            swing_bad_q     <= 1'b0;
+            mid_bad_q       <= 1'b0;
+        end else begin
+            done_q          <= done;
+            above_q         <= above;
+            meas_offset_q   <= meas_offset;
+            meas_node_q     <= meas_node;
+            meas_span_bad_q <= meas_span_bad;
+            meas_rail_q     <= meas_rail;
+            meas_window_q   <= meas_window;
+            plain_error_q   <= plain_error;
+            trim_term_q     <= trim_term;
+            trim_value_q    <= trim_value;
+            trim_error_q    <= trim_error;
+            below_q         <= trim_value_q < trim_target;
+            inner_span_q    <= inner_span;
+            inner_target_q  <= inner_span_q + inner_span_q + inner_span_q;
+            outer_target_q  <= outer_span <<< 2;
+            swing_bad_q     <= swing_bad;
+            mid_bad_q       <= mid_bad;
+        end
+
     always_ff @(posedge ck1g or negedge rst_n)
         if (!rst_n) decisions <= '0;
         else if (state == RESET) decisions <= '0;
@@ -190,6 +244,7 @@ module cal_sequencer (
         if (!rst_n) begin
             state       <= RESET;
             step        <= S_WAIT;
+            settle_next <= S_WAIT;
             issued      <= 1'b0;
             wait_count  <= '0;
             go          <= 1'b0;
@@ -278,17 +333,17 @@ module cal_sequencer (
                             {req, issued} <= 2'b11;
                             req_mode <= MEASURE;
                             req_sel  <= SEL_A;
-                        end else if (done) begin
+                        end else if (done_q) begin
                             issued <= 1'b0;
-                            if (meas_span_bad || meas_rail) begin
+                            if (meas_span_bad_q || meas_rail_q) begin
                                 state      <= FAIL;
-                                cause      <= meas_span_bad ? CAUSE_COMPARATOR : CAUSE_RAIL;
+                                cause      <= meas_span_bad_q ? CAUSE_COMPARATOR : CAUSE_RAIL;
                                 fail_state <= state;
                                 step       <= S_IDLE;
                             end else begin
-                                offset_a   <= meas_offset;
-                                node_a     <= meas_node;
-                                offset     <= meas_offset;
+                                offset_a   <= meas_offset_q;
+                                node_a     <= meas_node_q;
+                                offset     <= meas_offset_q;
                                 target     <= zcal_target;
                                 falling    <= 1'b0;
                                 refined    <= 1'b0;
@@ -309,9 +364,9 @@ module cal_sequencer (
                             req_ladder <= decide_ladder;
                             if (falling) zpd <= trial;
                             else          zpu <= trial;
-                        end else if (done) begin
+                        end else if (done_q) begin
                             issued <= 1'b0;
-                            if (above == falling) result <= trial;
+                            if (above_q == falling) result <= trial;
                             if (bit_index != 3'd0) bit_index <= bit_index - 3'd1;
                             else if (refined) step <= S_NEAR_LOW;
                             else step <= S_REFINE;
@@ -325,17 +380,17 @@ module cal_sequencer (
                             req_sel  <= search_sel;
                             if (falling) zpd <= result;
                             else         zpu <= result;
-                        end else if (done) begin
+                        end else if (done_q) begin
                             issued <= 1'b0;
-                            if (meas_span_bad || meas_rail) begin
+                            if (meas_span_bad_q || meas_rail_q) begin
                                 state      <= FAIL;
-                                cause      <= meas_span_bad ? CAUSE_COMPARATOR : CAUSE_RAIL;
+                                cause      <= meas_span_bad_q ? CAUSE_COMPARATOR : CAUSE_RAIL;
                                 fail_state <= state;
                                 step       <= S_IDLE;
                             end else begin
-                                offset    <= meas_offset;
-                                if (falling) offset_b <= meas_offset;
-                                else         offset_a <= meas_offset;
+                                offset    <= meas_offset_q;
+                                if (falling) offset_b <= meas_offset_q;
+                                else         offset_a <= meas_offset_q;
                                 refined   <= 1'b1;
                                 result    <= '0;
                                 bit_index <= 3'd5;
@@ -354,9 +409,9 @@ module cal_sequencer (
                             req_swap <= 1'b0;
                             if (falling) zpd <= result;
                             else          zpu <= result;
-                        end else if (done) begin
+                        end else if (done_q) begin
                             issued    <= 1'b0;
-                            error_low <= plain_error;
+                            error_low <= plain_error_q;
                             step      <= S_NEAR_HIGH;
                         end
 
@@ -368,9 +423,9 @@ module cal_sequencer (
                             req_swap <= 1'b0;
                             if (falling) zpd <= result + 6'd1;
                             else          zpu <= result + 6'd1;
-                        end else if (done) begin
+                        end else if (done_q) begin
                             issued <= 1'b0;
-                            if (plain_error < error_low) result <= result + 6'd1;
+                            if (plain_error_q < error_low) result <= result + 6'd1;
                             step <= S_CODE_END;
                         end
 
@@ -399,20 +454,20 @@ module cal_sequencer (
                             {req, issued} <= 2'b11;
                             req_mode <= MEASURE;
                             req_sel  <= (step == S_MEAS_A2) ? SEL_A : SEL_B;
-                        end else if (done) begin
+                        end else if (done_q) begin
                             issued <= 1'b0;
-                            if (meas_span_bad || meas_rail) begin
+                            if (meas_span_bad_q || meas_rail_q) begin
                                 state      <= FAIL;
-                                cause      <= meas_span_bad ? CAUSE_COMPARATOR : CAUSE_RAIL;
+                                cause      <= meas_span_bad_q ? CAUSE_COMPARATOR : CAUSE_RAIL;
                                 fail_state <= state;
                                 step       <= S_IDLE;
                             end else if (step == S_MEAS_A2) begin
-                                node_a   <= meas_node;
-                                offset_a <= meas_offset;
+                                node_a   <= meas_node_q;
+                                offset_a <= meas_offset_q;
                                 step     <= S_MEAS_B;
                             end else begin
-                                offset_b   <= meas_offset;
-                                offset     <= meas_offset;
+                                offset_b   <= meas_offset_q;
+                                offset     <= meas_offset_q;
                                 target     <= node_a;
                                 falling    <= 1'b1;
                                 refined    <= 1'b0;
@@ -430,14 +485,14 @@ module cal_sequencer (
                             req_mode  <= MEASURE;
                             req_sel   <= level_sel;
                             req_level <= level_slot[2:1];
-                        end else if (done) begin
+                        end else if (done_q) begin
                             issued <= 1'b0;
-                            if (meas_span_bad) begin
+                            if (meas_span_bad_q) begin
                                 state      <= FAIL;
                                 cause      <= CAUSE_COMPARATOR;
                                 fail_state <= state;
                                 step       <= S_IDLE;
-                            end else if (meas_rail || meas_window) begin
+                            end else if (meas_rail_q || meas_window_q) begin
                                 state      <= FAIL;
                                 cause      <= CAUSE_LOAD;
                                 fail_state <= state;
@@ -450,19 +505,27 @@ module cal_sequencer (
                                 end else begin
                                     pair  <= 2'd0;
                                     index <= index + 3'd1;
-                                    if (index == 3'd7) step <= S_LEVEL_CHECK;
+                                    if (index == 3'd7) begin
+                                        step        <= S_SETTLE;
+                                        settle_next <= S_LEVEL_CHECK;
+                                        wait_count  <= '0;
+                                    end
                                 end
                             end else begin
-                                outer_level[part] <= meas_node;
+                                outer_level[part] <= meas_node_q;
                                 part <= part + 2'd1;
-                                if (part == 2'd3) step <= S_INNER_START;
+                                if (part == 2'd3) begin
+                                    step        <= S_SETTLE;
+                                    settle_next <= S_INNER_START;
+                                    wait_count  <= '0;
+                                end
                             end
                         end
 
                     // outer levels measured again at the found outer code
                     S_INNER_START: begin
                         outer       <= 1'b0;
-                        trim_target <= outer_span <<< 2;
+                        trim_target <= outer_target_q;
                         result      <= '0;
                         bit_index   <= 3'd5;
                         have_low    <= 1'b0;
@@ -471,7 +534,7 @@ module cal_sequencer (
                     end
 
                     S_LEVEL_CHECK:
-                        if (swing_bad || mid_bad) begin
+                        if (swing_bad_q || mid_bad_q) begin
                             state      <= FAIL;
                             cause      <= CAUSE_LOAD;
                             fail_state <= state;
@@ -479,7 +542,7 @@ module cal_sequencer (
                         end else begin
                             state       <= TRIM_OUTER;
                             outer       <= 1'b1;
-                            trim_target <= inner_span + inner_span + inner_span;
+                            trim_target <= inner_target_q;
                             result      <= '0;
                             bit_index   <= 3'd5;
                             have_low    <= 1'b0;
@@ -506,24 +569,28 @@ module cal_sequencer (
                             req_sel   <= trim_slot[0] ? SEL_N : SEL_P;
                             req_swap  <= 1'b0;
                             req_level <= trim_slot[2:1];
-                        end else if (done) begin
+                        end else if (done_q) begin
                             issued <= 1'b0;
                             sum    <= sum_next;
                             part   <= part + 2'd1;
-                            if (part == 2'd3) step <= S_TRIM_DECIDE;
+                            if (part == 2'd3) begin
+                                step        <= S_SETTLE;
+                                settle_next <= S_TRIM_DECIDE;
+                                wait_count  <= '0;
+                            end
                         end
 
                     S_TRIM_DECIDE:
                         if (edge_trial) begin
-                            trim_error_low <= trim_error;
+                            trim_error_low <= trim_error_q;
                             step           <= S_TRIM_PICK;
                         end else begin
-                            if (trim_value < trim_target) begin
+                            if (below_q) begin
                                 result         <= trial;
-                                trim_error_low <= trim_error;
+                                trim_error_low <= trim_error_q;
                                 have_low       <= 1'b1;
                             end else begin
-                                trim_error_high <= trim_error;
+                                trim_error_high <= trim_error_q;
                             end
                             step <= S_TRIM_NEXT;
                         end
@@ -570,6 +637,10 @@ module cal_sequencer (
                             step        <= S_IDLE;
                         end
                     end
+
+                    S_SETTLE:
+                        if (wait_count == 5'd2) step <= settle_next;
+                        else wait_count <= wait_count + 5'd1;
 
                     default: ;
                 endcase

@@ -36,8 +36,6 @@ module d2g_serializer (
             upper     <= 16'h0000;
             half_next <= 16'h0000;
             half_now  <= 16'h0000;
-            last_sent <= 2'b00;
-            d2g       <= {16'hffff, 16'h0000, 16'hffff};
         end else begin
             if (load) begin
                 half_next <= tx_word[15:0];
@@ -46,12 +44,27 @@ module d2g_serializer (
                 half_next <= upper;
             end
             half_now  <= half_next;
-            last_sent <= half_now[15:14];
-
-            // post = s[n-1], main = s[n], pre = s[n+1]; pre and post inverted
-            d2g <= {~{half_now[13:0], last_sent},
-                    half_now,
-                    ~{half_next[1:0], half_now[15:2]}};
         end
+
+    // kept apart from the d2g flop that holds the same bit, so that flop drives its pin alone
+    for (genvar bit_index = 0; bit_index < 2; bit_index++) begin : last
+        (* keep *) always_ff @(posedge ck2g or negedge rst2_n)
+            if (!rst2_n) last_sent[bit_index] <= 1'b0;
+            else         last_sent[bit_index] <= half_now[14 + bit_index];
+    end
+
+    // post = s[n-1], main = s[n], pre = s[n+1]; pre and post inverted
+    wire [47:0] d2g_next = {~{half_now[13:0], last_sent},
+                            half_now,
+                            ~{half_next[1:0], half_now[15:2]}};
+    localparam logic [47:0] D2G_RESET = {16'hffff, 16'h0000, 16'hffff};
+
+    // one kept flop a line: pre slot j and post slot j + 2 carry the same symbol, and a shared flop
+    // would drive two pins and slow the launch into the 2:1 stage's window
+    for (genvar line = 0; line < 48; line++) begin : launch
+        (* keep *) always_ff @(posedge ck2g or negedge rst2_n)
+            if (!rst2_n) d2g[line] <= D2G_RESET[line];
+            else         d2g[line] <= d2g_next[line];
+    end
 
 endmodule

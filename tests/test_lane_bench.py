@@ -125,6 +125,7 @@ def test_lane_tcl_wires_the_bench_and_fails_on_missing_files(tmp_path):
         assert f"R{ck} {ck}_src {ck} 50" in d
     assert "Rfarp farp farcm 50" in d and "Cfarn farn 0 150f" in d
     assert ".tran 1p 16n 0 2p" in d
+    assert ".option abstol=1e-9 vntol=1e-3 reltol=1e-2" in d
     # nothing behavioural in the deck: no E, F, G, H sources, no XSPICE A parts, no switches, and the
     # only B sources are the clocks, functions of time alone (independent sources)
     body = d.split(".control")[0]

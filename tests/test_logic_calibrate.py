@@ -89,3 +89,50 @@ def test_run_calibration_fail_and_bad_inputs(curves, tmp_path):
         calibrate.run_calibration(broken, tmp_path / "broken")
     with pytest.raises(PlantError):
         calibrate.run_calibration(curves, tmp_path / "fault", faults={"stuck_at": 1})
+
+
+def test_settling_plant_time_constant_and_direction(curves):
+    plant = calibrate.make_plant(curves, {"noise": False}, 1)
+    lsb = plant.lsb_v
+    assert plant.tau_ns == pytest.approx(6.2 / np.log(2048), rel=1e-12)
+    plant.set_ladder(1023, 0.0)
+    assert plant.vref(50.0) == pytest.approx(plant.tap(1023), abs=1e-12)
+    # 1023 to 511: 0.25 LSB left after 6.2 ns, 512/sqrt(2048) = 11.3 LSB after 3.1 ns, and from above
+    plant.set_ladder(511, 100.0)
+    assert (plant.vref(106.2) - plant.tap(511)) / lsb == pytest.approx(0.25, rel=1e-6)
+    assert (plant.vref(103.1) - plant.tap(511)) / lsb == pytest.approx(512 / np.sqrt(2048), rel=1e-6)
+    # a step up approaches from below, and a step taken before the last settled starts where vref stood
+    plant.set_ladder(767, 103.1)
+    assert plant.vref(103.1) == pytest.approx(plant.tap(511) + 512 / np.sqrt(2048) * lsb, rel=1e-9)
+    assert plant.vref(106.2) < plant.tap(767)
+    assert plant.step_codes == 256
+    with pytest.raises(PlantError):
+        plant.vref(100.0)
+
+
+def test_settling_plant_early_decision_is_wrong(curves):
+    # node A at code 28 sits near vdd/2: a step from 0 to its tap minus 2 codes, taken 3 ns later
+    plant = calibrate.make_plant(curves, {"noise": False, "offset_v": 0.0}, 1)
+    node = plant.node_a(28)
+    code = int(np.searchsorted(curves.ladder_v, node)) + 2
+    pins = (1, 0, code, 28, 28, -3, (63, 0, 0), (63, 0, 0))
+    plant.set_ladder(0, 0.0)
+    plant.set_ladder(code, 10.0)
+    assert plant.decide_at(13.0, *pins) == 1 and plant.wrong and plant.error_lsb > 10
+    assert plant.decide_at(20.0, *pins) == 0 and not plant.wrong and plant.error_lsb < 0.25
+    # swapped inputs: the same early error, the other answer
+    plant.set_ladder(0, 30.0)
+    plant.set_ladder(code, 40.0)
+    assert plant.decide_at(43.0, *pins[:1], 1, *pins[2:]) == 0 and plant.wrong
+    plain = calibrate.make_plant(curves, {"noise": False, "offset_v": 0.0, "ladder_settle_ns": 0}, 1)
+    plain.set_ladder(0, 0.0)
+    plain.set_ladder(code, 10.0)
+    assert plain.decide_at(10.0, *pins) == 0 and plain.error_lsb == 0 and not plain.wrong
+
+
+def test_settling_plant_bad_settings(curves):
+    for bad in (-1.0, "6.2", float("nan")):
+        with pytest.raises(PlantError):
+            calibrate.make_plant(curves, {"ladder_settle_ns": bad}, 1)
+    with pytest.raises(PlantError):
+        calibrate.make_plant(curves, {"ladder_settle": 6.2}, 1)

@@ -127,6 +127,45 @@ def test_sample_bits_reads_a_known_pattern_in_order():
         timing.sample_bits(t, v, np.array([1e-6]), 0.35)    # outside the waveform
 
 
+def test_edge_margins_charge_each_edge_with_its_own_sides():
+    # captures on ck2g falling at R + 250 (R = 0, 500, 1000); a late launch at R + 140 and an early
+    # one at R - 60 (440): setup 110 for the late edge, hold 190 for the early one
+    caps = np.array([250, 750, 1250]) * PS
+    edges = np.array([140, 440]) * PS
+    since, until = timing.edge_margins(caps, edges)
+    assert since[0] == np.inf                               # no capture before the first edge
+    assert until[0] == pytest.approx(110 * PS)
+    assert since[1] == pytest.approx(190 * PS)
+    assert until[1] == pytest.approx(310 * PS)
+    since2, until2 = timing.edge_margins(caps[::-1], edges)  # order of the samples does not matter
+    assert np.allclose(since2, since) and np.allclose(until2, until)
+    with pytest.raises(timing.TimingError):
+        timing.edge_margins(caps, np.array([]))
+    with pytest.raises(timing.TimingError):
+        timing.edge_margins(np.array([]), edges)
+    with pytest.raises(timing.TimingError):
+        timing.edge_margins(caps, np.array([np.nan]))
+
+
+def test_assign_edges_known_and_bad_lines():
+    expected = np.array([140, 440, 1140, 1440]) * PS
+    got = timing.assign_edges(np.array([1443, 137, 1150]) * PS, expected, 25 * PS)
+    assert list(got) == [3, 0, 2]
+    assert timing.assign_edges(np.array([]), expected, 25 * PS).size == 0
+    with pytest.raises(timing.TimingError):                 # 30 ps off its end
+        timing.assign_edges(np.array([170]) * PS, expected, 25 * PS)
+    with pytest.raises(timing.TimingError):                 # a glitch: two edges on one launch
+        timing.assign_edges(np.array([135, 145]) * PS, expected, 25 * PS)
+    with pytest.raises(timing.TimingError):                 # ends too close to tell apart
+        timing.assign_edges(np.array([140]) * PS, np.array([140, 180]) * PS, 25 * PS)
+    with pytest.raises(timing.TimingError):
+        timing.assign_edges(np.array([140]) * PS, np.array([]), 25 * PS)
+    with pytest.raises(timing.TimingError):
+        timing.assign_edges(np.array([np.nan]), expected, 25 * PS)
+    with pytest.raises(timing.TimingError):
+        timing.assign_edges(np.array([[140]]) * PS, expected, 25 * PS)
+
+
 # --- the timing bench's own inputs: the wiring it reads and the words it sends -------------------
 import importlib.util  # noqa: E402
 from pathlib import Path  # noqa: E402
@@ -161,3 +200,91 @@ def test_bench_words_toggle_every_line():
     assert w.shape == (bench.NWORDS + 1, 48)
     assert np.all(w.max(axis=0) == 1) and np.all(w.min(axis=0) == 0)
     assert 0.3 < w[1:].mean() < 0.7
+    # every line toggles into the first word and into the last
+    assert np.all(w[1] != w[0]) and np.all(w[-1] != w[-2])
+    # the middle words are PRBS: neither a copy nor the complement of the word before
+    for k in range(2, bench.NWORDS):
+        assert 0 < np.count_nonzero(w[k] != w[k - 1]) < 48
+    assert not np.array_equal(w[1], w[3]) and not np.array_equal(w[2], w[4])
+    with pytest.raises(ValueError):
+        bench.words(2)
+
+
+def test_bench_launch_plan_alternates_from_the_late_end():
+    plan = bench.launch_plan(4)
+    assert [end for end, _ in plan] == ["late", "early", "late", "early"]
+    assert [off for _, off in plan] == pytest.approx([150 * PS, -70 * PS, 150 * PS, -70 * PS])
+    assert [off for _, off in bench.launch_plan(2, guard=0)] == pytest.approx([140 * PS, -60 * PS])
+    assert bench.launch_ends(None) == pytest.approx((-60 * PS, 140 * PS))
+    assert bench.launch_ends([-50.0, 130.0]) == pytest.approx((-50 * PS, 130 * PS))
+    for bad in ([40.0], [1.0, 2.0, 3.0], [140.0, -60.0]):
+        with pytest.raises(ValueError):
+            bench.launch_ends(bad)
+
+
+def test_bench_ends_reached_takes_the_least_extreme_edge():
+    got = {"early": [-66 * PS, -63 * PS], "late": [146 * PS, 151 * PS]}
+    assert bench.ends_reached(got, -60 * PS, 140 * PS) == pytest.approx((-63 * PS, 146 * PS))
+    swapped = {"early": got["late"], "late": got["early"]}
+    with pytest.raises(bench.timing.TimingError):
+        bench.ends_reached(swapped, -60 * PS, 140 * PS)
+    for short in ({"early": [-66 * PS, -57 * PS], "late": got["late"]},
+                  {"early": got["early"], "late": [139 * PS, 151 * PS]},
+                  {"early": got["early"], "late": []}, {"early": got["early"]}):
+        with pytest.raises(bench.timing.TimingError):
+            bench.ends_reached(short, -60 * PS, 140 * PS)
+
+
+def test_bench_counts_short_windows():
+    # one line toggling on every word, one never after word 1, one toggling into words 2 and 3
+    w = np.array([[0, 0, 1], [1, 1, 1], [0, 1, 0], [1, 1, 1]])
+    late_first = [("late", 140 * PS), ("early", -60 * PS), ("late", 140 * PS)]
+    early_first = [("early", -60 * PS), ("late", 140 * PS), ("early", -60 * PS)]
+    assert bench.short_windows(w, late_first) == 1          # line 0 into word 2, word 1 held 300 ps
+    assert bench.short_windows(w, early_first) == 2         # lines 0 and 2 into words 2 and 3
+    wb = bench.words(bench.NWORDS)
+    assert bench.short_windows(wb, bench.launch_plan(bench.NWORDS)) > 24
+
+
+def test_bench_sources_lead_the_port_by_the_driver_delay():
+    w = np.array([[0, 1], [1, 0], [1, 1]])                  # line 0 rises into word 1, line 1 falls
+    r = [1000 * PS, 1500 * PS]
+    plan = bench.launch_plan(2, guard=0)
+    t = bench.d2g_source_times(w, r, plan, {"rise": 8 * PS, "fall": 5 * PS})
+    assert t[0] == pytest.approx(np.array([1132, 1135]) * PS)      # R + 140 less rise / fall
+    assert t[1, 1] == pytest.approx((1500 - 60 - 8) * PS)          # line 1 rises into word 2
+    with pytest.raises(ValueError):
+        bench.d2g_source_times(w, r[:1], plan, {"rise": 8 * PS, "fall": 5 * PS})
+
+
+def test_bench_driver_delays_from_known_probe_edges():
+    t_fall, t_rise = bench.PROBE_SOURCE
+    t = np.arange(0, 4000) * 0.5 * PS
+
+    def port(d_rise, d_fall):          # port rises d_rise after the source falls, falls d_fall after it rises
+        return 0.7 * np.clip((t - (t_fall + d_rise)) / (6 * PS) + 0.5, 0, 1) * \
+            np.clip(((t_rise + d_fall) - t) / (6 * PS) + 0.5, 0, 1)
+
+    d = bench.driver_delays(t, [port(9 * PS, 6 * PS), port(11 * PS, 4 * PS)], 0.35)
+    assert d["rise"] == pytest.approx(10 * PS, abs=0.2 * PS)
+    assert d["fall"] == pytest.approx(5 * PS, abs=0.2 * PS)
+    with pytest.raises(bench.timing.TimingError):          # a line that never moves
+        bench.driver_delays(t, [np.zeros_like(t)], 0.35)
+    with pytest.raises(bench.timing.TimingError):          # a delay past 50 ps
+        bench.driver_delays(t, [port(60 * PS, 6 * PS)], 0.35)
+
+
+def test_bench_deck_puts_each_source_edge_where_the_plan_says(tmp_path):
+    w = bench.words(bench.NWORDS)
+    r = [1000 * PS + k * 500 * PS for k in range(bench.NWORDS)]
+    plan = bench.launch_plan(bench.NWORDS)
+    drv = {"rise": 20 * PS, "fall": 15 * PS}
+    text = bench.deck_text(tmp_path / "h", tmp_path / "n", 4000 * PS, "x.dat", ["v(ck2g)"], w, r, 0.7,
+                           plan, drv)
+    # a line that rises into word 1 (late, R + 150 less the rising delay) and falls into word 4 (early)
+    n = next(n for n in range(48) if w[1, n] > w[0, n] and w[4, n] < w[3, n])
+    line = next(l for l in text.splitlines() if l.startswith(f"Vd{n} "))
+    pts = [float(x) for x in line[line.index("(") + 1:line.rindex(")")].split()[::2]]
+    mids = [(pts[1 + 2 * k] + pts[2 + 2 * k]) / 2 for k in range(bench.NWORDS)]
+    assert mids[0] == pytest.approx((1000 + 150 - 20) * PS, abs=0.1 * PS)
+    assert mids[3] == pytest.approx((2500 - 70 - 15) * PS, abs=0.1 * PS)

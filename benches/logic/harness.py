@@ -7,8 +7,8 @@ import cocotb
 from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
 from cocotb.types import Logic
 
-from model.plant import Plant
-from pam4tx.calibrate import make_plant  # noqa: F401 (the cases import it from here)
+# the cases import make_plant from here
+from pam4tx.calibrate import SETTLED_LSB, SettlingPlant, make_plant  # noqa: F401
 
 STATES = ("RESET", "ZCAL_PU", "ZCAL_PD", "LEVELS", "TRIM_OUTER", "TRIM_INNER", "READY", "FAIL")
 CAUSES = ("none", "timeout", "rail", "comparator", "load")
@@ -161,11 +161,13 @@ class Comparator:
     the next one is ready. The decision is x when no node is selected, when a control pin is unknown, on
     the first rise after a change of select or swap, and within SETTLE_NS of a change of the level held
     on d2g (the serialiser, driver and pad after it); a monitor fails the case if the logic ever counts
-    one in a vote."""
+    one in a vote. The plant's ladder settles after each code change, and a decision taken while vref
+    stood more than SETTLED_LSB from its tap is answered from the unsettled vref and fails the case
+    too if the logic counts it."""
 
     SETTLE_NS = 1.0
 
-    def __init__(self, dut, plant: Plant, decide_ps: int = 400):
+    def __init__(self, dut, plant: SettlingPlant, decide_ps: int = 400):
         self.dut, self.core, self.plant = dut, dut.dut, plant
         self.decide_ps = decide_ps
         self.cycles = 0
@@ -173,8 +175,12 @@ class Comparator:
         self.counted_unknown = 0
         self.last_path = None
         self.level, self.level_ns = None, -1e9
+        self.early = self.early_wrong = self.early_wrong_step = 0
+        self.counted_early = self.counted_early_wrong = 0
+        self.last_early = self.last_wrong = False
 
     def answer(self):
+        self.last_early = self.last_wrong = False
         c = self.core
         pins = (c.cal_sel, c.cal_swap, c.ladder_code, c.zpu, c.zpd, c.trim_selm_p, c.trim_sell_p, c.trim_pos_p,
                 c.trim_selm_n, c.trim_sell_n, c.trim_pos_n)
@@ -192,8 +198,25 @@ class Comparator:
             return Logic("X")
         trim_p = (int(c.trim_selm_p.value), int(c.trim_sell_p.value), int(c.trim_pos_p.value))
         trim_n = (int(c.trim_selm_n.value), int(c.trim_sell_n.value), int(c.trim_pos_n.value))
-        return self.plant.decide_pins(sel, path[1], int(c.ladder_code.value), int(c.zpu.value),
-                                      int(c.zpd.value), level if level is not None else -3, trim_p, trim_n)
+        decision = self.plant.decide_at(cocotb.utils.get_sim_time("ns"), sel, path[1],
+                                        int(c.ladder_code.value), int(c.zpu.value), int(c.zpd.value),
+                                        level if level is not None else -3, trim_p, trim_n)
+        if self.plant.error_lsb > SETTLED_LSB:
+            self.last_early, self.last_wrong = True, self.plant.wrong
+            self.early += 1
+            self.early_wrong += self.plant.wrong
+            if self.plant.wrong:
+                self.early_wrong_step = max(self.early_wrong_step, self.plant.step_codes)
+        return decision
+
+    async def watch_ladder(self):
+        code = self.core.ladder_code
+        while True:
+            await ReadOnly()
+            value = code.value
+            if value.is_resolvable:
+                self.plant.set_ladder(int(value), cocotb.utils.get_sim_time("ns"))
+            await code.value_change
 
     async def watch_level(self):
         d2g = self.core.d2g
@@ -207,6 +230,7 @@ class Comparator:
 
     async def run(self):
         cocotb.start_soon(self.watch_level())
+        cocotb.start_soon(self.watch_ladder())
         while True:
             await RisingEdge(self.core.ckcal)
             await ReadOnly()
@@ -222,6 +246,8 @@ class Comparator:
             await ReadOnly()
             if not search.cmp_sampled.value.is_resolvable:
                 self.counted_unknown += 1
+            self.counted_early += self.last_early
+            self.counted_early_wrong += self.last_wrong
 
 
 class Trace:
@@ -267,7 +293,7 @@ class Trace:
             self.rows.append(row)
 
 
-async def calibrate(dut, plant: Plant, ladder_v, registers: dict | None = None,
+async def calibrate(dut, plant: SettlingPlant, ladder_v, registers: dict | None = None,
                     limit_cycles: int | None = None) -> tuple[dict, list[dict], Comparator]:
     """Reset, write the registers, let the autostart calibration run to READY or FAIL."""
     tx = Logic4Tx(dut)
@@ -293,8 +319,15 @@ async def calibrate(dut, plant: Plant, ladder_v, registers: dict | None = None,
     if comparator.counted_unknown:
         raise AssertionError(f"{comparator.counted_unknown} votes counted an undefined decision "
                              "(no node, a level in change, or the first decision after a change)")
+    if comparator.counted_early:
+        raise AssertionError(f"{comparator.counted_early} votes counted a decision taken with the ladder more "
+                             f"than {SETTLED_LSB} LSB from its tap, {comparator.counted_early_wrong} of them "
+                             "other than the settled tap's")
     out["ckcal_cycles"] = comparator.cycles
     out["undefined_decisions_offered"] = comparator.undefined
+    out["early_decisions_offered"] = comparator.early
+    out["early_wrong_decisions_offered"] = comparator.early_wrong
+    out["early_wrong_step_codes"] = comparator.early_wrong_step
     out["sim_ns"] = cocotb.utils.get_sim_time("ns") - t0
     return out, trace.rows, comparator
 

@@ -62,7 +62,8 @@ async def ready_case(dut, case: str, curves: Curves, where: str, faults: dict | 
     plant = make_plant(curves, faults, seed)
     result, trace, _ = await calibrate(dut, plant, curves.ladder_v, registers)
     info = {k: result[k] for k in ("end_state", "cause", "zpu", "zpd", "trim_inner", "trim_outer",
-                                   "decisions")}
+                                   "decisions", "ckcal_cycles", "early_decisions_offered",
+                                   "early_wrong_decisions_offered")}
     info.update(curves=where, status=result["status"])
     record(case, **info)
     assert result["end_state"] == "READY", f"ended in {result['end_state']} ({result['cause']})"
@@ -166,6 +167,26 @@ async def nvote15_fast_ckcal(dut):
     curves, where = base_curves()
     await ready_case(dut, "nvote15_fast_ckcal", curves, where, {"offset_v": -0.030},
                      registers={"nvote": 15, "ckcal_half": 2})
+
+
+# single votes and no noise, so each counted decision sets a bit by itself. The comparator's offset
+# puts pad P's -3 level (swap 0) 3.2 codes above tap 256, inside the error left 3 ns after the search's
+# step from 512, so a decision taken then is wrong.
+@cocotb.test()
+async def ladder_settling(dut):
+    curves, where = base_curves()
+    plain = make_plant(curves, {"noise": False}, 1)
+    target = ladder_volts(curves.ladder_v, ZCAL_TARGET_HALF_CODES)
+    zpu = ideal_codes(plain, target, 32, 32, 0)["zpu"]
+    zpd = ideal_codes(plain, target, zpu, 32, 0)["zpd"]
+    pad = plain.pads(-3, zpu, zpd, (0, 0), (0, 0))[0]
+    offset = float(curves.ladder_v[256]) + 3.2 * plain.lsb_v - pad
+    result, info = await ready_case(dut, "ladder_settling", curves, where,
+                                    {"noise": False, "offset_v": offset}, registers={"nvote": 1})
+    info.update(offset_mv=round(offset * 1e3, 2), early_wrong_step_codes=result["early_wrong_step_codes"])
+    record("ladder_settling", **info)
+    assert result["early_wrong_step_codes"] >= 256, \
+        "no early decision after a step of 256 codes would have been wrong: the plant's ladder does not settle"
 
 
 # ---- a calibration that can't succeed ----

@@ -162,23 +162,43 @@ not included, and the benches load them with stated stand-ins.
 
 R is a `ck2g` rising edge at the serialiser's `ck2g` port, on which the logic launches d2g. T0 is the
 buffered-CK0 rise at the mux4 at which slot 0 of the word launched at R leaves. The d2g lines may change
-within R + 40 ps +-100 ps, and they are captured on `ck2g` falling at R + 250 ps. T0 = R + 500 ps - t_div,
-where t_div is the delay from the buffered CK0 rise to the `ck2g` rise. Slot j leaves the mux4 outputs
-(50 % crossing) at T0 + 62.5 j + t_mux, where t_mux is the delay from the buffered phase to the output.
-t_div and t_mux move together, so slot 0 crosses at R + 500 ps within 1 ps at all five corners.
+within R + 40 ps +-100 ps at the serialiser's d2g ports, and they are captured on `ck2g` falling at
+R + 250 ps. T0 = R + 500 ps - t_div, where t_div is the delay from the buffered CK0 rise to the `ck2g`
+rise. Slot j leaves the mux4 outputs (50 % crossing) at T0 + 62.5 j + t_mux, where t_mux is the delay
+from the buffered phase to the output. t_div and t_mux move together, so slot 0 crosses at R + 502.6 to
+504.1 ps at all five corners.
 
-| corner | t_div (ps) | T0 - R (ps) | t_mux (ps) |
-|---|---|---|---|
-| tt | 37 | 463 | 36 |
-| ss_cold | 45 | 455 | 45 |
-| ss_hot | 50 | 450 | 50 |
-| ff_cold | 28 | 472 | 28 |
-| ff_hot | 31 | 469 | 31 |
+| corner | t_div (ps) | T0 - R (ps) | t_mux (ps) | slot 0 - R (ps) |
+|---|---|---|---|---|
+| tt | 36.8 | 463.2 | 39.7 | 502.9 |
+| ss_cold | 45.5 | 454.5 | 49.0 | 503.5 |
+| ss_hot | 50.0 | 450.0 | 54.1 | 504.1 |
+| ff_cold | 28.3 | 471.7 | 30.9 | 502.6 |
+| ff_hot | 31.0 | 469.1 | 34.0 | 503.1 |
 
-These figures are from benches/timing.py (schematic, run by hand). The bench launches at R + 40 ps, and
-`--launch-ps` moves the launch to check the spread. The spread was run at tt only: with launches at
-R - 56 ps and R + 144 ps the margins and the slot order were unchanged. The buffered phases lag the raw
-ones by the clkbuf delay, 16 to 18 ps at tt and 21 to 23 ps at ss_hot.
+The timing bench (benches/timing.py, the `timing` bench of sign-off) launches its four words
+alternately at the two ends of the d2g window at every corner, late (R + 140 ps) and early
+(R - 60 ps), measured at the d2g ports. A late launch followed by an early one leaves the data valid
+for less than 300 ps around its capture. Each d2g source is set ahead of its aimed port crossing by the
+delay of the bench's d2g driver (15 to 39 ps over the corners), which the bench's first run measures.
+Because that run predicts R 1 to 7 ps late, every launch is aimed 10 ps past its end, and the bench
+fails when a d2g edge falls short of it. The least margin is taken over every element and both ends.
+The capture margins of each end are charged to the d2g edges of that end, the hold side after an early
+edge and the setup side before a late one. The retime flops and selects see no d2g edge and hold the
+least margin at every corner.
+
+| corner | latest early edge - R (ps) | earliest late edge - R (ps) | capture margin, early (ps) | capture margin, late (ps) | least margin (ps) | slot order |
+|---|---|---|---|---|---|---|
+| tt | -67.0 | 152.6 | 185.2 | 92.9 | 68.8 | right |
+| ss_cold | -64.1 | 155.6 | 188.9 | 88.9 | 54.4 | right |
+| ss_hot | -63.4 | 156.1 | 189.7 | 87.7 | 47.7 | right |
+| ff_cold | -69.1 | 150.6 | 182.6 | 95.8 | 81.8 | right |
+| ff_hot | -69.1 | 150.6 | 182.6 | 95.7 | 78.2 | right |
+
+The figures in both tables are from benches/timing.py (schematic), run by hand once at each corner with
+the circuits of commit 44f3ed9 (build/timing_window). `--launch-ps EARLY LATE` (`make timing
+LAUNCH_PS="EARLY LATE"`) moves the window ends for hand runs. The buffered phases lag the raw ones by
+the clkbuf delay, 16 to 18 ps at tt and 21 to 23 ps at ss_hot.
 
 ### Reset
 

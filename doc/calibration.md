@@ -32,6 +32,16 @@ The two searches end at common modes half an offset apart, so an offset that cha
 leaves an error of about o s / 2 in the node, with s the offset's slope against common mode. The
 comparator's n and p input pairs carry different offsets, so s is largest where the two hand over.
 
+## Ladder settling
+
+The reference ladder takes up to 6.2 ns to settle to 0.25 LSB after its slowest step (Crossed corners,
+refladder, at ss_hot), and even the one-code carry from 511 to 512 was still 0.46 LSB off after 3 ns.
+The logic therefore counts a decision only when the ladder code has stood for at least 7 `ck1g` cycles
+at its `ckcal` rise, whatever the size of the step. At the default `ckcal_half` of 4 this drops the
+first decision after each ladder step, and the first counted one is taken 11 ns after the step. At
+`ckcal_half` 2 two decisions are dropped (9 ns), and from 8 up none. The wait costs about 20 % more
+`ckcal` cycles (Logic, comparator timing).
+
 ## Driver state during calibration
 
 Every tap unit is on main (FFE off) and the data path holds one PAM4 level from the logic's d2g lines.
@@ -43,7 +53,9 @@ inverted data.
 
 ## The plant
 
-The logic calibrates in Icarus with `model/plant.py` answering its comparator. The plant is built from
+The logic calibrates in Icarus with `model/plant.py` answering its comparator, through a ladder that
+settles with one time constant (`pam4tx.calibrate.SettlingPlant`, 6.2 ns to 0.25 LSB for a step of 512
+codes). The plant is built from
 block curves that the bench measures on transistors at its own corner and mismatch seed
 (`benches/calcurves.py`):
 
@@ -83,8 +95,5 @@ measured the same way at each corner with the driver bench's load and no mismatc
   hand over and s is largest; at ss_cold with mismatch this put the pull-up code up to two codes
   below the replica's crossing (Design failures, comparator and selector). A slope correction in the
   sequencer removes it on a copy (attempts record r4-found-code), and is not in the logic yet.
-- The logic sets the next ladder code 3 ns before the next decision, less than the ladder needs after a
-  large step, so the first vote of such a step is taken early. The model's plant holds no ladder
-  settling, so no calibration on the model shows it (Design failures, reference ladder and replica).
 - The trim steps of seeds other than the first are taken from the first seed. The found codes are
   checked on the transistor driver of each seed, so this can cost accuracy but cannot hide an error.

@@ -100,8 +100,10 @@ resistances) are in `pam4tx.calref`. At the five corners, one run each without m
 `make block-refladder` (benches/blocks/refladder_block.py), schematic, with the comparator cell on
 `vref`, at typical and, once, at ss_cold (`CORNER=ss_cold`), where the switches are weakest. The
 comparator is clocked at 125 MHz from the logic's inverter, and the code changes 1 ns after each
-decision, which leaves 7 ns to the next one. Settling is measured against `vref` at rest on the new
-code, and the error is read 10 ps before the next rising edge of `ckcal`. The comparator's window
+decision, which leaves 7 ns to the next one. The logic counts a decision only when its code has stood
+for 7 ns (Logic, comparator timing), so 7 ns is the shortest settling time the ladder gets in use.
+Settling is measured against `vref` at rest on the new code, and the error is read 10 ps before the
+next rising edge of `ckcal`. The comparator's window
 0.10-0.62 V spans codes 146-907 at typical and 154-955 at ss_cold.
 
 | figure | tt | ss_cold |

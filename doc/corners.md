@@ -77,11 +77,12 @@ step of the ladder bench takes 4.08 to 6.20 ns to settle to 0.25 LSB at the cros
 every one. The ladder bench with its code delay set to 5 ns (a copy by hand, at x_ss_hot_slowrc_lowrext,
 which for the ladder is ss_hot) gave errors at the next decision of 11.86 LSB (1023 to 511), 9.80 LSB (0
 to 1023), 6.08 LSB (906 to 256), 0.18 LSB (256 to 0) and 0.46 LSB for the one-code carry 511 to 512,
-against at most 0.096 LSB with 7 ns. The first decision after every ladder step is therefore taken against
-an unsettled reference. The vote over `nvote` decisions (7 by default) can outweigh that one decision, but
-the ladder's stated settling does not hold with the logic's timing. Discarding the first decision after a
-ladder step, as the logic already does after a change of node, swap or level, would leave 11 ns. With
-`ckcal_half` = 8 the window is 7 ns, at twice the calibration time.
+against at most 0.096 LSB with 7 ns. The first decision after every ladder step was therefore taken
+against an unsettled reference. This was fixed in the logic. The search now counts a decision only when
+the ladder code has stood for at least 7 `ck1g` cycles at its `ckcal` rise, so at the default
+`ckcal_half` of 4 the first decision after each step is dropped and the first counted one comes 11 ns
+after the step (9 ns at `ckcal_half` 2, where two are dropped). The calibration takes about 20 % more
+`ckcal` cycles (Logic, comparator timing).
 
 At 85 C the ladder's `vref` at rest sits up to 0.50 LSB from its tap at the top of the comparator's window
 (code 955 at 0.665 V), and 1.1 and 1.95 LSB at codes 0 and 1023, from the leakage of the tree's off

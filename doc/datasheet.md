@@ -20,7 +20,7 @@ that made it, and limits are those of the specification.
 - 50 ohm a side, set by a 6-bit impedance code against an external 1 % resistor
 - inner and outer levels trimmed independently, +-10 % of a level step in 1/8-unit steps
 - on-chip calibration: replica, selector, StrongARM comparator with input swap, 10-bit ladder, run by
-  the logic in about 5000 decisions (40 us at the default comparator clock)
+  the logic in about 5000 decisions (50 us at the default comparator clock)
 - PRBS7 generator and self-synchronising checker
 - 0.35 pJ/bit at tt, retimer to pad, clock buffers included (schematic)
 - one supply, 0.7 V +-5 %, -20 to 85 C
@@ -136,8 +136,9 @@ Logic (Calibration).
 2. Release `rstb` while CK0 is low. The divider starts on the next CK0 rise, and `ck1g` runs from there.
 3. The logic holds RESET for 32 `ck1g` cycles and, with CTRL `autostart` set (the reset value), starts
    the calibration. Without it, write CTRL bit 0.
-4. Poll STATUS until `busy` drops. The calibration takes 4880 to 5040 comparator decisions at the locked
-   corners (about 40 us with `ckcal_half` = 4). STATUS `ready` means every code is set. On `fail`,
+4. Poll STATUS until `busy` drops. The calibration takes 4875 to 5005 comparator decisions in 6096 to
+   6226 `ckcal` cycles at the locked corners, 48.8 to 49.8 us with `ckcal_half` = 4 (logic bench, the
+   RTL on the model). STATUS `ready` means every code is set. On `fail`,
    CAUSE gives the cause and the state that failed (see Registers).
 5. Write FFE_PRE and FFE_POST for the channel. For the 10 dB channel of the specification the model's
    choice is pre 1, post 15 at every corner. The FFE codes reach the driver only in READY.
@@ -306,7 +307,7 @@ bench of the CI run of commit 2fc1f3c; schematic.
 | ![far-end eye, tt](plots/lane_eye_tt.png) | `make eye-plots` (or `make lane`) | lane at tt, the CI run of commit 2fc1f3c, schematic |
 | ![far-end eye, ss_hot](plots/lane_eye_ss_hot.png) | `make eye-plots` | lane at ss_hot, the CI run of commit 2fc1f3c, schematic |
 | ![bathtub at 1e-12](plots/bathtub_tt.png) | `make model-plot` | model at tt from the driver's step at the first-cut codes, pre 1 / post 15 |
-| ![training trace](plots/training_trace.png) | `make logic-trace` | RTL sequencer in Icarus on the tt curves |
+| ![training trace](plots/training_trace.png) | `make logic-trace` | RTL sequencer in Icarus on the model with the tt curves, run by hand, 4973 decisions |
 | ![wire study](plots/wire_study.png) | `make wire-study` | the CI run of commit 2fc1f3c, schematic |
 
 `make datasheet-plots` makes all of them. The eye plots and the wire study read a sign-off run
@@ -314,12 +315,15 @@ bench of the CI run of commit 2fc1f3c; schematic.
 
 ## Limitations
 
-- The design is pre-layout: no analog block is drawn, and the wire loads are estimates. The logic's
-  place and route is not built yet.
+- The design is pre-layout: no analog block is drawn, and the wire loads are estimates. The logic is
+  placed and routed on ASAP7 by the kit's stock flow (Logic, Layout and timing), and its timing is
+  signed off at the cells' slow and fast Liberty corners, not at the analog corners.
+- The lane samples all three eyes at one instant, the middle eye's centre. The outer eyes' open
+  ranges sit 0.014 to 0.030 UI later (model), so their early side is the shorter one.
+- The slowest buffered quarter-phase edge in the serialiser's timing bench at ss_hot is 15.0 ps
+  (20 to 80 %), at the clkbuf's 15 ps limit.
 - The lane's eyes are pattern eyes of 127 symbols without noise or jitter. Rates come only from the
   model, as estimates.
-- The ladder is stepped 3 ns before the next decision, less than it needs after a large step, so the
-  first of a step's votes is taken early (Design failures, reference ladder and replica).
 - Where the comparator's offset moves with common mode near vdd/2, the swapped searches leave the
   pull-up code two codes below the replica's crossing for one seed at ss_cold (three on a finer offset
   curve), with the impedance at the code found still within 45 to 55 ohm.

@@ -87,7 +87,8 @@ by hand.
 - Cause: run 1 (clkbuf + clkdiv with lumped loads standing for the ser21 and mux4 gates) carried
   more load on ck2g than the real gates.
 - Fix: smaller lumped loads, a 25 ps check (the logic's launch spread held is +-100 ps), and the
-  bench prints the launch offset it really got (`d2g_launch_after_r_ps`).
+  bench prints the launch offsets it really got (now `d2g_launch_early_after_r_ps` and
+  `d2g_launch_late_after_r_ps`, one for each end of the window).
 
 ### mux4 data-dependent delay above 0.05 UI
 - Symptom (block bench, tt): first sizing (last stage 28/25 fins) gave 25 ps output edges and a
@@ -126,6 +127,17 @@ by hand.
   Block bench by hand after the change: 0.63-1.65 ps at every corner (1.08 / 1.65 ps at ss_hot); timing
   bench: margins unchanged (68.8 ps at tt, 47.6 ps at ss_hot), mux4 delay spread 1.3-2.2 ps. The record
   is in the attempts of budget-mux4-ddj (doc/attempts).
+
+### ser21's q rose 2.2 ps later than it fell
+- Symptom (ser21 block bench, ss_hot): clock-to-q 35.7 ps rising and 33.5 ps falling, a spread of
+  2.25 ps that the link budget counts in full (1.41 ps at tt). Over 12 words no earlier bit moved an
+  edge by more than 0.03 ps.
+- Cause: q's rise waits for rq to fall through the 1-fin stage-3 stack, and the output inverter's 3-fin
+  PMOS against 2 NMOS fins did not make up for it.
+- Fix (proposed, not adopted): the output PMOS at 4 fins gives 33.3 / 34.3 ps and a spread of 0.36 to
+  1.00 ps at every corner, margins, clock load and power as before. The spread does not reach the
+  serialiser's output, since q settles about 90 ps before its mux4 window at ss_hot. The record is in
+  the attempts of budget-ser-ddj (doc/attempts).
 
 ## Driver
 
@@ -419,6 +431,49 @@ Runs are by benches/lane.py unless stated otherwise.
   resets) ran through with the trapezoidal rule in 941 CPU-s, 1.96 CPU-s a bit, and its eyes agreed
   with a gear run within 0.34 mV. The bench keeps its gear fallback, and prints it when it is used.
 
+### Lane cost near 2 CPU-s a bit in CI
+- Symptom: the CI run of bf30461 gave 1.96 to 2.18 CPU-s a bit for the lane, against 1.61 to 1.72 in
+  the CI run of 14ef006. The supplies were split by block group and the mux4 resets came in between.
+- Cause: mostly the machine, not the deck. The tt bench run by hand with the deck of HEAD
+  (build/lane_cost/base, machine load 9 to 10 on the 8 cores) took 1.63 CPU-s a bit. The first 4 ns of
+  its lane deck, run side by side with a copy holding the mux4 of 14ef006 and with a copy on a single
+  supply, took 164.6, 158.7 and 160.9 CPU-s (7291, 7198 and 7154 Newton iterations on the same 2054
+  points). The resets therefore cost about 4 % and the split about 2 %. One Newton iteration of the
+  whole tt deck took 20.5 to 25.4 ms of CPU over the hand runs below, depending on the load of the
+  machine, and that covers the rest. The deck itself costs 8685 points at the 2 ps maximum step and
+  3.8 iterations a point, with 90 % of the time in device evaluation.
+- Fix: the lane deck runs with abstol 1 nA, vntol 1 mV and reltol 1e-2 instead of 100 pA, 100 uV and
+  3e-3. Each change was run on a copy of one lane deck and compared with the unchanged copy (whole
+  runs, schematic, measured as the bench measures). Energy is the total per bit.
+
+  | deck copied (build/lane_cost) | change | points | iterations | CPU-s | eyes moved (mV) | widths moved (UI) | energy moved | kept |
+  |---|---|---|---|---|---|---|---|---|
+  | tt, base | tolerances | 8685 | 33000 to 30368 | 678, 681 | 0.009 | 0.0001 | 0.000 % | yes |
+  | tt, new_tt, run side by side | tolerances | 8685 | 33219 to 30557 | 698 to 656 | 0.011 | 0.0001 | 0.000 % | yes |
+  | ff_cold, new_ff_cold | tolerances | 8683 to 8679 | 35360 to 31915 | 764 to 675 | 0.025 | 0.0002 | 0.017 % | yes |
+  | tt, base | maximum step 2.5 ps | 6990 | 28415 | 645 | 0.240 | 0.0007 | 0.057 % | no |
+  | tt, base | 2.5 ps and tolerances | 6990 | 25890 | 657 | 0.235 | 0.0008 | 0.054 % | no |
+  | tt, base | 3 ps and tolerances | 5872 | 23200 | 586 | 0.645 | 0.0010 | 0.107 % | no |
+  | tt, base | 2.5 ps, tolerances and the d2g stimulus as B sources | 6798 | 25418 | 645 | 0.192 | 0.0012 | 0.058 % | no |
+
+  The 2.5 ps step kept the tt eyes, but it stopped the ff_cold lane on the time step at 1.493 ns with
+  either tolerances, and the gear re-run at 1.306 ns (build/lane_cost/new_ff_cold and
+  fc_b_step25_basetol), so the step stays at 2 ps. The stimulus as B sources only removes the short
+  steps after the d2g breakpoints (2.7 % of the points) and was not kept. The whole bench with the new
+  tolerances ran through with the trapezoidal rule at both corners tried:
+
+  | bench run (build/lane_cost) | codes | errors | eyes (mV) | widths (UI) | energy (pJ/bit) | CPU-s a bit |
+  |---|---|---|---|---|---|---|
+  | tt, old tolerances (base) | zpu 27, zpd 27, trim 0,0 | 0 | 60.58, 64.18, 58.63 | 0.416, 0.489, 0.350 | 0.3532 | 1.63 |
+  | tt, new tolerances (new_tt) | zpu 27, zpd 27, trim -1,0 | 0 | 60.79, 63.02, 58.98 | 0.420, 0.486, 0.356 | 0.3530 | 1.43 |
+  | ff_cold, new tolerances (adopted_ff_cold) | zpu 15, zpd 15, trim 0,1 | 0 | 63.44, 68.75, 62.60 | 0.430, 0.508, 0.353 | 0.3940 | 1.55 |
+
+  The cells and the logic in the working tree changed between the two tt benches, so their codes
+  differ and they do not compare the tolerances. The copies above do, and the side-by-side tt pair
+  puts the saving at 8 % of the iterations and 6 % of the CPU time. The lane stays well above
+  1 CPU-s a bit, because a larger step stops the ff_cold lane and the new tolerances still leave 3.5
+  iterations a point, where ngspice takes at least two.
+
 ## Logic
 
 Entries are in the order they were met. Runs are RTL in Icarus 13 with cocotb 2.1 on the model.
@@ -487,6 +542,39 @@ Entries are in the order they were met. Runs are RTL in Icarus 13 with cocotb 2.
   scatter (1.5 to 0.8 mV rms). The Python copy then missed 7 of 4000 and the RTL none of 48, and the
   case ends at -1. A calibration takes about 1040 decisions more (4839 in this case). The LEVELS
   time-out went from 4096 to 8192 `ckcal` cycles, because with NVOTE 15 that state took 3522 decisions.
+
+### The synthesis step of the flow stopped on the trim decoder
+- Symptom: the stock flow's synthesis ended with "Synthesized memory size 4096 exceeds
+  SYNTH_MEMORY_MAX_BITS" on the first run of `make flow`.
+- Cause: Yosys infers the 4096-word case table of `trim_decode` as a ROM, and the flow refuses any
+  memory over 4096 bits.
+- Fix: `SYNTH_MEMORY_MAX_BITS` of 49152 in flow/config.mk. The ROM is mapped to gates as before.
+
+### The sequencer and the PRBS checker missed 1 GHz at the slow corner
+- Symptom: after placement at the slow Liberty corner (0.63 V, 100 C, 5 % derate) the worst setup slack
+  was -484 ps on the checker's error count and -251 ps on the sequencer's trim target, with 437
+  endpoints failing (run by hand in build/flow, `make flow`, first trial).
+- Cause: single-cycle arithmetic. The checker counted the misses of a word and added them to its
+  saturating count in one `ck1g` cycle. The sequencer took cal_search's codes through the offset, the
+  node, the window checks and the trim sums into its next step in the cycle of `done`, and computed
+  three times the inner span into the trim target in one cycle. The flow's adder map also built the
+  sums as chains of full-adder cells.
+- Fix: the checker registers each word's miss count (a tree of bytes) before adding it. The sequencer
+  registers cal_search's result and everything derived from it and acts one cycle after `done`, and its
+  trim decision, trim targets and load-window checks read registered sums and levels after three cycles
+  in S_SETTLE. The flow maps adders through the prefix carry network (`ADDER_MAP_FILE` empty). The
+  logic bench passes every case as before, with calibrations a few cycles longer.
+
+### d2g reached its pins 190 ps after the ck2g rise
+- Symptom: at the slow corner the d2g outputs arrived up to 192 ps after R (the ck2g rise at the port),
+  against R + 140 ps in the serialiser's window, and the setup slack of the d2g outputs was -62 ps.
+- Cause: the clock tree synthesis built two levels of buffers on `ck2g` (75 ps), the flow buffered every
+  output port (27 to 42 ps), and synthesis merged the flops of pre slot j and post slot j + 2, which
+  carry the same symbol, so one flop drove two pins through a weak inverter and a buffer.
+- Fix: `ck2g` gets no tree. A pre-CTS step (flow/pre_cts.tcl) puts two BUFx24 cells by its pin, one for
+  the 48 d2g flops and one for the other 2 GHz flops (33 to 39 ps to the flops), outputs are left
+  unbuffered, and each d2g line has its own kept flop. The clock of the logic's other domain still gets
+  its tree.
 
 ## Comparator and selector
 
@@ -640,7 +728,7 @@ Runs are schematic (ngspice 45, ASAP7 BSIM-CMG), by hand, in build/calref/.
 - Fix: two-fin column switches, four-fin row switches and 5 ohm units: 7.2 kOhm at mid-scale and
   8.1 kOhm at code 768, for 137 uA of string current at typical.
 
-### The first decision after a large ladder step is taken before the ladder settles (open)
+### The first decision after a large ladder step was taken before the ladder settled
 - Symptom (crossed corners, a copy of the ladder bench with the next code set 5 ns after the
   decision, at x_ss_hot_slowrc_lowrext, which for the ladder is ss_hot): at the next decision vref was
   11.86 LSB off after 1023 to 511, 9.80 LSB after 0 to 1023, 6.08 LSB after 906 to 256 and 0.46 LSB
@@ -650,7 +738,18 @@ Runs are schematic (ngspice 45, ASAP7 BSIM-CMG), by hand, in build/calref/.
   code one `ck1g` cycle later, 5 ns after the `ckcal` rise, which leaves 3 ns at `ckcal_half` = 4. The
   ladder's slowest steps take 4.1 to 6.2 ns to settle to 0.25 LSB. The model's plant answers from the
   ladder's DC taps, so no calibration on the model saw it.
-- Fix: none yet. A step of the search sets its code once and then takes up to `nvote` decisions, so
-  only the first of them is taken early, and the majority of seven outweighs it. Discarding the first
-  decision after a ladder step, as the logic already does after a change of node, swap or level, would
-  leave 11 ns at about 14 % more calibration time. Listed on the pending list (ladder-settling).
+- Fix: `cal_search` counts a decision only when the ladder code has stood for 7 `ck1g` cycles at its
+  `ckcal` rise. At `ckcal_half` = 4 this drops the first decision after every code change, so the first
+  counted one comes 11 ns after the step. Every change waits, the one-code carry included. The model's
+  plant now settles its ladder with one time constant (0.81 ns, 6.2 ns to 0.25 LSB for a step of 512
+  codes), and the logic bench fails a case that counts a decision taken with vref more than 0.25 LSB
+  from its tap. These runs are on the model (RTL in Icarus). On the old logic that check failed every
+  calibration case it was run on (`nominal_tt` counted 550 such votes, 8 of them answered otherwise
+  than the settled tap would have, and `nvote15_fast_ckcal` 1283 and 128). The new case
+  `ladder_settling` (single votes, no noise, pad P's -3 level 3.2 codes above tap 256) ended with the
+  outer trim 2 codes from ideal on the old logic with the check lifted on a copy, and within one code
+  on the new logic. The wait costs about 20 % more `ckcal` cycles, not the 14 % first estimated,
+  because the small steps at the end of each search wait as well. The tt calibration of the lane bench
+  on the model rose from 5246 to 6227 cycles (42.1 to 49.9 us), and over 40 noise seeds on the same
+  curves from 5224 to 6220 on average. The found codes scattered as before, 48 of the 160 off ideal
+  against 54.

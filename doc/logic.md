@@ -60,7 +60,8 @@ restarted each time PRBS is selected. With CTRL `run_in` (the default) one run-i
 eight -3) precedes it, so d2g carries exactly the lane's reference stream of `pam4tx.prbs.lane_stream`.
 The checker predicts every bit as b[n-7] ^ b[n-6] from the bits before it, locks on the first non-zero
 word without an error, and counts the bits that differ after that (a single flipped bit counts three). Its
-input is `word`, or the generator with CTRL `check_loop`.
+input is `word`, or the generator with CTRL `check_loop`. Each word's miss count is registered before it
+is added to the error count, so the error count and the lock lag the word by one `ck1g` cycle.
 
 ## Comparator timing
 
@@ -68,11 +69,22 @@ input is `word`, or the generator with CTRL `check_loop`.
 comparator decides on the rising edge. The logic samples `cmp_out` on the `ck1g` edge that takes `ckcal`
 low, half a period after the decision. The SR latch holds the decision through the reset phase that this
 edge starts. One `ck1g` cycle later the vote is counted and the next ladder code, select, swap, held level
-and codes are set, which leaves `ckcal_half - 1` cycles (3 ns) to settle before the next decision. A
-held level reaches d2g 2.5 `ck1g` cycles after it is set, and the pads later still, which the discarded
-decision covers for every legal `ckcal_half`. A new
-node, swap or held level discards the first decision after it, so it settles for one whole `ckcal`
-cycle. Each decision used is the majority of `nvote` comparator decisions (7 by default), and the vote stops as
+and codes are set, which leaves `ckcal_half - 1` cycles (3 ns) before the next decision. That is too
+short for the selector and the pads after a change of node or level, and for the reference ladder, which
+takes up to 6.2 ns to settle to 0.25 LSB after its slowest step (Crossed corners, refladder, at ss_hot).
+Two rules therefore drop decisions without counting them.
+
+A new node, swap or held level discards the first decision after it, so it settles for one whole
+`ckcal` cycle. A held level reaches d2g 2.5 `ck1g` cycles after it is set, and the pads later still,
+which the discarded decision covers for every legal `ckcal_half`.
+
+A decision counts only when the ladder code has stood for at least 7 `ck1g` cycles at its `ckcal` rise.
+Every code change is treated alike, because even the one-code carry 511 to 512 was still 0.46 LSB off
+after 3 ns at ss_hot. At the default `ckcal_half` of 4 this drops the first decision after each ladder
+step, so the first counted one is taken 11 ns after the step. At `ckcal_half` 2 it drops two (9 ns), and
+from `ckcal_half` 8 up it drops none. The rule is fixed in `cal_search` and has no register.
+
+Each decision used is the majority of `nvote` comparator decisions (7 by default), and the vote stops as
 soon as (nvote + 1)/2 of them agree.
 
 ## Calibration
@@ -109,6 +121,15 @@ rms. The outer target takes the four inner pads three times over, 1.5 mV rms aga
 Every calibrating state counts `ckcal` cycles against its own time-out register and fails with cause
 time-out when it is reached. A start written in any state goes back through RESET.
 
+The sequencer's arithmetic is pipelined for timing at 1 GHz at the slow Liberty corner. It registers
+the end and the decision of each `cal_search` request together with everything derived from its codes
+(offset, node, the span, rail and window checks, the plain search's error and the trim term), and acts
+one `ck1g` cycle after `cal_search` ends. The trim decision, the inner and outer trim targets and the
+load-window checks read sums and levels from further registers, so the sequencer waits three `ck1g`
+cycles (step S_SETTLE) after the last measurement of a trim trial, after the last pad of LEVELS and
+after the outer levels are measured again in TRIM_INNER. Apart from these cycles the behaviour is
+unchanged, and every case of the logic bench passes.
+
 The trim searches run over the 33 codes -16..16. Each trial sets the code, measures the four pads it needs
 by plain searches (each with the offset that LEVELS measured at that pad and level) and compares the
 differential span with its target. The lowest code is measured only when every trial lands above the
@@ -138,12 +159,15 @@ The range checks and the read-back are in `logic_regs`.
 
 `pam4tx.calibrate.run_calibration(curves, workdir, *, seed=1, faults=None, timeout_cycles=None,
 registers=None)` builds `rtl/*.sv` and the harness with Icarus into `workdir`, runs one calibration from
-reset with `model.plant.Plant(curves)` on `cmp_out`, and returns a dict. `curves` is a `Curves`, its dict
+reset with `pam4tx.calibrate.SettlingPlant(curves)` (`model.plant.Plant` with a settling ladder) on
+`cmp_out`, and returns a dict. `curves` is a `Curves`, its dict
 or a JSON path; `faults` holds `Plant` keyword arguments (`load`, `offset_v`, `extra_offset_v`,
-`outer_compression`, `level_shift_v`, `stuck`, `rext_open`, `noise`); `seed` seeds the comparator noise;
+`outer_compression`, `level_shift_v`, `stuck`, `rext_open`, `noise`) and the ladder's settling time
+`ladder_settle_ns` (Verification); `seed` seeds the comparator noise;
 `registers` (name or address to value) are written before the start. It raises `CalibrationError` when the
 simulation does not end in READY or FAIL within `timeout_cycles` `ck1g` cycles (by default the sum of the
-state time-outs, with room), and `PlantError` on bad curves or an unknown fault.
+state time-outs, with room) or when the logic counts a decision that the harness rejects (Verification),
+and `PlantError` on bad curves or an unknown fault.
 
 | key | contents |
 |---|---|
@@ -152,6 +176,8 @@ state time-outs, with room), and `PlantError` on bad curves or an unknown fault.
 | `zpu`, `zpd`, `trim_inner`, `trim_outer` | the codes found, read through the register port |
 | `pins` | `zpu`, `zpd`, the six trim pin words and the FFE pins, as integers |
 | `decisions`, `ckcal_cycles`, `plant_decisions` | votes counted, `ckcal` cycles run, decisions the plant answered |
+| `early_decisions_offered`, `early_wrong_decisions_offered` | decisions the plant answered with the ladder more than 0.25 LSB from its tap, and those of them that the settled tap would have answered otherwise (noise aside) |
+| `early_wrong_step_codes` | the largest ladder step behind such a wrong early decision |
 | `pad_levels_v`, `diff_levels_v` | LEVELS' measurement of each pad (`p-3` .. `n+3`) and P - N at -3, -1, +1, +3, volts on the curves' ladder |
 | `outer_levels_v` | TRIM_INNER's second measurement of the pads at +-3 |
 | `node_a_v` and the `*_half_codes` keys | the same measurements in half codes (LEVELS' pads in quarters of one) |
@@ -172,6 +198,16 @@ within 1 ns of a change of the level on d2g (which reaches d2g 2.5 `ck1g` cycles
 it). The bench fails a case in which the logic counts such a decision. Codes are checked against
 `pam4tx.calibrate.ideal_codes`, the codes a perfect comparator and ladder would choose on the same plant.
 
+The plant's ladder settles (`pam4tx.calibrate.SettlingPlant`). After each change of `ladder_code`,
+`vref` approaches the new tap from wherever it stood as exp(-t/tau), and every decision is answered from
+`vref` at its `ckcal` rise. tau = t_settle / ln(2048) takes a step of 512 codes to 0.25 LSB in t_settle,
+by default 6.2 ns (0.81 ns), the slowest step of the ladder bench's copy at ss_hot (Crossed corners,
+refladder). The bench also fails a case in which the logic counts a decision taken with `vref` more than
+0.25 LSB from its tap. One time constant is a rough fit. It leaves 12.8 LSB after 3 ns for the step
+1023 to 511, where the bench copy gave 11.9, and is pessimistic for the other large steps (25.6 LSB
+against 9.8 for 0 to 1023). It is optimistic for the one-code carry 511 to 512 (0.03 LSB against 0.46),
+whose error comes from the decoder's switching, which is why the logic waits after every code change.
+
 | case | plant | expected |
 |---|---|---|
 | `reset_unknowns` | | no x or z on any output during reset (clocks stopped) or 64 cycles after it |
@@ -180,6 +216,7 @@ it). The bench fails a case in which the logic counts such a decision. Codes are
 | `offset_p30mv`, `offset_m30mv`, `offset_p65mv`, `offset_m65mv` | offset +-30 and +-65 mV, inner levels +-2 mV off | the same (R3) |
 | `offset_slope_weak`, `offset_slope_strong` | stand-ins at 0.665 V and 0.78 of the unit strength, at 0.735 V and 1.25; offset from +20 mV at 0.10 V to -25 mV at 0.62 V | the same |
 | `nvote15_fast_ckcal` | offset -30 mV, `nvote` 15 and `ckcal_half` 2 | the same |
+| `ladder_settling` | no noise, `nvote` 1, an offset (-9.0 mV at tt) that puts pad P's -3 level 3.2 codes above tap 256 | the same, and a decision taken early after the search's step of 256 codes would have been wrong |
 | `rext_open` | R_ext open | FAIL(rail) in ZCAL_PU |
 | `load_open_*`, `load_ground_*`, `load_short_*` | far end open, at ground, P-N short, offset +-30 mV | FAIL(load) in LEVELS (R7, R13) |
 | `comparator_stuck_1`, `comparator_stuck_0` | comparator stuck | FAIL(comparator) in ZCAL_PU within its time-out; a start from FAIL goes through RESET |
@@ -194,28 +231,32 @@ it). The bench fails a case in which the logic counts such a decision. Codes are
 | `registers` | | 21 legal writes read back; 12 refused writes set the error bit and change nothing |
 
 The bench prints `tests_run`, `failed_tests`, `unknown_output_bits` and one `case_<name>` line each. With
-the corner curves committed under tests/cases/, every case passes. The whole bench takes 75 to 100 CPU seconds. A nominal calibration on the
-stand-in takes 4695 decisions (4909 `ckcal` cycles, 39 us at 125 MHz) and about 5 CPU seconds in the
-simulator. With offsets the outer trim often lands one code above ideal. The logic's roundings carry no
-bias, but in the offset cases the ideal code leaves the differential span 1.0 to 1.2 mV short of its
+the corner curves committed under tests/cases/, every case passes. The whole bench took 119 CPU seconds
+(RTL, run by hand). A nominal calibration on the stand-in takes 4695 decisions (5916 `ckcal` cycles,
+47 us at 125 MHz) and about 5 CPU seconds in the simulator. The wait for the ladder
+takes about 1000 of these cycles (20 %), and in 550 of them the plant's `vref` was still more than
+0.25 LSB from its tap. With offsets the outer trim often lands one code above ideal. The logic's
+roundings carry no bias, but in the offset cases the ideal code leaves the differential span 1.0 to 1.2 mV short of its
 target and the next code up 1.8 to 2.0 mV over, so a small error in the measured spans moves the choice
-up. `doc/plots/training_trace.png` (`make logic-trace`) shows the codes and the differential levels
-that the logic measured against the decision count.
+up. `doc/plots/training_trace.png` (`make logic-trace`, one calibration of the RTL on the model with
+the tt curves, seed 1, run by hand after the pipelining) shows the codes and the differential levels
+that the logic measured against the decision count. It took 4973 decisions.
 
 ![training trace](plots/training_trace.png)
 
 `tests/faults/logic_offset_swap_sign.patch` is the deliberate fault: it takes the offset with the swap
-polarity reversed, so every code search lands 2o from its target. With it applied 11 cases fail: the
-four offset cases, the two offset-slope cases, `nvote15_fast_ckcal`, the three +30 mV load cases and
-`nominal_ss_cold`.
+polarity reversed, so every code search lands 2o from its target. With it applied 13 cases fail: the
+four offset cases, the two offset-slope cases, `nvote15_fast_ckcal`, `ladder_settling`, the three +30 mV
+load cases, `nominal_ff_cold` and `nominal_ff_hot`.
 
 `make logic-gate` synthesises the RTL with its hierarchy kept and runs the same cases on the netlist in
 Icarus. On the netlist from `read_slang` every case passed with the codes and decision counts of the
-RTL, in about 700 CPU seconds. The netlist from `read_verilog -sv` gave the same before LEVELS measured
-the inner pads four times and has not been run since.
+RTL, in about 750 CPU seconds. That run was made on the sequencer and checker before their pipelining
+and has not been repeated since. The netlist from `read_verilog -sv` gave the same before LEVELS
+measured the inner pads four times and has not been run since.
 
 `make logic-synth` reads `rtl/*.sv` into Yosys with `read_slang`, runs `synth -top pam4tx_logic` and fails
-on an error or any latch; it gives 8916 generic cells. Yosys's own `read_verilog -sv` reads the same
-files (9162 cells), for a flow without the slang front end. `tests/test_trim_map.py` checks the RTL's trim
+on an error or any latch; it gives 9114 generic cells. Yosys's own `read_verilog -sv` reads the same
+files (9370 cells), for a flow without the slang front end. `tests/test_trim_map.py` checks the RTL's trim
 decode against `circuits/top/driver.tcl` and `pam4tx.driverdc.trim_segments` for all 1089 codes.
 `rtl/trim_decode.sv` is written from the driver's map by `make logic-trim-rom`.

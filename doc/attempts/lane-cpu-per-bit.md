@@ -12,6 +12,7 @@ counting both runs: 2.52 CPU-s a bit in the CI run of 4b2a41a, 2.23 in that of c
 | 1 | on "timestep too small" the bench runs the deck again with gear and counts both runs | CI | 2.23 to 2.52 | recorded in the failure note The ff_cold lane stopped with "timestep too small" |
 | 2 | maximum step 1.99 ps instead of 2 ps | trial 1 | stopped at 13.675 ns | the stop moves, it does not go |
 | 3 | mux4 with its stacks' inner nodes reset (the change of budget-mux4-ddj, first version) | trials 2 and 3 | 1.96, trapezoidal run complete | met on a copy; adopted with the mux4 cell |
+| 4 | lane deck tolerances abstol 1 nA, vntol 1 mV, reltol 1e-2 (maximum steps of 2.5 and 3 ps tried and not kept) | build/lane_cost, by hand | 1.55, trapezoidal run complete | adopted in the lane deck; 10 % fewer Newton iterations at ff_cold and 8 % at tt, eyes within 0.05 mV |
 
 ## Where and why the run stops
 
@@ -119,3 +120,39 @@ same output grid (8685 points at tt); the supplies were split in the same commit
 changes costs the time was not isolated. The row stays unmet after three attempts. Its best figure is
 2.18 CPU-s a bit at ff_cold (2.23 with the gear re-run before the change), and the cost of the lane deck's
 step and tolerances is to be taken up with the cost work of the logic's flow.
+
+## Tolerances and step of the deck (attempt 4)
+
+The rise from 1.61 to 1.96 CPU-s a bit at tt is mostly the machine's load, not the deck. The tt bench
+with the deck of HEAD took 1.63 CPU-s a bit by hand (build/lane_cost/base, load 9 to 10 on 8 cores),
+and the mux4 resets and the supply split cost about 4 % and 2 % on the first 4 ns of the deck (Design
+failures, Lane cost near 2 CPU-s a bit in CI). The same deck family took 20.5 to 25.4 ms of CPU a
+Newton iteration over the hand runs, depending on what else ran.
+
+Every change was run on a copy of a lane deck written by the bench, one ngspice thread, whole run,
+and measured as benches/lane.py measures. A change was kept if it moved no eye by 0.3 mV, no width by
+0.005 UI and the energy by less than 0.5 %.
+
+| corner, copy | change | iterations | CPU-s | eyes moved (mV) | widths moved (UI) | energy moved | result |
+|---|---|---|---|---|---|---|---|
+| tt | abstol 1 nA, vntol 1 mV, reltol 1e-2 | 33219 to 30557 | 698 to 656 | 0.011 | 0.0001 | 0.000 % | kept |
+| ff_cold | the same | 35360 to 31915 | 764 to 675 | 0.025 | 0.0002 | 0.017 % | kept |
+| tt | maximum step 2.5 ps | 33000 to 28415 | 678 to 645 | 0.240 | 0.0007 | 0.057 % | within the limits at tt |
+| ff_cold | maximum step 2.5 ps, either tolerances | - | - | - | - | - | stopped on the time step at 1.493 ns, gear at 1.306 ns |
+| tt | maximum step 3 ps with the new tolerances | 33000 to 23200 | 678 to 586 | 0.645 | 0.0010 | 0.107 % | eyes moved too far |
+
+The whole bench with the new tolerances (schematic, no gear re-run):
+
+| run (build/lane_cost) | errors | eyes lower, middle, upper (mV) | widths (UI) | energy (pJ/bit) | CPU-s a bit |
+|---|---|---|---|---|---|
+| tt, old tolerances (base) | 0 | 60.58, 64.18, 58.63 | 0.416, 0.489, 0.350 | 0.3532 | 1.63 |
+| tt, new tolerances (new_tt) | 0 | 60.79, 63.02, 58.98 | 0.420, 0.486, 0.356 | 0.3530 | 1.43 |
+| ff_cold, new tolerances (adopted_ff_cold) | 0 | 63.44, 68.75, 62.60 | 0.430, 0.508, 0.353 | 0.3940 | 1.55 |
+
+The tt benches ran on different working trees (the logic's codes and a ser21 device changed between
+them), so their eyes are not the comparison. The copies are. The ff_cold bench agrees with the copy of
+its deck with the old tolerances within 0.05 mV. Not run: the other corners and the doubled wires
+with the new tolerances, and a CI run. Scaled by the savings measured on the copies (6 % of the CPU
+time at tt, 10 % of the iterations at ff_cold), the CI figures of bf30461 would come to about 1.84 at
+tt and 1.97 at ff_cold at the same load, which leaves the row at the limit in CI.
+
