@@ -19,6 +19,10 @@ export BC_LIB_FILES       = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN  = 10
 export SETUP_SLACK_MARGIN = 5
 
+# the platform's list, and the Q flop, whose clock-to-q is 20 ps longer than QN and an inverter at the
+# d2g pins; override, because the platform sets the list after this file
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* DFFHQx4_ASAP7_75t_L
+
 # d2g leaves its flops straight for the pins; ck2g is left out of the tree (flow/pre_cts.tcl)
 export BUFFER_PORTS_ARGS  = -inputs
 export PRE_CTS_TCL        = $(PROJECT_ROOT)/flow/pre_cts.tcl

@@ -5,6 +5,7 @@ module d2g_serializer (
     input  logic        ck2g,
     input  logic        rst1_n,
     input  logic        rst2_n,
+    input  logic        rstb,
     input  logic [31:0] tx_word,
     output logic [47:0] d2g
 );
@@ -60,11 +61,16 @@ module d2g_serializer (
     localparam logic [47:0] D2G_RESET = {16'hffff, 16'h0000, 16'hffff};
 
     // one kept flop a line: pre slot j and post slot j + 2 carry the same symbol, and a shared flop
-    // would drive two pins and slow the launch into the 2:1 stage's window
+    // would drive two pins and slow the launch into the 2:1 stage's window. The launch flops have no
+    // reset, because the cells' only reset flop is too slow for that window: rstb forces the lines
+    // instead, and by its release the flops hold the reset pattern from the stages before them.
+    logic [47:0] launch_q;
+
     for (genvar line = 0; line < 48; line++) begin : launch
-        (* keep *) always_ff @(posedge ck2g or negedge rst2_n)
-            if (!rst2_n) d2g[line] <= D2G_RESET[line];
-            else         d2g[line] <= d2g_next[line];
+        (* keep *) always_ff @(posedge ck2g)
+            launch_q[line] <= d2g_next[line];
     end
+
+    assign d2g = rstb ? launch_q : D2G_RESET;
 
 endmodule

@@ -202,7 +202,7 @@ module pam4tx_logic (
         end
 
     d2g_serializer u_serializer (
-        .ck1g(ck1g), .ck2g(ck2g), .rst1_n(rst1_n), .rst2_n(rst2_n),
+        .ck1g(ck1g), .ck2g(ck2g), .rst1_n(rst1_n), .rst2_n(rst2_n), .rstb(rstb),
         .tx_word(tx_word), .d2g(d2g)
     );
 

@@ -260,3 +260,48 @@ on an error or any latch; it gives 9114 generic cells. Yosys's own `read_verilog
 files (9370 cells), for a flow without the slang front end. `tests/test_trim_map.py` checks the RTL's trim
 decode against `circuits/top/driver.tcl` and `pam4tx.driverdc.trim_segments` for all 1089 codes.
 `rtl/trim_decode.sv` is written from the driver's map by `make logic-trim-rom`.
+
+## Layout and timing
+
+The logic is placed and routed on ASAP7 by the kit's stock OpenROAD flow (OpenROAD-flow-scripts under
+`$FLOW_HOME`, platform asap7, LVT cells) with the project's configuration `flow/config.mk` and
+constraints `flow/pam4tx_logic.sdc`. `make flow` runs it into `build/flow/run`, and the `flow` bench
+(`benches/flow.py`) runs it into its own folder and then times the routed database with its extracted
+parasitics in OpenSTA (`flow/sta.tcl`), one Liberty corner a session: the slow corner (SS cells,
+0.63 V, 100 C), the fast corner (FF cells, 0.77 V, 0 C) and, for size and power, the typical one.
+The flow repairs timing at both corners at once. `make flow-plot` draws the routed layout from the
+flow's own GDS through KLayout (doc/plots/logic_layout.png); no GDS is committed.
+
+### Constraints
+
+| item | value | reason |
+|---|---|---|
+| `ck2g`, `ck1g` | 500 ps and 1000 ps at their ports, 20 ps edges | from `clkdiv` |
+| `ck1g` after `ck2g` | 20 to 45 ps source latency | `clkdiv` bench, 21 to 41 ps at the corners and crossings |
+| uncertainty | 10 ps setup, 5 ps hold | the `ck2g` duty-cycle error (up to 4.6 ps) and jitter |
+| derate | 0.95 early, 1.05 late, cells and nets | the specification's 5 % |
+| d2g | output delay 110 ps (max) and -190 ps (min) against `ck2g` falling, 7 fF | the 2:1 stage's window below |
+| word, register port | input delay 300 ps (max) and 100 ps (min) against `ck1g` | launched on the source's own copy of `ck1g` |
+| `cmp_out` | input delay 500 ps (max) and 100 ps (min) against `ck1g` | sampled at the fall of `ckcal`, at least a cycle after its decision |
+| codes, `ckcal`, `rdata` | output delay 500 ps (max) and 0 (min) against `ck1g`, 10 fF | the analog reads them cycles later |
+| `rstb` | false path | asserted asynchronously, released by `reset_sync` in each domain |
+
+The serialiser captures d2g on `ck2g` falling at R + 250 ps, where R is the `ck2g` rise at its port,
+and its window allows a change between R - 60 ps and R + 140 ps (Data path, serialiser, Timing). The
+maximum output delay of 110 ps puts the setup end at R + 140 ps. The minimum of -190 ps against the
+previous fall puts the hold end at R - 60 ps. Because R is the edge at the port and the clocks are
+propagated, the launch flops' tree latency is part of every d2g arrival. The bench also reads the
+latest and earliest d2g arrival after R straight off the routed design, against the window itself
+rather than against the SDC, so that a constraint on the wrong edge can't hide a late line.
+
+### What the flow is told beyond its defaults
+
+- Synthesis at the slow corner, repair at both (`CORNERS = WC BC`), hold margin 10 ps.
+- Adders from the prefix carry network (`ADDER_MAP_FILE` empty), because the full-adder chains of the
+  default map were too slow for the sequencer's sums.
+- `ck2g` gets no tree. A pre-CTS step (`flow/pre_cts.tcl`) hangs the 48 d2g launch flops in four
+  groups on a BUFx12f each and the other 2 GHz flops on a BUFx24, each placed among its flops, and
+  gives each d2g pin one gate of drive 2 or 3 with no buffer after it. `ck1g` gets the flow's tree.
+- Outputs are not buffered, and the Q flop (DFFHQx4) is not used, because its clock-to-q is slower than
+  QN and an inverter into a d2g pin.
+- `SYNTH_MEMORY_MAX_BITS` admits the trim decoder's 4096-word table, which is mapped to gates.
