@@ -4,7 +4,7 @@
 #   make flow-plot       the routed layout as doc/plots/logic_layout.png
 _flow_default_goal := $(.DEFAULT_GOAL)
 FLOW_WORK ?= build/flow/run
-FLOW_CORES ?= 4
+FLOW_CORES ?= 8
 FLOW_STAGE ?= finish
 ORFS = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) \
 	WORK_HOME=$(abspath $(FLOW_WORK)) NUM_CORES=$(FLOW_CORES)

@@ -52,23 +52,30 @@ def crossings(t, v, level: float, direction: str = "both") -> np.ndarray:
     return t[idx] + frac * (t[idx + 1] - t[idx])
 
 
+def _gaps(points, marks, no_points: str, no_marks: str) -> tuple[np.ndarray, np.ndarray]:
+    """Per point: (time since the last mark before it, time to the first mark after it); inf where
+    no mark lies on that side."""
+    p = np.asarray(points, dtype=float)
+    m = np.sort(np.asarray(marks, dtype=float))
+    if p.size == 0:
+        raise TimingError(no_points)
+    if m.size == 0:
+        raise TimingError(no_marks)
+    if not (np.all(np.isfinite(p)) and np.all(np.isfinite(m))):
+        raise TimingError("non-finite edge times")
+    k = np.searchsorted(m, p, side="right")   # m[k-1] <= p < m[k]
+    before = np.where(k > 0, p - m[np.clip(k - 1, 0, m.size - 1)], np.inf)
+    after = np.where(k < m.size, m[np.clip(k, 0, m.size - 1)] - p, np.inf)
+    return before, after
+
+
 def sample_margins(samples, edges) -> tuple[np.ndarray, np.ndarray]:
     """Per sample: (time since the last edge before it, time to the first edge after it).
 
     inf where no edge lies on that side. Fails when there are no samples or no edges.
     """
-    s = np.asarray(samples, dtype=float)
-    e = np.sort(np.asarray(edges, dtype=float))
-    if s.size == 0:
-        raise TimingError("no sampling edge in the window")
-    if e.size == 0:
-        raise TimingError("the data input has no edge: nothing to measure against")
-    if not (np.all(np.isfinite(s)) and np.all(np.isfinite(e))):
-        raise TimingError("non-finite edge times")
-    k = np.searchsorted(e, s, side="right")   # e[k-1] <= s < e[k]
-    before = np.where(k > 0, s - e[np.clip(k - 1, 0, e.size - 1)], np.inf)
-    after = np.where(k < e.size, e[np.clip(k, 0, e.size - 1)] - s, np.inf)
-    return before, after
+    return _gaps(samples, edges, "no sampling edge in the window",
+                 "the data input has no edge: nothing to measure against")
 
 
 def edge_margins(samples, edges) -> tuple[np.ndarray, np.ndarray]:
@@ -77,18 +84,8 @@ def edge_margins(samples, edges) -> tuple[np.ndarray, np.ndarray]:
     The first is the hold side of that sample, the second the setup side of the next one, so a margin
     can be charged to the edge (and to the launch that made it). inf where no sample lies on that side.
     """
-    e = np.asarray(edges, dtype=float)
-    s = np.sort(np.asarray(samples, dtype=float))
-    if e.size == 0:
-        raise TimingError("no data edge to measure")
-    if s.size == 0:
-        raise TimingError("no sampling edge: nothing to measure against")
-    if not (np.all(np.isfinite(s)) and np.all(np.isfinite(e))):
-        raise TimingError("non-finite edge times")
-    k = np.searchsorted(s, e, side="right")   # s[k-1] <= e < s[k]
-    since = np.where(k > 0, e - s[np.clip(k - 1, 0, s.size - 1)], np.inf)
-    until = np.where(k < s.size, s[np.clip(k, 0, s.size - 1)] - e, np.inf)
-    return since, until
+    return _gaps(edges, samples, "no data edge to measure",
+                 "no sampling edge: nothing to measure against")
 
 
 def assign_edges(edges, expected, tol: float) -> np.ndarray:

@@ -42,7 +42,7 @@ The blocks and their ports: doc/blocks.md (data path), doc/calibration.md and do
 
 Figures from the schematic (transistors, ngspice 45, ASAP7 BSIM-CMG, ideal resistors and capacitors
 scaled by the corner, estimated wire loads; nothing is extracted) or from the model, as marked, made by
-`signoff run signoff/pam4tx.toml` in CI on a clean clone of commit 2fc1f3c (2026-12-21). Each bench at
+`signoff run signoff/pam4tx.toml --release` by hand on a clean clone of commit ba36d9e (2026-12-21). Each bench at
 each corner runs its own calibration: it measures the calibration path's curves on transistors, runs
 the RTL sequencer in Icarus against the model built from them, and applies the codes found. Each lane
 run compares 127 PRBS7 symbols (254 bits) at the far end, out of 478-480 bits sent in 16.95 ns of
@@ -51,49 +51,75 @@ datasheet (doc/datasheet.md) gives minimum, typical and maximum over the corners
 
 | figure (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| codes found by the logic, zpu/zpd, trim inner/outer (lane) | 27/27, 0/0 | 38/38, 0/0 | 42/40, 0/1 | 15/14, 0/2 | 16/16, 0/0 |
+| codes found by the logic, zpu/zpd, trim inner/outer (lane) | 27/27, -1/0 | 38/39, 0/1 | 41/40, 0/1 | 15/15, 0/1 | 16/16, 0/-1 |
 | symbol errors / symbols compared (0 / >= 127), schematic | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 |
-| smallest far-end eye height, mV (>= 20 at ss), schematic | 58.63 | 55.84 | 53.48 | 63.06 | 61.44 |
-| smallest far-end eye width, UI (>= 0.25 at ss), schematic | 0.350 | 0.347 | 0.345 | 0.351 | 0.345 |
-| energy retimer to pad, pJ/bit (<= 0.5 at tt), schematic | 0.353 | 0.306 | 0.309 | 0.388 | 0.370 |
-| model against lane, smallest eye, % (<= 20) | 4.68 | 2.17 | 1.24 | 3.11 | 4.75 |
-| model's lane-condition eye at its FFE (pre 1, post 15), mV (>= 30 at ss_hot) | 61.38 | 57.05 | 54.15 | 65.03 | 64.36 |
-| model, 1e-12 eye at 10 dB, estimate, mV (stretch, >= 10) | 31.72 | 27.83 | 28.89 | 31.17 | 32.49 |
-| model, 1e-12 eye at 14 dB, estimate, mV (stretch, >= 0) | 13.46 | 11.08 | 11.55 | 15.40 | 15.13 |
-| DC swing, FFE off, worst of five seeds, Vppd (>= 0.40 at ss) | 0.654 | 0.612 | 0.616 | 0.693 | 0.686 |
-| RLM after trim, worst of five seeds (>= 0.95) | 0.9881 | 0.9905 | 0.9898 | 0.9906 | 0.9884 |
-| output impedance, every level and side, five seeds, ohm (45..55) | 48.95..50.75 | 48.50..52.46 | 47.46..53.05 | 49.45..50.80 | 48.60..49.91 |
-| post-cursor range / largest step, dB (>= 7 / <= 1) | 8.86 / 0.82 | 8.93 / 0.83 | 8.92 / 0.83 | 8.74 / 0.80 | 8.93 / 0.83 |
-| pre-cursor range / largest step, dB (>= 3 / <= 1) | 3.81 / 0.47 | 3.83 / 0.47 | 3.82 / 0.47 | 3.77 / 0.46 | 3.83 / 0.47 |
-| differential return loss to 8 GHz, dB (>= 8) | 12.68 | 11.66 | 11.86 | 13.39 | 12.90 |
+| smallest far-end eye height, mV (>= 20 at ss), schematic | 58.98 | 56.27 | 53.31 | 62.60 | 60.31 |
+| smallest far-end eye width, UI (>= 0.25 at ss), schematic | 0.356 | 0.347 | 0.345 | 0.353 | 0.347 |
+| energy retimer to pad, pJ/bit (<= 0.5 at tt), schematic | 0.3530 | 0.3096 | 0.3073 | 0.3940 | 0.3704 |
+| model against lane, smallest eye, % (<= 20) | 4.81 | 2.50 | 1.09 | 3.79 | 5.77 |
+| model's lane-condition eye at its FFE, mV (>= 30 at ss_hot) | 61.82 | 57.67 | 53.89 | 64.98 | 63.79 |
+| model, 1e-12 eye at 10 dB, estimate, mV (stretch, >= 10) | 29.55 | 29.76 | 28.86 | 30.66 | 32.83 |
+| model, 1e-12 eye at 14 dB, estimate, mV (stretch, >= 0) | 13.74 | 12.16 | 11.52 | 15.85 | 14.67 |
+| DC swing, FFE off, worst of five seeds, Vppd (>= 0.40 at ss) | 0.654 | 0.612 | 0.616 | 0.695 | 0.686 |
+| RLM after trim, worst of five seeds (>= 0.95) | 0.9881 | 0.9878 | 0.9939 | 0.9819 | 0.9744 |
+| output impedance, every level and side, five seeds, ohm (45..55) | 49.76..51.37 | 48.50..53.48 | 47.46..51.80 | 49.45..49.68 | 48.75..50.27 |
+| post-cursor range / largest step, dB (>= 7 / <= 1) | 8.86 / 0.82 | 8.93 / 0.83 | 8.85 / 0.82 | 8.80 / 0.81 | 8.87 / 0.82 |
+| pre-cursor range / largest step, dB (>= 3 / <= 1) | 3.81 / 0.47 | 3.83 / 0.47 | 3.80 / 0.47 | 3.79 / 0.46 | 3.81 / 0.47 |
+| differential return loss to 8 GHz, dB (>= 8) | 12.68 | 11.67 | 11.86 | 13.39 | 13.16 |
 | level trim reach, least of inner and outer, % of a level step (>= 8) | 10.77 | 10.29 | 10.90 | 10.20 | 11.24 |
 | comparator: wrong decisions on 1 mV at 0.10 and 0.62 V, 65 mV apart (0) | 0 / 36 | 0 / 36 | 0 / 36 | 0 / 36 | 0 / 36 |
-| 2:1 stage, least sample-to-edge margin, ps (>= 40) | 68.8 | 54.4 | 47.6 | 81.8 | 78.2 |
+| 2:1 stage, least sample-to-edge margin, both ends of the d2g window, ps (>= 40) | 68.8 | 54.4 | 47.7 | 81.8 | 78.2 |
+| lane CPU seconds a simulated bit | 1.46 | 1.38 | 1.37 | 1.51 | 1.40 |
 
 The rows from the driver bench are the worst over the five named mismatch seeds (`mc1`..`mc5`,
 threshold shifts of 15 mV / sqrt(m)); its FFE and return-loss figures are at the first seed's codes
-without mismatch. The logic bench ran 32 cases with no failure and no unknown output bit after reset.
+without mismatch. The logic bench ran 33 cases with no failure and no unknown output bit after reset.
 
-- Energy by block at tt (each group on its own supply in the lane deck): output stage 0.2233,
+- Energy by block at tt (each group on its own supply in the lane deck): output stage 0.2231,
   pre-drivers and trim front ends 0.0982, muxes 0.0112, clock buffers 0.0054, divider and 2:1 stages
-  0.0045 pJ/bit, 0.3426 in all, and 0.0106 for the calibration path's bench loads on the pads.
-- Link budget (doc/link_budget.md, model and block benches against the lane): budget eye 52.98 mV
-  against the lane's 58.63 mV at tt, and 42.29 against 53.48 mV at ss_hot.
-- Wires doubled (doc/wire_study.md, own calibration): smallest eye 54.11 mV (ss_cold) and 52.40 mV
+  0.0045 pJ/bit, 0.3424 in all, and 0.0106 for the calibration path's bench loads on the pads.
+- Link budget (doc/link_budget.md, model and block benches against the lane): budget eye 55.16 mV
+  against the lane's 58.98 mV at tt, and 43.83 against 53.31 mV at ss_hot; the data-dependent delay of
+  ser21 and mux4 takes 0.042 UI at ss_hot against the budget's 0.05 UI.
+- Wires doubled (doc/wire_study.md, own calibration, the CI run of commit 2fc1f3c): smallest eye 54.11 mV (ss_cold) and 52.40 mV
   (ss_hot), energy +0.020 pJ/bit, return loss -0.17 dB at most, impedance 46.83..53.35 ohm.
 - Crossed corners (doc/corners.md, by hand on every block's shortest bench at seven crossings): every
   sign-off row and first-cut constraint met.
 
-Not met or not built, each on signoff/pending: the OpenROAD flow of the logic with its six slack and
-routing rows and its layout fault; the found pull-up code two codes from the replica's crossing for one
-seed at ss_cold; the lane's CPU time a bit, 2.00 to 2.18 s at the ff corners and with doubled wires against 2; the ISI and
-serialiser shares of the architecture's timing budget; and the ladder's settling before the first
-decision after a large step.
+The logic, routed on ASAP7 by the kit's stock OpenROAD flow and timed by OpenSTA one Liberty corner a
+session (the `flow` bench, extracted, same run):
+
+| figure (limit) | slow (SS, 0.63 V, 100 C) | fast (FF, 0.77 V, 0 C) |
+|---|---|---|
+| worst setup slack, 5 % derate, ns (>= 0) | -0.0057 | 0.0546 |
+| worst hold slack, 5 % derate, ns (>= 0) | 0.0321 | 0.0152 |
+| d2g arrival after the ck2g rise R at its port, ps (window R - 60 to R + 140) | 97.4 to 135.7 | 55.2 to 75.4 |
+
+Derate as applied 5.00 %, 0 detailed-route violations, 10319 standard cells in 1500 um^2
+(59 % of the core), 10.2 mW at the typical corner (OpenSTA's estimate with every input, the register port too, toggling at
+random once a `ck1g` cycle). The routed layout is doc/plots/logic_layout.png (`make flow-plot`).
+
+![routed logic](doc/plots/logic_layout.png)
+
+Not met, each on signoff/pending with its attempts under doc/attempts/: the setup slack of the d2g
+outputs at the cells' slow corner, -5.7 ps, where the latest line reaches its pin 135.7 ps after R,
+inside the serialiser's R + 140 ps but not with the 10 ps uncertainty on top; the found pull-up code
+two codes from the replica's crossing for one seed at ss_cold; and the ISI share of the architecture's
+timing budget, which is out of reach on this channel with PAM4.
+
+The release run (`signoff run signoff/pam4tx.toml --release`, by hand, the run above) ended with
+SIGNOFF FAIL, as a release run must while any row is open: its spec check passed 34 of 36 items, and
+the two that failed were `setup_slack_slow` (on signoff/pending) and the pending list's own row for
+`d2g_window_late`, under which nothing failed any more (removed since). XXFAULT The rows still open,
+each with three recorded attempts and its best figure: `setup_slack_slow` (-5.7 ps), `r4-found-code`
+(37 against 39 for seed mc4 at ss_cold) and `budget-isi-width` (0.613 and 0.636 UI against 0.40 UI).
+None of them carries `out_of_reach` in the locked file, so no release can be cut while they stand.
 
 ## Use
 
 Tools the project needs: ngspice (45, with OSDI), the ASAP7 kit under `$PDK_ROOT`, Tcl, GNU make,
-Icarus Verilog and Yosys (with `read_slang`), Python 3.11 with the packages that `make setup`
+Icarus Verilog and Yosys (with `read_slang`), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`
+(platform asap7) and, for the layout plot only, KLayout's Python module (`$PYTHON_EXE`), Python 3.11 with the packages that `make setup`
 installs (NumPy, SciPy, scikit-rf, Matplotlib, pytest, cocotb), and `signoff`, the project's sign-off
 command (installed on the machine). Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off; `SIGNOFF OPEN` means that everything that failed is on signoff/pending, and is not a sign-off.
@@ -106,7 +132,9 @@ make test                    # the tests: pytest, the serialiser's and driver's 
 Other targets: `make model-bench CORNER=ss_hot` (the model bench), `make driver-bench CORNER=ss_cold`,
 `make comparator`, `make logic-bench`, `make logic-trace`, `make channel`, `make timing CORNER=ss_hot`,
 `make curves-cases` (the logic bench's committed curves), `make blocks`, `make signoff`,
-`make link-budget`, `make crossed JOBS=3` (the crossed corners, by hand), and, from a sign-off run in
+`make link-budget`, `make crossed JOBS=3` (the crossed corners, by hand), `make flow` (the logic through
+the stock flow into build/flow/run, about 20 minutes on 8 threads), `make flow-sta` (its timing) and
+`make flow-plot`, and, from a sign-off run in
 `SIGNOFF_RUN`, `make datasheet-table`, `make wire-study` and `make datasheet-plots`. CI is `.ci/run`; it prints signoff/pending
 and its own time.
 
@@ -114,8 +142,9 @@ and its own time.
 
 - `circuits/` one leaf block a file; `circuits/top/` the wiring above them (driver and lane netlisters in
   Tcl, the serialiser wiring); `circuits/wires.md` the floorplan and wire loads.
-- `rtl/` the logic in SystemVerilog, one module a file.
-- `benches/` command benches (`lane`, `driver`, `comparator`, `logic`, `timing`, `channel`) and block
+- `rtl/` the logic in SystemVerilog, one module a file; `flow/` its configuration, constraints and
+  scripts for the kit's stock OpenROAD flow.
+- `benches/` command benches (`lane`, `driver`, `comparator`, `logic`, `timing`, `channel`, `flow`) and block
   benches under `benches/blocks/`; `pam4tx/` the measurements, stimulus and calibration driver
   (Python); `model/` the channel model, the link model and the calibration plant (NumPy, scikit-rf).
 - `tests/` pytest, the logic's cocotb cases, committed curves under `tests/cases/` (generated by

@@ -134,10 +134,11 @@ by hand.
   edge by more than 0.03 ps.
 - Cause: q's rise waits for rq to fall through the 1-fin stage-3 stack, and the output inverter's 3-fin
   PMOS against 2 NMOS fins did not make up for it.
-- Fix (proposed, not adopted): the output PMOS at 4 fins gives 33.3 / 34.3 ps and a spread of 0.36 to
+- Fix: the output PMOS at 4 fins gives 33.3 / 34.3 ps and a spread of 0.36 to
   1.00 ps at every corner, margins, clock load and power as before. The spread does not reach the
   serialiser's output, since q settles about 90 ps before its mux4 window at ss_hot. The record is in
-  the attempts of budget-ser-ddj (doc/attempts).
+  the attempts of budget-ser-ddj (doc/attempts). Adopted in commit ba36d9e. The Link budget of its
+  release run puts ser21 and mux4 at 0.042 UI at ss_hot.
 
 ## Driver
 
@@ -569,12 +570,15 @@ Entries are in the order they were met. Runs are RTL in Icarus 13 with cocotb 2.
 - Symptom: at the slow corner the d2g outputs arrived up to 192 ps after R (the ck2g rise at the port),
   against R + 140 ps in the serialiser's window, and the setup slack of the d2g outputs was -62 ps.
 - Cause: the clock tree synthesis built two levels of buffers on `ck2g` (75 ps), the flow buffered every
-  output port (27 to 42 ps), and synthesis merged the flops of pre slot j and post slot j + 2, which
-  carry the same symbol, so one flop drove two pins through a weak inverter and a buffer.
-- Fix: `ck2g` gets no tree. A pre-CTS step (flow/pre_cts.tcl) puts two BUFx24 cells by its pin, one for
-  the 48 d2g flops and one for the other 2 GHz flops (33 to 39 ps to the flops), outputs are left
-  unbuffered, and each d2g line has its own kept flop. The clock of the logic's other domain still gets
-  its tree.
+  output port (27 to 42 ps), the library's only reset flop is slow, and synthesis merged the flops of
+  pre slot j and post slot j + 2, which carry the same symbol, so one flop drove two pins through a weak
+  inverter and a buffer.
+- Fix: `ck2g` gets no tree. A pre-CTS step (flow/pre_cts.tcl) hangs the d2g launch flops in four groups
+  on a BUFx12f among them (28 to 30 ps) and the other 2 GHz flops on a BUFx24, outputs are left
+  unbuffered, each d2g line has its own kept flop without reset, forced by `rstb` in the gate at its
+  pin, and the Q flop is not used. The latest line now reaches its pin 135.7 ps after R, inside the
+  window, but the setup slack with the 10 ps uncertainty is still -5.7 ps (attempts record
+  flow-d2g-window, release run of commit ba36d9e).
 
 ## Comparator and selector
 

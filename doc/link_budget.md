@@ -51,137 +51,137 @@ bench's, where every clkbuf carries its real load. In the clkbuf bench only the 
 
 ## tt
 
-Codes zpu_p 27, zpd_p 27, zpu_n 27, zpd_n 27, trim_p 0,0, trim_n 0,0, FFE pre 1 and post 15 units. The static differential pad levels are -326.92, -109.15, 109.15, 326.92 mV (FFE off, 50 ohm a side).
+Codes zpu_p 27, zpd_p 27, zpu_n 27, zpd_n 27, trim_p -1,0, trim_n -1,0, FFE pre 1 and post 15 units. The static differential pad levels are -326.92, -107.68, 107.68, 326.92 mV (FFE off, 50 ohm a side).
 
 Voltage in mV, differential at the far end's slicer instant:
 
 | line | block | lower | middle | upper | kind | source |
 |---|---|---|---|---|---|---|
 | pad eye at equal steps, swing / 3 (swing 653.83 mV) | driver | 217.94 | 217.94 | 217.94 | schematic | driver step, budget run |
-| channel and pads on the main cursor, FFE off | channel, pads | 108.00 | 108.00 | 108.00 | model | model of the budget's step |
-| **far-end eye without FFE, 2 c0** |  | **109.94** | **109.94** | **109.94** | model | model of the budget's step |
-| FFE loss, pre 1 post 15 units | driver (FFE) | 32.64 | 32.64 | 32.64 | model | model of the budget's step |
-| **far-end eye with FFE, 2 c0** |  | **77.30** | **77.30** | **77.30** | model | model of the budget's step |
-| level placement, static levels against equal steps | driver (levels, trim) | 0.06 | -0.13 | 0.06 | model | model, levels of the budget's step |
-| residual ISI, PRBS pattern, matched terminations | channel | 15.59 | 11.91 | 18.68 | model | model of the budget's step |
-| reflections and pad nodes, PRBS pattern | driver, pads | -0.79 | -1.97 | -2.82 | model | model of the budget's step |
-| of which reflections (waves sent back by the terminations) | driver, pads | 0.06 | 0.73 | -0.92 | model | model of the budget's step |
-| of which the pads' low-pass and the impedance on the forward path | driver, pads | -0.85 | -2.70 | -1.90 | model | model of the budget's step |
-| **model's lane-condition eye** |  | **62.44** | **67.48** | **61.38** | model | model of the budget's step |
-| clock phase, DCD and data-dependent delay (0.067 UI peak to peak) | serialiser | 4.96 | 4.97 | 5.71 | model | model with the serialiser's timing figures |
-| the lane's start-up through the cable's tail | lane bench | 3.82 | 1.24 | 2.69 | model | model with the pads of the lane, CI run of commit 2fc1f3c |
-| **budget eye** |  | **53.66** | **61.28** | **52.98** |  | sum |
-| **lane eye** |  | **60.58** | **64.18** | **58.63** | schematic | lane, CI run of commit 2fc1f3c |
-| **lane less budget** |  | **6.92** | **2.90** | **5.65** |  |  |
-| ISI of the worst pattern of every cursor (not in the sum) | channel, pads | 57.54 | 57.54 | 57.54 | model | model of the budget's step |
-| the same, matched terminations (not in the sum) | channel | 59.04 | 59.04 | 59.04 | model | model of the budget's step |
-| noise, 1 mV rms at 1e-12 (not in the sum, the lane has none) | allowance | 4.09 | 4.09 | 4.09 | model | model of the budget's step, statistical eye |
-| random jitter, 0.01 UI rms at 1e-12 (not in the sum) | allowance | 2.02 | 0.90 | 2.02 | model | model of the budget's step, statistical eye |
-| model's eye at 1e-12 with both (an estimate, not in the sum) | estimate | 31.72 | 33.04 | 31.72 | model | model of the budget's step, statistical eye |
+| channel and pads on the main cursor, FFE off | channel, pads | 107.84 | 107.84 | 107.84 | model | model of the budget's step |
+| **far-end eye without FFE, 2 c0** |  | **110.10** | **110.10** | **110.10** | model | model of the budget's step |
+| FFE loss, pre 1 post 15 units | driver (FFE) | 32.66 | 32.66 | 32.66 | model | model of the budget's step |
+| **far-end eye with FFE, 2 c0** |  | **77.44** | **77.44** | **77.44** | model | model of the budget's step |
+| level placement, static levels against equal steps | driver (levels, trim) | -0.46 | 0.92 | -0.46 | model | model, levels of the budget's step |
+| residual ISI, PRBS pattern, matched terminations | channel | 15.84 | 12.22 | 18.90 | model | model of the budget's step |
+| reflections and pad nodes, PRBS pattern | driver, pads | -1.14 | -2.19 | -2.82 | model | model of the budget's step |
+| of which reflections (waves sent back by the terminations) | driver, pads | 0.06 | 0.57 | -0.96 | model | model of the budget's step |
+| of which the pads' low-pass and the impedance on the forward path | driver, pads | -1.21 | -2.76 | -1.86 | model | model of the budget's step |
+| **model's lane-condition eye** |  | **63.20** | **66.48** | **61.82** | model | model of the budget's step |
+| clock phase, DCD and data-dependent delay (0.055 UI peak to peak) | serialiser | 3.66 | 3.76 | 3.97 | model | model with the serialiser's timing figures |
+| the lane's start-up through the cable's tail | lane bench | 3.81 | 1.30 | 2.69 | model | model with the pads of the lane, the release run of commit ba36d9e |
+| **budget eye** |  | **55.72** | **61.42** | **55.16** |  | sum |
+| **lane eye** |  | **60.79** | **63.02** | **58.98** | schematic | lane, the release run of commit ba36d9e |
+| **lane less budget** |  | **5.07** | **1.60** | **3.82** |  |  |
+| ISI of the worst pattern of every cursor (not in the sum) | channel, pads | 58.02 | 58.02 | 58.02 | model | model of the budget's step |
+| the same, matched terminations (not in the sum) | channel | 59.45 | 59.45 | 59.45 | model | model of the budget's step |
+| noise, 1 mV rms at 1e-12 (not in the sum, the lane has none) | allowance | 4.16 | 4.16 | 4.16 | model | model of the budget's step, statistical eye |
+| random jitter, 0.01 UI rms at 1e-12 (not in the sum) | allowance | 3.73 | 3.29 | 3.73 | model | model of the budget's step, statistical eye |
+| model's eye at 1e-12 with both (an estimate, not in the sum) | estimate | 30.49 | 29.55 | 30.49 | model | model of the budget's step, statistical eye |
 
 Jitter in UI (62.5 ps):
 
 | line | block | lower | middle | upper | kind | source |
 |---|---|---|---|---|---|---|
-| ISI, model eye width closure | channel, pads | 0.599 | 0.480 | 0.617 | model | model of the budget's step |
-| the lane's start-up through the cable's tail | lane bench | 0.002 | 0.002 | 0.019 | model | model with the pads of the lane, CI run of commit 2fc1f3c |
+| ISI, model eye width closure | channel, pads | 0.594 | 0.482 | 0.613 | model | model of the budget's step |
+| the lane's start-up through the cable's tail | lane bench | 0.002 | 0.002 | 0.019 | model | model with the pads of the lane, the release run of commit ba36d9e |
 | quarter-phase skew, 0.53 ps | clkbuf x4 | 0.008 | 0.008 | 0.008 | schematic | timing bench, budget run |
 | duty-cycle distortion of clkbuf, 1.35 ps | clkbuf | 0.022 | 0.022 | 0.022 | schematic | clkbuf bench, budget run |
-| ser21 data-dependent delay, 1.41 ps | ser21 | 0.023 | 0.023 | 0.023 | schematic | ser21 bench, budget run |
+| ser21 data-dependent delay, 0.65 ps | ser21 | 0.010 | 0.010 | 0.010 | schematic | ser21 bench, budget run |
 | mux4 data-dependent delay, 0.92 ps (main 0.92, pre/post 0.31) | mux4 | 0.015 | 0.015 | 0.015 | schematic | mux4 bench, budget run |
-| **linear sum** |  | **0.668** | **0.549** | **0.704** |  | sum |
-| **lane, 1 - eye width** |  | **0.584** | **0.511** | **0.650** | schematic | lane, CI run of commit 2fc1f3c |
-| **budget less lane** |  | **0.084** | **0.038** | **0.054** |  |  |
+| **linear sum** |  | **0.651** | **0.539** | **0.687** |  | sum |
+| **lane, 1 - eye width** |  | **0.580** | **0.514** | **0.644** | schematic | lane, the release run of commit ba36d9e |
+| **budget less lane** |  | **0.071** | **0.025** | **0.043** |  |  |
 | serialiser's clock-to-output spread, 1.6 ps (not in the sum) | serialiser | 0.026 | 0.026 | 0.026 | schematic | timing bench, budget run |
 
-The smallest budget eye is the upper one at 52.98 mV. The lane's smallest eye is its upper one at 58.63 mV, 5.65 mV above the budget, so the budget is conservative by that much. The jitter lines close the upper eye most, by 0.704 UI, and the lane's upper eye is closed by 0.650 UI (width 0.350 UI). The linear sum is 0.054 UI more than the lane shows, so the deterministic parts do not all reach their peaks together. Beyond the model and the start-up, the lane's upper eye loses 0.06 mV and 0.013 UI to everything the linear model leaves out, the serialiser's timing and the driver's unequal edges among them. The serialiser's lines claim 5.71 mV and 0.067 UI of that eye. The lane run's own model gave 62.44, 67.48 and 61.38 mV, and this budget's model repeats them within 0.00 mV.
+The smallest budget eye is the upper one at 55.16 mV. The lane's smallest eye is its upper one at 58.98 mV, 3.82 mV above the budget, so the budget is conservative by that much. The jitter lines close the upper eye most, by 0.687 UI, and the lane's upper eye is closed by 0.644 UI (width 0.356 UI). The linear sum is 0.043 UI more than the lane shows, so the deterministic parts do not all reach their peaks together. Beyond the model and the start-up, the lane's upper eye loses 0.15 mV and 0.012 UI to everything the linear model leaves out, the serialiser's timing and the driver's unequal edges among them. The serialiser's lines claim 3.97 mV and 0.055 UI of that eye. The lane run's own model gave 63.20, 66.48 and 61.82 mV, and this budget's model repeats them within 0.00 mV.
 
 Against the shares of the architecture's budgets:
 
 | share in the architecture | architecture | this budget, worst eye |
 |---|---|---|
-| residual ISI after FFE | 24 mV | 18.68 mV |
-| level placement, reflections, clock phase and DCD | 12 mV | 4.23 mV |
-| smallest eye, about 44 mV expected at the slow corners (limit 20 mV) | 44 mV | 52.98 mV |
-| ISI | 0.4 UI | 0.617 UI |
+| residual ISI after FFE | 24 mV | 18.90 mV |
+| level placement, reflections, clock phase and DCD | 12 mV | 2.49 mV |
+| smallest eye, about 44 mV expected at the slow corners (limit 20 mV) | 44 mV | 55.16 mV |
+| ISI | 0.4 UI | 0.613 UI |
 | quarter-phase skew | 0.03 UI | 0.008 UI |
-| data-dependent delay of ser21 and mux4 | 0.05 UI | 0.037 UI |
-| smallest eye width, limit 0.25 UI | 0.25 UI | 0.296 UI (1 - linear sum) |
+| data-dependent delay of ser21 and mux4 | 0.05 UI | 0.025 UI |
+| smallest eye width, limit 0.25 UI | 0.25 UI | 0.313 UI (1 - linear sum) |
 
 ## ss_hot
 
-Codes zpu_p 42, zpd_p 40, zpu_n 42, zpd_n 40, trim_p 0,1, trim_n 0,1, FFE pre 1 and post 15 units. The static differential pad levels are -310.77, -103.53, 103.22, 310.63 mV (FFE off, 50 ohm a side).
+Codes zpu_p 41, zpd_p 40, zpu_n 41, zpd_n 40, trim_p 0,1, trim_n 0,1, FFE pre 1 and post 15 units. The static differential pad levels are -309.90, -103.25, 103.03, 309.79 mV (FFE off, 50 ohm a side).
 
 Voltage in mV, differential at the far end's slicer instant:
 
 | line | block | lower | middle | upper | kind | source |
 |---|---|---|---|---|---|---|
-| pad eye at equal steps, swing / 3 (swing 621.40 mV) | driver | 207.13 | 207.13 | 207.13 | schematic | driver step, budget run |
-| channel and pads on the main cursor, FFE off | channel, pads | 105.32 | 105.32 | 105.32 | model | model of the budget's step |
-| **far-end eye without FFE, 2 c0** |  | **101.81** | **101.81** | **101.81** | model | model of the budget's step |
-| FFE loss, pre 1 post 15 units | driver (FFE) | 30.60 | 30.60 | 30.60 | model | model of the budget's step |
-| **far-end eye with FFE, 2 c0** |  | **71.21** | **71.21** | **71.21** | model | model of the budget's step |
-| level placement, static levels against equal steps | driver (levels, trim) | -0.04 | 0.13 | -0.09 | model | model, levels of the budget's step |
-| residual ISI, PRBS pattern, matched terminations | channel | 14.35 | 7.99 | 14.77 | model | model of the budget's step |
-| reflections and pad nodes, PRBS pattern | driver, pads | 2.75 | 0.39 | -0.06 | model | model of the budget's step |
-| of which reflections (waves sent back by the terminations) | driver, pads | 0.96 | 1.07 | 0.67 | model | model of the budget's step |
-| of which the pads' low-pass and the impedance on the forward path | driver, pads | 1.78 | -0.68 | -0.73 | model | model of the budget's step |
-| **model's lane-condition eye** |  | **54.15** | **62.69** | **56.60** | model | model of the budget's step |
-| clock phase, DCD and data-dependent delay (0.099 UI peak to peak) | serialiser | 7.88 | 8.41 | 10.02 | model | model with the serialiser's timing figures |
-| the lane's start-up through the cable's tail | lane bench | 3.98 | 0.62 | 4.10 | model | model with the pads of the lane, CI run of commit 2fc1f3c |
-| **budget eye** |  | **42.29** | **53.67** | **42.48** |  | sum |
-| **lane eye** |  | **55.39** | **59.71** | **53.48** | schematic | lane, CI run of commit 2fc1f3c |
-| **lane less budget** |  | **13.10** | **6.04** | **11.00** |  |  |
-| ISI of the worst pattern of every cursor (not in the sum) | channel, pads | 52.65 | 52.65 | 52.65 | model | model of the budget's step |
-| the same, matched terminations (not in the sum) | channel | 51.37 | 51.37 | 51.37 | model | model of the budget's step |
-| noise, 1 mV rms at 1e-12 (not in the sum, the lane has none) | allowance | 4.45 | 4.45 | 4.45 | model | model of the budget's step, statistical eye |
-| random jitter, 0.01 UI rms at 1e-12 (not in the sum) | allowance | 2.60 | 2.47 | 2.60 | model | model of the budget's step, statistical eye |
-| model's eye at 1e-12 with both (an estimate, not in the sum) | estimate | 28.93 | 28.89 | 28.98 | model | model of the budget's step, statistical eye |
+| pad eye at equal steps, swing / 3 (swing 619.69 mV) | driver | 206.56 | 206.56 | 206.56 | schematic | driver step, budget run |
+| channel and pads on the main cursor, FFE off | channel, pads | 105.07 | 105.07 | 105.07 | model | model of the budget's step |
+| **far-end eye without FFE, 2 c0** |  | **101.50** | **101.50** | **101.50** | model | model of the budget's step |
+| FFE loss, pre 1 post 15 units | driver (FFE) | 30.51 | 30.51 | 30.51 | model | model of the budget's step |
+| **far-end eye with FFE, 2 c0** |  | **70.98** | **70.98** | **70.98** | model | model of the budget's step |
+| level placement, static levels against equal steps | driver (levels, trim) | -0.03 | 0.10 | -0.07 | model | model, levels of the budget's step |
+| residual ISI, PRBS pattern, matched terminations | channel | 14.29 | 7.95 | 14.69 | model | model of the budget's step |
+| reflections and pad nodes, PRBS pattern | driver, pads | 2.83 | 0.43 | 0.04 | model | model of the budget's step |
+| of which reflections (waves sent back by the terminations) | driver, pads | 1.02 | 1.09 | 0.74 | model | model of the budget's step |
+| of which the pads' low-pass and the impedance on the forward path | driver, pads | 1.80 | -0.66 | -0.70 | model | model of the budget's step |
+| **model's lane-condition eye** |  | **53.89** | **62.51** | **56.32** | model | model of the budget's step |
+| clock phase, DCD and data-dependent delay (0.079 UI peak to peak) | serialiser | 6.11 | 6.59 | 7.56 | model | model with the serialiser's timing figures |
+| the lane's start-up through the cable's tail | lane bench | 3.95 | 0.61 | 4.07 | model | model with the pads of the lane, the release run of commit ba36d9e |
+| **budget eye** |  | **43.83** | **55.31** | **44.69** |  | sum |
+| **lane eye** |  | **55.17** | **59.27** | **53.31** | schematic | lane, the release run of commit ba36d9e |
+| **lane less budget** |  | **11.34** | **3.96** | **8.62** |  |  |
+| ISI of the worst pattern of every cursor (not in the sum) | channel, pads | 52.59 | 52.59 | 52.59 | model | model of the budget's step |
+| the same, matched terminations (not in the sum) | channel | 51.21 | 51.21 | 51.21 | model | model of the budget's step |
+| noise, 1 mV rms at 1e-12 (not in the sum, the lane has none) | allowance | 4.47 | 4.47 | 4.47 | model | model of the budget's step, statistical eye |
+| random jitter, 0.01 UI rms at 1e-12 (not in the sum) | allowance | 2.57 | 2.41 | 2.57 | model | model of the budget's step, statistical eye |
+| model's eye at 1e-12 with both (an estimate, not in the sum) | estimate | 28.86 | 28.89 | 28.90 | model | model of the budget's step, statistical eye |
 
 Jitter in UI (62.5 ps):
 
 | line | block | lower | middle | upper | kind | source |
 |---|---|---|---|---|---|---|
 | ISI, model eye width closure | channel, pads | 0.615 | 0.504 | 0.636 | model | model of the budget's step |
-| the lane's start-up through the cable's tail | lane bench | 0.002 | 0.002 | 0.020 | model | model with the pads of the lane, CI run of commit 2fc1f3c |
+| the lane's start-up through the cable's tail | lane bench | 0.002 | 0.002 | 0.020 | model | model with the pads of the lane, the release run of commit ba36d9e |
 | quarter-phase skew, 0.59 ps | clkbuf x4 | 0.009 | 0.009 | 0.009 | schematic | timing bench, budget run |
 | duty-cycle distortion of clkbuf, 1.69 ps | clkbuf | 0.027 | 0.027 | 0.027 | schematic | clkbuf bench, budget run |
-| ser21 data-dependent delay, 2.25 ps | ser21 | 0.036 | 0.036 | 0.036 | schematic | ser21 bench, budget run |
+| ser21 data-dependent delay, 1.00 ps | ser21 | 0.016 | 0.016 | 0.016 | schematic | ser21 bench, budget run |
 | mux4 data-dependent delay, 1.65 ps (main 1.08, pre/post 1.65) | mux4 | 0.026 | 0.026 | 0.026 | schematic | mux4 bench, budget run |
-| **linear sum** |  | **0.716** | **0.604** | **0.755** |  | sum |
-| **lane, 1 - eye width** |  | **0.588** | **0.534** | **0.655** | schematic | lane, CI run of commit 2fc1f3c |
-| **budget less lane** |  | **0.128** | **0.070** | **0.100** |  |  |
+| **linear sum** |  | **0.696** | **0.584** | **0.735** |  | sum |
+| **lane, 1 - eye width** |  | **0.587** | **0.534** | **0.655** | schematic | lane, the release run of commit ba36d9e |
+| **budget less lane** |  | **0.109** | **0.050** | **0.080** |  |  |
 | serialiser's clock-to-output spread, 2.1 ps (not in the sum) | serialiser | 0.034 | 0.034 | 0.034 | schematic | timing bench, budget run |
 
-The smallest budget eye is the lower one at 42.29 mV. The lane's smallest eye is its upper one at 53.48 mV, 11.19 mV above the budget, so the budget is conservative by that much. The jitter lines close the upper eye most, by 0.755 UI, and the lane's upper eye is closed by 0.655 UI (width 0.345 UI). The linear sum is 0.100 UI more than the lane shows, so the deterministic parts do not all reach their peaks together. Beyond the model and the start-up, the lane's upper eye loses -0.98 mV and -0.001 UI to everything the linear model leaves out, the serialiser's timing and the driver's unequal edges among them. The serialiser's lines claim 10.02 mV and 0.099 UI of that eye. The lane run's own model gave 54.15, 62.69 and 56.60 mV, and this budget's model repeats them within 0.00 mV.
+The smallest budget eye is the lower one at 43.83 mV. The lane's smallest eye is its upper one at 53.31 mV, 9.48 mV above the budget, so the budget is conservative by that much. The jitter lines close the upper eye most, by 0.735 UI, and the lane's upper eye is closed by 0.655 UI (width 0.345 UI). The linear sum is 0.080 UI more than the lane shows, so the deterministic parts do not all reach their peaks together. Beyond the model and the start-up, the lane's upper eye loses -1.06 mV and -0.002 UI to everything the linear model leaves out, the serialiser's timing and the driver's unequal edges among them. The serialiser's lines claim 7.56 mV and 0.079 UI of that eye. The lane run's own model gave 53.89, 62.51 and 56.32 mV, and this budget's model repeats them within 0.00 mV.
 
 Against the shares of the architecture's budgets:
 
 | share in the architecture | architecture | this budget, worst eye |
 |---|---|---|
-| residual ISI after FFE | 24 mV | 14.77 mV |
-| level placement, reflections, clock phase and DCD | 12 mV | 10.59 mV |
-| smallest eye, about 44 mV expected at the slow corners (limit 20 mV) | 44 mV | 42.29 mV |
+| residual ISI after FFE | 24 mV | 14.69 mV |
+| level placement, reflections, clock phase and DCD | 12 mV | 8.91 mV |
+| smallest eye, about 44 mV expected at the slow corners (limit 20 mV) | 44 mV | 43.83 mV |
 | ISI | 0.4 UI | 0.636 UI |
 | quarter-phase skew | 0.03 UI | 0.009 UI |
-| data-dependent delay of ser21 and mux4 | 0.05 UI | 0.062 UI |
-| smallest eye width, limit 0.25 UI | 0.25 UI | 0.245 UI (1 - linear sum) |
+| data-dependent delay of ser21 and mux4 | 0.05 UI | 0.042 UI |
+| smallest eye width, limit 0.25 UI | 0.25 UI | 0.265 UI (1 - linear sum) |
 
 ## Runs
 
-Run by `make link-budget` on 2026-12-21 from the working tree at commit 2fc1f3c with uncommitted changes, one ngspice job at a time. The lane runs were read from their folders and not run again.
+Run by `make link-budget` on 2026-12-21 from the working tree at commit ba36d9e with uncommitted changes, one ngspice job at a time. The lane runs were read from their folders and not run again.
 
 | corner | run | kind | folder | CPU (s) |
 |---|---|---|---|---|
-| tt | the transistor lane at tt (read, not run), CI run of commit 2fc1f3c | schematic | build/signoff/pam4tx/spec/lane/tt |  |
-| tt | driver step bench (benches/blocks/driver_step.py), the lane's pad load | schematic | build/budget/tt/step | 55 |
-| tt | clkbuf block bench (benches/blocks/clkbuf.py) | schematic | build/budget/tt/clkbuf | 25 |
+| tt | the transistor lane at tt (read, not run), the release run of commit ba36d9e | schematic | /tmp/rel.kEAc/main/build/signoff/pam4tx/spec/lane/tt |  |
+| tt | driver step bench (benches/blocks/driver_step.py), the lane's pad load | schematic | build/budget/tt/step | 68 |
+| tt | clkbuf block bench (benches/blocks/clkbuf.py) | schematic | build/budget/tt/clkbuf | 26 |
 | tt | ser21 block bench (benches/blocks/ser21.py) | schematic | build/budget/tt/ser21 | 22 |
-| tt | mux4 block bench (benches/blocks/mux4.py) | schematic | build/budget/tt/mux4 | 15 |
-| tt | serialiser timing bench (benches/timing.py) | schematic | build/budget/tt/timing | 203 |
-| ss_hot | the transistor lane at ss_hot (read, not run), CI run of commit 2fc1f3c | schematic | build/signoff/pam4tx/spec/lane/ss_hot |  |
-| ss_hot | driver step bench (benches/blocks/driver_step.py), the lane's pad load | schematic | build/budget/ss_hot/step | 63 |
+| tt | mux4 block bench (benches/blocks/mux4.py) | schematic | build/budget/tt/mux4 | 14 |
+| tt | serialiser timing bench (benches/timing.py) | schematic | build/budget/tt/timing | 194 |
+| ss_hot | the transistor lane at ss_hot (read, not run), the release run of commit ba36d9e | schematic | /tmp/rel.kEAc/main/build/signoff/pam4tx/spec/lane/ss_hot |  |
+| ss_hot | driver step bench (benches/blocks/driver_step.py), the lane's pad load | schematic | build/budget/ss_hot/step | 64 |
 | ss_hot | clkbuf block bench (benches/blocks/clkbuf.py) | schematic | build/budget/ss_hot/clkbuf | 26 |
 | ss_hot | ser21 block bench (benches/blocks/ser21.py) | schematic | build/budget/ss_hot/ser21 | 20 |
 | ss_hot | mux4 block bench (benches/blocks/mux4.py) | schematic | build/budget/ss_hot/mux4 | 16 |
-| ss_hot | serialiser timing bench (benches/timing.py) | schematic | build/budget/ss_hot/timing | 193 |
+| ss_hot | serialiser timing bench (benches/timing.py) | schematic | build/budget/ss_hot/timing | 186 |

@@ -24,7 +24,7 @@ impedance and level trim through the one comparator of the calibration path. All
 |---|---|---|---|---|
 | `ck1g` | in | 1 | | 1 GHz word clock from `clkdiv` |
 | `ck2g` | in | 1 | | 2 GHz clock from `clkdiv`; every `ck1g` rise follows a `ck2g` rise |
-| `rstb` | in | 1 | async | active low; asserts every flop at once, releases on the second edge of each clock |
+| `rstb` | in | 1 | async | active low; asserts every flop with a reset at once, releases on the second edge of each clock, and holds d2g at its reset pattern while low |
 | `word` | in | 32 | `ck1g` | mission word; symbol k is `word[2k+1:2k]` (MSB `2k+1`), symbol 0 first; PRBS checker input |
 | `d2g` | out | 48 | `ck2g` rising | line = tap*16 + slot*2 + bit (tap 0 pre, 1 main, 2 post; bit 1 MSB); pre and post inverted |
 | `addr` `wdata` `we` `re` | in | 6, 16, 1, 1 | `ck1g` | register port |
@@ -256,8 +256,8 @@ and has not been repeated since. The netlist from `read_verilog -sv` gave the sa
 measured the inner pads four times and has not been run since.
 
 `make logic-synth` reads `rtl/*.sv` into Yosys with `read_slang`, runs `synth -top pam4tx_logic` and fails
-on an error or any latch; it gives 9114 generic cells. Yosys's own `read_verilog -sv` reads the same
-files (9370 cells), for a flow without the slang front end. `tests/test_trim_map.py` checks the RTL's trim
+on an error or any latch; it gives 9208 generic cells. Yosys's own `read_verilog -sv` reads the same
+files (9431 cells), for a flow without the slang front end. `tests/test_trim_map.py` checks the RTL's trim
 decode against `circuits/top/driver.tcl` and `pam4tx.driverdc.trim_segments` for all 1089 codes.
 `rtl/trim_decode.sv` is written from the driver's map by `make logic-trim-rom`.
 
@@ -284,7 +284,7 @@ flow's own GDS through KLayout (doc/plots/logic_layout.png); no GDS is committed
 | word, register port | input delay 300 ps (max) and 100 ps (min) against `ck1g` | launched on the source's own copy of `ck1g` |
 | `cmp_out` | input delay 500 ps (max) and 100 ps (min) against `ck1g` | sampled at the fall of `ckcal`, at least a cycle after its decision |
 | codes, `ckcal`, `rdata` | output delay 500 ps (max) and 0 (min) against `ck1g`, 10 fF | the analog reads them cycles later |
-| `rstb` | false path | asserted asynchronously, released by `reset_sync` in each domain |
+| `rstb` | false path | asserted asynchronously, released by `reset_sync` in each domain; its gate at the d2g pins only holds the reset pattern |
 
 The serialiser captures d2g on `ck2g` falling at R + 250 ps, where R is the `ck2g` rise at its port,
 and its window allows a change between R - 60 ps and R + 140 ps (Data path, serialiser, Timing). The
@@ -305,3 +305,29 @@ rather than against the SDC, so that a constraint on the wrong edge can't hide a
 - Outputs are not buffered, and the Q flop (DFFHQx4) is not used, because its clock-to-q is slower than
   QN and an inverter into a d2g pin.
 - `SYNTH_MEMORY_MAX_BITS` admits the trim decoder's 4096-word table, which is mapped to gates.
+
+### Results
+
+The `flow` bench in the release run of commit ba36d9e (`signoff run --release` by hand on a clean clone),
+routed design, extracted parasitics:
+
+| figure | slow (SS, 0.63 V, 100 C) | fast (FF, 0.77 V, 0 C) | limit |
+|---|---|---|---|
+| worst setup slack | -5.7 ps (31 d2g outputs) | 54.6 ps | >= 0 |
+| worst hold slack | 32.1 ps | 15.2 ps | >= 0 |
+| d2g arrival after R, earliest to latest | 97.4 to 135.7 ps | 55.2 to 75.4 ps | R - 60 to R + 140 ps |
+| derate as applied (late and early) | 5.00 % | 5.00 % | >= 5 % |
+
+The router left no violation. The logic has 10319 standard cells in 1500 um^2, 59 % of its core, and
+OpenSTA estimates 10.2 mW at the typical corner with every input toggling at random once a `ck1g`
+cycle, the register port included, so the figure is an upper bound for mission mode. The flow took
+6835 CPU seconds on 4 threads, most of them in detailed routing. The only miss is the d2g setup check
+at the slow corner: the lines land inside the window, but not with the 10 ps uncertainty on top
+(attempts record flow-d2g-window).
+
+![routed logic](plots/logic_layout.png)
+
+`tests/faults/d2g_output_delay_rising_edge.patch` is the layout fault: the d2g output delays written
+against the `ck2g` rising edge. It reruns the whole flow, so it runs only with `signoff run --release`,
+and must fail the bench's `d2g_window_late` row. XXFAULT
+

@@ -11,7 +11,7 @@ shows 0.345 UI.
 | # | what was tried | kind | ss_hot figure | result |
 |---|---|---|---|---|
 | 1 | what part of ser21's spread reaches the mux4 output | analysis, schematic runs | at most 0.003 ps of a 3.2 ps change of ser21's q edges | the budget line overcounts; counted as it reaches the output, the sum is 1.65 ps (0.026 UI) |
-| 2 | ser21 output inverter 4/2 fins instead of 3/2 | sizing, schematic runs | ser21 1.00 ps, sum with mux4 2.65 ps (0.042 UI) counted in full | meets 0.05 UI with margins, clock load and power kept; proposed, not adopted |
+| 2 | ser21 output inverter 4/2 fins instead of 3/2 | sizing, schematic runs | ser21 1.00 ps, sum with mux4 2.65 ps (0.042 UI) counted in full | meets 0.05 UI with margins, clock load and power kept; adopted in commit ba36d9e, whose release run's Link budget gives 0.042 UI at ss_hot |
 | 3 | mux4 pre/post output stage: drive 0.6 and 1.0, and o2's NMOS rounded down at drive 0.5 | sizing, schematic runs | pre/post 0.67 to 1.36 ps against 1.65 | better at ss_hot, worse at tt and the ff corners (up to 2.13 ps); not proposed |
 
 The best figure is 1.65 ps (0.026 UI) at ss_hot with the cells of HEAD, once the ser21 line counts

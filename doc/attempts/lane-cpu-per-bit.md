@@ -156,3 +156,11 @@ with the new tolerances, and a CI run. Scaled by the savings measured on the cop
 time at tt, 10 % of the iterations at ff_cold), the CI figures of bf30461 would come to about 1.84 at
 tt and 1.97 at ff_cold at the same load, which leaves the row at the limit in CI.
 
+
+## The release run of commit ba36d9e
+
+With the new tolerances every lane of the release run (`signoff run --release` by hand on a clean
+clone, the same eight-job load as CI) took 1.37 to 1.51 CPU-s a bit at the five corners and 1.68 and
+1.75 with the wires doubled (ss_hot, ss_cold), all below 2, with no gear re-run. The row is met in
+that run and left signoff/pending. How much of the drop from the CI run of bf30461 (1.96 to 2.18) is
+the tolerances and how much the machine's load was not separated.
