@@ -108,9 +108,12 @@ two codes from the replica's crossing for one seed at ss_cold; and the ISI share
 timing budget, which is out of reach on this channel with PAM4.
 
 The release run (`signoff run signoff/pam4tx.toml --release`, by hand, the run above) ended with
-SIGNOFF FAIL, as a release run must while any row is open: its spec check passed 34 of 36 items, and
-the two that failed were `setup_slack_slow` (on signoff/pending) and the pending list's own row for
-`d2g_window_late`, under which nothing failed any more (removed since). XXFAULT The rows still open,
+`SIGNOFF FAIL pam4tx (not signed off)`, failed: spec and faults. Its spec check passed 34 of 36 items,
+and the two that failed were `setup_slack_slow` (on signoff/pending) and the pending list's own row for
+`d2g_window_late`, under which nothing failed any more (removed since). Its faults check caught three of
+the four planted faults. The fourth, the release-only layout fault, gave no value: its rerun of the flow
+shared the machine with a CI run started by hand at the same time and passed the bench's time-out of
+45 minutes in detailed routing (90 minutes since). Run again by hand on a copy of commit ba36d9e with the patch applied (the `flow` bench alone on the machine, 8 threads, 31 minutes), the fault is caught: the latest d2g line reached its pin 378.3 ps after R at the slow corner against R + 140 ps, so `d2g_window_late` fails, and the hold slack at the fast corner was -51.8 ps, while the slow corner's setup slack read +1.7 ps against the wrong edge. The rows still open,
 each with three recorded attempts and its best figure: `setup_slack_slow` (-5.7 ps), `r4-found-code`
 (37 against 39 for seed mc4 at ss_cold) and `budget-isi-width` (0.613 and 0.636 UI against 0.40 UI).
 None of them carries `out_of_reach` in the locked file, so no release can be cut while they stand.

@@ -317,7 +317,9 @@ bench of the CI run of commit 2fc1f3c; schematic.
 
 - The design is pre-layout: no analog block is drawn, and the wire loads are estimates. The logic is
   placed and routed on ASAP7 by the kit's stock flow (Logic, Layout and timing), and its timing is
-  signed off at the cells' slow and fast Liberty corners, not at the analog corners.
+  signed off at the cells' slow and fast Liberty corners, not at the analog corners. At the slow one
+  (0.63 V, 100 C) the d2g lines reach their pins 135.7 ps after the `ck2g` rise, inside the
+  serialiser's R + 140 ps, but their setup slack with the 10 ps uncertainty is -5.7 ps.
 - The lane samples all three eyes at one instant, the middle eye's centre. The outer eyes' open
   ranges sit 0.014 to 0.030 UI later (model), so their early side is the shorter one.
 - The slowest buffered quarter-phase edge in the serialiser's timing bench at ss_hot is 15.0 ps

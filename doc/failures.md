@@ -473,7 +473,9 @@ Runs are by benches/lane.py unless stated otherwise.
   differ and they do not compare the tolerances. The copies above do, and the side-by-side tt pair
   puts the saving at 8 % of the iterations and 6 % of the CPU time. The lane stays well above
   1 CPU-s a bit, because a larger step stops the ff_cold lane and the new tolerances still leave 3.5
-  iterations a point, where ngspice takes at least two.
+  iterations a point, where ngspice takes at least two. After: in the release run of commit ba36d9e,
+  under the same job mix as CI, the lanes took 1.37 to 1.51 CPU-s a bit at the five corners and 1.68
+  and 1.75 with the wires doubled, against 1.96 to 2.18 and 2.01 and 2.08 in the CI run of bf30461.
 
 ## Logic
 

@@ -329,5 +329,5 @@ at the slow corner: the lines land inside the window, but not with the 10 ps unc
 
 `tests/faults/d2g_output_delay_rising_edge.patch` is the layout fault: the d2g output delays written
 against the `ck2g` rising edge. It reruns the whole flow, so it runs only with `signoff run --release`,
-and must fail the bench's `d2g_window_late` row. XXFAULT
+and must fail the bench's `d2g_window_late` row. In the release run of commit ba36d9e its flow passed the bench's time-out of 45 minutes (now 90) while another run shared the machine, so that run gave no value. Run again by hand on a copy of that commit with the patch applied (the bench alone, 8 threads, 31 minutes), the flow held every d2g line late to meet the false hold check: the latest line reached its pin 378.3 ps after R at the slow corner, so `d2g_window_late` fails, and the hold slack at the fast corner was still -51.8 ps. The setup slack at the slow corner read +1.7 ps, which is why the bench checks the window itself.
 
