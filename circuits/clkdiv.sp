@@ -1,66 +1,66 @@
 * clkdiv: divider of CK0 for the 2:1 stage and the logic
 .subckt clkdiv ck0 ck180 rstb ck2g ck2g_b sel23 ck1g vdd vss
 * reset complement
-Nrsp rst rstb vdd vdd pmos_lvt l=20n nfin=1
-Nrsn rst rstb vss vss nmos_lvt l=20n nfin=1
+Nrsp rst rstb vdd vdd pmos_lvt l=20n nfin=1 asej=918a adej=918a psej=95n pdej=95n
+Nrsn rst rstb vss vss nmos_lvt l=20n nfin=1 asej=918a adej=918a psej=95n pdej=95n
 * ck0 divide-by-2, on the select's critical path
-Nt1a q1s q1 vdd vdd pmos_lvt l=20n nfin=2
-Nt1b x1 ck0 q1s vdd pmos_lvt l=20n nfin=2
-Nt1c x1 q1 vss vss nmos_lvt l=20n nfin=1
-Nt1d y1 ck0 vdd vdd pmos_lvt l=20n nfin=2           ; precharge in 125 ps of ck0 low
-Nt1e y1 rstb vdd vdd pmos_lvt l=20n nfin=1          ; reset holds y1 high
-Nt1f y1 x1 y1a vss nmos_lvt l=20n nfin=3            ; 3 fins for a fast y1 fall
-Nt1g y1a ck0 y1b vss nmos_lvt l=20n nfin=3
-Nt1h y1b rstb vss vss nmos_lvt l=20n nfin=3
-Nt1i q1 y1 vdd vdd pmos_lvt l=20n nfin=4            ; both buffers and its own d
-Nt1j q1 ck0 q1a vss nmos_lvt l=20n nfin=3
-Nt1k q1a y1 vss vss nmos_lvt l=20n nfin=3
-Nt1r q1 rst vss vss nmos_lvt l=20n nfin=1           ; reset holds ck2g low
+Nt1a q1s q1 vdd vdd pmos_lvt l=20n nfin=2 asej=1836a adej=918a psej=190n pdej=68n
+Nt1b x1 ck0 q1s vdd pmos_lvt l=20n nfin=2 asej=918a adej=1836a psej=68n pdej=190n
+Nt1c x1 q1 vss vss nmos_lvt l=20n nfin=1 asej=918a adej=918a psej=95n pdej=95n
+Nt1d y1 ck0 vdd vdd pmos_lvt l=20n nfin=2 asej=1836a adej=918a psej=190n pdej=68n   ; precharge in 125 ps of ck0 low
+Nt1e y1 rstb vdd vdd pmos_lvt l=20n nfin=1 asej=918a adej=459a psej=95n pdej=34n   ; reset holds y1 high
+Nt1f y1 x1 y1a vss nmos_lvt l=20n nfin=3 asej=1377a adej=2754a psej=102n pdej=285n   ; 3 fins for a fast y1 fall
+Nt1g y1a ck0 y1b vss nmos_lvt l=20n nfin=3 asej=1377a adej=1377a psej=102n pdej=102n
+Nt1h y1b rstb vss vss nmos_lvt l=20n nfin=3 asej=2754a adej=1377a psej=285n pdej=102n
+Nt1i q1 y1 vdd vdd pmos_lvt l=20n nfin=4 asej=3672a adej=3672a psej=380n pdej=380n   ; both buffers and its own d
+Nt1j q1 ck0 q1a vss nmos_lvt l=20n nfin=3 asej=1377a adej=1377a psej=102n pdej=102n
+Nt1k q1a y1 vss vss nmos_lvt l=20n nfin=3 asej=2754a adej=1377a psej=285n pdej=102n
+Nt1r q1 rst vss vss nmos_lvt l=20n nfin=1 asej=918a adej=459a psej=95n pdej=34n   ; reset holds ck2g low
 * ck2g buffer
-NA1p nA q1 vdd vdd pmos_lvt l=20n nfin=5
-NA1n nA q1 vss vss nmos_lvt l=20n nfin=4
-NA2p ck2g nA vdd vdd pmos_lvt l=20n nfin=30          ; ~35 fF in ~12 ps
-NA2n ck2g nA vss vss nmos_lvt l=20n nfin=26
+NA1p nA q1 vdd vdd pmos_lvt l=20n nfin=5 asej=4590a adej=4590a psej=475n pdej=475n
+NA1n nA q1 vss vss nmos_lvt l=20n nfin=4 asej=3672a adej=3672a psej=380n pdej=380n
+NA2p ck2g nA vdd vdd pmos_lvt l=20n nfin=30 asej=27540a adej=27540a psej=2850n pdej=2850n   ; ~35 fF in ~12 ps
+NA2n ck2g nA vss vss nmos_lvt l=20n nfin=26 asej=23868a adej=23868a psej=2470n pdej=2470n
 * ck2g_b buffer, three lighter stages to arrive with ck2g
-NB1p nB1 q1 vdd vdd pmos_lvt l=20n nfin=2
-NB1n nB1 q1 vss vss nmos_lvt l=20n nfin=2
-NB2p nB2 nB1 vdd vdd pmos_lvt l=20n nfin=8
-NB2n nB2 nB1 vss vss nmos_lvt l=20n nfin=7
-NB3p ck2g_b nB2 vdd vdd pmos_lvt l=20n nfin=26       ; ~30 fF
-NB3n ck2g_b nB2 vss vss nmos_lvt l=20n nfin=22
+NB1p nB1 q1 vdd vdd pmos_lvt l=20n nfin=2 asej=1836a adej=1836a psej=190n pdej=190n
+NB1n nB1 q1 vss vss nmos_lvt l=20n nfin=2 asej=1836a adej=1836a psej=190n pdej=190n
+NB2p nB2 nB1 vdd vdd pmos_lvt l=20n nfin=8 asej=7344a adej=7344a psej=760n pdej=760n
+NB2n nB2 nB1 vss vss nmos_lvt l=20n nfin=7 asej=6426a adej=6426a psej=665n pdej=665n
+NB3p ck2g_b nB2 vdd vdd pmos_lvt l=20n nfin=26 asej=23868a adej=23868a psej=2470n pdej=2470n   ; ~30 fF
+NB3n ck2g_b nB2 vss vss nmos_lvt l=20n nfin=22 asej=20196a adej=20196a psej=2090n pdej=2090n
 * sel23 flop on ck180
-Nsa ss1 ck2g_b vdd vdd pmos_lvt l=20n nfin=2
-Nsb sx ck180 ss1 vdd pmos_lvt l=20n nfin=2
-Nsc sx ck2g_b vss vss nmos_lvt l=20n nfin=1
-Nsd sy ck180 vdd vdd pmos_lvt l=20n nfin=1
-Nse sy sx sy1 vss nmos_lvt l=20n nfin=2
-Nsf sy1 ck180 vss vss nmos_lvt l=20n nfin=2
-Nsg sq sy vdd vdd pmos_lvt l=20n nfin=3
-Nsh sq ck180 sq1 vss nmos_lvt l=20n nfin=2
-Nsi sq1 sy vss vss nmos_lvt l=20n nfin=2
+Nsa ss1 ck2g_b vdd vdd pmos_lvt l=20n nfin=2 asej=1836a adej=918a psej=190n pdej=68n
+Nsb sx ck180 ss1 vdd pmos_lvt l=20n nfin=2 asej=918a adej=1836a psej=68n pdej=190n
+Nsc sx ck2g_b vss vss nmos_lvt l=20n nfin=1 asej=918a adej=918a psej=95n pdej=95n
+Nsd sy ck180 vdd vdd pmos_lvt l=20n nfin=1 asej=918a adej=918a psej=95n pdej=95n
+Nse sy sx sy1 vss nmos_lvt l=20n nfin=2 asej=918a adej=1836a psej=68n pdej=190n
+Nsf sy1 ck180 vss vss nmos_lvt l=20n nfin=2 asej=1836a adej=918a psej=190n pdej=68n
+Nsg sq sy vdd vdd pmos_lvt l=20n nfin=3 asej=2754a adej=2754a psej=285n pdej=285n
+Nsh sq ck180 sq1 vss nmos_lvt l=20n nfin=2 asej=918a adej=1836a psej=68n pdej=190n
+Nsi sq1 sy vss vss nmos_lvt l=20n nfin=2 asej=1836a adej=918a psej=190n pdej=68n
 * sel23 buffer, ~13 fF
-NS1p nS sq vdd vdd pmos_lvt l=20n nfin=4
-NS1n nS sq vss vss nmos_lvt l=20n nfin=3
-NS2p sel23 nS vdd vdd pmos_lvt l=20n nfin=14
-NS2n sel23 nS vss vss nmos_lvt l=20n nfin=12
+NS1p nS sq vdd vdd pmos_lvt l=20n nfin=4 asej=3672a adej=3672a psej=380n pdej=380n
+NS1n nS sq vss vss nmos_lvt l=20n nfin=3 asej=2754a adej=2754a psej=285n pdej=285n
+NS2p sel23 nS vdd vdd pmos_lvt l=20n nfin=14 asej=12852a adej=12852a psej=1330n pdej=1330n
+NS2n sel23 nS vss vss nmos_lvt l=20n nfin=12 asej=11016a adej=11016a psej=1140n pdej=1140n
 * ck2g divide-by-2, not critical
-Nt4a q4s q4 vdd vdd pmos_lvt l=20n nfin=1
-Nt4b x4 ck2g q4s vdd pmos_lvt l=20n nfin=1
-Nt4c x4 q4 vss vss nmos_lvt l=20n nfin=1
-Nt4d y4 ck2g vdd vdd pmos_lvt l=20n nfin=1
-Nt4e y4 rstb vdd vdd pmos_lvt l=20n nfin=1
-Nt4f y4 x4 y4a vss nmos_lvt l=20n nfin=2
-Nt4g y4a ck2g y4b vss nmos_lvt l=20n nfin=2
-Nt4h y4b rstb vss vss nmos_lvt l=20n nfin=2
-Nt4i q4 y4 vdd vdd pmos_lvt l=20n nfin=2
-Nt4j q4 ck2g q4a vss nmos_lvt l=20n nfin=2
-Nt4k q4a y4 vss vss nmos_lvt l=20n nfin=2
-Nt4r q4 rst vss vss nmos_lvt l=20n nfin=1
+Nt4a q4s q4 vdd vdd pmos_lvt l=20n nfin=1 asej=918a adej=459a psej=95n pdej=34n
+Nt4b x4 ck2g q4s vdd pmos_lvt l=20n nfin=1 asej=459a adej=918a psej=34n pdej=95n
+Nt4c x4 q4 vss vss nmos_lvt l=20n nfin=1 asej=918a adej=918a psej=95n pdej=95n
+Nt4d y4 ck2g vdd vdd pmos_lvt l=20n nfin=1 asej=918a adej=459a psej=95n pdej=34n
+Nt4e y4 rstb vdd vdd pmos_lvt l=20n nfin=1 asej=918a adej=459a psej=95n pdej=34n
+Nt4f y4 x4 y4a vss nmos_lvt l=20n nfin=2 asej=918a adej=1836a psej=68n pdej=190n
+Nt4g y4a ck2g y4b vss nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=68n pdej=68n
+Nt4h y4b rstb vss vss nmos_lvt l=20n nfin=2 asej=1836a adej=918a psej=190n pdej=68n
+Nt4i q4 y4 vdd vdd pmos_lvt l=20n nfin=2 asej=1836a adej=1836a psej=190n pdej=190n
+Nt4j q4 ck2g q4a vss nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=68n pdej=68n
+Nt4k q4a y4 vss vss nmos_lvt l=20n nfin=2 asej=1836a adej=918a psej=190n pdej=68n
+Nt4r q4 rst vss vss nmos_lvt l=20n nfin=1 asej=918a adej=459a psej=95n pdej=34n
 * ck1g buffer
-NC1p nC q4 vdd vdd pmos_lvt l=20n nfin=2
-NC1n nC q4 vss vss nmos_lvt l=20n nfin=2
-NC2p ck1g nC vdd vdd pmos_lvt l=20n nfin=6
-NC2n ck1g nC vss vss nmos_lvt l=20n nfin=5
+NC1p nC q4 vdd vdd pmos_lvt l=20n nfin=2 asej=1836a adej=1836a psej=190n pdej=190n
+NC1n nC q4 vss vss nmos_lvt l=20n nfin=2 asej=1836a adej=1836a psej=190n pdej=190n
+NC2p ck1g nC vdd vdd pmos_lvt l=20n nfin=6 asej=5508a adej=5508a psej=570n pdej=570n
+NC2n ck1g nC vss vss nmos_lvt l=20n nfin=5 asej=4590a adej=4590a psej=475n pdej=475n
 * local nets
 C_rst rst vss {0.15f*cap_scale}
 C_x1 x1 vss {0.15f*cap_scale}
@@ -77,4 +77,16 @@ C_x4 x4 vss {0.15f*cap_scale}
 C_y4 y4 vss {0.15f*cap_scale}
 C_q4 q4 vss {0.15f*cap_scale}
 C_nC nC vss {0.15f*cap_scale}
+* stack and inner nodes
+C_q1a q1a vss {0.15f*cap_scale}
+C_q1s q1s vss {0.15f*cap_scale}
+C_q4a q4a vss {0.15f*cap_scale}
+C_q4s q4s vss {0.15f*cap_scale}
+C_sq1 sq1 vss {0.15f*cap_scale}
+C_ss1 ss1 vss {0.15f*cap_scale}
+C_sy1 sy1 vss {0.15f*cap_scale}
+C_y1a y1a vss {0.15f*cap_scale}
+C_y1b y1b vss {0.15f*cap_scale}
+C_y4a y4a vss {0.15f*cap_scale}
+C_y4b y4b vss {0.15f*cap_scale}
 .ends clkdiv

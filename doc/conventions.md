@@ -21,9 +21,40 @@ corner's scale factors:
 | resistor | `{<value>*res_scale}` |
 | capacitor or wire load | `{<value>*cap_scale}` |
 | wire of the driver or a pre-driver | `{<value>*cap_scale*wire_scale}` |
-| every local net | `0.15f*cap_scale` |
+| every local net, stack nodes too | `0.15f*cap_scale` |
 
 Longer nets carry the loads stated in Floorplan and wire loads (length times 0.2 fF/um on its floorplan).
+
+Every FinFET carries its source and drain junctions, `asej adej psej pdej`. The kit's BSIM-CMG cards
+model junction capacitance (0.5 fF/um^2 of area and 0.5 fF/um of perimeter at zero bias), but the four
+instance parameters default to zero, and a device line without them has none: a 1-fin drain at 0.35 V
+goes from 0.011 to 0.055 fF once they are given (typical card). The geometry comes from the kit's design
+rules:
+
+| rule | value |
+|---|---|
+| fin pitch, exact (FIN.S.1) | 27 nm |
+| gate pitch, exact (GATE.S.1) | 54 nm |
+| gate length, exact (GATE.W.1) | 20 nm |
+| active width, an integer number of fin pitches (ACTIVE.W.2) | 27 nm a fin |
+
+Gates lie on the fixed 54 nm pitch, with a diffusion break on a dummy gate at each end of a row, so
+every source or drain is the 34 nm between two gate edges. Each fin owns a slice of active one fin pitch
+wide. Per fin:
+
+| terminal | area | perimeter |
+|---|---|---|
+| own diffusion (outer edge and both sides) | 27 x 34 = 918 nm^2 | 27 + 2 x 34 = 95 nm |
+| half of a diffusion shared with a neighbour | 459 nm^2 | 34 nm (its two sides) |
+
+The gate edge is not counted in the perimeter. A diffusion shared by two devices of one polarity on the
+same net, such as the inner node of a stack or the common drain of parallel devices, is one diffusion:
+each of the two terminals carries half of it. The terminals of one polarity on a net are paired in the
+order written, and an odd one keeps its own diffusion. Supply terminals are written as own diffusions.
+A device of k fins carries k times the per-fin figures, written with the suffixes `a` (nm^2) and `n`
+(nm), for example `nfin=2 asej=1836a adej=918a psej=190n pdej=68n`. `pam4tx.junction` holds the
+numbers, writes them for the bench stand-ins and reads every block for the rules. No device is below one
+fin: `nfin` times `m` (and the `mult` of every instance) is at least one.
 
 ngspice 45 does not apply a subcircuit instance's `m` to OSDI (BSIM-CMG) devices, though it does to
 resistors and capacitors (Design failures, ngspice and the kit). A block that may stand for several
