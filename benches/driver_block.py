@@ -10,7 +10,8 @@ Runs, one ngspice job after another, in build/driver_block/<corner>/:
   3. (--table, tt) the R2 table: de-emphasis, steps and inner/outer ratio at every post code 0..18 and
      pre code 1..10 -> doc/driver_dc_table.md;
   4. an .ac at the pads (static at level +1): pad-node capacitance and differential return loss, 10 MHz
-     to 8 GHz -> doc/plots/driver_rl.png.
+     to 8 GHz -> doc/plots/driver_rl.png, and the return loss again with each side's DC conductance
+     moved to 1 / 55 ohm (the end of the calibrated range).
 Loads: each pad 50 ohm to a bench node at vdd/2 (100 ohm across for the differential signal).
 Figures print as `name = value`. Exit non-zero when a simulation fails.
 """
@@ -218,6 +219,8 @@ def main(argv=None) -> int:
             rl = dd.return_loss_db(zdd)
             print(f"rl_min_db = {rl.min():.2f}")
             print(f"rl_min_at_ghz = {f[int(np.argmin(rl))] / 1e9:.2f}")
+            rl55 = dd.return_loss_db(1 / dd.at_source_impedance(yp, 55.0) + 1 / dd.at_source_impedance(yn, 55.0))
+            print(f"rl_min_55_ohm_db = {rl55.min():.2f}")
             out.update(f=f, rl=rl)
             if a.table:
                 plot_rl(f, rl, a.corner)
@@ -254,11 +257,12 @@ def first_cut_codes(corner: str) -> dict:
 
 
 def trim_range(corner: str, zcode: int | None) -> int:
-    """Levels at the trim extremes: inner (ti) and outer (to) each +-16 quarter units alone.
+    """Levels at the trim extremes, inner (ti) and outer (to) each +-16 alone, and at the first code of each.
 
     Prints each shift of the inner and outer levels as a percentage of the neutral level step
     (differential), the figure that the plan asks to reach +-8 % (the second review of the plan found
-    that two units of trim give only +-5 %; the driver has four).
+    that two units of trim give only +-5 %; the driver has four). The first codes (1, 0) and (0, 1)
+    give the measured trim step, 0.67 % of a level step when the 1/8-unit segments weigh right.
     """
     env = spice.signoff_env()
     if env:
@@ -275,16 +279,22 @@ def trim_range(corner: str, zcode: int | None) -> int:
         print(f"corner = {corner}")
         print("codes = " + " ".join(f"{k}={v}" for k, v in codes.items()))
         print(f"level_step_mv = {1e3 * step:.2f}")
-        worst = []
-        for ti, to in ((16, 0), (-16, 0), (0, 16), (0, -16)):
+        worst, first = [], {}
+        for ti, to in ((16, 0), (-16, 0), (0, 16), (0, -16), (1, 0), (0, 1)):
             lv = b.levels(codes, name=f"t{ti:+d}_{to:+d}", trim=f"{ti},{to}")[0]
-            inner = ((lv[2] - lv[1]) - (lv0[2] - lv0[1])) / 2 / step * 100
-            outer = ((lv[3] - lv[0]) - (lv0[3] - lv0[0])) / 2 / step * 100
+            inner, outer = dd.trim_shift_pct(lv0, lv)
             tag = f"ti{ti:+d}_to{to:+d}".replace("+", "p").replace("-", "m")
-            print(f"{tag}_inner_shift_pct = {inner:.2f}")
-            print(f"{tag}_outer_shift_pct = {outer:.2f}")
-            worst.append(abs(inner) if ti else abs(outer))
+            print(f"{tag}_inner_shift_pct = {inner:.3f}")
+            print(f"{tag}_outer_shift_pct = {outer:.3f}")
+            if abs(ti) == 16 or abs(to) == 16:
+                worst.append(abs(inner) if ti else abs(outer))
+            else:
+                first["inner" if ti else "outer"] = inner if ti else outer
         print(f"trim_range_min_pct = {min(worst):.2f}")
+        # the first code moves only the last 1/8-unit segment, from -M to -L or +L
+        for k, v in first.items():
+            print(f"trim_step_{k}_pct = {v:.3f}")
+            print(f"trim_step_{k}_mv = {v / 100 * 1e3 * step:.3f}")
     except (spice.SimError, ValueError, RuntimeError) as e:
         print(f"driver_block: FAILED: {e}", file=sys.stderr)
         return 1

@@ -62,6 +62,19 @@ def trim_segments(ti: int, to: int) -> tuple[int, ...]:
     return best
 
 
+def trim_shift_pct(neutral, trimmed) -> tuple[float, float]:
+    """Inner and outer level shifts of a trim code, in % of the neutral code's level step.
+
+    Each is half the change of the inner span (V+1 - V-1) or of the outer span (V+3 - V-3), so a code
+    that moves both inner levels outward by s gives an inner shift of s over the step (V+3 - V-3) / 3.
+    """
+    lv0, lv = levels_check(neutral), levels_check(trimmed)
+    step = (lv0[3] - lv0[0]) / 3
+    inner = ((lv[2] - lv[1]) - (lv0[2] - lv0[1])) / 2 / step * 100
+    outer = ((lv[3] - lv[0]) - (lv0[3] - lv0[0])) / 2 / step * 100
+    return float(inner), float(outer)
+
+
 def trim_step_v(vdd: float, units: int = 60) -> float:
     """Single-ended pad step of one trim code step (1/4 unit of the side's sum) into 50 ohm to vdd/2."""
     return vdd / (units * 16)
@@ -153,6 +166,21 @@ def cap_from_admittance(f, y) -> np.ndarray:
     if np.any(f <= 0):
         raise ValueError("frequencies must be positive")
     return y.imag / (2 * np.pi * f)
+
+
+def at_source_impedance(y, z: float) -> np.ndarray:
+    """A side's admittance (lowest frequency first) with its DC conductance moved to 1 / z.
+
+    The capacitive part and the frequency-dependent conductance of the leg nodes are kept, so a driver
+    measured near 50 ohm can be read at the ends of its calibrated range (55 ohm).
+    """
+    yy = np.asarray(y, dtype=complex)
+    if yy.ndim != 1 or yy.size == 0:
+        raise ValueError("no admittance given")
+    _finite("admittance", yy.real, yy.imag, z)
+    if z <= 0 or yy[0].real <= 0:
+        raise ValueError("a positive source impedance and DC conductance are needed")
+    return yy - yy[0].real + 1 / z
 
 
 def return_loss_db(zdiff, z0: float = 100.0) -> np.ndarray:

@@ -50,6 +50,41 @@ def test_trim_map_matches_tcl_netlister():
         assert tuple(int(c) for c in ch) == dd.trim_segments(a, b)
 
 
+def test_trim_shift_known_levels():
+    neutral = [-0.3, -0.1, 0.1, 0.3]                      # level step 0.2 V
+    assert dd.trim_shift_pct(neutral, [-0.3, -0.102, 0.102, 0.3]) == pytest.approx((1.0, 0.0))
+    assert dd.trim_shift_pct(neutral, [-0.296, -0.1, 0.1, 0.296]) == pytest.approx((0.0, -2.0))
+    # an offset common to every level is no trim
+    assert dd.trim_shift_pct(neutral, [-0.25, -0.05, 0.15, 0.35]) == pytest.approx((0.0, 0.0))
+
+
+def test_trim_shift_swapped_inputs_change_sign():
+    neutral, trimmed = [-0.3, -0.1, 0.1, 0.3], [-0.3, -0.104, 0.104, 0.3]
+    inner, _ = dd.trim_shift_pct(neutral, trimmed)
+    back, _ = dd.trim_shift_pct(trimmed, neutral)
+    assert inner == pytest.approx(2.0) and back == pytest.approx(-2.0)
+
+
+@pytest.mark.parametrize("bad", [[-0.3, -0.1, 0.1], [-0.3, float("nan"), 0.1, 0.3], [0.3, 0.1, -0.1, -0.3], None])
+def test_trim_shift_garbled_fails(bad):
+    with pytest.raises((ValueError, TypeError)):
+        dd.trim_shift_pct([-0.3, -0.1, 0.1, 0.3], bad)
+    with pytest.raises((ValueError, TypeError)):
+        dd.trim_shift_pct(bad, [-0.3, -0.1, 0.1, 0.3])
+
+
+def test_bench_stand_ins_carry_junctions(tmp_path):
+    import sys
+    sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+    import driver_common as dc
+    from pam4tx.junction import read_blocks, rule_misses
+    drv = dc.netlist(tmp_path / "driver.sp", codes="pins", trimnets="pins")
+    text = "\n".join(dc.deck_head(tmp_path / "header.spice", tmp_path / "cells.spice", drv, "stand-ins"))
+    (inverter,) = [b for b in read_blocks(text) if b.name == "bench_inv"]
+    assert len(inverter.devices) == 2
+    assert rule_misses(text, "deck") == []
+
+
 def test_trim_step_is_073_mv_at_tt():
     assert dd.trim_step_v(0.7) == pytest.approx(0.729e-3, rel=0.01)
 
@@ -144,6 +179,22 @@ def test_return_loss_known():
     assert dd.return_loss_db([200 / 3])[0] == pytest.approx(13.98, abs=0.01)
     with pytest.raises(ValueError):
         dd.return_loss_db([])
+
+
+def test_source_impedance_moved_to_55_ohm():
+    f = np.array([1e7, 1e9, 8e9])
+    y = 1 / 50 + 2j * np.pi * f * 200e-15
+    y55 = dd.at_source_impedance(y, 55.0)
+    assert y55 == pytest.approx(1 / 55 + 2j * np.pi * f * 200e-15)
+    # 55 ohm with the same capacitance reflects more than 50 ohm at 8 GHz
+    assert dd.return_loss_db([2 / y55[-1]])[0] < dd.return_loss_db([2 / y[-1]])[0]
+    assert dd.at_source_impedance(y, 45.0)[0].real == pytest.approx(1 / 45)
+
+
+@pytest.mark.parametrize("y,z", [([], 55.0), ([0.02, float("nan")], 55.0), ([0.02], -55.0), ([-0.02 + 0j], 55.0)])
+def test_source_impedance_garbled_fails(y, z):
+    with pytest.raises(ValueError):
+        dd.at_source_impedance(y, z)
 
 
 def test_nearest_code_and_step():

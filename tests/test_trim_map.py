@@ -1,4 +1,5 @@
-"""The RTL's trim decode against circuits/top/driver.tcl and pam4tx.driverdc.trim_segments, every code."""
+"""The RTL's trim decode against circuits/top/driver.tcl and pam4tx.driverdc.trim_segments, every code,
+and the weights of the wired segments."""
 import os
 import shutil
 import subprocess
@@ -7,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from model.plant import choices_from_pins
-from pam4tx.driverdc import trim_segments
+from pam4tx.driverdc import trim_segments, trim_sums
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = [(ti, to) for ti in range(-16, 17) for to in range(-16, 17)]
@@ -93,6 +94,29 @@ def test_known_codes_and_pin_sense(tmp_path):
     assert rtl[(0, 1)][0] == (0, 1, 1, 1, 1, 2)
     assert rtl[(16, 16)][0] == (0, 0, 0, 0, 0, 0)
     assert rtl[(-16, 16)][0] == (2, 2, 2, 2, 2, 2)
+
+
+@pytest.mark.parametrize("code", [(0, 0), (1, 0), (0, 1), (3, -7), (16, 16), (-16, 16), (-5, -11)])
+def test_netlister_weights_follow_the_map(code):
+    """The wired trim segments' signed conductance, in units, equals the map's sums on M and L."""
+    p = subprocess.run(["tclsh", str(ROOT / "circuits" / "top" / "driver.tcl"), "-out", "-",
+                        "-trim", f"{code[0]},{code[1]}"], capture_output=True, text=True, check=True)
+    a, b = trim_sums(trim_segments(*code))
+    for side in ("p", "n"):
+        sums, total = {"m": 0.0, "l": 0.0}, 0.0
+        for line in p.stdout.splitlines():
+            fields = line.split()
+            if not fields or not fields[0].startswith(f"Xt_{side}_"):
+                continue
+            params = dict(f.split("=") for f in fields if "=" in f)
+            mult, weight = int(params["mult"]), float(params["weight"])
+            assert mult >= 1 and mult == len(fields[0].split("_")[-1])
+            selm, pos = fields[3] == "vdd_predrv", fields[5] == "vdd_predrv"
+            plus = pos if side == "p" else not pos
+            sums["m" if selm else "l"] += mult * weight * (1 if plus else -1)
+            total += mult * weight
+        assert total == pytest.approx(4.0)
+        assert (sums["m"], sums["l"]) == pytest.approx((a / 8, b / 8)), side
 
 
 def test_garbled_maps_fail():

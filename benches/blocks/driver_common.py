@@ -64,6 +64,7 @@ def mismatched_netlist(path: Path, cells: Path, drv: Path, seed: str) -> Path:
 def deck_head(hdr: Path, cells: Path, drv: Path, title: str, rterm: float = 50.0,
               netlist: Path | None = None, extra: list[str] = ()) -> list[str]:
     """The bench around the driver; `netlist` replaces the cells and wiring (a mismatched copy)."""
+    from pam4tx.junction import junction_params
     codes = code_ports(drv)
     trims = trim_ports(drv)
     includes = [f".include {netlist}"] if netlist else [f".include {cells}", f".include {drv}"]
@@ -75,8 +76,8 @@ def deck_head(hdr: Path, cells: Path, drv: Path, title: str, rterm: float = 50.0
         f".include {hdr}", *includes, *extra,
         ".subckt bench_inv in out vddb vss",
         "* bench stand-in for the mux4 output stage (8-fin inverter on vdd_bench)",
-        "Np out in vddb vddb pmos_lvt l=20n nfin=8",
-        "Nn out in vss vss nmos_lvt l=20n nfin=8",
+        f"Np out in vddb vddb pmos_lvt l=20n nfin=8 {junction_params(8)}",
+        f"Nn out in vss vss nmos_lvt l=20n nfin=8 {junction_params(8)}",
         ".ends bench_inv",
         "vtx vdd_tx 0 {vdd}", "vbench vdd_bench 0 {vdd}", "vterm vmid 0 {vdd/2}",
         *[f"v_{s} s_{s} 0 0\nr_{s} s_{s} i_{s} 100\nxb_{s} i_{s} {s} vdd_bench 0 bench_inv" for s in STREAMS],

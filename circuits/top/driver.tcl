@@ -156,34 +156,31 @@ foreach {cls n bm bl sel selb} [list main $nmain vss vss vdd_predrv vss post $kp
     emit "Xu_n_$cls nm_$cls nl_$cls [join [codes_of n] { }] outn vdd_out vss sst_unit mult=$n"
 }
 
-# Trim: with ties, segments of one choice are one instance (mult = their weight in units, nseg = their
-# count); with pins, each segment is its own instance on its own select nets. Side N follows the
-# inverted data, so its "+" passes the inverse of the stream.
-set cname {pM mM pL mL}
+# Trim: each segment is an sst_trim of its own weight (its eighths / 8 units). With ties, the two 1/8
+# segments are one instance (mult = 2) when they take the same choice; with pins, each segment has its
+# own select nets. Side N follows the inverted data, so its "+" passes the inverse of the stream.
 foreach s {p n} {
     if {$trimnets eq "pins"} {
         emit "* trim side [string toupper $s], six segments on pins"
         for {set i 0} {$i < 6} {incr i} {
-            set mult [format %g [expr {[lindex $W $i] / 8.0}]]
-            emit "Xt_${s}_$i mainm mainl tselm_$s$i tsell_$s$i tpos_$s$i tposb_$s$i [join [codes_of $s 3] { }] out$s vdd_predrv vdd_out vss sst_trim mult=$mult nseg=1"
+            set weight [format %g [expr {[lindex $W $i] / 8.0}]]
+            emit "Xt_${s}_$i mainm mainl tselm_$s$i tsell_$s$i tpos_$s$i tposb_$s$i [join [codes_of $s 3] { }] out$s vdd_predrv vdd_out vss sst_trim mult=1 weight=$weight"
         }
         continue
     }
     lassign $trim($s) ti to
     set ch [trim_segments $ti $to]
     emit "* trim side [string toupper $s], code $ti,$to, segment choices $ch"
-    for {set c 0} {$c < 4} {incr c} {
-        set w 0; set nseg 0
-        for {set i 0} {$i < 6} {incr i} {
-            if {[lindex $ch $i] == $c} { incr w [lindex $W $i]; incr nseg }
-        }
-        if {$nseg == 0} { continue }
+    set groups [dict create]
+    for {set i 0} {$i < 6} {incr i} { dict lappend groups "[lindex $ch $i] [lindex $W $i]" $i }
+    dict for {key segs} $groups {
+        lassign $key c w
         set selm [expr {$c < 2 ? "vdd_predrv" : "vss"}]; set sell [expr {$c < 2 ? "vss" : "vdd_predrv"}]
         set plus [expr {$c % 2 == 0}]
         if {$s eq "n"} { set plus [expr {!$plus}] }
         set pos [expr {$plus ? "vdd_predrv" : "vss"}]; set posb [expr {$plus ? "vss" : "vdd_predrv"}]
-        set mult [format %g [expr {$w / 8.0}]]
-        emit "Xt_${s}_[lindex $cname $c] mainm mainl $selm $sell $pos $posb [join [codes_of $s 3] { }] out$s vdd_predrv vdd_out vss sst_trim mult=$mult nseg=$nseg"
+        set weight [format %g [expr {$w / 8.0}]]
+        emit "Xt_${s}_[join $segs {}] mainm mainl $selm $sell $pos $posb [join [codes_of $s 3] { }] out$s vdd_predrv vdd_out vss sst_trim mult=[llength $segs] weight=$weight"
     }
 }
 

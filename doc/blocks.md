@@ -279,8 +279,8 @@ differential level alike.
 | `en_pd5` .. `en_pd3`, `en_pd_b5` .. `en_pd_b3` | input | top three bits of the units' pull-down code and complement |
 | `out` | output | the side's output bus |
 | `vdd_front` | supply | the front end, placed before `vdd vss` (the legs are on `vdd`) |
-| `mult` | parameter | weight in units of the segments in the instance |
-| `nseg` | parameter | number of segments in the instance (front ends) |
+| `weight` | parameter | the segment's weight in units (2, 1, 1/2, 1/4 or 1/8) |
+| `mult` | parameter | number of identical segments in the instance (whole copies, front ends too) |
 
 ### Trim code
 
@@ -293,19 +293,44 @@ circuits/top/driver.tcl. The reach is 2 units (16 steps), +-10.7 % of a level st
 The neutral code (0, 0) sets +M on the 2-unit segment and -M on the rest (1 + 1/2 + 1/4 + 1/8 + 1/8),
 which cancel and move nothing.
 
+Measured on transistors at the first-cut codes without mismatch (`benches/driver_block.py --trim-range`,
+by hand at ss_cold and tt on 2026-12-21, schematic), the first code (1/8 unit moved from -M to -L or +L)
+shifted the inner levels by 0.672 % and the outer by 0.669 % (ss_cold) and 0.670 % (tt) of a level
+step, and code 16 alone reached 10.70 % (ss_cold) and 10.78 % (tt). The other corners were not run with
+these segments.
+
 ### Circuit
 
-Segments with the same choice are one instance, with `mult` their weight in units and `nseg` their count.
-The front end is one per physical segment, sized for the 2-unit segment. A fractional m on the leg devices
-stands for the smaller physical devices of the 1/8 to 1/2 segments.
+Each segment is drawn as its own instance at its own `weight`. The netlister gives `mult` = 2 only to
+the two 1/8-unit segments when they take the same choice, and `mult` = 1 otherwise. Every device has
+whole fins at every weight.
 
 The front end is an AOI22 select (2 fins), a pass gate or inverter for the polarity (the splitter of
 predrv), a static pick of two pass gates, an inverter of 3 fins and an inverter of 10 fins into the data
 line. It has one pass gate more than the units' pre-driver. It does the pre-driver's work for the
 segment, so it is on its own supply port, `vdd_front`, and the lane books its energy with the
 pre-drivers. The legs, with their gating transmission gates and pull-off devices, are on `vdd`. On chip
-both ports are `vdd_tx`. The data line carries about 45 fins of leg gates, 6 gate nodes and 1 fF of wire,
-about 4 fF a unit of weight.
+both ports are `vdd_tx`. The front end is the same at every weight and is sized for the 2-unit segment,
+whose data line carries about 94 fins of leg gates, 6 gate nodes and 1 fF of wire (about 8 fF). A
+1/8-unit segment's data line carries 9 fins of leg gates.
+
+Each leg is the one-unit leg scaled by 1 / `weight`. A device of k fins at one unit has
+max(1, nint(k x `weight`)) fins, and the leg's resistor is the leg's resistance over `weight` less the
+mean on-resistance of its P and N devices at those fins. Below one unit the devices are larger than
+their share of the leg, so they take less of its resistance and the levels stay linear. The sizes at
+`res_scale` = 1, fins P/N, resistor and the devices' share of the leg:
+
+| weight (units) | base leg | bit 5 | bit 4 | bit 3 | gating devices |
+|---|---|---|---|---|---|
+| 2 | 24/18, 1.78 k, 18 % | 18/12, 3.20 k, 15 % | 8/6, 6.33 k, 16 % | 4/4, 12.95 k, 14 % | 2 fins |
+| 1 | 12/9, 3.56 k, 18 % | 9/6, 6.40 k, 15 % | 4/3, 12.65 k, 16 % | 2/2, 25.90 k, 14 % | 1 fin |
+| 1/2 | 6/4, 7.02 k, 19 % | 4/3, 12.66 k, 16 % | 2/2, 25.89 k, 14 % | 1/1, 51.80 k, 14 % | 1 fin |
+| 1/4 | 3/2, 14.04 k, 19 % | 2/2, 25.88 k, 14 % | 1/1, 51.77 k, 14 % | 1/1, 111.8 k, 7 % | 1 fin |
+| 1/8 | 2/1, 28.87 k, 17 % | 1/1, 51.75 k, 14 % | 1/1, 111.8 k, 7 % | 1/1, 231.8 k, 3 % | 1 fin |
+
+The leg resistances at one unit are 4.35, 7.5, 15 and 30 kOhm, and the device resistances beside them
+in the file are the tt estimates at the one-unit fins (0.79, 1.1, 2.35 and 4.1 kOhm). `nint` rounds a
+half to the even integer in ngspice, so 4.5 fins become 4.
 
 The segment takes the top three bits of the units' impedance code. Its base leg is 0.689 (0.645 plus half
 the three dropped bits) and its binary legs are 0.4, 0.2 and 0.1. The trim is 4/60 of the side, so the
@@ -327,6 +352,14 @@ with 1 ohm of series metal. The 1 ohm is an estimate for a wide top-metal strap 
 two nodes. The pad is 150 fF times `cap_scale`. The capacitance beside the pad must stay within 130 fF
 nominal. The driver's share (drains, wire and leg nodes) is kept within 115 fF, which leaves 15 fF for
 the off-state switch of the calibration selector.
+
+No device sits on the pad node. The driver's share is the wire and the leg nodes of sst_unit and
+sst_trim, whose device drains (with their junction areas) and 0.15 fF loads the pad sees through the leg
+resistors. The base legs, behind the lowest resistance, stay in view at 8 GHz, while the nodes of the
+small binary legs are partly hidden by their resistors. At tt the driver block bench (`--quick`, by
+hand on 2026-12-21, schematic, first-cut codes, level +1) gave 97.9 fF at 1 GHz and 72.3 fF at 8 GHz,
+and a differential return loss of 11.63 dB at 8 GHz, or 11.37 dB with each side's conductance moved to
+1 / 55 ohm. At ss_cold the figures were 103.2 fF (pad P, 1 GHz), 53.5 fF (8 GHz), 11.51 dB and 11.27 dB.
 
 ## Supplies and energy by block
 
