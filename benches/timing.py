@@ -3,9 +3,10 @@
 
 Feeds the four raw 4 GHz quarter phases (PULSE, 15 ps edges, through 50 ohm), rstb (PWL through
 200 ohm, released while CK0 is low) and the 48 d2g lines (PWL with 15 ps edges into one transistor
-inverter each on vdd_bench, standing for the logic's flops), with a PRBS7 pattern. Loads: predrv
-inputs as stated stand-ins, 37 fF on each main output and 14 fF on each pre/post output (with the
-8/6 fF wires inside the serialiser: ~45 and ~20 fF), 3 fF of logic clock input on ck2g and ck1g.
+inverter each on vdd_bench, standing for the logic's flops), with a PRBS7 pattern. Loads: on each
+output the driver's stream wire (8 fF main, 6 fF pre and post, times wire_scale) and a stated
+stand-in for the predrv and trim inputs of both sides (19 fF main, 5 fF pre and post, gate
+capacitance, Floorplan and wire loads), 3 fF of logic clock input on ck2g and ck1g.
 
 The d2g lines may change within R + 40 ps +-100 ps of a ck2g rise R at the serialiser's ck2g port.
 The bench launches its four words alternately at the two ends of that window, at the serialiser's
@@ -63,6 +64,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from pam4tx import spice, timing  # noqa: E402
+from pam4tx.junction import junction_params  # noqa: E402
 from pam4tx.prbs import prbs7_bits  # noqa: E402
 
 TOP = ROOT / "circuits" / "top" / "serializer.sp"
@@ -79,11 +81,14 @@ LAUNCH_GUARD = 10e-12
 LAUNCH_TOL = 25e-12           # a d2g edge this far from where it was aimed means a bad launch
 PROBE_SOURCE = (T_RELEASE + 300e-12, T_RELEASE + 800e-12)   # run 1's d2g sources fall, then rise
 NWORDS = 4
-MUX_DELAY_MIN = 15e-12    # clock-to-y of the mux4 is looked for in [15, 77.5) ps (4 gates, >= 15 ps)
+MUX_DELAY_MIN = 25e-12    # clock-to-y of the mux4 is looked for in [25, 87.5) ps (4 gates, >= 25 ps)
 STREAMS = [("prem", 0, 1), ("prel", 0, 0), ("mainm", 1, 1), ("mainl", 1, 0),
            ("postm", 2, 1), ("postl", 2, 0)]
-LOADS = {"prem": 14e-15, "prel": 14e-15, "mainm": 37e-15, "mainl": 37e-15,
-         "postm": 14e-15, "postl": 14e-15}
+# the driver's stream wires (times cap_scale and wire_scale) and the predrv and trim inputs of both
+# sides on each output; the inputs are gate capacitance, which follows the device models and not
+# cap_scale, so they are given at the largest of the five corners
+WIRES = {"prem": 6e-15, "prel": 6e-15, "mainm": 8e-15, "mainl": 8e-15, "postm": 6e-15, "postl": 6e-15}
+LOADS = {"prem": 5e-15, "prel": 5e-15, "mainm": 19e-15, "mainl": 19e-15, "postm": 5e-15, "postl": 5e-15}
 
 
 
@@ -207,14 +212,15 @@ def deck_text(hdr: Path, net: Path, t_stop: float, wr: str, vectors: list[str],
             pts.append((t_stop, v))
         pwl = " ".join(f"{t:.4e} {{{val}*vdd}}" for t, val in pts)
         L.append(f"Vd{n} ds{n} 0 PWL({pwl})")
-        L.append(f"Ndp{n} d2g{n} ds{n} vdd_bench vdd_bench pmos_lvt l=20n nfin=3")
-        L.append(f"Ndn{n} d2g{n} ds{n} 0 0 nmos_lvt l=20n nfin=3")
+        L.append(f"Ndp{n} d2g{n} ds{n} vdd_bench vdd_bench pmos_lvt l=20n nfin=3 {junction_params(3)}")
+        L.append(f"Ndn{n} d2g{n} ds{n} 0 0 nmos_lvt l=20n nfin=3 {junction_params(3)}")
     ports = " ".join(f"d2g{n}" for n in range(47, -1, -1))
     # the serialiser's three supply groups on one source
     L.append(f"xser {ports} ck0 ck90 ck180 ck270 rstb prem prel mainm mainl postm postl ck2g ck1g "
              "vdd_tx vdd_tx vdd_tx 0 serializer")
     for o, c in LOADS.items():
-        L.append(f"Cl_{o} {o} 0 {{{c:.3e}*cap_scale}}   ; stand-in for the predrv inputs of both sides")
+        L.append(f"Cw_{o} {o} 0 {{{WIRES[o]:.3e}*cap_scale*wire_scale}}   ; the driver's stream wire")
+        L.append(f"Cl_{o} {o} 0 {c:.3e}   ; stand-in for the predrv and trim inputs of both sides")
     L.append("Cl_ck2g ck2g 0 {3f*cap_scale}   ; stand-in for the logic's clock input")
     L.append("Cl_ck1g ck1g 0 {3f*cap_scale}   ; stand-in for the logic's clock input")
     L += [".control", f"tran 1p {t_stop:.4e} 0 1p uic",
@@ -234,8 +240,8 @@ def edges_deck(hdr: Path, net: Path, t_stop: float, wr: str) -> str:
     for line in ("pda", "pdb"):
         L.append(f"Vs_{line} s_{line} 0 PWL(0 {{vdd}} {t_fall - EDGE / 2:.4e} {{vdd}} {t_fall + EDGE / 2:.4e} 0 "
                  f"{t_rise - EDGE / 2:.4e} 0 {t_rise + EDGE / 2:.4e} {{vdd}})")
-        L.append(f"Np_{line} {line} s_{line} vdd_bench vdd_bench pmos_lvt l=20n nfin=3")
-        L.append(f"Nn_{line} {line} s_{line} 0 0 nmos_lvt l=20n nfin=3")
+        L.append(f"Np_{line} {line} s_{line} vdd_bench vdd_bench pmos_lvt l=20n nfin=3 {junction_params(3)}")
+        L.append(f"Nn_{line} {line} s_{line} 0 0 nmos_lvt l=20n nfin=3 {junction_params(3)}")
         L.append(f"Cw_{line} {line} 0 {{6f*cap_scale}}")
     L.append("xprobe pda pdb ck2g ck2g_b sel23 ckb0 pq vdd_tx 0 ser21")
     L.append("Cl_pq pq 0 {2f*cap_scale}")
@@ -246,9 +252,9 @@ def edges_deck(hdr: Path, net: Path, t_stop: float, wr: str) -> str:
     L.append(f"Vrst rstb_src 0 PWL(0 0 {T_RELEASE - EDGE / 2:.4e} 0 {T_RELEASE + EDGE / 2:.4e} {{vdd}})")
     L.append("Rrst rstb_src rstb 200")
     L.append("xdiv ckb0 ckb180 rstb ck2g ck2g_b sel23 ck1g vdd_tx 0 clkdiv")
-    L.append("Cl_ck2g ck2g 0 {(16f+3f+12f)*cap_scale}   ; wire + logic + ~240 gate fins")
-    L.append("Cl_ck2g_b ck2g_b 0 {(16f+8f)*cap_scale}   ; wire + ~170 gate fins")
-    L.append("Cl_sel23 sel23 0 {(8f+5f)*cap_scale}")
+    L.append("Cl_ck2g ck2g 0 {(16f+3f+18f)*cap_scale}   ; wire + logic + ~360 gate fins")
+    L.append("Cl_ck2g_b ck2g_b 0 {(16f+10f)*cap_scale}   ; wire + ~220 gate fins")
+    L.append("Cl_sel23 sel23 0 {(8f+7f)*cap_scale}   ; wire + ~140 gate fins")
     L.append("Cl_ck1g ck1g 0 {3f*cap_scale}")
     L += [".control", f"tran 1p {t_stop:.4e} 0 1p uic", f"wrdata {wr} v(ck2g) v(pda) v(pdb)",
           "quit", ".endc", ".end"]

@@ -44,7 +44,7 @@ Nop1 o1 m vdd vdd pmos_lvt l=20n nfin=5 asej=4590a adej=4590a psej=475n pdej=475
 Non1 o1 m vss vss nmos_lvt l=20n nfin=5 asej=4590a adej=4590a psej=475n pdej=475n
 Nop2 o2 o1 vdd vdd pmos_lvt l=20n nfin={max(1,nint(16*drive))} asej={918e-18*(max(1,nint(16*drive)))} adej={918e-18*(max(1,nint(16*drive)))} psej={95e-9*(max(1,nint(16*drive)))} pdej={95e-9*(max(1,nint(16*drive)))}
 Non2 o2 o1 vss vss nmos_lvt l=20n nfin={max(1,nint(15*drive))} asej={918e-18*(max(1,nint(15*drive)))} adej={918e-18*(max(1,nint(15*drive)))} psej={95e-9*(max(1,nint(15*drive)))} pdej={95e-9*(max(1,nint(15*drive)))}
-Nop3 y o2 vdd vdd pmos_lvt l=20n nfin={max(1,nint(60*drive))} asej={918e-18*(max(1,nint(60*drive)))} adej={918e-18*(max(1,nint(60*drive)))} psej={95e-9*(max(1,nint(60*drive)))} pdej={95e-9*(max(1,nint(60*drive)))}   ; 45 fF in 12 ps at tt, 20 ps at ss_hot
+Nop3 y o2 vdd vdd pmos_lvt l=20n nfin={max(1,nint(60*drive))} asej={918e-18*(max(1,nint(60*drive)))} adej={918e-18*(max(1,nint(60*drive)))} psej={95e-9*(max(1,nint(60*drive)))} pdej={95e-9*(max(1,nint(60*drive)))}   ; a main stream's 8 fF of wire and 19 fF of predrv inputs in 14 ps at ss_hot
 Non3 y o2 vss vss nmos_lvt l=20n nfin={max(1,nint(44*drive))} asej={918e-18*(max(1,nint(44*drive)))} adej={918e-18*(max(1,nint(44*drive)))} psej={95e-9*(max(1,nint(44*drive)))} pdej={95e-9*(max(1,nint(44*drive)))}
 * local nets
 C_m m vss {0.15f*cap_scale}

@@ -198,3 +198,29 @@ def sample_bits(t, v, times, level: float) -> np.ndarray:
     if times.min() < t[0] or times.max() > t[-1]:
         raise TimingError("a sampling time lies outside the waveform")
     return (np.interp(times, t, v) > level).astype(int)
+
+
+def switched_capacitance(t, i, swing: float, rises, falls, span: float) -> float:
+    """Largest charge a load takes on one edge of its input, over the swing (farads).
+
+    i is the current into the load. Each edge's charge is integrated over `span` from its start, so
+    the span must cover the load's settling. The load must take charge on every rise and give it
+    back on every fall: a charge of the wrong sign means swapped edges or a reversed current.
+    """
+    t, i = _wave(t, i)
+    if not (np.isfinite(swing) and swing > 0) or not (np.isfinite(span) and span > 0):
+        raise TimingError("swing and span must be positive")
+    starts = [(float(x), 1.0) for x in np.atleast_1d(np.asarray(rises, dtype=float))]
+    starts += [(float(x), -1.0) for x in np.atleast_1d(np.asarray(falls, dtype=float))]
+    if not starts:
+        raise TimingError("no edge to integrate")
+    q_all = np.concatenate(([0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))))
+    largest = 0.0
+    for start, sign in starts:
+        if not np.isfinite(start) or start < t[0] or start + span > t[-1]:
+            raise TimingError("an edge's span lies outside the waveform")
+        q = float(np.interp(start + span, t, q_all) - np.interp(start, t, q_all)) * sign
+        if q <= 0:
+            raise TimingError(f"the load gave charge on the edge at {start * 1e12:.1f} ps where it should take it")
+        largest = max(largest, q / swing)
+    return largest

@@ -6,7 +6,7 @@ if {$out eq ""} { puts stderr "usage: serializer.tcl OUT"; exit 2 }
 set f [open $out w]
 
 set taps {pre main post}
-# mux4 drive, ~45 fF on a main stream and ~20 fF on pre or post
+# mux4 drive: a main stream carries 8 fF of wire and 19 fF of predrv inputs, pre or post 6 and 5 fF
 array set drive {pre 0.5 main 1 post 0.5}
 set phases {0 90 180 270}
 
@@ -18,6 +18,7 @@ set title [string trim {
 * serializer: wiring of the serialiser, clkbuf x4, clkdiv, ser21 x24 and mux4 x6
 * written by scripts/serializer.tcl (make serializer-netlist), do not edit
 * supplies: vdd_clock clkbuf, vdd_ser clkdiv and ser21, vdd_mux mux4 (one vdd_tx on chip)
+* the six stream wires to the pre-drivers belong to the driver (circuits/top/driver.tcl)
 }]
 set f_ports [join $ports " "]
 
@@ -50,10 +51,8 @@ for {set t 0} {$t < 3} {incr t} {
  ; group $i: slots $i and [expr {$i+4}], select on $sel, retime on $ckret"
             puts $f "Cw_q${t}_${bit}_$i q${t}_${bit}_$i vss {2f*cap_scale}"
         }
-        set wire [expr {$tap eq "main" ? "8f" : "6f"}]
         puts $f "xm${t}_$bit q${t}_${bit}_0 q${t}_${bit}_1 q${t}_${bit}_2 q${t}_${bit}_3 ckb0 ckb90 ckb180 ckb270\
  $tap$bn vdd_mux vss mux4 drive=$drive($tap)"
-        puts $f "Cw_$tap$bn $tap$bn vss {$wire*cap_scale*wire_scale}"
     }
 }
 puts $f ".ends serializer"

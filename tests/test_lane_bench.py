@@ -228,6 +228,24 @@ def clock_deck(tmp_path):
     return deck.read_text()
 
 
+def test_lane_tcl_clock_mode_loads_each_stream_once(tmp_path):
+    d = clock_deck(tmp_path)
+    wires = {"prem": 6, "prel": 6, "mainm": 8, "mainl": 8, "postm": 6, "postl": 6}
+    gates = {"prem": 5, "prel": 5, "mainm": 19, "mainl": 19, "postm": 5, "postl": 5}
+    for s, c in wires.items():
+        caps = re.findall(rf"^C\S* {s} 0 (\S+)$", d, re.M)
+        # the driver's wire, as circuits/top/driver.tcl writes it, and the predrv inputs' stand-in
+        assert sorted(caps) == sorted([f"{{{c}f*cap_scale*wire_scale}}", f"{gates[s]}f"]), (s, caps)
+    # the lane mode leaves the stream wires to the driver's netlist
+    f = {n: tmp_path / f"{n}.sp" for n in ("header", "cells", "ser", "drv", "chan", "stim")}
+    for n, path in f.items():
+        path.write_text(f"* {n}\n")
+    r = tcl("-out", tmp_path / "lane.sp", "-header", f["header"], "-cells", f["cells"], "-serializer", f["ser"],
+            "-driver", f["drv"], "-channel", f["chan"], "-stim", f["stim"], "-stop", "16n")
+    assert r.returncode == 0, r.stderr
+    assert not re.search(r"^C\S* (pre|main|post)[ml] ", (tmp_path / "lane.sp").read_text(), re.M)
+
+
 def clock_sources(tmp_path):
     return {m.group(1): m.group(2) for m in re.finditer(r"^B(ck\d+) \S+ 0 V = (.*)$", clock_deck(tmp_path), re.M)}
 

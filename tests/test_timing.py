@@ -166,8 +166,60 @@ def test_assign_edges_known_and_bad_lines():
         timing.assign_edges(np.array([[140]]) * PS, expected, 25 * PS)
 
 
+def rc_current(t, c, r, swing, rise, fall, edge=15 * PS):
+    """Current into c behind r from a trapezoid source (rise and fall start times), by exact steps."""
+    src = swing * (np.clip((t - rise) / edge, 0, 1) - np.clip((t - fall) / edge, 0, 1))
+    v = np.zeros_like(t)
+    for k in range(1, t.size):
+        dt = t[k] - t[k - 1]
+        v[k] = v[k - 1] + (src[k - 1] - v[k - 1]) * (1 - np.exp(-dt / (r * c)))
+    return np.gradient(v, t) * c
+
+
+def test_switched_capacitance_known_load():
+    t = np.arange(0, 1000) * PS
+    i = rc_current(t, 20e-15, 100, 0.7, 100 * PS, 500 * PS)
+    c = timing.switched_capacitance(t, i, 0.7, [100 * PS], [500 * PS], 100 * PS)
+    assert c == pytest.approx(20e-15, rel=0.01)             # half or double would be 10 or 40 fF
+    assert timing.switched_capacitance(t, i, 0.35, [100 * PS], [], 100 * PS) == pytest.approx(40e-15, rel=0.01)
+
+
+def test_switched_capacitance_takes_the_larger_edge_in_both_orders():
+    t = np.arange(0, 1000) * PS
+    small = rc_current(t, 10e-15, 100, 0.7, 100 * PS, 500 * PS)
+    big = rc_current(t, 30e-15, 100, 0.7, 100 * PS, 500 * PS)
+    # charge of 30 fF on the rise and of 10 fF on the fall, then the other way round
+    a = np.where(t < 400 * PS, big, small)
+    b = np.where(t < 400 * PS, small, big)
+    for i in (a, b):
+        c = timing.switched_capacitance(t, i, 0.7, [100 * PS], [500 * PS], 150 * PS)
+        assert c == pytest.approx(30e-15, rel=0.01)
+
+
+def test_switched_capacitance_fails_on_swapped_or_missing_input():
+    t = np.arange(0, 1000) * PS
+    i = rc_current(t, 20e-15, 100, 0.7, 100 * PS, 500 * PS)
+    with pytest.raises(timing.TimingError):                 # rise and fall swapped
+        timing.switched_capacitance(t, i, 0.7, [500 * PS], [100 * PS], 100 * PS)
+    with pytest.raises(timing.TimingError):                 # the source's own current sign
+        timing.switched_capacitance(t, -i, 0.7, [100 * PS], [500 * PS], 100 * PS)
+    with pytest.raises(timing.TimingError):                 # no edge
+        timing.switched_capacitance(t, i, 0.7, [], [], 100 * PS)
+    with pytest.raises(timing.TimingError):                 # span past the end of the run
+        timing.switched_capacitance(t, i, 0.7, [950 * PS], [], 100 * PS)
+    with pytest.raises(timing.TimingError):
+        timing.switched_capacitance(t, i, 0.0, [100 * PS], [], 100 * PS)
+    bad = i.copy(); bad[3] = np.nan
+    with pytest.raises(timing.TimingError):
+        timing.switched_capacitance(t, bad, 0.7, [100 * PS], [], 100 * PS)
+    with pytest.raises(timing.TimingError):
+        timing.switched_capacitance(t[:-1], i, 0.7, [100 * PS], [], 100 * PS)
+
+
 # --- the timing bench's own inputs: the wiring it reads and the words it sends -------------------
 import importlib.util  # noqa: E402
+import re  # noqa: E402
+import sys  # noqa: E402
 from pathlib import Path  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location(
@@ -288,3 +340,31 @@ def test_bench_deck_puts_each_source_edge_where_the_plan_says(tmp_path):
     mids = [(pts[1 + 2 * k] + pts[2 + 2 * k]) / 2 for k in range(bench.NWORDS)]
     assert mids[0] == pytest.approx((1000 + 150 - 20) * PS, abs=0.1 * PS)
     assert mids[3] == pytest.approx((2500 - 70 - 15) * PS, abs=0.1 * PS)
+
+
+def test_stream_loads_stated_once():
+    """The predrv stand-ins and the stream wires agree between the benches and Floorplan and wire loads,
+    and the serialiser wiring leaves the stream wires to the driver's netlister."""
+    root = Path(__file__).resolve().parent.parent
+    spec = importlib.util.spec_from_file_location("mux4_bench", root / "benches" / "blocks" / "mux4.py")
+    saved = list(sys.path)
+    sys.path.insert(0, str(root / "benches" / "blocks"))
+    try:
+        mux4 = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(mux4)
+    finally:
+        sys.path[:] = saved
+    wires_md = (root / "circuits" / "wires.md").read_text()
+    m = re.search(r"stand-in of (\d+) fF\s+\(main\) or (\d+) fF \(pre, post\)", wires_md)
+    main_ff, pp_ff = float(m.group(1)), float(m.group(2))
+    assert mux4.PREDRV_FF == {"main": main_ff, "prepost": pp_ff}
+    for stream in ("mainm", "mainl"):
+        assert bench.LOADS[stream] == pytest.approx(main_ff * 1e-15)
+        assert bench.WIRES[stream] == pytest.approx(mux4.WIRE_FF["main"] * 1e-15)
+    for stream in ("prem", "prel", "postm", "postl"):
+        assert bench.LOADS[stream] == pytest.approx(pp_ff * 1e-15)
+        assert bench.WIRES[stream] == pytest.approx(mux4.WIRE_FF["prepost"] * 1e-15)
+    # the driver's netlister writes the stream wires; the serialiser wiring does not
+    driver = (root / "circuits" / "top" / "driver.tcl").read_text()
+    assert "foreach {n c} {mainm 8 mainl 8 postm 6 postl 6 prem 6 prel 6}" in driver
+    assert not re.search(r"^C\S* (pre|main|post)[ml] ", bench.TOP.read_text(), re.M)

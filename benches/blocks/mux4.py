@@ -1,22 +1,94 @@
 #!/usr/bin/env python3
 """Block bench of mux4 at a corner (default tt).
 
-Two mux4 on vdd_tx: drive 1 into 37 fF (predrv inputs, stand-in) + 8 fF wire (a main stream) and
-drive 0.5 into 14 fF + 6 fF (pre/post). Phases: raw PULSE (15 ps edges, 50 ohm) through clkbuf.
-Data: PRBS7 from PWL sources through one transistor inverter each (the ser21 output stand-in),
-changing 125 ps before each input's window, as the ser21 retime does.
+Two mux4 on vdd_tx: drive 1 into a main stream's load and drive 0.5 into a pre or post stream's, each
+the driver's stream wire (8 or 6 fF, times wire_scale) and a stated stand-in for the predrv and trim
+inputs of both sides (19 or 5 fF, Floorplan and wire loads). Phases: raw PULSE (15 ps edges,
+50 ohm) through clkbuf. Data: PRBS7 from PWL sources through one transistor inverter each (the ser21
+output stand-in), changing 125 ps before each input's window, as the ser21 retime does.
 Prints the output edges (20-80 %), the clock-to-y delay and its data-dependent spread over all
 edges of both outputs (rise and fall, every branch, every preceding bit), the slot order and power.
+
+With --stream-loads it measures the stand-ins' figures instead: the driver as circuits/top/driver.tcl
+writes it, each stream stepped through 100 ohm, and the charge it takes on an edge over the swing,
+less the driver's own wire.
 """
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from serializer_common import PRELUDE, PERIOD, T_CK0, UI, EDGE, main, phase_sources, power_uw, run, setup, edge_time, timing
-from pam4tx.prbs import prbs7_bits  # noqa: E402 (serializer_common puts the project on sys.path)
+from serializer_common import (PRELUDE, PERIOD, ROOT, T_CK0, UI, EDGE, main, phase_sources, power_uw, run, setup,
+                               edge_time, spice, timing)
+from pam4tx.junction import junction_params  # noqa: E402 (serializer_common puts the project on sys.path)
+from pam4tx.prbs import prbs7_bits  # noqa: E402
 
 NSYM = 48
+DRIVER_TCL = ROOT / "circuits" / "top" / "driver.tcl"
+STREAMS = ("prem", "prel", "mainm", "mainl", "postm", "postl")
+# the driver's own stream wires (circuits/top/driver.tcl), fF before cap_scale and wire_scale
+WIRE_FF = {"main": 8.0, "prepost": 6.0}
+# predrv and trim inputs of both sides on one stream, fF (Floorplan and wire loads): gate capacitance,
+# which follows the device models and not cap_scale, so the largest of the five corners
+PREDRV_FF = {"main": 19.0, "prepost": 5.0}
+# driver settings whose selects load each stream most: every unit and trim segment on main MSB, every
+# trim segment on main LSB, every pre and post unit on its tap
+LOAD_CASES = {"msb": ("0", "0", "0,0"), "lsb": ("0", "0", "-16,16"), "taps": ("18", "10", "0,0")}
+LOAD_SPAN = 100e-12
+# clock-to-y is looked for in [25, 87.5) ps: 4 gates take at least 25 ps, and 78 ps at ss_hot
+MUX_DELAY_MIN = 25e-12
+
+
+def stream_load_deck(work: Path, hdr: Path, net: Path) -> tuple[str, dict]:
+    """The driver netlist of each case, its six streams stepped one after another through 100 ohm."""
+    L = [f".include {hdr}", f".include {net}", "* stream loads of the driver (benches/blocks/mux4.py)",
+         "Vtx vdd_tx 0 {vdd}", "Vmid mid 0 {vdd/2}"]
+    times = {}
+    for case, (kpost, kpre, trim) in LOAD_CASES.items():
+        out = work / f"driver_{case}.sp"
+        p = subprocess.run(["tclsh", str(DRIVER_TCL), "-out", str(out), "-kpost", kpost, "-kpre", kpre,
+                            "-trim", trim], capture_output=True, text=True)
+        if p.returncode != 0:
+            raise spice.SimError(f"driver.tcl failed: {p.stderr.strip()}")
+        text = out.read_text().replace(".subckt driver ", f".subckt driver_{case} ")
+        out.write_text(text.replace(".ends driver", f".ends driver_{case}"))
+        L.append(f".include {out}")
+        nets = " ".join(f"{s}_{case}" for s in STREAMS)
+        L.append(f"Xd_{case} {nets} padp_{case} padn_{case} vdd_tx vdd_tx 0 driver_{case}")
+        for side in ("p", "n"):
+            L.append(f"Rt{side}_{case} pad{side}_{case} mid 50")
+        for k, s in enumerate(STREAMS):
+            rise = 200e-12 + 100e-12 * k
+            fall = rise + 700e-12
+            times[(case, s)] = (rise, fall)
+            L.append(f"Vs_{s}_{case} src_{s}_{case} 0 PWL(0 0 {rise:.4e} 0 {rise + EDGE:.4e} {{vdd}} "
+                     f"{fall:.4e} {{vdd}} {fall + EDGE:.4e} 0)")
+            L.append(f"Rs_{s}_{case} src_{s}_{case} {s}_{case} 100")
+    return "\n".join(L), times
+
+
+def stream_loads(corner: str) -> dict[str, float]:
+    """Largest charge each stream takes from its source on an edge, over the swing, less the driver's
+    own wire: the predrv and trim inputs of both sides (fF), the larger of MSB and LSB, pre and post."""
+    work = (ROOT / "build" / "blocks" / "mux4" / corner / "loads").resolve()
+    hdr, net = spice.header_and_cells(work, corner, cells=["predrv", "sst_unit", "sst_trim", "pad"])
+    par = spice.corner_params(corner)
+    text, times = stream_load_deck(work, Path(hdr).resolve(), Path(net).resolve())
+    vec = [f"i(vs_{s}_{case})" for case, s in times]
+    t_stop = max(f for _, f in times.values()) + LOAD_SPAN + 50e-12
+    deck = work / "loads.sp"
+    deck.write_text(text + "\n" + "\n".join([".control", f"tran 1p {t_stop:.4e} 0 1p",
+                                                f"wrdata loads.dat {' '.join(vec)}", "quit", ".endc", ".end"]) + "\n")
+    spice.run(deck, work)
+    t, ys = spice.read_wrdata(work / "loads.dat", ncols=len(vec))
+    out = {"main": 0.0, "prepost": 0.0}
+    for ((case, s), (rise, fall)), i in zip(times.items(), ys):
+        kind = "main" if s.startswith("main") else "prepost"
+        c = timing.switched_capacitance(t, -i, par["vdd"], [rise], [fall], LOAD_SPAN)
+        wire = WIRE_FF[kind] * 1e-15 * par["cap_scale"] * par["wire_scale"]
+        out[kind] = max(out[kind], (c - wire) * 1e15)
+    return out
 
 
 
@@ -40,13 +112,15 @@ def bench(corner: str) -> int:
             v = nv
         pts.append((t_first + NSYM * UI + 1e-9, v))
         L.append(f"Vd{i} ds{i} 0 PWL(" + " ".join(f"{a:.4e} {{{b}*vdd}}" for a, b in pts) + ")")
-        L.append(f"Ndp{i} d{i} ds{i} vdd_bench vdd_bench pmos_lvt l=20n nfin=3")
-        L.append(f"Ndn{i} d{i} ds{i} 0 0 nmos_lvt l=20n nfin=2")
+        L.append(f"Ndp{i} d{i} ds{i} vdd_bench vdd_bench pmos_lvt l=20n nfin=3 {junction_params(3)}")
+        L.append(f"Ndn{i} d{i} ds{i} 0 0 nmos_lvt l=20n nfin=2 {junction_params(2)}")
         L.append(f"Cd{i} d{i} 0 {{2f*cap_scale}}")
     L += ["xmain d0 d1 d2 d3 ckb0 ckb90 ckb180 ckb270 ymain vdd_tx 0 mux4 drive=1",
-          "Cmain ymain 0 {(37f+8f)*cap_scale}   ; predrv inputs (stand-in) + wire",
+          f"Cwmain ymain 0 {{{WIRE_FF['main']:g}f*cap_scale*wire_scale}}   ; the driver's stream wire",
+          f"Cmain ymain 0 {PREDRV_FF['main']:g}f   ; predrv and trim inputs (stand-in, gate capacitance)",
           "xpp d0 d1 d2 d3 ckb0 ckb90 ckb180 ckb270 ypp vdd_tx 0 mux4 drive=0.5",
-          "Cpp ypp 0 {(14f+6f)*cap_scale}   ; predrv inputs (stand-in) + wire"]
+          f"Cwpp ypp 0 {{{WIRE_FF['prepost']:g}f*cap_scale*wire_scale}}",
+          f"Cpp ypp 0 {PREDRV_FF['prepost']:g}f"]
     t_stop = t_first + NSYM * UI + 150e-12
     vec = ["v(ymain)", "v(ypp)", "v(ckb0)", "v(ckb90)", "v(ckb180)", "v(ckb270)", "i(vtx)"]
     t, ys = run(work, "mux4", L, t_stop, vec)
@@ -59,7 +133,7 @@ def bench(corner: str) -> int:
     for name, y in (("main", ymain), ("prepost", ypp)):
         ye = timing.crossings(t, y, vdd / 2)
         ye = ye[ye > t0]
-        d = timing.delays_after(ye, allr, least=15e-12)
+        d = timing.delays_after(ye, allr, least=MUX_DELAY_MIN)
         tmux = float(np.median(d))
         got = timing.sample_bits(t, y, t0 + np.arange(NSYM) * UI + tmux + UI / 2, vdd / 2)
         order = int(np.array_equal(got, bits))
@@ -68,7 +142,7 @@ def bench(corner: str) -> int:
         tf = edge_time(t[t > t0], y[t > t0], vdd, "fall")
         yr = timing.crossings(t, y, vdd / 2, "rise"); yr = yr[yr > t0]
         yf = timing.crossings(t, y, vdd / 2, "fall"); yf = yf[yf > t0]
-        dr = timing.delays_after(yr, allr, least=15e-12); df = timing.delays_after(yf, allr, least=15e-12)
+        dr = timing.delays_after(yr, allr, least=MUX_DELAY_MIN); df = timing.delays_after(yf, allr, least=MUX_DELAY_MIN)
         print(f"mux4_{name}_slot_order_ok = {order}")
         print(f"mux4_{name}_rise_20_80_ps = {np.max(tr) * 1e12:.1f}")
         print(f"mux4_{name}_fall_20_80_ps = {np.max(tf) * 1e12:.1f}")
@@ -81,5 +155,15 @@ def bench(corner: str) -> int:
     return 0 if ok else 1
 
 
+def print_stream_loads(corner: str) -> int:
+    loads = stream_loads(corner)
+    print(f"# {Path(__file__).stem} --stream-loads, corner {corner}, schematic")
+    for kind in ("main", "prepost"):
+        print(f"mux4_stream_load_{kind}_ff = {loads[kind]:.2f}   (predrv and trim inputs, both sides; "
+              f"stand-in {PREDRV_FF[kind]:g})")
+    return 0 if all(loads[k] <= PREDRV_FF[k] for k in loads) else 1
+
+
 if __name__ == "__main__":
-    sys.exit(main(bench))
+    sys.exit(main(bench, {"--stream-loads": ("measure the predrv inputs on each stream instead",
+                                             print_stream_loads)}))

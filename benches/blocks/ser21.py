@@ -15,7 +15,8 @@ from pathlib import Path
 import numpy as np
 
 from serializer_common import PRELUDE, PERIOD, T_CK0, EDGE, main, phase_sources, power_uw, run, setup, timing
-from pam4tx.prbs import prbs7_bits  # noqa: E402 (serializer_common puts the project on sys.path)
+from pam4tx.junction import junction_params  # noqa: E402 (serializer_common puts the project on sys.path)
+from pam4tx.prbs import prbs7_bits  # noqa: E402
 
 NW = 4
 T_REL = T_CK0 + 1.5 * PERIOD + 40e-12
@@ -33,8 +34,9 @@ def bench(corner: str) -> int:
     L += phase_sources()
     L += [f"Vrst rstb_src 0 PWL(0 0 {T_REL:.4e} 0 {T_REL + EDGE:.4e} {{vdd}})", "Rrst rstb_src rstb 200",
           "xdiv ckb0 ckb180 rstb ck2g ck2g_b sel23 ck1g vdd_bench 0 clkdiv",
-          "Cl_ck2g ck2g 0 {(16f+3f+16f)*cap_scale}   ; wire, logic, gates of 22 other ser21 (stand-in)",
-          "Cl_ck2g_b ck2g_b 0 {(16f+11f)*cap_scale}", "Cl_sel23 sel23 0 {(8f+5f)*cap_scale}",
+          "Cl_ck2g ck2g 0 {(16f+3f+24f)*cap_scale}   ; wire, logic, ~330 gate fins of 22 other ser21 (stand-in)",
+          "Cl_ck2g_b ck2g_b 0 {(16f+14.5f)*cap_scale}   ; ~200 gate fins",
+          "Cl_sel23 sel23 0 {(8f+9.6f)*cap_scale}   ; ~130 gate fins",
           "Cl_ck1g ck1g 0 {3f*cap_scale}"]
     for k in range(4):
         L.append(f"Cw{k} ckb{(0, 90, 180, 270)[k]} 0 {{20f*cap_scale}}")
@@ -49,8 +51,8 @@ def bench(corner: str) -> int:
             v = nv
         pts.append((10e-9, v))
         L.append(f"V{n} s{n} 0 PWL(" + " ".join(f"{a:.4e} {{{b}*vdd}}" for a, b in pts) + ")")
-        L.append(f"Np{n} {n} s{n} vdd_bench vdd_bench pmos_lvt l=20n nfin=3")
-        L.append(f"Nn{n} {n} s{n} 0 0 nmos_lvt l=20n nfin=3")
+        L.append(f"Np{n} {n} s{n} vdd_bench vdd_bench pmos_lvt l=20n nfin=3 {junction_params(3)}")
+        L.append(f"Nn{n} {n} s{n} 0 0 nmos_lvt l=20n nfin=3 {junction_params(3)}")
         L.append(f"Cw{n} {n} 0 {{6f*cap_scale}}")
     L += ["xg0 da0 db0 ck2g ck2g_b ck2g ckb180 q0 vdd_tx 0 ser21",
           "xg2 da2 db2 ck2g ck2g_b sel23 ckb0 q2 vdd_tx 0 ser21",

@@ -75,13 +75,21 @@ def power_uw(t, i, vdd, t0, t1):
     return -float(np.trapezoid(i[sel], t[sel]) / (t[sel][-1] - t[sel][0])) * vdd * 1e6
 
 
-def main(fn):
+def main(fn, modes: dict | None = None):
+    """Run fn(corner), or the function of a mode flag given on the command line (modes: flag ->
+    (help, function))."""
     import argparse
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default="tt")
+    for flag, (text, _) in (modes or {}).items():
+        ap.add_argument(flag, action="store_true", help=text)
     a = ap.parse_args()
+    chosen = [f for f in (modes or {}) if getattr(a, f.lstrip("-").replace("-", "_"))]
+    if len(chosen) > 1:
+        ap.error("one mode at a time")
+    run_fn = modes[chosen[0]][1] if chosen else fn
     try:
-        return fn(a.corner)
+        return run_fn(a.corner)
     except (spice.SimError, timing.TimingError) as err:
         print(f"bench failed: {err}", file=sys.stderr)
         return 1

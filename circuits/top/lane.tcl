@@ -20,7 +20,8 @@
 #   - .tran 1p <stop> 0 2p, and wrdata of the far end, the pads, each supply (supply_<group>.txt) and ck2g.
 # Mode "clock" (the bench's first short run) leaves out the driver and channel: clocks, rstb, the
 # serialiser with its d2g drivers held at the stimulus file's values, and ck2g written out; each
-# serialiser output then carries the 6 fF of its wire to the pre-drivers.
+# serialiser output then carries the driver's stream wire (8 fF main, 6 fF pre and post) and a
+# stand-in for the predrv and trim inputs (19 fF main, 5 fF pre and post).
 # Mode "flight" (the bench's second short run): a 20 ps step from a 50 ohm source into one side of the
 # channel, with the far end's 50 ohm and 150 fF; writes the source and far-end voltages.
 #
@@ -73,6 +74,11 @@ foreach f $files {
 set d {}
 proc out {args} { global d; lappend d [join $args " "] }
 
+# source and drain junctions of a bench device, own diffusions: 918 nm^2 and 95 nm a fin (conventions)
+proc junctions {nfin} {
+    return "asej=[expr {918 * $nfin}]a adej=[expr {918 * $nfin}]a psej=[expr {95 * $nfin}]n pdej=[expr {95 * $nfin}]n"
+}
+
 out "* pam4tx lane deck ($opt(-mode)), written by circuits/top/lane.tcl"
 out ".include [file normalize $opt(-header)]"
 out ".include [file normalize $opt(-cells)]"
@@ -124,8 +130,8 @@ out "* d2g line at 0 V until vdd_bench rises, and a resistor alone changed the s
 out "* the start of the pads' history and so the far-end figures by up to 2 mV (Design failures, lane bench)."
 for {set i 0} {$i < 48} {incr i} {
     out "Rd2g$i d2g_src$i d2g_in$i 1k"
-    out "Nd2g_p$i d2g$i d2g_in$i vdd_bench vdd_bench pmos_lvt l=20n nfin=4 ; 6 fF wire in ~15 ps"
-    out "Nd2g_n$i d2g$i d2g_in$i 0 0 nmos_lvt l=20n nfin=3"
+    out "Nd2g_p$i d2g$i d2g_in$i vdd_bench vdd_bench pmos_lvt l=20n nfin=4 [junctions 4] ; 6 fF wire in ~15 ps"
+    out "Nd2g_n$i d2g$i d2g_in$i 0 0 nmos_lvt l=20n nfin=3 [junctions 3]"
 }
 out ""
 set dl {}
@@ -134,8 +140,8 @@ out "Xser [join $dl { }] ck0 ck90 ck180 ck270 rstb prem prel mainm mainl postm p
 out ""
 out "* the logic's clock pins on ck2g and ck1g: one inverter each (vdd_bench)"
 foreach c {ck2g ck1g} {
-    out "Nlg_p$c ${c}_lg $c vdd_bench vdd_bench pmos_lvt l=20n nfin=2"
-    out "Nlg_n$c ${c}_lg $c 0 0 nmos_lvt l=20n nfin=2"
+    out "Nlg_p$c ${c}_lg $c vdd_bench vdd_bench pmos_lvt l=20n nfin=2 [junctions 2]"
+    out "Nlg_n$c ${c}_lg $c 0 0 nmos_lvt l=20n nfin=2 [junctions 2]"
     out "Clg_$c ${c}_lg 0 {0.15f*cap_scale}"
 }
 out ""
@@ -150,8 +156,12 @@ if {$opt(-mode) eq "lane"} {
     out "Cfarp farp 0 150f"
     out "Cfarn farn 0 150f"
 } else {
-    out "* clock mode: serialiser outputs carry their wire to the pre-drivers only"
-    foreach s {prem prel mainm mainl postm postl} { out "Cw_$s $s 0 {6f*cap_scale}" }
+    out "* clock mode: each serialiser output carries the driver's stream wire and a stand-in for the predrv"
+    out "* and trim inputs of both sides (gate capacitance, Floorplan and wire loads)"
+    foreach {s wire gates} {prem 6 5 prel 6 5 mainm 8 19 mainl 8 19 postm 6 5 postl 6 5} {
+        out "Cw_$s $s 0 {${wire}f*cap_scale*wire_scale}"
+        out "Cl_$s $s 0 ${gates}f"
+    }
 }
 out ""
 out "* operating point: straight to gmin stepping (the plain first Newton solve meets a singular matrix"

@@ -1,6 +1,7 @@
 * serializer: wiring of the serialiser, clkbuf x4, clkdiv, ser21 x24 and mux4 x6
 * written by scripts/serializer.tcl (make serializer-netlist), do not edit
 * supplies: vdd_clock clkbuf, vdd_ser clkdiv and ser21, vdd_mux mux4 (one vdd_tx on chip)
+* the six stream wires to the pre-drivers belong to the driver (circuits/top/driver.tcl)
 .subckt serializer d2g47 d2g46 d2g45 d2g44 d2g43 d2g42 d2g41 d2g40 d2g39 d2g38 d2g37 d2g36 d2g35 d2g34 d2g33 d2g32 d2g31 d2g30 d2g29 d2g28 d2g27 d2g26 d2g25 d2g24 d2g23 d2g22 d2g21 d2g20 d2g19 d2g18 d2g17 d2g16 d2g15 d2g14 d2g13 d2g12 d2g11 d2g10 d2g9 d2g8 d2g7 d2g6 d2g5 d2g4 d2g3 d2g2 d2g1 d2g0 ck0 ck90 ck180 ck270 rstb prem prel mainm mainl postm postl ck2g ck1g vdd_clock vdd_ser vdd_mux vss
 * clock buffers
 xcb0 ck0 ckb0 vdd_clock vss clkbuf
@@ -75,7 +76,6 @@ Cw_q0_1_2 q0_1_2 vss {2f*cap_scale}
 xs0_1_3 d2g7 d2g15 ck2g ck2g_b sel23 ckb90 q0_1_3 vdd_ser vss ser21 ; group 3: slots 3 and 7, select on sel23, retime on ckb90
 Cw_q0_1_3 q0_1_3 vss {2f*cap_scale}
 xm0_1 q0_1_0 q0_1_1 q0_1_2 q0_1_3 ckb0 ckb90 ckb180 ckb270 prem vdd_mux vss mux4 drive=0.5
-Cw_prem prem vss {6f*cap_scale*wire_scale}
 * stream prel
 xs0_0_0 d2g0 d2g8 ck2g ck2g_b ck2g ckb180 q0_0_0 vdd_ser vss ser21 ; group 0: slots 0 and 4, select on ck2g, retime on ckb180
 Cw_q0_0_0 q0_0_0 vss {2f*cap_scale}
@@ -86,7 +86,6 @@ Cw_q0_0_2 q0_0_2 vss {2f*cap_scale}
 xs0_0_3 d2g6 d2g14 ck2g ck2g_b sel23 ckb90 q0_0_3 vdd_ser vss ser21 ; group 3: slots 3 and 7, select on sel23, retime on ckb90
 Cw_q0_0_3 q0_0_3 vss {2f*cap_scale}
 xm0_0 q0_0_0 q0_0_1 q0_0_2 q0_0_3 ckb0 ckb90 ckb180 ckb270 prel vdd_mux vss mux4 drive=0.5
-Cw_prel prel vss {6f*cap_scale*wire_scale}
 * stream mainm
 xs1_1_0 d2g17 d2g25 ck2g ck2g_b ck2g ckb180 q1_1_0 vdd_ser vss ser21 ; group 0: slots 0 and 4, select on ck2g, retime on ckb180
 Cw_q1_1_0 q1_1_0 vss {2f*cap_scale}
@@ -97,7 +96,6 @@ Cw_q1_1_2 q1_1_2 vss {2f*cap_scale}
 xs1_1_3 d2g23 d2g31 ck2g ck2g_b sel23 ckb90 q1_1_3 vdd_ser vss ser21 ; group 3: slots 3 and 7, select on sel23, retime on ckb90
 Cw_q1_1_3 q1_1_3 vss {2f*cap_scale}
 xm1_1 q1_1_0 q1_1_1 q1_1_2 q1_1_3 ckb0 ckb90 ckb180 ckb270 mainm vdd_mux vss mux4 drive=1
-Cw_mainm mainm vss {8f*cap_scale*wire_scale}
 * stream mainl
 xs1_0_0 d2g16 d2g24 ck2g ck2g_b ck2g ckb180 q1_0_0 vdd_ser vss ser21 ; group 0: slots 0 and 4, select on ck2g, retime on ckb180
 Cw_q1_0_0 q1_0_0 vss {2f*cap_scale}
@@ -108,7 +106,6 @@ Cw_q1_0_2 q1_0_2 vss {2f*cap_scale}
 xs1_0_3 d2g22 d2g30 ck2g ck2g_b sel23 ckb90 q1_0_3 vdd_ser vss ser21 ; group 3: slots 3 and 7, select on sel23, retime on ckb90
 Cw_q1_0_3 q1_0_3 vss {2f*cap_scale}
 xm1_0 q1_0_0 q1_0_1 q1_0_2 q1_0_3 ckb0 ckb90 ckb180 ckb270 mainl vdd_mux vss mux4 drive=1
-Cw_mainl mainl vss {8f*cap_scale*wire_scale}
 * stream postm
 xs2_1_0 d2g33 d2g41 ck2g ck2g_b ck2g ckb180 q2_1_0 vdd_ser vss ser21 ; group 0: slots 0 and 4, select on ck2g, retime on ckb180
 Cw_q2_1_0 q2_1_0 vss {2f*cap_scale}
@@ -119,7 +116,6 @@ Cw_q2_1_2 q2_1_2 vss {2f*cap_scale}
 xs2_1_3 d2g39 d2g47 ck2g ck2g_b sel23 ckb90 q2_1_3 vdd_ser vss ser21 ; group 3: slots 3 and 7, select on sel23, retime on ckb90
 Cw_q2_1_3 q2_1_3 vss {2f*cap_scale}
 xm2_1 q2_1_0 q2_1_1 q2_1_2 q2_1_3 ckb0 ckb90 ckb180 ckb270 postm vdd_mux vss mux4 drive=0.5
-Cw_postm postm vss {6f*cap_scale*wire_scale}
 * stream postl
 xs2_0_0 d2g32 d2g40 ck2g ck2g_b ck2g ckb180 q2_0_0 vdd_ser vss ser21 ; group 0: slots 0 and 4, select on ck2g, retime on ckb180
 Cw_q2_0_0 q2_0_0 vss {2f*cap_scale}
@@ -130,5 +126,4 @@ Cw_q2_0_2 q2_0_2 vss {2f*cap_scale}
 xs2_0_3 d2g38 d2g46 ck2g ck2g_b sel23 ckb90 q2_0_3 vdd_ser vss ser21 ; group 3: slots 3 and 7, select on sel23, retime on ckb90
 Cw_q2_0_3 q2_0_3 vss {2f*cap_scale}
 xm2_0 q2_0_0 q2_0_1 q2_0_2 q2_0_3 ckb0 ckb90 ckb180 ckb270 postl vdd_mux vss mux4 drive=0.5
-Cw_postl postl vss {6f*cap_scale*wire_scale}
 .ends serializer
