@@ -48,9 +48,9 @@ Reset forces the precharge node of T1 and T4 high and pulls their Q low. T4 has 
 own because its reset must hold while `ck2g` is stopped. `sel23` edges come one clock-to-q after the
 CK180 rise, 125 ps after CK0.
 
-`ck2g` leaves through two inverters into about 35 fF and `ck2g_b` through three smaller ones into about
-30 fF (24 ser21 and the 16 fF wire). They are sized to arrive within a few ps of each other. The `sel23`
-buffer drives about 13 fF (12 ser21 at 6 fins of gate and 8 fF of wire). The CK0 to `ck2g` delay
+`ck2g` leaves through two inverters into about 45 fF and `ck2g_b` through three smaller ones into about
+35 fF (24 ser21 and the 16 fF wire). They are sized to arrive within a few ps of each other. The `sel23`
+buffer drives about 20 fF (12 ser21 at 12 fins of gate and 8 fF of wire). The CK0 to `ck2g` delay
 (t_div) is on the critical path of the 2:1 stage, because with the switching of the ser21 select node it
 makes the select delay, which must stay within 85 ps. T4 and the `ck1g` buffer are not timing-critical.
 The benches load `ck1g` with a stated stand-in for the logic. The block has 53 devices.
@@ -95,8 +95,8 @@ With `sel` = `ck2g` (groups 0 and 1) one leg always drives x. With `sel` = `sel2
 legs are off for about 100 ps after each `ck2g` edge and x holds its value dynamically. The retime flop of
 group 3 samples within that hold. In the select legs the `sel` devices sit next to x and the `ck2g`
 devices one node in. With `ck2g` next to x, the edge that ends one leg's drive joined x to the other
-stack's discharged inner node and x lost 90 to 110 mV. The select legs are 3-stacks of 2 fins because x
-must switch within 15 to 25 ps of a `sel` edge. Elsewhere the data device sits at the rail.
+stack's discharged inner node and x lost 90 to 110 mV. The select legs are 3-stacks, PMOS of 4 fins and
+NMOS of 2, because x must switch within about 20 ps of a `sel` edge at ss_hot with the junctions. Elsewhere the data device sits at the rail.
 
 The dynamic nodes a1, b1 and b2 hold for at most 250 ps (half a `ck2g` period) and x for about 100 ps.
 On the block bench (benches/blocks/ser21.py, schematic) a held node moved at most 31 mV from its rail at
@@ -115,7 +115,7 @@ plus its clock-to-y delay.
 | `d0` .. `d3` | input | data of windows 0 to 3, from ser21 groups 0 to 3 |
 | `ck0`, `ck90`, `ck180`, `ck270` | input | buffered quarter phases |
 | `y` | output | the 16 GBd stream |
-| `drive` | parameter | 1 for a main stream (about 45 fF of predrv inputs of both sides and 8 fF of wire), 0.5 for pre and post (about 20 fF) |
+| `drive` | parameter | 1 for a main stream (8 fF of wire and 19 fF of predrv and trim inputs of both sides, Floorplan and wire loads), 0.5 for pre and post (6 fF of wire and 5 fF of inputs) |
 
 Each branch is a 3-stack clocked inverter onto the shared node m, which is not d_i in window i. The NMOS
 side is enabled by CK(i) high and CK(i + 3) high (CK(i + 1) low), the PMOS side by CK(i + 2) low (CK(i)
@@ -153,10 +153,11 @@ scripts/serializer.tcl (`make serializer-netlist`) and is not edited by hand.
 
 Pre and post arrive already inverted by the logic and nothing inverts them here, so every output
 carries its d2g bits as sent. The wiring holds the floorplan's loads (times `cap_scale`): 6 fF on each
-d2g line, 12 fF on each buffered phase, 16 fF on `ck2g` and on `ck2g_b`, 8 fF on `sel23`, 2 fF on each
-ser21 output, and 8 fF (main) or 6 fF (pre, post) on the mux4 outputs, those two also times
-`wire_scale`. The predrv inputs on the six outputs and the logic's clock inputs on `ck2g` and `ck1g` are
-not included, and the benches load them with stated stand-ins.
+d2g line, 12 fF on each buffered phase, 16 fF on `ck2g` and on `ck2g_b`, 8 fF on `sel23` and 2 fF on each
+ser21 output. The stream wires on the mux4 outputs (8 fF main, 6 fF pre and post, also times
+`wire_scale`) belong to the driver's netlister. The predrv inputs and the logic's clock inputs on `ck2g`
+and `ck1g` are not included either, and benches without the driver load each stream with its wire and a
+stated stand-in of the inputs (Floorplan and wire loads).
 
 ### Timing
 
@@ -232,8 +233,9 @@ the splitter is alike on both sides.
 An MSB data line carries one sst_unit sub-leg, about 37 fins of leg gates behind the gating
 transmission gates, 12 gate nodes of 0.15 fF and 1 fF of wire, about 5 fF in all. An LSB line carries
 about 22 fins (about 4 fF) behind the same inverters and is a little faster. Each stream input loads a
-predrv by about 0.15 fF (driver block bench, which prints it), so the main stream sees 56 x 0.15 fF plus
-the trim front ends and the wire. A unit pair takes 40 devices.
+A main stream loads the predrv of all 56 unit pairs and the 12 trim front ends, 13.7 to 18.7 fF over the
+corners besides its 8 fF of wire, and a post stream 3.6 to 5.0 fF (Floorplan and wire loads). A unit pair
+takes 40 devices.
 
 ## sst_unit
 
