@@ -1,7 +1,7 @@
 """The driver's DC levels and each side's Thevenin source, at given codes, trims and mismatch seed.
 
-One transient holds each state 0.35 ns, long enough for the slow tail after a data change (0.01 mV
-by 300 ps at tt), and reads the pads at its end. The time step is held to 5 ps; where ngspice still
+One transient holds each state 0.35 ns and reads the pads at its end; a state that changes the data, a code or
+a trim is held three times, for the slow tail after a data change. The time step is held to 5 ps; where ngspice still
 stops on "timestep too small" after a data step, the run is made again at 2 ps. Each level is held at two termination voltages,
 vdd/2 and vdd/2 + 20 mV, through 50 ohm a side, so each side's Thevenin source follows:
 
@@ -29,6 +29,10 @@ from pam4tx import spice  # noqa: E402
 LEVELS = (-3, -1, 1, 3)
 LEVEL_BITS = {-3: (0, 0), -1: (0, 1), 1: (1, 0), 3: (1, 1)}
 HOLD = 0.35e-9
+# A change leaves a tail with a time constant of about 0.3 ns at ss_cold, 0.45 mV at 0.35 ns (by
+# estimate the smallest legs' inner nodes, 0.35 to 0.7 MOhm against about 0.3 fF), so its state is
+# held three times before it is read.
+SETTLE_HOLDS = 2
 MAXSTEPS = (5e-12, 2e-12)
 DVT = 0.02
 RTERM = 50.0
@@ -61,7 +65,12 @@ def states_run(workdir: Path, name: str, header: Path, cells: Path, drv: Path, v
                states: list[dict], net: Path | None = None, extra: list[str] = ()):
     deck = workdir / f"{name}.sp"
     # the first state is held twice: the supplies ramp up from zero during the first hold
-    held = [states[0]] + list(states)
+    held, read = [states[0]], []
+    for k, state in enumerate(states):
+        if k == 0 or _data(state) != _data(states[k - 1]):
+            held += [state] * SETTLE_HOLDS
+        held.append(state)
+        read.append(len(held) - 1)
     for i, step in enumerate(MAXSTEPS):
         deck.write_text(dc.states_deck(header, cells, drv, held, vdd, HOLD, f"{name}.dat",
                                        f"driver levels, {name}", netlist=net, maxstep=step, extra=extra,
@@ -76,7 +85,11 @@ def states_run(workdir: Path, name: str, header: Path, cells: Path, drv: Path, v
             print(f"# {name}: timestep too small at a {step * 1e12:g} ps maximum step, run again at "
                   f"{MAXSTEPS[i + 1] * 1e12:g} ps ({err})", file=sys.stderr)
     vp, vn = dc.sample_states(workdir / f"{name}.dat", len(held), HOLD)
-    return vp[1:], vn[1:]
+    return vp[read], vn[read]
+
+
+def _data(state: dict) -> str:
+    return repr({k: v for k, v in state.items() if k != "dvt"})
 
 
 def level_states(codes: dict, trim: tuple[int, int], impedance: bool = True) -> list[dict]:

@@ -24,6 +24,9 @@ corner's scale factors:
 | every local net, stack nodes too | `0.15f*cap_scale` |
 
 Longer nets carry the loads stated in Floorplan and wire loads (length times 0.2 fF/um on its floorplan).
+A bench that leaves out the next stage's gates loads the net with a stated stand-in capacitor, which is
+not scaled by `cap_scale`, because gate capacitance follows the device models. It takes the largest
+figure over the corners.
 
 Every FinFET carries its source and drain junctions, `asej adej psej pdej`. The kit's BSIM-CMG cards
 model junction capacitance (0.5 fF/um^2 of area and 0.5 fF/um of perimeter at zero bias), but the four

@@ -759,3 +759,61 @@ Runs are schematic (ngspice 45, ASAP7 BSIM-CMG), by hand, in build/calref/.
   on the model rose from 5246 to 6227 cycles (42.1 to 49.9 us), and over 40 noise seeds on the same
   curves from 5224 to 6220 on average. The found codes scattered as before, 48 of the 160 off ideal
   against 54.
+
+## Junction areas, local loads and whole fins
+
+The schematics were first simulated without junction areas, with no load on the stack nodes and with
+trim segments below one fin. The failures below were met when these were put right (Conventions).
+
+### The serialiser slowed down with the junctions
+- Symptom: at ss_hot the 2:1 stage's least margin fell from 47.7 to 22.4 ps (group-0 retime), the clkbuf
+  edge grew to 15.6 ps, the ser21 clock-to-q spread to 5.2 ps and the `ck2g` edge to 26.6 ps (timing and
+  block benches by hand, schematic).
+- Cause: a drain junction costs about a gate's capacitance a fin, and each stack node gained 0.15 fF.
+  The self-load of every stage about doubled, and the path CK0 to `ck2g` to `selb` to x grew from 77 to
+  102 ps.
+- Fix: clkbuf, clkdiv and ser21 resized (the select legs' PMOS at 4 fins, the `ck2g` buffer 10/9 then
+  64/54). Least margin 44.1 ps at ss_hot, 51.4 at ss_cold, 65.6 at tt; clkbuf edge 14.0 ps; ser21
+  clock-to-q spread 0.97 ps (timing bench by hand, schematic).
+
+### The mux4 delay search window missed late edges
+- Symptom: the mux4 block bench reported a wrong slot order and a 62 ps data-dependent delay at ss_hot.
+- Cause: the clock-to-y delay reached 78 ps with the junctions, beyond the 15 to 77.5 ps the benches
+  searched, so edges were given to the wrong phase.
+- Fix: both the timing and mux4 benches search 25 to 87.5 ps after the clock edge (35.6 ps at ff_cold,
+  the fastest).
+
+### The stream wire counted twice in the lane
+- Symptom: each main stream carried 16 fF of wire in the lane and 8 fF in the driver bench and the model's
+  step, and the wire-load study doubled 16 to 32 fF.
+- Cause: both the serialiser's netlister and the driver's netlister wrote the wire.
+- Fix: the driver's netlister owns it. In the lane's clock mode, which has no driver, each stream carries
+  the wire once and a stated stand-in of the pre-driver inputs (Floorplan and wire loads).
+
+### Gate-capacitance stand-ins against `cap_scale`
+- Symptom: the measured pre-driver and trim inputs on a main stream are 13.7 fF at ss_cold and 18.7 fF
+  at ff_hot, while `cap_scale` is 1.15 at the ss corners and 0.85 at ff.
+- Cause: gate capacitance follows the device models, not the passives' spread.
+- Fix: the stand-ins are stated unscaled, at the largest corner's figure (Conventions).
+
+### Trim segments below one fin
+- Symptom: the netlister gave the trim segments `mult` of 2, 1, 1/2, 1/4 and 1/8 units, so the 1/8
+  segment's bit-3 leg had 0.25 fin and its gating devices 0.125 fin, which can't be drawn.
+- Cause: `mult` carried the segment's weight and scaled every device.
+- Fix: sst_trim takes its `weight`. Its devices get `max(1, nint(k weight))` fins, k being the fins at one
+  unit, and each resistor is the leg's resistance over the weight less the mean on-resistance of its
+  devices. `mult` counts whole identical segments. Trim reach and first step at ss_cold and tt moved by
+  less than 0.01 % of a level step (driver block bench by hand, schematic).
+
+### Impedance of 55.97 ohm at ss_cold from an unsettled level
+- Symptom: the driver bench at ss_cold (by hand, junction areas in, five seeds) printed `zout_max_ohm`
+  55.97, against 53.48 before the junctions. The pads' DC levels still moved 0.13 mV in the last tenth of
+  a 0.35 ns hold after a data change.
+- Cause: a tail with a time constant of about 0.3 ns after each data change, about 0.45 mV left at
+  0.35 ns. The impedance comes from the difference of two holds 20 mV apart in termination, and 0.3 mV of
+  error in that difference is about 3 ohm. The levels of the calibration's plant carried the same error.
+  The tail is estimated to be the smallest legs' inner nodes (0.35 to 0.7 MOhm against about 0.3 fF).
+- Fix: a state that changes the data, a code or a trim is held three times before it is read. With holds
+  of 1.0 and 1.5 ns instead, seed mc1 read 50.39 to 51.17 and 50.39 to 51.08 ohm. With the fix the
+  bench's mc1 and mc2 read 50.39 to 51.06 and 50.45 to 51.01 ohm, and mc1's calibration kept the neutral
+  trim (RLM 0.9976 before and 0.9975 after) where it had taken outer trim 1.
