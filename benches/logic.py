@@ -37,7 +37,8 @@ def summary(name: str, info: dict) -> str:
         return info["error"]
     keys = ("curves", "end_state", "cause", "fail_state", "zpu", "zpd", "trim_outer", "trim_inner",
             "rlm", "decisions", "ckcal_cycles", "early_decisions_offered", "early_wrong_decisions_offered",
-            "early_wrong_step_codes", "offset_mv", "unknown_output_bits", "cycles_compared", "d2g_found_at",
+            "early_wrong_step_codes", "ladder_age_min_ns", "ladder_before", "ladder_after", "ckcal_half_after",
+            "ckcal_cycles_stuck", "offset_mv", "unknown_output_bits", "cycles_compared", "d2g_found_at",
             "loop_errors", "errors_after_one_flip", "cycles_matched", "legal", "refused")
     parts = [f"{k} {info[k]}" for k in keys if k in info and info[k] is not None]
     if info.get("status"):

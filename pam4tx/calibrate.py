@@ -106,6 +106,7 @@ def _curves_dict(curves) -> dict:
     raise TypeError(f"curves must be Curves, a dict or a JSON path, not {type(curves).__name__}")
 
 
+STUCK_STATES = ("ZCAL_PU", "ZCAL_PD", "TRIM_OUTER", "TRIM_INNER")
 # slowest step (1023 to 511) to 0.25 LSB, the ladder bench's copy at ss_hot (Crossed corners, refladder)
 LADDER_SETTLE_NS = 6.2
 SETTLE_STEP_CODES = 512
@@ -120,12 +121,24 @@ class SettlingPlant(Plant):
     from wherever vref stood, so a step of 512 codes comes within 0.25 LSB of its tap in t_settle
     (ladder_settle_ns, 0 for the plain plant). The harness reports each code change (set_ladder) and
     decides at a time (decide_at). After each decision `error_lsb` is |vref - V_k| and `wrong` is set
-    when the settled tap would have decided otherwise, noise aside."""
+    when the settled tap would have decided otherwise, noise aside.
 
-    def __init__(self, curves, *, ladder_settle_ns: float = LADDER_SETTLE_NS, **faults):
+    stuck_from = {"state": name, "value": 0 or 1} names a comparator that sticks during a calibrating
+    state; the harness sets `stuck` when that state's search starts."""
+
+    def __init__(self, curves, *, ladder_settle_ns: float = LADDER_SETTLE_NS, stuck_from: dict | None = None,
+                 **faults):
         super().__init__(curves, **faults)
         if not (isinstance(ladder_settle_ns, (int, float)) and 0 <= ladder_settle_ns < 1e3):
             raise PlantError(f"ladder_settle_ns must be a time in ns, not {ladder_settle_ns!r}")
+        if stuck_from is not None:
+            if (not isinstance(stuck_from, dict) or set(stuck_from) != {"state", "value"}
+                    or stuck_from["state"] not in STUCK_STATES or stuck_from["value"] not in (0, 1)):
+                raise PlantError(f"stuck_from must be {{'state': one of {', '.join(STUCK_STATES)}, "
+                                 f"'value': 0 or 1}}, not {stuck_from!r}")
+            if self.stuck is not None:
+                raise PlantError("stuck and stuck_from exclude each other")
+        self.stuck_from = dict(stuck_from) if stuck_from is not None else None
         self.ladder_settle_ns = float(ladder_settle_ns)
         self.tau_ns = self.ladder_settle_ns / math.log(SETTLE_STEP_CODES / SETTLED_LSB)
         lv = self.c.ladder_v
@@ -178,7 +191,7 @@ class SettlingPlant(Plant):
 
 
 PLANT_FAULTS = ("load", "offset_v", "extra_offset_v", "outer_compression", "level_shift_v", "stuck",
-                "rext_open", "noise", "ladder_settle_ns")
+                "rext_open", "noise", "ladder_settle_ns", "stuck_from")
 
 
 def make_plant(curves, faults: dict | None = None, seed: int = 1) -> SettlingPlant:
@@ -208,11 +221,20 @@ def diff_levels(plant, zpu: int, zpd: int, ti: int, to: int) -> np.ndarray:
     return np.array([np.subtract(*plant.pads(lev, zpu, zpd, ab, ab)) for lev in LEVELS])
 
 
-def ideal_codes(plant, target_v: float, zpu: int, zpd: int, trim_outer: int) -> dict:
+# the trim codes stay neutral while their error is under these many codes (cal_sequencer's HOLD_OUTER
+# and HOLD_INNER, in eighths there)
+HOLD_OUTER_CODES = 3
+HOLD_INNER_CODES = 1
+
+
+def ideal_codes(plant, target_v: float, zpu: int, zpd: int, trim_outer: int,
+                hold: tuple[float, float] = (HOLD_OUTER_CODES, HOLD_INNER_CODES)) -> dict:
     """The codes a perfect comparator and ladder would pick on the plant, each search given the codes
     found before it (as the sequencer runs them): pull-up against target_v, pull-down against node A at
     zpu, outer trim (inner at 0) against three inner spacings at neutral trim, inner trim (outer at
-    trim_outer) against a third of the outer span. Ties go to the lower code."""
+    trim_outer) against a third of the outer span. Ties go to the lower code. A trim code stays 0 while
+    the error at 0, in codes of that trim (linear between codes 0 and 1), is under its hold (outer,
+    inner); hold (0, 0) gives the plain nearest codes."""
     codes = np.arange(64)
     node_a = np.array([plant.node_a(c) for c in codes])
     ideal_zpu = int(np.argmin(np.abs(node_a - target_v)))
@@ -224,16 +246,26 @@ def ideal_codes(plant, target_v: float, zpu: int, zpd: int, trim_outer: int) -> 
     outer_err = []
     for to in trims:
         lv = diff_levels(plant, zpu, zpd, 0, int(to))
-        outer_err.append(abs(lv[3] - lv[0] - 3 * inner0))
-    ideal_outer = int(trims[int(np.argmin(outer_err))])
+        outer_err.append(lv[3] - lv[0] - 3 * inner0)
+    ideal_outer = held_code(trims, np.array(outer_err), hold[0])
     lv = diff_levels(plant, zpu, zpd, 0, trim_outer)
     span = lv[3] - lv[0]
     inner_err = []
     for ti in trims:
         lv = diff_levels(plant, zpu, zpd, int(ti), trim_outer)
-        inner_err.append(abs(3 * (lv[2] - lv[1]) - span))
-    ideal_inner = int(trims[int(np.argmin(inner_err))])
+        inner_err.append(3 * (lv[2] - lv[1]) - span)
+    ideal_inner = held_code(trims, np.array(inner_err), hold[1])
     return {"zpu": ideal_zpu, "zpd": ideal_zpd, "trim_outer": ideal_outer, "trim_inner": ideal_inner}
+
+
+def held_code(trims, errors, hold: float) -> int:
+    """The trim code of least |error|, or 0 while the root of the error between codes 0 and 1 lies
+    within hold codes of 0."""
+    zero = int(np.flatnonzero(trims == 0)[0])
+    slope = errors[zero + 1] - errors[zero]
+    if slope != 0 and abs(errors[zero] / slope) < hold:
+        return 0
+    return int(trims[int(np.argmin(np.abs(errors)))])
 
 
 def run_calibration(curves, workdir: Path, *, seed: int = 1, faults: dict | None = None,
@@ -243,7 +275,8 @@ def run_calibration(curves, workdir: Path, *, seed: int = 1, faults: dict | None
 
     curves: model.plant.Curves, its dict or a JSON path. faults: keyword arguments of
     model.plant.Plant (load, offset_v, extra_offset_v, outer_compression, level_shift_v, stuck,
-    rext_open, noise) and SettlingPlant's ladder_settle_ns. seed: the comparator noise seed.
+    rext_open, noise) and SettlingPlant's ladder_settle_ns and stuck_from. seed: the comparator noise
+    seed.
     timeout_cycles: ck1g cycles the simulation may take (default: every state's own register
     time-out, with room). registers: name or address -> value, written before the calibration
     starts. netlist: a synthesised netlist of pam4tx_logic to run instead of rtl/ (with its hierarchy

@@ -41,6 +41,7 @@ module cal_sequencer (
     output logic        compression,
     output logic        outer_rail,
     output logic        inner_rail,
+    output logic        rlm_low,
     output logic [5:0]  zpu,
     output logic [5:0]  zpd,
     output logic [5:0]  trim_inner,
@@ -58,16 +59,34 @@ module cal_sequencer (
         TRIM_OUTER = 3'd4, TRIM_INNER = 3'd5, READY = 3'd6, FAIL = 3'd7;
 
     localparam logic [2:0] CAUSE_NONE = 3'd0, CAUSE_TIMEOUT = 3'd1, CAUSE_RAIL = 3'd2,
-        CAUSE_COMPARATOR = 3'd3, CAUSE_LOAD = 3'd4;
+        CAUSE_COMPARATOR = 3'd3, CAUSE_LOAD = 3'd4, CAUSE_LEVELS = 3'd5;
 
     localparam logic [1:0] DECIDE = 2'd0, SEARCH = 2'd1, MEASURE = 2'd2;
 
     localparam logic [3:0] SEL_A = 4'b0001, SEL_B = 4'b0010, SEL_P = 4'b0100, SEL_N = 4'b1000;
 
+    // slopes in Q8, clamped to +-1.5; a slope counts only when the node moved at least 8 codes and the
+    // offset at least 3 codes between its two measurements, because comparator noise alone moves a
+    // measured offset by about a code (half codes below)
+    localparam logic signed [10:0] SLOPE_MAX = 11'sd384;
+    localparam logic [11:0] SLOPE_MIN_NODE = 12'd16;
+    localparam logic [12:0] SLOPE_MIN_OFFSET = 13'd6;
+
+    // a trim code stays neutral unless its measured error reaches these (eighths of a code). An inner
+    // code moves a pad by about one ladder step, what one measurement resolves. The outer error scatters
+    // by up to 0.9 code rms where the offset changes fastest, and a code of it moves RLM by a third as
+    // much, so it waits for three codes
+    localparam logic [9:0] HOLD_INNER = 10'd8, HOLD_OUTER = 10'd24;
+
+    // code step of node A assumed when the first search ended too near the initial code to measure it
+    // (half codes a code, as a shift)
+    localparam int STEP_SHIFT = 3;
+
     typedef enum logic [4:0] {
-        S_WAIT, S_MEAS_A, S_CODE_TRIAL, S_REFINE, S_NEAR_LOW, S_NEAR_HIGH, S_CODE_END, S_MEAS_A2, S_MEAS_B,
-        S_LEVEL, S_LEVEL_CHECK, S_TRIM_TRIAL, S_TRIM_MEAS, S_TRIM_DECIDE, S_TRIM_NEXT,
-        S_TRIM_END, S_TRIM_PICK, S_TRIM_FINAL, S_OUTER_MEAS, S_INNER_START, S_SETTLE, S_IDLE
+        S_WAIT, S_MEAS_A, S_CODE_TRIAL, S_REFINE, S_AIM, S_SHIFT, S_SLOPE, S_NEAR_LOW, S_NEAR_HIGH,
+        S_CODE_END, S_PD_TARGET, S_LEVEL, S_LEVEL_CHECK, S_GAIN, S_GAIN_SLOPE, S_PAD_BIAS,
+        S_OUTER_CODE, S_OUTER_MEAS, S_OUTER_BIAS, S_INNER_CODE, S_CHECK, S_CHECK_BIAS, S_CHECK_END,
+        S_SETTLE, S_IDLE
     } step_t;
 
     step_t       step, settle_next;
@@ -81,19 +100,46 @@ module cal_sequencer (
     logic [3:0]  search_sel;
     logic [10:0] target;
     logic signed [11:0] offset;
+    logic signed [11:0] plain_offset;
     logic [5:0]  result;
     logic [2:0]  bit_index;
     logic [13:0] error_low;
 
-    // trim search
-    logic        outer;
+    // node A at the initial code (first), at the code the first search found (second), then first again
+    // at the code whose node lies half an offset from the target, where the search's decisions sit
+    logic [10:0] first_node, second_node;
+    logic signed [11:0] first_offset, second_offset;
+    logic signed [10:0] slope;
+    logic [5:0]  first_code, aim_code;
+    logic [11:0] trip_sum;
+
+    // trim: each pad at the trim codes -16 and +16, the gains and the slope of each pad pair
+    logic        outer, high;
     logic [1:0]  part;
-    logic signed [17:0] sum;
-    logic signed [19:0] trim_target;
-    logic        have_low, edge_trial;
-    logic [19:0] trim_error_low, trim_error_high;
     logic [2:0]  index;
     logic [1:0]  pair;
+    logic [2:0]  calc;
+    logic [3:0][10:0] low_node;
+    logic [3:0][11:0] low_offset;
+    logic [3:0][11:0] delta_node;
+    logic [3:0][12:0] delta_offset;
+    logic signed [13:0] inner_gain, outer_gain;
+    logic [7:0][10:0] pad_slope;
+
+    // levels measured again after trim, P - N in half codes
+    logic [3:0][11:0] check_level;
+
+    // sequential multiply and divide
+    logic        arith_start, arith_divide, arith_wait;
+    logic signed [23:0] arith_a;
+    logic signed [15:0] arith_b;
+    logic        arith_busy, arith_done;
+    logic signed [25:0] arith_result;
+
+    cal_arith u_arith (
+        .ck1g(ck1g), .rst_n(rst_n), .start(arith_start), .divide(arith_divide), .a(arith_a), .b(arith_b),
+        .busy(arith_busy), .done(arith_done), .result(arith_result)
+    );
 
     // time-outs
     logic [2:0]  state_seen;
@@ -106,21 +152,23 @@ module cal_sequencer (
     wire meas_span_bad = meas_offset_abs > {2'b0, span, 1'b0};
     wire meas_rail     = code_a == 10'd0 || code_a == 10'd1023 || code_b == 10'd0 || code_b == 10'd1023;
     wire meas_window   = meas_node < {pad_low, 1'b0} || meas_node > {pad_high, 1'b0};
+    wire plain_rail    = code_a == 10'd0 || code_a == 10'd1023;
 
     // cal_search's result is registered with what is derived from it, and the steps below act on it one
     // cycle after done, so no path runs from the codes through the arithmetic into the step
     logic        done_q, above_q;
     logic signed [11:0] meas_offset_q;
     logic        [10:0] meas_node_q;
-    logic        meas_span_bad_q, meas_rail_q, meas_window_q;
+    logic        meas_span_bad_q, meas_rail_q, meas_window_q, plain_rail_q;
     logic        [13:0] plain_error_q;
-    logic signed [14:0] trim_term_q;
-    logic signed [19:0] trim_value_q, inner_span_q, inner_target_q, outer_target_q;
-    logic        [19:0] trim_error_q;
-    logic        below_q, swing_bad_q, mid_bad_q;
+    logic        swing_bad_q, mid_bad_q;
+    logic        rlm_ok_q;
+    logic signed [16:0] inner_span_q, outer_span_q;
+    logic signed [12:0] remeasured_span_q;
+    logic signed [18:0] outer_error_q, inner_error_q;
 
     // plain search: node = 2k + 1 - offset, in half codes
-    wire signed [13:0] plain_node  = $signed({3'b0, code_a, 1'b1}) - offset;
+    wire signed [13:0] plain_node  = $signed({3'b0, code_a, 1'b1}) - plain_offset;
     wire signed [14:0] plain_delta = plain_node - $signed({4'b0, target});
     wire        [13:0] plain_error = plain_delta[14] ? 14'(-plain_delta) : 14'(plain_delta);
 
@@ -131,20 +179,44 @@ module cal_sequencer (
 
     wire [5:0] trial = result | (6'd1 << bit_index);
 
-    // pads: index = {level, side}, level 0..3 for -3, -1, +1, +3, side 0 P, 1 N
-    wire [2:0] trim_slot = outer ? {~part[1], ~part[1], part[0] ^ part[1]}
-                                 : {~part[1],  part[1], part[0] ^ part[1]};
-    wire [2:0] outer_slot = {~part[1], ~part[1], part[0] ^ part[1]};
-    wire [2:0] level_slot = (step == S_LEVEL) ? index : (step == S_OUTER_MEAS) ? outer_slot : trim_slot;
-    wire [3:0] level_sel  = level_slot[0] ? SEL_N : SEL_P;
+    // the pull-up's decisions and plain searches sit half an offset from the target, at
+    // target + offset / 2: aim a measurement there, stepping codes by the node's measured change
+    wire signed [11:0] node_move   = $signed({1'b0, second_node}) - $signed({1'b0, first_node});
+    wire signed [12:0] offset_move = 13'(second_offset) - 13'(first_offset);
+    wire        [11:0] node_move_abs   = node_move[11] ? 12'(-node_move) : node_move;
+    wire        [12:0] offset_move_abs = offset_move[12] ? 13'(-offset_move) : offset_move;
+    wire no_slope = node_move_abs < SLOPE_MIN_NODE || offset_move_abs < SLOPE_MIN_OFFSET;
+    wire signed [6:0]  second_code_move = $signed({1'b0, result}) - $signed({1'b0, first_code});
+    wire no_step  = node_move_abs < SLOPE_MIN_NODE || second_code_move == 7'sd0;
+    wire signed [13:0] aim = $signed({3'b0, target}) + 14'(second_offset >>> 1) - $signed({3'b0, second_node});
 
-    // trim sums in eighth codes, each node 8k + 4 - o less its constant, which cancels
-    wire signed [14:0] trim_term = $signed({2'b0, code_a, 3'b0}) - $signed(pad_offset[trim_slot]);
-    wire signed [17:0] sum_next  = part[0] ? sum - trim_term_q : sum + trim_term_q;
-    wire signed [19:0] sum_wide  = {{2{sum[17]}}, sum};
-    wire signed [19:0] trim_value = outer ? sum_wide : sum_wide + sum_wide + sum_wide;
-    wire signed [19:0] trim_delta = trim_value_q - trim_target;
-    wire        [19:0] trim_error = trim_delta[19] ? 20'(-trim_delta) : 20'(trim_delta);
+    // twice the codes to the aimed node, rounded away from zero to whole codes
+    wire signed [25:0] aim_twice = no_step ? 26'(aim >>> (STEP_SHIFT - 1)) : arith_result;
+    wire        [25:0] aim_abs   = aim_twice[25] ? 26'(-aim_twice) : aim_twice;
+    wire        [6:0]  aim_steps = (aim_abs > 26'd126) ? 7'd63 : 7'((aim_abs + 26'd1) >> 1);
+    wire signed [7:0]  aim_sum   = aim_twice[25] ? $signed({2'b0, result}) - $signed({1'b0, aim_steps})
+                                                 : $signed({2'b0, result}) + $signed({1'b0, aim_steps});
+    wire        [5:0]  aim_clamped = aim_sum < 8'sd0 ? 6'd0 : aim_sum > 8'sd63 ? 6'd63 : aim_sum[5:0];
+
+    // what is left between the aimed node and target + offset / 2, times the slope between the aimed
+    // and the found code's measurements
+    wire signed [13:0] lever = $signed({3'b0, target}) + 14'(first_offset >>> 1) - $signed({3'b0, first_node});
+
+    // products of a Q8 slope, rounded: by 256 for an offset, by 512 for half an offset
+    wire signed [17:0] shift_full = 18'((arith_result + 26'sd128) >>> 8);
+    wire signed [16:0] shift_half = 17'((arith_result + 26'sd256) >>> 9);
+    wire signed [10:0] slope_clamped = (arith_result > 26'(SLOPE_MAX)) ? SLOPE_MAX
+                                     : (arith_result < -(26'(SLOPE_MAX))) ? -SLOPE_MAX : 11'(arith_result);
+    wire signed [12:0] offset_full = 13'(first_offset) + 13'(shift_full);
+    wire signed [11:0] offset_sat  = (offset_full > 13'sd2047) ? 12'sd2047
+                                   : (offset_full < -13'sd2047) ? -12'sd2047 : 12'(offset_full);
+
+    // pads: index = {level, side}, level 0..3 for -3, -1, +1, +3, side 0 P, 1 N; the four parts of a
+    // span are P+, N+, N-, P- (signs + - + -) of the outer or the inner levels
+    wire [2:0] trim_slot  = outer ? {~part[1], ~part[1], part[0] ^ part[1]}
+                                  : {~part[1],  part[1], part[0] ^ part[1]};
+    wire [2:0] level_slot = (step == S_LEVEL) ? index : (step == S_CHECK) ? index : trim_slot;
+    wire [3:0] level_sel  = level_slot[0] ? SEL_N : SEL_P;
 
     // load window on pad P: swing and midpoint of its outer levels
     wire signed [13:0] swing_p = $signed({1'b0, pad_level[6]}) - $signed({1'b0, pad_level[0]});
@@ -152,11 +224,50 @@ module cal_sequencer (
     wire swing_bad = swing_p < $signed({1'b0, swing_low, 3'b0}) || swing_p > $signed({1'b0, swing_high, 3'b0});
     wire mid_bad   = mid2_p < {mid_low, 4'b0} || mid2_p > {mid_high, 4'b0};
 
-    // inner spacing at neutral inner trim, three times over: the outer search's target
-    wire signed [19:0] inner_span = $signed({7'b0, pad_level[4]}) - $signed({7'b0, pad_level[5]})
-                                  - $signed({7'b0, pad_level[2]}) + $signed({7'b0, pad_level[3]});
-    wire signed [19:0] outer_span = $signed({9'b0, outer_level[0]}) - $signed({9'b0, outer_level[1]})
-                                  + $signed({9'b0, outer_level[2]}) - $signed({9'b0, outer_level[3]});
+    // the spans the trims compare, from the neutral levels (eighth codes) once their bias is taken off
+    wire signed [16:0] inner_span = $signed({4'b0, pad_level[4]}) - $signed({4'b0, pad_level[5]})
+                                  - $signed({4'b0, pad_level[2]}) + $signed({4'b0, pad_level[3]});
+    wire signed [16:0] outer_span = $signed({4'b0, pad_level[6]}) - $signed({4'b0, pad_level[7]})
+                                  - $signed({4'b0, pad_level[0]}) + $signed({4'b0, pad_level[1]});
+    wire signed [17:0] level_fixed = $signed({5'b0, pad_level[index]}) - 18'(shift_half);
+    wire        [12:0] level_fixed_sat = level_fixed < 18'sd0 ? 13'd0 : level_fixed > 18'sd8191 ? 13'd8191
+                                       : level_fixed[12:0];
+    wire signed [12:0] remeasured_span = $signed({2'b0, outer_level[0]}) - $signed({2'b0, outer_level[1]})
+                                       + $signed({2'b0, outer_level[2]}) - $signed({2'b0, outer_level[3]});
+    wire signed [18:0] inner_span_3 = 19'(inner_span_q) + 19'(inner_span_q) + 19'(inner_span_q);
+    wire signed [18:0] outer_error = 19'(outer_span_q) - inner_span_3;
+    wire signed [18:0] inner_error = inner_span_3 - (19'(remeasured_span_q) <<< 2);
+
+    // error to trim code: the gain is the span's change over 32 codes, so the code in eighths is
+    // -64 error / gain; the error is clamped where the code would pass its rail anyway
+    wire signed [18:0] trim_error  = outer ? outer_error_q : inner_error_q;
+    wire signed [18:0] error_sat   = (trim_error > 19'sd131071) ? 19'sd131071
+                                   : (trim_error < -19'sd131071) ? -19'sd131071 : trim_error;
+    wire signed [15:0] gain_3_sum  = 16'(inner_gain) + 16'(inner_gain) + 16'(inner_gain);
+    wire signed [15:0] gain_3      = (gain_3_sum > 16'sd16383) ? 16'sd16383 : gain_3_sum;
+    wire        [9:0]  code_eighths = arith_result[25] ? 10'(-arith_result) : 10'(arith_result);
+    wire               code_up      = arith_result[25];
+    wire        [7:0]  code_round   = 8'((11'(code_eighths) + 11'd4) >> 3);
+    wire               code_rail    = code_round >= 8'd16 && code_eighths >= (outer ? HOLD_OUTER : HOLD_INNER);
+    wire        [5:0]  code_mag     = (code_eighths < (outer ? HOLD_OUTER : HOLD_INNER)) ? 6'd0
+                                    : code_rail ? 6'd16 : code_round[5:0];
+    wire        [5:0]  code_signed  = code_up ? code_mag : 6'(-code_mag);
+
+    // pad measured at -16 and +16: the second minus the first. Parts p and p + 2 (P+ and N-, N+ and
+    // P-) sit at one voltage, so their changes are pooled into one slope
+    wire signed [11:0] gain_node   = $signed({1'b0, meas_node_q}) - $signed({1'b0, low_node[part]});
+    wire signed [12:0] gain_offset = 13'(meas_offset_q) - 13'($signed(low_offset[part]));
+    wire [1:0] part_twin = part + 2'd2;
+    wire [2:0] twin_slot = outer ? {~part_twin[1], ~part_twin[1], part_twin[0] ^ part_twin[1]}
+                                 : {~part_twin[1],  part_twin[1], part_twin[0] ^ part_twin[1]};
+    wire signed [12:0] slope_node   = 13'($signed(delta_node[part])) + 13'($signed(delta_node[part_twin]));
+    wire signed [13:0] slope_offset = 14'($signed(delta_offset[part])) + 14'($signed(delta_offset[part_twin]));
+    wire        [12:0] slope_node_abs   = slope_node[12] ? 13'(-slope_node) : slope_node;
+    wire        [13:0] slope_offset_abs = slope_offset[13] ? 14'(-slope_offset) : slope_offset;
+    wire pad_no_slope = slope_node_abs < 13'(SLOPE_MIN_NODE) || slope_offset_abs < 14'(SLOPE_MIN_OFFSET);
+
+    // RLM of the levels measured after trim, two cycles after the last of them
+    cal_level_check u_check (.ck1g(ck1g), .rst_n(rst_n), .level(check_level), .ok(rlm_ok_q));
 
     // pad levels and offsets in eighth codes
     // each inner pad is measured four times and summed, because the comparator's noise (about one ladder
@@ -167,6 +278,9 @@ module cal_sequencer (
     wire [12:0] level_add   = inner_pad ? {2'b0, meas_node_q} : {meas_node_q, 2'b0};
     wire signed [13:0] offset_add = inner_pad ? $signed({{2{meas_offset_q[11]}}, meas_offset_q})
                                               : $signed({meas_offset_q, 2'b0});
+
+    // a node measured in a trim step, less slope times half its offset (half codes)
+    wire signed [12:0] node_fixed = $signed({2'b0, meas_node_q}) - 13'(shift_half);
 
     wire calibrating = state != RESET && state != READY && state != FAIL;
     logic [15:0] state_timeout;
@@ -194,45 +308,43 @@ module cal_sequencer (
             else if (ckcal_rise && state_cycles != 16'hffff) state_cycles <= state_cycles + 16'd1;
         end
 
-    // pipeline of the arithmetic: a trim decision and the inner target read sums and levels two
-    // cycles old, so the steps wait three cycles in S_SETTLE after the last write
+    // pipeline of the arithmetic: a trim code and the level check read spans two cycles old, so the
+    // steps wait three cycles in S_SETTLE after the last write
     always_ff @(posedge ck1g or negedge rst_n)
         if (!rst_n) begin
-            done_q          <= 1'b0;
-            above_q         <= 1'b0;
-            meas_offset_q   <= '0;
-            meas_node_q     <= '0;
-            meas_span_bad_q <= 1'b0;
-            meas_rail_q     <= 1'b0;
-            meas_window_q   <= 1'b0;
-            plain_error_q   <= '0;
-            trim_term_q     <= '0;
-            trim_value_q    <= '0;
-            trim_error_q    <= '0;
-            below_q         <= 1'b0;
-            inner_span_q    <= '0;
-            inner_target_q  <= '0;
-            outer_target_q  <= '0;
-            swing_bad_q     <= 1'b0;
-            mid_bad_q       <= 1'b0;
+            done_q             <= 1'b0;
+            above_q            <= 1'b0;
+            meas_offset_q      <= '0;
+            meas_node_q        <= '0;
+            meas_span_bad_q    <= 1'b0;
+            meas_rail_q        <= 1'b0;
+            meas_window_q      <= 1'b0;
+            plain_rail_q       <= 1'b0;
+            plain_error_q      <= '0;
+            swing_bad_q        <= 1'b0;
+            mid_bad_q          <= 1'b0;
+            inner_span_q       <= '0;
+            outer_span_q       <= '0;
+            remeasured_span_q  <= '0;
+            outer_error_q      <= '0;
+            inner_error_q      <= '0;
         end else begin
-            done_q          <= done;
-            above_q         <= above;
-            meas_offset_q   <= meas_offset;
-            meas_node_q     <= meas_node;
-            meas_span_bad_q <= meas_span_bad;
-            meas_rail_q     <= meas_rail;
-            meas_window_q   <= meas_window;
-            plain_error_q   <= plain_error;
-            trim_term_q     <= trim_term;
-            trim_value_q    <= trim_value;
-            trim_error_q    <= trim_error;
-            below_q         <= trim_value_q < trim_target;
-            inner_span_q    <= inner_span;
-            inner_target_q  <= inner_span_q + inner_span_q + inner_span_q;
-            outer_target_q  <= outer_span <<< 2;
-            swing_bad_q     <= swing_bad;
-            mid_bad_q       <= mid_bad;
+            done_q             <= done;
+            above_q            <= above;
+            meas_offset_q      <= meas_offset;
+            meas_node_q        <= meas_node;
+            meas_span_bad_q    <= meas_span_bad;
+            meas_rail_q        <= meas_rail;
+            meas_window_q      <= meas_window;
+            plain_rail_q       <= plain_rail;
+            plain_error_q      <= plain_error;
+            swing_bad_q        <= swing_bad;
+            mid_bad_q          <= mid_bad;
+            inner_span_q       <= inner_span;
+            outer_span_q       <= outer_span;
+            remeasured_span_q  <= remeasured_span;
+            outer_error_q      <= outer_error;
+            inner_error_q      <= inner_error;
         end
 
     always_ff @(posedge ck1g or negedge rst_n)
@@ -242,59 +354,80 @@ module cal_sequencer (
 
     always_ff @(posedge ck1g or negedge rst_n)
         if (!rst_n) begin
-            state       <= RESET;
-            step        <= S_WAIT;
-            settle_next <= S_WAIT;
-            issued      <= 1'b0;
-            wait_count  <= '0;
-            go          <= 1'b0;
-            cause       <= CAUSE_NONE;
-            fail_state  <= RESET;
-            compression <= 1'b0;
-            outer_rail  <= 1'b0;
-            inner_rail  <= 1'b0;
-            zpu         <= 6'd32;
-            zpd         <= 6'd32;
-            trim_inner  <= '0;
-            trim_outer  <= '0;
-            node_a      <= '0;
-            offset_a    <= '0;
-            offset_b    <= '0;
-            pad_level   <= '0;
-            pad_offset  <= '0;
-            outer_level <= '0;
-            req         <= 1'b0;
-            req_mode    <= DECIDE;
-            req_sel     <= '0;
-            req_swap    <= 1'b0;
-            req_level   <= '0;
-            req_ladder  <= '0;
-            falling    <= 1'b0;
-            refined     <= 1'b0;
-            search_sel  <= '0;
-            target      <= '0;
-            offset      <= '0;
-            result      <= '0;
-            bit_index   <= '0;
-            error_low   <= '0;
-            outer       <= 1'b0;
-            part        <= '0;
-            sum         <= '0;
-            trim_target <= '0;
-            have_low    <= 1'b0;
-            edge_trial  <= 1'b0;
-            trim_error_low  <= '0;
-            trim_error_high <= '0;
-            index       <= '0;
-            pair        <= '0;
+            state         <= RESET;
+            step          <= S_WAIT;
+            settle_next   <= S_WAIT;
+            issued        <= 1'b0;
+            wait_count    <= '0;
+            go            <= 1'b0;
+            cause         <= CAUSE_NONE;
+            fail_state    <= RESET;
+            compression   <= 1'b0;
+            outer_rail    <= 1'b0;
+            inner_rail    <= 1'b0;
+            rlm_low       <= 1'b0;
+            zpu           <= 6'd32;
+            zpd           <= 6'd32;
+            trim_inner    <= '0;
+            trim_outer    <= '0;
+            node_a        <= '0;
+            offset_a      <= '0;
+            offset_b      <= '0;
+            pad_level     <= '0;
+            pad_offset    <= '0;
+            outer_level   <= '0;
+            req           <= 1'b0;
+            req_mode      <= DECIDE;
+            req_sel       <= '0;
+            req_swap      <= 1'b0;
+            req_level     <= '0;
+            req_ladder    <= '0;
+            falling       <= 1'b0;
+            refined       <= 1'b0;
+            search_sel    <= '0;
+            target        <= '0;
+            offset        <= '0;
+            plain_offset  <= '0;
+            result        <= '0;
+            bit_index     <= '0;
+            error_low     <= '0;
+            first_node    <= '0;
+            second_node   <= '0;
+            first_offset  <= '0;
+            second_offset <= '0;
+            slope         <= '0;
+            first_code    <= '0;
+            aim_code      <= '0;
+            trip_sum      <= '0;
+            outer         <= 1'b0;
+            high          <= 1'b0;
+            part          <= '0;
+            index         <= '0;
+            pair          <= '0;
+            calc          <= '0;
+            low_node      <= '0;
+            low_offset    <= '0;
+            delta_node    <= '0;
+            delta_offset  <= '0;
+            inner_gain    <= '0;
+            outer_gain    <= '0;
+            pad_slope     <= '0;
+            check_level   <= '0;
+            arith_start   <= 1'b0;
+            arith_divide  <= 1'b0;
+            arith_wait    <= 1'b0;
+            arith_a       <= '0;
+            arith_b       <= '0;
         end else begin
-            req <= 1'b0;
+            req         <= 1'b0;
+            arith_start <= 1'b0;
 
             if (start) begin
                 state      <= RESET;
                 step       <= S_WAIT;
                 wait_count <= '0;
                 issued     <= 1'b0;
+                arith_wait <= 1'b0;
                 go         <= 1'b1;
             end else if (timed_out) begin
                 state      <= FAIL;
@@ -307,11 +440,13 @@ module cal_sequencer (
                 compression <= 1'b0;
                 outer_rail  <= 1'b0;
                 inner_rail  <= 1'b0;
+                rlm_low     <= 1'b0;
                 zpu         <= zpu_init;
                 zpd         <= zpd_init;
                 trim_inner  <= '0;
                 trim_outer  <= '0;
                 issued      <= 1'b0;
+                arith_wait  <= 1'b0;
                 if (wait_count != 5'd31) begin
                     wait_count <= wait_count + 5'd1;
                 end else if (autostart || go) begin
@@ -341,16 +476,21 @@ module cal_sequencer (
                                 fail_state <= state;
                                 step       <= S_IDLE;
                             end else begin
-                                offset_a   <= meas_offset_q;
-                                node_a     <= meas_node_q;
-                                offset     <= meas_offset_q;
-                                target     <= zcal_target;
-                                falling    <= 1'b0;
-                                refined    <= 1'b0;
-                                search_sel <= SEL_A;
-                                result     <= '0;
-                                bit_index  <= 3'd5;
-                                step       <= S_CODE_TRIAL;
+                                offset_a     <= meas_offset_q;
+                                node_a       <= meas_node_q;
+                                offset       <= meas_offset_q;
+                                plain_offset <= meas_offset_q;
+                                first_node   <= meas_node_q;
+                                first_offset <= meas_offset_q;
+                                first_code   <= zpu;
+                                slope        <= '0;
+                                target       <= zcal_target;
+                                falling      <= 1'b0;
+                                refined      <= 1'b0;
+                                search_sel   <= SEL_A;
+                                result       <= '0;
+                                bit_index    <= 3'd5;
+                                step         <= S_CODE_TRIAL;
                             end
                         end
 
@@ -372,7 +512,8 @@ module cal_sequencer (
                             else step <= S_REFINE;
                         end
 
-                    // the offset again, now at the common mode of the target, and the search once more
+                    // the node again at the code found: for the pull-up the offset near the target and the
+                    // node's change since the initial code, for the pull-down a check of the comparator
                     S_REFINE:
                         if (!issued) begin
                             {req, issued} <= 2'b11;
@@ -387,15 +528,118 @@ module cal_sequencer (
                                 cause      <= meas_span_bad_q ? CAUSE_COMPARATOR : CAUSE_RAIL;
                                 fail_state <= state;
                                 step       <= S_IDLE;
+                            end else if (falling) begin
+                                offset_b <= meas_offset_q;
+                                refined  <= 1'b1;
+                                step     <= S_NEAR_LOW;
                             end else begin
-                                offset    <= meas_offset_q;
-                                if (falling) offset_b <= meas_offset_q;
-                                else         offset_a <= meas_offset_q;
-                                refined   <= 1'b1;
-                                result    <= '0;
-                                bit_index <= 3'd5;
-                                step      <= S_CODE_TRIAL;
+                                offset_a      <= meas_offset_q;
+                                second_node   <= meas_node_q;
+                                second_offset <= meas_offset_q;
+                                calc          <= '0;
+                                step          <= S_AIM;
                             end
+                        end
+
+                    // codes to the aimed node: 2 aim (code moved) / (node moved), or aim over the
+                    // assumed step
+                    S_AIM:
+                        if (arith_wait) begin
+                            if (arith_done) begin
+                                arith_wait <= 1'b0;
+                                calc       <= calc + 3'd1;
+                            end
+                        end else begin
+                            case (calc)
+                                3'd0:
+                                    if (no_step) begin
+                                        calc <= 3'd2;
+                                    end else begin
+                                        {arith_start, arith_wait, arith_divide} <= 3'b110;
+                                        arith_a <= 24'(aim);
+                                        arith_b <= 16'(second_code_move) <<< 1;
+                                    end
+                                3'd1: begin
+                                    {arith_start, arith_wait, arith_divide} <= 3'b111;
+                                    arith_a <= 24'(arith_result);
+                                    arith_b <= 16'(node_move);
+                                end
+                                3'd2: begin
+                                    aim_code <= aim_clamped;
+                                    calc     <= 3'd3;
+                                end
+                                default:
+                                    if (aim_code == result) begin
+                                        first_node   <= second_node;
+                                        first_offset <= second_offset;
+                                        calc         <= '0;
+                                        step         <= S_SLOPE;
+                                    end else begin
+                                        step <= S_SHIFT;
+                                    end
+                            endcase
+                        end
+
+                    S_SHIFT:
+                        if (!issued) begin
+                            {req, issued} <= 2'b11;
+                            req_mode <= MEASURE;
+                            req_sel  <= search_sel;
+                            zpu      <= aim_code;
+                        end else if (done_q) begin
+                            issued <= 1'b0;
+                            if (meas_span_bad_q || meas_rail_q) begin
+                                state      <= FAIL;
+                                cause      <= meas_span_bad_q ? CAUSE_COMPARATOR : CAUSE_RAIL;
+                                fail_state <= state;
+                                step       <= S_IDLE;
+                            end else begin
+                                first_node   <= meas_node_q;
+                                first_offset <= meas_offset_q;
+                                calc         <= '0;
+                                step         <= S_SLOPE;
+                            end
+                        end
+
+                    // the offset at the aimed node, plus slope x what is left to target + offset / 2,
+                    // for both the decisions and the plain searches
+                    S_SLOPE:
+                        if (arith_wait) begin
+                            if (arith_done) begin
+                                arith_wait <= 1'b0;
+                                calc       <= calc + 3'd1;
+                                if (calc == 3'd0) begin
+                                    slope <= slope_clamped;
+                                end else begin
+                                    offset       <= offset_sat;
+                                    plain_offset <= offset_sat;
+                                end
+                            end
+                        end else begin
+                            case (calc)
+                                3'd0:
+                                    if (no_slope) begin
+                                        slope        <= '0;
+                                        offset       <= first_offset;
+                                        plain_offset <= first_offset;
+                                        calc         <= 3'd2;
+                                    end else begin
+                                        {arith_start, arith_wait, arith_divide} <= 3'b111;
+                                        arith_a <= 24'(offset_move) <<< 8;
+                                        arith_b <= 16'(node_move);
+                                    end
+                                3'd1: begin
+                                    {arith_start, arith_wait, arith_divide} <= 3'b110;
+                                    arith_a <= 24'(lever);
+                                    arith_b <= 16'(slope);
+                                end
+                                default: begin
+                                    refined   <= 1'b1;
+                                    result    <= '0;
+                                    bit_index <= 3'd5;
+                                    step      <= S_CODE_TRIAL;
+                                end
+                            endcase
                         end
 
                     // nearer of the two codes around the target
@@ -412,7 +656,14 @@ module cal_sequencer (
                         end else if (done_q) begin
                             issued    <= 1'b0;
                             error_low <= plain_error_q;
-                            step      <= S_NEAR_HIGH;
+                            if (plain_rail_q) begin
+                                state      <= FAIL;
+                                cause      <= CAUSE_RAIL;
+                                fail_state <= state;
+                                step       <= S_IDLE;
+                            end else begin
+                                step <= S_NEAR_HIGH;
+                            end
                         end
 
                     S_NEAR_HIGH:
@@ -425,8 +676,15 @@ module cal_sequencer (
                             else          zpu <= result + 6'd1;
                         end else if (done_q) begin
                             issued <= 1'b0;
-                            if (plain_error_q < error_low) result <= result + 6'd1;
-                            step <= S_CODE_END;
+                            if (plain_rail_q) begin
+                                state      <= FAIL;
+                                cause      <= CAUSE_RAIL;
+                                fail_state <= state;
+                                step       <= S_IDLE;
+                            end else begin
+                                if (plain_error_q < error_low) result <= result + 6'd1;
+                                step <= S_CODE_END;
+                            end
                         end
 
                     S_CODE_END: begin
@@ -438,8 +696,10 @@ module cal_sequencer (
                             fail_state <= state;
                             step       <= S_IDLE;
                         end else if (!falling) begin
-                            state <= ZCAL_PD;
-                            step  <= S_MEAS_A2;
+                            state    <= ZCAL_PD;
+                            pair     <= '0;
+                            trip_sum <= '0;
+                            step     <= S_PD_TARGET;
                         end else begin
                             state <= LEVELS;
                             step  <= S_LEVEL;
@@ -448,38 +708,40 @@ module cal_sequencer (
                         end
                     end
 
-                    // node A at the found pull-up code is the pull-down search's target
-                    S_MEAS_A2, S_MEAS_B:
+                    // the pull-down search's target is node A at the found pull-up code as the comparator
+                    // sees it with swap 0 (mean of four plain searches). Node B, compared with the same
+                    // swap at the same common mode, carries the same offset, so no offset is added
+                    S_PD_TARGET:
                         if (!issued) begin
                             {req, issued} <= 2'b11;
-                            req_mode <= MEASURE;
-                            req_sel  <= (step == S_MEAS_A2) ? SEL_A : SEL_B;
+                            req_mode <= SEARCH;
+                            req_sel  <= SEL_A;
+                            req_swap <= 1'b0;
                         end else if (done_q) begin
-                            issued <= 1'b0;
-                            if (meas_span_bad_q || meas_rail_q) begin
+                            issued   <= 1'b0;
+                            trip_sum <= trip_sum + {2'b0, code_a};
+                            pair     <= pair + 2'd1;
+                            if (plain_rail_q) begin
                                 state      <= FAIL;
-                                cause      <= meas_span_bad_q ? CAUSE_COMPARATOR : CAUSE_RAIL;
+                                cause      <= CAUSE_RAIL;
                                 fail_state <= state;
                                 step       <= S_IDLE;
-                            end else if (step == S_MEAS_A2) begin
-                                node_a   <= meas_node_q;
-                                offset_a <= meas_offset_q;
-                                step     <= S_MEAS_B;
-                            end else begin
-                                offset_b   <= meas_offset_q;
-                                offset     <= meas_offset_q;
-                                target     <= node_a;
-                                falling    <= 1'b1;
-                                refined    <= 1'b0;
-                                search_sel <= SEL_B;
-                                result     <= '0;
-                                bit_index  <= 3'd5;
-                                step       <= S_CODE_TRIAL;
+                            end else if (pair == 2'd3) begin
+                                node_a       <= 11'((trip_sum + {2'b0, code_a} + 12'd2) >> 1);
+                                target       <= 11'((trip_sum + {2'b0, code_a} + 12'd2) >> 1);
+                                offset       <= '0;
+                                plain_offset <= '0;
+                                falling      <= 1'b1;
+                                refined      <= 1'b0;
+                                search_sel   <= SEL_B;
+                                result       <= '0;
+                                bit_index    <= 3'd5;
+                                step         <= S_CODE_TRIAL;
                             end
                         end
 
                     // each pad at each level, -3 first
-                    S_LEVEL, S_OUTER_MEAS:
+                    S_LEVEL:
                         if (!issued) begin
                             {req, issued} <= 2'b11;
                             req_mode  <= MEASURE;
@@ -497,7 +759,7 @@ module cal_sequencer (
                                 cause      <= CAUSE_LOAD;
                                 fail_state <= state;
                                 step       <= S_IDLE;
-                            end else if (step == S_LEVEL) begin
+                            end else begin
                                 pad_level[index]  <= level_acc + level_add;
                                 pad_offset[index] <= offset_acc + offset_add;
                                 if (inner_pad && pair != 2'd3) begin
@@ -511,27 +773,8 @@ module cal_sequencer (
                                         wait_count  <= '0;
                                     end
                                 end
-                            end else begin
-                                outer_level[part] <= meas_node_q;
-                                part <= part + 2'd1;
-                                if (part == 2'd3) begin
-                                    step        <= S_SETTLE;
-                                    settle_next <= S_INNER_START;
-                                    wait_count  <= '0;
-                                end
                             end
                         end
-
-                    // outer levels measured again at the found outer code
-                    S_INNER_START: begin
-                        outer       <= 1'b0;
-                        trim_target <= outer_target_q;
-                        result      <= '0;
-                        bit_index   <= 3'd5;
-                        have_low    <= 1'b0;
-                        edge_trial  <= 1'b0;
-                        step        <= S_TRIM_TRIAL;
-                    end
 
                     S_LEVEL_CHECK:
                         if (swing_bad_q || mid_bad_q) begin
@@ -540,103 +783,241 @@ module cal_sequencer (
                             fail_state <= state;
                             step       <= S_IDLE;
                         end else begin
-                            state       <= TRIM_OUTER;
-                            outer       <= 1'b1;
-                            trim_target <= inner_target_q;
-                            result      <= '0;
-                            bit_index   <= 3'd5;
-                            have_low    <= 1'b0;
-                            edge_trial  <= 1'b0;
-                            step        <= S_TRIM_TRIAL;
+                            state      <= TRIM_OUTER;
+                            outer      <= 1'b0;
+                            high       <= 1'b0;
+                            part       <= '0;
+                            inner_gain <= '0;
+                            outer_gain <= '0;
+                            step       <= S_GAIN;
                         end
 
-                    // trim search over -16..16, index = code + 16
-                    S_TRIM_TRIAL:
-                        if (trial > 6'd32) begin
-                            step <= S_TRIM_NEXT;
-                        end else begin
-                            if (outer) trim_outer <= trial - 6'd16;
-                            else       trim_inner <= trial - 6'd16;
-                            part <= '0;
-                            sum  <= '0;
-                            step <= S_TRIM_MEAS;
-                        end
-
-                    S_TRIM_MEAS:
+                    // the inner pads at inner codes -16 and +16, then the outer pads at outer codes -16
+                    // and +16: the trim's gain on each span and the offset's slope at each pad
+                    S_GAIN:
                         if (!issued) begin
                             {req, issued} <= 2'b11;
-                            req_mode  <= SEARCH;
-                            req_sel   <= trim_slot[0] ? SEL_N : SEL_P;
-                            req_swap  <= 1'b0;
+                            req_mode  <= MEASURE;
+                            req_sel   <= level_sel;
+                            req_level <= trim_slot[2:1];
+                            trim_inner <= outer ? 6'd0 : high ? 6'd16 : -6'sd16;
+                            trim_outer <= !outer ? 6'd0 : high ? 6'd16 : -6'sd16;
+                        end else if (done_q) begin
+                            issued <= 1'b0;
+                            if (meas_span_bad_q) begin
+                                state      <= FAIL;
+                                cause      <= CAUSE_COMPARATOR;
+                                fail_state <= state;
+                                step       <= S_IDLE;
+                            end else if (meas_rail_q || meas_window_q) begin
+                                state      <= FAIL;
+                                cause      <= CAUSE_LOAD;
+                                fail_state <= state;
+                                step       <= S_IDLE;
+                            end else begin
+                                part <= part + 2'd1;
+                                if (!high) begin
+                                    low_node[part]   <= meas_node_q;
+                                    low_offset[part] <= meas_offset_q;
+                                    if (part == 2'd3) high <= 1'b1;
+                                end else begin
+                                    delta_node[part]   <= gain_node;
+                                    delta_offset[part] <= gain_offset;
+                                    if (outer) outer_gain <= part[0] ? outer_gain - 14'(gain_node) : outer_gain + 14'(gain_node);
+                                    else       inner_gain <= part[0] ? inner_gain - 14'(gain_node) : inner_gain + 14'(gain_node);
+                                    if (part == 2'd3) begin
+                                        calc <= '0;
+                                        step <= S_GAIN_SLOPE;
+                                    end
+                                end
+                            end
+                        end
+
+                    S_GAIN_SLOPE:
+                        if (arith_wait) begin
+                            if (arith_done) begin
+                                arith_wait           <= 1'b0;
+                                pad_slope[trim_slot] <= slope_clamped;
+                                pad_slope[twin_slot] <= slope_clamped;
+                                part                 <= part + 2'd1;
+                                if (part == 2'd1) calc <= 3'd1;
+                            end
+                        end else if (calc == 3'd0) begin
+                            if (pad_no_slope) begin
+                                pad_slope[trim_slot] <= '0;
+                                pad_slope[twin_slot] <= '0;
+                                part                 <= part + 2'd1;
+                                if (part == 2'd1) calc <= 3'd1;
+                            end else begin
+                                {arith_start, arith_wait, arith_divide} <= 3'b111;
+                                arith_a <= 24'(slope_offset) <<< 8;
+                                arith_b <= 16'(slope_node);
+                            end
+                        end else if (!outer) begin
+                            outer <= 1'b1;
+                            high  <= 1'b0;
+                            part  <= '0;
+                            step  <= S_GAIN;
+                        end else begin
+                            trim_outer <= '0;
+                            index      <= '0;
+                            calc       <= '0;
+                            step       <= S_PAD_BIAS;
+                        end
+
+                    // each neutral level reads slope x offset / 2 high, and is kept without it
+                    S_PAD_BIAS:
+                        if (arith_wait) begin
+                            if (arith_done) begin
+                                arith_wait      <= 1'b0;
+                                pad_level[index] <= level_fixed_sat;
+                                index           <= index + 3'd1;
+                                if (index == 3'd7) begin
+                                    outer       <= 1'b1;
+                                    step        <= S_SETTLE;
+                                    settle_next <= S_OUTER_CODE;
+                                    wait_count  <= '0;
+                                end
+                            end
+                        end else begin
+                            {arith_start, arith_wait, arith_divide} <= 3'b110;
+                            arith_a <= 24'($signed(pad_offset[index]));
+                            arith_b <= 16'($signed(pad_slope[index]));
+                        end
+
+                    // code = -error / gain, kept at 0 within its hold and clamped at the rails
+                    S_OUTER_CODE, S_INNER_CODE:
+                        if (arith_wait) begin
+                            if (arith_done) begin
+                                arith_wait <= 1'b0;
+                                if (outer) begin
+                                    trim_outer <= code_signed;
+                                    outer_rail <= code_rail;
+                                    state      <= TRIM_INNER;
+                                    part       <= '0;
+                                    step       <= S_OUTER_MEAS;
+                                end else begin
+                                    trim_inner  <= code_signed;
+                                    inner_rail  <= code_rail;
+                                    compression <= outer_rail && code_rail;
+                                    index       <= '0;
+                                    step        <= S_CHECK;
+                                end
+                            end
+                        end else if ((outer ? outer_gain : inner_gain) <= 14'sd0) begin
+                            // the trim does not move its levels the right way
+                            state      <= FAIL;
+                            cause      <= CAUSE_LEVELS;
+                            fail_state <= state;
+                            step       <= S_IDLE;
+                        end else begin
+                            {arith_start, arith_wait, arith_divide} <= 3'b111;
+                            arith_a <= 24'(error_sat) <<< 6;
+                            arith_b <= outer ? 16'(outer_gain) : gain_3;
+                        end
+
+                    // the outer pads again at the outer code found, inner code 0: the inner target
+                    S_OUTER_MEAS:
+                        if (!issued) begin
+                            {req, issued} <= 2'b11;
+                            req_mode  <= MEASURE;
+                            req_sel   <= level_sel;
                             req_level <= trim_slot[2:1];
                         end else if (done_q) begin
                             issued <= 1'b0;
-                            sum    <= sum_next;
-                            part   <= part + 2'd1;
-                            if (part == 2'd3) begin
-                                step        <= S_SETTLE;
-                                settle_next <= S_TRIM_DECIDE;
-                                wait_count  <= '0;
-                            end
-                        end
-
-                    S_TRIM_DECIDE:
-                        if (edge_trial) begin
-                            trim_error_low <= trim_error_q;
-                            step           <= S_TRIM_PICK;
-                        end else begin
-                            if (below_q) begin
-                                result         <= trial;
-                                trim_error_low <= trim_error_q;
-                                have_low       <= 1'b1;
+                            if (meas_span_bad_q) begin
+                                state      <= FAIL;
+                                cause      <= CAUSE_COMPARATOR;
+                                fail_state <= state;
+                                step       <= S_IDLE;
+                            end else if (meas_rail_q || meas_window_q) begin
+                                state      <= FAIL;
+                                cause      <= CAUSE_LOAD;
+                                fail_state <= state;
+                                step       <= S_IDLE;
                             end else begin
-                                trim_error_high <= trim_error_q;
+                                {arith_start, arith_wait, arith_divide} <= 3'b110;
+                                arith_a <= 24'(meas_offset_q);
+                                arith_b <= 16'($signed(pad_slope[trim_slot]));
+                                step    <= S_OUTER_BIAS;
                             end
-                            step <= S_TRIM_NEXT;
                         end
 
-                    S_TRIM_NEXT:
-                        if (bit_index == 3'd0) step <= S_TRIM_END;
-                        else begin
-                            bit_index <= bit_index - 3'd1;
-                            step      <= S_TRIM_TRIAL;
+                    S_OUTER_BIAS:
+                        if (arith_done) begin
+                            arith_wait        <= 1'b0;
+                            outer_level[part] <= 11'(node_fixed);
+                            part              <= part + 2'd1;
+                            if (part == 2'd3) begin
+                                outer       <= 1'b0;
+                                step        <= S_SETTLE;
+                                settle_next <= S_INNER_CODE;
+                                wait_count  <= '0;
+                            end else begin
+                                step <= S_OUTER_MEAS;
+                            end
                         end
 
-                    // the lowest code is never a trial: measure it when every trial was above
-                    S_TRIM_END:
-                        if (result == 6'd32) begin
-                            step <= S_TRIM_FINAL;
-                        end else if (!have_low) begin
-                            edge_trial <= 1'b1;
-                            if (outer) trim_outer <= -6'sd16;
-                            else       trim_inner <= -6'sd16;
-                            part <= '0;
-                            sum  <= '0;
-                            step <= S_TRIM_MEAS;
+                    // the four levels once more at the codes found
+                    S_CHECK:
+                        if (!issued) begin
+                            {req, issued} <= 2'b11;
+                            req_mode  <= MEASURE;
+                            req_sel   <= level_sel;
+                            req_level <= level_slot[2:1];
+                        end else if (done_q) begin
+                            issued <= 1'b0;
+                            if (meas_span_bad_q) begin
+                                state      <= FAIL;
+                                cause      <= CAUSE_COMPARATOR;
+                                fail_state <= state;
+                                step       <= S_IDLE;
+                            end else if (meas_rail_q || meas_window_q) begin
+                                state      <= FAIL;
+                                cause      <= CAUSE_LOAD;
+                                fail_state <= state;
+                                step       <= S_IDLE;
+                            end else begin
+                                {arith_start, arith_wait, arith_divide} <= 3'b110;
+                                arith_a <= 24'(meas_offset_q);
+                                arith_b <= 16'($signed(pad_slope[index]));
+                                step    <= S_CHECK_BIAS;
+                            end
+                        end
+
+                    S_CHECK_BIAS:
+                        if (arith_done) begin
+                            arith_wait <= 1'b0;
+                            check_level[index[2:1]] <= index[0]
+                                ? 12'($signed(check_level[index[2:1]]) - node_fixed)
+                                : 12'(node_fixed);
+                            index <= index + 3'd1;
+                            if (index == 3'd7) begin
+                                step        <= S_SETTLE;
+                                settle_next <= S_CHECK_END;
+                                wait_count  <= '0;
+                            end else begin
+                                step <= S_CHECK;
+                            end
+                        end
+
+                    // compression beyond trim still ends in READY (R14), with the low RLM reported
+                    S_CHECK_END:
+                        if (rlm_ok_q) begin
+                            state <= READY;
+                            step  <= S_IDLE;
                         end else begin
-                            step <= S_TRIM_PICK;
+                            rlm_low <= 1'b1;
+                            if (compression) begin
+                                state <= READY;
+                                step  <= S_IDLE;
+                            end else begin
+                                state      <= FAIL;
+                                cause      <= CAUSE_LEVELS;
+                                fail_state <= state;
+                                step       <= S_IDLE;
+                            end
                         end
-
-                    S_TRIM_PICK: begin
-                        if (trim_error_high < trim_error_low) result <= result + 6'd1;
-                        step <= S_TRIM_FINAL;
-                    end
-
-                    S_TRIM_FINAL: begin
-                        if (outer) begin
-                            trim_outer <= result - 6'd16;
-                            outer_rail <= result == 6'd0 || result == 6'd32;
-                            state      <= TRIM_INNER;
-                            part       <= '0;
-                            step       <= S_OUTER_MEAS;
-                        end else begin
-                            trim_inner  <= result - 6'd16;
-                            inner_rail  <= result == 6'd0 || result == 6'd32;
-                            compression <= outer_rail && (result == 6'd0 || result == 6'd32);
-                            state       <= READY;
-                            step        <= S_IDLE;
-                        end
-                    end
 
                     S_SETTLE:
                         if (wait_count == 5'd2) step <= settle_next;

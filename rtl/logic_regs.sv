@@ -59,6 +59,7 @@ module logic_regs (
     input  logic        compression,
     input  logic        outer_rail,
     input  logic        inner_rail,
+    input  logic        rlm_low,
     input  logic        cmp_sampled,
     input  logic        check_locked,
     input  logic [15:0] check_errors,
@@ -75,7 +76,7 @@ module logic_regs (
     input  logic [31:0] decisions
 );
 
-    localparam logic [2:0] READY = 3'd6, FAIL = 3'd7;
+    localparam logic [2:0] RESET = 3'd0, READY = 3'd6, FAIL = 3'd7;
 
     // addresses
     localparam logic [5:0] A_CTRL = 6'h00, A_STATUS = 6'h01, A_CAUSE = 6'h02, A_FFE_PRE = 6'h03,
@@ -111,14 +112,18 @@ module logic_regs (
 
     logic legal;
 
+    // ckcal_half and nvote are refused while ckcal runs: a change within a ckcal period would let a
+    // decision count before the ladder has settled
+    wire ckcal_running = (state != RESET && state != READY && state != FAIL) || ckcal_force;
+
     always_comb begin
         legal = 1'b0;
         case (addr)
             A_CTRL:        legal = wdata[14:10] == '0;
             A_FFE_PRE:     legal = wdata <= 16'd10;
             A_FFE_POST:    legal = wdata <= 16'd18;
-            A_NVOTE:       legal = wdata[0] && wdata <= 16'd15;
-            A_CKCAL:       legal = wdata >= 16'd2 && wdata <= 16'd255;
+            A_NVOTE:       legal = wdata[0] && wdata <= 16'd15 && !ckcal_running;
+            A_CKCAL:       legal = wdata >= 16'd2 && wdata <= 16'd255 && !ckcal_running;
             A_SPAN:        legal = wdata >= 16'd1 && wdata <= 16'd511;
             A_PAD_LOW, A_PAD_HIGH, A_SWING_LOW, A_SWING_HIGH, A_MID_LOW, A_MID_HIGH:
                            legal = wdata <= 16'd1023;
@@ -216,7 +221,7 @@ module logic_regs (
         value = 16'h0000;
         case (addr)
             A_CTRL:        value = ctrl;
-            A_STATUS:      value = {4'b0, check_locked, cmp_sampled, error, inner_rail, outer_rail,
+            A_STATUS:      value = {3'b0, rlm_low, check_locked, cmp_sampled, error, inner_rail, outer_rail,
                                     compression, state == FAIL, state == READY,
                                     state != READY && state != FAIL, state};
             A_CAUSE:       value = {9'b0, fail_state, 1'b0, cause};

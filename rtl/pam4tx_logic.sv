@@ -56,7 +56,7 @@ module pam4tx_logic (
 
     // sequencer and decision engine
     logic [2:0]  state, cause, fail_state;
-    logic        compression, outer_rail, inner_rail;
+    logic        compression, outer_rail, inner_rail, rlm_low;
     logic [5:0]  seq_zpu, seq_zpd, seq_inner, seq_outer;
     logic [10:0] node_a;
     logic [11:0] offset_a, offset_b;
@@ -96,7 +96,7 @@ module pam4tx_logic (
         .ovr_ladder_en(ovr_ladder_en), .ovr_ladder(ovr_ladder),
         .ovr_cal_en(ovr_cal_en), .ovr_sel(ovr_sel), .ovr_swap(ovr_swap),
         .state(state), .cause(cause), .fail_state(fail_state), .compression(compression),
-        .outer_rail(outer_rail), .inner_rail(inner_rail), .cmp_sampled(cmp_sampled),
+        .outer_rail(outer_rail), .inner_rail(inner_rail), .rlm_low(rlm_low), .cmp_sampled(cmp_sampled),
         .check_locked(check_locked), .check_errors(check_errors),
         .found_zpu(seq_zpu), .found_zpd(seq_zpd), .found_inner(seq_inner), .found_outer(seq_outer),
         .node_a(node_a), .offset_a(offset_a), .offset_b(offset_b),
@@ -115,7 +115,7 @@ module pam4tx_logic (
         .done(done), .above(above), .code_a(code_a), .code_b(code_b),
         .ckcal_rise(ckcal_rise), .decision(decision),
         .state(state), .cause(cause), .fail_state(fail_state), .compression(compression),
-        .outer_rail(outer_rail), .inner_rail(inner_rail),
+        .outer_rail(outer_rail), .inner_rail(inner_rail), .rlm_low(rlm_low),
         .zpu(seq_zpu), .zpd(seq_zpd), .trim_inner(seq_inner), .trim_outer(seq_outer),
         .node_a(node_a), .offset_a(offset_a), .offset_b(offset_b),
         .pad_level(pad_level), .pad_offset(pad_offset), .outer_level(outer_level),

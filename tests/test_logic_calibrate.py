@@ -136,3 +136,39 @@ def test_settling_plant_bad_settings(curves):
             calibrate.make_plant(curves, {"ladder_settle_ns": bad}, 1)
     with pytest.raises(PlantError):
         calibrate.make_plant(curves, {"ladder_settle": 6.2}, 1)
+
+
+def test_stuck_from_settings(curves):
+    plant = calibrate.make_plant(curves, {"stuck_from": {"state": "TRIM_INNER", "value": 1},
+                                          "ladder_settle_ns": 0}, 1)
+    assert plant.stuck is None and plant.stuck_from == {"state": "TRIM_INNER", "value": 1}
+    # answers normally until the harness sets stuck
+    assert plant.decide(0, 0, 0, 28, 28, -3) == 1 and plant.decide(0, 0, 1023, 28, 28, -3) == 0
+    plant.stuck = plant.stuck_from["value"]
+    assert plant.decide(0, 0, 1023, 28, 28, -3) == 1
+    for bad in ({"state": "LEVELS", "value": 1}, {"state": "TRIM_INNER", "value": 2}, {"state": "TRIM_INNER"},
+                ["TRIM_INNER", 1]):
+        with pytest.raises(PlantError):
+            calibrate.make_plant(curves, {"stuck_from": bad}, 1)
+    with pytest.raises(PlantError):
+        calibrate.make_plant(curves, {"stuck": 0, "stuck_from": {"state": "ZCAL_PU", "value": 1}}, 1)
+
+
+def test_held_code_keeps_neutral_under_the_hold_both_signs():
+    trims = np.arange(-16, 17)
+    # error = 10 (code + 1.6): root at -1.6
+    errors = 10.0 * (trims + 1.6)
+    assert calibrate.held_code(trims, errors, 1) == -2
+    assert calibrate.held_code(trims, errors, 3) == 0
+    assert calibrate.held_code(trims, -errors, 1) == -2
+    assert calibrate.held_code(trims, 10.0 * (trims - 1.6), 1) == 2
+    # at the hold itself the code moves; a flat error keeps the nearest code
+    assert calibrate.held_code(trims, 10.0 * (trims - 1.0), 1) == 1
+    assert calibrate.held_code(trims, 10.0 * (trims - 0.99), 1) == 0
+    assert calibrate.held_code(trims, np.abs(trims - 5.0), 0) == 5
+
+
+def test_ideal_codes_hold_matches_the_rtl():
+    text = (calibrate.RTL_DIR / "cal_sequencer.sv").read_text()
+    assert f"HOLD_INNER = 10'd{8 * calibrate.HOLD_INNER_CODES}" in text
+    assert f"HOLD_OUTER = 10'd{8 * calibrate.HOLD_OUTER_CODES}" in text

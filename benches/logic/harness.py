@@ -11,8 +11,11 @@ from cocotb.types import Logic
 from pam4tx.calibrate import SETTLED_LSB, SettlingPlant, make_plant  # noqa: F401
 
 STATES = ("RESET", "ZCAL_PU", "ZCAL_PD", "LEVELS", "TRIM_OUTER", "TRIM_INNER", "READY", "FAIL")
-CAUSES = ("none", "timeout", "rail", "comparator", "load")
+CAUSES = ("none", "timeout", "rail", "comparator", "load", "levels")
 READY, FAIL = 6, 7
+DECIDE, SEARCH, MEASURE = 0, 1, 2
+# the request that starts each state's search: a stuck_from fault sticks from its first decision
+FIRST_TRIAL = {"ZCAL_PU": DECIDE, "ZCAL_PD": DECIDE, "TRIM_OUTER": MEASURE, "TRIM_INNER": MEASURE}
 
 REG = {
     "ctrl": 0x00, "status": 0x01, "cause": 0x02, "ffe_pre": 0x03, "ffe_post": 0x04, "nvote": 0x05,
@@ -35,6 +38,8 @@ OUTPUTS = ("d2g", "rdata", "cal_sel", "cal_swap", "ladder_code", "ckcal", "zpu",
            "trim_selm_p", "trim_sell_p", "trim_pos_p", "trim_selm_n", "trim_sell_n", "trim_pos_n",
            "ffe_pre", "ffe_post")
 CK1G_NS = 1.0
+# a counted decision's ladder code must have stood this long at its ckcal rise (cal_search's rule)
+LADDER_AGE_NS = 7 * CK1G_NS
 
 
 def signed(value: int, bits: int) -> int:
@@ -132,7 +137,8 @@ class Logic4Tx:
             "cause": CAUSES[cause & 7] if (cause & 7) < len(CAUSES) else f"code {cause & 7}",
             "fail_state": STATES[(cause >> 4) & 7] if status & 7 == FAIL else None,
             "status": {"compression": bool(status >> 6 & 1), "outer_rail": bool(status >> 7 & 1),
-                       "inner_rail": bool(status >> 8 & 1), "register_error": bool(status >> 9 & 1)},
+                       "inner_rail": bool(status >> 8 & 1), "register_error": bool(status >> 9 & 1),
+                       "rlm_low": bool(status >> 12 & 1)},
             "zpu": await self.read(REG["found_zpu"]),
             "zpd": await self.read(REG["found_zpd"]),
             "trim_inner": signed(await self.read(REG["found_inner"]), 16),
@@ -163,7 +169,11 @@ class Comparator:
     on d2g (the serialiser, driver and pad after it); a monitor fails the case if the logic ever counts
     one in a vote. The plant's ladder settles after each code change, and a decision taken while vref
     stood more than SETTLED_LSB from its tap is answered from the unsettled vref and fails the case
-    too if the logic counts it."""
+    too if the logic counts it. The monitor also keeps the shortest time that a ladder code had stood
+    at the rise of a counted decision (`ladder_age_min_ns`).
+
+    A plant with `stuck_from` answers normally until the sequencer, in the named state, starts the
+    first request of that state's search (FIRST_TRIAL), and from then on always gives the stuck value."""
 
     SETTLE_NS = 1.0
 
@@ -178,9 +188,28 @@ class Comparator:
         self.early = self.early_wrong = self.early_wrong_step = 0
         self.counted_early = self.counted_early_wrong = 0
         self.last_early = self.last_wrong = False
+        self.ladder_ns = None
+        self.last_age_ns = self.ladder_age_min_ns = float("inf")
+        self.cycles_stuck = 0
+
+    def arm_stuck(self):
+        """Stick the comparator once the named state's search has started (plant.stuck_from)."""
+        fault = self.plant.stuck_from
+        if fault is None or self.plant.stuck is not None:
+            return
+        seq, search = self.core.u_sequencer, self.core.u_search
+        if not (seq.state.value.is_resolvable and search.mode.value.is_resolvable):
+            return
+        if (STATES[int(seq.state.value)] == fault["state"] and int(search.active.value)
+                and int(search.mode.value) == FIRST_TRIAL[fault["state"]]):
+            self.plant.stuck = fault["value"]
 
     def answer(self):
         self.last_early = self.last_wrong = False
+        now = cocotb.utils.get_sim_time("ns")
+        self.last_age_ns = now - self.ladder_ns if self.ladder_ns is not None else float("inf")
+        self.arm_stuck()
+        self.cycles_stuck += self.plant.stuck is not None and self.plant.stuck_from is not None
         c = self.core
         pins = (c.cal_sel, c.cal_swap, c.ladder_code, c.zpu, c.zpd, c.trim_selm_p, c.trim_sell_p, c.trim_pos_p,
                 c.trim_selm_n, c.trim_sell_n, c.trim_pos_n)
@@ -216,6 +245,7 @@ class Comparator:
             value = code.value
             if value.is_resolvable:
                 self.plant.set_ladder(int(value), cocotb.utils.get_sim_time("ns"))
+            self.ladder_ns = cocotb.utils.get_sim_time("ns")
             await code.value_change
 
     async def watch_level(self):
@@ -248,6 +278,7 @@ class Comparator:
                 self.counted_unknown += 1
             self.counted_early += self.last_early
             self.counted_early_wrong += self.last_wrong
+            self.ladder_age_min_ns = min(self.ladder_age_min_ns, self.last_age_ns)
 
 
 class Trace:
@@ -323,11 +354,17 @@ async def calibrate(dut, plant: SettlingPlant, ladder_v, registers: dict | None 
         raise AssertionError(f"{comparator.counted_early} votes counted a decision taken with the ladder more "
                              f"than {SETTLED_LSB} LSB from its tap, {comparator.counted_early_wrong} of them "
                              "other than the settled tap's")
+    if comparator.ladder_age_min_ns < LADDER_AGE_NS:
+        raise AssertionError(f"a vote counted a decision taken {comparator.ladder_age_min_ns} ns after a ladder "
+                             f"step, under {LADDER_AGE_NS} ns")
     out["ckcal_cycles"] = comparator.cycles
     out["undefined_decisions_offered"] = comparator.undefined
     out["early_decisions_offered"] = comparator.early
     out["early_wrong_decisions_offered"] = comparator.early_wrong
     out["early_wrong_step_codes"] = comparator.early_wrong_step
+    age = comparator.ladder_age_min_ns
+    out["ladder_age_min_ns"] = round(age, 3) if age != float("inf") else None
+    out["ckcal_cycles_stuck"] = comparator.cycles_stuck
     out["sim_ns"] = cocotb.utils.get_sim_time("ns") - t0
     return out, trace.rows, comparator
 

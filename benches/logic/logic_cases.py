@@ -6,10 +6,11 @@ from pathlib import Path
 
 import numpy as np
 import cocotb
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from harness import (CTRL, FAIL, READY, REG, STATUS_ERROR, Logic4Tx, calibrate, make_plant, signed,
                      unknown_bits)
+from harness import STATES
 from model.plant import Curves, Plant, resistive_curves, rlm
 from pam4tx import prbs
 from pam4tx.calibrate import diff_levels, ideal_codes, ladder_volts
@@ -75,6 +76,7 @@ async def ready_case(dut, case: str, curves: Curves, where: str, faults: dict | 
     if check_rlm:
         assert rlm(levels) >= 0.95, f"RLM after trim {rlm(levels):.4f}"
     assert not result["status"]["compression"], "compression beyond trim reported"
+    assert not result["status"]["rlm_low"], "low RLM reported after trim"
     return result, info
 
 
@@ -83,7 +85,8 @@ async def fail_case(dut, case: str, faults: dict, cause: str, state: str, regist
     plant = make_plant(curves, faults, 1)
     result, _, comparator = await calibrate(dut, plant, curves.ladder_v, registers)
     record(case, curves=where, end_state=result["end_state"], cause=result["cause"],
-           fail_state=result["fail_state"], decisions=result["decisions"], ckcal_cycles=comparator.cycles)
+           fail_state=result["fail_state"], decisions=result["decisions"], ckcal_cycles=comparator.cycles,
+           ckcal_cycles_stuck=comparator.cycles_stuck or None)
     assert result["end_state"] == "FAIL", f"ended in {result['end_state']}"
     assert (result["cause"], result["fail_state"]) == (cause, state), \
         f"FAIL({result['cause']}) in {result['fail_state']}, expected FAIL({cause}) in {state}"
@@ -145,7 +148,7 @@ def offset_test(offset_mv: int, level_error_mv: int):
     return cocotb.test(name=name)(run)
 
 
-for _offset, _error in ((30, 2), (-30, -2), (65, -2), (-65, 2)):
+for _offset, _error in ((30, 8), (-30, -8), (65, -8), (-65, 8)):
     globals()[offset_name(_offset)] = offset_test(_offset, _error)
 
 
@@ -160,6 +163,50 @@ def offset_slope_test(name: str, vdd: float, strength: float):
 
 offset_slope_weak = offset_slope_test("offset_slope_weak", 0.665, 0.78)
 offset_slope_strong = offset_slope_test("offset_slope_strong", 0.735, 1.25)
+
+
+# R31: ckcal_half written (4 to 8) on the very edge that steps the ladder by 128 codes or more, with
+# single votes. The write must not let any decision count before the ladder code has stood 7 ns.
+@cocotb.test()
+async def ckcal_half_write(dut):
+    curves, where = base_curves()
+    plant = make_plant(curves, {}, 1)
+    seen = {}
+
+    async def writer():
+        seq, search = dut.dut.u_sequencer, dut.dut.u_search
+        while True:
+            await FallingEdge(dut.ck1g)
+            if not seq.state.value.is_resolvable or STATES[int(seq.state.value)] != "ZCAL_PU":
+                continue
+            if not (int(search.active.value) and int(search.mode.value) == 2 and int(search.bit_index.value) >= 7
+                    and not int(search.discard.value) and not int(search.early.value)
+                    and int(search.count.value) == int(search.half.value)):
+                continue
+            # the next rising edge counts a single vote and steps the ladder
+            ladder = int(dut.ladder_code.value)
+            dut.addr.value, dut.wdata.value, dut.we.value = REG["ckcal_half"], 8, 1
+            await RisingEdge(dut.ck1g)
+            await ReadOnly()
+            seen.update(ladder_before=ladder, ladder_after=int(dut.ladder_code.value))
+            await FallingEdge(dut.ck1g)
+            dut.we.value = 0
+            return
+
+    registers = {"nvote": 1}
+    cocotb.start_soon(writer())
+    result, _, comparator = await calibrate(dut, plant, curves.ladder_v, registers)
+    tx = Logic4Tx(dut)
+    half = await tx.read(REG["ckcal_half"])
+    info = dict(curves=where, end_state=result["end_state"], cause=result["cause"],
+                ladder_age_min_ns=result["ladder_age_min_ns"], ckcal_half_after=half,
+                refused=result["status"]["register_error"], **seen)
+    record("ckcal_half_write", **info)
+    assert seen and abs(seen["ladder_after"] - seen["ladder_before"]) >= 128, f"no large ladder step written on: {seen}"
+    assert result["end_state"] == "READY", f"ended in {result['end_state']} ({result['cause']})"
+    assert result["ladder_age_min_ns"] >= 7.0, f"a vote counted {result['ladder_age_min_ns']} ns after a ladder step"
+    assert info["refused"] and half == 4, f"the write while calibrating was taken (ckcal_half {half})"
+    check_codes(result, plant, curves)
 
 
 @cocotb.test()
@@ -231,6 +278,28 @@ comparator_stuck_1 = stuck_test(1)
 comparator_stuck_0 = stuck_test(0)
 
 
+# a comparator that sticks once a search has started must still end in FAIL, within that state's time-out
+STUCK_LATE = {"ZCAL_PU": ("comparator", 2048), "ZCAL_PD": ("comparator", 2048),
+              "TRIM_OUTER": ("comparator", 8192), "TRIM_INNER": ("comparator", 8192)}
+
+
+def stuck_late_test(state: str, value: int):
+    name = f"stuck_{value}_{state.lower()}"
+    cause, timeout = STUCK_LATE[state]
+
+    async def run(dut):
+        result, comparator = await fail_case(dut, name, {"stuck_from": {"state": state, "value": value}},
+                                             cause, state)
+        assert 0 < comparator.cycles_stuck < timeout, \
+            f"{comparator.cycles_stuck} ckcal cycles stuck, against {state}'s time-out of {timeout}"
+    return cocotb.test(name=name)(run)
+
+
+for _state in STUCK_LATE:
+    for _value in (1, 0):
+        globals()[f"stuck_{_value}_{_state.lower()}"] = stuck_late_test(_state, _value)
+
+
 @cocotb.test()
 async def levels_timeout(dut):
     await fail_case(dut, "levels_timeout", {}, "timeout", "LEVELS", registers={"timeout_levels": 100})
@@ -249,11 +318,14 @@ async def compression_0p5(dut):
     plant = make_plant(curves, {"outer_compression": 0.5}, 1)
     result, _, _ = await calibrate(dut, plant, curves.ladder_v)
     levels = diff_levels(plant, result["zpu"], result["zpd"], result["trim_inner"], result["trim_outer"])
-    record("compression_0p5", curves=where, end_state=result["end_state"], status=result["status"],
-           trim_inner=result["trim_inner"], trim_outer=result["trim_outer"], rlm=round(rlm(levels), 4))
+    record("compression_0p5", curves=where, end_state=result["end_state"], cause=result["cause"],
+           status=result["status"], trim_inner=result["trim_inner"], trim_outer=result["trim_outer"],
+           rlm=round(rlm(levels), 4))
     assert result["end_state"] == "READY", f"ended in {result['end_state']} ({result['cause']})"
     assert result["status"]["compression"], "compression beyond trim not reported"
     assert abs(result["trim_outer"]) == 16 and abs(result["trim_inner"]) == 16
+    # RLM 0.90 after both trims: reported, and READY all the same (R14)
+    assert result["status"]["rlm_low"], "RLM below 0.95 after trim not reported"
 
 
 # ---- a second start from READY ----
@@ -418,6 +490,17 @@ async def registers(dut):
         await tx.write(REG["ctrl"], CTRL["run_in"] | CTRL["clear_error"])
         assert not (await tx.read(REG["status"])) & STATUS_ERROR, "the error bit did not clear"
     assert int(dut.dut.ffe_post.value) == 0, "FFE applied outside READY"
+
+    # while ckcal runs (here forced on), legal writes of nvote and ckcal_half are refused too
+    await tx.write(REG["ctrl"], CTRL["run_in"] | CTRL["ckcal_force"])
+    for name, value in (("nvote", 3), ("ckcal_half", 5)):
+        before = await tx.read(REG[name])
+        await tx.write(REG[name], value)
+        assert await tx.read(REG[name]) == before, f"{name} written while ckcal runs"
+        assert (await tx.read(REG["status"])) & STATUS_ERROR, f"{name} written while ckcal runs without the error bit"
+        await tx.write(REG["ctrl"], CTRL["run_in"] | CTRL["ckcal_force"] | CTRL["clear_error"])
+        seen.append(name)
+    await tx.write(REG["ctrl"], CTRL["run_in"])
     record("registers", legal=len(legal), refused=len(seen))
 
 

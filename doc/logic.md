@@ -16,7 +16,9 @@ impedance and level trim through the one comparator of the calibration path. All
 | `logic_regs` | `logic_regs.sv` | register block, legal-range checks, read-back |
 | `trim_decode` | `trim_decode.sv` | trim code to segment choices (generated from the driver's map) |
 | `cal_search` | `cal_search.sv` | `ckcal`, majority votes, ladder searches and swapped measurements |
-| `cal_sequencer` | `cal_sequencer.sv` | the sequencer, its code searches, load window and time-outs |
+| `cal_sequencer` | `cal_sequencer.sv` | the sequencer, its code searches, trims, load window and time-outs |
+| `cal_arith` | `cal_arith.sv` | signed multiply and divide for the sequencer, one bit a cycle |
+| `cal_level_check` | `cal_level_check.sv` | RLM >= 0.95 of the levels measured after trim |
 
 ## Ports
 
@@ -87,73 +89,152 @@ from `ckcal_half` 8 up it drops none. The rule is fixed in `cal_search` and has 
 Each decision used is the majority of `nvote` comparator decisions (7 by default), and the vote stops as
 soon as (nvote + 1)/2 of them agree.
 
+A write to `ckcal_half` or `nvote` is refused with the error bit while `ckcal` runs (a calibrating state,
+or CTRL `ckcal` forced on). A half period changed within a `ckcal` period raised `ckcal` again one
+`ck1g` cycle after the ladder stepped, and the decision taken on that rise was counted (R31).
+
 ## Calibration
 
 A ladder search is a 10-bit binary search that ends on k, the highest code whose tap lies below the node
 (with the offset), so the node lies between taps k and k + 1 and is taken as k + 1/2. The sequencer keeps
 levels in half ladder codes to stay exact. A node is measured by two searches, with `swap` = 0 (k_a) and
-`swap` = 1 (k_b): node = (k_a + k_b + 1)/2 and offset o = (k_a - k_b)/2 at that common mode. A code
-search is a 6-bit binary search by single decisions against the ladder set to target + o, with o measured
-at the node beforehand. The first o is taken at the initial code, where the node may lie tens of
-millivolts from the target, so the node is measured again at the code found and the search runs once
-more with that offset, now at the target's common mode. The search then measures the node at the two
-codes around the target, by plain searches (node = k + 1/2 - o), and keeps the nearer one, the lower one
-on a tie.
+`swap` = 1 (k_b): node = (k_a + k_b + 1)/2 and offset o = (k_a - k_b)/2. A plain search is the search
+with `swap` = 0 alone, and reads the node as k + 1/2 - o. A code search is a 6-bit binary search by
+single decisions against the ladder set to target + o, and ends on the nearer of the two codes around the
+target, found by plain searches (the lower one on a tie).
+
+The comparator's offset moves with its common mode, by up to 30 mV across the hand-over of its n and p
+input pairs near vdd/2 (Calibration path, comparator convention), and the two searches of a measurement
+sit at the common modes node + o/2 and node - o/2. A measured node therefore reads high by half the change
+of the offset between those two points, about s o / 2 for a slope s, and a decision against target + o
+is taken at the common mode target + o/2, where the offset is not the one measured at the node. The
+sequencer removes both errors where they reach a code. The pull-up search measures its offset where its
+decisions sit, the pull-down search compares node B with node A under one swap at one common mode (R4),
+and the pads' levels are corrected with the offset's slope measured at each pad (R24).
+
+### Impedance codes
+
+ZCAL_PU measures node A at `zpu_init`, searches `zpu` against `zcal_target` with that offset, and
+measures node A again at the code found. It then measures node A at the code whose node lies at
+target + o/2: the code moves by (target + o/2 - node) over the node's change per code between the two
+measurements, or over an assumed 8 half codes a code when the first search ended within 8 ladder codes
+of the first node. The offset measured there, plus slope times what is left between that node and
+target + o/2, is the offset of the second search and of its plain searches. The slope is the offset's
+change over the node's between the last two measurements, clamped to +-1.5. It counts only when the node
+moved at least 8 ladder codes and the offset at least 3, because comparator noise alone moves a measured
+offset by about a code.
+
+ZCAL_PD takes as its target node A at the found `zpu` as the comparator sees it with `swap` = 0, the mean
+of four plain searches, and searches `zpd` with `swap` = 0 and no offset added. When node B equals node A
+both meet the ladder at the same common mode with the same swap, so they carry the same offset, which
+drops out. Node B is measured with both swaps at the code found, as a check of the comparator and the
+rails, before the nearer code is picked. Node B equals node A when the pull-down's conductance is
+1/R_ext, so the pull-down code does not depend on the pull-up code (R5). `zpd_init` is only the
+pull-down code held until ZCAL_PD.
+
+### Levels and trims
 
 LEVELS measures each inner pad (-1 and +1) four times and each outer pad once, and keeps the pads' levels
 and offsets in eighth codes: the sum of the four for an inner pad, four times the one for an outer pad.
-The comparator's noise is about one ladder step rms a decision (0.77 mV in the tt curves), and a majority
-vote sharpens each decision without averaging it, so one measurement of a pad scatters by about 0.26 mV
-rms. The outer target takes the four inner pads three times over, 1.5 mV rms against an outer step of
-2.9 mV in the differential span, and four measurements halve it.
+One measurement of a pad scatters by 0.28 to 0.55 mV rms over the corners' curves (0.42 mV at tt, RTL
+replays of the attempts record trim-never-worsens), and
+the outer error takes the four inner pads three times over, so the inner pads are measured four times.
+
+TRIM_OUTER first measures both trims' gain and the offset's slope at every pad. It measures the four
+inner pads at inner codes -16 and +16 (outer 0), then the four outer pads at outer codes -16 and +16
+(inner 0). A span's change over the 32 codes is that trim's gain. The pads P+1 and N-1, N+1 and P-1,
+P+3 and N-3, N+3 and P-3 sit at the same voltage, so each pair's changes pool into one slope, offset
+change over level change, which counts under the same limits as the pull-up's slope. Each neutral
+level of LEVELS is then taken less slope times half its offset.
+
+The trims move the levels linearly in their codes, so each code follows by division from the error E at
+neutral trim and the gain G, the change of the trim's own span from code -16 to +16:
+
+| trim | E | code | kept at 0 while |
+|---|---|---|---|
+| outer | (V+3 - V-3) - 3 (V+1 - V-1), levels of LEVELS | -32 E / G | \|code\| < 3 |
+| inner | 3 (V+1 - V-1) - (V+3 - V-3), V+-3 measured again at the outer code found | -32 E / (3 G) | \|code\| < 1 |
+
+The code is rounded to the nearer one and clamped at -16 and +16, where it sets its rail bit. TRIM_INNER
+measures the outer pads again at the outer code found (each less its slope times half its offset) before
+it sets the inner code. "Compression beyond trim" is set only when the inner code ends at its rail after
+the outer one has (R14). A gain that is not positive ends in FAIL with cause levels.
+
+The neutral code stays unless the measured error exceeds what the measurement resolves. A code of either
+trim moves a pad by 0.67 to 0.81 mV over the corners, about one ladder step, and moves RLM by 0.013 on
+the inner levels and 0.0045 on the outer ones. On the corners' curves the computed inner code scatters by
+0.10 to 0.15 code rms and the outer one by 0.33 to 0.50. With the steepest offset curve of the attempts
+record (mismatch seed mc4 at ss_cold) they scatter by 0.28 and 0.9 code (Python model of this sequencer on
+the plant, 40 noise seeds each, attempts record trim-never-worsens). The holds of one inner and three
+outer codes lie about 3.5 times beyond these.
+
+### Levels after trim
+
+After both trims the four levels are measured once more at the codes found, each pad less its slope times
+half its offset, and `cal_level_check` tests RLM >= 0.95 without a divider. With S = V+3 - V-3,
+a = V+3 + V-3 - 2 V-1 and b = 2 V+1 - V+3 - V-3, RLM >= 0.95 holds when S > 0, 19 S <= 60 a <= 21 S and
+19 S <= 60 b <= 21 S. Below 0.95 the sequence ends in FAIL with cause levels and sets STATUS `rlm_low`.
+With compression beyond trim it ends in READY as R14 requires, and `rlm_low` reports the low RLM.
+
+### States and causes
 
 | state | code | work | fails with |
 |---|---|---|---|
 | RESET | 0 | clears status and codes (`zpu_init`, `zpd_init`, trims 0) for 32 `ck1g` cycles, then starts when CTRL `autostart` is set or a start was written; with CTRL `bypass` it goes straight to READY | |
-| ZCAL_PU | 1 | measures node A at `zpu_init`, searches `zpu` so that node A meets `zcal_target`, measures node A at the code found and searches again | comparator, rail |
-| ZCAL_PD | 2 | measures node A at the found `zpu` and node B at `zpd_init`, then searches `zpd` the same way so that node B meets the measured node A (R5) | comparator, rail |
+| ZCAL_PU | 1 | measures node A at `zpu_init`, searches `zpu`, measures node A at the code found and at the code aimed at target + o/2, and searches again | comparator, rail |
+| ZCAL_PD | 2 | four plain searches of node A at the found `zpu`, then searches `zpd` against them and measures node B at the code found (R5) | comparator, rail |
 | LEVELS | 3 | holds -3, -1, +1, +3 in turn and measures pad P and pad N at each, the inner levels four times; differential level = P - N | comparator, load |
-| TRIM_OUTER | 4 | searches the outer code, inner at 0, so that V(+3) - V(-3) = 3 (V(+1) - V(-1)) | |
-| TRIM_INNER | 5 | measures pads P and N at +3 and -3 again, then searches the inner code so that 3 (V(+1) - V(-1)) = V(+3) - V(-3) | comparator, load |
+| TRIM_OUTER | 4 | measures the inner pads at inner codes -16 and +16 and the outer pads at outer codes -16 and +16, corrects the neutral levels, sets the outer code | comparator, load, levels |
+| TRIM_INNER | 5 | measures pads P and N at +3 and -3 again, sets the inner code, measures the four levels and checks RLM | comparator, load, levels |
 | READY | 6 | selector off, `ckcal` stopped, FFE codes applied, mission or PRBS data | |
 | FAIL | 7 | selector off, `ckcal` stopped, -3 held, codes as they were | |
 
 Every calibrating state counts `ckcal` cycles against its own time-out register and fails with cause
 time-out when it is reached. A start written in any state goes back through RESET.
 
-The sequencer's arithmetic is pipelined for timing at 1 GHz at the slow Liberty corner. It registers
-the end and the decision of each `cal_search` request together with everything derived from its codes
-(offset, node, the span, rail and window checks, the plain search's error and the trim term), and acts
-one `ck1g` cycle after `cal_search` ends. The trim decision, the inner and outer trim targets and the
-load-window checks read sums and levels from further registers, so the sequencer waits three `ck1g`
-cycles (step S_SETTLE) after the last measurement of a trim trial, after the last pad of LEVELS and
-after the outer levels are measured again in TRIM_INNER. Apart from these cycles the behaviour is
-unchanged, and every case of the logic bench passes.
-
-The trim searches run over the 33 codes -16..16. Each trial sets the code, measures the four pads it needs
-by plain searches (each with the offset that LEVELS measured at that pad and level) and compares the
-differential span with its target. The lowest code is measured only when every trial lands above the
-target. The outer target is three inner spacings as LEVELS measured them, because the outer code does not
-move the inner levels (second review, case 3). An outer or inner code that ends at -16 or +16 sets its
-rail bit. "Compression beyond trim" is set only when the inner code ends at its rail after the outer one
-has, and the sequence still ends in READY (R14).
-
 | cause | code | raised when |
 |---|---|---|
 | none | 0 | |
 | time-out | 1 | a state's `ckcal` count reaches its time-out register |
-| rail | 2 | a replica measurement ends at ladder code 0 or 1023, or `zpu` or `zpd` ends at 0 or 63 |
-| comparator | 3 | a measured offset exceeds `span` ladder codes; checked before the rails, so a stuck comparator (o near 512) reads as comparator |
+| rail | 2 | a replica measurement or plain search ends at ladder code 0 or 1023, or `zpu` or `zpd` ends at 0 or 63 |
+| comparator | 3 | a measured offset exceeds `span` ladder codes, in any state; checked before the rails, so a stuck comparator (o near 512) reads as comparator |
 | load | 4 | a pad measurement ends at a ladder rail or outside `pad_low..pad_high`, or pad P's span V(+3) - V(-3) lies outside `swing_low..swing_high`, or its midpoint outside `mid_low..mid_high` (R7, R13, R14) |
+| levels | 5 | the levels measured after trim give RLM below 0.95 without compression beyond trim, or a trim's gain is not positive (R30) |
 
 The window defaults are in ladder codes of vdd/1024: pads 0.15..0.85 vdd (154..870), pad P's span
 0.15..0.80 vdd (154..819) and its midpoint vdd/2 +-10 % (461..563). An open far end, a far end at ground
 and a P-N short all fall outside them.
 
+### Arithmetic and pipeline
+
+The sequencer registers the end and the decision of each `cal_search` request together with everything
+derived from its codes (offset, node, the span, rail and window checks, the plain search's error), and
+acts one `ck1g` cycle after `cal_search` ends. The spans and errors of the trims are registered in two
+stages, so the sequencer waits three `ck1g` cycles (step S_SETTLE) after the last pad of LEVELS, after
+the pads' correction, after the outer pads are measured again and after the check's last pad.
+
+Multiplications and divisions run one at a time in `cal_arith`, one bit a `ck1g` cycle (10 cycles to
+multiply by a slope, 11 to divide, quotient truncated and saturated at 1023), from registered operands
+into a registered result. ZCAL_PU takes one multiplication and one division to aim, one division for the
+slope and one multiplication for the offset. TRIM_OUTER takes four divisions for the slopes, eight
+multiplications for the levels' correction and one division for the code, TRIM_INNER four
+multiplications for the outer pads, one division and eight multiplications for the check. They add about
+400 `ck1g` cycles to a calibration of about 50 000.
+
 ## Registers
 
 The register map, with every field, reset value and legal range, is in the datasheet (Registers).
-The range checks and the read-back are in `logic_regs`.
+The range checks and the read-back are in `logic_regs`. The calibration above sets or changes these:
+
+| register | bits | contents |
+|---|---|---|
+| STATUS | 12 | `rlm_low`: the levels measured after trim gave RLM below 0.95 |
+| CAUSE | 2:0 | 5 levels |
+| NVOTE, CKCAL_HALF | | a write while `ckcal` runs is refused and sets `error` |
+| NODE_A | | the pull-down search's target: node A at the found `zpu` with `swap` = 0, half codes |
+| OFFSET_A, OFFSET_B | | offset at node A at the first search's code, at node B at the found `zpd` |
+| PAD_LEVEL | | LEVELS' levels, less slope times half the offset from TRIM_OUTER on |
+| OUTER_LEVEL | | TRIM_INNER's second measurement, each less slope times half its offset |
 
 ## Calibration on the model
 
@@ -162,8 +243,8 @@ registers=None)` builds `rtl/*.sv` and the harness with Icarus into `workdir`, r
 reset with `pam4tx.calibrate.SettlingPlant(curves)` (`model.plant.Plant` with a settling ladder) on
 `cmp_out`, and returns a dict. `curves` is a `Curves`, its dict
 or a JSON path; `faults` holds `Plant` keyword arguments (`load`, `offset_v`, `extra_offset_v`,
-`outer_compression`, `level_shift_v`, `stuck`, `rext_open`, `noise`) and the ladder's settling time
-`ladder_settle_ns` (Verification); `seed` seeds the comparator noise;
+`outer_compression`, `level_shift_v`, `stuck`, `rext_open`, `noise`), the ladder's settling time
+`ladder_settle_ns` and `stuck_from` (Verification); `seed` seeds the comparator noise;
 `registers` (name or address to value) are written before the start. It raises `CalibrationError` when the
 simulation does not end in READY or FAIL within `timeout_cycles` `ck1g` cycles (by default the sum of the
 state time-outs, with room) or when the logic counts a decision that the harness rejects (Verification),
@@ -172,21 +253,24 @@ and `PlantError` on bad curves or an unknown fault.
 | key | contents |
 |---|---|
 | `end_state`, `cause`, `fail_state` | READY or FAIL, the cause name, the state that failed (None in READY) |
-| `status` | `compression`, `outer_rail`, `inner_rail`, `register_error` |
+| `status` | `compression`, `outer_rail`, `inner_rail`, `register_error`, `rlm_low` |
 | `zpu`, `zpd`, `trim_inner`, `trim_outer` | the codes found, read through the register port |
 | `pins` | `zpu`, `zpd`, the six trim pin words and the FFE pins, as integers |
 | `decisions`, `ckcal_cycles`, `plant_decisions` | votes counted, `ckcal` cycles run, decisions the plant answered |
 | `early_decisions_offered`, `early_wrong_decisions_offered` | decisions the plant answered with the ladder more than 0.25 LSB from its tap, and those of them that the settled tap would have answered otherwise (noise aside) |
 | `early_wrong_step_codes` | the largest ladder step behind such a wrong early decision |
+| `ladder_age_min_ns` | the shortest time a ladder code had stood at the `ckcal` rise of a counted decision |
+| `ckcal_cycles_stuck` | `ckcal` cycles with a `stuck_from` comparator stuck |
 | `pad_levels_v`, `diff_levels_v` | LEVELS' measurement of each pad (`p-3` .. `n+3`) and P - N at -3, -1, +1, +3, volts on the curves' ladder |
 | `outer_levels_v` | TRIM_INNER's second measurement of the pads at +-3 |
 | `node_a_v` and the `*_half_codes` keys | the same measurements in half codes (LEVELS' pads in quarters of one) |
 | `trace` | one row a finished search or decision: decision count, state, codes, node, level, kind, ladder codes and, for a measurement, `node_v` and `offset_v` |
 | `cpu_s`, `sim_ns` | simulator CPU time and simulated time of the run |
 
-`pam4tx.calibrate.ideal_codes(plant, target_v, zpu, zpd, trim_outer)` gives the codes that a perfect
-comparator and ladder would choose on the same plant, each search given the codes found before it, and
-`diff_levels(plant, zpu, zpd, ti, to)` the plant's differential levels at any codes.
+`pam4tx.calibrate.ideal_codes(plant, target_v, zpu, zpd, trim_outer, hold=(3, 1))` gives the codes that
+a perfect comparator and ladder would choose on the same plant, each search given the codes found before
+it and each trim held at 0 under its hold as the sequencer holds it, and `diff_levels(plant, zpu, zpd, ti,
+to)` the plant's differential levels at any codes.
 
 ## Verification
 
@@ -197,13 +281,17 @@ selected, when a control pin is unknown, for the first decision after a change o
 within 1 ns of a change of the level on d2g (which reaches d2g 2.5 `ck1g` cycles after the logic sets
 it). The bench fails a case in which the logic counts such a decision. Codes are checked against
 `pam4tx.calibrate.ideal_codes`, the codes a perfect comparator and ladder would choose on the same plant.
+A plant with `stuck_from` (a calibrating state and a value) answers normally until that state issues the
+first request of its search (a decision in ZCAL, a measurement in the trims), and gives the value from
+then on.
 
 The plant's ladder settles (`pam4tx.calibrate.SettlingPlant`). After each change of `ladder_code`,
 `vref` approaches the new tap from wherever it stood as exp(-t/tau), and every decision is answered from
 `vref` at its `ckcal` rise. tau = t_settle / ln(2048) takes a step of 512 codes to 0.25 LSB in t_settle,
 by default 6.2 ns (0.81 ns), the slowest step of the ladder bench's copy at ss_hot (Crossed corners,
 refladder). The bench also fails a case in which the logic counts a decision taken with `vref` more than
-0.25 LSB from its tap. One time constant is a rough fit. It leaves 12.8 LSB after 3 ns for the step
+0.25 LSB from its tap, or one whose ladder code had stood less than 7 ns at its `ckcal` rise. One time
+constant is a rough fit. It leaves 12.8 LSB after 3 ns for the step
 1023 to 511, where the bench copy gave 11.9, and is pessimistic for the other large steps (25.6 LSB
 against 9.8 for 0 to 1023). It is optimistic for the one-code carry 511 to 512 (0.03 LSB against 0.46),
 whose error comes from the decoder's switching, which is why the logic waits after every code change.
@@ -211,53 +299,58 @@ whose error comes from the decoder's switching, which is why the logic waits aft
 | case | plant | expected |
 |---|---|---|
 | `reset_unknowns` | | no x or z on any output during reset (clocks stopped) or 64 cycles after it |
-| `nominal_<corner>` | `tests/cases/curves_<corner>.json` (a missing file fails) | READY, every code within one of ideal, RLM >= 0.95, no status bit |
+| `nominal_<corner>` | `tests/cases/curves_<corner>.json` (a missing file fails) | READY, every code within one of ideal, RLM >= 0.95, no compression or `rlm_low` bit |
 | `nominal_standin` | resistive stand-in | the same |
-| `offset_p30mv`, `offset_m30mv`, `offset_p65mv`, `offset_m65mv` | offset +-30 and +-65 mV, inner levels +-2 mV off | the same (R3) |
+| `offset_p30mv`, `offset_m30mv`, `offset_p65mv`, `offset_m65mv` | offset +-30 and +-65 mV, inner levels +-8 mV off (RLM 0.962 to 0.965 untrimmed) | the same (R3) |
 | `offset_slope_weak`, `offset_slope_strong` | stand-ins at 0.665 V and 0.78 of the unit strength, at 0.735 V and 1.25; offset from +20 mV at 0.10 V to -25 mV at 0.62 V | the same |
+| `ckcal_half_write` | `nvote` 1; `ckcal_half` 8 written on the edge that steps the ladder by 128 codes or more in ZCAL_PU | the write refused, no vote counted less than 7 ns after a ladder step, READY with the codes checked (R31) |
 | `nvote15_fast_ckcal` | offset -30 mV, `nvote` 15 and `ckcal_half` 2 | the same |
 | `ladder_settling` | no noise, `nvote` 1, an offset (-9.0 mV at tt) that puts pad P's -3 level 3.2 codes above tap 256 | the same, and a decision taken early after the search's step of 256 codes would have been wrong |
 | `rext_open` | R_ext open | FAIL(rail) in ZCAL_PU |
 | `load_open_*`, `load_ground_*`, `load_short_*` | far end open, at ground, P-N short, offset +-30 mV | FAIL(load) in LEVELS (R7, R13) |
 | `comparator_stuck_1`, `comparator_stuck_0` | comparator stuck | FAIL(comparator) in ZCAL_PU within its time-out; a start from FAIL goes through RESET |
+| `stuck_<value>_<state>` | comparator stuck at 1 or 0 from the first request of the search of ZCAL_PU, ZCAL_PD, TRIM_OUTER or TRIM_INNER | FAIL(comparator) in that state within its time-out (R30) |
 | `levels_timeout` | LEVELS time-out set to 100 | FAIL(time-out) in LEVELS |
 | `compression_0p3` | outer levels compressed by 0.3 level step | READY, RLM >= 0.95, no compression bit (R14) |
-| `compression_0p5` | by 0.5 level step | READY with the compression bit, both trims at a rail (R14) |
+| `compression_0p5` | by 0.5 level step | READY with the compression bit, both trims at a rail and `rlm_low` (RLM 0.90) (R14) |
 | `restart_same_codes` | no comparator noise | a start from READY goes through RESET and ends with the same codes and pins; FFE codes only in READY |
 | `serializer_lane_stream` | | mission words of `lane_stream(32, 256)` appear on d2g exactly as `d2g_cycles` |
 | `prbs_generator` | | PRBS on d2g equals `lane_stream` (run-in then PRBS7); checker on the generator locked, 0 errors |
 | `prbs_checker` | | `pam4tx.prbs.words` on `word`: locked, 0 errors; one flipped bit counts 3 |
 | `gray_mapping` | | Gray symbols 00 01 11 10 leave as -3 -1 +1 +3 |
-| `registers` | | 21 legal writes read back; 12 refused writes set the error bit and change nothing |
+| `registers` | | 21 legal writes read back; 12 refused writes set the error bit and change nothing, and so do legal writes of `nvote` and `ckcal_half` while `ckcal` is forced on |
 
 The bench prints `tests_run`, `failed_tests`, `unknown_output_bits` and one `case_<name>` line each. With
-the corner curves committed under tests/cases/, every case passes. The whole bench took 119 CPU seconds
-(RTL, run by hand). A nominal calibration on the stand-in takes 4695 decisions (5916 `ckcal` cycles,
-47 us at 125 MHz) and about 5 CPU seconds in the simulator. The wait for the ladder
-takes about 1000 of these cycles (20 %), and in 550 of them the plant's `vref` was still more than
-0.25 LSB from its tap. With offsets the outer trim often lands one code above ideal. The logic's
-roundings carry no bias, but in the offset cases the ideal code leaves the differential span 1.0 to 1.2 mV short of its
-target and the next code up 1.8 to 2.0 mV over, so a small error in the measured spans moves the choice
-up. `doc/plots/training_trace.png` (`make logic-trace`, one calibration of the RTL on the model with
-the tt curves, seed 1, run by hand after the pipelining) shows the codes and the differential levels
-that the logic measured against the decision count. It took 4973 decisions.
+the corner curves committed under tests/cases/, all 42 cases pass (RTL, run by hand with
+`python3 benches/logic.py` on 2026-12-21, 97 CPU seconds). A nominal calibration on the stand-in takes
+4754 decisions (6000 `ckcal` cycles, 48 us at 125 MHz) and about 5 CPU seconds in the simulator. The
+wait for the ladder takes about 1000 of these cycles, and in 560 of them the plant's `vref` was still
+more than 0.25 LSB from its tap. In the offset cases the outer code lands within one of the ideal one
+(8, -8, -7 and 8 against 9, -8, -8 and 9), because the code is rounded from the error over the gain.
+`doc/plots/training_trace.png` (`make logic-trace`, one calibration of the RTL on the model with the tt
+curves, seed 1) shows the codes and the differential levels that the logic measured against the
+decision count. It was drawn before the trims measured their gain and has not been drawn again.
 
 ![training trace](plots/training_trace.png)
 
 `tests/faults/logic_offset_swap_sign.patch` is the deliberate fault: it takes the offset with the swap
-polarity reversed, so every code search lands 2o from its target. With it applied 13 cases fail: the
-four offset cases, the two offset-slope cases, `nvote15_fast_ckcal`, `ladder_settling`, the three +30 mV
-load cases, `nominal_ff_cold` and `nominal_ff_hot`.
+polarity reversed, so the pull-up search lands about 2o from its target. With it applied 7 cases fail
+(run by hand on a patched copy, 2026-12-21): the four offset cases, `offset_slope_strong`,
+`nvote15_fast_ckcal` and `ladder_settling`.
 
 `make logic-gate` synthesises the RTL with its hierarchy kept and runs the same cases on the netlist in
 Icarus. On the netlist from `read_slang` every case passed with the codes and decision counts of the
 RTL, in about 750 CPU seconds. That run was made on the sequencer and checker before their pipelining
-and has not been repeated since. The netlist from `read_verilog -sv` gave the same before LEVELS
-measured the inner pads four times and has not been run since.
+and has not been repeated since, nor on this sequencer. The harness now also reads `u_search`'s request
+registers (`active`, `mode`, `count`, `bit_index`, `discard`, `early`) for `stuck_from` and
+`ckcal_half_write`, which a netlist must keep under those names. The netlist from `read_verilog -sv`
+gave the same before LEVELS measured the inner pads four times and has not been run since.
 
 `make logic-synth` reads `rtl/*.sv` into Yosys with `read_slang`, runs `synth -top pam4tx_logic` and fails
-on an error or any latch; it gives 9208 generic cells. Yosys's own `read_verilog -sv` reads the same
-files (9431 cells), for a flow without the slang front end. `tests/test_trim_map.py` checks the RTL's trim
+on an error or any latch; it gives 14811 generic cells, 5603 more than before the trims' gain, the
+slopes and the check after trim (9208). Yosys's own `read_verilog -sv` reads the same files (15412
+cells), for a flow without the slang front end. `tests/test_logic_rtl.py` checks `cal_arith` and
+`cal_level_check` on known answers in Icarus. `tests/test_trim_map.py` checks the RTL's trim
 decode against `circuits/top/driver.tcl` and `pam4tx.driverdc.trim_segments` for all 1089 codes.
 `rtl/trim_decode.sv` is written from the driver's map by `make logic-trim-rom`.
 
@@ -305,6 +398,14 @@ rather than against the SDC, so that a constraint on the wrong edge can't hide a
 - Outputs are not buffered, and the Q flop (DFFHQx4) is not used, because its clock-to-q is slower than
   QN and an inverter into a d2g pin.
 - `SYNTH_MEMORY_MAX_BITS` admits the trim decoder's 4096-word table, which is mapped to gates.
+
+The calibration's multiplications and divisions need no multicycle path and no new constraint, because
+`cal_arith` takes one bit a cycle between registers. Its longest paths are the 26-bit add of a
+multiplication step and the 26-bit subtract and select of a division step. In `cal_sequencer` the
+longest new paths run from the registered result: its magnitude, a rounding add, the clamp and a
+negation into the trim codes (26, 11 and 6 bits), and its magnitude, an 8-bit add and a clamp into the
+aimed code. The spans of the trims are four-term sums registered before the three-term error, and
+`cal_level_check` registers its sums before the constant multiples and compares.
 
 ### Results
 

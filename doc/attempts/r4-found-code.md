@@ -226,3 +226,65 @@ combinational path between registers at `ck1g` (1 GHz), which no flow has timed 
 on one seed and corner of the driver bench only. It is to be taken up with the logic's place and route,
 as a divider over several cycles if the path does not close. Until then the row stays on the pending
 list with HEAD's figure (37 against 39, and 36 against 39 on the finer offset curve of this attempt).
+
+## Attempts 5 to 7
+
+Attempts 5 to 7 were made together with the record trim-never-worsens, because the same error of the
+offset's slope reaches the pads' levels. They were judged by replaying the RTL calibration on the plant
+(`pam4tx.calibrate.run_calibration`, as the driver bench calls it) on the committed curves of the five
+corners (no mismatch, crossing codes recorded with the curves), and on the same curves with the offset
+curve replaced by the five points of mc4 at ss_cold (the driver bench's plant), by the fine curve of
+attempt 4 and by that curve's negative. Per-seed curves of a driver run were not available. Replays are
+by hand, model, 2026-12-21, four noise seeds each, run folders under build/logic-helper/replay.
+To see more noise seeds, the sequencer was also written as a Python model on the same plant
+(build/logic-helper/ana/emu.py, integer arithmetic as the RTL, no ladder settling), 100 noise seeds a
+case.
+
+| # | what was tried | both codes within one of the crossing | result |
+|---|---|---|---|
+| 5 | attempt 4 in the RTL, with the division one bit a cycle (`cal_arith`), for both searches | RTL: 11 of 20 on the fine curve, worst 3 (ss_cold zpd 36 against 39), 20 of 20 without mismatch; Python model: 18 % to 97 % of seeds a case on the mc4 curves | the slope between the initial and the found code misses the curvature of the hand-over |
+| 6 | the slope from two measurements centred on the found code (4, 6 or 8 codes each side) | Python model, fine curve: worst 2 to 3 at every spread | the first search's code is several codes off, and the centred slope is taken in the wrong place |
+| 7 | pull-up: the offset measured where the decisions sit (the node at target + o/2), a slope only for what is left; pull-down: against node A's swap-0 trip, no offset | RTL: 80 of 80 within one; Python model: 93 % to 100 % a case on the mc4 curves, 100 % on the five-point one | adopted |
+
+### Attempt 7
+
+The decisions of a pull-up search against target + o sit at the common mode target + o/2, and the
+offset that matters is the one there. After the first search and the measurement at its code, the
+sequencer measures node A once more at the code whose node lies at target + o/2. The code step is the
+node's change per code between the first two measurements (a multiplication and a division in
+`cal_arith`), or an assumed 8 half codes a code when the two nodes lie closer than 8 ladder codes. The
+offset measured there, plus the slope between the last two measurements times what is left between that
+node and target + o/2, is the offset of the second search and of its plain searches. The measurement
+costs about 90 decisions.
+
+The pull-down search now needs no offset. Its target is node A at the found pull-up code as the
+comparator sees it with `swap` = 0 (four plain searches), and node B is searched with `swap` = 0
+against that. Where node B equals node A the two meet the ladder at the same common mode under the same
+swap, so their offsets are equal and drop out. Node B equals node A when the pull-down's conductance is
+1/R_ext, so the pull-down code does not follow an error of the pull-up code either.
+
+| offset curve | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| none (RTL, crossing 27/27, 39/39, 42/40, 15/15, 16/16) | 27/27 x4 | 39/38, 39/39, 38/38, 39/38 | 42/40, 42/40, 41/40, 42/40 | 15/14, 15/15 x3 | 16/16 x4 |
+| mc4, five points (RTL) | 28/27, 28/27, 27/27, 28/27 | 39/38 x4 | 42/40, 42/40, 41/40, 42/40 | 15/15 x3, 15/14 | 16/16, 17/16, 16/16, 16/16 |
+| mc4, fine (RTL) | 28/27, 28/27, 27/27, 28/26 | 39/39, 39/38, 38/39, 39/38 | 42/40, 43/41, 41/40, 43/40 | 15/15 x3, 15/14 | 16/16, 17/16, 16/16, 16/16 |
+| mc4, fine, negated (RTL) | 27/27, 26/27, 27/27, 27/26 | 38/38, 38/39, 38/39, 38/38 | 41/40 x3, 42/40 | 14/15 x3, 15/15 | 16/16 x4 |
+| mc4, fine (Python model, share within one) | 0.94 (worst 2) | 0.99 (2) | 1.00 | 1.00 | 1.00 |
+| mc4, fine, negated (Python model) | 1.00 | 1.00 | 0.93 (2) | 1.00 | 1.00 |
+| the fine curve's step 1.5 times larger and negated (Python model) | 0.99 (2) | 0.01 (2) | 0.00 (3) | 1.00 | 1.00 |
+
+RTL folders: build/logic-helper/replay/final (RTL as committed here) and build/logic-helper/replay/b1
+(attempt 5 with the trims of trim-never-worsens attempt 1). The Python model's figures are in
+build/logic-helper/zstats.txt. The same replays with the RTL before this change (folder
+build/logic-helper/replay/base) put zpu at 35, 34, 35 and 36 against 39 at ss_cold on the fine curve.
+
+Where the offset's step is 1.5 times that of mc4 (45 mV across 80 mV of common mode) the pull-up code
+still lands two codes low at the slow corners: the offset at target + o/2 then differs by several
+codes from the one measured half a code step away, and one slope does not cover it. No seed of the
+driver bench has been seen with such a step.
+
+Not run: the driver bench with this RTL at any corner or seed (the lead's per-seed curves were not
+available), the lane, the gate-level netlist and the flow.
+
+Attempt 7 is in the logic (Logic, Calibration). Whether the row is met is for the driver bench to show
+on the transistor replica of every seed.
