@@ -81,7 +81,7 @@ LAUNCH_GUARD = 10e-12
 LAUNCH_TOL = 25e-12           # a d2g edge this far from where it was aimed means a bad launch
 PROBE_SOURCE = (T_RELEASE + 300e-12, T_RELEASE + 800e-12)   # run 1's d2g sources fall, then rise
 NWORDS = 4
-MUX_DELAY_MIN = 25e-12    # clock-to-y of the mux4 is looked for in [25, 87.5) ps (4 gates, >= 25 ps)
+MUX_DELAY_MIN = 25e-12    # clock-to-y of the mux4 is looked for in [25, 87.5) ps (5 gates, >= 25 ps)
 STREAMS = [("prem", 0, 1), ("prel", 0, 0), ("mainm", 1, 1), ("mainl", 1, 0),
            ("postm", 2, 1), ("postl", 2, 0)]
 # the driver's stream wires (times cap_scale and wire_scale) and the predrv and trim inputs of both
@@ -248,7 +248,7 @@ def edges_deck(hdr: Path, net: Path, t_stop: float, wr: str) -> str:
     for ph in (0, 90, 180, 270):
         L += phase_source(ph)
         L.append(f"xcb{ph} ck{ph} ckb{ph} vdd_tx 0 clkbuf")
-        L.append(f"Cl_ckb{ph} ckb{ph} 0 {{(12f+8f)*cap_scale}}   ; wire + ~110 gate fins")
+        L.append(f"Cl_ckb{ph} ckb{ph} 0 {{(12f+9f)*cap_scale}}   ; wire + the gates of 6 ser21 and 6 mux4")
     L.append(f"Vrst rstb_src 0 PWL(0 0 {T_RELEASE - EDGE / 2:.4e} 0 {T_RELEASE + EDGE / 2:.4e} {{vdd}})")
     L.append("Rrst rstb_src rstb 200")
     L.append("xdiv ckb0 ckb180 rstb ck2g ck2g_b sel23 ck1g vdd_tx 0 clkdiv")

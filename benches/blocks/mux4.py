@@ -36,7 +36,7 @@ PREDRV_FF = {"main": 19.0, "prepost": 5.0}
 # trim segment on main LSB, every pre and post unit on its tap
 LOAD_CASES = {"msb": ("0", "0", "0,0"), "lsb": ("0", "0", "-16,16"), "taps": ("18", "10", "0,0")}
 LOAD_SPAN = 100e-12
-# clock-to-y is looked for in [25, 87.5) ps: 4 gates take at least 25 ps, and 78 ps at ss_hot
+# clock-to-y is looked for in [25, 87.5) ps: 5 gates take at least 25 ps, and 64 ps at ss_hot
 MUX_DELAY_MIN = 25e-12
 
 

@@ -117,22 +117,41 @@ plus its clock-to-y delay.
 | `y` | output | the 16 GBd stream |
 | `drive` | parameter | 1 for a main stream (8 fF of wire and 19 fF of predrv and trim inputs of both sides, Floorplan and wire loads), 0.5 for pre and post (6 fF of wire and 5 fF of inputs) |
 
-Each branch is a 3-stack clocked inverter onto the shared node m, which is not d_i in window i. The NMOS
-side is enabled by CK(i) high and CK(i + 3) high (CK(i + 1) low), the PMOS side by CK(i + 2) low (CK(i)
-high) and CK(i + 1) low, so each window opens and closes on one pair of complementary edges. The data
-arrives 125 ps before its window (ser21 retime) and m always switches on a clock edge. The data device
-therefore sits at the rail and the clock devices next to m.
+Each mux4 makes its own four windows from the phases at its pins. Window i is open while CK(i) is high
+and CK(i + 1) is low. Its PMOS enable wb_i is a NAND2 of CK(i) and CK(i + 3), and its NMOS enable w_i a
+NOR2 of CK(i + 1) and CK(i + 2). Both open on the complementary pair CK(i) rising and CK(i + 2) falling
+and close on the next pair, and in each gate the input of the opening edge drives the device next to
+the output. The four windows come from identical gates, so their width and delay do not depend on the
+slot. They open about 10 ps after the CK(i) rise at the pins and are 68 ps wide at ss_hot (65 ps at
+ff_cold), so neighbouring windows overlap by a few picoseconds. Between different bits the two
+branches then oppose each other briefly, in the same way at every edge. Between equal bits they drive m
+the same way and y does not move.
 
-Between windows the inner nodes of a stack float, and the side whose data device is off joins them to m
-as its window opens. Without a reset that charge remembers the bits two to five symbols back, and the
-clock-to-y delay moved by 3.4 ps (main) and 4.3 ps (pre, post) with the pattern at ss_hot. Each branch
-therefore has two 1-fin resets, t_b to vss on CK(i + 2) and s_b to vdd while CK(i) is low, which conduct
-in the two windows before its own. The middle clock devices have one fin less than the outer ones (NMOS
-2, PMOS 3) so that each phase still loads 14 fins of gate a mux4.
+Each branch is a 2-stack clocked inverter onto the shared node m, which is not d_i in window i. The data
+device sits at the rail and the window device next to m, so only the branch whose window is open
+touches m. The data arrives 125 ps before its window (ser21 retime), and m switches on the opening edge
+of a window. The inner node of the side whose data device is off floats and joins m when the window
+opens. Each inner node is therefore reset to its rail outside its own window (p_i to vdd while w_i is
+low, n_i to vss while wb_i is high, 1 fin each), so that it brings the same charge to m whatever the
+branch's previous bit was. Without the resets that bit, four symbols back, moved the clock-to-y delay by
+3.3 ps at ss_hot. Each phase drives 12 fins of gate a mux4.
 
-The output stage is three inverters (y = not m = d_i), the last two scaled by `drive`. The P to N
-ratios were set on the block bench (benches/blocks/mux4.py, schematic) so that the rising and falling
-delays of y agree within about 1.5 ps at tt and ss_hot. The block has 38 devices.
+The output stage is three inverters (y = not m = d_i), the last two scaled by `drive`. The last one is
+sized for 12 ps edges (20-80 %) into a main stream's load at ss_hot. The P to N ratios of the window
+devices and of the output stage were set so that the rising and falling delays of y agree within 0.6 ps
+at every corner below. The block has 62 devices.
+
+| figure (limit) | ss_hot | ss_cold | tt | ff_cold |
+|---|---|---|---|---|
+| data-dependent delay, main / pre and post, ps (<= 1.7) | 0.57 / 0.50 | 0.16 / 0.44 | 0.07 / 0.30 | 0.27 / 0.32 |
+| clock-to-y delay, main / pre and post, ps | 63.6 / 58.6 | 57.3 / 52.7 | 46.4 / 42.2 | 34.9 / 31.6 |
+| output edges 20-80 %, main, rise / fall, ps (<= 12 at ss_hot) | 11.8 / 11.7 | 10.0 / 10.4 | 8.0 / 8.3 | 5.7 / 6.1 |
+| power of one mux4, PRBS, uW | 88 | 86 | 97 | 109 |
+
+The data-dependent delay is the largest less the smallest clock-to-y delay over every edge of y (rising
+and falling, every branch, every preceding bit pattern). The figures are from the block bench
+(`python3 benches/blocks/mux4.py --corner <corner>`), run by hand on the schematic on 2026-12-21, with
+the slot order right at each corner. ff_hot was not run.
 
 ## Serialiser wiring
 
