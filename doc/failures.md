@@ -817,3 +817,17 @@ trim segments below one fin. The failures below were met when these were put rig
   of 1.0 and 1.5 ns instead, seed mc1 read 50.39 to 51.17 and 50.39 to 51.08 ohm. With the fix the
   bench's mc1 and mc2 read 50.39 to 51.06 and 50.45 to 51.01 ohm, and mc1's calibration kept the neutral
   trim (RLM 0.9976 before and 0.9975 after) where it had taken outer trim 1.
+
+### The mux4's data-dependent delay with the junctions
+- Symptom: with junction areas and 0.15 fF on its stack nodes, the mux4's data-dependent delay at ss_hot
+  was 13.7 ps (main) and 11.7 ps (pre and post) against 1.7 ps in the width budget. The delay after a
+  single bit was about 10 ps shorter than after a run, and rise against fall differed by 9.5 ps (block
+  bench by hand, schematic). Wider stacks gave 4.5 ps at 2.5 times the fins.
+- Cause: in the 3-stacks the clock device next to m is on for 125 ps against a 62.5 ps window, so the
+  inner nodes of two branches with their junctions sat on m, and m reached only about 80 % of its swing
+  within its window. Taking the inner nodes' capacitance out in a copy halved the spread.
+- Fix: each mux4 makes its four windows from its quarter phases (NAND2 for the PMOS side, NOR2 for the
+  NMOS side), each branch is a 2-stack with the window device at m, and a 1-fin reset holds each inner
+  node outside its window (without it the node remembered the branch's previous bit, 3.3 ps). Result
+  0.57 / 0.50 ps at ss_hot, 0.07 / 0.30 at tt, edges 11.8 ps at ss_hot, 15 % more mux4 power (block
+  bench by hand, schematic).
