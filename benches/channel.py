@@ -1,20 +1,6 @@
-"""Channel bench: the committed SPICE channel against its own model, in ngspice.
+"""channel: the committed SPICE channels against their model in ngspice.
 
-Run from the project root: `python3 benches/channel.py [--plot doc/plots/channel_loss.png]`
-(make channel / make channel-plot). No corners: the channel is passive and the same at every corner.
-Run folder: $SIGNOFF_DIR, else build/channel/.
-
-Prints (stdout, `name = value`):
-  cable_5m_loss_db      5 m of the cable alone at 2.56 GHz, |S21| between 50 ohm ports, from an ngspice
-                        .ac of a 5 m netlist that this script writes through model/channel.py (same form
-                        as the committed channels: bridged-T loss sections and a T line).
-  loss_8g_db            channel_10db of model/spice/channel.sp at 8 GHz, ngspice .ac, 50 ohm each end.
-  pulse_error_pct       ngspice transient of channel_10db, a 1 V 62.5 ps pulse (15 ps edges) through
-                        50 ohm, far end 50 ohm, against the inverse FFT of the model's S21 with the same
-                        source and load: max |difference| over 0..18 ns, percent of the model's peak.
-  eye_14db_loss_8g_db   channel_14db at 8 GHz, as loss_8g_db.
-Notes (what was run, the transient's cost) go to stderr. Exits non-zero when a simulation fails or a
-figure can't be computed.
+    python3 benches/channel.py [--plot doc/plots/channel_loss.png]
 """
 from __future__ import annotations
 

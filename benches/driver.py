@@ -147,6 +147,7 @@ def main(argv=None) -> int:
     # Each seed: its own curves, calibration on the model and transistor check. The first seed is
     # measured at every trim point; the others take its trim steps on their own neutral levels.
     worst = {"rlm_before": [], "rlm_after": [], "swing": [], "zmin": [], "zmax": []}
+    trim_change, code_error = [], []
     reference = None
     first_codes = None
     for seed in seeds:
@@ -162,12 +163,16 @@ def main(argv=None) -> int:
         r = after_calibration(wd / seed, "after", header, cells, vdd, codes_s, trim_s, seed, extra)
         for k in worst:
             worst[k].append(r[k])
+        trim_change.append(r["rlm_after"] - r["rlm_before"])
+        code_error.append(max(abs(codes_s["pu_p"] - si["crossing"][0]), abs(codes_s["pd_p"] - si["crossing"][1])))
         say(f"{seed}.codes", f"zpu={codes_s['pu_p']} zpd={codes_s['pd_p']} "
                              f"trim_inner={trim_s[0]} trim_outer={trim_s[1]}")
         say(f"{seed}.replica_crossing", f"zpu={si['crossing'][0]} zpd={si['crossing'][1]}")
         say(f"{seed}.comparator_offset_mv", " ".join(f"{1e3 * x:.2f}" for x in cs.cmp_offset_v))
         say(f"{seed}.rlm_before_trim", f"{r['rlm_before']:.4f}")
         say(f"{seed}.rlm_after_trim", f"{r['rlm_after']:.4f}")
+        say(f"{seed}.rlm_trim_change", f"{trim_change[-1]:.4f}")
+        say(f"{seed}.code_error", code_error[-1])
         say(f"{seed}.swing_vppd", f"{r['swing']:.4f}")
         say(f"{seed}.zout_min_ohm", f"{r['zmin']:.2f}")
         say(f"{seed}.zout_max_ohm", f"{r['zmax']:.2f}")
@@ -210,6 +215,8 @@ def main(argv=None) -> int:
     say("seeds", " ".join(seeds))
     say("rlm_before_trim", f"{min(worst['rlm_before']):.4f}")
     say("rlm_after_trim", f"{min(worst['rlm_after']):.4f}")
+    say("rlm_trim_change_min", f"{min(trim_change):.4f}")
+    say("code_error_max", max(code_error))
     say("swing_vppd", f"{min(worst['swing']):.4f}")
     say("zout_min_ohm", f"{min(worst['zmin']):.2f}")
     say("zout_max_ohm", f"{max(worst['zmax']):.2f}")

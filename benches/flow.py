@@ -1,22 +1,7 @@
 #!/usr/bin/env python3
-"""Bench `flow`: the logic through the kit's stock OpenROAD flow, then OpenSTA on the routed design.
+"""flow: the logic through the kit's stock OpenROAD flow, then OpenSTA on the routed design.
 
-`make flow` runs OpenROAD-flow-scripts (platform asap7) with flow/config.mk and flow/pam4tx_logic.sdc
-into the run folder. flow/sta.tcl then times the routed database with its extracted parasitics in
-one OpenROAD session a Liberty corner: slow (WC), fast (BC), and typical (TC) for size and power.
-
-Prints:
-  setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns
-                        worst slack of every timed check, 5 % derate in the SDC
-  derate_pct            the derate as applied: the smaller of the late and early ratios of the d2g
-                        arrivals with and without it, less one, at the slow corner
-  route_violations      markers in the detailed router's report
-  d2g_latest_slow_ps, d2g_earliest_slow_ps, d2g_latest_fast_ps, d2g_earliest_fast_ps
-                        d2g arrival at the ports after the ck2g rise at its port, latest and earliest
-  cells, area_um2, utilisation_pct   standard cells (no fill or tap), their area and core utilisation
-  power_tt_uw           OpenSTA's estimate at TC, words at random (activity 0.5), clocks running
-  flow_cpu_s            CPU seconds of the flow and the timing sessions
-Exits non-zero when the flow or a session fails or a figure can't be read.
+    python3 benches/flow.py [--work DIR] [--sta-only]
 """
 from __future__ import annotations
 

@@ -1,36 +1,8 @@
 #!/usr/bin/env python3
-"""lane: a 127-symbol PRBS7 through the transistor lane (serialiser, driver, pads) and the channel.
+"""lane: a 127-symbol PRBS7 through the transistor lane and the channel, after its own calibration.
 
-Command bench `lane`, every corner. Run from the project's root:
-
-    python3 benches/lane.py [--corner tt] [--wire-scale 2.0] [--pre 2 --post 6] [--deck-only]
-
-Under `signoff run` it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST and works in $SIGNOFF_DIR (the wire
-scale is then already in the header); by hand it writes the corner's header and cells into
-build/lane/<corner>/ (build/lane/<corner>_wires<scale>/ for another wire scale).
-
-Three ngspice runs, one after another, all decks written by circuits/top/lane.tcl:
-  1. clock: clocks, rstb and the serialiser with its d2g drivers held idle, 2.2 ns: the times of ck2g's
-     rising edges after the release of rstb (the logic launches on them).
-  2. flight: a 20 ps step through 50 ohm into one side of the channel with the far end's 50 ohm and
-     150 fF: the cable's flight time (50 % crossing), which sizes the lane run.
-  3. lane: idle (-3) until the launch cycle, one run-in word (eight +3, eight -3), then PRBS7
-     (pam4tx.prbs), launched on each ck2g rising edge + LOGIC_TCQ, 20 ps edges; run for the run-in,
-     127 symbols, the pipeline, the flight and a margin.
-Then pam4tx.eye measures the far end: delay found once from the known start (sought near the pads'
-delay plus the flight time), slicer at the middle eye's centre, three thresholds at the level means,
-errors over the 127 PRBS symbols. Energy per bit is taken over one whole PRBS period (127 symbols) at
-the pads from each group's own supply (clock buffers, divider and 2:1 stages, muxes, pre-drivers with
-the trim front ends, output stage with the pads) and the calibration path's, and in total.
-
-Before the lane, the bench calibrates as the part would (benches/lane_model.py): it measures the
-calibration path's block curves at its corner, lets the logic calibrate on the model's plant, takes the
-driver's step at the codes found and builds the model, whose FFE setting with the largest smallest
-pattern eye the lane then uses. With --model-only (the sign-off's `model` bench) it stops there.
---first-cut runs the lane on the corner's first-cut static codes (benches/lane_codes.toml) and
---pre/--post instead, without calibration or model.
-
-Prints `name = value`; exits non-zero when any simulation or measurement fails.
+    python3 benches/lane.py [--corner tt] [--wire-scale 2.0] [--model-only] [--first-cut] [--pre 2 --post 6]
+                            [--deck-only]
 """
 from __future__ import annotations
 

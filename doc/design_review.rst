@@ -185,6 +185,56 @@ that carries its fix, or for its test, and stands on the pending list until that
        beside the replica's crossing code.
      - Done, with the R4 miss. ``zout_low`` 47.46 ohm and ``zout_high`` 53.05 ohm at worst over
        corners and seeds (CI run); found code printed beside the crossing code.
+   * - R17
+     - The width budget's ISI share of 0.40 UI can't be met: the model's best FFE over the driver's range
+       leaves 0.58 to 0.60 UI of ISI at half the eye's height, and the lane's eye loses 0.62 to 0.64 UI.
+     - budget that no design meets
+     - ISI takes what the channel and FFE leave, and the other terms are given in ps (architecture,
+       section 4 as revised).
+     - Link budget at tt and ss_hot against the lane's width, at both rates.
+     - Open. The link budget still books ISI against 0.40 UI (pending row ``budget-isi-width``). Waits for
+       the release work, with R20 and R21.
+   * - R18
+     - At 25 GBd the retime of ser21 group 0 on CK180 comes 80 ps after CK0 while the path from CK0 to x
+       takes 56 to 77 ps, so 2.7 ps remain at ss_hot against 25 ps.
+     - 25 GBd mode fails its timing
+     - The select path fits within 55 ps at ss_hot, or the divider's and retime flops' phases move, one
+       plan for both rates or a static pick by ``rate25``.
+     - Timing bench at the 25 GBd period at every corner, ``ser21`` margin at least 25 ps; the 16 GBd
+       rows still met.
+     - Open. Waits for the 25 GBd mode. Note that the junction areas lengthened that path (CK0 to x 102 ps
+       at ss_hot before ser21 and clkdiv were resized).
+   * - R19
+     - A rate register bit can't change only while ``rstb`` is low: the register port runs on ``ck1g``,
+       which ``clkdiv`` holds in reset, and a reset clears the bit.
+     - 25 GBd mode can't be selected
+     - ``rate25`` is a static input pin, set before ``rstb`` is released and shown read-only in STATUS.
+     - Logic bench: reset at each rate with no unknown output; the lane at 25 GBd from reset.
+     - Open. Waits for the 25 GBd mode.
+   * - R20
+     - With d2g launched on the ``ck2g`` rise, the latest routed line reaches its pin 135.7 ps after R
+       against R + 140 ps, so no rate select fits in the launch clock.
+     - 16 GBd release blocked (``setup_slack_slow``), 25 GBd launch impossible
+     - Launch d2g on the ``ck2g`` fall one whole cycle before the capture: F + 60 to F + 400 ps at 16 GBd
+       and F + 40 to F + 220 ps at 25 GBd.
+     - Timing bench at both ends of each window; the flow's d2g window and slack rows of both modes.
+     - Open. Waits for the release work; ``setup_slack_slow`` stays on the pending list (-5.7 ps).
+   * - R21
+     - The revised width budget didn't add up: 0.65 UI of ISI with skew, duty-cycle distortion,
+       data-dependent delay and the cable's start-up tail leave 0.223 UI.
+     - budget that no design meets
+     - Every fixed term in ps for both rates, 6.25 ps in all; ISI at most 0.65 UI at 16 GBd and 0.59 UI
+       at 25 GBd.
+     - Model's ISI at its best FFE at ss_cold and ss_hot, both rates; the eye-width rows.
+     - Open. Waits for the release work, with R17.
+   * - R22
+     - The 25 GBd rows as first written pushed CI past 60 minutes: an ``at`` on the flow's rows reruns
+       place and route, and seven more lanes add about 3500 CPU-s.
+     - CI over its time
+     - One place and route prints both modes' figures, no ``at`` on flow or channel rows, the long
+       channel is a make target.
+     - CI's printed time on a clean clone.
+     - Open. Waits for the 25 GBd mode.
    * - case 1
      - No path from replica A, replica B, pad P and pad N to the one comparator, so calibration runs on
        the model only. A selector added late loads both pads.

@@ -44,7 +44,7 @@ ROWS = [
     ("pre-cursor largest step", "driver", "pre_step_max_db", "dB", "<= 1", "schematic", 2),
     ("differential return loss, 10 MHz to 8 GHz", "driver", "rl_min_db", "dB", ">= 8", "schematic", 2),
     ("pad-node capacitance beside the pad, 1 GHz", "driver", "pad_node_cap_1g_ff", "fF", "", "schematic", 1),
-    ("level step, single-ended", "driver", "level_step_mv", "mV", "", "schematic", 1),
+    ("level step, differential", "driver", "level_step_mv", "mV", "", "schematic", 1),
     ("level trim reach, least of inner and outer", "driver", "trim_range_min_pct", "% of a step", ">= 8",
      "schematic", 2),
     ("level trim step, single-ended", "driver", "trim_step_single_ended_mv", "mV", "", "schematic", 3),

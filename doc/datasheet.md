@@ -79,12 +79,12 @@ The error bit stays until a write of CTRL with bit 15 set.
 | addr | name | access | reset | legal values and meaning |
 |---|---|---|---|---|
 | 0x00 | CTRL | rw | 0x000a | bit 0 start (pulse), 1 autostart, 2 PRBS data, 3 run-in, 4 Gray, 5 checker on the generator, 6 checker enable, 7 checker clear (pulse), 8 bypass calibration, 9 `ckcal` forced on, 15 clear error (pulse); bits 14:10 reserved |
-| 0x01 | STATUS | ro | | bits 2:0 state, 3 busy, 4 ready, 5 fail, 6 compression beyond trim, 7 outer rail, 8 inner rail, 9 error, 10 last sampled `cmp_out`, 11 checker locked |
+| 0x01 | STATUS | ro | | bits 2:0 state, 3 busy, 4 ready, 5 fail, 6 compression beyond trim, 7 outer rail, 8 inner rail, 9 error, 10 last sampled `cmp_out`, 11 checker locked, 12 `rlm_low` (RLM below 0.95 after trim) |
 | 0x02 | CAUSE | ro | | bits 2:0 cause, 6:4 state that failed |
 | 0x03 | FFE_PRE | rw | 0 | 0..10 pre-tap units |
 | 0x04 | FFE_POST | rw | 0 | 0..18 post-tap units |
-| 0x05 | NVOTE | rw | 7 | odd, 1..15 |
-| 0x06 | CKCAL_HALF | rw | 4 | 2..255 `ck1g` cycles in each half of `ckcal` |
+| 0x05 | NVOTE | rw | 7 | odd, 1..15; refused while `ckcal` runs |
+| 0x06 | CKCAL_HALF | rw | 4 | 2..255 `ck1g` cycles in each half of `ckcal`; refused while `ckcal` runs |
 | 0x07 | SPAN | rw | 128 | 1..511 ladder codes of offset allowed (87.5 mV at 0.7 V) |
 | 0x08 | PAD_LOW | rw | 154 | 0..1023 ladder code |
 | 0x09 | PAD_HIGH | rw | 870 | 0..1023 |
@@ -93,7 +93,7 @@ The error bit stays until a write of CTRL with bit 15 set.
 | 0x0c | MID_LOW | rw | 461 | 0..1023 |
 | 0x0d | MID_HIGH | rw | 563 | 0..1023 |
 | 0x0e | ZCAL_TARGET | rw | 1024 | 0..2046 half ladder codes; 1024 is tap 512, vdd/2 on a string whose tap 0 is `vss` |
-| 0x0f | ZINIT | rw | 0x2020 | bits 5:0 `zpu_init`, 13:8 `zpd_init` |
+| 0x0f | ZINIT | rw | 0x2020 | bits 5:0 `zpu_init`, 13:8 `zpd_init` (held until ZCAL_PD) |
 | 0x10..0x14 | TIMEOUT | rw | 2048, 2048, 8192, 8192, 8192 | 1..65535 `ckcal` cycles for ZCAL_PU, ZCAL_PD, LEVELS, TRIM_OUTER, TRIM_INNER |
 | 0x18 | OVR_ZPU | rw | 0 | bit 15 enable, 5:0 code |
 | 0x19 | OVR_ZPD | rw | 0 | bit 15 enable, 5:0 code |
@@ -102,12 +102,12 @@ The error bit stays until a write of CTRL with bit 15 set.
 | 0x1c | OVR_LADDER | rw | 0 | bit 15 enable, 9:0 ladder code |
 | 0x1d | OVR_CAL | rw | 0 | bit 15 enable, 4 swap, 3:0 select (one-hot or 0) |
 | 0x20..0x23 | FOUND | ro | | `zpu`, `zpd`, inner and outer trim (signed) as the sequencer holds them |
-| 0x24 | NODE_A | ro | | node A at the found `zpu`, half codes |
-| 0x25, 0x26 | OFFSET_A, OFFSET_B | ro | | offsets at nodes A and B, signed half codes |
+| 0x24 | NODE_A | ro | | the pull-down search's target: node A at the found `zpu` with `swap` = 0, half codes |
+| 0x25, 0x26 | OFFSET_A, OFFSET_B | ro | | offset at node A at the first search's code, at node B at the found `zpd`, signed half codes |
 | 0x27 | CHECK_ERRORS | ro | | checker bit errors, saturating |
-| 0x28..0x2f | PAD_LEVEL | ro | | LEVELS: P-3, N-3, P-1, N-1, P+1, N+1, P+3, N+3, eighth codes |
+| 0x28..0x2f | PAD_LEVEL | ro | | LEVELS: P-3, N-3, P-1, N-1, P+1, N+1, P+3, N+3, eighth codes, less slope times half the offset from TRIM_OUTER on |
 | 0x30..0x37 | PAD_OFFSET | ro | | offsets at the same nodes, signed eighth codes |
-| 0x38..0x3b | OUTER_LEVEL | ro | | TRIM_INNER's second measurement: P+3, N+3, N-3, P-3 |
+| 0x38..0x3b | OUTER_LEVEL | ro | | TRIM_INNER's second measurement: P+3, N+3, N-3, P-3, each less slope times half its offset |
 | 0x3c, 0x3d | DECISIONS | ro | | comparator decisions counted since RESET, low and high halves |
 | 0x3f | ID | ro | 0x7a41 | |
 
