@@ -1,19 +1,7 @@
-"""Block bench of the SST driver (schematic, transistors), by hand at one corner (default tt).
+"""Block bench of the SST driver at one corner.
 
-  python3 benches/driver_block.py [--corner tt] [--table] [--codes-only]
-
-Runs, one ngspice job after another, in build/driver_block/<corner>/:
-  1. impedance code search: every 4th code 0..60 and 63, then the codes around the nearest of each
-     (pull-up and pull-down, each side), FFE off, neutral trim; code nearest 50 ohm per side;
-  2. DC levels of the four PAM4 levels, FFE off, neutral trim, at those codes; output impedance per
-     side and level (the termination stepped by 20 mV);
-  3. (--table, tt) the R2 table: de-emphasis, steps and inner/outer ratio at every post code 0..18 and
-     pre code 1..10 -> doc/driver_dc_table.md;
-  4. an .ac at the pads (static at level +1): pad-node capacitance and differential return loss, 10 MHz
-     to 8 GHz -> doc/plots/driver_rl.png, and the return loss again with each side's DC conductance
-     moved to 1 / 55 ohm (the end of the calibrated range).
-Loads: each pad 50 ohm to a bench node at vdd/2 (100 ohm across for the differential signal).
-Figures print as `name = value`. Exit non-zero when a simulation fails.
+    python3 benches/driver_block.py [--corner tt] [--quick] [--table] [--codes-only] [--trim-range]
+                                    [--zcode N] [--lane-codes]
 """
 from __future__ import annotations
 

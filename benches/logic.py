@@ -1,16 +1,7 @@
 #!/usr/bin/env python3
-"""Bench `logic`: the SystemVerilog logic in Icarus with cocotb, its calibration closed around the model
-(model.plant) and its data path against pam4tx.prbs (cases in benches/logic/logic_cases.py).
+"""logic: the SystemVerilog logic in Icarus with cocotb, its calibration closed around the model.
 
-Prints:
-  tests_run            cases that ran, the reset test included
-  failed_tests         cases that failed
-  unknown_output_bits  output bits that are x or z during reset or 64 ck1g cycles after its release
-  case_<name>          pass or FAIL, with what the case saw
-Exits non-zero when the simulation does not run or a figure can't be read.
-
---trace PNG runs one calibration at tt (the resistive stand-in until curves_tt.json is committed) and
-plots codes and measured levels against the decision count.
+    python3 benches/logic.py [--filter CASE] [--netlist NETLIST] [--trace PNG]
 """
 from __future__ import annotations
 

@@ -1,55 +1,7 @@
 #!/usr/bin/env python3
-"""Bench `timing`: the serialiser (clkbuf x4, clkdiv, ser21 x24, mux4 x6) on transistors, R1.
+"""timing: the serialiser on transistors, d2g launched at both ends of its window.
 
-Feeds the four raw 4 GHz quarter phases (PULSE, 15 ps edges, through 50 ohm), rstb (PWL through
-200 ohm, released while CK0 is low) and the 48 d2g lines (PWL with 15 ps edges into one transistor
-inverter each on vdd_bench, standing for the logic's flops), with a PRBS7 pattern. Loads: on each
-output the driver's stream wire (8 fF main, 6 fF pre and post, times wire_scale) and a stated
-stand-in for the predrv and trim inputs of both sides (19 fF main, 5 fF pre and post, gate
-capacitance, Floorplan and wire loads), 3 fF of logic clock input on ck2g and ck1g.
-
-The d2g lines may change within R + 40 ps +-100 ps of a ck2g rise R at the serialiser's ck2g port.
-The bench launches its four words alternately at the two ends of that window, at the serialiser's
-d2g ports: word 1 late (R + 140 ps), word 2 early (R - 60 ps), word 3 late, word 4 early. Each launch
-is aimed 10 ps past its end, because run 1 predicts R a few ps late, and the bench fails when an
-edge falls short of its end. On the lines that change on both, the data of words 1 and 3 is then
-held for less than 300 ps (late, then early). Every line toggles into word 1 (word 0 is its
-complement) and into word 4 (the complement of word 3), so every line is captured right after a
-late and after an early launch. Words 1 to 3 are PRBS7 and catch a slot or word out of order.
-
-Two ngspice runs, one after the other: a short one (clkbuf and clkdiv with lumped stand-ins for the
-gates they drive, and one ser21 whose da and db are driven as the main run drives d2g) finds the
-first ck2g rising edge after reset and the delay of the d2g drivers, rising and falling. The main
-one (the whole serialiser, about 3.3 ns) sets each d2g source that much ahead of its aimed port
-crossing, checks that R fell within 25 ps of where run 1 put it, that every d2g line changed on
-exactly the words that change it, each edge within 25 ps of its aim, and that the edges reached
-their ends. Supplies ramp from 0 in 50 ps and the runs start without an operating point (uic),
-rstb low. For hand runs, --launch-ps EARLY LATE moves the two ends.
-
-Prints:
-  ser21_margin_min_ps    least sample-to-edge margin over every flop and select of every ser21
-                         (captures of da and db on ck2g falling, re-time of db on ck2g rising,
-                         the select against its sel input and the retime flop against the select
-                         node, both sampled on ckret rising), setup and hold side, over all words
-                         and so both window ends; a comment line names the worst element
-  ser21_margin_early_ps  least margin of the captures (d2g against ck2g falling) charged to the
-  ser21_margin_late_ps   d2g edges of the early or of the late launches: the time since the
-                         capture before the edge (hold) or to the capture after it (setup); the
-                         other elements see no d2g edge and do not move with the launch
-  mux4_slot_order_ok     1 when every mux4 output carries slots 0..7 of each word in order, else 0;
-                         the _early_ok and _late_ok figures take the words of one end only
-  d2g_launch_early_after_r_ps, d2g_launch_late_after_r_ps
-                         latest early and earliest late d2g port crossing after its R (measured R);
-                         a comment line gives both ranges
-  short_windows          captures of a line whose data was held 300 ps or less (late, then early)
-  t0_after_r_ps          T0 (the buffered-CK0 rise at which slot 0 of word 1 leaves) after R_1
-  t_div_ps               buffered CK0 rise -> ck2g rise (R), median over the words
-  mux4_delay_ps          median buffered-phase rise -> mux4 output crossing, over all outputs and words
-  mux4_delay_spread_ps   largest spread of that delay on one output (data-dependent delay + skew)
-  quarter_phase_skew_ps  largest error of the buffered phases from 62.5 ps spacing, whole run
-  serializer_power_uw    mean power from vdd_tx over the three 2 GHz cycles from R_2 (words 2 to 4,
-                         both ends)
-Exits non-zero when a simulation fails or a measurement can't be made.
+    python3 benches/timing.py [--corner tt] [--workdir DIR] [--launch-ps EARLY LATE]
 """
 from __future__ import annotations
 

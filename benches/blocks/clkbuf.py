@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
-"""Block bench of clkbuf at a corner (default tt): the CK0 buffer, the heaviest one.
+"""Block bench of clkbuf, the CK0 buffer with its real loads.
 
-Raw CK0 (PULSE, 15 ps edges, 50 ohm) -> clkbuf (on vdd_tx) -> ckb0, loaded by its real next stage:
-6 mux4, the retime clocks of 6 ser21 (group 2, data and ck2g tied off), the clkdiv, and the 12 fF
-wire of the floorplan. The other three phases reach the mux4s through bench clkbufs.
-Prints the out edge (20-80 %), the in -> out delay (50 %), and the buffer's power; out = in.
+    python3 benches/blocks/clkbuf.py [--corner tt]
 """
 import sys
 from pathlib import Path

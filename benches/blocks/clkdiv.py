@@ -1,12 +1,7 @@
 #!/usr/bin/env python3
-"""Block bench of clkdiv at a corner (default tt).
+"""Block bench of clkdiv with its 24 ser21 and the floorplan's wires.
 
-clkdiv on vdd_tx, fed by the raw CK0 and CK180 (PULSE, 15 ps edges, 50 ohm) through clkbufs; rstb
-from a PWL through 200 ohm, released at the raw CK0 falling edge + 40 ps. Loads: its real next stage,
-24 ser21 (data tied off; 12 selected by ck2g, 12 by sel23), the wires of the floorplan (ck2g,
-ck2g_b 16 fF, sel23 8 fF) and 3 fF stand-ins for the logic on ck2g and ck1g.
-Prints t_div (CK0 at the clkdiv -> ck2g, rise and fall), the ck2g/ck2g_b crossing skew, the sel23
-delay from CK180, ck1g from ck2g, the ck2g edge, the reset behaviour and the power.
+    python3 benches/blocks/clkdiv.py [--corner tt]
 """
 import sys
 from pathlib import Path

@@ -1,13 +1,6 @@
-"""Block bench: the driver's step response into its known load (schematic, transistors), for the model.
+"""Block bench: the driver's step response into its known load, for the model.
 
-  python3 benches/blocks/driver_step.py [--corner tt] [--model] [--pre 2 --post 14]
-
-FFE off (every tap unit on main), the corner's first-cut codes from benches/lane_codes.toml, each pad
-50 ohm to vdd/2 beside the pad's own 150 fF. One ngspice job: an .ac at the pads with the driver held
-at -3 (pad-node capacitance), then one transient that holds -3, steps the termination by 20 mV, steps
-the data to +3, steps the termination again, steps back to -3, and holds -1 and +1. The streams enter
-as in the driver's other benches (source, 100 ohm, bench inverter). With --model it goes on to the
-model's eyes (model.eye.build), printed as model figures.
+    python3 benches/blocks/driver_step.py [--corner tt] [--model] [--pre 2 --post 14] [--plot PNG] [--lane-mv MV]
 """
 from __future__ import annotations
 

@@ -1,13 +1,6 @@
-"""Block bench: 16 GBd transient of the driver alone (schematic, transistors), FFE off, neutral trim.
+"""Block bench: a 16 GBd transient of the driver alone, FFE off, neutral trim.
 
-  python3 benches/blocks/driver_tran.py [--corner tt] [--zpu N --zpd N]
-
-Without --zpu and --zpd the corner's first-cut codes of benches/lane_codes.toml are taken.
-
-A short PAM4 pattern (16 symbols) enters the main streams from PWL sources with 15 ps edges through
-100 ohm and a bench inverter; each pad is loaded by 50 ohm to vdd/2. Prints the pad's 20-80 % rise and
-fall times of a -3 -> +3 and +3 -> -3 step (differential), the delay from the source edge, and the
-levels at the symbol centres against the last symbol of each held pair. Exit non-zero on failure.
+    python3 benches/blocks/driver_tran.py [--corner tt] [--zpu N --zpd N]
 """
 from __future__ import annotations
 

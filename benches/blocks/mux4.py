@@ -1,17 +1,7 @@
 #!/usr/bin/env python3
-"""Block bench of mux4 at a corner (default tt).
+"""Block bench of mux4, a main and a pre/post stream into their stated loads.
 
-Two mux4 on vdd_tx: drive 1 into a main stream's load and drive 0.5 into a pre or post stream's, each
-the driver's stream wire (8 or 6 fF, times wire_scale) and a stated stand-in for the predrv and trim
-inputs of both sides (19 or 5 fF, Floorplan and wire loads). Phases: raw PULSE (15 ps edges,
-50 ohm) through clkbuf. Data: PRBS7 from PWL sources through one transistor inverter each (the ser21
-output stand-in), changing 125 ps before each input's window, as the ser21 retime does.
-Prints the output edges (20-80 %), the clock-to-y delay and its data-dependent spread over all
-edges of both outputs (rise and fall, every branch, every preceding bit), the slot order and power.
-
-With --stream-loads it measures the stand-ins' figures instead: the driver as circuits/top/driver.tcl
-writes it, each stream stepped through 100 ohm, and the charge it takes on an edge over the swing,
-less the driver's own wire.
+    python3 benches/blocks/mux4.py [--corner tt] [--stream-loads]
 """
 import subprocess
 import sys

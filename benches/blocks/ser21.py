@@ -1,13 +1,7 @@
 #!/usr/bin/env python3
-"""Block bench of ser21 at a corner (default tt).
+"""Block bench of ser21, groups 0 and 2, each into a real mux4.
 
-Two ser21 on vdd_tx: group 0 (sel = ck2g, ckret = CK180) and group 2 (sel = sel23, ckret = CK0).
-Clocks: raw PULSE phases (15 ps edges, 50 ohm) through clkbufs and a clkdiv (bench supply), whose
-outputs carry the wire and the gates of the other 22 ser21 as stated stand-ins. Data: PRBS7 from PWL
-sources through a transistor inverter each, launched ~45 ps after each ck2g rise (R). Each q drives
-a mux4 input (a real mux4) and its 2 fF wire.
-Prints the retime clock-to-q (ckret rise -> q, rise and fall), the least sample-to-edge margin of
-the two (as benches/timing.py defines it) and the power of one ser21.
+    python3 benches/blocks/ser21.py [--corner tt]
 """
 import sys
 from pathlib import Path
