@@ -1,11 +1,13 @@
 """Block curves of the calibration path at the bench's corner and mismatch seed, for the model's plant.
 
 The driver and lane benches measure these on transistors in their own run, build the plant from
-them and let the logic calibrate on it. The ladder and the comparator's noise do not depend on the
-seed and are measured once a run; the replica, the comparator's offset and the driver's levels are
-measured for each seed. For a seed, the trim's effect on each level is taken from the run's nominal
-trim points (the trim segments' conductance barely moves with threshold), added to the seed's own
-neutral levels.
+them and let the logic calibrate on it. The ladder, the comparator's noise and its offset curve
+without mismatch, all with inn on the ladder, are measured once a run; the replica, the
+comparator's offset and the driver's levels are measured for each seed. A seed's offset is searched
+on the ladder's stand-in and moved by what the ladder itself changed at each point without mismatch
+(the ladder's source impedance against the comparator's kick, a tenth of a millivolt at ss_cold).
+For a seed, the trim's effect on each level is taken from the run's nominal trim points (the trim
+segments' conductance barely moves with threshold), added to the seed's own neutral levels.
 """
 from __future__ import annotations
 
@@ -30,11 +32,20 @@ FIT_POINTS = [(0, 0), (16, 0), (0, 16)]
 CELLS = ["predrv", "sst_unit", "sst_trim", "pad", "selector", "comparator", "refladder", "replica"]
 
 
-def corner_parts(workdir: Path, header: Path, cells: Path, vdd: float) -> dict:
-    """What every seed of the run shares: the ladder's taps and the comparator's noise."""
+def corner_parts(workdir: Path, header: Path, cells: Path, vdd: float, ladder: bool = True) -> dict:
+    """What every seed of the run shares: the ladder's taps, the comparator's noise, and its offset
+    curve without mismatch on the ladder with the ladder's shift at each point.
+
+    With ladder=False the offset curve stays on the ladder's stand-in (at the same codes) and the
+    shift is zero, which saves the ladder's decks (about 650 CPU-s at ss_cold).
+    """
     workdir = Path(workdir)
+    no_shift = None if ladder else [0.0] * len(comparator_common.OFFSET_CMS)
+    cm, offset, rows = comparator_common.offset_curve(workdir / "comparator", header, cells, vdd,
+                                                      ladder_shift=no_shift, detail=True)
     return {"ladder_v": calref_common.ladder_taps(workdir / "ladder", header, cells, vdd),
-            "cmp_sigma_v": comparator_common.noise_sigma(workdir / "noise", header, cells, vdd)}
+            "cmp_sigma_v": comparator_common.noise_sigma(workdir / "noise", header, cells, vdd),
+            "cmp_cm_v": cm, "cmp_offset_v": offset, "cmp_ladder_shift_v": [r["shift"] for r in rows]}
 
 
 def pad_curves(records: list[dict], codes: dict) -> dict:
@@ -71,7 +82,11 @@ def measure(workdir: Path, header: Path, cells: Path, env: dict, shared: dict, l
     tag = seed or "nominal"
     replica = calref_common.replica_curves(workdir / f"replica_{tag}", header, cells, vdd, env["rext_scale"], seed)
     pu, pd = calref_common.crossing_codes(replica, vdd)
-    cm, offset = comparator_common.offset_curve(workdir / f"comparator_{tag}", header, cells, vdd, seed)
+    if seed is None:
+        cm, offset = shared["cmp_cm_v"], shared["cmp_offset_v"]
+    else:
+        cm, offset = comparator_common.offset_curve(workdir / f"comparator_{tag}", header, cells, vdd, seed,
+                                                    ladder_shift=shared["cmp_ladder_shift_v"])
     codes = {"pu_p": pu, "pd_p": pd, "pu_n": pu, "pd_n": pd}
     trims = [(0, 0)] if reference else trims
     records = driver_levels.levels(workdir / f"levels_{tag}", "pads", header, cells, vdd, codes, trims, seed)
@@ -95,16 +110,19 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="measure the calibration path's curves at one corner")
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--out", required=True)
+    ap.add_argument("--dir", type=Path, default=None, help="run folder (default build/curves/<corner>)")
     a = ap.parse_args(argv)
     env = spice.corner_params(a.corner)
-    workdir = (ROOT / "build" / "curves" / a.corner).resolve()
+    workdir = (a.dir or ROOT / "build" / "curves" / a.corner).resolve()
     header, cells = spice.header_and_cells(workdir, a.corner, cells=CELLS)
     shared = corner_parts(workdir, header, cells, env["vdd"])
     load = {"kind": "to_v", "ohm": driver_levels.RTERM, "v": env["vdd"] / 2}
     curves, info = measure(workdir, header, cells, env, shared, load)
     curves.notes.update({"generated_by": "make curves-cases (benches/calcurves.py), schematic, no mismatch",
                          "date": datetime.date.today().isoformat(),
-                         "replica_crossing": list(info["crossing"])})
+                         "replica_crossing": list(info["crossing"]),
+                         "cmp_offset": "inn on the reference ladder at the code nearest each point",
+                         "cmp_ladder_shift_v": shared["cmp_ladder_shift_v"]})
     curves.save_json(a.out)
     print(f"{a.corner}: crossing codes {info['crossing']}, written to {a.out}")
     return 0

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Command bench `comparator`: decisions on 1 mV at both ends of the input range, with and without
-65 mV between the inputs, the offset against common mode, the noise and the decision time.
+65 mV between the inputs, the offset against common mode and the noise on the reference ladder, and
+the decision time.
 
 Run by signoff (reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST) or by hand:
-    python3 benches/comparator.py --corner tt
+    python3 benches/comparator.py --corner tt [--dir build/comparator/tt]
 """
 from __future__ import annotations
 
@@ -40,7 +41,6 @@ CASES = [  # name, subckt, swap, anchor, placement
     ("hi_low_swap", "cmp_hi", 1, LOW, "low"),
     ("lo_high_swap", "cmp_lo", 1, HIGH, "high"),
 ]
-CURVE_CMS = (0.10, 0.187, 0.273, 0.36, 0.447, 0.533, 0.62)
 STEP_MV = 1.0
 REPEATS = 2
 
@@ -53,22 +53,21 @@ def expected(vd: float, trip: float, swap: int) -> int:
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    ap.add_argument("--dir", type=Path, default=None, help="run folder (default build/comparator/<corner>)")
     args = ap.parse_args()
     t0 = time.process_time()
-    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "comparator" / args.corner)).resolve()
+    work = Path(args.dir or os.environ.get("SIGNOFF_DIR", ROOT / "build" / "comparator" / args.corner)).resolve()
     hdr, net = spice.header_and_cells(work, args.corner, cc.CELLS)
     env = spice.signoff_env()
     vdd = env["vdd"] if env else spice.corner_params(args.corner)["vdd"]
     text = Path(net).read_text()
     extra = "".join(cc.variant(text, name, shifts) for name, shifts in SHIFTS.items())
 
-    # trip points: the offset curve at swap 0, and the shifted comparators
-    curve = [("comparator", 0, cm, "cm") for cm in CURVE_CMS]
-    specs = curve + [(sub, swap, anchor, mode) for _, sub, swap, anchor, mode in CASES[3:]]
-    found = cc.search_trips(work, "trip", hdr, net, vdd, specs, extra_cells=extra, reach=0.10,
-                            resolution=0.25e-3)
-    offsets = [cmp.offset_from_trip(0.5 * (lo + hi), 0) for lo, hi in found[:len(curve)]]
-    brackets = [found[CURVE_CMS.index(cm)] for cm in (LOW, MID, HIGH)] + found[len(curve):]
+    # the decision cases place both inputs anywhere in the range, so inn comes from the ladder's
+    # stand-in (LADDER_OHM) here; the offset curve and the noise below take it from the ladder
+    specs = [(sub, swap, anchor, mode) for _, sub, swap, anchor, mode in CASES]
+    brackets = cc.search_trips(work, "trip", hdr, net, vdd, specs, extra_cells=extra, reach=0.10,
+                               resolution=0.25e-3)
 
     # decisions 1 mV beyond each side of the bracket, alternating, so that every one flips the output
     lanes, inputs, wanted = [], [], []
@@ -96,8 +95,13 @@ def main() -> int:
         print(f"decisions_{name} = {''.join(str(d) for d in got)}")
         print(f"inputs_{name}_mv = " + " ".join(f"{v * 1e3:.3f}" for v in inputs[i]))
 
-    for cm, o in zip(CURVE_CMS, offsets):
-        print(f"offset_cm{round(cm * 1000):03d}_mv = {o * 1e3:.3f}")
+    cms, offsets, rows = cc.offset_curve(work / "offset", hdr, net, vdd, detail=True)
+    for point, cm, o, r in zip(cc.OFFSET_CMS, cms, offsets, rows):
+        tag = f"cm{round(point * 1000):03d}"
+        print(f"offset_{tag}_code = {r['code']}")
+        print(f"offset_{tag}_at_v = {cm:.4f}")
+        print(f"offset_{tag}_mv = {o * 1e3:.3f}")
+        print(f"offset_{tag}_ladder_shift_mv = {r['shift'] * 1e3:+.3f}")
     span = (max(offsets) - min(offsets)) * 1e3
 
     sigma, rows = cc.noise_sigma(work, hdr, net, vdd, detail=True)

@@ -8,7 +8,7 @@ Cwp padp vss {2f*cap_scale}
 Cwn padn vss {2f*cap_scale}
 
 * transmission gates: 4 + 4 fins put cin within 2.4 kohm of the node from 0.10 to 0.62 V (tt);
-* off, one adds 0.09 fF to its node beside the 2 fF wire (the kit models no junction capacitance)
+* off, one adds 0.43 fF to its node beside the 2 fF wire, mostly its drain junctions (ss_cold)
 NAn node_a s0 cin vss nmos_lvt l=20n nfin=4 asej=1836a adej=3672a psej=136n pdej=380n
 NAp node_a s_b0 cin vdd pmos_lvt l=20n nfin=4 asej=1836a adej=3672a psej=136n pdej=380n
 NBn node_b s1 cin vss nmos_lvt l=20n nfin=4 asej=1836a adej=3672a psej=136n pdej=380n

@@ -9,7 +9,15 @@ set NCOL 2
 set NROW 4
 
 set L {}
+set DEVS {}
 proc emit {s} { global L; lappend L $s }
+
+# a FinFET line, written once every device is known, so that its junctions follow the conventions
+proc fet {name d g s b model nfin} {
+    global L DEVS
+    lappend DEVS [list [llength $L] $name $d $g $s $b $model $nfin]
+    lappend L ""
+}
 
 set ports {}
 for {set i 9} {$i >= 0} {incr i -1} { lappend ports code$i }
@@ -42,10 +50,10 @@ proc decoder {tag bits what} {
         set x [expr {($k & 2) ? "code$a4" : "code_b$a4"}]
         set y [expr {($k & 1) ? "code$a3" : "code_b$a3"}]
         set o ${tag}h$k
-        emit "N${o}n1 $o $x ${o}x vss nmos_lvt l=20n nfin=2"
-        emit "N${o}n2 ${o}x $y vss vss nmos_lvt l=20n nfin=2"
-        emit "N${o}p1 $o $x vdd vdd pmos_lvt l=20n nfin=1"
-        emit "N${o}p2 $o $y vdd vdd pmos_lvt l=20n nfin=1"
+        fet N${o}n1 $o $x ${o}x vss nmos_lvt 2
+        fet N${o}n2 ${o}x $y vss vss nmos_lvt 2
+        fet N${o}p1 $o $x vdd vdd pmos_lvt 1
+        fet N${o}p2 $o $y vdd vdd pmos_lvt 1
         emit "C${o}x ${o}x vss {0.15f*cap_scale}"
         emit "C$o $o vss {1.6f*cap_scale}"
     }
@@ -55,12 +63,12 @@ proc decoder {tag bits what} {
         set y [expr {($m & 2) ? "code$a1" : "code_b$a1"}]
         set z [expr {($m & 1) ? "code$a0" : "code_b$a0"}]
         set o ${tag}l$m
-        emit "N${o}n1 $o $x ${o}x vss nmos_lvt l=20n nfin=2"
-        emit "N${o}n2 ${o}x $y ${o}y vss nmos_lvt l=20n nfin=2"
-        emit "N${o}n3 ${o}y $z vss vss nmos_lvt l=20n nfin=2"
-        emit "N${o}p1 $o $x vdd vdd pmos_lvt l=20n nfin=1"
-        emit "N${o}p2 $o $y vdd vdd pmos_lvt l=20n nfin=1"
-        emit "N${o}p3 $o $z vdd vdd pmos_lvt l=20n nfin=1"
+        fet N${o}n1 $o $x ${o}x vss nmos_lvt 2
+        fet N${o}n2 ${o}x $y ${o}y vss nmos_lvt 2
+        fet N${o}n3 ${o}y $z vss vss nmos_lvt 2
+        fet N${o}p1 $o $x vdd vdd pmos_lvt 1
+        fet N${o}p2 $o $y vdd vdd pmos_lvt 1
+        fet N${o}p3 $o $z vdd vdd pmos_lvt 1
         emit "C${o}x ${o}x vss {0.15f*cap_scale}"
         emit "C${o}y ${o}y vss {0.15f*cap_scale}"
         emit "C$o $o vss {1.0f*cap_scale}"
@@ -72,12 +80,12 @@ proc decoder {tag bits what} {
         set l ${tag}l[expr {$i & 7}]
         set o $tag$i
         set ob ${tag}b$i
-        emit "N${o}p1 ${o}x $h vdd vdd pmos_lvt l=20n nfin=4"
-        emit "N${o}p2 $o $l ${o}x vdd pmos_lvt l=20n nfin=4"
-        emit "N${o}n1 $o $h vss vss nmos_lvt l=20n nfin=2"
-        emit "N${o}n2 $o $l vss vss nmos_lvt l=20n nfin=2"
-        emit "N${ob}p $ob $o vdd vdd pmos_lvt l=20n nfin=4"
-        emit "N${ob}n $ob $o vss vss nmos_lvt l=20n nfin=3"
+        fet N${o}p1 ${o}x $h vdd vdd pmos_lvt 4
+        fet N${o}p2 $o $l ${o}x vdd pmos_lvt 4
+        fet N${o}n1 $o $h vss vss nmos_lvt 2
+        fet N${o}n2 $o $l vss vss nmos_lvt 2
+        fet N${ob}p $ob $o vdd vdd pmos_lvt 4
+        fet N${ob}n $ob $o vss vss nmos_lvt 3
         emit "C${o}x ${o}x vss {0.15f*cap_scale}"
     }
 }
@@ -97,8 +105,8 @@ emit "* mid-scale; more fins load the row bus (32 switches) for little gain"
 for {set r 0} {$r < 32} {incr r} {
     for {set j 0} {$j < 32} {incr j} {
         set k [expr {32 * $r + $j}]
-        emit "Nsn$k [tap $k] c$j b$r vss nmos_lvt l=20n nfin=$NCOL"
-        emit "Nsp$k [tap $k] cb$j b$r vdd pmos_lvt l=20n nfin=$NCOL"
+        fet Nsn$k [tap $k] c$j b$r vss nmos_lvt $NCOL
+        fet Nsp$k [tap $k] cb$j b$r vdd pmos_lvt $NCOL
     }
 }
 emit "* row buses, 32 um each"
@@ -107,12 +115,43 @@ for {set r 0} {$r < 32} {incr r} {
 }
 emit "* row switches, transmission gates N$NROW/P$NROW: half the column switch's resistance"
 for {set r 0} {$r < 32} {incr r} {
-    emit "Nrn$r b$r r$r vref vss nmos_lvt l=20n nfin=$NROW"
-    emit "Nrp$r b$r rb$r vref vdd pmos_lvt l=20n nfin=$NROW"
+    fet Nrn$r b$r r$r vref vss nmos_lvt $NROW
+    fet Nrp$r b$r rb$r vref vdd pmos_lvt $NROW
 }
 emit "* output bus along the 32 rows; no decoupling: the comparator holds its inputs on 30 fF of its own"
 emit "Cwv vref vss {6.4f*cap_scale}"
 emit ".ends refladder"
+
+# junctions: per fin 918a/95n of own diffusion, or 459a/34n for half of one shared with a neighbour.
+# On each signal net the drains and sources of one polarity pair up in the order written, drain before
+# source within a device, and an odd one keeps its own (pam4tx.junction.shared_terminals).
+set supplies {vdd vss 0 gnd}
+array set terms {}
+foreach dev $DEVS {
+    lassign $dev idx name d g s b model nfin
+    if {$d eq $s} { continue }
+    foreach role {drain source} net [list $d $s] {
+        if {[string tolower $net] in $supplies} { continue }
+        lappend terms($net/$model) [list $idx $role]
+    }
+}
+array set shared {}
+foreach key [array names terms] {
+    set list $terms($key)
+    for {set k 0} {$k + 1 < [llength $list]} {incr k 2} {
+        foreach t [lrange $list $k [expr {$k + 1}]] { set shared([join $t /]) 1 }
+    }
+}
+proc junction {nfin own} {
+    if {$own} { return [list [expr {918 * $nfin}] [expr {95 * $nfin}]] }
+    return [list [expr {459 * $nfin}] [expr {34 * $nfin}]]
+}
+foreach dev $DEVS {
+    lassign $dev idx name d g s b model nfin
+    lassign [junction $nfin [expr {![info exists shared($idx/source)]}]] as ps
+    lassign [junction $nfin [expr {![info exists shared($idx/drain)]}]] ad pd
+    lset L $idx "$name $d $g $s $b $model l=20n nfin=$nfin asej=${as}a adej=${ad}a psej=${ps}n pdej=${pd}n"
+}
 
 set f [open $out w]
 puts $f [join $L "\n"]

@@ -1,5 +1,6 @@
 """Measurements of the calibration references (pam4tx.calref) on signals with known answers."""
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -143,3 +144,31 @@ def test_replica_resistances_reject_garbage():
         calref.replica_resistances(va, va, 1500.0, 3, 0.7)
     with pytest.raises(CurveError):
         calref.replica_resistances(va, va, 0.0, 1, 0.7)
+
+
+def test_refladder_is_what_its_generator_writes(tmp_path):
+    import subprocess
+    root = Path(__file__).resolve().parents[1]
+    out = tmp_path / "refladder.sp"
+    subprocess.run(["tclsh", str(root / "scripts" / "refladder.tcl"), str(out)], check=True)
+    assert out.read_text() == (root / "circuits" / "refladder.sp").read_text()
+
+
+def test_refladder_junctions_follow_the_shared_diffusions():
+    from pam4tx.junction import junction_params, read_blocks, shared_terminals
+    root = Path(__file__).resolve().parents[1]
+    (block,) = read_blocks((root / "circuits" / "refladder.sp").read_text())
+    shared = shared_terminals(block)
+    wrong = []
+    for dev in block.devices:
+        want = junction_params(dev.params["nfin"], (dev.name, "source") in shared, (dev.name, "drain") in shared)
+        got = " ".join(f"{k}={dev.params[k]}" for k in ("asej", "adej", "psej", "pdej"))
+        if got != want:
+            wrong.append(f"{dev.name}: {got}, not {want}")
+    assert not wrong, wrong[:3]
+    by_name = {d.name: d for d in block.devices}
+    # a NAND2's stack node is shared, its NMOS output drain is not; row buses pair the column switches
+    assert by_name["Nch0n1"].params["asej"] == "918a" and by_name["Nch0n1"].params["adej"] == "1836a"
+    assert by_name["Nch0n2"].params["adej"] == "918a"
+    assert by_name["Nsn33"].params["asej"] == "918a" and by_name["Nsn33"].params["adej"] == "1836a"
+    assert len(block.devices) == 2624

@@ -123,3 +123,21 @@ def test_replica_nr_reads_only_the_replica_line():
     text = ".subckt replica a b\n+ c vdd vss\nR1 a b 1k\n.ends replica\n.subckt other x params: nr=5\n.ends\n"
     with pytest.raises(spice.SimError):
         cc.replica_nr(text)
+
+
+def test_refladder_bench_loads_vref_with_the_comparator_cell():
+    import refladder_block as rb
+    from pam4tx.junction import rule_misses
+    text, t_stop, t_change = rb.settling_deck(Path("h"), Path("n"), 0.7, [906, 256, 0])
+    assert "cmp_standin" not in text and text.count(" comparator\n") == 1 and " selector\n" in text
+    assert rule_misses(text) == []
+    assert len(t_change) == 2 and t_stop > t_change[-1] + rb.CKCAL - rb.CODE_DELAY
+    top, inside = [], False
+    for line in text.splitlines():
+        inside = (inside or line.startswith(".subckt")) and not line.startswith(".ends")
+        if line and not inside and line[0] not in "*.":
+            top.append(line.split()[0].lower())
+    assert len(top) == len(set(top))
+    # the code lines step at the changes: code1 of 906 is 1, of 256 is 0
+    line = next(l for l in text.splitlines() if l.startswith("vs_code1 "))
+    assert line.split("PWL(")[1].split()[1] == "0"

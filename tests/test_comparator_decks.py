@@ -71,3 +71,176 @@ def test_command_bench_expects_the_side_of_the_trip_point():
     # swap = 0: 1 above the trip point; swap = 1: 1 below it (the positive side sees inn)
     assert bench.expected(0.071, 0.070, 0) == 1 and bench.expected(0.069, 0.070, 0) == 0
     assert bench.expected(-0.071, -0.070, 1) == 1 and bench.expected(-0.069, -0.070, 1) == 0
+
+
+def test_ladder_code_is_the_nearest_tap():
+    assert cc.ladder_code(0.33, 0.665) == 508
+    assert cc.ladder_code(0.10, 0.7) == 146
+    # half an LSB either side of tap 512 at 0.7 V
+    assert cc.ladder_code(0.35 + 0.3e-3, 0.7) == 512 and cc.ladder_code(0.35 - 0.4e-3, 0.7) == 511
+    with pytest.raises(ValueError):
+        cc.ladder_code(0.0, 0.7)
+    with pytest.raises(ValueError):
+        cc.ladder_code(0.7, 0.7)
+
+
+def test_code_pins_of_a_code():
+    # 508 = 0b0111111100: code9 and code1, code0 low
+    assert cc.pin_level(508, "code9") == 0 and cc.pin_level(508, "code8") == 1
+    assert cc.pin_level(508, "code0") == 0 and cc.pin_level(508, "code_b0") == 1
+    assert cc.pin_level(508, "code_b8") == 0
+
+
+def test_ladder_lines_drive_every_pin_through_the_register_stand_in():
+    lines = cc.ladder_lines(3, 508)
+    inst = [l for l in lines if l.startswith("xl3 ")]
+    assert len(inst) == 1 and inst[0].split()[1:21] == [f"l3_{p}" for p in cc.ladder_ports()]
+    assert inst[0].split()[-1] == "refladder"
+    regs = [l for l in lines if l.startswith("xr3_")]
+    assert len(regs) == 20
+    # the register's stage inverts: code9 (low at 508) has a high input, code8 a low one
+    src = {l.split()[0]: l.split()[-1] for l in lines if l.startswith("vr3_")}
+    assert src["vr3_code9"] == "{vdd}" and src["vr3_code8"] == "0"
+    with pytest.raises(ValueError):
+        cc.ladder_lines(0, 1024)
+
+
+def test_code_register_carries_junctions():
+    from pam4tx.junction import rule_misses
+    assert rule_misses(cc.code_register() + "\n") == []
+
+
+def test_ladder_rest_joins_each_row_to_its_tap_in_the_selected_column():
+    v = cc.ladder_rest(0, 508, 0.665)
+    lsb = 0.665 / 1024
+    # 508 = row 15, column 28
+    assert v["vref0"] == pytest.approx(508 * lsb)
+    assert v["xl0.b15"] == pytest.approx(508 * lsb) and v["xl0.b0"] == pytest.approx(28 * lsb)
+    assert v["xl0.c28"] == 0.665 and v["xl0.cb28"] == 0.0 and v["xl0.c27"] == 0.0
+    assert v["xl0.r15"] == 0.665 and v["xl0.rb14"] == 0.665
+    # predecodes active low: top bits of 28 (0b11100) are 3, low bits 4
+    assert v["xl0.ch3"] == 0.0 and v["xl0.ch2"] == 0.665 and v["xl0.cl4"] == 0.0 and v["xl0.cl5"] == 0.665
+    assert v["l0_code9"] == 0.0 and v["l0_code_b9"] == 0.665
+
+
+def test_lane_rest_holds_the_inputs_on_their_sides():
+    lane = cc.Lane([(0.34, 0.33)], swap=0, ladder_code=508)
+    text = " ".join(cc.lane_rest(0, lane, 0.665))
+    assert "v(xc0.pos)=0.34 " in text and f"v(xc0.neg)={508 * 0.665 / 1024:.6g}" in text
+    lane = cc.Lane([(0.34, 0.33)], swap=1, ladder_code=508)
+    text = " ".join(cc.lane_rest(0, lane, 0.665))
+    assert "v(xc0.neg)=0.34 " in text and "v(xc0.dp)=0.665" in text and "v(xc0.q)=0 " in text
+
+
+def test_a_deck_mixes_no_ladder_and_stand_in_lanes():
+    mixed = [cc.Lane([(0.3, 0.3)]), cc.Lane([(0.3, 0.3)], ladder_code=462)]
+    with pytest.raises(ValueError):
+        cc.at_rest(mixed)
+    assert cc.start_time([cc.Lane([(0.3, 0.3)], ladder_code=462)]) == cc.T_FIRST_REST
+    assert cc.start_time([cc.Lane([(0.3, 0.3)])]) == cc.T_FIRST
+
+
+def test_ladder_deck_starts_from_an_operating_point():
+    lanes = [cc.Lane([(0.34, 0.33)], ladder_code=508)]
+    lines, vectors = cc.deck_lines(Path("h"), Path("c"), 0.665, lanes)
+    text = "\n".join(lines)
+    assert "PWL(0 0" not in text.split("* lane 0")[0]
+    assert "rshunt" in text and "vlad0" not in text and ".subckt code_register" in text
+    stand_in = "\n".join(cc.deck_lines(Path("h"), Path("c"), 0.665, [cc.Lane([(0.34, 0.33)])])[0])
+    assert "vlad0" in stand_in and "refladder" not in stand_in
+
+
+def test_fixed_placement_holds_inn():
+    assert cc.levels(0.02, 0.33, "fixed") == pytest.approx((0.35, 0.33))
+    assert cc.levels(-0.02, 0.33, "fixed") == pytest.approx((0.31, 0.33))
+
+
+def fake_ladder(trip, tap_error=0.0):
+    """A ladder decision with its trip point at `trip` (vd against the true tap)."""
+    calls = []
+
+    def decide(workdir, name, header, cells, vdd, code, vd, swap=0):
+        true_vd = vd - tap_error
+        calls.append(vd)
+        return int(true_vd > trip), true_vd
+    return decide, calls
+
+
+@pytest.mark.parametrize("trip", [0.1e-3, -0.2e-3, 1.3e-3, -2.2e-3])
+def test_ladder_bracket_closes_on_the_trip_either_way(monkeypatch, trip):
+    decide, calls = fake_ladder(trip, tap_error=2e-6)
+    monkeypatch.setattr(cc, "ladder_decision", decide)
+    lo, hi, tap = cc.ladder_bracket(Path("."), "t", Path("h"), Path("c"), 0.665, 508, 0.0, 0.5e-3)
+    assert lo < trip < hi and hi - lo == pytest.approx(0.5e-3)
+    assert tap == pytest.approx(508 * 0.665 / 1024 + 2e-6)
+    # both first decisions straddle the start; each further one steps a bracket outward
+    assert calls[:2] == pytest.approx([-0.25e-3, 0.25e-3])
+    assert len(calls) == {0.1e-3: 2, -0.2e-3: 2, 1.3e-3: 5, -2.2e-3: 6}[trip]
+
+
+def test_ladder_bracket_gives_up(monkeypatch):
+    decide, _ = fake_ladder(0.1)
+    monkeypatch.setattr(cc, "ladder_decision", decide)
+    with pytest.raises(cc.cmp.ComparatorError):
+        cc.ladder_bracket(Path("."), "t", Path("h"), Path("c"), 0.665, 508, 0.0, 0.5e-3, max_decks=4)
+
+
+def test_offset_curve_wants_a_shift_for_every_point(tmp_path):
+    with pytest.raises(ValueError):
+        cc.offset_curve(tmp_path, tmp_path / "h", tmp_path / "c", 0.665, ladder_shift=[0.0, 0.0])
+
+
+def fake_standin(trips):
+    def search(workdir, name, header, cells, vdd, specs, **kw):
+        assert all(mode == "fixed" for *_, mode in specs)
+        half = kw["resolution"] / 2
+        return [(t - half, t + half) for t in trips]
+    return search
+
+
+def test_offset_curve_on_the_ladder_from_the_stand_in(monkeypatch, tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n")
+    cms = (0.10, 0.33, 0.62)
+    # stand-in trips -1, +20, +30 mV; on the ladder each lies 0.1 mV further from zero
+    standin = [-1e-3, 20e-3, 30e-3]
+    ladder = {cc.ladder_code(cm, 0.665): t + (0.1e-3 if t > 0 else -0.1e-3) for cm, t in zip(cms, standin)}
+    monkeypatch.setattr(cc, "search_trips", fake_standin(standin))
+
+    def decide(workdir, name, header, c, vdd, code, vd, swap=0):
+        return int(vd > ladder[code]), vd
+    monkeypatch.setattr(cc, "ladder_decision", decide)
+    cm, off, rows = cc.offset_curve(tmp_path / "run", tmp_path / "h", cells, 0.665, cms=cms, detail=True)
+    assert off[0] == pytest.approx(1.1e-3, abs=0.25e-3) and off[2] == pytest.approx(-30.1e-3, abs=0.25e-3)
+    assert [r["shift"] for r in rows] == pytest.approx([-0.1e-3, 0.1e-3, 0.1e-3], abs=0.25e-3)
+    # the common mode is that of the inputs at the trip point: tap + trip / 2
+    assert cm[2] == pytest.approx(cc.ladder_code(0.62, 0.665) * 0.665 / 1024 + 15.05e-3, abs=0.2e-3)
+
+
+def test_offset_curve_with_a_given_shift(monkeypatch, tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n")
+    monkeypatch.setattr(cc, "search_trips", fake_standin([2e-3, -3e-3]))
+    monkeypatch.setattr(cc, "ladder_decision", None)
+    cm, off = cc.offset_curve(tmp_path / "run", tmp_path / "h", cells, 0.665, cms=(0.2, 0.4),
+                              ladder_shift=[0.5e-3, -0.5e-3])
+    assert off == pytest.approx([-2.5e-3, 3.5e-3])
+    assert cm[0] == pytest.approx(cc.ladder_code(0.2, 0.665) * 0.665 / 1024 + 1.25e-3)
+
+
+def test_offset_curve_fails_when_the_common_modes_fold(monkeypatch, tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n")
+    # a trip 60 mV up at the lower point puts its common mode above the next point's
+    monkeypatch.setattr(cc, "search_trips", fake_standin([60e-3, -10e-3]))
+    with pytest.raises(cc.cmp.ComparatorError):
+        cc.offset_curve(tmp_path / "run", tmp_path / "h", cells, 0.665, cms=(0.30, 0.33),
+                        ladder_shift=[0.0, 0.0])
+
+
+def test_without_shifts_clears_one_subcircuit_only():
+    text = (".subckt refladder a vdd vss\nN1 a a vss vss nmos_lvt nfin=1 delvtrand=0.01\n.ends refladder\n"
+            ".subckt comparator a vdd vss\nN1 a a vss vss nmos_lvt nfin=1 delvtrand=-0.02\n.ends comparator\n")
+    out = cc.without_shifts(text, "refladder")
+    assert "delvtrand=0.01" not in out and "delvtrand=-0.02" in out
+    assert out.count(".ends") == 2

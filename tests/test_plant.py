@@ -131,3 +131,27 @@ def test_rlm_es_formula_both_orders():
     assert plant.rlm([300, 108, -108, -300]) == pytest.approx(0.920, abs=1e-3)
     assert plant.rlm([-0.3, -0.14, 0.1, 0.3]) == pytest.approx(0.6, abs=1e-9)
     assert plant.rlm([0.3, 0.1, -0.14, -0.3]) == pytest.approx(0.6, abs=1e-9)
+
+
+def test_offset_follows_a_steep_curve_between_its_points(curves):
+    # the bench's eight points with a 30 mV hand-over between 0.26 and 0.36 V, and a node A near it
+    curves.cmp_cm_v = np.array([0.10, 0.23, 0.26, 0.30, 0.33, 0.36, 0.49, 0.62])
+    curves.cmp_offset_v = np.array([-0.3, 3.7, 1.5, -5.6, -17.6, -26.8, -29.3, -30.3]) * 1e-3
+    p = Plant(curves, noise=False)
+    assert p.offset(0.315) == pytest.approx(-11.6e-3)
+    assert p.offset(0.05) == pytest.approx(-0.3e-3) and p.offset(0.70) == pytest.approx(-30.3e-3)
+    # swap = 0 at the ladder code just above node A + offset decides 0, the one below it 1
+    v = p.node_a(28)
+    lad = curves.ladder_v
+    trip = next(c for c in range(1024) if p.decide(NODE_A, 0, c, 28, 28, 3) == 0)
+    cm = 0.5 * (v + lad[trip])
+    assert v - lad[trip] + p.offset(cm) <= 0 < v - lad[trip - 1] + p.offset(0.5 * (v + lad[trip - 1]))
+    assert lad[trip] == pytest.approx(v + p.offset(cm), abs=0.7e-3)
+
+
+def test_curves_with_falling_common_modes_fail(curves):
+    d = curves.to_dict()
+    d["cmp_cm_v"] = [0.10, 0.33, 0.30, 0.62]
+    d["cmp_offset_v"] = [0.0, 0.0, 0.0, 0.0]
+    with pytest.raises(PlantError):
+        plant.Curves.from_dict(d)

@@ -27,9 +27,10 @@ DC_OPTIONS = ".options klu abstol=1e-10 noopiter gminsteps=0"
 FALLBACK_OPTIONS = ".options klu abstol=1e-10"
 # the ladder at rest: supplies ramp from 0 in 1 ns (a 100 ps ramp stopped with "timestep too small"
 # at ff_cold) and the transient runs until every tap stays within
-# REST_DRIFT_V over the last REST_KEEP; gear, because trapezoidal steps ring by 25 uV near vdd
+# REST_DRIFT_V over the last REST_KEEP; gear, because trapezoidal steps ring by 25 uV near vdd. With
+# the junctions the taps still moved 4.5 uV in the last 0.2 ns of 6 ns at ss_cold
 RAMP = 1e-9
-REST_T = 6e-9
+REST_T = 9e-9
 REST_KEEP = 0.2e-9
 REST_STEP = "50p"
 REST_DRIFT_V = 2e-6

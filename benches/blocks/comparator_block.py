@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Block bench of the comparator at one corner: decision time against input size, offset,
-kickback onto the ladder's stand-in, supply current clocked and idle."""
+"""Block bench of the comparator at one corner: decision time against input size, offset on the
+reference ladder, kick charge into the ladder's stand-in and the disturbance it leaves on the ladder,
+supply current clocked and idle."""
 from __future__ import annotations
 
 import argparse
@@ -39,7 +40,8 @@ def decision_time_table(work, hdr, net, vdd):
 
 def kickback(work, hdr, net, vdd):
     """Charge into inn in each half of the third cycle, the largest disturbance of vref, and what is
-    left of it at the next decision, for inn behind LADDER_OHM and its wire."""
+    left of it at the next decision, for inn behind LADDER_OHM and its wire (the charge needs the
+    stand-in's resistor to be read)."""
     lanes = [cc.Lane([cc.levels(1e-3 * (-1) ** k, cm, "cm") for k in range(4)]) for cm in KICK_CMS]
     probes = [f"v(lad{i}_src)" for i in range(len(lanes))] + [f"v(vref{i})" for i in range(len(lanes))]
     res = cc.run_lanes(work, "kick", hdr, net, vdd, lanes, probes=probes)
@@ -56,6 +58,26 @@ def kickback(work, hdr, net, vdd):
         peak = float(np.max(np.abs(ref[m] - src[m])))
         settle = float(np.interp(e + cc.PERIOD - 20e-12, res.t, ref - src))
         out.append((cm, parts[0], parts[1], peak, settle))
+    return out
+
+
+def ladder_kick(work, hdr, net, vdd):
+    """The largest disturbance of vref on the ladder itself in the third of four decisions, and what
+    is left of it at the fourth, against the tap; a deck for each common mode."""
+    out = []
+    for cm in KICK_CMS:
+        code = cc.ladder_code(cm, vdd)
+        tap = code * vdd / cc.LADDER_CODES
+        lane = cc.Lane([(tap + 1e-3 * (-1) ** k, tap) for k in range(4)], ladder_code=code)
+        res = cc.run_lanes(work, f"kick_ladder_{cm:.2f}", hdr, net, vdd, [lane],
+                           probes=["v(vref0)", f"v(xl0.t{code})"])
+        ref = res.probes[0] - res.probes[1]
+        e = res.t_first + 2 * cc.PERIOD
+        m = (res.t >= e - 50e-12) & (res.t <= e + cc.PERIOD - 50e-12)
+        rest = float(np.interp(e - 50e-12, res.t, ref))
+        peak = float(np.max(np.abs(ref[m] - rest)))
+        left = float(np.interp(e + cc.PERIOD - 20e-12, res.t, ref)) - rest
+        out.append((cm, code, peak, left))
     return out
 
 
@@ -87,9 +109,10 @@ def supply(work, hdr, net, vdd):
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
+    ap.add_argument("--dir", type=Path, default=None, help="run folder (default build/comparator/block/<corner>)")
     args = ap.parse_args()
     t0 = time.process_time()
-    work = (ROOT / "build" / "comparator" / "block" / args.corner).resolve()
+    work = (args.dir or ROOT / "build" / "comparator" / "block" / args.corner).resolve()
     hdr, net = spice.header_and_cells(work, args.corner, cc.CELLS)
     vdd = spice.corner_params(args.corner)["vdd"]
     print(f"# comparator block bench, corner {args.corner}, schematic")
@@ -98,8 +121,8 @@ def main() -> int:
     for s, t in table.items():
         print(f"decision_time_{str(s).replace('.', 'p')}mv_ps = {t * 1e12:.0f}")
     cms, offs = cc.offset_curve(work, hdr, net, vdd, cms=KICK_CMS, resolution=0.5e-3)
-    for cm, o in zip(cms, offs):
-        print(f"offset_cm{round(cm * 1000):03d}_mv = {o * 1e3:.3f}")
+    for point, o in zip(KICK_CMS, offs):
+        print(f"offset_cm{round(point * 1000):03d}_mv = {o * 1e3:.3f}")
     print(f"# kickback on inn behind {cc.LADDER_OHM} ohm and {cc.WIRE['vref']} fF, no decoupling")
     for cm, q_eval, q_reset, peak, left in kickback(work, hdr, net, vdd):
         tag = f"cm{round(cm * 1000):03d}"
@@ -107,6 +130,12 @@ def main() -> int:
         print(f"kick_charge_reset_{tag}_fc = {q_reset * 1e15:.3f}")
         print(f"kick_peak_{tag}_mv = {peak * 1e3:.3f}")
         print(f"kick_left_at_next_edge_{tag}_uv = {left * 1e6:.2f}")
+    print("# disturbance of vref on the ladder itself, against its tap")
+    for cm, code, peak, left in ladder_kick(work, hdr, net, vdd):
+        tag = f"cm{round(cm * 1000):03d}"
+        print(f"ladder_kick_code_{tag} = {code}")
+        print(f"ladder_kick_peak_{tag}_mv = {peak * 1e3:.3f}")
+        print(f"ladder_kick_left_at_next_edge_{tag}_uv = {left * 1e6:.2f}")
     clocked, idle = supply(work, hdr, net, vdd)
     print(f"supply_clocked_ua = {clocked * 1e6:.2f}")
     print(f"supply_idle_na = {idle * 1e9:.2f}")

@@ -3,8 +3,9 @@
 The driver and lane benches call offset_curve, noise_sigma and selector_off_cap once per corner
 (and mismatch seed). The comparator's decks are clocked at ckcal (125 MHz) through the logic's
 inverter and the clock wire; inp comes from a pad-like node through the selector (pad P selected)
-and the cin wire, inn from a stand-in of the reference ladder (a source behind LADDER_OHM, the
-vref wire); the outputs drive the wires to the logic.
+and the cin wire; the outputs drive the wires to the logic. In the offset and noise decks inn is the
+reference ladder's vref at a code, its code lines driven by the logic's register stand-ins; the
+command bench's decision lanes take inn from a source behind LADDER_OHM instead.
 """
 from __future__ import annotations
 
@@ -20,11 +21,13 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 from pam4tx import comparator as cmp  # noqa: E402
 from pam4tx import spice  # noqa: E402
+from pam4tx.junction import junction_params  # noqa: E402
 
-CELLS = ["comparator", "selector"]
+CELLS = ["comparator", "selector", "refladder"]
 
 PERIOD = 8e-9            # ckcal = ck1g / 8
 T_FIRST = 2.5e-9         # first rising edge: the supply ramps from zero and vref settles first
+T_FIRST_REST = 0.5e-9    # first rising edge after an operating point
 RAMP = 50e-12            # supply ramp at the start of a transient (no operating point is solved)
 EDGE = 40e-12
 T_INPUT = 4.5e-9         # inputs change 0.5 ns into the reset half
@@ -34,8 +37,11 @@ CLOCK_OHM = 300          # output resistance of the logic's clock inverter
 CONTROL_OHM = 1000       # swap and select lines: the logic's flop outputs
 NODE_OHM = 25            # pad P: 50 ohm far end against the driver's 50 ohm
 NODE_CAP = "150f"
-LADDER_OHM = 5000        # ladder tap and switch tree, Thevenin, no decoupling
-WIRE = {"ckcal": 20.0, "swap": 20.0, "cmp_out": 20.0, "select": 20.0, "cin": 2.0, "vref": 2.0}
+LADDER_OHM = 5000        # the decision lanes' stand-in of the ladder, Thevenin, no decoupling
+LADDER_CODES = 1024
+CODE_OHM = 100           # edge of the logic's code register ahead of its output stage
+WIRE = {"ckcal": 20.0, "swap": 20.0, "cmp_out": 20.0, "select": 20.0, "cin": 2.0, "vref": 2.0,
+        "code": 20.0}
 
 # A maximum step of 5 ps. Larger steps, or breakpoints that bound the step only around the clock
 # edges, stop ngspice with "timestep too small" where the latch regenerates (doc/failures.md).
@@ -45,11 +51,109 @@ RUN_TIMEOUT_S = 900
 
 @dataclass
 class Lane:
-    """One comparator with its own input sources; `cycles` holds (inp node, inn) per cycle."""
+    """One comparator with its own input sources; `cycles` holds (inp node, inn) per cycle.
+
+    With a ladder code, inn is the reference ladder's vref at that code and the inn values of
+    `cycles` are left unused.
+    """
     cycles: list[tuple[float, float]]
     swap: int = 0
     subckt: str = "comparator"
     probes: list[str] = field(default_factory=list)
+    ladder_code: int | None = None
+
+
+def ladder_code(v: float, vdd: float) -> int:
+    """The ladder code whose tap lies nearest v (tap k at k vdd / 1024)."""
+    code = int(round(v * LADDER_CODES / vdd))
+    if not 0 < code < LADDER_CODES:
+        raise ValueError(f"{v:.4f} V lies outside the ladder's taps at {vdd:g} V")
+    return code
+
+
+def ladder_ports() -> list[str]:
+    return [f"code{i}" for i in range(9, -1, -1)] + [f"code_b{i}" for i in range(9, -1, -1)]
+
+
+def code_register() -> str:
+    """Bench stand-in for the output stage of the logic's code register, on the bench supply."""
+    return "\n".join([".subckt code_register d q vddb vss",
+                      f"Np q d vddb vddb pmos_lvt l=20n nfin=2 {junction_params(2)}",
+                      f"Nn q d vss vss nmos_lvt l=20n nfin=2 {junction_params(2)}",
+                      ".ends code_register"])
+
+
+def pin_level(code: int, pin: str) -> int:
+    """1 when a ladder code pin (code<i> or code_b<i>) is high at `code`."""
+    bit = (code >> int(re.search(r"\d+$", pin).group())) & 1
+    return 1 - bit if pin.startswith("code_b") else bit
+
+
+def ladder_lines(i: int, code: int) -> list[str]:
+    """Lane i's ladder at `code`: each code pin from the register stand-in into its wire, and vref."""
+    if not 0 <= code < LADDER_CODES:
+        raise ValueError(f"ladder code {code} out of range")
+    L = [f"* lane {i}: inn from the reference ladder at code {code}"]
+    for pin in ladder_ports():
+        # the register's stage inverts: its input is the complement of the pin
+        L += [f"vr{i}_{pin} r{i}_{pin}_src 0 {0 if pin_level(code, pin) else '{vdd}'}",
+              f"rr{i}_{pin} r{i}_{pin}_src r{i}_{pin} {CODE_OHM}",
+              f"xr{i}_{pin} r{i}_{pin} l{i}_{pin} vdd_bench 0 code_register",
+              f"cr{i}_{pin} l{i}_{pin} 0 {{{WIRE['code']}f*cap_scale}}"]
+    L.append(f"xl{i} {' '.join(f'l{i}_{p}' for p in ladder_ports())} vref{i} vdd_tx 0 refladder")
+    return L
+
+
+def ladder_rest(i: int, code: int, vdd: float) -> dict[str, float]:
+    """Node voltages of lane i's ladder at rest on `code`.
+
+    The string's taps, every row bus (each joined to its row's tap in the selected column), vref,
+    the decoders' selects and predecodes, and the code lines; stack nodes inside the decoders start
+    at zero and settle within picoseconds.
+    """
+    tap = [k * vdd / LADDER_CODES for k in range(LADDER_CODES)]
+    row, col = code >> 5, code & 31
+    v = {f"xl{i}.t{k}": tap[k] for k in range(1, LADDER_CODES)}
+    v.update({f"xl{i}.b{r}": tap[32 * r + col] for r in range(32)})
+    v[f"vref{i}"] = tap[code]
+    for tag, sel in (("c", col), ("r", row)):
+        for j in range(32):
+            v[f"xl{i}.{tag}{j}"] = vdd if j == sel else 0.0
+            v[f"xl{i}.{tag}b{j}"] = 0.0 if j == sel else vdd
+        # predecodes are active low
+        for k in range(4):
+            v[f"xl{i}.{tag}h{k}"] = 0.0 if k == sel >> 3 else vdd
+        for m in range(8):
+            v[f"xl{i}.{tag}l{m}"] = 0.0 if m == sel & 7 else vdd
+    for pin in ladder_ports():
+        v[f"l{i}_{pin}"] = vdd * pin_level(code, pin)
+    return v
+
+
+def lane_rest(i: int, lane: Lane, vdd: float) -> list[str]:
+    """.ic lines that hold a ladder lane's settled nodes while the operating point is solved: the
+    ladder at rest, the input side, and the comparator reset with clk low.
+
+    The operating point of a ladder or a comparator found alone failed at ss_cold under every kind
+    of stepping; with these nodes held it needs none. The nodes are released at the start of the
+    transient and the comparator's tail and latch-supply nodes settle before the first edge.
+    """
+    v = ladder_rest(i, lane.ladder_code, vdd)
+    inp, inn = lane.cycles[0][0], v[f"vref{i}"]
+    pos, neg = (inp, inn) if lane.swap == 0 else (inn, inp)
+    v.update({f"padp{i}": inp, f"cin{i}": inp, f"xc{i}.pos": pos, f"xc{i}.neg": neg})
+    high = [f"xc{i}.{n}" for n in ("clkb", "dp", "dn", "s1", "s2", "qb")] + [f"outn{i}"]
+    low = [f"xc{i}.{n}" for n in ("ep", "en", "lp", "ln", "q")] + [f"outp{i}"]
+    v.update({n: vdd for n in high})
+    v.update({n: 0.0 for n in low})
+    return node_lines(".ic", v)
+
+
+def node_lines(card: str, values: dict[str, float]) -> list[str]:
+    """`.ic` or `.nodeset` lines of 16 nodes each."""
+    names = list(values)
+    return [card + " " + " ".join(f"v({n})={values[n]:.6g}" for n in names[k:k + 16])
+            for k in range(0, len(names), 16)]
 
 
 def subckt_text(cells_text: str, name: str) -> str:
@@ -85,39 +189,70 @@ def seeded_cells(cells: Path, seed: str | None) -> str:
     return mismatch.apply(text, seed)
 
 
-def _pwl(values: list[float]) -> str:
+def without_shifts(text: str, name: str) -> str:
+    """The cells text with the threshold shifts (delvtrand) taken off one subcircuit's devices."""
+    out, inside = [], False
+    for line in text.splitlines():
+        head = line.split()[:2]
+        if len(head) == 2 and head[0].lower() == ".subckt":
+            inside = head[1].lower() == name
+        elif inside and line.lower().startswith(".ends"):
+            inside = False
+        elif inside:
+            line = re.sub(r"\s*delvtrand\s*=\s*\S+", "", line)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def _pwl(values: list[float], t_first: float = T_FIRST) -> str:
     pts = [(0.0, values[0])]
     for k in range(1, len(values)):
-        t0 = T_FIRST + (k - 1) * PERIOD + T_INPUT
+        t0 = t_first + (k - 1) * PERIOD + T_INPUT
         pts += [(t0, values[k - 1]), (t0 + INPUT_RAMP, values[k])]
     return "PWL(" + " ".join(f"{t:.6e} {v:.7f}" for t, v in pts) + ")"
 
 
 def deck_lines(header: Path, cells: Path, vdd: float, lanes: list[Lane], extra_cells: str = "",
                probes: list[str] | None = None) -> tuple[list[str], list[str]]:
-    """Deck lines and the wrdata vectors: clock, then outp and outn of each lane, then probes."""
+    """Deck lines and the wrdata vectors: clock, then outp and outn of each lane, then probes.
+
+    Decks of ladder lanes start from an operating point (see start_time); every lane of a deck must
+    then take inn from a ladder.
+    """
     n = len(lanes[0].cycles)
     if any(len(l.cycles) != n for l in lanes):
         raise ValueError("every lane needs the same number of cycles")
+    rest = at_rest(lanes)
+    t_first = start_time(lanes)
     L = [f"* comparator deck ({len(lanes)} lanes, {n} cycles)", f".include {header}",
          f".include {cells}", extra_cells,
          # abstol and vntol as in benches/timing.py: at the default 1 pA ngspice crawls where
          # devices settle at Vds = 0 (doc/failures.md)
-         ".option abstol=1e-10 vntol=1e-5",
-         # the latches have no operating point to trust (at ss_cold every stepping failed): the
-         # transient starts from zero (uic) with the supplies ramped, as the serialiser's decks do
-         f"vtx vdd_tx 0 PWL(0 0 {RAMP:.3e} {{vdd}})", f"vbench vdd_bench 0 PWL(0 0 {RAMP:.3e} {{vdd}})",
-         f"vmid vmid 0 PWL(0 0 {RAMP:.3e} {{vdd/2}})",
-         "* ckcal: the logic's clock inverter as an edge behind its output resistance, the wire",
-         f"vck ck_src 0 PULSE(0 {{vdd}} {T_FIRST - EDGE / 2:.4e} {EDGE:.1e} {EDGE:.1e} "
-         f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
-         f"rck ck_src ckcal {CLOCK_OHM}",
-         f"cckw ckcal 0 {{{WIRE['ckcal']}f*cap_scale}}",
-         "* select lines: pad P",
-         f"vsel_on sel_on_src 0 {{vdd}}", f"rsel_on sel_on_src sel_on {CONTROL_OHM}",
-         f"vsel_off sel_off_src 0 0", f"rsel_off sel_off_src sel_off {CONTROL_OHM}",
-         f"csel_on sel_on 0 {{{WIRE['select']}f*cap_scale}}",
-         f"csel_off sel_off 0 {{{WIRE['select']}f*cap_scale}}"]
+         ".option abstol=1e-10 vntol=1e-5"]
+    if rest:
+        # klu takes a third less CPU than the default solver with the ladder's 2600 devices.
+        # rshunt (1 TOhm on every node, a few uV on the taps) keeps the nodes between off devices
+        # in the ladder's decoders from leaving the operating point singular: without it the
+        # operating point at ss_cold needed gmin stepping. With a seed's threshold shifts on the
+        # ladder it still fails, so the seeds' curves take the ladder's shift without mismatch
+        # (offset_curve)
+        L += [".option klu rshunt=1e12", code_register(),
+              "vtx vdd_tx 0 {vdd}", "vbench vdd_bench 0 {vdd}", "vmid vmid 0 {vdd/2}"]
+    else:
+        # the latches have no operating point to trust (at ss_cold every stepping failed): the
+        # transient starts from zero (uic) with the supplies ramped, as the serialiser's decks do
+        L += [f"vtx vdd_tx 0 PWL(0 0 {RAMP:.3e} {{vdd}})", f"vbench vdd_bench 0 PWL(0 0 {RAMP:.3e} {{vdd}})",
+              f"vmid vmid 0 PWL(0 0 {RAMP:.3e} {{vdd/2}})"]
+    L += ["* ckcal: the logic's clock inverter as an edge behind its output resistance, the wire",
+          f"vck ck_src 0 PULSE(0 {{vdd}} {t_first - EDGE / 2:.4e} {EDGE:.1e} {EDGE:.1e} "
+          f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
+          f"rck ck_src ckcal {CLOCK_OHM}",
+          f"cckw ckcal 0 {{{WIRE['ckcal']}f*cap_scale}}",
+          "* select lines: pad P",
+          f"vsel_on sel_on_src 0 {{vdd}}", f"rsel_on sel_on_src sel_on {CONTROL_OHM}",
+          f"vsel_off sel_off_src 0 0", f"rsel_off sel_off_src sel_off {CONTROL_OHM}",
+          f"csel_on sel_on 0 {{{WIRE['select']}f*cap_scale}}",
+          f"csel_off sel_off 0 {{{WIRE['select']}f*cap_scale}}"]
     for i, lane in enumerate(lanes):
         L += [f"* lane {i}: swap {lane.swap}, {lane.subckt}",
               f"vsw{i} sw{i}_src 0 {'{vdd}' if lane.swap else 0}",
@@ -126,19 +261,20 @@ def deck_lines(header: Path, cells: Path, vdd: float, lanes: list[Lane], extra_c
               f"rswb{i} swb{i}_src swap_b{i} {CONTROL_OHM}",
               f"csw{i} swap{i} 0 {{{WIRE['swap']}f*cap_scale}}",
               f"cswb{i} swap_b{i} 0 {{{WIRE['swap']}f*cap_scale}}",
-              f"vnode{i} node{i}_src 0 {_pwl([c[0] for c in lane.cycles])}",
+              f"vnode{i} node{i}_src 0 {_pwl([c[0] for c in lane.cycles], t_first)}",
               f"rnode{i} node{i}_src padp{i} {NODE_OHM}",
               f"cnode{i} padp{i} 0 {{{NODE_CAP}*cap_scale}}",
               f"xsel{i} vmid vmid padp{i} vmid sel_off sel_on sel_off sel_off "
               f"sel_on sel_off sel_on sel_on cin{i} vdd_tx 0 selector",
               f"ccin{i} cin{i} 0 {{{WIRE['cin']}f*cap_scale}}",
-              f"vlad{i} lad{i}_src 0 {_pwl([c[1] for c in lane.cycles])}",
-              f"rlad{i} lad{i}_src vref{i} {LADDER_OHM}",
+              *(ladder_lines(i, lane.ladder_code) if rest else
+                [f"vlad{i} lad{i}_src 0 {_pwl([c[1] for c in lane.cycles], t_first)}",
+                 f"rlad{i} lad{i}_src vref{i} {LADDER_OHM}"]),
               f"cvref{i} vref{i} 0 {{{WIRE['vref']}f*cap_scale}}",
               f"xc{i} cin{i} vref{i} swap{i} swap_b{i} ckcal outp{i} outn{i} vdd_tx 0 {lane.subckt}",
               f"cop{i} outp{i} 0 {{{WIRE['cmp_out']}f*cap_scale}}",
               f"con{i} outn{i} 0 {{{WIRE['cmp_out']}f*cap_scale}}",
-              f".ic v(xc{i}.q)=0 v(xc{i}.qb)={vdd:g}"]
+              *(lane_rest(i, lane, vdd) if rest else [f".ic v(xc{i}.q)=0 v(xc{i}.qb)={vdd:g}"])]
     vectors = ["v(ckcal)"]
     for i in range(len(lanes)):
         vectors += [f"v(outp{i})", f"v(outn{i})"]
@@ -146,13 +282,26 @@ def deck_lines(header: Path, cells: Path, vdd: float, lanes: list[Lane], extra_c
     return L, vectors
 
 
-def sample_times(ncycles: int) -> list[float]:
-    return [T_FIRST + k * PERIOD + T_SAMPLE for k in range(ncycles)]
+def at_rest(lanes: list[Lane]) -> bool:
+    """True for a deck of ladder lanes, which starts from an operating point."""
+    ladders = [l.ladder_code is not None for l in lanes]
+    if any(ladders) and not all(ladders):
+        raise ValueError("a deck takes inn from ladders on every lane or on none")
+    return all(ladders)
 
 
-def edge_times(ncycles: int) -> list[float]:
+def start_time(lanes: list[Lane]) -> float:
+    """The first rising edge of ckcal: after the supply ramp, or soon after an operating point."""
+    return T_FIRST_REST if at_rest(lanes) else T_FIRST
+
+
+def sample_times(ncycles: int, t_first: float = T_FIRST) -> list[float]:
+    return [t_first + k * PERIOD + T_SAMPLE for k in range(ncycles)]
+
+
+def edge_times(ncycles: int, t_first: float = T_FIRST) -> list[float]:
     """Times just before each rising edge of ckcal."""
-    return [T_FIRST + k * PERIOD - 100e-12 for k in range(ncycles)]
+    return [t_first + k * PERIOD - 100e-12 for k in range(ncycles)]
 
 
 @dataclass
@@ -165,6 +314,7 @@ class Result:
     probe_names: list[str]
     decisions: list[list[int]]
     log: str
+    t_first: float = T_FIRST
 
 
 def run_lanes(workdir: Path, name: str, header: Path, cells: Path, vdd: float, lanes: list[Lane],
@@ -175,8 +325,9 @@ def run_lanes(workdir: Path, name: str, header: Path, cells: Path, vdd: float, l
     n = len(lanes[0].cycles)
     L, vectors = deck_lines(Path(header).resolve(), Path(cells).resolve(), vdd, lanes, extra_cells,
                             probes)
-    t_stop = T_FIRST + (n - 1) * PERIOD + T_SAMPLE + 0.2e-9
-    L += [".control", f"tran 1p {t_stop:.6e} 0 {STEP_MAX} uic",
+    t_first = start_time(lanes)
+    t_stop = t_first + (n - 1) * PERIOD + T_SAMPLE + 0.2e-9
+    L += [".control", f"tran 1p {t_stop:.6e} 0 {STEP_MAX}" + ("" if at_rest(lanes) else " uic"),
           f"wrdata {name}.dat " + " ".join(vectors), "quit", ".endc", ".end"]
     deck = workdir / f"{name}.sp"
     deck.write_text("\n".join(L) + "\n")
@@ -190,10 +341,10 @@ def run_lanes(workdir: Path, name: str, header: Path, cells: Path, vdd: float, l
     dec = []
     for i in range(len(lanes)):
         try:
-            dec.append(cmp.decisions(t, outp[i], outn[i], sample_times(n), vdd))
+            dec.append(cmp.decisions(t, outp[i], outn[i], sample_times(n, t_first), vdd))
         except cmp.ComparatorError as e:
             raise cmp.ComparatorError(f"{name}, lane {i}: {e}") from e
-    return Result(t, clk, outp, outn, ys[1 + 2 * len(lanes):], list(probes or []), dec, log)
+    return Result(t, clk, outp, outn, ys[1 + 2 * len(lanes):], list(probes or []), dec, log, t_first)
 
 
 def preamp_difference(res: Result, lane: int, vdd: float) -> list[float]:
@@ -205,7 +356,7 @@ def preamp_difference(res: Result, lane: int, vdd: float) -> list[float]:
     i = res.probe_names.index(f"v(xc{lane}.dp)")
     dp, dn = res.probes[i], res.probes[i + 1]
     out = []
-    for e in edge_times(len(res.decisions[lane])):
+    for e in edge_times(len(res.decisions[lane]), res.t_first):
         tc = cmp.crossing(res.t, 0.5 * (dp + dn), 0.85 * vdd, e, rising=False)
         if np.isnan(tc):
             raise cmp.ComparatorError(f"lane {lane}: the d nodes did not fall after {e:.4g} s")
@@ -265,6 +416,47 @@ def search_trips(workdir: Path, name: str, header: Path, cells: Path, vdd: float
     return brackets
 
 
+def ladder_decision(workdir: Path, name: str, header: Path, cells: Path, vdd: float, code: int,
+                    vd: float, swap: int = 0) -> tuple[int, float]:
+    """One decision with inn on the ladder at `code` and inp at vd above its nominal tap.
+
+    Returns the decision and vd against the tap as the deck measured it just before the edge.
+    """
+    tap = code * vdd / LADDER_CODES
+    lane = Lane([(tap + vd, tap)], swap, ladder_code=code)
+    res = run_lanes(workdir, name, header, cells, vdd, [lane], probes=[f"v(xl0.t{code})"])
+    measured = float(np.interp(edge_times(1, res.t_first)[0], res.t, res.probes[0]))
+    return res.decisions[0][0], tap + vd - measured
+
+
+def ladder_bracket(workdir: Path, name: str, header: Path, cells: Path, vdd: float, code: int,
+                   start: float, width: float, max_decks: int = 12) -> tuple[float, float, float]:
+    """A bracket `width` wide (V, on vd against the measured tap) of the trip point on the ladder.
+
+    The first two decisions sit width/2 either side of `start`; while every decision falls on one
+    side, the next one steps a further `width` outward. Each decision is a deck of its own, from an
+    operating point. Returns the bracket and the tap voltage the decks measured.
+    """
+    tap = code * vdd / LADDER_CODES
+    known: list[tuple[float, int]] = []
+    tried: list[float] = []
+    measured = []
+    todo = [start - width / 2, start + width / 2]
+    for k in range(max_decks):
+        x = todo.pop(0)
+        d, vd = ladder_decision(workdir, f"{name}_{k}", header, cells, vdd, code, x)
+        known.append((vd, d))
+        tried.append(x)
+        measured.append(tap + x - vd)
+        if todo:
+            continue
+        if len({dec for _, dec in known}) > 1:
+            lo, hi = _bracket(known, 0)
+            return lo, hi, float(np.mean(measured))
+        todo.append(max(tried) + width if known[0][1] == 0 else min(tried) - width)
+    raise cmp.ComparatorError(f"{name}: no trip point within {max_decks} decisions on the ladder")
+
+
 def _bracket(points: list[tuple[float, int]], swap: int) -> tuple[float, float]:
     xs, ds = zip(*points)
     return cmp.trip_bracket(list(xs), list(ds), 1 if swap == 0 else -1)
@@ -278,6 +470,8 @@ def levels(vd: float, anchor: float, mode: str) -> tuple[float, float]:
         return (anchor + vd, anchor) if vd >= 0 else (anchor, anchor - vd)
     if mode == "high":
         return (anchor, anchor - vd) if vd >= 0 else (anchor + vd, anchor)
+    if mode == "fixed":
+        return anchor + vd, anchor
     raise ValueError(f"unknown placement {mode!r}")
 
 
@@ -294,24 +488,26 @@ def noise_copy(cells_text: str) -> str:
 
 def integration_points(workdir: Path, header: Path, cells: Path, vdd: float,
                        cms=NOISE_CMS) -> list[dict]:
-    """At each common mode, from one clocked decision on +1 mV: the integration time (clock edge to
-    the latch taking 10 % of vdd between its sides) and the d and e node voltages half way through
-    it, where the d nodes have fallen half way to their value at the decision."""
-    lanes = [Lane([levels(1e-3, cm, "cm")]) for cm in cms]
-    probes = [f"v(xc{i}.{n})" for i in range(len(lanes)) for n in ("dp", "dn", "ep", "en", "lp", "ln")]
-    res = run_lanes(workdir, "noise_tran", header, cells, vdd, lanes, probes=probes)
+    """At each common mode, from one clocked decision on +1 mV against the ladder's tap nearest it
+    (a deck each): the integration time (clock edge to the latch taking 10 % of vdd between its
+    sides) and the d and e node voltages half way through it, where the d nodes have fallen half
+    way to their value at the decision."""
     out = []
-    e = edge_times(1)[0]
-    tc = cmp.crossing(res.t, res.clk, vdd / 2, e, rising=True)
-    for i, cm in enumerate(cms):
-        dp, dn, ep, en, lp, ln = res.probes[6 * i:6 * i + 6]
+    for cm in cms:
+        code = ladder_code(cm, vdd)
+        tap = code * vdd / LADDER_CODES
+        probes = [f"v(xc0.{n})" for n in ("dp", "dn", "ep", "en", "lp", "ln")]
+        res = run_lanes(workdir, f"noise_tran_{cm:.2f}", header, cells, vdd,
+                        [Lane([(tap + 1e-3, tap)], ladder_code=code)], probes=probes)
+        tc = cmp.crossing(res.t, res.clk, vdd / 2, edge_times(1, res.t_first)[0], rising=True)
+        dp, dn, ep, en, lp, ln = res.probes
         tr = cmp.crossing(res.t, np.abs(lp - ln), 0.1 * vdd, tc, rising=True)
         if np.isnan(tr):
             raise cmp.ComparatorError(f"noise: no decision at {cm} V")
         d_mean = 0.5 * (dp + dn)
         v_rel = float(np.interp(tr, res.t, d_mean))
         tm = cmp.crossing(res.t, d_mean, 0.5 * (vdd + v_rel), tc, rising=False)
-        out.append({"cm": cm, "t_int": tr - tc, "v_d": 0.5 * (vdd + v_rel),
+        out.append({"cm": cm, "code": code, "tap": tap, "t_int": tr - tc, "v_d": 0.5 * (vdd + v_rel),
                     "v_e": float(np.interp(tm, res.t, 0.5 * (ep + en)))})
     return out
 
@@ -322,28 +518,43 @@ def frozen_noise(workdir: Path, header: Path, cells: Path, vdd: float, point: di
 
     clk is held high, the d and e nodes are held at their voltages at that instant through 1 MH
     (a DC path that is open at the frequencies of interest), and the inputs see the bench's
-    source network: the pad-like node through the selector, and the ladder stand-in.
+    source network: the pad-like node through the selector, and the ladder at the point's code.
+    The frozen latches need gmin stepping for their operating point, which took 1.5 minutes with
+    the ladder's 2600 devices in the deck, so the operating point is first found with the ladder's
+    stand-in at the tap's voltage and given to the ladder's deck as .nodeset hints.
     """
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    cm = point["cm"]
-    L = [f"* frozen comparator for .noise at {cm} V", f".include {Path(header).resolve()}",
-         f".include {Path(cells).resolve()}", noise_copy(Path(cells).read_text()),
-         ".options sparse",
-         "vtx vdd_tx 0 {vdd}", "vmid vmid 0 {vdd/2}",
-         "vck ckcal 0 {vdd}", "vsw swap 0 0", "vswb swap_b 0 {vdd}",
-         "vsel_on sel_on 0 {vdd}", "vsel_off sel_off 0 0",
-         f"vnode node_src 0 dc {cm:.6f} ac 1",
-         f"rnode node_src padp {NODE_OHM}", f"cnode padp 0 {{{NODE_CAP}*cap_scale}}",
-         "xsel vmid vmid padp vmid sel_off sel_on sel_off sel_off sel_on sel_off sel_on sel_on "
-         "cin vdd_tx 0 selector",
-         f"ccin cin 0 {{{WIRE['cin']}f*cap_scale}}",
-         f"vlad lad_src 0 {cm:.6f}", f"rlad lad_src vref {LADDER_OHM}",
-         f"cvref vref 0 {{{WIRE['vref']}f*cap_scale}}",
-         "xc cin vref swap swap_b ckcal outp outn dp dn ep en vdd_tx 0 comparator_frozen",
-         f"cop outp 0 {{{WIRE['cmp_out']}f*cap_scale}}", f"con outn 0 {{{WIRE['cmp_out']}f*cap_scale}}",
-         f"vbd bd 0 {point['v_d']:.6f}", f"vbe be 0 {point['v_e']:.6f}",
-         "lbdp dp bd 1e6", "lbdn dn bd 1e6", "lbep ep be 1e6", "lben en be 1e6",
+    cm, tap = point["cm"], point["tap"]
+    head = [f".include {Path(header).resolve()}", f".include {Path(cells).resolve()}",
+            noise_copy(Path(cells).read_text()),
+            "vtx vdd_tx 0 {vdd}", "vmid vmid 0 {vdd/2}",
+            "vck ckcal 0 {vdd}", "vsw swap 0 0", "vswb swap_b 0 {vdd}",
+            "vsel_on sel_on 0 {vdd}", "vsel_off sel_off 0 0",
+            f"vnode node_src 0 dc {tap:.6f} ac 1",
+            f"rnode node_src padp {NODE_OHM}", f"cnode padp 0 {{{NODE_CAP}*cap_scale}}",
+            "xsel vmid vmid padp vmid sel_off sel_on sel_off sel_off sel_on sel_off sel_on sel_on "
+            "cin vdd_tx 0 selector",
+            f"ccin cin 0 {{{WIRE['cin']}f*cap_scale}}",
+            f"cvref vref0 0 {{{WIRE['vref']}f*cap_scale}}",
+            "xc cin vref0 swap swap_b ckcal outp outn dp dn ep en vdd_tx 0 comparator_frozen",
+            f"cop outp 0 {{{WIRE['cmp_out']}f*cap_scale}}", f"con outn 0 {{{WIRE['cmp_out']}f*cap_scale}}",
+            f"vbd bd 0 {point['v_d']:.6f}", f"vbe be 0 {point['v_e']:.6f}",
+            "lbdp dp bd 1e6", "lbdn dn bd 1e6", "lbep ep be 1e6", "lben en be 1e6"]
+    hint = [f"* frozen comparator at {cm} V, operating point on the ladder's stand-in", *head,
+            ".options sparse", f"vlad lad_src 0 {tap:.6f}", f"rlad lad_src vref0 {LADDER_OHM}",
+            ".control", "set numdgt=10", "op", "print all", "quit", ".endc", ".end"]
+    deck = workdir / f"noise_hint_{tag}.sp"
+    deck.write_text("\n".join(hint) + "\n")
+    log = spice.run(deck, workdir, timeout_s=RUN_TIMEOUT_S)
+    found = {k: v for k, v in spice.meas_values(log).items() if k.startswith(("xc.", "xsel.", "cin", "padp"))}
+    if not any(k.startswith("xc.") for k in found):
+        raise spice.SimError(f"no operating point of the frozen comparator printed: {deck}")
+    L = [f"* frozen comparator for .noise at {cm} V", *head,
+         # klu breaks .noise; rshunt as in the ladder's transient decks
+         ".options sparse rshunt=1e12",
+         code_register(), "vbench vdd_bench 0 {vdd}", *ladder_lines(0, point["code"]),
+         *node_lines(".nodeset", {**ladder_rest(0, point["code"], vdd), **found}),
          ".control", "noise v(dp,dn) vnode dec 20 1e6 1e12", "setplot noise1",
          f"wrdata noise_{tag}.dat inoise_spectrum", "quit", ".endc", ".end"]
     deck = workdir / f"noise_{tag}.sp"
@@ -369,26 +580,62 @@ def noise_sigma(workdir: Path, header: Path, cells: Path, vdd: float, detail: bo
     return (worst, rows) if detail else worst
 
 
-OFFSET_CMS = (0.10, 0.23, 0.36, 0.49, 0.62)
+# the hand-over of the n and p input pairs lies between 0.28 and 0.36 V (ss_cold with mismatch), so
+# the curve is denser there: the plant draws straight lines between its points
+OFFSET_CMS = (0.10, 0.23, 0.26, 0.30, 0.33, 0.36, 0.49, 0.62)
 
 
 def offset_curve(workdir: Path, header: Path, cells: Path, vdd: float, seed: str | None = None,
-                 cms=OFFSET_CMS, resolution: float = 0.5e-3) -> tuple[list[float], list[float]]:
-    """Input-referred offset (V) against common mode (V), sign as in doc/calibration.md.
+                 cms=OFFSET_CMS, resolution: float = 0.5e-3, ladder_shift: list[float] | None = None,
+                 detail: bool = False):
+    """Input-referred offset (V) against common mode (V) with inn on the reference ladder, sign as
+    in doc/calibration.md.
 
-    Trip points searched with swap = 0 at each common mode (inp and inn placed symmetrically),
-    Vos = -trip, to within resolution / 2. With a seed, the cells carry that seed's threshold
-    shifts (pam4tx.mismatch). Fails on any failed simulation or unresolved trip point.
+    Each point holds the ladder at the code whose tap lies nearest its common mode and moves inp,
+    swap = 0, Vos = -trip. A search on the ladder's stand-in (a source at the tap's nominal voltage
+    behind LADDER_OHM) brackets the trip to resolution / 2 first. Without `ladder_shift`, two or
+    more decisions on the ladder itself then bracket it to `resolution`, starting from that
+    bracket's middle; with it (V for each point, from a run without `ladder_shift` at the same
+    corner), the stand-in's trip plus that shift is taken. The common mode returned is that of the
+    inputs at the trip point. With a seed, the cells carry that seed's threshold shifts
+    (pam4tx.mismatch), except the ladder's in its decks: with them its operating point failed, and
+    they move its taps only through leakage. With detail, also each point's stand-in trip, ladder
+    bracket, tap and shift. Fails on any failed simulation or unresolved trip point.
     """
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
+    if ladder_shift is not None and len(ladder_shift) != len(cms):
+        raise ValueError(f"{len(ladder_shift)} ladder shifts for {len(cms)} points")
     text = seeded_cells(cells, seed)
-    net = workdir / f"cells_{seed or 'nominal'}.spice"
+    tag = seed or "nominal"
+    net = workdir / f"cells_{tag}.spice"
     net.write_text(text)
-    specs = [("comparator", 0, cm, "cm") for cm in cms]
-    brackets = search_trips(workdir, f"offset_{seed or 'nominal'}", header, net, vdd, specs,
-                            resolution=resolution)
-    return list(cms), [cmp.offset_from_trip(0.5 * (lo + hi), 0) for lo, hi in brackets]
+    codes = [ladder_code(cm, vdd) for cm in cms]
+    taps = [c * vdd / LADDER_CODES for c in codes]
+    specs = [("comparator", 0, tap, "fixed") for tap in taps]
+    standin = search_trips(workdir, f"offset_{tag}", header, net, vdd, specs, reach=0.07,
+                           resolution=resolution / 2)
+    ladder_net = net
+    if seed is not None and ladder_shift is None:
+        ladder_net = workdir / f"cells_{tag}_ladder.spice"
+        ladder_net.write_text(without_shifts(text, "refladder"))
+    rows = []
+    for k, (code, tap, (lo, hi)) in enumerate(zip(codes, taps, standin)):
+        row = {"code": code, "standin_trip": 0.5 * (lo + hi)}
+        if ladder_shift is None:
+            l_lo, l_hi, measured = ladder_bracket(workdir, f"ladder_{tag}_{code}", header, ladder_net, vdd,
+                                                  code, row["standin_trip"], resolution)
+            row.update({"trip": 0.5 * (l_lo + l_hi), "ladder_bracket": (l_lo, l_hi), "tap": measured})
+            row["shift"] = row["trip"] - row["standin_trip"]
+        else:
+            row.update({"trip": row["standin_trip"] + ladder_shift[k], "tap": tap, "shift": ladder_shift[k]})
+        rows.append(row)
+    cm_out = [r["tap"] + r["trip"] / 2 for r in rows]
+    if np.any(np.diff(cm_out) <= 0):
+        raise cmp.ComparatorError("common modes at the trip points do not rise: "
+                                  + " ".join(f"{1e3 * x:.2f}" for x in cm_out) + " mV")
+    offsets = [cmp.offset_from_trip(r["trip"], 0) for r in rows]
+    return (cm_out, offsets, rows) if detail else (cm_out, offsets)
 
 
 def selector_deck(header: Path, cells: Path, selected: int | None) -> list[str]:

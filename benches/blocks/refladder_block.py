@@ -16,8 +16,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import calref_common as cc  # noqa: E402
+import comparator_common as cmpc  # noqa: E402
 from calref_common import ROOT  # noqa: E402
 from pam4tx import calref, spice  # noqa: E402
+from pam4tx.junction import junction_params  # noqa: E402
+
+CELLS = ["refladder", "comparator", "selector"]
 
 CKCAL = 8e-9
 EDGE = 30e-12
@@ -35,69 +39,22 @@ WINDOW_V = (0.10, 0.62)
 CODE_WIRE_F = 20e-15
 VREF_WIRE_F = 2e-15
 CKCAL_WIRE_F = 20e-15
-# the selected node seen through the selector at the comparator's inp
+# the selected node, a pad at mid-range
 INP_V = 0.35
-INP_OHM = 2000
 # steps of 10 ps or more stop with "timestep too small" at decisions and code steps (doc/failures.md)
 MAX_STEP = "5p"
 METHOD = "gear"
-
-STANDIN = """* bench stand-in for the comparator (--standin): swap gates (swap = 0), a StrongARM on an NMOS
-* input pair and one on a PMOS input pair, 4 fins each, outputs into 0.5 fF
-.subckt cmp_standin inp inn clk clkb vdd vss
-Nsanp gp vdd inp vss nmos_lvt l=20n nfin=2
-Nsapp gp vss inp vdd pmos_lvt l=20n nfin=2
-Nsann gn vdd inn vss nmos_lvt l=20n nfin=2
-Nsapn gn vss inn vdd pmos_lvt l=20n nfin=2
-Nsbnp gn vss inp vss nmos_lvt l=20n nfin=2
-Nsbpp gn vdd inp vdd pmos_lvt l=20n nfin=2
-Nsbnn gp vss inn vss nmos_lvt l=20n nfin=2
-Nsbpn gp vdd inn vdd pmos_lvt l=20n nfin=2
-Nnt tn clk vss vss nmos_lvt l=20n nfin=4
-Nn1 dn1 gp tn vss nmos_lvt l=20n nfin=4
-Nn2 dn2 gn tn vss nmos_lvt l=20n nfin=4
-Nn3 on1 on2 dn1 vss nmos_lvt l=20n nfin=2
-Nn4 on2 on1 dn2 vss nmos_lvt l=20n nfin=2
-Nn5 on1 on2 vdd vdd pmos_lvt l=20n nfin=2
-Nn6 on2 on1 vdd vdd pmos_lvt l=20n nfin=2
-Nnr1 on1 clk vdd vdd pmos_lvt l=20n nfin=1
-Nnr2 on2 clk vdd vdd pmos_lvt l=20n nfin=1
-Nnr3 dn1 clk vdd vdd pmos_lvt l=20n nfin=1
-Nnr4 dn2 clk vdd vdd pmos_lvt l=20n nfin=1
-Npt tp clkb vdd vdd pmos_lvt l=20n nfin=4
-Np1 dp1 gp tp vdd pmos_lvt l=20n nfin=4
-Np2 dp2 gn tp vdd pmos_lvt l=20n nfin=4
-Np3 op1 op2 dp1 vdd pmos_lvt l=20n nfin=2
-Np4 op2 op1 dp2 vdd pmos_lvt l=20n nfin=2
-Np5 op1 op2 vss vss nmos_lvt l=20n nfin=2
-Np6 op2 op1 vss vss nmos_lvt l=20n nfin=2
-Npr1 op1 clkb vss vss nmos_lvt l=20n nfin=1
-Npr2 op2 clkb vss vss nmos_lvt l=20n nfin=1
-Npr3 dp1 clkb vss vss nmos_lvt l=20n nfin=1
-Npr4 dp2 clkb vss vss nmos_lvt l=20n nfin=1
-Cgp gp vss 0.15f
-Cgn gn vss 0.15f
-Ctn tn vss 0.15f
-Ctp tp vss 0.15f
-Cdn1 dn1 vss 0.15f
-Cdn2 dn2 vss 0.15f
-Cdp1 dp1 vss 0.15f
-Cdp2 dp2 vss 0.15f
-Con1 on1 vss 0.5f
-Con2 on2 vss 0.5f
-Cop1 op1 vss 0.5f
-Cop2 op2 vss 0.5f
-.ends cmp_standin
-"""
-
 
 def cpu_seconds() -> float:
     t = os.times()
     return t.user + t.system + t.children_user + t.children_system
 
 
-def cells_for_bench(standin: bool) -> list[str]:
-    return ["refladder"] if standin else ["refladder", "comparator"]
+def bench_inverter(name: str, fins: int, what: str) -> list[str]:
+    return [f".subckt {name} in out vddb vss", f"* {what}",
+            f"Np out in vddb vddb pmos_lvt l=20n nfin={fins} {junction_params(fins)}",
+            f"Nn out in vss vss nmos_lvt l=20n nfin={fins} {junction_params(fins)}",
+            f".ends {name}"]
 
 
 def vref_at_codes(work: Path, hdr: Path, net: Path, vdd: float, codes: list[int]):
@@ -119,23 +76,15 @@ def code_pwl(codes: list[int], bit: int, comp: bool, vdd: float, t_change: list[
     return stepped([0.0 if ((c >> bit) & 1) ^ comp else vdd for c in codes], t_change)
 
 
-def settling_deck(hdr: Path, net: Path, vdd: float, codes: list[int], standin: bool) -> tuple[str, float, list[float]]:
+def settling_deck(hdr: Path, net: Path, vdd: float, codes: list[int]) -> tuple[str, float, list[float]]:
     n = len(codes) - 1
     t_change = [T_FIRST + k * CKCAL + CODE_DELAY for k in range(n)]
     t_stop = T_FIRST + n * CKCAL + 0.3e-9
     L = [f"* refladder settling after code steps, against the comparator's kickback", f".include {hdr}",
          f".include {net}", f"vsup vdd 0 PWL(0 0 {cc.RAMP:.3g} {{vdd}})",
          f"vbench vdd_bench 0 PWL(0 0 {cc.RAMP:.3g} {{vdd}})",
-         ".subckt bench_inv in out vddb vss",
-         "* bench stand-in for the code register's output stage",
-         "Np out in vddb vddb pmos_lvt l=20n nfin=2",
-         "Nn out in vss vss nmos_lvt l=20n nfin=2",
-         ".ends bench_inv",
-         ".subckt bench_ckinv in out vddb vss",
-         "* bench stand-in for the logic's ckcal inverter, into the 20 fF wire",
-         "Np out in vddb vddb pmos_lvt l=20n nfin=8",
-         "Nn out in vss vss nmos_lvt l=20n nfin=8",
-         ".ends bench_ckinv"]
+         *bench_inverter("bench_inv", 2, "bench stand-in for the code register's output stage"),
+         *bench_inverter("bench_ckinv", 8, "bench stand-in for the logic's ckcal inverter, into the 20 fF wire")]
     for bit in range(10):
         for comp in (False, True):
             pin = f"code_b{bit}" if comp else f"code{bit}"
@@ -148,24 +97,30 @@ def settling_deck(hdr: Path, net: Path, vdd: float, codes: list[int], standin: b
           f"vck s_ck 0 PULSE({{vdd}} 0 {T_FIRST - EDGE / 2:.5g} {EDGE:.3g} {EDGE:.3g} {CKCAL / 2 - EDGE:.5g} {CKCAL:.5g})",
           "rck s_ck i_ck 100", "xck i_ck ck vdd_bench 0 bench_ckinv",
           f"cw_ck ck 0 {{{CKCAL_WIRE_F * 1e15:g}f*cap_scale}}",
-          f"vinp s_inp 0 {INP_V}", f"rinp s_inp inp {INP_OHM}"]
-    if not standin:
-        L += ["xcmp inp vref 0 vdd_bench ck outp outn vdd 0 comparator",
-              "cop outp 0 {20f*cap_scale}", "con outn 0 {20f*cap_scale}"]
-    else:
-        L += [STANDIN, "xckb ck ckb vdd_bench 0 bench_inv",
-              "xcmp inp vref ck ckb vdd 0 cmp_standin"]
+          "* inp: a pad-like node through the selector (pad P selected); select and swap lines from the logic's flops",
+          f"vinp s_inp 0 {INP_V}", f"rinp s_inp padp {cmpc.NODE_OHM}",
+          f"cinp padp 0 {{{cmpc.NODE_CAP}*cap_scale}}", "vmid vmid 0 {vdd/2}",
+          f"von s_on 0 {{vdd}}", f"ron s_on sel_on {cmpc.CONTROL_OHM}",
+          f"voff s_off 0 0", f"roff s_off sel_off {cmpc.CONTROL_OHM}",
+          f"csel_on sel_on 0 {{{cmpc.WIRE['select']}f*cap_scale}}",
+          f"csel_off sel_off 0 {{{cmpc.WIRE['select']}f*cap_scale}}",
+          "xsel vmid vmid padp vmid sel_off sel_on sel_off sel_off sel_on sel_off sel_on sel_on inp vdd 0 selector",
+          f"ccin inp 0 {{{cmpc.WIRE['cin']}f*cap_scale}}",
+          f"vsw s_sw 0 0", f"rsw s_sw swap {cmpc.CONTROL_OHM}", f"vswb s_swb 0 {{vdd}}",
+          f"rswb s_swb swap_b {cmpc.CONTROL_OHM}", f"csw swap 0 {{{cmpc.WIRE['swap']}f*cap_scale}}",
+          f"cswb swap_b 0 {{{cmpc.WIRE['swap']}f*cap_scale}}",
+          "xcmp inp vref swap swap_b ck outp outn vdd 0 comparator",
+          f"cop outp 0 {{{cmpc.WIRE['cmp_out']}f*cap_scale}}", f"con outn 0 {{{cmpc.WIRE['cmp_out']}f*cap_scale}}"]
     # no operating point: it fails at ss_cold (doc/failures.md); supplies ramp from 0 instead
     L += [f".options klu abstol=1e-10 method={METHOD}", ".control",
           f"tran 1p {t_stop:.5g} 0 {MAX_STEP} uic", "wrdata settle.dat v(vref) v(ck)", ".endc", ".end"]
     return "\n".join(L) + "\n", t_stop, t_change
 
 
-def settling(work: Path, hdr: Path, net: Path, vdd: float, rest: dict[int, float], codes: list[int],
-             standin: bool):
+def settling(work: Path, hdr: Path, net: Path, vdd: float, rest: dict[int, float], codes: list[int]):
     """Each code step: the time until vref stays within 0.25 LSB of its rest value, and vref's error
     against that value just before the next decision."""
-    text, t_stop, t_change = settling_deck(hdr, net, vdd, codes, standin)
+    text, t_stop, t_change = settling_deck(hdr, net, vdd, codes)
     deck = work / "settle.sp"
     deck.write_text(text)
     spice.run(deck, work)
@@ -206,9 +161,9 @@ def plot_settling(path: Path, trace, rest, codes, vdd, corner):
     fig.savefig(path)
 
 
-def bench(corner: str, standin: bool, plot: Path | None = None) -> int:
-    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "calref" / "refladder" / corner).resolve()
-    hdr, net = (Path(p).resolve() for p in spice.header_and_cells(work, corner, cells=cells_for_bench(standin)))
+def bench(corner: str, plot: Path | None = None, folder: Path | None = None) -> int:
+    work = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "calref" / "refladder" / corner).resolve()
+    hdr, net = (Path(p).resolve() for p in spice.header_and_cells(work, corner, cells=CELLS))
     env = spice.signoff_env()
     vdd = env["vdd"] if env else spice.corner_params(corner)["vdd"]
     t0 = cpu_seconds()
@@ -221,9 +176,8 @@ def bench(corner: str, standin: bool, plot: Path | None = None) -> int:
     dev = (vref - taps[check]) / lsb
     inside = np.array([edges[0] <= c <= edges[1] for c in check])
     rest = dict(zip(check, vref))
-    rows, trace = settling(work, hdr, net, vdd, rest, STEPS, standin)
-    print(f"# refladder block bench, corner {corner}, schematic; load on vref: "
-          f"{'bench stand-in (StrongARM input pairs)' if standin else 'comparator cell'}")
+    rows, trace = settling(work, hdr, net, vdd, rest, STEPS)
+    print(f"# refladder block bench, corner {corner}, schematic; load on vref: comparator cell")
     print(f"ladder_lsb_mv = {1e3 * calref.ladder_lsb(taps):.4f}")
     print(f"ladder_lsb_ideal_mv = {1e3 * lsb:.4f}")
     print(f"ladder_inl_max_lsb = {np.max(np.abs(inl)):.4f}")
@@ -256,13 +210,12 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--plot", type=Path, default=None, help="settling plot (PNG)")
-    ap.add_argument("--standin", action="store_true",
-                    help="load vref with the bench's StrongARM stand-in instead of the comparator cell")
+    ap.add_argument("--dir", type=Path, default=None, help="run folder (default build/calref/refladder/<corner>)")
     a = ap.parse_args(argv)
     env = spice.signoff_env()
     corner = env["corner"] if env else a.corner
     try:
-        return bench(corner, a.standin, a.plot)
+        return bench(corner, a.plot, a.dir)
     except (spice.SimError, calref.CurveError, ValueError) as e:
         print(f"refladder_block: FAILED: {e}", file=sys.stderr)
         return 1

@@ -37,8 +37,8 @@ def resistances(curves: dict, vdd: float) -> tuple[np.ndarray, np.ndarray]:
                                       curves["node_b_pu_code"], vdd)
 
 
-def bench(corner: str, seeds: bool) -> int:
-    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "calref" / "replica" / corner).resolve()
+def bench(corner: str, seeds: bool, folder: Path | None = None) -> int:
+    work = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "calref" / "replica" / corner).resolve()
     env = spice.signoff_env()
     params = env if env else spice.corner_params(corner)
     vdd, rext_scale = params["vdd"], params["rext_scale"]
@@ -116,11 +116,12 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--seeds", action="store_true", help="also the replica over the named mismatch seeds")
+    ap.add_argument("--dir", type=Path, default=None, help="run folder (default build/calref/replica/<corner>)")
     a = ap.parse_args(argv)
     env = spice.signoff_env()
     corner = env["corner"] if env else a.corner
     try:
-        return bench(corner, a.seeds)
+        return bench(corner, a.seeds, a.dir)
     except (spice.SimError, calref.CurveError, ValueError, RuntimeError) as e:
         print(f"replica_block: FAILED: {e}", file=sys.stderr)
         return 1

@@ -93,9 +93,10 @@ def settling(work, hdr, net, vdd):
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
+    ap.add_argument("--dir", type=Path, default=None, help="run folder (default build/comparator/selector/<corner>)")
     args = ap.parse_args()
     t0 = time.process_time()
-    work = (ROOT / "build" / "comparator" / "selector" / args.corner).resolve()
+    work = (args.dir or ROOT / "build" / "comparator" / "selector" / args.corner).resolve()
     hdr, net = spice.header_and_cells(work, args.corner, cc.CELLS)
     vdd = spice.corner_params(args.corner)["vdd"]
     print(f"# selector block bench, corner {args.corner}, schematic")

@@ -14,7 +14,9 @@ decoder on `code9..code5` joins one row bus to `vref`. Every path from a tap to 
 transmission gates (two fins in the columns, four in the rows), and no node carries more than 32
 switches. Each decoder predecodes two bits with NAND2 gates and three with NAND3 gates, active low,
 and forms each select with a NOR2 and its complement with an inverter. The cell is flat and is written
-by scripts/refladder.tcl (`make refladder-netlist`).
+by scripts/refladder.tcl (`make refladder-netlist`), which gives every device its junction areas by the
+rule of the conventions: the terminals of one polarity on a net pair up in the order written, so each
+NAND stack node and each pair of column switches on a row bus share one diffusion.
 
 The string draws 137 uA at typical and 113 uA at ss_cold (measured), and by the same arithmetic
 (vdd over 5.12 kOhm times `res_scale`) 169 uA at the fast corners. The switches set the source resistance at `vref`, not the string: the
@@ -86,8 +88,10 @@ mismatch seed; each raises on a failed simulation. `header` and `cells` are the 
 | `replica_curves(workdir, header, cells, vdd, rext_scale, seed=None, pu_for_b=None)` | `node_a_v` (64, pull-up code 0 first), `node_b_pu_code`, `node_b_v` (64, against the pull-down code), `rext_ohm`, `nr` |
 | `crossing_codes(curves, vdd)` | the pull-up code where node A crosses vdd/2 and the pull-down code where node B crosses node A at `node_b_pu_code`, each the nearer code |
 
-The taps come from a transient of 6 ns from zero to rest, read at its end; the call fails if a tap
-still moves by 2 uV in the last 0.2 ns, or if `vref` at code 512 is not its tap within 0.25 LSB. The
+The taps come from a transient of 9 ns from zero to rest, read at its end; the call fails if a tap
+still moves by 2 uV in the last 0.2 ns, or if `vref` at code 512 is not its tap within 0.25 LSB. With
+the junction areas the taps still moved 4.5 uV in the last 0.2 ns of 6 ns at ss_cold, and 0.04 uV of
+9 ns (0.01 uV at ss_hot, 10 CPU-s each, by hand). The
 replica's curves come from one operating point a code. `node_b_pu_code` is `pu_for_b`, or by default the
 pull-up code nearest vdd/2. The measurements (crossings, INL and DNL, settling time, the replica's dc
 resistances) are in `pam4tx.calref`. At the five corners, one run each without mismatch (schematic),
@@ -106,16 +110,23 @@ Settling is measured against `vref` at rest on the new code, and the error is re
 next rising edge of `ckcal`. The comparator's window
 0.10-0.62 V spans codes 146-907 at typical and 154-955 at ss_cold.
 
-| figure | tt | ss_cold |
-|---|---|---|
-| LSB | 0.6836 mV | 0.6494 mV |
-| INL, DNL | 0.005, below 0.0001 LSB | 0.003, below 0.0001 LSB |
-| `vref` against its tap at rest, inside the window | 0.015 LSB at most | 0.006 LSB at most |
-| `vref` against its tap at rest, codes 0 and 1023 | +0.079, -0.130 LSB | +0.005, -0.013 LSB |
-| string current | 136.8 uA | 113.0 uA |
-| settling to 0.25 LSB, slowest step (1023 to 511) | 3.86 ns of 7 ns | 5.96 ns of 7 ns |
-| error at the next decision, largest | 0.004 LSB | 0.064 LSB |
-| CPU time of the bench | 1109 s | 974 s |
+| figure | tt | ss_cold | ss_cold, junctions on every device |
+|---|---|---|---|
+| LSB | 0.6836 mV | 0.6494 mV | 0.6494 mV |
+| INL, DNL | 0.005, below 0.0001 LSB | 0.003, below 0.0001 LSB | 0.003, below 0.0001 LSB |
+| `vref` against its tap at rest, inside the window | 0.015 LSB at most | 0.006 LSB at most | 0.006 LSB at most |
+| `vref` against its tap at rest, codes 0 and 1023 | +0.079, -0.130 LSB | +0.005, -0.013 LSB | +0.005, -0.013 LSB |
+| string current | 136.8 uA | 113.0 uA | 113.0 uA |
+| settling to 0.25 LSB, slowest step (1023 to 511) | 3.86 ns of 7 ns | 5.96 ns of 7 ns | 6.88 ns of 7 ns |
+| error at the next decision, largest | 0.004 LSB | 0.064 LSB | 0.219 LSB |
+| CPU time of the bench | 1109 s | 974 s | 498 s |
+
+The first two columns are runs without junction areas on any device. The third is a run by hand
+(`python3 benches/blocks/refladder_block.py --corner ss_cold`) after the ladder and every other
+hand-written block got their junction areas, with `inp` from a pad-like node through the selector;
+with junctions on the comparator but none yet on the ladder, and `inp` from a source behind
+2 kOhm as the bench had it, it gave 6.41 ns and 0.117 LSB. The junctions leave 0.12 ns of the 7 ns at ss_cold. The bench was not run at ss_hot,
+the slowest corner of the crossed-corner runs before the junctions (6.2 ns).
 
 ![Ladder settling](plots/refladder_settle.png)
 
@@ -123,8 +134,7 @@ The plot comes from the typical run (`make refladder-plot`, which is `make block
 with the plot written). The steps are 906 to 256 (larger than any step of a search), 256 to 0, 0 to
 1023, 1023 to 511 and the major carry 511 to 512. The kicks 3 ns after each step come from the
 comparator's reset on the falling edge of `ckcal`; they are gone within 1 ns. The ladder's bench was not
-run at ss_hot, ff_cold or ff_hot; its taps (`ladder_taps`) were computed at all five corners. With `--standin` the bench loads `vref` with two StrongARM
-input pairs of its own instead of the comparator cell, as it did before the comparator was built.
+run at ss_hot, ff_cold or ff_hot; its taps (`ladder_taps`) were computed at all five corners.
 
 ### Replica and the driver's impedance at its crossings
 

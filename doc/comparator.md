@@ -59,20 +59,43 @@ that wire.
 
 Every deck clocks the comparator from an edge of 40 ps behind 300 ohm (the logic's clock inverter) into
 the 20 fF `ckcal` wire. `inp` comes from a pad-like node (25 ohm and 150 fF) through the selector, pad P
-selected, and the `cin` wire; `inn` comes from a stand-in of the ladder, a source behind 5 kOhm and the
-`vref` wire, without decoupling. The outputs drive 20 fF each. The transient runs with a maximum step of
+selected, and the `cin` wire. The outputs drive 20 fF each. The transient runs with a maximum step of
 5 ps and abstol = 1e-10, vntol = 1e-5.
 
-A trip point is searched on several comparators side by side. Two decisions at +-90 or +-100 mV bound
-it; then each run makes one decision a comparator and halves its bracket, the first one splitting it
-where a line through the preamplifier's d-node difference of the two bounding decisions crosses zero.
-The search stops at a bracket of 0.25 mV (0.5 mV in `offset_curve`), and the trip point is its
-middle. A run of one decision starts from the reset state with the inputs settled, so the memory of
-earlier decisions is tested only by the alternating decisions of the command bench.
+In the decks of the offset curve and of the noise, `inn` is `vref` of the reference ladder
+(circuits/refladder.sp) with its 2 fF wire, at the code whose tap lies nearest the point's common
+mode. Each of the 20 code pins is driven as the logic drives it, from a source behind 100 ohm through
+a bench inverter of 2 + 2 fins (the code register's output stage) into its 20 fF wire. The code stands
+still through the deck, as it does for the 7 ns before every decision the logic counts (Calibration
+path, ladder settling); the ladder's settling after a step is measured by its own bench. A ladder
+deck holds one comparator and its ladder and starts from an operating point, solved with the ladder
+at rest on its code, the inputs and the comparator's reset state held (`.ic`), and takes one decision
+0.5 ns after it. Started from zero with the supplies ramped, as the other decks are, the string and
+switch tree took 8 ns to come within 0.01 LSB at ss_cold. These decks use KLU and 1 TOhm from every
+node to ground (`rshunt`), which moves no tap by more than a few microvolts.
+
+The command bench's decision cases place both inputs anywhere in the range with 65 mV between them,
+so `inn` comes there from a stand-in of the ladder, a source behind 5 kOhm and the `vref` wire, without
+decoupling. The first search of every offset point uses the same stand-in.
+
+A trip point is searched on several comparators side by side. Two decisions at +-70 to +-100 mV
+bound it; then each run makes one decision a comparator and halves its bracket, the first one
+splitting it where a line through the preamplifier's d-node difference of the two bounding decisions
+crosses zero. The search stops at a bracket of 0.25 mV, and the trip point is its middle. A run of one
+decision starts from the reset state with the inputs settled, so the memory of earlier decisions is
+tested only by the alternating decisions of the command bench.
+
+An offset point holds the ladder at its code and moves `inp`. Its trip point is searched on the
+stand-in (`inn` at the tap's nominal voltage) first; then two decisions on the ladder itself, 0.25 mV
+either side of that trip, bracket it, stepping a further 0.5 mV outward while both agree. The offset is
+minus the middle of the 0.5 mV bracket on the ladder, taken against the tap that the ladder's deck
+measured, and the point's common mode is that of the inputs at the trip, the tap plus half the trip.
+At ss_cold a ladder decision costs about 35 CPU-s and a stand-in search of all eight points about
+85 CPU-s.
 
 | target | bench | contents |
 |---|---|---|
-| `make block-comparator` | benches/blocks/comparator_block.py | decision time against input size at 0.36 V, offset at 0.10, 0.36 and 0.62 V, kick onto `inn`, supply current clocked and idle |
+| `make block-comparator` | benches/blocks/comparator_block.py | decision time against input size at 0.36 V, offset on the ladder at 0.10, 0.36 and 0.62 V, kick charge into the stand-in and the disturbance left on the ladder, supply current clocked and idle |
 | `make block-selector` | benches/blocks/selector_block.py | on-resistance from 0.10 to 0.62 V, off-state capacitance on each pad at 1 and 8 GHz (.ac), leakage with every select low, settling of `cin` |
 | `make comparator` | benches/comparator.py | the command bench `comparator` |
 
@@ -80,20 +103,30 @@ The command bench decides 1 mV outside each end of the trip bracket, twice each 
 on these cases: common mode 0.10, 0.36 and 0.62 V; and a comparator whose positive-side input devices carry a
 threshold shift of 70 mV (n device up, p device down, or the reverse) that moves its trip point about
 70 mV from equal inputs, with the lower input at 0.10 V or the higher input at 0.62 V, both signs, and
-two of them with `swap` = 1. It also prints the offset at seven common modes from 0.10 to 0.62 V, the
-noise at 0.10, 0.36 and 0.62 V, the longest decision time of those decisions and its CPU time.
-`decision_errors` counts the decisions that differ from the side of the trip point.
+two of them with `swap` = 1. It also prints the offset curve on the ladder (below) with the shift
+the ladder gives against its stand-in at each point, the noise on the ladder at 0.10, 0.36 and 0.62 V,
+the longest decision time of those decisions and its CPU time. `decision_errors` counts the decisions
+that differ from the side of the trip point.
 
 The driver and lane benches call, in benches/blocks/comparator_common.py:
 
 | function | returns |
 |---|---|
-| `offset_curve(workdir, header, cells, vdd, seed=None)` | common modes (0.10, 0.23, 0.36, 0.49, 0.62 V) and the offset at each, V, to within 0.25 mV |
+| `offset_curve(workdir, header, cells, vdd, seed=None, ladder_shift=None, detail=False)` | the common modes at the trip points and the offset at each, V, to within 0.25 mV, with the ladder at the codes nearest 0.10, 0.23, 0.26, 0.30, 0.33, 0.36, 0.49 and 0.62 V; with `ladder_shift` (V, a point each) the stand-in's trip moved by that shift, without the ladder's decks; with `detail` also each point's code, stand-in trip, bracket on the ladder, measured tap and shift |
 | `noise_sigma(workdir, header, cells, vdd)` | input-referred rms noise of one decision, V, the largest of the three common modes |
 | `selector_off_cap(workdir, header, cells, vdd)` | off-state capacitance on each pad, F, the larger pad and frequency |
 
-`cells` must hold the comparator and the selector (`comparator_common.CELLS`). With a seed,
-`offset_curve` applies that seed's threshold shifts (pam4tx.mismatch) to a copy of the cells.
+`cells` must hold the comparator, the selector and the reference ladder (`comparator_common.CELLS`).
+With a seed, `offset_curve` applies that seed's threshold shifts (pam4tx.mismatch) to a copy of the
+cells, except the ladder's in the ladder's decks: with them the operating point of a ladder deck
+failed under every kind of stepping at ss_cold, and they move the taps only through leakage.
+
+The driver and lane benches measure the curve on the ladder once a run, without mismatch
+(benches/calcurves.py, `corner_parts`). Each mismatch seed's curve is searched on the stand-in at the
+same codes and moved by that run's shift at each point, the ladder's trip less the stand-in's. At
+ss_cold the shift was below the bracket at every point without mismatch, and with seed mc4 the ladder
+put two points 0.5 mV (one bracket step) further from zero than the stand-in and its shift did (Results).
+A seed's curve on the ladder costs about 800 CPU-s at ss_cold against 85 on the stand-in.
 
 ### Noise
 
@@ -103,8 +136,10 @@ the comparator half way through that integration: `clk` high, the d nodes held a
 between vdd and their value at the decision, the e nodes at their voltage at that moment, each through
 1 MH, which holds the bias and leaves the nodes to their capacitance above 10 kHz. Its input-referred
 density S, taken over 10 MHz to 1 / (2 pi T), gives sigma^2 = S^2 / (2 T), the noise of an average over
-T. The inputs keep the bench's source network, so the selector, the pad's resistance and the ladder's
-stand-in add their noise. This is a linear picture of a circuit whose gain changes along the
+T. The inputs keep the bench's source network, so the selector, the pad's resistance and the ladder
+add their noise. The transient that gives T and the node voltages takes `inn` from the ladder too. The
+frozen latches need gmin stepping for their operating point, so it is found first with the ladder's
+stand-in at the tap's voltage and handed to the ladder's deck as `.nodeset` hints. This is a linear picture of a circuit whose gain changes along the
 integration; it is the figure the model takes as `cmp_sigma_v`.
 
 ## Results
@@ -120,6 +155,37 @@ run of CI on a clean clone of commit c68b64e, 2026-12-21 (input pairs m=8, d and
 | ss_hot | 0 / 36 | 1443 | 1.197 (1.197 / 0.427 / 0.492) | 0.908 | 275 |
 | ff_cold | 0 / 36 | 617 | 1.265 (1.265 / 0.416 / 0.531) | 2.229 | 252 |
 | ff_hot | 0 / 36 | 562 | 1.641 (1.641 / 0.547 / 0.608) | 1.881 | 262 |
+
+These figures predate the junction areas (Conventions) and the ladder on `inn`. At ss_cold, run by
+hand on the tree of commit c59f31f (junctions on every hand-written block) before and after this
+change (`python3 benches/comparator.py --corner ss_cold`, schematic):
+
+| ss_cold | decision_errors / decisions_total | decision_time_max_ps | noise_sigma_mv (0.10 / 0.36 / 0.62 V) | offset_span_mv | cpu_s |
+|---|---|---|---|---|---|
+| `inn` on the stand-in (seven points at 0.10 to 0.62 V) | 0 / 36 | 1538 | 0.833 (0.833 / 0.361 / 0.422) | 1.088 | 174 |
+| noise and offset curve on the ladder (eight points) | 0 / 36 | 1538 | 0.821 (0.821 / 0.398 / 0.438) | 0.919 | 1197 |
+
+The decision cases are the same decks in both rows. The second run's noise decks still stepped gmin
+with the ladder in them (290 of its 1197 CPU-s); with the hints described under Noise one such deck
+took 12 CPU-s instead of 97 and gave the same 0.398 mV (a single deck at 0.36 V, by hand).
+
+The offset curves at ss_cold, by hand (`offset_curve` on the cells as the driver bench lists them,
+schematic), before this change on the stand-in with both inputs about the common mode, and after it
+on the ladder:
+
+| run | common modes (V) | offset (mV) | CPU-s |
+|---|---|---|---|
+| before, no mismatch | 0.10, 0.23, 0.36, 0.49, 0.62 | -0.57, -0.19, +0.22, +0.23, +0.30 | 45 |
+| before, seed mc4 | 0.10, 0.23, 0.36, 0.49, 0.62 | -0.12, +3.76, -26.75, -29.21, -30.25 | 48 |
+| on the ladder, no mismatch | 0.1003, 0.2300, 0.2598, 0.3000, 0.3299, 0.3597, 0.4901, 0.6200 | -0.57, -0.24, -0.15, -0.03, -0.03, +0.08, +0.32, +0.35 | 632 |
+| seed mc4, stand-in moved by that shift (as the driver bench) | 0.1001, 0.2280, 0.2590, 0.3035, 0.3408, 0.3740, 0.5050, 0.6355 | -0.26, +3.71, +1.54, -6.94, -21.82, -28.39, -29.33, -30.58 | 85 |
+| seed mc4 on the ladder | 0.1001, 0.2280, 0.2590, 0.3035, 0.3408, 0.3742, 0.5052, 0.6355 | -0.26, +3.71, +1.54, -6.94, -21.82, -28.89, -29.83, -30.58 | 797 |
+
+Without mismatch every trip on the ladder lay inside the first 0.5 mV bracket about the stand-in's,
+so the shift is the few microvolts between the nominal and the measured tap. With mc4 the points at
+0.36 and 0.49 V stepped once, 0.5 mV further from zero. The points near the hand-over sit where the
+fine curve of attempts record r4-found-code has them (-5.56 mV at 0.30 V and -21.29 mV at 0.34 V),
+which the five points of the earlier curve drew as one straight line from +3.76 to -26.75 mV.
 
 With the earlier sizes (input pairs m=2, 50 and 40 fF; by hand, 2026-12-20) the noise was 0.77 mV at
 tt and the offset span at most 0.54 mV. The pairs went to m=4 and then m=8 for the error that the
@@ -154,10 +220,32 @@ build/comparator/block/<c>/ and build/comparator/selector/<c>/):
 | shift of a node by that leakage (pads 25 Ohm, replica nodes taken at 1 kOhm) | 4.3 uV at ss_hot, 9.4 uV at the hot ff crossings |
 | `cin` within 0.1 mV after a select change from 0.62 to 0.10 V, tt / ss_hot / ff_hot | 1.12 / 1.76 / 0.82 ns |
 
-The kick reaches the ladder's stand-in as a pulse that returns in the reset half; the ladder needs
-no decoupling for it to settle within a `ckcal` period, and a decoupling capacitor C cuts its peak to
-about the charges above divided by C.
+These typical figures predate the junction areas. At ss_cold, by hand on the tree with every block's
+junction areas and the ladder on `inn` (`python3 benches/blocks/comparator_block.py --corner ss_cold`,
+993 CPU-s, and `python3 benches/blocks/selector_block.py --corner ss_cold`, 3 CPU-s):
 
-The selector's off-state load is far below its 15 fF share of the pad node because the kit's
-BSIM-CMG cards carry no junction or fringe capacitance: an off gate adds only its overlap
-capacitance, 0.09 fF. A drawn switch will add more; the budget leaves room for it.
+| figure (ss_cold) | value |
+|---|---|
+| decision time at 0.36 V, 0.5 / 1 / 4 / 16 / 64 mV | 1568 / 1541 / 1461 / 1256 / 881 ps |
+| offset on the ladder at 0.10 / 0.36 / 0.62 V | -0.572 / +0.084 / +0.345 mV |
+| charge into the stand-in in the evaluation half, 0.10 / 0.36 / 0.62 V | -0.446 / 0.114 / 0.684 fC |
+| charge into the stand-in in the reset half, 0.10 / 0.36 / 0.62 V | 0.316 / -0.051 / -0.387 fC |
+| largest disturbance of `vref` behind 5 kOhm / on the ladder, 0.10 V | 5.05 / 3.99 mV |
+| the same at 0.36 V | 0.91 / 1.22 mV |
+| the same at 0.62 V | 5.62 / 5.27 mV |
+| disturbance left at the next rising edge, stand-in / ladder | 6.3 / 2.5 uV or less |
+| supply current, clocked at 125 MHz / clock stopped low | 46.5 uA / 33.7 nA |
+| selector on-resistance, 0.10 to 0.62 V | 1.72 to 3.67 kOhm |
+| selector off-state load on each pad, 1 and 8 GHz, 2.3 fF of it wire | 2.73 fF |
+| selector leakage per node, every select low | 44 pA |
+| `cin` within 0.1 mV after a select change from 0.62 to 0.10 V | 1.62 ns (1.81 ns at the comparator's input behind the swap) |
+
+The kick reaches `vref` as a pulse that returns in the reset half. On the ladder itself it peaks at
+4 to 5.3 mV at the ends of the range and leaves 2.5 uV or less at the next decision, so the ladder
+needs no decoupling; a decoupling capacitor C would cut the peak to about the charges above divided
+by C.
+
+The kit's BSIM-CMG cards model junction capacitance once a device is given its junction areas
+(Conventions), and the selector's switches carry them. An off switch adds 0.43 fF to its pad beside
+the 2 fF wire at ss_cold, mostly its drain junctions, against 0.09 fF of overlap alone at typical before the areas
+were given; the 2.73 fF stay far below the 15 fF share of the pad node.
