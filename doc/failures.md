@@ -582,6 +582,55 @@ Entries are in the order they were met. Runs are RTL in Icarus 13 with cocotb 2.
   window, but the setup slack with the 10 ps uncertainty is still -5.7 ps (attempts record
   flow-d2g-window, release run of commit ba36d9e).
 
+### A comparator stuck during a trim search ended in READY
+- Symptom: a comparator stuck at 1 from the first trial of TRIM_INNER's search gave READY, cause none,
+  inner code +16 and RLM 0.78, with only the inner-rail bit set (design review R30).
+- Cause: the trims' plain searches were never checked, and nothing checked RLM after the trims.
+- Fix: every trim step measures its pads with both swaps and checks them as LEVELS does, so a stuck
+  comparator ends in FAIL(comparator); after both trims the four levels are measured again, and RLM
+  below 0.95 ends in FAIL(levels) unless compression beyond trim is flagged (then READY with STATUS
+  `rlm_low`, as R14 keeps it). Cases `stuck_<0|1>_<state>` for the four searches.
+
+### A `ckcal_half` write counted an unsettled decision
+- Symptom: with one vote, raising `ckcal_half` from 4 to 8 on the edge that stepped the ladder counted a
+  decision taken 1 ns after a 128-code step (R31).
+- Cause: the `ckcal` counter compared against the live register, so `ckcal` rose again without being
+  marked as a rise, and the settling check was skipped.
+- Fix: writes to `nvote` and `ckcal_half` are refused with the error bit while `ckcal` runs. Every logic
+  case now also fails when a counted decision had its ladder code standing less than 7 ns.
+
+### The trims lowered RLM
+- Symptom: before trim the worst RLM over corners and seeds was 0.9926, after trim 0.9744 (ff_hot),
+  0.9819, 0.9878 and 0.9881 (release run of ba36d9e). With the old logic on the committed curves, 25 of 80
+  replayed calibrations lost more than 0.005 of RLM to trim, and at tt without mismatch (1, 1) was
+  picked over (0, 0), 0.9983 to 0.9893 (R24).
+- Cause: the comparator's offset moves with common mode where its input pairs hand over, so the swapped
+  searches read the low inner pads up to 2 mV high, and single plain searches scattered the measured
+  spans by about half a code. A second cause lay in the driver bench: its levels were read before a
+  0.3 ns tail had settled (see Impedance of 55.97 ohm at ss_cold).
+- Fix: the trims' gains and each pad pair's offset slope are measured at trim codes -16 and +16, each
+  neutral level is corrected by slope times half its offset, each code is the error over the gain, and
+  a trim stays at 0 unless its error reaches 1 code (inner) or 3 codes (outer). In the replays none of
+  80 calibrations lost RLM. The driver bench at ss_cold (by hand on commit bae48ec, schematic, five seeds,
+  the offset curve then still on the ladder's stand-in) kept every seed at the neutral trim, RLM after
+  less RLM before -0.0001 at worst.
+
+### The pull-up code two to five codes low on fine offset curves
+- Symptom: on a fine offset curve through the input pairs' hand-over the pull-up search ended three
+  codes below the replica's crossing at ss_cold, seed mc4 (R4).
+- Cause: the slope of attempt 4 (Attempts, r4-found-code), taken between the initial and the found code,
+  misses the curvature of the hand-over.
+- Fix: node A is measured again at the code whose node sits at target + o/2, where the search's decisions
+  are taken, and the pull-down search is compared against node A as the comparator sees it with swap 0,
+  so both nodes share one common mode at the crossing and the offset cancels. The multiplications and
+  the division run one bit a cycle (rtl/cal_arith.sv). The same driver run found every pull-up code at the
+  replica's crossing (39, mc4 included) and every pull-down code within one (38 against 39 for mc3).
+
+### Yosys read a negative cast as a cast to a negative size
+- Symptom: `read_verilog -sv` stopped with "Static cast with zero or negative size" on `-26'(x)`.
+- Cause: it reads the minus as part of the cast's size.
+- Fix: `-(26'(x))`.
+
 ## Comparator and selector
 
 Runs are schematic (ngspice 45, ASAP7 BSIM-CMG), by hand, in build/comparator/.
