@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed by readers who had no part in it. Findings R1 to R11 come from
-the review of the plan, R12 to R16 from the review of the calibration plan after the first lane, and
-cases 1 to 5 from the second review of the plan. The reviews worked their cases on paper, so the figures
+the review of the plan, R12 to R16 from the review of the calibration plan after the first lane, R17 to
+R22 from the review of the 25 GBd plan and of the timing budget, R23 to R31 from the review of the landed
+16 GBd design, and cases 1 to 5 from the second review of the plan. The reviews worked their cases on paper, so the figures
 under "failing case" are theirs. The figures under "status" come from the runs named there, which are
 schematic (ngspice 45 with the kit's BSIM-CMG models) or model, as marked. "The CI run" is the sign-off
 run of CI on a clean clone of commit 2fc1f3c (2026-12-21), which runs the ``lane``, ``model``,
@@ -235,6 +236,86 @@ that carries its fix, or for its test, and stands on the pending list until that
        channel is a make target.
      - CI's printed time on a clean clone.
      - Open. Waits for the 25 GBd mode.
+   * - R23
+     - No device carries junction areas, and comments claim the cards model no junction capacitance. With
+       one per-fin geometry the pad-node capacitance went from 50.2 to 100.6 fF at 1 GHz and the return
+       loss at tt from 12.77 to 11.58 dB.
+     - every figure optimistic
+     - Per-fin junction area and perimeter from the kit's rules on every device, stated once (Conventions).
+     - Every row again, with the change recorded (Design failures, before and after).
+     - Done. Every FinFET of the blocks, the netlisters and the bench stand-ins carries ``asej adej psej
+       pdej``; the pytest ``test_netlist_rules`` reads every block and the driver's netlists. The
+       serialiser was resized and the mux4 redesigned to keep their margins. Rows: Design failures,
+       before and after.
+   * - R24
+     - The level trim made RLM worse at four of five corners: worst before trim 0.9926, after 0.9744
+       (ff_hot), 0.9819, 0.9878 and 0.9881.
+     - trim defeats its purpose
+     - Remove the offset's slope or correct it, and keep the neutral code unless the measured error
+       exceeds a code and the measurement's uncertainty.
+     - Project row ``trim_never_worsens`` (RLM after less RLM before at least -0.005, every corner and
+       seed, ``driver`` bench).
+     - Done in the logic (trim gains and pad slopes measured, neutral held within 1 and 3 codes) and in
+       the driver bench (levels read after the 0.3 ns tail). Row result: Design failures, before and
+       after.
+   * - R25
+     - Stack nodes carry no local load: ser21's 15, mux4's 16 and clkdiv's 11 inner nodes, the nodes whose
+       charge sharing the comments describe.
+     - timing figures optimistic
+     - 0.15 fF on every local net.
+     - Timing and mux4 benches again: ``ser21`` margin and data-dependent delay.
+     - Done. ``test_netlist_rules`` lists any net of a device without a load. mux4's data-dependent
+       delay rose to 13.7 ps at ss_hot and was brought to 0.57 ps by local windows (Design failures).
+   * - R26
+     - The stream wire was in both the serialiser's wiring and the driver's netlister: 16 fF in the lane,
+       8 fF in the driver bench and the model's step; the mux4 load given as 45 fF and as 8.4 fF.
+     - lane and model disagree by construction
+     - One owner for each wire; one stated mux4 load.
+     - Lane and model agreement again; wire study.
+     - Done. The driver's netlister owns the stream wires (Floorplan and wire loads names each wire's
+       owner); the stream loads are measured once (``mux4.py --stream-loads``) and stated once; a
+       pytest holds the benches to the stated figure.
+   * - R27
+     - The 1/8-unit trim segments ran at ``m=0.125``: 0.25 fin on a leg and 0.125 fin on a gating device.
+     - can't be drawn as simulated
+     - Whole-fin devices and longer resistors; ``mult`` only for whole copies.
+     - Trim step and reach at every corner; return loss.
+     - Done. sst_trim takes its weight (Design failures); ``test_netlist_rules`` fails on any device
+       below one fin, in the driver's netlists too; ``trim_range`` at every corner.
+   * - R28
+     - An ideal source behind 5 kOhm stood in for the ladder in the comparator's curves, while the
+       ladder's resistance at ``vref`` reaches 8 kOhm.
+     - plant not as steep as the comparator
+     - The ladder itself on ``inn`` at the codes the searches use.
+     - Comparator bench and offset curves again.
+     - Done. The offset curve is measured on the ladder at the codes nearest eight common modes, three
+       of them in the input pairs' hand-over (Comparator and selector). The command bench's decision
+       cases keep the stand-in, because they place both inputs anywhere in the range.
+   * - R29
+     - The datasheet's "single-ended" level step (217.9 mV at tt) is the differential one, and the
+       doubled-wire eyes were 54.55 and 52.06 mV in one table and 54.11 and 52.40 mV in the text.
+     - wrong figures published
+     - Labels, and one run for each figure.
+     - Datasheet generated from one run.
+     - Done. The label is ``level step, differential``; the tables and text of the datasheet come from
+       one CI run.
+   * - R30
+     - A comparator stuck at 1 from the first trial of TRIM_INNER's search ended in READY, cause none,
+       inner code +16, RLM 0.78.
+     - bad part reported good
+     - Check the trim searches' results as the levels are checked, and measure the levels again after
+       trim, failing below RLM 0.95.
+     - Cocotb cases of a comparator stuck at 0 and at 1 in each search.
+     - Done. Cases ``stuck_0_*`` and ``stuck_1_*`` for ZCAL_PU, ZCAL_PD, TRIM_OUTER and TRIM_INNER end in
+       FAIL(comparator) within their time-out; FAIL(levels) below RLM 0.95 (logic bench).
+   * - R31
+     - With one vote, ``ckcal_half`` raised from 4 to 8 on the edge that steps the ladder let a decision
+       1 ns after a 128-code step count.
+     - unsettled decision counted
+     - Refuse the write while calibrating, or latch it at the start of a ``ckcal`` period.
+     - Cocotb case of that write: no vote counted before the settling time.
+     - Done. The write is refused while ``ckcal`` runs; case ``ckcal_half_write``, and every case fails
+       on a counted decision less than 7 ns after a ladder step.
    * - case 1
      - No path from replica A, replica B, pad P and pad N to the one comparator, so calibration runs on
        the model only. A selector added late loads both pads.
