@@ -164,3 +164,19 @@ clone, the same eight-job load as CI) took 1.37 to 1.51 CPU-s a bit at the five 
 1.75 with the wires doubled (ss_hot, ss_cold), all below 2, with no gear re-run. The row is met in
 that run and left signoff/pending. How much of the drop from the CI run of bf30461 (1.96 to 2.18) is
 the tolerances and how much the machine's load was not separated.
+
+## With junction areas, local loads, whole-fin trim segments and the windowed mux4
+
+The lane at tt by hand on a copy of commit 7249819 (junction areas, 0.15 fF on every local
+net, whole-fin trim segments, the resized serialiser and the windowed mux4, the logic's new searches),
+and the same bench on a copy of commit c270340 (before all of them), one after the other on the same
+machine while about four other ngspice jobs ran (schematic, 480 bits sent, 254 compared):
+
+| commit | devices | errors | smallest eye (mV) | width (UI) | energy (pJ/bit) | lane CPU-s | CPU-s a bit |
+|---|---|---|---|---|---|---|---|
+| c270340 | as before | 0 | 58.98 | 0.356 | 0.3530 | 499 | 1.04 |
+| 7249819 | 276 more trim devices, 24 more a mux4 | 0 | 58.45 | 0.349 | 0.4002 | 508 | 1.06 |
+
+The extra capacitance and devices raised the lane's CPU time a bit by 2 %, within the tenth allowed.
+The energy rose by 0.047 pJ/bit, most of it in the pre-drivers and trim front ends (0.0982 to 0.1296),
+whose gates and drains now carry their junctions. The CI run's figures are in the README.
