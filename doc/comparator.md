@@ -163,11 +163,10 @@ change (`python3 benches/comparator.py --corner ss_cold`, schematic):
 | ss_cold | decision_errors / decisions_total | decision_time_max_ps | noise_sigma_mv (0.10 / 0.36 / 0.62 V) | offset_span_mv | cpu_s |
 |---|---|---|---|---|---|
 | `inn` on the stand-in (seven points at 0.10 to 0.62 V) | 0 / 36 | 1538 | 0.833 (0.833 / 0.361 / 0.422) | 1.088 | 174 |
-| noise and offset curve on the ladder (eight points) | 0 / 36 | 1538 | 0.821 (0.821 / 0.398 / 0.438) | 0.919 | 1197 |
+| noise and offset curve on the ladder (eight points) | 0 / 36 | 1538 | 0.821 (0.821 / 0.398 / 0.438) | 0.919 | 918 |
 
-The decision cases are the same decks in both rows. The second run's noise decks still stepped gmin
-with the ladder in them (290 of its 1197 CPU-s); with the hints described under Noise one such deck
-took 12 CPU-s instead of 97 and gave the same 0.398 mV (a single deck at 0.36 V, by hand).
+The decision cases are the same decks in both rows. Of the second run's 918 CPU-s the offset curve on
+the ladder took about 660 and the noise about 140.
 
 The offset curves at ss_cold, by hand (`offset_curve` on the cells as the driver bench lists them,
 schematic), before this change on the stand-in with both inputs about the common mode, and after it
@@ -183,7 +182,21 @@ on the ladder:
 
 Without mismatch every trip on the ladder lay inside the first 0.5 mV bracket about the stand-in's,
 so the shift is the few microvolts between the nominal and the measured tap. With mc4 the points at
-0.36 and 0.49 V stepped once, 0.5 mV further from zero. The points near the hand-over sit where the
+0.36 and 0.49 V stepped once, 0.5 mV further from zero.
+
+At the other corners the ladder moves the trip further. The shifts of the curves committed for the
+logic bench (`make curves-cases`, one run a corner by hand, schematic, no mismatch), in mV at the
+points 0.10 to 0.62 V, in steps of the 0.5 mV bracket:
+
+| corner | ladder's trip less the stand-in's | offset on the ladder | noise_sigma_mv before / on the ladder |
+|---|---|---|---|
+| tt | -0.5, 0, 0, 0, 0, 0, 0, -0.5 | -0.48, -0.56, -0.48, -0.44, -0.30, -0.25, +0.08, +0.60 | 1.493 / 1.253 |
+| ss_cold | 0 at every point | -0.57, -0.24, -0.15, -0.03, -0.03, +0.08, +0.32, +0.35 | 0.830 / 0.821 |
+| ss_hot | 0 at every point | -0.54, -0.27, -0.23, -0.08, -0.05, -0.02, +0.32, +0.39 | 1.197 / 1.203 |
+| ff_cold | -1.0, -0.5, -0.5, -0.5, -0.5, -0.5, 0, 0 | -0.70, -0.70, -0.49, -0.37, -0.32, -0.06, -0.03, +0.16 | 1.265 / 1.360 |
+| ff_hot | -1.0, -0.5, -0.5, -0.5, -0.5, -0.5, -0.5, -0.5 | -0.48, -0.57, -0.47, -0.36, -0.19, -0.06, +0.32, +0.57 | 1.641 / 1.659 |
+
+The noise before is that of the sign-off run above, without junctions and on the stand-in. The points near the hand-over sit where the
 fine curve of attempts record r4-found-code has them (-5.56 mV at 0.30 V and -21.29 mV at 0.34 V),
 which the five points of the earlier curve drew as one straight line from +3.76 to -26.75 mV.
 
