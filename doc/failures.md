@@ -736,6 +736,31 @@ Runs are schematic (ngspice 45, ASAP7 BSIM-CMG), by hand, in build/comparator/.
 
 Runs are schematic (ngspice 45, ASAP7 BSIM-CMG), by hand, in build/calref/.
 
+### The ladder's taps not at rest at ss_cold with the junctions
+- Symptom: every bench that reads the ladder's taps failed at ss_cold with "taps moved 4.52 uV in the
+  last 175 ps".
+- Cause: the junction capacitance slows the ladder's power-up, and it had not settled within 6 ns.
+- Fix: the taps' transient runs 9 ns; the drift is then 0.04 uV at ss_cold and 0.01 uV at ss_hot.
+
+### Ladder decks of the comparator started from zero
+- Symptom: with the supplies ramped from zero, `vref` was 2.5 mV off at the first decision and needed
+  8 ns to settle.
+- Cause: `.ic` with `uic` did not hold the ladder's nodes, because the BSIM-CMG (OSDI) charges start
+  from zero.
+- Fix: the decks start from an operating point with the settled nodes held by `.ic`, first clock edge at
+  0.5 ns.
+
+### No operating point of a comparator deck with its ladder
+- Symptom: the operating point failed with three ladders in one deck, and under every kind of stepping
+  (about ten minutes) with seed mc4's threshold shifts on the ladder.
+- Cause: nodes between off devices in the ladder's decoders.
+- Fix: one ladder a deck, 1 TOhm from every node to ground, and no seed shifts on the ladder in these
+  decks. A 1 GOhm shunt also converged but pulled the taps 0.5 mV low.
+
+### Noise decks with the ladder
+- Symptom: gmin stepping took 85 to 108 CPU-s a deck.
+- Fix: operating-point hints from the deck with the ladder's stand-in, about 12 CPU-s a deck.
+
 ### Operating points took hundreds of Newton iterations
 - Symptom: one operating point of the ladder took 11 s (about 250 iterations) and one of the
   replica 0.47 s, so the replica's 128 points took 60 s. A lone NMOS pulling a resistor did not
