@@ -89,7 +89,9 @@ The maximum time step is 1 ps, with two exceptions shown not to move their figur
 blocks run at 5 ps, and again at 2 ps where ngspice stops on a time step too small. The lane runs
 with the trapezoidal rule and, where it stops on a time step too small, again with gear (Design
 failures, lane bench). The comparator's decks, like the serialiser's, solve no operating point: they
-start from zero with the supplies ramped.
+start from zero with the supplies ramped. The comparator's decks with the reference ladder on `inn` are
+the exception: they start from an operating point with the ladder's nodes held at rest (Design
+failures, ladder decks of the comparator).
 
 Mismatch is a threshold shift (`delvtrand`) on every device, drawn from N(0, 15 mV / sqrt(m)) by
 `pam4tx.mismatch` from a named seed (`mc1` to `mc5`), each instance of a subcircuit with its own draws.
