@@ -107,8 +107,9 @@ def _curves_dict(curves) -> dict:
 
 
 STUCK_STATES = ("ZCAL_PU", "ZCAL_PD", "TRIM_OUTER", "TRIM_INNER")
-# slowest step (1023 to 511) to 0.25 LSB, the ladder bench's copy at ss_hot (Crossed corners, refladder)
-LADDER_SETTLE_NS = 6.2
+# slowest step (1023 to 511) to 0.25 LSB with the junctions: 6.88 ns at ss_cold, 6.68 at ss_hot (ladder
+# bench by hand, schematic)
+LADDER_SETTLE_NS = 6.9
 SETTLE_STEP_CODES = 512
 SETTLED_LSB = 0.25
 
