@@ -905,3 +905,49 @@ trim segments below one fin. The failures below were met when these were put rig
   node outside its window (without it the node remembered the branch's previous bit, 3.3 ps). Result
   0.57 / 0.50 ps at ss_hot, 0.07 / 0.30 at tt, edges 11.8 ps at ss_hot, 15 % more mux4 power (block
   bench by hand, schematic).
+
+### Every row before and after
+
+The rows of the sign-off before the junction work (the release run of commit ba36d9e, `signoff run
+--release` by hand) and after it (the CI run of commit 8485213 by hand on a clean clone, `.ci/run`),
+schematic or model as each row is, worst over the corners and seeds where the row binds. A row whose
+figure moved by more than a tenth of its margin has a sentence below.
+
+| row (limit) | before | after |
+|---|---|---|
+| `return_loss` (>= 8 dB) | 11.67 (ss_cold) | 11.25 (ss_cold) |
+| `eye_height` (>= 20 mV at ss) | 53.31 (ss_hot); ss_cold 56.27 | 51.72 (ss_cold); ss_hot 53.10 |
+| `eye_width` (>= 0.25 UI at ss) | 0.345 (ss_hot); ss_cold 0.347 | 0.346 (ss_cold); ss_hot 0.369 |
+| `energy` (<= 0.5 pJ/bit at tt) | 0.3530 | 0.4002 |
+| `model_agreement` (<= 20 %) | 5.77 (ff_hot) | 4.40 (ss_cold) |
+| `swing` (>= 0.40 Vppd at ss) | 0.612 (ss_cold) | 0.617 (ss_hot) |
+| `rlm_after_trim` (>= 0.95) | 0.9744 (ff_hot) | 0.9926 (ff_cold) |
+| `rlm_before_trim` (stretch) | 0.9926 (ff_cold) | 0.9926 (ff_cold) |
+| `zout_low` (>= 45 ohm) | 47.46 (ss_hot) | 49.14 (ff_hot) |
+| `zout_high` (<= 55 ohm) | 53.48 (ss_cold) | 51.05 (ss_cold) |
+| `post_range` / `post_step` (>= 7 / <= 1 dB) | 8.80 / 0.83 | 8.925 / 0.828 |
+| `pre_range` / `pre_step` (>= 3 / <= 1 dB) | 3.79 / 0.47 | 3.826 / 0.469 |
+| `trim_range` (>= 8 %) | 10.20 (ff_cold) | 10.20 (ff_cold) |
+| `ser21_margin` (>= 40 ps) | 47.7 (ss_hot) | 44.0 (ss_hot) |
+| `slot_order` (1) | 1 | 1 |
+| mux4 delay spread in the timing bench (width budget 1.7 ps) | 2.2 (ff_hot) | 0.8 (ss_hot) |
+| `trim_never_worsens` (>= -0.005, new) | not printed; RLM fell to 0.9744 after trim at ff_hot | -0.0001 |
+| `found_code_error` (<= 1 code, new) | 2 (mc4 at ss_cold, 37 against 39) | 1 |
+| lane CPU seconds a bit | 1.37 to 1.51 | 1.00 to 1.16 |
+
+- Return loss fell by 0.42 dB at ss_cold: the drains' junctions put about 93 fF beside the pad at 1 GHz
+  where there were 50 fF (driver bench, pad-node capacitance).
+- The eye at ss_cold fell by 4.55 mV (3.6 mV is a tenth of its margin). The pre-driver and trim edges
+  are slower with the junctions, and the model's estimate at 1e-12 fell from 29.76 to 23.69 mV at the
+  same corner, so the loss is in the driver's step, not in the lane's timing.
+- The eye width at ss_hot grew by 0.024 UI, most of it the mux4's data-dependent delay, 13.7 ps with
+  the junctions on the old design and 0.57 ps with the windowed one (block bench).
+- Energy rose by 0.047 pJ/bit at tt: 0.0314 in the pre-drivers and trim front ends (0.0982 to 0.1296),
+  the rest in the muxes, the serialiser and the output stage, all from the junctions' charge.
+- RLM after trim rose from 0.9744 to 0.9926, and both impedance ends moved toward 50 ohm (47.46 to
+  49.14 and 53.48 to 51.05). The trims now stay neutral where the levels need none, the found codes lie
+  at the replica's crossing or one code from it, and the driver bench reads levels that have settled.
+- The 2:1 stage lost 3.7 ps of its least margin at ss_hot (0.77 ps is a tenth of its margin), after
+  clkbuf, clkdiv and ser21 were resized for the junctions. Without the resizing it was 22.4 ps.
+- The lane's CPU time a bit fell, but the two runs were made under different loads; by hand on one
+  machine the change cost 2 % (Attempts, lane-cpu-per-bit).
