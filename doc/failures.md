@@ -937,9 +937,9 @@ figure moved by more than a tenth of its margin has a sentence below.
 
 - Return loss fell by 0.42 dB at ss_cold: the drains' junctions put about 93 fF beside the pad at 1 GHz
   where there were 50 fF (driver bench, pad-node capacitance).
-- The eye at ss_cold fell by 4.55 mV (3.6 mV is a tenth of its margin). The pre-driver and trim edges
-  are slower with the junctions, and the model's estimate at 1e-12 fell from 29.76 to 23.69 mV at the
-  same corner, so the loss is in the driver's step, not in the lane's timing.
+- The eye at ss_cold fell by 4.55 mV (3.6 mV is a tenth of its margin). The model's lane-condition eye,
+  built from the driver's step with no timing error, fell by 3.68 mV at the same corner (57.67 to
+  53.99 mV), so most of the loss is in the driver's step response with the junctions.
 - The eye width at ss_hot grew by 0.024 UI, most of it the mux4's data-dependent delay, 13.7 ps with
   the junctions on the old design and 0.57 ps with the windowed one (block bench).
 - Energy rose by 0.047 pJ/bit at tt: 0.0314 in the pre-drivers and trim front ends (0.0982 to 0.1296),
