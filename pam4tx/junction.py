@@ -10,6 +10,8 @@ from __future__ import annotations
 import re
 from dataclasses import dataclass, field
 
+from pam4tx.mismatch import split_params
+
 FIN_PITCH_NM = 27.0
 GATE_PITCH_NM = 54.0
 GATE_LENGTH_NM = 20.0
@@ -84,20 +86,6 @@ def _logical_lines(text: str) -> list[tuple[int, str]]:
     return out
 
 
-def _params(tokens: list[str]) -> tuple[list[str], dict[str, str]]:
-    joined = re.sub(r"\s*=\s*", "=", " ".join(tokens))
-    positional, named = [], {}
-    for tok in re.findall(r"\S+=\{[^}]*\}|\S+", joined):
-        if tok.lower() == "params:":
-            continue
-        if "=" in tok:
-            key, value = tok.split("=", 1)
-            named[key.lower()] = value
-        else:
-            positional.append(tok)
-    return positional, named
-
-
 def read_blocks(text: str) -> list[Block]:
     """Every `.subckt` of a netlist with its FinFETs, capacitors and nets."""
     blocks: list[Block] = []
@@ -106,7 +94,7 @@ def read_blocks(text: str) -> list[Block]:
         tokens = line.split()
         head = tokens[0].lower()
         if head == ".subckt":
-            positional, named = _params(tokens[1:])
+            positional, named = split_params(tokens[1:])
             if not positional:
                 raise NetlistRuleError(f"line {number}: a .subckt with no name")
             current = Block(positional[0], positional[1:], named)
@@ -121,7 +109,7 @@ def read_blocks(text: str) -> list[Block]:
             continue
         kind = head[0]
         if kind == "n":
-            positional, named = _params(tokens[1:])
+            positional, named = split_params(tokens[1:])
             if len(positional) < 5 or positional[4].lower() not in FINFET_MODELS:
                 raise NetlistRuleError(f"line {number}: {tokens[0]} is not a FinFET line: {line}")
             d, g, s, b, model = positional[:5]
@@ -134,7 +122,7 @@ def read_blocks(text: str) -> list[Block]:
             current.capacitors.append((tokens[1], tokens[2]))
             current.nets.update(tokens[1:3])
         elif kind in "rx":
-            positional, _ = _params(tokens[1:])
+            positional, _ = split_params(tokens[1:])
             nodes = positional[:-1]
             current.nets.update(nodes)
     if current is not None:
@@ -210,7 +198,7 @@ def instance_misses(text: str, blocks: list[Block], source: str = "netlist") -> 
         tokens = line.split()
         if not tokens[0].lower().startswith("x"):
             continue
-        positional, named = _params(tokens[1:])
+        positional, named = split_params(tokens[1:])
         block = table.get(positional[-1].lower()) if positional else None
         if block is None:
             continue

@@ -42,7 +42,7 @@ def _join_continuations(text: str) -> list[str]:
     return lines
 
 
-def _split_params(tokens: list[str]) -> tuple[list[str], dict[str, str]]:
+def split_params(tokens: list[str]) -> tuple[list[str], dict[str, str]]:
     """Positional tokens and k=v parameters (a `params:` keyword is dropped)."""
     pos, par = [], {}
     joined = " ".join(tokens)
@@ -96,7 +96,7 @@ def _instance(line: str):
     if toks[first_kv - 1].lower() == "params:":
         first_kv -= 1
     k = first_kv - 1
-    _, par = _split_params(toks[first_kv:])
+    _, par = split_params(toks[first_kv:])
     return toks[k].lower(), k, par
 
 
@@ -111,7 +111,7 @@ def _parse(text: str):
             if cur is not None:
                 raise MismatchError("nested .subckt definitions")
             toks = line.split()
-            pos, par = _split_params(toks[1:])
+            pos, par = split_params(toks[1:])
             cur = _Subckt(pos[0].lower(), pos[1:], par, [])
         elif low.startswith(".ends"):
             if cur is None:
@@ -142,7 +142,7 @@ def apply(text: str, seed: str, sigma: float = SIGMA_V) -> str:
         line, _, comment = line.partition(";")
         line = line.rstrip()
         toks = line.split()
-        _, par = _split_params(toks[1:])
+        _, par = split_params(toks[1:])
         m = _eval(par["m"], env) if "m" in par else 1.0
         if m <= 0:
             raise MismatchError(f"device with m = {m}: {line.strip()}")
