@@ -193,9 +193,13 @@ module cal_sequencer (
     // twice the codes to the aimed node, rounded away from zero to whole codes
     wire signed [25:0] aim_twice = no_step ? 26'(aim >>> (STEP_SHIFT - 1)) : arith_result;
     wire        [25:0] aim_abs   = aim_twice[25] ? 26'(-aim_twice) : aim_twice;
-    wire        [6:0]  aim_steps = (aim_abs > 26'd126) ? 7'd63 : 7'((aim_abs + 26'd1) >> 1);
-    wire signed [7:0]  aim_sum   = aim_twice[25] ? $signed({2'b0, result}) - $signed({1'b0, aim_steps})
-                                                 : $signed({2'b0, result}) + $signed({1'b0, aim_steps});
+    // the magnitude is registered before the rounding and the sum, because the whole chain missed
+    // 1 GHz at the cells' slow corner
+    logic       [25:0] aim_abs_q;
+    logic              aim_negative_q;
+    wire        [6:0]  aim_steps = (aim_abs_q > 26'd126) ? 7'd63 : 7'((aim_abs_q + 26'd1) >> 1);
+    wire signed [7:0]  aim_sum   = aim_negative_q ? $signed({2'b0, result}) - $signed({1'b0, aim_steps})
+                                                  : $signed({2'b0, result}) + $signed({1'b0, aim_steps});
     wire        [5:0]  aim_clamped = aim_sum < 8'sd0 ? 6'd0 : aim_sum > 8'sd63 ? 6'd63 : aim_sum[5:0];
 
     // what is left between the aimed node and target + offset / 2, times the slope between the aimed
@@ -398,6 +402,8 @@ module cal_sequencer (
             slope         <= '0;
             first_code    <= '0;
             aim_code      <= '0;
+            aim_abs_q     <= '0;
+            aim_negative_q <= 1'b0;
             trip_sum      <= '0;
             outer         <= 1'b0;
             high          <= 1'b0;
@@ -565,8 +571,13 @@ module cal_sequencer (
                                     arith_b <= 16'(node_move);
                                 end
                                 3'd2: begin
+                                    aim_abs_q      <= aim_abs;
+                                    aim_negative_q <= aim_twice[25];
+                                    calc           <= 3'd3;
+                                end
+                                3'd3: begin
                                     aim_code <= aim_clamped;
-                                    calc     <= 3'd3;
+                                    calc     <= 3'd4;
                                 end
                                 default:
                                     if (aim_code == result) begin
