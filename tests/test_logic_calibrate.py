@@ -94,17 +94,20 @@ def test_run_calibration_fail_and_bad_inputs(curves, tmp_path):
 def test_settling_plant_time_constant_and_direction(curves):
     plant = calibrate.make_plant(curves, {"noise": False}, 1)
     lsb = plant.lsb_v
-    assert plant.tau_ns == pytest.approx(6.2 / np.log(2048), rel=1e-12)
+    settle = 6.9
+    assert calibrate.LADDER_SETTLE_NS == settle
+    assert plant.tau_ns == pytest.approx(settle / np.log(2048), rel=1e-12)
     plant.set_ladder(1023, 0.0)
     assert plant.vref(50.0) == pytest.approx(plant.tap(1023), abs=1e-12)
-    # 1023 to 511: 0.25 LSB left after 6.2 ns, 512/sqrt(2048) = 11.3 LSB after 3.1 ns, and from above
+    # 1023 to 511: 0.25 LSB left after the settling time, 512/sqrt(2048) = 11.3 LSB after half of it,
+    # and from above
     plant.set_ladder(511, 100.0)
-    assert (plant.vref(106.2) - plant.tap(511)) / lsb == pytest.approx(0.25, rel=1e-6)
-    assert (plant.vref(103.1) - plant.tap(511)) / lsb == pytest.approx(512 / np.sqrt(2048), rel=1e-6)
+    assert (plant.vref(100.0 + settle) - plant.tap(511)) / lsb == pytest.approx(0.25, rel=1e-6)
+    assert (plant.vref(100.0 + settle / 2) - plant.tap(511)) / lsb == pytest.approx(512 / np.sqrt(2048), rel=1e-6)
     # a step up approaches from below, and a step taken before the last settled starts where vref stood
-    plant.set_ladder(767, 103.1)
-    assert plant.vref(103.1) == pytest.approx(plant.tap(511) + 512 / np.sqrt(2048) * lsb, rel=1e-9)
-    assert plant.vref(106.2) < plant.tap(767)
+    plant.set_ladder(767, 100.0 + settle / 2)
+    assert plant.vref(100.0 + settle / 2) == pytest.approx(plant.tap(511) + 512 / np.sqrt(2048) * lsb, rel=1e-9)
+    assert plant.vref(100.0 + settle) < plant.tap(767)
     assert plant.step_codes == 256
     with pytest.raises(PlantError):
         plant.vref(100.0)

@@ -40,83 +40,94 @@ The blocks and their ports: doc/blocks.md (data path), doc/calibration.md and do
 
 ## Results
 
-Figures from the schematic (transistors, ngspice 45, ASAP7 BSIM-CMG, ideal resistors and capacitors
-scaled by the corner, estimated wire loads; nothing is extracted) or from the model, as marked, made by
-`signoff run signoff/pam4tx.toml --release` by hand on a clean clone of commit ba36d9e (2026-12-21). Each bench at
-each corner runs its own calibration: it measures the calibration path's curves on transistors, runs
-the RTL sequencer in Icarus against the model built from them, and applies the codes found. Each lane
-run compares 127 PRBS7 symbols (254 bits) at the far end, out of 478-480 bits sent in 16.95 ns of
-simulated time: a count of bits, not an error rate. The transient has neither noise nor jitter. The
-datasheet (doc/datasheet.md) gives minimum, typical and maximum over the corners and seeds.
+Figures from the schematic (transistors, ngspice 45, ASAP7 BSIM-CMG with the junction areas of every
+device, ideal resistors and capacitors scaled by the corner, 0.15 fF on every local net and estimated
+wire loads; nothing is extracted) or from the model, as marked, made by CI (`.ci/run`, by hand on a
+clean clone with an empty HOME) on commit 8485213 (2026-12-22). Each bench at each corner runs its own
+calibration: it measures the calibration path's curves on transistors (the comparator's offset with the
+reference ladder on its input), runs the RTL sequencer in Icarus against the model built from them, and
+applies the codes found. Each lane run compares 127 PRBS7 symbols (254 bits) at the far end, out of
+478-480 bits sent in 16.96 ns of simulated time: a count of bits, not an error rate. The transient has
+neither noise nor jitter. The datasheet (doc/datasheet.md) gives minimum, typical and maximum over the
+corners and seeds.
 
 | figure (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| codes found by the logic, zpu/zpd, trim inner/outer (lane) | 27/27, -1/0 | 38/39, 0/1 | 41/40, 0/1 | 15/15, 0/1 | 16/16, 0/-1 |
+| codes found by the logic, zpu/zpd, trim inner/outer (lane) | 27/27, 0/0 | 39/38, 0/0 | 42/40, 0/0 | 14/15, 0/0 | 16/16, 0/0 |
 | symbol errors / symbols compared (0 / >= 127), schematic | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 |
-| smallest far-end eye height, mV (>= 20 at ss), schematic | 58.98 | 56.27 | 53.31 | 62.60 | 60.31 |
-| smallest far-end eye width, UI (>= 0.25 at ss), schematic | 0.356 | 0.347 | 0.345 | 0.353 | 0.347 |
-| energy retimer to pad, pJ/bit (<= 0.5 at tt), schematic | 0.3530 | 0.3096 | 0.3073 | 0.3940 | 0.3704 |
-| model against lane, smallest eye, % (<= 20) | 4.81 | 2.50 | 1.09 | 3.79 | 5.77 |
-| model's lane-condition eye at its FFE, mV (>= 30 at ss_hot) | 61.82 | 57.67 | 53.89 | 64.98 | 63.79 |
-| model, 1e-12 eye at 10 dB, estimate, mV (stretch, >= 10) | 29.55 | 29.76 | 28.86 | 30.66 | 32.83 |
-| model, 1e-12 eye at 14 dB, estimate, mV (stretch, >= 0) | 13.74 | 12.16 | 11.52 | 15.85 | 14.67 |
-| DC swing, FFE off, worst of five seeds, Vppd (>= 0.40 at ss) | 0.654 | 0.612 | 0.616 | 0.695 | 0.686 |
-| RLM after trim, worst of five seeds (>= 0.95) | 0.9881 | 0.9878 | 0.9939 | 0.9819 | 0.9744 |
-| output impedance, every level and side, five seeds, ohm (45..55) | 49.76..51.37 | 48.50..53.48 | 47.46..51.80 | 49.45..49.68 | 48.75..50.27 |
-| post-cursor range / largest step, dB (>= 7 / <= 1) | 8.86 / 0.82 | 8.93 / 0.83 | 8.85 / 0.82 | 8.80 / 0.81 | 8.87 / 0.82 |
-| pre-cursor range / largest step, dB (>= 3 / <= 1) | 3.81 / 0.47 | 3.83 / 0.47 | 3.80 / 0.47 | 3.79 / 0.46 | 3.81 / 0.47 |
-| differential return loss to 8 GHz, dB (>= 8) | 12.68 | 11.67 | 11.86 | 13.39 | 13.16 |
-| level trim reach, least of inner and outer, % of a level step (>= 8) | 10.77 | 10.29 | 10.90 | 10.20 | 11.24 |
-| comparator: wrong decisions on 1 mV at 0.10 and 0.62 V, 65 mV apart (0) | 0 / 36 | 0 / 36 | 0 / 36 | 0 / 36 | 0 / 36 |
-| 2:1 stage, least sample-to-edge margin, both ends of the d2g window, ps (>= 40) | 68.8 | 54.4 | 47.7 | 81.8 | 78.2 |
-| lane CPU seconds a simulated bit | 1.46 | 1.38 | 1.37 | 1.51 | 1.40 |
+| smallest far-end eye height, mV (>= 20 at ss), schematic | 58.45 | 51.72 | 53.10 | 62.27 | 59.60 |
+| smallest far-end eye width, UI (>= 0.25 at ss), schematic | 0.349 | 0.346 | 0.369 | 0.352 | 0.350 |
+| energy retimer to pad, pJ/bit (<= 0.5 at tt), schematic | 0.4002 | 0.3513 | 0.3473 | 0.4352 | 0.4139 |
+| model against lane, smallest eye, % (<= 20) | 1.96 | 4.40 | 1.03 | 2.97 | 3.29 |
+| model's lane-condition eye at its FFE, mV (>= 30 at ss_hot) | 59.60 | 53.99 | 53.65 * | 64.13 | 61.55 |
+| model, 1e-12 eye at 10 dB, estimate, mV (stretch, >= 10) | 31.67 | 23.69 | 25.37 * | 33.50 | 28.87 |
+| model, 1e-12 eye at 14 dB, estimate, mV (stretch, >= 0) | 12.98 | 10.95 | 9.38 * | 14.26 | 14.09 |
+| DC swing, FFE off, worst of five seeds, Vppd (>= 0.40 at ss) | 0.6539 | 0.6188 | 0.6170 | 0.6897 | 0.6876 |
+| RLM before / after trim, worst of five seeds (after >= 0.95) | 0.9981 / 0.9981 | 0.9975 / 0.9975 | 0.9976 / 0.9975 | 0.9926 / 0.9926 | 0.9957 / 0.9957 |
+| least RLM change by trim, five seeds (>= -0.005) | -0.0000 | -0.0001 | -0.0001 | -0.0000 | -0.0000 |
+| found code's largest distance from the replica's crossing, five seeds (<= 1) | 1 | 1 | 1 | 1 | 1 |
+| output impedance, every level and side, five seeds, ohm (45..55) | 49.63..50.32 | 50.39..51.05 | 50.03..50.96 | 49.45..50.13 | 49.14..50.26 |
+| post-cursor range / largest step, dB (>= 7 / <= 1) | 8.931 / 0.827 | 8.930 / 0.827 | 8.925 / 0.827 | 8.936 / 0.828 | 8.933 / 0.828 |
+| pre-cursor range / largest step, dB (>= 3 / <= 1) | 3.830 / 0.469 | 3.829 / 0.469 | 3.826 / 0.469 | 3.833 / 0.469 | 3.831 / 0.469 |
+| differential return loss to 8 GHz, dB (>= 8) | 11.54 | 11.25 | 11.49 | 11.54 | 11.47 |
+| level trim reach, least of inner and outer, % of a level step (>= 8) | 10.76 | 10.35 | 11.00 | 10.20 | 11.26 |
+| comparator: wrong decisions on 1 mV at 0.10 and 0.62 V, 65 mV apart (0) | not run | 0 / 36 ** | not run | not run | 0 / 36 ** |
+| 2:1 stage, least sample-to-edge margin, both ends of the d2g window, ps (>= 40) | 65.5 | 51.3 | 44.0 | 79.2 | 74.8 |
+| mux4 delay spread over the slots, ps | 0.4 | 0.6 | 0.8 | 0.3 | 0.4 |
+| lane CPU seconds a simulated bit | 1.12 | 1.00 | 1.02 | 1.16 | 1.00 |
 
 The rows from the driver bench are the worst over the five named mismatch seeds (`mc1`..`mc5`,
 threshold shifts of 15 mV / sqrt(m)); its FFE and return-loss figures are at the first seed's codes
-without mismatch. The logic bench ran 33 cases with no failure and no unknown output bit after reset.
+without mismatch. The logic bench ran 42 cases with no failure and no unknown output bit after reset.
+(*) The `model` bench at ss_hot passed its time-out of 30 minutes in that run (60 since); the figures
+are those of the same script in the `lane` bench at ss_hot, which builds the same model. (**) The
+comparator bench failed at every corner in that run before its first decision on the ladder, because
+the configuration did not yet list the ladder among its cells (fixed in commit 5c2d1a5); the figures
+come from the bench by hand, at ss_cold in its own folder and at ff_hot with the sign-off's header and
+cells, each with no wrong decision of 36. The other corners were not run with the ladder.
 
-- Energy by block at tt (each group on its own supply in the lane deck): output stage 0.2231,
-  pre-drivers and trim front ends 0.0982, muxes 0.0112, clock buffers 0.0054, divider and 2:1 stages
-  0.0045 pJ/bit, 0.3424 in all, and 0.0106 for the calibration path's bench loads on the pads.
-- Link budget (doc/link_budget.md, model and block benches against the lane): budget eye 55.16 mV
-  against the lane's 58.98 mV at tt, and 43.83 against 53.31 mV at ss_hot; the data-dependent delay of
-  ser21 and mux4 takes 0.042 UI at ss_hot against the budget's 0.05 UI.
-- Wires doubled (doc/wire_study.md, own calibration, the CI run of commit 2fc1f3c): smallest eye 54.11 mV (ss_cold) and 52.40 mV
-  (ss_hot), energy +0.020 pJ/bit, return loss -0.17 dB at most, impedance 46.83..53.35 ohm.
-- Crossed corners (doc/corners.md, by hand on every block's shortest bench at seven crossings): every
-  sign-off row and first-cut constraint met.
+- Energy by block at tt (each group on its own supply in the lane deck): output stage 0.2317,
+  pre-drivers and trim front ends 0.1296, muxes 0.0141, divider and 2:1 stages 0.0075, clock buffers
+  0.0068 pJ/bit, 0.3896 in all, and 0.0106 for the calibration path's bench loads on the pads. The
+  junction areas added 0.047 pJ/bit at tt, most of it in the pre-drivers (Design failures, before and
+  after).
+- Wires doubled (the same run, own calibration): smallest eye 52.27 mV (ss_cold) and 50.11 mV (ss_hot),
+  width 0.361 and 0.352 UI, energy 0.3689 and 0.3649 pJ/bit; the driver at tt and ff_cold kept RLM
+  0.9982 and 0.9926 after trim, impedance 49.47..50.32 ohm and return loss 11.41 dB or more.
+  doc/wire_study.md still holds the study of the CI run of commit 2fc1f3c, before the junction areas.
+- Link budget (doc/link_budget.md) and crossed corners (doc/corners.md) were not run again with the
+  junction areas; their figures are from before them (CI run of 2fc1f3c and runs by hand).
 
 The logic, routed on ASAP7 by the kit's stock OpenROAD flow and timed by OpenSTA one Liberty corner a
 session (the `flow` bench, extracted, same run):
 
 | figure (limit) | slow (SS, 0.63 V, 100 C) | fast (FF, 0.77 V, 0 C) |
 |---|---|---|
-| worst setup slack, 5 % derate, ns (>= 0) | -0.0057 | 0.0546 |
-| worst hold slack, 5 % derate, ns (>= 0) | 0.0321 | 0.0152 |
-| d2g arrival after the ck2g rise R at its port, ps (window R - 60 to R + 140) | 97.4 to 135.7 | 55.2 to 75.4 |
+| worst setup slack, 5 % derate, ns (>= 0) | -0.0231 | 0.0554 |
+| worst hold slack, 5 % derate, ns (>= 0) | 0.0320 | 0.0140 |
+| d2g arrival after the ck2g rise R at its port, ps (window R - 60 to R + 140) | 97.0 to 133.8 | 54.9 to 74.6 |
 
-Derate as applied 5.00 %, 0 detailed-route violations, 10319 standard cells in 1500 um^2
-(59 % of the core), 10.2 mW at the typical corner (OpenSTA's estimate with every input, the register port too, toggling at
-random once a `ck1g` cycle). The routed layout is doc/plots/logic_layout.png (`make flow-plot`).
+Derate as applied 5.00 %, 0 detailed-route violations, 16256 standard cells in 2321 um^2 (60 % of the
+core), 16.0 mW at the typical corner (OpenSTA's estimate with every input, the register port too,
+toggling at random once a `ck1g` cycle). The worst setup path of that run ended on the sequencer's aimed
+pull-up code (`aim_code`, -23.1 ps), a path of the new searches, which a register stage has cut since
+(commit e400684). The flow bench by hand on that commit (8 threads, extracted) gives a worst setup
+slack of -8.0 ps at the slow corner, where all 47 failing endpoints are d2g lines (latest 138.0 ps after R),
+hold slack 34.3 and 15.8 ps at the slow and fast corners, setup slack 52.4 ps at the fast corner, no
+route violation, 16563 cells in 2374 um^2. The routed layout of that run is doc/plots/logic_layout.png
+(`make flow-plot`).
 
 ![routed logic](doc/plots/logic_layout.png)
 
-Not met, each on signoff/pending with its attempts under doc/attempts/: the setup slack of the d2g
-outputs at the cells' slow corner, -5.7 ps, where the latest line reaches its pin 135.7 ps after R,
-inside the serialiser's R + 140 ps but not with the 10 ps uncertainty on top; the found pull-up code
-two codes from the replica's crossing for one seed at ss_cold; and the ISI share of the architecture's
-timing budget, which is out of reach on this channel with PAM4.
-
-The release run (`signoff run signoff/pam4tx.toml --release`, by hand, the run above) ended with
-`SIGNOFF FAIL pam4tx (not signed off)`, failed: spec and faults. Its spec check passed 34 of 36 items,
-and the two that failed were `setup_slack_slow` (on signoff/pending) and the pending list's own row for
-`d2g_window_late`, under which nothing failed any more (removed since). Its faults check caught three of
-the four planted faults. The fourth, the release-only layout fault, gave no value: its rerun of the flow
-shared the machine with a CI run started by hand at the same time and passed the bench's time-out of
-45 minutes in detailed routing (90 minutes since). Run again by hand on a copy of commit ba36d9e with the patch applied (the `flow` bench alone on the machine, 8 threads, 31 minutes), the fault is caught: the latest d2g line reached its pin 378.3 ps after R at the slow corner against R + 140 ps, so `d2g_window_late` fails, and the hold slack at the fast corner was -51.8 ps, while the slow corner's setup slack read +1.7 ps against the wrong edge. The rows still open,
-each with three recorded attempts and its best figure: `setup_slack_slow` (-5.7 ps), `r4-found-code`
-(37 against 39 for seed mc4 at ss_cold) and `budget-isi-width` (0.613 and 0.636 UI against 0.40 UI).
-None of them carries `out_of_reach` in the locked file, so no release can be cut while they stand.
+Not met, each on signoff/pending: the setup slack at the cells' slow corner (`setup_slack_slow`,
+attempts under doc/attempts/), and three parts of the architecture not built yet, the d2g launch on the
+`ck2g` fall, the width budget in picoseconds and the 25 GBd mode. Also listed there: the lane and
+model benches calibrate with the comparator's offset on the ladder's stand-in (the driver bench and
+the logic bench's curves use the ladder itself), and CI's time. The CI run above did not end in `SIGNOFF
+OPEN`: its spec check ended in ERROR with 34 of 37 items passed, because of the comparator bench's
+missing cell and the model bench's time-out at ss_hot (both corrected since, in commit 5c2d1a5) besides
+`setup_slack_slow`, which is on the pending list. Its faults check had not ended when this page was
+written. No whole CI run has been made of the commits after 8485213.
 
 ## Use
 

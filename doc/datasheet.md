@@ -136,9 +136,9 @@ Logic (Calibration).
 2. Release `rstb` while CK0 is low. The divider starts on the next CK0 rise, and `ck1g` runs from there.
 3. The logic holds RESET for 32 `ck1g` cycles and, with CTRL `autostart` set (the reset value), starts
    the calibration. Without it, write CTRL bit 0.
-4. Poll STATUS until `busy` drops. The calibration takes 4875 to 5005 comparator decisions in 6096 to
-   6226 `ckcal` cycles at the locked corners, 48.8 to 49.8 us with `ckcal_half` = 4 (logic bench, the
-   RTL on the model). STATUS `ready` means every code is set. On `fail`,
+4. Poll STATUS until `busy` drops. The calibration takes 4943 to 5088 comparator decisions in 6175 to
+   6334 `ckcal` cycles at the locked corners, 49.4 to 50.7 us with `ckcal_half` = 4 (logic bench in the
+   CI run of commit 8485213, the RTL on the model). STATUS `ready` means every code is set. On `fail`,
    CAUSE gives the cause and the state that failed (see Registers).
 5. Write FFE_PRE and FFE_POST for the channel. For the 10 dB channel of the specification the model's
    choice is pre 1, post 15 at every corner. The FFE codes reach the driver only in READY.
@@ -170,43 +170,47 @@ there. Only the return loss with small resistors and large capacitors at ss_cold
 Typical is the tt corner (the median of the five mismatch seeds for a driver figure). Minimum and
 maximum are over the five locked corners and, for the driver, the five seeds `mc1`..`mc5` (threshold
 shifts of 15 mV / sqrt(m) on every device), each with its own calibration. The corner of each extreme is
-given beside it. Every figure comes from the sign-off in the release run of commit ba36d9e on a clean clone, whose bench each row names, and
-the table is made from that run's logs by `make datasheet-table`.
+given beside it. Every figure comes from the sign-off in the CI run of commit 8485213 on a clean clone
+(by hand, `.ci/run`), whose bench each row names, and the table is made from that run's logs by `make
+datasheet-table`. Two exceptions: the `model` bench at ss_hot passed its 30-minute time-out in that run,
+so its three figures at ss_hot are those of the same model built by the `lane` bench there; and the
+`comparator` bench failed at every corner before its first decision on the ladder (its configuration
+did not list the ladder, fixed in commit 5c2d1a5), so its row comes from runs by hand at ss_cold and
+ff_hot, and the bench's other figures were not run at any corner.
 
 | parameter | min | typ | max | unit | limit | kind | bench |
 |---|---|---|---|---|---|---|---|
-| symbol errors, 127 PRBS7 symbols compared | 0 | 0 | 0 | symbols | 0 | schematic | `lane`, the release run of commit ba36d9e |
-| smallest far-end eye height | 53.31 (ss_hot) | 58.98 | 62.60 (ff_cold) | mV | >= 20 at ss | schematic | `lane`, the release run of commit ba36d9e |
-| smallest far-end eye width | 0.345 (ss_hot) | 0.356 | 0.356 (tt) | UI | >= 0.25 at ss | schematic | `lane`, the release run of commit ba36d9e |
-| energy, retimer to pad, PRBS at the lane's FFE | 0.3073 (ss_hot) | 0.3530 | 0.3940 (ff_cold) | pJ/bit | <= 0.5 at tt | schematic | `lane`, the release run of commit ba36d9e |
-| model against lane, smallest eye | 1.09 (ss_hot) | 4.81 | 5.77 (ff_hot) | % | <= 20 | model and schematic | `lane`, the release run of commit ba36d9e |
-| lane-condition eye at the model's FFE | 53.89 (ss_hot) | 61.82 | 64.98 (ff_cold) | mV | >= 30 at ss_hot | model | `model`, the release run of commit ba36d9e |
-| eye at 1e-12, 10 dB channel, estimate | 28.86 (ss_hot) | 29.55 | 32.83 (ff_hot) | mV | >= 10 (stretch) | model | `model`, the release run of commit ba36d9e |
-| eye at 1e-12, 14 dB channel, estimate | 11.52 (ss_hot) | 13.74 | 15.85 (ff_cold) | mV | >= 0 (stretch) | model | `model`, the release run of commit ba36d9e |
-| DC swing, FFE off, 100 ohm differential | 0.612 (ss_cold) | 0.656 | 0.704 (ff_cold) | Vppd | >= 0.40 at ss | schematic | `driver`, the release run of commit ba36d9e |
-| RLM before trim | 0.9926 (ff_cold) | 0.9982 | 0.9983 (tt) |  | (stretch) | schematic | `driver`, the release run of commit ba36d9e |
-| RLM after trim | 0.9744 (ff_hot) | 0.9893 | 0.9988 (ff_cold) |  | >= 0.95 | schematic | `driver`, the release run of commit ba36d9e |
-| output impedance, lowest level and side | 47.46 (ss_hot) | 49.84 | 50.41 (ss_cold) | ohm | >= 45 | schematic | `driver`, the release run of commit ba36d9e |
-| output impedance, highest level and side | 49.66 (ff_cold) | 50.33 | 53.48 (ss_cold) | ohm | <= 55 | schematic | `driver`, the release run of commit ba36d9e |
-| post-cursor de-emphasis range | 8.80 (ff_cold) | 8.86 | 8.93 (ss_cold) | dB | >= 7 | schematic | `driver`, the release run of commit ba36d9e |
-| post-cursor largest step | 0.81 (ff_cold) | 0.82 | 0.83 (ss_cold) | dB | <= 1 | schematic | `driver`, the release run of commit ba36d9e |
-| pre-cursor de-emphasis range | 3.79 (ff_cold) | 3.81 | 3.83 (ss_cold) | dB | >= 3 | schematic | `driver`, the release run of commit ba36d9e |
-| pre-cursor largest step | 0.46 (ff_cold) | 0.47 | 0.47 (ss_cold) | dB | <= 1 | schematic | `driver`, the release run of commit ba36d9e |
-| differential return loss, 10 MHz to 8 GHz | 11.67 (ss_cold) | 12.68 | 13.39 (ff_cold) | dB | >= 8 | schematic | `driver`, the release run of commit ba36d9e |
-| pad-node capacitance beside the pad, 1 GHz | 50.0 (ff_cold) | 52.3 | 78.9 (ss_hot) | fF |  | schematic | `driver`, the release run of commit ba36d9e |
-| level step, single-ended | 205.6 (ss_hot) | 217.9 | 230.8 (ff_cold) | mV |  | schematic | `driver`, the release run of commit ba36d9e |
-| level trim reach, least of inner and outer | 10.20 (ff_cold) | 10.77 | 11.24 (ff_hot) | % of a step | >= 8 | schematic | `driver`, the release run of commit ba36d9e |
-| level trim step, single-ended | 0.671 (ss_cold) | 0.738 | 0.813 (ff_hot) | mV |  | schematic | `driver`, the release run of commit ba36d9e |
-| reference ladder step | 0.649 (ss_cold) | 0.684 | 0.718 (ff_cold) | mV |  | schematic | `driver`, the release run of commit ba36d9e |
-| selector off-state load on each pad | 1.80 (ff_cold) | 2.09 | 2.38 (ss_cold) | fF | <= 15 | schematic | `driver`, the release run of commit ba36d9e |
-| comparator wrong decisions, 1 mV at 0.10 and 0.62 V | 0 | 0 | 0 | of 36 | 0 | schematic | `comparator`, the release run of commit ba36d9e |
-| comparator noise, rms | 0.83 (ss_cold) | 1.49 | 1.64 (ff_hot) | mV |  | schematic | `comparator`, the release run of commit ba36d9e |
-| comparator offset span over 0.10-0.62 V | 0.91 (ss_hot) | 1.34 | 2.23 (ff_cold) | mV |  | schematic | `comparator`, the release run of commit ba36d9e |
-| comparator decision time after the clock edge | 562 (ff_hot) | 960 | 1497 (ss_cold) | ps |  | schematic | `comparator`, the release run of commit ba36d9e |
-| 2:1 stage, least sample-to-edge margin | 47.7 (ss_hot) | 68.8 | 81.8 (ff_cold) | ps | >= 40 | schematic | `timing`, the release run of commit ba36d9e |
-| quarter-phase skew at the mux4 inputs | 0.49 (ff_cold) | 0.53 | 0.59 (ss_hot) | ps |  | schematic | `timing`, the release run of commit ba36d9e |
-| mux4 delay spread over the slots | 1.3 (ss_cold) | 1.6 | 2.2 (ff_hot) | ps |  | schematic | `timing`, the release run of commit ba36d9e |
-| serialiser power, clkbuf to mux4 | 769 (ss_cold) | 816 | 886 (ff_hot) | uW |  | schematic | `timing`, the release run of commit ba36d9e |
+| symbol errors, 127 PRBS7 symbols compared | 0 | 0 | 0 | symbols | 0 | schematic | `lane`, the CI run of commit 8485213 |
+| smallest far-end eye height | 51.72 (ss_cold) | 58.45 | 62.27 (ff_cold) | mV | >= 20 at ss | schematic | `lane`, the CI run of commit 8485213 |
+| smallest far-end eye width | 0.346 (ss_cold) | 0.349 | 0.369 (ss_hot) | UI | >= 0.25 at ss | schematic | `lane`, the CI run of commit 8485213 |
+| energy, retimer to pad, PRBS at the lane's FFE | 0.3473 (ss_hot) | 0.4002 | 0.4352 (ff_cold) | pJ/bit | <= 0.5 at tt | schematic | `lane`, the CI run of commit 8485213 |
+| model against lane, smallest eye | 1.03 (ss_hot) | 1.96 | 4.40 (ss_cold) | % | <= 20 | model and schematic | `lane`, the CI run of commit 8485213 |
+| lane-condition eye at the model's FFE | 53.65 (ss_hot, `lane`) | 59.60 | 64.13 (ff_cold) | mV | >= 30 at ss_hot | model | `model`, the CI run of commit 8485213 |
+| eye at 1e-12, 10 dB channel, estimate | 23.69 (ss_cold) | 31.67 | 33.50 (ff_cold) | mV | >= 10 (stretch) | model | `model`, the CI run of commit 8485213 |
+| eye at 1e-12, 14 dB channel, estimate | 9.38 (ss_hot, `lane`) | 12.98 | 14.26 (ff_cold) | mV | >= 0 (stretch) | model | `model`, the CI run of commit 8485213 |
+| DC swing, FFE off, 100 ohm differential | 0.617 (ss_hot) | 0.654 | 0.692 (ff_cold) | Vppd | >= 0.40 at ss | schematic | `driver`, the CI run of commit 8485213 |
+| RLM before trim | 0.9926 (ff_cold) | 0.9982 | 0.9984 (tt) |  | (stretch) | schematic | `driver`, the CI run of commit 8485213 |
+| RLM after trim | 0.9926 (ff_cold) | 0.9982 | 0.9984 (tt) |  | >= 0.95 | schematic | `driver`, the CI run of commit 8485213 |
+| RLM after trim less RLM before | -0.0001 (ss_cold) | -0.0000 | 0.0020 (ff_cold) |  | >= -0.005 | schematic | `driver`, the CI run of commit 8485213 |
+| found impedance code from the replica's crossing | 0 (tt) | 0 | 1 (tt) | codes | <= 1 | schematic | `driver`, the CI run of commit 8485213 |
+| output impedance, lowest level and side | 49.14 (ff_hot) | 49.84 | 50.48 (ss_cold) | ohm | >= 45 | schematic | `driver`, the CI run of commit 8485213 |
+| output impedance, highest level and side | 49.57 (ff_hot) | 50.31 | 51.05 (ss_cold) | ohm | <= 55 | schematic | `driver`, the CI run of commit 8485213 |
+| post-cursor de-emphasis range | 8.93 (ss_hot) | 8.93 | 8.94 (ff_cold) | dB | >= 7 | schematic | `driver`, the CI run of commit 8485213 |
+| post-cursor largest step | 0.83 | 0.83 | 0.83 | dB | <= 1 | schematic | `driver`, the CI run of commit 8485213 |
+| pre-cursor de-emphasis range | 3.83 | 3.83 | 3.83 | dB | >= 3 | schematic | `driver`, the CI run of commit 8485213 |
+| pre-cursor largest step | 0.47 | 0.47 | 0.47 | dB | <= 1 | schematic | `driver`, the CI run of commit 8485213 |
+| differential return loss, 10 MHz to 8 GHz | 11.25 (ss_cold) | 11.54 | 11.54 (tt) | dB | >= 8 | schematic | `driver`, the CI run of commit 8485213 |
+| pad-node capacitance beside the pad, 1 GHz | 92.9 (ss_cold) | 100.4 | 163.7 (ff_hot) | fF |  | schematic | `driver`, the CI run of commit 8485213 |
+| level step, differential | 205.7 (ss_hot) | 218.0 | 230.8 (ff_cold) | mV |  | schematic | `driver`, the CI run of commit 8485213 |
+| level trim reach, least of inner and outer | 10.20 (ff_cold) | 10.76 | 11.26 (ff_hot) | % of a step | >= 8 | schematic | `driver`, the CI run of commit 8485213 |
+| level trim step, single-ended | 0.671 (ss_cold) | 0.738 | 0.813 (ff_hot) | mV |  | schematic | `driver`, the CI run of commit 8485213 |
+| reference ladder step | 0.649 (ss_cold) | 0.684 | 0.718 (ff_cold) | mV |  | schematic | `driver`, the CI run of commit 8485213 |
+| selector off-state load on each pad | 2.14 (ff_cold) | 2.44 | 2.73 (ss_cold) | fF | <= 15 | schematic | `driver`, the CI run of commit 8485213 |
+| 2:1 stage, least sample-to-edge margin | 44.0 (ss_hot) | 65.5 | 79.2 (ff_cold) | ps | >= 40 | schematic | `timing`, the CI run of commit 8485213 |
+| quarter-phase skew at the mux4 inputs | 0.21 (ff_cold) | 0.23 | 0.29 (ss_hot) | ps |  | schematic | `timing`, the CI run of commit 8485213 |
+| mux4 delay spread over the slots | 0.3 (ff_cold) | 0.4 | 0.8 (ss_hot) | ps |  | schematic | `timing`, the CI run of commit 8485213 |
+| serialiser power, clkbuf to mux4 | 871 (ss_cold) | 977 | 1127 (ff_hot) | uW |  | schematic | `timing`, the CI run of commit 8485213 |
+| comparator wrong decisions, 1 mV at 0.10 and 0.62 V | 0 | not run | 0 | of 36 | 0 | schematic | `comparator` by hand at ss_cold and ff_hot, 2026-12-22 (see the notes) |
 
 The lane's figures are from 127 PRBS7 symbols (254 bits) compared at the far end of each run, out of
 478-480 bits sent. That is a count of bits and not an error rate. The transient holds neither noise nor
@@ -219,34 +223,34 @@ pad-node capacitance are taken at the first seed's codes without mismatch.
 Each lane run calibrates itself first. It measures the calibration path's curves on transistors at its
 corner, runs the RTL sequencer in Icarus against the model built from them, and then runs the
 transistor lane at the codes found and at the FFE setting with the model's largest smallest eye. The
-runs are those of the release run of commit ba36d9e (sign-off `lane` bench, schematic). Its CPU time a
-bit is 1.37 to 1.51 s at the five corners and 1.68 and 1.75 s with the wires doubled.
+runs are those of the CI run of commit 8485213 (sign-off `lane` bench, schematic). Its CPU time a bit is
+1.00 to 1.16 s at the five corners and 1.09 and 1.21 s with the wires doubled.
 
 | corner | codes found zpu/zpd, trim inner/outer | FFE pre/post | errors / compared | eyes lower, middle, upper (mV) | smallest width (UI) | energy (pJ/bit) | model agreement (%) | lane CPU-s a bit |
 |---|---|---|---|---|---|---|---|---|
-| tt | 27/27, -1/0 | 1/15 | 0 / 127 | 60.79, 63.02, 58.98 | 0.356 | 0.3530 | 4.81 | 1.46 |
-| ss_cold | 38/39, 0/1 | 1/15 | 0 / 127 | 56.65, 58.94, 56.27 | 0.347 | 0.3096 | 2.50 | 1.38 |
-| ss_hot | 41/40, 0/1 | 1/15 | 0 / 127 | 55.17, 59.27, 53.31 | 0.345 | 0.3073 | 1.09 | 1.37 |
-| ff_cold | 15/15, 0/1 | 1/15 | 0 / 127 | 63.44, 68.75, 62.60 | 0.353 | 0.3940 | 3.79 | 1.51 |
-| ff_hot | 16/16, 0/-1 | 1/15 | 0 / 127 | 62.33, 67.79, 60.31 | 0.347 | 0.3704 | 5.77 | 1.40 |
-| ss_cold, wires x2 | 38/39, 0/1 | 1/15 | 0 / 127 | 57.34, 58.83, 54.55 | 0.352 | 0.3292 | 3.72 | 1.75 |
-| ss_hot, wires x2 | 41/40, 0/1 | 1/16 | 0 / 127 | 54.79, 52.06, 54.53 | 0.369 | 0.3280 | 3.06 | 1.68 |
+| tt | 27/27, 0/0 | 1/15 | 0 / 127 | 58.60, 63.34, 58.45 | 0.349 | 0.4002 | 1.96 | 1.12 |
+| ss_cold | 39/38, 0/0 | 0/16 | 0 / 127 | 52.88, 53.96, 51.72 | 0.346 | 0.3513 | 4.40 | 1.00 |
+| ss_hot | 42/40, 0/0 | 1/16 | 0 / 127 | 54.57, 53.10, 53.50 | 0.369 | 0.3473 | 1.03 | 1.02 |
+| ff_cold | 14/15, 0/0 | 1/15 | 0 / 127 | 62.27, 68.72, 62.61 | 0.352 | 0.4352 | 2.97 | 1.16 |
+| ff_hot | 16/16, 0/0 | 0/16 | 0 / 127 | 59.60, 63.54, 60.44 | 0.350 | 0.4139 | 3.29 | 1.00 |
+| ss_cold, wires x2 | 39/38, 0/0 | 1/16 | 0 / 127 | 53.83, 52.27, 53.59 | 0.361 | 0.3689 | 2.95 | 1.09 |
+| ss_hot, wires x2 | 42/40, 0/0 | 2/15 | 0 / 127 | 56.55, 56.26, 50.11 | 0.352 | 0.3649 | 1.90 | 1.21 |
 
 ## Energy by block
 
-Each block group has its own supply in the lane deck. At tt (sign-off `lane` bench, the release run of commit ba36d9e,
-schematic, PRBS at the lane's FFE setting, over the 127 compared symbols):
+Each block group has its own supply in the lane deck. At tt (sign-off `lane` bench, the CI run of commit
+8485213, schematic, PRBS at the lane's FFE setting, over the 127 compared symbols):
 
 | group | cells | supply | energy (pJ/bit) | share of the groups (%) |
 |---|---|---|---|---|
-| clock buffers | clkbuf x4 | `vdd_clock` | 0.0054 | 1.6 |
-| divider and 2:1 stages | clkdiv, ser21 x24 | `vdd_ser` | 0.0045 | 1.3 |
-| muxes | mux4 x6 | `vdd_mux` | 0.0112 | 3.3 |
-| pre-drivers and trim front ends | predrv, front ends of sst_trim | `vdd_predrv` | 0.0982 | 28.7 |
-| output stage | sst_unit, legs of sst_trim, pads | `vdd_out` | 0.2231 | 65.2 |
-| sum of the groups | | | 0.3424 | 100 |
+| clock buffers | clkbuf x4 | `vdd_clock` | 0.0068 | 1.7 |
+| divider and 2:1 stages | clkdiv, ser21 x24 | `vdd_ser` | 0.0075 | 1.9 |
+| muxes | mux4 x6 | `vdd_mux` | 0.0141 | 3.6 |
+| pre-drivers and trim front ends | predrv, front ends of sst_trim | `vdd_predrv` | 0.1296 | 33.3 |
+| output stage | sst_unit, legs of sst_trim, pads | `vdd_out` | 0.2317 | 59.5 |
+| sum of the groups | | | 0.3896 | 100 |
 | calibration path, mission mode | selector, comparator, bench dividers for the replica and ladder | `vdd_tx` | 0.0106 | |
-| `energy_pj_per_bit`, all six supplies (limit 0.5 at tt) | | | 0.3530 | |
+| `energy_pj_per_bit`, all six supplies (limit 0.5 at tt) | | | 0.4002 | |
 
 The calibration path sits on the pads in mission mode with its own source. Nearly all of its share is
 drawn by the bench's dividers that stand for the replica nodes and the ladder behind the selector. The
@@ -255,15 +259,25 @@ mission mode, which the lane's deck does not hold.
 
 ## Link budget
 
+The link budget was not run again after the junction areas, the windowed mux4 and the whole-fin trim
+segments went in, so its figures below are from before them.
+
 The link budget (Link budget) follows the signal at tt and ss_hot from the driver's swing to the far-end
 eye, block by block, with each line marked model or schematic, against the lanes of the release run of commit ba36d9e. At tt the budget's smallest eye is 55.16 mV against the lane's 58.98 mV, and at ss_hot 43.83 mV against 53.31 mV, so the budget is conservative by 3.82 and 9.48 mV. Most of that margin is the serialiser's timing lines (quarter-phase skew, clkbuf duty-cycle distortion, ser21 and mux4 data-dependent delay), which the budget adds linearly at their peaks. ISI closes 0.613 (tt) and 0.636 UI (ss_hot) of the width, over the architecture's 0.40 UI share, which is listed on the pending list as out of reach. ser21 with mux4 take 0.042 UI at ss_hot, within their 0.05 UI share with ser21 counted in full. The lane's widths, 0.356 and 0.345 UI, meet the 0.25 UI limit.
 
 ## Wire-load study
 
-With every wire load of the driver and its pre-drivers doubled, each bench calibrating itself again,
-the smallest far-end eye falls by 1.73 mV at ss_cold (to 54.11 mV) and 1.08 mV at ss_hot (to 52.40 mV), the energy rises by 0.020 pJ/bit (6.4 and 6.7 %), the return loss falls by 0.16 to 0.17 dB, and the levels and impedance move only where the calibration chose another trim code (ss_hot, RLM after trim 0.9974, impedance 46.83 to 53.35 ohm). Every figure stays within its limit. The table, the reasons for each move and the plot are in Wire-load study.
+With every wire load of the driver and its pre-drivers doubled, each bench calibrating itself again
+(the CI run of commit 8485213, schematic), the smallest far-end eye is 52.27 mV at ss_cold and 50.11 mV
+at ss_hot against 51.72 and 53.10 mV at nominal wires, with widths of 0.361 and 0.352 UI and energy of
+0.3689 and 0.3649 pJ/bit. The driver at tt and ff_cold keeps RLM 0.9982 and 0.9926 after trim, impedance
+49.47 to 50.32 ohm and return loss 11.41 dB or more. Every figure stays within its limit. The study's
+table and plot (Wire-load study) are from the CI run of commit 2fc1f3c, before the junction areas.
 
 ## Block figures
+
+The block figures below were measured before the junction areas and the windowed mux4, except where a
+run of 2026-12-22 is named; the block documents hold the runs made with them.
 
 Block benches by hand (2026-12-20, and 2026-12-21 for clkbuf, mux4 and driver_tran after the mux4
 change), at the first-cut codes of benches/lane_codes.toml where the driver is concerned, and the `timing`
@@ -277,7 +291,7 @@ bench of the CI run of commit 2fc1f3c; schematic.
 | clkdiv | sel23 after CK180; ck1g after ck2g | 27 ps; 29 ps | tt | same |
 | ser21 | retime clock to q | 24 / 23 ps; 38 / 34 ps | tt; ss_hot | benches/blocks/ser21.py |
 | ser21 | droop of dynamic nodes while holding | <= 31 mV | tt, ss_hot, ff_hot | same |
-| serialiser | least sample-to-edge margin (R1, >= 40 ps) | 68.8 / 54.4 / 47.7 / 81.8 / 78.2 ps, d2g launched at both ends of its window | tt / ss_cold / ss_hot / ff_cold / ff_hot | benches/timing.py (the `timing` bench, the release run of commit ba36d9e) |
+| serialiser | least sample-to-edge margin (R1, >= 40 ps) | 65.5 / 51.3 / 44.0 / 79.2 / 74.8 ps, d2g launched at both ends of its window | tt / ss_cold / ss_hot / ff_cold / ff_hot | benches/timing.py (the `timing` bench, the CI run of commit 8485213) |
 | serialiser | slot order at the mux4 outputs | in order | all five | same |
 | serialiser | quarter-phase skew (budget 0.03 UI = 1.9 ps) | 0.50-0.59 ps | all five | same |
 | mux4 | output edge into 45 fF (main) / 20 fF (pre, post) | 12.3-13.3 / 11.0-12.0 ps; 20.2-20.5 / 18.1-18.4 ps | tt; ss_hot | benches/blocks/mux4.py |
@@ -303,12 +317,12 @@ bench of the CI run of commit 2fc1f3c; schematic.
 | plot | made by | from |
 |---|---|---|
 | ![channel loss](plots/channel_loss.png) | `make channel-plot` | the channel's model and its ngspice netlist |
-| ![far-end eye, tt](plots/lane_eye_tt.png) | `make eye-plots` (or `make lane`) | lane at tt, the release run of commit ba36d9e, schematic |
-| ![far-end eye, ss_hot](plots/lane_eye_ss_hot.png) | `make eye-plots` | lane at ss_hot, the release run of commit ba36d9e, schematic |
+| ![far-end eye, tt](plots/lane_eye_tt.png) | `make eye-plots` (or `make lane`) | lane at tt, the CI run of commit 8485213, schematic |
+| ![far-end eye, ss_hot](plots/lane_eye_ss_hot.png) | `make eye-plots` | lane at ss_hot, the CI run of commit 8485213, schematic |
 | ![bathtub at 1e-12](plots/bathtub_tt.png) | `make model-plot` | model at tt from the driver's step at the first-cut codes, pre 1 / post 15 |
 | ![training trace](plots/training_trace.png) | `make logic-trace` | RTL sequencer in Icarus on the model with the tt curves, run by hand, 4973 decisions |
 | ![wire study](plots/wire_study.png) | `make wire-study` | the CI run of commit 2fc1f3c, schematic |
-| ![routed logic](plots/logic_layout.png) | `make flow-plot` | the logic routed by the kit's stock flow in the release run of commit ba36d9e (metal layers M1 to M7) |
+| ![routed logic](plots/logic_layout.png) | `make flow-plot` | the logic routed by the kit's stock flow, the flow bench by hand on commit e400684 (metal layers M1 to M7) |
 
 `make datasheet-plots` makes all of them. The eye plots and the wire study read a sign-off run
 (`SIGNOFF_RUN`, by default build/signoff/pam4tx).
