@@ -64,12 +64,11 @@ that carries its fix, or for its test, and stands on the pending list until that
        RTL calibration on it in Icarus and apply the codes it finds.
      - Found codes printed beside every figure, and the found code within one code of the code where
        the transistor replica crosses its target.
-     - Done, one miss listed. The CI run prints the found codes beside every figure. Lane and model:
-       found pull-up code equal to the replica's crossing at four corners, one below at ss_cold (38
-       against 39). Driver: within one code for 24 of 25 seed runs; seed mc4 at ss_cold found 37
-       against 39 (on signoff/pending; Design failures, comparator and selector). A fourth attempt, a
-       slope correction in the sequencer, found 38 on a copy and is not adopted yet (attempts record
-       r4-found-code).
+     - Done. The CI run of commit 8485213 prints the found codes beside every figure; project row
+       ``found_code_error``: every pull-up and pull-down code of the 25 seed runs within one code of the
+       replica's crossing (mc4 at ss_cold 39 against 39, where the CI run of 2fc1f3c found 37). The
+       logic measures the offset at the searches' own common mode (Design failures, logic; attempts
+       record r4-found-code).
    * - R5
      - Pull-down calibrated against the calibrated pull-up doubles the code error. At ss_hot with rext
        1.01 the impedance stack reaches 13 % (56.5 ohm).
@@ -256,8 +255,8 @@ that carries its fix, or for its test, and stands on the pending list until that
      - Project row ``trim_never_worsens`` (RLM after less RLM before at least -0.005, every corner and
        seed, ``driver`` bench).
      - Done in the logic (trim gains and pad slopes measured, neutral held within 1 and 3 codes) and in
-       the driver bench (levels read after the 0.3 ns tail). Row result: Design failures, before and
-       after.
+       the driver bench (levels read after the 0.3 ns tail). CI run of commit 8485213: -0.0001 at worst
+       over every corner and seed, every trim code neutral (Design failures, before and after).
    * - R25
      - Stack nodes carry no local load: ser21's 15, mux4's 16 and clkdiv's 11 inner nodes, the nodes whose
        charge sharing the comments describe.
@@ -288,9 +287,11 @@ that carries its fix, or for its test, and stands on the pending list until that
      - plant not as steep as the comparator
      - The ladder itself on ``inn`` at the codes the searches use.
      - Comparator bench and offset curves again.
-     - Done. The offset curve is measured on the ladder at the codes nearest eight common modes, three
-       of them in the input pairs' hand-over (Comparator and selector). The command bench's decision
-       cases keep the stand-in, because they place both inputs anywhere in the range.
+     - Done in the driver bench and the logic bench's curves: the offset curve is measured on the ladder
+       at the codes nearest eight common modes, three of them in the input pairs' hand-over (Comparator
+       and selector). The lane and model benches keep the stand-in at the same codes for CI's time
+       (pending row ``lane-offset-on-ladder``); the ladder moved the offset by 0 to -1 mV. The command
+       bench's decision cases keep the stand-in, because they place both inputs anywhere in the range.
    * - R29
      - The datasheet's "single-ended" level step (217.9 mV at tt) is the differential one, and the
        doubled-wire eyes were 54.55 and 52.06 mV in one table and 54.11 and 52.40 mV in the text.
