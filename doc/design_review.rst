@@ -256,7 +256,8 @@ that carries its fix, or for its test, and stands on the pending list until that
        seed, ``driver`` bench).
      - Done in the logic (trim gains and pad slopes measured, neutral held within 1 and 3 codes) and in
        the driver bench (levels read after the 0.3 ns tail). CI run of commit 8485213: -0.0001 at worst
-       over every corner and seed, every trim code neutral (Design failures, before and after).
+       over every corner and seed; 30 of 31 calibrations kept the neutral trim, and the one that moved (mc5 at
+       ff_cold, inner -1) raised RLM from 0.9926 to 0.9946 (Design failures, before and after).
    * - R25
      - Stack nodes carry no local load: ser21's 15, mux4's 16 and clkdiv's 11 inner nodes, the nodes whose
        charge sharing the comments describe.
