@@ -283,8 +283,10 @@ still lands two codes low at the slow corners: the offset at target + o/2 then d
 codes from the one measured half a code step away, and one slope does not cover it. No seed of the
 driver bench has been seen with such a step.
 
-Not run: the driver bench with this RTL at any corner or seed (the lead's per-seed curves were not
-available), the lane, the gate-level netlist and the flow.
+Not run with this attempt: the driver bench (no per-seed curves of it were at hand), the lane, the
+gate-level netlist and the flow.
 
-Attempt 7 is in the logic (Logic, Calibration). Whether the row is met is for the driver bench to show
-on the transistor replica of every seed.
+Attempt 7 is in the logic (Logic, Calibration). The driver bench then ran with it: at ss_cold by hand on
+commit bae48ec (five seeds, every pull-up code at the replica's crossing, mc4 39 against 39), and in the
+CI run of commit 8485213 at every corner and seed, where every found code lies within one code of the
+crossing (project row `found_code_error`, 1 at most).
