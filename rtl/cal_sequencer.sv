@@ -195,6 +195,9 @@ module cal_sequencer (
     wire        [25:0] aim_abs   = aim_twice[25] ? 26'(-aim_twice) : aim_twice;
     // the magnitude is registered before the rounding and the sum, because the whole chain missed
     // 1 GHz at the cells' slow corner
+    // a pad measurement fails on the comparator's span first, then on a rail or the pad window
+    wire               pad_bad   = meas_span_bad_q || meas_rail_q || meas_window_q;
+    wire        [2:0]  pad_cause = meas_span_bad_q ? CAUSE_COMPARATOR : CAUSE_LOAD;
     logic       [25:0] aim_abs_q;
     logic              aim_negative_q;
     wire        [6:0]  aim_steps = (aim_abs_q > 26'd126) ? 7'd63 : 7'((aim_abs_q + 26'd1) >> 1);
@@ -760,14 +763,9 @@ module cal_sequencer (
                             req_level <= level_slot[2:1];
                         end else if (done_q) begin
                             issued <= 1'b0;
-                            if (meas_span_bad_q) begin
+                            if (pad_bad) begin
                                 state      <= FAIL;
-                                cause      <= CAUSE_COMPARATOR;
-                                fail_state <= state;
-                                step       <= S_IDLE;
-                            end else if (meas_rail_q || meas_window_q) begin
-                                state      <= FAIL;
-                                cause      <= CAUSE_LOAD;
+                                cause      <= pad_cause;
                                 fail_state <= state;
                                 step       <= S_IDLE;
                             end else begin
@@ -815,14 +813,9 @@ module cal_sequencer (
                             trim_outer <= !outer ? 6'd0 : high ? 6'd16 : -6'sd16;
                         end else if (done_q) begin
                             issued <= 1'b0;
-                            if (meas_span_bad_q) begin
+                            if (pad_bad) begin
                                 state      <= FAIL;
-                                cause      <= CAUSE_COMPARATOR;
-                                fail_state <= state;
-                                step       <= S_IDLE;
-                            end else if (meas_rail_q || meas_window_q) begin
-                                state      <= FAIL;
-                                cause      <= CAUSE_LOAD;
+                                cause      <= pad_cause;
                                 fail_state <= state;
                                 step       <= S_IDLE;
                             end else begin
@@ -936,14 +929,9 @@ module cal_sequencer (
                             req_level <= trim_slot[2:1];
                         end else if (done_q) begin
                             issued <= 1'b0;
-                            if (meas_span_bad_q) begin
+                            if (pad_bad) begin
                                 state      <= FAIL;
-                                cause      <= CAUSE_COMPARATOR;
-                                fail_state <= state;
-                                step       <= S_IDLE;
-                            end else if (meas_rail_q || meas_window_q) begin
-                                state      <= FAIL;
-                                cause      <= CAUSE_LOAD;
+                                cause      <= pad_cause;
                                 fail_state <= state;
                                 step       <= S_IDLE;
                             end else begin
@@ -978,14 +966,9 @@ module cal_sequencer (
                             req_level <= level_slot[2:1];
                         end else if (done_q) begin
                             issued <= 1'b0;
-                            if (meas_span_bad_q) begin
+                            if (pad_bad) begin
                                 state      <= FAIL;
-                                cause      <= CAUSE_COMPARATOR;
-                                fail_state <= state;
-                                step       <= S_IDLE;
-                            end else if (meas_rail_q || meas_window_q) begin
-                                state      <= FAIL;
-                                cause      <= CAUSE_LOAD;
+                                cause      <= pad_cause;
                                 fail_state <= state;
                                 step       <= S_IDLE;
                             end else begin
