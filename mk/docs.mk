@@ -3,6 +3,8 @@
 #   make wire-study        SIGNOFF_RUN=build/signoff/pam4tx: the 1x/2x table (build/wire_study/table.md)
 #                          and doc/plots/wire_study.png from the run's lane and driver logs
 #   make eye-plots         SIGNOFF_RUN=...: the far-end eyes at tt and ss_hot from the run's lane benches
+#   make results-table     SIGNOFF_RUN=...: the README's table of results, a column a corner, and the
+#                          logic's flow table (build/datasheet/results.md)
 #   RUN_NAME               the run's name printed on the plots and tables ("CI of <commit>")
 PYTHON ?= python3
 SIGNOFF_RUN ?= build/signoff/pam4tx
@@ -27,3 +29,10 @@ datasheet-table:
 	@mkdir -p build/datasheet
 	$(PYTHON) scripts/datasheet_table.py $(SIGNOFF_RUN) --name "$(RUN_NAME)" > build/datasheet/electrical.md
 	@cat build/datasheet/electrical.md
+
+# the README's tables from the same run
+.PHONY: results-table
+results-table:
+	@mkdir -p build/datasheet
+	$(PYTHON) scripts/results_table.py $(SIGNOFF_RUN) > build/datasheet/results.md
+	@cat build/datasheet/results.md

@@ -55,6 +55,40 @@ def decisions(t, outp, outn, times, vdd: float) -> list[int]:
     return out
 
 
+# A decision is final once the outputs are beyond FINAL_OUT and 1 - FINAL_OUT of vdd and the latch
+# has regenerated, its losing node below 1 - FINAL_OUT and its winning node above FINAL_LATCH. The
+# winning node then creeps on to vdd only as the d nodes discharge, which can take 0.7 ns at ss_cold.
+FINAL_OUT = 0.9
+FINAL_LATCH = 0.6
+
+
+def final_decision(t, outp, outn, latch_p, latch_n, sample: float, edge: float, vdd: float) -> int:
+    """The decision read at `sample`, from a record that may end before it.
+
+    A record that reaches `sample` is read there as `decisions` reads it. One that ends earlier (a
+    transient stopped once the decision was made) must end after the clock edge at `edge` with the
+    decision final (FINAL_OUT, FINAL_LATCH): outp and latch_p high, outn and latch_n low, for a 1.
+    """
+    t = np.asarray(t, float)
+    rows = [np.asarray(v, float) for v in (outp, outn, latch_p, latch_n)]
+    if t.size < 2 or any(v.shape != t.shape for v in rows) or \
+            not all(np.all(np.isfinite(v)) for v in [t, *rows]):
+        raise ComparatorError("record missing or garbled")
+    if t[-1] >= sample:
+        return decisions(t, outp, outn, [sample], vdd)[0]
+    if t[-1] <= edge:
+        raise ComparatorError(f"record ends at {t[-1]:.4g} s, before the clock edge at {edge:.4g} s")
+    # 1 uV for the digits of the simulator's output file
+    high, latched, low = FINAL_OUT * vdd - 1e-6, FINAL_LATCH * vdd - 1e-6, (1 - FINAL_OUT) * vdd + 1e-6
+    p, n, a, b = (float(v[-1]) for v in rows)
+    if p >= high and n <= low and a >= latched and b <= low:
+        return 1
+    if n >= high and p <= low and b >= latched and a <= low:
+        return 0
+    raise ComparatorError(f"record ends at {t[-1]:.4g} s before its decision is final: outp {p:.3f} V, "
+                          f"outn {n:.3f} V, latch {a:.3f} / {b:.3f} V")
+
+
 def trip_bracket(vd, dec, polarity: int = 1) -> tuple[float, float]:
     """The two neighbouring inputs between which the decision changes.
 

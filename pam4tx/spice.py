@@ -153,7 +153,8 @@ def run(deck: Path, workdir: Path, timeout_s: float = 3600, may_fail: tuple[str,
     """Run `ngspice -b deck` in workdir with one thread and the ASAP7 OSDI model; return the log.
 
     Fails (SimError) on a non-zero exit, a time-out, or an error line in the log: ngspice aborts some
-    ASAP7 runs with exit code 0, so the log is read. `may_fail` lists measure names allowed to fail.
+    ASAP7 runs with exit code 0, so the log is read. `may_fail` lists measure names allowed to fail, and
+    log lines the caller checks itself ("tran simulation interrupted" after a `stop when` breakpoint).
     """
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(

@@ -124,3 +124,77 @@ def test_integrated_noise_fails_on_bad_records():
         cmp.integrated_noise(F, np.full_like(F, 1e-8), 0.0)
     with pytest.raises(cmp.ComparatorError, match="cover"):
         cmp.integrated_noise(np.logspace(10, 12, 50), np.full(50, 1e-8), 250e-12)
+
+
+def latch_record(decision, t_decide, t_end, vdd=VDD):
+    """Outputs and latch nodes from rest (outp low): the latch decides at t_decide, the outputs follow."""
+    t = np.arange(0, t_end, PS)
+    up = step(t, t_decide, 0.0, vdd, 30 * PS)
+    down = np.zeros_like(t)
+    lp, ln = (up, down) if decision else (down, up)
+    outp = step(t, t_decide + 40 * PS, 0.0, vdd) if decision else np.zeros_like(t)
+    return t, outp, vdd - outp, lp, ln
+
+
+def test_final_decision_from_a_record_that_stops_once_decided():
+    for d in (1, 0):
+        t, p, n, lp, ln = latch_record(d, 800 * PS, 900 * PS)
+        assert cmp.final_decision(t, p, n, lp, ln, 3000 * PS, 500 * PS, VDD) == d
+        # outp and outn swapped, latch nodes with them: the other decision
+        assert cmp.final_decision(t, n, p, ln, lp, 3000 * PS, 500 * PS, VDD) == 1 - d
+
+
+def test_final_decision_reads_a_whole_record_at_the_sample_time():
+    t, p, n, lp, ln = latch_record(1, 800 * PS, 3200 * PS)
+    assert cmp.final_decision(t, p, n, lp, ln, 3000 * PS, 500 * PS, VDD) == 1
+    # the latch decides after the sample time: the outputs there still hold the rest state
+    t, p, n, lp, ln = latch_record(1, 3100 * PS, 3200 * PS)
+    assert cmp.final_decision(t, p, n, lp, ln, 3000 * PS, 500 * PS, VDD) == 0
+    # outputs between the levels at the sample time
+    t, p, n, lp, ln = latch_record(1, 2945 * PS, 3200 * PS)
+    with pytest.raises(cmp.ComparatorError, match="no decision"):
+        cmp.final_decision(t, p, n, lp, ln, 3000 * PS, 500 * PS, VDD)
+
+
+def test_final_decision_fails_on_a_record_that_ends_undecided():
+    # outputs still at rest (they read as a 0) but the latch has not decided
+    t, p, n, lp, ln = latch_record(0, 800 * PS, 790 * PS)
+    with pytest.raises(cmp.ComparatorError, match="is final"):
+        cmp.final_decision(t, p, n, lp, ln, 3000 * PS, 500 * PS, VDD)
+    # latch decided 1, outputs not there yet
+    t, p, n, lp, ln = latch_record(1, 800 * PS, 845 * PS)
+    with pytest.raises(cmp.ComparatorError, match="is final"):
+        cmp.final_decision(t, p, n, lp, ln, 3000 * PS, 500 * PS, VDD)
+    # latch and outputs disagree
+    t, p, n, lp, ln = latch_record(1, 800 * PS, 900 * PS)
+    with pytest.raises(cmp.ComparatorError):
+        cmp.final_decision(t, p, n, ln, lp, 3000 * PS, 500 * PS, VDD)
+
+
+def test_final_decision_fails_before_the_edge_or_on_garbled_records():
+    t, p, n, lp, ln = latch_record(1, 300 * PS, 400 * PS)
+    with pytest.raises(cmp.ComparatorError, match="before the clock edge"):
+        cmp.final_decision(t, p, n, lp, ln, 3000 * PS, 500 * PS, VDD)
+    t, p, n, lp, ln = latch_record(1, 800 * PS, 900 * PS)
+    with pytest.raises(cmp.ComparatorError):
+        cmp.final_decision(t, p[:-1], n, lp, ln, 3000 * PS, 500 * PS, VDD)
+    bad = p.copy()
+    bad[-1] = np.nan
+    with pytest.raises(cmp.ComparatorError):
+        cmp.final_decision(t, bad, n, lp, ln, 3000 * PS, 500 * PS, VDD)
+    with pytest.raises(cmp.ComparatorError):
+        cmp.final_decision(t[:1], p[:1], n[:1], lp[:1], ln[:1], 3000 * PS, 500 * PS, VDD)
+
+
+def test_final_decision_needs_a_regenerated_latch():
+    t, p, n, lp, ln = latch_record(1, 800 * PS, 900 * PS)
+    # the winning node still on its way to vdd, above 0.6 vdd: final
+    assert cmp.final_decision(t, p, n, np.minimum(lp, 0.65 * VDD), ln, 3000 * PS, 500 * PS, VDD) == 1
+    with pytest.raises(cmp.ComparatorError, match="is final"):
+        cmp.final_decision(t, p, n, np.minimum(lp, 0.55 * VDD), ln, 3000 * PS, 500 * PS, VDD)
+    # the losing node not yet down
+    with pytest.raises(cmp.ComparatorError, match="is final"):
+        cmp.final_decision(t, p, n, lp, np.full_like(t, 0.12 * VDD), 3000 * PS, 500 * PS, VDD)
+    # outputs short of 0.9 vdd
+    with pytest.raises(cmp.ComparatorError, match="is final"):
+        cmp.final_decision(t, 0.85 * p, n, lp, ln, 3000 * PS, 500 * PS, VDD)

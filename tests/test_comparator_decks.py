@@ -1,7 +1,9 @@
 """Deck helpers of the comparator benches: variants, input placement, trip brackets from decisions."""
+import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "blocks"))
@@ -244,3 +246,147 @@ def test_without_shifts_clears_one_subcircuit_only():
     out = cc.without_shifts(text, "refladder")
     assert "delvtrand=0.01" not in out and "delvtrand=-0.02" in out
     assert out.count(".ends") == 2
+
+
+def test_decision_stops_end_the_deck_either_way_with_the_clock_high():
+    lines = cc.decision_stops(0.7)
+    # no time condition: ngspice would add a breakpoint and move the transient's steps
+    assert len(lines) == 2 and all(l.startswith("stop when ckcal > 0.350000 ") for l in lines)
+    assert not any("time" in l for l in lines)
+    assert lines[0].endswith("when outp0 > 0.630000 when outn0 < 0.070000 "
+                             "when xc0.lp > 0.420000 when xc0.ln < 0.070000")
+    assert lines[1].endswith("when outn0 > 0.630000 when outp0 < 0.070000 "
+                             "when xc0.ln > 0.420000 when xc0.lp < 0.070000")
+
+
+def test_stopped_on_decision_reads_the_log():
+    log = "1 : condition met: stop  when ckcal > 0.3325\ntran simulation interrupted\n"
+    assert cc.stopped_on_decision(log)
+    assert not cc.stopped_on_decision("ngspice-45 done\n")
+    with pytest.raises(spice.SimError):
+        cc.stopped_on_decision("tran simulation interrupted\n")
+
+
+PS = 1e-12
+
+
+def ladder_record(decision, t_decide, t_end, vdd=0.665):
+    """clk, outp, outn, tap probe, lp, ln of a ladder deck: the latch decides at t_decide from rest."""
+    t = np.arange(0, t_end + PS / 2, PS)
+    ramp = lambda t0, edge=30 * PS: np.clip((t - t0) / edge, 0.0, 1.0)
+    clk = vdd * ramp(cc.T_FIRST_REST - 20 * PS, 40 * PS)
+    up, down = vdd * ramp(t_decide), np.zeros_like(t)
+    lp, ln = (up, down) if decision else (down, up)
+    outp = vdd * ramp(t_decide + 40 * PS) if decision else np.zeros_like(t)
+    return t, [clk, outp, vdd - outp, np.full_like(t, 0.1), lp, ln]
+
+
+def fake_spice(monkeypatch, record, log="ngspice-45 done\n", data=True):
+    """spice.run writing `record` (t, columns) as the deck's wrdata file; returns the calls."""
+    calls = []
+
+    def run(deck, workdir, timeout_s=0, may_fail=()):
+        text = Path(deck).read_text()
+        calls.append({"deck": text, "may_fail": may_fail})
+        name = re.search(r"^wrdata (\S+)", text, re.M).group(1)
+        if data is True:
+            t, cols = record
+            np.savetxt(Path(workdir) / name, np.column_stack([c for y in cols for c in (t, y)]))
+        elif data:
+            (Path(workdir) / name).write_text(data)
+        return log
+    monkeypatch.setattr(cc.spice, "run", run)
+    return calls
+
+
+STOPPED = ("1 : condition met: stop  when ckcal > 0.3325\n"
+           "doAnalyses: pause requested\ntran simulation interrupted\n")
+
+
+def decide(tmp_path):
+    return cc.ladder_decision(tmp_path, "d", Path("h"), Path("c"), 0.665, 154, 0.4e-3)
+
+
+@pytest.mark.parametrize("decision", [1, 0])
+def test_a_ladder_deck_that_stops_once_decided_returns_its_decision(monkeypatch, tmp_path, decision):
+    calls = fake_spice(monkeypatch, ladder_record(decision, 0.8e-9, 0.9e-9), STOPPED)
+    d, vd = decide(tmp_path)
+    assert d == decision
+    assert vd == pytest.approx(154 * 0.665 / 1024 + 0.4e-3 - 0.1)
+    deck = calls[0]["deck"]
+    assert deck.count("\nstop when ") == 2 and deck.index("stop when") < deck.index("\ntran ")
+    assert "v(xc0.lp) v(xc0.ln)" in deck and calls[0]["may_fail"]
+
+
+def test_swapped_outputs_give_the_opposite_decision(monkeypatch, tmp_path):
+    t, (clk, outp, outn, tap, lp, ln) = ladder_record(1, 0.8e-9, 0.9e-9)
+    fake_spice(monkeypatch, (t, [clk, outn, outp, tap, ln, lp]), STOPPED)
+    assert decide(tmp_path)[0] == 0
+
+
+def test_a_ladder_deck_that_never_decides_fails(monkeypatch, tmp_path):
+    # runs to its end with the latch at balance and the outputs between the levels
+    t, (clk, outp, outn, tap, lp, ln) = ladder_record(1, 5e-9, 3.2e-9)
+    half = np.full_like(t, 0.665 / 2)
+    fake_spice(monkeypatch, (t, [clk, half, half, tap, half, half]))
+    with pytest.raises(cc.cmp.ComparatorError):
+        decide(tmp_path)
+
+
+def test_a_ladder_deck_stopped_without_a_final_decision_fails(monkeypatch, tmp_path):
+    # the record ends with the outputs still at rest and the latch undecided
+    fake_spice(monkeypatch, ladder_record(0, 0.8e-9, 0.79e-9), STOPPED)
+    with pytest.raises(cc.cmp.ComparatorError, match="is final"):
+        decide(tmp_path)
+    # cut short with no breakpoint met
+    fake_spice(monkeypatch, ladder_record(1, 0.8e-9, 0.9e-9))
+    with pytest.raises(spice.SimError, match="stopped at"):
+        decide(tmp_path)
+    # interrupted, but not by a breakpoint
+    fake_spice(monkeypatch, ladder_record(1, 0.8e-9, 0.9e-9), "tran simulation interrupted\n")
+    with pytest.raises(spice.SimError, match="without its decision"):
+        decide(tmp_path)
+
+
+def test_a_ladder_deck_without_its_data_fails(monkeypatch, tmp_path):
+    fake_spice(monkeypatch, None, STOPPED, data=False)
+    with pytest.raises(spice.SimError, match="missing"):
+        decide(tmp_path)
+    fake_spice(monkeypatch, None, STOPPED, data="1e-12 0.1 1e-12 zz\n2e-12 0.1 2e-12 0.2\n")
+    with pytest.raises(spice.SimError, match="garbled"):
+        decide(tmp_path)
+    # a column short
+    t, cols = ladder_record(1, 0.8e-9, 0.9e-9)
+    fake_spice(monkeypatch, (t, cols[:-1]), STOPPED)
+    with pytest.raises(spice.SimError, match="expected"):
+        decide(tmp_path)
+
+
+def test_only_a_single_decision_stops_early(tmp_path):
+    lane = cc.Lane([(0.1, 0.1), (0.1, 0.1)], ladder_code=154)
+    with pytest.raises(ValueError):
+        cc.run_lanes(tmp_path, "x", Path("h"), Path("c"), 0.665, [lane], stop_at_decision=True)
+
+
+def test_integration_points_from_a_deck_that_stops_at_its_decision(monkeypatch, tmp_path):
+    vdd = 0.7
+    t = np.arange(0, 1.2e-9, PS)
+    tc = cc.T_FIRST_REST
+    clk = vdd * np.clip((t - tc + 20 * PS) / (40 * PS), 0, 1)
+    # d nodes fall to zero over 400 ps, e nodes rise to vdd over 500 ps, the latch leaves its
+    # balance 300 ps after the edge
+    d = vdd * (1 - np.clip((t - tc) / (400 * PS), 0, 1))
+    e = vdd * np.clip((t - tc) / (500 * PS), 0, 1)
+    lp = 0.1 * vdd * np.clip((t - tc) / (300 * PS), 0, None)
+    seen = []
+
+    def run(workdir, name, header, cells, vdd_, lanes, extra_cells="", probes=None, stop_at_decision=False):
+        seen.append(stop_at_decision)
+        return cc.Result(t, clk, [lp], [0 * t], [d, d, e, e, lp, 0 * t], probes, [[1]], "", tc)
+    monkeypatch.setattr(cc, "run_lanes", run)
+    (p,) = cc.integration_points(tmp_path, Path("h"), Path("c"), vdd, cms=(0.36,))
+    assert seen == [True]
+    assert p["t_int"] == pytest.approx(300 * PS, abs=0.5 * PS)
+    # the d nodes half way to their value at the decision (0.25 vdd): 0.625 vdd, 150 ps after the edge
+    assert p["v_d"] == pytest.approx(0.625 * vdd, abs=1e-3)
+    assert p["v_e"] == pytest.approx(0.3 * vdd, abs=2e-3)

@@ -206,3 +206,122 @@ def test_nearest_code_and_step():
         dd.nearest_code(codes, [50, 51])
     with pytest.raises(ValueError):
         dd.nearest_code(codes, [50, 51, float("nan"), 49])
+
+
+def _blocks():
+    import sys
+    if str(ROOT / "benches" / "blocks") not in sys.path:
+        sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+    import driver_common as dc
+    import driver_levels as dl
+    return dc, dl
+
+
+def _pwl_points(text):
+    inner = text[text.index("PWL(") + 4:text.rindex(")")].split()
+    v = [float(x) for x in inner]
+    return np.array(v[0::2]), np.array(v[1::2])
+
+
+def test_stepped_changes_only_same_waveform_fewer_corners():
+    dc, _ = _blocks()
+    values, hold, edge = [0.0, 0.0, 0.7, 0.7, 0.7, 0.0], 1e-9, 15e-12
+    t_all, v_all = _pwl_points(dc.stepped(values, hold, edge))
+    t_few, v_few = _pwl_points(dc.stepped(values, hold, edge, changes_only=True))
+    assert len(t_all) == 11 and len(t_few) == 5
+    grid = np.linspace(0, 6 * hold, 6001)
+    assert np.interp(grid, t_few, v_few) == pytest.approx(np.interp(grid, t_all, v_all))
+    # the rise starts at the third state's start, the fall at the sixth's
+    at = lambda t: float(np.interp(t, t_few, v_few))
+    assert at(2 * hold - 1e-12) == 0.0 and at(2 * hold + edge) == 0.7
+    assert at(5 * hold - 1e-12) == 0.7 and at(5 * hold + edge) == 0.0
+    assert at(2.5 * hold) == 0.7 and at(1.5 * hold) == 0.0
+
+
+def test_stepped_constant_is_dc():
+    dc, _ = _blocks()
+    assert dc.stepped([0.35] * 4, 1e-9, changes_only=True) == "0.35"
+    assert dc.stepped([0.35] * 4, 1e-9).startswith("PWL(")
+
+
+@pytest.mark.parametrize("values,hold,edge", [([], 1e-9, 15e-12), ([0.0, 0.7], 10e-12, 15e-12),
+                                              ([0.0, 0.7], 1e-9, 0.0), ([0.0, 0.7], -1e-9, 15e-12)])
+def test_stepped_garbled_fails(values, hold, edge):
+    dc, _ = _blocks()
+    with pytest.raises(ValueError):
+        dc.stepped(values, hold, edge, changes_only=True)
+
+
+def test_states_deck_breakpoints_only_at_changes(tmp_path):
+    dc, dl = _blocks()
+    drv = dc.netlist(tmp_path / "driver.sp", codes="pins", trimnets="pins")
+    codes = {"pu_p": 41, "pd_p": 40, "pu_n": 41, "pd_n": 40}
+    states = dl.level_states(codes, (0, 0)) + dl.level_states(codes, (16, 0))
+    vdd, hold = 0.7, dl.HOLD
+    every = dc.states_deck(tmp_path / "h.spice", tmp_path / "c.spice", drv, states, vdd, hold, "x.dat", "t")
+    few = dc.states_deck(tmp_path / "h.spice", tmp_path / "c.spice", drv, states, vdd, hold, "x.dat", "t",
+                         changes_only=True)
+    source = lambda deck, name: next(l for l in deck.splitlines() if l.split()[:1] == [name])
+    # the codes never change: DC; trim (16, 0) moves pad P's 1-unit segment from -M to -L at the fifth level
+    code = dc.code_ports(drv)[0]
+    assert "PWL" not in source(few, f"vc_{code}")
+    assert "PWL" not in source(few, "vc_tselm_p0")
+    t, v = _pwl_points(source(few, "vc_tselm_p1"))
+    assert len(t) == 3 and t[1] == pytest.approx(8 * hold) and list(v) == [vdd, vdd, 0.0]
+    # the termination steps at every state, the MSB at each level change
+    assert len(_pwl_points(source(few, "vterm"))[0]) == 1 + 2 * 15
+    assert len(_pwl_points(source(few, "v_mainm"))[0]) == 1 + 2 * 3
+    grid = np.linspace(0, 16 * hold, 4001)
+    for name in ("vterm", "v_mainm", "v_mainl", "vc_tselm_p1", "vc_tsell_p1"):
+        ta, va = _pwl_points(source(every, name))
+        tf, vf = _pwl_points(source(few, name))
+        assert np.interp(grid, tf, vf) == pytest.approx(np.interp(grid, ta, va)), name
+
+
+def _fake_run(dl, calls, fail_first_with):
+    from pam4tx import spice
+
+    def run(deck, workdir, *a, **k):
+        text = Path(deck).read_text()
+        tran = next(l for l in text.splitlines() if l.startswith("tran "))
+        step, stop = float(tran.split()[4].replace("p", "e-12")), float(tran.split()[2])
+        calls.append(step)
+        log = Path(workdir) / (Path(deck).stem + ".log")
+        if len(calls) == 1 and fail_first_with:
+            log.write_text(fail_first_with)
+            raise spice.SimError("ngspice reported a failure")
+        # pad P reads 10 mV times the hold's index, pad N its negative
+        t = np.arange(0, stop + 1e-15, 1e-12)
+        idx = np.floor(t / dl.HOLD)
+        data = np.column_stack([t, 0.01 * idx, t, -0.01 * idx])
+        np.savetxt(Path(workdir) / f"{Path(deck).stem}.dat", data)
+        log.write_text("ok")
+        return "ok"
+    return run
+
+
+def test_states_run_reads_after_settling_and_steps_down(tmp_path, monkeypatch):
+    dc, dl = _blocks()
+    drv = dc.netlist(tmp_path / "driver.sp", codes="pins", trimnets="pins")
+    codes = {"pu_p": 41, "pd_p": 40, "pu_n": 41, "pd_n": 40}
+    states = dl.level_states(codes, (0, 0))[:3]          # -3 at two terminations, then -1
+    calls = []
+    monkeypatch.setattr(dl.spice, "run", _fake_run(dl, calls, "Error: Timestep too small; trouble with node i_prem"))
+    vp, vn = dl.states_run(tmp_path, "lv", tmp_path / "h.spice", tmp_path / "c.spice", drv, 0.7, states)
+    # holds: -3 four times (ramp and settling), -3 at dvt once, -1 three times
+    assert vp == pytest.approx([0.03, 0.04, 0.07])
+    assert vn == pytest.approx([-0.03, -0.04, -0.07])
+    assert calls == [10e-12, 5e-12]
+
+
+def test_states_run_other_failure_is_not_retried(tmp_path, monkeypatch):
+    dc, dl = _blocks()
+    from pam4tx import spice
+    drv = dc.netlist(tmp_path / "driver.sp", codes="pins", trimnets="pins")
+    codes = {"pu_p": 41, "pd_p": 40, "pu_n": 41, "pd_n": 40}
+    calls = []
+    monkeypatch.setattr(dl.spice, "run", _fake_run(dl, calls, "Error: unknown subckt driver"))
+    with pytest.raises(spice.SimError):
+        dl.states_run(tmp_path, "lv", tmp_path / "h.spice", tmp_path / "c.spice", drv, 0.7,
+                      dl.level_states(codes, (0, 0)))
+    assert calls == [10e-12]

@@ -317,34 +317,74 @@ class Result:
     t_first: float = T_FIRST
 
 
+def decision_stops(vdd: float) -> list[str]:
+    """ngspice breakpoints that end a deck of one lane and one decision once the decision is final
+    either way (pam4tx.comparator.final_decision)."""
+    high, latched, low = cmp.FINAL_OUT * vdd, cmp.FINAL_LATCH * vdd, (1 - cmp.FINAL_OUT) * vdd
+    # gate on the clock, not on time: a time condition puts a breakpoint into the transient, which
+    # moves its steps after the edge and with them the noise's integration points
+    return [f"stop when ckcal > {vdd / 2:.6f} when {up} > {high:.6f} when {down} < {low:.6f} "
+            f"when xc0.{latch_up} > {latched:.6f} when xc0.{latch_down} < {low:.6f}"
+            for up, down, latch_up, latch_down in (("outp0", "outn0", "lp", "ln"),
+                                                   ("outn0", "outp0", "ln", "lp"))]
+
+
+def stopped_on_decision(log: str) -> bool:
+    """True when ngspice ended the transient on a breakpoint of decision_stops; fails on an
+    interruption without one."""
+    low = log.lower()
+    met = low.count("condition met: stop")
+    interrupted = low.count("simulation interrupted")
+    if interrupted > met or met > 1:
+        raise spice.SimError("the transient was interrupted without its decision")
+    return met == 1
+
+
 def run_lanes(workdir: Path, name: str, header: Path, cells: Path, vdd: float, lanes: list[Lane],
-              extra_cells: str = "", probes: list[str] | None = None) -> Result:
-    """Run the lanes in one transient; decisions of every lane and cycle (fails on any undecided)."""
+              extra_cells: str = "", probes: list[str] | None = None,
+              stop_at_decision: bool = False) -> Result:
+    """Run the lanes in one transient; decisions of every lane and cycle (fails on any undecided).
+
+    With stop_at_decision, a deck of one lane and one cycle ends once the latch has decided, and
+    the decision that the logic reads at the sample time is read from the record's end.
+    """
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     n = len(lanes[0].cycles)
+    if stop_at_decision and (len(lanes) != 1 or n != 1):
+        raise ValueError("only a deck of one lane and one decision stops at its decision")
+    latch = ["v(xc0.lp)", "v(xc0.ln)"] if stop_at_decision else []
     L, vectors = deck_lines(Path(header).resolve(), Path(cells).resolve(), vdd, lanes, extra_cells,
-                            probes)
+                            list(probes or []) + latch)
     t_first = start_time(lanes)
     t_stop = t_first + (n - 1) * PERIOD + T_SAMPLE + 0.2e-9
-    L += [".control", f"tran 1p {t_stop:.6e} 0 {STEP_MAX}" + ("" if at_rest(lanes) else " uic"),
+    stops = decision_stops(vdd) if stop_at_decision else []
+    L += [".control", *stops, f"tran 1p {t_stop:.6e} 0 {STEP_MAX}" + ("" if at_rest(lanes) else " uic"),
           f"wrdata {name}.dat " + " ".join(vectors), "quit", ".endc", ".end"]
     deck = workdir / f"{name}.sp"
     deck.write_text("\n".join(L) + "\n")
-    log = spice.run(deck, workdir, timeout_s=RUN_TIMEOUT_S)
+    # ngspice reports a breakpoint as an interrupted simulation: stopped_on_decision checks it
+    log = spice.run(deck, workdir, timeout_s=RUN_TIMEOUT_S,
+                    may_fail=("tran simulation interrupted",) if stops else ())
+    stopped = stopped_on_decision(log)
     t, ys = spice.read_wrdata(workdir / f"{name}.dat", ncols=len(vectors))
-    if t[-1] < t_stop * 0.999:
+    if t[-1] < t_stop * 0.999 and not stopped:
         raise spice.SimError(f"{name}: the transient stopped at {t[-1]:.4g} s of {t_stop:.4g} s")
     clk = ys[0]
     outp = ys[1:1 + 2 * len(lanes):2]
     outn = ys[2:2 + 2 * len(lanes):2]
+    probed = ys[1 + 2 * len(lanes):len(ys) - len(latch)]
     dec = []
     for i in range(len(lanes)):
         try:
-            dec.append(cmp.decisions(t, outp[i], outn[i], sample_times(n, t_first), vdd))
+            if stop_at_decision:
+                dec.append([cmp.final_decision(t, outp[i], outn[i], ys[-2], ys[-1],
+                                               sample_times(1, t_first)[0], t_first, vdd)])
+            else:
+                dec.append(cmp.decisions(t, outp[i], outn[i], sample_times(n, t_first), vdd))
         except cmp.ComparatorError as e:
             raise cmp.ComparatorError(f"{name}, lane {i}: {e}") from e
-    return Result(t, clk, outp, outn, ys[1 + 2 * len(lanes):], list(probes or []), dec, log, t_first)
+    return Result(t, clk, outp, outn, probed, list(probes or []), dec, log, t_first)
 
 
 def preamp_difference(res: Result, lane: int, vdd: float) -> list[float]:
@@ -424,7 +464,8 @@ def ladder_decision(workdir: Path, name: str, header: Path, cells: Path, vdd: fl
     """
     tap = code * vdd / LADDER_CODES
     lane = Lane([(tap + vd, tap)], swap, ladder_code=code)
-    res = run_lanes(workdir, name, header, cells, vdd, [lane], probes=[f"v(xl0.t{code})"])
+    res = run_lanes(workdir, name, header, cells, vdd, [lane], probes=[f"v(xl0.t{code})"],
+                    stop_at_decision=True)
     measured = float(np.interp(edge_times(1, res.t_first)[0], res.t, res.probes[0]))
     return res.decisions[0][0], tap + vd - measured
 
@@ -498,7 +539,8 @@ def integration_points(workdir: Path, header: Path, cells: Path, vdd: float,
         tap = code * vdd / LADDER_CODES
         probes = [f"v(xc0.{n})" for n in ("dp", "dn", "ep", "en", "lp", "ln")]
         res = run_lanes(workdir, f"noise_tran_{cm:.2f}", header, cells, vdd,
-                        [Lane([(tap + 1e-3, tap)], ladder_code=code)], probes=probes)
+                        [Lane([(tap + 1e-3, tap)], ladder_code=code)], probes=probes,
+                        stop_at_decision=True)
         tc = cmp.crossing(res.t, res.clk, vdd / 2, edge_times(1, res.t_first)[0], rising=True)
         dp, dn, ep, en, lp, ln = res.probes
         tr = cmp.crossing(res.t, np.abs(lp - ln), 0.1 * vdd, tc, rising=True)

@@ -116,24 +116,36 @@ def pwl(times_values: list[tuple[float, float]]) -> str:
     return "PWL(" + " ".join(f"{t:.4g} {v:.6g}" for t, v in times_values) + ")"
 
 
-def stepped(values: list[float], hold: float, edge: float = 15e-12) -> str:
-    """A PWL that holds values[k] over [k*hold, (k+1)*hold) with `edge` transitions (real edges)."""
+def stepped(values: list[float], hold: float, edge: float = 15e-12, changes_only: bool = False) -> str:
+    """A PWL that holds values[k] over [k*hold, (k+1)*hold) with `edge` transitions (real edges).
+
+    With changes_only, a corner is written only where the value changes, so a source that holds its
+    value puts no breakpoint into the transient; one that never changes is a DC value.
+    """
+    if len(values) == 0 or not 0 < edge < hold:
+        raise ValueError(f"stepped needs values and 0 < edge < hold, not {len(values)} values, "
+                         f"edge {edge:.3g} s, hold {hold:.3g} s")
     tv = [(0.0, values[0])]
     for k in range(1, len(values)):
+        if changes_only and values[k] == values[k - 1]:
+            continue
         t = k * hold
         tv.append((t, values[k - 1]))
         tv.append((t + edge, values[k]))
+    if changes_only and len(tv) == 1:
+        return f"{values[0]:.6g}"
     return pwl(tv)
 
 
 def states_deck(hdr: Path, cells: Path, drv: Path, states: list[dict], vdd: float, hold: float,
                 out: str, title: str, netlist: Path | None = None, maxstep: float | None = None,
-                extra: list[str] = (), ramp: bool = False) -> str:
+                extra: list[str] = (), ramp: bool = False, changes_only: bool = False) -> str:
     """A transient that steps through static states, each held `hold`; writes v(padp) v(padn) to out.
 
     A state: {"bits": {stream: 0|1}, "codes": {"pu_p": c, ...} (code pins), "trim": {"p": (ti, to),
     "n": (ti, to)} (trim pins), "dvt": termination offset}. Unset bits are 0; codes and trims carry
-    over from the previous state; dvt defaults to 0.
+    over from the previous state; dvt defaults to 0. With changes_only, each source has breakpoints
+    only where its value changes (see stepped).
     """
     codes = code_ports(drv)
     trims = trim_ports(drv)
@@ -167,14 +179,14 @@ def states_deck(hdr: Path, cells: Path, drv: Path, states: list[dict], vdd: floa
         name = line.split()[0] if line.strip() else ""
         if name.startswith("v_") and name in src:
             parts = line.split("\n")
-            parts[0] = f"{name} s_{name[2:]} 0 {stepped(src[name], hold)}"
+            parts[0] = f"{name} s_{name[2:]} 0 {stepped(src[name], hold, changes_only=changes_only)}"
             line = "\n".join(parts)
         elif name.startswith("vc_"):
             parts = line.split("\n")
-            parts[0] = f"{name} cs_{name[3:]} 0 {stepped(pins[name[3:]], hold)}"
+            parts[0] = f"{name} cs_{name[3:]} 0 {stepped(pins[name[3:]], hold, changes_only=changes_only)}"
             line = "\n".join(parts)
         elif name == "vterm":
-            line = f"vterm vmid 0 {stepped(vt, hold)}"
+            line = f"vterm vmid 0 {stepped(vt, hold, changes_only=changes_only)}"
         elif ramp and name in ("vtx", "vbench"):
             line = f"{line.split()[0]} {line.split()[1]} 0 PWL(0 0 50p {{vdd}})"
         lines.append(line)

@@ -1,8 +1,9 @@
 """The driver's DC levels and each side's Thevenin source, at given codes, trims and mismatch seed.
 
 One transient holds each state 0.35 ns and reads the pads at its end; a state that changes the data, a code or
-a trim is held three times, for the slow tail after a data change. The time step is held to 5 ps; where ngspice still
-stops on "timestep too small" after a data step, the run is made again at 2 ps. Each level is held at two termination voltages,
+a trim is held three times, for the slow tail after a data change. The time step is held to 10 ps, and each source
+has breakpoints only where it changes; where ngspice stops on "timestep too small" after a data step, the run is
+made again at 5 ps and then at 2 ps. Each level is held at two termination voltages,
 vdd/2 and vdd/2 + 20 mV, through 50 ohm a side, so each side's Thevenin source follows:
 
     k = dv / dvt = Z / (r + Z)          Z = r k / (1 - k)
@@ -33,7 +34,10 @@ HOLD = 0.35e-9
 # estimate the smallest legs' inner nodes, 0.35 to 0.7 MOhm against about 0.3 fF), so its state is
 # held three times before it is read.
 SETTLE_HOLDS = 2
-MAXSTEPS = (5e-12, 2e-12)
+# A held state needs no fine step, and ngspice shortens the step at every breakpoint, so the sources
+# break only where they change. A 20 ps step stopped on "timestep too small" at tt in three decks of
+# 25, both after a data step and in the supplies' ramp; 10 ps ran them all.
+MAXSTEPS = (10e-12, 5e-12, 2e-12)
 DVT = 0.02
 RTERM = 50.0
 
@@ -74,7 +78,7 @@ def states_run(workdir: Path, name: str, header: Path, cells: Path, drv: Path, v
     for i, step in enumerate(MAXSTEPS):
         deck.write_text(dc.states_deck(header, cells, drv, held, vdd, HOLD, f"{name}.dat",
                                        f"driver levels, {name}", netlist=net, maxstep=step, extra=extra,
-                                       ramp=True))
+                                       ramp=True, changes_only=True))
         try:
             spice.run(deck, workdir)
             break

@@ -90,8 +90,13 @@ stand-in (`inn` at the tap's nominal voltage) first; then two decisions on the l
 either side of that trip, bracket it, stepping a further 0.5 mV outward while both agree. The offset is
 minus the middle of the 0.5 mV bracket on the ladder, taken against the tap that the ladder's deck
 measured, and the point's common mode is that of the inputs at the trip, the tap plus half the trip.
-At ss_cold a ladder decision costs about 35 CPU-s and a stand-in search of all eight points about
-85 CPU-s.
+A deck of one decision on the ladder stops as soon as the latch has decided (ngspice `stop when`, gated
+on `ckcal` high so that no time point is forced): outputs beyond 0.9 and 0.1 of vdd and the latch's
+nodes split the same way. The decision is then read at the record's end, and a deck that ends any other
+way fails. Near the trip point the latch takes up to 1.93 ns after the edge at ss_cold and 0.75 ns at
+ff_hot, against the 2.5 ns at which the logic reads it; from each stop to 2.5 ns every recorded decision
+held (44 ladder decks and 3 noise decks, by hand, 2026-12-22). A ladder decision costs about 30 CPU-s
+at ss_cold and 21 at ff_hot, and a stand-in search of all eight points about 85 CPU-s at ss_cold.
 
 | target | bench | contents |
 |---|---|---|

@@ -86,7 +86,9 @@ stage or by a transistor copy of its input. The corners reach both ends of the t
 The maximum time step is 1 ps, with two exceptions shown not to move their figures. The lane runs at
 2 ps, which moved its eye heights by at most 0.36 mV and its widths by 0.003 UI at tt and ss_hot
 (Design failures, lane bench). Decks that read only held DC states of the driver or the calibration
-blocks run at 5 ps, and again at 2 ps where ngspice stops on a time step too small. The lane runs
+blocks run at 10 ps, with each source breaking only where its value changes, and again at 5 ps and
+then 2 ps where ngspice stops on a time step too small; their reads match the 5 ps decks within
+0.09 uV (driver bench at ss_hot and tt, by hand, 2026-12-22). The lane runs
 with the trapezoidal rule and, where it stops on a time step too small, again with gear (Design
 failures, lane bench). The comparator's decks, like the serialiser's, solve no operating point: they
 start from zero with the supplies ramped. The comparator's decks with the reference ladder on `inn` are

@@ -215,6 +215,17 @@ Entries are in the order they were met.
   zero in 50 ps with no operating point (`uic`), the first state held twice. The pads then sit within
   1 uV of the gmin-stepped solution 300 ps in, for a third fewer iterations (tt, FFE deck, 1207
   against 1750). Each state is held 0.35 ns.
+- Later: with the present tolerances, the supplies' ramp and breakpoints only where a source changes,
+  10 ps runs (next note).
+
+### Driver level decks at a 20 ps step
+- Symptom: with a 20 ps step cap and breakpoints only where a source changes, the driver bench at tt
+  stopped on "timestep too small" in 3 decks of 25: the first seed's levels deck at node `i_mainm`,
+  75 ps after a data step, and FFE decks 8 and 10 at node `cal_a`, 62 ps after the supplies' ramp.
+- Cause: not found; the same stop as the one above.
+- Fix: a 10 ps cap, then 5 ps and 2 ps on the same stop. Every deck ran at 10 ps in the bench at ss_hot
+  and tt, the reads within 0.09 uV of the 5 ps ones and the driver's decks at 357 CPU-s instead of 592
+  at ss_hot (by hand, 2026-12-22).
 
 ### The first seed's RLM fell from 0.997 to 0.956 after trim
 - Symptom: in the driver bench at ff_cold the logic set the outer trim to +9 on levels that were
@@ -760,6 +771,15 @@ Runs are schematic (ngspice 45, ASAP7 BSIM-CMG), by hand, in build/calref/.
 ### Noise decks with the ladder
 - Symptom: gmin stepping took 85 to 108 CPU-s a deck.
 - Fix: operating-point hints from the deck with the ladder's stand-in, about 12 CPU-s a deck.
+
+### A time condition in a decision deck's stop moved the noise's integration points
+- Symptom: with the ladder's one-decision decks ended by `stop when time > 0.5n when ...`, every
+  decision and offset matched the full decks, but at ss_cold the noise's integration times moved by 18
+  to 38 fs and sigma at 0.10 V from 0.820662 to 0.820641 mV.
+- Cause: ngspice 45 turns a `stop when time` condition into a breakpoint of the transient, so a time
+  point is forced at 0.5 ns and every step after it moves.
+- Fix: the stop is gated on `ckcal` above vdd/2; the records are then identical to the full ones up to
+  the stop (by hand, ss_cold and ff_hot, 2026-12-22).
 
 ### Operating points took hundreds of Newton iterations
 - Symptom: one operating point of the ladder took 11 s (about 250 iterations) and one of the

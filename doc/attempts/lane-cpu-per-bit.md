@@ -13,6 +13,7 @@ counting both runs: 2.52 CPU-s a bit in the CI run of 4b2a41a, 2.23 in that of c
 | 2 | maximum step 1.99 ps instead of 2 ps | trial 1 | stopped at 13.675 ns | the stop moves, it does not go |
 | 3 | mux4 with its stacks' inner nodes reset (the change of budget-mux4-ddj, first version) | trials 2 and 3 | 1.96, trapezoidal run complete | met on a copy; adopted with the mux4 cell |
 | 4 | lane deck tolerances abstol 1 nA, vntol 1 mV, reltol 1e-2 (maximum steps of 2.5 and 3 ps tried and not kept) | build/lane_cost, by hand | 1.55, trapezoidal run complete | adopted in the lane deck; 10 % fewer Newton iterations at ff_cold and 8 % at tt, eyes within 0.05 mV |
+| 5 | the clocks stopped 200 ps after the last PRBS symbol's slot (8 symbols sent after the compared ones, then idle), the step left to truncation-error control in the channel's flight, margin 100 ps and a shorter clock run (build/c2, by hand, 2026-12-22) | build/c2/final_ss_hot, final_ff_cold | ss_hot 0.92 (from 1.02, the same eyes: 53.10 mV, 0.369 UI, 0 errors); ff_cold stopped on "timestep too small" with the trapezoidal rule and again with gear at 0.36 ns | not kept: the ff_cold lane does not run. The reference run at tight tolerances (0.5 mV on level means, 0.5 ps on crossings) was not made, so the ss_hot figures were compared only with the bench's own earlier run |
 
 ## Where and why the run stops
 

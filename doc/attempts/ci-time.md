@@ -1,0 +1,35 @@
+# ci-time: CI within 60 minutes on 8 cores
+
+The instructions ask CI to finish within 60 minutes on 8 cores (aim 30). The CI of the landing of commit
+1e2b391 took 5544 s (92 minutes), the CI run by hand of commit 8485213 about two hours with other jobs on
+the machine (spec phase 6343 s).
+
+## Where the time went
+
+Profile by hand, 2026-12-22, on commit 1e2b391, one job at a time on an otherwise idle machine:
+
+| job | CPU-s | of which |
+|---|---|---|
+| model bench, ss_hot (`benches/lane.py --model-only`) | 533 (8.9 min wall) | comparator noise 349 (three transient and three .noise decks with the ladder), offset curve on the ladder's stand-in 74, driver levels 47, step 35, ladder taps 12, RTL calibration 5 |
+| driver bench (CI run of 8485213, tt) | 1915 | shared comparator parts about 1150 (offset on the ladder about 890 wall, noise 240), FFE table 356, five seeds 120-200 each |
+| lane bench (CI run of 8485213, tt) | 1514 | the transistor lane 537, the rest its own calibration and model |
+| flow bench (CI run of 8485213) | 5323 | detailed route 3953 (17 minutes wall), global route 485, global placement 469 |
+
+The sign-off starts its jobs in the order of its rows (locked rows first): the five lane and the first
+driver runs at once, then the other driver runs, the model, logic, flow, the doubled-wire lane and driver
+runs, timing and comparator; in the run of 8485213 the flow started 51 minutes into the spec phase.
+About 38 of the 39 jobs simulate transistors; the ladder (about 2600 devices) is in every deck of the
+comparator's offset on the ladder and of its noise, 35 to 55 CPU-s a deck.
+
+## Attempts
+
+| # | what was tried | run | saving | result |
+|---|---|---|---|---|
+| 1 | the flow at 40 % core utilisation and 0.55 placement density instead of 55 % and 0.70 | flow by hand on a clone of 1e2b391, 4 threads | none: detailed route iteration 0 still met 4892 violations (20 CPU-min), iteration 1 24.5 CPU-min | not kept; the violations come from the cells' pin access, not from density |
+| 2 | one-decision decks with the ladder (offset on the ladder, the noise's integration points) end once the latch has decided (ngspice `stop when`, gated on `ckcal`) | comparator decks by hand, ss_cold and ff_hot | offset curve on the ladder 735 to 565 CPU-s (ss_cold), 1035 to 613 (ff_hot); noise 182 to 112 (ss_cold); every decision, bracket, shift and sigma identical | kept |
+| 3 | the driver's held-state decks at a 10 ps step with breakpoints only where a source changes | driver bench by hand, ss_hot and tt | driver decks 592 to 357 CPU-s (ss_hot), 598 to 376 (tt); every printed figure the same but for a rounding digit at tt | kept |
+| 4 | the lane's clocks stopped after the compared symbols, free step in the channel's flight | lane bench by hand, ss_hot and ff_cold | 1.02 to 0.92 CPU-s a bit at ss_hot | not kept: the ff_cold lane stopped on the time step (record lane-cpu-per-bit, attempt 5) |
+
+From the figures of attempts 2 and 3, about 5800 CPU-s of a CI run are saved (arithmetic, not a measured
+CI run), about 12 minutes on 8 cores against the 32 that CI must lose. No whole CI was run with them in
+this session; the CI of the next submission prints the time of each phase (`.ci/run`).
