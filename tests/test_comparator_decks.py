@@ -123,6 +123,8 @@ def test_ladder_rest_joins_each_row_to_its_tap_in_the_selected_column():
     # predecodes active low: top bits of 28 (0b11100) are 3, low bits 4
     assert v["xl0.ch3"] == 0.0 and v["xl0.ch2"] == 0.665 and v["xl0.cl4"] == 0.0 and v["xl0.cl5"] == 0.665
     assert v["l0_code9"] == 0.0 and v["l0_code_b9"] == 0.665
+    # the string's taps are not held (linear; each held node costs the sparse solver a row search)
+    assert not any(re.fullmatch(r"xl0\.t\d+", k) for k in v)
 
 
 def test_lane_rest_holds_the_inputs_on_their_sides():

@@ -27,7 +27,9 @@ CELLS = ["comparator", "selector", "refladder"]
 
 PERIOD = 8e-9            # ckcal = ck1g / 8
 T_FIRST = 2.5e-9         # first rising edge: the supply ramps from zero and vref settles first
-T_FIRST_REST = 0.5e-9    # first rising edge after an operating point
+# first rising edge after an operating point: nothing moves before it, and every 5 ps step of the
+# ladder's 2600 devices costs (0.45 ns of rest took 5 of a deck's 15 CPU-s at tt)
+T_FIRST_REST = 0.2e-9
 RAMP = 50e-12            # supply ramp at the start of a transient (no operating point is solved)
 EDGE = 40e-12
 T_INPUT = 4.5e-9         # inputs change 0.5 ns into the reset half
@@ -107,14 +109,16 @@ def ladder_lines(i: int, code: int) -> list[str]:
 def ladder_rest(i: int, code: int, vdd: float) -> dict[str, float]:
     """Node voltages of lane i's ladder at rest on `code`.
 
-    The string's taps, every row bus (each joined to its row's tap in the selected column), vref,
-    the decoders' selects and predecodes, and the code lines; stack nodes inside the decoders start
-    at zero and settle within picoseconds.
+    Every row bus (each joined to its row's tap in the selected column), vref, the decoders' selects
+    and predecodes, and the code lines; stack nodes inside the decoders start at zero and settle
+    within picoseconds. The string's own 1023 taps are left out: the string is linear and needs no
+    hint, and with the sparse solver of the .noise decks each held node costs a search of its row at
+    every iteration (the operating point took 13.4 CPU-s with them and 3.8 without, in as many
+    iterations, at tt).
     """
     tap = [k * vdd / LADDER_CODES for k in range(LADDER_CODES)]
     row, col = code >> 5, code & 31
-    v = {f"xl{i}.t{k}": tap[k] for k in range(1, LADDER_CODES)}
-    v.update({f"xl{i}.b{r}": tap[32 * r + col] for r in range(32)})
+    v = {f"xl{i}.b{r}": tap[32 * r + col] for r in range(32)}
     v[f"vref{i}"] = tap[code]
     for tag, sel in (("c", col), ("r", row)):
         for j in range(32):

@@ -98,6 +98,15 @@ ff_hot, against the 2.5 ns at which the logic reads it; from each stop to 2.5 ns
 held (44 ladder decks and 3 noise decks, by hand, 2026-12-22). A ladder decision costs about 30 CPU-s
 at ss_cold and 21 at ff_hot, and a stand-in search of all eight points about 85 CPU-s at ss_cold.
 
+The ladder's decks start from an operating point with the decoders' nodes, the row buses, vref and the
+input side held (`.ic`; `.nodeset` in the frozen .noise decks), and their first edge comes 0.2 ns after
+it. The string's 1023 taps are not held: the string is linear, and with the sparse solver that .noise
+needs every held node costs a search of its matrix row at each iteration (13.4 CPU-s for the operating
+point with them, 3.8 without, in the same 30 iterations, at tt). The comparator bench at ss_cold went
+from 595 to 415 CPU-s with both changes; every trip point, ladder bracket, noise figure and integration
+time printed the same, and the offsets moved by 1 uV with the tap that the decks measure before the
+edge (`python3 benches/comparator.py --corner ss_cold`, both commits, by hand, 2026-12-22).
+
 | target | bench | contents |
 |---|---|---|
 | `make block-comparator` | benches/blocks/comparator_block.py | decision time against input size at 0.36 V, offset on the ladder at 0.10, 0.36 and 0.62 V, kick charge into the stand-in and the disturbance left on the ladder, supply current clocked and idle |

@@ -29,7 +29,15 @@ comparator's offset on the ladder and of its noise, 35 to 55 CPU-s a deck.
 | 2 | one-decision decks with the ladder (offset on the ladder, the noise's integration points) end once the latch has decided (ngspice `stop when`, gated on `ckcal`) | comparator decks by hand, ss_cold and ff_hot | offset curve on the ladder 735 to 565 CPU-s (ss_cold), 1035 to 613 (ff_hot); noise 182 to 112 (ss_cold); every decision, bracket, shift and sigma identical | kept |
 | 3 | the driver's held-state decks at a 10 ps step with breakpoints only where a source changes | driver bench by hand, ss_hot and tt | driver decks 592 to 357 CPU-s (ss_hot), 598 to 376 (tt); every printed figure the same but for a rounding digit at tt | kept |
 | 4 | the lane's clocks stopped after the compared symbols, free step in the channel's flight | lane bench by hand, ss_hot and ff_cold | 1.02 to 0.92 CPU-s a bit at ss_hot | not kept: the ff_cold lane stopped on the time step (record lane-cpu-per-bit, attempt 5) |
+| 5 | the ladder's decks hold no string tap while the operating point is solved, and their first edge comes 0.2 ns after it instead of 0.5 | comparator bench by hand at ss_cold; driver bench by hand at tt | comparator bench 595 to 415 CPU-s (ss_cold); the driver's shared comparator parts about 354 to 261 s wall (tt), the .noise deck 14.2 to 4.9 CPU-s | kept: trips, brackets, noise and integration times the same, offsets within 1 uV |
+| 6 | the stand-in searches' decks end 1.2 ns after the edge when every lane's decision is final there | stand-in offset search by hand, ss_cold | none: at ss_cold a decision 0.5 mV from the trip is not final 1.2 ns after the edge, so the decks ran twice (89 against 58 CPU-s) | not kept |
+| 7 | the stand-in decks' first edge 1.5 ns after the supply ramp instead of 2.5 | the same search | the trips moved by up to 4.2 mV (cm 0.62 V): the inputs have not settled | not kept |
 
-From the figures of attempts 2 and 3, about 5800 CPU-s of a CI run are saved (arithmetic, not a measured
-CI run), about 12 minutes on 8 cores against the 32 that CI must lose. No whole CI was run with them in
-this session; the CI of the next submission prints the time of each phase (`.ci/run`).
+From the figures of attempts 2 and 3, about 5800 CPU-s of a CI run were to be saved (arithmetic). The
+landing CI of commit 499f3e7, which holds them, passed in 3604 s: 4 s over the 60 minutes.
+
+How the time adds up: the sign-off starts its 36 jobs in the order of its rows, the locked rows first,
+eight at a time (one core each; the flow's OpenROAD takes every core it finds). The flow is the 18th job,
+so it starts only once ten jobs have ended, about when the five lanes have; it then runs for about 25
+minutes, and the planted faults (the model at ss_hot, the timing and the logic) run after every row.
+What shortens CI is therefore the lane and driver runs that go first, the flow, and the model at ss_hot.
