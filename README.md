@@ -43,9 +43,11 @@ The blocks and their ports: doc/blocks.md (data path), doc/calibration.md and do
 Figures from the schematic (transistors, ngspice 45, ASAP7 BSIM-CMG with the junction areas of every
 device, ideal resistors and capacitors scaled by the corner, 0.15 fF on every local net and estimated
 wire loads; nothing is extracted) or from the model, as marked, made by CI (`.ci/run`, by hand on a
-clean clone with an empty HOME) on commit 8485213 (2026-12-22). Each bench at each corner runs its own
-calibration: it measures the calibration path's curves on transistors (the comparator's offset with the
-reference ladder on its input), runs the RTL sequencer in Icarus against the model built from them, and
+clean clone with an empty HOME) on commit b6eee53 (2026-12-22): 53 min 48 s on 8 cores, ending in
+`SIGNOFF OPEN` with 36 of the 37 spec items and 3 of 3 planted faults passed; the one row not met,
+`setup_slack_slow`, is on signoff/pending. Each bench at each corner runs its own calibration: it
+measures the calibration path's curves on transistors (the driver bench with the comparator's offset on
+the reference ladder itself), runs the RTL sequencer in Icarus against the model built from them, and
 applies the codes found. Each lane run compares 127 PRBS7 symbols (254 bits) at the far end, out of
 478-480 bits sent in 16.96 ns of simulated time: a count of bits, not an error rate. The transient has
 neither noise nor jitter. The datasheet (doc/datasheet.md) gives minimum, typical and maximum over the
@@ -53,15 +55,15 @@ corners and seeds.
 
 | figure (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| codes found by the logic, zpu/zpd, trim inner/outer (lane) | 27/27, 0/0 | 39/38, 0/0 | 42/40, 0/0 | 14/15, 0/0 | 16/16, 0/0 |
+| codes found by the logic, zpu/zpd, trim inner/outer (lane) | 27/27, 0/0 | 39/38, 0/0 | 42/40, 0/0 | 15/15, 0/0 | 16/16, 0/0 |
 | symbol errors / symbols compared (0 / >= 127), schematic | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 |
-| smallest far-end eye height, mV (>= 20 at ss), schematic | 58.45 | 51.72 | 53.10 | 62.27 | 59.60 |
-| smallest far-end eye width, UI (>= 0.25 at ss), schematic | 0.349 | 0.346 | 0.369 | 0.352 | 0.350 |
-| energy retimer to pad, pJ/bit (<= 0.5 at tt), schematic | 0.4002 | 0.3513 | 0.3473 | 0.4352 | 0.4139 |
-| model against lane, smallest eye, % (<= 20) | 1.96 | 4.40 | 1.03 | 2.97 | 3.29 |
-| model's lane-condition eye at its FFE, mV (>= 30 at ss_hot) | 59.60 | 53.99 | 53.65 * | 64.13 | 61.55 |
-| model, 1e-12 eye at 10 dB, estimate, mV (stretch, >= 10) | 31.67 | 23.69 | 25.37 * | 33.50 | 28.87 |
-| model, 1e-12 eye at 14 dB, estimate, mV (stretch, >= 0) | 12.98 | 10.95 | 9.38 * | 14.26 | 14.09 |
+| smallest far-end eye height, mV (>= 20 at ss), schematic | 58.45 | 51.72 | 53.10 | 63.26 | 59.60 |
+| smallest far-end eye width, UI (>= 0.25 at ss), schematic | 0.349 | 0.346 | 0.369 | 0.353 | 0.350 |
+| energy retimer to pad, pJ/bit (<= 0.5 at tt), schematic | 0.4002 | 0.3513 | 0.3473 | 0.4469 | 0.4139 |
+| model against lane, smallest eye, % (<= 20) | 1.96 | 4.40 | 1.03 | 2.17 | 3.29 |
+| model's lane-condition eye at its FFE, mV (>= 30 at ss_hot) | 59.60 | 53.99 | 53.65 | 64.63 | 61.55 |
+| model, 1e-12 eye at 10 dB, estimate, mV (stretch, >= 10) | 31.67 | 23.69 | 25.37 | 33.34 | 28.87 |
+| model, 1e-12 eye at 14 dB, estimate, mV (stretch, >= 0) | 12.98 | 10.95 | 9.38 | 14.37 | 14.09 |
 | DC swing, FFE off, worst of five seeds, Vppd (>= 0.40 at ss) | 0.6539 | 0.6188 | 0.6170 | 0.6897 | 0.6876 |
 | RLM before / after trim, worst of five seeds (after >= 0.95) | 0.9981 / 0.9981 | 0.9975 / 0.9975 | 0.9976 / 0.9975 | 0.9926 / 0.9926 | 0.9957 / 0.9957 |
 | least RLM change by trim, five seeds (>= -0.005) | -0.0000 | -0.0001 | -0.0001 | -0.0000 | -0.0000 |
@@ -71,51 +73,43 @@ corners and seeds.
 | pre-cursor range / largest step, dB (>= 3 / <= 1) | 3.830 / 0.469 | 3.829 / 0.469 | 3.826 / 0.469 | 3.833 / 0.469 | 3.831 / 0.469 |
 | differential return loss to 8 GHz, dB (>= 8) | 11.54 | 11.25 | 11.49 | 11.54 | 11.47 |
 | level trim reach, least of inner and outer, % of a level step (>= 8) | 10.76 | 10.35 | 11.00 | 10.20 | 11.26 |
-| comparator: wrong decisions on 1 mV at 0.10 and 0.62 V, 65 mV apart (0) | not run | 0 / 36 ** | not run | not run | 0 / 36 ** |
+| comparator: wrong decisions on 1 mV at 0.10 and 0.62 V, 65 mV apart (0) | 0 / 36 | 0 / 36 | 0 / 36 | 0 / 36 | 0 / 36 |
 | 2:1 stage, least sample-to-edge margin, both ends of the d2g window, ps (>= 40) | 65.5 | 51.3 | 44.0 | 79.2 | 74.8 |
 | mux4 delay spread over the slots, ps | 0.4 | 0.6 | 0.8 | 0.3 | 0.4 |
-| lane CPU seconds a simulated bit | 1.12 | 1.00 | 1.02 | 1.16 | 1.00 |
+| lane CPU seconds a simulated bit | 0.91 | 0.81 | 0.88 | 0.94 | 0.85 |
 
 The rows from the driver bench are the worst over the five named mismatch seeds (`mc1`..`mc5`,
 threshold shifts of 15 mV / sqrt(m)); its FFE and return-loss figures are at the first seed's codes
-without mismatch. The logic bench ran 42 cases with no failure and no unknown output bit after reset.
-(*) The `model` bench at ss_hot passed its time-out of 30 minutes in that run (60 since); the figures
-are those of the same script in the `lane` bench at ss_hot, which builds the same model. (**) The
-comparator bench failed at every corner in that run before its first decision on the ladder, because
-the configuration did not yet list the ladder among its cells (fixed in commit 5c2d1a5); the figures
-come from the bench by hand, at ss_cold in its own folder and at ff_hot with the sign-off's header and
-cells, each with no wrong decision of 36. The other corners were not run with the ladder.
+without mismatch. The comparator row counts its wrong decisions of 36 at each corner. The logic bench
+ran 42 cases with no failure and no unknown output bit after reset. The lane's CPU seconds a bit are
+those of its transient runs over the bits it simulates.
 
 - Energy by block at tt (each group on its own supply in the lane deck): output stage 0.2317,
   pre-drivers and trim front ends 0.1296, muxes 0.0141, divider and 2:1 stages 0.0075, clock buffers
-  0.0068 pJ/bit, 0.3896 in all, and 0.0106 for the calibration path's bench loads on the pads. The
-  junction areas added 0.047 pJ/bit at tt, most of it in the pre-drivers (Design failures, before and
-  after).
+  0.0068 pJ/bit, 0.3896 in all, and 0.0106 for the calibration path's bench loads on the pads.
 - Wires doubled (the same run, own calibration): smallest eye 52.27 mV (ss_cold) and 50.11 mV (ss_hot),
-  width 0.361 and 0.352 UI, energy 0.3689 and 0.3649 pJ/bit; the driver at tt and ff_cold kept RLM
-  0.9982 and 0.9926 after trim, impedance 49.47..50.32 ohm and return loss 11.41 dB or more.
-  doc/wire_study.md still holds the study of the CI run of commit 2fc1f3c, before the junction areas.
+  width 0.361 and 0.352 UI, energy 0.3689 and 0.3649 pJ/bit; the driver at tt, ss_hot and ff_cold kept
+  RLM 0.9926 or more after trim, impedance 49.47..50.96 ohm and return loss 11.34 dB or more
+  (doc/wire_study.md, from the same run).
 - Link budget (doc/link_budget.md) and crossed corners (doc/corners.md) were not run again with the
-  junction areas; their figures are from before them (CI run of 2fc1f3c and runs by hand).
+  junction areas; their figures are from before them (their runs are named there). The link budget is
+  being rebuilt with the width's terms in ps (signoff/pending, `budget-isi-width`).
 
 The logic, routed on ASAP7 by the kit's stock OpenROAD flow and timed by OpenSTA one Liberty corner a
 session (the `flow` bench, extracted, same run):
 
 | figure (limit) | slow (SS, 0.63 V, 100 C) | fast (FF, 0.77 V, 0 C) |
 |---|---|---|
-| worst setup slack, 5 % derate, ns (>= 0) | -0.0231 | 0.0554 |
-| worst hold slack, 5 % derate, ns (>= 0) | 0.0320 | 0.0140 |
-| d2g arrival after the ck2g rise R at its port, ps (window R - 60 to R + 140) | 97.0 to 133.8 | 54.9 to 74.6 |
+| worst setup slack, 5 % derate, ns (>= 0) | -0.0057 | 0.0546 |
+| worst hold slack, 5 % derate, ns (>= 0) | 0.0352 | 0.0149 |
+| d2g arrival after the ck2g rise R at its port, ps (window R - 60 to R + 140) | 97.8 to 135.7 | 55.5 to 75.4 |
 
-Derate as applied 5.00 %, 0 detailed-route violations, 16256 standard cells in 2321 um^2 (60 % of the
+Derate as applied 5.00 %, 0 detailed-route violations, 16526 standard cells in 2372 um^2 (59 % of the
 core), 16.0 mW at the typical corner (OpenSTA's estimate with every input, the register port too,
-toggling at random once a `ck1g` cycle). The worst setup path of that run ended on the sequencer's aimed
-pull-up code (`aim_code`, -23.1 ps), a path of the new searches, which a register stage has cut since
-(commit e400684). The flow bench by hand on that commit (8 threads, extracted) gives a worst setup
-slack of -8.0 ps at the slow corner, where all 47 failing endpoints are d2g lines (latest 138.0 ps after R),
-hold slack 34.3 and 15.8 ps at the slow and fast corners, setup slack 52.4 ps at the fast corner, no
-route violation, 16563 cells in 2374 um^2. The routed layout of that run is doc/plots/logic_layout.png
-(`make flow-plot`).
+toggling at random once a `ck1g` cycle). The worst setup slack at the slow corner, -5.7 ps, is on the
+d2g lines (38 endpoints): the latest reaches its pin 135.7 ps after R, inside the serialiser's
+R + 140 ps but not with the 10 ps uncertainty. The flow took 4711 CPU-s. The routed layout of that run
+is doc/plots/logic_layout.png (`make flow-plot FLOW_WORK=<the run's flow folder>`).
 
 ![routed logic](doc/plots/logic_layout.png)
 
@@ -123,11 +117,8 @@ Not met, each on signoff/pending: the setup slack at the cells' slow corner (`se
 attempts under doc/attempts/), and three parts of the architecture not built yet, the d2g launch on the
 `ck2g` fall, the width budget in picoseconds and the 25 GBd mode. Also listed there: the lane and
 model benches calibrate with the comparator's offset on the ladder's stand-in (the driver bench and
-the logic bench's curves use the ladder itself), and CI's time. The CI run above did not end in `SIGNOFF
-OPEN`: its spec check ended in ERROR with 34 of 37 items passed, because of the comparator bench's
-missing cell and the model bench's time-out at ss_hot (both corrected since, in commit 5c2d1a5) besides
-`setup_slack_slow`, which is on the pending list. Its faults check had not ended when this page was
-written. No whole CI run has been made of the commits after 8485213.
+the logic bench's curves use the ladder itself), and CI's time, 53 min 48 s against the 30 minutes
+aimed at (within the 60 allowed).
 
 ## Use
 

@@ -136,12 +136,13 @@ Logic (Calibration).
 2. Release `rstb` while CK0 is low. The divider starts on the next CK0 rise, and `ck1g` runs from there.
 3. The logic holds RESET for 32 `ck1g` cycles and, with CTRL `autostart` set (the reset value), starts
    the calibration. Without it, write CTRL bit 0.
-4. Poll STATUS until `busy` drops. The calibration takes 4943 to 5088 comparator decisions in 6175 to
-   6334 `ckcal` cycles at the locked corners, 49.4 to 50.7 us with `ckcal_half` = 4 (logic bench in the
-   CI run of commit 8485213, the RTL on the model). STATUS `ready` means every code is set. On `fail`,
+4. Poll STATUS until `busy` drops. The calibration takes 4930 to 5059 comparator decisions in 6158 to
+   6305 `ckcal` cycles at the locked corners, 49.3 to 50.4 us with `ckcal_half` = 4 (logic bench in the
+   CI run of commit b6eee53, the RTL on the model). STATUS `ready` means every code is set. On `fail`,
    CAUSE gives the cause and the state that failed (see Registers).
 5. Write FFE_PRE and FFE_POST for the channel. For the 10 dB channel of the specification the model's
-   choice is pre 1, post 15 at every corner. The FFE codes reach the driver only in READY.
+   choice is pre 1, post 15 at tt and ff_cold, pre 1, post 16 at ss_hot and pre 0, post 16 at ss_cold
+   and ff_hot (`model` bench, CI run of commit b6eee53). The FFE codes reach the driver only in READY.
 6. For a link test, set CTRL `prbs` (and `run_in`), and check the far end, or loop the checker on the
    generator with `check_loop` to test the logic alone.
 
@@ -170,47 +171,47 @@ there. Only the return loss with small resistors and large capacitors at ss_cold
 Typical is the tt corner (the median of the five mismatch seeds for a driver figure). Minimum and
 maximum are over the five locked corners and, for the driver, the five seeds `mc1`..`mc5` (threshold
 shifts of 15 mV / sqrt(m) on every device), each with its own calibration. The corner of each extreme is
-given beside it. Every figure comes from the sign-off in the CI run of commit 8485213 on a clean clone
-(by hand, `.ci/run`), whose bench each row names, and the table is made from that run's logs by `make
-datasheet-table`. Two exceptions: the `model` bench at ss_hot passed its 30-minute time-out in that run,
-so its three figures at ss_hot are those of the same model built by the `lane` bench there; and the
-`comparator` bench failed at every corner before its first decision on the ladder (its configuration
-did not list the ladder, fixed in commit 5c2d1a5), so its row comes from runs by hand at ss_cold and
-ff_hot, and the bench's other figures were not run at any corner.
+given beside it. Every figure comes from the sign-off in the CI run of commit b6eee53 on a clean clone
+with an empty HOME (by hand, `.ci/run`, 2026-12-22, 53 min 48 s on 8 cores, ending in `SIGNOFF OPEN`
+with `setup_slack_slow` the one row not met), whose bench each row names, and the table is made from
+that run's logs by `make datasheet-table`.
 
 | parameter | min | typ | max | unit | limit | kind | bench |
 |---|---|---|---|---|---|---|---|
-| symbol errors, 127 PRBS7 symbols compared | 0 | 0 | 0 | symbols | 0 | schematic | `lane`, the CI run of commit 8485213 |
-| smallest far-end eye height | 51.72 (ss_cold) | 58.45 | 62.27 (ff_cold) | mV | >= 20 at ss | schematic | `lane`, the CI run of commit 8485213 |
-| smallest far-end eye width | 0.346 (ss_cold) | 0.349 | 0.369 (ss_hot) | UI | >= 0.25 at ss | schematic | `lane`, the CI run of commit 8485213 |
-| energy, retimer to pad, PRBS at the lane's FFE | 0.3473 (ss_hot) | 0.4002 | 0.4352 (ff_cold) | pJ/bit | <= 0.5 at tt | schematic | `lane`, the CI run of commit 8485213 |
-| model against lane, smallest eye | 1.03 (ss_hot) | 1.96 | 4.40 (ss_cold) | % | <= 20 | model and schematic | `lane`, the CI run of commit 8485213 |
-| lane-condition eye at the model's FFE | 53.65 (ss_hot, `lane`) | 59.60 | 64.13 (ff_cold) | mV | >= 30 at ss_hot | model | `model`, the CI run of commit 8485213 |
-| eye at 1e-12, 10 dB channel, estimate | 23.69 (ss_cold) | 31.67 | 33.50 (ff_cold) | mV | >= 10 (stretch) | model | `model`, the CI run of commit 8485213 |
-| eye at 1e-12, 14 dB channel, estimate | 9.38 (ss_hot, `lane`) | 12.98 | 14.26 (ff_cold) | mV | >= 0 (stretch) | model | `model`, the CI run of commit 8485213 |
-| DC swing, FFE off, 100 ohm differential | 0.617 (ss_hot) | 0.654 | 0.692 (ff_cold) | Vppd | >= 0.40 at ss | schematic | `driver`, the CI run of commit 8485213 |
-| RLM before trim | 0.9926 (ff_cold) | 0.9982 | 0.9984 (tt) |  | (stretch) | schematic | `driver`, the CI run of commit 8485213 |
-| RLM after trim | 0.9926 (ff_cold) | 0.9982 | 0.9984 (tt) |  | >= 0.95 | schematic | `driver`, the CI run of commit 8485213 |
-| RLM after trim less RLM before | -0.0001 (ss_cold) | -0.0000 | 0.0020 (ff_cold) |  | >= -0.005 | schematic | `driver`, the CI run of commit 8485213 |
-| found impedance code from the replica's crossing | 0 (tt) | 0 | 1 (tt) | codes | <= 1 | schematic | `driver`, the CI run of commit 8485213 |
-| output impedance, lowest level and side | 49.14 (ff_hot) | 49.84 | 50.48 (ss_cold) | ohm | >= 45 | schematic | `driver`, the CI run of commit 8485213 |
-| output impedance, highest level and side | 49.57 (ff_hot) | 50.31 | 51.05 (ss_cold) | ohm | <= 55 | schematic | `driver`, the CI run of commit 8485213 |
-| post-cursor de-emphasis range | 8.93 (ss_hot) | 8.93 | 8.94 (ff_cold) | dB | >= 7 | schematic | `driver`, the CI run of commit 8485213 |
-| post-cursor largest step | 0.83 | 0.83 | 0.83 | dB | <= 1 | schematic | `driver`, the CI run of commit 8485213 |
-| pre-cursor de-emphasis range | 3.83 | 3.83 | 3.83 | dB | >= 3 | schematic | `driver`, the CI run of commit 8485213 |
-| pre-cursor largest step | 0.47 | 0.47 | 0.47 | dB | <= 1 | schematic | `driver`, the CI run of commit 8485213 |
-| differential return loss, 10 MHz to 8 GHz | 11.25 (ss_cold) | 11.54 | 11.54 (tt) | dB | >= 8 | schematic | `driver`, the CI run of commit 8485213 |
-| pad-node capacitance beside the pad, 1 GHz | 92.9 (ss_cold) | 100.4 | 163.7 (ff_hot) | fF |  | schematic | `driver`, the CI run of commit 8485213 |
-| level step, differential | 205.7 (ss_hot) | 218.0 | 230.8 (ff_cold) | mV |  | schematic | `driver`, the CI run of commit 8485213 |
-| level trim reach, least of inner and outer | 10.20 (ff_cold) | 10.76 | 11.26 (ff_hot) | % of a step | >= 8 | schematic | `driver`, the CI run of commit 8485213 |
-| level trim step, single-ended | 0.671 (ss_cold) | 0.738 | 0.813 (ff_hot) | mV |  | schematic | `driver`, the CI run of commit 8485213 |
-| reference ladder step | 0.649 (ss_cold) | 0.684 | 0.718 (ff_cold) | mV |  | schematic | `driver`, the CI run of commit 8485213 |
-| selector off-state load on each pad | 2.14 (ff_cold) | 2.44 | 2.73 (ss_cold) | fF | <= 15 | schematic | `driver`, the CI run of commit 8485213 |
-| 2:1 stage, least sample-to-edge margin | 44.0 (ss_hot) | 65.5 | 79.2 (ff_cold) | ps | >= 40 | schematic | `timing`, the CI run of commit 8485213 |
-| quarter-phase skew at the mux4 inputs | 0.21 (ff_cold) | 0.23 | 0.29 (ss_hot) | ps |  | schematic | `timing`, the CI run of commit 8485213 |
-| mux4 delay spread over the slots | 0.3 (ff_cold) | 0.4 | 0.8 (ss_hot) | ps |  | schematic | `timing`, the CI run of commit 8485213 |
-| serialiser power, clkbuf to mux4 | 871 (ss_cold) | 977 | 1127 (ff_hot) | uW |  | schematic | `timing`, the CI run of commit 8485213 |
-| comparator wrong decisions, 1 mV at 0.10 and 0.62 V | 0 | not run | 0 | of 36 | 0 | schematic | `comparator` by hand at ss_cold and ff_hot, 2026-12-22 (see the notes) |
+| symbol errors, 127 PRBS7 symbols compared | 0 | 0 | 0 | symbols | 0 | schematic | `lane`, CI run of commit b6eee53 |
+| smallest far-end eye height | 51.72 (ss_cold) | 58.45 | 63.26 (ff_cold) | mV | >= 20 at ss | schematic | `lane`, CI run of commit b6eee53 |
+| smallest far-end eye width | 0.346 (ss_cold) | 0.349 | 0.369 (ss_hot) | UI | >= 0.25 at ss | schematic | `lane`, CI run of commit b6eee53 |
+| energy, retimer to pad, PRBS at the lane's FFE | 0.3473 (ss_hot) | 0.4002 | 0.4469 (ff_cold) | pJ/bit | <= 0.5 at tt | schematic | `lane`, CI run of commit b6eee53 |
+| model against lane, smallest eye | 1.03 (ss_hot) | 1.96 | 4.40 (ss_cold) | % | <= 20 | model and schematic | `lane`, CI run of commit b6eee53 |
+| lane-condition eye at the model's FFE | 53.65 (ss_hot) | 59.60 | 64.63 (ff_cold) | mV | >= 30 at ss_hot | model | `model`, CI run of commit b6eee53 |
+| eye at 1e-12, 10 dB channel, estimate | 23.69 (ss_cold) | 31.67 | 33.34 (ff_cold) | mV | >= 10 (stretch) | model | `model`, CI run of commit b6eee53 |
+| eye at 1e-12, 14 dB channel, estimate | 9.38 (ss_hot) | 12.98 | 14.37 (ff_cold) | mV | >= 0 (stretch) | model | `model`, CI run of commit b6eee53 |
+| DC swing, FFE off, 100 ohm differential | 0.617 (ss_hot) | 0.654 | 0.692 (ff_cold) | Vppd | >= 0.40 at ss | schematic | `driver`, CI run of commit b6eee53 |
+| RLM before trim | 0.9926 (ff_cold) | 0.9982 | 0.9984 (tt) |  | (stretch) | schematic | `driver`, CI run of commit b6eee53 |
+| RLM after trim | 0.9926 (ff_cold) | 0.9982 | 0.9984 (tt) |  | >= 0.95 | schematic | `driver`, CI run of commit b6eee53 |
+| RLM after trim less RLM before | -0.0001 (ss_cold) | -0.0000 | 0.0020 (ff_cold) |  | >= -0.005 | schematic | `driver`, CI run of commit b6eee53 |
+| found impedance code from the replica's crossing | 0 (tt) | 0 | 1 (tt) | codes | <= 1 | schematic | `driver`, CI run of commit b6eee53 |
+| output impedance, lowest level and side | 49.14 (ff_hot) | 49.84 | 50.48 (ss_cold) | ohm | >= 45 | schematic | `driver`, CI run of commit b6eee53 |
+| output impedance, highest level and side | 49.57 (ff_hot) | 50.31 | 51.05 (ss_cold) | ohm | <= 55 | schematic | `driver`, CI run of commit b6eee53 |
+| post-cursor de-emphasis range | 8.93 (ss_hot) | 8.93 | 8.94 (ff_cold) | dB | >= 7 | schematic | `driver`, CI run of commit b6eee53 |
+| post-cursor largest step | 0.83 | 0.83 | 0.83 | dB | <= 1 | schematic | `driver`, CI run of commit b6eee53 |
+| pre-cursor de-emphasis range | 3.83 | 3.83 | 3.83 | dB | >= 3 | schematic | `driver`, CI run of commit b6eee53 |
+| pre-cursor largest step | 0.47 | 0.47 | 0.47 | dB | <= 1 | schematic | `driver`, CI run of commit b6eee53 |
+| differential return loss, 10 MHz to 8 GHz | 11.25 (ss_cold) | 11.54 | 11.54 (tt) | dB | >= 8 | schematic | `driver`, CI run of commit b6eee53 |
+| pad-node capacitance beside the pad, 1 GHz | 92.9 (ss_cold) | 100.4 | 163.7 (ff_hot) | fF |  | schematic | `driver`, CI run of commit b6eee53 |
+| level step, differential | 205.7 (ss_hot) | 218.0 | 230.8 (ff_cold) | mV |  | schematic | `driver`, CI run of commit b6eee53 |
+| level trim reach, least of inner and outer | 10.20 (ff_cold) | 10.76 | 11.26 (ff_hot) | % of a step | >= 8 | schematic | `driver`, CI run of commit b6eee53 |
+| level trim step, single-ended | 0.671 (ss_cold) | 0.738 | 0.813 (ff_hot) | mV |  | schematic | `driver`, CI run of commit b6eee53 |
+| reference ladder step | 0.649 (ss_cold) | 0.684 | 0.718 (ff_cold) | mV |  | schematic | `driver`, CI run of commit b6eee53 |
+| selector off-state load on each pad | 2.14 (ff_cold) | 2.44 | 2.73 (ss_cold) | fF | <= 15 | schematic | `driver`, CI run of commit b6eee53 |
+| comparator wrong decisions, 1 mV at 0.10 and 0.62 V | 0 | 0 | 0 | of 36 | 0 | schematic | `comparator`, CI run of commit b6eee53 |
+| comparator noise, rms | 0.82 (ss_cold) | 1.25 | 1.66 (ff_hot) | mV |  | schematic | `comparator`, CI run of commit b6eee53 |
+| comparator offset span over 0.10-0.62 V | 0.86 (ff_cold) | 1.16 | 1.16 (tt) | mV |  | schematic | `comparator`, CI run of commit b6eee53 |
+| comparator decision time after the clock edge | 583 (ff_hot) | 993 | 1538 (ss_cold) | ps |  | schematic | `comparator`, CI run of commit b6eee53 |
+| 2:1 stage, least sample-to-edge margin | 44.0 (ss_hot) | 65.5 | 79.2 (ff_cold) | ps | >= 40 | schematic | `timing`, CI run of commit b6eee53 |
+| quarter-phase skew at the mux4 inputs | 0.21 (ff_cold) | 0.23 | 0.29 (ss_hot) | ps |  | schematic | `timing`, CI run of commit b6eee53 |
+| mux4 delay spread over the slots | 0.3 (ff_cold) | 0.4 | 0.8 (ss_hot) | ps |  | schematic | `timing`, CI run of commit b6eee53 |
+| serialiser power, clkbuf to mux4 | 871 (ss_cold) | 977 | 1127 (ff_hot) | uW |  | schematic | `timing`, CI run of commit b6eee53 |
 
 The lane's figures are from 127 PRBS7 symbols (254 bits) compared at the far end of each run, out of
 478-480 bits sent. That is a count of bits and not an error rate. The transient holds neither noise nor
@@ -223,23 +224,24 @@ pad-node capacitance are taken at the first seed's codes without mismatch.
 Each lane run calibrates itself first. It measures the calibration path's curves on transistors at its
 corner, runs the RTL sequencer in Icarus against the model built from them, and then runs the
 transistor lane at the codes found and at the FFE setting with the model's largest smallest eye. The
-runs are those of the CI run of commit 8485213 (sign-off `lane` bench, schematic). Its CPU time a bit is
-1.00 to 1.16 s at the five corners and 1.09 and 1.21 s with the wires doubled.
+runs are those of the CI run of commit b6eee53 (sign-off `lane` bench, schematic). Its CPU time a bit is
+0.81 to 0.94 s at the five corners and 0.96 and 0.99 s with the wires doubled (CPU seconds of the
+lane's transient runs over the 478 to 480 bits each simulates).
 
 | corner | codes found zpu/zpd, trim inner/outer | FFE pre/post | errors / compared | eyes lower, middle, upper (mV) | smallest width (UI) | energy (pJ/bit) | model agreement (%) | lane CPU-s a bit |
 |---|---|---|---|---|---|---|---|---|
-| tt | 27/27, 0/0 | 1/15 | 0 / 127 | 58.60, 63.34, 58.45 | 0.349 | 0.4002 | 1.96 | 1.12 |
-| ss_cold | 39/38, 0/0 | 0/16 | 0 / 127 | 52.88, 53.96, 51.72 | 0.346 | 0.3513 | 4.40 | 1.00 |
-| ss_hot | 42/40, 0/0 | 1/16 | 0 / 127 | 54.57, 53.10, 53.50 | 0.369 | 0.3473 | 1.03 | 1.02 |
-| ff_cold | 14/15, 0/0 | 1/15 | 0 / 127 | 62.27, 68.72, 62.61 | 0.352 | 0.4352 | 2.97 | 1.16 |
-| ff_hot | 16/16, 0/0 | 0/16 | 0 / 127 | 59.60, 63.54, 60.44 | 0.350 | 0.4139 | 3.29 | 1.00 |
-| ss_cold, wires x2 | 39/38, 0/0 | 1/16 | 0 / 127 | 53.83, 52.27, 53.59 | 0.361 | 0.3689 | 2.95 | 1.09 |
-| ss_hot, wires x2 | 42/40, 0/0 | 2/15 | 0 / 127 | 56.55, 56.26, 50.11 | 0.352 | 0.3649 | 1.90 | 1.21 |
+| tt | 27/27, 0/0 | 1/15 | 0 / 127 | 58.60, 63.34, 58.45 | 0.349 | 0.4002 | 1.96 | 0.91 |
+| ss_cold | 39/38, 0/0 | 0/16 | 0 / 127 | 52.88, 53.96, 51.72 | 0.346 | 0.3513 | 4.40 | 0.81 |
+| ss_hot | 42/40, 0/0 | 1/16 | 0 / 127 | 54.57, 53.10, 53.50 | 0.369 | 0.3473 | 1.03 | 0.88 |
+| ff_cold | 15/15, 0/0 | 1/15 | 0 / 127 | 63.28, 69.26, 63.26 | 0.353 | 0.4469 | 2.17 | 0.94 |
+| ff_hot | 16/16, 0/0 | 0/16 | 0 / 127 | 59.60, 63.54, 60.44 | 0.350 | 0.4139 | 3.29 | 0.85 |
+| ss_cold, wires x2 | 39/38, 0/0 | 1/16 | 0 / 127 | 53.83, 52.27, 53.59 | 0.361 | 0.3689 | 2.95 | 0.96 |
+| ss_hot, wires x2 | 42/40, 0/0 | 2/15 | 0 / 127 | 56.55, 56.26, 50.11 | 0.352 | 0.3649 | 1.90 | 0.99 |
 
 ## Energy by block
 
 Each block group has its own supply in the lane deck. At tt (sign-off `lane` bench, the CI run of commit
-8485213, schematic, PRBS at the lane's FFE setting, over the 127 compared symbols):
+b6eee53, schematic, PRBS at the lane's FFE setting, over the 127 compared symbols):
 
 | group | cells | supply | energy (pJ/bit) | share of the groups (%) |
 |---|---|---|---|---|
@@ -260,7 +262,8 @@ mission mode, which the lane's deck does not hold.
 ## Link budget
 
 The link budget was not run again after the junction areas, the windowed mux4 and the whole-fin trim
-segments went in, so its figures below are from before them.
+segments went in, so its figures below are not from the CI run of b6eee53 but from before those changes;
+it is being rebuilt with the width's terms in ps (signoff/pending, `budget-isi-width`).
 
 The link budget (Link budget) follows the signal at tt and ss_hot from the driver's swing to the far-end
 eye, block by block, with each line marked model or schematic, against the lanes of the release run of commit ba36d9e. At tt the budget's smallest eye is 55.16 mV against the lane's 58.98 mV, and at ss_hot 43.83 mV against 53.31 mV, so the budget is conservative by 3.82 and 9.48 mV. Most of that margin is the serialiser's timing lines (quarter-phase skew, clkbuf duty-cycle distortion, ser21 and mux4 data-dependent delay), which the budget adds linearly at their peaks. ISI closes 0.613 (tt) and 0.636 UI (ss_hot) of the width, over the architecture's 0.40 UI share, which is listed on the pending list as out of reach. ser21 with mux4 take 0.042 UI at ss_hot, within their 0.05 UI share with ser21 counted in full. The lane's widths, 0.356 and 0.345 UI, meet the 0.25 UI limit.
@@ -268,61 +271,53 @@ eye, block by block, with each line marked model or schematic, against the lanes
 ## Wire-load study
 
 With every wire load of the driver and its pre-drivers doubled, each bench calibrating itself again
-(the CI run of commit 8485213, schematic), the smallest far-end eye is 52.27 mV at ss_cold and 50.11 mV
+(the CI run of commit b6eee53, schematic), the smallest far-end eye is 52.27 mV at ss_cold and 50.11 mV
 at ss_hot against 51.72 and 53.10 mV at nominal wires, with widths of 0.361 and 0.352 UI and energy of
-0.3689 and 0.3649 pJ/bit. The driver at tt and ff_cold keeps RLM 0.9982 and 0.9926 after trim, impedance
-49.47 to 50.32 ohm and return loss 11.41 dB or more. Every figure stays within its limit. The study's
-table and plot (Wire-load study) are from the CI run of commit 2fc1f3c, before the junction areas.
+0.3689 and 0.3649 pJ/bit. The driver at tt, ss_hot and ff_cold keeps RLM 0.9926 or more after trim,
+impedance 49.47 to 50.96 ohm and return loss 11.34 dB or more on its first two seeds. Every figure stays
+within its limit. The study's table and plot (Wire-load study) are from the same run.
 
 ## Block figures
 
-The block figures below were measured before the junction areas and the windowed mux4, except where a
-run of 2026-12-22 is named; the block documents hold the runs made with them.
-
-Block benches by hand (2026-12-20, and 2026-12-21 for clkbuf, mux4 and driver_tran after the mux4
-change), at the first-cut codes of benches/lane_codes.toml where the driver is concerned, and the `timing`
-bench of the CI run of commit 2fc1f3c; schematic.
+At tt from the block benches that the README's test command runs (`make test` in the CI run of commit
+b6eee53), and at all five corners from that run's sign-off benches; schematic. The block documents
+hold the other corners and the runs by hand.
 
 | block | figure | value | corner | from |
 |---|---|---|---|---|
-| clkbuf | output edge (limit 15 ps) | 9.2 ps; 13.3 ps | tt; ss_hot | benches/blocks/clkbuf.py, schematic |
-| clkbuf | delay, in to out (non-inverting) | 16-18 ps | tt | same |
-| clkdiv | CK0 to ck2g | 35 / 31 ps (rise/fall); 48 / 42 ps | tt; ss_hot | benches/blocks/clkdiv.py |
-| clkdiv | sel23 after CK180; ck1g after ck2g | 27 ps; 29 ps | tt | same |
-| ser21 | retime clock to q | 24 / 23 ps; 38 / 34 ps | tt; ss_hot | benches/blocks/ser21.py |
-| ser21 | droop of dynamic nodes while holding | <= 31 mV | tt, ss_hot, ff_hot | same |
-| serialiser | least sample-to-edge margin (R1, >= 40 ps) | 65.5 / 51.3 / 44.0 / 79.2 / 74.8 ps, d2g launched at both ends of its window | tt / ss_cold / ss_hot / ff_cold / ff_hot | benches/timing.py (the `timing` bench, the CI run of commit 8485213) |
+| clkbuf | output edge, 20-80 % (limit 15 ps) | 10.0 rise / 9.1 fall ps | tt | benches/blocks/clkbuf.py |
+| clkbuf | delay, in to out (non-inverting) | 19.5 rise / 19.0 fall ps, duty-cycle distortion 0.49 ps | tt | same |
+| clkdiv | CK0 to ck2g | 39.6 / 34.2 ps (rise/fall) | tt | benches/blocks/clkdiv.py |
+| clkdiv | sel23 after CK180; ck1g after ck2g | 32.4 ps; 37.3 ps | tt | same |
+| ser21 | retime clock to q, groups 0 and 2 | 26.9-27.5 ps, spread 0.47 and 0.50 ps | tt | benches/blocks/ser21.py |
+| ser21 | droop of dynamic nodes while holding | <= 41.3 mV | tt | same |
+| serialiser | least sample-to-edge margin (R1, >= 40 ps) | 65.5 / 51.3 / 44.0 / 79.2 / 74.8 ps, d2g launched at both ends of its window | tt / ss_cold / ss_hot / ff_cold / ff_hot | benches/timing.py (the `timing` bench) |
 | serialiser | slot order at the mux4 outputs | in order | all five | same |
-| serialiser | quarter-phase skew (budget 0.03 UI = 1.9 ps) | 0.50-0.59 ps | all five | same |
-| mux4 | output edge into 45 fF (main) / 20 fF (pre, post) | 12.3-13.3 / 11.0-12.0 ps; 20.2-20.5 / 18.1-18.4 ps | tt; ss_hot | benches/blocks/mux4.py |
-| mux4 | data-dependent delay, main / pre-post (budget 0.05 UI = 3.1 ps) | 0.92 / 0.31; 0.63 / 0.62; 1.08 / 1.65; 1.54 / 1.17; 1.57 / 1.03 ps | tt; ss_cold; ss_hot; ff_cold; ff_hot | same |
-| driver | levels into 50 ohm per side to vdd/2 | +-326.9 / +-109.2 mV, RLM 0.999 before trim | tt | benches/driver_block.py |
-| driver | output impedance, four levels, both sides | 49.85-50.31 ohm (codes 27) | tt | same |
-| driver | impedance code step (limit 1.5 %) | 1.24-1.29 % | tt | same |
+| serialiser | quarter-phase skew | 0.21-0.29 ps | all five | same |
+| mux4 | output edge, 20-80 %, main / pre-post | 8.0-8.3 / 7.0-7.3 ps | tt | benches/blocks/mux4.py |
+| mux4 | data-dependent delay, main / pre-post | 0.07 / 0.30 ps | tt | same |
+| driver | levels into 50 ohm per side to vdd/2 | +-326.93 / +-109.16 mV, RLM 0.9983 before trim | tt | benches/driver_block.py --quick |
+| driver | output impedance, four levels, both sides | 49.84-50.30 ohm (codes 27) | tt | same |
 | driver | trim step | 0.729 mV single-ended (1/8 unit, from the unit count) | tt | same |
-| driver | trim reach: inner levels, outer levels, each alone | +-10.84 %, +-10.79 % of a level step; the other set moves 0.00 % | tt | benches/driver_block.py --trim-range |
-| driver | pad-node capacitance beside the pad | 50 fF (1 GHz), 40 fF (8 GHz) | tt | same, .ac |
-| driver | differential return loss, 10 MHz-8 GHz | 12.8 dB worst (at 8 GHz) | tt | same, .ac |
-| driver | post-cursor 0..18 units; pre 0..10 units | 0..8.93 dB, step <= 0.83 dB; 0..3.83 dB, step <= 0.47 dB | tt | doc/driver_dc_table.md |
-| driver | pad rise / fall (20-80 %) at 16 GBd, codes 27 | 9.9 / 12.9 ps | tt | benches/blocks/driver_tran.py |
-| channel | 5 m loss at 2.56 GHz; whole channel at 8 GHz | 17.00 dB; 9.98 dB (14 dB variant 13.97 dB) | - | benches/channel.py, model and ngspice .ac |
-| channel | far-end delay (pulse peak) | 5.59 ns | - | model/spice/channel.sp header |
-| comparator | input pairs m=8 (n and p), integration capacitors 100 / 80 fF | design values | | circuits/comparator.sp |
-| selector | off-state load on each pad, its 2 fF of wire included | 1.80-2.38 fF | all five | `driver` bench, the CI run of commit 2fc1f3c, .ac |
-| refladder | 1024 taps, 5 ohm units | step 0.649-0.718 mV | all five | `driver` bench, the CI run of commit 2fc1f3c |
-| replica | pull-up and pull-up over pull-down copies, N_r = 2, R_ext 1.5 kOhm | crossing codes 27/27 (tt) to 42/40 (ss_hot) | all five | `lane` bench, the CI run of commit 2fc1f3c |
+| driver | pad-node capacitance beside the pad | 97.9 fF (1 GHz), 72.3 fF (8 GHz) | tt | same, .ac |
+| driver | differential return loss, 10 MHz-8 GHz | 11.63 dB worst (at 8 GHz); 11.37 dB at 55 ohm | tt | same, .ac |
+| driver | pad rise / fall (20-80 %) at 16 GBd, codes 27 | 12.2 / 15.7 ps | tt | benches/blocks/driver_tran.py |
+| channel | 5 m of cable at 2.56 GHz; whole channel at 8 GHz | 17.00 dB; 9.98 dB (14 dB variant 13.97 dB), pulse of model and netlist within 0.19 % | - | `channel` bench, model and ngspice .ac |
+| selector | off-state load on each pad, its 2 fF of wire included | 2.14-2.73 fF | all five | `driver` bench, .ac |
+| refladder | 1024 taps, 5 ohm units | step 0.649-0.718 mV | all five | `driver` bench |
+| replica | pull-up and pull-up over pull-down copies, N_r = 2, R_ext 1.5 kOhm | crossing codes 27/27 (tt) to 42/40 (ss_hot) | all five | `lane` bench |
 
 ## Plots
 
 | plot | made by | from |
 |---|---|---|
 | ![channel loss](plots/channel_loss.png) | `make channel-plot` | the channel's model and its ngspice netlist |
-| ![far-end eye, tt](plots/lane_eye_tt.png) | `make eye-plots` (or `make lane`) | lane at tt, the CI run of commit 8485213, schematic |
-| ![far-end eye, ss_hot](plots/lane_eye_ss_hot.png) | `make eye-plots` | lane at ss_hot, the CI run of commit 8485213, schematic |
+| ![far-end eye, tt](plots/lane_eye_tt.png) | `make eye-plots` (or `make lane`) | lane at tt, the CI run of commit b6eee53, schematic |
+| ![far-end eye, ss_hot](plots/lane_eye_ss_hot.png) | `make eye-plots` | lane at ss_hot, the CI run of commit b6eee53, schematic |
 | ![bathtub at 1e-12](plots/bathtub_tt.png) | `make model-plot` | model at tt from the driver's step at the first-cut codes, pre 1 / post 15 |
 | ![training trace](plots/training_trace.png) | `make logic-trace` | RTL sequencer in Icarus on the model with the tt curves, run by hand, 4973 decisions |
-| ![wire study](plots/wire_study.png) | `make wire-study` | the CI run of commit 2fc1f3c, schematic |
-| ![routed logic](plots/logic_layout.png) | `make flow-plot` | the logic routed by the kit's stock flow, the flow bench by hand on commit e400684 (metal layers M1 to M7) |
+| ![wire study](plots/wire_study.png) | `make wire-study` | the CI run of commit b6eee53, schematic |
+| ![routed logic](plots/logic_layout.png) | `make flow-plot FLOW_WORK=<the run's flow folder>` | the logic routed by the kit's stock flow, the `flow` bench of the CI run of commit b6eee53 (metal layers M1 to M7) |
 
 `make datasheet-plots` makes all of them. The eye plots and the wire study read a sign-off run
 (`SIGNOFF_RUN`, by default build/signoff/pam4tx).
@@ -334,15 +329,15 @@ bench of the CI run of commit 2fc1f3c; schematic.
   signed off at the cells' slow and fast Liberty corners, not at the analog corners. At the slow one
   (0.63 V, 100 C) the d2g lines reach their pins 135.7 ps after the `ck2g` rise, inside the
   serialiser's R + 140 ps, but their setup slack with the 10 ps uncertainty is -5.7 ps.
-- The lane samples all three eyes at one instant, the middle eye's centre. The outer eyes' open
-  ranges sit 0.014 to 0.030 UI later (model), so their early side is the shorter one.
-- The slowest buffered quarter-phase edge in the serialiser's timing bench at ss_hot is 15.0 ps
-  (20 to 80 %), at the clkbuf's 15 ps limit.
+- The lane samples all three eyes at one instant, the middle eye's centre. By the model the outer
+  eyes' open ranges sit a little later, so their early side is the shorter one.
+- The clkbuf's 15 ps edge limit is checked by its block bench at tt in CI (10.0 ps); at ss_hot its
+  edges come closest to the limit (block documents, runs by hand).
 - The lane's eyes are pattern eyes of 127 symbols without noise or jitter. Rates come only from the
   model, as estimates.
-- Where the comparator's offset moves with common mode near vdd/2, the swapped searches leave the
-  pull-up code two codes below the replica's crossing for one seed at ss_cold (three on a finer offset
-  curve), with the impedance at the code found still within 45 to 55 ohm.
+- The comparator's offset moves with common mode where its n and p input pairs hand over; the
+  calibration measures it on the ladder there, and every found code of the five seeds lies within one
+  code of the replica's crossing at every corner (`driver` bench, CI run of commit b6eee53).
 - The replica and the ladder have no power-down.
 
 The items still open are on signoff/pending, which CI prints.

@@ -41,3 +41,31 @@ eight at a time (one core each; the flow's OpenROAD takes every core it finds). 
 so it starts only once ten jobs have ended, about when the five lanes have; it then runs for about 25
 minutes, and the planted faults (the model at ss_hot, the timing and the logic) run after every row.
 What shortens CI is therefore the lane and driver runs that go first, the flow, and the model at ss_hot.
+
+## The CI run of commit b6eee53
+
+On a clean clone with an empty HOME, by hand (`.ci/run`, 2026-12-22, the machine otherwise idle but for
+four single-thread bench runs of a few minutes in its first twenty), CI took 53 min 48 s: install and
+tools about 1 minute, the tests 68 s, the sign-off's rows 2846 s and its planted faults 310 s. From
+the run folders' times, with the spec phase starting at 0:
+
+| jobs | start | end |
+|---|---|---|
+| five lanes | 0:00 | 10:23 to 12:02 |
+| drivers ss_cold, ss_hot, tt | 0:00 | 16:18 to 19:52 |
+| drivers ff_cold, ff_hot | 10:23, 10:31 | 25:26 to 27:14 |
+| five models | 11:09 to 14:40 | 14:16 to 18:00 |
+| flow (4711 CPU-s on up to 8 threads) | 16:38 | 40:26 |
+| lanes and drivers with doubled wires | 16:58 to 18:00 | 33:05 to 38:25 |
+| timing, five | 32:41 to 34:42 | 35:31 to 37:08 |
+| comparator, five (406 to 621 CPU-s) | 35:31 to 37:08 | 43:40 to 47:26 |
+
+The comparators, the last rows of the configuration, start last and end the rows' phase, the one at
+ss_hot at 47:26; the flow, which starts 16.6 minutes in, ends at 40:26; the faults follow. The lanes
+cost 0.81 to 0.94 CPU-s a simulated bit, against 1.00 to 1.16 in the CI run of commit 8485213 under a
+heavier load.
+
+CI is within the 60 minutes with about 6 to spare, and not at the 30 aimed at. What would shorten it
+most: the jobs that go first (a cheaper lane is part of the release's work), after which the flow
+starts and the later rows run; the comparator's ladder decks, which end the rows' phase; and the model
+bench at ss_hot, which the planted fault runs once more after every row.
