@@ -495,7 +495,8 @@ def corner_budget(corner: str, lane_dir: Path, lane_name: str, workdir: Path, co
     lane_ui = 1 - lane["widths_ui"]
     J = b.jitter
     J += [Row("isi_jitter_ui", "ISI, model eye width closure", per_eye(isi_ui), "model", model_src, "closure"),
-          Row("startup_tail_ui", "the lane's start-up through the cable's tail", per_eye(tail_ui), "model",
+          Row("startup_tail_ui", f"the lane's start-up through the cable's tail, up to {tail_ui.max() * UI * 1e12:.2f} ps",
+              per_eye(tail_ui), "model",
               f"model with the pads of the {lane_src}", "closure"),
           Row("quarter_phase_skew_ui", f"quarter-phase skew, {skew_ps:.2f} ps", ui(skew_ps), "schematic",
               "timing bench, budget run", "closure"),
@@ -532,6 +533,12 @@ def report(b: Budget) -> list[str]:
     lj = b.row("jitter", "lane_closure_ui").values
     out += [f"jitter_sum_max_ui = {j.max():.4f}", f"lane_closure_max_ui = {lj.max():.4f}",
             f"jitter_max_difference_ui = {j.max() - lj.max():.4f}"]
+    fixed = ("quarter_phase_skew_ui", "dcd_ui", "ser21_ddj_ui", "mux4_ddj_ui", "startup_tail_ui")
+    ok, misses = adds_up(b)
+    out += [f"fixed_terms_max_ps = {share_value(b, 'ps', fixed).max():.2f}",
+            f"isi_max_ui = {b.row('jitter', 'isi_jitter_ui').values.max():.4f}",
+            f"width_budget_adds_up = {int(ok)}"]
+    out += [f"# width budget miss: {m}" for m in misses]
     for r in b.runs:
         if r.key != "lane":
             out.append(f"{r.key}_cpu_s = {r.cpu_s:.0f}")
@@ -599,26 +606,55 @@ def sums_text(b: Budget) -> str:
     return " ".join(text)
 
 
-# shares of the architecture's budgets (Budgets): (line, limit, unit, rows summed per eye, worst)
+# shares of the architecture's budgets (Budgets): (line, limit, unit, rows summed per eye, worst).
+# The width's terms fixed in time are shares in ps, so that they hold at both rates; ISI takes the
+# rest of the width, in UI at the rate.
 SHARES = [("residual ISI after FFE", 24.0, "mV", ("residual_isi_mv",), max),
           ("level placement, reflections, clock phase and DCD", 12.0, "mV",
            ("level_placement_mv", "pads_mismatch_mv", "timing_vertical_mv"), max),
           ("smallest eye, about 44 mV expected at the slow corners (limit 20 mV)", 44.0, "mV", ("budget_eye_mv",), min),
-          ("ISI", 0.40, "UI", ("isi_jitter_ui",), max),
-          ("quarter-phase skew", 0.03, "UI", ("quarter_phase_skew_ui",), max),
-          ("data-dependent delay of ser21 and mux4", 0.05, "UI", ("ser21_ddj_ui", "mux4_ddj_ui"), max)]
+          ("quarter-phase skew", 0.6, "ps", ("quarter_phase_skew_ui",), max),
+          ("clkbuf duty-cycle distortion", 1.7, "ps", ("dcd_ui",), max),
+          ("data-dependent delay of ser21", 1.0, "ps", ("ser21_ddj_ui",), max),
+          ("data-dependent delay of mux4", 1.7, "ps", ("mux4_ddj_ui",), max),
+          ("start-up through the cable's tail", 1.25, "ps", ("startup_tail_ui",), max),
+          ("terms fixed in time, in all", 6.25, "ps", ("quarter_phase_skew_ui", "dcd_ui", "ser21_ddj_ui", "mux4_ddj_ui",
+                                                       "startup_tail_ui"), max),
+          ("ISI, the rest of the width at 16 GBd", 0.65, "UI", ("isi_jitter_ui",), max)]
+
+
+def share_value(b: Budget, unit: str, keys) -> np.ndarray:
+    """The rows' sum per eye, in the share's unit (the jitter rows are in UI)."""
+    table_name = "voltage" if unit == "mV" else "jitter"
+    total = sum(b.row(table_name, k).values for k in keys)
+    return total * UI * 1e12 if unit == "ps" else total
 
 
 def shares_table(b: Budget) -> list[str]:
     out = ["| share in the architecture | architecture | this budget, worst eye |", "|---|---|---|"]
     for label, limit, unit, keys, worst in SHARES:
-        table_name = "voltage" if unit == "mV" else "jitter"
-        total = sum(b.row(table_name, k).values for k in keys)
-        digits = 2 if unit == "mV" else 3
-        out.append(f"| {label} | {limit:g} {unit} | {worst(total):.{digits}f} {unit} |")
+        digits = {"mV": 2, "ps": 2, "UI": 3}[unit]
+        out.append(f"| {label} | {limit:g} {unit} | {worst(share_value(b, unit, keys)):.{digits}f} {unit} |")
     width = 1 - b.row("jitter", "jitter_sum_ui").values.max()
-    out.append(f"| smallest eye width, limit 0.25 UI | 0.25 UI | {width:.3f} UI (1 - linear sum) |")
+    lane = 1 - b.row("jitter", "lane_closure_ui").values.max()
+    out.append(f"| smallest eye width, limit 0.25 UI | 0.25 UI | {width:.3f} UI (1 - linear sum); the lane's "
+               f"{lane:.3f} UI |")
     return out
+
+
+def adds_up(b: Budget) -> tuple[bool, list[str]]:
+    """The width budget adds up against the lane: every share of the width met (ps and UI; the voltage
+    shares are expectations), and the budget's smallest eye width, 1 less the largest linear sum, no
+    wider than the lane's smallest eye (the eye that the width row judges). Returns the verdict and what
+    misses."""
+    misses = [f"{label}: {worst(share_value(b, unit, keys)):.3f} {unit} against {limit:g}"
+              for label, limit, unit, keys, worst in SHARES
+              if unit != "mV" and worst(share_value(b, unit, keys)) > limit]
+    budget = b.row("jitter", "jitter_sum_ui").values.max()
+    lane = b.row("jitter", "lane_closure_ui").values.max()
+    if budget < lane:
+        misses.append(f"the budget's smallest eye is {lane - budget:.3f} UI wider than the lane's")
+    return not misses, misses
 
 
 def corner_markdown(b: Budget) -> list[str]:
@@ -687,6 +723,13 @@ phases through bench clkbufs, so its figure already holds some duty-cycle distor
 output reaches mux4 125 ps before its window, where a clock edge and not the data sets the output's
 edge. Both lines therefore count at most what they can add. The quarter-phase skew is the timing
 bench's, where every clkbuf carries its real load. In the clkbuf bench only the buffer under test does.
+
+The width is budgeted as the architecture's revised section 4 gives it (Budgets): the terms fixed in time
+in ps, so that they hold at both rates (quarter-phase skew 0.6, clkbuf duty-cycle distortion 1.7, ser21
+data-dependent delay 1.0, mux4 data-dependent delay 1.7, start-up through the cable's tail 1.25, 6.25 ps
+in all), and ISI, at the model's best FFE, as the rest of the width: at most 0.65 UI at 16 GBd. The
+budget adds up at a corner when every share holds and the linear sum closes each eye at least as far
+as the lane's transient does.
 """
 
 
@@ -701,8 +744,26 @@ def git_state() -> str:
     return f"the working tree at commit {rev}" + (" with uncommitted changes" if dirty else "")
 
 
+def summary_table(budgets: list[Budget]) -> list[str]:
+    """The width budget at every corner: ISI at the model's best FFE, the terms fixed in time, the
+    linear sum, the lane's width and whether it adds up."""
+    fixed = ("quarter_phase_skew_ui", "dcd_ui", "ser21_ddj_ui", "mux4_ddj_ui", "startup_tail_ui")
+    out = ["## Width at every corner", "",
+           "| corner | FFE pre/post | ISI at the model's FFE, worst eye (<= 0.65 UI) | terms fixed in time (<= 6.25 ps) "
+           "| budget width, 1 - linear sum | lane's smallest width | adds up |", "|---|---|---|---|---|---|---|"]
+    for b in budgets:
+        ok, misses = adds_up(b)
+        width = 1 - b.row("jitter", "jitter_sum_ui").values.max()
+        lane = 1 - b.row("jitter", "lane_closure_ui").values.max()
+        out.append(f"| {b.corner} | {b.ffe[0]}/{b.ffe[1]} | {b.row('jitter', 'isi_jitter_ui').values.max():.3f} UI | "
+                   f"{share_value(b, 'ps', fixed).max():.2f} ps | {width:.3f} UI | {lane:.3f} UI | "
+                   + ("yes" if ok else "no: " + "; ".join(misses)) + " |")
+    return out + [""]
+
+
 def document(budgets: list[Budget], when: str, tree: str) -> str:
     out = [LEAD_IN]
+    out += summary_table(budgets)
     for b in budgets:
         out += corner_markdown(b)
     out += ["## Runs", "",

@@ -24,20 +24,22 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
-from pam4tx import eye, prbs, spice  # noqa: E402
+from pam4tx import eye, prbs, spice, timing  # noqa: E402
 
 UI = 62.5e-12
 CK2G_PERIOD = 500e-12
-LOGIC_TCQ = 20e-12          # the logic's clock-to-q: its edge starts 20 ps after ck2g rises at the port
-#                             (source 50 % at R + 30 ps, d2g at the serialiser ~R + 45 ps: the
-#                             serialiser's header asks for R + 40 ps +- 100 ps)
+LOGIC_TCQ = 60e-12          # the logic launches d2g on the ck2g fall F, one cycle before the 2:1 stage
+#                             captures it: the edge starts 60 ps after F at the port (source 50 % at
+#                             F + 70 ps, d2g at the serialiser about F + 85 ps, inside F + 60 to
+#                             F + 400 ps; architecture, section 2)
 LOGIC_EDGE = 20e-12         # d2g source edge (0-100 %), before the 1 kOhm and the inverter pair
 RST_RELEASE = 755e-12       # rstb's ramp starts here, 50 % at 765 ps: low for 3 CK0 periods and
 #                             40 ps after the raw CK0 falls (100 + 125 + 2*250 ps, 50 % points), as the
 #                             serialiser's header asks (CK0 low at the divider, >= 40 ps before its rise)
-LAUNCH_EDGE = 1             # the run-in is launched on this ck2g rising edge after the release (0 = first)
-SLOT0 = 500e-12             # launch edge to slot 0 at the mux4 outputs (the serialiser's contract)
-PIPELINE = 700e-12          # launch to pad: 500 ps to slot 0 at the mux, + mux, pre-driver and pad, bound
+LAUNCH_EDGE = 1             # the run-in is the word of this ck2g rise's cycle after the release (0 = first),
+#                             launched on the fall before it
+SLOT0 = 500e-12             # a word's ck2g rise R to its slot 0 at the mux4 outputs (the serialiser's contract)
+PIPELINE = 700e-12          # R to pad: 500 ps to slot 0 at the mux, + mux, pre-driver and pad, bound
 MARGIN = 300e-12            # after the last compared symbol (the eye's +-1 UI grid and settling)
 CLOCK_RUN = 2.2e-9          # three ck2g rises after the release (the third at 1.92 ns at ss_hot)
 FLIGHT_RUN = 12e-9
@@ -148,13 +150,15 @@ def flight_deck(workdir: Path, header: Path, chan: Path, vdd: float) -> Path:
 def write_stim(path: Path, lines: np.ndarray, edges: np.ndarray, vdd: float) -> None:
     """48 PWL sources: cycle c's values from edges[c] + LOGIC_TCQ, LOGIC_EDGE ramps; before: cycle 0.
 
+    `edges` are the launching ck2g falls, each a low time before the rise of its cycle.
+
     Each source carries its line's complement: the deck's stand-in flop output is one inverter.
     """
     if len(edges) < lines.shape[0]:
         raise BenchError("fewer ck2g edges than stimulus cycles")
     out = ["* d2g stimulus, written by benches/lane.py from pam4tx.prbs: line i = tap*16 + slot*2 + bit,",
            "* each source the line's complement (one inverter in the deck restores it)",
-           f"* launched at each ck2g rising edge + {LOGIC_TCQ * 1e12:.0f} ps, {LOGIC_EDGE * 1e12:.0f} ps edges"]
+           f"* launched at each ck2g falling edge + {LOGIC_TCQ * 1e12:.0f} ps, {LOGIC_EDGE * 1e12:.0f} ps edges"]
     for i in range(48):
         pts = [(0.0, lines[0, i])]
         for c in range(1, lines.shape[0]):
@@ -229,6 +233,17 @@ def ck2g_edges(workdir: Path, vdd: float, n_total: int) -> np.ndarray:
     if np.any(np.abs(per - CK2G_PERIOD) > 3e-12):
         raise BenchError(f"ck2g periods after release {np.round(per * 1e12, 1)} ps, not 500 ps")
     return np.concatenate([e, e[-1] + CK2G_PERIOD * np.arange(1, n_total - e.size + 1)])
+
+
+def ck2g_low_time(workdir: Path, vdd: float) -> float:
+    """ck2g's low time in the clock run; the fall that launches cycle c is its rise less this."""
+    t, (ck2g, _ck0) = spice.read_wrdata(workdir / "ck2g.txt", ncols=2)
+    rises = rising_edges(t, ck2g, vdd / 2, RST_RELEASE)
+    falls = rising_edges(t, vdd - ck2g, vdd / 2, RST_RELEASE)
+    try:
+        return timing.low_time(rises, falls)
+    except timing.TimingError as err:
+        raise BenchError(f"ck2g in the clock run: {err}") from err
 
 
 def flight_time(workdir: Path) -> float:
@@ -390,7 +405,7 @@ def main(argv=None) -> int:
     stim = workdir / "stim.sp"
     if a.measure_only:
         stim = workdir / "stim_check.sp"
-    write_stim(stim, lines, edges, vdd)
+    write_stim(stim, lines, edges - ck2g_low_time(workdir, vdd), vdd)
     if a.measure_only and stim.read_text() != (workdir / "stim.sp").read_text():
         raise BenchError("the run folder's stimulus differs from the one this bench would write")
     deck = workdir / "lane.sp" if a.measure_only else \
@@ -415,7 +430,7 @@ def main(argv=None) -> int:
         raise BenchError("the lane's ck2g edges differ from the clock run's by more than 3 ps")
     t, (vp, vn) = spice.read_wrdata(workdir / "far.txt", ncols=2)
     tp, (pp, pn) = spice.read_wrdata(workdir / "pads.txt", ncols=2)
-    # symbol 0 (the idle word) was launched on the first ck2g edge and leaves the mux4 SLOT0 later
+    # symbol 0 (the idle word) is the word of the first ck2g rise and leaves the mux4 SLOT0 after it
     pad_delay = delay_near(tp, pp - pn, stream, first, edges[0] + SLOT0)
     e = eye.measure(t, vp - vn, UI, stream, first, delay=delay_near(t, vp - vn, stream, first, pad_delay + flight),
                     n_max=N_COMPARE, min_symbols=N_COMPARE)

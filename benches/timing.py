@@ -26,7 +26,10 @@ UI = PERIOD / 4
 T_CK0 = 100e-12           # first raw CK0 rise (50 % point of the source)
 EDGE = 15e-12             # source edges
 T_RELEASE = T_CK0 + 1.5 * PERIOD + 40e-12   # rstb release: raw CK0 falling edge + 40 ps
-WINDOW = (-60e-12, 140e-12)   # d2g at the serialiser's port may change within R + 40 +- 100 ps
+# d2g is launched on the ck2g fall F and captured on the fall C = F + 500 ps; at the serialiser's
+# ports the lines may change within F + 60 to F + 400 ps (architecture, section 2). F is measured
+# as the ck2g rise R at the port less the clock's low time.
+WINDOW = (60e-12, 400e-12)
 # Aim 10 ps past each end: run 1 puts R 1 to 7 ps later than the main run does, and a launch that
 # falls short of an end fails the bench.
 LAUNCH_GUARD = 10e-12
@@ -71,7 +74,7 @@ def words(nwords: int) -> np.ndarray:
 
 def launch_plan(nwords: int, early: float = WINDOW[0], late: float = WINDOW[1],
                 guard: float = LAUNCH_GUARD) -> list[tuple[str, float]]:
-    """(end, aimed d2g port crossing after R) of words 1..nwords: late, early, late, ...
+    """(end, aimed d2g port crossing after F) of words 1..nwords: late, early, late, ...
 
     Word 1 has no capture before it, so it takes the late end, whose setup side it tests.
     """
@@ -79,20 +82,20 @@ def launch_plan(nwords: int, early: float = WINDOW[0], late: float = WINDOW[1],
 
 
 def ends_reached(launched: dict[str, list[float]], early: float, late: float) -> tuple[float, float]:
-    """The latest early and the earliest late d2g crossing after R; fails unless every early one
+    """The latest early and the earliest late d2g crossing after F; fails unless every early one
     lies at or before `early` and every late one at or after `late`."""
     for end in ("early", "late"):
         if not launched.get(end):
             raise timing.TimingError(f"no d2g edge was launched at the {end} end")
     last_early, first_late = max(launched["early"]), min(launched["late"])
     if last_early > early or first_late < late:
-        raise timing.TimingError(f"the launches fell short of the window: early edges up to R + "
-                                 f"{last_early * 1e12:.1f} ps, late from R + {first_late * 1e12:.1f} ps")
+        raise timing.TimingError(f"the launches fell short of the window: early edges up to F + "
+                                 f"{last_early * 1e12:.1f} ps, late from F + {first_late * 1e12:.1f} ps")
     return last_early, first_late
 
 
 def short_windows(w: np.ndarray, plan: list[tuple[str, float]]) -> int:
-    """Captures of a line whose word was launched late and replaced by an early launch (300 ps)."""
+    """Captures of a line whose word was launched late and replaced by an early launch (160 ps)."""
     n = 0
     for k in range(1, len(plan)):
         if plan[k - 1][0] == "late" and plan[k][0] == "early":
@@ -118,23 +121,23 @@ def ser21_instances(top: Path) -> list[dict]:
     return inst
 
 
-def d2g_source_times(wordtab: np.ndarray, r_times: list[float], plan: list[tuple[str, float]],
+def d2g_source_times(wordtab: np.ndarray, f_times: list[float], plan: list[tuple[str, float]],
                      t_drv: dict[str, float]) -> np.ndarray:
-    """50 % times of the d2g sources (line n, word k) that put the driven port edge at R_k + the
+    """50 % times of the d2g sources (line n, word k) that put the driven port edge at F_k + the
     plan's offset: the port rises when its bit goes 0 -> 1 and the source, inverted, falls."""
-    if len(r_times) != len(plan) or wordtab.shape[0] != len(plan) + 1:
-        raise ValueError("one R and one launch per word")
+    if len(f_times) != len(plan) or wordtab.shape[0] != len(plan) + 1:
+        raise ValueError("one F and one launch per word")
     t = np.zeros((len(plan), wordtab.shape[1]))
-    for k, (r, (_, off)) in enumerate(zip(r_times, plan), start=1):
+    for k, (r, (_, off)) in enumerate(zip(f_times, plan), start=1):
         rising = wordtab[k] > wordtab[k - 1]
         t[k - 1] = r + off - np.where(rising, t_drv["rise"], t_drv["fall"])
     return t
 
 
 def deck_text(hdr: Path, net: Path, t_stop: float, wr: str, vectors: list[str],
-              wordtab: np.ndarray | None, r_times: list[float], vdd: float,
+              wordtab: np.ndarray | None, f_times: list[float], vdd: float,
               plan: list[tuple[str, float]] | None = None, t_drv: dict[str, float] | None = None) -> str:
-    L = [f"* timing bench of the serialiser (benches/timing.py), {len(r_times)} launches",
+    L = [f"* timing bench of the serialiser (benches/timing.py), {len(f_times)} launches",
          f".include {hdr}", f".include {net}", f".include {TOP}",
          # supplies ramp up in 50 ps and the run starts without an operating point (uic): the
          # dynamic nodes of the TSPC flops and C2MOS latches have none, and ngspice's operating
@@ -148,7 +151,7 @@ def deck_text(hdr: Path, net: Path, t_stop: float, wr: str, vectors: list[str],
     L.append("Rrst rstb_src rstb 200")
     # d2g drivers: PWL (the complement of the bit) into an inverter, standing for the logic's flops
     if wordtab is not None:
-        t_src = d2g_source_times(wordtab, r_times, plan, t_drv)
+        t_src = d2g_source_times(wordtab, f_times, plan, t_drv)
     for n in range(48):
         pts = []
         if wordtab is None:
@@ -156,7 +159,7 @@ def deck_text(hdr: Path, net: Path, t_stop: float, wr: str, vectors: list[str],
         else:
             v = 1 - wordtab[0, n]
             pts = [(0.0, v)]
-            for k in range(1, len(r_times) + 1):
+            for k in range(1, len(f_times) + 1):
                 nv = 1 - wordtab[k, n]
                 t = t_src[k - 1, n] - EDGE / 2
                 pts += [(t, v), (t + EDGE, nv)]
@@ -237,7 +240,7 @@ def load(path: Path, names: list[str]) -> tuple[np.ndarray, dict]:
 
 
 def launch_ends(values: list[float] | None) -> tuple[float, float]:
-    """(early, late) window ends after R, in seconds, from --launch-ps (ps)."""
+    """(early, late) window ends after F, in seconds, from --launch-ps (ps)."""
     if not values:
         return WINDOW
     if len(values) != 2 or values[0] > values[1]:
@@ -250,7 +253,7 @@ def main() -> int:
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--workdir", default=None)
     ap.add_argument("--launch-ps", type=float, nargs=2, default=None, metavar=("EARLY", "LATE"),
-                    help="window ends of the d2g ports after R (default -60 140, R + 40 +- 100); "
+                    help="window ends of the d2g ports after the launching ck2g fall F (default 60 400); "
                          "the launches aim 10 ps past them")
     a = ap.parse_args()
     try:
@@ -282,6 +285,8 @@ def main() -> int:
     if abs((r[1] - r[0]) - 2 * PERIOD) > 3e-12:
         raise spice.SimError(f"ck2g period after reset is {(r[1] - r[0]) * 1e12:.1f} ps, not 500")
     r_times = [r1 + 2 * PERIOD * k for k in range(NWORDS)]
+    # word k is launched on the fall F_k before R_k and captured on the fall after R_k
+    f_times = [x - timing.low_time(r, timing.crossings(t, w["ck2g"], vth, "fall")) for x in r_times]
     t_drv = driver_delays(t, [w["pda"], w["pdb"]], vth)
 
     # run 2: the whole serialiser, four words
@@ -296,7 +301,7 @@ def main() -> int:
         raise timing.TimingError("no line is launched late and then early: the short window goes untested")
     d2 = work / "timing.sp"
     d2.write_text(deck_text(hdr, net, t_stop, "timing.dat", [f"v({s})" for s in sigs] + ["vtx#branch"],
-                          wt, r_times, vdd, plan, t_drv))
+                          wt, f_times, vdd, plan, t_drv))
     spice.run(d2, work)
     t, w = load(work / "timing.dat", sigs + ["ivtx"])
 
@@ -325,8 +330,8 @@ def main() -> int:
     t_div = float(np.median(tdiv))
 
     # d2g edges at the ports: each within 25 ps of its aim, on exactly the words that change the line
-    r_words = r_meas[:NWORDS]
-    expected = r_words + np.array([off for _, off in plan])
+    f_words = r_meas[:NWORDS] - timing.low_time(r_meas, e("ck2g", "fall"))
+    expected = f_words + np.array([off for _, off in plan])
     line_edges = {}
     launched = {"early": [], "late": []}
     for n in range(48):
@@ -340,7 +345,7 @@ def main() -> int:
             raise timing.TimingError(f"d2g{n} did not toggle on the words that change it")
         line_edges[f"d2g{n}"] = (en, k)
         for x, j in zip(en, k):
-            launched[plan[j][0]].append(x - r_words[j])
+            launched[plan[j][0]].append(x - f_words[j])
     last_early, first_late = ends_reached(launched, early, late)
     # samples taken on the words sent: captures from R_1, re-time from R_2 - 200 ps
     win_cap = (r_times[0] + 100e-12, t_stop)
@@ -411,8 +416,9 @@ def main() -> int:
     p_uw = -float(np.trapezoid(w["ivtx"][sel], t[sel]) / (t[sel][-1] - t[sel][0])) * vdd * 1e6
 
     print(f"# timing bench, corner {corner}, schematic (ngspice, ASAP7)")
-    print(f"# d2g launches alternate late/early, window R + {late * 1e12:.0f} / {early * 1e12:.0f} ps at the "
-          f"d2g ports; driver delay from run 1: rise {t_drv['rise'] * 1e12:.1f}, fall {t_drv['fall'] * 1e12:.1f} ps")
+    print(f"# d2g launches alternate late/early, window F + {late * 1e12:.0f} / {early * 1e12:.0f} ps at the "
+          f"d2g ports (F the launching ck2g fall); driver delay from run 1: rise {t_drv['rise'] * 1e12:.1f}, "
+          f"fall {t_drv['fall'] * 1e12:.1f} ps")
     print(f"ser21_margin_min_ps = {least.least * 1e12:.1f}")
     print(f"# worst element: {least.name}, {side} side")
     print(f"ser21_margin_early_ps = {by_end['early'][0] * 1e12:.1f}")
@@ -424,9 +430,9 @@ def main() -> int:
     print(f"mux4_slot_order_late_ok = {order_ok['late']}")
     print(f"words_checked = {nchecked}")
     print(f"short_windows = {n_short}")
-    print(f"d2g_launch_early_after_r_ps = {last_early * 1e12:.1f}")
-    print(f"d2g_launch_late_after_r_ps = {first_late * 1e12:.1f}")
-    print(f"# d2g port crossings after R: early {min(launched['early']) * 1e12:.1f} to "
+    print(f"d2g_launch_early_after_f_ps = {last_early * 1e12:.1f}")
+    print(f"d2g_launch_late_after_f_ps = {first_late * 1e12:.1f}")
+    print(f"# d2g port crossings after F: early {min(launched['early']) * 1e12:.1f} to "
           f"{max(launched['early']) * 1e12:.1f} ps, late {min(launched['late']) * 1e12:.1f} to "
           f"{max(launched['late']) * 1e12:.1f} ps")
     print(f"t_div_ps = {t_div * 1e12:.1f}")

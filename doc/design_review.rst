@@ -192,8 +192,10 @@ that carries its fix, or for its test, and stands on the pending list until that
      - ISI takes what the channel and FFE leave, and the other terms are given in ps (architecture,
        section 4 as revised).
      - Link budget at tt and ss_hot against the lane's width, at both rates.
-     - Open. The link budget still books ISI against 0.40 UI (pending row ``budget-isi-width``). Waits for
-       the release work, with R20 and R21.
+     - Done for 16 GBd. The link budget books ISI as the rest of the width, at most 0.65 UI: 0.630,
+       0.638 and 0.630 UI at the model's FFE at tt, ss_cold and ss_hot, with the budget's smallest eye
+       width 0.329, 0.316 and 0.324 UI against the lane's 0.349, 0.346 and 0.369 UI (Link budget, by
+       hand against the lanes of the CI run of commit b6eee53). The 25 GBd rate waits for its mode.
    * - R18
      - At 25 GBd the retime of ser21 group 0 on CK180 comes 80 ps after CK0 while the path from CK0 to x
        takes 56 to 77 ps, so 2.7 ps remain at ss_hot against 25 ps.
@@ -218,7 +220,14 @@ that carries its fix, or for its test, and stands on the pending list until that
      - Launch d2g on the ``ck2g`` fall one whole cycle before the capture: F + 60 to F + 400 ps at 16 GBd
        and F + 40 to F + 220 ps at 25 GBd.
      - Timing bench at both ends of each window; the flow's d2g window and slack rows of both modes.
-     - Open. Waits for the release work; ``setup_slack_slow`` stays on the pending list (-5.7 ps).
+     - Done for 16 GBd: the launch flops take the ``ck2g`` fall, the SDC holds d2g to F + 60 to
+       F + 400 ps, and the flow bench by hand gives setup slack 44.9 ps at the slow corner and d2g
+       arrivals 73.5 to 194.2 ps after F over both corners; the timing bench keeps at least 50.1 ps at
+       the early end and 82.9 ps at the late end at every corner (by hand, 2026-12-22). The layout fault
+       ``d2g_output_delay_rising_edge`` (output delays against the rise) fails ``setup_slack_slow``
+       (-30.8 ps), and ``d2g_multicycle_setup_only`` (a setup multicycle without its hold) puts the
+       latest line 791.2 ps after F and fails ``d2g_window_late``, both by hand. The 25 GBd window waits
+       for the 25 GBd mode.
    * - R21
      - The revised width budget didn't add up: 0.65 UI of ISI with skew, duty-cycle distortion,
        data-dependent delay and the cable's start-up tail leave 0.223 UI.
@@ -226,7 +235,10 @@ that carries its fix, or for its test, and stands on the pending list until that
      - Every fixed term in ps for both rates, 6.25 ps in all; ISI at most 0.65 UI at 16 GBd and 0.59 UI
        at 25 GBd.
      - Model's ISI at its best FFE at ss_cold and ss_hot, both rates; the eye-width rows.
-     - Open. Waits for the release work, with R17.
+     - Done for 16 GBd. The link budget gives each term fixed in time in ps against its share: 2.60 to
+       2.88 ps in all against 6.25 ps at tt, ss_cold and ss_hot, the start-up through the cable's tail the
+       largest (up to 1.08 ps), and it adds up against the lane at all three (Link budget). The 25 GBd
+       figures wait for its mode.
    * - R22
      - The 25 GBd rows as first written pushed CI past 60 minutes: an ``at`` on the flow's rows reruns
        place and route, and seven more lanes add about 3500 CPU-s.

@@ -29,11 +29,12 @@ set_load 7 [get_ports {d2g[*]}]
 set ck1g_outputs [get_ports {rdata[*] cal_sel[*] cal_swap ladder_code[*] ckcal zpu[*] zpd[*] trim_*[*] ffe_pre[*] ffe_post[*]}]
 set_load 10 $ck1g_outputs
 
-# d2g into the 2:1 stage, captured on ck2g falling at R + 250 ps: settled by R + 140 ps (setup)
-# and unchanged before R - 60 ps, 190 ps after the previous fall (hold). R is the ck2g rise at the
-# port, so the launch flops' tree latency is in the arrival.
-set_output_delay -clock ck2g -clock_fall -max 110 [get_ports {d2g[*]}]
-set_output_delay -clock ck2g -clock_fall -min -190 [get_ports {d2g[*]}]
+# d2g into the 2:1 stage: launched on the ck2g fall F, captured on the fall C = F + 500 ps one whole
+# cycle later. The lines must be settled by F + 400 ps (setup, 100 ps before C) and unchanged before
+# F + 60 ps (hold, 60 ps after F, where the 2:1 stage captures the word before). F is the ck2g fall
+# at the port, so the launch flops' tree latency is in the arrival.
+set_output_delay -clock ck2g -clock_fall -max 100 [get_ports {d2g[*]}]
+set_output_delay -clock ck2g -clock_fall -min -60 [get_ports {d2g[*]}]
 
 # word source and register master launch on their own copies of ck1g, no sooner than 100 ps after
 # this port's edge

@@ -1,6 +1,7 @@
-# ck2g gets no tree: the d2g launch flops hang in four groups of twelve on a buffer among them each,
-# and the other 2 GHz flops on a fifth, because the d2g launch must land within R + 140 ps at the
-# slow corner and a two-level tree alone takes 75 ps there
+# ck2g gets no tree: the d2g launch flops (on the ck2g fall) hang in four groups of twelve on a
+# buffer among them each, and the other 2 GHz flops on a fifth. The launch was first on the rise and
+# had to land within R + 140 ps at the slow corner, where a two-level tree alone takes 75 ps; on the
+# fall its window is F + 60 to F + 400 ps, and the flow's hold repair pads the fastest lines
 set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
 
 proc sink_location {pins} {

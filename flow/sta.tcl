@@ -28,15 +28,22 @@ emit hold_slack [worst_end_slack min]
 emit setup_violations [sta::endpoint_violation_count max]
 emit hold_violations [sta::endpoint_violation_count min]
 
-# d2g arrival after the ck2g rise at the port
+# d2g arrival after the ck2g fall F at the port, the edge that launches it: every line must start at
+# a flop on the fall, and its arrival counts from the start of the clock's period, so the fall's time
+# comes off (half the period: the SDC gives ck2g the default waveform, rise at 0)
+set ck2g_fall [expr {[sta::time_ui_sta [get_property [get_clocks ck2g] period]] / 2}]
 proc d2g_arrivals {delay} {
+    global ck2g_fall
     set values {}
     foreach end [find_timing_paths -to [get_ports {d2g[*]}] -path_delay $delay \
                      -group_path_count 1000 -endpoint_path_count 1] {
-        # the last point's arrival counts from its own launch edge; a hold check's end counts from
-        # the edge one period on
+        set start [get_property $end startpoint]
+        set master [get_property [get_cells -of_objects $start] ref_name]
+        if {![string match DFFL* $master]} {
+            error "d2g path from [get_full_name $start] ($master), not a flop on the ck2g fall"
+        }
         set port_point [lindex [get_property $end points] end]
-        lappend values [sta::time_ui_sta [get_property $port_point arrival]]
+        lappend values [expr {[sta::time_ui_sta [get_property $port_point arrival]] - $ck2g_fall}]
     }
     if {[llength $values] != 48} {
         error "[llength $values] d2g paths of 48"

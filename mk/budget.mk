@@ -2,7 +2,7 @@
 #   make budget CORNER=tt   the budget at one corner (benches/budget.py): the driver's step and the model,
 #                           the serialiser's block benches and its timing bench, one ngspice job at a time,
 #                           against the transistor lane's run in BUDGET_LANE; tables in build/budget/<corner>
-#   make link-budget        tt, then ss_hot -> doc/link_budget.md
+#   make link-budget        tt, ss_cold and ss_hot -> doc/link_budget.md
 #   BUDGET_LANE             folder of the lane's runs, one <corner>/ each (command.log, far.txt, pads.txt);
 #                           by default those of the sign-off run in SIGNOFF_RUN
 #   BUDGET_LANE_NAME        that run's name in the tables
@@ -19,4 +19,4 @@ budget:
 	$(PYTHON) benches/budget.py --corner $(CORNER) $(BUDGET_ARGS)
 
 link-budget:
-	$(PYTHON) benches/budget.py --corner tt --corner ss_hot $(BUDGET_ARGS) --doc doc/link_budget.md
+	$(PYTHON) benches/budget.py --corner tt --corner ss_cold --corner ss_hot $(BUDGET_ARGS) --doc doc/link_budget.md

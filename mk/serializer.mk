@@ -17,7 +17,7 @@ blocks-serializer:
 	  python3 benches/blocks/$$b.py --corner $(CORNER); done
 
 # The R1 timing bench of the whole serialiser at $(CORNER). LAUNCH_PS="EARLY LATE" moves the ends
-# of the d2g window after R (default -60 140).
+# of the d2g window after the launching ck2g fall F (default 60 400).
 timing: circuits/top/serializer.sp
 	python3 benches/timing.py --corner $(CORNER) $(if $(LAUNCH_PS),--launch-ps $(LAUNCH_PS))
 

@@ -413,10 +413,19 @@ class LinkModel:
         return t, off + vh + mffe.combine(v0, pre, post, OVERSAMPLE)
 
     def pattern_eye(self, ffe=None, channel: str = "10db") -> peye.Eye:
-        """The lane-condition eye: the lane's stream, codes and FFE, no noise, no jitter."""
+        """The lane-condition eye: the lane's stream, codes and FFE, no noise, no jitter.
+
+        With a start-up history, the stream's delay is found on its own record (without the history),
+        where it starts `history.size` symbols in: the history's levels can mimic the stream's known
+        start and draw the search to a false lag."""
         t, v = self.lane_waveform(ffe, channel)
-        _, _, _, stream, first = self._taps(channel)
-        return peye.measure(t, v, UI, stream, first, n_max=LANE_COMPARED, min_symbols=LANE_COMPARED)
+        _, v0, _, stream, first = self._taps(channel)
+        delay = None
+        if self.history.size:
+            pre, post = self.ffe if ffe is None else mffe.check(*ffe)
+            delay = peye.find_delay(t, mffe.combine(v0, pre, post, OVERSAMPLE), UI, stream, first)
+        return peye.measure(t, v, UI, stream, first, delay=delay, n_max=LANE_COMPARED,
+                            min_symbols=LANE_COMPARED)
 
     def best_ffe(self, channel: str = "10db", pre_max: int = mffe.PRE_MAX,
                  post_max: int = mffe.POST_MAX) -> FfeChoice:

@@ -150,6 +150,16 @@ def worst(elements: list[Element]) -> tuple[Margin, list[Margin]]:
     return least, ms
 
 
+def low_time(rises: np.ndarray, falls: np.ndarray) -> float:
+    """ck2g's low time, from the fall between its first two rises to the second; F_k = R_k less it."""
+    if rises.size < 2:
+        raise TimingError("fewer than two ck2g rises")
+    between = falls[(falls > rises[0]) & (falls < rises[1])]
+    if between.size != 1:
+        raise TimingError(f"{between.size} ck2g falls between its first two rises")
+    return float(rises[1] - between[0])
+
+
 def quarter_phase_skew(rises: list, period: float) -> float:
     """Largest |error| of phases 1..3 from k*period/4 after phase 0, over their rising edges.
 

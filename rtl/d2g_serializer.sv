@@ -61,13 +61,16 @@ module d2g_serializer (
     localparam logic [47:0] D2G_RESET = {16'hffff, 16'h0000, 16'hffff};
 
     // one kept flop a line: pre slot j and post slot j + 2 carry the same symbol, and a shared flop
-    // would drive two pins and slow the launch into the 2:1 stage's window. The launch flops have no
-    // reset, because the cells' only reset flop is too slow for that window: rstb forces the lines
-    // instead, and by its release the flops hold the reset pattern from the stages before them.
+    // would drive two pins. The launch flops take the ck2g fall F, one whole cycle before the 2:1
+    // stage captures on the fall C = F + 500 ps, so the lines may land anywhere from F + 60 to
+    // F + 400 ps (architecture, section 2); the half cycle from the rise that updates half_now is
+    // the only path into them. They have no reset, because the cells' only reset flop is too slow:
+    // rstb forces the lines instead, and by its release the flops hold the reset pattern from the
+    // stages before them.
     logic [47:0] launch_q;
 
     for (genvar line = 0; line < 48; line++) begin : launch
-        (* keep *) always_ff @(posedge ck2g)
+        (* keep *) always_ff @(negedge ck2g)
             launch_q[line] <= d2g_next[line];
     end
 

@@ -83,7 +83,7 @@ FLOW_ROWS = [
 def flow_rows(run: Path) -> list[tuple[str, list[str]]]:
     log = read_log(run / "spec" / "flow" / "tt" / "command.log")
     rows = [(label, [first(log, slow), first(log, fast)]) for label, slow, fast in FLOW_ROWS]
-    rows.append(("d2g arrival after the ck2g rise R at its port, ps (window R - 60 to R + 140)",
+    rows.append(("d2g arrival after the launching ck2g fall F at its port, ps (window F + 60 to F + 400)",
                  [f"{first(log, 'd2g_earliest_slow_ps')} to {first(log, 'd2g_latest_slow_ps')}",
                   f"{first(log, 'd2g_earliest_fast_ps')} to {first(log, 'd2g_latest_fast_ps')}"]))
     return rows

@@ -244,3 +244,62 @@ def test_a_lane_run_missing_or_incomplete_fails(tmp_path):
     (tmp_path / "command.log").write_text(LANE_LOG.replace("kind = schematic", "kind = stand-ins driver"))
     with pytest.raises(bg.BudgetError):
         bg.read_lane(tmp_path)
+
+
+# ---- the width budget in ps
+
+
+def width_budget(fixed_ps, isi_ui, lane_ui, eye_mv=(60.0, 60.0, 60.0)):
+    """A Budget with the rows the shares read: fixed_ps = (skew, dcd, ser21, mux4, tail) in ps, the same
+    for every eye; isi_ui and lane_ui per eye."""
+    ui = lambda ps: np.full(3, ps * 1e-12 / bg.UI)
+    b = bg.Budget("tt", CODES, (1, 15), "known")
+    row = lambda key, v: bg.Row(key, key, np.asarray(v, float), "", "", "closure")
+    b.voltage = [row(k, np.zeros(3)) for k in ("residual_isi_mv", "level_placement_mv", "pads_mismatch_mv",
+                                                 "timing_vertical_mv")] + [row("budget_eye_mv", eye_mv)]
+    keys = ("quarter_phase_skew_ui", "dcd_ui", "ser21_ddj_ui", "mux4_ddj_ui", "startup_tail_ui")
+    b.jitter = [row(k, ui(x)) for k, x in zip(keys, fixed_ps)] + [row("isi_jitter_ui", isi_ui)]
+    total = sum(r.values for r in b.jitter)
+    b.jitter += [row("jitter_sum_ui", total), row("lane_closure_ui", lane_ui),
+                 row("jitter_difference_ui", total - np.asarray(lane_ui, float))]
+    return b
+
+
+def test_shares_in_ps_from_rows_in_ui():
+    b = width_budget((0.5, 1.0, 0.5, 1.0, 1.0), [0.60, 0.50, 0.62], [0.60, 0.55, 0.65])
+    # 4 ps in all: 0.064 UI at 62.5 ps
+    assert bg.share_value(b, "ps", ("quarter_phase_skew_ui", "dcd_ui", "ser21_ddj_ui", "mux4_ddj_ui",
+                                    "startup_tail_ui")) == pytest.approx(np.full(3, 4.0))
+    assert bg.share_value(b, "UI", ("isi_jitter_ui",)) == pytest.approx([0.60, 0.50, 0.62])
+    ok, misses = bg.adds_up(b)
+    assert ok and misses == []
+
+
+def test_width_budget_misses_a_share_and_a_lane_that_closes_more():
+    # mux4 at 2 ps against its 1.7 ps share
+    ok, misses = bg.adds_up(width_budget((0.5, 1.0, 0.5, 2.0, 1.0), [0.60, 0.50, 0.62], [0.60, 0.55, 0.65]))
+    assert not ok and any("mux4" in m for m in misses)
+    # ISI over 0.65 UI on the upper eye only
+    ok, misses = bg.adds_up(width_budget((0.5, 1.0, 0.5, 1.0, 1.0), [0.60, 0.50, 0.66], [0.60, 0.55, 0.70]))
+    assert not ok and any("ISI" in m for m in misses)
+    # the linear sums are 0.664, 0.564 and 0.684 UI: a lane whose smallest eye is closed 0.70 UI is
+    # narrower than the budget, in either order of the eyes; one eye of the lane closed more than its
+    # own sum but less than the largest sum leaves the smallest widths in order
+    for lane in ([0.60, 0.70, 0.65], [0.70, 0.60, 0.65]):
+        ok, misses = bg.adds_up(width_budget((0.5, 1.0, 0.5, 1.0, 1.0), [0.60, 0.50, 0.62], lane))
+        assert not ok and any("wider than the lane" in m for m in misses)
+    ok, _ = bg.adds_up(width_budget((0.5, 1.0, 0.5, 1.0, 1.0), [0.60, 0.50, 0.62], [0.60, 0.60, 0.65]))
+    assert ok
+    # the voltage shares are expectations, not the width's: a budget eye under 44 mV leaves it adding up
+    ok, misses = bg.adds_up(width_budget((0.5, 1.0, 0.5, 1.0, 1.0), [0.60, 0.50, 0.62], [0.60, 0.55, 0.65],
+                                         eye_mv=(40.0, 60.0, 60.0)))
+    assert ok
+
+
+def test_summary_table_names_what_misses():
+    good = width_budget((0.5, 1.0, 0.5, 1.0, 1.0), [0.60, 0.50, 0.62], [0.60, 0.55, 0.65])
+    bad = width_budget((0.5, 1.0, 0.5, 2.0, 1.0), [0.60, 0.50, 0.62], [0.60, 0.55, 0.65])
+    bad.corner = "ss_hot"
+    rows = [l for l in bg.summary_table([good, bad]) if l.startswith("| tt") or l.startswith("| ss_hot")]
+    assert rows[0].endswith("| yes |") and "4.00 ps" in rows[0] and "0.620 UI" in rows[0]
+    assert "no: data-dependent delay of mux4" in rows[1]

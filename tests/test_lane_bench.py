@@ -55,6 +55,17 @@ def test_ck2g_edges_extrapolates_and_fails(tmp_path):
         lane.ck2g_edges(tmp_path, 0.7, 20)
 
 
+def test_ck2g_low_time_from_the_clock_run(tmp_path):
+    t = np.arange(0, lane.CLOCK_RUN, 1e-12)
+    # rises at 780 + 500 k ps, high for 253 ps: low 247 ps
+    ck = 0.7 * ((((t - 780e-12) % 500e-12) < 253e-12) & (t >= 780e-12))
+    wr(tmp_path / "ck2g.txt", t, ck, square(t, 250e-12, 0.0))
+    assert lane.ck2g_low_time(tmp_path, 0.7) == pytest.approx(247e-12, abs=1.5e-12)
+    wr(tmp_path / "ck2g.txt", t, np.zeros_like(t), square(t, 250e-12, 0.0))
+    with pytest.raises(lane.BenchError):
+        lane.ck2g_low_time(tmp_path, 0.7)              # no clock
+
+
 def test_flight_time_known_delay(tmp_path):
     t = np.arange(0, 12e-9, 1e-12)
     vin = 0.35 * np.clip((t - 100e-12) / 20e-12, 0, 1)
@@ -76,15 +87,15 @@ def pwl_values(text, name, times):
 def test_stimulus_lines_follow_the_stream_on_ck2g_edges(tmp_path):
     stream, first = prbs.lane_stream(8, 64)
     lines = prbs.d2g_cycles(stream)
-    edges = 780e-12 + 500e-12 * np.arange(lines.shape[0])
+    edges = 780e-12 + 500e-12 * np.arange(lines.shape[0])     # the launching falls F
     lane.write_stim(tmp_path / "stim.sp", lines, edges, 0.7)
     text = (tmp_path / "stim.sp").read_text()
-    mid = edges + 250e-12                                # the serialiser's capture instant
+    mid = edges + 500e-12                                # the serialiser's capture instant, F + 500
     for i in (0, 17, 23, 47):
         v = pwl_values(text, f"d2g{i}", mid)
         # each source carries its line's complement (the deck's one inverter restores it)
         assert np.array_equal(v < 0.35, lines[:, i] == 1), i
-        # the edge starts at R + LOGIC_TCQ, not before
+        # the edge starts at F + LOGIC_TCQ, not before
         ch = np.flatnonzero(np.diff(lines[:, i]))[0] + 1
         before = pwl_values(text, f"d2g{i}", np.array([edges[ch] + lane.LOGIC_TCQ - 1e-12]))
         assert (before[0] < 0.35) == (lines[ch - 1, i] == 1)

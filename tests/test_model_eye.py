@@ -235,6 +235,19 @@ def test_startup_history_shifts_the_levels_through_a_long_tail():
     np.testing.assert_allclose(shifted.heights_mv, plain.heights_mv, atol=0.01)
 
 
+def test_startup_history_like_the_streams_start_does_not_move_the_eye():
+    # a history that repeats the stream's known start (its idle symbols and run-in) would match the
+    # delay search as well as the stream itself does; the eye must still be the stream's
+    cursors = [0.05]
+    stream, first = me.lane_stream(me.LANE_IDLE)
+    plain = known_model(cursors).pattern_eye()
+    # the copy at 4/3 of the stream's levels correlates better with the known start than the stream does
+    for history in (np.asarray(stream[:first], float), 4 / 3 * np.asarray(stream[:first], float)):
+        copied = known_model(cursors, history=history).pattern_eye()
+        np.testing.assert_allclose(copied.heights_mv, plain.heights_mv, atol=0.01)
+        assert copied.symbol_errors == 0
+
+
 def test_startup_history_garbled_fails():
     for bad in ([np.nan], [9.0], [[1.0, 2.0]]):
         with pytest.raises(me.ModelEyeError):

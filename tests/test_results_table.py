@@ -50,7 +50,7 @@ def test_each_corner_in_its_column(tmp_path):
 def test_flow_slow_and_fast_not_swapped(tmp_path):
     rows = dict(rt.flow_rows(make_run(tmp_path)))
     assert rows["worst setup slack, 5 % derate, ns (>= 0)"] == ["-0.0080", "0.0524"]
-    assert rows["d2g arrival after the ck2g rise R at its port, ps (window R - 60 to R + 140)"] == \
+    assert rows["d2g arrival after the launching ck2g fall F at its port, ps (window F + 60 to F + 400)"] == \
         ["97.0 to 138.0", "54.9 to 74.6"]
 
 

@@ -128,15 +128,16 @@ def test_sample_bits_reads_a_known_pattern_in_order():
 
 
 def test_edge_margins_charge_each_edge_with_its_own_sides():
-    # captures on ck2g falling at R + 250 (R = 0, 500, 1000); a late launch at R + 140 and an early
-    # one at R - 60 (440): setup 110 for the late edge, hold 190 for the early one
+    # captures on the ck2g falls C = 250, 750, 1250; the word captured at C is launched on the fall
+    # F = C - 500: a late edge at F + 400 (150) and an early one at F + 60 for the next word (310):
+    # setup 100 for the late edge, hold 60 for the early one
     caps = np.array([250, 750, 1250]) * PS
-    edges = np.array([140, 440]) * PS
+    edges = np.array([150, 310]) * PS
     since, until = timing.edge_margins(caps, edges)
     assert since[0] == np.inf                               # no capture before the first edge
-    assert until[0] == pytest.approx(110 * PS)
-    assert since[1] == pytest.approx(190 * PS)
-    assert until[1] == pytest.approx(310 * PS)
+    assert until[0] == pytest.approx(100 * PS)
+    assert since[1] == pytest.approx(60 * PS)
+    assert until[1] == pytest.approx(440 * PS)
     since2, until2 = timing.edge_margins(caps[::-1], edges)  # order of the samples does not matter
     assert np.allclose(since2, since) and np.allclose(until2, until)
     with pytest.raises(timing.TimingError):
@@ -265,34 +266,46 @@ def test_bench_words_toggle_every_line():
 def test_bench_launch_plan_alternates_from_the_late_end():
     plan = bench.launch_plan(4)
     assert [end for end, _ in plan] == ["late", "early", "late", "early"]
-    assert [off for _, off in plan] == pytest.approx([150 * PS, -70 * PS, 150 * PS, -70 * PS])
-    assert [off for _, off in bench.launch_plan(2, guard=0)] == pytest.approx([140 * PS, -60 * PS])
-    assert bench.launch_ends(None) == pytest.approx((-60 * PS, 140 * PS))
-    assert bench.launch_ends([-50.0, 130.0]) == pytest.approx((-50 * PS, 130 * PS))
-    for bad in ([40.0], [1.0, 2.0, 3.0], [140.0, -60.0]):
+    # after the launching fall F: the late end F + 400 and the early end F + 60, 10 ps past each
+    assert [off for _, off in plan] == pytest.approx([410 * PS, 50 * PS, 410 * PS, 50 * PS])
+    assert [off for _, off in bench.launch_plan(2, guard=0)] == pytest.approx([400 * PS, 60 * PS])
+    assert bench.launch_ends(None) == pytest.approx((60 * PS, 400 * PS))
+    assert bench.launch_ends([50.0, 390.0]) == pytest.approx((50 * PS, 390 * PS))
+    for bad in ([40.0], [1.0, 2.0, 3.0], [400.0, 60.0]):
         with pytest.raises(ValueError):
             bench.launch_ends(bad)
 
 
 def test_bench_ends_reached_takes_the_least_extreme_edge():
-    got = {"early": [-66 * PS, -63 * PS], "late": [146 * PS, 151 * PS]}
-    assert bench.ends_reached(got, -60 * PS, 140 * PS) == pytest.approx((-63 * PS, 146 * PS))
+    got = {"early": [54 * PS, 57 * PS], "late": [406 * PS, 411 * PS]}
+    assert bench.ends_reached(got, 60 * PS, 400 * PS) == pytest.approx((57 * PS, 406 * PS))
     swapped = {"early": got["late"], "late": got["early"]}
     with pytest.raises(bench.timing.TimingError):
-        bench.ends_reached(swapped, -60 * PS, 140 * PS)
-    for short in ({"early": [-66 * PS, -57 * PS], "late": got["late"]},
-                  {"early": got["early"], "late": [139 * PS, 151 * PS]},
+        bench.ends_reached(swapped, 60 * PS, 400 * PS)
+    for short in ({"early": [54 * PS, 63 * PS], "late": got["late"]},
+                  {"early": got["early"], "late": [399 * PS, 411 * PS]},
                   {"early": got["early"], "late": []}, {"early": got["early"]}):
         with pytest.raises(bench.timing.TimingError):
-            bench.ends_reached(short, -60 * PS, 140 * PS)
+            bench.ends_reached(short, 60 * PS, 400 * PS)
+
+
+def test_bench_low_time_from_the_fall_between_the_first_rises():
+    rises = np.array([1000, 1500, 2000]) * PS
+    # a 3 ps duty-cycle error: high 253 ps, low 247 ps
+    assert timing.low_time(rises, np.array([1253, 1753]) * PS) == pytest.approx(247 * PS)
+    assert timing.low_time(rises, np.array([900, 1253, 1753]) * PS) == pytest.approx(247 * PS)
+    with pytest.raises(timing.TimingError):
+        timing.low_time(rises, np.array([1753]) * PS)              # no fall between the first rises
+    with pytest.raises(timing.TimingError):
+        timing.low_time(rises[:1], np.array([1253]) * PS)
 
 
 def test_bench_counts_short_windows():
     # one line toggling on every word, one never after word 1, one toggling into words 2 and 3
     w = np.array([[0, 0, 1], [1, 1, 1], [0, 1, 0], [1, 1, 1]])
-    late_first = [("late", 140 * PS), ("early", -60 * PS), ("late", 140 * PS)]
-    early_first = [("early", -60 * PS), ("late", 140 * PS), ("early", -60 * PS)]
-    assert bench.short_windows(w, late_first) == 1          # line 0 into word 2, word 1 held 300 ps
+    late_first = [("late", 400 * PS), ("early", 60 * PS), ("late", 400 * PS)]
+    early_first = [("early", 60 * PS), ("late", 400 * PS), ("early", 60 * PS)]
+    assert bench.short_windows(w, late_first) == 1          # line 0 into word 2, word 1 held 160 ps
     assert bench.short_windows(w, early_first) == 2         # lines 0 and 2 into words 2 and 3
     wb = bench.words(bench.NWORDS)
     assert bench.short_windows(wb, bench.launch_plan(bench.NWORDS)) > 24
@@ -300,13 +313,13 @@ def test_bench_counts_short_windows():
 
 def test_bench_sources_lead_the_port_by_the_driver_delay():
     w = np.array([[0, 1], [1, 0], [1, 1]])                  # line 0 rises into word 1, line 1 falls
-    r = [1000 * PS, 1500 * PS]
+    f = [1000 * PS, 1500 * PS]                              # the launching falls
     plan = bench.launch_plan(2, guard=0)
-    t = bench.d2g_source_times(w, r, plan, {"rise": 8 * PS, "fall": 5 * PS})
-    assert t[0] == pytest.approx(np.array([1132, 1135]) * PS)      # R + 140 less rise / fall
-    assert t[1, 1] == pytest.approx((1500 - 60 - 8) * PS)          # line 1 rises into word 2
+    t = bench.d2g_source_times(w, f, plan, {"rise": 8 * PS, "fall": 5 * PS})
+    assert t[0] == pytest.approx(np.array([1392, 1395]) * PS)      # F + 400 less rise / fall
+    assert t[1, 1] == pytest.approx((1500 + 60 - 8) * PS)          # line 1 rises into word 2
     with pytest.raises(ValueError):
-        bench.d2g_source_times(w, r[:1], plan, {"rise": 8 * PS, "fall": 5 * PS})
+        bench.d2g_source_times(w, f[:1], plan, {"rise": 8 * PS, "fall": 5 * PS})
 
 
 def test_bench_driver_delays_from_known_probe_edges():
@@ -333,13 +346,13 @@ def test_bench_deck_puts_each_source_edge_where_the_plan_says(tmp_path):
     drv = {"rise": 20 * PS, "fall": 15 * PS}
     text = bench.deck_text(tmp_path / "h", tmp_path / "n", 4000 * PS, "x.dat", ["v(ck2g)"], w, r, 0.7,
                            plan, drv)
-    # a line that rises into word 1 (late, R + 150 less the rising delay) and falls into word 4 (early)
+    # a line that rises into word 1 (late, F + 410 less the rising delay) and falls into word 4 (early)
     n = next(n for n in range(48) if w[1, n] > w[0, n] and w[4, n] < w[3, n])
     line = next(l for l in text.splitlines() if l.startswith(f"Vd{n} "))
     pts = [float(x) for x in line[line.index("(") + 1:line.rindex(")")].split()[::2]]
     mids = [(pts[1 + 2 * k] + pts[2 + 2 * k]) / 2 for k in range(bench.NWORDS)]
-    assert mids[0] == pytest.approx((1000 + 150 - 20) * PS, abs=0.1 * PS)
-    assert mids[3] == pytest.approx((2500 - 70 - 15) * PS, abs=0.1 * PS)
+    assert mids[0] == pytest.approx((1000 + 410 - 20) * PS, abs=0.1 * PS)
+    assert mids[3] == pytest.approx((2500 + 50 - 15) * PS, abs=0.1 * PS)
 
 
 def test_stream_loads_stated_once():

@@ -91,9 +91,11 @@ those of its transient runs over the bits it simulates.
   width 0.361 and 0.352 UI, energy 0.3689 and 0.3649 pJ/bit; the driver at tt, ss_hot and ff_cold kept
   RLM 0.9926 or more after trim, impedance 49.47..50.96 ohm and return loss 11.34 dB or more
   (doc/wire_study.md, from the same run).
-- Link budget (doc/link_budget.md) and crossed corners (doc/corners.md) were not run again with the
-  junction areas; their figures are from before them (their runs are named there). The link budget is
-  being rebuilt with the width's terms in ps (signoff/pending, `budget-isi-width`).
+- Link budget (doc/link_budget.md, by hand against this run's lanes at tt, ss_cold and ss_hot): the
+  width's terms fixed in time add up to 2.60 to 2.88 ps against 6.25 ps, ISI at the model's FFE closes
+  0.630 to 0.638 UI against 0.65 UI, and the budget's smallest eye width (0.316 UI at worst) is narrower
+  than the lane's at every corner. The crossed corners (doc/corners.md) were not run again with the
+  junction areas; their figures are from before them (their runs are named there).
 
 The logic, routed on ASAP7 by the kit's stock OpenROAD flow and timed by OpenSTA one Liberty corner a
 session (the `flow` bench, extracted, same run):
@@ -113,9 +115,14 @@ is doc/plots/logic_layout.png (`make flow-plot FLOW_WORK=<the run's flow folder>
 
 ![routed logic](doc/plots/logic_layout.png)
 
-Not met, each on signoff/pending: the setup slack at the cells' slow corner (`setup_slack_slow`,
-attempts under doc/attempts/), and three parts of the architecture not built yet, the d2g launch on the
-`ck2g` fall, the width budget in picoseconds and the 25 GBd mode. Also listed there: the lane and
+Not met in that run, each on signoff/pending then: the setup slack at the cells' slow corner
+(`setup_slack_slow`, attempts under doc/attempts/), and three parts of the architecture not built yet,
+the d2g launch on the `ck2g` fall, the width budget in picoseconds and the 25 GBd mode. Since that run
+the logic launches d2g on the `ck2g` fall (window F + 60 to F + 400 ps): the flow bench by hand gives a
+setup slack of 44.9 ps at the slow corner and d2g arrivals 73.5 to 194.2 ps after F, and the timing
+bench by hand keeps at least 44.0 ps of `ser21` margin at every corner (doc/logic.md, doc/blocks.md);
+the link budget now gives the width's terms in ps (doc/link_budget.md). No whole CI has been run of
+those changes yet; the 25 GBd mode is still to come. Also listed there: the lane and
 model benches calibrate with the comparator's offset on the ladder's stand-in (the driver bench and
 the logic bench's curves use the ladder itself), and CI's time, 53 min 48 s against the 30 minutes
 aimed at (within the 60 allowed).

@@ -180,52 +180,57 @@ stated stand-in of the inputs (Floorplan and wire loads).
 
 ### Timing
 
-R is a `ck2g` rising edge at the serialiser's `ck2g` port, on which the logic launches d2g. T0 is the
-buffered-CK0 rise at the mux4 at which slot 0 of the word launched at R leaves. The d2g lines may change
-within R + 40 ps +-100 ps at the serialiser's d2g ports, and they are captured on `ck2g` falling at
-R + 250 ps. T0 = R + 500 ps - t_div, where t_div is the delay from the buffered CK0 rise to the `ck2g`
-rise. Slot j leaves the mux4 outputs (50 % crossing) at T0 + 62.5 j + t_mux, where t_mux is the delay
-from the buffered phase to the output. t_div and t_mux move together, so slot 0 crosses at R + 502.6 to
-504.1 ps at all five corners.
+R is a `ck2g` rising edge at the serialiser's `ck2g` port, and F the fall before it (R less the
+clock's low time). The logic launches the word of R's cycle on F, and the serialiser captures it on
+the next fall, C = F + 500 ps = R + 250 ps, one whole `ck2g` cycle after the launch (architecture,
+section 2). The d2g lines may change within F + 60 ps to F + 400 ps at the serialiser's d2g ports: the
+early end is 60 ps after the capture of the word before, the late end 100 ps before the capture of this
+word. T0 is the buffered-CK0 rise at the mux4 at which slot 0 of R's word leaves. T0 = R + 500 ps -
+t_div, where t_div is the delay from the buffered CK0 rise to the `ck2g` rise. Slot j leaves the mux4
+outputs (50 % crossing) at T0 + 62.5 j + t_mux, where t_mux is the delay from the buffered phase to
+the output. t_div and t_mux move together, so slot 0 crosses at R + 500.5 to 503.8 ps at all five
+corners.
 
 | corner | t_div (ps) | T0 - R (ps) | t_mux (ps) | slot 0 - R (ps) |
 |---|---|---|---|---|
-| tt | 36.8 | 463.2 | 39.7 | 502.9 |
-| ss_cold | 45.5 | 454.5 | 49.0 | 503.5 |
-| ss_hot | 50.0 | 450.0 | 54.1 | 504.1 |
-| ff_cold | 28.3 | 471.7 | 30.9 | 502.6 |
-| ff_hot | 31.0 | 469.1 | 34.0 | 503.1 |
+| tt | 41.4 | 458.7 | 43.1 | 501.8 |
+| ss_cold | 50.8 | 449.4 | 53.8 | 503.1 |
+| ss_hot | 55.8 | 444.3 | 59.5 | 503.8 |
+| ff_cold | 32.0 | 468.2 | 32.3 | 500.5 |
+| ff_hot | 35.1 | 465.0 | 35.8 | 500.9 |
 
 The timing bench (benches/timing.py, the `timing` bench of sign-off) launches its four words
-alternately at the two ends of the d2g window at every corner, late (R + 140 ps) and early
-(R - 60 ps), measured at the d2g ports. A late launch followed by an early one leaves the data valid
-for less than 300 ps around its capture. Each d2g source is set ahead of its aimed port crossing by the
-delay of the bench's d2g driver (15 to 39 ps over the corners), which the bench's first run measures.
-Because that run predicts R 1 to 7 ps late, every launch is aimed 10 ps past its end, and the bench
-fails when a d2g edge falls short of it. The least margin is taken over every element and both ends.
-The capture margins of each end are charged to the d2g edges of that end, the hold side after an early
-edge and the setup side before a late one. The retime flops and selects see no d2g edge and hold the
-least margin at every corner.
+alternately at the two ends of the d2g window at every corner, late (F + 400 ps) and early
+(F + 60 ps), measured at the d2g ports, with F taken from the `ck2g` rises and falls that its first
+run measures. A late launch followed by an early one leaves the data valid for 160 ps around its
+capture, 100 ps before it and 60 ps after. Each d2g source is set ahead of its aimed port crossing by
+the delay of the bench's d2g driver, which the bench's first run measures. Because that run predicts R
+1 to 7 ps late, every launch is aimed 10 ps past its end, and the bench fails when a d2g edge falls
+short of it. The least margin is taken over every element and both ends. The capture margins of each
+end are charged to the d2g edges of that end, the hold side after an early edge and the setup side
+before a late one. At tt and the fast corners the early end's hold side now holds the least margin; at
+the slow corners the retime flops do, as before.
 
-| corner | latest early edge - R (ps) | earliest late edge - R (ps) | capture margin, early (ps) | capture margin, late (ps) | least margin (ps) | slot order |
+| corner | latest early edge - F (ps) | earliest late edge - F (ps) | capture margin, early (ps) | capture margin, late (ps) | least margin (ps) | slot order |
 |---|---|---|---|---|---|---|
-| tt | -67.0 | 152.6 | 185.2 | 92.9 | 68.8 | right |
-| ss_cold | -64.1 | 155.6 | 188.9 | 88.9 | 54.4 | right |
-| ss_hot | -63.4 | 156.1 | 189.7 | 87.7 | 47.7 | right |
-| ff_cold | -69.1 | 150.6 | 182.6 | 95.8 | 81.8 | right |
-| ff_hot | -69.1 | 150.6 | 182.6 | 95.7 | 78.2 | right |
+| tt | 52.3 | 412.3 | 52.0 | 86.5 | 52.0 | right |
+| ss_cold | 55.0 | 414.8 | 54.5 | 83.5 | 51.3 | right |
+| ss_hot | 55.4 | 415.0 | 54.4 | 82.9 | 44.0 | right |
+| ff_cold | 50.3 | 410.5 | 50.2 | 88.7 | 50.2 | right |
+| ff_hot | 50.3 | 410.4 | 50.1 | 88.6 | 50.1 | right |
 
-The figures in both tables are from benches/timing.py (schematic), run by hand once at each corner with
-the circuits of commit 44f3ed9 (build/timing_window). `--launch-ps EARLY LATE` (`make timing
-LAUNCH_PS="EARLY LATE"`) moves the window ends for hand runs. The buffered phases lag the raw ones by
-the clkbuf delay, 16 to 18 ps at tt and 21 to 23 ps at ss_hot.
+The figures in both tables are from benches/timing.py (schematic), run by hand once at each corner on
+the working tree of the d2g launch on the fall (2026-12-22, one job a corner, five at once beside the
+flow). `--launch-ps EARLY LATE` (`make timing LAUNCH_PS="EARLY LATE"`) moves the window ends, after F,
+for hand runs. The first contract launched on R within R - 60 to R + 140 ps; its figures are in the
+history of this file.
 
 ### Reset
 
 `rstb` must be held low for at least two CK0 periods and released while CK0 is low at the clkdiv, at
 least 40 ps before the next CK0 rise. The bench releases it 40 ps after a raw CK0 falling edge. The first
 buffered-CK0 rise after the release gives the first `ck2g` rise (R_1) and the first `ck1g` rise. The word
-launched at R_1 is the first word sent, and its slot 0 leaves at about R_1 + 500 ps.
+of R_1's cycle is the first word sent, and its slot 0 leaves at about R_1 + 500 ps.
 
 ## predrv
 

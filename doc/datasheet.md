@@ -261,12 +261,18 @@ mission mode, which the lane's deck does not hold.
 
 ## Link budget
 
-The link budget was not run again after the junction areas, the windowed mux4 and the whole-fin trim
-segments went in, so its figures below are not from the CI run of b6eee53 but from before those changes;
-it is being rebuilt with the width's terms in ps (signoff/pending, `budget-isi-width`).
-
-The link budget (Link budget) follows the signal at tt and ss_hot from the driver's swing to the far-end
-eye, block by block, with each line marked model or schematic, against the lanes of the release run of commit ba36d9e. At tt the budget's smallest eye is 55.16 mV against the lane's 58.98 mV, and at ss_hot 43.83 mV against 53.31 mV, so the budget is conservative by 3.82 and 9.48 mV. Most of that margin is the serialiser's timing lines (quarter-phase skew, clkbuf duty-cycle distortion, ser21 and mux4 data-dependent delay), which the budget adds linearly at their peaks. ISI closes 0.613 (tt) and 0.636 UI (ss_hot) of the width, over the architecture's 0.40 UI share, which is listed on the pending list as out of reach. ser21 with mux4 take 0.042 UI at ss_hot, within their 0.05 UI share with ser21 counted in full. The lane's widths, 0.356 and 0.345 UI, meet the 0.25 UI limit.
+The link budget (Link budget, `make link-budget`, by hand on 2026-12-22 against the lanes of the CI run
+of commit b6eee53) follows the signal at tt, ss_cold and ss_hot from the driver's swing to the far-end
+eye, block by block, with each line marked model or schematic. Its smallest eye is 53.88, 47.78 and
+50.45 mV against the lane's 58.45, 51.72 and 53.10 mV, so it is conservative by 2.65 mV or more. The
+width is budgeted as the architecture's revised Budgets give it: the terms fixed in time in ps
+(quarter-phase skew, clkbuf duty-cycle distortion, ser21 and mux4 data-dependent delay, the start-up
+through the cable's tail) add up to 2.60 to 2.88 ps against 6.25 ps, and ISI at the model's FFE closes
+0.630, 0.638 and 0.630 UI against the 0.65 UI it may take. The budget's smallest eye width, 0.316 UI at
+worst (ss_cold), is narrower than the lane's at every corner (0.346 UI at worst), so the budget adds up.
+Its timing bench ran with the d2g launch on the fall; the lanes it is compared with launched on the
+rise. The lane at tt with the launch on the fall (by hand, 2026-12-22) gave eyes within 0.09 mV and
+widths within 0.001 UI of the CI run's, no symbol error, and 0.4003 pJ/bit.
 
 ## Wire-load study
 

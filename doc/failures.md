@@ -926,6 +926,20 @@ trim segments below one fin. The failures below were met when these were put rig
   0.57 / 0.50 ps at ss_hot, 0.07 / 0.30 at tt, edges 11.8 ps at ss_hot, 15 % more mux4 power (block
   bench by hand, schematic).
 
+### The link budget's start-up line closed the eye by 465 mV
+- Symptom: `make link-budget` against the lanes of the CI run of commit b6eee53 gave a start-up line of
+  464.74, 298.72 and 474.28 mV at tt and a negative budget eye; against the lanes of the release run of
+  commit ba36d9e it had been 1 to 4 mV.
+- Cause: the model with the lane's start-up history found its stream's delay on the whole waveform.
+  The lane's pads now show three symbols at +3 and then -3 while the supplies come up, and through the
+  channel that history resembled the stream's known start (idle symbols, then eight at +3 and eight at
+  -3) better than the stream itself: the delay search locked 34 UI early, and the eye was measured on
+  the wrong symbols.
+- Fix: with a history, the model finds the stream's delay on the stream's own record and measures the
+  eye of the whole waveform at that delay (model/eye.py, `LinkModel.pattern_eye`). A test puts a copy of
+  the stream's start at 4/3 of its levels before the stream; it failed before the fix. At tt the
+  start-up line is then 3.7, 0.7 and 3.6 mV.
+
 ### Every row before and after
 
 The rows of the sign-off before the junction work (the release run of commit ba36d9e, `signoff run

@@ -49,139 +49,231 @@ output reaches mux4 125 ps before its window, where a clock edge and not the dat
 edge. Both lines therefore count at most what they can add. The quarter-phase skew is the timing
 bench's, where every clkbuf carries its real load. In the clkbuf bench only the buffer under test does.
 
+The width is budgeted as the architecture's revised section 4 gives it (Budgets): the terms fixed in time
+in ps, so that they hold at both rates (quarter-phase skew 0.6, clkbuf duty-cycle distortion 1.7, ser21
+data-dependent delay 1.0, mux4 data-dependent delay 1.7, start-up through the cable's tail 1.25, 6.25 ps
+in all), and ISI, at the model's best FFE, as the rest of the width: at most 0.65 UI at 16 GBd. The
+budget adds up at a corner when every share holds and the linear sum closes each eye at least as far
+as the lane's transient does.
+
+## Width at every corner
+
+| corner | FFE pre/post | ISI at the model's FFE, worst eye (<= 0.65 UI) | terms fixed in time (<= 6.25 ps) | budget width, 1 - linear sum | lane's smallest width | adds up |
+|---|---|---|---|---|---|---|
+| tt | 1/15 | 0.630 UI | 2.60 ps | 0.329 UI | 0.349 UI | yes |
+| ss_cold | 0/16 | 0.638 UI | 2.88 ps | 0.316 UI | 0.346 UI | yes |
+| ss_hot | 1/16 | 0.630 UI | 2.88 ps | 0.324 UI | 0.369 UI | yes |
+
 ## tt
 
-Codes zpu_p 27, zpd_p 27, zpu_n 27, zpd_n 27, trim_p -1,0, trim_n -1,0, FFE pre 1 and post 15 units. The static differential pad levels are -326.92, -107.68, 107.68, 326.92 mV (FFE off, 50 ohm a side).
+Codes zpu_p 27, zpd_p 27, zpu_n 27, zpd_n 27, trim_p 0,0, trim_n 0,0, FFE pre 1 and post 15 units. The static differential pad levels are -326.93, -109.17, 109.15, 326.93 mV (FFE off, 50 ohm a side).
 
 Voltage in mV, differential at the far end's slicer instant:
 
 | line | block | lower | middle | upper | kind | source |
 |---|---|---|---|---|---|---|
-| pad eye at equal steps, swing / 3 (swing 653.83 mV) | driver | 217.94 | 217.94 | 217.94 | schematic | driver step, budget run |
-| channel and pads on the main cursor, FFE off | channel, pads | 107.84 | 107.84 | 107.84 | model | model of the budget's step |
-| **far-end eye without FFE, 2 c0** |  | **110.10** | **110.10** | **110.10** | model | model of the budget's step |
-| FFE loss, pre 1 post 15 units | driver (FFE) | 32.66 | 32.66 | 32.66 | model | model of the budget's step |
-| **far-end eye with FFE, 2 c0** |  | **77.44** | **77.44** | **77.44** | model | model of the budget's step |
-| level placement, static levels against equal steps | driver (levels, trim) | -0.46 | 0.92 | -0.46 | model | model, levels of the budget's step |
-| residual ISI, PRBS pattern, matched terminations | channel | 15.84 | 12.22 | 18.90 | model | model of the budget's step |
-| reflections and pad nodes, PRBS pattern | driver, pads | -1.14 | -2.19 | -2.82 | model | model of the budget's step |
-| of which reflections (waves sent back by the terminations) | driver, pads | 0.06 | 0.57 | -0.96 | model | model of the budget's step |
-| of which the pads' low-pass and the impedance on the forward path | driver, pads | -1.21 | -2.76 | -1.86 | model | model of the budget's step |
-| **model's lane-condition eye** |  | **63.20** | **66.48** | **61.82** | model | model of the budget's step |
-| clock phase, DCD and data-dependent delay (0.055 UI peak to peak) | serialiser | 3.66 | 3.76 | 3.97 | model | model with the serialiser's timing figures |
-| the lane's start-up through the cable's tail | lane bench | 3.81 | 1.30 | 2.69 | model | model with the pads of the lane, the release run of commit ba36d9e |
-| **budget eye** |  | **55.72** | **61.42** | **55.16** |  | sum |
-| **lane eye** |  | **60.79** | **63.02** | **58.98** | schematic | lane, the release run of commit ba36d9e |
-| **lane less budget** |  | **5.07** | **1.60** | **3.82** |  |  |
-| ISI of the worst pattern of every cursor (not in the sum) | channel, pads | 58.02 | 58.02 | 58.02 | model | model of the budget's step |
-| the same, matched terminations (not in the sum) | channel | 59.45 | 59.45 | 59.45 | model | model of the budget's step |
-| noise, 1 mV rms at 1e-12 (not in the sum, the lane has none) | allowance | 4.16 | 4.16 | 4.16 | model | model of the budget's step, statistical eye |
-| random jitter, 0.01 UI rms at 1e-12 (not in the sum) | allowance | 3.73 | 3.29 | 3.73 | model | model of the budget's step, statistical eye |
-| model's eye at 1e-12 with both (an estimate, not in the sum) | estimate | 30.49 | 29.55 | 30.49 | model | model of the budget's step, statistical eye |
+| pad eye at equal steps, swing / 3 (swing 653.86 mV) | driver | 217.95 | 217.95 | 217.95 | schematic | driver step, budget run |
+| channel and pads on the main cursor, FFE off | channel, pads | 109.56 | 109.56 | 109.56 | model | model of the budget's step |
+| **far-end eye without FFE, 2 c0** |  | **108.39** | **108.39** | **108.39** | model | model of the budget's step |
+| FFE loss, pre 1 post 15 units | driver (FFE) | 32.37 | 32.37 | 32.37 | model | model of the budget's step |
+| **far-end eye with FFE, 2 c0** |  | **76.02** | **76.02** | **76.02** | model | model of the budget's step |
+| level placement, static levels against equal steps | driver (levels, trim) | 0.07 | -0.13 | 0.06 | model | model, levels of the budget's step |
+| residual ISI, PRBS pattern, matched terminations | channel | 13.78 | 9.89 | 16.70 | model | model of the budget's step |
+| reflections and pad nodes, PRBS pattern | driver, pads | 2.57 | -0.62 | -2.26 | model | model of the budget's step |
+| of which reflections (waves sent back by the terminations) | driver, pads | 0.75 | 1.58 | -0.18 | model | model of the budget's step |
+| of which the pads' low-pass and the impedance on the forward path | driver, pads | 1.82 | -2.20 | -2.08 | model | model of the budget's step |
+| **model's lane-condition eye** |  | **59.60** | **66.88** | **61.51** | model | model of the budget's step |
+| clock phase, DCD and data-dependent delay (0.024 UI peak to peak) | serialiser | 1.99 | 2.16 | 2.82 | model | model with the serialiser's timing figures |
+| the lane's start-up through the cable's tail | lane bench | 3.73 | 0.71 | 3.62 | model | model with the pads of the lane, the CI run of commit b6eee53 |
+| **budget eye** |  | **53.88** | **64.01** | **55.06** |  | sum |
+| **lane eye** |  | **58.60** | **63.34** | **58.45** | schematic | lane, the CI run of commit b6eee53 |
+| **lane less budget** |  | **4.72** | **-0.67** | **3.39** |  |  |
+| ISI of the worst pattern of every cursor (not in the sum) | channel, pads | 54.08 | 54.08 | 54.08 | model | model of the budget's step |
+| the same, matched terminations (not in the sum) | channel | 56.23 | 56.23 | 56.23 | model | model of the budget's step |
+| noise, 1 mV rms at 1e-12 (not in the sum, the lane has none) | allowance | 4.39 | 4.39 | 4.39 | model | model of the budget's step, statistical eye |
+| random jitter, 0.01 UI rms at 1e-12 (not in the sum) | allowance | 3.64 | 2.83 | 3.64 | model | model of the budget's step, statistical eye |
+| model's eye at 1e-12 with both (an estimate, not in the sum) | estimate | 31.67 | 32.67 | 31.67 | model | model of the budget's step, statistical eye |
 
 Jitter in UI (62.5 ps):
 
 | line | block | lower | middle | upper | kind | source |
 |---|---|---|---|---|---|---|
-| ISI, model eye width closure | channel, pads | 0.594 | 0.482 | 0.613 | model | model of the budget's step |
-| the lane's start-up through the cable's tail | lane bench | 0.002 | 0.002 | 0.019 | model | model with the pads of the lane, the release run of commit ba36d9e |
-| quarter-phase skew, 0.53 ps | clkbuf x4 | 0.008 | 0.008 | 0.008 | schematic | timing bench, budget run |
-| duty-cycle distortion of clkbuf, 1.35 ps | clkbuf | 0.022 | 0.022 | 0.022 | schematic | clkbuf bench, budget run |
-| ser21 data-dependent delay, 0.65 ps | ser21 | 0.010 | 0.010 | 0.010 | schematic | ser21 bench, budget run |
-| mux4 data-dependent delay, 0.92 ps (main 0.92, pre/post 0.31) | mux4 | 0.015 | 0.015 | 0.015 | schematic | mux4 bench, budget run |
-| **linear sum** |  | **0.651** | **0.539** | **0.687** |  | sum |
-| **lane, 1 - eye width** |  | **0.580** | **0.514** | **0.644** | schematic | lane, the release run of commit ba36d9e |
-| **budget less lane** |  | **0.071** | **0.025** | **0.043** |  |  |
-| serialiser's clock-to-output spread, 1.6 ps (not in the sum) | serialiser | 0.026 | 0.026 | 0.026 | schematic | timing bench, budget run |
+| ISI, model eye width closure | channel, pads | 0.611 | 0.493 | 0.630 | model | model of the budget's step |
+| the lane's start-up through the cable's tail, up to 1.08 ps | lane bench | 0.002 | 0.001 | 0.017 | model | model with the pads of the lane, the CI run of commit b6eee53 |
+| quarter-phase skew, 0.23 ps | clkbuf x4 | 0.004 | 0.004 | 0.004 | schematic | timing bench, budget run |
+| duty-cycle distortion of clkbuf, 0.49 ps | clkbuf | 0.008 | 0.008 | 0.008 | schematic | clkbuf bench, budget run |
+| ser21 data-dependent delay, 0.50 ps | ser21 | 0.008 | 0.008 | 0.008 | schematic | ser21 bench, budget run |
+| mux4 data-dependent delay, 0.30 ps (main 0.07, pre/post 0.30) | mux4 | 0.005 | 0.005 | 0.005 | schematic | mux4 bench, budget run |
+| **linear sum** |  | **0.637** | **0.519** | **0.671** |  | sum |
+| **lane, 1 - eye width** |  | **0.603** | **0.530** | **0.651** | schematic | lane, the CI run of commit b6eee53 |
+| **budget less lane** |  | **0.034** | **-0.011** | **0.020** |  |  |
+| serialiser's clock-to-output spread, 0.4 ps (not in the sum) | serialiser | 0.006 | 0.006 | 0.006 | schematic | timing bench, budget run |
 
-The smallest budget eye is the upper one at 55.16 mV. The lane's smallest eye is its upper one at 58.98 mV, 3.82 mV above the budget, so the budget is conservative by that much. The jitter lines close the upper eye most, by 0.687 UI, and the lane's upper eye is closed by 0.644 UI (width 0.356 UI). The linear sum is 0.043 UI more than the lane shows, so the deterministic parts do not all reach their peaks together. Beyond the model and the start-up, the lane's upper eye loses 0.15 mV and 0.012 UI to everything the linear model leaves out, the serialiser's timing and the driver's unequal edges among them. The serialiser's lines claim 3.97 mV and 0.055 UI of that eye. The lane run's own model gave 63.20, 66.48 and 61.82 mV, and this budget's model repeats them within 0.00 mV.
+The smallest budget eye is the lower one at 53.88 mV. The lane's smallest eye is its upper one at 58.45 mV, 4.57 mV above the budget, so the budget is conservative by that much. The jitter lines close the upper eye most, by 0.671 UI, and the lane's upper eye is closed by 0.651 UI (width 0.349 UI). The linear sum is 0.020 UI more than the lane shows, so the deterministic parts do not all reach their peaks together. Beyond the model and the start-up, the lane's upper eye loses -0.57 mV and 0.004 UI to everything the linear model leaves out, the serialiser's timing and the driver's unequal edges among them. The serialiser's lines claim 2.82 mV and 0.024 UI of that eye. The lane run's own model gave 59.60, 66.88 and 61.51 mV, and this budget's model repeats them within 0.00 mV.
 
 Against the shares of the architecture's budgets:
 
 | share in the architecture | architecture | this budget, worst eye |
 |---|---|---|
-| residual ISI after FFE | 24 mV | 18.90 mV |
-| level placement, reflections, clock phase and DCD | 12 mV | 2.49 mV |
-| smallest eye, about 44 mV expected at the slow corners (limit 20 mV) | 44 mV | 55.16 mV |
-| ISI | 0.4 UI | 0.613 UI |
-| quarter-phase skew | 0.03 UI | 0.008 UI |
-| data-dependent delay of ser21 and mux4 | 0.05 UI | 0.025 UI |
-| smallest eye width, limit 0.25 UI | 0.25 UI | 0.313 UI (1 - linear sum) |
+| residual ISI after FFE | 24 mV | 16.70 mV |
+| level placement, reflections, clock phase and DCD | 12 mV | 4.63 mV |
+| smallest eye, about 44 mV expected at the slow corners (limit 20 mV) | 44 mV | 53.88 mV |
+| quarter-phase skew | 0.6 ps | 0.23 ps |
+| clkbuf duty-cycle distortion | 1.7 ps | 0.49 ps |
+| data-dependent delay of ser21 | 1 ps | 0.50 ps |
+| data-dependent delay of mux4 | 1.7 ps | 0.30 ps |
+| start-up through the cable's tail | 1.25 ps | 1.08 ps |
+| terms fixed in time, in all | 6.25 ps | 2.60 ps |
+| ISI, the rest of the width at 16 GBd | 0.65 UI | 0.630 UI |
+| smallest eye width, limit 0.25 UI | 0.25 UI | 0.329 UI (1 - linear sum); the lane's 0.349 UI |
+
+## ss_cold
+
+Codes zpu_p 39, zpd_p 38, zpu_n 39, zpd_n 38, trim_p 0,0, trim_n 0,0, FFE pre 0 and post 16 units. The static differential pad levels are -309.42, -103.62, 103.34, 309.18 mV (FFE off, 50 ohm a side).
+
+Voltage in mV, differential at the far end's slicer instant:
+
+| line | block | lower | middle | upper | kind | source |
+|---|---|---|---|---|---|---|
+| pad eye at equal steps, swing / 3 (swing 618.60 mV) | driver | 206.20 | 206.20 | 206.20 | schematic | driver step, budget run |
+| channel and pads on the main cursor, FFE off | channel, pads | 105.76 | 105.76 | 105.76 | model | model of the budget's step |
+| **far-end eye without FFE, 2 c0** |  | **100.44** | **100.44** | **100.44** | model | model of the budget's step |
+| FFE loss, pre 0 post 16 units | driver (FFE) | 29.33 | 29.33 | 29.33 | model | model of the budget's step |
+| **far-end eye with FFE, 2 c0** |  | **71.11** | **71.11** | **71.11** | model | model of the budget's step |
+| level placement, static levels against equal steps | driver (levels, trim) | 0.14 | -0.26 | 0.13 | model | model, levels of the budget's step |
+| residual ISI, PRBS pattern, matched terminations | channel | 15.19 | 12.06 | 16.60 | model | model of the budget's step |
+| reflections and pad nodes, PRBS pattern | driver, pads | 1.79 | -0.26 | -0.58 | model | model of the budget's step |
+| of which reflections (waves sent back by the terminations) | driver, pads | 0.06 | 0.32 | -0.40 | model | model of the budget's step |
+| of which the pads' low-pass and the impedance on the forward path | driver, pads | 1.74 | -0.58 | -0.18 | model | model of the budget's step |
+| **model's lane-condition eye** |  | **53.99** | **59.58** | **54.96** | model | model of the budget's step |
+| clock phase, DCD and data-dependent delay (0.032 UI peak to peak) | serialiser | 2.58 | 2.17 | 1.28 | model | model with the serialiser's timing figures |
+| the lane's start-up through the cable's tail | lane bench | 3.63 | 1.18 | 2.88 | model | model with the pads of the lane, the CI run of commit b6eee53 |
+| **budget eye** |  | **47.78** | **56.22** | **50.80** |  | sum |
+| **lane eye** |  | **52.88** | **53.96** | **51.72** | schematic | lane, the CI run of commit b6eee53 |
+| **lane less budget** |  | **5.10** | **-2.26** | **0.92** |  |  |
+| ISI of the worst pattern of every cursor (not in the sum) | channel, pads | 56.80 | 56.80 | 56.80 | model | model of the budget's step |
+| the same, matched terminations (not in the sum) | channel | 53.44 | 53.44 | 53.44 | model | model of the budget's step |
+| noise, 1 mV rms at 1e-12 (not in the sum, the lane has none) | allowance | 4.24 | 4.24 | 4.24 | model | model of the budget's step, statistical eye |
+| random jitter, 0.01 UI rms at 1e-12 (not in the sum) | allowance | 2.77 | 2.17 | 2.77 | model | model of the budget's step, statistical eye |
+| model's eye at 1e-12 with both (an estimate, not in the sum) | estimate | 23.69 | 24.68 | 23.70 | model | model of the budget's step, statistical eye |
+
+Jitter in UI (62.5 ps):
+
+| line | block | lower | middle | upper | kind | source |
+|---|---|---|---|---|---|---|
+| ISI, model eye width closure | channel, pads | 0.618 | 0.504 | 0.638 | model | model of the budget's step |
+| the lane's start-up through the cable's tail, up to 0.87 ps | lane bench | 0.002 | 0.000 | 0.014 | model | model with the pads of the lane, the CI run of commit b6eee53 |
+| quarter-phase skew, 0.24 ps | clkbuf x4 | 0.004 | 0.004 | 0.004 | schematic | timing bench, budget run |
+| duty-cycle distortion of clkbuf, 0.60 ps | clkbuf | 0.010 | 0.010 | 0.010 | schematic | clkbuf bench, budget run |
+| ser21 data-dependent delay, 0.73 ps | ser21 | 0.012 | 0.012 | 0.012 | schematic | ser21 bench, budget run |
+| mux4 data-dependent delay, 0.44 ps (main 0.16, pre/post 0.44) | mux4 | 0.007 | 0.007 | 0.007 | schematic | mux4 bench, budget run |
+| **linear sum** |  | **0.652** | **0.537** | **0.684** |  | sum |
+| **lane, 1 - eye width** |  | **0.604** | **0.552** | **0.654** | schematic | lane, the CI run of commit b6eee53 |
+| **budget less lane** |  | **0.048** | **-0.015** | **0.030** |  |  |
+| serialiser's clock-to-output spread, 0.6 ps (not in the sum) | serialiser | 0.010 | 0.010 | 0.010 | schematic | timing bench, budget run |
+
+The smallest budget eye is the lower one at 47.78 mV. The lane's smallest eye is its upper one at 51.72 mV, 3.94 mV above the budget, so the budget is conservative by that much. The jitter lines close the upper eye most, by 0.684 UI, and the lane's upper eye is closed by 0.654 UI (width 0.346 UI). The linear sum is 0.030 UI more than the lane shows, so the deterministic parts do not all reach their peaks together. Beyond the model and the start-up, the lane's upper eye loses 0.36 mV and 0.002 UI to everything the linear model leaves out, the serialiser's timing and the driver's unequal edges among them. The serialiser's lines claim 1.28 mV and 0.032 UI of that eye. The lane run's own model gave 53.99, 59.58 and 54.96 mV, and this budget's model repeats them within 0.00 mV.
+
+Against the shares of the architecture's budgets:
+
+| share in the architecture | architecture | this budget, worst eye |
+|---|---|---|
+| residual ISI after FFE | 24 mV | 16.60 mV |
+| level placement, reflections, clock phase and DCD | 12 mV | 4.51 mV |
+| smallest eye, about 44 mV expected at the slow corners (limit 20 mV) | 44 mV | 47.78 mV |
+| quarter-phase skew | 0.6 ps | 0.24 ps |
+| clkbuf duty-cycle distortion | 1.7 ps | 0.60 ps |
+| data-dependent delay of ser21 | 1 ps | 0.73 ps |
+| data-dependent delay of mux4 | 1.7 ps | 0.44 ps |
+| start-up through the cable's tail | 1.25 ps | 0.87 ps |
+| terms fixed in time, in all | 6.25 ps | 2.88 ps |
+| ISI, the rest of the width at 16 GBd | 0.65 UI | 0.638 UI |
+| smallest eye width, limit 0.25 UI | 0.25 UI | 0.316 UI (1 - linear sum); the lane's 0.346 UI |
 
 ## ss_hot
 
-Codes zpu_p 41, zpd_p 40, zpu_n 41, zpd_n 40, trim_p 0,1, trim_n 0,1, FFE pre 1 and post 15 units. The static differential pad levels are -309.90, -103.25, 103.03, 309.79 mV (FFE off, 50 ohm a side).
+Codes zpu_p 42, zpd_p 40, zpu_n 42, zpd_n 40, trim_p 0,0, trim_n 0,0, FFE pre 1 and post 16 units. The static differential pad levels are -309.35, -103.76, 103.03, 308.94 mV (FFE off, 50 ohm a side).
 
 Voltage in mV, differential at the far end's slicer instant:
 
 | line | block | lower | middle | upper | kind | source |
 |---|---|---|---|---|---|---|
-| pad eye at equal steps, swing / 3 (swing 619.69 mV) | driver | 206.56 | 206.56 | 206.56 | schematic | driver step, budget run |
-| channel and pads on the main cursor, FFE off | channel, pads | 105.07 | 105.07 | 105.07 | model | model of the budget's step |
-| **far-end eye without FFE, 2 c0** |  | **101.50** | **101.50** | **101.50** | model | model of the budget's step |
-| FFE loss, pre 1 post 15 units | driver (FFE) | 30.51 | 30.51 | 30.51 | model | model of the budget's step |
-| **far-end eye with FFE, 2 c0** |  | **70.98** | **70.98** | **70.98** | model | model of the budget's step |
-| level placement, static levels against equal steps | driver (levels, trim) | -0.03 | 0.10 | -0.07 | model | model, levels of the budget's step |
-| residual ISI, PRBS pattern, matched terminations | channel | 14.29 | 7.95 | 14.69 | model | model of the budget's step |
-| reflections and pad nodes, PRBS pattern | driver, pads | 2.83 | 0.43 | 0.04 | model | model of the budget's step |
-| of which reflections (waves sent back by the terminations) | driver, pads | 1.02 | 1.09 | 0.74 | model | model of the budget's step |
-| of which the pads' low-pass and the impedance on the forward path | driver, pads | 1.80 | -0.66 | -0.70 | model | model of the budget's step |
-| **model's lane-condition eye** |  | **53.89** | **62.51** | **56.32** | model | model of the budget's step |
-| clock phase, DCD and data-dependent delay (0.079 UI peak to peak) | serialiser | 6.11 | 6.59 | 7.56 | model | model with the serialiser's timing figures |
-| the lane's start-up through the cable's tail | lane bench | 3.95 | 0.61 | 4.07 | model | model with the pads of the lane, the release run of commit ba36d9e |
-| **budget eye** |  | **43.83** | **55.31** | **44.69** |  | sum |
-| **lane eye** |  | **55.17** | **59.27** | **53.31** | schematic | lane, the release run of commit ba36d9e |
-| **lane less budget** |  | **11.34** | **3.96** | **8.62** |  |  |
-| ISI of the worst pattern of every cursor (not in the sum) | channel, pads | 52.59 | 52.59 | 52.59 | model | model of the budget's step |
-| the same, matched terminations (not in the sum) | channel | 51.21 | 51.21 | 51.21 | model | model of the budget's step |
-| noise, 1 mV rms at 1e-12 (not in the sum, the lane has none) | allowance | 4.47 | 4.47 | 4.47 | model | model of the budget's step, statistical eye |
-| random jitter, 0.01 UI rms at 1e-12 (not in the sum) | allowance | 2.57 | 2.41 | 2.57 | model | model of the budget's step, statistical eye |
-| model's eye at 1e-12 with both (an estimate, not in the sum) | estimate | 28.86 | 28.89 | 28.90 | model | model of the budget's step, statistical eye |
+| pad eye at equal steps, swing / 3 (swing 618.30 mV) | driver | 206.10 | 206.10 | 206.10 | schematic | driver step, budget run |
+| channel and pads on the main cursor, FFE off | channel, pads | 106.87 | 106.87 | 106.87 | model | model of the budget's step |
+| **far-end eye without FFE, 2 c0** |  | **99.23** | **99.23** | **99.23** | model | model of the budget's step |
+| FFE loss, pre 1 post 16 units | driver (FFE) | 31.74 | 31.74 | 31.74 | model | model of the budget's step |
+| **far-end eye with FFE, 2 c0** |  | **67.49** | **67.49** | **67.49** | model | model of the budget's step |
+| level placement, static levels against equal steps | driver (levels, trim) | 0.17 | -0.23 | 0.06 | model | model, levels of the budget's step |
+| residual ISI, PRBS pattern, matched terminations | channel | 14.66 | 11.68 | 16.93 | model | model of the budget's step |
+| reflections and pad nodes, PRBS pattern | driver, pads | -0.99 | 0.19 | -3.59 | model | model of the budget's step |
+| of which reflections (waves sent back by the terminations) | driver, pads | 0.66 | 0.82 | -1.03 | model | model of the budget's step |
+| of which the pads' low-pass and the impedance on the forward path | driver, pads | -1.65 | -0.63 | -2.56 | model | model of the budget's step |
+| **model's lane-condition eye** |  | **53.65** | **55.85** | **54.09** | model | model of the budget's step |
+| clock phase, DCD and data-dependent delay (0.034 UI peak to peak) | serialiser | 1.34 | 1.19 | 2.42 | model | model with the serialiser's timing figures |
+| the lane's start-up through the cable's tail | lane bench | 1.74 | 0.49 | 1.22 | model | model with the pads of the lane, the CI run of commit b6eee53 |
+| **budget eye** |  | **50.57** | **54.16** | **50.45** |  | sum |
+| **lane eye** |  | **54.57** | **53.10** | **53.50** | schematic | lane, the CI run of commit b6eee53 |
+| **lane less budget** |  | **4.00** | **-1.06** | **3.05** |  |  |
+| ISI of the worst pattern of every cursor (not in the sum) | channel, pads | 51.34 | 51.34 | 51.34 | model | model of the budget's step |
+| the same, matched terminations (not in the sum) | channel | 51.22 | 51.22 | 51.22 | model | model of the budget's step |
+| noise, 1 mV rms at 1e-12 (not in the sum, the lane has none) | allowance | 4.68 | 4.68 | 4.68 | model | model of the budget's step, statistical eye |
+| random jitter, 0.01 UI rms at 1e-12 (not in the sum) | allowance | 3.38 | 2.28 | 3.38 | model | model of the budget's step, statistical eye |
+| model's eye at 1e-12 with both (an estimate, not in the sum) | estimate | 25.37 | 26.86 | 25.47 | model | model of the budget's step, statistical eye |
 
 Jitter in UI (62.5 ps):
 
 | line | block | lower | middle | upper | kind | source |
 |---|---|---|---|---|---|---|
-| ISI, model eye width closure | channel, pads | 0.615 | 0.504 | 0.636 | model | model of the budget's step |
-| the lane's start-up through the cable's tail | lane bench | 0.002 | 0.002 | 0.020 | model | model with the pads of the lane, the release run of commit ba36d9e |
-| quarter-phase skew, 0.59 ps | clkbuf x4 | 0.009 | 0.009 | 0.009 | schematic | timing bench, budget run |
-| duty-cycle distortion of clkbuf, 1.69 ps | clkbuf | 0.027 | 0.027 | 0.027 | schematic | clkbuf bench, budget run |
-| ser21 data-dependent delay, 1.00 ps | ser21 | 0.016 | 0.016 | 0.016 | schematic | ser21 bench, budget run |
-| mux4 data-dependent delay, 1.65 ps (main 1.08, pre/post 1.65) | mux4 | 0.026 | 0.026 | 0.026 | schematic | mux4 bench, budget run |
-| **linear sum** |  | **0.696** | **0.584** | **0.735** |  | sum |
-| **lane, 1 - eye width** |  | **0.587** | **0.534** | **0.655** | schematic | lane, the release run of commit ba36d9e |
-| **budget less lane** |  | **0.109** | **0.050** | **0.080** |  |  |
-| serialiser's clock-to-output spread, 2.1 ps (not in the sum) | serialiser | 0.034 | 0.034 | 0.034 | schematic | timing bench, budget run |
+| ISI, model eye width closure | channel, pads | 0.621 | 0.519 | 0.630 | model | model of the budget's step |
+| the lane's start-up through the cable's tail, up to 0.77 ps | lane bench | 0.002 | 0.000 | 0.012 | model | model with the pads of the lane, the CI run of commit b6eee53 |
+| quarter-phase skew, 0.29 ps | clkbuf x4 | 0.005 | 0.005 | 0.005 | schematic | timing bench, budget run |
+| duty-cycle distortion of clkbuf, 0.29 ps | clkbuf | 0.005 | 0.005 | 0.005 | schematic | clkbuf bench, budget run |
+| ser21 data-dependent delay, 0.96 ps | ser21 | 0.015 | 0.015 | 0.015 | schematic | ser21 bench, budget run |
+| mux4 data-dependent delay, 0.57 ps (main 0.57, pre/post 0.50) | mux4 | 0.009 | 0.009 | 0.009 | schematic | mux4 bench, budget run |
+| **linear sum** |  | **0.656** | **0.553** | **0.676** |  | sum |
+| **lane, 1 - eye width** |  | **0.589** | **0.549** | **0.631** | schematic | lane, the CI run of commit b6eee53 |
+| **budget less lane** |  | **0.067** | **0.004** | **0.045** |  |  |
+| serialiser's clock-to-output spread, 0.8 ps (not in the sum) | serialiser | 0.013 | 0.013 | 0.013 | schematic | timing bench, budget run |
 
-The smallest budget eye is the lower one at 43.83 mV. The lane's smallest eye is its upper one at 53.31 mV, 9.48 mV above the budget, so the budget is conservative by that much. The jitter lines close the upper eye most, by 0.735 UI, and the lane's upper eye is closed by 0.655 UI (width 0.345 UI). The linear sum is 0.080 UI more than the lane shows, so the deterministic parts do not all reach their peaks together. Beyond the model and the start-up, the lane's upper eye loses -1.06 mV and -0.002 UI to everything the linear model leaves out, the serialiser's timing and the driver's unequal edges among them. The serialiser's lines claim 7.56 mV and 0.079 UI of that eye. The lane run's own model gave 53.89, 62.51 and 56.32 mV, and this budget's model repeats them within 0.00 mV.
+The smallest budget eye is the upper one at 50.45 mV. The lane's smallest eye is its middle one at 53.10 mV, 2.65 mV above the budget, so the budget is conservative by that much. The jitter lines close the upper eye most, by 0.676 UI, and the lane's upper eye is closed by 0.631 UI (width 0.369 UI). The linear sum is 0.045 UI more than the lane shows, so the deterministic parts do not all reach their peaks together. Beyond the model and the start-up, the lane's middle eye loses 2.25 mV and 0.030 UI to everything the linear model leaves out, the serialiser's timing and the driver's unequal edges among them. The serialiser's lines claim 1.19 mV and 0.034 UI of that eye. The lane run's own model gave 53.65, 55.85 and 54.09 mV, and this budget's model repeats them within 0.00 mV.
 
 Against the shares of the architecture's budgets:
 
 | share in the architecture | architecture | this budget, worst eye |
 |---|---|---|
-| residual ISI after FFE | 24 mV | 14.69 mV |
-| level placement, reflections, clock phase and DCD | 12 mV | 8.91 mV |
-| smallest eye, about 44 mV expected at the slow corners (limit 20 mV) | 44 mV | 43.83 mV |
-| ISI | 0.4 UI | 0.636 UI |
-| quarter-phase skew | 0.03 UI | 0.009 UI |
-| data-dependent delay of ser21 and mux4 | 0.05 UI | 0.042 UI |
-| smallest eye width, limit 0.25 UI | 0.25 UI | 0.265 UI (1 - linear sum) |
+| residual ISI after FFE | 24 mV | 16.93 mV |
+| level placement, reflections, clock phase and DCD | 12 mV | 1.15 mV |
+| smallest eye, about 44 mV expected at the slow corners (limit 20 mV) | 44 mV | 50.45 mV |
+| quarter-phase skew | 0.6 ps | 0.29 ps |
+| clkbuf duty-cycle distortion | 1.7 ps | 0.29 ps |
+| data-dependent delay of ser21 | 1 ps | 0.96 ps |
+| data-dependent delay of mux4 | 1.7 ps | 0.57 ps |
+| start-up through the cable's tail | 1.25 ps | 0.77 ps |
+| terms fixed in time, in all | 6.25 ps | 2.88 ps |
+| ISI, the rest of the width at 16 GBd | 0.65 UI | 0.630 UI |
+| smallest eye width, limit 0.25 UI | 0.25 UI | 0.324 UI (1 - linear sum); the lane's 0.369 UI |
 
 ## Runs
 
-Run by `make link-budget` on 2026-12-21 from the working tree at commit ba36d9e with uncommitted changes, one ngspice job at a time. The lane runs were read from their folders and not run again.
+Run by `make link-budget` on 2026-12-22 from the working tree at commit b8d4f0b with uncommitted changes, one ngspice job at a time. The lane runs were read from their folders and not run again.
 
 | corner | run | kind | folder | CPU (s) |
 |---|---|---|---|---|
-| tt | the transistor lane at tt (read, not run), the release run of commit ba36d9e | schematic | /tmp/rel.kEAc/main/build/signoff/pam4tx/spec/lane/tt |  |
-| tt | driver step bench (benches/blocks/driver_step.py), the lane's pad load | schematic | build/budget/tt/step | 68 |
-| tt | clkbuf block bench (benches/blocks/clkbuf.py) | schematic | build/budget/tt/clkbuf | 26 |
-| tt | ser21 block bench (benches/blocks/ser21.py) | schematic | build/budget/tt/ser21 | 22 |
-| tt | mux4 block bench (benches/blocks/mux4.py) | schematic | build/budget/tt/mux4 | 14 |
-| tt | serialiser timing bench (benches/timing.py) | schematic | build/budget/tt/timing | 194 |
-| ss_hot | the transistor lane at ss_hot (read, not run), the release run of commit ba36d9e | schematic | /tmp/rel.kEAc/main/build/signoff/pam4tx/spec/lane/ss_hot |  |
-| ss_hot | driver step bench (benches/blocks/driver_step.py), the lane's pad load | schematic | build/budget/ss_hot/step | 64 |
-| ss_hot | clkbuf block bench (benches/blocks/clkbuf.py) | schematic | build/budget/ss_hot/clkbuf | 26 |
-| ss_hot | ser21 block bench (benches/blocks/ser21.py) | schematic | build/budget/ss_hot/ser21 | 20 |
-| ss_hot | mux4 block bench (benches/blocks/mux4.py) | schematic | build/budget/ss_hot/mux4 | 16 |
-| ss_hot | serialiser timing bench (benches/timing.py) | schematic | build/budget/ss_hot/timing | 186 |
+| tt | the transistor lane at tt (read, not run), the CI run of commit b6eee53 | schematic | /tmp/ci_b6eee53/main/build/signoff/pam4tx/spec/lane/tt |  |
+| tt | driver step bench (benches/blocks/driver_step.py), the lane's pad load | schematic | build/budget/tt/step | 27 |
+| tt | clkbuf block bench (benches/blocks/clkbuf.py) | schematic | build/budget/tt/clkbuf | 12 |
+| tt | ser21 block bench (benches/blocks/ser21.py) | schematic | build/budget/tt/ser21 | 8 |
+| tt | mux4 block bench (benches/blocks/mux4.py) | schematic | build/budget/tt/mux4 | 8 |
+| tt | serialiser timing bench (benches/timing.py) | schematic | build/budget/tt/timing | 89 |
+| ss_cold | the transistor lane at ss_cold (read, not run), the CI run of commit b6eee53 | schematic | /tmp/ci_b6eee53/main/build/signoff/pam4tx/spec/lane/ss_cold |  |
+| ss_cold | driver step bench (benches/blocks/driver_step.py), the lane's pad load | schematic | build/budget/ss_cold/step | 38 |
+| ss_cold | clkbuf block bench (benches/blocks/clkbuf.py) | schematic | build/budget/ss_cold/clkbuf | 13 |
+| ss_cold | ser21 block bench (benches/blocks/ser21.py) | schematic | build/budget/ss_cold/ser21 | 9 |
+| ss_cold | mux4 block bench (benches/blocks/mux4.py) | schematic | build/budget/ss_cold/mux4 | 9 |
+| ss_cold | serialiser timing bench (benches/timing.py) | schematic | build/budget/ss_cold/timing | 88 |
+| ss_hot | the transistor lane at ss_hot (read, not run), the CI run of commit b6eee53 | schematic | /tmp/ci_b6eee53/main/build/signoff/pam4tx/spec/lane/ss_hot |  |
+| ss_hot | driver step bench (benches/blocks/driver_step.py), the lane's pad load | schematic | build/budget/ss_hot/step | 29 |
+| ss_hot | clkbuf block bench (benches/blocks/clkbuf.py) | schematic | build/budget/ss_hot/clkbuf | 13 |
+| ss_hot | ser21 block bench (benches/blocks/ser21.py) | schematic | build/budget/ss_hot/ser21 | 9 |
+| ss_hot | mux4 block bench (benches/blocks/mux4.py) | schematic | build/budget/ss_hot/mux4 | 10 |
+| ss_hot | serialiser timing bench (benches/timing.py) | schematic | build/budget/ss_hot/timing | 90 |

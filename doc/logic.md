@@ -373,19 +373,24 @@ flow's own GDS through KLayout (doc/plots/logic_layout.png); no GDS is committed
 | `ck1g` after `ck2g` | 20 to 45 ps source latency | `clkdiv` bench, 21 to 41 ps at the corners and crossings |
 | uncertainty | 10 ps setup, 5 ps hold | the `ck2g` duty-cycle error (up to 4.6 ps) and jitter |
 | derate | 0.95 early, 1.05 late, cells and nets | the specification's 5 % |
-| d2g | output delay 110 ps (max) and -190 ps (min) against `ck2g` falling, 7 fF | the 2:1 stage's window below |
+| d2g | output delay 100 ps (max) and -60 ps (min) against `ck2g` falling, 7 fF | the 2:1 stage's window below |
 | word, register port | input delay 300 ps (max) and 100 ps (min) against `ck1g` | launched on the source's own copy of `ck1g` |
 | `cmp_out` | input delay 500 ps (max) and 100 ps (min) against `ck1g` | sampled at the fall of `ckcal`, at least a cycle after its decision |
 | codes, `ckcal`, `rdata` | output delay 500 ps (max) and 0 (min) against `ck1g`, 10 fF | the analog reads them cycles later |
 | `rstb` | false path | asserted asynchronously, released by `reset_sync` in each domain; its gate at the d2g pins only holds the reset pattern |
 
-The serialiser captures d2g on `ck2g` falling at R + 250 ps, where R is the `ck2g` rise at its port,
-and its window allows a change between R - 60 ps and R + 140 ps (Data path, serialiser, Timing). The
-maximum output delay of 110 ps puts the setup end at R + 140 ps. The minimum of -190 ps against the
-previous fall puts the hold end at R - 60 ps. Because R is the edge at the port and the clocks are
+The logic launches d2g on the `ck2g` fall F, and the serialiser captures it on the fall C = F + 500 ps,
+one whole cycle later; its window allows a change between F + 60 ps and F + 400 ps (architecture,
+section 2; Data path, serialiser, Timing). The launch flops are the logic's only flops on the fall, and
+the half cycle from the rise that updates the word's halves is their only path in. The maximum output
+delay of 100 ps against the next fall puts the setup end at F + 400 ps, and the minimum of -60 ps against
+the launching fall puts the hold end at F + 60 ps. Because F is the edge at the port and the clocks are
 propagated, the launch flops' tree latency is part of every d2g arrival. The bench also reads the
-latest and earliest d2g arrival after R straight off the routed design, against the window itself
-rather than against the SDC, so that a constraint on the wrong edge can't hide a late line.
+latest and earliest d2g arrival after F straight off the routed design (every line must start at a flop
+on the fall), against the window itself rather than against the SDC, so that a constraint on the wrong
+edge can't hide a line out of the window. The first contract launched on the rise R = C - 250 ps and
+allowed R - 60 to R + 140 ps; the routed logic's latest line missed its setup end by 5.7 ps with the
+10 ps uncertainty (design review, R20).
 
 ### What the flow is told beyond its defaults
 
@@ -409,26 +414,41 @@ aimed code. The spans of the trims are four-term sums registered before the thre
 
 ### Results
 
-The `flow` bench in the release run of commit ba36d9e (`signoff run --release` by hand on a clean clone),
-routed design, extracted parasitics:
+The `flow` bench by hand on the working tree of the d2g launch on the fall (2026-12-22,
+`python3 benches/flow.py`, 8 threads, the machine shared with five timing-bench runs and the link
+budget), routed design, extracted parasitics:
 
 | figure | slow (SS, 0.63 V, 100 C) | fast (FF, 0.77 V, 0 C) | limit |
 |---|---|---|---|
-| worst setup slack | -5.7 ps (31 d2g outputs) | 54.6 ps | >= 0 |
-| worst hold slack | 32.1 ps | 15.2 ps | >= 0 |
-| d2g arrival after R, earliest to latest | 97.4 to 135.7 ps | 55.2 to 75.4 ps | R - 60 to R + 140 ps |
+| worst setup slack | 44.9 ps | 156.3 ps | >= 0 |
+| worst hold slack | 35.8 ps | 8.5 ps | >= 0 |
+| d2g arrival after F, earliest to latest | 129.8 to 194.2 ps | 73.5 to 101.3 ps | F + 60 to F + 400 ps |
 | derate as applied (late and early) | 5.00 % | 5.00 % | >= 5 % |
 
-The router left no violation. The logic has 10319 standard cells in 1500 um^2, 59 % of its core, and
-OpenSTA estimates 10.2 mW at the typical corner with every input toggling at random once a `ck1g`
-cycle, the register port included, so the figure is an upper bound for mission mode. The flow took
-6835 CPU seconds on 4 threads, most of them in detailed routing. The only miss is the d2g setup check
-at the slow corner: the lines land inside the window, but not with the 10 ps uncertainty on top
-(attempts record flow-d2g-window).
+No setup or hold violation is left and the router left no violation. The logic has 16520 standard
+cells in 2362 um^2, 59 % of its core, and OpenSTA estimates 15.3 mW at the typical corner with every
+input toggling at random once a `ck1g` cycle, the register port included, so the figure is an upper
+bound for mission mode. The flow's hold repair inserted 368 hold buffers on 260 endpoints; the d2g
+lines' earliest arrival at the fast corner is 73.5 ps after F against the 60 ps of the window. Detailed routing took 8.5 minutes on 8 threads (48 CPU-minutes). With the launch on the rise
+(the CI run of commit b6eee53) the worst setup slack at the slow corner was -5.7 ps on the d2g lines,
+whose latest reached its pin 135.7 ps after R against R + 140 ps (attempts record flow-d2g-window).
 
 ![routed logic](plots/logic_layout.png)
 
-`tests/faults/d2g_output_delay_rising_edge.patch` is the layout fault: the d2g output delays written
-against the `ck2g` rising edge. It reruns the whole flow, so it runs only with `signoff run --release`,
-and must fail the bench's `d2g_window_late` row. In the release run of commit ba36d9e its flow passed the bench's time-out of 45 minutes (now 90) while another run shared the machine, so that run gave no value. Run again by hand on a copy of that commit with the patch applied (the bench alone, 8 threads, 31 minutes), the flow held every d2g line late to meet the false hold check: the latest line reached its pin 378.3 ps after R at the slow corner, so `d2g_window_late` fails, and the hold slack at the fast corner was still -51.8 ps. The setup slack at the slow corner read +1.7 ps, which is why the bench checks the window itself.
+Two layout faults rerun the whole flow, so they run only with `signoff run --release`. Each was run by
+hand on a copy of the working tree of the launch on the fall with its patch applied (the `flow` bench
+alone, 8 threads, 2026-12-22):
+
+- `tests/faults/d2g_output_delay_rising_edge.patch` writes the d2g output delays against the `ck2g`
+  rise, the edge of the first contract. The setup check then asks the lines to settle 150 ps after F,
+  which the routed logic misses: setup slack -30.8 ps at the slow corner, 48 setup violations, so
+  `setup_slack_slow` fails. Against the new window this slip no longer moves a line out of it (d2g
+  69.6 to 170.8 ps after F over both corners), so it now names `setup_slack_slow`; with the launch on
+  the rise it had named `d2g_window_late`.
+- `tests/faults/d2g_multicycle_setup_only.patch` adds a two-cycle setup multicycle path to the d2g
+  outputs without the hold multicycle that goes with it, a slip that "one whole cycle ahead" invites.
+  The hold check moves to the capture itself, and the flow pads every line (1394 hold buffers, against
+  368): the latest reaches its pin 791.2 ps after F at the slow corner, so `d2g_window_late` fails,
+  while the setup slack at the slow corner reads +44.6 ps, which is why the bench checks the window
+  itself.
 

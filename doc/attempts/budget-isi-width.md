@@ -165,3 +165,15 @@ ss_hot and 0.347 UI at ss_cold in the lane. The FFE choice stays with the larges
 every setting that gains width loses height. The share itself is the architecture's. With ISI at the
 reachable 0.62 to 0.64 UI and its other two shares at their limits (0.03 and 0.05 UI), the sum leaves
 0.28 to 0.30 UI against the 0.25 UI limit.
+
+## Resolved: the revised width budget
+
+The architecture's revised Budgets (design review R17 and R21) give the width's terms fixed in time in
+ps (quarter-phase skew 0.6, clkbuf duty-cycle distortion 1.7, ser21 data-dependent delay 1.0, mux4
+data-dependent delay 1.7, start-up through the cable's tail 1.25, 6.25 ps in all) and let ISI take the
+rest, at most 0.65 UI at 16 GBd. The link budget books them so (benches/budget.py, `make link-budget`,
+by hand on 2026-12-22 against the lanes of the CI run of commit b6eee53): at tt, ss_cold and ss_hot the
+fixed terms add up to 2.60, 2.88 and 2.88 ps, ISI at the model's FFE closes 0.630, 0.638 and 0.630 UI,
+and the budget's smallest eye width, 0.329, 0.316 and 0.324 UI, is narrower than the lane's 0.349, 0.346
+and 0.369 UI. Every share holds and the budget adds up at all three corners (Link budget, Width at
+every corner).

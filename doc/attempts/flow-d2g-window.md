@@ -36,3 +36,14 @@ and highest temperature). The serialiser itself keeps its margins at later launc
 launched at R + 150.6 to R + 156.1 ps at every corner with 87.7 to 95.8 ps of capture margin on the
 late side and the least margin unchanged. The window and the uncertainty are held as written, and the
 row stays open with its best figure, -5.7 ps.
+
+## Resolved: the launch on the ck2g fall
+
+The revised contract (architecture, section 2; design review R20) launches d2g on the `ck2g` fall F one
+whole cycle before its capture on the fall C = F + 500 ps, with the window F + 60 to F + 400 ps. The RTL's
+48 launch flops take the fall (synthesis maps them to DFFLQx4), the SDC's d2g output delays are 100 ps
+(max) and -60 ps (min) against the fall, and the rest of the flow's configuration is as in attempt 3.
+The `flow` bench by hand on that working tree (2026-12-22, routed, extracted): worst setup slack 44.9 ps
+at the slow corner and 156.3 ps at the fast one, hold slack 35.8 and 8.5 ps, d2g arrival 129.8 to
+194.2 ps after F at the slow corner and 73.5 to 101.3 ps at the fast one, where the flow's hold repair
+padded the lines that would have changed before F + 60 ps. `setup_slack_slow` is met.
