@@ -43,9 +43,10 @@ The blocks and their ports: doc/blocks.md (data path), doc/calibration.md and do
 Figures from the schematic (transistors, ngspice 45, ASAP7 BSIM-CMG with the junction areas of every
 device, ideal resistors and capacitors scaled by the corner, 0.15 fF on every local net and estimated
 wire loads; nothing is extracted) or from the model, as marked, made by CI (`.ci/run`, by hand on a
-clean clone with an empty HOME) on commit b6eee53 (2026-12-22): 53 min 48 s on 8 cores, ending in
-`SIGNOFF OPEN` with 36 of the 37 spec items and 3 of 3 planted faults passed; the one row not met,
-`setup_slack_slow`, is on signoff/pending. Each bench at each corner runs its own calibration: it
+clean clone with an empty HOME) on commit bfd4066 (2026-12-22): 54 min 51 s on 8 cores, ending in
+`SIGNOFF PASS` with 37 of the 37 spec items and 3 of 3 planted faults passed. That run is CI's
+`signoff run`, not the release's `signoff run --release`, which adds the release bars and the two
+layout faults and has not been run yet; a release is signed off only by the latter's last line. Each bench at each corner runs its own calibration: it
 measures the calibration path's curves on transistors (the driver bench with the comparator's offset on
 the reference ladder itself), runs the RTL sequencer in Icarus against the model built from them, and
 applies the codes found. Each lane run compares 127 PRBS7 symbols (254 bits) at the far end, out of
@@ -57,10 +58,10 @@ corners and seeds.
 |---|---|---|---|---|---|
 | codes found by the logic, zpu/zpd, trim inner/outer (lane) | 27/27, 0/0 | 39/38, 0/0 | 42/40, 0/0 | 15/15, 0/0 | 16/16, 0/0 |
 | symbol errors / symbols compared (0 / >= 127), schematic | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 |
-| smallest far-end eye height, mV (>= 20 at ss), schematic | 58.45 | 51.72 | 53.10 | 63.26 | 59.60 |
-| smallest far-end eye width, UI (>= 0.25 at ss), schematic | 0.349 | 0.346 | 0.369 | 0.353 | 0.350 |
-| energy retimer to pad, pJ/bit (<= 0.5 at tt), schematic | 0.4002 | 0.3513 | 0.3473 | 0.4469 | 0.4139 |
-| model against lane, smallest eye, % (<= 20) | 1.96 | 4.40 | 1.03 | 2.17 | 3.29 |
+| smallest far-end eye height, mV (>= 20 at ss), schematic | 58.36 | 51.72 | 53.13 | 63.31 | 59.61 |
+| smallest far-end eye width, UI (>= 0.25 at ss), schematic | 0.348 | 0.347 | 0.367 | 0.354 | 0.350 |
+| energy retimer to pad, pJ/bit (<= 0.5 at tt), schematic | 0.4003 | 0.3512 | 0.3473 | 0.4468 | 0.4139 |
+| model against lane, smallest eye, % (<= 20) | 2.12 | 4.39 | 0.98 | 2.08 | 3.26 |
 | model's lane-condition eye at its FFE, mV (>= 30 at ss_hot) | 59.60 | 53.99 | 53.65 | 64.63 | 61.55 |
 | model, 1e-12 eye at 10 dB, estimate, mV (stretch, >= 10) | 31.67 | 23.69 | 25.37 | 33.34 | 28.87 |
 | model, 1e-12 eye at 14 dB, estimate, mV (stretch, >= 0) | 12.98 | 10.95 | 9.38 | 14.37 | 14.09 |
@@ -74,9 +75,9 @@ corners and seeds.
 | differential return loss to 8 GHz, dB (>= 8) | 11.54 | 11.25 | 11.49 | 11.54 | 11.47 |
 | level trim reach, least of inner and outer, % of a level step (>= 8) | 10.76 | 10.35 | 11.00 | 10.20 | 11.26 |
 | comparator: wrong decisions on 1 mV at 0.10 and 0.62 V, 65 mV apart (0) | 0 / 36 | 0 / 36 | 0 / 36 | 0 / 36 | 0 / 36 |
-| 2:1 stage, least sample-to-edge margin, both ends of the d2g window, ps (>= 40) | 65.5 | 51.3 | 44.0 | 79.2 | 74.8 |
+| 2:1 stage, least sample-to-edge margin, both ends of the d2g window, ps (>= 40) | 52.0 | 51.3 | 44.0 | 50.2 | 50.1 |
 | mux4 delay spread over the slots, ps | 0.4 | 0.6 | 0.8 | 0.3 | 0.4 |
-| lane CPU seconds a simulated bit | 0.91 | 0.81 | 0.88 | 0.94 | 0.85 |
+| lane CPU seconds a simulated bit | 0.88 | 0.81 | 0.85 | 0.93 | 0.83 |
 
 The rows from the driver bench are the worst over the five named mismatch seeds (`mc1`..`mc5`,
 threshold shifts of 15 mV / sqrt(m)); its FFE and return-loss figures are at the first seed's codes
@@ -84,14 +85,15 @@ without mismatch. The comparator row counts its wrong decisions of 36 at each co
 ran 42 cases with no failure and no unknown output bit after reset. The lane's CPU seconds a bit are
 those of its transient runs over the bits it simulates.
 
-- Energy by block at tt (each group on its own supply in the lane deck): output stage 0.2317,
-  pre-drivers and trim front ends 0.1296, muxes 0.0141, divider and 2:1 stages 0.0075, clock buffers
-  0.0068 pJ/bit, 0.3896 in all, and 0.0106 for the calibration path's bench loads on the pads.
-- Wires doubled (the same run, own calibration): smallest eye 52.27 mV (ss_cold) and 50.11 mV (ss_hot),
-  width 0.361 and 0.352 UI, energy 0.3689 and 0.3649 pJ/bit; the driver at tt, ss_hot and ff_cold kept
+- Energy by block at tt (each group on its own supply in the lane deck): output stage 0.2318,
+  pre-drivers and trim front ends 0.1296, muxes 0.0141, divider and 2:1 stages 0.0074, clock buffers
+  0.0068 pJ/bit, 0.3897 in all, and 0.0106 for the calibration path's bench loads on the pads.
+- Wires doubled (the same run, own calibration): smallest eye 52.22 mV (ss_cold) and 49.92 mV (ss_hot),
+  width 0.361 and 0.351 UI, energy 0.3688 and 0.3649 pJ/bit; the driver at tt, ss_hot and ff_cold kept
   RLM 0.9926 or more after trim, impedance 49.47..50.96 ohm and return loss 11.34 dB or more
   (doc/wire_study.md, from the same run).
-- Link budget (doc/link_budget.md, by hand against this run's lanes at tt, ss_cold and ss_hot): the
+- Link budget (doc/link_budget.md, by hand against the lanes of the CI run of commit b6eee53, which
+  launched d2g on the rise, at tt, ss_cold and ss_hot): the
   width's terms fixed in time add up to 2.60 to 2.88 ps against 6.25 ps, ISI at the model's FFE closes
   0.630 to 0.638 UI against 0.65 UI, and the budget's smallest eye width (0.316 UI at worst) is narrower
   than the lane's at every corner. The crossed corners (doc/corners.md) were not run again with the
@@ -102,30 +104,25 @@ session (the `flow` bench, extracted, same run):
 
 | figure (limit) | slow (SS, 0.63 V, 100 C) | fast (FF, 0.77 V, 0 C) |
 |---|---|---|
-| worst setup slack, 5 % derate, ns (>= 0) | -0.0057 | 0.0546 |
-| worst hold slack, 5 % derate, ns (>= 0) | 0.0352 | 0.0149 |
-| d2g arrival after the ck2g rise R at its port, ps (window R - 60 to R + 140) | 97.8 to 135.7 | 55.5 to 75.4 |
+| worst setup slack, 5 % derate, ns (>= 0) | 0.0449 | 0.1563 |
+| worst hold slack, 5 % derate, ns (>= 0) | 0.0358 | 0.0085 |
+| d2g arrival after the launching ck2g fall F at its port, ps (window F + 60 to F + 400) | 129.8 to 194.2 | 73.5 to 101.3 |
 
-Derate as applied 5.00 %, 0 detailed-route violations, 16526 standard cells in 2372 um^2 (59 % of the
-core), 16.0 mW at the typical corner (OpenSTA's estimate with every input, the register port too,
-toggling at random once a `ck1g` cycle). The worst setup slack at the slow corner, -5.7 ps, is on the
-d2g lines (38 endpoints): the latest reaches its pin 135.7 ps after R, inside the serialiser's
-R + 140 ps but not with the 10 ps uncertainty. The flow took 4711 CPU-s. The routed layout of that run
-is doc/plots/logic_layout.png (`make flow-plot FLOW_WORK=<the run's flow folder>`).
+Derate as applied 5.00 %, 0 detailed-route violations, no setup or hold violation, 16520 standard
+cells in 2362 um^2 (59 % of the core), 15.3 mW at the typical corner (OpenSTA's estimate with every
+input, the register port too, toggling at random once a `ck1g` cycle). The logic launches d2g on the
+`ck2g` fall F, one cycle before the serialiser captures it, and the lines land inside the window
+F + 60 to F + 400 ps at both corners. The flow took 4583 CPU-s. The routed layout of that run is
+doc/plots/logic_layout.png (`make flow-plot FLOW_WORK=<the run's flow folder>`).
 
 ![routed logic](doc/plots/logic_layout.png)
 
-Not met in that run, each on signoff/pending then: the setup slack at the cells' slow corner
-(`setup_slack_slow`, attempts under doc/attempts/), and three parts of the architecture not built yet,
-the d2g launch on the `ck2g` fall, the width budget in picoseconds and the 25 GBd mode. Since that run
-the logic launches d2g on the `ck2g` fall (window F + 60 to F + 400 ps): the flow bench by hand gives a
-setup slack of 44.9 ps at the slow corner and d2g arrivals 73.5 to 194.2 ps after F, and the timing
-bench by hand keeps at least 44.0 ps of `ser21` margin at every corner (doc/logic.md, doc/blocks.md);
-the link budget now gives the width's terms in ps (doc/link_budget.md). No whole CI has been run of
-those changes yet; the 25 GBd mode is still to come. Also listed there: the lane and
-model benches calibrate with the comparator's offset on the ladder's stand-in (the driver bench and
-the logic bench's curves use the ladder itself), and CI's time, 53 min 48 s against the 30 minutes
-aimed at (within the 60 allowed).
+Every row of the specification that is built was met in that run. Still on signoff/pending: the 25 GBd
+mode (not built yet), the lane and model benches' calibration with the comparator's offset on the
+ladder's stand-in (the driver bench and the logic bench's curves use the ladder itself), and CI's time,
+against the 30 minutes aimed at. This is not the release: the release run (`signoff run
+signoff/pam4tx.toml --release`, with the two layout faults that rerun the flow) and the datasheet's
+margin table are still to be made, and the lane's cost a bit is to come down toward 0.5 CPU-s first.
 
 ## Use
 
@@ -134,7 +131,8 @@ Icarus Verilog and Yosys (with `read_slang`), OpenROAD with OpenROAD-flow-script
 (platform asap7) and, for the layout plot only, KLayout's Python module (`$PYTHON_EXE`), Python 3.11 with the packages that `make setup`
 installs (NumPy, SciPy, scikit-rf, Matplotlib, pytest, cocotb), and `signoff`, the project's sign-off
 command (installed on the machine). Only a last line of `SIGNOFF PASS` from `signoff run` is signed
-off; `SIGNOFF OPEN` means that everything that failed is on signoff/pending, and is not a sign-off.
+off, and a release only by that line from `signoff run signoff/pam4tx.toml --release`; `SIGNOFF OPEN`
+means that everything that failed is on signoff/pending, and is not a sign-off.
 
 ```
 make setup && make lane      # install the Python packages, then the lane at typical: calibration, PRBS, eye PNG

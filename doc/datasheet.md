@@ -138,11 +138,11 @@ Logic (Calibration).
    the calibration. Without it, write CTRL bit 0.
 4. Poll STATUS until `busy` drops. The calibration takes 4930 to 5059 comparator decisions in 6158 to
    6305 `ckcal` cycles at the locked corners, 49.3 to 50.4 us with `ckcal_half` = 4 (logic bench in the
-   CI run of commit b6eee53, the RTL on the model). STATUS `ready` means every code is set. On `fail`,
+   CI run of commit bfd4066, the RTL on the model). STATUS `ready` means every code is set. On `fail`,
    CAUSE gives the cause and the state that failed (see Registers).
 5. Write FFE_PRE and FFE_POST for the channel. For the 10 dB channel of the specification the model's
    choice is pre 1, post 15 at tt and ff_cold, pre 1, post 16 at ss_hot and pre 0, post 16 at ss_cold
-   and ff_hot (`model` bench, CI run of commit b6eee53). The FFE codes reach the driver only in READY.
+   and ff_hot (`model` bench, CI run of commit bfd4066). The FFE codes reach the driver only in READY.
 6. For a link test, set CTRL `prbs` (and `run_in`), and check the far end, or loop the checker on the
    generator with `check_loop` to test the logic alone.
 
@@ -171,47 +171,47 @@ there. Only the return loss with small resistors and large capacitors at ss_cold
 Typical is the tt corner (the median of the five mismatch seeds for a driver figure). Minimum and
 maximum are over the five locked corners and, for the driver, the five seeds `mc1`..`mc5` (threshold
 shifts of 15 mV / sqrt(m) on every device), each with its own calibration. The corner of each extreme is
-given beside it. Every figure comes from the sign-off in the CI run of commit b6eee53 on a clean clone
-with an empty HOME (by hand, `.ci/run`, 2026-12-22, 53 min 48 s on 8 cores, ending in `SIGNOFF OPEN`
-with `setup_slack_slow` the one row not met), whose bench each row names, and the table is made from
-that run's logs by `make datasheet-table`.
+given beside it. Every figure comes from the sign-off in the CI run of commit bfd4066 on a clean clone
+with an empty HOME (by hand, `.ci/run`, 2026-12-22, 54 min 51 s on 8 cores, ending in `SIGNOFF PASS` with
+all 37 spec items passed), whose bench each row names, and the table is made from that run's logs by
+`make datasheet-table`.
 
 | parameter | min | typ | max | unit | limit | kind | bench |
 |---|---|---|---|---|---|---|---|
-| symbol errors, 127 PRBS7 symbols compared | 0 | 0 | 0 | symbols | 0 | schematic | `lane`, CI run of commit b6eee53 |
-| smallest far-end eye height | 51.72 (ss_cold) | 58.45 | 63.26 (ff_cold) | mV | >= 20 at ss | schematic | `lane`, CI run of commit b6eee53 |
-| smallest far-end eye width | 0.346 (ss_cold) | 0.349 | 0.369 (ss_hot) | UI | >= 0.25 at ss | schematic | `lane`, CI run of commit b6eee53 |
-| energy, retimer to pad, PRBS at the lane's FFE | 0.3473 (ss_hot) | 0.4002 | 0.4469 (ff_cold) | pJ/bit | <= 0.5 at tt | schematic | `lane`, CI run of commit b6eee53 |
-| model against lane, smallest eye | 1.03 (ss_hot) | 1.96 | 4.40 (ss_cold) | % | <= 20 | model and schematic | `lane`, CI run of commit b6eee53 |
-| lane-condition eye at the model's FFE | 53.65 (ss_hot) | 59.60 | 64.63 (ff_cold) | mV | >= 30 at ss_hot | model | `model`, CI run of commit b6eee53 |
-| eye at 1e-12, 10 dB channel, estimate | 23.69 (ss_cold) | 31.67 | 33.34 (ff_cold) | mV | >= 10 (stretch) | model | `model`, CI run of commit b6eee53 |
-| eye at 1e-12, 14 dB channel, estimate | 9.38 (ss_hot) | 12.98 | 14.37 (ff_cold) | mV | >= 0 (stretch) | model | `model`, CI run of commit b6eee53 |
-| DC swing, FFE off, 100 ohm differential | 0.617 (ss_hot) | 0.654 | 0.692 (ff_cold) | Vppd | >= 0.40 at ss | schematic | `driver`, CI run of commit b6eee53 |
-| RLM before trim | 0.9926 (ff_cold) | 0.9982 | 0.9984 (tt) |  | (stretch) | schematic | `driver`, CI run of commit b6eee53 |
-| RLM after trim | 0.9926 (ff_cold) | 0.9982 | 0.9984 (tt) |  | >= 0.95 | schematic | `driver`, CI run of commit b6eee53 |
-| RLM after trim less RLM before | -0.0001 (ss_cold) | -0.0000 | 0.0020 (ff_cold) |  | >= -0.005 | schematic | `driver`, CI run of commit b6eee53 |
-| found impedance code from the replica's crossing | 0 (tt) | 0 | 1 (tt) | codes | <= 1 | schematic | `driver`, CI run of commit b6eee53 |
-| output impedance, lowest level and side | 49.14 (ff_hot) | 49.84 | 50.48 (ss_cold) | ohm | >= 45 | schematic | `driver`, CI run of commit b6eee53 |
-| output impedance, highest level and side | 49.57 (ff_hot) | 50.31 | 51.05 (ss_cold) | ohm | <= 55 | schematic | `driver`, CI run of commit b6eee53 |
-| post-cursor de-emphasis range | 8.93 (ss_hot) | 8.93 | 8.94 (ff_cold) | dB | >= 7 | schematic | `driver`, CI run of commit b6eee53 |
-| post-cursor largest step | 0.83 | 0.83 | 0.83 | dB | <= 1 | schematic | `driver`, CI run of commit b6eee53 |
-| pre-cursor de-emphasis range | 3.83 | 3.83 | 3.83 | dB | >= 3 | schematic | `driver`, CI run of commit b6eee53 |
-| pre-cursor largest step | 0.47 | 0.47 | 0.47 | dB | <= 1 | schematic | `driver`, CI run of commit b6eee53 |
-| differential return loss, 10 MHz to 8 GHz | 11.25 (ss_cold) | 11.54 | 11.54 (tt) | dB | >= 8 | schematic | `driver`, CI run of commit b6eee53 |
-| pad-node capacitance beside the pad, 1 GHz | 92.9 (ss_cold) | 100.4 | 163.7 (ff_hot) | fF |  | schematic | `driver`, CI run of commit b6eee53 |
-| level step, differential | 205.7 (ss_hot) | 218.0 | 230.8 (ff_cold) | mV |  | schematic | `driver`, CI run of commit b6eee53 |
-| level trim reach, least of inner and outer | 10.20 (ff_cold) | 10.76 | 11.26 (ff_hot) | % of a step | >= 8 | schematic | `driver`, CI run of commit b6eee53 |
-| level trim step, single-ended | 0.671 (ss_cold) | 0.738 | 0.813 (ff_hot) | mV |  | schematic | `driver`, CI run of commit b6eee53 |
-| reference ladder step | 0.649 (ss_cold) | 0.684 | 0.718 (ff_cold) | mV |  | schematic | `driver`, CI run of commit b6eee53 |
-| selector off-state load on each pad | 2.14 (ff_cold) | 2.44 | 2.73 (ss_cold) | fF | <= 15 | schematic | `driver`, CI run of commit b6eee53 |
-| comparator wrong decisions, 1 mV at 0.10 and 0.62 V | 0 | 0 | 0 | of 36 | 0 | schematic | `comparator`, CI run of commit b6eee53 |
-| comparator noise, rms | 0.82 (ss_cold) | 1.25 | 1.66 (ff_hot) | mV |  | schematic | `comparator`, CI run of commit b6eee53 |
-| comparator offset span over 0.10-0.62 V | 0.86 (ff_cold) | 1.16 | 1.16 (tt) | mV |  | schematic | `comparator`, CI run of commit b6eee53 |
-| comparator decision time after the clock edge | 583 (ff_hot) | 993 | 1538 (ss_cold) | ps |  | schematic | `comparator`, CI run of commit b6eee53 |
-| 2:1 stage, least sample-to-edge margin | 44.0 (ss_hot) | 65.5 | 79.2 (ff_cold) | ps | >= 40 | schematic | `timing`, CI run of commit b6eee53 |
-| quarter-phase skew at the mux4 inputs | 0.21 (ff_cold) | 0.23 | 0.29 (ss_hot) | ps |  | schematic | `timing`, CI run of commit b6eee53 |
-| mux4 delay spread over the slots | 0.3 (ff_cold) | 0.4 | 0.8 (ss_hot) | ps |  | schematic | `timing`, CI run of commit b6eee53 |
-| serialiser power, clkbuf to mux4 | 871 (ss_cold) | 977 | 1127 (ff_hot) | uW |  | schematic | `timing`, CI run of commit b6eee53 |
+| symbol errors, 127 PRBS7 symbols compared | 0 | 0 | 0 | symbols | 0 | schematic | `lane`, CI run of commit bfd4066 |
+| smallest far-end eye height | 51.72 (ss_cold) | 58.36 | 63.31 (ff_cold) | mV | >= 20 at ss | schematic | `lane`, CI run of commit bfd4066 |
+| smallest far-end eye width | 0.347 (ss_cold) | 0.348 | 0.367 (ss_hot) | UI | >= 0.25 at ss | schematic | `lane`, CI run of commit bfd4066 |
+| energy, retimer to pad, PRBS at the lane's FFE | 0.3473 (ss_hot) | 0.4003 | 0.4468 (ff_cold) | pJ/bit | <= 0.5 at tt | schematic | `lane`, CI run of commit bfd4066 |
+| model against lane, smallest eye | 0.98 (ss_hot) | 2.12 | 4.39 (ss_cold) | % | <= 20 | model and schematic | `lane`, CI run of commit bfd4066 |
+| lane-condition eye at the model's FFE | 53.65 (ss_hot) | 59.60 | 64.63 (ff_cold) | mV | >= 30 at ss_hot | model | `model`, CI run of commit bfd4066 |
+| eye at 1e-12, 10 dB channel, estimate | 23.69 (ss_cold) | 31.67 | 33.34 (ff_cold) | mV | >= 10 (stretch) | model | `model`, CI run of commit bfd4066 |
+| eye at 1e-12, 14 dB channel, estimate | 9.38 (ss_hot) | 12.98 | 14.37 (ff_cold) | mV | >= 0 (stretch) | model | `model`, CI run of commit bfd4066 |
+| DC swing, FFE off, 100 ohm differential | 0.617 (ss_hot) | 0.654 | 0.692 (ff_cold) | Vppd | >= 0.40 at ss | schematic | `driver`, CI run of commit bfd4066 |
+| RLM before trim | 0.9926 (ff_cold) | 0.9982 | 0.9984 (tt) |  | (stretch) | schematic | `driver`, CI run of commit bfd4066 |
+| RLM after trim | 0.9926 (ff_cold) | 0.9982 | 0.9984 (tt) |  | >= 0.95 | schematic | `driver`, CI run of commit bfd4066 |
+| RLM after trim less RLM before | -0.0001 (ss_cold) | -0.0000 | 0.0020 (ff_cold) |  | >= -0.005 | schematic | `driver`, CI run of commit bfd4066 |
+| found impedance code from the replica's crossing | 0 (tt) | 0 | 1 (tt) | codes | <= 1 | schematic | `driver`, CI run of commit bfd4066 |
+| output impedance, lowest level and side | 49.14 (ff_hot) | 49.84 | 50.48 (ss_cold) | ohm | >= 45 | schematic | `driver`, CI run of commit bfd4066 |
+| output impedance, highest level and side | 49.57 (ff_hot) | 50.31 | 51.05 (ss_cold) | ohm | <= 55 | schematic | `driver`, CI run of commit bfd4066 |
+| post-cursor de-emphasis range | 8.93 (ss_hot) | 8.93 | 8.94 (ff_cold) | dB | >= 7 | schematic | `driver`, CI run of commit bfd4066 |
+| post-cursor largest step | 0.83 | 0.83 | 0.83 | dB | <= 1 | schematic | `driver`, CI run of commit bfd4066 |
+| pre-cursor de-emphasis range | 3.83 | 3.83 | 3.83 | dB | >= 3 | schematic | `driver`, CI run of commit bfd4066 |
+| pre-cursor largest step | 0.47 | 0.47 | 0.47 | dB | <= 1 | schematic | `driver`, CI run of commit bfd4066 |
+| differential return loss, 10 MHz to 8 GHz | 11.25 (ss_cold) | 11.54 | 11.54 (tt) | dB | >= 8 | schematic | `driver`, CI run of commit bfd4066 |
+| pad-node capacitance beside the pad, 1 GHz | 92.9 (ss_cold) | 100.4 | 163.7 (ff_hot) | fF |  | schematic | `driver`, CI run of commit bfd4066 |
+| level step, differential | 205.7 (ss_hot) | 218.0 | 230.8 (ff_cold) | mV |  | schematic | `driver`, CI run of commit bfd4066 |
+| level trim reach, least of inner and outer | 10.20 (ff_cold) | 10.76 | 11.26 (ff_hot) | % of a step | >= 8 | schematic | `driver`, CI run of commit bfd4066 |
+| level trim step, single-ended | 0.671 (ss_cold) | 0.738 | 0.813 (ff_hot) | mV |  | schematic | `driver`, CI run of commit bfd4066 |
+| reference ladder step | 0.649 (ss_cold) | 0.684 | 0.718 (ff_cold) | mV |  | schematic | `driver`, CI run of commit bfd4066 |
+| selector off-state load on each pad | 2.14 (ff_cold) | 2.44 | 2.73 (ss_cold) | fF | <= 15 | schematic | `driver`, CI run of commit bfd4066 |
+| comparator wrong decisions, 1 mV at 0.10 and 0.62 V | 0 | 0 | 0 | of 36 | 0 | schematic | `comparator`, CI run of commit bfd4066 |
+| comparator noise, rms | 0.82 (ss_cold) | 1.25 | 1.66 (ff_hot) | mV |  | schematic | `comparator`, CI run of commit bfd4066 |
+| comparator offset span over 0.10-0.62 V | 0.86 (ff_cold) | 1.16 | 1.16 (tt) | mV |  | schematic | `comparator`, CI run of commit bfd4066 |
+| comparator decision time after the clock edge | 583 (ff_hot) | 993 | 1538 (ss_cold) | ps |  | schematic | `comparator`, CI run of commit bfd4066 |
+| 2:1 stage, least sample-to-edge margin | 44.0 (ss_hot) | 52.0 | 52.0 (tt) | ps | >= 40 | schematic | `timing`, CI run of commit bfd4066 |
+| quarter-phase skew at the mux4 inputs | 0.21 (ff_cold) | 0.23 | 0.29 (ss_hot) | ps |  | schematic | `timing`, CI run of commit bfd4066 |
+| mux4 delay spread over the slots | 0.3 (ff_cold) | 0.4 | 0.8 (ss_hot) | ps |  | schematic | `timing`, CI run of commit bfd4066 |
+| serialiser power, clkbuf to mux4 | 871 (ss_cold) | 977 | 1127 (ff_hot) | uW |  | schematic | `timing`, CI run of commit bfd4066 |
 
 The lane's figures are from 127 PRBS7 symbols (254 bits) compared at the far end of each run, out of
 478-480 bits sent. That is a count of bits and not an error rate. The transient holds neither noise nor
@@ -224,35 +224,35 @@ pad-node capacitance are taken at the first seed's codes without mismatch.
 Each lane run calibrates itself first. It measures the calibration path's curves on transistors at its
 corner, runs the RTL sequencer in Icarus against the model built from them, and then runs the
 transistor lane at the codes found and at the FFE setting with the model's largest smallest eye. The
-runs are those of the CI run of commit b6eee53 (sign-off `lane` bench, schematic). Its CPU time a bit is
-0.81 to 0.94 s at the five corners and 0.96 and 0.99 s with the wires doubled (CPU seconds of the
+runs are those of the CI run of commit bfd4066 (sign-off `lane` bench, schematic). Its CPU time a bit is
+0.81 to 0.93 s at the five corners and 0.91 and 0.90 s with the wires doubled (CPU seconds of the
 lane's transient runs over the 478 to 480 bits each simulates).
 
 | corner | codes found zpu/zpd, trim inner/outer | FFE pre/post | errors / compared | eyes lower, middle, upper (mV) | smallest width (UI) | energy (pJ/bit) | model agreement (%) | lane CPU-s a bit |
 |---|---|---|---|---|---|---|---|---|
-| tt | 27/27, 0/0 | 1/15 | 0 / 127 | 58.60, 63.34, 58.45 | 0.349 | 0.4002 | 1.96 | 0.91 |
-| ss_cold | 39/38, 0/0 | 0/16 | 0 / 127 | 52.88, 53.96, 51.72 | 0.346 | 0.3513 | 4.40 | 0.81 |
-| ss_hot | 42/40, 0/0 | 1/16 | 0 / 127 | 54.57, 53.10, 53.50 | 0.369 | 0.3473 | 1.03 | 0.88 |
-| ff_cold | 15/15, 0/0 | 1/15 | 0 / 127 | 63.28, 69.26, 63.26 | 0.353 | 0.4469 | 2.17 | 0.94 |
-| ff_hot | 16/16, 0/0 | 0/16 | 0 / 127 | 59.60, 63.54, 60.44 | 0.350 | 0.4139 | 3.29 | 0.85 |
-| ss_cold, wires x2 | 39/38, 0/0 | 1/16 | 0 / 127 | 53.83, 52.27, 53.59 | 0.361 | 0.3689 | 2.95 | 0.96 |
-| ss_hot, wires x2 | 42/40, 0/0 | 2/15 | 0 / 127 | 56.55, 56.26, 50.11 | 0.352 | 0.3649 | 1.90 | 0.99 |
+| tt | 27/27, 0/0 | 1/15 | 0 / 127 | 58.64, 63.33, 58.36 | 0.348 | 0.4003 | 2.12 | 0.88 |
+| ss_cold | 39/38, 0/0 | 0/16 | 0 / 127 | 52.78, 53.86, 51.72 | 0.347 | 0.3512 | 4.39 | 0.81 |
+| ss_hot | 42/40, 0/0 | 1/16 | 0 / 127 | 54.52, 53.13, 53.76 | 0.367 | 0.3473 | 0.98 | 0.85 |
+| ff_cold | 15/15, 0/0 | 1/15 | 0 / 127 | 63.31, 69.20, 63.41 | 0.354 | 0.4468 | 2.08 | 0.93 |
+| ff_hot | 16/16, 0/0 | 0/16 | 0 / 127 | 59.61, 63.56, 60.43 | 0.350 | 0.4139 | 3.26 | 0.83 |
+| ss_cold, wires x2 | 39/38, 0/0 | 1/16 | 0 / 127 | 53.74, 52.22, 53.69 | 0.361 | 0.3688 | 3.05 | 0.91 |
+| ss_hot, wires x2 | 42/40, 0/0 | 2/15 | 0 / 127 | 56.54, 56.27, 49.92 | 0.351 | 0.3649 | 2.27 | 0.90 |
 
 ## Energy by block
 
 Each block group has its own supply in the lane deck. At tt (sign-off `lane` bench, the CI run of commit
-b6eee53, schematic, PRBS at the lane's FFE setting, over the 127 compared symbols):
+bfd4066, schematic, PRBS at the lane's FFE setting, over the 127 compared symbols):
 
 | group | cells | supply | energy (pJ/bit) | share of the groups (%) |
 |---|---|---|---|---|
 | clock buffers | clkbuf x4 | `vdd_clock` | 0.0068 | 1.7 |
-| divider and 2:1 stages | clkdiv, ser21 x24 | `vdd_ser` | 0.0075 | 1.9 |
+| divider and 2:1 stages | clkdiv, ser21 x24 | `vdd_ser` | 0.0074 | 1.9 |
 | muxes | mux4 x6 | `vdd_mux` | 0.0141 | 3.6 |
 | pre-drivers and trim front ends | predrv, front ends of sst_trim | `vdd_predrv` | 0.1296 | 33.3 |
-| output stage | sst_unit, legs of sst_trim, pads | `vdd_out` | 0.2317 | 59.5 |
-| sum of the groups | | | 0.3896 | 100 |
+| output stage | sst_unit, legs of sst_trim, pads | `vdd_out` | 0.2318 | 59.5 |
+| sum of the groups | | | 0.3897 | 100 |
 | calibration path, mission mode | selector, comparator, bench dividers for the replica and ladder | `vdd_tx` | 0.0106 | |
-| `energy_pj_per_bit`, all six supplies (limit 0.5 at tt) | | | 0.4002 | |
+| `energy_pj_per_bit`, all six supplies (limit 0.5 at tt) | | | 0.4003 | |
 
 The calibration path sits on the pads in mission mode with its own source. Nearly all of its share is
 drawn by the bench's dividers that stand for the replica nodes and the ladder behind the selector. The
@@ -271,22 +271,22 @@ through the cable's tail) add up to 2.60 to 2.88 ps against 6.25 ps, and ISI at 
 0.630, 0.638 and 0.630 UI against the 0.65 UI it may take. The budget's smallest eye width, 0.316 UI at
 worst (ss_cold), is narrower than the lane's at every corner (0.346 UI at worst), so the budget adds up.
 Its timing bench ran with the d2g launch on the fall; the lanes it is compared with launched on the
-rise. The lane at tt with the launch on the fall (by hand, 2026-12-22) gave eyes within 0.09 mV and
-widths within 0.001 UI of the CI run's, no symbol error, and 0.4003 pJ/bit.
+rise. The lanes with the launch on the fall (the CI run of commit bfd4066) give eyes within 0.26 mV
+and widths within 0.002 UI of those at every corner, with no symbol error.
 
 ## Wire-load study
 
 With every wire load of the driver and its pre-drivers doubled, each bench calibrating itself again
-(the CI run of commit b6eee53, schematic), the smallest far-end eye is 52.27 mV at ss_cold and 50.11 mV
-at ss_hot against 51.72 and 53.10 mV at nominal wires, with widths of 0.361 and 0.352 UI and energy of
-0.3689 and 0.3649 pJ/bit. The driver at tt, ss_hot and ff_cold keeps RLM 0.9926 or more after trim,
+(the CI run of commit bfd4066, schematic), the smallest far-end eye is 52.22 mV at ss_cold and 49.92 mV
+at ss_hot against 51.72 and 53.13 mV at nominal wires, with widths of 0.361 and 0.351 UI and energy of
+0.3688 and 0.3649 pJ/bit. The driver at tt, ss_hot and ff_cold keeps RLM 0.9926 or more after trim,
 impedance 49.47 to 50.96 ohm and return loss 11.34 dB or more on its first two seeds. Every figure stays
 within its limit. The study's table and plot (Wire-load study) are from the same run.
 
 ## Block figures
 
 At tt from the block benches that the README's test command runs (`make test` in the CI run of commit
-b6eee53), and at all five corners from that run's sign-off benches; schematic. The block documents
+bfd4066), and at all five corners from that run's sign-off benches; schematic. The block documents
 hold the other corners and the runs by hand.
 
 | block | figure | value | corner | from |
@@ -297,7 +297,7 @@ hold the other corners and the runs by hand.
 | clkdiv | sel23 after CK180; ck1g after ck2g | 32.4 ps; 37.3 ps | tt | same |
 | ser21 | retime clock to q, groups 0 and 2 | 26.9-27.5 ps, spread 0.47 and 0.50 ps | tt | benches/blocks/ser21.py |
 | ser21 | droop of dynamic nodes while holding | <= 41.3 mV | tt | same |
-| serialiser | least sample-to-edge margin (R1, >= 40 ps) | 65.5 / 51.3 / 44.0 / 79.2 / 74.8 ps, d2g launched at both ends of its window | tt / ss_cold / ss_hot / ff_cold / ff_hot | benches/timing.py (the `timing` bench) |
+| serialiser | least sample-to-edge margin (R1, >= 40 ps) | 52.0 / 51.3 / 44.0 / 50.2 / 50.1 ps, d2g launched at both ends of its window F + 60 to F + 400 ps | tt / ss_cold / ss_hot / ff_cold / ff_hot | benches/timing.py (the `timing` bench) |
 | serialiser | slot order at the mux4 outputs | in order | all five | same |
 | serialiser | quarter-phase skew | 0.21-0.29 ps | all five | same |
 | mux4 | output edge, 20-80 %, main / pre-post | 8.0-8.3 / 7.0-7.3 ps | tt | benches/blocks/mux4.py |
@@ -318,12 +318,12 @@ hold the other corners and the runs by hand.
 | plot | made by | from |
 |---|---|---|
 | ![channel loss](plots/channel_loss.png) | `make channel-plot` | the channel's model and its ngspice netlist |
-| ![far-end eye, tt](plots/lane_eye_tt.png) | `make eye-plots` (or `make lane`) | lane at tt, the CI run of commit b6eee53, schematic |
-| ![far-end eye, ss_hot](plots/lane_eye_ss_hot.png) | `make eye-plots` | lane at ss_hot, the CI run of commit b6eee53, schematic |
+| ![far-end eye, tt](plots/lane_eye_tt.png) | `make eye-plots` (or `make lane`) | lane at tt, the CI run of commit bfd4066, schematic |
+| ![far-end eye, ss_hot](plots/lane_eye_ss_hot.png) | `make eye-plots` | lane at ss_hot, the CI run of commit bfd4066, schematic |
 | ![bathtub at 1e-12](plots/bathtub_tt.png) | `make model-plot` | model at tt from the driver's step at the first-cut codes, pre 1 / post 15 |
 | ![training trace](plots/training_trace.png) | `make logic-trace` | RTL sequencer in Icarus on the model with the tt curves, run by hand, 4973 decisions |
-| ![wire study](plots/wire_study.png) | `make wire-study` | the CI run of commit b6eee53, schematic |
-| ![routed logic](plots/logic_layout.png) | `make flow-plot FLOW_WORK=<the run's flow folder>` | the logic routed by the kit's stock flow, the `flow` bench of the CI run of commit b6eee53 (metal layers M1 to M7) |
+| ![wire study](plots/wire_study.png) | `make wire-study` | the CI run of commit bfd4066, schematic |
+| ![routed logic](plots/logic_layout.png) | `make flow-plot FLOW_WORK=<the run's flow folder>` | the logic routed by the kit's stock flow, the `flow` bench of the CI run of commit bfd4066 (metal layers M1 to M7) |
 
 `make datasheet-plots` makes all of them. The eye plots and the wire study read a sign-off run
 (`SIGNOFF_RUN`, by default build/signoff/pam4tx).
@@ -332,9 +332,9 @@ hold the other corners and the runs by hand.
 
 - The design is pre-layout: no analog block is drawn, and the wire loads are estimates. The logic is
   placed and routed on ASAP7 by the kit's stock flow (Logic, Layout and timing), and its timing is
-  signed off at the cells' slow and fast Liberty corners, not at the analog corners. At the slow one
-  (0.63 V, 100 C) the d2g lines reach their pins 135.7 ps after the `ck2g` rise, inside the
-  serialiser's R + 140 ps, but their setup slack with the 10 ps uncertainty is -5.7 ps.
+  signed off at the cells' slow and fast Liberty corners, not at the analog corners. The d2g lines,
+  launched on the `ck2g` fall F, land 73.5 to 194.2 ps after it over both corners, inside the
+  serialiser's F + 60 to F + 400 ps (the `flow` bench of the same run).
 - The lane samples all three eyes at one instant, the middle eye's centre. By the model the outer
   eyes' open ranges sit a little later, so their early side is the shorter one.
 - The clkbuf's 15 ps edge limit is checked by its block bench at tt in CI (10.0 ps); at ss_hot its
@@ -343,7 +343,7 @@ hold the other corners and the runs by hand.
   model, as estimates.
 - The comparator's offset moves with common mode where its n and p input pairs hand over; the
   calibration measures it on the ladder there, and every found code of the five seeds lies within one
-  code of the replica's crossing at every corner (`driver` bench, CI run of commit b6eee53).
+  code of the replica's crossing at every corner (`driver` bench, CI run of commit bfd4066).
 - The replica and the ladder have no power-down.
 
 The items still open are on signoff/pending, which CI prints.

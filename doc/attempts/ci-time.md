@@ -69,3 +69,8 @@ CI is within the 60 minutes with about 6 to spare, and not at the 30 aimed at. W
 most: the jobs that go first (a cheaper lane is part of the release's work), after which the flow
 starts and the later rows run; the comparator's ladder decks, which end the rows' phase; and the model
 bench at ss_hot, which the planted fault runs once more after every row.
+
+The CI run of commit bfd4066 (the d2g launch on the fall; by hand on a clean clone, the machine idle)
+took 54 min 51 s: the tests 66 s, the rows 2702 s and the planted faults 520 s, and ended in
+`SIGNOFF PASS`.
+
