@@ -181,3 +181,29 @@ machine while about four other ngspice jobs ran (schematic, 480 bits sent, 254 c
 The extra capacitance and devices raised the lane's CPU time a bit by 2 %, within the tenth allowed.
 The energy rose by 0.047 pJ/bit, most of it in the pre-drivers and trim front ends (0.0982 to 0.1296),
 whose gates and drains now carry their junctions. The CI run's figures are in the README.
+
+## Issue of the release: toward 0.5 CPU-s a bit (trials, not adopted)
+
+The CI run of commit bfd4066 gave 0.81 to 0.93 CPU-s a simulated bit at the five corners. Trials by hand
+on copies of that run's ss_hot and ff_cold lane decks (2026-12-22, /tmp/lc, one ngspice thread each,
+eight at once on the 8 cores), changing only the maximum step and the integration method, each measured
+with `benches/lane.py --measure-only`; schematic:
+
+| corner, deck | CPU-s of the deck | errors | eyes (mV) | level means (mV) |
+|---|---|---|---|---|
+| ss_hot, 1 ps, trapezoidal | 728 | 0 | 54.87, 53.25, 53.83 | -107.99, -35.75, 34.88, 104.88 |
+| ss_hot, 2 ps, trapezoidal (the bench's deck) | 376 | 0 | 54.52, 53.13, 53.76 | -107.86, -35.75, 34.80, 104.73 |
+| ss_hot, 3 ps, trapezoidal | 259 | 0 | 53.96, 52.91, 53.36 | -107.63, -35.67, 34.74, 104.49 |
+| ss_hot, 3 ps, gear | 260 | 0 | 52.44, 52.23, 52.93 | -107.21, -35.69, 34.44, 103.82 |
+| ss_hot, 4 ps, gear | 220 | 0 | 51.44, 51.77, 52.32 | -106.79, -35.67, 34.10, 103.17 |
+| ff_cold, 3 ps, trapezoidal | 298 | 0 | 63.95, 68.48, 64.49 | -128.96, -45.06, 38.63, 120.10 |
+| ff_cold, 3 ps, gear | 313 | 0 | 62.78, 66.84, 63.20 | -128.19, -44.85, 38.27, 119.28 |
+| ff_cold, 4 ps, gear | 263 | 0 | 61.40, 65.22, 60.50 | -127.74, -44.95, 37.74, 118.36 |
+
+Against the 1 ps deck at ss_hot, the level means of the 2 ps deck lie within 0.15 mV and those of the
+3 ps trapezoidal deck within 0.39 mV; gear moves them by up to 1.06 mV at 3 ps and 1.71 mV at 4 ps, and
+lowers the eyes by 1 to 3 mV. The ff_cold lane ran through at 3 ps with the trapezoidal rule, where a
+2.5 ps step had stopped it before the mux4's inner-node resets. A 3 ps trapezoidal deck would cost about
+0.6 CPU-s a bit. Not adopted yet: the 1 ps deck is not the tight-tolerance reference that the release
+asks for (`make lane-reference CORNER=ss_hot`, not written yet), the crossings were not compared, and
+the other corners were not run.
