@@ -533,7 +533,7 @@ def report(b: Budget) -> list[str]:
     lj = b.row("jitter", "lane_closure_ui").values
     out += [f"jitter_sum_max_ui = {j.max():.4f}", f"lane_closure_max_ui = {lj.max():.4f}",
             f"jitter_max_difference_ui = {j.max() - lj.max():.4f}"]
-    fixed = ("quarter_phase_skew_ui", "dcd_ui", "ser21_ddj_ui", "mux4_ddj_ui", "startup_tail_ui")
+    fixed = FIXED_TERMS
     ok, misses = adds_up(b)
     out += [f"fixed_terms_max_ps = {share_value(b, 'ps', fixed).max():.2f}",
             f"isi_max_ui = {b.row('jitter', 'isi_jitter_ui').values.max():.4f}",
@@ -609,6 +609,8 @@ def sums_text(b: Budget) -> str:
 # shares of the architecture's budgets (Budgets): (line, limit, unit, rows summed per eye, worst).
 # The width's terms fixed in time are shares in ps, so that they hold at both rates; ISI takes the
 # rest of the width, in UI at the rate.
+# the jitter rows of the width's terms fixed in time
+FIXED_TERMS = ("quarter_phase_skew_ui", "dcd_ui", "ser21_ddj_ui", "mux4_ddj_ui", "startup_tail_ui")
 SHARES = [("residual ISI after FFE", 24.0, "mV", ("residual_isi_mv",), max),
           ("level placement, reflections, clock phase and DCD", 12.0, "mV",
            ("level_placement_mv", "pads_mismatch_mv", "timing_vertical_mv"), max),
@@ -618,8 +620,7 @@ SHARES = [("residual ISI after FFE", 24.0, "mV", ("residual_isi_mv",), max),
           ("data-dependent delay of ser21", 1.0, "ps", ("ser21_ddj_ui",), max),
           ("data-dependent delay of mux4", 1.7, "ps", ("mux4_ddj_ui",), max),
           ("start-up through the cable's tail", 1.25, "ps", ("startup_tail_ui",), max),
-          ("terms fixed in time, in all", 6.25, "ps", ("quarter_phase_skew_ui", "dcd_ui", "ser21_ddj_ui", "mux4_ddj_ui",
-                                                       "startup_tail_ui"), max),
+          ("terms fixed in time, in all", 6.25, "ps", FIXED_TERMS, max),
           ("ISI, the rest of the width at 16 GBd", 0.65, "UI", ("isi_jitter_ui",), max)]
 
 
@@ -747,7 +748,7 @@ def git_state() -> str:
 def summary_table(budgets: list[Budget]) -> list[str]:
     """The width budget at every corner: ISI at the model's best FFE, the terms fixed in time, the
     linear sum, the lane's width and whether it adds up."""
-    fixed = ("quarter_phase_skew_ui", "dcd_ui", "ser21_ddj_ui", "mux4_ddj_ui", "startup_tail_ui")
+    fixed = FIXED_TERMS
     out = ["## Width at every corner", "",
            "| corner | FFE pre/post | ISI at the model's FFE, worst eye (<= 0.65 UI) | terms fixed in time (<= 6.25 ps) "
            "| budget width, 1 - linear sum | lane's smallest width | adds up |", "|---|---|---|---|---|---|---|"]

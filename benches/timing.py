@@ -286,7 +286,8 @@ def main() -> int:
         raise spice.SimError(f"ck2g period after reset is {(r[1] - r[0]) * 1e12:.1f} ps, not 500")
     r_times = [r1 + 2 * PERIOD * k for k in range(NWORDS)]
     # word k is launched on the fall F_k before R_k and captured on the fall after R_k
-    f_times = [x - timing.low_time(r, timing.crossings(t, w["ck2g"], vth, "fall")) for x in r_times]
+    low = timing.low_time(r, timing.crossings(t, w["ck2g"], vth, "fall"))
+    f_times = [x - low for x in r_times]
     t_drv = driver_delays(t, [w["pda"], w["pdb"]], vth)
 
     # run 2: the whole serialiser, four words
