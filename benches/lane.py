@@ -24,7 +24,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
-from pam4tx import eye, prbs, spice, timing  # noqa: E402
+from pam4tx import crossings, eye, prbs, spice, timing  # noqa: E402
 
 UI = 62.5e-12
 CK2G_PERIOD = 500e-12
@@ -121,11 +121,12 @@ def driver_netlist(workdir: Path, codes: dict, npre: int, npost: int) -> Path:
 
 # ---- decks ----------------------------------------------------------------------------------
 def lane_deck(workdir: Path, mode: str, header: Path, cells: Path, ser: Path, drv: Path | None,
-              chan: Path | None, stim: Path, stop: float, padload: Path | None = None) -> Path:
+              chan: Path | None, stim: Path, stop: float, padload: Path | None = None,
+              accuracy: str = "bench") -> Path:
     deck = workdir / f"{mode}.sp"
     args = ["tclsh", str(LANE_TCL), "-out", str(deck), "-mode", mode, "-header", str(header),
             "-cells", str(cells), "-serializer", str(ser), "-stim", str(stim), "-stop", fmt(stop),
-            "-rst_release", f"{RST_RELEASE:.6g}"]
+            "-rst_release", f"{RST_RELEASE:.6g}", "-accuracy", accuracy]
     if mode == "lane":
         args += ["-driver", str(drv), "-channel", str(chan)]
         if padload is not None:
@@ -291,6 +292,44 @@ def delay_near(t, v, stream, first: int, expect: float) -> float:
     return eye.find_delay(t, v, UI, stream, first, lag_range=(start - 8 * UI, start + 8 * UI))
 
 
+def measure_run(outdir: Path, stream, first: int, edges: np.ndarray, flight: float, groups) -> dict:
+    """Far-end eye, pad eye and energy of the lane outputs in outdir (far.txt, pads.txt, supplies)."""
+    t, (vp, vn) = spice.read_wrdata(outdir / "far.txt", ncols=2)
+    tp, (pp, pn) = spice.read_wrdata(outdir / "pads.txt", ncols=2)
+    # symbol 0 (the idle word) is the word of the first ck2g rise and leaves the mux4 SLOT0 after it
+    pad_delay = delay_near(tp, pp - pn, stream, first, edges[0] + SLOT0)
+    far = eye.measure(t, vp - vn, UI, stream, first, delay=delay_near(t, vp - vn, stream, first, pad_delay + flight),
+                      n_max=N_COMPARE, min_symbols=N_COMPARE)
+    pad = eye.measure(tp, pp - pn, UI, stream, first, delay=pad_delay, n_max=N_COMPARE, min_symbols=N_COMPARE)
+    return {"far": far, "pad": pad, "pad_delay": pad_delay, "far_wave": (t, vp - vn), "pad_wave": (tp, pp - pn),
+            "energy": energy_by_group(outdir, groups, pad_delay + first * UI, N_COMPARE)}
+
+
+def reference_figures(bench: dict, ref: dict) -> list[str]:
+    """How far the bench deck's figures lie from the reference deck's: level means and the crossings of
+    each eye's thresholds at the far end and at the pads, over the compared symbols."""
+    out = []
+    for where in ("far", "pad"):
+        eb, er = bench[where], ref[where]
+        moved = 1e3 * np.abs(eb.level_means_v - er.level_means_v)
+        sh = crossings.shift(ref[f"{where}_wave"], bench[f"{where}_wave"], er.thresholds_v,
+                             er.slicer_times_s[0] - UI, er.slicer_times_s[-1] + UI, UI / 4)
+        out += [f"reference_{where}_level_mean_moved_max_mv = {moved.max():.3f}",
+                f"reference_{where}_crossing_moved_max_ps = {sh.largest_s * 1e12:.3f}",
+                f"reference_{where}_crossing_moved_mean_ps = {sh.mean_s * 1e12:.3f}",
+                f"reference_{where}_crossings_paired = {sh.paired}",
+                f"reference_{where}_crossings_unpaired = {sh.unpaired}"]
+    eb, er = bench["far"], ref["far"]
+    out += ["reference_eye_heights_mv = " + " ".join(f"{h:.2f}" for h in er.heights_mv),
+            "reference_eye_widths_ui = " + " ".join(f"{w:.3f}" for w in er.widths_ui),
+            "reference_level_means_mv = " + " ".join(f"{1e3 * x:.2f}" for x in er.level_means_v),
+            f"reference_symbol_errors = {er.symbol_errors}",
+            f"reference_eye_height_moved_max_mv = {np.max(np.abs(eb.heights_mv - er.heights_mv)):.3f}",
+            f"reference_eye_width_moved_max_ui = {np.max(np.abs(eb.widths_ui - er.widths_ui)):.4f}",
+            f"reference_energy_moved_pct = {100 * (bench['energy']['total'] / ref['energy']['total'] - 1):.3f}"]
+    return out
+
+
 # ---- main -----------------------------------------------------------------------------------
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
@@ -308,6 +347,9 @@ def main(argv=None) -> int:
                     help="calibrate and build the model, print its figures and stop (the `model` bench)")
     ap.add_argument("--first-cut", action="store_true",
                     help="first-cut static codes and --pre/--post, no calibration and no model")
+    ap.add_argument("--reference", action="store_true",
+                    help="run the lane deck once more at the reference accuracy and print how far the bench "
+                         "deck's level means and crossings lie from it (make lane-reference)")
     a = ap.parse_args(argv)
     t_wall = time.time()
     cpu_start = cpu_now()
@@ -320,6 +362,9 @@ def main(argv=None) -> int:
         raise BenchError("stand-ins and first-cut codes are refused under signoff")
     if a.model_only and (standins or a.first_cut):
         raise BenchError("the model needs the transistor driver and its calibration")
+    if a.reference and (env or a.measure_only or a.deck_only or a.model_only):
+        raise BenchError("--reference runs both decks by hand: not under signoff, nor with --measure-only, "
+                         "--deck-only or --model-only")
     calibrate = not (standins or a.first_cut)
     corner = env["corner"] if env else a.corner
     if env:
@@ -428,20 +473,16 @@ def main(argv=None) -> int:
     n = min(seen.size, edges.size)
     if n < 3 or np.max(np.abs(seen[:n] - edges[:n])) > 3e-12:
         raise BenchError("the lane's ck2g edges differ from the clock run's by more than 3 ps")
-    t, (vp, vn) = spice.read_wrdata(workdir / "far.txt", ncols=2)
-    tp, (pp, pn) = spice.read_wrdata(workdir / "pads.txt", ncols=2)
-    # symbol 0 (the idle word) is the word of the first ck2g rise and leaves the mux4 SLOT0 after it
-    pad_delay = delay_near(tp, pp - pn, stream, first, edges[0] + SLOT0)
-    e = eye.measure(t, vp - vn, UI, stream, first, delay=delay_near(t, vp - vn, stream, first, pad_delay + flight),
-                    n_max=N_COMPARE, min_symbols=N_COMPARE)
     groups = SUPPLY_GROUPS + ((CALPATH,) if padload is not None else ())
-    energy = energy_by_group(workdir, groups, pad_delay + first * UI, N_COMPARE)
+    run = measure_run(workdir, stream, first, edges, flight, groups)
+    e, pad_delay, energy = run["far"], run["pad_delay"], run["energy"]
+    t, v_far = run["far_wave"]
     bits = 2 * e.symbols_compared
     # bits that left the pads in the simulated time, from the run-in on (the rest of the PRBS goes on
     # through the cable's flight); only the compared ones are judged
     sent = 2 * int((stop - pad_delay) / UI - (first - len(prbs.RUN_IN)))
     title = f"lane bench, {corner}, {kind}, {bits} bits compared"
-    png = eye.plot_eye(e, t, vp - vn, workdir / "eye.png", title)
+    png = eye.plot_eye(e, t, v_far, workdir / "eye.png", title)
 
     print(f"corner = {corner}")
     print(f"wire_scale = {wire:g}")
@@ -484,6 +525,16 @@ def main(argv=None) -> int:
         print(f"lane_run_wall_s = {t_sim:.0f}")
     print(f"bench_wall_s = {time.time() - t_wall:.0f}")
     print(f"eye_png = {png}")
+    if a.reference:
+        refdir = workdir / "reference"
+        refdir.mkdir(exist_ok=True)
+        rdeck = lane_deck(refdir, "lane", header, cellnet, ser, drv, CHANNEL, stim, stop, padload, "reference")
+        t_ref = time.time()
+        cpu_ref = run_timed(rdeck, refdir)
+        for line in reference_figures(run, measure_run(refdir, stream, first, edges, flight, groups)):
+            print(line)
+        print(f"reference_cpu_seconds = {cpu_ref:.0f}")
+        print(f"reference_wall_s = {time.time() - t_ref:.0f}")
     return 0
 
 

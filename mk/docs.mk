@@ -5,6 +5,8 @@
 #   make eye-plots         SIGNOFF_RUN=...: the far-end eyes at tt and ss_hot from the run's lane benches
 #   make results-table     SIGNOFF_RUN=...: the README's table of results, a column a corner, and the
 #                          logic's flow table (build/datasheet/results.md)
+#   make margin-table      SIGNOFF_RUN=...: each binding row's worst figure, limit, margin and corner, from
+#                          the run's report (build/datasheet/margins.md)
 #   RUN_NAME               the run's name printed on the plots and tables ("CI of <commit>")
 PYTHON ?= python3
 SIGNOFF_RUN ?= build/signoff/pam4tx
@@ -36,3 +38,10 @@ results-table:
 	@mkdir -p build/datasheet
 	$(PYTHON) scripts/results_table.py $(SIGNOFF_RUN) > build/datasheet/results.md
 	@cat build/datasheet/results.md
+
+# the datasheet's margin table from the same run's report
+.PHONY: margin-table
+margin-table:
+	@mkdir -p build/datasheet
+	$(PYTHON) scripts/margin_table.py $(SIGNOFF_RUN) --name "$(RUN_NAME)" > build/datasheet/margins.md
+	@cat build/datasheet/margins.md

@@ -135,7 +135,7 @@ def test_lane_tcl_wires_the_bench_and_fails_on_missing_files(tmp_path):
         assert re.search(rf"^B{ck} {ck}_src 0 V = time < ", d, re.M)
         assert f"R{ck} {ck}_src {ck} 50" in d
     assert "Rfarp farp farcm 50" in d and "Cfarn farn 0 150f" in d
-    assert ".tran 1p 16n 0 2p" in d
+    assert ".tran 1p 16n 0 2.4p" in d
     assert ".option abstol=1e-9 vntol=1e-3 reltol=1e-2" in d
     # nothing behavioural in the deck: no E, F, G, H sources, no XSPICE A parts, no switches, and the
     # only B sources are the clocks, functions of time alone (independent sources)
@@ -393,3 +393,55 @@ def test_run_lane_retries_a_timestep_stop_with_gear(tmp_path, monkeypatch):
     monkeypatch.setattr(lane.spice, "run", fake_run)
     lane.run_lane(deck, tmp_path)
     assert calls == ["lane.sp", "lane_gear.sp"]
+
+
+def test_lane_tcl_reference_accuracy(tmp_path):
+    f = {}
+    for n in ("header", "cells", "ser", "drv", "chan", "stim"):
+        f[n] = tmp_path / f"{n}.sp"
+        f[n].write_text(f"* {n}\n")
+    common = ["-header", f["header"], "-cells", f["cells"], "-serializer", f["ser"], "-driver", f["drv"],
+              "-channel", f["chan"], "-stim", f["stim"], "-stop", "16n"]
+    r = tcl("-out", tmp_path / "ref.sp", "-accuracy", "reference", *common)
+    assert r.returncode == 0, r.stderr
+    d = (tmp_path / "ref.sp").read_text()
+    assert ".option abstol=1e-12 vntol=1e-6 reltol=1e-3" in d and ".tran 0.1p 16n 0 0.5p" in d
+    assert "reltol=1e-2" not in d
+    r = tcl("-out", tmp_path / "bad.sp", "-accuracy", "loose", *common)
+    assert r.returncode != 0 and "accuracy" in r.stderr
+
+
+def pam4_run(folder, stream, t_sym0, shift=0.0, offset=0.0, vdd=0.7):
+    """far.txt, pads.txt and supplies of a clean PAM4 wave (20 ps ramps, 0.1 V a level step) whose
+    symbol 0 starts at t_sym0 at both ends (no flight)."""
+    folder.mkdir()
+    t = np.arange(0, t_sym0 + (len(stream) + 2) * lane.UI, 0.25e-12)
+    k = np.clip(np.floor((t - t_sym0 - shift) / lane.UI).astype(int), 0, len(stream) - 1)
+    ideal = 0.1 * np.asarray(stream, dtype=float)[k]
+    n = int(round(20e-12 / 0.25e-12))
+    v = np.convolve(ideal, np.ones(n) / n, mode="same") + offset
+    wr(folder / "far.txt", t, v / 2, -v / 2)
+    wr(folder / "pads.txt", t, v / 2, -v / 2)
+    supplies(folder, t, {g: 1e-3 for g in lane.SUPPLY_GROUPS}, vdd)
+    return folder
+
+
+def test_reference_figures_known_shift_and_offset(tmp_path):
+    stream, first = prbs.lane_stream(8, 160)
+    edges = np.array([1e-9])
+    t0 = edges[0] + lane.SLOT0
+    ref = lane.measure_run(pam4_run(tmp_path / "ref", stream, t0), stream, first, edges, 0.0, lane.SUPPLY_GROUPS)
+    bench = lane.measure_run(pam4_run(tmp_path / "bench", stream, t0, shift=0.3e-12, offset=1e-3), stream, first,
+                             edges, 0.0, lane.SUPPLY_GROUPS)
+    fig = dict(line.split(" = ") for line in lane.reference_figures(bench, ref))
+    assert float(fig["reference_far_level_mean_moved_max_mv"]) == pytest.approx(1.0, abs=0.02)
+    assert float(fig["reference_far_crossing_moved_mean_ps"]) == pytest.approx(0.3, abs=0.05)
+    assert 0.4 < float(fig["reference_far_crossing_moved_max_ps"]) < 0.7     # 0.3 ps and 1 mV on 5 mV/ps
+    assert int(fig["reference_far_crossings_unpaired"]) == 0
+    assert float(fig["reference_energy_moved_pct"]) == pytest.approx(0.0, abs=1e-6)
+    # the other way round the crossings move early
+    back = dict(line.split(" = ") for line in lane.reference_figures(ref, bench))
+    assert float(back["reference_far_crossing_moved_mean_ps"]) == pytest.approx(-0.3, abs=0.05)
+    (tmp_path / "bench" / "far.txt").write_text("garbled\n")
+    with pytest.raises(Exception):
+        lane.measure_run(tmp_path / "bench", stream, first, edges, 0.0, lane.SUPPLY_GROUPS)

@@ -17,7 +17,8 @@
 #   - ck2g and ck1g each load one inverter on vdd_bench (the logic's clock pin);
 #   - driver pads into channel_10db per side; far end 50 ohm per side to a common node (100 ohm
 #     differential) and 150 fF per side to ground (bench parts, not scaled with the IP's corners);
-#   - .tran 1p <stop> 0 2p, and wrdata of the far end, the pads, each supply (supply_<group>.txt) and ck2g.
+#   - .tran 1p <stop> 0 2.4p (with -accuracy reference: default tolerances and 0.5 ps), and wrdata of
+#     the far end, the pads, each supply (supply_<group>.txt) and ck2g.
 # Mode "clock" (the bench's first short run) leaves out the driver and channel: clocks, rstb, the
 # serialiser with its d2g drivers held at the stimulus file's values, and ck2g written out; each
 # serialiser output then carries the driver's stream wire (8 fF main, 6 fF pre and post) and a
@@ -27,16 +28,18 @@
 #
 # usage: tclsh lane.tcl -out deck.sp -header H -cells C -serializer S [-driver D -channel CH]
 #                       -stim STIM -stop 18n -rst_release 7.55e-10 [-mode lane|clock]
+#                       [-accuracy bench|reference]
 #        tclsh lane.tcl -out deck.sp -mode flight -header H -channel CH -stop 12n
 
 proc die {msg} { puts stderr "lane.tcl: $msg"; exit 1 }
 
-array set opt {-mode lane -rst_release 7.55e-10 -driver "" -channel "" -padload ""}
+array set opt {-mode lane -rst_release 7.55e-10 -driver "" -channel "" -padload "" -accuracy bench}
 foreach {k v} $argv {
     if {![string match -* $k]} { die "bad argument $k" }
     set opt($k) $v
 }
 if {$opt(-mode) ni {lane clock flight}} { die "mode must be lane, clock or flight" }
+if {$opt(-accuracy) ni {bench reference}} { die "accuracy must be bench or reference" }
 if {$opt(-mode) eq "flight"} {
     foreach k {-out -header -channel -stop} {
         if {![info exists opt($k)]} { die "missing $k" }
@@ -169,15 +172,23 @@ out "* at zero bias on a bench inverter's node, and recovers through gmin steppi
 out ".option noopiter"
 out "* KLU, not the default Sparse 1.3: a third of the matrix time, the same waveforms"
 out ".option klu"
-out "* current and voltage tolerances: the default abstol of 1 pA lies below the numerical noise of ~2100"
-out "* ASAP7 devices, many at Vds = 0, and multiplies the Newton iterations (Design failures, serialiser)."
-out "* 1 nA, 1 mV and reltol 1e-2 take 8 % fewer iterations than 100 pA, 100 uV and 3e-3 and move the tt"
-out "* eyes by 0.01 mV (Design failures, lane bench)"
-out ".option abstol=1e-9 vntol=1e-3 reltol=1e-2"
-out "* a 2 ps maximum step: the step sits at its maximum almost everywhere (the device charges lie far"
-out "* below chgtol), so it sets the cost. 2.5 ps stopped the ff_cold lane on the time step at 1.49 ns"
-out "* (Design failures, lane bench)"
-out ".tran 1p $opt(-stop) 0 2p"
+if {$opt(-accuracy) eq "reference"} {
+    out "* reference accuracy: ngspice's default tolerances and a 0.5 ps maximum step, to hold the bench's"
+    out "* deck against (make lane-reference)"
+    out ".option abstol=1e-12 vntol=1e-6 reltol=1e-3"
+    out ".tran 0.1p $opt(-stop) 0 0.5p"
+} else {
+    out "* current and voltage tolerances: the default abstol of 1 pA lies below the numerical noise of ~2100"
+    out "* ASAP7 devices, many at Vds = 0, and multiplies the Newton iterations (Design failures, serialiser)."
+    out "* 1 nA, 1 mV and reltol 1e-2 take 8 % fewer iterations than 100 pA, 100 uV and 3e-3 and move the tt"
+    out "* eyes by 0.01 mV (Design failures, lane bench)"
+    out ".option abstol=1e-9 vntol=1e-3 reltol=1e-2"
+    out "* the step sits at its maximum almost everywhere (the device charges lie far below chgtol), so the"
+    out "* maximum step sets the cost. 2.4 ps keeps every far-end crossing within 0.5 ps and every level mean"
+    out "* within 0.5 mV of the reference deck at ss_hot; 2.5 ps moved a crossing by 0.51 ps (attempts record"
+    out "* lane-cpu-per-bit)"
+    out ".tran 1p $opt(-stop) 0 2.4p"
+}
 out ".control"
 if {$opt(-mode) eq "lane"} {
     set probes {}
