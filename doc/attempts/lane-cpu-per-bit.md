@@ -207,3 +207,59 @@ lowers the eyes by 1 to 3 mV. The ff_cold lane ran through at 3 ps with the trap
 0.6 CPU-s a bit. Not adopted yet: the 1 ps deck is not the tight-tolerance reference that the release
 asks for (`make lane-reference CORNER=ss_hot`, not written yet), the crossings were not compared, and
 the other corners were not run.
+
+## The release: the step held against a reference deck (adopted: 2.4 ps)
+
+The lane's cost is set by the maximum step. `.option acct` on the first 2 ns of the ss_hot deck gives
+91 % of the CPU in device evaluation (every BSIM-CMG instance is evaluated at every Newton iteration;
+ngspice's OSDI interface has no bypass), 2.97 iterations a time point at 2 ps and 3.03 at 3 ps, and
+1774 devices in the deck (1180 of them in the driver, 441 in the serialiser). The cost a bit therefore
+follows the number of time points, and only the step moves it.
+
+`make lane-reference CORNER=...` runs the bench, then its own lane deck once more (the same stimulus,
+codes, driver and channel) at ngspice's default tolerances (abstol 1 pA, vntol 1 uV, reltol 1e-3) and
+a 0.5 ps maximum step, and prints how far the bench deck lies from it: the four level means at the far
+end, and every crossing of the three eye thresholds over the compared symbols, at the far end and at
+the pads, each paired with the reference's nearest crossing in the same direction within a quarter UI
+(`pam4tx.crossings`, with pytest on known shifts and offsets). The far end is where every lane figure
+is measured, so the release holds the bench deck to 0.5 mV on the level means and 0.5 ps on the far-end
+crossings; the pads' crossings are printed beside them.
+
+Trials on copies of the ss_hot lane deck that the bench wrote at commit 88957fc (build/trials, by hand,
+2026-12-22 and 23, one ngspice thread each, five to eight jobs on the 8 cores), each against the
+reference copy of the same deck (0.5 ps, default tolerances: 34167 time points, 1646 CPU-s), measured as
+the bench measures (schematic, 127 symbols, no symbol error in any run). CPU seconds depend on the
+load at the time, so the time points are given too. The reference is converged: a copy at 0.25 ps
+(68122 time points, 3167 CPU-s) lies within 0.009 mV on the level means and 0.014 ps on the far-end
+crossings of it (0.058 ps at the pads).
+
+| deck | time points | CPU-s | level means moved, mV | far-end crossings moved, largest / mean, ps | pad crossings, largest, ps |
+|---|---|---|---|---|---|
+| 2 ps, trapezoidal (the bench's deck before) | 8698 | 386 | 0.165 | 0.356 / 0.252 | 1.00 |
+| 2.2 ps | 7918 | 374 | 0.210 | 0.447 / 0.303 | 1.28 |
+| 2.4 ps | 7274 | 349 | 0.235 | 0.431 / 0.335 | 1.48 |
+| 2.5 ps | 7001 | 344 | 0.253 | 0.512 / 0.391 | 1.58 |
+| 3 ps | 5881 | 273 | 0.396 | 0.780 / 0.580 | 2.54 |
+| 3 ps, chgtol 1e-16 | 5881 | 308 | 0.397 | 0.779 / 0.580 | 2.54 |
+| 3 ps, clocks as PULSE sources (breakpoints at their corners) | 7633 | 339 | 0.362 | 0.608 / 0.419 | 2.24 |
+| 4 ps | 4456 | 228 | 0.698 | 1.440 / 1.013 | 3.32 |
+| 4 ps, chgtol 1e-16 | 4466 | 257 | 0.717 | 1.418 / 1.008 | 3.09 |
+| 4 ps, chgtol 1e-17 | 4804 | 288 | 0.569 | 1.283 / 0.836 | 4.57 |
+| 4 ps, clocks as PULSE sources | 6308 | 287 | 0.492 | 1.042 / 0.757 | 3.90 |
+| 2 ps, abstol 10 nA, vntol 2 mV, reltol 2e-2 | 8698 | 403 | 0.216 | 0.647 / 0.296 | 1.02 |
+| 2.4 ps, the same looser tolerances | 7274 | 335 | 0.285 | 0.758 / 0.350 | 1.49 |
+
+Most of each crossing's move is a delay common to the whole waveform (the mean column), which grows as
+the square of the step (0.25, 0.39 and 0.58 ps at 2, 2.5 and 3 ps) and comes from the transmitter: the
+pads' mean moves by the same amount as the far end's. The eye's own delay search takes a common delay
+out, so it moves no figure, but the 0.5 ps asked for is held here on the crossings as they are. The
+largest move passes 0.5 ps between 2.4 and 2.5 ps. A tighter charge tolerance leaves the step where it
+was (the device charges lie far below it), breakpoints at the clock corners cost more time points than
+a smaller step for the same accuracy, and looser Newton tolerances add scatter to the crossings without
+saving iterations.
+
+Adopted: a 2.4 ps maximum step in the lane deck, with the tolerances unchanged. The same change on the tt
+and ff_cold decks of the same commit (by hand, c24_tt and c24_ff_cold) ran through with the trapezoidal
+rule (the ff_cold deck had stopped on the time step at 2.5 ps before the mux4 inner-node resets) and
+moved the level means by at most 0.16 mV and the far-end crossings by at most 0.30 ps against those
+decks at 2 ps, with 16 % fewer time points.
