@@ -42,26 +42,27 @@ The blocks and their ports: doc/blocks.md (data path), doc/calibration.md and do
 
 Figures from the schematic (transistors, ngspice 45, ASAP7 BSIM-CMG with the junction areas of every
 device, ideal resistors and capacitors scaled by the corner, 0.15 fF on every local net and estimated
-wire loads; nothing is extracted) or from the model, as marked, made by CI (`.ci/run`, by hand on a
-clean clone with an empty HOME) on commit bfd4066 (2026-12-22): 54 min 51 s on 8 cores, ending in
-`SIGNOFF PASS` with 37 of the 37 spec items and 3 of 3 planted faults passed. That run is CI's
-`signoff run`, not the release's `signoff run --release`, which adds the release bars and the two
-layout faults and has not been run yet; a release is signed off only by the latter's last line. Each bench at each corner runs its own calibration: it
+wire loads; nothing is extracted) or from the model, as marked, made by the release sign-off of commit
+5e88bc3 (`signoff run signoff/pam4tx.toml --release`, by hand on a clean clone with an empty HOME and
+nothing else on the machine, 2026-12-23): 69 min 22 s on 8 cores (the rows 2680 s, the planted faults
+1481 s), ending in `SIGNOFF PASS` with 37 of the 37 spec items and 5 of 5 planted faults passed, the two
+layout faults of the flow among them. This is the first signed-off release of the 16 GBd slice. Each
+bench at each corner runs its own calibration: it
 measures the calibration path's curves on transistors (the driver bench with the comparator's offset on
 the reference ladder itself), runs the RTL sequencer in Icarus against the model built from them, and
 applies the codes found. Each lane run compares 127 PRBS7 symbols (254 bits) at the far end, out of
 478-480 bits sent in 16.96 ns of simulated time: a count of bits, not an error rate. The transient has
 neither noise nor jitter. The datasheet (doc/datasheet.md) gives minimum, typical and maximum over the
-corners and seeds.
+corners and seeds, and the margin of every binding row.
 
 | figure (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | codes found by the logic, zpu/zpd, trim inner/outer (lane) | 27/27, 0/0 | 39/38, 0/0 | 42/40, 0/0 | 15/15, 0/0 | 16/16, 0/0 |
 | symbol errors / symbols compared (0 / >= 127), schematic | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 |
-| smallest far-end eye height, mV (>= 20 at ss), schematic | 58.36 | 51.72 | 53.13 | 63.31 | 59.61 |
-| smallest far-end eye width, UI (>= 0.25 at ss), schematic | 0.348 | 0.347 | 0.367 | 0.354 | 0.350 |
-| energy retimer to pad, pJ/bit (<= 0.5 at tt), schematic | 0.4003 | 0.3512 | 0.3473 | 0.4468 | 0.4139 |
-| model against lane, smallest eye, % (<= 20) | 2.12 | 4.39 | 0.98 | 2.08 | 3.26 |
+| smallest far-end eye height, mV (>= 20 at ss), schematic | 58.19 | 51.44 | 53.05 | 63.15 | 59.40 |
+| smallest far-end eye width, UI (>= 0.25 at ss), schematic | 0.349 | 0.348 | 0.368 | 0.354 | 0.350 |
+| energy retimer to pad, pJ/bit (<= 0.5 at tt), schematic | 0.4004 | 0.3513 | 0.3474 | 0.4472 | 0.4141 |
+| model against lane, smallest eye, % (<= 20) | 2.41 | 4.95 | 1.13 | 2.35 | 3.63 |
 | model's lane-condition eye at its FFE, mV (>= 30 at ss_hot) | 59.60 | 53.99 | 53.65 | 64.63 | 61.55 |
 | model, 1e-12 eye at 10 dB, estimate, mV (stretch, >= 10) | 31.67 | 23.69 | 25.37 | 33.34 | 28.87 |
 | model, 1e-12 eye at 14 dB, estimate, mV (stretch, >= 0) | 12.98 | 10.95 | 9.38 | 14.37 | 14.09 |
@@ -77,25 +78,28 @@ corners and seeds.
 | comparator: wrong decisions on 1 mV at 0.10 and 0.62 V, 65 mV apart (0) | 0 / 36 | 0 / 36 | 0 / 36 | 0 / 36 | 0 / 36 |
 | 2:1 stage, least sample-to-edge margin, both ends of the d2g window, ps (>= 40) | 52.0 | 51.3 | 44.0 | 50.2 | 50.1 |
 | mux4 delay spread over the slots, ps | 0.4 | 0.6 | 0.8 | 0.3 | 0.4 |
-| lane CPU seconds a simulated bit | 0.88 | 0.81 | 0.85 | 0.93 | 0.83 |
+| lane CPU seconds a simulated bit | 0.82 | 0.74 | 0.79 | 0.85 | 0.78 |
 
 The rows from the driver bench are the worst over the five named mismatch seeds (`mc1`..`mc5`,
 threshold shifts of 15 mV / sqrt(m)); its FFE and return-loss figures are at the first seed's codes
 without mismatch. The comparator row counts its wrong decisions of 36 at each corner. The logic bench
 ran 42 cases with no failure and no unknown output bit after reset. The lane's CPU seconds a bit are
-those of its transient runs over the bits it simulates.
+those of its transient runs over the bits it simulates, eight benches at once on the 8 cores; the lane
+deck runs at a 2.4 ps maximum step, which keeps its level means within 0.5 mV and its far-end crossings
+within 0.5 ps of a reference deck at ngspice's default tolerances and 0.5 ps (`make lane-reference`,
+doc/attempts/lane-cpu-per-bit.md).
 
 - Energy by block at tt (each group on its own supply in the lane deck): output stage 0.2318,
-  pre-drivers and trim front ends 0.1296, muxes 0.0141, divider and 2:1 stages 0.0074, clock buffers
-  0.0068 pJ/bit, 0.3897 in all, and 0.0106 for the calibration path's bench loads on the pads.
-- Wires doubled (the same run, own calibration): smallest eye 52.22 mV (ss_cold) and 49.92 mV (ss_hot),
-  width 0.361 and 0.351 UI, energy 0.3688 and 0.3649 pJ/bit; the driver at tt, ss_hot and ff_cold kept
+  pre-drivers and trim front ends 0.1297, muxes 0.0141, divider and 2:1 stages 0.0074, clock buffers
+  0.0068 pJ/bit, 0.3899 in all, and 0.0106 for the calibration path's bench loads on the pads.
+- Wires doubled (the same run, own calibration): smallest eye 52.17 mV (ss_cold) and 50.01 mV (ss_hot),
+  width 0.362 and 0.352 UI, energy 0.3689 and 0.3650 pJ/bit; the driver at tt, ss_hot and ff_cold kept
   RLM 0.9926 or more after trim, impedance 49.47..50.96 ohm and return loss 11.34 dB or more
   (doc/wire_study.md, from the same run).
-- Link budget (doc/link_budget.md, by hand against the lanes of the CI run of commit b6eee53, which
-  launched d2g on the rise, at tt, ss_cold and ss_hot): the
-  width's terms fixed in time add up to 2.60 to 2.88 ps against 6.25 ps, ISI at the model's FFE closes
-  0.630 to 0.638 UI against 0.65 UI, and the budget's smallest eye width (0.316 UI at worst) is narrower
+- Link budget (doc/link_budget.md, by hand against the lanes of the same run, at tt, ss_cold and
+  ss_hot): the budget's smallest eye is 2.60 mV or more below the lane's, the width's terms fixed in time
+  add up to 2.60 to 2.88 ps against 6.25 ps, ISI at the model's FFE closes 0.630 to 0.638 UI against
+  0.65 UI, and the budget's smallest eye width (0.316 UI at worst) is narrower
   than the lane's at every corner. The crossed corners (doc/corners.md) were not run again with the
   junction areas; their figures are from before them (their runs are named there).
 
@@ -112,17 +116,21 @@ Derate as applied 5.00 %, 0 detailed-route violations, no setup or hold violatio
 cells in 2362 um^2 (59 % of the core), 15.3 mW at the typical corner (OpenSTA's estimate with every
 input, the register port too, toggling at random once a `ck1g` cycle). The logic launches d2g on the
 `ck2g` fall F, one cycle before the serialiser captures it, and the lines land inside the window
-F + 60 to F + 400 ps at both corners. The flow took 4583 CPU-s. The routed layout of that run is
+F + 60 to F + 400 ps at both corners. The flow took 4719 CPU-s. The routed layout of that run is
 doc/plots/logic_layout.png (`make flow-plot FLOW_WORK=<the run's flow folder>`).
 
 ![routed logic](doc/plots/logic_layout.png)
 
-Every row of the specification that is built was met in that run. Still on signoff/pending: the 25 GBd
+Every locked row and every project row was met in that run, and each planted fault was caught: the
+logic's offset sign (7 failed tests), the pre-driver's one-fin MSB buffer (model eye 8 mV at ss_hot),
+ser21's group 2 on ck2g (28.6 ps of margin at ff_cold), and the two layout faults, a d2g output delay
+on the rising edge (setup slack -30.8 ps at the slow corner) and a multicycle path for setup only (d2g
+791.2 ps after F). Still on signoff/pending, none of them a row of the 16 GBd specification: the 25 GBd
 mode (not built yet), the lane and model benches' calibration with the comparator's offset on the
-ladder's stand-in (the driver bench and the logic bench's curves use the ladder itself), and CI's time,
-against the 30 minutes aimed at. This is not the release: the release run (`signoff run
-signoff/pam4tx.toml --release`, with the two layout faults that rerun the flow) and the datasheet's
-margin table are still to be made, and the lane's cost a bit is to come down toward 0.5 CPU-s first.
+ladder's stand-in (the driver bench and the logic bench's curves use the ladder itself), and CI's time
+against the 30 minutes aimed at. The lane costs 0.74 to 0.85 CPU-s a bit, short of the 0.5 it was to come
+down toward: device evaluation takes 91 % of its time, and the step cannot pass 2.4 ps within the
+accuracy held (doc/attempts/lane-cpu-per-bit.md).
 
 ## Use
 

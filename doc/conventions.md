@@ -84,8 +84,9 @@ stage or by a transistor copy of its input. The corners reach both ends of the t
 `pam4tx/`, each with pytest on known signals under `tests/`.
 
 The maximum time step is 1 ps, with two exceptions shown not to move their figures. The lane runs at
-2 ps, which moved its eye heights by at most 0.36 mV and its widths by 0.003 UI at tt and ss_hot
-(Design failures, lane bench). Decks that read only held DC states of the driver or the calibration
+2.4 ps, which keeps its level means within 0.24 mV and its far-end threshold crossings within 0.43 ps
+of the same deck at ngspice's default tolerances and a 0.5 ps step at ss_hot (`make lane-reference`,
+attempts record lane-cpu-per-bit). Decks that read only held DC states of the driver or the calibration
 blocks run at 10 ps, with each source breaking only where its value changes, and again at 5 ps and
 then 2 ps where ngspice stops on a time step too small; their reads match the 5 ps decks within
 0.09 uV (driver bench at ss_hot and tt, by hand, 2026-12-22). The lane runs

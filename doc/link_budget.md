@@ -61,8 +61,8 @@ as the lane's transient does.
 | corner | FFE pre/post | ISI at the model's FFE, worst eye (<= 0.65 UI) | terms fixed in time (<= 6.25 ps) | budget width, 1 - linear sum | lane's smallest width | adds up |
 |---|---|---|---|---|---|---|
 | tt | 1/15 | 0.630 UI | 2.60 ps | 0.329 UI | 0.349 UI | yes |
-| ss_cold | 0/16 | 0.638 UI | 2.88 ps | 0.316 UI | 0.346 UI | yes |
-| ss_hot | 1/16 | 0.630 UI | 2.88 ps | 0.324 UI | 0.369 UI | yes |
+| ss_cold | 0/16 | 0.638 UI | 2.88 ps | 0.316 UI | 0.348 UI | yes |
+| ss_hot | 1/16 | 0.630 UI | 2.88 ps | 0.324 UI | 0.368 UI | yes |
 
 ## tt
 
@@ -84,10 +84,10 @@ Voltage in mV, differential at the far end's slicer instant:
 | of which the pads' low-pass and the impedance on the forward path | driver, pads | 1.82 | -2.20 | -2.08 | model | model of the budget's step |
 | **model's lane-condition eye** |  | **59.60** | **66.88** | **61.51** | model | model of the budget's step |
 | clock phase, DCD and data-dependent delay (0.024 UI peak to peak) | serialiser | 1.99 | 2.16 | 2.82 | model | model with the serialiser's timing figures |
-| the lane's start-up through the cable's tail | lane bench | 3.73 | 0.71 | 3.62 | model | model with the pads of the lane, the CI run of commit b6eee53 |
-| **budget eye** |  | **53.88** | **64.01** | **55.06** |  | sum |
-| **lane eye** |  | **58.60** | **63.34** | **58.45** | schematic | lane, the CI run of commit b6eee53 |
-| **lane less budget** |  | **4.72** | **-0.67** | **3.39** |  |  |
+| the lane's start-up through the cable's tail | lane bench | 3.72 | 0.70 | 3.62 | model | model with the pads of the lane, the release run of commit 5e88bc3 |
+| **budget eye** |  | **53.88** | **64.01** | **55.07** |  | sum |
+| **lane eye** |  | **58.45** | **63.06** | **58.19** | schematic | lane, the release run of commit 5e88bc3 |
+| **lane less budget** |  | **4.57** | **-0.95** | **3.12** |  |  |
 | ISI of the worst pattern of every cursor (not in the sum) | channel, pads | 54.08 | 54.08 | 54.08 | model | model of the budget's step |
 | the same, matched terminations (not in the sum) | channel | 56.23 | 56.23 | 56.23 | model | model of the budget's step |
 | noise, 1 mV rms at 1e-12 (not in the sum, the lane has none) | allowance | 4.39 | 4.39 | 4.39 | model | model of the budget's step, statistical eye |
@@ -99,17 +99,17 @@ Jitter in UI (62.5 ps):
 | line | block | lower | middle | upper | kind | source |
 |---|---|---|---|---|---|---|
 | ISI, model eye width closure | channel, pads | 0.611 | 0.493 | 0.630 | model | model of the budget's step |
-| the lane's start-up through the cable's tail, up to 1.08 ps | lane bench | 0.002 | 0.001 | 0.017 | model | model with the pads of the lane, the CI run of commit b6eee53 |
+| the lane's start-up through the cable's tail, up to 1.08 ps | lane bench | 0.002 | 0.001 | 0.017 | model | model with the pads of the lane, the release run of commit 5e88bc3 |
 | quarter-phase skew, 0.23 ps | clkbuf x4 | 0.004 | 0.004 | 0.004 | schematic | timing bench, budget run |
 | duty-cycle distortion of clkbuf, 0.49 ps | clkbuf | 0.008 | 0.008 | 0.008 | schematic | clkbuf bench, budget run |
 | ser21 data-dependent delay, 0.50 ps | ser21 | 0.008 | 0.008 | 0.008 | schematic | ser21 bench, budget run |
 | mux4 data-dependent delay, 0.30 ps (main 0.07, pre/post 0.30) | mux4 | 0.005 | 0.005 | 0.005 | schematic | mux4 bench, budget run |
 | **linear sum** |  | **0.637** | **0.519** | **0.671** |  | sum |
-| **lane, 1 - eye width** |  | **0.603** | **0.530** | **0.651** | schematic | lane, the CI run of commit b6eee53 |
-| **budget less lane** |  | **0.034** | **-0.011** | **0.020** |  |  |
+| **lane, 1 - eye width** |  | **0.602** | **0.530** | **0.651** | schematic | lane, the release run of commit 5e88bc3 |
+| **budget less lane** |  | **0.035** | **-0.011** | **0.020** |  |  |
 | serialiser's clock-to-output spread, 0.4 ps (not in the sum) | serialiser | 0.006 | 0.006 | 0.006 | schematic | timing bench, budget run |
 
-The smallest budget eye is the lower one at 53.88 mV. The lane's smallest eye is its upper one at 58.45 mV, 4.57 mV above the budget, so the budget is conservative by that much. The jitter lines close the upper eye most, by 0.671 UI, and the lane's upper eye is closed by 0.651 UI (width 0.349 UI). The linear sum is 0.020 UI more than the lane shows, so the deterministic parts do not all reach their peaks together. Beyond the model and the start-up, the lane's upper eye loses -0.57 mV and 0.004 UI to everything the linear model leaves out, the serialiser's timing and the driver's unequal edges among them. The serialiser's lines claim 2.82 mV and 0.024 UI of that eye. The lane run's own model gave 59.60, 66.88 and 61.51 mV, and this budget's model repeats them within 0.00 mV.
+The smallest budget eye is the lower one at 53.88 mV. The lane's smallest eye is its upper one at 58.19 mV, 4.31 mV above the budget, so the budget is conservative by that much. The jitter lines close the upper eye most, by 0.671 UI, and the lane's upper eye is closed by 0.651 UI (width 0.349 UI). The linear sum is 0.020 UI more than the lane shows, so the deterministic parts do not all reach their peaks together. Beyond the model and the start-up, the lane's upper eye loses -0.30 mV and 0.004 UI to everything the linear model leaves out, the serialiser's timing and the driver's unequal edges among them. The serialiser's lines claim 2.82 mV and 0.024 UI of that eye. The lane run's own model gave 59.60, 66.88 and 61.51 mV, and this budget's model repeats them within 0.00 mV.
 
 Against the shares of the architecture's budgets:
 
@@ -147,10 +147,10 @@ Voltage in mV, differential at the far end's slicer instant:
 | of which the pads' low-pass and the impedance on the forward path | driver, pads | 1.74 | -0.58 | -0.18 | model | model of the budget's step |
 | **model's lane-condition eye** |  | **53.99** | **59.58** | **54.96** | model | model of the budget's step |
 | clock phase, DCD and data-dependent delay (0.032 UI peak to peak) | serialiser | 2.58 | 2.17 | 1.28 | model | model with the serialiser's timing figures |
-| the lane's start-up through the cable's tail | lane bench | 3.63 | 1.18 | 2.88 | model | model with the pads of the lane, the CI run of commit b6eee53 |
-| **budget eye** |  | **47.78** | **56.22** | **50.80** |  | sum |
-| **lane eye** |  | **52.88** | **53.96** | **51.72** | schematic | lane, the CI run of commit b6eee53 |
-| **lane less budget** |  | **5.10** | **-2.26** | **0.92** |  |  |
+| the lane's start-up through the cable's tail | lane bench | 3.63 | 1.18 | 2.88 | model | model with the pads of the lane, the release run of commit 5e88bc3 |
+| **budget eye** |  | **47.78** | **56.23** | **50.80** |  | sum |
+| **lane eye** |  | **52.67** | **53.68** | **51.44** | schematic | lane, the release run of commit 5e88bc3 |
+| **lane less budget** |  | **4.89** | **-2.55** | **0.64** |  |  |
 | ISI of the worst pattern of every cursor (not in the sum) | channel, pads | 56.80 | 56.80 | 56.80 | model | model of the budget's step |
 | the same, matched terminations (not in the sum) | channel | 53.44 | 53.44 | 53.44 | model | model of the budget's step |
 | noise, 1 mV rms at 1e-12 (not in the sum, the lane has none) | allowance | 4.24 | 4.24 | 4.24 | model | model of the budget's step, statistical eye |
@@ -162,17 +162,17 @@ Jitter in UI (62.5 ps):
 | line | block | lower | middle | upper | kind | source |
 |---|---|---|---|---|---|---|
 | ISI, model eye width closure | channel, pads | 0.618 | 0.504 | 0.638 | model | model of the budget's step |
-| the lane's start-up through the cable's tail, up to 0.87 ps | lane bench | 0.002 | 0.000 | 0.014 | model | model with the pads of the lane, the CI run of commit b6eee53 |
+| the lane's start-up through the cable's tail, up to 0.87 ps | lane bench | 0.002 | 0.000 | 0.014 | model | model with the pads of the lane, the release run of commit 5e88bc3 |
 | quarter-phase skew, 0.24 ps | clkbuf x4 | 0.004 | 0.004 | 0.004 | schematic | timing bench, budget run |
 | duty-cycle distortion of clkbuf, 0.60 ps | clkbuf | 0.010 | 0.010 | 0.010 | schematic | clkbuf bench, budget run |
 | ser21 data-dependent delay, 0.73 ps | ser21 | 0.012 | 0.012 | 0.012 | schematic | ser21 bench, budget run |
 | mux4 data-dependent delay, 0.44 ps (main 0.16, pre/post 0.44) | mux4 | 0.007 | 0.007 | 0.007 | schematic | mux4 bench, budget run |
 | **linear sum** |  | **0.652** | **0.537** | **0.684** |  | sum |
-| **lane, 1 - eye width** |  | **0.604** | **0.552** | **0.654** | schematic | lane, the CI run of commit b6eee53 |
-| **budget less lane** |  | **0.048** | **-0.015** | **0.030** |  |  |
+| **lane, 1 - eye width** |  | **0.604** | **0.551** | **0.652** | schematic | lane, the release run of commit 5e88bc3 |
+| **budget less lane** |  | **0.048** | **-0.014** | **0.032** |  |  |
 | serialiser's clock-to-output spread, 0.6 ps (not in the sum) | serialiser | 0.010 | 0.010 | 0.010 | schematic | timing bench, budget run |
 
-The smallest budget eye is the lower one at 47.78 mV. The lane's smallest eye is its upper one at 51.72 mV, 3.94 mV above the budget, so the budget is conservative by that much. The jitter lines close the upper eye most, by 0.684 UI, and the lane's upper eye is closed by 0.654 UI (width 0.346 UI). The linear sum is 0.030 UI more than the lane shows, so the deterministic parts do not all reach their peaks together. Beyond the model and the start-up, the lane's upper eye loses 0.36 mV and 0.002 UI to everything the linear model leaves out, the serialiser's timing and the driver's unequal edges among them. The serialiser's lines claim 1.28 mV and 0.032 UI of that eye. The lane run's own model gave 53.99, 59.58 and 54.96 mV, and this budget's model repeats them within 0.00 mV.
+The smallest budget eye is the lower one at 47.78 mV. The lane's smallest eye is its upper one at 51.44 mV, 3.66 mV above the budget, so the budget is conservative by that much. The jitter lines close the upper eye most, by 0.684 UI, and the lane's upper eye is closed by 0.652 UI (width 0.348 UI). The linear sum is 0.032 UI more than the lane shows, so the deterministic parts do not all reach their peaks together. Beyond the model and the start-up, the lane's upper eye loses 0.64 mV and 0.000 UI to everything the linear model leaves out, the serialiser's timing and the driver's unequal edges among them. The serialiser's lines claim 1.28 mV and 0.032 UI of that eye. The lane run's own model gave 53.99, 59.58 and 54.96 mV, and this budget's model repeats them within 0.00 mV.
 
 Against the shares of the architecture's budgets:
 
@@ -188,7 +188,7 @@ Against the shares of the architecture's budgets:
 | start-up through the cable's tail | 1.25 ps | 0.87 ps |
 | terms fixed in time, in all | 6.25 ps | 2.88 ps |
 | ISI, the rest of the width at 16 GBd | 0.65 UI | 0.638 UI |
-| smallest eye width, limit 0.25 UI | 0.25 UI | 0.316 UI (1 - linear sum); the lane's 0.346 UI |
+| smallest eye width, limit 0.25 UI | 0.25 UI | 0.316 UI (1 - linear sum); the lane's 0.348 UI |
 
 ## ss_hot
 
@@ -210,10 +210,10 @@ Voltage in mV, differential at the far end's slicer instant:
 | of which the pads' low-pass and the impedance on the forward path | driver, pads | -1.65 | -0.63 | -2.56 | model | model of the budget's step |
 | **model's lane-condition eye** |  | **53.65** | **55.85** | **54.09** | model | model of the budget's step |
 | clock phase, DCD and data-dependent delay (0.034 UI peak to peak) | serialiser | 1.34 | 1.19 | 2.42 | model | model with the serialiser's timing figures |
-| the lane's start-up through the cable's tail | lane bench | 1.74 | 0.49 | 1.22 | model | model with the pads of the lane, the CI run of commit b6eee53 |
+| the lane's start-up through the cable's tail | lane bench | 1.74 | 0.49 | 1.22 | model | model with the pads of the lane, the release run of commit 5e88bc3 |
 | **budget eye** |  | **50.57** | **54.16** | **50.45** |  | sum |
-| **lane eye** |  | **54.57** | **53.10** | **53.50** | schematic | lane, the CI run of commit b6eee53 |
-| **lane less budget** |  | **4.00** | **-1.06** | **3.05** |  |  |
+| **lane eye** |  | **54.37** | **53.05** | **53.55** | schematic | lane, the release run of commit 5e88bc3 |
+| **lane less budget** |  | **3.80** | **-1.11** | **3.10** |  |  |
 | ISI of the worst pattern of every cursor (not in the sum) | channel, pads | 51.34 | 51.34 | 51.34 | model | model of the budget's step |
 | the same, matched terminations (not in the sum) | channel | 51.22 | 51.22 | 51.22 | model | model of the budget's step |
 | noise, 1 mV rms at 1e-12 (not in the sum, the lane has none) | allowance | 4.68 | 4.68 | 4.68 | model | model of the budget's step, statistical eye |
@@ -225,17 +225,17 @@ Jitter in UI (62.5 ps):
 | line | block | lower | middle | upper | kind | source |
 |---|---|---|---|---|---|---|
 | ISI, model eye width closure | channel, pads | 0.621 | 0.519 | 0.630 | model | model of the budget's step |
-| the lane's start-up through the cable's tail, up to 0.77 ps | lane bench | 0.002 | 0.000 | 0.012 | model | model with the pads of the lane, the CI run of commit b6eee53 |
+| the lane's start-up through the cable's tail, up to 0.77 ps | lane bench | 0.002 | 0.000 | 0.012 | model | model with the pads of the lane, the release run of commit 5e88bc3 |
 | quarter-phase skew, 0.29 ps | clkbuf x4 | 0.005 | 0.005 | 0.005 | schematic | timing bench, budget run |
 | duty-cycle distortion of clkbuf, 0.29 ps | clkbuf | 0.005 | 0.005 | 0.005 | schematic | clkbuf bench, budget run |
 | ser21 data-dependent delay, 0.96 ps | ser21 | 0.015 | 0.015 | 0.015 | schematic | ser21 bench, budget run |
 | mux4 data-dependent delay, 0.57 ps (main 0.57, pre/post 0.50) | mux4 | 0.009 | 0.009 | 0.009 | schematic | mux4 bench, budget run |
 | **linear sum** |  | **0.656** | **0.553** | **0.676** |  | sum |
-| **lane, 1 - eye width** |  | **0.589** | **0.549** | **0.631** | schematic | lane, the CI run of commit b6eee53 |
-| **budget less lane** |  | **0.067** | **0.004** | **0.045** |  |  |
+| **lane, 1 - eye width** |  | **0.590** | **0.550** | **0.632** | schematic | lane, the release run of commit 5e88bc3 |
+| **budget less lane** |  | **0.066** | **0.003** | **0.044** |  |  |
 | serialiser's clock-to-output spread, 0.8 ps (not in the sum) | serialiser | 0.013 | 0.013 | 0.013 | schematic | timing bench, budget run |
 
-The smallest budget eye is the upper one at 50.45 mV. The lane's smallest eye is its middle one at 53.10 mV, 2.65 mV above the budget, so the budget is conservative by that much. The jitter lines close the upper eye most, by 0.676 UI, and the lane's upper eye is closed by 0.631 UI (width 0.369 UI). The linear sum is 0.045 UI more than the lane shows, so the deterministic parts do not all reach their peaks together. Beyond the model and the start-up, the lane's middle eye loses 2.25 mV and 0.030 UI to everything the linear model leaves out, the serialiser's timing and the driver's unequal edges among them. The serialiser's lines claim 1.19 mV and 0.034 UI of that eye. The lane run's own model gave 53.65, 55.85 and 54.09 mV, and this budget's model repeats them within 0.00 mV.
+The smallest budget eye is the upper one at 50.45 mV. The lane's smallest eye is its middle one at 53.05 mV, 2.60 mV above the budget, so the budget is conservative by that much. The jitter lines close the upper eye most, by 0.676 UI, and the lane's upper eye is closed by 0.632 UI (width 0.368 UI). The linear sum is 0.044 UI more than the lane shows, so the deterministic parts do not all reach their peaks together. Beyond the model and the start-up, the lane's middle eye loses 2.30 mV and 0.031 UI to everything the linear model leaves out, the serialiser's timing and the driver's unequal edges among them. The serialiser's lines claim 1.19 mV and 0.034 UI of that eye. The lane run's own model gave 53.65, 55.85 and 54.09 mV, and this budget's model repeats them within 0.00 mV.
 
 Against the shares of the architecture's budgets:
 
@@ -251,29 +251,29 @@ Against the shares of the architecture's budgets:
 | start-up through the cable's tail | 1.25 ps | 0.77 ps |
 | terms fixed in time, in all | 6.25 ps | 2.88 ps |
 | ISI, the rest of the width at 16 GBd | 0.65 UI | 0.630 UI |
-| smallest eye width, limit 0.25 UI | 0.25 UI | 0.324 UI (1 - linear sum); the lane's 0.369 UI |
+| smallest eye width, limit 0.25 UI | 0.25 UI | 0.324 UI (1 - linear sum); the lane's 0.368 UI |
 
 ## Runs
 
-Run by `make link-budget` on 2026-12-22 from the working tree at commit b8d4f0b with uncommitted changes, one ngspice job at a time. The lane runs were read from their folders and not run again.
+Run by `make link-budget` on 2026-12-23 from the working tree at commit 5e88bc3 with uncommitted changes, one ngspice job at a time. The lane runs were read from their folders and not run again.
 
 | corner | run | kind | folder | CPU (s) |
 |---|---|---|---|---|
-| tt | the transistor lane at tt (read, not run), the CI run of commit b6eee53 | schematic | /tmp/ci_b6eee53/main/build/signoff/pam4tx/spec/lane/tt |  |
-| tt | driver step bench (benches/blocks/driver_step.py), the lane's pad load | schematic | build/budget/tt/step | 27 |
-| tt | clkbuf block bench (benches/blocks/clkbuf.py) | schematic | build/budget/tt/clkbuf | 12 |
-| tt | ser21 block bench (benches/blocks/ser21.py) | schematic | build/budget/tt/ser21 | 8 |
-| tt | mux4 block bench (benches/blocks/mux4.py) | schematic | build/budget/tt/mux4 | 8 |
-| tt | serialiser timing bench (benches/timing.py) | schematic | build/budget/tt/timing | 89 |
-| ss_cold | the transistor lane at ss_cold (read, not run), the CI run of commit b6eee53 | schematic | /tmp/ci_b6eee53/main/build/signoff/pam4tx/spec/lane/ss_cold |  |
-| ss_cold | driver step bench (benches/blocks/driver_step.py), the lane's pad load | schematic | build/budget/ss_cold/step | 38 |
-| ss_cold | clkbuf block bench (benches/blocks/clkbuf.py) | schematic | build/budget/ss_cold/clkbuf | 13 |
+| tt | the transistor lane at tt (read, not run), the release run of commit 5e88bc3 | schematic | /work/rel/build/signoff/pam4tx/spec/lane/tt |  |
+| tt | driver step bench (benches/blocks/driver_step.py), the lane's pad load | schematic | build/budget/tt/step | 29 |
+| tt | clkbuf block bench (benches/blocks/clkbuf.py) | schematic | build/budget/tt/clkbuf | 13 |
+| tt | ser21 block bench (benches/blocks/ser21.py) | schematic | build/budget/tt/ser21 | 9 |
+| tt | mux4 block bench (benches/blocks/mux4.py) | schematic | build/budget/tt/mux4 | 9 |
+| tt | serialiser timing bench (benches/timing.py) | schematic | build/budget/tt/timing | 83 |
+| ss_cold | the transistor lane at ss_cold (read, not run), the release run of commit 5e88bc3 | schematic | /work/rel/build/signoff/pam4tx/spec/lane/ss_cold |  |
+| ss_cold | driver step bench (benches/blocks/driver_step.py), the lane's pad load | schematic | build/budget/ss_cold/step | 34 |
+| ss_cold | clkbuf block bench (benches/blocks/clkbuf.py) | schematic | build/budget/ss_cold/clkbuf | 12 |
 | ss_cold | ser21 block bench (benches/blocks/ser21.py) | schematic | build/budget/ss_cold/ser21 | 9 |
-| ss_cold | mux4 block bench (benches/blocks/mux4.py) | schematic | build/budget/ss_cold/mux4 | 9 |
-| ss_cold | serialiser timing bench (benches/timing.py) | schematic | build/budget/ss_cold/timing | 88 |
-| ss_hot | the transistor lane at ss_hot (read, not run), the CI run of commit b6eee53 | schematic | /tmp/ci_b6eee53/main/build/signoff/pam4tx/spec/lane/ss_hot |  |
+| ss_cold | mux4 block bench (benches/blocks/mux4.py) | schematic | build/budget/ss_cold/mux4 | 10 |
+| ss_cold | serialiser timing bench (benches/timing.py) | schematic | build/budget/ss_cold/timing | 89 |
+| ss_hot | the transistor lane at ss_hot (read, not run), the release run of commit 5e88bc3 | schematic | /work/rel/build/signoff/pam4tx/spec/lane/ss_hot |  |
 | ss_hot | driver step bench (benches/blocks/driver_step.py), the lane's pad load | schematic | build/budget/ss_hot/step | 29 |
-| ss_hot | clkbuf block bench (benches/blocks/clkbuf.py) | schematic | build/budget/ss_hot/clkbuf | 13 |
+| ss_hot | clkbuf block bench (benches/blocks/clkbuf.py) | schematic | build/budget/ss_hot/clkbuf | 15 |
 | ss_hot | ser21 block bench (benches/blocks/ser21.py) | schematic | build/budget/ss_hot/ser21 | 9 |
-| ss_hot | mux4 block bench (benches/blocks/mux4.py) | schematic | build/budget/ss_hot/mux4 | 10 |
-| ss_hot | serialiser timing bench (benches/timing.py) | schematic | build/budget/ss_hot/timing | 90 |
+| ss_hot | mux4 block bench (benches/blocks/mux4.py) | schematic | build/budget/ss_hot/mux4 | 9 |
+| ss_hot | serialiser timing bench (benches/timing.py) | schematic | build/budget/ss_hot/timing | 87 |

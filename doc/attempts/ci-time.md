@@ -74,3 +74,9 @@ The CI run of commit bfd4066 (the d2g launch on the fall; by hand on a clean clo
 took 54 min 51 s: the tests 66 s, the rows 2702 s and the planted faults 520 s, and ended in
 `SIGNOFF PASS`.
 
+
+The release run of commit 5e88bc3 (`signoff run signoff/pam4tx.toml --release`, by hand on a clean
+clone with an empty HOME, nothing else on the machine, 2026-12-23) took 69 min 22 s: the rows 2680 s and
+the five planted faults 1481 s, two of which rerun the flow. It ended in `SIGNOFF PASS`. Its lanes ran
+at the 2.4 ps step (attempts record lane-cpu-per-bit) and took 0.74 to 0.85 CPU-s a bit, against 0.81
+to 0.93 in the CI run of commit bfd4066 at 2 ps.

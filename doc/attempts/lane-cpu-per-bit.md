@@ -263,3 +263,27 @@ and ff_cold decks of the same commit (by hand, c24_tt and c24_ff_cold) ran throu
 rule (the ff_cold deck had stopped on the time step at 2.5 ps before the mux4 inner-node resets) and
 moved the level means by at most 0.16 mV and the far-end crossings by at most 0.30 ps against those
 decks at 2 ps, with 16 % fewer time points.
+
+`make lane-reference CORNER=ss_hot` on commit 5e88bc3 (by hand, 2026-12-23, build/lane_reference/ss_hot,
+the bench's own calibration, schematic, 127 symbols compared, no symbol error in either deck) printed:
+
+| figure | bench deck (2.4 ps) against the reference deck (0.5 ps, default tolerances) | held to |
+|---|---|---|
+| level means at the far end, largest move | 0.235 mV | 0.5 mV |
+| far-end threshold crossings, largest / mean move (160 paired, none unpaired) | 0.431 / 0.335 ps | 0.5 ps |
+| pad level means, largest move | 0.130 mV | |
+| pad threshold crossings, largest / mean move (210 paired) | 1.477 / 0.319 ps | |
+| eye heights, largest move | 0.562 mV | |
+| eye widths, largest move | 0.0015 UI | |
+| energy | +0.059 % | |
+| CPU | 344 s for the bench's lane runs (0.72 a bit, 478 bits), 1445 s for the reference deck | |
+
+The bench deck's figures are those of the trial at 2.4 ps above, as they must be (the same deck). The
+pads' crossings move by more than the far end's because the pad edges are four to five times steeper;
+the far end is where every lane figure is taken. The release run's lanes took 0.74 to 0.85 CPU-s a bit
+at the five corners and 0.80 and 0.82 with doubled wires, eight benches at once on the 8 cores; the CI
+run of commit bfd4066 at 2 ps took 0.81 to 0.93 under the same load. The 0.5 CPU-s a bit asked for is
+not reached: device evaluation is 91 % of the time and cannot be bypassed, the Newton iterations a time
+point were not brought below three by any tolerance tried, and the step cannot pass 2.4 ps within the
+0.5 ps held on the crossings. Not tried: the lane's start-up (about 2 ns of the 17 simulated, before the
+run-in leaves the pads), which a start from a settled operating point may shorten.
