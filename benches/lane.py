@@ -218,9 +218,8 @@ def run_lane(deck: Path, workdir: Path) -> float:
 
 def rising_edges(t, v, level, after=0.0):
     """Times where v rises through level (linear interpolation), after `after`."""
-    s = v - level
-    i = np.flatnonzero((s[:-1] < 0) & (s[1:] >= 0))
-    te = t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
+    te, direction = crossings.crossings(t, v, level, t[0], t[-1])
+    te = te[direction > 0]
     return te[te > after]
 
 
@@ -292,15 +291,18 @@ def delay_near(t, v, stream, first: int, expect: float) -> float:
     return eye.find_delay(t, v, UI, stream, first, lag_range=(start - 8 * UI, start + 8 * UI))
 
 
-def measure_run(outdir: Path, stream, first: int, edges: np.ndarray, flight: float, groups) -> dict:
-    """Far-end eye, pad eye and energy of the lane outputs in outdir (far.txt, pads.txt, supplies)."""
+def measure_run(outdir: Path, stream, first: int, edges: np.ndarray, flight: float, groups,
+                pads: bool = False) -> dict:
+    """Far-end eye and energy of the lane outputs in outdir (far.txt, pads.txt, supplies), and with
+    `pads` the eye at the pads too."""
     t, (vp, vn) = spice.read_wrdata(outdir / "far.txt", ncols=2)
     tp, (pp, pn) = spice.read_wrdata(outdir / "pads.txt", ncols=2)
     # symbol 0 (the idle word) is the word of the first ck2g rise and leaves the mux4 SLOT0 after it
     pad_delay = delay_near(tp, pp - pn, stream, first, edges[0] + SLOT0)
     far = eye.measure(t, vp - vn, UI, stream, first, delay=delay_near(t, vp - vn, stream, first, pad_delay + flight),
                       n_max=N_COMPARE, min_symbols=N_COMPARE)
-    pad = eye.measure(tp, pp - pn, UI, stream, first, delay=pad_delay, n_max=N_COMPARE, min_symbols=N_COMPARE)
+    pad = eye.measure(tp, pp - pn, UI, stream, first, delay=pad_delay, n_max=N_COMPARE,
+                      min_symbols=N_COMPARE) if pads else None
     return {"far": far, "pad": pad, "pad_delay": pad_delay, "far_wave": (t, vp - vn), "pad_wave": (tp, pp - pn),
             "energy": energy_by_group(outdir, groups, pad_delay + first * UI, N_COMPARE)}
 
@@ -474,7 +476,7 @@ def main(argv=None) -> int:
     if n < 3 or np.max(np.abs(seen[:n] - edges[:n])) > 3e-12:
         raise BenchError("the lane's ck2g edges differ from the clock run's by more than 3 ps")
     groups = SUPPLY_GROUPS + ((CALPATH,) if padload is not None else ())
-    run = measure_run(workdir, stream, first, edges, flight, groups)
+    run = measure_run(workdir, stream, first, edges, flight, groups, pads=a.reference)
     e, pad_delay, energy = run["far"], run["pad_delay"], run["energy"]
     t, v_far = run["far_wave"]
     bits = 2 * e.symbols_compared
@@ -531,7 +533,7 @@ def main(argv=None) -> int:
         rdeck = lane_deck(refdir, "lane", header, cellnet, ser, drv, CHANNEL, stim, stop, padload, "reference")
         t_ref = time.time()
         cpu_ref = run_timed(rdeck, refdir)
-        for line in reference_figures(run, measure_run(refdir, stream, first, edges, flight, groups)):
+        for line in reference_figures(run, measure_run(refdir, stream, first, edges, flight, groups, pads=True)):
             print(line)
         print(f"reference_cpu_seconds = {cpu_ref:.0f}")
         print(f"reference_wall_s = {time.time() - t_ref:.0f}")

@@ -9,7 +9,7 @@ import klayout.lay as lay
 ap = argparse.ArgumentParser(description=__doc__)
 ap.add_argument("--work", required=True, help="the flow's WORK_HOME")
 ap.add_argument("--out", required=True)
-ap.add_argument("--pixels", type=int, default=900)
+ap.add_argument("--pixels", type=int, default=800)    # keeps the PNG under 200 kB
 a = ap.parse_args()
 
 gds = Path(a.work) / "results" / "asap7" / "pam4tx_logic" / "base" / "6_final.gds"

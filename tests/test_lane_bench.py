@@ -430,9 +430,11 @@ def test_reference_figures_known_shift_and_offset(tmp_path):
     stream, first = prbs.lane_stream(8, 160)
     edges = np.array([1e-9])
     t0 = edges[0] + lane.SLOT0
-    ref = lane.measure_run(pam4_run(tmp_path / "ref", stream, t0), stream, first, edges, 0.0, lane.SUPPLY_GROUPS)
+    ref = lane.measure_run(pam4_run(tmp_path / "ref", stream, t0), stream, first, edges, 0.0, lane.SUPPLY_GROUPS,
+                           pads=True)
     bench = lane.measure_run(pam4_run(tmp_path / "bench", stream, t0, shift=0.3e-12, offset=1e-3), stream, first,
-                             edges, 0.0, lane.SUPPLY_GROUPS)
+                             edges, 0.0, lane.SUPPLY_GROUPS, pads=True)
+    assert lane.measure_run(tmp_path / "ref", stream, first, edges, 0.0, lane.SUPPLY_GROUPS)["pad"] is None
     fig = dict(line.split(" = ") for line in lane.reference_figures(bench, ref))
     assert float(fig["reference_far_level_mean_moved_max_mv"]) == pytest.approx(1.0, abs=0.02)
     assert float(fig["reference_far_crossing_moved_mean_ps"]) == pytest.approx(0.3, abs=0.05)
