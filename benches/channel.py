@@ -1,6 +1,8 @@
 """channel: the committed SPICE channels against their model in ngspice.
 
     python3 benches/channel.py [--plot doc/plots/channel_loss.png]
+
+The loss plot is drawn into the run folder as channel_loss.png as well, titled with the run's name.
 """
 from __future__ import annotations
 
@@ -18,6 +20,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import channel as ch          # noqa: E402
 from pam4tx import spice                # noqa: E402
+from pam4tx.runname import run_name     # noqa: E402
 
 NETLIST = ROOT / "model" / "spice" / "channel.sp"
 T_STOP = 18e-9          # s, the lane's transient length; also the cost measurement
@@ -110,7 +113,7 @@ def check(name: str, value: float) -> None:
         note(f"{name} = {value:.3f} is outside {lo}..{hi}")
 
 
-def plot(png: Path, sweeps: dict) -> None:
+def plot(png: Path, sweeps: dict, name: str) -> None:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -136,7 +139,7 @@ def plot(png: Path, sweeps: dict) -> None:
     ax.set_xlabel("frequency (GHz)")
     ax.set_ylabel("loss, -|S21| (dB), 50 ohm single-ended")
     ax.set_title("Channel loss: model/channel.py, scikit-rf model (lines) and ngspice .ac of\n"
-                 "model/spice/channel.sp and a 5 m cable netlist (dots); run: benches/channel.py",
+                 f"model/spice/channel.sp and a 5 m cable netlist (dots); {name}",
                  fontsize=8.5)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7, loc="upper left")
@@ -197,8 +200,9 @@ def main() -> int:
     for name in ("cable_5m_loss_db", "loss_8g_db", "pulse_error_pct", "eye_14db_loss_8g_db"):
         check(name, figures[name])
         print(f"{name} = {figures[name]:.3f}")
+    plot(wd / "channel_loss.png", sweeps, run_name(wd))
     if args.plot:
-        plot(args.plot, sweeps)
+        plot(args.plot, sweeps, run_name(wd))
     return 0
 
 

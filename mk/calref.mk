@@ -16,6 +16,6 @@ block-replica:
 	$(PYTHON) benches/blocks/replica_block.py --corner $(CORNER) --seeds
 
 refladder-plot: circuits/refladder.sp
-	$(PYTHON) benches/blocks/refladder_block.py --corner tt --plot doc/plots/refladder_settle.png
+	$(PYTHON) benches/blocks/refladder_block.py --corner tt --plot build/plots/refladder_settle.png
 
 .DEFAULT_GOAL := $(_calref_default_goal)

@@ -7,12 +7,18 @@
 #                          logic's flow table (build/datasheet/results.md)
 #   make margin-table      SIGNOFF_RUN=...: each binding row's worst figure, limit, margin and corner, from
 #                          the run's report (build/datasheet/margins.md)
+#   make run-plots         SIGNOFF_RUN=... RUN_NAME=...: every plot of doc/plots from one sign-off run: the
+#                          plots its benches drew (channel, eyes, bathtub, return loss; titled by the
+#                          run's $$PAM4TX_RUN_NAME), the training trace on its tt curves, the wire study
+#                          and the routed logic from its flow folder
+#   make trim-table        BEFORE_RUN=... BEFORE_NAME=... SIGNOFF_RUN=... RUN_NAME=...: the driver's trim
+#                          codes, RLM and decisions at every corner in two runs (build/datasheet/trim.md)
 #   RUN_NAME               the run's name printed on the plots and tables ("CI of <commit>")
 PYTHON ?= python3
 SIGNOFF_RUN ?= build/signoff/pam4tx
 RUN_NAME ?= $(SIGNOFF_RUN)
 
-.PHONY: datasheet-plots wire-study eye-plots
+.PHONY: datasheet-plots wire-study eye-plots run-plots
 datasheet-plots: channel-plot model-plot logic-trace wire-study eye-plots
 
 wire-study:
@@ -24,6 +30,18 @@ wire-study:
 eye-plots:
 	@for c in tt ss_hot; do f=$(SIGNOFF_RUN)/spec/lane/$$c/eye.png; \
 	  test -s $$f || { echo "no eye plot: $$f" >&2; exit 1; }; cp $$f doc/plots/lane_eye_$$c.png; done
+
+RUN_PLOTS := channel/tt/channel_loss.png:channel_loss lane/tt/eye.png:lane_eye_tt \
+	lane/ss_hot/eye.png:lane_eye_ss_hot model/tt/bathtub.png:bathtub_tt driver/tt/driver_rl.png:driver_rl
+
+run-plots:
+	@for p in $(RUN_PLOTS); do f=$(SIGNOFF_RUN)/spec/$${p%%:*}; \
+	  test -s $$f || { echo "no plot in the run: $$f" >&2; exit 1; }; \
+	  cp $$f doc/plots/$${p##*:}.png; echo "doc/plots/$${p##*:}.png from $$f"; done
+	$(MAKE) --no-print-directory logic-trace CURVES=$(SIGNOFF_RUN)/spec/driver/tt/curves_mc1.json \
+	  RUN_NAME="$(RUN_NAME)"
+	$(MAKE) --no-print-directory wire-study SIGNOFF_RUN=$(SIGNOFF_RUN) RUN_NAME="$(RUN_NAME)"
+	$(MAKE) --no-print-directory flow-plot FLOW_WORK=$(SIGNOFF_RUN)/spec/flow/tt RUN_NAME="$(RUN_NAME)"
 
 # the electrical table (min, typ, max over corners and seeds) from the same run
 .PHONY: datasheet-table
@@ -38,6 +56,15 @@ results-table:
 	@mkdir -p build/datasheet
 	$(PYTHON) scripts/results_table.py $(SIGNOFF_RUN) > build/datasheet/results.md
 	@cat build/datasheet/results.md
+
+# the trim of two runs side by side
+.PHONY: trim-table
+trim-table:
+	@test -n "$(BEFORE_RUN)" || { echo "BEFORE_RUN is not set" >&2; exit 1; }
+	@mkdir -p build/datasheet
+	$(PYTHON) scripts/trim_table.py $(BEFORE_RUN) $(SIGNOFF_RUN) --names "$(or $(BEFORE_NAME),$(BEFORE_RUN))" \
+	  "$(RUN_NAME)" > build/datasheet/trim.md
+	@cat build/datasheet/trim.md
 
 # the datasheet's margin table from the same run's report
 .PHONY: margin-table

@@ -128,10 +128,9 @@ with junctions on the comparator but none yet on the ladder, and `inp` from a so
 2 kOhm as the bench had it, it gave 6.41 ns and 0.117 LSB. The junctions leave 0.12 ns of the 7 ns at ss_cold. The bench was not run at ss_hot,
 the slowest corner of the crossed-corner runs before the junctions (6.2 ns).
 
-![Ladder settling](plots/refladder_settle.png)
-
-The plot comes from the typical run (`make refladder-plot`, which is `make block-refladder` at typical
-with the plot written). The steps are 906 to 256 (larger than any step of a search), 256 to 0, 0 to
+The settling plot is not among the datasheet's plots, because no sign-off run makes it. `make
+refladder-plot` runs `make block-refladder` at typical and writes it to build/plots/refladder_settle.png.
+The steps are 906 to 256 (larger than any step of a search), 256 to 0, 0 to
 1023, 1023 to 511 and the major carry 511 to 512. The kicks 3 ns after each step come from the
 comparator's reset on the falling edge of `ckcal`; they are gone within 1 ns. The ladder's bench was not
 run at ss_hot, ff_cold or ff_hot; its taps (`ladder_taps`) were computed at all five corners.
