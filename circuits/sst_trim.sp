@@ -10,8 +10,8 @@ NA3 x ml na2 vss nmos_lvt l=20n nfin=2 m={mult} asej=918a adej=918a psej=68n pde
 NA4 na2 sell vss vss nmos_lvt l=20n nfin=2 m={mult} asej=1836a adej=918a psej=190n pdej=68n
 NA5 x mm pa1 vdd_front pmos_lvt l=20n nfin=2 m={mult} asej=918a adej=918a psej=68n pdej=68n
 NA6 x selm pa1 vdd_front pmos_lvt l=20n nfin=2 m={mult} asej=918a adej=918a psej=68n pdej=68n
-NA7 pa1 ml vdd_front vdd_front pmos_lvt l=20n nfin=2 m={mult} asej=918a adej=918a psej=68n pdej=68n
-NA8 pa1 sell vdd_front vdd_front pmos_lvt l=20n nfin=2 m={mult} asej=918a adej=918a psej=68n pdej=68n
+NA7 pa1 ml vdd_front vdd_front pmos_lvt l=20n nfin=2 m={mult} asej=1836a adej=918a psej=190n pdej=68n
+NA8 pa1 sell vdd_front vdd_front pmos_lvt l=20n nfin=2 m={mult} asej=1836a adej=918a psej=190n pdej=68n
 Cna1 na1 vss {0.15f*cap_scale*mult}
 Cna2 na2 vss {0.15f*cap_scale*mult}
 Cpa1 pa1 vss {0.15f*cap_scale*mult}
@@ -19,7 +19,7 @@ Cx x vss {0.15f*cap_scale*mult}
 * polarity, pass gate (y1 = x) and matched inverter (y2 = !x)
 NT1 y1 vdd_front x vss nmos_lvt l=20n nfin=1 m={mult} asej=918a adej=459a psej=95n pdej=34n
 NT2 y1 vss x vdd_front pmos_lvt l=20n nfin=1 m={mult} asej=918a adej=459a psej=95n pdej=34n
-NI0p y2 x vdd_front vdd_front pmos_lvt l=20n nfin=1 m={mult} asej=459a adej=459a psej=34n pdej=34n
+NI0p y2 x vdd_front vdd_front pmos_lvt l=20n nfin=1 m={mult} asej=918a adej=459a psej=95n pdej=34n
 NI0n y2 x vss vss nmos_lvt l=20n nfin=1 m={mult} asej=918a adej=459a psej=95n pdej=34n
 Cy1 y1 vss {0.15f*cap_scale*mult}
 Cy2 y2 vss {0.15f*cap_scale*mult}
@@ -29,7 +29,7 @@ NS2 w posb y1 vdd_front pmos_lvt l=20n nfin=1 m={mult} asej=459a adej=459a psej=
 NS3 w posb y2 vss nmos_lvt l=20n nfin=1 m={mult} asej=459a adej=459a psej=34n pdej=34n
 NS4 w pos y2 vdd_front pmos_lvt l=20n nfin=1 m={mult} asej=459a adej=459a psej=34n pdej=34n
 Cw w vss {0.15f*cap_scale*mult}
-NI1p z w vdd_front vdd_front pmos_lvt l=20n nfin=3 m={mult} asej=1377a adej=2754a psej=102n pdej=285n
+NI1p z w vdd_front vdd_front pmos_lvt l=20n nfin=3 m={mult} asej=2754a adej=2754a psej=285n pdej=285n
 NI1n z w vss vss nmos_lvt l=20n nfin=3 m={mult} asej=2754a adej=2754a psej=285n pdej=285n
 Cz z vss {0.15f*cap_scale*mult}
 * sized for the 2-unit segment, ~8 fF

@@ -1,9 +1,10 @@
 """Source and drain junctions of the kit's FinFETs, and the netlist rules that every block keeps.
 
-The geometry comes from the kit's design rules (Conventions, junction areas): each fin owns a slice of
-active one fin pitch wide, and every source or drain lies between two gate tracks, so its length is the
-gate pitch less the gate length. A diffusion shared by two devices in series (or in parallel, on the
-same net) is one diffusion: each of the two terminals carries half of it.
+The geometry comes from the kit's design rules (Conventions, junction areas): every source or drain lies
+between two gate tracks, so its length is the gate pitch less the gate length. The perimeter is read per
+fin, as if each fin's slice of active had its own sides, which overstates it for a device of several
+fins. A diffusion shared by two devices in series (or in parallel, on the same net) is one diffusion:
+each of the two terminals carries half of it. Supply terminals keep their own diffusions.
 """
 from __future__ import annotations
 
@@ -25,7 +26,8 @@ SHARED_PERIMETER_NM = DIFFUSION_NM
 
 JUNCTION_KEYS = ("asej", "adej", "psej", "pdej")
 FINFET_MODELS = ("nmos_lvt", "pmos_lvt")
-SUPPLY_NETS = ("vdd", "vss", "0", "gnd")
+# supply nets of the blocks, of sst_trim's front end and of the benches' stand-ins
+SUPPLY_NETS = ("vdd", "vss", "0", "gnd", "vdd_front", "vddb", "vdd_bench")
 
 
 class NetlistRuleError(ValueError):
@@ -168,13 +170,21 @@ def _fins_times_multiplier(dev: Device, defaults: dict[str, str],
 
 
 def rule_misses(text: str, source: str = "netlist") -> list[str]:
-    """Every device without junction areas or below one fin, and every device's local net without a load."""
+    """Every device without the junctions of the conventions or below one fin, and every device's local
+    net without a load."""
     misses: list[str] = []
     for block in read_blocks(text):
+        shared = shared_terminals(block)
         for dev in block.devices:
             missing = [k for k in JUNCTION_KEYS if k not in dev.params]
             if missing:
                 misses.append(f"{source}:{dev.line}: {block.name}.{dev.name} has no {' '.join(missing)}")
+            else:
+                want = junction_params(dev.params.get("nfin", "1"), (dev.name, "source") in shared,
+                                       (dev.name, "drain") in shared)
+                have = " ".join(f"{k}={dev.params[k]}" for k in JUNCTION_KEYS)
+                if have != want:
+                    misses.append(f"{source}:{dev.line}: {block.name}.{dev.name} has {have}, not {want}")
             fins = _fins_times_multiplier(dev, block.defaults)
             if fins is None:
                 misses.append(f"{source}:{dev.line}: {block.name}.{dev.name}: fins times m can't be evaluated")

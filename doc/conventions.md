@@ -42,22 +42,35 @@ rules:
 | active width, an integer number of fin pitches (ACTIVE.W.2) | 27 nm a fin |
 
 Gates lie on the fixed 54 nm pitch, with a diffusion break on a dummy gate at each end of a row, so
-every source or drain is the 34 nm between two gate edges. Each fin owns a slice of active one fin pitch
-wide. Per fin:
+every source or drain is the 34 nm between two gate edges. The project reads this geometry per fin: each
+fin owns a slice of active one fin pitch wide with both 34 nm sides, and a device of k fins carries k
+times the per-fin figures.
 
-| terminal | area | perimeter |
+| terminal, per fin | area | perimeter |
 |---|---|---|
 | own diffusion (outer edge and both sides) | 27 x 34 = 918 nm^2 | 27 + 2 x 34 = 95 nm |
 | half of a diffusion shared with a neighbour | 459 nm^2 | 34 nm (its two sides) |
 
-The gate edge is not counted in the perimeter. A diffusion shared by two devices of one polarity on the
-same net, such as the inner node of a stack or the common drain of parallel devices, is one diffusion:
-each of the two terminals carries half of it. The terminals of one polarity on a net are paired in the
-order written, and an odd one keeps its own diffusion. Supply terminals are written as own diffusions.
-A device of k fins carries k times the per-fin figures, written with the suffixes `a` (nm^2) and `n`
-(nm), for example `nfin=2 asej=1836a adej=918a psej=190n pdej=68n`. `pam4tx.junction` holds the
-numbers, writes them for the bench stand-ins and reads every block for the rules. No device is below one
-fin: `nfin` times `m` (and the `mult` of every instance) is at least one.
+The gate edge is not counted in the perimeter. The figures are written with the suffixes `a` (nm^2) and
+`n` (nm), for example `nfin=2 asej=1836a adej=918a psej=190n pdej=68n`.
+
+The per-fin reading is pessimistic. The drawn active of a k-fin device is one slice 27k nm wide, whose
+own diffusion has a perimeter of 27k + 68 nm and whose shared half has 34 nm at any k, with the same
+areas as above. At 8 fins the per-fin reading gives 760 nm against 284 nm for an own diffusion (2.7
+times) and 272 nm against 34 nm for a shared half (8 times). On an 8-fin NMOS drain at 0.35 V the
+junction is 0.347 fF against 0.132 fF and the whole drain node 0.438 fF against 0.222 fF (typical card,
+gate at 0 V, AC at 1 GHz, by hand on 2026-12-23). Every block and every figure of the project is made with
+the per-fin reading, so the junction loads on the pad, the stream lines and the clock nodes are
+overstated, never understated.
+
+A diffusion shared by two devices of one polarity on the same net, such as the inner node of a stack or
+the common drain of parallel devices, is one diffusion: each of the two terminals carries half of it.
+The terminals of one polarity on a signal net are paired in the order written, and an odd one keeps its
+own diffusion. Supply terminals are never paired and keep their own diffusions. The supply nets are
+`vdd`, `vss` and `0` (or `gnd`), sst_trim's front-end supply `vdd_front`, and `vddb` and `vdd_bench` of
+the bench stand-ins. `pam4tx.junction` holds the numbers and the supply nets, writes the junctions of
+the bench stand-ins, and reads every block for the rules, each device's four figures included. No
+device is below one fin: `nfin` times `m` (and the `mult` of every instance) is at least one.
 
 ngspice 45 does not apply a subcircuit instance's `m` to OSDI (BSIM-CMG) devices, though it does to
 resistors and capacitors (Design failures, ngspice and the kit). A block that may stand for several

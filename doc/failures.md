@@ -985,3 +985,15 @@ figure moved by more than a tenth of its margin has a sentence below.
   clkbuf, clkdiv and ser21 were resized for the junctions. Without the resizing it was 22.4 ps.
 - The lane's CPU time a bit fell, but the two runs were made under different loads; by hand on one
   machine the change cost 2 % (Attempts, lane-cpu-per-bit).
+
+### Supply terminals of the trim front end paired as shared diffusions
+- Symptom: in sst_trim the sources of NA7 and NA8 on `vdd_front` carried half of a shared diffusion
+  (918 nm^2 and 68 nm) and so did NI0p and NI1p, while the conventions write every supply terminal as
+  an own diffusion.
+- Cause: `pam4tx.junction` knew only `vdd`, `vss`, `0` and `gnd` as supplies, so the front end's own
+  supply, like the stand-ins' `vddb` and `vdd_bench`, was paired as a signal net. The rule check read
+  whether the four figures were there, not their values.
+- Fix: `vdd_front`, `vddb` and `vdd_bench` are supply nets, the four sources have their own diffusions
+  (NA7 and NA8 1836 nm^2 and 190 nm, NI0p 918 nm^2 and 95 nm, NI1p 2754 nm^2 and 285 nm), and the rule
+  check compares each device's figures with the pairing. Each of these sources sits on its own body
+  net, so its junction has no bias and carries no charge, and no waveform or figure moves.
