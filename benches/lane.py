@@ -24,7 +24,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
-from pam4tx import crossings, eye, prbs, spice, timing  # noqa: E402
+from pam4tx import crossings, driverdc, eye, prbs, spice, timing  # noqa: E402
 
 UI = 62.5e-12
 CK2G_PERIOD = 500e-12
@@ -58,6 +58,9 @@ CAL_CELLS = ["selector", "comparator", "refladder", "replica"]
 # calibration path in mission mode, on the pads only when the bench calibrates
 SUPPLY_GROUPS = ("clock", "ser", "mux", "predrv", "out")
 CALPATH = "calpath"
+FFE_UNITS = 56              # units of the three taps a side; with the trim's 4 units, 60 units of 50 ohm
+TRIM_UNITS = 4
+SIDE_OHM = 50.0
 
 
 class BenchError(RuntimeError):
@@ -281,6 +284,102 @@ def energy_by_group(workdir: Path, groups, t_start: float, n_symbols: int = N_CO
     return out
 
 
+def symbol_means(t, v, t_start: float, n_symbols: int, ui: float = UI) -> np.ndarray:
+    """The mean of v over each of n_symbols symbol periods from t_start (trapezoidal, linear between points)."""
+    t, v = eye._check_waveform(t, v)
+    if n_symbols <= 0 or ui <= 0:
+        raise BenchError("symbol means need a positive symbol count and period")
+    edges = t_start + ui * np.arange(n_symbols + 1)
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise BenchError(f"window {edges[0]:.4g}..{edges[-1]:.4g} s lies outside the run {t[0]:.4g}..{t[-1]:.4g} s")
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))])
+    k = np.clip(np.searchsorted(t, edges, side="right") - 1, 0, t.size - 2)
+    ve = np.interp(edges, t, v)
+    at_edges = area[k] + 0.5 * (v[k] + ve) * (edges - t[k])
+    return np.diff(at_edges) / ui
+
+
+def common_mode(t, vp, vn, t_start: float, n_symbols: int) -> dict[str, float]:
+    """Lowest, highest and mean of the common mode (vp + vn) / 2 averaged over each symbol (V)."""
+    t, vp = eye._check_waveform(t, vp)
+    _, vn = eye._check_waveform(t, vn)
+    cm = symbol_means(t, 0.5 * (vp + vn), t_start, n_symbols)
+    return {"min": float(cm.min()), "max": float(cm.max()), "mean": float(cm.mean())}
+
+
+def level_centre(level_means) -> float:
+    """Where the four level means are centred: their mean (V); 0 for levels symmetric about zero."""
+    m = np.asarray(level_means, dtype=float)
+    if m.shape != (4,) or not np.all(np.isfinite(m)) or np.any(np.diff(m) <= 0):
+        raise BenchError(f"level means must be four rising finite values, not {level_means!r}")
+    return float(m.mean())
+
+
+def termination(workdir: Path, t_start: float, n_symbols: int) -> dict[str, float]:
+    """Mean voltage of the far end's common node and mean current into the receiver's termination supply."""
+    t, (v, i) = spice.read_wrdata(workdir / "termination.txt", ncols=2)
+    return {"v": float(symbol_means(t, v, t_start, n_symbols).mean()),
+            "i": float(symbol_means(t, i, t_start, n_symbols).mean())}
+
+
+def trim_choices(codes: dict, side: str) -> tuple[int, ...]:
+    """Segment choices of one side's trim code ("ti,to" under trim_<side> or trim; neutral when absent)."""
+    text = str(codes.get(f"trim_{side}", codes.get("trim", "0,0")))
+    try:
+        ti, to = (int(x) for x in text.split(","))
+    except ValueError as err:
+        raise BenchError(f"trim code of side {side} is not TI,TO: {text!r}") from err
+    return driverdc.trim_segments(ti, to)
+
+
+def pull_up_share(stream, pre: int, post: int, trim) -> np.ndarray:
+    """Side P's pull-up share of its conductance at each symbol of the stream.
+
+    Each FFE unit pulls up with 2/3 of its conductance on its tap's MSB and 1/3 on its LSB, as the logic
+    drives them (pre and post complemented). The trim segments take the main tap's bits by their choices
+    (0 +M, 1 -M, 2 +L, 3 -L); with `trim` None the trim's units follow the main tap as FFE units do.
+    Side N's share at the same code is one less this.
+    """
+    if pre < 0 or post < 0 or pre + post > FFE_UNITS:
+        raise BenchError(f"pre {pre} and post {post} units do not fit in {FFE_UNITS}")
+    bits = prbs.tap_bits(stream)
+    share = {k: (2 * m + l) / 3 for k, (m, l) in bits.items()}
+    main = FFE_UNITS - pre - post
+    up = main * share["main"] + pre * share["pre"] + post * share["post"]
+    if trim is None:
+        up = up + TRIM_UNITS * share["main"]
+    else:
+        msb, lsb = bits["main"]
+        if sum(driverdc.TRIM_WEIGHTS) != 8 * TRIM_UNITS:
+            raise BenchError("the trim segments do not make the trim's units")
+        for w, c in zip(driverdc.TRIM_WEIGHTS, trim):
+            x = {0: msb, 1: 1 - msb, 2: lsb, 3: 1 - lsb}[c]
+            up = up + w / 8 * x
+    return up / (FFE_UNITS + TRIM_UNITS)
+
+
+def sst_static(stream, first: int, n_symbols: int, pre: int, post: int, trim_p, trim_n,
+               vdd: float) -> dict[str, float]:
+    """Energy per bit (pJ) of an ideal SST over n_symbols from `first`: each side a 50 ohm source at its
+    pull-up share of vdd into 50 ohm to vdd/2. "ideal" has every unit on the main tap, "trim" is what
+    the trim segments at their codes add, "ffe" what the pre and post taps add, "total" their sum."""
+    s = np.asarray(stream)
+    if first < 0 or first + n_symbols > s.size or n_symbols <= 0:
+        raise BenchError(f"symbols {first}..{first + n_symbols} lie outside the stream of {s.size}")
+
+    def side(g):
+        return vdd ** 2 * g * (3 - 2 * g) / (4 * SIDE_OHM)
+
+    def energy(g_p, g_n):
+        p = side(g_p) + side(g_n)
+        return float(p[first:first + n_symbols].mean() * UI / 2 * 1e12)
+
+    ideal = energy(pull_up_share(s, 0, 0, None), 1 - pull_up_share(s, 0, 0, None))
+    trimmed = energy(pull_up_share(s, 0, 0, trim_p), 1 - pull_up_share(s, 0, 0, trim_n))
+    total = energy(pull_up_share(s, pre, post, trim_p), 1 - pull_up_share(s, pre, post, trim_n))
+    return {"ideal": ideal, "trim": trimmed - ideal, "ffe": total - trimmed, "total": total}
+
+
 def delay_near(t, v, stream, first: int, expect: float) -> float:
     """eye.find_delay with the known start sought within 8 UI of where symbol 0 is expected to start.
 
@@ -303,8 +402,11 @@ def measure_run(outdir: Path, stream, first: int, edges: np.ndarray, flight: flo
                       n_max=N_COMPARE, min_symbols=N_COMPARE)
     pad = eye.measure(tp, pp - pn, UI, stream, first, delay=pad_delay, n_max=N_COMPARE,
                       min_symbols=N_COMPARE) if pads else None
+    window = pad_delay + first * UI
     return {"far": far, "pad": pad, "pad_delay": pad_delay, "far_wave": (t, vp - vn), "pad_wave": (tp, pp - pn),
-            "energy": energy_by_group(outdir, groups, pad_delay + first * UI, N_COMPARE)}
+            "energy": energy_by_group(outdir, groups, window, N_COMPARE),
+            "pad_cm": common_mode(tp, pp, pn, window, N_COMPARE),
+            "termination": termination(outdir, window + flight, N_COMPARE)}
 
 
 def reference_figures(bench: dict, ref: dict) -> list[str]:
@@ -501,6 +603,20 @@ def main(argv=None) -> int:
     print(f"energy_sum_pj_per_bit = {sum(energy[g] for g in SUPPLY_GROUPS):.4f}")
     if CALPATH in energy:
         print(f"energy_{CALPATH}_pj_per_bit = {energy[CALPATH]:.4f}")
+    if "driver" not in standins:
+        static = sst_static(stream, first, N_COMPARE, a.pre, a.post, trim_choices(codes, "p"),
+                            trim_choices(codes, "n"), vdd)
+        print(f"energy_out_static_ideal_pj_per_bit = {static['ideal']:.4f}")
+        print(f"energy_out_static_trim_pj_per_bit = {static['trim']:.4f}")
+        print(f"energy_out_static_ffe_pj_per_bit = {static['ffe']:.4f}")
+        print(f"energy_out_switching_pj_per_bit = {energy['out'] - static['total']:.4f}")
+    cm, term = run["pad_cm"], run["termination"]
+    print(f"pad_cm_min_mv = {1e3 * cm['min']:.2f}")
+    print(f"pad_cm_max_mv = {1e3 * cm['max']:.2f}")
+    print(f"pad_cm_mean_mv = {1e3 * cm['mean']:.2f}")
+    print(f"far_cm_mean_mv = {1e3 * term['v']:.2f}")
+    print(f"far_termination_current_ua = {1e6 * term['i']:.2f}")
+    print(f"far_level_centre_mv = {1e3 * level_centre(e.level_means_v):.3f}")
     print(f"bits_compared = {bits}")
     print(f"bits_simulated = {sent}")
     if model is not None:

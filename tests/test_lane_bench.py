@@ -412,8 +412,8 @@ def test_lane_tcl_reference_accuracy(tmp_path):
 
 
 def pam4_run(folder, stream, t_sym0, shift=0.0, offset=0.0, vdd=0.7):
-    """far.txt, pads.txt and supplies of a clean PAM4 wave (20 ps ramps, 0.1 V a level step) whose
-    symbol 0 starts at t_sym0 at both ends (no flight)."""
+    """far.txt, pads.txt (common mode vdd/2), termination.txt and supplies of a clean PAM4 wave (20 ps
+    ramps, 0.1 V a level step) whose symbol 0 starts at t_sym0 at both ends (no flight)."""
     folder.mkdir()
     t = np.arange(0, t_sym0 + (len(stream) + 2) * lane.UI, 0.25e-12)
     k = np.clip(np.floor((t - t_sym0 - shift) / lane.UI).astype(int), 0, len(stream) - 1)
@@ -421,7 +421,8 @@ def pam4_run(folder, stream, t_sym0, shift=0.0, offset=0.0, vdd=0.7):
     n = int(round(20e-12 / 0.25e-12))
     v = np.convolve(ideal, np.ones(n) / n, mode="same") + offset
     wr(folder / "far.txt", t, v / 2, -v / 2)
-    wr(folder / "pads.txt", t, v / 2, -v / 2)
+    wr(folder / "pads.txt", t, vdd / 2 + v / 2, vdd / 2 - v / 2)
+    wr(folder / "termination.txt", t, np.full_like(t, vdd / 2), np.full_like(t, 20e-6))
     supplies(folder, t, {g: 1e-3 for g in lane.SUPPLY_GROUPS}, vdd)
     return folder
 
@@ -441,9 +442,148 @@ def test_reference_figures_known_shift_and_offset(tmp_path):
     assert 0.4 < float(fig["reference_far_crossing_moved_max_ps"]) < 0.7     # 0.3 ps and 1 mV on 5 mV/ps
     assert int(fig["reference_far_crossings_unpaired"]) == 0
     assert float(fig["reference_energy_moved_pct"]) == pytest.approx(0.0, abs=1e-6)
+    # the pads' common mode, the termination and the far-end levels' centre over the same window
+    assert ref["pad_cm"]["min"] == pytest.approx(0.35, abs=1e-9)
+    assert ref["pad_cm"]["max"] == pytest.approx(0.35, abs=1e-9)
+    assert ref["termination"]["i"] == pytest.approx(20e-6, rel=1e-9)
+    assert lane.level_centre(ref["far"].level_means_v) == pytest.approx(0.0, abs=1e-6)
+    assert lane.level_centre(bench["far"].level_means_v) == pytest.approx(1e-3, abs=1e-6)
     # the other way round the crossings move early
     back = dict(line.split(" = ") for line in lane.reference_figures(ref, bench))
     assert float(back["reference_far_crossing_moved_mean_ps"]) == pytest.approx(-0.3, abs=0.05)
     (tmp_path / "bench" / "far.txt").write_text("garbled\n")
     with pytest.raises(Exception):
         lane.measure_run(tmp_path / "bench", stream, first, edges, 0.0, lane.SUPPLY_GROUPS)
+
+
+def lane_deck_text(tmp_path):
+    f = {}
+    for n in ("header", "cells", "ser", "drv", "chan", "stim"):
+        f[n] = tmp_path / f"{n}.sp"
+        f[n].write_text(f"* {n}\n")
+    deck = tmp_path / "lane.sp"
+    r = tcl("-out", deck, "-header", f["header"], "-cells", f["cells"], "-serializer", f["ser"],
+            "-driver", f["drv"], "-channel", f["chan"], "-stim", f["stim"], "-stop", "16n")
+    assert r.returncode == 0, r.stderr
+    return deck.read_text()
+
+
+def test_lane_tcl_holds_the_far_end_centre_at_half_vdd(tmp_path):
+    d = lane_deck_text(tmp_path)
+    # a DC source (up in the operating point) behind a real source impedance, on the far end's centre only
+    assert "Vrx_term rx_term 0 {vdd/2}" in d
+    assert "Rrx_term rx_term farcm 5" in d
+    assert len(re.findall(r"^\S+ .*\bfarcm\b", d.split(".control")[0], re.M)) == 3
+    assert "wrdata termination.txt v(farcm) i(vrx_term)" in d
+    save = re.search(r"^save .*$", d, re.M).group(0)
+    assert "v(farcm)" in save and "i(vrx_term)" in save
+    assert "rx_term" not in clock_deck(tmp_path)
+
+
+def test_symbol_means_of_a_ramp_and_a_sine():
+    t = np.arange(0, 12e-9, 0.7e-12)
+    t0 = 2.0137e-9
+    v = 0.3 + 1e7 * t + 0.05 * np.sin(2 * np.pi * (t - t0) / lane.UI)
+    m = lane.symbol_means(t, v, t0, 127)
+    want = 0.3 + 1e7 * (t0 + (np.arange(127) + 0.5) * lane.UI)
+    np.testing.assert_allclose(m, want, atol=2e-6)
+    assert m.size == 127
+    with pytest.raises(lane.BenchError):
+        lane.symbol_means(t, v, 11.9e-9, 127)                 # the window runs past the end
+    with pytest.raises(lane.BenchError):
+        lane.symbol_means(t, v, t0, 0)
+    v[100] = np.nan
+    with pytest.raises(lane.eye.EyeError):
+        lane.symbol_means(t, v, t0, 127)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_common_mode_lowest_highest_and_mean(rising):
+    t = np.arange(0, 12e-9, 1e-12)
+    t0 = 2e-9
+    d = 0.15 * np.sign(np.sin(2 * np.pi * t / (3 * lane.UI)))       # a differential swing, no common mode
+    step = 0.020 * (t >= t0 + 64 * lane.UI)
+    cm = 0.35 + (step if rising else 0.020 - step)
+    f = lane.common_mode(t, cm + d, cm - d, t0, 127)
+    assert f["min"] == pytest.approx(0.35, abs=1e-9)
+    assert f["max"] == pytest.approx(0.37, abs=1e-9)
+    share_high = (63 if rising else 64) / 127
+    assert f["mean"] == pytest.approx(0.35 + 0.020 * share_high, abs=2e-5)
+    with pytest.raises(lane.eye.EyeError):
+        lane.common_mode(t, cm + d, (cm - d)[:-1], t0, 127)
+
+
+def test_level_centre_keeps_its_sign_and_fails_on_garbled_levels():
+    levels = np.array([-0.3, -0.1, 0.1, 0.3])
+    assert lane.level_centre(levels) == pytest.approx(0.0, abs=1e-15)
+    assert lane.level_centre(levels + 0.002) == pytest.approx(0.002, rel=1e-9)
+    assert lane.level_centre(levels - 0.002) == pytest.approx(-0.002, rel=1e-9)
+    assert lane.level_centre([-0.3, -0.1, 0.1, 0.5]) == pytest.approx(0.05, rel=1e-9)
+    for bad in ([-0.3, -0.1, 0.1], [-0.3, -0.1, np.nan, 0.3], [0.3, 0.1, -0.1, -0.3]):
+        with pytest.raises(lane.BenchError):
+            lane.level_centre(bad)
+
+
+def test_termination_means_and_a_missing_file(tmp_path):
+    t = np.arange(0, 12e-9, 1e-12)
+    i = np.where(t < 2e-9, 1e-3, 40e-6)                              # start-up current outside the window
+    wr(tmp_path / "termination.txt", t, np.full_like(t, 0.35), i)
+    f = lane.termination(tmp_path, 3e-9, 127)
+    assert f["v"] == pytest.approx(0.35, rel=1e-9)
+    assert f["i"] == pytest.approx(40e-6, rel=1e-9)
+    (tmp_path / "termination.txt").unlink()
+    with pytest.raises(lane.spice.SimError):
+        lane.termination(tmp_path, 3e-9, 127)
+
+
+def side_power(g, vdd=0.7):
+    return vdd ** 2 * g * (3 - 2 * g) / 200
+
+
+def test_pull_up_share_takes_pre_from_the_next_symbol_and_post_from_the_last():
+    s = [-3, -3, 3, 3]
+    # symbol 1 (-3): next +3, complemented on the pre tap; last -3, complemented on the post tap
+    assert lane.pull_up_share(s, 10, 0, None)[1] == pytest.approx(0.0)
+    assert lane.pull_up_share(s, 0, 10, None)[1] == pytest.approx(10 / 60)
+    # symbol 2 (+3): the other way round
+    assert lane.pull_up_share(s, 10, 0, None)[2] == pytest.approx(50 / 60)
+    assert lane.pull_up_share(s, 0, 10, None)[2] == pytest.approx(60 / 60)
+    np.testing.assert_allclose(lane.pull_up_share([-3, -1, 1, 3], 0, 0, None), [0, 1 / 3, 2 / 3, 1])
+    with pytest.raises(lane.BenchError):
+        lane.pull_up_share(s, 30, 30, None)
+    with pytest.raises(ValueError):
+        lane.pull_up_share([-3, 2, 1], 0, 0, None)
+
+
+def test_sst_static_known_levels_trim_and_ffe():
+    vdd, bit = 0.7, lane.UI / 2 * 1e12
+    neutral = lane.driverdc.trim_segments(0, 0)
+    top = lane.sst_static([3] * 200, 10, 127, 0, 0, neutral, neutral, vdd)
+    # one side fully up into 50 ohm to vdd/2, the other fully down: vdd^2 / 200
+    assert top["ideal"] == pytest.approx(vdd ** 2 / 200 * bit, rel=1e-12)
+    inner = lane.sst_static([-1] * 200, 10, 127, 0, 0, neutral, neutral, vdd)
+    assert inner["ideal"] == pytest.approx(17 / 9 * vdd ** 2 / 200 * bit, rel=1e-12)
+    # the neutral trim holds 2 units up and 2 down on each side whatever the data
+    want = (side_power(58 / 60) + side_power(2 / 60)) * bit
+    assert top["ideal"] + top["trim"] == pytest.approx(want, rel=1e-12)
+    assert top["trim"] > 0 and top["ffe"] == 0
+    ffe = lane.sst_static([3] * 200, 10, 127, 1, 15, neutral, neutral, vdd)
+    assert ffe["total"] == pytest.approx((side_power(42 / 60) + side_power(18 / 60)) * bit, rel=1e-12)
+    assert ffe["ffe"] == pytest.approx(ffe["total"] - top["ideal"] - top["trim"], rel=1e-12)
+    assert ffe["ffe"] > 0
+    # a trim that moves the outer levels, side P alone
+    outer = lane.driverdc.trim_segments(0, 8)
+    one = lane.sst_static([3] * 200, 10, 127, 0, 0, outer, neutral, vdd)
+    g = lane.pull_up_share([3] * 200, 0, 0, outer)[50]
+    assert one["total"] == pytest.approx((side_power(g) + side_power(2 / 60)) * bit, rel=1e-12)
+    assert g == pytest.approx(59 / 60)        # 32 eighths split so that +M - -M = +L - -L = 8: 24 up
+    with pytest.raises(lane.BenchError):
+        lane.sst_static([3] * 100, 10, 127, 0, 0, neutral, neutral, vdd)
+
+
+def test_trim_choices_from_the_codes():
+    assert lane.trim_choices({"trim_p": "3,-7", "trim_n": "0,0"}, "p") == lane.driverdc.trim_segments(3, -7)
+    assert lane.trim_choices({"trim_p": "3,-7", "trim_n": "0,0"}, "n") == lane.driverdc.trim_segments(0, 0)
+    assert lane.trim_choices({"pre": 2}, "p") == lane.driverdc.trim_segments(0, 0)
+    with pytest.raises(lane.BenchError):
+        lane.trim_choices({"trim_p": "3"}, "p")

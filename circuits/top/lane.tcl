@@ -16,9 +16,10 @@
 #     flop output) into the serialiser, whose d2g wires are its own;
 #   - ck2g and ck1g each load one inverter on vdd_bench (the logic's clock pin);
 #   - driver pads into channel_10db per side; far end 50 ohm per side to a common node (100 ohm
-#     differential) and 150 fF per side to ground (bench parts, not scaled with the IP's corners);
+#     differential) and 150 fF per side to ground (bench parts, not scaled with the IP's corners); the
+#     common node held at vdd/2 by the receiver's termination supply through 5 ohm, up from the start;
 #   - .tran 1p <stop> 0 2.4p (with -accuracy reference: default tolerances and 0.5 ps), and wrdata of
-#     the far end, the pads, each supply (supply_<group>.txt) and ck2g.
+#     the far end, the pads, each supply (supply_<group>.txt), the termination (termination.txt) and ck2g.
 # Mode "clock" (the bench's first short run) leaves out the driver and channel: clocks, rstb, the
 # serialiser with its d2g drivers held at the stimulus file's values, and ck2g written out; each
 # serialiser output then carries the driver's stream wire (8 fF main, 6 fF pre and post) and a
@@ -106,8 +107,8 @@ out "* supplies, one a group of IP blocks so that each group's energy is measure
 out "* vdd_ser clkdiv and ser21, vdd_mux mux4, vdd_predrv predrv and the trim segments' front ends, vdd_out"
 out "* sst_unit, the trim legs and the pads, vdd_tx the calibration path in mission mode; vdd_bench the"
 out "* logic's launch drivers and clock pins. All rise from 0 in 50 ps at start-up (an operating point with"
-out "* every node at 0, as the serialiser's own bench starts), then hold {vdd}; rstb clears the divider"
-out "* afterwards"
+out "* every node of the IP at 0, as the serialiser's own bench starts), then hold {vdd}; rstb clears the"
+out "* divider afterwards"
 foreach {group net} $supplies { out "V$net $net 0 PWL(0 0 50p {vdd})" }
 out "Vvdd_bench vdd_bench 0 PWL(0 0 50p {vdd})"
 out ""
@@ -158,6 +159,12 @@ if {$opt(-mode) eq "lane"} {
     out "Rfarn farn farcm 50"
     out "Cfarp farp 0 150f"
     out "Cfarn farn 0 150f"
+    out "* the receiver's termination supply holds the common node at vdd/2 through 5 ohm and is up before"
+    out "* the driver, so the operating point charges the cable's common mode. With the node floating the"
+    out "* lane charged it through the pads for one round trip, about 11 ns, past the energy window (Design"
+    out "* failures, lane energy)"
+    out "Vrx_term rx_term 0 {vdd/2}"
+    out "Rrx_term rx_term farcm 5"
 } else {
     out "* clock mode: each serialiser output carries the driver's stream wire and a stand-in for the predrv"
     out "* and trim inputs of both sides (gate capacitance, Floorplan and wire loads)"
@@ -193,11 +200,12 @@ out ".control"
 if {$opt(-mode) eq "lane"} {
     set probes {}
     foreach {group net} $supplies { lappend probes "v($net) i(v$net)" }
-    out "save v(farp) v(farn) v(padp) v(padn) [join $probes { }] v(ck2g)"
+    out "save v(farp) v(farn) v(padp) v(padn) [join $probes { }] v(farcm) i(vrx_term) v(ck2g)"
     out "run"
     out "wrdata far.txt v(farp) v(farn)"
     out "wrdata pads.txt v(padp) v(padn)"
     foreach {group net} $supplies { out "wrdata supply_$group.txt v($net) i(v$net)" }
+    out "wrdata termination.txt v(farcm) i(vrx_term)"
     out "wrdata ck2g_lane.txt v(ck2g)"
 } else {
     out "save v(ck2g) v(ck0)"
