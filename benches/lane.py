@@ -300,11 +300,16 @@ def symbol_means(t, v, t_start: float, n_symbols: int, ui: float = UI) -> np.nda
 
 
 def common_mode(t, vp, vn, t_start: float, n_symbols: int) -> dict[str, float]:
-    """Lowest, highest and mean of the common mode (vp + vn) / 2 averaged over each symbol (V)."""
+    """Lowest, highest and mean of the common mode (vp + vn) / 2 averaged over each symbol, and its drift,
+    the last quarter's mean less the first quarter's (V)."""
     t, vp = eye._check_waveform(t, vp)
     _, vn = eye._check_waveform(t, vn)
+    if n_symbols < 4:
+        raise BenchError("the common mode's drift needs at least four symbols")
     cm = symbol_means(t, 0.5 * (vp + vn), t_start, n_symbols)
-    return {"min": float(cm.min()), "max": float(cm.max()), "mean": float(cm.mean())}
+    quarter = n_symbols // 4
+    return {"min": float(cm.min()), "max": float(cm.max()), "mean": float(cm.mean()),
+            "drift": float(cm[-quarter:].mean() - cm[:quarter].mean())}
 
 
 def level_centre(level_means) -> float:
@@ -614,6 +619,7 @@ def main(argv=None) -> int:
     print(f"pad_cm_min_mv = {1e3 * cm['min']:.2f}")
     print(f"pad_cm_max_mv = {1e3 * cm['max']:.2f}")
     print(f"pad_cm_mean_mv = {1e3 * cm['mean']:.2f}")
+    print(f"pad_cm_drift_mv = {1e3 * cm['drift']:.2f}")
     print(f"far_cm_mean_mv = {1e3 * term['v']:.2f}")
     print(f"far_termination_current_ua = {1e6 * term['i']:.2f}")
     print(f"far_level_centre_mv = {1e3 * level_centre(e.level_means_v):.3f}")

@@ -445,6 +445,7 @@ def test_reference_figures_known_shift_and_offset(tmp_path):
     # the pads' common mode, the termination and the far-end levels' centre over the same window
     assert ref["pad_cm"]["min"] == pytest.approx(0.35, abs=1e-9)
     assert ref["pad_cm"]["max"] == pytest.approx(0.35, abs=1e-9)
+    assert ref["pad_cm"]["drift"] == pytest.approx(0.0, abs=1e-9)
     assert ref["termination"]["i"] == pytest.approx(20e-6, rel=1e-9)
     assert lane.level_centre(ref["far"].level_means_v) == pytest.approx(0.0, abs=1e-6)
     assert lane.level_centre(bench["far"].level_means_v) == pytest.approx(1e-3, abs=1e-6)
@@ -509,8 +510,21 @@ def test_common_mode_lowest_highest_and_mean(rising):
     assert f["max"] == pytest.approx(0.37, abs=1e-9)
     share_high = (63 if rising else 64) / 127
     assert f["mean"] == pytest.approx(0.35 + 0.020 * share_high, abs=2e-5)
+    assert f["drift"] == pytest.approx(0.020 if rising else -0.020, abs=1e-9)
     with pytest.raises(lane.eye.EyeError):
         lane.common_mode(t, cm + d, (cm - d)[:-1], t0, 127)
+    with pytest.raises(lane.BenchError):
+        lane.common_mode(t, cm + d, cm - d, t0, 3)
+
+
+def test_common_mode_drift_of_a_ramp():
+    t = np.arange(0, 12e-9, 1e-12)
+    t0 = 2e-9
+    slope = 1e6                                                      # 1 mV a ns
+    f = lane.common_mode(t, 0.3 + slope * t, 0.3 + slope * t, t0, 128)
+    # quarters of 32 symbols, their centres 96 symbols apart
+    assert f["drift"] == pytest.approx(slope * 96 * lane.UI, rel=1e-6)
+    assert f["min"] == pytest.approx(0.3 + slope * (t0 + 0.5 * lane.UI), rel=1e-6)
 
 
 def test_level_centre_keeps_its_sign_and_fails_on_garbled_levels():
