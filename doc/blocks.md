@@ -410,22 +410,86 @@ and their crowbar current.
 
 | group | cells | supply | energy (pJ/bit) | share (%) |
 |---|---|---|---|---|
-| clock buffers | clkbuf x4 | `vdd_clock` | 0.0054 | 1.6 |
-| divider and 2:1 stages | clkdiv, ser21 x24 | `vdd_ser` | 0.0045 | 1.3 |
-| muxes | mux4 x6 | `vdd_mux` | 0.0112 | 3.3 |
-| pre-drivers and trim front ends | predrv, front end of sst_trim | `vdd_predrv` | 0.0982 | 28.7 |
-| output stage | sst_unit, legs of sst_trim, pad | `vdd_out` | 0.2233 | 65.2 |
-| sum of the groups | | | 0.3426 | 100 |
+| clock buffers | clkbuf x4 | `vdd_clock` | 0.0068 | 2.1 |
+| divider and 2:1 stages | clkdiv, ser21 x24 | `vdd_ser` | 0.0074 | 2.3 |
+| muxes | mux4 x6 | `vdd_mux` | 0.0141 | 4.4 |
+| pre-drivers and trim front ends | predrv, front end of sst_trim | `vdd_predrv` | 0.1297 | 40.7 |
+| output stage | sst_unit, legs of sst_trim, pad | `vdd_out` | 0.1604 | 50.4 |
+| sum of the groups | | | 0.3185 | 100 |
 
-The figures are from the sign-off's `lane` bench at tt in the CI run of commit 2fc1f3c, schematic. They
-are taken over the 127 compared PRBS symbols at the lane's codes (zpu 27, zpd 27, neutral trim) and FFE
-setting (pre 1, post 15). The lane prints them as `energy_<group>_pj_per_bit` and their sum as
-`energy_sum_pj_per_bit`.
+The figures are from the lane bench at tt by hand on 2026-12-23 (commit 60859a8, schematic), with the
+cable's common mode settled (Energy of a running link). They are taken over the 127 compared PRBS
+symbols at the lane's codes (zpu 27, zpd 27, neutral trim) and FFE setting (pre 1, post 15). The lane
+prints them as `energy_<group>_pj_per_bit` and their sum as `energy_sum_pj_per_bit`.
 
 The calibration path in mission mode is on the pads in the lane and has its own source, `vdd_tx`
 (`energy_calpath_pj_per_bit`, 0.0106 pJ/bit in the same run). All of it but about 0.01 uW is drawn by
 the bench's dividers that stand for the replica nodes and the ladder behind the selector (0.339 mW), not
-by the selector or the comparator. `energy_pj_per_bit` is the energy of all six sources (0.3532 pJ/bit in the same run). Before the
-supplies were split the one `vdd_tx` gave 0.3529 pJ/bit (CI run of commit 14ef006, before the mux4
-change), and a run by hand with the split and the old mux4 gave 0.3529 again, with the groups summing to
-0.3423.
+by the selector or the comparator. `energy_pj_per_bit` is the energy of all six sources, 0.3291 pJ/bit
+in the same run.
+
+## Energy of a running link
+
+A running link draws no charge for the cable's common mode, so the lane deck starts with it settled.
+The far end's centre node is held at vdd/2 by the receiver's termination supply through 5 ohm. That
+source is DC and is up in the operating point, while the IP's supplies still rise from 0 in 50 ps, so
+the cable sits at vdd/2 before the driver starts and the output stage draws only what it draws in
+steady state. The termination supply's energy is the receiver's and is not booked. With the centre
+floating, the lane charged the cable's common mode through the pads for one round trip, past the
+energy window (Design failures, lane energy).
+
+The output stage's energy splits into the static energy of an ideal SST and the rest. In the ideal SST
+each side is a 50 ohm source at its pull-up share of vdd into 50 ohm to vdd/2, and each unit pulls up
+with 2/3 of its conductance on its tap's MSB and 1/3 on its LSB. The pair then draws vdd^2/200 at the
+outer levels and 17/9 of that at the inner ones. The neutral trim holds 2 of the 4 trim units of each
+side up and 2 down whatever the data, and the pre and post taps pull against the main tap. Both bring a
+side's share toward one half, where the current through its legs is largest. What the output stage
+draws beyond the ideal SST is the charge of the pads, the legs' nodes and their junctions at each
+transition, the crowbar current of the leg devices while they switch, and the departures of the real
+legs from the ideal. The static figures are arithmetic on the compared symbols and the lane's codes,
+the others are measured.
+
+| part | supply | tt (pJ/bit) | ss_hot (pJ/bit) |
+|---|---|---|---|
+| ideal SST, every unit on the main tap | `vdd_out` | 0.1109 | 0.1000 |
+| trim segments at their codes (neutral) | `vdd_out` | 0.0054 | 0.0049 |
+| FFE taps (pre 1 and post 15 at tt, pre 1 and post 16 at ss_hot) | `vdd_out` | 0.0156 | 0.0146 |
+| switching and the rest of the output stage | `vdd_out` | 0.0286 | 0.0227 |
+| output stage | `vdd_out` | 0.1604 | 0.1423 |
+| pre-drivers and trim front ends | `vdd_predrv` | 0.1297 | 0.1049 |
+| serialiser (muxes, divider and 2:1 stages, clock buffers) | `vdd_mux`, `vdd_ser`, `vdd_clock` | 0.0283 | 0.0259 |
+| sum of the groups | | 0.3185 | 0.2730 |
+
+Both columns are from lane bench runs by hand on 2026-12-23 (commit 60859a8, schematic), each with its
+own calibration. The lane prints the parts of the output stage as `energy_out_static_ideal_pj_per_bit`,
+`energy_out_static_trim_pj_per_bit`, `energy_out_static_ffe_pj_per_bit` and
+`energy_out_switching_pj_per_bit`, the last being the measured output stage less the three static
+parts.
+
+The lane also prints the common mode and the centre of the far-end levels over the window. The pads'
+common mode is averaged over each symbol of the energy window, and the drift is the mean of the last
+quarter of the symbols less that of the first. The far end's figures are taken over the same symbols
+one flight later. The drifts are from the same runs' outputs measured again at commit 1c1d5a8
+(`--measure-only`).
+
+| figure | printed as | tt | ss_hot |
+|---|---|---|---|
+| pads' common mode, lowest and highest symbol, mV | `pad_cm_min_mv`, `pad_cm_max_mv` | 337.52, 348.96 | 322.36, 340.21 |
+| pads' common mode, mean and drift, mV | `pad_cm_mean_mv`, `pad_cm_drift_mv` | 342.81, 0.45 | 329.31, 1.40 |
+| far end's centre node, mean, mV (vdd/2: 350 and 332.5) | `far_cm_mean_mv` | 349.42 | 332.61 |
+| current into the termination supply, uA | `far_termination_current_ua` | -115.97 | 22.22 |
+| centre of the four far-end level means, mV | `far_level_centre_mv` | -3.404 | -0.869 |
+
+The spread of the pads' common mode comes with the transitions, not the levels: at tt the symbols of
+each level have mean common modes within 0.4 mV of each other (342.62 to 343.02 mV), and each level
+spreads over about 10 mV with its neighbours (by hand from the tt run's pads). A rising and a falling
+side are not each other's mirror, so each transition leaves a common-mode glitch in its symbol. The
+driver's own common mode lies below vdd/2 at tt, so the termination supply delivers 116 uA. That raises
+the pads' common mode by about 2.9 mV on the driver's 25 ohm of common-mode source and lowers the output
+stage's energy by about 0.0013 pJ/bit against a floating centre settled at the driver's own common mode
+(arithmetic). The far-end level means are not centred at tt. The offset is the same with the centre floating
+(-3.48 mV), so it is not the common mode's, and the pads' levels are centred within 0.14 mV (by hand
+from the tt run's pads). About half of it is the start of the lane's stream, the idle level and the
+run-in before the compared PRBS, seen through the channel's slow tail: the model on the lane's stream
+puts the centre at -1.60 mV, and with two PRBS periods before the compared one at +0.10 mV (model at tt
+from the lane's own calibration, by hand). The rest was not traced.

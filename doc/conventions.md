@@ -119,4 +119,6 @@ In the lane deck each block group has its own supply and source, so that its ene
 `vdd_clock` (clkbuf), `vdd_ser` (clkdiv and ser21), `vdd_mux` (mux4), `vdd_predrv` (predrv and the
 sst_trim front ends) and `vdd_out` (sst_unit, the sst_trim legs and the pads), with the calibration path
 on `vdd_tx`. The other decks tie these ports to `vdd_tx`. Bench stand-ins (the logic's launch drivers,
-clock sources) use `vdd_bench`.
+clock sources) use `vdd_bench`. The lane's far end is the receiver's: 50 ohm a side to a centre node
+that the receiver's termination supply holds at vdd/2 through 5 ohm. That supply is DC, so the operating
+point settles the cable's common mode before the IP's supplies rise, and its energy is not booked.

@@ -995,5 +995,24 @@ figure moved by more than a tenth of its margin has a sentence below.
   whether the four figures were there, not their values.
 - Fix: `vdd_front`, `vddb` and `vdd_bench` are supply nets, the four sources have their own diffusions
   (NA7 and NA8 1836 nm^2 and 190 nm, NI0p 918 nm^2 and 95 nm, NI1p 2754 nm^2 and 285 nm), and the rule
-  check compares each device's figures with the pairing. Each of these sources sits on its own body
-  net, so its junction has no bias and carries no charge, and no waveform or figure moves.
+  check compares each device's figures with the pairing. Each of these PMOS sources is tied to its
+  body, `vdd_front`, so its junction has no bias and carries no charge; no bench was run for this
+  change alone.
+
+## Lane energy
+
+### The lane's energy held the cable's common-mode charge
+- Symptom: at tt the output stage took 0.2318 pJ/bit in the lane, where the tt driver into 100 ohm
+  differential takes about 0.155. Over the energy window (2.96 to 10.90 ns at tt) the pads' common mode
+  sat at 167.9 to 179.0 mV, about vdd/4, where a running link has vdd/2 (lane bench at tt by hand on
+  2026-12-23, commit 2cb66a9, schematic).
+- Cause: the far end's centre node floated and the lane started from zero, so the cable's common mode
+  was charged through the pads. Until the common-mode wave returned from the open centre, one round
+  trip of about 11.2 ns and so after the window, each pad saw the cable's 50 ohm to ground, and the output
+  stage drew about vdd^2/200 more.
+- Fix: the receiver's termination supply holds the centre node at vdd/2 through 5 ohm and is up in the
+  operating point (Conventions, supplies). At tt the output stage takes 0.1604 pJ/bit and the lane
+  0.3291 in all (0.4004 before), the pads' common mode stays within 337.5 to 349.0 mV with a drift of
+  0.45 mV over the window, and the smallest eye is 58.66 mV (58.19 before). At ss_hot the lane takes
+  0.2825 pJ/bit (0.3474 in the release run of commit 5e88bc3) with an eye of 53.33 mV (53.05) (lane
+  bench by hand on 2026-12-23, commit 60859a8, schematic).
