@@ -1014,5 +1014,6 @@ figure moved by more than a tenth of its margin has a sentence below.
   operating point (Conventions, supplies). At tt the output stage takes 0.1604 pJ/bit and the lane
   0.3291 in all (0.4004 before), the pads' common mode stays within 337.5 to 349.0 mV with a drift of
   0.45 mV over the window, and the smallest eye is 58.66 mV (58.19 before). At ss_hot the lane takes
-  0.2825 pJ/bit (0.3474 in the release run of commit 5e88bc3) with an eye of 53.33 mV (53.05) (lane
-  bench by hand on 2026-12-23, commit 60859a8, schematic).
+  0.2825 pJ/bit (0.3474 before) with an eye of 53.33 mV (53.05), and the pads' common mode stays within
+  322.4 to 340.2 mV (159.8 to 176.8 before) (lane bench by hand on 2026-12-23, commit 60859a8 against
+  2cb66a9, schematic).
