@@ -480,16 +480,17 @@ one flight later. The drifts are from the same runs' outputs measured again at c
 | current into the termination supply, uA | `far_termination_current_ua` | -115.97 | 22.22 |
 | centre of the four far-end level means, mV | `far_level_centre_mv` | -3.404 | -0.869 |
 
-The spread of the pads' common mode comes with the transitions, not the levels: at tt the symbols of
+The spread of the pads' common mode comes with the transitions, not the levels. At tt the symbols of
 each level have mean common modes within 0.4 mV of each other (342.62 to 343.02 mV), and each level
-spreads over about 10 mV with its neighbours (by hand from the tt run's pads). A rising and a falling
-side are not each other's mirror, so each transition leaves a common-mode glitch in its symbol. The
-driver's own common mode lies below vdd/2 at tt, so the termination supply delivers 116 uA. That raises
-the pads' common mode by about 2.9 mV on the driver's 25 ohm of common-mode source and lowers the output
-stage's energy by about 0.0013 pJ/bit against a floating centre settled at the driver's own common mode
-(arithmetic). The far-end level means are not centred at tt. The offset is the same with the centre floating
+spreads over about 10 mV with its neighbours (by hand from the tt run's pads), which points to a rising
+side and a falling side that are not each other's mirror. The driver's own common mode lies below
+vdd/2 at tt, so the termination supply delivers 116 uA. That raises the pads' common mode by about
+2.9 mV on the driver's 25 ohm of common-mode source and lowers the output stage's energy by about
+0.0013 pJ/bit against a floating centre settled at the driver's own common mode (arithmetic).
+
+The far-end level means are not centred at tt. The offset is the same with the centre floating
 (-3.48 mV), so it is not the common mode's, and the pads' levels are centred within 0.14 mV (by hand
 from the tt run's pads). About half of it is the start of the lane's stream, the idle level and the
-run-in before the compared PRBS, seen through the channel's slow tail: the model on the lane's stream
+run-in before the compared PRBS, seen through the channel's slow tail. The model on the lane's stream
 puts the centre at -1.60 mV, and with two PRBS periods before the compared one at +0.10 mV (model at tt
 from the lane's own calibration, by hand). The rest was not traced.
