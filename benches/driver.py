@@ -2,6 +2,7 @@
 """driver: the SST driver after calibration by the logic on the model, at one corner and five seeds.
 
     python3 benches/driver.py [--corner tt] [--wire-scale 2] [--seeds mc1,mc2] [--dir DIR]
+    python3 benches/driver.py --corner ss_hot --lsb-only [--cases tests/cases]
 
 Under `signoff run` the corner comes from $SIGNOFF_HEADER and the run folder is $SIGNOFF_DIR.
 """
@@ -24,6 +25,7 @@ for p in (ROOT, ROOT / "benches", ROOT / "benches" / "blocks"):
 import calcurves  # noqa: E402
 import comparator_common  # noqa: E402
 import driver_levels as dl  # noqa: E402
+import driver_lsb  # noqa: E402
 from model.plant import rlm  # noqa: E402
 from pam4tx import calibrate, mismatch, spice  # noqa: E402
 from pam4tx import driverdc as dd  # noqa: E402
@@ -31,6 +33,7 @@ from pam4tx import driverdc as dd  # noqa: E402
 SEEDS = list(mismatch.SEEDS)
 RUNNING_TRIM = (8, 8)
 STUDY_SEEDS = 2
+SHORTFALL_REACH = 4
 
 
 class BenchError(RuntimeError):
@@ -49,6 +52,10 @@ def setup(argv):
     ap.add_argument("--wire-scale", type=float, default=None)
     ap.add_argument("--seeds", default=",".join(SEEDS))
     ap.add_argument("--dir", default=None)
+    ap.add_argument("--lsb-only", action="store_true",
+                    help="the first seed's curves and the LSB resistor condition only (by hand)")
+    ap.add_argument("--cases", type=Path, default=None,
+                    help="with --lsb-only, also write the condition's curves here as logic-bench cases")
     a = ap.parse_args(argv)
     env = spice.signoff_env()
     if env:
@@ -58,6 +65,8 @@ def setup(argv):
         over = {} if a.wire_scale is None else {"wire_scale": a.wire_scale}
         env = spice.corner_params(a.corner, **over)
         sub = a.corner if env["wire_scale"] == 1.0 else f"{a.corner}_wires{env['wire_scale']:g}"
+        if a.lsb_only:
+            sub += "_lsb"
         workdir = Path(a.dir) if a.dir else ROOT / "build/driver" / sub
     workdir = workdir.resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -68,7 +77,9 @@ def setup(argv):
         seeds = seeds[:STUDY_SEEDS]
     for s in seeds:
         mismatch.seed_value(s)
-    return env, workdir, Path(header).resolve(), Path(cells).resolve(), seeds
+    if a.cases and not a.lsb_only:
+        raise BenchError("--cases goes with --lsb-only")
+    return env, workdir, Path(header).resolve(), Path(cells).resolve(), seeds, a
 
 
 def found_codes(cal: dict) -> tuple[dict, tuple[int, int]]:
@@ -107,14 +118,68 @@ def report_trim(say, records):
         f"{1e3 * max(abs(r['diff'][2] - neutral[2]) / abs(r['trim'][0]) / 2 for r in inner):.4f}")
 
 
+def trim_extremes(records) -> dict:
+    """Each level's shift at the trim extremes from the first seed's trim points."""
+    by = {tuple(r["trim"]): np.asarray(r["diff"], dtype=float) for r in records}
+    missing = [t for t in ((0, 0), *dd.TRIM_EXTREMES) if t not in by]
+    if missing:
+        raise BenchError(f"the trim records lack the points {missing}")
+    return {t: by[t] - by[(0, 0)] for t in dd.TRIM_EXTREMES}
+
+
 def dc_trim_shift(records, trim):
     """The DC shift of each level at a trim code, from the first seed's trim points (linear in the code)."""
-    by = {tuple(r["trim"]): np.asarray(r["diff"]) for r in records}
-    base = by[(0, 0)]
-    ti, to = trim
-    inner = by[(16, 0)] if ti >= 0 else by[(-16, 0)]
-    outer = by[(0, 16)] if to >= 0 else by[(0, -16)]
-    return (inner - base) * abs(ti) / 16 + (outer - base) * abs(to) / 16
+    return dd.trim_shift(trim_extremes(records), trim)
+
+
+def shortfall(workdir, header, cells, vdd, codes, trim, seed, extra, neutral, rlm_found, extremes):
+    """The best pair within SHORTFALL_REACH codes of the found one, predicted from the seed's neutral
+    levels, measured where it is not the found pair; and the RLM it gains over the found pair."""
+    best, predicted = dd.best_trim(neutral, extremes, trim, SHORTFALL_REACH)
+    measured = rlm_found
+    if best != tuple(trim):
+        (rec,) = dl.levels(workdir, "best", header, cells, vdd, codes, [best], seed, extra, impedance=[False])
+        measured = rlm(rec["diff"])
+    return {"best": best, "rlm_predicted": predicted, "rlm_best": max(measured, rlm_found),
+            "shortfall": dd.trim_shortfall(rlm_found, measured)}
+
+
+def lsb_conditions(say, wd, header, cells, env, curves, info, reference, seed, extra, cases=None):
+    """The LSB resistor condition in both signs at the seed whose curves and records are given."""
+    t0 = cpu_seconds()
+    moved, after, change = [], [], []
+    for sign, scale in driver_lsb.CONDITIONS:
+        r = driver_lsb.condition(wd / f"lsb_{sign}", header, cells, env["vdd"], curves, info["crossing"],
+                                 reference, seed, scale, extra)
+        r["curves"].save_json(wd / f"curves_lsb_{sign}.json")
+        if cases:
+            r["curves"].notes["generated_by"] = (f"benches/driver.py --corner {env['corner']} --lsb-only, "
+                                                 f"run folder {wd.relative_to(ROOT) if wd.is_relative_to(ROOT) else wd}, "
+                                                 "schematic")
+            r["curves"].save_json(Path(cases) / f"curves_lsb_{sign}_{env['corner']}.json")
+        tag = f"lsb_{sign}"
+        say(f"{tag}.resistor_scale", f"{scale:g}")
+        say(f"{tag}.end_state", r["end_state"] if r["end_state"] == "READY" else f"{r['end_state']} ({r['cause']})")
+        say(f"{tag}.decisions", r["decisions"])
+        say(f"{tag}.rlm_at_crossing_codes", f"{r['rlm_neutral_crossing']:.4f}")
+        if r["end_state"] != "READY":
+            continue
+        say(f"{tag}.codes", f"zpu={r['codes']['pu_p']} zpd={r['codes']['pd_p']} "
+                            f"trim_inner={r['trim'][0]} trim_outer={r['trim'][1]}")
+        say(f"{tag}.levels_before_mv", fmt_levels(r["levels_before"]))
+        say(f"{tag}.levels_after_mv", fmt_levels(r["levels_after"]))
+        say(f"{tag}.rlm_before_trim", f"{r['rlm_before']:.4f}")
+        say(f"{tag}.rlm_after_trim", f"{r['rlm_after']:.4f}")
+        say(f"{tag}.rlm_trim_change", f"{r['rlm_change']:.4f}")
+        moved.append(int(tuple(r["trim"]) != (0, 0)))
+        after.append(r["rlm_after"])
+        change.append(r["rlm_change"])
+    # a sign whose calibration did not end READY leaves the worst figures unprinted, so their rows fail
+    if len(moved) == len(driver_lsb.CONDITIONS):
+        say("lsb_trim_moved_min", int(dd.worst(moved, largest=False)))
+        say("lsb_rlm_after_trim_min", f"{dd.worst(after, largest=False):.4f}")
+        say("lsb_rlm_trim_change_min", f"{dd.worst(change, largest=False):.4f}")
+    say("lsb_cpu_seconds", f"{cpu_seconds() - t0:.0f}")
 
 
 def fmt_levels(v) -> str:
@@ -123,7 +188,7 @@ def fmt_levels(v) -> str:
 
 def main(argv=None) -> int:
     t0 = cpu_seconds()
-    env, wd, header, cells, seeds = setup(argv)
+    env, wd, header, cells, seeds, opts = setup(argv)
     vdd, corner = env["vdd"], env["corner"]
     extra = dl.calpath_load()
     out = []
@@ -142,20 +207,30 @@ def main(argv=None) -> int:
     say("ladder_lsb_mv", f"{1e3 * float(np.mean(np.diff(shared['ladder_v']))):.4f}")
     say("ladder_step_max_mv", f"{1e3 * float(np.max(np.diff(shared['ladder_v']))):.4f}")
     say("comparator_noise_mv", f"{1e3 * shared['cmp_sigma_v']:.3f}")
+    if opts.lsb_only:
+        seed = seeds[0]
+        cs, si = calcurves.measure(wd / seed, header, cells, env, shared, load, seed)
+        cs.save_json(wd / f"curves_{seed}.json")
+        say("lsb_seed", seed)
+        lsb_conditions(say, wd, header, cells, env, cs, si, si["records"], seed, extra, opts.cases)
+        say("cpu_seconds", f"{cpu_seconds() - t0:.0f}")
+        return 0
     say("selector_off_cap_ff", f"{1e15 * comparator_common.selector_off_cap(wd / 'selector', header, cells, vdd):.2f}")
 
     # Each seed: its own curves, calibration on the model and transistor check. The first seed is
     # measured at every trim point; the others take its trim steps on their own neutral levels.
     worst = {"rlm_before": [], "rlm_after": [], "swing": [], "zmin": [], "zmax": []}
-    trim_change, code_error = [], []
-    reference = None
-    first_codes = None
+    trim_change, code_error, short = [], [], []
+    reference = extremes = None
+    first_codes = first_curves = None
     for seed in seeds:
         t_seed = cpu_seconds()
         cs, si = calcurves.measure(wd / seed, header, cells, env, shared, load, seed, reference=reference)
         cs.save_json(wd / f"curves_{seed}.json")
         if reference is None:
             reference = si["records"]
+            extremes = trim_extremes(reference)
+            first_curves = (seed, cs, si)
             report_trim(say, reference)
         cal = calibrate.run_calibration(cs, wd / f"cal_{seed}", seed=mismatch.seed_value(seed))
         codes_s, trim_s = found_codes(cal)
@@ -165,6 +240,9 @@ def main(argv=None) -> int:
             worst[k].append(r[k])
         trim_change.append(r["rlm_after"] - r["rlm_before"])
         code_error.append(max(abs(codes_s["pu_p"] - si["crossing"][0]), abs(codes_s["pd_p"] - si["crossing"][1])))
+        sf = shortfall(wd / seed, header, cells, vdd, codes_s, trim_s, seed, extra,
+                       r["levels_before"], r["rlm_after"], extremes)
+        short.append(sf["shortfall"])
         say(f"{seed}.codes", f"zpu={codes_s['pu_p']} zpd={codes_s['pd_p']} "
                              f"trim_inner={trim_s[0]} trim_outer={trim_s[1]}")
         say(f"{seed}.replica_crossing", f"zpu={si['crossing'][0]} zpd={si['crossing'][1]}")
@@ -173,6 +251,10 @@ def main(argv=None) -> int:
         say(f"{seed}.rlm_after_trim", f"{r['rlm_after']:.4f}")
         say(f"{seed}.rlm_trim_change", f"{trim_change[-1]:.4f}")
         say(f"{seed}.code_error", code_error[-1])
+        say(f"{seed}.trim_best_codes", f"trim_inner={sf['best'][0]} trim_outer={sf['best'][1]}")
+        say(f"{seed}.rlm_best_predicted", f"{sf['rlm_predicted']:.4f}")
+        say(f"{seed}.rlm_best", f"{sf['rlm_best']:.4f}")
+        say(f"{seed}.trim_shortfall", f"{sf['shortfall']:.4f}")
         say(f"{seed}.swing_vppd", f"{r['swing']:.4f}")
         say(f"{seed}.zout_min_ohm", f"{r['zmin']:.2f}")
         say(f"{seed}.zout_max_ohm", f"{r['zmax']:.2f}")
@@ -211,12 +293,16 @@ def main(argv=None) -> int:
             say("running_levels_trimmed_mv", fmt_levels(run["trimmed"]))
             say("running_shift_mv", fmt_levels(np.subtract(run["trimmed"], run["neutral"])))
             say("dc_shift_mv", fmt_levels(dc_trim_shift(reference, RUNNING_TRIM)))
+            seed, cs, si = first_curves
+            say("lsb_seed", seed)
+            lsb_conditions(say, wd, header, cells, env, cs, si, reference, seed, extra)
 
     say("seeds", " ".join(seeds))
     say("rlm_before_trim", f"{min(worst['rlm_before']):.4f}")
     say("rlm_after_trim", f"{min(worst['rlm_after']):.4f}")
     say("rlm_trim_change_min", f"{min(trim_change):.4f}")
     say("code_error_max", max(code_error))
+    say("trim_shortfall", f"{dd.worst(short):.4f}")
     say("swing_vppd", f"{min(worst['swing']):.4f}")
     say("zout_min_ohm", f"{min(worst['zmin']):.2f}")
     say("zout_max_ohm", f"{max(worst['zmax']):.2f}")

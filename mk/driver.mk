@@ -5,6 +5,8 @@
 #                          capacitance and return loss (driver_block.py), and the 16 GBd transient
 #   make driver-dc-table   the R2 table at typical -> doc/driver_dc_table.md (and doc/plots/driver_rl.png)
 #   make driver-codes      impedance code search at the five corners -> benches/lane_codes.toml
+#   make driver-lsb        CORNER=ss_hot: the LSB resistor condition at the first seed, both signs; its
+#                          curves -> tests/cases/curves_lsb_<plus|minus>_<corner>.json
 #   make build/driver/driver.sp   the driver's wiring (KPOST, KPRE, ZPU, ZPD, TRIM), by the Tcl netlister
 PYTHON ?= python3
 KPOST ?= 0
@@ -13,9 +15,12 @@ ZPU ?= 28
 ZPD ?= 28
 TRIM ?= 0,0
 
-.PHONY: blocks-driver driver-bench driver-dc-table driver-codes driver-netlist
+.PHONY: blocks-driver driver-bench driver-dc-table driver-codes driver-netlist driver-lsb
 driver-bench:
 	$(PYTHON) benches/driver.py --corner $(CORNER)
+
+driver-lsb:
+	$(PYTHON) benches/driver.py --corner $(CORNER) --lsb-only --cases tests/cases
 
 
 build/driver/driver.sp: circuits/top/driver.tcl

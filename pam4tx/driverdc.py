@@ -75,6 +75,75 @@ def trim_shift_pct(neutral, trimmed) -> tuple[float, float]:
     return float(inner), float(outer)
 
 
+TRIM_EXTREMES = ((16, 0), (-16, 0), (0, 16), (0, -16))
+
+
+def trim_shift(extremes: dict, trim) -> np.ndarray:
+    """Shift of each level at a trim code, linear in the code from the level shifts at the extremes.
+
+    extremes: {(16, 0): shift, (-16, 0): ..., (0, 16): ..., (0, -16): ...}, each the four levels at that
+    code less those at (0, 0). Each trim takes the extreme on its own side of zero.
+    """
+    if set(extremes) != set(TRIM_EXTREMES):
+        raise ValueError(f"trim extremes must be {TRIM_EXTREMES}, not {sorted(extremes)}")
+    ti, to = trim
+    for name, v in (("inner", ti), ("outer", to)):
+        if not isinstance(v, (int, np.integer)) or isinstance(v, bool) or abs(v) > TRIM_RANGE:
+            raise ValueError(f"trim {name} must be an integer within +-{TRIM_RANGE}, not {v!r}")
+    shifts = {}
+    for key, d in extremes.items():
+        a = np.asarray(d, dtype=float)
+        if a.shape != (4,):
+            raise ValueError(f"the shift at trim {key} must hold four levels, not {a.shape}")
+        _finite(f"trim shift at {key}", a)
+        shifts[key] = a
+    inner = shifts[(TRIM_RANGE, 0)] if ti >= 0 else shifts[(-TRIM_RANGE, 0)]
+    outer = shifts[(0, TRIM_RANGE)] if to >= 0 else shifts[(0, -TRIM_RANGE)]
+    return inner * abs(ti) / TRIM_RANGE + outer * abs(to) / TRIM_RANGE
+
+
+def best_trim(neutral, extremes: dict, found, reach: int = 4) -> tuple[tuple[int, int], float]:
+    """The trim pair within `reach` codes of `found` (each code alone, inside the trim range) whose
+    predicted levels, neutral levels plus trim_shift, give the highest RLM; with that RLM.
+
+    RLM does not change with the levels' scale, so pairs along a line of about three outer codes to an
+    inner one reach nearly the same RLM. Within 1e-9 of RLM the pair that moves the codes least in all
+    wins, then the one that moves the inner code least, so the found pair keeps its place against an
+    equal.
+    """
+    lv = levels_check(neutral)
+    ti0, to0 = found
+    if abs(ti0) > TRIM_RANGE or abs(to0) > TRIM_RANGE or reach < 0:
+        raise ValueError(f"found trim {found!r} or reach {reach} out of range")
+    best, best_rlm, best_moves = None, -np.inf, None
+    for ti in range(max(-TRIM_RANGE, ti0 - reach), min(TRIM_RANGE, ti0 + reach) + 1):
+        for to in range(max(-TRIM_RANGE, to0 - reach), min(TRIM_RANGE, to0 + reach) + 1):
+            r = rlm(lv + trim_shift(extremes, (ti, to)))
+            moves = (abs(ti - ti0) + abs(to - to0), abs(ti - ti0))
+            if r > best_rlm + 1e-9 or (r > best_rlm - 1e-9 and moves < best_moves):
+                best, best_rlm, best_moves = (ti, to), max(r, best_rlm), moves
+    return best, float(best_rlm)
+
+
+def trim_shortfall(rlm_found: float, rlm_best: float) -> float:
+    """RLM that the best pair gains over the found pair, never below zero (the found pair is one of
+    those searched)."""
+    _finite("trim shortfall", rlm_found, rlm_best)
+    for r in (rlm_found, rlm_best):
+        if not 0 < r <= 1:
+            raise ValueError(f"an RLM must lie in (0, 1], not {r}")
+    return max(0.0, float(rlm_best) - float(rlm_found))
+
+
+def worst(values, largest: bool = True) -> float:
+    """The largest (or least) of a per-seed figure; every seed must have given one."""
+    v = np.asarray(values, dtype=float)
+    if v.ndim != 1 or v.size == 0:
+        raise ValueError("no per-seed figures given")
+    _finite("per-seed figures", v)
+    return float(v.max() if largest else v.min())
+
+
 def trim_step_v(vdd: float, units: int = 60) -> float:
     """Single-ended pad step of one trim code step (1/4 unit of the side's sum) into 50 ohm to vdd/2."""
     return vdd / (units * 16)

@@ -325,3 +325,97 @@ def test_states_run_other_failure_is_not_retried(tmp_path, monkeypatch):
         dl.states_run(tmp_path, "lv", tmp_path / "h.spice", tmp_path / "c.spice", drv, 0.7,
                       dl.level_states(codes, (0, 0)))
     assert calls == [10e-12]
+
+
+STEP = 0.7e-3        # one trim code's differential shift of a level, about the tt figure
+
+
+def _extremes(step=STEP, inner_step=None):
+    inner = np.array([0.0, -1.0, 1.0, 0.0]) * 16 * (step if inner_step is None else inner_step)
+    outer = np.array([-1.0, 0.0, 0.0, 1.0]) * 16 * step
+    return {(16, 0): inner, (-16, 0): -inner, (0, 16): outer, (0, -16): -outer}
+
+
+def test_trim_shift_linear_from_its_own_extreme():
+    ext = _extremes()
+    ext[(-16, 0)] = ext[(-16, 0)] * 0.5                  # the negative inner trim half as strong
+    assert dd.trim_shift(ext, (0, 0)) == pytest.approx([0, 0, 0, 0])
+    assert dd.trim_shift(ext, (4, 0)) == pytest.approx([0, -4 * STEP, 4 * STEP, 0])
+    assert dd.trim_shift(ext, (-4, 0)) == pytest.approx([0, 2 * STEP, -2 * STEP, 0])
+    assert dd.trim_shift(ext, (0, -3)) == pytest.approx([3 * STEP, 0, 0, -3 * STEP])
+
+
+@pytest.mark.parametrize("ext,trim", [
+    ({(16, 0): [0, 0, 0, 0]}, (0, 0)),                                  # extremes missing
+    ({**_extremes(), (0, 16): [0.0, 0.0, 0.01]}, (0, 1)),               # three levels
+    ({**_extremes(), (0, -16): [0.0, float("nan"), 0.0, 0.0]}, (0, -1)),
+    (_extremes(), (17, 0)), (_extremes(), (0, 1.5)), (_extremes(), (True, 0)),
+])
+def test_trim_shift_garbled_fails(ext, trim):
+    with pytest.raises(ValueError):
+        dd.trim_shift(ext, trim)
+
+
+def _compressed(codes_short):
+    # outer levels short of three inner spans by codes_short outer codes on each side
+    return np.array([-0.33, -0.11, 0.11, 0.33]) + np.array([1, 0, 0, -1]) * codes_short * STEP
+
+
+def test_best_trim_recovers_a_known_outer_compression():
+    best, r = dd.best_trim(_compressed(2), _extremes(), (0, 0))
+    assert best == (0, 2) and r == pytest.approx(1.0)
+    # a step twice as large reaches the same levels at one code; one of the wrong sign at -2
+    assert dd.best_trim(_compressed(2), _extremes(2 * STEP), (0, 0))[0] == (0, 1)
+    assert dd.best_trim(_compressed(2), _extremes(-STEP), (0, 0))[0] == (0, -2)
+
+
+def test_best_trim_on_the_line_of_equal_rlm_moves_least():
+    # (0, 2) and (-1, -1) both give evenly spaced levels
+    lv = _compressed(2)
+    for pair in ((0, 2), (-1, -1)):
+        assert dd.rlm(lv + dd.trim_shift(_extremes(), pair)) == pytest.approx(1.0)
+    assert dd.best_trim(lv, _extremes(), (0, 0))[0] == (0, 2)
+    assert dd.best_trim(lv, _extremes(), (0, -3))[0] == (-1, -1)
+
+
+def test_best_trim_stays_within_reach_and_range():
+    # with no inner trim the best pair (0, 2) lies five codes from (0, -3): the search stops at (0, 1)
+    ext = _extremes(inner_step=0.0)
+    best, r = dd.best_trim(_compressed(2), ext, (0, -3))
+    assert best == (0, 1) and r < 1.0
+    best, _ = dd.best_trim(_compressed(20), ext, (0, 14))
+    assert best == (0, 16)
+
+
+def test_best_trim_keeps_the_found_pair_on_a_tie():
+    even = np.array([-0.33, -0.11, 0.11, 0.33])
+    assert dd.best_trim(even, _extremes(), (0, 0)) == ((0, 0), pytest.approx(1.0))
+    # inner levels compressed by three codes: (3, 0) and (2, -3) both even them, (3, 0) in fewer codes
+    inner_low = even + np.array([0, 3, -3, 0]) * STEP
+    assert dd.best_trim(inner_low, _extremes(), (0, 0))[0] == (3, 0)
+
+
+@pytest.mark.parametrize("neutral,found", [([-0.3, -0.1, 0.1], (0, 0)), ([0.33, 0.11, -0.11, -0.33], (0, 0)),
+                                           ([-0.33, -0.11, 0.11, 0.33], (0, 17))])
+def test_best_trim_garbled_fails(neutral, found):
+    with pytest.raises(ValueError):
+        dd.best_trim(neutral, _extremes(), found)
+
+
+def test_trim_shortfall_known_and_both_orders():
+    assert dd.trim_shortfall(0.990, 0.996) == pytest.approx(0.006)
+    # a best pair measured below the found one gains nothing
+    assert dd.trim_shortfall(0.996, 0.990) == 0.0
+    for bad in ((float("nan"), 0.99), (0.99, 1.2), (0.0, 0.99), (None, 0.99)):
+        with pytest.raises((ValueError, TypeError)):
+            dd.trim_shortfall(*bad)
+
+
+def test_worst_picks_in_both_orders():
+    assert dd.worst([0.001, 0.0062, 0.0]) == pytest.approx(0.0062)
+    assert dd.worst([0.0062, 0.001, 0.0]) == pytest.approx(0.0062)
+    assert dd.worst([0.012, 0.030], largest=False) == pytest.approx(0.012)
+    assert dd.worst([0.030, 0.012], largest=False) == pytest.approx(0.012)
+    for bad in ([], [0.001, float("nan")], [[0.1, 0.2]]):
+        with pytest.raises(ValueError):
+            dd.worst(bad)

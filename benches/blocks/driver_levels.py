@@ -55,13 +55,15 @@ def netlist_for(workdir: Path, cells: Path, drv: Path, seed: str | None) -> Path
 
 
 def run_states(workdir: Path, name: str, header: Path, cells: Path, vdd: float, states: list[dict],
-               seed: str | None = None, extra: list[str] = ()) -> tuple[np.ndarray, np.ndarray]:
-    """Pad P and pad N at the end of each state (see driver_common.states_deck)."""
+               seed: str | None = None, extra: list[str] = (),
+               netlist: Path | None = None) -> tuple[np.ndarray, np.ndarray]:
+    """Pad P and pad N at the end of each state (see driver_common.states_deck); `netlist` replaces
+    the seed's cells and wiring (a bench's own edited copy)."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     header, cells = Path(header).resolve(), Path(cells).resolve()
     drv = wiring(workdir)
-    net = netlist_for(workdir, cells, drv, seed)
+    net = Path(netlist).resolve() if netlist else netlist_for(workdir, cells, drv, seed)
     return states_run(workdir, name, header, cells, drv, vdd, states, net, extra)
 
 
@@ -113,12 +115,12 @@ def thevenin_from_pair(v0: float, v1: float, vt0: float, vt1: float, r: float = 
 
 def levels(workdir: Path, name: str, header: Path, cells: Path, vdd: float, codes: dict,
            trims: list[tuple[int, int]], seed: str | None = None, extra: list[str] = (),
-           impedance: list[bool] | None = None) -> list[dict]:
+           impedance: list[bool] | None = None, netlist: Path | None = None) -> list[dict]:
     """For each trim code: pad voltages at vdd/2 termination and differential levels, and where
     `impedance` asks (default: every trim), each side's V_th and Z."""
     imp = [True] * len(trims) if impedance is None else list(impedance)
     states = [s for t, z in zip(trims, imp) for s in level_states(codes, t, z)]
-    vp, vn = run_states(workdir, name, header, cells, vdd, states, seed, extra)
+    vp, vn = run_states(workdir, name, header, cells, vdd, states, seed, extra, netlist)
     vt0, vt1 = vdd / 2, vdd / 2 + DVT
     out = []
     i = 0

@@ -1,0 +1,164 @@
+"""Tests of the driver bench's trim shortfall and LSB resistor condition on known signals."""
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+for p in (ROOT, ROOT / "benches", ROOT / "benches" / "blocks"):
+    if str(p) not in sys.path:
+        sys.path.insert(0, str(p))
+
+import driver as bench  # noqa: E402
+import driver_common as dc  # noqa: E402
+import driver_lsb  # noqa: E402
+from pam4tx import driverdc as dd  # noqa: E402
+
+STEP = 0.7e-3
+EVEN = np.array([-0.33, -0.11, 0.11, 0.33])
+
+
+def _records(step=STEP):
+    inner = np.array([0.0, -1.0, 1.0, 0.0]) * 16 * step
+    outer = np.array([-1.0, 0.0, 0.0, 1.0]) * 16 * step
+    shifts = {(0, 0): 0 * inner, (16, 0): inner, (-16, 0): -inner, (0, 16): outer, (0, -16): -outer}
+    return [{"trim": t, "diff": list(EVEN + d)} for t, d in shifts.items()]
+
+
+def _resistor_values(text, block_pattern):
+    out, block = {}, None
+    for line in text.splitlines():
+        w = line.split()
+        if w[:1] == [".subckt"]:
+            block = w[1] if re.fullmatch(block_pattern, w[1]) else None
+        elif w[:1] == [".ends"]:
+            block = None
+        elif block and w and w[0].startswith("R"):
+            expr = line[line.index("{") + 1:line.rindex("}")]
+            expr = re.sub(r"(\d)k", r"\1e3", expr)
+            out[(block, w[0])] = eval(expr, {"sqrt": np.sqrt, "nint": round},
+                                      {"res_scale": 1.0, "mult": 1.0, "weight": 0.5})
+    return out
+
+
+@pytest.fixture(scope="module")
+def mismatched(tmp_path_factory):
+    from pam4tx import spice
+    wd = tmp_path_factory.mktemp("lsb")
+    _, cells = spice.header_and_cells(wd, "tt", cells=dc.CELLS)
+    drv = dc.netlist(wd / "driver.sp", codes="pins", trimnets="pins")
+    return dc.mismatched_netlist(wd / "m.sp", cells, drv, "mc1").read_text()
+
+
+@pytest.mark.parametrize("scale", [1.02, 0.98])
+def test_scaled_lsb_moves_only_the_lsb_resistors(mismatched, scale):
+    before = _resistor_values(mismatched, r"sst_(unit|trim)\w*")
+    after = _resistor_values(driver_lsb.scaled_lsb(mismatched, scale), r"sst_(unit|trim)\w*")
+    assert before.keys() == after.keys()
+    moved = {k for k in before if after[k] != pytest.approx(before[k])}
+    units = {b for b, _ in before if b.startswith("sst_unit")}
+    assert len(units) >= 3
+    assert moved == {(b, r) for b in units for r in driver_lsb.LSB_RESISTORS}
+    for k in moved:
+        assert after[k] == pytest.approx(before[k] * scale, rel=1e-9)
+
+
+def test_scaled_lsb_keeps_the_mismatch_draws(mismatched):
+    draws = lambda t: re.findall(r"delvtrand=\S+", t)
+    assert draws(driver_lsb.scaled_lsb(mismatched, 1.02)) == draws(mismatched)
+
+
+def test_scaled_lsb_garbled_fails(mismatched):
+    with pytest.raises(ValueError):
+        driver_lsb.scaled_lsb(mismatched.replace("Rl3 ", "Rx3 "), 1.02)
+    with pytest.raises(ValueError):
+        driver_lsb.scaled_lsb(".subckt pad out pad vdd vss\nRw out pad {1*res_scale}\n.ends pad\n", 1.02)
+    with pytest.raises(ValueError):
+        driver_lsb.scaled_lsb(mismatched, 2.5)
+    with pytest.raises(ValueError):
+        driver_lsb.scaled_lsb(re.sub(r"(Rlb \S+ \S+) \{[^}]*\}", r"\1 11.6k", mismatched, count=1), 1.02)
+
+
+def test_trim_extremes_from_records():
+    ext = bench.trim_extremes(_records())
+    assert ext[(0, 16)] == pytest.approx([-16 * STEP, 0, 0, 16 * STEP])
+    assert bench.dc_trim_shift(_records(), (-2, 3)) == pytest.approx(
+        [-3 * STEP, 2 * STEP, -2 * STEP, 3 * STEP])
+    with pytest.raises(bench.BenchError):
+        bench.trim_extremes(_records()[:-1])
+
+
+def _fake_levels(calls, measured):
+    def levels(workdir, name, header, cells, vdd, codes, trims, seed=None, extra=(), impedance=None, netlist=None):
+        calls.append((name, list(trims)))
+        return [{"trim": t, "diff": list(measured[tuple(t)])} for t in trims]
+    return levels
+
+
+def test_shortfall_measures_the_best_pair(monkeypatch):
+    # outer levels two codes short: the prediction picks (0, 2); its measurement replaces the prediction
+    neutral = EVEN + np.array([1, 0, 0, -1]) * 2 * STEP
+    measured_best = EVEN + np.array([1, 0, 0, -1]) * 0.5 * STEP
+    calls = []
+    monkeypatch.setattr(bench.dl, "levels", _fake_levels(calls, {(0, 2): measured_best}))
+    ext = bench.trim_extremes(_records())
+    r = bench.shortfall(Path("."), None, None, 0.7, {}, (0, 0), "mc1", [], list(neutral), dd.rlm(neutral), ext)
+    assert calls == [("best", [(0, 2)])]
+    assert r["best"] == (0, 2) and r["rlm_predicted"] == pytest.approx(1.0)
+    assert r["rlm_best"] == pytest.approx(dd.rlm(measured_best))
+    assert r["shortfall"] == pytest.approx(dd.rlm(measured_best) - dd.rlm(neutral))
+    assert 0.002 < r["shortfall"] < 0.005
+
+
+def test_shortfall_without_a_better_pair_runs_nothing(monkeypatch):
+    calls = []
+    monkeypatch.setattr(bench.dl, "levels", _fake_levels(calls, {}))
+    ext = bench.trim_extremes(_records())
+    r = bench.shortfall(Path("."), None, None, 0.7, {}, (0, 0), "mc1", [], list(EVEN), 1.0, ext)
+    assert calls == [] and r["best"] == (0, 0) and r["shortfall"] == 0.0
+
+
+def _lsb_result(trim, before, after, end="READY"):
+    return {"curves": _Curves(), "end_state": end, "cause": "levels" if end != "READY" else None,
+            "decisions": 5000, "rlm_neutral_crossing": before, "codes": {"pu_p": 27, "pd_p": 27},
+            "trim": trim, "levels_before": list(EVEN), "levels_after": list(EVEN),
+            "rlm_before": before, "rlm_after": after, "rlm_change": after - before}
+
+
+class _Curves:
+    notes = {}
+
+    def save_json(self, path):
+        Path(path).write_text("{}\n")
+
+
+def _run_lsb(monkeypatch, tmp_path, results):
+    it = iter(results)
+    monkeypatch.setattr(bench.driver_lsb, "condition", lambda *a, **k: next(it))
+    out = {}
+    bench.lsb_conditions(lambda n, v: out.__setitem__(n, str(v)), tmp_path, None, None,
+                         {"vdd": 0.7, "corner": "tt"}, None, {"crossing": (27, 27)}, [], "mc1", [])
+    return out
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_lsb_worst_over_signs_both_orders(monkeypatch, tmp_path, order):
+    results = [_lsb_result((0, 4), 0.973, 0.996), _lsb_result((0, 0), 0.975, 0.975)]
+    if order:
+        results = results[::-1]
+    out = _run_lsb(monkeypatch, tmp_path, results)
+    assert out["lsb_trim_moved_min"] == "0"
+    assert out["lsb_rlm_after_trim_min"] == "0.9750"
+    assert out["lsb_rlm_trim_change_min"] == "0.0000"
+    sign = "plus" if order == 0 else "minus"
+    assert out[f"lsb_{sign}.codes"] == "zpu=27 zpd=27 trim_inner=0 trim_outer=4"
+    assert out[f"lsb_{sign}.rlm_trim_change"] == "0.0230"
+
+
+def test_lsb_failed_calibration_leaves_the_rows_unprinted(monkeypatch, tmp_path):
+    out = _run_lsb(monkeypatch, tmp_path, [_lsb_result((0, 4), 0.973, 0.996),
+                                          _lsb_result((0, 0), 0.973, 0.973, end="FAIL")])
+    assert out["lsb_minus.end_state"] == "FAIL (levels)"
+    assert not any(k.startswith("lsb_") and k.endswith("_min") for k in out)
