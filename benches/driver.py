@@ -3,6 +3,7 @@
 
     python3 benches/driver.py [--corner tt] [--wire-scale 2] [--seeds mc1,mc2] [--dir DIR]
     python3 benches/driver.py --corner ss_hot --lsb-only [--cases tests/cases]
+    python3 benches/driver.py --corner ff_hot --ac-split 16,16
 
 Under `signoff run` the corner comes from $SIGNOFF_HEADER and the run folder is $SIGNOFF_DIR.
 """
@@ -25,6 +26,7 @@ for p in (ROOT, ROOT / "benches", ROOT / "benches" / "blocks"):
 import calcurves  # noqa: E402
 import comparator_common  # noqa: E402
 import driver_levels as dl  # noqa: E402
+import driver_ac_split  # noqa: E402
 import driver_lsb  # noqa: E402
 from model.plant import rlm  # noqa: E402
 from pam4tx import calibrate, mismatch, spice  # noqa: E402
@@ -56,6 +58,8 @@ def setup(argv):
                     help="the first seed's curves and the LSB resistor condition only (by hand)")
     ap.add_argument("--cases", type=Path, default=None,
                     help="with --lsb-only, also write the condition's curves here as logic-bench cases")
+    ap.add_argument("--ac-split", default=None, metavar="ZPU,ZPD",
+                    help="only the AC deck at these codes and neutral trim, in full and without each device group")
     a = ap.parse_args(argv)
     env = spice.signoff_env()
     if env:
@@ -67,6 +71,8 @@ def setup(argv):
         sub = a.corner if env["wire_scale"] == 1.0 else f"{a.corner}_wires{env['wire_scale']:g}"
         if a.lsb_only:
             sub += "_lsb"
+        elif a.ac_split:
+            sub += "_ac_split"
         workdir = Path(a.dir) if a.dir else ROOT / "build/driver" / sub
     workdir = workdir.resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -182,6 +188,19 @@ def lsb_conditions(say, wd, header, cells, env, curves, info, reference, seed, e
     say("lsb_cpu_seconds", f"{cpu_seconds() - t0:.0f}")
 
 
+def ac_split(say, wd, header, cells, env, codes_arg, extra):
+    try:
+        zpu, zpd = (int(x) for x in codes_arg.split(","))
+    except ValueError:
+        raise BenchError(f"--ac-split takes ZPU,ZPD, not {codes_arg!r}") from None
+    codes = {"pu_p": zpu, "pd_p": zpd, "pu_n": zpu, "pd_n": zpd}
+    say("ac_split_codes", f"zpu={zpu} zpd={zpd} trim_inner=0 trim_outer=0")
+    for name, r in driver_ac_split.split(wd / "ac_split", header, cells, env["vdd"], codes, (0, 0),
+                                         env["cap_scale"], extra).items():
+        say(f"ac_split.{name}", f"cap_1g_ff={1e15 * r['pad_node_cap_1g_f']:.1f} "
+                                f"cap_8g_ff={1e15 * r['pad_node_cap_8g_f']:.1f} rl_min_db={r['rl_min_db']:.2f}")
+
+
 def fmt_levels(v) -> str:
     return " ".join(f"{1e3 * x:.2f}" for x in v)
 
@@ -200,6 +219,11 @@ def main(argv=None) -> int:
     say("corner", corner)
     say("wire_scale", f"{env['wire_scale']:g}")
     say("kind", "schematic")
+
+    if opts.ac_split:
+        ac_split(say, wd, header, cells, env, opts.ac_split, extra)
+        say("cpu_seconds", f"{cpu_seconds() - t0:.0f}")
+        return 0
 
     # seed-independent parts
     shared = calcurves.corner_parts(wd / "shared", header, cells, vdd)

@@ -162,3 +162,30 @@ def test_lsb_failed_calibration_leaves_the_rows_unprinted(monkeypatch, tmp_path)
                                           _lsb_result((0, 0), 0.973, 0.973, end="FAIL")])
     assert out["lsb_minus.end_state"] == "FAIL (levels)"
     assert not any(k.startswith("lsb_") and k.endswith("_min") for k in out)
+
+
+def test_ac_split_groups_touch_only_their_lines():
+    import driver_ac_split as ac
+    unit = (ROOT / "circuits/sst_unit.sp").read_text()
+    small = ac.edit_block(unit, "sst_unit", ac._small_legs)
+    changed = [a.split()[0] for a, b in zip(unit.splitlines(), small.splitlines()) if a != b]
+    assert sorted(changed) == sorted(f"{k}{s}{b}" for s in "ml" for b in range(4) for k in ("NP", "NN", "Cx"))
+    assert "NPm3 xm3 gpm3 vdd vdd pmos_lvt l=20n nfin=1 m={mult} asej=0 adej=0 psej=0 pdej=0" in small
+    assert "* Cxl0 xl0 vss {0.15f*cap_scale*mult}" in small
+    assert "Cgpm3 gpm3 vss {0.15f*cap_scale*mult}" in small          # a gate node is no leg node
+    assert "Rm3 xm3 out {36.7k*res_scale/mult}" in small
+    junctions = ac.edit_block(unit, "sst_unit", ac._no_junctions)
+    assert "psej=95n" not in junctions and "asej=0" in junctions and junctions.count("\n") == unit.count("\n")
+    pad = ac.edit_block((ROOT / "circuits/pad.sp").read_text(), "pad", ac._wire)
+    assert "* Cw1 " in pad and "* Cw2 " in pad and "\nCpad pad vss" in pad
+
+
+def test_ac_split_missing_block_fails():
+    import driver_ac_split as ac
+    with pytest.raises(ValueError):
+        ac.edit_block((ROOT / "circuits/pad.sp").read_text(), "sst_unit", ac._no_junctions)
+
+
+def test_ac_split_codes_garbled_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.ac_split(lambda *a: None, tmp_path, None, None, {"vdd": 0.7, "cap_scale": 1.0}, "16", [])
