@@ -189,3 +189,22 @@ def test_ac_split_missing_block_fails():
 def test_ac_split_codes_garbled_fails(tmp_path):
     with pytest.raises(bench.BenchError):
         bench.ac_split(lambda *a: None, tmp_path, None, None, {"vdd": 0.7, "cap_scale": 1.0}, "16", [])
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_lsb_cases_carry_the_error_in_its_sign(corner):
+    from model.plant import Curves
+    from pam4tx import calibrate
+    spans = {}
+    for sign in ("plus", "minus"):
+        c = Curves.load_json(ROOT / f"tests/cases/curves_lsb_{sign}_{corner}.json")
+        assert c.corner == corner and c.seed == "mc1" and "LSB" in c.notes["condition"]
+        plant = calibrate.make_plant(c)
+        lv = calibrate.diff_levels(plant, c.pad["zpu"], c.pad["zpd"], 0, 0)
+        spans[sign] = (lv[3] - lv[0]) - 3 * (lv[2] - lv[1])
+        assert dd.rlm(lv) < 0.985
+        # an outer code moves each outer level by about 1.45 mV differential, the span twice that
+        up = calibrate.diff_levels(plant, c.pad["zpu"], c.pad["zpd"], 0, 4)
+        assert ((up[3] - up[0]) - (lv[3] - lv[0])) / 4 == pytest.approx(2.9e-3, rel=0.2)
+    # LSB resistors high weaken the LSB: inner levels spread, the outer span falls short of three inner
+    assert spans["plus"] < -4e-3 and spans["minus"] > 4e-3

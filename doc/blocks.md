@@ -364,6 +364,49 @@ truncation (+-0.044 of its conductance) moves the side's impedance by at most 0.
 3 kOhm, 1.5 times the conductance of the unit's MSB sub-leg. A segment has 46 devices: 20 in the front
 end, 2 in the base leg and 8 in each gated leg.
 
+### Trim on transistors
+
+The driver bench judges each seed's trim against the best pair of codes near it. From the seed's
+levels at neutral trim and the level shifts measured at the first seed's trim extremes (linear in the
+code, each trim from the extreme on its own side of zero), it predicts the levels of every pair within
+four codes of the found one in each code and inside the trim's range, and takes the pair of highest RLM.
+Where that is not the found pair, one held-level run on transistors measures it. `trim_shortfall` is the
+largest over the seeds of that pair's RLM less the RLM at the found codes, never below zero, and it must
+stay within 0.005, about one outer code. RLM does not change with the levels' scale, so pairs along a
+line of about three outer codes to one inner code reach nearly the same RLM. Within 1e-9 of RLM the
+search takes the pair that moves fewest codes in all, then the one that moves the inner code least.
+
+A level error of the kind the trim exists for is a bench condition of its own. At the first seed the
+bench writes its own copy of the seed's netlist with the resistors of every unit's LSB sub-leg (`Rlb` and
+`Rl5` to `Rl0` of sst_unit) 2 % high, and in a second run 2 % low. It measures the pads' Thevenin sources
+at neutral trim on that copy and keeps the seed's replica, comparator and trim steps, which the edit
+does not touch. The logic calibrates on that plant, and the levels at neutral and at the found trim are
+measured on the copy. The condition runs in the driver bench at tt, where its rows ask for codes other
+than (0, 0), RLM after trim of at least 0.99 and a gain of at least 0.01 in both signs.
+`make driver-lsb CORNER=<corner>` runs it alone and writes the condition's curves as logic-bench cases
+(tests/cases/curves_lsb_<plus|minus>_<corner>.json).
+
+| corner | LSB resistors | codes found (zpu, zpd, inner, outer) | RLM before trim | RLM after trim | change |
+|---|---|---|---|---|---|
+| tt | 2 % high | 27, 27, 0, +6 | 0.9753 | 0.9975 | +0.0222 |
+| tt | 2 % low | 27, 27, 0, -5 | 0.9783 | 0.9994 | +0.0211 |
+| ss_hot | 2 % high | 41, 40, 0, +6 | 0.9753 | 0.9970 | +0.0217 |
+| ss_hot | 2 % low | 41, 40, 0, -5 | 0.9795 | 0.9973 | +0.0178 |
+| ff_cold | 2 % high | 15, 15, 0, +8 | 0.9691 | 0.9967 | +0.0276 |
+| ff_cold | 2 % low | 15, 15, 0, -4 | 0.9833 | 0.9998 | +0.0165 |
+
+The figures are from runs by hand on 2026-12-23, schematic, first seed `mc1`, with the RTL of the
+release (the trim of attempt 3 of the attempts record trim-never-worsens): tt from the driver bench
+(`python3 benches/driver.py --corner tt`, commit 27088cb, 68 CPU-s for both signs of 1214 for the
+bench), ss_hot and ff_cold from `python3 benches/driver.py --corner <corner> --lsb-only`, the command of
+`make driver-lsb` (ss_hot with the condition's code of commit 27088cb, 720 CPU-s, ff_cold at commit
+7e39bd7, 517 CPU-s). The same tt run gave `trim_shortfall` 0.0001 to 0.0002 over the five seeds,
+each with the trim at (0, 0) and the best pair (-1, -3), at about 6 CPU-s a seed for the best pair's run.
+The driver bench at ff_cold (commit 7e39bd7) gave 0.0063, above the row's 0.005. Four seeds kept (0, 0)
+at RLM 0.9926 where (0, +2) measured 0.9988 to 0.9989, which is the outer compression that the release's
+three-code outer hold leaves in place. Seed `mc5` moved the inner code to -1 (RLM 0.9946) and fell 0.0042
+short of the same pair.
+
 ## pad
 
 pad is one output pad and the wire to it from its side's units.
@@ -386,6 +429,46 @@ small binary legs are partly hidden by their resistors. At tt the driver block b
 hand on 2026-12-21, schematic, first-cut codes, level +1) gave 97.9 fF at 1 GHz and 72.3 fF at 8 GHz,
 and a differential return loss of 11.63 dB at 8 GHz, or 11.37 dB with each side's conductance moved to
 1 / 55 ohm. At ss_cold the figures were 103.2 fF (pad P, 1 GHz), 53.5 fF (8 GHz), 11.51 dB and 11.27 dB.
+
+### Pad-node capacitance and the impedance code
+
+The capacitance beside the pad at 1 GHz follows the impedance code more than the corner. A binary leg
+whose bit is 0 has both devices off, so its drain node floats, and the pad sees that node's junctions and
+0.15 fF load in series with the leg's resistor. An enabled leg ties its node to a rail through an on
+device of a fraction of the leg's resistance, which hides the node. The legs of bits 0 to 3 sit behind
+655 ohm to 12.7 kOhm for the 56 main units, so a floating node of theirs counts almost in full at 1 GHz
+and mostly not at 8 GHz. Code 16 (binary 010000) turns bits 0 to 3 off in every unit, both sub-legs,
+and it is the code that the calibration finds at ff_hot. That is the 163.7 fF of the driver bench at
+ff_hot against 92.9 to 100.4 fF at the other corners, whose codes (about 14 at ff_cold, 27 at tt and
+39 to 42 at the slow corners in the impedance search of each corner) leave fewer small legs off. At tt, code 16 gives 169.9 fF, so no device near
+conduction at hot fast is behind it.
+
+The table gives the capacitance with one device group's capacitance taken out at a time
+(`python3 benches/driver.py --corner <corner> --ac-split ZPU,ZPD`, the driver bench's AC deck at neutral
+trim without mismatch, level +1, run by hand on 2026-12-23 at commit 7e39bd7, schematic). Output stage
+means sst_unit, trim segments sst_trim. There is no ESD device, and the FFE units are in the main
+instance at kpost = kpre = 0, so neither is a group of its own.
+
+| group taken out | ff_hot, code 16: 1 / 8 GHz (fF) | ff_hot, code 15 | tt, code 27 | tt, code 16 |
+|---|---|---|---|---|
+| none | 163.7 / 101.2 | 107.8 / 98.2 | 100.4 / 74.8 | 169.9 / 97.2 |
+| calibration path (selector, comparator) | 161.5 / 99.1 | 105.6 / 96.1 | 97.9 / 72.3 | 167.5 / 94.8 |
+| output stage, every junction | 98.0 / 65.6 | 55.1 / 53.2 | 55.5 / 45.2 | 107.0 / 65.7 |
+| output stage, 0.15 fF local nets | 104.4 / 81.8 | 79.7 / 75.7 | 68.5 / 61.3 | 104.0 / 78.9 |
+| output stage, bit 0 to 3 leg nodes (junctions and local nets) | 82.8 / 76.1 | 107.3 / 97.7 | 75.7 / 68.0 | 85.2 / 75.8 |
+| trim segments, every junction | 160.3 / 98.5 | 103.9 / 95.0 | 97.8 / 72.6 | 166.5 / 94.6 |
+| trim segments, 0.15 fF local nets | 162.2 / 100.4 | 106.3 / 97.3 | 99.5 / 74.2 | 168.2 / 96.4 |
+| pre-drivers, every junction | 163.7 / 101.2 | 107.8 / 98.2 | 100.4 / 74.8 | 169.9 / 97.2 |
+| pad block's wire (2 + 2 fF) | 160.3 / 97.9 | 104.4 / 94.9 | 96.5 / 70.9 | 166.0 / 93.3 |
+
+At ff_hot the small legs' nodes carry 81 fF of the 1 GHz figure at code 16 and 0.5 fF at code 15, where
+they are enabled. Over codes 12 to 24 at ff_hot the 1 GHz figure runs from 107.8 fF (15) to 163.7 fF
+(16), and the 8 GHz figure from 81.4 to 103.5 fF (the same runs at codes 12, 13, 14, 17, 18, 20 and 24:
+148.6, 130.8, 125.6, 145.9, 140.6, 138.5 and 136.3 fF at 1 GHz). Return loss is set at 8 GHz, where
+the driver's share stays within its 115 fF at every code run, and it is 11.29 to 12.02 dB at ff_hot
+over those codes. The 1 GHz figure is therefore no fault of the circuit. Parking a disabled leg's
+node on a rail would make the leg conduct, and a stacked enable device puts a stack node behind every
+data device (sst_unit).
 
 ## Supplies and energy by block
 

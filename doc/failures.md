@@ -985,3 +985,26 @@ figure moved by more than a tenth of its margin has a sentence below.
   clkbuf, clkdiv and ser21 were resized for the junctions. Without the resizing it was 22.4 ps.
 - The lane's CPU time a bit fell, but the two runs were made under different loads; by hand on one
   machine the change cost 2 % (Attempts, lane-cpu-per-bit).
+
+## Level trim on transistors and the pad node
+
+### The trim left ff_cold's outer compression in place
+- Symptom: the driver bench at ff_cold (by hand, commit 7e39bd7, schematic, the release's RTL) printed
+  `trim_shortfall` 0.0063 against its 0.005. Four seeds kept trim (0, 0) at RLM 0.9926 where (0, +2)
+  measured 0.9988 to 0.9989, and seed `mc5` took inner code -1 (RLM 0.9946), 0.0042 short.
+- Cause: the outer span is 1.73 outer codes short of three inner spans, inside the sequencer's
+  three-code outer hold, and the outer error scatters by 0.33 to 0.50 code (design review, R32 and R37).
+- Fix: none in the driver. The sequencer's outer measurement and holds are reworked under issue 21, and
+  the row stays as it is.
+
+### The pad-node capacitance at ff_hot
+- Symptom: the driver bench gave 163.7 fF beside the pad at 1 GHz at ff_hot against 92.9 to 100.4 fF at
+  the other corners (release run of commit 5e88bc3), above the driver's share of 115 fF (design review,
+  R34).
+- Cause: ff_hot's calibration lands on impedance code 16 (binary 010000), which turns off the legs of
+  bits 0 to 3 in every unit. Each off leg's drain node floats, and the pad sees its junctions and local
+  net through the leg's resistor, nearly in full at 1 GHz. The same code at tt gives 169.9 fF, and code
+  15 at ff_hot 107.8 fF. Taking those nodes' capacitance out leaves 82.8 fF at ff_hot (`--ac-split`, by
+  hand, commit 7e39bd7).
+- Fix: none to the circuit. At 8 GHz, where return loss is set, the figure is 101.2 fF at code 16 and
+  81.4 to 103.5 fF over codes 12 to 24 at ff_hot, within the 115 fF (Blocks of the data path, pad).
