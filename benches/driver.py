@@ -150,18 +150,17 @@ def shortfall(workdir, header, cells, vdd, codes, trim, seed, extra, neutral, rl
             "shortfall": dd.trim_shortfall(rlm_found, measured)}
 
 
-def lsb_conditions(say, wd, header, cells, env, curves, info, reference, seed, extra, cases=None):
+def lsb_conditions(say, wd, header, cells, env, curves, info, reference, seed, extra, command, cases=None):
     """The LSB resistor condition in both signs at the seed whose curves and records are given."""
     t0 = cpu_seconds()
     moved, after, change = [], [], []
     for sign, scale in driver_lsb.CONDITIONS:
         r = driver_lsb.condition(wd / f"lsb_{sign}", header, cells, env["vdd"], curves, info["crossing"],
                                  reference, seed, scale, extra)
+        folder = wd.relative_to(ROOT) if wd.is_relative_to(ROOT) else wd
+        r["curves"].notes["generated_by"] = f"{command}, run folder {folder}, schematic"
         r["curves"].save_json(wd / f"curves_lsb_{sign}.json")
         if cases:
-            r["curves"].notes["generated_by"] = (f"benches/driver.py --corner {env['corner']} --lsb-only, "
-                                                 f"run folder {wd.relative_to(ROOT) if wd.is_relative_to(ROOT) else wd}, "
-                                                 "schematic")
             r["curves"].save_json(Path(cases) / f"curves_lsb_{sign}_{env['corner']}.json")
         tag = f"lsb_{sign}"
         say(f"{tag}.resistor_scale", f"{scale:g}")
@@ -236,7 +235,8 @@ def main(argv=None) -> int:
         cs, si = calcurves.measure(wd / seed, header, cells, env, shared, load, seed)
         cs.save_json(wd / f"curves_{seed}.json")
         say("lsb_seed", seed)
-        lsb_conditions(say, wd, header, cells, env, cs, si, si["records"], seed, extra, opts.cases)
+        lsb_conditions(say, wd, header, cells, env, cs, si, si["records"], seed, extra,
+                       f"benches/driver.py --corner {corner} --lsb-only", opts.cases)
         say("cpu_seconds", f"{cpu_seconds() - t0:.0f}")
         return 0
     say("selector_off_cap_ff", f"{1e15 * comparator_common.selector_off_cap(wd / 'selector', header, cells, vdd):.2f}")
@@ -319,7 +319,8 @@ def main(argv=None) -> int:
             say("dc_shift_mv", fmt_levels(dc_trim_shift(reference, RUNNING_TRIM)))
             seed, cs, si = first_curves
             say("lsb_seed", seed)
-            lsb_conditions(say, wd, header, cells, env, cs, si, reference, seed, extra)
+            lsb_conditions(say, wd, header, cells, env, cs, si, reference, seed, extra,
+                           f"benches/driver.py --corner {corner}")
 
     say("seeds", " ".join(seeds))
     say("rlm_before_trim", f"{min(worst['rlm_before']):.4f}")

@@ -139,7 +139,7 @@ def _run_lsb(monkeypatch, tmp_path, results):
     monkeypatch.setattr(bench.driver_lsb, "condition", lambda *a, **k: next(it))
     out = {}
     bench.lsb_conditions(lambda n, v: out.__setitem__(n, str(v)), tmp_path, None, None,
-                         {"vdd": 0.7, "corner": "tt"}, None, {"crossing": (27, 27)}, [], "mc1", [])
+                         {"vdd": 0.7, "corner": "tt"}, None, {"crossing": (27, 27)}, [], "mc1", [], "bench")
     return out
 
 

@@ -419,7 +419,7 @@ pad is one output pad and the wire to it from its side's units.
 The wire is 20 um of wide driver metal, 4 fF on the floorplan ("unit out"), modelled as a pi of 2 + 2 fF
 with 1 ohm of series metal. The 1 ohm is an estimate for a wide top-metal strap and only separates the
 two nodes. The pad is 150 fF times `cap_scale`. The capacitance beside the pad must stay within 130 fF
-nominal. The driver's share (drains, wire and leg nodes) is kept within 115 fF, which leaves 15 fF for
+nominal at 8 GHz, where it sets the return loss. The driver's share (drains, wire and leg nodes) is kept within 115 fF, which leaves 15 fF for
 the off-state switch of the calibration selector.
 
 No device sits on the pad node. The driver's share is the wire and the leg nodes of sst_unit and
