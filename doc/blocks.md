@@ -397,8 +397,8 @@ than (0, 0), RLM after trim of at least 0.99 and a gain of at least 0.01 in both
 
 The figures are from runs by hand on 2026-12-23, schematic, first seed `mc1`, with the RTL of the
 release (the trim of attempt 3 of the attempts record trim-never-worsens): tt from the driver bench
-(`python3 benches/driver.py --corner tt`, commit 27088cb, 68 CPU-s for both signs of 1214 for the
-bench), ss_hot and ff_cold from `python3 benches/driver.py --corner <corner> --lsb-only`, the command of
+(`python3 benches/driver.py --corner tt`, commit 81e7465, 52 CPU-s for both signs of 1131 for the
+bench, the same figures as at commit 27088cb), ss_hot and ff_cold from `python3 benches/driver.py --corner <corner> --lsb-only`, the command of
 `make driver-lsb` (ss_hot with the condition's code of commit 27088cb, 720 CPU-s, ff_cold at commit
 7e39bd7, 517 CPU-s). The same tt run gave `trim_shortfall` 0.0001 to 0.0002 over the five seeds,
 each with the trim at (0, 0) and the best pair (-1, -3), at about 6 CPU-s a seed for the best pair's run.
