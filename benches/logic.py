@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """logic: the SystemVerilog logic in Icarus with cocotb, its calibration closed around the model.
 
-    python3 benches/logic.py [--filter CASE] [--netlist NETLIST] [--trace PNG]
+    python3 benches/logic.py [--filter CASE] [--netlist NETLIST] [--trace PNG [--curves JSON] [--run-name NAME]]
 """
 from __future__ import annotations
 
@@ -38,6 +38,15 @@ def summary(name: str, info: dict) -> str:
         parts.append("ideal " + ",".join(f"{k}={v}" for k, v in info["ideal"].items()))
     if "second" in info:
         parts.append("second " + ",".join(f"{k}={v}" for k, v in info["second"].items()))
+    if "state_cycles" in info:
+        parts.append("cycles/time-out " + " ".join(f"{state} {c}/{limit}"
+                                                   for state, (c, limit) in info["state_cycles"].items()))
+    for run in info.get("runs", []):
+        text = f"seed {run['seed']} {run['end_state']} ({run['trim_inner']},{run['trim_outer']})"
+        if "rlm" in run:
+            text += (f" RLM {run['rlm_before']}->{run['rlm']} best {run['rlm_best']} at "
+                     f"({run['best_pair'][0]},{run['best_pair'][1]})")
+        parts.append(text + f" {run['decisions']} decisions")
     return ", ".join(parts)
 
 
@@ -86,8 +95,9 @@ def run_cases(work: Path, test_filter: str | None = None, netlist: Path | None =
 
 def measured_levels(result: dict, ladder_v) -> list[tuple[int, int, float]]:
     """(decision count, level, differential volts) of each P-N pair the logic measured: the swapped
-    measurements of LEVELS and TRIM_INNER and the plain searches of the trim trials, whose node is
-    2k + 1 - o with o from LEVELS (as the sequencer takes it)."""
+    measurements of LEVELS, of the trims' gains and of the check after trim (a pad measured again
+    pairs with the other pad's last measurement), and any plain search, whose node is 2k + 1 - o with
+    o from LEVELS (as the sequencer takes it)."""
     offsets = result["pad_offset_half_codes"]
     pads, out = {}, []
     for row in result["trace"]:
@@ -105,15 +115,18 @@ def measured_levels(result: dict, ladder_v) -> list[tuple[int, int, float]]:
     return out
 
 
-def plot_trace(png: Path, work: Path) -> int:
+def plot_trace(png: Path, work: Path, curves_path: Path | None = None, run_name: str | None = None) -> int:
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from model.plant import Curves, resistive_curves
+    from model.plant import Curves
 
-    path = ROOT / "tests" / "cases" / "curves_tt.json"
-    curves, where = (Curves.load_json(path), "tt") if path.is_file() else (resistive_curves(), "resistive stand-in")
+    path = curves_path or ROOT / "tests" / "cases" / "curves_tt.json"
+    curves = Curves.load_json(path)
+    where = curves.corner + (f" {curves.seed}" if curves.seed else "")
+    if run_name:
+        where = f"{run_name}, {where}"
     r = calibrate.run_calibration(curves, work / "trace", seed=1)
     rows = r["trace"]
     levels = measured_levels(r, curves.ladder_v)
@@ -150,6 +163,9 @@ def plot_trace(png: Path, work: Path) -> int:
     fig.tight_layout()
     png.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(png, dpi=90)
+    if png.stat().st_size >= 200_000:
+        print(f"logic bench: {png} is {png.stat().st_size} bytes, not under 200 kB", file=sys.stderr)
+        return 1
     print(f"trace_png = {png}")
     print(f"decisions = {r['decisions']}")
     return 0
@@ -158,6 +174,8 @@ def plot_trace(png: Path, work: Path) -> int:
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--trace", type=Path, help="write the training-trace plot to this PNG instead")
+    ap.add_argument("--curves", type=Path, help="the trace's curves JSON (default tests/cases/curves_tt.json)")
+    ap.add_argument("--run-name", help="the run that made the curves, named in the trace's title")
     ap.add_argument("--filter", help="run only the cases whose name matches this regular expression")
     ap.add_argument("--netlist", type=Path, help="run the cases on this synthesised netlist instead of rtl/")
     args = ap.parse_args()
@@ -165,7 +183,8 @@ def main() -> int:
     work.mkdir(parents=True, exist_ok=True)
     try:
         if args.trace:
-            return plot_trace(args.trace.resolve(), work)
+            return plot_trace(args.trace.resolve(), work, args.curves.resolve() if args.curves else None,
+                              args.run_name)
         return run_cases(work, args.filter, args.netlist.resolve() if args.netlist else None)
     except calibrate.CalibrationError as e:
         print(f"logic bench failed: {e}", file=sys.stderr)

@@ -222,40 +222,39 @@ def diff_levels(plant, zpu: int, zpd: int, ti: int, to: int) -> np.ndarray:
     return np.array([np.subtract(*plant.pads(lev, zpu, zpd, ab, ab)) for lev in LEVELS])
 
 
-# the trim codes stay neutral while their error is under these many codes (cal_sequencer's HOLD_OUTER
-# and HOLD_INNER, in eighths there)
-HOLD_OUTER_CODES = 3
-HOLD_INNER_CODES = 1
+# the outer code stays neutral while its error is under this many codes, and the inner code, set only
+# once the outer one is at its rail, is the nearer code (cal_sequencer's HOLD_OUTER and HOLD_INNER, in
+# eighths there)
+HOLD_OUTER_CODES = 1
+HOLD_INNER_CODES = 0.5
+TRIM_RAIL = 16
 
 
-def ideal_codes(plant, target_v: float, zpu: int, zpd: int, trim_outer: int,
+def ideal_codes(plant, target_v: float, zpu: int, zpd: int, trim_outer: int | None = None,
                 hold: tuple[float, float] = (HOLD_OUTER_CODES, HOLD_INNER_CODES)) -> dict:
     """The codes a perfect comparator and ladder would pick on the plant, each search given the codes
     found before it (as the sequencer runs them): pull-up against target_v, pull-down against node A at
-    zpu, outer trim (inner at 0) against three inner spacings at neutral trim, inner trim (outer at
-    trim_outer) against a third of the outer span. Ties go to the lower code. A trim code stays 0 while
-    the error at 0, in codes of that trim (linear between codes 0 and 1), is under its hold (outer,
-    inner); hold (0, 0) gives the plain nearest codes."""
+    zpu, outer trim (inner at 0) against three inner spacings at neutral trim. The inner code stays 0
+    unless that outer code is at its rail; then it takes the nearer code to the same error, and the outer
+    code is chosen again with it. Ties go to the lower code. A trim code stays 0 while the error at 0, in
+    codes of that trim (linear between codes 0 and 1), is under its hold (outer, inner); hold (0, 0)
+    gives the plain nearest codes. trim_outer is not used (the order of the former sequencer)."""
     codes = np.arange(64)
     node_a = np.array([plant.node_a(c) for c in codes])
     ideal_zpu = int(np.argmin(np.abs(node_a - target_v)))
     node_b = np.array([plant.node_b(zpu, c) for c in codes])
     ideal_zpd = int(np.argmin(np.abs(node_b - plant.node_a(zpu))))
-    trims = np.arange(-16, 17)
-    neutral = diff_levels(plant, zpu, zpd, 0, 0)
-    inner0 = neutral[2] - neutral[1]
-    outer_err = []
-    for to in trims:
-        lv = diff_levels(plant, zpu, zpd, 0, int(to))
-        outer_err.append(lv[3] - lv[0] - 3 * inner0)
-    ideal_outer = held_code(trims, np.array(outer_err), hold[0])
-    lv = diff_levels(plant, zpu, zpd, 0, trim_outer)
-    span = lv[3] - lv[0]
-    inner_err = []
-    for ti in trims:
-        lv = diff_levels(plant, zpu, zpd, int(ti), trim_outer)
-        inner_err.append(3 * (lv[2] - lv[1]) - span)
-    ideal_inner = held_code(trims, np.array(inner_err), hold[1])
+    trims = np.arange(-TRIM_RAIL, TRIM_RAIL + 1)
+
+    def error(ti, to):
+        lv = diff_levels(plant, zpu, zpd, int(ti), int(to))
+        return (lv[3] - lv[0]) - 3 * (lv[2] - lv[1])
+
+    ideal_outer = held_code(trims, np.array([error(0, to) for to in trims]), hold[0])
+    ideal_inner = 0
+    if abs(ideal_outer) == TRIM_RAIL:
+        ideal_inner = held_code(trims, np.array([error(ti, ideal_outer) for ti in trims]), hold[1])
+        ideal_outer = held_code(trims, np.array([error(ideal_inner, to) for to in trims]), hold[0])
     return {"zpu": ideal_zpu, "zpd": ideal_zpd, "trim_outer": ideal_outer, "trim_inner": ideal_inner}
 
 

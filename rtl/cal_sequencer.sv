@@ -18,6 +18,7 @@ module cal_sequencer (
     input  logic [9:0]  mid_low,
     input  logic [9:0]  mid_high,
     input  logic [4:0][15:0] timeout,
+    input  logic [9:0]  repeats,
 
     // decision engine
     output logic        run,
@@ -49,8 +50,8 @@ module cal_sequencer (
     output logic [10:0] node_a,
     output logic [11:0] offset_a,
     output logic [11:0] offset_b,
-    output logic [7:0][12:0] pad_level,
-    output logic [7:0][13:0] pad_offset,
+    output logic [7:0][14:0] pad_level,
+    output logic [7:0][15:0] pad_offset,
     output logic [3:0][10:0] outer_level,
     output logic [31:0] decisions
 );
@@ -72,11 +73,9 @@ module cal_sequencer (
     localparam logic [11:0] SLOPE_MIN_NODE = 12'd16;
     localparam logic [12:0] SLOPE_MIN_OFFSET = 13'd6;
 
-    // a trim code stays neutral unless its measured error reaches these (eighths of a code). An inner
-    // code moves a pad by about one ladder step, what one measurement resolves. The outer error scatters
-    // by up to 0.9 code rms where the offset changes fastest, and a code of it moves RLM by a third as
-    // much, so it waits for three codes
-    localparam logic [9:0] HOLD_INNER = 10'd8, HOLD_OUTER = 10'd24;
+    // the outer code stays neutral within one code (eighths); the inner code, set only once the outer
+    // one has reached its rail, is the nearer code of what is left
+    localparam logic [9:0] HOLD_OUTER = 10'd8, HOLD_INNER = 10'd4;
 
     // code step of node A assumed when the first search ended too near the initial code to measure it
     // (half codes a code, as a shift)
@@ -85,7 +84,7 @@ module cal_sequencer (
     typedef enum logic [4:0] {
         S_WAIT, S_MEAS_A, S_CODE_TRIAL, S_REFINE, S_AIM, S_SHIFT, S_SLOPE, S_NEAR_LOW, S_NEAR_HIGH,
         S_CODE_END, S_PD_TARGET, S_LEVEL, S_LEVEL_CHECK, S_GAIN, S_GAIN_SLOPE, S_PAD_BIAS,
-        S_OUTER_CODE, S_OUTER_MEAS, S_OUTER_BIAS, S_INNER_CODE, S_CHECK, S_CHECK_BIAS, S_CHECK_END,
+        S_OUTER_CODE, S_INNER_CODE, S_OUTER_AGAIN, S_CHECK, S_CHECK_BIAS, S_CHECK_END,
         S_SETTLE, S_IDLE
     } step_t;
 
@@ -113,18 +112,31 @@ module cal_sequencer (
     logic [5:0]  first_code, aim_code;
     logic [11:0] trip_sum;
 
-    // trim: each pad at the trim codes -16 and +16, the gains and the slope of each pad pair
+    // trim: each pad at the trim codes -16 and +16, the gains and the slope of each pad pair, all
+    // summed over the gain repeats
     logic        outer, high;
     logic [1:0]  part;
     logic [2:0]  index;
     logic [1:0]  pair;
+    logic [3:0]  repeat_count;
     logic [2:0]  calc;
-    logic [3:0][10:0] low_node;
-    logic [3:0][11:0] low_offset;
-    logic [3:0][11:0] delta_node;
-    logic [3:0][12:0] delta_offset;
-    logic signed [13:0] inner_gain, outer_gain;
+    logic [12:0] acc_node;
+    logic signed [13:0] acc_offset;
+    logic [3:0][12:0] low_node;
+    logic [3:0][13:0] low_offset;
+    logic [3:0][13:0] delta_node;
+    logic [3:0][14:0] delta_offset;
+    logic signed [15:0] inner_gain, outer_gain;
     logic [7:0][10:0] pad_slope;
+    logic signed [19:0] rest_error;
+
+    // repeat counts as powers of two: each inner and outer pad in LEVELS, each pad at the inner and
+    // at the outer trim's rails
+    wire [2:0] inner_shift = repeats[2:0];
+    wire [2:0] outer_shift = repeats[5:3];
+    wire [1:0] inner_gain_shift = repeats[7:6];
+    wire [1:0] outer_gain_shift = repeats[9:8];
+    wire [1:0] gain_shift = outer ? outer_gain_shift : inner_gain_shift;
 
     // levels measured again after trim, P - N in half codes
     logic [3:0][11:0] check_level;
@@ -163,9 +175,8 @@ module cal_sequencer (
     logic        [13:0] plain_error_q;
     logic        swing_bad_q, mid_bad_q;
     logic        rlm_ok_q;
-    logic signed [16:0] inner_span_q, outer_span_q;
-    logic signed [12:0] remeasured_span_q;
-    logic signed [18:0] outer_error_q, inner_error_q;
+    logic signed [17:0] inner_span_q, outer_span_q;
+    logic signed [19:0] outer_error_q;
 
     // plain search: node = 2k + 1 - offset, in half codes
     wire signed [13:0] plain_node  = $signed({3'b0, code_a, 1'b1}) - plain_offset;
@@ -225,33 +236,35 @@ module cal_sequencer (
     wire [2:0] level_slot = (step == S_LEVEL) ? index : (step == S_CHECK) ? index : trim_slot;
     wire [3:0] level_sel  = level_slot[0] ? SEL_N : SEL_P;
 
-    // load window on pad P: swing and midpoint of its outer levels
-    wire signed [13:0] swing_p = $signed({1'b0, pad_level[6]}) - $signed({1'b0, pad_level[0]});
-    wire        [13:0] mid2_p  = {1'b0, pad_level[6]} + {1'b0, pad_level[0]};
-    wire swing_bad = swing_p < $signed({1'b0, swing_low, 3'b0}) || swing_p > $signed({1'b0, swing_high, 3'b0});
-    wire mid_bad   = mid2_p < {mid_low, 4'b0} || mid2_p > {mid_high, 4'b0};
+    // load window on pad P: swing and midpoint of its outer levels (32nds of a code)
+    wire signed [15:0] swing_p = $signed({1'b0, pad_level[6]}) - $signed({1'b0, pad_level[0]});
+    wire        [15:0] mid2_p  = {1'b0, pad_level[6]} + {1'b0, pad_level[0]};
+    wire swing_bad = swing_p < $signed({1'b0, swing_low, 5'b0}) || swing_p > $signed({1'b0, swing_high, 5'b0});
+    wire mid_bad   = mid2_p < {mid_low, 6'b0} || mid2_p > {mid_high, 6'b0};
 
-    // the spans the trims compare, from the neutral levels (eighth codes) once their bias is taken off
-    wire signed [16:0] inner_span = $signed({4'b0, pad_level[4]}) - $signed({4'b0, pad_level[5]})
-                                  - $signed({4'b0, pad_level[2]}) + $signed({4'b0, pad_level[3]});
-    wire signed [16:0] outer_span = $signed({4'b0, pad_level[6]}) - $signed({4'b0, pad_level[7]})
-                                  - $signed({4'b0, pad_level[0]}) + $signed({4'b0, pad_level[1]});
-    wire signed [17:0] level_fixed = $signed({5'b0, pad_level[index]}) - 18'(shift_half);
-    wire        [12:0] level_fixed_sat = level_fixed < 18'sd0 ? 13'd0 : level_fixed > 18'sd8191 ? 13'd8191
-                                       : level_fixed[12:0];
-    wire signed [12:0] remeasured_span = $signed({2'b0, outer_level[0]}) - $signed({2'b0, outer_level[1]})
-                                       + $signed({2'b0, outer_level[2]}) - $signed({2'b0, outer_level[3]});
-    wire signed [18:0] inner_span_3 = 19'(inner_span_q) + 19'(inner_span_q) + 19'(inner_span_q);
-    wire signed [18:0] outer_error = 19'(outer_span_q) - inner_span_3;
-    wire signed [18:0] inner_error = inner_span_3 - (19'(remeasured_span_q) <<< 2);
+    // the spans the trims compare, from the neutral levels (32nds of a code) once their bias is taken off
+    wire signed [17:0] inner_span = $signed({3'b0, pad_level[4]}) - $signed({3'b0, pad_level[5]})
+                                  - $signed({3'b0, pad_level[2]}) + $signed({3'b0, pad_level[3]});
+    wire signed [17:0] outer_span = $signed({3'b0, pad_level[6]}) - $signed({3'b0, pad_level[7]})
+                                  - $signed({3'b0, pad_level[0]}) + $signed({3'b0, pad_level[1]});
+    wire signed [17:0] level_fixed = $signed({3'b0, pad_level[index]}) - 18'(shift_half);
+    wire        [14:0] level_fixed_sat = level_fixed < 18'sd0 ? 15'd0 : level_fixed > 18'sd32767 ? 15'd32767
+                                       : level_fixed[14:0];
+    wire signed [19:0] inner_span_3 = 20'(inner_span_q) + 20'(inner_span_q) + 20'(inner_span_q);
+    wire signed [19:0] outer_error = 20'(outer_span_q) - inner_span_3;
 
-    // error to trim code: the gain is the span's change over 32 codes, so the code in eighths is
-    // -64 error / gain; the error is clamped where the code would pass its rail anyway
-    wire signed [18:0] trim_error  = outer ? outer_error_q : inner_error_q;
-    wire signed [18:0] error_sat   = (trim_error > 19'sd131071) ? 19'sd131071
-                                   : (trim_error < -19'sd131071) ? -19'sd131071 : trim_error;
-    wire signed [15:0] gain_3_sum  = 16'(inner_gain) + 16'(inner_gain) + 16'(inner_gain);
-    wire signed [15:0] gain_3      = (gain_3_sum > 16'sd16383) ? 16'sd16383 : gain_3_sum;
+    // error to trim code: a gain is the sum over the gain repeats of its span's change over 32 codes
+    // (half codes), so a code in eighths is -16 repeats error / gain; the error is clamped where the
+    // code would pass its rail anyway
+    wire signed [19:0] trim_error  = outer ? outer_error_q : rest_error;
+    wire signed [19:0] error_sat   = (trim_error > 20'sd131071) ? 20'sd131071
+                                   : (trim_error < -20'sd131071) ? -20'sd131071 : trim_error;
+    wire signed [23:0] error_scaled = 24'(error_sat) <<< (3'd4 + {1'b0, gain_shift});
+    logic signed [23:0] error_scaled_q;
+    logic signed [25:0] inner_move_q;
+    wire signed [17:0] gain_3_sum  = 18'(inner_gain) + 18'(inner_gain) + 18'(inner_gain);
+    wire signed [15:0] gain_3      = (gain_3_sum > 18'sd16383) ? 16'sd16383 : 16'(gain_3_sum);
+    wire signed [15:0] outer_gain_sat = (outer_gain > 16'sd16383) ? 16'sd16383 : outer_gain;
     wire        [9:0]  code_eighths = arith_result[25] ? 10'(-arith_result) : 10'(arith_result);
     wire               code_up      = arith_result[25];
     wire        [7:0]  code_round   = 8'((11'(code_eighths) + 11'd4) >> 3);
@@ -260,31 +273,50 @@ module cal_sequencer (
                                     : code_rail ? 6'd16 : code_round[5:0];
     wire        [5:0]  code_signed  = code_up ? code_mag : 6'(-code_mag);
 
-    // pad measured at -16 and +16: the second minus the first. Parts p and p + 2 (P+ and N-, N+ and
-    // P-) sit at one voltage, so their changes are pooled into one slope
-    wire signed [11:0] gain_node   = $signed({1'b0, meas_node_q}) - $signed({1'b0, low_node[part]});
-    wire signed [12:0] gain_offset = 13'(meas_offset_q) - 13'($signed(low_offset[part]));
+    // what the inner code is left with once the outer one is at its rail: a rail code moves the error
+    // by 16 x gain / 2 per repeat (32nds)
+    wire signed [15:0] outer_gain_one = outer_gain >>> gain_shift;
+    wire signed [19:0] rail_move = 20'(outer_gain_one) <<< 3;
+    // the outer code again, less what the inner code moves: 16 repeats (error - 3 inner x gain / 2
+    // per repeat) = error_scaled - 24 repeats inner x inner gain per repeat
+    wire signed [25:0] inner_move = ((arith_result <<< 4) + (arith_result <<< 3)) <<< outer_gain_shift;
+    wire signed [25:0] again_sum  = 26'(error_scaled_q) - inner_move_q;
+    wire signed [23:0] again_sat  = (again_sum > 26'sd8388607) ? 24'sd8388607
+                                  : (again_sum < -26'sd8388607) ? -24'sd8388607 : 24'(again_sum);
+
+    wire signed [15:0] gain_sum = 16'(16'($signed(delta_node[0])) - 16'($signed(delta_node[1])))
+                                + 16'(16'($signed(delta_node[2])) - 16'($signed(delta_node[3])));
+
+    // pad measured at -16 and +16 over the repeats: the second sum minus the first. Parts p and p + 2
+    // (P+ and N-, N+ and P-) sit at one voltage, so their changes are pooled into one slope
+    wire        [12:0] sum_node    = acc_node + {2'b0, meas_node_q};
+    wire signed [13:0] sum_offset  = acc_offset + 14'(meas_offset_q);
+    wire signed [13:0] gain_node   = $signed({1'b0, sum_node}) - $signed({1'b0, low_node[part]});
+    wire signed [14:0] gain_offset = 15'(sum_offset) - 15'($signed(low_offset[part]));
+    wire [3:0] gain_last = 4'((3'd1 << gain_shift) - 3'd1);
     wire [1:0] part_twin = part + 2'd2;
     wire [2:0] twin_slot = outer ? {~part_twin[1], ~part_twin[1], part_twin[0] ^ part_twin[1]}
                                  : {~part_twin[1],  part_twin[1], part_twin[0] ^ part_twin[1]};
-    wire signed [12:0] slope_node   = 13'($signed(delta_node[part])) + 13'($signed(delta_node[part_twin]));
-    wire signed [13:0] slope_offset = 14'($signed(delta_offset[part])) + 14'($signed(delta_offset[part_twin]));
-    wire        [12:0] slope_node_abs   = slope_node[12] ? 13'(-slope_node) : slope_node;
-    wire        [13:0] slope_offset_abs = slope_offset[13] ? 14'(-slope_offset) : slope_offset;
-    wire pad_no_slope = slope_node_abs < 13'(SLOPE_MIN_NODE) || slope_offset_abs < 14'(SLOPE_MIN_OFFSET);
+    wire signed [14:0] slope_node   = 15'($signed(delta_node[part])) + 15'($signed(delta_node[part_twin]));
+    wire signed [15:0] slope_offset = 16'($signed(delta_offset[part])) + 16'($signed(delta_offset[part_twin]));
+    wire        [14:0] slope_node_abs   = slope_node[14] ? 15'(-slope_node) : slope_node;
+    wire        [15:0] slope_offset_abs = slope_offset[15] ? 16'(-slope_offset) : slope_offset;
+    wire pad_no_slope = slope_node_abs < (15'(SLOPE_MIN_NODE) << gain_shift)
+                     || slope_offset_abs < (16'(SLOPE_MIN_OFFSET) << gain_shift);
 
     // RLM of the levels measured after trim, two cycles after the last of them
     cal_level_check u_check (.ck1g(ck1g), .rst_n(rst_n), .level(check_level), .ok(rlm_ok_q));
 
-    // pad levels and offsets in eighth codes
-    // each inner pad is measured four times and summed, because the comparator's noise (about one ladder
-    // step) would otherwise reach the outer target three times over; an outer pad is measured once
+    // pad levels and offsets in 32nds of a code: each pad's measurements summed, times 16 over their
+    // count. The outer error takes the inner span three times over, so the inner pads are measured
+    // more often than the outer ones
     wire        inner_pad   = index[2] ^ index[1];
-    wire [12:0] level_acc   = (pair == 2'd0) ? 13'd0 : pad_level[index];
-    wire signed [13:0] offset_acc = (pair == 2'd0) ? 14'sd0 : $signed(pad_offset[index]);
-    wire [12:0] level_add   = inner_pad ? {2'b0, meas_node_q} : {meas_node_q, 2'b0};
-    wire signed [13:0] offset_add = inner_pad ? $signed({{2{meas_offset_q[11]}}, meas_offset_q})
-                                              : $signed({meas_offset_q, 2'b0});
+    wire [2:0]  level_shift = inner_pad ? inner_shift : outer_shift;
+    wire [3:0]  level_last  = 4'((5'd1 << level_shift) - 5'd1);
+    wire [14:0] level_acc   = (repeat_count == 4'd0) ? 15'd0 : pad_level[index];
+    wire signed [15:0] offset_acc = (repeat_count == 4'd0) ? 16'sd0 : $signed(pad_offset[index]);
+    wire [14:0] level_add   = 15'({meas_node_q, 4'b0} >> level_shift);
+    wire signed [15:0] offset_add = $signed({meas_offset_q, 4'b0}) >>> level_shift;
 
     // a node measured in a trim step, less slope times half its offset (half codes)
     wire signed [12:0] node_fixed = $signed({2'b0, meas_node_q}) - 13'(shift_half);
@@ -302,7 +334,9 @@ module cal_sequencer (
             default:    state_timeout = 16'hffff;
         endcase
 
-    wire timed_out = calibrating && state_cycles >= state_timeout;
+    // the count restarts one cycle after a change of state, so that cycle compares nothing: the last
+    // state's count would otherwise meet the next state's time-out
+    wire timed_out = calibrating && state == state_seen && state_cycles >= state_timeout;
     assign run = calibrating;
 
     always_ff @(posedge ck1g or negedge rst_n)
@@ -332,9 +366,8 @@ module cal_sequencer (
             mid_bad_q          <= 1'b0;
             inner_span_q       <= '0;
             outer_span_q       <= '0;
-            remeasured_span_q  <= '0;
             outer_error_q      <= '0;
-            inner_error_q      <= '0;
+            error_scaled_q     <= '0;
         end else begin
             done_q             <= done;
             above_q            <= above;
@@ -349,9 +382,8 @@ module cal_sequencer (
             mid_bad_q          <= mid_bad;
             inner_span_q       <= inner_span;
             outer_span_q       <= outer_span;
-            remeasured_span_q  <= remeasured_span;
             outer_error_q      <= outer_error;
-            inner_error_q      <= inner_error;
+            error_scaled_q     <= error_scaled;
         end
 
     always_ff @(posedge ck1g or negedge rst_n)
@@ -413,7 +445,12 @@ module cal_sequencer (
             part          <= '0;
             index         <= '0;
             pair          <= '0;
+            repeat_count  <= '0;
             calc          <= '0;
+            acc_node      <= '0;
+            acc_offset    <= '0;
+            rest_error    <= '0;
+            inner_move_q  <= '0;
             low_node      <= '0;
             low_offset    <= '0;
             delta_node    <= '0;
@@ -715,10 +752,10 @@ module cal_sequencer (
                             trip_sum <= '0;
                             step     <= S_PD_TARGET;
                         end else begin
-                            state <= LEVELS;
-                            step  <= S_LEVEL;
-                            index <= '0;
-                            pair  <= '0;
+                            state        <= LEVELS;
+                            step         <= S_LEVEL;
+                            index        <= '0;
+                            repeat_count <= '0;
                         end
                     end
 
@@ -771,11 +808,11 @@ module cal_sequencer (
                             end else begin
                                 pad_level[index]  <= level_acc + level_add;
                                 pad_offset[index] <= offset_acc + offset_add;
-                                if (inner_pad && pair != 2'd3) begin
-                                    pair <= pair + 2'd1;
+                                if (repeat_count != level_last) begin
+                                    repeat_count <= repeat_count + 4'd1;
                                 end else begin
-                                    pair  <= 2'd0;
-                                    index <= index + 3'd1;
+                                    repeat_count <= '0;
+                                    index        <= index + 3'd1;
                                     if (index == 3'd7) begin
                                         step        <= S_SETTLE;
                                         settle_next <= S_LEVEL_CHECK;
@@ -792,13 +829,16 @@ module cal_sequencer (
                             fail_state <= state;
                             step       <= S_IDLE;
                         end else begin
-                            state      <= TRIM_OUTER;
-                            outer      <= 1'b0;
-                            high       <= 1'b0;
-                            part       <= '0;
-                            inner_gain <= '0;
-                            outer_gain <= '0;
-                            step       <= S_GAIN;
+                            state        <= TRIM_OUTER;
+                            outer        <= 1'b0;
+                            high         <= 1'b0;
+                            part         <= '0;
+                            repeat_count <= '0;
+                            acc_node     <= '0;
+                            acc_offset   <= '0;
+                            inner_gain   <= '0;
+                            outer_gain   <= '0;
+                            step         <= S_GAIN;
                         end
 
                     // the inner pads at inner codes -16 and +16, then the outer pads at outer codes -16
@@ -818,27 +858,37 @@ module cal_sequencer (
                                 cause      <= pad_cause;
                                 fail_state <= state;
                                 step       <= S_IDLE;
+                            end else if (repeat_count != gain_last) begin
+                                repeat_count <= repeat_count + 4'd1;
+                                acc_node     <= sum_node;
+                                acc_offset   <= sum_offset;
                             end else begin
-                                part <= part + 2'd1;
+                                repeat_count <= '0;
+                                acc_node     <= '0;
+                                acc_offset   <= '0;
+                                part         <= part + 2'd1;
                                 if (!high) begin
-                                    low_node[part]   <= meas_node_q;
-                                    low_offset[part] <= meas_offset_q;
+                                    low_node[part]   <= sum_node;
+                                    low_offset[part] <= sum_offset;
                                     if (part == 2'd3) high <= 1'b1;
                                 end else begin
                                     delta_node[part]   <= gain_node;
                                     delta_offset[part] <= gain_offset;
-                                    if (outer) outer_gain <= part[0] ? outer_gain - 14'(gain_node) : outer_gain + 14'(gain_node);
-                                    else       inner_gain <= part[0] ? inner_gain - 14'(gain_node) : inner_gain + 14'(gain_node);
                                     if (part == 2'd3) begin
-                                        calc <= '0;
+                                        calc <= 3'd2;
                                         step <= S_GAIN_SLOPE;
                                     end
                                 end
                             end
                         end
 
+                    // the trim's gain, P+ - N+ + N- - P-, then the slopes
                     S_GAIN_SLOPE:
-                        if (arith_wait) begin
+                        if (calc == 3'd2) begin
+                            if (outer) outer_gain <= gain_sum;
+                            else       inner_gain <= gain_sum;
+                            calc <= '0;
+                        end else if (arith_wait) begin
                             if (arith_done) begin
                                 arith_wait           <= 1'b0;
                                 pad_slope[trim_slot] <= slope_clamped;
@@ -889,72 +939,81 @@ module cal_sequencer (
                             arith_b <= 16'($signed(pad_slope[index]));
                         end
 
-                    // code = -error / gain, kept at 0 within its hold and clamped at the rails
-                    S_OUTER_CODE, S_INNER_CODE:
+                    // code = -error / gain, kept at 0 within its hold and clamped at the rails. The inner code
+                    // stays 0 unless the outer one has reached its rail
+                    S_OUTER_CODE:
                         if (arith_wait) begin
                             if (arith_done) begin
-                                arith_wait <= 1'b0;
-                                if (outer) begin
-                                    trim_outer <= code_signed;
-                                    outer_rail <= code_rail;
-                                    state      <= TRIM_INNER;
-                                    part       <= '0;
-                                    step       <= S_OUTER_MEAS;
-                                end else begin
-                                    trim_inner  <= code_signed;
-                                    inner_rail  <= code_rail;
-                                    compression <= outer_rail && code_rail;
-                                    index       <= '0;
-                                    step        <= S_CHECK;
-                                end
+                                arith_wait  <= 1'b0;
+                                trim_outer  <= code_signed;
+                                outer_rail  <= code_rail;
+                                state       <= TRIM_INNER;
+                                rest_error  <= code_up ? outer_error_q + rail_move : outer_error_q - rail_move;
+                                outer       <= 1'b0;
+                                index       <= '0;
+                                settle_next <= S_INNER_CODE;
+                                wait_count  <= '0;
+                                if (code_rail) step <= S_SETTLE;
+                                else           step <= S_CHECK;
                             end
-                        end else if ((outer ? outer_gain : inner_gain) <= 14'sd0) begin
-                            // the trim does not move its levels the right way
+                        end else if (outer_gain <= 16'sd0 || inner_gain <= 16'sd0) begin
+                            // a trim does not move its levels the right way
                             state      <= FAIL;
                             cause      <= CAUSE_LEVELS;
                             fail_state <= state;
                             step       <= S_IDLE;
                         end else begin
                             {arith_start, arith_wait, arith_divide} <= 3'b111;
-                            arith_a <= 24'(error_sat) <<< 6;
-                            arith_b <= outer ? 16'(outer_gain) : gain_3;
+                            arith_a <= error_scaled_q;
+                            arith_b <= outer_gain_sat;
                         end
 
-                    // the outer pads again at the outer code found, inner code 0: the inner target
-                    S_OUTER_MEAS:
-                        if (!issued) begin
-                            {req, issued} <= 2'b11;
-                            req_mode  <= MEASURE;
-                            req_sel   <= level_sel;
-                            req_level <= trim_slot[2:1];
-                        end else if (done_q) begin
-                            issued <= 1'b0;
-                            if (pad_bad) begin
-                                state      <= FAIL;
-                                cause      <= pad_cause;
-                                fail_state <= state;
-                                step       <= S_IDLE;
-                            end else begin
-                                {arith_start, arith_wait, arith_divide} <= 3'b110;
-                                arith_a <= 24'(meas_offset_q);
-                                arith_b <= 16'($signed(pad_slope[trim_slot]));
-                                step    <= S_OUTER_BIAS;
-                            end
-                        end
-
-                    S_OUTER_BIAS:
-                        if (arith_done) begin
-                            arith_wait        <= 1'b0;
-                            outer_level[part] <= 11'(node_fixed);
-                            part              <= part + 2'd1;
-                            if (part == 2'd3) begin
-                                outer       <= 1'b0;
-                                step        <= S_SETTLE;
-                                settle_next <= S_INNER_CODE;
+                    // the nearer inner code of what the outer rail leaves: 16 repeats rest / (3 gain)
+                    S_INNER_CODE:
+                        if (arith_wait) begin
+                            if (arith_done) begin
+                                arith_wait  <= 1'b0;
+                                trim_inner  <= code_signed;
+                                inner_rail  <= code_rail;
+                                outer       <= 1'b1;
+                                calc        <= '0;
+                                settle_next <= S_OUTER_AGAIN;
                                 wait_count  <= '0;
-                            end else begin
-                                step <= S_OUTER_MEAS;
+                                step        <= S_SETTLE;
                             end
+                        end else begin
+                            {arith_start, arith_wait, arith_divide} <= 3'b111;
+                            arith_a <= -error_scaled_q;
+                            arith_b <= gain_3;
+                        end
+
+                    // the outer code again from the same levels, less what the inner code moves (its product
+                    // registered before the sum)
+                    S_OUTER_AGAIN:
+                        if (calc == 3'd1) begin
+                            inner_move_q <= inner_move;
+                            calc         <= 3'd2;
+                        end else if (arith_wait) begin
+                            if (arith_done) begin
+                                arith_wait <= 1'b0;
+                                calc       <= calc + 3'd1;
+                                if (calc == 3'd2) begin
+                                    trim_outer  <= code_signed;
+                                    outer_rail  <= code_rail;
+                                    compression <= code_rail && inner_rail;
+                                    outer       <= 1'b0;
+                                    index       <= '0;
+                                    step        <= S_CHECK;
+                                end
+                            end
+                        end else if (calc == 3'd0) begin
+                            {arith_start, arith_wait, arith_divide} <= 3'b110;
+                            arith_a <= 24'(inner_gain >>> inner_gain_shift);
+                            arith_b <= 16'($signed(trim_inner));
+                        end else begin
+                            {arith_start, arith_wait, arith_divide} <= 3'b111;
+                            arith_a <= again_sat;
+                            arith_b <= outer_gain_sat;
                         end
 
                     // the four levels once more at the codes found
@@ -985,6 +1044,8 @@ module cal_sequencer (
                             check_level[index[2:1]] <= index[0]
                                 ? 12'($signed(check_level[index[2:1]]) - node_fixed)
                                 : 12'(node_fixed);
+                            if (index[2] == index[1])
+                                outer_level[{~index[2], ~(index[2] ^ index[0])}] <= 11'(node_fixed);
                             index <= index + 3'd1;
                             if (index == 3'd7) begin
                                 step        <= S_SETTLE;

@@ -36,6 +36,7 @@ module logic_regs (
     output logic [5:0]  zpu_init,
     output logic [5:0]  zpd_init,
     output logic [4:0][15:0] timeout,
+    output logic [9:0]  repeats,
 
     // overrides
     output logic        ovr_zpu_en,
@@ -70,8 +71,8 @@ module logic_regs (
     input  logic [10:0] node_a,
     input  logic [11:0] offset_a,
     input  logic [11:0] offset_b,
-    input  logic [7:0][12:0] pad_level,
-    input  logic [7:0][13:0] pad_offset,
+    input  logic [7:0][14:0] pad_level,
+    input  logic [7:0][15:0] pad_offset,
     input  logic [3:0][10:0] outer_level,
     input  logic [31:0] decisions
 );
@@ -83,6 +84,7 @@ module logic_regs (
         A_FFE_POST = 6'h04, A_NVOTE = 6'h05, A_CKCAL = 6'h06, A_SPAN = 6'h07, A_PAD_LOW = 6'h08,
         A_PAD_HIGH = 6'h09, A_SWING_LOW = 6'h0a, A_SWING_HIGH = 6'h0b, A_MID_LOW = 6'h0c,
         A_MID_HIGH = 6'h0d, A_ZCAL_TARGET = 6'h0e, A_ZINIT = 6'h0f, A_TIMEOUT = 6'h10,
+        A_REPEAT = 6'h15,
         A_OVR_ZPU = 6'h18, A_OVR_ZPD = 6'h19, A_OVR_INNER = 6'h1a, A_OVR_OUTER = 6'h1b,
         A_OVR_LADDER = 6'h1c, A_OVR_CAL = 6'h1d, A_FOUND_ZPU = 6'h20, A_FOUND_ZPD = 6'h21,
         A_FOUND_INNER = 6'h22, A_FOUND_OUTER = 6'h23, A_NODE_A = 6'h24, A_OFFSET_A = 6'h25,
@@ -112,8 +114,14 @@ module logic_regs (
 
     logic legal;
 
+    // repeat counts as powers of two: LEVELS' inner and outer pads up to 16 times, each trim's pads
+    // at its rails up to 4 times
+    wire repeat_ok = wdata[15:10] == '0 && wdata[2:0] <= 3'd4 && wdata[5:3] <= 3'd4 && wdata[7:6] <= 2'd2
+                  && wdata[9:8] <= 2'd2;
+
     // ckcal_half and nvote are refused while ckcal runs: a change within a ckcal period would let a
-    // decision count before the ladder has settled
+    // decision count before the ladder has settled. The repeat counts are refused then too, so that
+    // no state's count changes under it
     wire ckcal_running = (state != RESET && state != READY && state != FAIL) || ckcal_force;
 
     always_comb begin
@@ -131,6 +139,7 @@ module logic_regs (
             A_ZINIT:       legal = wdata[15:14] == '0 && wdata[7:6] == '0;
             A_TIMEOUT, A_TIMEOUT + 6'd1, A_TIMEOUT + 6'd2, A_TIMEOUT + 6'd3, A_TIMEOUT + 6'd4:
                            legal = wdata != 16'd0;
+            A_REPEAT:      legal = repeat_ok && !ckcal_running;
             A_OVR_ZPU, A_OVR_ZPD:
                            legal = wdata[14:6] == '0;
             A_OVR_INNER, A_OVR_OUTER:
@@ -160,7 +169,9 @@ module logic_regs (
             zcal_target   <= 11'd1024;
             zpu_init      <= 6'd32;
             zpd_init      <= 6'd32;
-            timeout       <= {16'd8192, 16'd8192, 16'd8192, 16'd2048, 16'd2048};
+            // each state's cycles at nvote 15 and ckcal_half 2, with a quarter to spare
+            timeout       <= {16'd2560, 16'd7168, 16'd20480, 16'd2048, 16'd2048};
+            repeats       <= 10'h04c;
             {ovr_zpu_en, ovr_zpu}       <= '0;
             {ovr_zpd_en, ovr_zpd}       <= '0;
             {ovr_inner_en, ovr_inner}   <= '0;
@@ -209,6 +220,7 @@ module logic_regs (
                     A_TIMEOUT + 6'd2:   timeout[2] <= wdata;
                     A_TIMEOUT + 6'd3:   timeout[3] <= wdata;
                     A_TIMEOUT + 6'd4:   timeout[4] <= wdata;
+                    A_REPEAT:           repeats    <= wdata[9:0];
                     default: ;
                 endcase
             end
@@ -243,6 +255,7 @@ module logic_regs (
             A_TIMEOUT + 6'd2: value = timeout[2];
             A_TIMEOUT + 6'd3: value = timeout[3];
             A_TIMEOUT + 6'd4: value = timeout[4];
+            A_REPEAT:      value = {6'b0, repeats};
             A_OVR_ZPU:     value = {ovr_zpu_en, 9'b0, ovr_zpu};
             A_OVR_ZPD:     value = {ovr_zpd_en, 9'b0, ovr_zpd};
             A_OVR_INNER:   value = {ovr_inner_en, 9'b0, ovr_inner};
@@ -262,7 +275,7 @@ module logic_regs (
             A_ID:          value = ID;
             default:
                 if (addr[5:3] == A_PAD_LEVEL[5:3])
-                    value = {3'b0, pad_level[addr[2:0]]};
+                    value = {1'b0, pad_level[addr[2:0]]};
                 else if (addr[5:3] == A_PAD_OFFSET[5:3])
                     value = 16'($signed(pad_offset[addr[2:0]]));
                 else if (addr[5:2] == A_OUTER_LEVEL[5:2])

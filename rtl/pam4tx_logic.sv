@@ -49,6 +49,7 @@ module pam4tx_logic (
     logic [10:0] zcal_target;
     logic [5:0]  zpu_init, zpd_init;
     logic [4:0][15:0] timeout;
+    logic [9:0]  repeats;
     logic        ovr_zpu_en, ovr_zpd_en, ovr_inner_en, ovr_outer_en, ovr_ladder_en, ovr_cal_en, ovr_swap;
     logic [5:0]  ovr_zpu, ovr_zpd, ovr_inner, ovr_outer;
     logic [9:0]  ovr_ladder;
@@ -60,8 +61,8 @@ module pam4tx_logic (
     logic [5:0]  seq_zpu, seq_zpd, seq_inner, seq_outer;
     logic [10:0] node_a;
     logic [11:0] offset_a, offset_b;
-    logic [7:0][12:0] pad_level;
-    logic [7:0][13:0] pad_offset;
+    logic [7:0][14:0] pad_level;
+    logic [7:0][15:0] pad_offset;
     logic [3:0][10:0] outer_level;
     logic [31:0] decisions;
     logic        seq_run, req, req_swap;
@@ -90,6 +91,7 @@ module pam4tx_logic (
         .span(span), .pad_low(pad_low), .pad_high(pad_high), .swing_low(swing_low),
         .swing_high(swing_high), .mid_low(mid_low), .mid_high(mid_high),
         .zcal_target(zcal_target), .zpu_init(zpu_init), .zpd_init(zpd_init), .timeout(timeout),
+        .repeats(repeats),
         .ovr_zpu_en(ovr_zpu_en), .ovr_zpu(ovr_zpu), .ovr_zpd_en(ovr_zpd_en), .ovr_zpd(ovr_zpd),
         .ovr_inner_en(ovr_inner_en), .ovr_inner(ovr_inner),
         .ovr_outer_en(ovr_outer_en), .ovr_outer(ovr_outer),
@@ -110,6 +112,7 @@ module pam4tx_logic (
         .zcal_target(zcal_target), .zpu_init(zpu_init), .zpd_init(zpd_init), .span(span),
         .pad_low(pad_low), .pad_high(pad_high), .swing_low(swing_low), .swing_high(swing_high),
         .mid_low(mid_low), .mid_high(mid_high), .timeout(timeout),
+        .repeats(repeats),
         .run(seq_run), .req(req), .req_mode(req_mode), .req_sel(req_sel), .req_swap(req_swap),
         .req_level(req_level), .req_ladder(req_ladder),
         .done(done), .above(above), .code_a(code_a), .code_b(code_b),

@@ -42,9 +42,10 @@ def test_ideal_codes_known_answers_both_signs(curves):
     stretched = calibrate.ideal_codes(Plant(curves, noise=False, outer_compression=-0.05), target, 28, 28, 0)
     assert squeezed["trim_outer"] > 0 > stretched["trim_outer"]
     assert abs(squeezed["trim_outer"] + stretched["trim_outer"]) <= 1
-    # inner levels pushed apart (+4 mV differential) want a negative inner code
+    # inner levels pushed apart (+4 mV differential) want wider outer levels, the inner code kept at 0
     wide = Plant(curves, noise=False, level_shift_v={1: 4e-3, -1: -4e-3})
-    assert calibrate.ideal_codes(wide, target, 28, 28, 0)["trim_inner"] < 0
+    wide_codes = calibrate.ideal_codes(wide, target, 28, 28, 0)
+    assert wide_codes["trim_inner"] == 0 and wide_codes["trim_outer"] > 0
     # a lower pull-up target wants a weaker pull-up
     assert calibrate.ideal_codes(plant, target - 0.02, 28, 28, 0)["zpu"] < 28
 
@@ -71,7 +72,7 @@ def test_run_calibration_ready_on_the_standin(curves, tmp_path):
     assert (r["zpu"], r["zpd"]) == (28, 28) and abs(r["trim_outer"]) <= 1 and abs(r["trim_inner"]) <= 1
     assert not any(r["status"].values())
     assert r["pins"]["zpu"] == 28 and r["pins"]["ffe_pre"] == 0
-    assert 2000 < r["decisions"] < 6000 and r["trace"][-1]["state"] == "TRIM_INNER"
+    assert 6000 < r["decisions"] < 12000 and r["trace"][-1]["state"] == "TRIM_INNER"
     lv = r["diff_levels_v"]
     assert lv[0] < lv[1] < 0 < lv[2] < lv[3]
     assert r["pad_levels_v"]["p+3"] == pytest.approx(0.35 + lv[3] / 2, abs=2e-3)
@@ -173,5 +174,15 @@ def test_held_code_keeps_neutral_under_the_hold_both_signs():
 
 def test_ideal_codes_hold_matches_the_rtl():
     text = (calibrate.RTL_DIR / "cal_sequencer.sv").read_text()
-    assert f"HOLD_INNER = 10'd{8 * calibrate.HOLD_INNER_CODES}" in text
-    assert f"HOLD_OUTER = 10'd{8 * calibrate.HOLD_OUTER_CODES}" in text
+    assert f"HOLD_INNER = 10'd{round(8 * calibrate.HOLD_INNER_CODES)}" in text
+    assert f"HOLD_OUTER = 10'd{round(8 * calibrate.HOLD_OUTER_CODES)}" in text
+
+
+def test_ideal_codes_inner_only_at_the_outer_rail(curves):
+    target = calibrate.ladder_volts(curves.ladder_v, 1023)
+    # about 3.6 outer codes short: the outer code takes it all
+    small = calibrate.ideal_codes(Plant(curves, noise=False, outer_compression=0.02), target, 28, 28)
+    assert small["trim_inner"] == 0 and 3 <= small["trim_outer"] <= 4
+    # beyond the outer rail the inner code takes the rest, inward for compressed outer levels
+    large = calibrate.ideal_codes(Plant(curves, noise=False, outer_compression=0.3), target, 28, 28)
+    assert large["trim_inner"] < -4 and large["trim_outer"] >= 8

@@ -22,7 +22,7 @@ REG = {
     "ckcal_half": 0x06, "span": 0x07, "pad_low": 0x08, "pad_high": 0x09, "swing_low": 0x0A,
     "swing_high": 0x0B, "mid_low": 0x0C, "mid_high": 0x0D, "zcal_target": 0x0E, "zinit": 0x0F,
     "timeout_zpu": 0x10, "timeout_zpd": 0x11, "timeout_levels": 0x12, "timeout_outer": 0x13,
-    "timeout_inner": 0x14, "ovr_zpu": 0x18, "ovr_zpd": 0x19, "ovr_inner": 0x1A, "ovr_outer": 0x1B,
+    "timeout_inner": 0x14, "repeats": 0x15, "ovr_zpu": 0x18, "ovr_zpd": 0x19, "ovr_inner": 0x1A, "ovr_outer": 0x1B,
     "ovr_ladder": 0x1C, "ovr_cal": 0x1D, "found_zpu": 0x20, "found_zpd": 0x21, "found_inner": 0x22,
     "found_outer": 0x23, "node_a": 0x24, "offset_a": 0x25, "offset_b": 0x26, "check_errors": 0x27,
     "pad_level": 0x28, "pad_offset": 0x30, "outer_level": 0x38, "decisions_low": 0x3C,
@@ -151,9 +151,9 @@ class Logic4Tx:
         }
         for i, (lev, side) in enumerate(PAD_SLOTS):
             key = f"{side}{lev:+d}"
-            # LEVELS keeps eighth codes
-            out["pad_level_half_codes"][key] = await self.read(REG["pad_level"] + i) / 4
-            out["pad_offset_half_codes"][key] = signed(await self.read(REG["pad_offset"] + i), 16) / 4
+            # LEVELS keeps 32nds of a code
+            out["pad_level_half_codes"][key] = await self.read(REG["pad_level"] + i) / 16
+            out["pad_offset_half_codes"][key] = signed(await self.read(REG["pad_offset"] + i), 16) / 16
         for i, (lev, side) in enumerate(OUTER_SLOTS):
             out["outer_level_half_codes"][f"{side}{lev:+d}"] = await self.read(REG["outer_level"] + i)
         out["pins"] = {name: int(getattr(self.core, name).value) for name in
@@ -191,6 +191,8 @@ class Comparator:
         self.ladder_ns = None
         self.last_age_ns = self.ladder_age_min_ns = float("inf")
         self.cycles_stuck = 0
+        self.state_cycles: dict[str, int] = {}
+        self.tasks = []
 
     def arm_stuck(self):
         """Stick the comparator once the named state's search has started (plant.stuck_from)."""
@@ -265,6 +267,9 @@ class Comparator:
             await RisingEdge(self.core.ckcal)
             await ReadOnly()
             self.cycles += 1
+            state = self.core.u_sequencer.state.value
+            name = STATES[int(state)] if state.is_resolvable else "unknown"
+            self.state_cycles[name] = self.state_cycles.get(name, 0) + 1
             decision = self.answer()
             await Timer(self.decide_ps, unit="ps")
             self.dut.cmp_out.value = decision
@@ -338,9 +343,8 @@ async def calibrate(dut, plant: SettlingPlant, ladder_v, registers: dict | None 
             await tx.write(REG[name] if isinstance(name, str) else int(name), int(value))
     else:
         await tx.reset()
-    cocotb.start_soon(comparator.run())
-    cocotb.start_soon(comparator.monitor())
-    cocotb.start_soon(trace.run())
+    comparator.tasks = [cocotb.start_soon(comparator.run()), cocotb.start_soon(comparator.monitor()),
+                        cocotb.start_soon(trace.run())]
     if registers:
         await tx.write(REG["ctrl"], CTRL["run_in"] | CTRL["autostart"] | CTRL["start"])
     limit = limit_cycles if limit_cycles is not None else default_limit_cycles()
@@ -365,10 +369,21 @@ async def calibrate(dut, plant: SettlingPlant, ladder_v, registers: dict | None 
     age = comparator.ladder_age_min_ns
     out["ladder_age_min_ns"] = round(age, 3) if age != float("inf") else None
     out["ckcal_cycles_stuck"] = comparator.cycles_stuck
+    out["state_cycles"] = dict(comparator.state_cycles)
     out["sim_ns"] = cocotb.utils.get_sim_time("ns") - t0
     return out, trace.rows, comparator
 
 
-def default_limit_cycles(timeouts=(2048, 2048, 8192, 8192, 8192), half: int = 4) -> int:
+# each state's time-out register at reset: ZCAL_PU, ZCAL_PD, LEVELS, TRIM_OUTER, TRIM_INNER
+TIMEOUTS = {"ZCAL_PU": 2048, "ZCAL_PD": 2048, "LEVELS": 20480, "TRIM_OUTER": 7168, "TRIM_INNER": 2560}
+
+
+def stop(comparator: Comparator) -> None:
+    """End the plant, monitor and trace of a calibration, so that another can run in the same case."""
+    for task in getattr(comparator, "tasks", []):
+        task.cancel()
+
+
+def default_limit_cycles(timeouts=tuple(TIMEOUTS.values()), half: int = 4) -> int:
     """ck1g cycles within which every state's own time-out has passed, with room for RESET."""
     return sum(timeouts) * 2 * half + 1000

@@ -8,8 +8,8 @@ import numpy as np
 import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-from harness import (CTRL, FAIL, READY, REG, STATUS_ERROR, Logic4Tx, calibrate, make_plant, signed,
-                     unknown_bits)
+from harness import (CTRL, FAIL, READY, REG, STATUS_ERROR, TIMEOUTS, Logic4Tx, calibrate, make_plant,
+                     signed, stop, unknown_bits)
 from harness import STATES
 from model.plant import Curves, Plant, resistive_curves, rlm
 from pam4tx import prbs
@@ -20,6 +20,11 @@ CASES = ROOT / "tests" / "cases"
 OUT = Path(os.environ.get("PAM4TX_LOGIC_OUT", "."))
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 ZCAL_TARGET_HALF_CODES = 1024
+# a trim passes when RLM at its codes is within this of the best pair of trim codes
+TRIM_SHORTFALL = 0.005
+# noise seeds of the cases that judge the trim
+TRIM_SEEDS = (1, 2, 3)
+TRIMS = range(-16, 17)
 
 
 def record(case: str, **info):
@@ -40,12 +45,37 @@ def base_curves() -> tuple[Curves, str]:
 
 
 def check_codes(result: dict, plant: Plant, curves: Curves) -> dict:
-    """Every code within one of the code a perfect comparator would pick; returns the ideal codes."""
+    """Impedance codes within one of the codes a perfect comparator would pick; returns the ideal codes."""
     target = ladder_volts(curves.ladder_v, ZCAL_TARGET_HALF_CODES)
     ideal = ideal_codes(plant, target, result["zpu"], result["zpd"], result["trim_outer"])
-    for key, value in ideal.items():
-        assert abs(result[key] - value) <= 1, f"{key} {result[key]} is not within one code of {value}"
-    return ideal
+    for key in ("zpu", "zpd"):
+        assert abs(result[key] - ideal[key]) <= 1, f"{key} {result[key]} is not within one code of {ideal[key]}"
+    return {k: ideal[k] for k in ("zpu", "zpd")}
+
+
+def best_pair(plant: Plant, zpu: int, zpd: int) -> tuple[tuple[int, int], float]:
+    """The pair of trim codes (inner, outer) of highest RLM on the plant, by exhaustive search."""
+    table = {(ti, to): rlm(diff_levels(plant, zpu, zpd, ti, to)) for ti in TRIMS for to in TRIMS}
+    pair = max(table, key=table.get)
+    return pair, table[pair]
+
+
+def trim_figures(result: dict, plant: Plant) -> dict:
+    """RLM before trim, at the codes found and at the best pair."""
+    zpu, zpd = result["zpu"], result["zpd"]
+    pair, best = best_pair(plant, zpu, zpd)
+    found = rlm(diff_levels(plant, zpu, zpd, result["trim_inner"], result["trim_outer"]))
+    return {"rlm_before": round(rlm(diff_levels(plant, zpu, zpd, 0, 0)), 4), "rlm": round(found, 4),
+            "best_pair": list(pair), "rlm_best": round(best, 4), "shortfall": round(best - found, 4)}
+
+
+def timeout_figures(result: dict, registers: dict | None = None) -> dict:
+    """Each calibrating state's ckcal cycles against its time-out."""
+    names = {"ZCAL_PU": "timeout_zpu", "ZCAL_PD": "timeout_zpd", "LEVELS": "timeout_levels",
+             "TRIM_OUTER": "timeout_outer", "TRIM_INNER": "timeout_inner"}
+    registers = registers or {}
+    return {state: [result["state_cycles"].get(state, 0), registers.get(names[state], limit)]
+            for state, limit in TIMEOUTS.items()}
 
 
 async def check_mission_mode(dut, cycles: int = 64):
@@ -71,13 +101,52 @@ async def ready_case(dut, case: str, curves: Curves, where: str, faults: dict | 
     await check_mission_mode(dut)
     ideal = check_codes(result, plant, curves)
     levels = diff_levels(plant, result["zpu"], result["zpd"], result["trim_inner"], result["trim_outer"])
-    info.update(ideal=ideal, rlm=round(rlm(levels), 4))
+    info.update(ideal=ideal, rlm=round(rlm(levels), 4), state_cycles=timeout_figures(result, registers))
     record(case, **info)
     if check_rlm:
         assert rlm(levels) >= 0.95, f"RLM after trim {rlm(levels):.4f}"
     assert not result["status"]["compression"], "compression beyond trim reported"
     assert not result["status"]["rlm_low"], "low RLM reported after trim"
     return result, info
+
+
+def quiet_plant(curves: Curves, faults: dict | None = None) -> Plant:
+    return make_plant(curves, dict(faults or {}, noise=False), 1)
+
+
+async def trim_case(dut, case: str, curves: Curves, where: str, faults: dict | None = None,
+                    outer_codes: range | None = None, inner_codes: tuple | None = None,
+                    compression: bool = False):
+    """One calibration a noise seed of TRIM_SEEDS. Each must end in READY with its trim within
+    TRIM_SHORTFALL of the best pair on the plant, and its codes in the ranges given."""
+    quiet = quiet_plant(curves, faults)
+    runs, misses = [], []
+    for seed in TRIM_SEEDS:
+        plant = make_plant(curves, faults, seed)
+        result, _, comparator = await calibrate(dut, plant, curves.ladder_v)
+        stop(comparator)
+        run = {"seed": seed, "end_state": result["end_state"], "trim_inner": result["trim_inner"],
+               "trim_outer": result["trim_outer"], "decisions": result["decisions"],
+               "ckcal_cycles": result["ckcal_cycles"]}
+        if result["end_state"] == "READY":
+            run.update(trim_figures(result, quiet))
+        runs.append(run)
+        if result["end_state"] != "READY":
+            misses.append(f"seed {seed} ended in {result['end_state']} ({result['cause']})")
+            continue
+        if run["shortfall"] > TRIM_SHORTFALL:
+            misses.append(f"seed {seed}: RLM {run['rlm']} at ({run['trim_inner']}, {run['trim_outer']}), "
+                          f"{run['shortfall']} short of {run['rlm_best']} at {tuple(run['best_pair'])}")
+        if outer_codes is not None and run["trim_outer"] not in outer_codes:
+            misses.append(f"seed {seed}: outer code {run['trim_outer']} outside "
+                          f"{outer_codes.start}..{outer_codes.stop - 1}")
+        if inner_codes is not None and run["trim_inner"] not in inner_codes:
+            misses.append(f"seed {seed}: inner code {run['trim_inner']} not in {inner_codes}")
+        if result["status"]["compression"] != compression:
+            misses.append(f"seed {seed}: compression bit {result['status']['compression']}")
+    record(case, curves=where, runs=runs)
+    assert not misses, "; ".join(misses)
+
 
 
 async def fail_case(dut, case: str, faults: dict, cause: str, state: str, registers: dict | None = None):
@@ -125,6 +194,65 @@ def corner_test(corner: str):
 
 for _corner in CORNERS:
     globals()[f"nominal_{_corner}"] = corner_test(_corner)
+
+
+# ---- the trim judged against the best pair of codes, over noise seeds ----
+def trim_corner_test(corner: str):
+    async def run(dut):
+        await trim_case(dut, f"trim_{corner}", corner_curves(corner), corner)
+    return cocotb.test(name=f"trim_{corner}")(run)
+
+
+for _corner in CORNERS:
+    globals()[f"trim_{_corner}"] = trim_corner_test(_corner)
+
+
+def fine_offset_curves(corner: str) -> Curves:
+    """A corner's curves with the steepest offset curve of the attempts record (mc4 at ss_cold, fine)."""
+    curves = corner_curves(corner)
+    fine = json.loads((CASES / "offset_mc4_ss_cold_fine.json").read_text())
+    curves.cmp_cm_v = np.array(fine["cmp_cm_v"])
+    curves.cmp_offset_v = np.array(fine["cmp_offset_v"])
+    return curves
+
+
+# ff_cold's outer levels lie 1.7 outer codes short of three inner spans
+@cocotb.test()
+async def trim_ff_cold_fine_offset(dut):
+    await trim_case(dut, "trim_ff_cold_fine_offset", fine_offset_curves("ff_cold"), "ff_cold, mc4 fine offset",
+                    outer_codes=range(1, 4), inner_codes=(0,))
+
+
+def outer_error_codes(curves: Curves, compression: float) -> float:
+    """The outer code that the plant's levels need with the given outer compression (inner code 0)."""
+    plant = quiet_plant(curves, {"outer_compression": compression})
+    zpu, zpd = curves.pad["zpu"], curves.pad["zpd"]
+
+    def error(to):
+        lv = diff_levels(plant, zpu, zpd, 0, to)
+        return (lv[3] - lv[0]) - 3 * (lv[2] - lv[1])
+    return -error(0) / (error(1) - error(0))
+
+
+def compression_for(curves: Curves, codes: float) -> float:
+    """The outer compression (a share of the level step) whose levels need `codes` outer codes."""
+    low, high = outer_error_codes(curves, 0.0), outer_error_codes(curves, 0.05)
+    return 0.05 * (codes - low) / (high - low)
+
+
+def compression_trim_test(name: str, codes: float, inner_codes: tuple | None, compression: bool):
+    async def run(dut):
+        curves, where = base_curves()
+        faults = {"outer_compression": compression_for(curves, codes)}
+        await trim_case(dut, name, curves, f"{where}, outer levels {codes} codes short", faults,
+                        inner_codes=inner_codes, compression=compression)
+    return cocotb.test(name=name)(run)
+
+
+trim_outer_0p96 = compression_trim_test("trim_outer_0p96", 0.96, (0,), False)
+trim_outer_1p3 = compression_trim_test("trim_outer_1p3", 1.3, (0,), False)
+# beyond the outer trim's reach: the outer code at its rail, the inner one takes the rest
+trim_outer_17p45 = compression_trim_test("trim_outer_17p45", 17.45, None, False)
 
 
 @cocotb.test()
@@ -264,7 +392,7 @@ def stuck_test(value: int):
 
     async def run(dut):
         result, comparator = await fail_case(dut, name, {"stuck": value}, "comparator", "ZCAL_PU")
-        assert comparator.cycles < 2048, f"{comparator.cycles} ckcal cycles, beyond ZCAL_PU's time-out"
+        assert comparator.cycles < TIMEOUTS["ZCAL_PU"], f"{comparator.cycles} ckcal cycles, beyond ZCAL_PU's time-out"
         tx = Logic4Tx(dut)
         await tx.write(REG["ctrl"], CTRL["autostart"] | CTRL["run_in"] | CTRL["start"])
         await RisingEdge(dut.ck1g)
@@ -279,8 +407,7 @@ comparator_stuck_0 = stuck_test(0)
 
 
 # a comparator that sticks once a search has started must still end in FAIL, within that state's time-out
-STUCK_LATE = {"ZCAL_PU": ("comparator", 2048), "ZCAL_PD": ("comparator", 2048),
-              "TRIM_OUTER": ("comparator", 8192), "TRIM_INNER": ("comparator", 8192)}
+STUCK_LATE = {state: ("comparator", TIMEOUTS[state]) for state in ("ZCAL_PU", "ZCAL_PD", "TRIM_OUTER", "TRIM_INNER")}
 
 
 def stuck_late_test(state: str, value: int):
@@ -465,6 +592,7 @@ async def registers(dut):
     legal = {"ffe_pre": 10, "ffe_post": 18, "nvote": 9, "ckcal_half": 6, "span": 200, "pad_low": 100,
              "pad_high": 900, "swing_low": 120, "swing_high": 800, "mid_low": 450, "mid_high": 570,
              "zcal_target": 1020, "zinit": (30 << 8) | 33, "timeout_zpu": 1000, "timeout_inner": 65535,
+             "repeats": 3 | 2 << 3 | 2 << 6 | 1 << 8,
              "ovr_zpu": 0x8000 | 40, "ovr_zpd": 20, "ovr_inner": 0x8000 | (-16 & 63),
              "ovr_outer": 0x8000 | 16, "ovr_ladder": 0x8000 | 777, "ovr_cal": 0x8000 | 0x10 | 4}
     for name, value in legal.items():
@@ -477,7 +605,7 @@ async def registers(dut):
 
     refused = {"ffe_post": 19, "ffe_pre": 11, "ovr_inner": 0x8000 | (-17 & 63), "ovr_outer": 0x8000 | 17,
                "nvote": 8, "ckcal_half": 1, "span": 0, "timeout_levels": 0, "ovr_cal": 0x8000 | 3,
-               "ctrl": 1 << 12, "found_zpu": 5, "id": 0}
+               "ctrl": 1 << 12, "found_zpu": 5, "id": 0, "repeats": 5}
     seen = []
     for name, value in refused.items():
         before = await tx.read(REG[name])
@@ -493,7 +621,7 @@ async def registers(dut):
 
     # while ckcal runs (here forced on), legal writes of nvote and ckcal_half are refused too
     await tx.write(REG["ctrl"], CTRL["run_in"] | CTRL["ckcal_force"])
-    for name, value in (("nvote", 3), ("ckcal_half", 5)):
+    for name, value in (("nvote", 3), ("ckcal_half", 5), ("repeats", 0x4D)):
         before = await tx.read(REG[name])
         await tx.write(REG[name], value)
         assert await tx.read(REG[name]) == before, f"{name} written while ckcal runs"

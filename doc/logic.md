@@ -134,39 +134,46 @@ pull-down code held until ZCAL_PD.
 
 ### Levels and trims
 
-LEVELS measures each inner pad (-1 and +1) four times and each outer pad once, and keeps the pads' levels
-and offsets in eighth codes: the sum of the four for an inner pad, four times the one for an outer pad.
-One measurement of a pad scatters by 0.28 to 0.55 mV rms over the corners' curves (0.42 mV at tt, RTL
-replays of the attempts record trim-never-worsens), and
-the outer error takes the four inner pads three times over, so the inner pads are measured four times.
+LEVELS measures each inner pad (-1 and +1) 16 times and each outer pad twice, checks every measurement
+for the comparator's span, the ladder's rails and the pad window before it is summed, and keeps each
+pad's level and offset in 32nds of a code (the sum of its measurements times 16 over their count). The
+counts are powers of two in the REPEATS register, fixed for the state and refused while `ckcal` runs,
+and no state stops on a measured scatter. The outer error takes the inner span three times over, so the
+inner pads are measured the more often.
 
 TRIM_OUTER first measures both trims' gain and the offset's slope at every pad. It measures the four
-inner pads at inner codes -16 and +16 (outer 0), then the four outer pads at outer codes -16 and +16
-(inner 0). A span's change over the 32 codes is that trim's gain. The pads P+1 and N-1, N+1 and P-1,
-P+3 and N-3, N+3 and P-3 sit at the same voltage, so each pair's changes pool into one slope, offset
-change over level change, which counts under the same limits as the pull-up's slope. Each neutral
-level of LEVELS is then taken less slope times half its offset.
+inner pads at inner codes -16 and +16 (outer 0) twice each, then the four outer pads at outer codes -16
+and +16 (inner 0) once each. A span's change over the 32 codes, summed over the repeats, is that trim's
+gain. The pads P+1 and N-1, N+1 and P-1, P+3 and N-3, N+3 and P-3 sit at the same voltage, so each
+pair's changes pool into one slope, offset change over level change, which counts under the pull-up's
+limits times the repeats. Each neutral level of LEVELS is then taken less slope times half its offset.
 
-The trims move the levels linearly in their codes, so each code follows by division from the error E at
-neutral trim and the gain G, the change of the trim's own span from code -16 to +16:
+The trims move the levels linearly in their codes, so each code follows by division from the error at
+neutral trim, E = (V+3 - V-3) - 3 (V+1 - V-1) on the levels of LEVELS, and the gains G_o and G_i (the
+change of each trim's own span from code -16 to +16, per repeat):
 
-| trim | E | code | kept at 0 while |
-|---|---|---|---|
-| outer | (V+3 - V-3) - 3 (V+1 - V-1), levels of LEVELS | -32 E / G | \|code\| < 3 |
-| inner | 3 (V+1 - V-1) - (V+3 - V-3), V+-3 measured again at the outer code found | -32 E / (3 G) | \|code\| < 1 |
+| step | code | kept at 0 while |
+|---|---|---|
+| outer | -32 E / G_o | \|code\| < 1 |
+| inner, only when the outer code is at its rail | 32 (E + G_o x outer code / 32) / (3 G_i) | never |
+| outer again, after an inner code | -32 (E - 3 G_i x inner code / 32) / G_o | \|code\| < 1 |
 
-The code is rounded to the nearer one and clamped at -16 and +16, where it sets its rail bit. TRIM_INNER
-measures the outer pads again at the outer code found (each less its slope times half its offset) before
-it sets the inner code. "Compression beyond trim" is set only when the inner code ends at its rail after
-the outer one has (R14). A gain that is not positive ends in FAIL with cause levels.
+Each code is rounded to the nearer one and clamped at -16 and +16, where it sets its rail bit. The inner
+code stays 0 unless the outer code has reached its rail, because one inner code moves RLM about three
+times as far as an outer one (0.013 against 0.0045) and would otherwise take a third of any outer error
+that is held. It then takes what the outer rail leaves, and the outer code is set again from the same
+levels and both gains. "Compression beyond trim" is set when both codes end at a rail (R14). A gain
+that is not positive ends in FAIL with cause levels.
 
-The neutral code stays unless the measured error exceeds what the measurement resolves. A code of either
-trim moves a pad by 0.67 to 0.81 mV over the corners, about one ladder step, and moves RLM by 0.013 on
-the inner levels and 0.0045 on the outer ones. On the corners' curves the computed inner code scatters by
-0.10 to 0.15 code rms and the outer one by 0.33 to 0.50. With the steepest offset curve of the attempts
-record (mismatch seed mc4 at ss_cold) they scatter by 0.28 and 0.9 code (Python model of this sequencer on
-the plant, 40 noise seeds each, attempts record trim-never-worsens). The holds of one inner and three
-outer codes lie about 3.5 times beyond these.
+A code of either trim moves a pad by 0.67 to 0.81 mV over the corners, about one ladder step, and an
+outer code moves RLM by 0.003 to 0.0045. On the 25 curves of the driver bench's CI run of commit
+04968fb the outer code computed from these measurements scatters by 0.21 to 0.45 code rms, and its mean
+lies within 0.26 code of the true error except on the three steepest offset curves (ss_cold mc3 and
+mc4 -1.18, ss_hot mc4 -0.62), where the pads' slope correction misses the offset's bend in the input
+pairs' hand-over (Python model of this sequencer on the plant, 100 noise seeds a curve; attempts record
+trim-never-worsens). Three times the scatter plus the largest bias is thus 1.5 codes on the other 22
+curves and 2.5 codes on the steepest, above the one-code hold, so the rule of R38 that no hold lies
+below it is not met by repeats alone (Calibration path, Limitations).
 
 ### Levels after trim
 
@@ -183,14 +190,31 @@ With compression beyond trim it ends in READY as R14 requires, and `rlm_low` rep
 | RESET | 0 | clears status and codes (`zpu_init`, `zpd_init`, trims 0) for 32 `ck1g` cycles, then starts when CTRL `autostart` is set or a start was written; with CTRL `bypass` it goes straight to READY | |
 | ZCAL_PU | 1 | measures node A at `zpu_init`, searches `zpu`, measures node A at the code found and at the code aimed at target + o/2, and searches again | comparator, rail |
 | ZCAL_PD | 2 | four plain searches of node A at the found `zpu`, then searches `zpd` against them and measures node B at the code found (R5) | comparator, rail |
-| LEVELS | 3 | holds -3, -1, +1, +3 in turn and measures pad P and pad N at each, the inner levels four times; differential level = P - N | comparator, load |
+| LEVELS | 3 | holds -3, -1, +1, +3 in turn and measures pad P and pad N at each, as often as REPEATS gives (inner pads 16 times, outer pads twice); differential level = P - N | comparator, load |
 | TRIM_OUTER | 4 | measures the inner pads at inner codes -16 and +16 and the outer pads at outer codes -16 and +16, corrects the neutral levels, sets the outer code | comparator, load, levels |
-| TRIM_INNER | 5 | measures pads P and N at +3 and -3 again, sets the inner code, measures the four levels and checks RLM | comparator, load, levels |
+| TRIM_INNER | 5 | with the outer code at its rail, sets the inner code and the outer code again; measures the four levels and checks RLM | comparator, load, levels |
 | READY | 6 | selector off, `ckcal` stopped, FFE codes applied, mission or PRBS data | |
 | FAIL | 7 | selector off, `ckcal` stopped, -3 held, codes as they were | |
 
 Every calibrating state counts `ckcal` cycles against its own time-out register and fails with cause
-time-out when it is reached. A start written in any state goes back through RESET.
+time-out when it is reached. The count restarts one `ck1g` cycle after a change of state, and that cycle
+is not compared, because LEVELS' count would otherwise meet TRIM_OUTER's time-out on its first cycle. A
+start written in any state goes back through RESET.
+
+Each time-out covers its state at `nvote` 15 and `ckcal_half` 2 with a quarter to spare, at the reset
+repeat counts. Larger repeat counts need larger time-outs, written with them.
+
+| state | time-out at reset (`ckcal` cycles) | cycles at `nvote` 15, `ckcal_half` 2, tt, offset -30 mV | cycles at reset values, tt |
+|---|---|---|---|
+| ZCAL_PU | 2048 | 1054 | 401 |
+| ZCAL_PD | 2048 | 965 | 473 |
+| LEVELS | 20480 | 16152 | 7888 |
+| TRIM_OUTER | 7168 | 5411 | 2642 |
+| TRIM_INNER | 2560 | 1827 | 887 |
+
+The cycles are those of the logic bench's cases `nvote15_fast_ckcal` and `nominal_tt` (RTL, model, noise
+seed 1), which print each state's cycles against its time-out. The same case at ss_hot and ff_cold
+took at most 16151 cycles in LEVELS and 5378 in TRIM_OUTER (run by hand, model).
 
 | cause | code | raised when |
 |---|---|---|
@@ -210,16 +234,19 @@ and a P-N short all fall outside them.
 The sequencer registers the end and the decision of each `cal_search` request together with everything
 derived from its codes (offset, node, the span, rail and window checks, the plain search's error), and
 acts one `ck1g` cycle after `cal_search` ends. The spans and errors of the trims are registered in two
-stages, so the sequencer waits three `ck1g` cycles (step S_SETTLE) after the last pad of LEVELS, after
-the pads' correction, after the outer pads are measured again and after the check's last pad.
+stages, and the scaled error that a trim code divides is registered once more, so the sequencer waits
+three `ck1g` cycles (step S_SETTLE) after the last pad of LEVELS, after the pads' correction, before each
+code after the first and after the check's last pad. A gain is summed from its four registered span
+changes in a step of its own, and the inner code's product is registered before it is taken off the
+outer error.
 
 Multiplications and divisions run one at a time in `cal_arith`, one bit a `ck1g` cycle (10 cycles to
 multiply by a slope, 11 to divide, quotient truncated and saturated at 1023), from registered operands
 into a registered result. ZCAL_PU takes one multiplication and one division to aim, one division for the
 slope and one multiplication for the offset. TRIM_OUTER takes four divisions for the slopes, eight
-multiplications for the levels' correction and one division for the code, TRIM_INNER four
-multiplications for the outer pads, one division and eight multiplications for the check. They add about
-400 `ck1g` cycles to a calibration of about 50 000.
+multiplications for the levels' correction and one division for the code. TRIM_INNER takes eight
+multiplications for the check, and with the outer code at its rail two divisions and a multiplication
+more. They add about 350 `ck1g` cycles to a calibration of about 98 000.
 
 ## Registers
 
@@ -230,11 +257,13 @@ The range checks and the read-back are in `logic_regs`. The calibration above se
 |---|---|---|
 | STATUS | 12 | `rlm_low`: the levels measured after trim gave RLM below 0.95 |
 | CAUSE | 2:0 | 5 levels |
-| NVOTE, CKCAL_HALF | | a write while `ckcal` runs is refused and sets `error` |
+| NVOTE, CKCAL_HALF, REPEATS | | a write while `ckcal` runs is refused and sets `error` |
+| REPEATS (0x15) | 2:0, 5:3, 7:6, 9:8 | log2 of the measurements of each inner pad (0..4, reset 4) and each outer pad (0..4, reset 1) in LEVELS, of each inner pad at each inner trim rail (0..2, reset 1) and each outer pad at each outer trim rail (0..2, reset 0); reset value 0x04c |
+| TIMEOUT (0x10..0x14) | | reset 2048, 2048, 20480, 7168 and 2560 `ckcal` cycles (States and causes) |
 | NODE_A | | the pull-down search's target: node A at the found `zpu` with `swap` = 0, half codes |
 | OFFSET_A, OFFSET_B | | offset at node A at the first search's code, at node B at the found `zpd` |
-| PAD_LEVEL | | LEVELS' levels, less slope times half the offset from TRIM_OUTER on |
-| OUTER_LEVEL | | TRIM_INNER's second measurement, each less slope times half its offset |
+| PAD_LEVEL, PAD_OFFSET | | LEVELS' levels and offsets in 32nds of a code; the levels less slope times half the offset from TRIM_OUTER on |
+| OUTER_LEVEL | | the check's measurement of P+3, N+3, N-3 and P-3 at the codes found, each less slope times half its offset, half codes |
 
 ## Calibration on the model
 
