@@ -96,16 +96,22 @@ def run_cases(work: Path, test_filter: str | None = None, netlist: Path | None =
 def measured_levels(result: dict, ladder_v) -> list[tuple[int, int, float]]:
     """(decision count, level, differential volts) of each P-N pair the logic measured: the swapped
     measurements of LEVELS, of the trims' gains and of the check after trim (a pad measured again
-    pairs with the other pad's last measurement), and any plain search, whose node is 2k + 1 - o with
-    o from LEVELS (as the sequencer takes it)."""
+    pairs with the other pad's last measurement), LEVELS' cross pairs of a swap-0 and a swap-1 search,
+    and any other plain search, whose node is 2k + 1 - o with o from LEVELS (as the sequencer takes it)."""
     offsets = result["pad_offset_half_codes"]
-    pads, out = {}, []
+    pads, out, swap0 = {}, [], {}
     for row in result["trace"]:
         if row["node"] not in ("P", "N") or row["kind"] == "decide":
             continue
         key = f"{row['node'].lower()}{row['level']:+d}"
         if row["kind"] == "measure":
             half = row["code_a"] + row["code_b"] + 1
+        elif row.get("swap") == 0:
+            # LEVELS' cross pair: its swap-1 search follows
+            swap0[key] = row["code_a"]
+            continue
+        elif key in swap0:
+            half = swap0.pop(key) + row["code_a"] + 1
         else:
             half = 2 * row["code_a"] + 1 - offsets[key]
         pads[key] = calibrate.ladder_volts(ladder_v, half)

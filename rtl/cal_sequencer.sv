@@ -83,7 +83,7 @@ module cal_sequencer (
 
     typedef enum logic [4:0] {
         S_WAIT, S_MEAS_A, S_CODE_TRIAL, S_REFINE, S_AIM, S_SHIFT, S_SLOPE, S_NEAR_LOW, S_NEAR_HIGH,
-        S_CODE_END, S_PD_TARGET, S_LEVEL, S_LEVEL_CHECK, S_GAIN, S_GAIN_SLOPE, S_PAD_BIAS,
+        S_CODE_END, S_PD_TARGET, S_LEVEL, S_LEVEL_SWAP, S_LEVEL_CHECK, S_GAIN, S_GAIN_SLOPE, S_PAD_BIAS,
         S_OUTER_CODE, S_INNER_CODE, S_OUTER_AGAIN, S_CHECK, S_CHECK_BIAS, S_CHECK_END,
         S_SETTLE, S_IDLE
     } step_t;
@@ -130,6 +130,14 @@ module cal_sequencer (
     logic [7:0][10:0] pad_slope;
     logic signed [19:0] rest_error;
 
+    // LEVELS' cross pairs: after a pad's first measurement, its swap-0 search runs at trim code +cross
+    // and its swap-1 search at -cross, which moves the pad by about its offset between them, so that
+    // both searches decide at one common mode and the offset's change with common mode drops out
+    logic signed [5:0] cross_code;
+    logic [7:0][9:0]  pad_cross;
+    logic [7:0][14:0] pad_move;
+    logic signed [17:0] offset_rest;
+
     // repeat counts as powers of two: each inner and outer pad in LEVELS, each pad at the inner and
     // at the outer trim's rails
     wire [2:0] inner_shift = repeats[2:0];
@@ -157,12 +165,17 @@ module cal_sequencer (
     logic [2:0]  state_seen;
     logic [15:0] state_cycles;
 
-    // measurement of a node: both swaps
-    wire signed [11:0] meas_offset = $signed({2'b0, code_a}) - $signed({2'b0, code_b});
-    wire        [10:0] meas_node   = {1'b0, code_a} + {1'b0, code_b} + 11'd1;
+    // measurement of a node: both swaps, or in LEVELS' cross pairs two plain searches, swap 0 then swap 1
+    logic [9:0] first_search;
+    wire        cross_pair = step == S_LEVEL_SWAP;
+    wire  [9:0] pair_a = cross_pair ? first_search : code_a;
+    wire  [9:0] pair_b = cross_pair ? code_a : code_b;
+    wire signed [11:0] meas_offset = $signed({2'b0, pair_a}) - $signed({2'b0, pair_b});
+    wire        [10:0] meas_node   = {1'b0, pair_a} + {1'b0, pair_b} + 11'd1;
     wire        [11:0] meas_offset_abs = meas_offset[11] ? 12'(-meas_offset) : meas_offset;
+    logic       [11:0] meas_offset_abs_q;
     wire meas_span_bad = meas_offset_abs > {2'b0, span, 1'b0};
-    wire meas_rail     = code_a == 10'd0 || code_a == 10'd1023 || code_b == 10'd0 || code_b == 10'd1023;
+    wire meas_rail     = pair_a == 10'd0 || pair_a == 10'd1023 || pair_b == 10'd0 || pair_b == 10'd1023;
     wire meas_window   = meas_node < {pad_low, 1'b0} || meas_node > {pad_high, 1'b0};
     wire plain_rail    = code_a == 10'd0 || code_a == 10'd1023;
 
@@ -233,7 +246,7 @@ module cal_sequencer (
     // span are P+, N+, N-, P- (signs + - + -) of the outer or the inner levels
     wire [2:0] trim_slot  = outer ? {~part[1], ~part[1], part[0] ^ part[1]}
                                   : {~part[1],  part[1], part[0] ^ part[1]};
-    wire [2:0] level_slot = (step == S_LEVEL) ? index : (step == S_CHECK) ? index : trim_slot;
+    wire [2:0] level_slot = (step == S_LEVEL || step == S_LEVEL_SWAP || step == S_CHECK) ? index : trim_slot;
     wire [3:0] level_sel  = level_slot[0] ? SEL_N : SEL_P;
 
     // load window on pad P: swing and midpoint of its outer levels (32nds of a code)
@@ -317,6 +330,27 @@ module cal_sequencer (
     wire signed [15:0] offset_acc = (repeat_count == 4'd0) ? 16'sd0 : $signed(pad_offset[index]);
     wire [14:0] level_add   = 15'({meas_node_q, 4'b0} >> level_shift);
     wire signed [15:0] offset_add = $signed({meas_offset_q, 4'b0}) >>> level_shift;
+    wire signed [9:0]  cross_acc  = (repeat_count == 4'd0) ? 10'sd0 : $signed(pad_cross[index]);
+    wire signed [9:0]  cross_add  = (repeat_count == 4'd0) ? 10'sd0 : $signed({cross_code, 4'b0}) >>> level_shift;
+
+    // the cross code: half the offset in ladder codes, taken as one ladder code a trim code, signed so
+    // that the swap-0 search's pad moves against the offset (P+1, N-1, P+3 and N-3 rise with their code)
+    wire        pad_rises   = index[2] ^ index[0];
+    wire [11:0] cross_wide  = (meas_offset_abs_q + 12'd2) >> 2;
+    wire [4:0]  cross_mag   = (cross_wide > 12'd16) ? 5'd16 : cross_wide[4:0];
+    wire signed [5:0] cross_next = ((meas_offset_q > 12'sd0) != pad_rises) ? $signed({1'b0, cross_mag})
+                                                                       : -$signed({1'b0, cross_mag});
+    wire signed [5:0] cross_now  = (step == S_LEVEL_SWAP) ? -cross_code : cross_code;
+
+    // what is left of twice the spread of the searches' common modes: the summed offset plus the pad's
+    // move between the cross codes, a pad's move a code being its pair's change over 32 codes, summed
+    // over the repeats, / 128 repeats
+    wire        pad_inner    = index[2] ^ index[1];
+    wire [1:0]  move_shift   = pad_inner ? inner_gain_shift : outer_gain_shift;
+    wire signed [25:0] move_round = (arith_result + (26'sd32 <<< move_shift)) >>> (3'd6 + {1'b0, move_shift});
+    wire signed [17:0] rest_sum   = 18'($signed(pad_offset[index])) + 18'(move_round);
+    wire signed [17:0] rest_sat   = (rest_sum > 18'sd32767) ? 18'sd32767 : (rest_sum < -18'sd32767) ? -18'sd32767
+                                  : rest_sum;
 
     // a node measured in a trim step, less slope times half its offset (half codes)
     wire signed [12:0] node_fixed = $signed({2'b0, meas_node_q}) - 13'(shift_half);
@@ -356,6 +390,7 @@ module cal_sequencer (
             done_q             <= 1'b0;
             above_q            <= 1'b0;
             meas_offset_q      <= '0;
+            meas_offset_abs_q  <= '0;
             meas_node_q        <= '0;
             meas_span_bad_q    <= 1'b0;
             meas_rail_q        <= 1'b0;
@@ -372,6 +407,7 @@ module cal_sequencer (
             done_q             <= done;
             above_q            <= above;
             meas_offset_q      <= meas_offset;
+            meas_offset_abs_q  <= meas_offset_abs;
             meas_node_q        <= meas_node;
             meas_span_bad_q    <= meas_span_bad;
             meas_rail_q        <= meas_rail;
@@ -451,6 +487,11 @@ module cal_sequencer (
             acc_offset    <= '0;
             rest_error    <= '0;
             inner_move_q  <= '0;
+            first_search  <= '0;
+            cross_code         <= '0;
+            pad_cross     <= '0;
+            pad_move      <= '0;
+            offset_rest   <= '0;
             low_node      <= '0;
             low_offset    <= '0;
             delta_node    <= '0;
@@ -795,9 +836,51 @@ module cal_sequencer (
                     S_LEVEL:
                         if (!issued) begin
                             {req, issued} <= 2'b11;
-                            req_mode  <= MEASURE;
+                            req_mode  <= (repeat_count == 4'd0) ? MEASURE : SEARCH;
+                            req_swap  <= 1'b0;
                             req_sel   <= level_sel;
                             req_level <= level_slot[2:1];
+                            trim_inner <= (inner_pad && repeat_count != 4'd0) ? cross_now : 6'd0;
+                            trim_outer <= (!inner_pad && repeat_count != 4'd0) ? cross_now : 6'd0;
+                        end else if (done_q) begin
+                            issued <= 1'b0;
+                            if (repeat_count != 4'd0) begin
+                                first_search <= code_a;
+                                step         <= S_LEVEL_SWAP;
+                            end else if (pad_bad) begin
+                                state      <= FAIL;
+                                cause      <= pad_cause;
+                                fail_state <= state;
+                                step       <= S_IDLE;
+                            end else begin
+                                pad_level[index]  <= level_acc + level_add;
+                                pad_offset[index] <= offset_acc + offset_add;
+                                pad_cross[index]  <= cross_acc + cross_add;
+                                cross_code             <= cross_next;
+                                if (repeat_count != level_last) begin
+                                    repeat_count <= repeat_count + 4'd1;
+                                end else begin
+                                    repeat_count <= '0;
+                                    index        <= index + 3'd1;
+                                    if (index == 3'd7) begin
+                                        step        <= S_SETTLE;
+                                        settle_next <= S_LEVEL_CHECK;
+                                        wait_count  <= '0;
+                                    end
+                                end
+                            end
+                        end
+
+                    // the cross pair's swap-1 search, checked with its swap-0 search as one measurement
+                    S_LEVEL_SWAP:
+                        if (!issued) begin
+                            {req, issued} <= 2'b11;
+                            req_mode  <= SEARCH;
+                            req_swap  <= 1'b1;
+                            req_sel   <= level_sel;
+                            req_level <= level_slot[2:1];
+                            trim_inner <= inner_pad ? cross_now : 6'd0;
+                            trim_outer <= !inner_pad ? cross_now : 6'd0;
                         end else if (done_q) begin
                             issued <= 1'b0;
                             if (pad_bad) begin
@@ -808,11 +891,15 @@ module cal_sequencer (
                             end else begin
                                 pad_level[index]  <= level_acc + level_add;
                                 pad_offset[index] <= offset_acc + offset_add;
+                                pad_cross[index]  <= cross_acc + cross_add;
+                                step              <= S_LEVEL;
                                 if (repeat_count != level_last) begin
                                     repeat_count <= repeat_count + 4'd1;
                                 end else begin
                                     repeat_count <= '0;
                                     index        <= index + 3'd1;
+                                    trim_inner   <= '0;
+                                    trim_outer   <= '0;
                                     if (index == 3'd7) begin
                                         step        <= S_SETTLE;
                                         settle_next <= S_LEVEL_CHECK;
@@ -893,6 +980,8 @@ module cal_sequencer (
                                 arith_wait           <= 1'b0;
                                 pad_slope[trim_slot] <= slope_clamped;
                                 pad_slope[twin_slot] <= slope_clamped;
+                                pad_move[trim_slot]  <= slope_node;
+                                pad_move[twin_slot]  <= slope_node;
                                 part                 <= part + 2'd1;
                                 if (part == 2'd1) calc <= 3'd1;
                             end
@@ -900,6 +989,8 @@ module cal_sequencer (
                             if (pad_no_slope) begin
                                 pad_slope[trim_slot] <= '0;
                                 pad_slope[twin_slot] <= '0;
+                                pad_move[trim_slot]  <= slope_node;
+                                pad_move[twin_slot]  <= slope_node;
                                 part                 <= part + 2'd1;
                                 if (part == 2'd1) calc <= 3'd1;
                             end else begin
@@ -919,23 +1010,34 @@ module cal_sequencer (
                             step       <= S_PAD_BIAS;
                         end
 
-                    // each neutral level reads slope x offset / 2 high, and is kept without it
+                    // each neutral level reads slope x what is left of its offset / 2 high, and is kept without
+                    // it: first the pad's move between its cross codes, then the slope
                     S_PAD_BIAS:
                         if (arith_wait) begin
                             if (arith_done) begin
-                                arith_wait      <= 1'b0;
-                                pad_level[index] <= level_fixed_sat;
-                                index           <= index + 3'd1;
-                                if (index == 3'd7) begin
-                                    outer       <= 1'b1;
-                                    step        <= S_SETTLE;
-                                    settle_next <= S_OUTER_CODE;
-                                    wait_count  <= '0;
+                                arith_wait <= 1'b0;
+                                if (calc == 3'd0) begin
+                                    offset_rest <= rest_sat;
+                                    calc        <= 3'd1;
+                                end else begin
+                                    pad_level[index] <= level_fixed_sat;
+                                    calc             <= 3'd0;
+                                    index            <= index + 3'd1;
+                                    if (index == 3'd7) begin
+                                        outer       <= 1'b1;
+                                        step        <= S_SETTLE;
+                                        settle_next <= S_OUTER_CODE;
+                                        wait_count  <= '0;
+                                    end
                                 end
                             end
+                        end else if (calc == 3'd0) begin
+                            {arith_start, arith_wait, arith_divide} <= 3'b110;
+                            arith_a <= 24'($signed(pad_move[index]));
+                            arith_b <= 16'($signed(pad_cross[index]));
                         end else begin
                             {arith_start, arith_wait, arith_divide} <= 3'b110;
-                            arith_a <= 24'($signed(pad_offset[index]));
+                            arith_a <= 24'(offset_rest);
                             arith_b <= 16'($signed(pad_slope[index]));
                         end
 

@@ -170,8 +170,8 @@ module logic_regs (
             zpu_init      <= 6'd32;
             zpd_init      <= 6'd32;
             // each state's cycles at nvote 15 and ckcal_half 2, with a quarter to spare
-            timeout       <= {16'd2560, 16'd7168, 16'd20480, 16'd2048, 16'd2048};
-            repeats       <= 10'h04c;
+            timeout       <= {16'd2304, 16'd4608, 16'd20480, 16'd2048, 16'd2048};
+            repeats       <= 10'h00c;
             {ovr_zpu_en, ovr_zpu}       <= '0;
             {ovr_zpd_en, ovr_zpd}       <= '0;
             {ovr_inner_en, ovr_inner}   <= '0;

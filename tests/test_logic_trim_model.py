@@ -79,3 +79,24 @@ def test_offset_slope_bias_is_taken_off():
     plain = tm.Emulator(plant, 28, 28, tm.Settings(slope=False), seed=1).run()
     assert any(s != 0 for s in fixed["slopes"]) and all(s == 0 for s in plain["slopes"])
     assert fixed["trim_outer"] == 0
+
+
+def test_cross_pairs_read_a_pad_at_one_common_mode():
+    # an offset stepping 20 mV across pad P's +1 level (0.404 V on the stand-in): a plain pair of
+    # swapped searches reads it about s o / 2 off, a cross pair at opposite trim codes near the pad
+    curves = resistive_curves()
+    curves.cmp_cm_v = np.array([0.10, 0.39, 0.43, 0.62])
+    curves.cmp_offset_v = np.array([-0.012, -0.012, 0.008, 0.008])
+    plant = Plant(curves, noise=False)
+    v = plant.pads(1, 28, 28, (0, 0), (0, 0))[0]
+    slot = tm.SLOTS.index((1, "p"))
+    errors = {}
+    for cross in (False, True):
+        emu = tm.Emulator(plant, 28, 28, tm.Settings(inner_repeats=16, cross=cross), seed=1)
+        level, _ = emu.levels()
+        errors[cross] = calibrate.ladder_volts(curves.ladder_v, level[slot] / 16) - v
+    lsb = 0.7 / 1024
+    assert abs(errors[False]) > 1.5 * lsb, errors
+    assert abs(errors[True]) < 0.6 * lsb and abs(errors[True]) < abs(errors[False]) / 4, errors
+    # the swap-0 search's pad moved against the offset, by about half of it in trim codes
+    assert emu.cross_sum[slot] != 0

@@ -322,6 +322,7 @@ class Trace:
             elif mode == 1:
                 row["kind"] = "search"
                 row["code_a"] = code_a
+                row["swap"] = int(search.swap.value)
             else:
                 row["kind"] = "decide"
                 row["ladder"] = int(search.ladder.value)
@@ -375,7 +376,7 @@ async def calibrate(dut, plant: SettlingPlant, ladder_v, registers: dict | None 
 
 
 # each state's time-out register at reset: ZCAL_PU, ZCAL_PD, LEVELS, TRIM_OUTER, TRIM_INNER
-TIMEOUTS = {"ZCAL_PU": 2048, "ZCAL_PD": 2048, "LEVELS": 20480, "TRIM_OUTER": 7168, "TRIM_INNER": 2560}
+TIMEOUTS = {"ZCAL_PU": 2048, "ZCAL_PD": 2048, "LEVELS": 20480, "TRIM_OUTER": 4608, "TRIM_INNER": 2304}
 
 
 def stop(comparator: Comparator) -> None:

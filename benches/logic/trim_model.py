@@ -42,12 +42,13 @@ class Settings:
     nvote: int = 7
     inner_repeats: int = 16         # each inner pad in LEVELS
     outer_repeats: int = 2          # each outer pad in LEVELS
-    gain_repeats: int = 2           # each inner pad at each inner trim rail in TRIM_OUTER
+    gain_repeats: int = 1           # each inner pad at each inner trim rail in TRIM_OUTER
     outer_gain_repeats: int = 1     # each outer pad at each outer trim rail
     hold_outer: int = 8
     hold_inner: int = 4
     inner_on_rail_only: bool = True
     slope: bool = True
+    cross: bool = True              # repeats after the first: swap 0 and swap 1 at opposite trim codes
 
     def __post_init__(self):
         for name, top in (("inner_repeats", 16), ("outer_repeats", 16), ("gain_repeats", 4),
@@ -98,26 +99,44 @@ class Emulator:
                 ladder = kept | (1 << (bit - 1))
         return result
 
-    def measure(self, slot: int, ti: int = 0, to: int = 0) -> tuple[int, int]:
-        """(node, offset) of one pad in half codes: k_a + k_b + 1 and k_a - k_b."""
+    def pad(self, slot: int, ti: int, to: int) -> float:
         lev, side = SLOTS[slot]
         ab = (ti + to, to - ti)
-        v = self.plant.pads(lev, self.zpu, self.zpd, ab, ab)[0 if side == "p" else 1]
+        return self.plant.pads(lev, self.zpu, self.zpd, ab, ab)[0 if side == "p" else 1]
+
+    def measure(self, slot: int, ti: int = 0, to: int = 0, cross: int = 0) -> tuple[int, int]:
+        """(node, offset) of one pad in half codes: k_a + k_b + 1 and k_a - k_b. With cross = c the
+        swap-0 search runs at the pad's trim code c and the swap-1 search at -c."""
         self.measurements += 1
-        k_a, k_b = self.search(v, 0), self.search(v, 1)
+        if not cross:
+            v = self.pad(slot, ti, to)
+            k_a, k_b = self.search(v, 0), self.search(v, 1)
+        else:
+            inner = abs(SLOTS[slot][0]) == 1
+            k_a = self.search(self.pad(slot, cross if inner else 0, 0 if inner else cross), 0)
+            k_b = self.search(self.pad(slot, -cross if inner else 0, 0 if inner else -cross), 1)
         return k_a + k_b + 1, k_a - k_b
 
     # LEVELS: sums in 32nds of a code (half codes times 16 over the repeats)
     def levels(self) -> tuple[list[int], list[int]]:
         level, offset = [0] * 8, [0] * 8
+        self.cross_sum = [0] * 8
         for slot in range(8):
             lev = SLOTS[slot][0]
             n = self.s.inner_repeats if abs(lev) == 1 else self.s.outer_repeats
             scale = 16 // n
-            for _ in range(n):
-                node, off = self.measure(slot)
+            # the pad's direction with its trim code: P+1, N-1, P+3, N-3 rise
+            up = 1 if (slot >> 2 & 1) ^ (slot & 1) else -1
+            cross = 0
+            for i in range(n):
+                node, off = self.measure(slot, cross=cross)
                 level[slot] += node * scale
                 offset[slot] += off * scale
+                self.cross_sum[slot] += cross * scale
+                if i == 0 and self.s.cross:
+                    # about a ladder code a trim code: the swap-0 pad moved by half the offset
+                    c = min(TRIM_RAIL, (abs(off) + 2) >> 2)
+                    cross = -up * c if off > 0 else up * c
         return level, offset
 
     # TRIM_OUTER's gains and slopes, summed over the repeats
@@ -144,15 +163,21 @@ class Emulator:
             else:
                 s = max(-SLOPE_MAX, min(SLOPE_MAX, divide(so << 8, sn)))
             slopes[parts[p]] = slopes[parts[p + 2]] = s
+            self.pair_move[parts[p]] = self.pair_move[parts[p + 2]] = (sn, n)
         return gain, slopes
 
     def run(self) -> dict:
+        self.pair_move = [(0, 1)] * 8
         level, offset = self.levels()
         inner_gain, inner_slopes = self.gains(True)
         outer_gain, outer_slopes = self.gains(False)
         slopes = [i + o for i, o in zip(inner_slopes, outer_slopes)]
         # each level less slope x offset / 2 (32nds)
-        fixed = [max(0, lv - ((off * s + 256) >> 9)) for lv, off, s in zip(level, offset, slopes)]
+        # twice the spread of the two searches' common modes: the offset plus the pad's move between the
+        # cross codes, a pad's move a code being the pair's change over 32 codes / 128 repeats
+        rest = [off + ((move * cs + (16 << n.bit_length())) >> (5 + n.bit_length()))
+                for off, cs, (move, n) in zip(offset, self.cross_sum, self.pair_move)]
+        fixed = [max(0, lv - ((r * s + 256) >> 9)) for lv, r, s in zip(level, rest, slopes)]
         inner_span = fixed[4] - fixed[5] - fixed[2] + fixed[3]
         outer_span = fixed[6] - fixed[7] - fixed[0] + fixed[1]
         error = outer_span - 3 * inner_span
