@@ -95,11 +95,11 @@ def run_cases(work: Path, test_filter: str | None = None, netlist: Path | None =
 
 def measured_levels(result: dict, ladder_v) -> list[tuple[int, int, float]]:
     """(decision count, level, differential volts) of each P-N pair the logic measured: the swapped
-    measurements of LEVELS, of the trims' gains and of the check after trim (a pad measured again
-    pairs with the other pad's last measurement), LEVELS' cross pairs of a swap-0 and a swap-1 search,
-    and any other plain search, whose node is 2k + 1 - o with o from LEVELS (as the sequencer takes it)."""
+    measurements of LEVELS, of the trims' gains and of the check after trim, LEVELS' cross pairs of a
+    swap-0 and a swap-1 search, and any other plain search, whose node is 2k + 1 - o with o from LEVELS
+    (as the sequencer takes it). The k-th reading of pad P at a level pairs with the k-th of pad N."""
     offsets = result["pad_offset_half_codes"]
-    pads, out, swap0 = {}, [], {}
+    readings, out, swap0 = {}, [], {}
     for row in result["trace"]:
         if row["node"] not in ("P", "N") or row["kind"] == "decide":
             continue
@@ -114,10 +114,10 @@ def measured_levels(result: dict, ladder_v) -> list[tuple[int, int, float]]:
             half = swap0.pop(key) + row["code_a"] + 1
         else:
             half = 2 * row["code_a"] + 1 - offsets[key]
-        pads[key] = calibrate.ladder_volts(ladder_v, half)
-        other = ("n" if row["node"] == "P" else "p") + key[1:]
-        if other in pads:
-            out.append((row["decisions"], row["level"], pads.pop(f"p{key[1:]}") - pads.pop(f"n{key[1:]}")))
+        readings.setdefault(key, []).append(calibrate.ladder_volts(ladder_v, half))
+        p, n = readings.get(f"p{key[1:]}", []), readings.get(f"n{key[1:]}", [])
+        if p and n:
+            out.append((row["decisions"], row["level"], p.pop(0) - n.pop(0)))
     return out
 
 
@@ -131,8 +131,10 @@ def plot_trace(png: Path, work: Path, curves_path: Path | None = None, run_name:
     path = curves_path or ROOT / "tests" / "cases" / "curves_tt.json"
     curves = Curves.load_json(path)
     where = curves.corner + (f" {curves.seed}" if curves.seed else "")
-    if run_name:
-        where = f"{run_name}, {where}"
+    made_by = run_name or " ".join(str(curves.notes[k]).split(" (")[0] for k in ("generated_by", "date")
+                                   if k in curves.notes)
+    if made_by:
+        where = f"{where} curves of {made_by}"
     r = calibrate.run_calibration(curves, work / "trace", seed=1)
     rows = r["trace"]
     levels = measured_levels(r, curves.ladder_v)
@@ -153,18 +155,19 @@ def plot_trace(png: Path, work: Path, curves_path: Path | None = None, run_name:
     for lev, color in zip((-3, -1, 1, 3), ("C0", "C1", "C2", "C3")):
         pts = [(d, v * 1e3) for d, level, v in levels if level == lev]
         bottom.plot(*zip(*pts), "o", color=color, ms=3.5, label=f"{lev:+d}")
-    for state in ("ZCAL_PD", "LEVELS", "TRIM_OUTER", "TRIM_INNER"):
+    for i, state in enumerate(("ZCAL_PD", "LEVELS", "TRIM_OUTER", "TRIM_INNER")):
         first = next((row["decisions"] for row in rows if row["state"] == state), None)
         if first is not None:
             for ax in (top, bottom):
                 ax.axvline(first, color="0.6", lw=0.6, ls=":")
-            bottom.text(first, 1.01, state, transform=bottom.get_xaxis_transform(), fontsize=6.5,
-                        color="0.35")
+            # alternate heights, as ZCAL_PD is short
+            bottom.text(first, 1.01 + 0.05 * (i % 2), state, transform=bottom.get_xaxis_transform(),
+                        fontsize=6.5, color="0.35")
     bottom.set_xlabel("comparator decisions")
     bottom.set_ylabel("measured P - N (mV)")
     bottom.legend(title="level", fontsize=7, title_fontsize=7, loc="center left")
     bottom.grid(alpha=0.3)
-    fig.suptitle(f"RTL calibration on the model ({where}): {r['end_state']}, zpu {r['zpu']}, zpd {r['zpd']}, "
+    fig.suptitle(f"RTL calibration on the model, {where}\n{r['end_state']}, zpu {r['zpu']}, zpd {r['zpd']}, "
                  f"outer {r['trim_outer']}, inner {r['trim_inner']}, {r['decisions']} decisions", fontsize=9)
     fig.tight_layout()
     png.parent.mkdir(parents=True, exist_ok=True)

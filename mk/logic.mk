@@ -3,7 +3,7 @@
 #   make logic-test         pytest of the logic (trim map, runner, measurements)
 #   make logic-bench        the `logic` command bench (cocotb cases and the reset test)
 #   make logic-trace        the training-trace plot doc/plots/training_trace.png (tt curves, or
-#                           CURVES=<curves json> RUN_NAME="<run that made them>")
+#                           CURVES=<curves json> RUN_NAME="<the run that made them>")
 #   make logic-trim-rom     rtl/trim_decode.sv from circuits/top/driver.tcl's map (about 30 s)
 #   make logic-gate         the bench's cases on the synthesised netlist (hierarchy kept; about 8 min);
 #                           LOGIC_FRONTEND=native reads the RTL with Yosys's own read_verilog -sv
@@ -31,12 +31,12 @@ logic-test:
 logic-bench:
 	$(PYTHON) benches/logic.py
 
+# RUN_NAME (mk/docs.mk) names the run that made CURVES; the committed tt curves name their own maker
 CURVES ?=
-RUN_NAME ?=
 
 logic-trace:
-	$(PYTHON) benches/logic.py --trace doc/plots/training_trace.png $(if $(CURVES),--curves $(CURVES)) \
-	  $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
+	$(PYTHON) benches/logic.py --trace doc/plots/training_trace.png \
+	  $(if $(CURVES),--curves $(CURVES) $(if $(RUN_NAME),--run-name "$(RUN_NAME)"))
 
 logic-gate:
 	@mkdir -p $(LOGIC_BUILD)/gate

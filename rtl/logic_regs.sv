@@ -170,7 +170,7 @@ module logic_regs (
             zpu_init      <= 6'd32;
             zpd_init      <= 6'd32;
             // each state's cycles at nvote 15 and ckcal_half 2, with a quarter to spare
-            timeout       <= {16'd2304, 16'd4608, 16'd20480, 16'd2048, 16'd2048};
+            timeout       <= {16'd2560, 16'd5120, 16'd21504, 16'd2048, 16'd2048};
             repeats       <= 10'h00c;
             {ovr_zpu_en, ovr_zpu}       <= '0;
             {ovr_zpd_en, ovr_zpd}       <= '0;

@@ -376,7 +376,7 @@ async def calibrate(dut, plant: SettlingPlant, ladder_v, registers: dict | None 
 
 
 # each state's time-out register at reset: ZCAL_PU, ZCAL_PD, LEVELS, TRIM_OUTER, TRIM_INNER
-TIMEOUTS = {"ZCAL_PU": 2048, "ZCAL_PD": 2048, "LEVELS": 20480, "TRIM_OUTER": 4608, "TRIM_INNER": 2304}
+TIMEOUTS = {"ZCAL_PU": 2048, "ZCAL_PD": 2048, "LEVELS": 21504, "TRIM_OUTER": 5120, "TRIM_INNER": 2560}
 
 
 def stop(comparator: Comparator) -> None:

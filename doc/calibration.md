@@ -104,5 +104,12 @@ and no mismatch, so their offset curve is the one measured on the ladder.
   the offset curve has points at 0.26, 0.30 and 0.33 V, the plant carries the comparator's slope
   across the hand-over rather than a straight line from 0.23 to 0.36 V, and on that attempt's fine
   curve the same searches ended three codes low.
+- LEVELS' cross pairs put both searches of a pad at one common mode only while the pad's offset lies
+  within their reach, about 24 mV (16 trim codes each way). Beyond it the rest is corrected by the
+  offset's slope measured over the trims' moves of +-12 mV, which misses a bend of the input pairs'
+  hand-over inside that span. The high inner pads of mismatch seed mc4 at ss_cold (0.385 V, -28 mV)
+  are such a case, and there the outer code is computed 0.6 code low on the model (attempts record
+  trim-never-worsens). An offset trim of the comparator, taken before the pads are measured, would
+  bring every pad within the cross pairs' reach; it is not in the design.
 - The trim steps of seeds other than the first are taken from the first seed. The found codes are
   checked on the transistor driver of each seed, so this can cost accuracy but cannot hide an error.

@@ -985,3 +985,33 @@ figure moved by more than a tenth of its margin has a sentence below.
   clkbuf, clkdiv and ser21 were resized for the junctions. Without the resizing it was 22.4 ps.
 - The lane's CPU time a bit fell, but the two runs were made under different loads; by hand on one
   machine the change cost 2 % (Attempts, lane-cpu-per-bit).
+
+## Level trim (issue 21)
+
+### The outer hold left a real compression in place
+- Symptom: in the CI run of commit 88957fc and again of 04968fb the driver runs ended at trim codes
+  (0, 0) but one. At ff_cold the outer span is 1.73 outer codes short of three inner spans (RLM 0.9926,
+  +2 gives 0.9988), and seed mc5 there moved the inner code to -1.
+- Cause: the outer code came from LEVELS' levels, whose outer pads were measured once, and its scatter
+  with the pads' slope correction (0.33 to 0.9 code rms) had set a three-code hold. The inner code was
+  then set from what the hold kept, 4.6 eighths at mc5, and noise of 4.5 eighths more moved it.
+- Fix: LEVELS repeats its pads (inner 16, outer 2) in cross pairs that read each pad at one common
+  mode, the outer code is held only within one code, and the inner code waits for the outer rail
+  (attempts record trim-never-worsens).
+
+### A state's time-out met by the last state's count
+- Symptom: once LEVELS measured its inner pads 16 times, every calibration on the model ended in
+  FAIL(time-out) as TRIM_OUTER began.
+- Cause: the state's cycle count restarts one `ck1g` cycle after a change of state, and on that cycle
+  LEVELS' count (about 7850) was compared with TRIM_OUTER's time-out (7168 then).
+- Fix: that cycle is not compared.
+
+### The slope correction turned a small bias into a large one
+- Symptom: with LEVELS' pads repeated, the outer code on the model was computed 1.2 codes low on the
+  curves of mc3 and mc4 at ss_cold and 0.6 low on mc4 at ss_hot, where without any correction it read
+  within 0.2 code.
+- Cause: the offset's slope came from the pads moved by the trims +-12 mV, so it was taken around the
+  two searches' common modes rather than between them. Across the bend of the input pairs' hand-over
+  (0.374 V at ss_cold mc4) it was -0.064 where the chord is -0.028, and a pad read 0.39 mV high was
+  corrected to 0.51 mV low.
+- Fix: the cross pairs of LEVELS leave the slope only the part of the offset they cannot reach.

@@ -137,16 +137,30 @@ pull-down code held until ZCAL_PD.
 LEVELS measures each inner pad (-1 and +1) 16 times and each outer pad twice, checks every measurement
 for the comparator's span, the ladder's rails and the pad window before it is summed, and keeps each
 pad's level and offset in 32nds of a code (the sum of its measurements times 16 over their count). The
-counts are powers of two in the REPEATS register, fixed for the state and refused while `ckcal` runs,
+counts are powers of two in the REPEATS register, fixed for each state and refused while `ckcal` runs,
 and no state stops on a measured scatter. The outer error takes the inner span three times over, so the
 inner pads are measured the more often.
 
-TRIM_OUTER first measures both trims' gain and the offset's slope at every pad. It measures the four
-inner pads at inner codes -16 and +16 (outer 0) twice each, then the four outer pads at outer codes -16
-and +16 (inner 0) once each. A span's change over the 32 codes, summed over the repeats, is that trim's
-gain. The pads P+1 and N-1, N+1 and P-1, P+3 and N-3, N+3 and P-3 sit at the same voltage, so each
-pair's changes pool into one slope, offset change over level change, which counts under the pull-up's
-limits times the repeats. Each neutral level of LEVELS is then taken less slope times half its offset.
+A pad's first measurement is the usual pair of swapped searches at neutral trim. Each repeat after it is
+a cross pair: the swap-0 search runs with the pad's own trim (inner code for the inner pads, outer code
+for the outer ones) at +c and the swap-1 search at -c, where c is half the first measurement's offset
+in ladder codes, taken as one ladder code a trim code, clamped at 16 and signed so that the swap-0
+search's pad moves against the offset. The two searches of a plain pair decide half an offset above and
+below the pad, so an offset that changes with common mode reads the pad high by half its change there;
+in a cross pair both decide at about the pad's own common mode, and the mean of +c and -c is the neutral
+level because the trim moves a pad linearly. P+1, N-1, P+3 and N-3 rise with their trim code. The
+cross codes of each pad are summed with its measurements.
+
+TRIM_OUTER then measures both trims' gain and the offset's slope at every pad: the four inner pads at
+inner codes -16 and +16 (outer 0), then the four outer pads at outer codes -16 and +16 (inner 0), each
+as many times as REPEATS gives (once at reset). A span's change over the 32 codes, summed over the
+repeats, is that trim's gain. The pads P+1 and N-1, N+1 and P-1, P+3 and N-3, N+3 and P-3 sit at the
+same voltage, so each pair's changes pool into one slope, offset change over level change, which counts
+under the pull-up's limits times the repeats. What is left of a pad's spread of common modes is its
+offset sum plus its move between the cross codes (its pair's change over 32 codes times the cross
+codes' sum over 128 repeats). It comes from the first measurement, the clamp at 16 codes for offsets
+beyond about 24 mV, and the trim step's difference from a ladder step (-7 to +25 % over the corners).
+Each neutral level is taken less slope times half of it.
 
 The trims move the levels linearly in their codes, so each code follows by division from the error at
 neutral trim, E = (V+3 - V-3) - 3 (V+1 - V-1) on the levels of LEVELS, and the gains G_o and G_i (the
@@ -165,15 +179,13 @@ that is held. It then takes what the outer rail leaves, and the outer code is se
 levels and both gains. "Compression beyond trim" is set when both codes end at a rail (R14). A gain
 that is not positive ends in FAIL with cause levels.
 
-A code of either trim moves a pad by 0.67 to 0.81 mV over the corners, about one ladder step, and an
-outer code moves RLM by 0.003 to 0.0045. On the 25 curves of the driver bench's CI run of commit
-04968fb the outer code computed from these measurements scatters by 0.21 to 0.45 code rms, and its mean
-lies within 0.26 code of the true error except on the three steepest offset curves (ss_cold mc3 and
-mc4 -1.18, ss_hot mc4 -0.62), where the pads' slope correction misses the offset's bend in the input
-pairs' hand-over (Python model of this sequencer on the plant, 100 noise seeds a curve; attempts record
-trim-never-worsens). Three times the scatter plus the largest bias is thus 1.5 codes on the other 22
-curves and 2.5 codes on the steepest, above the one-code hold, so the rule of R38 that no hold lies
-below it is not met by repeats alone (Calibration path, Limitations).
+A code of either trim moves a pad by 0.67 to 0.81 mV over the corners, about one ladder step. On the 25
+curves of the driver bench's CI run of commit 04968fb the outer code computed from these measurements
+scatters by 0.18 to 0.32 code rms, and its mean lies within 0.16 code of the true error on 23 curves and
+0.28 and 0.60 code low on ss_cold mc3 and mc4, whose high inner pads carry a 28 mV offset beyond the
+cross pairs' reach where the input pairs hand over (Python model of this sequencer on the plant, 100
+noise seeds a curve; attempts record trim-never-worsens). Three times the scatter plus the bias is 0.68
+to 1.15 codes, so the one-code hold lies below it on six of the 25 curves, by up to 0.15 code.
 
 ### Levels after trim
 
@@ -190,7 +202,7 @@ With compression beyond trim it ends in READY as R14 requires, and `rlm_low` rep
 | RESET | 0 | clears status and codes (`zpu_init`, `zpd_init`, trims 0) for 32 `ck1g` cycles, then starts when CTRL `autostart` is set or a start was written; with CTRL `bypass` it goes straight to READY | |
 | ZCAL_PU | 1 | measures node A at `zpu_init`, searches `zpu`, measures node A at the code found and at the code aimed at target + o/2, and searches again | comparator, rail |
 | ZCAL_PD | 2 | four plain searches of node A at the found `zpu`, then searches `zpd` against them and measures node B at the code found (R5) | comparator, rail |
-| LEVELS | 3 | holds -3, -1, +1, +3 in turn and measures pad P and pad N at each, as often as REPEATS gives (inner pads 16 times, outer pads twice); differential level = P - N | comparator, load |
+| LEVELS | 3 | holds -3, -1, +1, +3 in turn and measures pad P and pad N at each, as often as REPEATS gives (inner pads 16 times, outer pads twice), each repeat after the first a cross pair; differential level = P - N | comparator, load |
 | TRIM_OUTER | 4 | measures the inner pads at inner codes -16 and +16 and the outer pads at outer codes -16 and +16, corrects the neutral levels, sets the outer code | comparator, load, levels |
 | TRIM_INNER | 5 | with the outer code at its rail, sets the inner code and the outer code again; measures the four levels and checks RLM | comparator, load, levels |
 | READY | 6 | selector off, `ckcal` stopped, FFE codes applied, mission or PRBS data | |
@@ -258,8 +270,8 @@ The range checks and the read-back are in `logic_regs`. The calibration above se
 | STATUS | 12 | `rlm_low`: the levels measured after trim gave RLM below 0.95 |
 | CAUSE | 2:0 | 5 levels |
 | NVOTE, CKCAL_HALF, REPEATS | | a write while `ckcal` runs is refused and sets `error` |
-| REPEATS (0x15) | 2:0, 5:3, 7:6, 9:8 | log2 of the measurements of each inner pad (0..4, reset 4) and each outer pad (0..4, reset 1) in LEVELS, of each inner pad at each inner trim rail (0..2, reset 1) and each outer pad at each outer trim rail (0..2, reset 0); reset value 0x04c |
-| TIMEOUT (0x10..0x14) | | reset 2048, 2048, 20480, 7168 and 2560 `ckcal` cycles (States and causes) |
+| REPEATS (0x15) | 2:0, 5:3, 7:6, 9:8 | log2 of the measurements of each inner pad (0..4, reset 4) and each outer pad (0..4, reset 1) in LEVELS, of each inner pad at each inner trim rail (0..2, reset 0) and each outer pad at each outer trim rail (0..2, reset 0); reset value 0x00c |
+| TIMEOUT (0x10..0x14) | | reset 2048, 2048, 21504, 5120 and 2560 `ckcal` cycles (States and causes) |
 | NODE_A | | the pull-down search's target: node A at the found `zpu` with `swap` = 0, half codes |
 | OFFSET_A, OFFSET_B | | offset at node A at the first search's code, at node B at the found `zpd` |
 | PAD_LEVEL, PAD_OFFSET | | LEVELS' levels and offsets in 32nds of a code; the levels less slope times half the offset from TRIM_OUTER on |
