@@ -30,8 +30,8 @@ module cal_sequencer (
     output logic [9:0]  req_ladder,
     input  logic        done,
     input  logic        above,
-    input  logic [9:0]  code_a,
-    input  logic [9:0]  code_b,
+    input  logic [9:0]  search_a,
+    input  logic [9:0]  search_b,
     input  logic        ckcal_rise,
     input  logic        decision,
 
@@ -89,6 +89,12 @@ module cal_sequencer (
     } step_t;
 
     step_t       step, settle_next;
+
+    // a search's codes, or in LEVELS' cross pairs the swap-0 search's code and the swap-1 search's
+    logic [9:0]  first_search;
+    wire         cross_pair = step == S_LEVEL_SWAP;
+    wire  [9:0]  code_a = cross_pair ? first_search : search_a;
+    wire  [9:0]  code_b = cross_pair ? search_a : search_b;
     logic        issued;
     logic [4:0]  wait_count;
     logic        go;
@@ -165,17 +171,12 @@ module cal_sequencer (
     logic [2:0]  state_seen;
     logic [15:0] state_cycles;
 
-    // measurement of a node: both swaps, or in LEVELS' cross pairs two plain searches, swap 0 then swap 1
-    logic [9:0] first_search;
-    wire        cross_pair = step == S_LEVEL_SWAP;
-    wire  [9:0] pair_a = cross_pair ? first_search : code_a;
-    wire  [9:0] pair_b = cross_pair ? code_a : code_b;
-    wire signed [11:0] meas_offset = $signed({2'b0, pair_a}) - $signed({2'b0, pair_b});
-    wire        [10:0] meas_node   = {1'b0, pair_a} + {1'b0, pair_b} + 11'd1;
+    // measurement of a node: both swaps
+    wire signed [11:0] meas_offset = $signed({2'b0, code_a}) - $signed({2'b0, code_b});
+    wire        [10:0] meas_node   = {1'b0, code_a} + {1'b0, code_b} + 11'd1;
     wire        [11:0] meas_offset_abs = meas_offset[11] ? 12'(-meas_offset) : meas_offset;
-    logic       [11:0] meas_offset_abs_q;
     wire meas_span_bad = meas_offset_abs > {2'b0, span, 1'b0};
-    wire meas_rail     = pair_a == 10'd0 || pair_a == 10'd1023 || pair_b == 10'd0 || pair_b == 10'd1023;
+    wire meas_rail     = code_a == 10'd0 || code_a == 10'd1023 || code_b == 10'd0 || code_b == 10'd1023;
     wire meas_window   = meas_node < {pad_low, 1'b0} || meas_node > {pad_high, 1'b0};
     wire plain_rail    = code_a == 10'd0 || code_a == 10'd1023;
 
@@ -183,6 +184,7 @@ module cal_sequencer (
     // cycle after done, so no path runs from the codes through the arithmetic into the step
     logic        done_q, above_q;
     logic signed [11:0] meas_offset_q;
+    logic        [11:0] meas_offset_abs_q;
     logic        [10:0] meas_node_q;
     logic        meas_span_bad_q, meas_rail_q, meas_window_q, plain_rail_q;
     logic        [13:0] plain_error_q;
@@ -845,7 +847,7 @@ module cal_sequencer (
                         end else if (done_q) begin
                             issued <= 1'b0;
                             if (repeat_count != 4'd0) begin
-                                first_search <= code_a;
+                                first_search <= search_a;
                                 step         <= S_LEVEL_SWAP;
                             end else if (pad_bad) begin
                                 state      <= FAIL;

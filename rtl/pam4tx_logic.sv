@@ -115,7 +115,7 @@ module pam4tx_logic (
         .repeats(repeats),
         .run(seq_run), .req(req), .req_mode(req_mode), .req_sel(req_sel), .req_swap(req_swap),
         .req_level(req_level), .req_ladder(req_ladder),
-        .done(done), .above(above), .code_a(code_a), .code_b(code_b),
+        .done(done), .above(above), .search_a(code_a), .search_b(code_b),
         .ckcal_rise(ckcal_rise), .decision(decision),
         .state(state), .cause(cause), .fail_state(fail_state), .compression(compression),
         .outer_rail(outer_rail), .inner_rail(inner_rail), .rlm_low(rlm_low),

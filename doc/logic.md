@@ -213,20 +213,20 @@ time-out when it is reached. The count restarts one `ck1g` cycle after a change 
 is not compared, because LEVELS' count would otherwise meet TRIM_OUTER's time-out on its first cycle. A
 start written in any state goes back through RESET.
 
-Each time-out covers its state at `nvote` 15 and `ckcal_half` 2 with a quarter to spare, at the reset
-repeat counts. Larger repeat counts need larger time-outs, written with them.
+Each time-out covers its state at `nvote` 15 and `ckcal_half` 2 with at least a quarter to spare, at
+the reset repeat counts. Larger repeat counts need larger time-outs, written with them.
 
-| state | time-out at reset (`ckcal` cycles) | cycles at `nvote` 15, `ckcal_half` 2, tt, offset -30 mV | cycles at reset values, tt |
+| state | time-out at reset (`ckcal` cycles) | cycles at `nvote` 15, `ckcal_half` 2, offset -30 mV: tt, ss_hot, ff_cold | cycles at reset values, tt |
 |---|---|---|---|
-| ZCAL_PU | 2048 | 1054 | 401 |
-| ZCAL_PD | 2048 | 965 | 473 |
-| LEVELS | 20480 | 16152 | 7888 |
-| TRIM_OUTER | 7168 | 5411 | 2642 |
-| TRIM_INNER | 2560 | 1827 | 887 |
+| ZCAL_PU | 2048 | 1054, 1051, 1035 | 401 |
+| ZCAL_PD | 2048 | 965, 973, 961 | 473 |
+| LEVELS | 21504 | 16256, 16223, 16215 | 7994 |
+| TRIM_OUTER | 5120 | 3603, 3635, 3660 | 1768 |
+| TRIM_INNER | 2560 | 1794, 1795, 1810 | 869 |
 
-The cycles are those of the logic bench's cases `nvote15_fast_ckcal` and `nominal_tt` (RTL, model, noise
-seed 1), which print each state's cycles against its time-out. The same case at ss_hot and ff_cold
-took at most 16151 cycles in LEVELS and 5378 in TRIM_OUTER (run by hand, model).
+The tt figures are those of the logic bench's cases `nvote15_fast_ckcal` and `nominal_tt` (RTL, model,
+noise seed 1), which print each state's cycles against its time-out; ss_hot and ff_cold were run by
+hand the same way. With the outer code at its rail TRIM_INNER adds about 50 `ck1g` cycles of arithmetic.
 
 | cause | code | raised when |
 |---|---|---|
@@ -255,10 +255,11 @@ outer error.
 Multiplications and divisions run one at a time in `cal_arith`, one bit a `ck1g` cycle (10 cycles to
 multiply by a slope, 11 to divide, quotient truncated and saturated at 1023), from registered operands
 into a registered result. ZCAL_PU takes one multiplication and one division to aim, one division for the
-slope and one multiplication for the offset. TRIM_OUTER takes four divisions for the slopes, eight
-multiplications for the levels' correction and one division for the code. TRIM_INNER takes eight
-multiplications for the check, and with the outer code at its rail two divisions and a multiplication
-more. They add about 350 `ck1g` cycles to a calibration of about 98 000.
+slope and one multiplication for the offset. TRIM_OUTER takes four divisions for the slopes, sixteen
+multiplications for the levels' correction (each pad's move between its cross codes, then the slope)
+and one division for the code. TRIM_INNER takes eight multiplications for the check, and with the outer
+code at its rail two divisions and a multiplication more. They add about 400 `ck1g` cycles to a
+calibration of about 92 000.
 
 ## Registers
 
@@ -302,16 +303,18 @@ and `PlantError` on bad curves or an unknown fault.
 | `early_wrong_step_codes` | the largest ladder step behind such a wrong early decision |
 | `ladder_age_min_ns` | the shortest time a ladder code had stood at the `ckcal` rise of a counted decision |
 | `ckcal_cycles_stuck` | `ckcal` cycles with a `stuck_from` comparator stuck |
+| `state_cycles` | `ckcal` cycles in each calibrating state |
 | `pad_levels_v`, `diff_levels_v` | LEVELS' measurement of each pad (`p-3` .. `n+3`) and P - N at -3, -1, +1, +3, volts on the curves' ladder |
-| `outer_levels_v` | TRIM_INNER's second measurement of the pads at +-3 |
-| `node_a_v` and the `*_half_codes` keys | the same measurements in half codes (LEVELS' pads in quarters of one) |
+| `outer_levels_v` | the check's measurement of the pads at +-3 after trim |
+| `node_a_v` and the `*_half_codes` keys | the same measurements in half codes (LEVELS' pads to a sixteenth of one) |
 | `trace` | one row a finished search or decision: decision count, state, codes, node, level, kind, ladder codes and, for a measurement, `node_v` and `offset_v` |
 | `cpu_s`, `sim_ns` | simulator CPU time and simulated time of the run |
 
-`pam4tx.calibrate.ideal_codes(plant, target_v, zpu, zpd, trim_outer, hold=(3, 1))` gives the codes that
-a perfect comparator and ladder would choose on the same plant, each search given the codes found before
-it and each trim held at 0 under its hold as the sequencer holds it, and `diff_levels(plant, zpu, zpd, ti,
-to)` the plant's differential levels at any codes.
+`pam4tx.calibrate.ideal_codes(plant, target_v, zpu, zpd, trim_outer=None, hold=(1, 0.5))` gives the
+codes that a perfect comparator and ladder would choose on the same plant, each search given the codes
+found before it, the outer code held at 0 within one code and the inner code set only at the outer rail
+as the sequencer sets them, and `diff_levels(plant, zpu, zpd, ti, to)` the plant's differential levels
+at any codes. The logic bench judges trims against the best pair of codes, not against these.
 
 ## Verification
 
@@ -320,8 +323,11 @@ of `benches/logic/logic_cases.py` in cocotb, each closed around `model.plant.Pla
 The plant answers `cmp_out` 400 ps after each `ckcal` rise and holds it. It answers x when no node is
 selected, when a control pin is unknown, for the first decision after a change of node or swap, and
 within 1 ns of a change of the level on d2g (which reaches d2g 2.5 `ck1g` cycles after the logic sets
-it). The bench fails a case in which the logic counts such a decision. Codes are checked against
-`pam4tx.calibrate.ideal_codes`, the codes a perfect comparator and ladder would choose on the same plant.
+it). The bench fails a case in which the logic counts such a decision. Impedance codes are checked
+against `pam4tx.calibrate.ideal_codes`, the codes a perfect comparator and ladder would choose on the
+same plant. A trim passes when RLM on the plant at the codes found is within 0.005 of the best pair of
+trim codes, found by exhaustive search over all 33 x 33 of them, and the `trim_*` cases judge it so over
+the noise seeds 1, 2 and 3.
 A plant with `stuck_from` (a calibrating state and a value) answers normally until that state issues the
 first request of its search (a decision in ZCAL, a measurement in the trims), and gives the value from
 then on.
@@ -340,12 +346,16 @@ whose error comes from the decoder's switching, which is why the logic waits aft
 | case | plant | expected |
 |---|---|---|
 | `reset_unknowns` | | no x or z on any output during reset (clocks stopped) or 64 cycles after it |
-| `nominal_<corner>` | `tests/cases/curves_<corner>.json` (a missing file fails) | READY, every code within one of ideal, RLM >= 0.95, no compression or `rlm_low` bit |
+| `nominal_<corner>` | `tests/cases/curves_<corner>.json` (a missing file fails) | READY, impedance codes within one of ideal, RLM >= 0.95, no compression or `rlm_low` bit |
+| `trim_<corner>` | the same curves, noise seeds 1 to 3 | READY in every seed, trim within 0.005 of the best pair |
+| `trim_ff_cold_fine_offset` | ff_cold's curves (outer levels 1.7 codes short) with the steepest offset curve of the attempts record (mc4 at ss_cold, 16 points, `tests/cases/offset_mc4_ss_cold_fine.json`) | the same, outer code +1 to +3 and inner code 0 in every seed |
+| `trim_outer_0p96`, `trim_outer_1p3` | tt curves, outer levels compressed until they need 0.96 and 1.3 outer codes | the same, inner code 0 in every seed |
+| `trim_outer_17p45` | compressed to 17.45 outer codes, beyond the outer trim's reach | the same, no compression bit |
 | `nominal_standin` | resistive stand-in | the same |
 | `offset_p30mv`, `offset_m30mv`, `offset_p65mv`, `offset_m65mv` | offset +-30 and +-65 mV, inner levels +-8 mV off (RLM 0.962 to 0.965 untrimmed) | the same (R3) |
 | `offset_slope_weak`, `offset_slope_strong` | stand-ins at 0.665 V and 0.78 of the unit strength, at 0.735 V and 1.25; offset from +20 mV at 0.10 V to -25 mV at 0.62 V | the same |
 | `ckcal_half_write` | `nvote` 1; `ckcal_half` 8 written on the edge that steps the ladder by 128 codes or more in ZCAL_PU | the write refused, no vote counted less than 7 ns after a ladder step, READY with the codes checked (R31) |
-| `nvote15_fast_ckcal` | offset -30 mV, `nvote` 15 and `ckcal_half` 2 | the same |
+| `nvote15_fast_ckcal` | offset -30 mV, `nvote` 15 and `ckcal_half` 2, the fastest `ckcal` | the same, each state within its time-out |
 | `ladder_settling` | no noise, `nvote` 1, an offset (-9.0 mV at tt) that puts pad P's -3 level 3.2 codes above tap 256 | the same, and a decision taken early after the search's step of 256 codes would have been wrong |
 | `rext_open` | R_ext open | FAIL(rail) in ZCAL_PU |
 | `load_open_*`, `load_ground_*`, `load_short_*` | far end open, at ground, P-N short, offset +-30 mV | FAIL(load) in LEVELS (R7, R13) |
@@ -359,18 +369,36 @@ whose error comes from the decoder's switching, which is why the logic waits aft
 | `prbs_generator` | | PRBS on d2g equals `lane_stream` (run-in then PRBS7); checker on the generator locked, 0 errors |
 | `prbs_checker` | | `pam4tx.prbs.words` on `word`: locked, 0 errors; one flipped bit counts 3 |
 | `gray_mapping` | | Gray symbols 00 01 11 10 leave as -3 -1 +1 +3 |
-| `registers` | | 21 legal writes read back; 12 refused writes set the error bit and change nothing, and so do legal writes of `nvote` and `ckcal_half` while `ckcal` is forced on |
+| `registers` | | 22 legal writes read back; 13 refused writes set the error bit and change nothing, and so do legal writes of `nvote`, `ckcal_half` and REPEATS while `ckcal` is forced on |
 
-The bench prints `tests_run`, `failed_tests`, `unknown_output_bits` and one `case_<name>` line each. With
-the corner curves committed under tests/cases/, all 42 cases pass (RTL, run by hand with
-`python3 benches/logic.py` on 2026-12-21, 97 CPU seconds). A nominal calibration on the stand-in takes
-4754 decisions (6000 `ckcal` cycles, 48 us at 125 MHz) and about 5 CPU seconds in the simulator. The
-wait for the ladder takes about 1000 of these cycles, and in 560 of them the plant's `vref` was still
-more than 0.25 LSB from its tap. In the offset cases the outer code lands within one of the ideal one
-(8, -8, -7 and 8 against 9, -8, -8 and 9), because the code is rounded from the error over the gain.
-`doc/plots/training_trace.png` (`make logic-trace`, one calibration of the RTL on the model with the tt
-curves, seed 1) shows the codes and the differential levels that the logic measured against the
-decision count. It was drawn before the trims measured their gain and has not been drawn again.
+The bench prints `tests_run`, `failed_tests`, `unknown_output_bits` and one `case_<name>` line each,
+with each calibrating state's `ckcal` cycles against its time-out and, for the `trim_*` cases, each
+seed's codes, RLM before and after trim and the best pair. The bench has no list of expected misses; a
+failing case fails the bench. With the corner curves committed under tests/cases/, 50 of the 51 cases
+pass (RTL, run by hand with `python3 benches/logic.py`, about 400 CPU seconds). `trim_outer_1p3` misses:
+in seeds 1 and 2 the outer code stays 0, RLM 0.9943 against the best pair's 0.9994 (0.0051 short), and
+seed 3 ends at outer +1 (0.9988). With a scatter of about 0.3 code and the one-code hold, a level error
+of 1.3 codes keeps the outer code at 0 in 19 of 100 seeds (Python model). The limit that R38 sets,
+three times the scatter plus the bias below the hold, is not met here (Levels and trims).
+
+| figure (RTL, model, noise seed 1) | before issue 21 (commit 2cb66a9) | now |
+|---|---|---|
+| decisions, `nominal_tt` | 4954 | 9204 |
+| `ckcal` cycles, `nominal_tt` (at 125 MHz) | 6179 (49 us) | 11505 (92 us) |
+| decisions, `nvote15_fast_ckcal` | 10360 | 19036 |
+| `ckcal` cycles, `nvote15_fast_ckcal` (at 250 MHz) | 12841 (51 us) | 23672 (95 us) |
+| decisions on the driver bench's 25 curves of the CI run of commit 04968fb | 4943 to 5071 | 9066 to 9416 (1.83 to 1.87 times) |
+
+The trims take these decisions: LEVELS 16 measurements of each inner pad and two of each outer pad
+(72), TRIM_OUTER one of each pad at each trim rail (16), TRIM_INNER the eight pads of the check. The
+wait for the ladder and the discarded decisions after a change of node, swap or level take about a
+fifth of the `ckcal` cycles. In the offset cases the outer code alone corrects the inner levels' 8 mV
+(codes 8, -7, -7 and 9, RLM 0.9964 to 0.9979 after trim), and the inner code stays 0.
+`doc/plots/training_trace.png` (`make logic-trace`, one calibration of the RTL on the model, noise seed
+1, with the committed tt curves or those of a named run, `make logic-trace CURVES=<curves json>
+RUN_NAME="<run>"`) shows the codes and the differential levels that the logic measured against the
+decision count; the trims' codes swing in LEVELS with the cross pairs. The committed plot is drawn on
+the tt curves of `make curves-cases`.
 
 ![training trace](plots/training_trace.png)
 

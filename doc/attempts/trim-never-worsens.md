@@ -199,3 +199,14 @@ codes of the found ones, as `trim_shortfall` takes it.
 | ff_hot | mc3 | READY | (0, 0) | 0.9979 | 0.9979 | (5, 15) | 0.9985 | 0.0001 | 9395 | 11721 |
 | ff_hot | mc4 | READY | (0, 0) | 0.9980 | 0.9980 | (5, 15) | 0.9985 | 0.0001 | 9416 | 11744 |
 | ff_hot | mc5 | READY | (0, 0) | 0.9977 | 0.9977 | (5, 15) | 0.9983 | 0.0001 | 9317 | 11642 |
+
+Every calibration ended in READY within its time-outs. At ff_cold the outer code is +1 or +2 at every
+seed and RLM on the plant rises from 0.9926 to 0.9969 to 0.9988; elsewhere the codes stay at (0, 0)
+except tt mc4 at outer +1 (RLM 0.9984 to 0.9972). The shortfall against the best pair within four codes is at most 0.0020 (ff_cold mc1 and mc2 at
+outer +1), RLM after trim less before is at least -0.0012 (tt mc4), and RLM after trim is at least
+0.9969. The calibration took 9066 to 9416 decisions, 1.83 to 1.87 times the 4943 to 5071 of the same
+CI run.
+
+Not run: the driver bench with this RTL (transistor levels at the codes found, `trim_never_worsens`,
+`trim_shortfall` and the LSB-resistor condition), the lane, the gate-level netlist (`make logic-gate`)
+and the deliberate fault on this RTL. The RLM figures above are the plant's, not the transistors'.
