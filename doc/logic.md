@@ -110,7 +110,8 @@ of the offset between those two points, about s o / 2 for a slope s, and a decis
 is taken at the common mode target + o/2, where the offset is not the one measured at the node. The
 sequencer removes both errors where they reach a code. The pull-up search measures its offset where its
 decisions sit, the pull-down search compares node B with node A under one swap at one common mode (R4),
-and the pads' levels are corrected with the offset's slope measured at each pad (R24).
+and LEVELS measures the pads in cross pairs whose two searches sit at one common mode, correcting only
+what those leave with the offset's slope measured at each pad (R24, R37).
 
 ### Impedance codes
 
@@ -403,9 +404,11 @@ the tt curves of `make curves-cases`.
 ![training trace](plots/training_trace.png)
 
 `tests/faults/logic_offset_swap_sign.patch` is the deliberate fault: it takes the offset with the swap
-polarity reversed, so the pull-up search lands about 2o from its target. With it applied 7 cases fail
-(run by hand on a patched copy, 2026-12-21): the four offset cases, `offset_slope_strong`,
-`nvote15_fast_ckcal` and `ladder_settling`.
+polarity reversed, so the pull-up search lands about 2o from its target and the cross pairs move their
+pads with the offset instead of against it. With it applied 8 cases fail (run by hand on a patched copy
+of commit b7fa36e): the four offset cases, `offset_slope_strong`, `nvote15_fast_ckcal`,
+`ladder_settling` and `trim_ff_cold_fine_offset`. `trim_outer_1p3`, which misses without the fault,
+passes with it.
 
 `make logic-gate` synthesises the RTL with its hierarchy kept and runs the same cases on the netlist in
 Icarus. On the netlist from `read_slang` every case passed with the codes and decision counts of the
@@ -416,9 +419,10 @@ registers (`active`, `mode`, `count`, `bit_index`, `discard`, `early`) for `stuc
 gave the same before LEVELS measured the inner pads four times and has not been run since.
 
 `make logic-synth` reads `rtl/*.sv` into Yosys with `read_slang`, runs `synth -top pam4tx_logic` and fails
-on an error or any latch; it gives 14811 generic cells, 5603 more than before the trims' gain, the
-slopes and the check after trim (9208). Yosys's own `read_verilog -sv` reads the same files (15412
-cells), for a flow without the slang front end. `tests/test_logic_rtl.py` checks `cal_arith` and
+on an error or any latch; it gives 17457 generic cells, 2646 more than before LEVELS' repeats, cross
+pairs and the inner code at the outer rail (14811), and 5603 before that for the trims' gain, the
+slopes and the check after trim (from 9208). Yosys's own `read_verilog -sv` reads the same files
+(15412 cells before these repeats, not run since), for a flow without the slang front end. `tests/test_logic_rtl.py` checks `cal_arith` and
 `cal_level_check` on known answers in Icarus. `tests/test_trim_map.py` checks the RTL's trim
 decode against `circuits/top/driver.tcl` and `pam4tx.driverdc.trim_segments` for all 1089 codes.
 `rtl/trim_decode.sv` is written from the driver's map by `make logic-trim-rom`.
