@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """logic: the SystemVerilog logic in Icarus with cocotb, its calibration closed around the model.
 
-    python3 benches/logic.py [--filter CASE] [--netlist NETLIST] [--trace PNG]
+    python3 benches/logic.py [--filter CASE] [--netlist NETLIST] [--trace PNG [--curves JSON] [--run-name NAME]]
 """
 from __future__ import annotations
 
@@ -38,6 +38,15 @@ def summary(name: str, info: dict) -> str:
         parts.append("ideal " + ",".join(f"{k}={v}" for k, v in info["ideal"].items()))
     if "second" in info:
         parts.append("second " + ",".join(f"{k}={v}" for k, v in info["second"].items()))
+    if "state_cycles" in info:
+        parts.append("cycles/time-out " + " ".join(f"{state} {c}/{limit}"
+                                                   for state, (c, limit) in info["state_cycles"].items()))
+    for run in info.get("runs", []):
+        text = f"seed {run['seed']} {run['end_state']} ({run['trim_inner']},{run['trim_outer']})"
+        if "rlm" in run:
+            text += (f" RLM {run['rlm_before']}->{run['rlm']} best {run['rlm_best']} at "
+                     f"({run['best_pair'][0]},{run['best_pair'][1]})")
+        parts.append(text + f" {run['decisions']} decisions")
     return ", ".join(parts)
 
 
@@ -86,34 +95,46 @@ def run_cases(work: Path, test_filter: str | None = None, netlist: Path | None =
 
 def measured_levels(result: dict, ladder_v) -> list[tuple[int, int, float]]:
     """(decision count, level, differential volts) of each P-N pair the logic measured: the swapped
-    measurements of LEVELS and TRIM_INNER and the plain searches of the trim trials, whose node is
-    2k + 1 - o with o from LEVELS (as the sequencer takes it)."""
+    measurements of LEVELS, of the trims' gains and of the check after trim, LEVELS' cross pairs of a
+    swap-0 and a swap-1 search, and any other plain search, whose node is 2k + 1 - o with o from LEVELS
+    (as the sequencer takes it). The k-th reading of pad P at a level pairs with the k-th of pad N."""
     offsets = result["pad_offset_half_codes"]
-    pads, out = {}, []
+    readings, out, swap0 = {}, [], {}
     for row in result["trace"]:
         if row["node"] not in ("P", "N") or row["kind"] == "decide":
             continue
         key = f"{row['node'].lower()}{row['level']:+d}"
         if row["kind"] == "measure":
             half = row["code_a"] + row["code_b"] + 1
+        elif row.get("swap") == 0:
+            # LEVELS' cross pair: its swap-1 search follows
+            swap0[key] = row["code_a"]
+            continue
+        elif key in swap0:
+            half = swap0.pop(key) + row["code_a"] + 1
         else:
             half = 2 * row["code_a"] + 1 - offsets[key]
-        pads[key] = calibrate.ladder_volts(ladder_v, half)
-        other = ("n" if row["node"] == "P" else "p") + key[1:]
-        if other in pads:
-            out.append((row["decisions"], row["level"], pads.pop(f"p{key[1:]}") - pads.pop(f"n{key[1:]}")))
+        readings.setdefault(key, []).append(calibrate.ladder_volts(ladder_v, half))
+        p, n = readings.get(f"p{key[1:]}", []), readings.get(f"n{key[1:]}", [])
+        if p and n:
+            out.append((row["decisions"], row["level"], p.pop(0) - n.pop(0)))
     return out
 
 
-def plot_trace(png: Path, work: Path) -> int:
+def plot_trace(png: Path, work: Path, curves_path: Path | None = None, run_name: str | None = None) -> int:
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from model.plant import Curves, resistive_curves
+    from model.plant import Curves
 
-    path = ROOT / "tests" / "cases" / "curves_tt.json"
-    curves, where = (Curves.load_json(path), "tt") if path.is_file() else (resistive_curves(), "resistive stand-in")
+    path = curves_path or ROOT / "tests" / "cases" / "curves_tt.json"
+    curves = Curves.load_json(path)
+    where = curves.corner + (f" {curves.seed}" if curves.seed else "")
+    made_by = run_name or " ".join(str(curves.notes[k]).split(" (")[0] for k in ("generated_by", "date")
+                                   if k in curves.notes)
+    if made_by:
+        where = f"{where} curves of {made_by}"
     r = calibrate.run_calibration(curves, work / "trace", seed=1)
     rows = r["trace"]
     levels = measured_levels(r, curves.ladder_v)
@@ -134,22 +155,26 @@ def plot_trace(png: Path, work: Path) -> int:
     for lev, color in zip((-3, -1, 1, 3), ("C0", "C1", "C2", "C3")):
         pts = [(d, v * 1e3) for d, level, v in levels if level == lev]
         bottom.plot(*zip(*pts), "o", color=color, ms=3.5, label=f"{lev:+d}")
-    for state in ("ZCAL_PD", "LEVELS", "TRIM_OUTER", "TRIM_INNER"):
+    for i, state in enumerate(("ZCAL_PD", "LEVELS", "TRIM_OUTER", "TRIM_INNER")):
         first = next((row["decisions"] for row in rows if row["state"] == state), None)
         if first is not None:
             for ax in (top, bottom):
                 ax.axvline(first, color="0.6", lw=0.6, ls=":")
-            bottom.text(first, 1.01, state, transform=bottom.get_xaxis_transform(), fontsize=6.5,
-                        color="0.35")
+            # alternate heights, as ZCAL_PD is short
+            bottom.text(first, 1.01 + 0.05 * (i % 2), state, transform=bottom.get_xaxis_transform(),
+                        fontsize=6.5, color="0.35")
     bottom.set_xlabel("comparator decisions")
     bottom.set_ylabel("measured P - N (mV)")
     bottom.legend(title="level", fontsize=7, title_fontsize=7, loc="center left")
     bottom.grid(alpha=0.3)
-    fig.suptitle(f"RTL calibration on the model ({where}): {r['end_state']}, zpu {r['zpu']}, zpd {r['zpd']}, "
+    fig.suptitle(f"RTL calibration on the model, {where}\n{r['end_state']}, zpu {r['zpu']}, zpd {r['zpd']}, "
                  f"outer {r['trim_outer']}, inner {r['trim_inner']}, {r['decisions']} decisions", fontsize=9)
     fig.tight_layout()
     png.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(png, dpi=90)
+    if png.stat().st_size >= 200_000:
+        print(f"logic bench: {png} is {png.stat().st_size} bytes, not under 200 kB", file=sys.stderr)
+        return 1
     print(f"trace_png = {png}")
     print(f"decisions = {r['decisions']}")
     return 0
@@ -158,6 +183,8 @@ def plot_trace(png: Path, work: Path) -> int:
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--trace", type=Path, help="write the training-trace plot to this PNG instead")
+    ap.add_argument("--curves", type=Path, help="the trace's curves JSON (default tests/cases/curves_tt.json)")
+    ap.add_argument("--run-name", help="the run that made the curves, named in the trace's title")
     ap.add_argument("--filter", help="run only the cases whose name matches this regular expression")
     ap.add_argument("--netlist", type=Path, help="run the cases on this synthesised netlist instead of rtl/")
     args = ap.parse_args()
@@ -165,7 +192,8 @@ def main() -> int:
     work.mkdir(parents=True, exist_ok=True)
     try:
         if args.trace:
-            return plot_trace(args.trace.resolve(), work)
+            return plot_trace(args.trace.resolve(), work, args.curves.resolve() if args.curves else None,
+                              args.run_name)
         return run_cases(work, args.filter, args.netlist.resolve() if args.netlist else None)
     except calibrate.CalibrationError as e:
         print(f"logic bench failed: {e}", file=sys.stderr)

@@ -110,7 +110,8 @@ of the offset between those two points, about s o / 2 for a slope s, and a decis
 is taken at the common mode target + o/2, where the offset is not the one measured at the node. The
 sequencer removes both errors where they reach a code. The pull-up search measures its offset where its
 decisions sit, the pull-down search compares node B with node A under one swap at one common mode (R4),
-and the pads' levels are corrected with the offset's slope measured at each pad (R24).
+and LEVELS measures the pads in cross pairs whose two searches sit at one common mode, correcting only
+what those leave with the offset's slope measured at each pad (R24, R37).
 
 ### Impedance codes
 
@@ -134,39 +135,58 @@ pull-down code held until ZCAL_PD.
 
 ### Levels and trims
 
-LEVELS measures each inner pad (-1 and +1) four times and each outer pad once, and keeps the pads' levels
-and offsets in eighth codes: the sum of the four for an inner pad, four times the one for an outer pad.
-One measurement of a pad scatters by 0.28 to 0.55 mV rms over the corners' curves (0.42 mV at tt, RTL
-replays of the attempts record trim-never-worsens), and
-the outer error takes the four inner pads three times over, so the inner pads are measured four times.
+LEVELS measures each inner pad (-1 and +1) 16 times and each outer pad twice, checks every measurement
+for the comparator's span, the ladder's rails and the pad window before it is summed, and keeps each
+pad's level and offset in 32nds of a code (the sum of its measurements times 16 over their count). The
+counts are powers of two in the REPEATS register, fixed for each state and refused while `ckcal` runs,
+and no state stops on a measured scatter. The outer error takes the inner span three times over, so the
+inner pads are measured the more often.
 
-TRIM_OUTER first measures both trims' gain and the offset's slope at every pad. It measures the four
-inner pads at inner codes -16 and +16 (outer 0), then the four outer pads at outer codes -16 and +16
-(inner 0). A span's change over the 32 codes is that trim's gain. The pads P+1 and N-1, N+1 and P-1,
-P+3 and N-3, N+3 and P-3 sit at the same voltage, so each pair's changes pool into one slope, offset
-change over level change, which counts under the same limits as the pull-up's slope. Each neutral
-level of LEVELS is then taken less slope times half its offset.
+A pad's first measurement is the usual pair of swapped searches at neutral trim. Each repeat after it is
+a cross pair: the swap-0 search runs with the pad's own trim (inner code for the inner pads, outer code
+for the outer ones) at +c and the swap-1 search at -c, where c is half the first measurement's offset
+in ladder codes, taken as one ladder code a trim code, clamped at 16 and signed so that the swap-0
+search's pad moves against the offset. The two searches of a plain pair decide half an offset above and
+below the pad, so an offset that changes with common mode reads the pad high by half its change there;
+in a cross pair both decide at about the pad's own common mode, and the mean of +c and -c is the neutral
+level because the trim moves a pad linearly. P+1, N-1, P+3 and N-3 rise with their trim code. The
+cross codes of each pad are summed with its measurements.
 
-The trims move the levels linearly in their codes, so each code follows by division from the error E at
-neutral trim and the gain G, the change of the trim's own span from code -16 to +16:
+TRIM_OUTER then measures both trims' gain and the offset's slope at every pad: the four inner pads at
+inner codes -16 and +16 (outer 0), then the four outer pads at outer codes -16 and +16 (inner 0), each
+as many times as REPEATS gives (once at reset). A span's change over the 32 codes, summed over the
+repeats, is that trim's gain. The pads P+1 and N-1, N+1 and P-1, P+3 and N-3, N+3 and P-3 sit at the
+same voltage, so each pair's changes pool into one slope, offset change over level change, which counts
+under the pull-up's limits times the repeats. What is left of a pad's spread of common modes is its
+offset sum plus its move between the cross codes (its pair's change over 32 codes times the cross
+codes' sum over 128 repeats). It comes from the first measurement, the clamp at 16 codes for offsets
+beyond about 24 mV, and the trim step's difference from a ladder step (-7 to +25 % over the corners).
+Each neutral level is taken less slope times half of it.
 
-| trim | E | code | kept at 0 while |
-|---|---|---|---|
-| outer | (V+3 - V-3) - 3 (V+1 - V-1), levels of LEVELS | -32 E / G | \|code\| < 3 |
-| inner | 3 (V+1 - V-1) - (V+3 - V-3), V+-3 measured again at the outer code found | -32 E / (3 G) | \|code\| < 1 |
+The trims move the levels linearly in their codes, so each code follows by division from the error at
+neutral trim, E = (V+3 - V-3) - 3 (V+1 - V-1) on the levels of LEVELS, and the gains G_o and G_i (the
+change of each trim's own span from code -16 to +16, per repeat):
 
-The code is rounded to the nearer one and clamped at -16 and +16, where it sets its rail bit. TRIM_INNER
-measures the outer pads again at the outer code found (each less its slope times half its offset) before
-it sets the inner code. "Compression beyond trim" is set only when the inner code ends at its rail after
-the outer one has (R14). A gain that is not positive ends in FAIL with cause levels.
+| step | code | kept at 0 while |
+|---|---|---|
+| outer | -32 E / G_o | \|code\| < 1 |
+| inner, only when the outer code is at its rail | 32 (E + G_o x outer code / 32) / (3 G_i) | never |
+| outer again, after an inner code | -32 (E - 3 G_i x inner code / 32) / G_o | \|code\| < 1 |
 
-The neutral code stays unless the measured error exceeds what the measurement resolves. A code of either
-trim moves a pad by 0.67 to 0.81 mV over the corners, about one ladder step, and moves RLM by 0.013 on
-the inner levels and 0.0045 on the outer ones. On the corners' curves the computed inner code scatters by
-0.10 to 0.15 code rms and the outer one by 0.33 to 0.50. With the steepest offset curve of the attempts
-record (mismatch seed mc4 at ss_cold) they scatter by 0.28 and 0.9 code (Python model of this sequencer on
-the plant, 40 noise seeds each, attempts record trim-never-worsens). The holds of one inner and three
-outer codes lie about 3.5 times beyond these.
+Each code is rounded to the nearer one and clamped at -16 and +16, where it sets its rail bit. The inner
+code stays 0 unless the outer code has reached its rail, because one inner code moves RLM about three
+times as far as an outer one (0.013 against 0.0045) and would otherwise take a third of any outer error
+that is held. It then takes what the outer rail leaves, and the outer code is set again from the same
+levels and both gains. "Compression beyond trim" is set when both codes end at a rail (R14). A gain
+that is not positive ends in FAIL with cause levels.
+
+A code of either trim moves a pad by 0.67 to 0.81 mV over the corners, about one ladder step. On the 25
+curves of the driver bench's CI run of commit 04968fb the outer code computed from these measurements
+scatters by 0.18 to 0.32 code rms, and its mean lies within 0.16 code of the true error on 23 curves and
+0.28 and 0.60 code low on ss_cold mc3 and mc4, whose high inner pads carry a 28 mV offset beyond the
+cross pairs' reach where the input pairs hand over (Python model of this sequencer on the plant, 100
+noise seeds a curve; attempts record trim-never-worsens). Three times the scatter plus the bias is 0.68
+to 1.15 codes, so the one-code hold lies below it on six of the 25 curves, by up to 0.15 code.
 
 ### Levels after trim
 
@@ -183,14 +203,31 @@ With compression beyond trim it ends in READY as R14 requires, and `rlm_low` rep
 | RESET | 0 | clears status and codes (`zpu_init`, `zpd_init`, trims 0) for 32 `ck1g` cycles, then starts when CTRL `autostart` is set or a start was written; with CTRL `bypass` it goes straight to READY | |
 | ZCAL_PU | 1 | measures node A at `zpu_init`, searches `zpu`, measures node A at the code found and at the code aimed at target + o/2, and searches again | comparator, rail |
 | ZCAL_PD | 2 | four plain searches of node A at the found `zpu`, then searches `zpd` against them and measures node B at the code found (R5) | comparator, rail |
-| LEVELS | 3 | holds -3, -1, +1, +3 in turn and measures pad P and pad N at each, the inner levels four times; differential level = P - N | comparator, load |
+| LEVELS | 3 | holds -3, -1, +1, +3 in turn and measures pad P and pad N at each, as often as REPEATS gives (inner pads 16 times, outer pads twice), each repeat after the first a cross pair; differential level = P - N | comparator, load |
 | TRIM_OUTER | 4 | measures the inner pads at inner codes -16 and +16 and the outer pads at outer codes -16 and +16, corrects the neutral levels, sets the outer code | comparator, load, levels |
-| TRIM_INNER | 5 | measures pads P and N at +3 and -3 again, sets the inner code, measures the four levels and checks RLM | comparator, load, levels |
+| TRIM_INNER | 5 | with the outer code at its rail, sets the inner code and the outer code again; measures the four levels and checks RLM | comparator, load, levels |
 | READY | 6 | selector off, `ckcal` stopped, FFE codes applied, mission or PRBS data | |
 | FAIL | 7 | selector off, `ckcal` stopped, -3 held, codes as they were | |
 
 Every calibrating state counts `ckcal` cycles against its own time-out register and fails with cause
-time-out when it is reached. A start written in any state goes back through RESET.
+time-out when it is reached. The count restarts one `ck1g` cycle after a change of state, and that cycle
+is not compared, because LEVELS' count would otherwise meet TRIM_OUTER's time-out on its first cycle. A
+start written in any state goes back through RESET.
+
+Each time-out covers its state at `nvote` 15 and `ckcal_half` 2 with at least a quarter to spare, at
+the reset repeat counts. Larger repeat counts need larger time-outs, written with them.
+
+| state | time-out at reset (`ckcal` cycles) | cycles at `nvote` 15, `ckcal_half` 2, offset -30 mV: tt, ss_hot, ff_cold | cycles at reset values, tt |
+|---|---|---|---|
+| ZCAL_PU | 2048 | 1054, 1051, 1035 | 401 |
+| ZCAL_PD | 2048 | 965, 973, 961 | 473 |
+| LEVELS | 21504 | 16256, 16223, 16215 | 7994 |
+| TRIM_OUTER | 5120 | 3603, 3635, 3660 | 1768 |
+| TRIM_INNER | 2560 | 1794, 1795, 1810 | 869 |
+
+The tt figures are those of the logic bench's cases `nvote15_fast_ckcal` and `nominal_tt` (RTL, model,
+noise seed 1), which print each state's cycles against its time-out; ss_hot and ff_cold were run by
+hand the same way. With the outer code at its rail TRIM_INNER adds about 50 `ck1g` cycles of arithmetic.
 
 | cause | code | raised when |
 |---|---|---|
@@ -210,16 +247,20 @@ and a P-N short all fall outside them.
 The sequencer registers the end and the decision of each `cal_search` request together with everything
 derived from its codes (offset, node, the span, rail and window checks, the plain search's error), and
 acts one `ck1g` cycle after `cal_search` ends. The spans and errors of the trims are registered in two
-stages, so the sequencer waits three `ck1g` cycles (step S_SETTLE) after the last pad of LEVELS, after
-the pads' correction, after the outer pads are measured again and after the check's last pad.
+stages, and the scaled error that a trim code divides is registered once more, so the sequencer waits
+three `ck1g` cycles (step S_SETTLE) after the last pad of LEVELS, after the pads' correction, before each
+code after the first and after the check's last pad. A gain is summed from its four registered span
+changes in a step of its own, and the inner code's product is registered before it is taken off the
+outer error.
 
 Multiplications and divisions run one at a time in `cal_arith`, one bit a `ck1g` cycle (10 cycles to
 multiply by a slope, 11 to divide, quotient truncated and saturated at 1023), from registered operands
 into a registered result. ZCAL_PU takes one multiplication and one division to aim, one division for the
-slope and one multiplication for the offset. TRIM_OUTER takes four divisions for the slopes, eight
-multiplications for the levels' correction and one division for the code, TRIM_INNER four
-multiplications for the outer pads, one division and eight multiplications for the check. They add about
-400 `ck1g` cycles to a calibration of about 50 000.
+slope and one multiplication for the offset. TRIM_OUTER takes four divisions for the slopes, sixteen
+multiplications for the levels' correction (each pad's move between its cross codes, then the slope)
+and one division for the code. TRIM_INNER takes eight multiplications for the check, and with the outer
+code at its rail two divisions and a multiplication more. They add about 400 `ck1g` cycles to a
+calibration of about 92 000.
 
 ## Registers
 
@@ -230,11 +271,13 @@ The range checks and the read-back are in `logic_regs`. The calibration above se
 |---|---|---|
 | STATUS | 12 | `rlm_low`: the levels measured after trim gave RLM below 0.95 |
 | CAUSE | 2:0 | 5 levels |
-| NVOTE, CKCAL_HALF | | a write while `ckcal` runs is refused and sets `error` |
+| NVOTE, CKCAL_HALF, REPEATS | | a write while `ckcal` runs is refused and sets `error` |
+| REPEATS (0x15) | 2:0, 5:3, 7:6, 9:8 | log2 of the measurements of each inner pad (0..4, reset 4) and each outer pad (0..4, reset 1) in LEVELS, of each inner pad at each inner trim rail (0..2, reset 0) and each outer pad at each outer trim rail (0..2, reset 0); reset value 0x00c |
+| TIMEOUT (0x10..0x14) | | reset 2048, 2048, 21504, 5120 and 2560 `ckcal` cycles (States and causes) |
 | NODE_A | | the pull-down search's target: node A at the found `zpu` with `swap` = 0, half codes |
 | OFFSET_A, OFFSET_B | | offset at node A at the first search's code, at node B at the found `zpd` |
-| PAD_LEVEL | | LEVELS' levels, less slope times half the offset from TRIM_OUTER on |
-| OUTER_LEVEL | | TRIM_INNER's second measurement, each less slope times half its offset |
+| PAD_LEVEL, PAD_OFFSET | | LEVELS' levels and offsets in 32nds of a code; the levels less slope times half the offset from TRIM_OUTER on |
+| OUTER_LEVEL | | the check's measurement of P+3, N+3, N-3 and P-3 at the codes found, each less slope times half its offset, half codes |
 
 ## Calibration on the model
 
@@ -261,16 +304,18 @@ and `PlantError` on bad curves or an unknown fault.
 | `early_wrong_step_codes` | the largest ladder step behind such a wrong early decision |
 | `ladder_age_min_ns` | the shortest time a ladder code had stood at the `ckcal` rise of a counted decision |
 | `ckcal_cycles_stuck` | `ckcal` cycles with a `stuck_from` comparator stuck |
+| `state_cycles` | `ckcal` cycles in each calibrating state |
 | `pad_levels_v`, `diff_levels_v` | LEVELS' measurement of each pad (`p-3` .. `n+3`) and P - N at -3, -1, +1, +3, volts on the curves' ladder |
-| `outer_levels_v` | TRIM_INNER's second measurement of the pads at +-3 |
-| `node_a_v` and the `*_half_codes` keys | the same measurements in half codes (LEVELS' pads in quarters of one) |
+| `outer_levels_v` | the check's measurement of the pads at +-3 after trim |
+| `node_a_v` and the `*_half_codes` keys | the same measurements in half codes (LEVELS' pads to a sixteenth of one) |
 | `trace` | one row a finished search or decision: decision count, state, codes, node, level, kind, ladder codes and, for a measurement, `node_v` and `offset_v` |
 | `cpu_s`, `sim_ns` | simulator CPU time and simulated time of the run |
 
-`pam4tx.calibrate.ideal_codes(plant, target_v, zpu, zpd, trim_outer, hold=(3, 1))` gives the codes that
-a perfect comparator and ladder would choose on the same plant, each search given the codes found before
-it and each trim held at 0 under its hold as the sequencer holds it, and `diff_levels(plant, zpu, zpd, ti,
-to)` the plant's differential levels at any codes.
+`pam4tx.calibrate.ideal_codes(plant, target_v, zpu, zpd, trim_outer=None, hold=(1, 0.5))` gives the
+codes that a perfect comparator and ladder would choose on the same plant, each search given the codes
+found before it, the outer code held at 0 within one code and the inner code set only at the outer rail
+as the sequencer sets them, and `diff_levels(plant, zpu, zpd, ti, to)` the plant's differential levels
+at any codes. The logic bench judges trims against the best pair of codes, not against these.
 
 ## Verification
 
@@ -279,8 +324,11 @@ of `benches/logic/logic_cases.py` in cocotb, each closed around `model.plant.Pla
 The plant answers `cmp_out` 400 ps after each `ckcal` rise and holds it. It answers x when no node is
 selected, when a control pin is unknown, for the first decision after a change of node or swap, and
 within 1 ns of a change of the level on d2g (which reaches d2g 2.5 `ck1g` cycles after the logic sets
-it). The bench fails a case in which the logic counts such a decision. Codes are checked against
-`pam4tx.calibrate.ideal_codes`, the codes a perfect comparator and ladder would choose on the same plant.
+it). The bench fails a case in which the logic counts such a decision. Impedance codes are checked
+against `pam4tx.calibrate.ideal_codes`, the codes a perfect comparator and ladder would choose on the
+same plant. A trim passes when RLM on the plant at the codes found is within 0.005 of the best pair of
+trim codes, found by exhaustive search over all 33 x 33 of them, and the `trim_*` cases judge it so over
+the noise seeds 1, 2 and 3.
 A plant with `stuck_from` (a calibrating state and a value) answers normally until that state issues the
 first request of its search (a decision in ZCAL, a measurement in the trims), and gives the value from
 then on.
@@ -299,12 +347,16 @@ whose error comes from the decoder's switching, which is why the logic waits aft
 | case | plant | expected |
 |---|---|---|
 | `reset_unknowns` | | no x or z on any output during reset (clocks stopped) or 64 cycles after it |
-| `nominal_<corner>` | `tests/cases/curves_<corner>.json` (a missing file fails) | READY, every code within one of ideal, RLM >= 0.95, no compression or `rlm_low` bit |
+| `nominal_<corner>` | `tests/cases/curves_<corner>.json` (a missing file fails) | READY, impedance codes within one of ideal, RLM >= 0.95, no compression or `rlm_low` bit |
+| `trim_<corner>` | the same curves, noise seeds 1 to 3 | READY in every seed, trim within 0.005 of the best pair |
+| `trim_ff_cold_fine_offset` | ff_cold's curves (outer levels 1.7 codes short) with the steepest offset curve of the attempts record (mc4 at ss_cold, 16 points, `tests/cases/offset_mc4_ss_cold_fine.json`) | the same, outer code +1 to +3 and inner code 0 in every seed |
+| `trim_outer_0p96`, `trim_outer_1p3` | tt curves, outer levels compressed until they need 0.96 and 1.3 outer codes | the same, inner code 0 in every seed |
+| `trim_outer_17p45` | compressed to 17.45 outer codes, beyond the outer trim's reach | the same, no compression bit |
 | `nominal_standin` | resistive stand-in | the same |
 | `offset_p30mv`, `offset_m30mv`, `offset_p65mv`, `offset_m65mv` | offset +-30 and +-65 mV, inner levels +-8 mV off (RLM 0.962 to 0.965 untrimmed) | the same (R3) |
 | `offset_slope_weak`, `offset_slope_strong` | stand-ins at 0.665 V and 0.78 of the unit strength, at 0.735 V and 1.25; offset from +20 mV at 0.10 V to -25 mV at 0.62 V | the same |
 | `ckcal_half_write` | `nvote` 1; `ckcal_half` 8 written on the edge that steps the ladder by 128 codes or more in ZCAL_PU | the write refused, no vote counted less than 7 ns after a ladder step, READY with the codes checked (R31) |
-| `nvote15_fast_ckcal` | offset -30 mV, `nvote` 15 and `ckcal_half` 2 | the same |
+| `nvote15_fast_ckcal` | offset -30 mV, `nvote` 15 and `ckcal_half` 2, the fastest `ckcal` | the same, each state within its time-out |
 | `ladder_settling` | no noise, `nvote` 1, an offset (-9.0 mV at tt) that puts pad P's -3 level 3.2 codes above tap 256 | the same, and a decision taken early after the search's step of 256 codes would have been wrong |
 | `rext_open` | R_ext open | FAIL(rail) in ZCAL_PU |
 | `load_open_*`, `load_ground_*`, `load_short_*` | far end open, at ground, P-N short, offset +-30 mV | FAIL(load) in LEVELS (R7, R13) |
@@ -318,25 +370,45 @@ whose error comes from the decoder's switching, which is why the logic waits aft
 | `prbs_generator` | | PRBS on d2g equals `lane_stream` (run-in then PRBS7); checker on the generator locked, 0 errors |
 | `prbs_checker` | | `pam4tx.prbs.words` on `word`: locked, 0 errors; one flipped bit counts 3 |
 | `gray_mapping` | | Gray symbols 00 01 11 10 leave as -3 -1 +1 +3 |
-| `registers` | | 21 legal writes read back; 12 refused writes set the error bit and change nothing, and so do legal writes of `nvote` and `ckcal_half` while `ckcal` is forced on |
+| `registers` | | 22 legal writes read back; 13 refused writes set the error bit and change nothing, and so do legal writes of `nvote`, `ckcal_half` and REPEATS while `ckcal` is forced on |
 
-The bench prints `tests_run`, `failed_tests`, `unknown_output_bits` and one `case_<name>` line each. With
-the corner curves committed under tests/cases/, all 42 cases pass (RTL, run by hand with
-`python3 benches/logic.py` on 2026-12-21, 97 CPU seconds). A nominal calibration on the stand-in takes
-4754 decisions (6000 `ckcal` cycles, 48 us at 125 MHz) and about 5 CPU seconds in the simulator. The
-wait for the ladder takes about 1000 of these cycles, and in 560 of them the plant's `vref` was still
-more than 0.25 LSB from its tap. In the offset cases the outer code lands within one of the ideal one
-(8, -8, -7 and 8 against 9, -8, -8 and 9), because the code is rounded from the error over the gain.
-`doc/plots/training_trace.png` (`make logic-trace`, one calibration of the RTL on the model with the tt
-curves, seed 1) shows the codes and the differential levels that the logic measured against the
-decision count. It was drawn before the trims measured their gain and has not been drawn again.
+The bench prints `tests_run`, `failed_tests`, `unknown_output_bits` and one `case_<name>` line each,
+with each calibrating state's `ckcal` cycles against its time-out and, for the `trim_*` cases, each
+seed's codes, RLM before and after trim and the best pair. The bench has no list of expected misses; a
+failing case fails the bench. With the corner curves committed under tests/cases/, 50 of the 51 cases
+pass (RTL, run by hand with `python3 benches/logic.py`, about 400 CPU seconds). `trim_outer_1p3` misses:
+in seeds 1 and 2 the outer code stays 0, RLM 0.9943 against the best pair's 0.9994 (0.0051 short), and
+seed 3 ends at outer +1 (0.9988). With a scatter of about 0.3 code and the one-code hold, a level error
+of 1.3 codes keeps the outer code at 0 in 19 of 100 seeds (Python model). The limit that R38 sets,
+three times the scatter plus the bias below the hold, is not met here (Levels and trims).
+
+| figure (RTL, model, noise seed 1) | before issue 21 (commit 2cb66a9) | now |
+|---|---|---|
+| decisions, `nominal_tt` | 4954 | 9204 |
+| `ckcal` cycles, `nominal_tt` (at 125 MHz) | 6179 (49 us) | 11505 (92 us) |
+| decisions, `nvote15_fast_ckcal` | 10360 | 19036 |
+| `ckcal` cycles, `nvote15_fast_ckcal` (at 250 MHz) | 12841 (51 us) | 23672 (95 us) |
+| decisions on the driver bench's 25 curves of the CI run of commit 04968fb | 4943 to 5071 | 9066 to 9416 (1.83 to 1.87 times) |
+
+The trims take these decisions: LEVELS 16 measurements of each inner pad and two of each outer pad
+(72), TRIM_OUTER one of each pad at each trim rail (16), TRIM_INNER the eight pads of the check. The
+wait for the ladder and the discarded decisions after a change of node, swap or level take about a
+fifth of the `ckcal` cycles. In the offset cases the outer code alone corrects the inner levels' 8 mV
+(codes 8, -7, -7 and 9, RLM 0.9964 to 0.9979 after trim), and the inner code stays 0.
+`doc/plots/training_trace.png` (`make logic-trace`, one calibration of the RTL on the model, noise seed
+1, with the committed tt curves or those of a named run, `make logic-trace CURVES=<curves json>
+RUN_NAME="<run>"`) shows the codes and the differential levels that the logic measured against the
+decision count; the trims' codes swing in LEVELS with the cross pairs. The committed plot is drawn on
+the tt curves of `make curves-cases`.
 
 ![training trace](plots/training_trace.png)
 
 `tests/faults/logic_offset_swap_sign.patch` is the deliberate fault: it takes the offset with the swap
-polarity reversed, so the pull-up search lands about 2o from its target. With it applied 7 cases fail
-(run by hand on a patched copy, 2026-12-21): the four offset cases, `offset_slope_strong`,
-`nvote15_fast_ckcal` and `ladder_settling`.
+polarity reversed, so the pull-up search lands about 2o from its target and the cross pairs move their
+pads with the offset instead of against it. With it applied 8 cases fail (run by hand on a patched copy
+of commit b7fa36e): the four offset cases, `offset_slope_strong`, `nvote15_fast_ckcal`,
+`ladder_settling` and `trim_ff_cold_fine_offset`. `trim_outer_1p3`, which misses without the fault,
+passes with it.
 
 `make logic-gate` synthesises the RTL with its hierarchy kept and runs the same cases on the netlist in
 Icarus. On the netlist from `read_slang` every case passed with the codes and decision counts of the
@@ -347,9 +419,10 @@ registers (`active`, `mode`, `count`, `bit_index`, `discard`, `early`) for `stuc
 gave the same before LEVELS measured the inner pads four times and has not been run since.
 
 `make logic-synth` reads `rtl/*.sv` into Yosys with `read_slang`, runs `synth -top pam4tx_logic` and fails
-on an error or any latch; it gives 14811 generic cells, 5603 more than before the trims' gain, the
-slopes and the check after trim (9208). Yosys's own `read_verilog -sv` reads the same files (15412
-cells), for a flow without the slang front end. `tests/test_logic_rtl.py` checks `cal_arith` and
+on an error or any latch; it gives 17457 generic cells, 2646 more than before LEVELS' repeats, cross
+pairs and the inner code at the outer rail (14811), and 5603 before that for the trims' gain, the
+slopes and the check after trim (from 9208). Yosys's own `read_verilog -sv` reads the same files
+(15412 cells before these repeats, not run since), for a flow without the slang front end. `tests/test_logic_rtl.py` checks `cal_arith` and
 `cal_level_check` on known answers in Icarus. `tests/test_trim_map.py` checks the RTL's trim
 decode against `circuits/top/driver.tcl` and `pam4tx.driverdc.trim_segments` for all 1089 codes.
 `rtl/trim_decode.sv` is written from the driver's map by `make logic-trim-rom`.
