@@ -30,6 +30,7 @@ import driver_ac_split  # noqa: E402
 import driver_lsb  # noqa: E402
 from model.plant import rlm  # noqa: E402
 from pam4tx import calibrate, mismatch, spice  # noqa: E402
+from pam4tx.runname import run_name  # noqa: E402
 from pam4tx import driverdc as dd  # noqa: E402
 
 SEEDS = list(mismatch.SEEDS)
@@ -295,6 +296,11 @@ def main(argv=None) -> int:
     say("rl_min_at_ghz", f"{rl['rl_min_at_hz'] / 1e9:.2f}")
     say("pad_node_cap_1g_ff", f"{1e15 * rl['pad_node_cap_1g_f']:.1f}")
     say("pad_node_cap_8g_ff", f"{1e15 * rl['pad_node_cap_8g_f']:.1f}")
+    if env["corner"] == "tt" and env["wire_scale"] == 1.0:
+        png = dl.plot_return_loss(rl["f"], rl["rl_db"], wd / "driver_rl.png",
+                                  f"driver + pad, schematic, tt, {seeds[0]}'s codes {codes['pu_p']}/"
+                                  f"{codes['pd_p']}, trim {trim[0]},{trim[1]}\n{run_name(wd)}")
+        say("driver_rl_png", png)
     if env["wire_scale"] != 1.0:
         say("note", f"wire-load study at wire_scale {env['wire_scale']:g}: seeds {' '.join(seeds)}; FFE table "
                     "and running trim not run (the study covers RLM, impedance and return loss)")

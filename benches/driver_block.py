@@ -18,6 +18,8 @@ sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 from pam4tx import driverdc as dd  # noqa: E402
 from pam4tx import spice  # noqa: E402
 import driver_common as dc  # noqa: E402
+import driver_levels  # noqa: E402
+from pam4tx.runname import run_name  # noqa: E402
 
 HOLD = 250e-12  # the level settles to < 0.3 mV in ~200 ps after a data change (slow tail, doc/failures.md)
 DVT = 0.02
@@ -211,7 +213,10 @@ def main(argv=None) -> int:
             print(f"rl_min_55_ohm_db = {rl55.min():.2f}")
             out.update(f=f, rl=rl)
             if a.table:
-                plot_rl(f, rl, a.corner)
+                png = driver_levels.plot_return_loss(
+                    f, rl, ROOT / "build" / "plots" / "driver_rl.png",
+                    f"driver + pad, schematic, {a.corner}, first-cut codes\n{run_name()}")
+                print(f"driver_rl_png = {png}")
         if a.table:
             rows = []
             for tap, ks in (("post", range(0, 19)), ("pre", range(1, 11))):
@@ -332,23 +337,6 @@ def lane_codes() -> int:
                 f"rlm_before_trim = {dd.rlm(lv):.4f}", ""]
     (ROOT / "benches" / "lane_codes.toml").write_text("\n".join(out))
     return 0
-
-
-def plot_rl(f, rl, corner):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(4.2, 2.8), dpi=100)
-    ax.semilogx(f / 1e9, rl, lw=1.5)
-    ax.axhline(8, color="r", ls="--", lw=1)
-    ax.set_xlabel("frequency (GHz)")
-    ax.set_ylabel("differential RL (dB)")
-    ax.set_title(f"driver + pad, schematic, {corner}\n(benches/driver_block.py)", fontsize=8)
-    ax.grid(True, which="both", lw=0.3)
-    ax.set_ylim(0, max(30, float(np.nanmax(rl[np.isfinite(rl)])) + 2) if np.isfinite(rl).any() else 30)
-    fig.tight_layout()
-    (ROOT / "doc" / "plots").mkdir(parents=True, exist_ok=True)
-    fig.savefig(ROOT / "doc" / "plots" / "driver_rl.png")
 
 
 def write_table(rows, corner, codes):

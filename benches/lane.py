@@ -25,6 +25,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
 from pam4tx import crossings, driverdc, eye, prbs, spice, timing  # noqa: E402
+from pam4tx.runname import run_name  # noqa: E402
 
 UI = 62.5e-12
 CK2G_PERIOD = 500e-12
@@ -505,6 +506,9 @@ def main(argv=None) -> int:
         for line in lane_model.report(model):
             print(line, flush=True)
         if a.model_only:
+            if corner == "tt" and wire == 1.0:
+                png = model["model"].plot_bathtub(workdir / "bathtub.png", run_name(workdir))
+                print(f"bathtub_png = {png}")
             print(f"cpu_seconds = {cpu_now() - cpu_start:.0f}")
             return 0
         padload = workdir / "padload.sp"
@@ -590,7 +594,7 @@ def main(argv=None) -> int:
     # bits that left the pads in the simulated time, from the run-in on (the rest of the PRBS goes on
     # through the cable's flight); only the compared ones are judged
     sent = 2 * int((stop - pad_delay) / UI - (first - len(prbs.RUN_IN)))
-    title = f"lane bench, {corner}, {kind}, {bits} bits compared"
+    title = f"lane bench, {corner}, {kind}, {bits} bits compared\n{run_name(workdir)}"
     png = eye.plot_eye(e, t, v_far, workdir / "eye.png", title)
 
     print(f"corner = {corner}")

@@ -3,7 +3,7 @@
 #                          each with its own calibration, then levels, RLM, impedance; FFE table, return loss
 #   make blocks-driver     block benches of the driver at typical, first-cut codes: DC levels, impedance, pad-node
 #                          capacitance and return loss (driver_block.py), and the 16 GBd transient
-#   make driver-dc-table   the R2 table at typical -> doc/driver_dc_table.md (and doc/plots/driver_rl.png)
+#   make driver-dc-table   the R2 table at typical -> doc/driver_dc_table.md (and build/plots/driver_rl.png)
 #   make driver-codes      impedance code search at the five corners -> benches/lane_codes.toml
 #   make driver-lsb        CORNER=ss_hot: the LSB resistor condition at the first seed, both signs; its
 #                          curves -> tests/cases/curves_lsb_<plus|minus>_<corner>.json

@@ -1,6 +1,7 @@
 # lane.mk: the lane bench (included by the Makefile).
 #   make lane        CORNER=tt: PRBS7 through the transistor lane and channel (benches/lane.py), figures
-#                    printed; at tt the eye plot goes to doc/plots/lane_eye_tt.png
+#                    printed; the eye plot in build/lane/<corner>/eye.png (the committed plots come from
+#                    a sign-off run by `make run-plots`)
 #   make lane-deck   write the corner's lane deck only (circuits/top/lane.tcl; the bench's short clock
 #                    run gives the ck2g edges that time the d2g stimulus)
 #   WIRE_SCALE=2     the doubled-wire study (build/lane/<corner>_wires2/)
@@ -15,9 +16,6 @@ LANE_ARGS = --corner $(CORNER) $(if $(WIRE_SCALE),--wire-scale $(WIRE_SCALE))
 .PHONY: lane lane-deck lane-reference
 lane:
 	$(PYTHON) benches/lane.py $(LANE_ARGS)
-	@if [ "$(CORNER)" = tt ] && [ -z "$(WIRE_SCALE)" ]; then \
-	  mkdir -p doc/plots && cp build/lane/tt/eye.png doc/plots/lane_eye_tt.png && \
-	  echo "eye plot: doc/plots/lane_eye_tt.png"; fi
 
 lane-deck:
 	$(PYTHON) benches/lane.py $(LANE_ARGS) --deck-only

@@ -3,7 +3,7 @@
 #                     RTL calibration in Icarus, the driver's step at the found codes, the model's eyes
 #   make model        CORNER=tt: the driver's step at the first-cut codes (one ngspice job, ~50 CPU-s)
 #                     and the model's eyes
-#   make model-plot   the same at tt with the bathtub estimate -> doc/plots/bathtub_tt.png
+#   make model-plot   the same at tt with the bathtub estimate -> build/plots/bathtub_tt.png
 #   make model-test   pytest of the model, the step bench's measurements and RLM
 #   MODEL_PRE, MODEL_POST   the FFE setting of the lane-condition eye (the lane's model-chosen pre 1 / post 15)
 #   LANE_MV           the lane's smallest eye at CORNER, to print the agreement figure
@@ -21,7 +21,7 @@ model:
 	$(PYTHON) benches/blocks/driver_step.py --corner $(CORNER) $(MODEL_ARGS)
 
 model-plot:
-	$(PYTHON) benches/blocks/driver_step.py --corner tt $(MODEL_ARGS) --plot doc/plots/bathtub_tt.png
+	$(PYTHON) benches/blocks/driver_step.py --corner tt $(MODEL_ARGS) --plot build/plots/bathtub_tt.png
 
 model-test:
 	$(PYTHON) -m pytest -q tests/test_model_eye.py tests/test_model_pulse.py tests/test_model_ffe.py \

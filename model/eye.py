@@ -494,7 +494,7 @@ class LinkModel:
                     f"eye_{tag}worst_pattern_mv = {np.min(s.worst_case_mv):.2f}"]
         return out
 
-    def plot_bathtub(self, path: Path) -> Path:
+    def plot_bathtub(self, path: Path, run: str | None = None) -> Path:
         """PNG: the smallest 1e-12 eye estimate against the sampling instant, 10 and 14 dB."""
         import matplotlib
         matplotlib.use("Agg")
@@ -514,7 +514,8 @@ class LinkModel:
         ax.set_ylim(-20, top)
         ax.set_xlabel("sampling instant from the pulse peak (UI)")
         ax.set_ylabel("smallest eye at 1e-12 (mV)")
-        ax.set_title(f"model estimate, {self.corner}: 1 mV rms noise, 0.01 UI rms jitter", fontsize=8)
+        ax.set_title(f"model estimate, {self.corner}: 1 mV rms noise, 0.01 UI rms jitter"
+                     + (f"\n{run}" if run else ""), fontsize=8)
         ax.grid(alpha=0.3)
         ax.legend(fontsize=7)
         fig.tight_layout()

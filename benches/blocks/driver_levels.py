@@ -222,6 +222,28 @@ def return_loss(workdir: Path, header: Path, cells: Path, vdd: float, codes: dic
             "pad_node_cap_1g_f": float(max(cp[i1], cn[i1])), "pad_node_cap_8g_f": float(max(cp[-1], cn[-1]))}
 
 
+def plot_return_loss(f, rl_db, path: Path, title: str) -> Path:
+    """PNG: the differential return loss at the pads against frequency, with the 8 dB limit."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(4.2, 2.8), dpi=100)
+    ax.semilogx(np.asarray(f) / 1e9, rl_db, lw=1.5)
+    ax.axhline(8, color="r", ls="--", lw=1)
+    ax.set_xlabel("frequency (GHz)")
+    ax.set_ylabel("differential RL (dB)")
+    ax.set_title(title, fontsize=8)
+    ax.grid(True, which="both", lw=0.3)
+    finite = np.isfinite(rl_db)
+    ax.set_ylim(0, max(30, float(np.max(rl_db[finite])) + 2) if finite.any() else 30)
+    fig.tight_layout()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+    plt.close(fig)
+    return path
+
+
 def running_trim(workdir: Path, header: Path, cells: Path, vdd: float, codes: dict, trim: tuple[int, int],
                  n_symbols: int = 24, extra: list[str] = ()) -> dict:
     """The trim acting with data running: PRBS7 on main at 16 GBd, neutral trim for the first half of

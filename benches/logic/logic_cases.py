@@ -116,9 +116,10 @@ def quiet_plant(curves: Curves, faults: dict | None = None) -> Plant:
 
 async def trim_case(dut, case: str, curves: Curves, where: str, faults: dict | None = None,
                     outer_codes: range | None = None, inner_codes: tuple | None = None,
-                    compression: bool = False):
+                    compression: bool = False, moved: bool = False, rlm_min: float | None = None):
     """One calibration a noise seed of TRIM_SEEDS. Each must end in READY with its trim within
-    TRIM_SHORTFALL of the best pair on the plant, and its codes in the ranges given."""
+    TRIM_SHORTFALL of the best pair on the plant, and its codes in the ranges given; with `moved`, codes
+    other than (0, 0), and with `rlm_min`, RLM after trim at least that on the quiet plant."""
     quiet = quiet_plant(curves, faults)
     runs, misses = [], []
     for seed in TRIM_SEEDS:
@@ -142,6 +143,10 @@ async def trim_case(dut, case: str, curves: Curves, where: str, faults: dict | N
                           f"{outer_codes.start}..{outer_codes.stop - 1}")
         if inner_codes is not None and run["trim_inner"] not in inner_codes:
             misses.append(f"seed {seed}: inner code {run['trim_inner']} not in {inner_codes}")
+        if moved and (run["trim_inner"], run["trim_outer"]) == (0, 0):
+            misses.append(f"seed {seed}: trim codes (0, 0)")
+        if rlm_min is not None and run["rlm"] < rlm_min:
+            misses.append(f"seed {seed}: RLM after trim {run['rlm']} below {rlm_min}")
         if result["status"]["compression"] != compression:
             misses.append(f"seed {seed}: compression bit {result['status']['compression']}")
     record(case, curves=where, runs=runs)
@@ -253,6 +258,29 @@ trim_outer_0p96 = compression_trim_test("trim_outer_0p96", 0.96, (0,), False)
 trim_outer_1p3 = compression_trim_test("trim_outer_1p3", 1.3, (0,), False)
 # beyond the outer trim's reach: the outer code at its rail, the inner one takes the rest
 trim_outer_17p45 = compression_trim_test("trim_outer_17p45", 17.45, None, False)
+
+
+# the driver bench's LSB resistor condition (LSB sub-leg resistors 2 % high or low, seed mc1): untrimmed
+# RLM near 0.973, which the outer trim recovers; the codes must move and RLM after trim reach 0.99
+LSB_RLM_MIN = 0.99
+
+
+def lsb_trim_test(sign: str, corner: str):
+    name = f"trim_lsb_{sign}_{corner}"
+
+    async def run(dut):
+        path = CASES / f"curves_lsb_{sign}_{corner}.json"
+        if not path.is_file():
+            record(name, error=f"no curves file tests/cases/{path.name}")
+            raise AssertionError(f"no curves file tests/cases/{path.name}")
+        await trim_case(dut, name, Curves.load_json(path), f"{corner}, LSB resistors 2 % {sign}",
+                        moved=True, rlm_min=LSB_RLM_MIN)
+    return cocotb.test(name=name)(run)
+
+
+for _sign in ("plus", "minus"):
+    for _corner in ("tt", "ss_hot", "ff_cold"):
+        globals()[f"trim_lsb_{_sign}_{_corner}"] = lsb_trim_test(_sign, _corner)
 
 
 @cocotb.test()
