@@ -4,7 +4,8 @@ Design review
 The plan was reviewed by readers who had no part in it. Findings R1 to R11 come from
 the review of the plan, R12 to R16 from the review of the calibration plan after the first lane, R17 to
 R22 from the review of the 25 GBd plan and of the timing budget, R23 to R31 from the review of the landed
-16 GBd design, and cases 1 to 5 from the second review of the plan. The reviews worked their cases on paper, so the figures
+16 GBd design, R32 to R36 from the review of the realism and calibration work, R37 to R40 from the
+review of the trim-resolution plan, and cases 1 to 5 from the second review of the plan. The reviews worked their cases on paper, so the figures
 under "failing case" are theirs. The figures under "status" come from the runs named there, which are
 schematic (ngspice 45 with the kit's BSIM-CMG models) or model, as marked. "The CI run" is the sign-off
 run of CI on a clean clone of commit 2fc1f3c (2026-12-21), which runs the ``lane``, ``model``,
@@ -330,6 +331,101 @@ that carries its fix, or for its test, and stands on the pending list until that
      - Cocotb case of that write: no vote counted before the settling time.
      - Done. The write is refused while ``ckcal`` runs; case ``ckcal_half_write``, and every case fails
        on a counted decision less than 7 ns after a ladder step.
+   * - R32
+     - The level trim never moved on transistors: 22 of 23 driver runs and every lane ended at (0, 0). At
+       ff_cold the outer span is 1.73 outer codes short of three inner spans (RLM 0.9926, +2 gives
+       0.9988) under the three-code outer hold; seed mc5 moved the inner code to -1 (RLM 0.9946).
+     - the trim leaves a real compression in place
+     - LEVELS' pad measurements repeated (inner pads 16 times, outer pads twice), each repeat after a
+       pad's first a cross pair that decides both swaps at one common mode; outer code held at 0 only
+       within one code; inner code only at the outer rail (Logic, levels and trims).
+     - Driver bench at every corner and seed (``trim_shortfall``, ``trim_never_worsens``); the LSB
+       resistor condition at tt in the driver bench, at ss_hot and ff_cold by ``make driver-lsb``.
+     - Done on transistors by hand (commit 3865969, driver bench, schematic): ff_cold outer +1, +1, +2,
+       +2, +2, inner 0 at every seed, RLM 0.9926 to 0.9968 at least, ``trim_shortfall`` 0.0020; tt
+       0.0011. LSB condition at tt: codes 0/+6 and 0/-6, RLM 0.9753 to 0.9975 and 0.9783 to 0.9948.
+       The figures at every corner are those of the CI run (README). The aim of RLM 0.995 after trim is
+       not met where the levels need none (tt mc4 0.9972 at outer +1).
+   * - R33
+     - The training trace showed the binary search of an older RTL; the datasheet's features gave 0.35
+       pJ/bit against 0.4003 in its own run; the logic layout plot was 211 kB.
+     - wrong figures published
+     - Every plot from one sign-off run, its title naming the run: the benches draw their plots into
+       their run folders, ``make run-plots SIGNOFF_RUN=... RUN_NAME=...`` copies them and draws the
+       trace and the layout from the same run.
+     - ``make run-plots`` on the CI run the README names.
+     - Done for the plots of the CI run named in the README; the features' energy is that run's. No
+       check reads the titles; they were looked at in the PNGs.
+   * - R34
+     - 163.7 fF beside the pad at ff_hot against 92.9 to 100.4 fF at the other corners.
+     - unexplained figure above its share
+     - Split the capacitance by device group in the AC deck (``benches/driver.py --ac-split``).
+     - Driver bench AC at ff_hot by device group, by hand.
+     - Done (explained, not changed). Impedance code 16 turns off the legs of bits 0 to 3 in every unit,
+       and each off leg's floating drain node is seen through its resistor at 1 GHz; at 8 GHz, where
+       return loss is set, 101.2 fF, within the 115 fF (Blocks of the data path, pad).
+   * - R35
+     - The conventions read one slice of active a device, the code both sides of every fin;
+       ``vdd_front``, ``vddb`` and ``vdd_bench`` were paired as signal nets.
+     - junction figures read two ways
+     - One reading, the per-fin one (pessimistic: 760 against 284 nm at 8 fins), stated in the
+       conventions; the three nets are supplies.
+     - ``test_netlist_rules``: a device of 8 fins, a terminal on each named supply, every block's
+       figures against the pairing.
+     - Done. sst_trim's four front-end supply sources own their diffusions; no bench was run for this
+       change alone (each is tied to its body).
+   * - R36
+     - The lane started from zero with the far end's centre floating, so the energy window held the
+       cable's common-mode charge (pads at 0.167 V, about 0.074 pJ/bit at tt).
+     - energy of a link that does not run
+     - The receiver's termination supply holds the far end's centre at vdd/2 through 5 ohm, up in the
+       operating point; the lane prints the pads' common mode, its drift and the level-mean centre.
+     - Lane at tt and ss_hot against the run before, by hand (commit 60859a8 against 2cb66a9).
+     - Done. At tt the output stage takes 0.1604 pJ/bit (0.2318 before) and the lane 0.3291 (0.4004);
+       the pads' common mode 337.5 to 349.0 mV with 0.45 mV drift over the window; energy split in
+       Blocks of the data path. The CI run's figures are in the README.
+   * - R37
+     - The outer error comes from LEVELS, so repeats in the trim states left its scatter at 0.33 to 0.50
+       code; the steepest offset curve adds 0.92 code.
+     - outer code held on a real error
+     - Repeat LEVELS' measurements; take the offset slope out at its source (the cross pairs, Logic).
+     - Python model of the sequencer, 100 noise seeds on each of 25 curves (attempts record
+       trim-never-worsens); logic cases on the five corners' curves and the mc4 fine curve, three noise
+       seeds each (not the 40 the review proposed); driver bench at ff_cold.
+     - Done but for the scatter's limit: computed outer code within 0.16 code of the truth on 23 of the
+       25 curves (0.28 and 0.60 low on ss_cold mc3 and mc4), scatter 0.18 to 0.32 code;
+       ``trim_ff_cold_fine_offset`` passes (outer +1 to +3 every seed); driver bench ff_cold as R32.
+   * - R38
+     - A held outer error hands a third of itself to the inner search; mc5's inner move.
+     - inner code moved where the outer one should
+     - Inner code 0 unless the outer code railed, then the nearer code of the rest and the outer code
+       again; mc5's bias found (the held outer error, attempts record).
+     - Logic cases ``trim_outer_0p96``, ``trim_outer_1p3``, ``trim_outer_17p45``; driver bench mc5 at
+       ff_cold.
+     - Partly met. Inner code 0 in every seed of 0.96 and 1.3, 17.45 within 0.005 of the best, mc5 at
+       ff_cold (0, +2). ``trim_outer_1p3`` misses the shortfall in two of its three seeds (outer 0,
+       0.0051 short): a listed miss of the logic bench, on signoff/pending. The rule of three times the
+       scatter plus the bias within the one-code hold holds on 19 of 25 curves and misses by 0.01 to
+       0.15 code on six (open, pending).
+   * - R39
+     - LEVELS at nvote 15 and the fastest ``ckcal`` would take about 8720 cycles against 8192.
+     - a READY case times out
+     - Fixed repeat counts in the REPEATS register, refused while ``ckcal`` runs; time-outs 21504, 5120
+       and 2560 ``ckcal`` cycles for LEVELS and the trims.
+     - Case ``nvote15_fast_ckcal`` and the ``registers`` case; the bench prints each state's cycles
+       against its time-out.
+     - Done at 16 GBd: LEVELS 16256 cycles of 21504 at tt (Logic). At 25 GBd not yet run (mode not
+       built, pending ``mode-25g``).
+   * - R40
+     - Three LSB-error driver runs, doubled calibrations and the logic bench add 800 to 1000 CPU-s to a
+       CI near its 60 minutes.
+     - CI past its time
+     - The LSB condition in CI at tt only; ss_hot and ff_cold by ``make driver-lsb`` with recorded
+       results and as logic cases on their curves; the best pair predicted from each seed's levels and
+       the measured trim steps.
+     - CI's printed time.
+     - The condition costs about 93 CPU-s of the tt driver bench (both signs, by hand). CI's time is in
+       the README and on signoff/pending (``ci-time``).
    * - case 1
      - No path from replica A, replica B, pad P and pad N to the one comparator, so calibration runs on
        the model only. A selector added late loads both pads.

@@ -116,8 +116,8 @@ and the sequencer's integer arithmetic, pytest in tests/test_logic_trim_model.py
 each of the 25 curves of that CI run at the impedance codes the run found, 2500 calibrations a row. A
 row counts the calibrations whose RLM on the plant is more than 0.005 below the best pair of trim codes
 (exhaustive search over all 1089) and those whose RLM falls by more than 0.005. Each has the outer code
-held within one code and the inner code set only at the outer rail. Study scripts and tables are in
-build/study (full_*.txt).
+held within one code and the inner code set only at the outer rail. The study's scripts and tables were
+written under build/study and are not kept.
 
 | # | LEVELS inner, outer pads; inner, outer trim's pads at each rail | how a pad is measured | more than 0.005 short | RLM down more than 0.005 | decisions of LEVELS and TRIM_OUTER | result |
 |---|---|---|---|---|---|---|
@@ -167,8 +167,8 @@ attempt 1; that rest is what leaves ss_cold mc4 0.6 code low.
 ### RTL replays on the CI curves
 
 The adopted RTL (attempt 9) through `pam4tx.calibrate.run_calibration`, as the driver bench calls it
-(RTL on the model, each mismatch seed's own noise seed, one calibration each, by hand, folder
-build/ci_replay2), on the 25 curves of the CI run of commit 04968fb. RLM is the plant's at the codes
+(RTL on the model, each mismatch seed's own noise seed, one calibration each, by hand, in a build
+folder not kept), on the 25 curves of the CI run of commit 04968fb. RLM is the plant's at the codes
 found; the best pair is over all trim codes, and the shortfall is against the best pair within four
 codes of the found ones, as `trim_shortfall` takes it.
 
