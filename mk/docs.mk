@@ -1,5 +1,5 @@
 # The datasheet's plots (included by the Makefile). Each is a small PNG under doc/plots/.
-#   make datasheet-plots   all of the below that need no sign-off run, then those that read one
+#   make datasheet-plots   SIGNOFF_RUN=... RUN_NAME=...: the same as run-plots
 #   make wire-study        SIGNOFF_RUN=build/signoff/pam4tx: the 1x/2x table (build/wire_study/table.md)
 #                          and doc/plots/wire_study.png from the run's lane and driver logs
 #   make eye-plots         SIGNOFF_RUN=...: the far-end eyes at tt and ss_hot from the run's lane benches
@@ -19,7 +19,7 @@ SIGNOFF_RUN ?= build/signoff/pam4tx
 RUN_NAME ?= $(SIGNOFF_RUN)
 
 .PHONY: datasheet-plots wire-study eye-plots run-plots
-datasheet-plots: channel-plot model-plot logic-trace wire-study eye-plots
+datasheet-plots: run-plots
 
 wire-study:
 	@mkdir -p build/wire_study

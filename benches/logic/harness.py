@@ -193,6 +193,11 @@ class Comparator:
         self.cycles_stuck = 0
         self.state_cycles: dict[str, int] = {}
         self.tasks = []
+        c = self.core
+        # the pins the plant reads, each read once a decision (a read of a handle's value is the
+        # harness's largest cost)
+        self.pins = (c.cal_sel, c.cal_swap, c.ladder_code, c.zpu, c.zpd, c.trim_selm_p, c.trim_sell_p,
+                     c.trim_pos_p, c.trim_selm_n, c.trim_sell_n, c.trim_pos_n)
 
     def arm_stuck(self):
         """Stick the comparator once the named state's search has started (plant.stuck_from)."""
@@ -212,26 +217,23 @@ class Comparator:
         self.last_age_ns = now - self.ladder_ns if self.ladder_ns is not None else float("inf")
         self.arm_stuck()
         self.cycles_stuck += self.plant.stuck is not None and self.plant.stuck_from is not None
-        c = self.core
-        pins = (c.cal_sel, c.cal_swap, c.ladder_code, c.zpu, c.zpd, c.trim_selm_p, c.trim_sell_p, c.trim_pos_p,
-                c.trim_selm_n, c.trim_sell_n, c.trim_pos_n)
-        if not all(pin.value.is_resolvable for pin in pins):
+        try:
+            # int() of a value with an X or Z bit raises ValueError
+            sel, swap, code, zpu, zpd, selm_p, sell_p, pos_p, selm_n, sell_n, pos_n = \
+                [int(pin.value) for pin in self.pins]
+        except ValueError:
             self.last_path = None
             self.undefined += 1
             return Logic("X")
-        sel = int(c.cal_sel.value)
-        path = (sel, int(c.cal_swap.value))
+        path = (sel, swap)
         changed, self.last_path = path != self.last_path, path
-        settling = cocotb.utils.get_sim_time("ns") - self.level_ns < self.SETTLE_NS
+        settling = now - self.level_ns < self.SETTLE_NS
         level = self.level
         if changed or settling or sel not in (1, 2, 4, 8) or (sel in (4, 8) and level is None):
             self.undefined += 1
             return Logic("X")
-        trim_p = (int(c.trim_selm_p.value), int(c.trim_sell_p.value), int(c.trim_pos_p.value))
-        trim_n = (int(c.trim_selm_n.value), int(c.trim_sell_n.value), int(c.trim_pos_n.value))
-        decision = self.plant.decide_at(cocotb.utils.get_sim_time("ns"), sel, path[1],
-                                        int(c.ladder_code.value), int(c.zpu.value), int(c.zpd.value),
-                                        level if level is not None else -3, trim_p, trim_n)
+        decision = self.plant.decide_at(now, sel, swap, code, zpu, zpd, level if level is not None else -3,
+                                        (selm_p, sell_p, pos_p), (selm_n, sell_n, pos_n))
         if self.plant.error_lsb > SETTLED_LSB:
             self.last_early, self.last_wrong = True, self.plant.wrong
             self.early += 1

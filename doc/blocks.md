@@ -389,23 +389,27 @@ than (0, 0), RLM after trim of at least 0.99 and a gain of at least 0.01 in both
 | corner | LSB resistors | codes found (zpu, zpd, inner, outer) | RLM before trim | RLM after trim | change |
 |---|---|---|---|---|---|
 | tt | 2 % high | 27, 27, 0, +6 | 0.9753 | 0.9975 | +0.0222 |
-| tt | 2 % low | 27, 27, 0, -5 | 0.9783 | 0.9994 | +0.0211 |
-| ss_hot | 2 % high | 41, 40, 0, +6 | 0.9753 | 0.9970 | +0.0217 |
+| tt | 2 % low | 27, 27, 0, -6 | 0.9783 | 0.9948 | +0.0165 |
+| ss_hot | 2 % high | 41, 40, 0, +5 | 0.9753 | 0.9984 | +0.0230 |
 | ss_hot | 2 % low | 41, 40, 0, -5 | 0.9795 | 0.9973 | +0.0178 |
-| ff_cold | 2 % high | 15, 15, 0, +8 | 0.9691 | 0.9967 | +0.0276 |
-| ff_cold | 2 % low | 15, 15, 0, -4 | 0.9833 | 0.9998 | +0.0165 |
+| ff_cold | 2 % high | 15, 15, 0, +7 | 0.9691 | 0.9991 | +0.0300 |
+| ff_cold | 2 % low | 15, 15, 0, -5 | 0.9833 | 0.9954 | +0.0121 |
 
-The figures are from runs by hand on 2026-12-23, schematic, first seed `mc1`, with the RTL of the
-release (the trim of attempt 3 of the attempts record trim-never-worsens): tt from the driver bench
-(`python3 benches/driver.py --corner tt`, commit 81e7465, 52 CPU-s for both signs of 1131 for the
-bench, the same figures as at commit 27088cb), ss_hot and ff_cold from `python3 benches/driver.py --corner <corner> --lsb-only`, the command of
-`make driver-lsb` (ss_hot with the condition's code of commit 27088cb, 720 CPU-s, ff_cold at commit
-7e39bd7, 517 CPU-s). The same tt run gave `trim_shortfall` 0.0001 to 0.0002 over the five seeds,
-each with the trim at (0, 0) and the best pair (-1, -3), at about 6 CPU-s a seed for the best pair's run.
-The driver bench at ff_cold (commit 7e39bd7) gave 0.0063, above the row's 0.005. Four seeds kept (0, 0)
-at RLM 0.9926 where (0, +2) measured 0.9988 to 0.9989, which is the outer compression that the release's
-three-code outer hold leaves in place. Seed `mc5` moved the inner code to -1 (RLM 0.9946) and fell 0.0042
-short of the same pair.
+The figures are from runs by hand on 2026-12-23, schematic, first seed `mc1`, with the sequencer of
+issue 21 (LEVELS' cross pairs and repeats, attempts record trim-never-worsens): tt from the driver bench
+(`python3 benches/driver.py --corner tt`, commit 3865969, 93 CPU-s for both signs of 1721 for the
+bench, with the machine loaded by a flow run), ss_hot and ff_cold from `make driver-lsb CORNER=<corner>`
+(commit c16b0fc, 943 and 670 CPU-s). The condition needs 5 to 7 outer codes; the inner code stays 0 in
+every run. The CI run's figures at tt are in the README. With the release's sequencer (three-code outer
+hold) the same condition gave RLM 0.9967 to 0.9998 after trim (runs by hand at commits 27088cb to
+7e39bd7).
+
+The same tt run gave `trim_shortfall` 0.0001 to 0.0011 over the five seeds (the trim at (0, 0) but for
+mc4 at outer +1, the best pair (-1, -3)), and the driver bench at ff_cold (commit 3865969, by hand,
+1681 CPU-s) gave 0.0020: outer +1, +1, +2, +2 and +2 with inner 0 at the five seeds, RLM 0.9926 before
+and 0.9968 to 0.9989 after trim, and `trim_never_worsens` +0.0042 there. Before issue 21 the release's
+three-code outer hold left ff_cold at (0, 0) in four seeds (0.0063 short) and seed `mc5` moved the inner
+code to -1 (RLM 0.9946, driver bench by hand at commit 7e39bd7).
 
 ## pad
 
