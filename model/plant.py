@@ -196,6 +196,8 @@ class Plant:
         self.rng = np.random.default_rng(noise_seed)
         self.decisions = 0
         self._fit_pads()
+        # the pads' voltages depend only on the held settings, which stay put for many decisions
+        self._pads_seen: dict = {}
 
     @staticmethod
     def _code(code: int) -> int:
@@ -272,6 +274,12 @@ class Plant:
 
     def pads(self, level: int, zpu: int, zpd: int, ab_p, ab_n) -> tuple[float, float]:
         """Pad P and pad N voltages at a held level, with the load."""
+        key = (level, zpu, zpd, tuple(ab_p), tuple(ab_n))
+        if key not in self._pads_seen:
+            self._pads_seen[key] = self._pads(level, zpu, zpd, ab_p, ab_n)
+        return self._pads_seen[key]
+
+    def _pads(self, level: int, zpu: int, zpd: int, ab_p, ab_n) -> tuple[float, float]:
         vp, zp = self.thevenin("p", level, zpu, zpd, ab_p)
         vn, zn = self.thevenin("n", level, zpu, zpd, ab_n)
         kind = self.load["kind"]

@@ -109,15 +109,9 @@ def tcl(*args):
 
 
 def test_lane_tcl_wires_the_bench_and_fails_on_missing_files(tmp_path):
-    f = {}
-    for n in ("header", "cells", "ser", "drv", "chan", "stim"):
-        f[n] = tmp_path / f"{n}.sp"
-        f[n].write_text(f"* {n}\n")
+    d = lane_deck_text(tmp_path)
+    f = {n: tmp_path / f"{n}.sp" for n in ("header", "cells", "ser", "drv", "chan", "stim")}
     deck = tmp_path / "lane.sp"
-    r = tcl("-out", deck, "-header", f["header"], "-cells", f["cells"], "-serializer", f["ser"],
-            "-driver", f["drv"], "-channel", f["chan"], "-stim", f["stim"], "-stop", "16n")
-    assert r.returncode == 0, r.stderr
-    d = deck.read_text()
     # one supply a block group, each feeding its group only and written to its own file
     for g in lane.SUPPLY_GROUPS:
         assert f"Vvdd_{g} vdd_{g} 0 PWL(0 0 50p {{vdd}})" in d

@@ -261,7 +261,8 @@ trim_outer_17p45 = compression_trim_test("trim_outer_17p45", 17.45, None, False)
 
 
 # the driver bench's LSB resistor condition (LSB sub-leg resistors 2 % high or low, seed mc1): untrimmed
-# RLM near 0.973, which the outer trim recovers; the codes must move and RLM after trim reach 0.99
+# RLM near 0.973, which the outer trim recovers; the codes must move and RLM after trim reach 0.99. The
+# driver bench runs the condition at tt on transistors; ss_hot's and ff_cold's curves are cases here
 LSB_RLM_MIN = 0.99
 
 
@@ -279,7 +280,7 @@ def lsb_trim_test(sign: str, corner: str):
 
 
 for _sign in ("plus", "minus"):
-    for _corner in ("tt", "ss_hot", "ff_cold"):
+    for _corner in ("ss_hot", "ff_cold"):
         globals()[f"trim_lsb_{_sign}_{_corner}"] = lsb_trim_test(_sign, _corner)
 
 

@@ -352,7 +352,7 @@ whose error comes from the decoder's switching, which is why the logic waits aft
 | `trim_ff_cold_fine_offset` | ff_cold's curves (outer levels 1.7 codes short) with the steepest offset curve of the attempts record (mc4 at ss_cold, 16 points, `tests/cases/offset_mc4_ss_cold_fine.json`) | the same, outer code +1 to +3 and inner code 0 in every seed |
 | `trim_outer_0p96`, `trim_outer_1p3` | tt curves, outer levels compressed until they need 0.96 and 1.3 outer codes | the same, inner code 0 in every seed |
 | `trim_outer_17p45` | compressed to 17.45 outer codes, beyond the outer trim's reach | the same, no compression bit |
-| `trim_lsb_<plus\|minus>_<corner>` (tt, ss_hot, ff_cold) | the driver bench's LSB resistor condition (LSB sub-leg resistors 2 % high or low, seed `mc1`, `tests/cases/curves_lsb_*.json`) | the same, codes other than (0, 0) and RLM after trim at least 0.99 in every seed |
+| `trim_lsb_<plus\|minus>_<corner>` (ss_hot, ff_cold; tt runs on transistors in the driver bench) | the driver bench's LSB resistor condition (LSB sub-leg resistors 2 % high or low, seed `mc1`, `tests/cases/curves_lsb_*.json`) | the same, codes other than (0, 0) and RLM after trim at least 0.99 in every seed |
 | `nominal_standin` | resistive stand-in | the same |
 | `offset_p30mv`, `offset_m30mv`, `offset_p65mv`, `offset_m65mv` | offset +-30 and +-65 mV, inner levels +-8 mV off (RLM 0.962 to 0.965 untrimmed) | the same (R3) |
 | `offset_slope_weak`, `offset_slope_strong` | stand-ins at 0.665 V and 0.78 of the unit strength, at 0.735 V and 1.25; offset from +20 mV at 0.10 V to -25 mV at 0.62 V | the same |
@@ -381,7 +381,8 @@ still runs, is printed as `listed miss` and counted in `listed_misses`, not in `
 stands on signoff/pending; a listed case that passes is printed as such. Every other failing case fails
 the bench. With the corner curves and the LSB condition's curves committed under tests/cases/, 56 of
 the 57 cases pass (RTL, run by hand with `python3 benches/logic.py` on commit c16b0fc, 1069 CPU seconds
-with the machine loaded by other benches). `trim_outer_1p3` misses and is the one listed miss:
+with the machine loaded by other benches; the two LSB cases at tt were among them and have since been
+dropped, so the bench holds 55). `trim_outer_1p3` misses and is the one listed miss:
 in seeds 1 and 2 the outer code stays 0, RLM 0.9943 against the best pair's 0.9994 (0.0051 short), and
 seed 3 ends at outer +1 (0.9988). With a scatter of about 0.3 code and the one-code hold, a level error
 of 1.3 codes keeps the outer code at 0 in 19 of 100 seeds (Python model). The limit that R38 sets,
