@@ -33,6 +33,7 @@ comparator's offset on the ladder and of its noise, 35 to 55 CPU-s a deck.
 | 6 | the stand-in searches' decks end 1.2 ns after the edge when every lane's decision is final there | stand-in offset search by hand, ss_cold | none: at ss_cold a decision 0.5 mV from the trip is not final 1.2 ns after the edge, so the decks ran twice (89 against 58 CPU-s) | not kept |
 | 7 | the stand-in decks' first edge 1.5 ns after the supply ramp instead of 2.5 | the same search | the trips moved by up to 4.2 mV (cm 0.62 V): the inputs have not settled | not kept |
 | 8 | the flow with one site of cell padding in global and detailed placement, core utilisation 45 % and 50 % instead of 55 % (issue 21's sequencer, 20040 cells) | flow by hand on commit c16b0fc, two runs of 4 threads each | none: pin access fell from 546 to 35 CPU-s, but detailed route iteration 0 still took 36 CPU-min with 5735 to 5798 violations, as without padding (6289) | not kept |
+| 9 | the global router's capacity on M2 cut by 0.70 (and in a second run M2 by 0.50 and M3 by 0.40) instead of 0.25 on every layer, so that fewer wires are left to M2's pin access | flow by hand on commit c16b0fc, two runs of 4 threads each, stopped after the third detailed-route iteration | detailed route iterations 0 to 2 took 86 CPU-min against 101 at 0.25 (iteration 0 4687 violations against 6289); the second run saved less | not kept: about 15 % of the flow, far from what CI needs, and every flow row would move |
 
 From the figures of attempts 2 and 3, about 5800 CPU-s of a CI run were to be saved (arithmetic). The
 landing CI of commit 499f3e7, which holds them, passed in 3604 s: 4 s over the 60 minutes.
