@@ -11,8 +11,9 @@
 #                          plots its benches drew (channel, eyes, bathtub, return loss; titled by the
 #                          run's $$PAM4TX_RUN_NAME), the training trace on its tt curves, the wire study
 #                          and the routed logic from its flow folder
-#   make trim-table        BEFORE_RUN=... BEFORE_NAME=... SIGNOFF_RUN=... RUN_NAME=...: the driver's trim
-#                          codes, RLM and decisions at every corner in two runs (build/datasheet/trim.md)
+#   make trim-table        SIGNOFF_RUN=... RUN_NAME=... [BEFORE_RUN=... BEFORE_NAME=...]: the driver's trim
+#                          codes, RLM and decisions at every corner, in one run or two side by side
+#                          (build/datasheet/trim.md)
 #   RUN_NAME               the run's name printed on the plots and tables ("CI of <commit>")
 PYTHON ?= python3
 SIGNOFF_RUN ?= build/signoff/pam4tx
@@ -60,10 +61,9 @@ results-table:
 # the trim of two runs side by side
 .PHONY: trim-table
 trim-table:
-	@test -n "$(BEFORE_RUN)" || { echo "BEFORE_RUN is not set" >&2; exit 1; }
 	@mkdir -p build/datasheet
-	$(PYTHON) scripts/trim_table.py $(BEFORE_RUN) $(SIGNOFF_RUN) --names "$(or $(BEFORE_NAME),$(BEFORE_RUN))" \
-	  "$(RUN_NAME)" > build/datasheet/trim.md
+	$(PYTHON) scripts/trim_table.py $(BEFORE_RUN) $(SIGNOFF_RUN) \
+	  --names $(if $(BEFORE_RUN),"$(or $(BEFORE_NAME),$(BEFORE_RUN))") "$(RUN_NAME)" > build/datasheet/trim.md
 	@cat build/datasheet/trim.md
 
 # the datasheet's margin table from the same run's report

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""The trim before and after: codes, RLM and decisions of the driver bench in two sign-off runs.
+"""The trim: codes, RLM and decisions of the driver bench in one sign-off run or more, side by side.
 
-    python3 scripts/trim_table.py BEFORE_RUN AFTER_RUN --names "release of 5e88bc3" "CI of <commit>"
+    python3 scripts/trim_table.py [BEFORE_RUN] AFTER_RUN --names ["release of 5e88bc3"] "CI of <commit>"
 
 Reads `mcN.codes`, `mcN.rlm_before_trim`, `mcN.rlm_after_trim` and `mcN.decisions` from each run's
 <run>/spec/driver/<corner>/command.log at nominal wires.
@@ -62,11 +62,12 @@ def table(runs: list[Path], names: list[str]) -> str:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("before", type=Path)
-    ap.add_argument("after", type=Path)
-    ap.add_argument("--names", nargs=2, required=True)
+    ap.add_argument("runs", type=Path, nargs="+")
+    ap.add_argument("--names", nargs="+", required=True)
     a = ap.parse_args(argv)
-    print(table([a.before, a.after], a.names))
+    if len(a.names) != len(a.runs):
+        raise StudyError(f"{len(a.runs)} runs and {len(a.names)} names")
+    print(table(a.runs, a.names))
     return 0
 
 

@@ -55,3 +55,15 @@ def test_a_missing_or_garbled_figure_fails(tmp_path):
     r = subprocess.run([sys.executable, str(ROOT / "scripts/trim_table.py"), str(tmp_path / "none"),
                         str(run), "--names", "a", "b"], capture_output=True, text=True)
     assert r.returncode == 1 and "FAILED" in r.stderr
+
+
+def test_one_run_alone_and_names_that_do_not_match(tmp_path):
+    run = write_run(tmp_path / "a", {"ff_cold": 1})
+    r = subprocess.run([sys.executable, str(ROOT / "scripts/trim_table.py"), str(run), "--names", "only"],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    row = next(line for line in r.stdout.splitlines() if line.startswith("| ff_cold"))
+    assert "(0, 1) (0, 2)" in row and row.count("|") == 5
+    r = subprocess.run([sys.executable, str(ROOT / "scripts/trim_table.py"), str(run), "--names", "a", "b"],
+                       capture_output=True, text=True)
+    assert r.returncode == 1 and "1 runs and 2 names" in r.stderr

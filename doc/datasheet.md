@@ -374,18 +374,21 @@ hold the other corners and the runs by hand.
 
 ## Plots
 
-| plot | made by | from |
-|---|---|---|
-| ![channel loss](plots/channel_loss.png) | `make channel-plot` | the channel's model and its ngspice netlist |
-| ![far-end eye, tt](plots/lane_eye_tt.png) | `make eye-plots` (or `make lane`) | lane at tt, the release run of commit 5e88bc3, schematic |
-| ![far-end eye, ss_hot](plots/lane_eye_ss_hot.png) | `make eye-plots` | lane at ss_hot, the release run of commit 5e88bc3, schematic |
-| ![bathtub at 1e-12](plots/bathtub_tt.png) | `make model-plot` | model at tt from the driver's step at the first-cut codes, pre 1 / post 15 |
-| ![training trace](plots/training_trace.png) | `make logic-trace` | RTL sequencer of commit 5e88bc3 in Icarus on the model with the committed tt curves (tests/cases), run by hand on 2026-12-23, 4954 decisions; the trim states set each code to its rails to measure its gain, then to the code found |
-| ![wire study](plots/wire_study.png) | `make wire-study` | the release run of commit 5e88bc3, schematic |
-| ![routed logic](plots/logic_layout.png) | `make flow-plot FLOW_WORK=<the run's flow folder>` | the logic routed by the kit's stock flow, the `flow` bench of the release run of commit 5e88bc3 (metal layers M1 to M7) |
+Every plot comes from one sign-off run, the CI of commit 58458e3 (clean clone, empty HOME, 2026-12-23), and its title
+names that run: `make run-plots SIGNOFF_RUN=<the run> RUN_NAME="<its name>"` copies the plots that its
+benches drew into their run folders and draws the training trace, the wire study and the routed logic
+from the same run's files.
 
-`make datasheet-plots` makes all of them. The eye plots and the wire study read a sign-off run
-(`SIGNOFF_RUN`, by default build/signoff/pam4tx).
+| plot | drawn by | from |
+|---|---|---|
+| ![channel loss](plots/channel_loss.png) | the `channel` bench | the channel's model and its ngspice netlist |
+| ![far-end eye, tt](plots/lane_eye_tt.png) | the `lane` bench at tt | the transistor lane, schematic |
+| ![far-end eye, ss_hot](plots/lane_eye_ss_hot.png) | the `lane` bench at ss_hot | the transistor lane, schematic |
+| ![bathtub at 1e-12](plots/bathtub_tt.png) | the `model` bench at tt | the model from the driver's step at the codes the logic found, with its chosen FFE; an estimate with 1 mV rms noise and 0.01 UI rms jitter |
+| ![driver return loss](plots/driver_rl.png) | the `driver` bench at tt | the driver and pad at the first seed's codes, schematic .ac |
+| ![training trace](plots/training_trace.png) | `make logic-trace` on the `driver` bench's tt curves of seed `mc1` | the RTL sequencer in Icarus on the model built from those curves, noise seed 1 |
+| ![wire study](plots/wire_study.png) | `make wire-study` | the lane and driver runs at nominal and doubled wires, schematic |
+| ![routed logic](plots/logic_layout.png) | `make flow-plot` on the `flow` bench's folder | the logic routed by the kit's stock flow (metal layers M1 to M7) |
 
 ## Limitations
 

@@ -405,7 +405,7 @@ fifth of the `ckcal` cycles. In the offset cases the outer code alone corrects t
 1, with the committed tt curves or those of a named run, `make logic-trace CURVES=<curves json>
 RUN_NAME="<run>"`) shows the codes and the differential levels that the logic measured against the
 decision count; the trims' codes swing in LEVELS with the cross pairs. The committed plot is drawn on
-the tt curves of `make curves-cases`.
+the `driver` bench's tt curves of seed `mc1` in the CI of commit 58458e3 (`make run-plots`).
 
 ![training trace](plots/training_trace.png)
 

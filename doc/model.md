@@ -171,7 +171,9 @@ setting, estimates with 1 mV rms noise and 0.01 UI rms jitter:
 
 The worst pattern of every cursor, with neither noise nor jitter, leaves 19.7 mV at 10 dB and 1.0 mV at
 14 dB at tt, below the 1e-12 estimates because so rare a pattern of 1024 cursors never counts at 1e-12.
-The bathtub estimate at tt (`make model-plot`) is doc/plots/bathtub_tt.png.
+The bathtub estimate at tt is doc/plots/bathtub_tt.png, drawn by the `model` bench at tt at the codes
+the logic found (the CI of commit 58458e3, `make run-plots`); `make model-plot` draws it at the first-cut
+codes into build/plots/.
 
 ## Interface
 
