@@ -341,11 +341,12 @@ that carries its fix, or for its test, and stands on the pending list until that
        within one code; inner code only at the outer rail (Logic, levels and trims).
      - Driver bench at every corner and seed (``trim_shortfall``, ``trim_never_worsens``); the LSB
        resistor condition at tt in the driver bench, at ss_hot and ff_cold by ``make driver-lsb``.
-     - Done on transistors by hand (commit 3865969, driver bench, schematic): ff_cold outer +1, +1, +2,
-       +2, +2, inner 0 at every seed, RLM 0.9926 to 0.9968 at least, ``trim_shortfall`` 0.0020; tt
-       0.0011. LSB condition at tt: codes 0/+6 and 0/-6, RLM 0.9753 to 0.9975 and 0.9783 to 0.9948.
-       The figures at every corner are those of the CI run (README). The aim of RLM 0.995 after trim is
-       not met where the levels need none (tt mc4 0.9972 at outer +1).
+     - Done (CI of commit 58458e3, driver bench, schematic): ff_cold outer +1, +1, +2, +2, +2, inner 0
+       at every seed, RLM 0.9926 to 0.9968 at least; ``trim_shortfall`` 0.0003 to 0.0040 over the five
+       corners (0.005 allowed), ``trim_never_worsens`` -0.0010 at worst (tt ``mc4``, outer +1). LSB
+       condition at tt: codes 0/+6 and 0/-6, RLM 0.9753 to 0.9975 and 0.9783 to 0.9948; at ss_hot and
+       ff_cold by ``make driver-lsb`` by hand: +5/-5 and +7/-5, RLM 0.9973 or more. RLM after trim is
+       0.9957 or more at every corner and seed, so the aim of 0.995 is met.
    * - R33
      - The training trace showed the binary search of an older RTL; the datasheet's features gave 0.35
        pJ/bit against 0.4003 in its own run; the logic layout plot was 211 kB.
@@ -354,8 +355,9 @@ that carries its fix, or for its test, and stands on the pending list until that
        their run folders, ``make run-plots SIGNOFF_RUN=... RUN_NAME=...`` copies them and draws the
        trace and the layout from the same run.
      - ``make run-plots`` on the CI run the README names.
-     - Done for the plots of the CI run named in the README; the features' energy is that run's. No
-       check reads the titles; they were looked at in the PNGs.
+     - Done: every plot of doc/plots from the CI of commit 58458e3 (``make run-plots``), the training
+       trace by the current RTL (9211 decisions), the features' energy that run's (0.3291 pJ/bit at tt),
+       the layout plot 156 kB. No check reads the titles; three of them were looked at in the PNGs.
    * - R34
      - 163.7 fF beside the pad at ff_hot against 92.9 to 100.4 fF at the other corners.
      - unexplained figure above its share
@@ -383,7 +385,8 @@ that carries its fix, or for its test, and stands on the pending list until that
      - Lane at tt and ss_hot against the run before, by hand (commit 60859a8 against 2cb66a9).
      - Done. At tt the output stage takes 0.1604 pJ/bit (0.2318 before) and the lane 0.3291 (0.4004);
        the pads' common mode 337.5 to 349.0 mV with 0.45 mV drift over the window; energy split in
-       Blocks of the data path. The CI run's figures are in the README.
+       Blocks of the data path. The CI of commit 58458e3 gives the same at tt, drift 1.40 mV at most
+       (ss_hot).
    * - R37
      - The outer error comes from LEVELS, so repeats in the trim states left its scatter at 0.33 to 0.50
        code; the steepest offset curve adds 0.92 code.
@@ -424,8 +427,9 @@ that carries its fix, or for its test, and stands on the pending list until that
        results and as logic cases on their curves; the best pair predicted from each seed's levels and
        the measured trim steps.
      - CI's printed time.
-     - The condition costs about 93 CPU-s of the tt driver bench (both signs, by hand). CI's time is in
-       the README and on signoff/pending (``ci-time``).
+     - Open. The condition costs 93 CPU-s of the tt driver bench (both signs). The CI of commit 58458e3
+       took 92 min 21 s, past the 60 allowed, mostly from the flow of the larger sequencer (10216
+       against 4719 CPU-s); on signoff/pending (``ci-time``), for issue 22.
    * - case 1
      - No path from replica A, replica B, pad P and pad N to the one comparator, so calibration runs on
        the model only. A selector added late loads both pads.

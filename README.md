@@ -42,12 +42,12 @@ The blocks and their ports: doc/blocks.md (data path), doc/calibration.md and do
 
 Figures from the schematic (transistors, ngspice 45, ASAP7 BSIM-CMG with the junction areas of every
 device, ideal resistors and capacitors scaled by the corner, 0.15 fF on every local net and estimated
-wire loads; nothing is extracted) or from the model, as marked, made by the release sign-off of commit
-5e88bc3 (`signoff run signoff/pam4tx.toml --release`, by hand on a clean clone with an empty HOME and
-nothing else on the machine, 2026-12-23): 69 min 22 s on 8 cores (the rows 2680 s, the planted faults
-1481 s), ending in `SIGNOFF PASS` with 37 of the 37 spec items and 5 of 5 planted faults passed, the two
-layout faults of the flow among them. This is the first signed-off release of the 16 GBd slice. Each
-bench at each corner runs its own calibration: it
+wire loads; nothing is extracted) or from the model, as marked, made by the CI of commit 58458e3
+(`.ci/run` on a clean clone with an empty HOME and nothing else on the machine, 2026-12-23): 92 min
+21 s on 8 cores (the tests 96 s, the sign-off's rows 4799 s and its three planted faults 640 s), ending
+in `SIGNOFF PASS` with 41 of the 41 spec items and 3 of 3 planted faults passed. That run is past the 60
+minutes CI is allowed (signoff/pending, `ci-time`); the last signed-off release is that of commit
+5e88bc3. Each bench at each corner runs its own calibration: it
 measures the calibration path's curves on transistors (the driver bench with the comparator's offset on
 the reference ladder itself), runs the RTL sequencer in Icarus against the model built from them, and
 applies the codes found. Each lane run compares 127 PRBS7 symbols (254 bits) at the far end, out of
@@ -57,47 +57,52 @@ corners and seeds, and the margin of every binding row.
 
 | figure (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| codes found by the logic, zpu/zpd, trim inner/outer (lane) | 27/27, 0/0 | 39/38, 0/0 | 42/40, 0/0 | 15/15, 0/0 | 16/16, 0/0 |
+| codes found by the logic, zpu/zpd, trim inner/outer (lane) | 27/27, 0/0 | 39/38, 0/0 | 42/40, 0/0 | 15/15, 0/2 | 16/16, 0/0 |
 | symbol errors / symbols compared (0 / >= 127), schematic | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 |
-| smallest far-end eye height, mV (>= 20 at ss), schematic | 58.19 | 51.44 | 53.05 | 63.15 | 59.40 |
-| smallest far-end eye width, UI (>= 0.25 at ss), schematic | 0.349 | 0.348 | 0.368 | 0.354 | 0.350 |
-| energy retimer to pad, pJ/bit (<= 0.5 at tt), schematic | 0.4004 | 0.3513 | 0.3474 | 0.4472 | 0.4141 |
-| model against lane, smallest eye, % (<= 20) | 2.41 | 4.95 | 1.13 | 2.35 | 3.63 |
-| model's lane-condition eye at its FFE, mV (>= 30 at ss_hot) | 59.60 | 53.99 | 53.65 | 64.63 | 61.55 |
-| model, 1e-12 eye at 10 dB, estimate, mV (stretch, >= 10) | 31.67 | 23.69 | 25.37 | 33.34 | 28.87 |
-| model, 1e-12 eye at 14 dB, estimate, mV (stretch, >= 0) | 12.98 | 10.95 | 9.38 | 14.37 | 14.09 |
-| DC swing, FFE off, worst of five seeds, Vppd (>= 0.40 at ss) | 0.6539 | 0.6188 | 0.6170 | 0.6897 | 0.6876 |
-| RLM before / after trim, worst of five seeds (after >= 0.95) | 0.9981 / 0.9981 | 0.9975 / 0.9975 | 0.9976 / 0.9975 | 0.9926 / 0.9926 | 0.9957 / 0.9957 |
-| least RLM change by trim, five seeds (>= -0.005) | -0.0000 | -0.0001 | -0.0001 | -0.0000 | -0.0000 |
+| smallest far-end eye height, mV (>= 20 at ss), schematic | 58.66 | 51.87 | 53.33 | 63.58 | 59.62 |
+| smallest far-end eye width, UI (>= 0.25 at ss), schematic | 0.349 | 0.347 | 0.368 | 0.353 | 0.351 |
+| energy retimer to pad, pJ/bit (<= 0.5 at tt), schematic | 0.3291 | 0.2858 | 0.2825 | 0.3671 | 0.3351 |
+| model against lane, smallest eye, % (<= 20) | 1.60 | 4.09 | 0.60 | 3.06 | 3.25 |
+| model's lane-condition eye at its FFE, mV (>= 30 at ss_hot) | 59.60 | 53.99 | 53.65 | 65.52 | 61.55 |
+| model, 1e-12 eye at 10 dB, estimate, mV (stretch, >= 10) | 31.67 | 23.69 | 25.37 | 33.98 | 28.87 |
+| model, 1e-12 eye at 14 dB, estimate, mV (stretch, >= 0) | 12.98 | 10.95 | 9.38 | 14.76 | 14.09 |
+| DC swing, FFE off, worst of five seeds, Vppd (>= 0.40 at ss) | 0.6539 | 0.6188 | 0.6170 | 0.6953 | 0.6876 |
+| RLM before / after trim, worst of five seeds (after >= 0.95) | 0.9981 / 0.9972 | 0.9975 / 0.9975 | 0.9976 / 0.9975 | 0.9926 / 0.9968 | 0.9957 / 0.9957 |
+| least RLM change by trim, five seeds (>= -0.005) | -0.0010 | -0.0001 | -0.0001 | 0.0042 | -0.0000 |
 | found code's largest distance from the replica's crossing, five seeds (<= 1) | 1 | 1 | 1 | 1 | 1 |
-| output impedance, every level and side, five seeds, ohm (45..55) | 49.63..50.32 | 50.39..51.05 | 50.03..50.96 | 49.45..50.13 | 49.14..50.26 |
-| post-cursor range / largest step, dB (>= 7 / <= 1) | 8.931 / 0.827 | 8.930 / 0.827 | 8.925 / 0.827 | 8.936 / 0.828 | 8.933 / 0.828 |
-| pre-cursor range / largest step, dB (>= 3 / <= 1) | 3.830 / 0.469 | 3.829 / 0.469 | 3.826 / 0.469 | 3.833 / 0.469 | 3.831 / 0.469 |
+| output impedance, every level and side, five seeds, ohm (45..55) | 49.63..50.32 | 50.39..51.05 | 50.03..50.96 | 49.46..50.13 | 49.14..50.26 |
+| post-cursor range / largest step, dB (>= 7 / <= 1) | 8.931 / 0.827 | 8.930 / 0.827 | 8.925 / 0.827 | 8.870 / 0.818 | 8.933 / 0.828 |
+| pre-cursor range / largest step, dB (>= 3 / <= 1) | 3.830 / 0.469 | 3.829 / 0.469 | 3.826 / 0.469 | 3.812 / 0.466 | 3.831 / 0.469 |
 | differential return loss to 8 GHz, dB (>= 8) | 11.54 | 11.25 | 11.49 | 11.54 | 11.47 |
 | level trim reach, least of inner and outer, % of a level step (>= 8) | 10.76 | 10.35 | 11.00 | 10.20 | 11.26 |
 | comparator: wrong decisions on 1 mV at 0.10 and 0.62 V, 65 mV apart (0) | 0 / 36 | 0 / 36 | 0 / 36 | 0 / 36 | 0 / 36 |
 | 2:1 stage, least sample-to-edge margin, both ends of the d2g window, ps (>= 40) | 52.0 | 51.3 | 44.0 | 50.2 | 50.1 |
 | mux4 delay spread over the slots, ps | 0.4 | 0.6 | 0.8 | 0.3 | 0.4 |
-| lane CPU seconds a simulated bit | 0.82 | 0.74 | 0.79 | 0.85 | 0.78 |
+| lane CPU seconds a simulated bit | 1.31 | 1.21 | 1.27 | 1.51 | 1.30 |
 
 The rows from the driver bench are the worst over the five named mismatch seeds (`mc1`..`mc5`,
 threshold shifts of 15 mV / sqrt(m)); its FFE and return-loss figures are at the first seed's codes
 without mismatch. The comparator row counts its wrong decisions of 36 at each corner. The logic bench
-ran 42 cases with no failure and no unknown output bit after reset. The lane's CPU seconds a bit are
+ran 55 cases with no failure but its one listed miss (`trim_outer_1p3`, below) and no unknown output
+bit after reset. The lane's CPU seconds a bit are
 those of its transient runs over the bits it simulates, eight benches at once on the 8 cores; the lane
 deck runs at a 2.4 ps maximum step, which keeps its level means within 0.5 mV and its far-end crossings
 within 0.5 ps of a reference deck at ngspice's default tolerances and 0.5 ps (`make lane-reference`,
 doc/attempts/lane-cpu-per-bit.md).
 
-- Energy by block at tt (each group on its own supply in the lane deck): output stage 0.2318,
-  pre-drivers and trim front ends 0.1297, muxes 0.0141, divider and 2:1 stages 0.0074, clock buffers
-  0.0068 pJ/bit, 0.3899 in all, and 0.0106 for the calibration path's bench loads on the pads.
-- Wires doubled (the same run, own calibration): smallest eye 52.17 mV (ss_cold) and 50.01 mV (ss_hot),
-  width 0.362 and 0.352 UI, energy 0.3689 and 0.3650 pJ/bit; the driver at tt, ss_hot and ff_cold kept
-  RLM 0.9926 or more after trim, impedance 49.47..50.96 ohm and return loss 11.34 dB or more
-  (doc/wire_study.md, from the same run).
-- Link budget (doc/link_budget.md, by hand against the lanes of the same run, at tt, ss_cold and
-  ss_hot): the budget's smallest eye is 2.60 mV or more below the lane's, the width's terms fixed in time
+- Energy by block at tt (each group on its own supply in the lane deck, the far end's centre held at
+  vdd/2 by the receiver's termination supply so that the window sees a running link): output stage
+  0.1604 (of which the ideal SST's static current 0.1109, the trim legs' 0.0054, the FFE's 0.0156 and
+  switching 0.0286), pre-drivers and trim front ends 0.1297, muxes 0.0141, divider and 2:1 stages
+  0.0074, clock buffers 0.0068 pJ/bit, 0.3185 in all, and 0.0106 for the calibration path's bench loads
+  on the pads. The pads' common mode stays within 337.5 to 349.0 mV, 0.45 mV drift over the window
+  (Blocks of the data path, energy of a running link).
+- Wires doubled (the same run, own calibration): smallest eye 52.53 mV (ss_cold) and 50.02 mV (ss_hot),
+  width 0.361 and 0.351 UI, energy 0.3036 and 0.3002 pJ/bit; the driver at tt, ss_hot and ff_cold kept
+  RLM 0.9926 or more before and 0.9968 or more after trim, impedance 49.46..50.96 ohm and return loss
+  11.34 dB or more (doc/wire_study.md, from the same run).
+- Link budget (doc/link_budget.md, by hand against the lanes of the release run of commit 5e88bc3,
+  at tt, ss_cold and ss_hot; not made again from this run): the budget's smallest eye is 2.60 mV or more below the lane's, the width's terms fixed in time
   add up to 2.60 to 2.88 ps against 6.25 ps, ISI at the model's FFE closes 0.630 to 0.638 UI against
   0.65 UI, and the budget's smallest eye width (0.316 UI at worst) is narrower
   than the lane's at every corner. The crossed corners (doc/corners.md) were not run again with the
@@ -108,29 +113,64 @@ session (the `flow` bench, extracted, same run):
 
 | figure (limit) | slow (SS, 0.63 V, 100 C) | fast (FF, 0.77 V, 0 C) |
 |---|---|---|
-| worst setup slack, 5 % derate, ns (>= 0) | 0.0449 | 0.1563 |
-| worst hold slack, 5 % derate, ns (>= 0) | 0.0358 | 0.0085 |
-| d2g arrival after the launching ck2g fall F at its port, ps (window F + 60 to F + 400) | 129.8 to 194.2 | 73.5 to 101.3 |
+| worst setup slack, 5 % derate, ns (>= 0) | 0.0021 | 0.1444 |
+| worst hold slack, 5 % derate, ns (>= 0) | 0.0313 | 0.0074 |
+| d2g arrival after the launching ck2g fall F at its port, ps (window F + 60 to F + 400) | 128.1 to 191.0 | 72.4 to 100.6 |
 
-Derate as applied 5.00 %, 0 detailed-route violations, no setup or hold violation, 16520 standard
-cells in 2362 um^2 (59 % of the core), 15.3 mW at the typical corner (OpenSTA's estimate with every
+Derate as applied 5.00 %, 0 detailed-route violations, no setup or hold violation, 20040 standard
+cells in 2835 um^2 (59 % of the core), 21.5 mW at the typical corner (OpenSTA's estimate with every
 input, the register port too, toggling at random once a `ck1g` cycle). The logic launches d2g on the
 `ck2g` fall F, one cycle before the serialiser captures it, and the lines land inside the window
-F + 60 to F + 400 ps at both corners. The flow took 4719 CPU-s. The routed layout of that run is
-doc/plots/logic_layout.png (`make flow-plot FLOW_WORK=<the run's flow folder>`).
+F + 60 to F + 400 ps at both corners. The flow took 10216 CPU-s (4719 in the release run, with 16520
+cells). The routed layout of that run is doc/plots/logic_layout.png (`make run-plots`).
 
 ![routed logic](doc/plots/logic_layout.png)
 
-Every locked row and every project row was met in that run, and each planted fault was caught: the
-logic's offset sign (7 failed tests), the pre-driver's one-fin MSB buffer (model eye 8 mV at ss_hot),
-ser21's group 2 on ck2g (28.6 ps of margin at ff_cold), and the two layout faults, a d2g output delay
-on the rising edge (setup slack -30.8 ps at the slow corner) and a multicycle path for setup only (d2g
-791.2 ps after F). Still on signoff/pending, none of them a row of the 16 GBd specification: the 25 GBd
-mode (not built yet), the lane and model benches' calibration with the comparator's offset on the
-ladder's stand-in (the driver bench and the logic bench's curves use the ladder itself), and CI's time
-against the 30 minutes aimed at. The lane costs 0.74 to 0.85 CPU-s a bit, short of the 0.5 it was to come
-down toward: device evaluation takes 91 % of its time, and the step cannot pass 2.4 ps within the
-accuracy held (doc/attempts/lane-cpu-per-bit.md).
+## The level trim, before and after issue 21
+
+Before, the sequencer measured the outer error on levels that LEVELS read four times (inner pads) and
+once (outer pads) and held the outer code at 0 within three codes, so the trim never moved where the
+levels needed it. Now LEVELS measures each inner pad 16 times and each outer pad twice, every repeat
+after a pad's first one a cross pair whose two swapped searches decide at one common mode (so the
+comparator's offset slope drops out), the outer code is held only within one code, and the inner code
+moves only once the outer one is at its rail (doc/logic.md, Levels and trims; attempts record
+trim-never-worsens). Driver bench, five mismatch seeds a corner, schematic:
+
+| corner | codes (inner, outer), before | least RLM untrimmed / trimmed, before | codes (inner, outer) by seed, CI of commit 58458e3 | least RLM untrimmed / trimmed, CI of 58458e3 | `trim_shortfall` (<= 0.005) |
+|---|---|---|---|---|---|
+| tt | lane (0, 0) | 0.9981 / 0.9981 | (0, 0) (0, 0) (0, 0) (0, 1) (0, 0) | 0.9981 / 0.9972 | 0.0011 |
+| ss_cold | lane (0, 0) | 0.9975 / 0.9975 | (0, 0) at every seed | 0.9975 / 0.9975 | 0.0007 |
+| ss_hot | lane (0, 0) | 0.9976 / 0.9975 | (0, 0) at every seed | 0.9976 / 0.9975 | 0.0003 |
+| ff_cold | lane (0, 0); driver `mc5` (-1, 0) in the CI of 04968fb | 0.9926 / 0.9926 | (0, 1) (0, 1) (0, 2) (0, 2) (0, 2) | 0.9926 / 0.9968 | 0.0020 |
+| ff_hot | lane (0, 0) | 0.9957 / 0.9957 | (0, 0) at every seed | 0.9957 / 0.9957 | 0.0040 |
+
+"Before" is the release run of commit 5e88bc3 (this README at that commit: the lane's codes, 0/0 at
+every corner, and the worst RLM over the seeds); its driver folders are not kept, so its codes by seed
+are not known here; in the CI run of commit 04968fb (the same sequencer) 24 of the 25 driver runs
+ended at (0, 0), ff_cold `mc5` at (-1, 0). With the LSB sub-legs' resistors 2 % high and
+2 % low at tt (first seed) the trim finds outer +6 and -6 and lifts RLM from 0.9753 to 0.9975 and from
+0.9783 to 0.9948 (same run); at ss_hot and ff_cold `make driver-lsb` finds +5/-5 and +7/-5 with RLM
+0.9973 or more (by hand, Blocks of the data path, Trim on transistors).
+
+The calibration's decisions and time (logic bench, RTL on the model built from each corner's committed
+curves, noise seed 1, `ckcal_half` 4, a `ckcal` period of 8 ns): before, 4930 to 5059 decisions in 6158
+to 6305 `ckcal` cycles, 49.3 to 50.4 us (release run of commit 5e88bc3); now 9095 to 9286 decisions in
+11418 to 11608 cycles, 91.3 to 92.9 us at the five corners (CI of commit 58458e3), 1.84 times as long.
+In the driver bench of the same run the calibrations took 9066 to 9416 decisions. Every calibration of
+the run ended READY within its time-outs; at `nvote` 15 and the fastest `ckcal` LEVELS takes 16256 of
+its 21504 cycles.
+
+Every locked row and every project row was met in the CI run, and each planted fault of a CI run was
+caught: the logic's offset sign (10 failed tests), the pre-driver's one-fin MSB buffer (model eye 8 mV
+at ss_hot) and ser21's group 2 on ck2g (28.6 ps of margin at ff_cold); the two layout faults run only
+at a release. Still on signoff/pending, none of them a row of the 16 GBd specification: the 25 GBd mode
+(not built yet); the lane and model benches' calibration with the comparator's offset on the ladder's
+stand-in; the logic case `trim_outer_1p3`, a listed miss of the logic bench (a level error of 1.3 outer
+codes under the one-code hold stays untrimmed in two of its three noise seeds, 0.0051 short of the
+0.005 allowed) and the hold rule of design review R38 on six of 25 curves; and CI's time, 92 min 21 s,
+past the 60 minutes allowed: the flow took 10216 CPU-s against 4719 with the larger sequencer, the
+driver runs 1733 to 2024 CPU-s against 1092 to 1256 and the lane 1.21 to 1.51 CPU-s a bit against 0.74
+to 0.85 in the runs before (doc/failures.md, CI time).
 
 ## Use
 
@@ -153,7 +193,8 @@ Other targets: `make model-bench CORNER=ss_hot` (the model bench), `make driver-
 `make link-budget`, `make crossed JOBS=3` (the crossed corners, by hand), `make flow` (the logic through
 the stock flow into build/flow/run, about 20 minutes on 8 threads), `make flow-sta` (its timing) and
 `make flow-plot`, and, from a sign-off run in
-`SIGNOFF_RUN`, `make datasheet-table`, `make wire-study` and `make datasheet-plots`. CI is `.ci/run`; it prints signoff/pending
+`SIGNOFF_RUN`, `make datasheet-table`, `make results-table`, `make margin-table`, `make trim-table`,
+`make wire-study` and `make run-plots` (every plot of doc/plots from that run, titled with `RUN_NAME`). CI is `.ci/run`; it prints signoff/pending
 and its own time.
 
 ## Layout of the repository

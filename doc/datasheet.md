@@ -20,10 +20,10 @@ that made it, and limits are those of the specification.
 - 50 ohm a side, set by a 6-bit impedance code against an external 1 % resistor
 - inner and outer levels trimmed independently, +-10 % of a level step in 1/8-unit steps
 - on-chip calibration: replica, selector, StrongARM comparator with input swap, 10-bit ladder, run by
-  the logic in about 5000 decisions (50 us at the default comparator clock)
+  the logic in about 9200 decisions (92 us at the default comparator clock)
 - PRBS7 generator and self-synchronising checker
-- 0.40 pJ/bit at tt, retimer to pad, clock buffers included (schematic, lane bench of the release run of
-  commit 5e88bc3)
+- 0.33 pJ/bit at tt, retimer to pad, clock buffers included, a running link with the far end's
+  termination up (schematic, lane bench of the CI of commit 58458e3: 0.3291)
 - one supply, 0.7 V +-5 %, -20 to 85 C
 
 ## Block diagram
@@ -137,13 +137,14 @@ Logic (Calibration).
 2. Release `rstb` while CK0 is low. The divider starts on the next CK0 rise, and `ck1g` runs from there.
 3. The logic holds RESET for 32 `ck1g` cycles and, with CTRL `autostart` set (the reset value), starts
    the calibration. Without it, write CTRL bit 0.
-4. Poll STATUS until `busy` drops. The calibration takes 4930 to 5059 comparator decisions in 6158 to
-   6305 `ckcal` cycles at the locked corners, 49.3 to 50.4 us with `ckcal_half` = 4 (logic bench in the
-   release run of commit 5e88bc3, the RTL on the model). STATUS `ready` means every code is set. On `fail`,
+4. Poll STATUS until `busy` drops. The calibration takes 9095 to 9286 comparator decisions in 11418 to
+   11608 `ckcal` cycles at the locked corners, 91.3 to 92.9 us with `ckcal_half` = 4 (logic bench in the
+   CI of commit 58458e3, the RTL on the model; 4930 to 5059 decisions, 49.3 to 50.4 us, before LEVELS'
+   repeats). STATUS `ready` means every code is set. On `fail`,
    CAUSE gives the cause and the state that failed (see Registers).
 5. Write FFE_PRE and FFE_POST for the channel. For the 10 dB channel of the specification the model's
    choice is pre 1, post 15 at tt and ff_cold, pre 1, post 16 at ss_hot and pre 0, post 16 at ss_cold
-   and ff_hot (`model` bench, release run of commit 5e88bc3). The FFE codes reach the driver only in READY.
+   and ff_hot (`model` bench, CI of commit 58458e3). The FFE codes reach the driver only in READY.
 6. For a link test, set CTRL `prbs` (and `run_in`), and check the far end, or loop the checker on the
    generator with `check_loop` to test the logic alone.
 
@@ -172,48 +173,47 @@ there. Only the return loss with small resistors and large capacitors at ss_cold
 Typical is the tt corner (the median of the five mismatch seeds for a driver figure). Minimum and
 maximum are over the five locked corners and, for the driver, the five seeds `mc1`..`mc5` (threshold
 shifts of 15 mV / sqrt(m) on every device), each with its own calibration. The corner of each extreme is
-given beside it. Every figure comes from the release sign-off of commit 5e88bc3 (`signoff run
-signoff/pam4tx.toml --release` by hand on a clean clone with an empty HOME and nothing else on the machine,
-2026-12-23, 69 min 22 s on 8 cores, ending in `SIGNOFF PASS` with all 37 spec items and all 5 planted
-faults passed), whose bench each row names, and the table is made from that run's logs by
+given beside it. Every figure comes from the CI of commit 58458e3 (`.ci/run` on a clean clone with an empty HOME and nothing else on the machine,
+2026-12-23, 92 min 21 s on 8 cores, ending in `SIGNOFF PASS` with all 41 spec items and the 3 planted
+faults of a CI run passed), whose bench each row names, and the table is made from that run's logs by
 `make datasheet-table`.
 
 | parameter | min | typ | max | unit | limit | kind | bench |
 |---|---|---|---|---|---|---|---|
-| symbol errors, 127 PRBS7 symbols compared | 0 | 0 | 0 | symbols | 0 | schematic | `lane`, release run of commit 5e88bc3 |
-| smallest far-end eye height | 51.44 (ss_cold) | 58.19 | 63.15 (ff_cold) | mV | >= 20 at ss | schematic | `lane`, release run of commit 5e88bc3 |
-| smallest far-end eye width | 0.348 (ss_cold) | 0.349 | 0.368 (ss_hot) | UI | >= 0.25 at ss | schematic | `lane`, release run of commit 5e88bc3 |
-| energy, retimer to pad, PRBS at the lane's FFE | 0.3474 (ss_hot) | 0.4004 | 0.4472 (ff_cold) | pJ/bit | <= 0.5 at tt | schematic | `lane`, release run of commit 5e88bc3 |
-| model against lane, smallest eye | 1.13 (ss_hot) | 2.41 | 4.95 (ss_cold) | % | <= 20 | model and schematic | `lane`, release run of commit 5e88bc3 |
-| lane-condition eye at the model's FFE | 53.65 (ss_hot) | 59.60 | 64.63 (ff_cold) | mV | >= 30 at ss_hot | model | `model`, release run of commit 5e88bc3 |
-| eye at 1e-12, 10 dB channel, estimate | 23.69 (ss_cold) | 31.67 | 33.34 (ff_cold) | mV | >= 10 (stretch) | model | `model`, release run of commit 5e88bc3 |
-| eye at 1e-12, 14 dB channel, estimate | 9.38 (ss_hot) | 12.98 | 14.37 (ff_cold) | mV | >= 0 (stretch) | model | `model`, release run of commit 5e88bc3 |
-| DC swing, FFE off, 100 ohm differential | 0.617 (ss_hot) | 0.654 | 0.692 (ff_cold) | Vppd | >= 0.40 at ss | schematic | `driver`, release run of commit 5e88bc3 |
-| RLM before trim | 0.9926 (ff_cold) | 0.9982 | 0.9984 (tt) |  | (stretch) | schematic | `driver`, release run of commit 5e88bc3 |
-| RLM after trim | 0.9926 (ff_cold) | 0.9982 | 0.9984 (tt) |  | >= 0.95 | schematic | `driver`, release run of commit 5e88bc3 |
-| RLM after trim less RLM before | -0.0001 (ss_cold) | -0.0000 | 0.0020 (ff_cold) |  | >= -0.005 | schematic | `driver`, release run of commit 5e88bc3 |
-| found impedance code from the replica's crossing | 0 (tt) | 0 | 1 (tt) | codes | <= 1 | schematic | `driver`, release run of commit 5e88bc3 |
-| output impedance, lowest level and side | 49.14 (ff_hot) | 49.84 | 50.48 (ss_cold) | ohm | >= 45 | schematic | `driver`, release run of commit 5e88bc3 |
-| output impedance, highest level and side | 49.57 (ff_hot) | 50.31 | 51.05 (ss_cold) | ohm | <= 55 | schematic | `driver`, release run of commit 5e88bc3 |
-| post-cursor de-emphasis range | 8.93 (ss_hot) | 8.93 | 8.94 (ff_cold) | dB | >= 7 | schematic | `driver`, release run of commit 5e88bc3 |
-| post-cursor largest step | 0.83 | 0.83 | 0.83 | dB | <= 1 | schematic | `driver`, release run of commit 5e88bc3 |
-| pre-cursor de-emphasis range | 3.83 | 3.83 | 3.83 | dB | >= 3 | schematic | `driver`, release run of commit 5e88bc3 |
-| pre-cursor largest step | 0.47 | 0.47 | 0.47 | dB | <= 1 | schematic | `driver`, release run of commit 5e88bc3 |
-| differential return loss, 10 MHz to 8 GHz | 11.25 (ss_cold) | 11.54 | 11.54 (tt) | dB | >= 8 | schematic | `driver`, release run of commit 5e88bc3 |
-| pad-node capacitance beside the pad, 1 GHz | 92.9 (ss_cold) | 100.4 | 163.7 (ff_hot) | fF |  | schematic | `driver`, release run of commit 5e88bc3 |
-| level step, differential | 205.7 (ss_hot) | 218.0 | 230.8 (ff_cold) | mV |  | schematic | `driver`, release run of commit 5e88bc3 |
-| level trim reach, least of inner and outer | 10.20 (ff_cold) | 10.76 | 11.26 (ff_hot) | % of a step | >= 8 | schematic | `driver`, release run of commit 5e88bc3 |
-| level trim step, single-ended | 0.671 (ss_cold) | 0.738 | 0.813 (ff_hot) | mV |  | schematic | `driver`, release run of commit 5e88bc3 |
-| reference ladder step | 0.649 (ss_cold) | 0.684 | 0.718 (ff_cold) | mV |  | schematic | `driver`, release run of commit 5e88bc3 |
-| selector off-state load on each pad | 2.14 (ff_cold) | 2.44 | 2.73 (ss_cold) | fF | <= 15 | schematic | `driver`, release run of commit 5e88bc3 |
-| comparator wrong decisions, 1 mV at 0.10 and 0.62 V | 0 | 0 | 0 | of 36 | 0 | schematic | `comparator`, release run of commit 5e88bc3 |
-| comparator noise, rms | 0.82 (ss_cold) | 1.25 | 1.66 (ff_hot) | mV |  | schematic | `comparator`, release run of commit 5e88bc3 |
-| comparator offset span over 0.10-0.62 V | 0.86 (ff_cold) | 1.16 | 1.16 (tt) | mV |  | schematic | `comparator`, release run of commit 5e88bc3 |
-| comparator decision time after the clock edge | 583 (ff_hot) | 993 | 1538 (ss_cold) | ps |  | schematic | `comparator`, release run of commit 5e88bc3 |
-| 2:1 stage, least sample-to-edge margin | 44.0 (ss_hot) | 52.0 | 52.0 (tt) | ps | >= 40 | schematic | `timing`, release run of commit 5e88bc3 |
-| quarter-phase skew at the mux4 inputs | 0.21 (ff_cold) | 0.23 | 0.29 (ss_hot) | ps |  | schematic | `timing`, release run of commit 5e88bc3 |
-| mux4 delay spread over the slots | 0.3 (ff_cold) | 0.4 | 0.8 (ss_hot) | ps |  | schematic | `timing`, release run of commit 5e88bc3 |
-| serialiser power, clkbuf to mux4 | 871 (ss_cold) | 977 | 1127 (ff_hot) | uW |  | schematic | `timing`, release run of commit 5e88bc3 |
+| symbol errors, 127 PRBS7 symbols compared | 0 | 0 | 0 | symbols | 0 | schematic | `lane`, CI of commit 58458e3 |
+| smallest far-end eye height | 51.87 (ss_cold) | 58.66 | 63.58 (ff_cold) | mV | >= 20 at ss | schematic | `lane`, CI of commit 58458e3 |
+| smallest far-end eye width | 0.347 (ss_cold) | 0.349 | 0.368 (ss_hot) | UI | >= 0.25 at ss | schematic | `lane`, CI of commit 58458e3 |
+| energy, retimer to pad, PRBS at the lane's FFE | 0.2825 (ss_hot) | 0.3291 | 0.3671 (ff_cold) | pJ/bit | <= 0.5 at tt | schematic | `lane`, CI of commit 58458e3 |
+| model against lane, smallest eye | 0.60 (ss_hot) | 1.60 | 4.09 (ss_cold) | % | <= 20 | model and schematic | `lane`, CI of commit 58458e3 |
+| lane-condition eye at the model's FFE | 53.65 (ss_hot) | 59.60 | 65.52 (ff_cold) | mV | >= 30 at ss_hot | model | `model`, CI of commit 58458e3 |
+| eye at 1e-12, 10 dB channel, estimate | 23.69 (ss_cold) | 31.67 | 33.98 (ff_cold) | mV | >= 10 (stretch) | model | `model`, CI of commit 58458e3 |
+| eye at 1e-12, 14 dB channel, estimate | 9.38 (ss_hot) | 12.98 | 14.76 (ff_cold) | mV | >= 0 (stretch) | model | `model`, CI of commit 58458e3 |
+| DC swing, FFE off, 100 ohm differential | 0.617 (ss_hot) | 0.654 | 0.698 (ff_cold) | Vppd | >= 0.40 at ss | schematic | `driver`, CI of commit 58458e3 |
+| RLM before trim | 0.9926 (ff_cold) | 0.9982 | 0.9984 (tt) |  | (stretch) | schematic | `driver`, CI of commit 58458e3 |
+| RLM after trim | 0.9957 (ff_hot) | 0.9982 | 0.9989 (ff_cold) |  | >= 0.95 | schematic | `driver`, CI of commit 58458e3 |
+| RLM after trim less RLM before | -0.0010 (tt) | -0.0000 | 0.0063 (ff_cold) |  | >= -0.005 | schematic | `driver`, CI of commit 58458e3 |
+| found impedance code from the replica's crossing | 0 (tt) | 0 | 1 (tt) | codes | <= 1 | schematic | `driver`, CI of commit 58458e3 |
+| output impedance, lowest level and side | 49.14 (ff_hot) | 49.84 | 50.48 (ss_cold) | ohm | >= 45 | schematic | `driver`, CI of commit 58458e3 |
+| output impedance, highest level and side | 49.57 (ff_hot) | 50.31 | 51.05 (ss_cold) | ohm | <= 55 | schematic | `driver`, CI of commit 58458e3 |
+| post-cursor de-emphasis range | 8.87 (ff_cold) | 8.93 | 8.93 (ff_hot) | dB | >= 7 | schematic | `driver`, CI of commit 58458e3 |
+| post-cursor largest step | 0.82 (ff_cold) | 0.83 | 0.83 (ff_hot) | dB | <= 1 | schematic | `driver`, CI of commit 58458e3 |
+| pre-cursor de-emphasis range | 3.81 (ff_cold) | 3.83 | 3.83 (ff_hot) | dB | >= 3 | schematic | `driver`, CI of commit 58458e3 |
+| pre-cursor largest step | 0.47 | 0.47 | 0.47 | dB | <= 1 | schematic | `driver`, CI of commit 58458e3 |
+| differential return loss, 10 MHz to 8 GHz | 11.25 (ss_cold) | 11.54 | 11.54 (tt) | dB | >= 8 | schematic | `driver`, CI of commit 58458e3 |
+| pad-node capacitance beside the pad, 1 GHz | 92.9 (ss_cold) | 100.4 | 163.7 (ff_hot) | fF |  | schematic | `driver`, CI of commit 58458e3 |
+| level step, differential | 205.7 (ss_hot) | 218.0 | 230.8 (ff_cold) | mV |  | schematic | `driver`, CI of commit 58458e3 |
+| level trim reach, least of inner and outer | 10.20 (ff_cold) | 10.76 | 11.26 (ff_hot) | % of a step | >= 8 | schematic | `driver`, CI of commit 58458e3 |
+| level trim step, single-ended | 0.671 (ss_cold) | 0.738 | 0.813 (ff_hot) | mV |  | schematic | `driver`, CI of commit 58458e3 |
+| reference ladder step | 0.649 (ss_cold) | 0.684 | 0.718 (ff_cold) | mV |  | schematic | `driver`, CI of commit 58458e3 |
+| selector off-state load on each pad | 2.14 (ff_cold) | 2.44 | 2.73 (ss_cold) | fF | <= 15 | schematic | `driver`, CI of commit 58458e3 |
+| comparator wrong decisions, 1 mV at 0.10 and 0.62 V | 0 | 0 | 0 | of 36 | 0 | schematic | `comparator`, CI of commit 58458e3 |
+| comparator noise, rms | 0.82 (ss_cold) | 1.25 | 1.66 (ff_hot) | mV |  | schematic | `comparator`, CI of commit 58458e3 |
+| comparator offset span over 0.10-0.62 V | 0.86 (ff_cold) | 1.16 | 1.16 (tt) | mV |  | schematic | `comparator`, CI of commit 58458e3 |
+| comparator decision time after the clock edge | 583 (ff_hot) | 993 | 1538 (ss_cold) | ps |  | schematic | `comparator`, CI of commit 58458e3 |
+| 2:1 stage, least sample-to-edge margin | 44.0 (ss_hot) | 52.0 | 52.0 (tt) | ps | >= 40 | schematic | `timing`, CI of commit 58458e3 |
+| quarter-phase skew at the mux4 inputs | 0.21 (ff_cold) | 0.23 | 0.29 (ss_hot) | ps |  | schematic | `timing`, CI of commit 58458e3 |
+| mux4 delay spread over the slots | 0.3 (ff_cold) | 0.4 | 0.8 (ss_hot) | ps |  | schematic | `timing`, CI of commit 58458e3 |
+| serialiser power, clkbuf to mux4 | 871 (ss_cold) | 977 | 1127 (ff_hot) | uW |  | schematic | `timing`, CI of commit 58458e3 |
 
 The lane's figures are from 127 PRBS7 symbols (254 bits) compared at the far end of each run, out of
 478-480 bits sent. That is a count of bits and not an error rate. The transient holds neither noise nor
@@ -225,7 +225,7 @@ pad-node capacitance are taken at the first seed's codes without mismatch.
 
 Each binding row of the sign-off, the specification's locked rows and the project's own, with its worst
 figure over the corners and seeds it binds, the limit, the margin to the nearer limit and where that
-worst figure is set, as the report of the release run of commit 5e88bc3 gives them (`make margin-table`,
+worst figure is set, as the report of the CI of commit 58458e3 gives them (`make margin-table`,
 from build/signoff/pam4tx/report.json of that run). Stretch rows are left out. The logic's flow rows are
 listed at tt, the one corner of the configuration that their bench runs at; their figures are those of
 the flow's own slow and fast Liberty corners. A margin of 0 on a count (symbol errors, failed tests,
@@ -236,54 +236,59 @@ unknown bits, route violations) means none.
 | `cable_5m` | yes | 16.997 | dB | at least 16.5, at most 17.5 | 0.497 | 3 % | tt | 1 |
 | `channel_loss` | yes | 9.98 | dB | at least 9.5, at most 10.5 | 0.48 | 5 % | tt | 1 |
 | `channel_pulse` | yes | 0.191 | % | at most 5 | 4.809 | 96 % | tt | 1 |
-| `energy` | yes | 0.4004 | pJ/bit | at most 0.5 | 0.0996 | 20 % | tt | 1 |
-| `eye_height` | yes | 51.44 | mV | at least 20 | 31.44 | 157 % | ss_cold | 2 |
-| `eye_width` | yes | 0.348 | UI | at least 0.25 | 0.098 | 39 % | ss_cold | 2 |
+| `energy` | yes | 0.3291 | pJ/bit | at most 0.5 | 0.1709 | 34 % | tt | 1 |
+| `eye_height` | yes | 51.87 | mV | at least 20 | 31.87 | 159 % | ss_cold | 2 |
+| `eye_width` | yes | 0.347 | UI | at least 0.25 | 0.097 | 39 % | ss_cold | 2 |
 | `flow_derate` | yes | 5 | % | at least 5 | 0 | 0 % | tt | 1 |
-| `hold_slack_fast` | yes | 0.0085 | ns | at least 0 | 0.0085 |  | tt | 1 |
-| `hold_slack_slow` | yes | 0.0358 | ns | at least 0 | 0.0358 |  | tt | 1 |
+| `hold_slack_fast` | yes | 0.0074 | ns | at least 0 | 0.0074 |  | tt | 1 |
+| `hold_slack_slow` | yes | 0.0313 | ns | at least 0 | 0.0313 |  | tt | 1 |
 | `logic_failures` | yes | 0 | tests | at most 0 | 0 |  | tt | 1 |
-| `logic_tests` | yes | 42 | tests | at least 10 | 32 | 320 % | tt | 1 |
-| `model_agreement` | yes | 4.95 | % | at most 20 | 15.05 | 75 % | ss_cold | 5 |
-| `post_range` | yes | 8.925 | dB | at least 7 | 1.925 | 28 % | ss_hot | 5 |
-| `post_step` | yes | 0.828 | dB | at most 1 | 0.172 | 17 % | ff_cold | 5 |
+| `logic_tests` | yes | 55 | tests | at least 10 | 45 | 450 % | tt | 1 |
+| `model_agreement` | yes | 4.09 | % | at most 20 | 15.91 | 80 % | ss_cold | 5 |
+| `post_range` | yes | 8.87 | dB | at least 7 | 1.87 | 27 % | ff_cold | 5 |
+| `post_step` | yes | 0.828 | dB | at most 1 | 0.172 | 17 % | ff_hot | 5 |
 | `prbs_corners` | yes | 0 | symbols | at most 0 | 0 |  | tt | 5 |
 | `prbs_symbols` | yes | 127 | symbols | at least 127 | 0 | 0 % | tt | 5 |
 | `prbs_typical` | yes | 0 | symbols | at most 0 | 0 |  | tt | 1 |
-| `pre_range` | yes | 3.826 | dB | at least 3 | 0.826 | 28 % | ss_hot | 5 |
+| `pre_range` | yes | 3.812 | dB | at least 3 | 0.812 | 27 % | ff_cold | 5 |
 | `pre_step` | yes | 0.469 | dB | at most 1 | 0.531 | 53 % | tt | 5 |
 | `reset_unknowns` | yes | 0 | bits | at most 0 | 0 |  | tt | 1 |
 | `return_loss` | yes | 11.25 | dB | at least 8 | 3.25 | 41 % | ss_cold | 5 |
-| `rlm_after_trim` | yes | 0.9926 |  | at least 0.95 | 0.0426 | 4 % | ff_cold | 16 |
+| `rlm_after_trim` | yes | 0.9957 |  | at least 0.95 | 0.0457 | 5 % | ff_hot | 19 |
 | `route_violations` | yes | 0 | markers | at most 0 | 0 |  | tt | 1 |
-| `setup_slack_fast` | yes | 0.1563 | ns | at least 0 | 0.1563 |  | tt | 1 |
-| `setup_slack_slow` | yes | 0.0449 | ns | at least 0 | 0.0449 |  | tt | 1 |
+| `setup_slack_fast` | yes | 0.1444 | ns | at least 0 | 0.1444 |  | tt | 1 |
+| `setup_slack_slow` | yes | 0.0021 | ns | at least 0 | 0.0021 |  | tt | 1 |
 | `swing` | yes | 0.617 | V | at least 0.4 | 0.217 | 54 % | ss_hot | 7 |
 | `zout_high` | yes | 51.05 | ohm | at most 55 | 3.95 | 7 % | ss_cold | 19 |
-| `zout_low` | yes | 49.14 | ohm | at least 45 | 4.14 | 9 % | ff_hot | 21 |
+| `zout_low` | yes | 49.14 | ohm | at least 45 | 4.14 | 9 % | ff_hot | 20 |
 | `comparator_decisions` | project | 0 | decisions | at most 0 | 0 |  | tt | 5 |
-| `d2g_window_early` | project | 73.5 | ps | at least 60 | 13.5 | 22 % | tt | 1 |
-| `d2g_window_late` | project | 194.2 | ps | at most 400 | 205.8 | 51 % | tt | 1 |
+| `d2g_window_early` | project | 72.4 | ps | at least 60 | 12.4 | 21 % | tt | 1 |
+| `d2g_window_late` | project | 191 | ps | at most 400 | 209 | 52 % | tt | 1 |
 | `found_code_error` | project | 1 | codes | at most 1 | 0 | 0 % | tt | 5 |
+| `lsb_rlm_after_trim` | project | 0.9948 |  | at least 0.99 | 0.0048 | 0 % | tt | 1 |
+| `lsb_rlm_recovered` | project | 0.0165 |  | at least 0.01 | 0.0065 | 65 % | tt | 1 |
+| `lsb_trim_moves` | project | 1 |  | at least 1 | 0 | 0 % | tt | 1 |
 | `pattern_eye_ss_hot` | project | 53.65 | mV | at least 30 | 23.65 | 79 % | ss_hot | 1 |
 | `ser21_margin` | project | 44 | ps | at least 40 | 4 | 10 % | ss_hot | 5 |
 | `slot_order` | project | 1 |  | at least 1 | 0 | 0 % | tt | 5 |
-| `trim_never_worsens` | project | -0.0001 |  | at least -0.005 | 0.0049 | 98 % | ss_cold | 5 |
+| `trim_never_worsens` | project | -0.001 |  | at least -0.005 | 0.004 | 80 % | tt | 5 |
 | `trim_range` | project | 10.2 | % | at least 8 | 2.2 | 27 % | ff_cold | 5 |
+| `trim_shortfall` | project | 0.004 |  | at most 0.005 | 0.001 | 20 % | ff_hot | 17 |
 
-Apart from the counts, the tightest rows are the routed logic's slacks (hold 8.5 ps at the fast corner,
-setup 44.9 ps at the slow one), the found impedance code (one code from the replica's crossing, the most
-allowed, at tt), the 2:1 stage's sample-to-edge margin (4 ps above its 40 ps at ss_hot), the output
-impedance (3.95 ohm under 55 ohm at ss_cold) and RLM after trim (0.0426 above 0.95 at ff_cold, where the
-level trim found no code to change).
+Apart from the counts, the tightest rows are the routed logic's slacks (setup 2.1 ps at the slow
+corner, hold 7.4 ps at the fast one), the found impedance code (one code from the replica's crossing,
+the most allowed, at tt), the 2:1 stage's sample-to-edge margin (4 ps above its 40 ps at ss_hot),
+`trim_shortfall` (0.0040 against 0.005 at ff_hot) and `trim_never_worsens` (-0.0010 at tt, where seed
+`mc4` took outer +1 on levels that needed none).
 
 ## Lane at each corner
 
 Each lane run calibrates itself first. It measures the calibration path's curves on transistors at its
 corner, runs the RTL sequencer in Icarus against the model built from them, and then runs the
 transistor lane at the codes found and at the FFE setting with the model's largest smallest eye. The
-runs are those of the release run of commit 5e88bc3 (sign-off `lane` bench, schematic). Its CPU time a
-bit is 0.74 to 0.85 s at the five corners and 0.82 and 0.80 s with the wires doubled (CPU seconds of the
+runs are those of the CI of commit 58458e3 (sign-off `lane` bench, schematic). Its CPU time a
+bit is 1.21 to 1.51 s at the five corners and 1.30 and 1.28 s with the wires doubled, against 0.74 to
+0.85 s in the release run of commit 5e88bc3 (CPU seconds of the
 lane's transient runs over the 478 to 480 bits each simulates, eight benches at once on the 8 cores).
 The lane deck runs at a 2.4 ps maximum step; against a reference deck at ngspice's default tolerances
 and a 0.5 ps step its level means lie within 0.5 mV and its far-end crossings within 0.5 ps (Attempts,
@@ -291,39 +296,50 @@ lane-cpu-per-bit).
 
 | corner | codes found zpu/zpd, trim inner/outer | FFE pre/post | errors / compared | eyes lower, middle, upper (mV) | smallest width (UI) | energy (pJ/bit) | model agreement (%) | lane CPU-s a bit |
 |---|---|---|---|---|---|---|---|---|
-| tt | 27/27, 0/0 | 1/15 | 0 / 127 | 58.45, 63.06, 58.19 | 0.349 | 0.4004 | 2.41 | 0.82 |
-| ss_cold | 39/38, 0/0 | 0/16 | 0 / 127 | 52.67, 53.68, 51.44 | 0.348 | 0.3513 | 4.95 | 0.74 |
-| ss_hot | 42/40, 0/0 | 1/16 | 0 / 127 | 54.37, 53.05, 53.55 | 0.368 | 0.3474 | 1.13 | 0.79 |
-| ff_cold | 15/15, 0/0 | 1/15 | 0 / 127 | 63.15, 69.09, 63.34 | 0.354 | 0.4472 | 2.35 | 0.85 |
-| ff_hot | 16/16, 0/0 | 0/16 | 0 / 127 | 59.40, 63.42, 60.19 | 0.350 | 0.4141 | 3.63 | 0.78 |
-| ss_cold, wires x2 | 39/38, 0/0 | 1/16 | 0 / 127 | 53.63, 52.17, 53.67 | 0.362 | 0.3689 | 3.15 | 0.82 |
-| ss_hot, wires x2 | 42/40, 0/0 | 2/15 | 0 / 127 | 56.43, 56.12, 50.01 | 0.352 | 0.3650 | 2.10 | 0.80 |
+| tt | 27/27, 0/0 | 1/15 | 0 / 127 | 58.66, 63.15, 58.69 | 0.349 | 0.3291 | 1.60 | 1.31 |
+| ss_cold | 39/38, 0/0 | 0/16 | 0 / 127 | 52.45, 53.83, 51.87 | 0.347 | 0.2858 | 4.09 | 1.21 |
+| ss_hot | 42/40, 0/0 | 1/16 | 0 / 127 | 54.12, 53.33, 53.78 | 0.368 | 0.2825 | 0.60 | 1.27 |
+| ff_cold | 15/15, 0/2 | 1/15 | 0 / 127 | 63.58, 69.81, 64.63 | 0.353 | 0.3671 | 3.06 | 1.51 |
+| ff_hot | 16/16, 0/0 | 0/16 | 0 / 127 | 59.62, 63.12, 60.50 | 0.351 | 0.3351 | 3.25 | 1.30 |
+| ss_cold, wires x2 | 39/38, 0/0 | 1/16 | 0 / 127 | 53.31, 52.53, 53.14 | 0.361 | 0.3036 | 2.43 | 1.30 |
+| ss_hot, wires x2 | 42/40, 0/0 | 2/15 | 0 / 127 | 56.24, 56.39, 50.02 | 0.351 | 0.3002 | 2.07 | 1.28 |
 
 ## Energy by block
 
-Each block group has its own supply in the lane deck. At tt (sign-off `lane` bench, the release run of commit
-5e88bc3, schematic, PRBS at the lane's FFE setting, over the 127 compared symbols):
+Each block group has its own supply in the lane deck, and the far end's centre is held at vdd/2 by the
+receiver's termination supply, up from the operating point on, so the window sees a running link
+rather than the cable's common mode charging (Blocks of the data path, energy of a running link). At tt
+(sign-off `lane` bench, the CI of commit 58458e3, schematic, PRBS at the lane's FFE setting, over the
+127 compared symbols):
 
 | group | cells | supply | energy (pJ/bit) | share of the groups (%) |
 |---|---|---|---|---|
-| clock buffers | clkbuf x4 | `vdd_clock` | 0.0068 | 1.7 |
-| divider and 2:1 stages | clkdiv, ser21 x24 | `vdd_ser` | 0.0074 | 1.9 |
-| muxes | mux4 x6 | `vdd_mux` | 0.0141 | 3.6 |
-| pre-drivers and trim front ends | predrv, front ends of sst_trim | `vdd_predrv` | 0.1297 | 33.3 |
-| output stage | sst_unit, legs of sst_trim, pads | `vdd_out` | 0.2318 | 59.5 |
-| sum of the groups | | | 0.3899 | 100 |
+| clock buffers | clkbuf x4 | `vdd_clock` | 0.0068 | 2.1 |
+| divider and 2:1 stages | clkdiv, ser21 x24 | `vdd_ser` | 0.0074 | 2.3 |
+| muxes | mux4 x6 | `vdd_mux` | 0.0141 | 4.4 |
+| pre-drivers and trim front ends | predrv, front ends of sst_trim | `vdd_predrv` | 0.1297 | 40.7 |
+| output stage | sst_unit, legs of sst_trim, pads | `vdd_out` | 0.1604 | 50.4 |
+| of it: the ideal SST's static current | | | 0.1109 | |
+| of it: the trim legs' static current | | | 0.0054 | |
+| of it: the FFE's static current | | | 0.0156 | |
+| of it: switching | | | 0.0286 | |
+| sum of the groups | | | 0.3185 | 100 |
 | calibration path, mission mode | selector, comparator, bench dividers for the replica and ladder | `vdd_tx` | 0.0106 | |
-| `energy_pj_per_bit`, all six supplies (limit 0.5 at tt) | | | 0.4004 | |
+| `energy_pj_per_bit`, all six supplies (limit 0.5 at tt) | | | 0.3291 | |
 
-The calibration path sits on the pads in mission mode with its own source. Nearly all of its share is
-drawn by the bench's dividers that stand for the replica nodes and the ladder behind the selector. The
-replica and the ladder themselves have no power-down and would draw about 0.43 mW (0.013 pJ/bit) in
-mission mode, which the lane's deck does not hold.
+The pads' common mode stays within 337.5 to 349.0 mV at tt with 0.45 mV of drift over the window (1.40
+mV at most, at ss_hot). Before the termination supply the lane started with the centre floating and
+the output stage took 0.2318 pJ/bit at tt (release run of commit 5e88bc3), about 0.07 of it the cable's
+common-mode charge. The calibration path sits on the pads in mission mode with its own source. Nearly
+all of its share is drawn by the bench's dividers that stand for the replica nodes and the ladder
+behind the selector. The replica and the ladder themselves have no power-down and would draw about 0.43
+mW (0.013 pJ/bit) in mission mode, which the lane's deck does not hold.
 
 ## Link budget
 
 The link budget (Link budget, `make link-budget`, by hand on 2026-12-23 against the lanes of the
-release run of commit 5e88bc3) follows the signal at tt, ss_cold and ss_hot from the driver's swing to
+release run of commit 5e88bc3; not made again from the CI of commit 58458e3, whose eyes at these three
+corners are 58.66, 51.87 and 53.33 mV) follows the signal at tt, ss_cold and ss_hot from the driver's swing to
 the far-end eye, block by block, with each line marked model or schematic. Its smallest eye is 53.88,
 47.78 and 50.45 mV against the lane's 58.19, 51.44 and 53.05 mV, so it is conservative by 2.60 mV or
 more. The width is budgeted as the architecture's revised Budgets give it: the terms fixed in time in ps
@@ -335,17 +351,18 @@ worst (ss_cold), is narrower than the lane's at every corner (0.348 UI at worst)
 ## Wire-load study
 
 With every wire load of the driver and its pre-drivers doubled, each bench calibrating itself again
-(the release run of commit 5e88bc3, schematic), the smallest far-end eye is 52.17 mV at ss_cold and
-50.01 mV at ss_hot against 51.44 and 53.05 mV at nominal wires, with widths of 0.362 and 0.352 UI and
-energy of 0.3689 and 0.3650 pJ/bit. The driver at tt, ss_hot and ff_cold keeps RLM 0.9926 or more after trim,
-impedance 49.47 to 50.96 ohm and return loss 11.34 dB or more on its first two seeds. Every figure stays
-within its limit. The study's table and plot (Wire-load study) are from the same run.
+(the CI of commit 58458e3, schematic), the smallest far-end eye is 52.53 mV at ss_cold and 50.02 mV at
+ss_hot against 51.87 and 53.33 mV at nominal wires, with widths of 0.361 and 0.351 UI and energy of
+0.3036 and 0.3002 pJ/bit. The driver at tt, ss_hot and ff_cold keeps RLM 0.9926 or more before and
+0.9968 or more after trim, impedance 49.46 to 50.96 ohm and return loss 11.34 dB or more on its first two
+seeds. Every figure stays within its limit. The study's table and plot (Wire-load study) are from the
+same run.
 
 ## Block figures
 
 At tt from the block benches that the README's test command runs (`make test` by hand on the clean
-clone of commit 5e88bc3 after its release run, 2026-12-23), and at all five corners from the release
-run's sign-off benches; schematic. The block documents
+clone of commit 5e88bc3 after its release run, 2026-12-23; not changed since), and at all five corners
+from the release run's sign-off benches unless a row names the CI of commit 58458e3; schematic. The block documents
 hold the other corners and the runs by hand.
 
 | block | figure | value | corner | from |
@@ -405,7 +422,7 @@ from the same run's files.
   model, as estimates.
 - The comparator's offset moves with common mode where its n and p input pairs hand over; the
   calibration measures it on the ladder there, and every found code of the five seeds lies within one
-  code of the replica's crossing at every corner (`driver` bench, release run of commit 5e88bc3).
+  code of the replica's crossing at every corner (`driver` bench, CI of commit 58458e3).
 - The replica and the ladder have no power-down.
 
 The items still open are on signoff/pending, which CI prints.

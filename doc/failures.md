@@ -1070,3 +1070,21 @@ figure moved by more than a tenth of its margin has a sentence below.
   (0.374 V at ss_cold mc4) it was -0.064 where the chord is -0.028, and a pad read 0.39 mV high was
   corrected to 0.51 mV low.
 - Fix: the cross pairs of LEVELS leave the slope only the part of the offset they cannot reach.
+
+## CI time
+
+### CI past its 60 minutes after the trim's rework
+- Symptom: the CI of commit 58458e3 (clean clone, empty HOME, 2026-12-23) took 92 min 21 s, against 62
+  min 18 s for commit 04968fb; every row passed (`SIGNOFF PASS`, 41 of 41).
+- Cause: the flow took 10216 CPU-s against 4719. The sequencer of issue 21 (LEVELS' repeats and cross
+  pairs, REPEATS, the per-pad cross codes and moves) grew the logic from 16520 to 20040 cells, and the
+  detailed route's first two iterations grew from 20 and 24.5 to 36 and 39 CPU-min. The flow is the
+  18th job of the sign-off and started 28 minutes into the rows, so it ended them, and the planted
+  faults (the logic bench, 817 CPU-s) came after. The driver runs (1733 to 2024 CPU-s against 1092 to
+  1256) and the lane (1.21 to 1.51 CPU-s a bit against 0.74 to 0.85) cost more too; their causes were
+  not isolated (the LSB condition takes 93 CPU-s at tt, a calibration about 15 s).
+- Fix: none yet. Cell padding and the global router's layer capacity saved 0 and about 15 % of the
+  detailed route (attempts record ci-time, 8 and 9); the logic harness and the plant's cache save about
+  a quarter of a calibration in the logic bench. The item stays on signoff/pending (`ci-time`) for
+  issue 22.
+

@@ -411,8 +411,8 @@ the `driver` bench's tt curves of seed `mc1` in the CI of commit 58458e3 (`make 
 
 `tests/faults/logic_offset_swap_sign.patch` is the deliberate fault: it takes the offset with the swap
 polarity reversed, so the pull-up search lands about 2o from its target and the cross pairs move their
-pads with the offset instead of against it. With it applied 8 cases fail (run by hand on a patched copy
-of commit b7fa36e): the four offset cases, `offset_slope_strong`, `nvote15_fast_ckcal`,
+pads with the offset instead of against it. With it applied 8 cases failed (run by hand on a patched copy
+of commit b7fa36e; 10 of the 55 cases in the CI of commit 58458e3, whose sign-off planted it): the four offset cases, `offset_slope_strong`, `nvote15_fast_ckcal`,
 `ladder_settling` and `trim_ff_cold_fine_offset`. `trim_outer_1p3`, which misses without the fault,
 passes with it.
 

@@ -82,3 +82,14 @@ clone with an empty HOME, nothing else on the machine, 2026-12-23) took 69 min 2
 the five planted faults 1481 s, two of which rerun the flow. It ended in `SIGNOFF PASS`. Its lanes ran
 at the 2.4 ps step (attempts record lane-cpu-per-bit) and took 0.74 to 0.85 CPU-s a bit, against 0.81
 to 0.93 in the CI run of commit bfd4066 at 2 ps.
+
+## The CI run of commit 58458e3 (issue 21)
+
+On a clean clone with an empty HOME, by hand (`.ci/run`, 2026-12-23, nothing else on the machine), CI
+took 92 min 21 s: the tests 96 s, the rows 4799 s and the three planted faults 640 s, ending in `SIGNOFF
+PASS` with 41 of 41 spec items. From the run folders: lanes 946 to 1110 CPU-s (1.21 to 1.51 CPU-s a
+bit), drivers 1733 to 2024, models 344 to 535, comparators 692 to 984, the logic bench 817, the flow
+10216 (20040 cells). The flow started about 28 minutes into the rows, once the lanes (about 17 minutes)
+and models had ended, and was the last row to end. Against the run of commit 04968fb the flow alone
+adds about 5500 CPU-s, a little over 11 minutes of 8 cores.
+
