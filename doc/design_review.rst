@@ -429,7 +429,7 @@ that carries its fix, or for its test, and stands on the pending list until that
      - CI's printed time.
      - Open. The condition costs 93 CPU-s of the tt driver bench (both signs). The CI of commit 58458e3
        took 92 min 21 s, past the 60 allowed, mostly from the flow of the larger sequencer (10216
-       against 4719 CPU-s); on signoff/pending (``ci-time``), for issue 22.
+       against 4719 CPU-s); on signoff/pending (``ci-time``).
    * - case 1
      - No path from replica A, replica B, pad P and pad N to the one comparator, so calibration runs on
        the model only. A selector added late loads both pads.

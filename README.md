@@ -126,7 +126,7 @@ cells). The routed layout of that run is doc/plots/logic_layout.png (`make run-p
 
 ![routed logic](doc/plots/logic_layout.png)
 
-## The level trim, before and after issue 21
+## The level trim, before and after LEVELS' repeats
 
 Before, the sequencer measured the outer error on levels that LEVELS read four times (inner pads) and
 once (outer pads) and held the outer code at 0 within three codes, so the trim never moved where the

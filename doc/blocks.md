@@ -395,8 +395,8 @@ than (0, 0), RLM after trim of at least 0.99 and a gain of at least 0.01 in both
 | ff_cold | 2 % high | 15, 15, 0, +7 | 0.9691 | 0.9991 | +0.0300 |
 | ff_cold | 2 % low | 15, 15, 0, -5 | 0.9833 | 0.9954 | +0.0121 |
 
-The figures are from runs by hand on 2026-12-23, schematic, first seed `mc1`, with the sequencer of
-issue 21 (LEVELS' cross pairs and repeats, attempts record trim-never-worsens): tt from the driver bench
+The figures are from runs by hand on 2026-12-23, schematic, first seed `mc1`, with the sequencer's
+LEVELS' cross pairs and repeats (attempts record trim-never-worsens): tt from the driver bench
 (`python3 benches/driver.py --corner tt`, commit 3865969, 93 CPU-s for both signs of 1721 for the
 bench, with the machine loaded by a flow run), ss_hot and ff_cold from `make driver-lsb CORNER=<corner>`
 (commit c16b0fc, 943 and 670 CPU-s). The condition needs 5 to 7 outer codes; the inner code stays 0 in
@@ -407,7 +407,7 @@ hold) the same condition gave RLM 0.9967 to 0.9998 after trim (runs by hand at c
 The same tt run gave `trim_shortfall` 0.0001 to 0.0011 over the five seeds (the trim at (0, 0) but for
 mc4 at outer +1, the best pair (-1, -3)), and the driver bench at ff_cold (commit 3865969, by hand,
 1681 CPU-s) gave 0.0020: outer +1, +1, +2, +2 and +2 with inner 0 at the five seeds, RLM 0.9926 before
-and 0.9968 to 0.9989 after trim, and `trim_never_worsens` +0.0042 there. Before issue 21 the release's
+and 0.9968 to 0.9989 after trim, and `trim_never_worsens` +0.0042 there. Before LEVELS' repeats the release's
 three-code outer hold left ff_cold at (0, 0) in four seeds (0.0063 short) and seed `mc5` moved the inner
 code to -1 (RLM 0.9946, driver bench by hand at commit 7e39bd7).
 

@@ -1026,7 +1026,7 @@ figure moved by more than a tenth of its margin has a sentence below.
   measured 0.9988 to 0.9989, and seed `mc5` took inner code -1 (RLM 0.9946), 0.0042 short.
 - Cause: the outer span is 1.73 outer codes short of three inner spans, inside the sequencer's
   three-code outer hold, and the outer error scatters by 0.33 to 0.50 code (design review, R32 and R37).
-- Fix: none in the driver. The sequencer's outer measurement and holds are reworked under issue 21, and
+- Fix: none in the driver. The sequencer's outer measurement and holds were reworked (Level trim, below), and
   the row stays as it is.
 
 ### The pad-node capacitance at ff_hot
@@ -1041,7 +1041,7 @@ figure moved by more than a tenth of its margin has a sentence below.
 - Fix: none to the circuit. At 8 GHz, where return loss is set, the figure is 101.2 fF at code 16 and
   81.4 to 103.5 fF over codes 12 to 24 at ff_hot, within the 115 fF (Blocks of the data path, pad).
 
-## Level trim (issue 21)
+## Level trim
 
 ### The outer hold left a real compression in place
 - Symptom: in the CI run of commit 88957fc and again of 04968fb the driver runs ended at trim codes
@@ -1076,7 +1076,7 @@ figure moved by more than a tenth of its margin has a sentence below.
 ### CI past its 60 minutes after the trim's rework
 - Symptom: the CI of commit 58458e3 (clean clone, empty HOME, 2026-12-23) took 92 min 21 s, against 62
   min 18 s for commit 04968fb; every row passed (`SIGNOFF PASS`, 41 of 41).
-- Cause: the flow took 10216 CPU-s against 4719. The sequencer of issue 21 (LEVELS' repeats and cross
+- Cause: the flow took 10216 CPU-s against 4719. The sequencer's LEVELS' repeats (with the cross
   pairs, REPEATS, the per-pad cross codes and moves) grew the logic from 16520 to 20040 cells, and the
   detailed route's first two iterations grew from 20 and 24.5 to 36 and 39 CPU-min. The flow is the
   18th job of the sign-off and started 28 minutes into the rows, so it ended them, and the planted
@@ -1086,5 +1086,5 @@ figure moved by more than a tenth of its margin has a sentence below.
 - Fix: none yet. Cell padding and the global router's layer capacity saved 0 and about 15 % of the
   detailed route (attempts record ci-time, 8 and 9); the logic harness and the plant's cache save about
   a quarter of a calibration in the logic bench. The item stays on signoff/pending (`ci-time`) for
-  issue 22.
+  the work that halves CI's CPU.
 

@@ -388,7 +388,7 @@ seed 3 ends at outer +1 (0.9988). With a scatter of about 0.3 code and the one-c
 of 1.3 codes keeps the outer code at 0 in 19 of 100 seeds (Python model). The limit that R38 sets,
 three times the scatter plus the bias below the hold, is not met here (Levels and trims).
 
-| figure (RTL, model, noise seed 1) | before issue 21 (commit 2cb66a9) | now |
+| figure (RTL, model, noise seed 1) | before LEVELS' repeats (commit 2cb66a9) | now |
 |---|---|---|
 | decisions, `nominal_tt` | 4954 | 9204 |
 | `ckcal` cycles, `nominal_tt` (at 125 MHz) | 6179 (49 us) | 11505 (92 us) |

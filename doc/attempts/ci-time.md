@@ -32,7 +32,7 @@ comparator's offset on the ladder and of its noise, 35 to 55 CPU-s a deck.
 | 5 | the ladder's decks hold no string tap while the operating point is solved, and their first edge comes 0.2 ns after it instead of 0.5 | comparator bench by hand at ss_cold; driver bench by hand at tt | comparator bench 595 to 415 CPU-s (ss_cold); the driver's shared comparator parts about 354 to 261 s wall (tt), the .noise deck 14.2 to 4.9 CPU-s | kept: trips, brackets, noise and integration times the same, offsets within 1 uV |
 | 6 | the stand-in searches' decks end 1.2 ns after the edge when every lane's decision is final there | stand-in offset search by hand, ss_cold | none: at ss_cold a decision 0.5 mV from the trip is not final 1.2 ns after the edge, so the decks ran twice (89 against 58 CPU-s) | not kept |
 | 7 | the stand-in decks' first edge 1.5 ns after the supply ramp instead of 2.5 | the same search | the trips moved by up to 4.2 mV (cm 0.62 V): the inputs have not settled | not kept |
-| 8 | the flow with one site of cell padding in global and detailed placement, core utilisation 45 % and 50 % instead of 55 % (issue 21's sequencer, 20040 cells) | flow by hand on commit c16b0fc, two runs of 4 threads each | none: pin access fell from 546 to 35 CPU-s, but detailed route iteration 0 still took 36 CPU-min with 5735 to 5798 violations, as without padding (6289) | not kept |
+| 8 | the flow with one site of cell padding in global and detailed placement, core utilisation 45 % and 50 % instead of 55 % (the sequencer with LEVELS' repeats, 20040 cells) | flow by hand on commit c16b0fc, two runs of 4 threads each | none: pin access fell from 546 to 35 CPU-s, but detailed route iteration 0 still took 36 CPU-min with 5735 to 5798 violations, as without padding (6289) | not kept |
 | 9 | the global router's capacity on M2 cut by 0.70 (and in a second run M2 by 0.50 and M3 by 0.40) instead of 0.25 on every layer, so that fewer wires are left to M2's pin access | flow by hand on commit c16b0fc, two runs of 4 threads each, stopped after the third detailed-route iteration | detailed route iterations 0 to 2 took 86 CPU-min against 101 at 0.25 (iteration 0 4687 violations against 6289); the second run saved less | not kept: about 15 % of the flow, far from what CI needs, and every flow row would move |
 
 From the figures of attempts 2 and 3, about 5800 CPU-s of a CI run were to be saved (arithmetic). The
@@ -83,7 +83,7 @@ the five planted faults 1481 s, two of which rerun the flow. It ended in `SIGNOF
 at the 2.4 ps step (attempts record lane-cpu-per-bit) and took 0.74 to 0.85 CPU-s a bit, against 0.81
 to 0.93 in the CI run of commit bfd4066 at 2 ps.
 
-## The CI run of commit 58458e3 (issue 21)
+## The CI run of commit 58458e3
 
 On a clean clone with an empty HOME, by hand (`.ci/run`, 2026-12-23, nothing else on the machine), CI
 took 92 min 21 s: the tests 96 s, the rows 4799 s and the three planted faults 640 s, ending in `SIGNOFF

@@ -89,7 +89,7 @@ Not run: the driver bench with this RTL (transistor levels at the codes found) a
 the lane, the model bench, the gate-level netlist and the flow. The rows stay to be shown by the driver
 bench.
 
-## A level trim that trims (issue 21)
+## A level trim that trims
 
 The CI run of commit 04968fb ended at trim codes (0, 0) in 24 of its 25 driver runs. At ff_cold the
 outer span is 1.73 outer codes short of three inner spans (RLM 0.9926, +2 gives 0.9988), which the
