@@ -14,6 +14,9 @@
 #   make trim-table        SIGNOFF_RUN=... RUN_NAME=... [BEFORE_RUN=... BEFORE_NAME=...]: the driver's trim
 #                          codes, RLM and decisions at every corner, in one run or two side by side
 #                          (build/datasheet/trim.md)
+#   make row-compare       BEFORE_RUN=... BEFORE_NAME=... SIGNOFF_RUN=... RUN_NAME=...: every row's worst
+#                          figure in two runs, its move and the move's share of the first run's margin
+#                          (build/datasheet/rows.md); exits 3 where a row moved by more than a tenth
 #   RUN_NAME               the run's name printed on the plots and tables ("CI of <commit>")
 PYTHON ?= python3
 SIGNOFF_RUN ?= build/signoff/pam4tx
@@ -72,3 +75,11 @@ margin-table:
 	@mkdir -p build/datasheet
 	$(PYTHON) scripts/margin_table.py $(SIGNOFF_RUN) --name "$(RUN_NAME)" > build/datasheet/margins.md
 	@cat build/datasheet/margins.md
+
+# every row of two runs side by side
+.PHONY: row-compare
+row-compare:
+	@mkdir -p build/datasheet
+	$(PYTHON) scripts/row_compare.py $(BEFORE_RUN) $(SIGNOFF_RUN) \
+	  --names "$(or $(BEFORE_NAME),$(BEFORE_RUN))" "$(RUN_NAME)" > build/datasheet/rows.md; \
+	  status=$$?; cat build/datasheet/rows.md; exit $$status
