@@ -203,6 +203,8 @@ def main() -> int:
     plot(wd / "channel_loss.png", sweeps, run_name(wd))
     if args.plot:
         plot(args.plot, sweeps, run_name(wd))
+    cpu = os.times()
+    print(f"cpu_seconds = {cpu.user + cpu.system + cpu.children_user + cpu.children_system:.1f}")
     return 0
 
 

@@ -443,6 +443,8 @@ def main() -> int:
     print(f"mux4_delay_spread_ps = {spread * 1e12:.1f}")
     print(f"quarter_phase_skew_ps = {skew * 1e12:.2f}")
     print(f"serializer_power_uw = {p_uw:.0f}")
+    cpu = os.times()
+    print(f"cpu_seconds = {cpu.user + cpu.system + cpu.children_user + cpu.children_system:.1f}")
     return 0
 
 

@@ -1,0 +1,1 @@
+cd /tmp/ci.5XdN/main && bash -e -o pipefail -c 'python3 benches/lane.py'
