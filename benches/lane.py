@@ -24,7 +24,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
-from pam4tx import crossings, driverdc, eye, prbs, spice, timing  # noqa: E402
+from pam4tx import crossings, driverdc, eye, prbs, progress, spice, timing  # noqa: E402
 from pam4tx.runname import run_name  # noqa: E402
 
 UI = 62.5e-12
@@ -202,20 +202,20 @@ def gear_copy(deck: Path) -> Path:
     return out
 
 
-def run_lane(deck: Path, workdir: Path) -> float:
+def run_lane(deck: Path, workdir: Path, watch=None) -> float:
     """The lane deck with the trapezoidal rule and, if it stops with "timestep too small", once more
     with gear; the CPU seconds of both. At ff_cold one set of codes stopped the trapezoidal rule at
     3.1 ns and another stopped gear at 8.4 ns, whatever the solver, tolerances or shunts (Design
     failures, lane bench); each ran through with the other method."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        spice.run(deck, workdir)
+        spice.run(deck, workdir, watch=watch)
     except spice.SimError:
         log = (workdir / (deck.stem + ".log")).read_text().lower()
         if "timestep too small" not in log:
             raise
         print("# lane: timestep too small with the trapezoidal rule, run again with gear", flush=True)
-        spice.run(gear_copy(deck), workdir)
+        spice.run(gear_copy(deck), workdir, watch=watch)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
@@ -465,6 +465,8 @@ def main(argv=None) -> int:
     cpu_start = cpu_now()
 
     env = spice.signoff_env()
+    if not env:
+        progress.start()
     standins = {s for s in a.standin.split(",") if s}
     if standins - {"serializer", "driver"}:
         raise BenchError(f"unknown stand-in {standins}")
@@ -510,6 +512,7 @@ def main(argv=None) -> int:
                 png = model["model"].plot_bathtub(workdir / "bathtub.png", run_name(workdir))
                 print(f"bathtub_png = {png}")
             print(f"cpu_seconds = {cpu_now() - cpu_start:.0f}")
+            progress.stop()
             return 0
         padload = workdir / "padload.sp"
         padload.write_text("* the calibration path on the pads, mission mode\n"
@@ -536,6 +539,7 @@ def main(argv=None) -> int:
         raise BenchError(f"channel missing: {CHANNEL}")
 
     # 1. clock run: ck2g edges after release, d2g held idle
+    progress.phase("clock and flight runs")
     idle = prbs.idle_lines()[None, :]
     stim0 = workdir / "stim_idle.sp"
     write_stim(stim0, idle, np.array([0.0]), vdd)
@@ -573,13 +577,15 @@ def main(argv=None) -> int:
     print(f"kind = {kind}")
     if a.deck_only:
         return 0
+    progress.phase("lane transient")
     t_sim = time.time()
     cpu_lane = 0.0
     if not a.measure_only:
-        cpu_lane = run_lane(deck, workdir)
+        cpu_lane = run_lane(deck, workdir, progress.transient(stop))
         cpu += cpu_lane
     t_sim = time.time() - t_sim
 
+    progress.phase("measurements")
     # the lane's own ck2g must rise where the clock run said (the stimulus is timed on those edges)
     tc, (ck,) = spice.read_wrdata(workdir / "ck2g_lane.txt", ncols=1)
     seen = rising_edges(tc, ck, vdd / 2, RST_RELEASE)
@@ -654,6 +660,7 @@ def main(argv=None) -> int:
     print(f"bench_wall_s = {time.time() - t_wall:.0f}")
     print(f"eye_png = {png}")
     if a.reference:
+        progress.phase("reference transient")
         refdir = workdir / "reference"
         refdir.mkdir(exist_ok=True)
         rdeck = lane_deck(refdir, "lane", header, cellnet, ser, drv, CHANNEL, stim, stop, padload, "reference")
@@ -663,6 +670,7 @@ def main(argv=None) -> int:
             print(line)
         print(f"reference_cpu_seconds = {cpu_ref:.0f}")
         print(f"reference_wall_s = {time.time() - t_ref:.0f}")
+    progress.stop()
     return 0
 
 

@@ -21,7 +21,7 @@ import driver_levels  # noqa: E402
 import driver_step  # noqa: E402
 from model import channel as mch  # noqa: E402
 from model import eye as meye  # noqa: E402
-from pam4tx import calibrate  # noqa: E402
+from pam4tx import calibrate, progress  # noqa: E402
 
 FAR_END_OHM = 100.0
 
@@ -47,6 +47,7 @@ def driver_codes(cal: dict) -> dict:
 def run(workdir: Path, header: Path, cells: Path, env: dict) -> dict:
     workdir = Path(workdir)
     vdd = env["vdd"]
+    progress.phase("block curves")
     # the comparator's offset stays on the ladder's stand-in here (0 to -1 mV from the ladder itself at
     # every corner, driver bench), because the ladder's decks in all twelve lane and model runs would
     # add about 8000 CPU-s to CI
@@ -55,8 +56,10 @@ def run(workdir: Path, header: Path, cells: Path, env: dict) -> dict:
     curves, info = calcurves.measure(workdir / "curves", header, cells, env, shared, load,
                                      trims=calcurves.FIT_POINTS)
     curves.save_json(workdir / "curves.json")
+    progress.phase("RTL calibration")
     cal = calibrate.run_calibration(curves, workdir / "cal")
     codes = driver_codes(cal)
+    progress.phase("model")
     driver_step.PAD_LOAD[:] = driver_levels.calpath_load()
     step = driver_step.step_response(workdir / "step", header, cells, vdd, codes, corner=env["corner"])
     model = meye.build(step, codes, env["corner"])

@@ -11,6 +11,7 @@ from __future__ import annotations
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -27,6 +28,10 @@ RANGES = {"vdd": (0.665, 0.735), "temp": (-20.0, 85.0), "res_scale": (0.85, 1.15
 
 class SimError(RuntimeError):
     """A simulation that did not run to its end, or whose output can't be read."""
+
+
+# called with the deck of every ngspice run that ends well (the lane bench's progress counts them)
+RUN_HOOKS: list = []
 
 
 def pdk_root() -> Path:
@@ -149,31 +154,72 @@ ERROR_PATTERNS = [r"^\s*error", r"fatal", r"aborted", r"singular matrix", r"time
                   r"is not defined", r"simulation interrupted", r"measure .* failed"]
 
 
-def run(deck: Path, workdir: Path, timeout_s: float = 3600, may_fail: tuple[str, ...] = ()) -> str:
+def run(deck: Path, workdir: Path, timeout_s: float = 3600, may_fail: tuple[str, ...] = (),
+        watch=None) -> str:
     """Run `ngspice -b deck` in workdir with one thread and the ASAP7 OSDI model; return the log.
 
     Fails (SimError) on a non-zero exit, a time-out, or an error line in the log: ngspice aborts some
     ASAP7 runs with exit code 0, so the log is read. `may_fail` lists measure names allowed to fail, and
     log lines the caller checks itself ("tran simulation interrupted" after a `stop when` breakpoint).
+    `watch` is handed each line of ngspice's stderr as it comes (its progress, " Reference value : t").
     """
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(
         f"set num_threads=1\nosdi {pdk_root() / OSDI}\n")
+    args = ["ngspice", "-b", str(deck)]
     try:
-        proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True,
-                              text=True, timeout=timeout_s)
+        if watch is None:
+            proc = subprocess.run(args, cwd=workdir, capture_output=True, text=True, timeout=timeout_s)
+            code, out, err = proc.returncode, proc.stdout, proc.stderr
+        else:
+            code, out, err = run_watched(args, workdir, timeout_s, watch)
     except FileNotFoundError as e:
         raise SimError("ngspice is not installed") from e
     except subprocess.TimeoutExpired as e:
         raise SimError(f"ngspice timed out after {timeout_s} s on {deck}") from e
-    log = proc.stdout + proc.stderr
+    log = out + err
     (workdir / (Path(deck).stem + ".log")).write_text(log)
-    if proc.returncode != 0:
-        raise SimError(f"ngspice exited {proc.returncode} on {deck}; see {workdir}")
+    if code != 0:
+        raise SimError(f"ngspice exited {code} on {deck}; see {workdir}")
     bad = log_failures(log, may_fail)
     if bad:
         raise SimError(f"ngspice reported a failure on {deck}: {bad[0]}")
+    for hook in RUN_HOOKS:
+        hook(Path(deck))
     return log
+
+
+def run_watched(args: list[str], workdir: Path, timeout_s: float, watch) -> tuple[int, str, str]:
+    """A command's exit code, stdout and stderr as subprocess.run gives them, with each line of stderr
+    (ended by CR or LF) handed to `watch` as it comes."""
+    proc = subprocess.Popen(args, cwd=workdir, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    out: list[str] = []
+    err: list[str] = []
+
+    def pump(stream, sink, each):
+        for line in stream:
+            sink.append(line)
+            if each is not None:
+                try:
+                    each(line)
+                except Exception:
+                    # a broken progress report must not stop the pipe being drained
+                    each = None
+
+    threads = [threading.Thread(target=pump, args=(proc.stdout, out, None), daemon=True),
+               threading.Thread(target=pump, args=(proc.stderr, err, watch), daemon=True)]
+    for t in threads:
+        t.start()
+    try:
+        proc.wait(timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        proc.kill()
+        proc.wait()
+        raise
+    finally:
+        for t in threads:
+            t.join()
+    return proc.returncode, "".join(out), "".join(err)
 
 
 def log_failures(log: str, may_fail: tuple[str, ...] = ()) -> list[str]:
