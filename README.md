@@ -187,6 +187,12 @@ make setup && make lane      # install the Python packages, then the lane at typ
 make test                    # the tests: pytest, the serialiser's and driver's block benches, synthesis of the RTL
 ```
 
+`make lane` takes about 16 minutes of one core at typical. Its figures go to stdout as `name = value`
+lines and its files to build/lane/<corner>/, nothing outside build/. While it runs it reports each
+phase on stderr with the elapsed time: the block curves with each deck as it is done, the RTL
+calibration, the model, the clock and flight runs, and the lane's transient as simulated time against
+its stop time in steps of 5 %. A bench run by signoff prints no progress.
+
 Other targets: `make model-bench CORNER=ss_hot` (the model bench), `make driver-bench CORNER=ss_cold`,
 `make comparator`, `make logic-bench`, `make logic-trace`, `make channel`, `make timing CORNER=ss_hot`,
 `make curves-cases` (the logic bench's committed curves), `make blocks`, `make signoff`,
@@ -194,8 +200,12 @@ Other targets: `make model-bench CORNER=ss_hot` (the model bench), `make driver-
 the stock flow into build/flow/run, about 20 minutes on 8 threads), `make flow-sta` (its timing) and
 `make flow-plot`, and, from a sign-off run in
 `SIGNOFF_RUN`, `make datasheet-table`, `make results-table`, `make margin-table`, `make trim-table`,
-`make wire-study` and `make run-plots` (every plot of doc/plots from that run, titled with `RUN_NAME`). CI is `.ci/run`; it prints signoff/pending
-and its own time.
+`make wire-study` and `make run-plots` (every plot of doc/plots from that run, titled with `RUN_NAME`). CI is `.ci/run`; after the sign-off it
+lists every bench run of it, spec rows and planted faults, by CPU time with the sums
+(`python3 -m pam4tx.runcost build/signoff/pam4tx`), then prints signoff/pending and its own time. The
+CPU time is the figure each bench prints (`cpu_seconds`, or `cpu_s` and `flow_cpu_s` for the logic,
+comparator and flow benches), and the wall time runs from the run folder's command.log.cmd to the last
+write of its command.log. A run folder without its log or figure fails CI.
 
 ## Layout of the repository
 
