@@ -161,7 +161,8 @@ def run(deck: Path, workdir: Path, timeout_s: float = 3600, may_fail: tuple[str,
     Fails (SimError) on a non-zero exit, a time-out, or an error line in the log: ngspice aborts some
     ASAP7 runs with exit code 0, so the log is read. `may_fail` lists measure names allowed to fail, and
     log lines the caller checks itself ("tran simulation interrupted" after a `stop when` breakpoint).
-    `watch` is handed each line of ngspice's stderr as it comes (its progress, " Reference value : t").
+    `watch` is handed each line of ngspice's output as it comes (its progress, " Reference value : t",
+    is on stdout, which ngspice buffers on a pipe: the lines come a few kilobytes at a time).
     """
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(
@@ -190,24 +191,28 @@ def run(deck: Path, workdir: Path, timeout_s: float = 3600, may_fail: tuple[str,
 
 
 def run_watched(args: list[str], workdir: Path, timeout_s: float, watch) -> tuple[int, str, str]:
-    """A command's exit code, stdout and stderr as subprocess.run gives them, with each line of stderr
+    """A command's exit code, stdout and stderr as subprocess.run gives them, with each line of either
     (ended by CR or LF) handed to `watch` as it comes."""
     proc = subprocess.Popen(args, cwd=workdir, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     out: list[str] = []
     err: list[str] = []
+    lock = threading.Lock()
+    broken = []
 
-    def pump(stream, sink, each):
+    def pump(stream, sink):
         for line in stream:
             sink.append(line)
-            if each is not None:
+            with lock:
+                if broken:
+                    continue
                 try:
-                    each(line)
-                except Exception:
-                    # a broken progress report must not stop the pipe being drained
-                    each = None
+                    watch(line)
+                except Exception as e:
+                    # a broken progress report must not stop the pipes being drained
+                    broken.append(e)
 
-    threads = [threading.Thread(target=pump, args=(proc.stdout, out, None), daemon=True),
-               threading.Thread(target=pump, args=(proc.stderr, err, watch), daemon=True)]
+    threads = [threading.Thread(target=pump, args=(proc.stdout, out), daemon=True),
+               threading.Thread(target=pump, args=(proc.stderr, err), daemon=True)]
     for t in threads:
         t.start()
     try:

@@ -88,9 +88,9 @@ def test_started_progress_goes_to_stderr_only(capsys):
 
 
 SCRIPT = ("import sys\n"
-          "sys.stdout.write('Circuit: lane\\n')\n"
-          "sys.stderr.write(' Reference value :  1.0e-09\\r Reference value :  2.0e-09\\n')\n"
-          "sys.stderr.write('last')\n")
+          "sys.stdout.write(' Reference value :  1.0e-09\\r Reference value :  2.0e-09\\n')\n"
+          "sys.stdout.flush()\n"
+          "sys.stderr.write('Note: warning\\nlast')\n")
 
 
 def test_run_watched_hands_over_each_line_and_keeps_the_output(tmp_path):
@@ -98,7 +98,9 @@ def test_run_watched_hands_over_each_line_and_keeps_the_output(tmp_path):
     code, out, err = spice.run_watched([sys.executable, "-c", SCRIPT], tmp_path, 30, seen.append)
     plain = subprocess.run([sys.executable, "-c", SCRIPT], capture_output=True, text=True)
     assert (code, out, err) == (0, plain.stdout, plain.stderr)
-    assert seen == [" Reference value :  1.0e-09\n", " Reference value :  2.0e-09\n", "last"]
+    # the two pipes are read side by side: each keeps its own order
+    assert [x for x in seen if "Reference" in x] == [" Reference value :  1.0e-09\n", " Reference value :  2.0e-09\n"]
+    assert [x for x in seen if "Reference" not in x] == ["Note: warning\n", "last"]
 
 
 def test_a_broken_watch_still_drains_the_output(tmp_path):
@@ -112,7 +114,7 @@ def test_spice_run_tells_the_progress_of_each_deck(tmp_path, monkeypatch):
     # a stand-in ngspice on the PATH: the plumbing only, no simulation
     fake = tmp_path / "bin" / "ngspice"
     fake.parent.mkdir()
-    fake.write_text("#!/bin/sh\necho ' Reference value :  5.0e-10' >&2\necho ' Reference value :  1.0e-09' >&2\n")
+    fake.write_text("#!/bin/sh\necho ' Reference value :  5.0e-10'\necho ' Reference value :  1.0e-09'\n")
     fake.chmod(0o755)
     osdi = tmp_path / "pdk" / spice.OSDI
     osdi.parent.mkdir(parents=True)
