@@ -475,6 +475,22 @@ def test_lane_tcl_holds_the_far_end_centre_at_half_vdd(tmp_path):
     assert "rx_term" not in clock_deck(tmp_path)
 
 
+def test_lane_tcl_operating_point_by_source_stepping(tmp_path):
+    # gmin stepping is skipped: with the far end held it took 25 to 40 CPU-s of every lane run
+    for d in (lane_deck_text(tmp_path), clock_deck(tmp_path)):
+        options = re.findall(r"^\.options? .*$", d, re.M)
+        assert ".option noopiter gminsteps=0" in options
+        assert not any("gminsteps" in o and "gminsteps=0" not in o for o in options)
+
+
+def test_lane_tcl_logs_the_solver_counts(tmp_path):
+    control = lane_deck_text(tmp_path).split(".control")[1].splitlines()
+    counts = [i for i, line in enumerate(control) if line.startswith("rusage ")]
+    assert len(counts) == 1 and control.index("run") < counts[0]
+    for key in ("traniter", "tranpoints", "rejected"):
+        assert key in control[counts[0]].split()
+
+
 def test_symbol_means_of_a_ramp_and_a_sine():
     t = np.arange(0, 12e-9, 0.7e-12)
     t0 = 2.0137e-9

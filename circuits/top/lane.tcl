@@ -19,7 +19,8 @@
 #     differential) and 150 fF per side to ground (bench parts, not scaled with the IP's corners); the
 #     common node held at vdd/2 by the receiver's termination supply through 5 ohm, up from the start;
 #   - .tran 1p <stop> 0 2.4p (with -accuracy reference: default tolerances and 0.5 ps), and wrdata of
-#     the far end, the pads, each supply (supply_<group>.txt), the termination (termination.txt) and ck2g.
+#     the far end, the pads, each supply (supply_<group>.txt), the termination (termination.txt) and ck2g,
+#     and the solver's counts (rusage) in the log.
 # Mode "clock" (the bench's first short run) leaves out the driver and channel: clocks, rstb, the
 # serialiser with its d2g drivers held at the stimulus file's values, and ck2g written out; each
 # serialiser output then carries the driver's stream wire (8 fF main, 6 fF pre and post) and a
@@ -174,9 +175,10 @@ if {$opt(-mode) eq "lane"} {
     }
 }
 out ""
-out "* operating point: straight to gmin stepping (the plain first Newton solve meets a singular matrix"
-out "* at zero bias on a bench inverter's node, and recovers through gmin stepping anyway)"
-out ".option noopiter"
+out "* operating point: straight to source stepping. The plain first Newton solve can meet a singular"
+out "* matrix at zero bias on a bench inverter's node, and gmin stepping took 1250 to 1700 iterations"
+out "* (25 to 40 CPU-s) once the termination supply held the far end at vdd/2, against about 50 here"
+out ".option noopiter gminsteps=0"
 out "* KLU, not the default Sparse 1.3: a third of the matrix time, the same waveforms"
 out ".option klu"
 if {$opt(-accuracy) eq "reference"} {
@@ -202,6 +204,9 @@ if {$opt(-mode) eq "lane"} {
     foreach {group net} $supplies { lappend probes "v($net) i(v$net)" }
     out "save v(farp) v(farn) v(padp) v(padn) [join $probes { }] v(farcm) i(vrx_term) v(ck2g)"
     out "run"
+    out "* the solver's counts in the log: CPU seconds vary by up to 1.8 times with the machine's load, time"
+    out "* points and Newton iterations do not"
+    out "rusage totiter traniter tranpoints accept rejected trantime tranloadtime"
     out "wrdata far.txt v(farp) v(farn)"
     out "wrdata pads.txt v(padp) v(padn)"
     foreach {group net} $supplies { out "wrdata supply_$group.txt v($net) i(v$net)" }
