@@ -204,8 +204,8 @@ if {$opt(-mode) eq "lane"} {
     foreach {group net} $supplies { lappend probes "v($net) i(v$net)" }
     out "save v(farp) v(farn) v(padp) v(padn) [join $probes { }] v(farcm) i(vrx_term) v(ck2g)"
     out "run"
-    out "* the solver's counts in the log: CPU seconds vary by up to 1.8 times with the machine's load, time"
-    out "* points and Newton iterations do not"
+    out "* the solver's counts in the log: CPU seconds change with the machine's load (a fifth more on one"
+    out "* deck at a load of 10 on 8 cores than at 2), time points and Newton iterations do not"
     out "rusage totiter traniter tranpoints accept rejected trantime tranloadtime"
     out "wrdata far.txt v(farp) v(farn)"
     out "wrdata pads.txt v(padp) v(padn)"
