@@ -1088,3 +1088,16 @@ figure moved by more than a tenth of its margin has a sentence below.
   a quarter of a calibration in the logic bench. The item stays on signoff/pending (`ci-time`) for
   the work that halves CI's CPU.
 
+
+### The lane's operating point after the far end was held
+- Symptom: the lane took 1.21 to 1.51 CPU-s a bit in the CI of commit 58458e3, against 0.74 to 0.85 in
+  the release run of commit 5e88bc3, with the same 7274 time points at ss_hot.
+- Cause: mostly the machine's load (one deck took a fifth more CPU at a load of 10 on the 8 cores than
+  at 2, with the same iterations). The deck's own part is its operating point. With the termination
+  supply holding the far end's centre at vdd/2 and the IP's supplies at 0, gmin stepping took 1250 to
+  1700 Newton iterations (25 to 42 CPU-s) instead of 25; the transient's time points and iterations did
+  not change.
+- Fix: the lane deck goes straight to source stepping (`.option noopiter gminsteps=0`), 88 to 94
+  iterations at every corner and code setting tried, with the same eyes and level means. The plain
+  Newton solve first was not kept because it still meets "singular matrix" at some ff_cold codes. The
+  deck logs its time points and iterations after the run (Attempts, lane-cpu-per-bit).

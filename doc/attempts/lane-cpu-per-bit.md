@@ -287,3 +287,63 @@ not reached: device evaluation is 91 % of the time and cannot be bypassed, the N
 point were not brought below three by any tolerance tried, and the step cannot pass 2.4 ps within the
 0.5 ps held on the crossings. Not tried: the lane's start-up (about 2 ns of the 17 simulated, before the
 run-in leaves the pads), which a start from a settled operating point may shorten.
+
+## The growth after the release run, and the operating point
+
+The lanes of the CI run of commit 58458e3 took 1.21 to 1.51 CPU-s a bit, against 0.74 to 0.85 in the
+release run of commit 5e88bc3. Between the two commits the lane deck changed in two places: the
+receiver's termination supply holds the far end's centre at vdd/2 (commit 60859a8), and four supply
+devices of each trim segment's front end carry their own diffusions (commit 8b07cbe). The step,
+tolerances and saved vectors did not change, and the ss_hot deck has 7274 time points in both runs.
+
+Trials on copies of the ss_hot lane deck of the CI run of 58458e3 (its codes and stimulus), by hand on
+2026-12-23 in /tmp/lane_i22, one ngspice thread each, two at a time, schematic, with the solver's
+counts from ngspice's `rusage`:
+
+| deck | run | time points | transient iterations | operating point iterations | CPU-s |
+|---|---|---|---|---|---|
+| 58458e3 | first 4 ns, twice | 1719 | 5158 | 1430 | 160.5, 136.0 |
+| as at 5e88bc3 (its trim segments, no termination supply) | first 4 ns, twice | 1719 | 5158 | 25 | 135.5, 111.9 |
+| 5e88bc3's trim segments with the termination supply | operating point | | | 1430 | 29.2 |
+| 58458e3's trim segments without the termination supply | operating point | | | 25 | 1.7 |
+
+The transient is the same in both versions, the same time points and Newton iterations. The operating
+point is not. With the far end's centre held at vdd/2 while every supply of the IP is at 0, the pads
+sit at 0.26 to 0.29 V and gmin stepping takes 1250 to 1700 iterations at the seven corners and wire
+settings (1430 at ss_hot, against 25 without the hold), 25 to 42 CPU-s a run or 0.05 to 0.08 CPU-s a
+bit.
+
+The rest of the growth is the machine's load. The same 4 ns deck (with attempt 6) took 113.6 CPU-s at a
+load of 2 to 3 and 137.8 at a load of 9 to 10 on the 8 cores, with the same iterations, and the CI run
+of 58458e3 ran up to 15 threads on the 8 cores for part of its time. CPU seconds a bit from runs under
+different loads therefore cannot be compared to within a few tens of per cent. The lane deck now writes
+its time points and Newton iterations into its log (`rusage` after the run), which do not depend on
+the load.
+
+| # | what was tried | run | saving | result |
+|---|---|---|---|---|
+| 6 | operating point by source stepping (`.option noopiter gminsteps=0`) instead of gmin stepping | operating points of the seven lane decks of the CI run of 58458e3 and of 16 driver-code settings at ss_hot and ff_cold (8 each, including the trim and FFE extremes); the whole bench at ss_hot (`make lane-reference`) and ff_cold | 88 to 94 iterations against 1253 to 1703, 1.7 to 6.6 CPU-s against 25 to 42 at the seven CI decks; every code setting 91 to 94 iterations; node voltages of the operating point within 0.22 mV of gmin stepping's (vntol is 1 mV) | kept |
+| 7 | the plain Newton solve first (`noopiter` removed), gmin stepping as ngspice's own fallback | the same 16 code settings | 55 to 78 iterations, but two of the eight ff_cold settings met "singular matrix" and went on to gmin stepping (1277 and 1306 iterations), and the bench fails on that log line | not kept |
+| 8 | abstol 1 uA instead of 1 nA (the branch currents' tolerance) | first 4 ns at ss_hot | 5104 against 5158 transient iterations (1 %) | not kept |
+| 9 | source stepping in the calibration's driver step deck (model/step/step.sp, ff_cold) | one run each way | none: 42349 iterations against 8421 (op 35800 against 1880) | not kept; the result holds for the lane deck only |
+
+Not tried: a smaller channel. It holds 412 of the deck's 1979 unknowns, but the matrix factor and solve
+take 5 % of the CPU and device evaluation 91 % (first 4 ns at ss_hot), so no form of the channel can save
+more than a few per cent.
+
+The whole bench with attempt 6, by hand on commit b9be267's deck (2026-12-23, the machine at a load of 9
+to 11 from other work, schematic, 127 symbols compared):
+
+| corner | errors | eyes lower, middle, upper (mV) | level means (mV) | lane CPU-s | CPU-s a bit | CI of 58458e3 |
+|---|---|---|---|---|---|---|
+| ss_hot | 0 | 54.12, 53.33, 53.78 | -107.74, -35.61, 34.97, 104.91 | 622 | 1.30 (478 bits) | 1.27, the same eyes and level means |
+| ff_cold | 0 | 63.58, 69.81, 64.64 | -131.47, -45.67, 38.69, 121.54 | 663 | 1.38 (480 bits) | 1.51, the same but the upper eye 64.63 |
+
+The ff_cold lane ran through with the trapezoidal rule (no gear re-run).
+
+The ss_hot lane deck of that bench, run again by hand with the solver's counts (load 9 to 10): 7274
+time points, 21948 transient Newton iterations (3.02 a point) and 49 for the operating point, 555
+CPU-s, with waveforms identical to the bench's own run. These counts are the figures to hold a later
+change against. A Newton iteration of the whole deck cost 16 ms in the release trials and 22 to 26 ms
+in these runs, so the same counts come to 0.73 to 1.19 CPU-s a bit. For 0.5 the counts must fall by
+at least a third.
