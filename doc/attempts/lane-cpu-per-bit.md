@@ -347,3 +347,28 @@ CPU-s, with waveforms identical to the bench's own run. These counts are the fig
 change against. A Newton iteration of the whole deck cost 16 ms in the release trials and 22 to 26 ms
 in these runs, so the same counts come to 0.73 to 1.19 CPU-s a bit. For 0.5 the counts must fall by
 at least a third.
+
+`make lane-reference CORNER=ss_hot` on commit b9be267's deck (by hand, 2026-12-23,
+build/lane_reference/ss_hot, the bench's own calibration, schematic, 127 symbols compared, no symbol
+error in either deck) printed:
+
+| figure | bench deck (2.4 ps) against the reference deck (0.5 ps, default tolerances) | held to |
+|---|---|---|
+| level means at the far end, largest move | 0.244 mV | 0.5 mV |
+| far-end threshold crossings, largest / mean move (160 paired, none unpaired) | 0.430 / 0.335 ps | 0.5 ps |
+| pad level means, largest move | 0.392 mV | |
+| pad threshold crossings, largest / mean move (210 paired, 4 unpaired) | 3.066 / 0.329 ps | |
+| eye heights, largest move | 0.573 mV | |
+| eye widths, largest move | 0.0015 UI | |
+| energy | +0.077 % | |
+| CPU | 622 s for the bench's lane runs (1.30 a bit, 478 bits), 2602 s for the reference deck, load 6 to 11 | |
+
+The far end holds as at commit 5e88bc3 (0.235 mV and 0.431 ps then). The pads' largest crossing move
+grew from 1.48 to 3.07 ps and four pad crossings found no partner within a quarter UI; the pads are not
+held to the 0.5 ps, and every lane figure is taken at the far end.
+
+The 0.5 CPU-s a bit is not reached. The best figure of this work is 1.30 CPU-s a bit at ss_hot and 1.38
+at ff_cold, under a load of 6 to 11 on the 8 cores; at the speed of the release trials the same counts
+would give about 0.73. Attempt 6 removes 0.05 to 0.08 CPU-s a bit at every corner and moves no eye or
+level mean. What is left is three Newton iterations at each of about 7300 time points over 1774
+BSIM-CMG instances, which no option tried has reduced.
