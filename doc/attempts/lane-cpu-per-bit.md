@@ -331,8 +331,8 @@ Not tried: a smaller channel. It holds 412 of the deck's 1979 unknowns, but the 
 take 5 % of the CPU and device evaluation 91 % (first 4 ns at ss_hot), so no form of the channel can save
 more than a few per cent.
 
-The whole bench with attempt 6, by hand on commit b9be267's deck (2026-12-23, the machine at a load of 9
-to 11 from other work, schematic, 127 symbols compared):
+The whole bench with attempt 6, by hand with the lane deck of commit b9be267 before its `rusage` line
+(2026-12-23, the machine at a load of 9 to 11 from other work, schematic, 127 symbols compared):
 
 | corner | errors | eyes lower, middle, upper (mV) | level means (mV) | lane CPU-s | CPU-s a bit | CI of 58458e3 |
 |---|---|---|---|---|---|---|
@@ -345,10 +345,10 @@ The ss_hot lane deck of that bench, run again by hand with the solver's counts (
 time points, 21948 transient Newton iterations (3.02 a point) and 49 for the operating point, 555
 CPU-s, with waveforms identical to the bench's own run. These counts are the figures to hold a later
 change against. A Newton iteration of the whole deck cost 16 ms in the release trials and 22 to 26 ms
-in these runs, so the same counts come to 0.73 to 1.19 CPU-s a bit. For 0.5 the counts must fall by
+in these runs, so the same counts come to 0.74 to 1.20 CPU-s a bit. For 0.5 the counts must fall by
 at least a third.
 
-`make lane-reference CORNER=ss_hot` on commit b9be267's deck (by hand, 2026-12-23,
+`make lane-reference CORNER=ss_hot` with the same deck (by hand, 2026-12-23,
 build/lane_reference/ss_hot, the bench's own calibration, schematic, 127 symbols compared, no symbol
 error in either deck) printed:
 
@@ -369,6 +369,6 @@ held to the 0.5 ps, and every lane figure is taken at the far end.
 
 The 0.5 CPU-s a bit is not reached. The best figure of this work is 1.30 CPU-s a bit at ss_hot and 1.38
 at ff_cold, under a load of 6 to 11 on the 8 cores; at the speed of the release trials the same counts
-would give about 0.73. Attempt 6 removes 0.05 to 0.08 CPU-s a bit at every corner and moves no eye or
+would give about 0.74. Attempt 6 removes 0.05 to 0.08 CPU-s a bit at every corner and moves no eye or
 level mean. What is left is three Newton iterations at each of about 7300 time points over 1774
 BSIM-CMG instances, which no option tried has reduced.
