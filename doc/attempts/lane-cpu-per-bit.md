@@ -372,3 +372,25 @@ at ff_cold, under a load of 6 to 11 on the 8 cores; at the speed of the release 
 would give about 0.74. Attempt 6 removes 0.05 to 0.08 CPU-s a bit at every corner and moves no eye or
 level mean. What is left is three Newton iterations at each of about 7300 time points over 1774
 BSIM-CMG instances, which no option tried has reduced.
+
+At ff_cold the reference deck was written by lane.tcl (`-accuracy reference`) from the inputs of the
+ff_cold bench above and run by hand (2026-12-23, /tmp/lane_i22/ref_ff_cold, 34110 time points, 104711
+transient iterations, 2397 CPU-s, no symbol error), and both were measured as the bench measures
+(schematic, 127 symbols):
+
+| figure | bench deck (2.4 ps) against the reference deck at ff_cold | held to |
+|---|---|---|
+| level means at the far end, largest move | 0.398 mV | 0.5 mV |
+| far-end threshold crossings, largest / mean move (160 paired, none unpaired) | 0.750 / 0.606 ps | 0.5 ps |
+| pad level means, largest move | 0.569 mV | |
+| pad threshold crossings, largest / mean move (210 paired, none unpaired) | 2.479 / 0.329 ps | |
+| eye heights, largest move | 0.526 mV | |
+| eye widths, largest move | 0.0019 UI | |
+| energy | +0.290 % | |
+
+The 2.4 ps step does not hold the far-end crossings to 0.5 ps at ff_cold: they move by 0.75 ps, most of
+it a common delay (0.61 ps mean), against 0.43 ps at ss_hot, where the step was chosen. Attempt 6 does
+not cause this, since it leaves the transient's time points and iterations unchanged. By the squared
+growth of the common delay with the step found at ss_hot, about 1.9 ps would be needed at ff_cold,
+which costs about a quarter more time points. Not run: that step, and the reference at tt, ss_cold
+and ff_hot.
