@@ -172,3 +172,33 @@ def test_refladder_junctions_follow_the_shared_diffusions():
     assert by_name["Nch0n2"].params["adej"] == "918a"
     assert by_name["Nsn33"].params["asej"] == "918a" and by_name["Nsn33"].params["adej"] == "1836a"
     assert len(block.devices) == 2624
+
+
+def test_reduced_refladder_is_what_its_generator_writes(tmp_path):
+    import subprocess
+    root = Path(__file__).resolve().parents[1]
+    out = tmp_path / "refladder_reduced.sp"
+    subprocess.run(["tclsh", str(root / "scripts" / "refladder.tcl"), "-reduced", str(out)], check=True)
+    text = out.read_text()
+    assert text == (root / "circuits" / "refladder_reduced.sp").read_text()
+    assert text.startswith("* refladder_reduced:") and "written by scripts/refladder.tcl" in text.splitlines()[0]
+
+
+def test_reduced_refladder_keeps_the_selected_path_and_the_off_loads():
+    from pam4tx.junction import read_blocks, rule_misses
+    root = Path(__file__).resolve().parents[1]
+    text = (root / "circuits" / "refladder_reduced.sp").read_text()
+    assert rule_misses(text) == []
+    (whole,) = read_blocks((root / "circuits" / "refladder.sp").read_text())
+    (reduced,) = read_blocks(text)
+    full = {d.name: d for d in whole.devices}
+    part = {d.name: d for d in reduced.devices}
+    keys = ("nfin", "asej", "adej", "psej", "pdej")
+    # the selected switches and their copies carry the junctions of the whole ladder's switches
+    for name, twin in (("Nsn", "Nsn139"), ("Nsp", "Nsp139"), ("Nsnx", "Nsn140"), ("Nspx", "Nsp140"),
+                       ("Nrn", "Nrn4"), ("Nrp", "Nrp4"), ("Nrn7", "Nrn11"), ("Nrp31", "Nrp3")):
+        assert [part[name].params[k] for k in keys] == [full[twin].params[k] for k in keys], name
+    assert part["Nsnx"].params["m"] == "31" and part["Nspx"].params["m"] == "31"
+    # 31 other row switches, one a row
+    assert sum(n.startswith("Nrn") for n in part) == 32 and sum(n.startswith("Nrp") for n in part) == 32
+    assert len(reduced.devices) == 68

@@ -94,7 +94,7 @@ def test_code_pins_of_a_code():
 
 
 def test_ladder_lines_drive_every_pin_through_the_register_stand_in():
-    lines = cc.ladder_lines(3, 508)
+    lines = cc.ladder_lines(3, 508, cc.WHOLE)
     inst = [l for l in lines if l.startswith("xl3 ")]
     assert len(inst) == 1 and inst[0].split()[1:21] == [f"l3_{p}" for p in cc.ladder_ports()]
     assert inst[0].split()[-1] == "refladder"
@@ -105,6 +105,28 @@ def test_ladder_lines_drive_every_pin_through_the_register_stand_in():
     assert src["vr3_code9"] == "{vdd}" and src["vr3_code8"] == "0"
     with pytest.raises(ValueError):
         cc.ladder_lines(0, 1024)
+    with pytest.raises(ValueError):
+        cc.ladder_lines(0, 508, "refladder_small")
+
+
+def test_reduced_ladder_takes_its_tap_from_the_code():
+    lines = cc.ladder_lines(2, 508)
+    (inst,) = [l for l in lines if l.startswith("xl2 ")]
+    assert inst.split()[1:21] == [f"l2_{p}" for p in cc.ladder_ports()]
+    assert inst.split()[-2:] == ["refladder_reduced", "tap=508"]
+    assert cc.tap_node(2, 508) == "xl2.t" and cc.tap_node(2, 508, cc.WHOLE) == "xl2.t508"
+    v = cc.ladder_rest(2, 508, 0.665)
+    assert v["xl2.b"] == pytest.approx(508 * 0.665 / 1024) and v["vref2"] == v["xl2.b"]
+    assert v["l2_code9"] == 0.0 and v["l2_code_b9"] == 0.665
+    assert not any(k.startswith(("xl2.c", "xl2.r")) for k in v)
+
+
+def test_ladder_decks_include_the_reduced_ladder_only_when_they_use_it():
+    reduced = "\n".join(cc.deck_lines(Path("h"), Path("c"), 0.665, [cc.Lane([(0.34, 0.33)], ladder_code=508)])[0])
+    assert f".include {cc.REDUCED_FILE}" in reduced and "refladder_reduced tap=508" in reduced
+    whole = "\n".join(cc.deck_lines(Path("h"), Path("c"), 0.665,
+                                    [cc.Lane([(0.34, 0.33)], ladder_code=508, ladder=cc.WHOLE)])[0])
+    assert "refladder_reduced" not in whole and "vdd_tx 0 refladder" in whole
 
 
 def test_code_register_carries_junctions():
@@ -113,7 +135,7 @@ def test_code_register_carries_junctions():
 
 
 def test_ladder_rest_joins_each_row_to_its_tap_in_the_selected_column():
-    v = cc.ladder_rest(0, 508, 0.665)
+    v = cc.ladder_rest(0, 508, 0.665, cc.WHOLE)
     lsb = 0.665 / 1024
     # 508 = row 15, column 28
     assert v["vref0"] == pytest.approx(508 * lsb)
@@ -163,7 +185,7 @@ def fake_ladder(trip, tap_error=0.0):
     """A ladder decision with its trip point at `trip` (vd against the true tap)."""
     calls = []
 
-    def decide(workdir, name, header, cells, vdd, code, vd, swap=0):
+    def decide(workdir, name, header, cells, vdd, code, vd, swap=0, ladder=cc.REDUCED):
         true_vd = vd - tap_error
         calls.append(vd)
         return int(true_vd > trip), true_vd
@@ -208,11 +230,11 @@ def test_offset_curve_on_the_ladder_from_the_stand_in(monkeypatch, tmp_path):
     cms = (0.10, 0.33, 0.62)
     # stand-in trips -1, +20, +30 mV; on the ladder each lies 0.1 mV further from zero
     standin = [-1e-3, 20e-3, 30e-3]
-    ladder = {cc.ladder_code(cm, 0.665): t + (0.1e-3 if t > 0 else -0.1e-3) for cm, t in zip(cms, standin)}
+    trips = {cc.ladder_code(cm, 0.665): t + (0.1e-3 if t > 0 else -0.1e-3) for cm, t in zip(cms, standin)}
     monkeypatch.setattr(cc, "search_trips", fake_standin(standin))
 
-    def decide(workdir, name, header, c, vdd, code, vd, swap=0):
-        return int(vd > ladder[code]), vd
+    def decide(workdir, name, header, c, vdd, code, vd, swap=0, ladder=cc.REDUCED):
+        return int(vd > trips[code]), vd
     monkeypatch.setattr(cc, "ladder_decision", decide)
     cm, off, rows = cc.offset_curve(tmp_path / "run", tmp_path / "h", cells, 0.665, cms=cms, detail=True)
     assert off[0] == pytest.approx(1.1e-3, abs=0.25e-3) and off[2] == pytest.approx(-30.1e-3, abs=0.25e-3)

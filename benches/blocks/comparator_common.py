@@ -25,6 +25,13 @@ from pam4tx.junction import junction_params  # noqa: E402
 
 CELLS = ["comparator", "selector", "refladder"]
 
+# The calibration decks take the ladder reduced to its selected tap (circuits/refladder_reduced.sp,
+# a generated bench model of the refladder cell): its offsets, decision times and noise match the
+# whole ladder's at every corner (make ladder-reduced-check) for a small part of the CPU time.
+WHOLE = "refladder"
+REDUCED = "refladder_reduced"
+REDUCED_FILE = ROOT / "circuits" / "refladder_reduced.sp"
+
 PERIOD = 8e-9            # ckcal = ck1g / 8
 T_FIRST = 2.5e-9         # first rising edge: the supply ramps from zero and vref settles first
 # first rising edge after an operating point: nothing moves before it, and every 5 ps step of the
@@ -63,6 +70,7 @@ class Lane:
     subckt: str = "comparator"
     probes: list[str] = field(default_factory=list)
     ladder_code: int | None = None
+    ladder: str = REDUCED
 
 
 def ladder_code(v: float, vdd: float) -> int:
@@ -91,10 +99,12 @@ def pin_level(code: int, pin: str) -> int:
     return 1 - bit if pin.startswith("code_b") else bit
 
 
-def ladder_lines(i: int, code: int) -> list[str]:
+def ladder_lines(i: int, code: int, ladder: str = REDUCED) -> list[str]:
     """Lane i's ladder at `code`: each code pin from the register stand-in into its wire, and vref."""
     if not 0 <= code < LADDER_CODES:
         raise ValueError(f"ladder code {code} out of range")
+    if ladder not in (WHOLE, REDUCED):
+        raise ValueError(f"unknown ladder {ladder!r}")
     L = [f"* lane {i}: inn from the reference ladder at code {code}"]
     for pin in ladder_ports():
         # the register's stage inverts: its input is the complement of the pin
@@ -102,11 +112,21 @@ def ladder_lines(i: int, code: int) -> list[str]:
               f"rr{i}_{pin} r{i}_{pin}_src r{i}_{pin} {CODE_OHM}",
               f"xr{i}_{pin} r{i}_{pin} l{i}_{pin} vdd_bench 0 code_register",
               f"cr{i}_{pin} l{i}_{pin} 0 {{{WIRE['code']}f*cap_scale}}"]
-    L.append(f"xl{i} {' '.join(f'l{i}_{p}' for p in ladder_ports())} vref{i} vdd_tx 0 refladder")
+    L.append(f"xl{i} {' '.join(f'l{i}_{p}' for p in ladder_ports())} vref{i} vdd_tx 0 {ladder}"
+             + (f" tap={code}" if ladder == REDUCED else ""))
     return L
 
 
-def ladder_rest(i: int, code: int, vdd: float) -> dict[str, float]:
+def tap_node(i: int, code: int, ladder: str = REDUCED) -> str:
+    """The string node of lane i's selected tap."""
+    return f"xl{i}.t" if ladder == REDUCED else f"xl{i}.t{code}"
+
+
+def ladder_include(ladder: str) -> str:
+    return f".include {REDUCED_FILE}" if ladder == REDUCED else ""
+
+
+def ladder_rest(i: int, code: int, vdd: float, ladder: str = REDUCED) -> dict[str, float]:
     """Node voltages of lane i's ladder at rest on `code`.
 
     Every row bus (each joined to its row's tap in the selected column), vref, the decoders' selects
@@ -114,10 +134,14 @@ def ladder_rest(i: int, code: int, vdd: float) -> dict[str, float]:
     within picoseconds. The string's own 1023 taps are left out: the string is linear and needs no
     hint, and with the sparse solver of the .noise decks each held node costs a search of its row at
     every iteration (the operating point took 13.4 CPU-s with them and 3.8 without, in as many
-    iterations, at tt).
+    iterations, at tt). The reduced ladder holds its row bus, vref and the code lines.
     """
     tap = [k * vdd / LADDER_CODES for k in range(LADDER_CODES)]
     row, col = code >> 5, code & 31
+    if ladder == REDUCED:
+        v = {f"xl{i}.b": tap[code], f"vref{i}": tap[code]}
+        v.update({f"l{i}_{pin}": vdd * pin_level(code, pin) for pin in ladder_ports()})
+        return v
     v = {f"xl{i}.b{r}": tap[32 * r + col] for r in range(32)}
     v[f"vref{i}"] = tap[code]
     for tag, sel in (("c", col), ("r", row)):
@@ -142,7 +166,7 @@ def lane_rest(i: int, lane: Lane, vdd: float) -> list[str]:
     of stepping; with these nodes held it needs none. The nodes are released at the start of the
     transient and the comparator's tail and latch-supply nodes settle before the first edge.
     """
-    v = ladder_rest(i, lane.ladder_code, vdd)
+    v = ladder_rest(i, lane.ladder_code, vdd, lane.ladder)
     inp, inn = lane.cycles[0][0], v[f"vref{i}"]
     pos, neg = (inp, inn) if lane.swap == 0 else (inn, inp)
     v.update({f"padp{i}": inp, f"cin{i}": inp, f"xc{i}.pos": pos, f"xc{i}.neg": neg})
@@ -230,6 +254,7 @@ def deck_lines(header: Path, cells: Path, vdd: float, lanes: list[Lane], extra_c
     t_first = start_time(lanes)
     L = [f"* comparator deck ({len(lanes)} lanes, {n} cycles)", f".include {header}",
          f".include {cells}", extra_cells,
+         *sorted({ladder_include(l.ladder) for l in lanes if l.ladder_code is not None} - {""}),
          # abstol and vntol as in benches/timing.py: at the default 1 pA ngspice crawls where
          # devices settle at Vds = 0 (doc/failures.md)
          ".option abstol=1e-10 vntol=1e-5"]
@@ -271,7 +296,7 @@ def deck_lines(header: Path, cells: Path, vdd: float, lanes: list[Lane], extra_c
               f"xsel{i} vmid vmid padp{i} vmid sel_off sel_on sel_off sel_off "
               f"sel_on sel_off sel_on sel_on cin{i} vdd_tx 0 selector",
               f"ccin{i} cin{i} 0 {{{WIRE['cin']}f*cap_scale}}",
-              *(ladder_lines(i, lane.ladder_code) if rest else
+              *(ladder_lines(i, lane.ladder_code, lane.ladder) if rest else
                 [f"vlad{i} lad{i}_src 0 {_pwl([c[1] for c in lane.cycles], t_first)}",
                  f"rlad{i} lad{i}_src vref{i} {LADDER_OHM}"]),
               f"cvref{i} vref{i} 0 {{{WIRE['vref']}f*cap_scale}}",
@@ -461,21 +486,22 @@ def search_trips(workdir: Path, name: str, header: Path, cells: Path, vdd: float
 
 
 def ladder_decision(workdir: Path, name: str, header: Path, cells: Path, vdd: float, code: int,
-                    vd: float, swap: int = 0) -> tuple[int, float]:
+                    vd: float, swap: int = 0, ladder: str = REDUCED) -> tuple[int, float]:
     """One decision with inn on the ladder at `code` and inp at vd above its nominal tap.
 
     Returns the decision and vd against the tap as the deck measured it just before the edge.
     """
     tap = code * vdd / LADDER_CODES
-    lane = Lane([(tap + vd, tap)], swap, ladder_code=code)
-    res = run_lanes(workdir, name, header, cells, vdd, [lane], probes=[f"v(xl0.t{code})"],
+    lane = Lane([(tap + vd, tap)], swap, ladder_code=code, ladder=ladder)
+    res = run_lanes(workdir, name, header, cells, vdd, [lane], probes=[f"v({tap_node(0, code, ladder)})"],
                     stop_at_decision=True)
     measured = float(np.interp(edge_times(1, res.t_first)[0], res.t, res.probes[0]))
     return res.decisions[0][0], tap + vd - measured
 
 
 def ladder_bracket(workdir: Path, name: str, header: Path, cells: Path, vdd: float, code: int,
-                   start: float, width: float, max_decks: int = 12) -> tuple[float, float, float]:
+                   start: float, width: float, max_decks: int = 12,
+                   ladder: str = REDUCED) -> tuple[float, float, float]:
     """A bracket `width` wide (V, on vd against the measured tap) of the trip point on the ladder.
 
     The first two decisions sit width/2 either side of `start`; while every decision falls on one
@@ -489,7 +515,7 @@ def ladder_bracket(workdir: Path, name: str, header: Path, cells: Path, vdd: flo
     todo = [start - width / 2, start + width / 2]
     for k in range(max_decks):
         x = todo.pop(0)
-        d, vd = ladder_decision(workdir, f"{name}_{k}", header, cells, vdd, code, x)
+        d, vd = ladder_decision(workdir, f"{name}_{k}", header, cells, vdd, code, x, ladder=ladder)
         known.append((vd, d))
         tried.append(x)
         measured.append(tap + x - vd)
@@ -532,7 +558,7 @@ def noise_copy(cells_text: str) -> str:
 
 
 def integration_points(workdir: Path, header: Path, cells: Path, vdd: float,
-                       cms=NOISE_CMS) -> list[dict]:
+                       cms=NOISE_CMS, ladder: str = REDUCED) -> list[dict]:
     """At each common mode, from one clocked decision on +1 mV against the ladder's tap nearest it
     (a deck each): the integration time (clock edge to the latch taking 10 % of vdd between its
     sides) and the d and e node voltages half way through it, where the d nodes have fallen half
@@ -543,7 +569,7 @@ def integration_points(workdir: Path, header: Path, cells: Path, vdd: float,
         tap = code * vdd / LADDER_CODES
         probes = [f"v(xc0.{n})" for n in ("dp", "dn", "ep", "en", "lp", "ln")]
         res = run_lanes(workdir, f"noise_tran_{cm:.2f}", header, cells, vdd,
-                        [Lane([(tap + 1e-3, tap)], ladder_code=code)], probes=probes,
+                        [Lane([(tap + 1e-3, tap)], ladder_code=code, ladder=ladder)], probes=probes,
                         stop_at_decision=True)
         tc = cmp.crossing(res.t, res.clk, vdd / 2, edge_times(1, res.t_first)[0], rising=True)
         dp, dn, ep, en, lp, ln = res.probes
@@ -559,7 +585,7 @@ def integration_points(workdir: Path, header: Path, cells: Path, vdd: float,
 
 
 def frozen_noise(workdir: Path, header: Path, cells: Path, vdd: float, point: dict,
-                 tag: str) -> tuple[np.ndarray, np.ndarray]:
+                 tag: str, ladder: str = REDUCED) -> tuple[np.ndarray, np.ndarray]:
     """Input-referred noise density (V/sqrt(Hz)) of the comparator frozen at the decision instant.
 
     clk is held high, the d and e nodes are held at their voltages at that instant through 1 MH
@@ -599,8 +625,9 @@ def frozen_noise(workdir: Path, header: Path, cells: Path, vdd: float, point: di
     L = [f"* frozen comparator for .noise at {cm} V", *head,
          # klu breaks .noise; rshunt as in the ladder's transient decks
          ".options sparse rshunt=1e12",
-         code_register(), "vbench vdd_bench 0 {vdd}", *ladder_lines(0, point["code"]),
-         *node_lines(".nodeset", {**ladder_rest(0, point["code"], vdd), **found}),
+         ladder_include(ladder), code_register(), "vbench vdd_bench 0 {vdd}",
+         *ladder_lines(0, point["code"], ladder),
+         *node_lines(".nodeset", {**ladder_rest(0, point["code"], vdd, ladder), **found}),
          ".control", "noise v(dp,dn) vnode dec 20 1e6 1e12", "setplot noise1",
          f"wrdata noise_{tag}.dat inoise_spectrum", "quit", ".endc", ".end"]
     deck = workdir / f"noise_{tag}.sp"
@@ -610,7 +637,8 @@ def frozen_noise(workdir: Path, header: Path, cells: Path, vdd: float, point: di
     return f, s
 
 
-def noise_sigma(workdir: Path, header: Path, cells: Path, vdd: float, detail: bool = False):
+def noise_sigma(workdir: Path, header: Path, cells: Path, vdd: float, detail: bool = False,
+                ladder: str = REDUCED):
     """Input-referred rms noise of one decision (V), the largest over NOISE_CMS.
 
     The decision integrates the frozen input-referred density over the integration time T:
@@ -618,8 +646,8 @@ def noise_sigma(workdir: Path, header: Path, cells: Path, vdd: float, detail: bo
     also each common mode's figures.
     """
     rows = []
-    for p in integration_points(workdir, header, cells, vdd):
-        f, s = frozen_noise(workdir, header, cells, vdd, p, f"{p['cm']:.2f}")
+    for p in integration_points(workdir, header, cells, vdd, ladder=ladder):
+        f, s = frozen_noise(workdir, header, cells, vdd, p, f"{p['cm']:.2f}", ladder)
         rows.append({**p, "sigma": cmp.integrated_noise(f, s, p["t_int"]),
                      "density_1g": float(np.interp(1e9, f, s))})
     worst = max(r["sigma"] for r in rows)
@@ -633,7 +661,7 @@ OFFSET_CMS = (0.10, 0.23, 0.26, 0.30, 0.33, 0.36, 0.49, 0.62)
 
 def offset_curve(workdir: Path, header: Path, cells: Path, vdd: float, seed: str | None = None,
                  cms=OFFSET_CMS, resolution: float = 0.5e-3, ladder_shift: list[float] | None = None,
-                 detail: bool = False):
+                 detail: bool = False, ladder: str = REDUCED):
     """Input-referred offset (V) against common mode (V) with inn on the reference ladder, sign as
     in doc/calibration.md.
 
@@ -670,7 +698,7 @@ def offset_curve(workdir: Path, header: Path, cells: Path, vdd: float, seed: str
         row = {"code": code, "standin_trip": 0.5 * (lo + hi)}
         if ladder_shift is None:
             l_lo, l_hi, measured = ladder_bracket(workdir, f"ladder_{tag}_{code}", header, ladder_net, vdd,
-                                                  code, row["standin_trip"], resolution)
+                                                  code, row["standin_trip"], resolution, ladder=ladder)
             row.update({"trip": 0.5 * (l_lo + l_hi), "ladder_bracket": (l_lo, l_hi), "tap": measured})
             row["shift"] = row["trip"] - row["standin_trip"]
         else:
