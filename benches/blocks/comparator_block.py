@@ -68,7 +68,8 @@ def ladder_kick(work, hdr, net, vdd):
     for cm in KICK_CMS:
         code = cc.ladder_code(cm, vdd)
         tap = code * vdd / cc.LADDER_CODES
-        lane = cc.Lane([(tap + 1e-3 * (-1) ** k, tap) for k in range(4)], ladder_code=code)
+        # the whole ladder: its settling from one decision to the next is what this bench reports
+        lane = cc.Lane([(tap + 1e-3 * (-1) ** k, tap) for k in range(4)], ladder_code=code, ladder=cc.WHOLE)
         res = cc.run_lanes(work, f"kick_ladder_{cm:.2f}", hdr, net, vdd, [lane],
                            probes=["v(vref0)", f"v(xl0.t{code})"])
         ref = res.probes[0] - res.probes[1]
@@ -120,7 +121,7 @@ def main() -> int:
     print(f"trip_cm036_mv = {trip * 1e3:.3f}")
     for s, t in table.items():
         print(f"decision_time_{str(s).replace('.', 'p')}mv_ps = {t * 1e12:.0f}")
-    cms, offs = cc.offset_curve(work, hdr, net, vdd, cms=KICK_CMS, resolution=0.5e-3)
+    cms, offs = cc.offset_curve(work, hdr, net, vdd, cms=KICK_CMS, resolution=0.5e-3, ladder=cc.WHOLE)
     for point, o in zip(KICK_CMS, offs):
         print(f"offset_cm{round(point * 1000):03d}_mv = {o * 1e3:.3f}")
     print(f"# kickback on inn behind {cc.LADDER_OHM} ohm and {cc.WIRE['vref']} fF, no decoupling")
