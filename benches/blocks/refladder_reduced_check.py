@@ -22,10 +22,12 @@ from pam4tx import laddermatch as lm  # noqa: E402
 from pam4tx import spice  # noqa: E402
 
 # the reduced ladder's trip point to 0.02 mV, then the whole ladder's decisions 0.05 mV either side
-# of it, each further one 0.1 mV outward while they fall on one side
+# of it, each further one 0.1 mV outward while they fall on one side; where that bracket leaves the
+# two trips possibly more than OFFSET_V apart, up to MAX_SPLIT more halve it
 RESOLUTION = 0.02e-3
 HALF = 0.05e-3
 MAX_WHOLE = 6
+MAX_SPLIT = 3
 
 
 def child_cpu() -> float:
@@ -80,6 +82,13 @@ def check(corner: str, work: Path) -> int:
         lo, hi, rise = reduced_trip(work / "offset", hdr, net, vdd, code)
         c1 = child_cpu()
         points = whole_decisions(work / "offset", hdr, net, vdd, code, 0.5 * (lo + hi) + rise)
+        for k in range(MAX_SPLIT):
+            if lm.offset_bound((lo, hi), points) <= lm.OFFSET_V:
+                break
+            w_lo, w_hi = cmp.trip_bracket([v for v, _ in points], [d for _, d in points], 1)
+            d, vd = cc.ladder_decision(work / "offset", f"whole_{code}_s{k}", hdr, net, vdd, code,
+                                       0.5 * (w_lo + w_hi) + rise, ladder=cc.WHOLE)
+            points.append((vd, d))
         c2 = child_cpu()
         cpu[cc.REDUCED] += c1 - c0
         cpu[cc.WHOLE] += c2 - c1
