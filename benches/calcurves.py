@@ -37,7 +37,7 @@ def corner_parts(workdir: Path, header: Path, cells: Path, vdd: float, ladder: b
     curve without mismatch on the ladder with the ladder's shift at each point.
 
     With ladder=False the offset curve stays on the ladder's stand-in (at the same codes) and the
-    shift is zero, which saves the ladder's decks (about 650 CPU-s at ss_cold).
+    shift is zero, which saves the ladder's decks (about 20 CPU-s at ss_hot on the reduced ladder).
     """
     workdir = Path(workdir)
     no_shift = None if ladder else [0.0] * len(comparator_common.OFFSET_CMS)

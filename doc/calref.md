@@ -35,6 +35,31 @@ its swap switches, and a larger capacitor would only slow the code steps.
 The code lines come from the logic with 20 fF of wire each (Floorplan and wire loads); the loads inside
 the ladder (row buses, column and row selects, 6.4 fF for a line across the array) are in the cell.
 
+### Reduced ladder
+
+The comparator's offset and noise decks hold one code for the whole deck, so they use a reduced model
+of the cell, `refladder_reduced` (circuits/refladder_reduced.sp), written by the same script with
+`-reduced` (`make refladder-netlist`). It takes the code as the parameter `tap` and keeps the same
+ports, the code pins unused. It contains:
+
+- the string as its Thevenin equivalent at the tap, `5 tap` and `5 (1024 - tap)` ohm times `res_scale`;
+- the selected column switch and row switch with their junction areas, the row bus's 6.4 fF and
+  `vref`'s 6.4 fF, each switch gate on the rail its select holds;
+- the row's other 31 column switches as one device copy (`m=31`) on the row bus, tied to the mean of
+  their taps behind the string's Thevenin there;
+- the other 31 row switches one by one on `vref`, each tied to its row's tap in the selected column
+  behind the string's Thevenin there, with 0.15 fF on every tie.
+
+The row switches are kept one by one because their leakage is exponential in the row bus voltages,
+which span the supply. At ff_hot it moves `vref` from its tap by -74 to +53 uV at the eight offset codes
+(operating points of both cells, schematic, by hand, 2026-12-23), and the reduced model gives the same
+shift within 0.3 uV. With all 31 as one copy at the buses' mean voltage the shift was off by up to
+42 uV (Design failures, reference ladder and replica). The decoders, the other taps and the other row
+buses are left out, so the model holds 68 of the cell's 2624 devices. Only the comparator's offset and
+noise decks use it, and the comparison with the whole cell is in Comparator and selector, section
+Results. The taps of the calibration curves, the ladder's settling bench and the comparator's block
+bench use the whole cell.
+
 ## Replica
 
 Replica A holds N_r = 2 copies of the SST unit's pull-up path: both sub-legs, each a base leg and six

@@ -62,9 +62,11 @@ the 20 fF `ckcal` wire. `inp` comes from a pad-like node (25 ohm and 150 fF) thr
 selected, and the `cin` wire. The outputs drive 20 fF each. The transient runs with a maximum step of
 5 ps and abstol = 1e-10, vntol = 1e-5.
 
-In the decks of the offset curve and of the noise, `inn` is `vref` of the reference ladder
-(circuits/refladder.sp) with its 2 fF wire, at the code whose tap lies nearest the point's common
-mode. Each of the 20 code pins is driven as the logic drives it, from a source behind 100 ohm through
+In the decks of the offset curve and of the noise, `inn` is `vref` of the reference ladder with its
+2 fF wire, at the code whose tap lies nearest the point's common mode. These decks take the ladder
+reduced to its selected tap (Calibration references, reduced ladder), whose offsets, decision times
+and noise match the whole cell's at every corner (Results, reduced ladder). The block bench keeps the
+whole cell. Each of the 20 code pins is driven as the logic drives it, from a source behind 100 ohm through
 a bench inverter of 2 + 2 fins (the code register's output stage) into its 20 fF wire. The code stands
 still through the deck, as it does for the 7 ns before every decision the logic counts (Calibration
 path, ladder settling); the ladder's settling after a step is measured by its own bench. A ladder
@@ -95,8 +97,9 @@ on `ckcal` high so that no time point is forced): outputs beyond 0.9 and 0.1 of 
 nodes split the same way. The decision is then read at the record's end, and a deck that ends any other
 way fails. Near the trip point the latch takes up to 1.93 ns after the edge at ss_cold and 0.75 ns at
 ff_hot, against the 2.5 ns at which the logic reads it; from each stop to 2.5 ns every recorded decision
-held (44 ladder decks and 3 noise decks, by hand, 2026-12-22). A ladder decision costs about 30 CPU-s
-at ss_cold and 21 at ff_hot, and a stand-in search of all eight points about 85 CPU-s at ss_cold.
+held (44 ladder decks and 3 noise decks, by hand, 2026-12-22). A decision on the whole ladder costs
+about 30 CPU-s at ss_cold and 21 at ff_hot, and a stand-in search of all eight points about 85 CPU-s at
+ss_cold.
 
 The ladder's decks start from an operating point with the decoders' nodes, the row buses, vref and the
 input side held (`.ic`; `.nodeset` in the frozen .noise decks), and their first edge comes 0.2 ns after
@@ -276,3 +279,33 @@ The kit's BSIM-CMG cards model junction capacitance once a device is given its j
 (Conventions), and the selector's switches carry them. An off switch adds 0.43 fF to its pad beside
 the 2 fF wire at ss_cold, mostly its drain junctions, against 0.09 fF of overlap alone at typical before the areas
 were given; the 2.73 fF stay far below the 15 fF share of the pad node.
+
+### Reduced ladder
+
+The reduced ladder was compared with the whole cell by `make ladder-reduced-check`
+(benches/blocks/refladder_reduced_check.py, one corner after another, schematic, by hand on commits
+29fbeef and 7643b45, 2026-12-23). At each of the eight offset codes of a corner the reduced ladder's
+trip point is bracketed to 0.02 mV. The whole ladder then decides 0.05 mV either side of it, stepping
+outward while both decisions agree and halving its bracket while the two brackets leave more than
+0.1 mV between the trips possible. The offset figure is the largest distance the two brackets allow.
+At the three noise codes each ladder gives its own integration time (the decision time at 1 mV) and
+noise. The match requires 0.1 mV, 2 % and 2 %.
+
+| corner | offset, largest possible difference (mV) | integration time, largest difference | noise, largest difference | CPU-s reduced / whole |
+|---|---|---|---|---|
+| tt | 0.059 | 0.11 % | 0.41 % | 48 / 366 |
+| ss_cold | 0.059 | 0.06 % | 0.26 % | 72 / 513 |
+| ss_hot | 0.062 | 0.04 % | 0.15 % | 73 / 774 |
+| ff_cold | 0.082 | 0.19 % | 0.88 % | 36 / 272 |
+| ff_hot | 0.060 | 0.18 % | 0.38 % | 44 / 309 |
+
+The closest match is that of the offset at ff_cold and 0.23 V (code 320): the whole ladder's trip
+lies 0.04 to 0.08 mV below the reduced one's, and its first bracket had left up to 0.16 mV open, so
+the check halves the whole ladder's bracket where needed. A decision on the reduced ladder costs about 1 CPU-s against 10 to 30 on the whole one.
+
+The command bench at ss_hot, run by hand with the header and cells of the CI run of commit 58458e3
+(`python3 benches/comparator.py` with that run's `SIGNOFF_*` settings), took 1093 CPU-s on the whole
+ladder (commit 68875e2) and 370 CPU-s on the reduced one (commit 9306001). The first run printed every
+figure of the CI run. On the reduced ladder the decision cases and trip points printed the same, the
+offsets moved by 4 uV or less (offset_span_mv 0.929 to 0.924), noise_sigma_mv went from 1.201 to
+1.203 and the integration time at 0.10 V from 987 to 988 ps.

@@ -819,6 +819,16 @@ Runs are schematic (ngspice 45, ASAP7 BSIM-CMG), by hand, in build/calref/.
   matrix" at a column switch's internal drain node; the stand-in comparator had the same stops.
 - Fix: a maximum step of 5 ps with gear, as in the comparator's benches.
 
+### The reduced ladder's off row switches as one copy missed vref's leakage shift
+- Symptom: a first reduced ladder, with the other 31 row switches as one copy (`m=31`) tied to the
+  mean voltage of their buses, put `vref` -32 to +27 uV from its tap at ff_hot where the whole ladder
+  has -74 to +53 uV (operating points at the eight offset codes). Two copies, for the rows below and
+  above the tap, each at its rows' mean voltage, did no better (-13 to +10 uV).
+- Cause: the off row switches see bus voltages across the whole supply, and their leakage is
+  exponential in them (the PMOS near `vdd`, the NMOS near `vss`), so no mean voltage gives the sum.
+- Fix: the 31 off row switches one by one, each tied to its own row's tap in the selected column;
+  `vref` then matches the whole ladder within 0.3 uV at every code.
+
 ### The first ladder settled too slowly for the comparator's input capacitance
 - Symptom: with one-fin column switches, two-fin row switches and 10 ohm units, vref's source
   resistance was 14.4 kOhm at mid-scale and 16.2 kOhm at code 768 (typical); a full-scale step took

@@ -34,6 +34,7 @@ comparator's offset on the ladder and of its noise, 35 to 55 CPU-s a deck.
 | 7 | the stand-in decks' first edge 1.5 ns after the supply ramp instead of 2.5 | the same search | the trips moved by up to 4.2 mV (cm 0.62 V): the inputs have not settled | not kept |
 | 8 | the flow with one site of cell padding in global and detailed placement, core utilisation 45 % and 50 % instead of 55 % (the sequencer with LEVELS' repeats, 20040 cells) | flow by hand on commit c16b0fc, two runs of 4 threads each | none: pin access fell from 546 to 35 CPU-s, but detailed route iteration 0 still took 36 CPU-min with 5735 to 5798 violations, as without padding (6289) | not kept |
 | 9 | the global router's capacity on M2 cut by 0.70 (and in a second run M2 by 0.50 and M3 by 0.40) instead of 0.25 on every layer, so that fewer wires are left to M2's pin access | flow by hand on commit c16b0fc, two runs of 4 threads each, stopped after the third detailed-route iteration | detailed route iterations 0 to 2 took 86 CPU-min against 101 at 0.25 (iteration 0 4687 violations against 6289); the second run saved less | not kept: about 15 % of the flow, far from what CI needs, and every flow row would move |
+| 10 | ladder: the comparator's offset and noise decks on a reduced ladder (the selected tap's two switches, the string's Thevenin, the off switches as device copies; 68 of 2624 devices), generated beside the whole one and compared with it at every corner (`make ladder-reduced-check`) | comparator bench by hand at ss_hot with the CI run's header and cells of commit 58458e3, commits 68875e2 and 9306001; the check by hand on commits 29fbeef and 7643b45 | comparator bench 1093 to 370 CPU-s at ss_hot (6:40 wall against 19:18); a ladder decision about 1 CPU-s against 10 to 30. The driver bench's shared comparator parts and the model bench's noise use the same decks and were not run | kept: offsets within 0.1 mV, integration times within 0.2 % and noise within 0.9 % of the whole ladder at every corner (Comparator and selector, Results); the bench's figures as in CI but for offsets moving 4 uV or less and noise 1.201 to 1.203 mV |
 
 From the figures of attempts 2 and 3, about 5800 CPU-s of a CI run were to be saved (arithmetic). The
 landing CI of commit 499f3e7, which holds them, passed in 3604 s: 4 s over the 60 minutes.
