@@ -32,17 +32,12 @@ FIT_POINTS = [(0, 0), (16, 0), (0, 16)]
 CELLS = ["predrv", "sst_unit", "sst_trim", "pad", "selector", "comparator", "refladder", "replica"]
 
 
-def corner_parts(workdir: Path, header: Path, cells: Path, vdd: float, ladder: bool = True) -> dict:
+def corner_parts(workdir: Path, header: Path, cells: Path, vdd: float) -> dict:
     """What every seed of the run shares: the ladder's taps, the comparator's noise, and its offset
-    curve without mismatch on the ladder with the ladder's shift at each point.
-
-    With ladder=False the offset curve stays on the ladder's stand-in (at the same codes) and the
-    shift is zero, which saves the ladder's decks (about 20 CPU-s at ss_hot on the reduced ladder).
-    """
+    curve without mismatch on the ladder with the ladder's shift at each point."""
     workdir = Path(workdir)
-    no_shift = None if ladder else [0.0] * len(comparator_common.OFFSET_CMS)
     cm, offset, rows = comparator_common.offset_curve(workdir / "comparator", header, cells, vdd,
-                                                      ladder_shift=no_shift, detail=True)
+                                                      detail=True)
     return {"ladder_v": calref_common.ladder_taps(workdir / "ladder", header, cells, vdd),
             "cmp_sigma_v": comparator_common.noise_sigma(workdir / "noise", header, cells, vdd),
             "cmp_cm_v": cm, "cmp_offset_v": offset, "cmp_ladder_shift_v": [r["shift"] for r in rows]}

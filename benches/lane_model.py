@@ -48,10 +48,7 @@ def run(workdir: Path, header: Path, cells: Path, env: dict) -> dict:
     workdir = Path(workdir)
     vdd = env["vdd"]
     progress.phase("block curves")
-    # the comparator's offset stays on the ladder's stand-in here (0 to -1 mV from the ladder itself at
-    # every corner, driver bench), because the ladder's decks in all twelve lane and model runs would
-    # add about 8000 CPU-s to CI
-    shared = calcurves.corner_parts(workdir / "shared", header, cells, vdd, ladder=False)
+    shared = calcurves.corner_parts(workdir / "shared", header, cells, vdd)
     load = {"kind": "diff", "ohm": FAR_END_OHM + 2 * channel_dc_ohm()}
     curves, info = calcurves.measure(workdir / "curves", header, cells, env, shared, load,
                                      trims=calcurves.FIT_POINTS)

@@ -303,8 +303,8 @@ that carries its fix, or for its test, and stands on the pending list until that
      - Comparator bench and offset curves again.
      - Done in the driver bench and the logic bench's curves: the offset curve is measured on the ladder
        at the codes nearest eight common modes, three of them in the input pairs' hand-over (Comparator
-       and selector). The lane and model benches keep the stand-in at the same codes for CI's time
-       (pending row ``lane-offset-on-ladder``); the ladder moved the offset by 0 to -1 mV. The command
+       and selector). The lane and model benches take the same curve on the reduced ladder, which
+       matches the whole ladder within 0.1 mV at every corner (Calibration references). The command
        bench's decision cases keep the stand-in, because they place both inputs anywhere in the range.
    * - R29
      - The datasheet's "single-ended" level step (217.9 mV at tt) is the differential one, and the
