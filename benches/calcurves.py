@@ -86,7 +86,8 @@ def measure(workdir: Path, header: Path, cells: Path, env: dict, shared: dict, l
         cm, offset = shared["cmp_cm_v"], shared["cmp_offset_v"]
     else:
         cm, offset = comparator_common.offset_curve(workdir / f"comparator_{tag}", header, cells, vdd, seed,
-                                                    ladder_shift=shared["cmp_ladder_shift_v"])
+                                                    ladder_shift=shared["cmp_ladder_shift_v"],
+                                                    stop_at_decision=True)
     codes = {"pu_p": pu, "pd_p": pd, "pu_n": pu, "pd_n": pd}
     trims = [(0, 0)] if reference else trims
     records = driver_levels.levels(workdir / f"levels_{tag}", "pads", header, cells, vdd, codes, trims, seed)

@@ -98,9 +98,13 @@ def found_codes(cal: dict) -> tuple[dict, tuple[int, int]]:
 
 def after_calibration(workdir, name, header, cells, vdd, codes, trim, seed, extra):
     """Levels at the found codes with neutral trim (before) and at the found trim (after), and the
-    impedances after."""
-    before, after = dl.levels(workdir, name, header, cells, vdd, codes, [(0, 0), trim], seed, extra,
-                              impedance=[False, True])
+    impedances after. A neutral trim found is one state, read for both."""
+    if tuple(trim) == (0, 0):
+        (after,) = dl.levels(workdir, name, header, cells, vdd, codes, [(0, 0)], seed, extra)
+        before = after
+    else:
+        before, after = dl.levels(workdir, name, header, cells, vdd, codes, [(0, 0), trim], seed, extra,
+                                  impedance=[False, True])
     zs = after["z"]["p"] + after["z"]["n"]
     return {"rlm_before": rlm(before["diff"]), "rlm_after": rlm(after["diff"]),
             "swing": dd.swing_vppd(after["diff"]), "zmin": min(zs), "zmax": max(zs),
@@ -242,6 +246,9 @@ def main(argv=None) -> int:
         return 0
     say("selector_off_cap_ff", f"{1e15 * comparator_common.selector_off_cap(wd / 'selector', header, cells, vdd):.2f}")
 
+    # the wire-load study's rows read RLM and impedance only, so its runs measure no best trim pair
+    nominal_wires = env["wire_scale"] == 1.0
+
     # Each seed: its own curves, calibration on the model and transistor check. The first seed is
     # measured at every trim point; the others take its trim steps on their own neutral levels.
     worst = {"rlm_before": [], "rlm_after": [], "swing": [], "zmin": [], "zmax": []}
@@ -265,9 +272,10 @@ def main(argv=None) -> int:
             worst[k].append(r[k])
         trim_change.append(r["rlm_after"] - r["rlm_before"])
         code_error.append(max(abs(codes_s["pu_p"] - si["crossing"][0]), abs(codes_s["pd_p"] - si["crossing"][1])))
-        sf = shortfall(wd / seed, header, cells, vdd, codes_s, trim_s, seed, extra,
-                       r["levels_before"], r["rlm_after"], extremes)
-        short.append(sf["shortfall"])
+        if nominal_wires:
+            sf = shortfall(wd / seed, header, cells, vdd, codes_s, trim_s, seed, extra,
+                           r["levels_before"], r["rlm_after"], extremes)
+            short.append(sf["shortfall"])
         say(f"{seed}.codes", f"zpu={codes_s['pu_p']} zpd={codes_s['pd_p']} "
                              f"trim_inner={trim_s[0]} trim_outer={trim_s[1]}")
         say(f"{seed}.replica_crossing", f"zpu={si['crossing'][0]} zpd={si['crossing'][1]}")
@@ -276,10 +284,11 @@ def main(argv=None) -> int:
         say(f"{seed}.rlm_after_trim", f"{r['rlm_after']:.4f}")
         say(f"{seed}.rlm_trim_change", f"{trim_change[-1]:.4f}")
         say(f"{seed}.code_error", code_error[-1])
-        say(f"{seed}.trim_best_codes", f"trim_inner={sf['best'][0]} trim_outer={sf['best'][1]}")
-        say(f"{seed}.rlm_best_predicted", f"{sf['rlm_predicted']:.4f}")
-        say(f"{seed}.rlm_best", f"{sf['rlm_best']:.4f}")
-        say(f"{seed}.trim_shortfall", f"{sf['shortfall']:.4f}")
+        if nominal_wires:
+            say(f"{seed}.trim_best_codes", f"trim_inner={sf['best'][0]} trim_outer={sf['best'][1]}")
+            say(f"{seed}.rlm_best_predicted", f"{sf['rlm_predicted']:.4f}")
+            say(f"{seed}.rlm_best", f"{sf['rlm_best']:.4f}")
+            say(f"{seed}.trim_shortfall", f"{sf['shortfall']:.4f}")
         say(f"{seed}.swing_vppd", f"{r['swing']:.4f}")
         say(f"{seed}.zout_min_ohm", f"{r['zmin']:.2f}")
         say(f"{seed}.zout_max_ohm", f"{r['zmax']:.2f}")
@@ -301,9 +310,9 @@ def main(argv=None) -> int:
                                   f"driver + pad, schematic, tt, {seeds[0]}'s codes {codes['pu_p']}/"
                                   f"{codes['pd_p']}, trim {trim[0]},{trim[1]}\n{run_name(wd)}")
         say("driver_rl_png", png)
-    if env["wire_scale"] != 1.0:
-        say("note", f"wire-load study at wire_scale {env['wire_scale']:g}: seeds {' '.join(seeds)}; FFE table "
-                    "and running trim not run (the study covers RLM, impedance and return loss)")
+    if not nominal_wires:
+        say("note", f"wire-load study at wire_scale {env['wire_scale']:g}: seeds {' '.join(seeds)}; FFE table, "
+                    "running trim and trim shortfall not run (the study covers RLM, impedance and return loss)")
     else:
         say("ffe_codes", f"zpu={codes['pu_p']} zpd={codes['pd_p']} trim_inner={trim[0]} trim_outer={trim[1]}")
         ffe = dl.ffe_table(wd / "ffe", header, cells, vdd, codes, trim, extra)
@@ -333,7 +342,8 @@ def main(argv=None) -> int:
     say("rlm_after_trim", f"{min(worst['rlm_after']):.4f}")
     say("rlm_trim_change_min", f"{min(trim_change):.4f}")
     say("code_error_max", max(code_error))
-    say("trim_shortfall", f"{dd.worst(short):.4f}")
+    if nominal_wires:
+        say("trim_shortfall", f"{dd.worst(short):.4f}")
     say("swing_vppd", f"{min(worst['swing']):.4f}")
     say("zout_min_ohm", f"{min(worst['zmin']):.2f}")
     say("zout_max_ohm", f"{max(worst['zmax']):.2f}")

@@ -392,3 +392,71 @@ def test_integration_points_from_a_deck_that_stops_at_its_decision(monkeypatch, 
     # the d nodes half way to their value at the decision (0.25 vdd): 0.625 vdd, 150 ps after the edge
     assert p["v_d"] == pytest.approx(0.625 * vdd, abs=1e-3)
     assert p["v_e"] == pytest.approx(0.3 * vdd, abs=2e-3)
+
+
+def test_all_decided_probe_ands_every_lane_either_way():
+    lines, stops = cc.all_decided_probe(3, 0.7)
+    probe = next(l for l in lines if l.startswith("bdecided "))
+    # one flag a lane, each side with its outputs and its latch, none of them on time
+    assert probe.count("u(v(outp2)-0.630000)") == 1 and probe.count("u(0.070000-v(outp2))") == 1
+    assert "u(v(xc1.lp)-0.420000)" in probe and "u(v(xc1.ln)-0.420000)" in probe
+    assert "xc3." not in probe and "time" not in probe
+    assert probe.count(")+(") == 0 and probe.count("+u(") == 3
+    assert stops == ["stop when ckcal > 0.350000 when decided > 0.5e-9"]
+
+
+def lanes_record(decisions, t_decide, t_end, vdd=0.665):
+    """clk, each lane's outp and outn, then each lane's lp and ln, of a stand-in deck of one cycle."""
+    t = np.arange(0, t_end + PS / 2, PS)
+    ramp = lambda t0, edge=30 * PS: np.clip((t - t0) / edge, 0.0, 1.0)
+    clk = vdd * ramp(cc.T_FIRST - 20 * PS, 40 * PS)
+    outs, latches = [], []
+    for d, td in zip(decisions, t_decide):
+        up, down = vdd * ramp(td), np.zeros_like(t)
+        outp = vdd * ramp(td + 40 * PS) if d else np.zeros_like(t)
+        outs += [outp, vdd - outp]
+        latches += [up, down] if d else [down, up]
+    return t, [clk, *outs, *latches]
+
+
+def standin_lanes(n):
+    return [cc.Lane([(0.3 + 1e-3 * k, 0.3)]) for k in range(n)]
+
+
+def test_a_stand_in_deck_of_several_lanes_stops_once_all_have_decided(monkeypatch, tmp_path):
+    t_edge = cc.T_FIRST
+    rec = lanes_record([1, 0, 1], [t_edge + 0.3e-9, t_edge + 0.9e-9, t_edge + 0.5e-9], t_edge + 1.0e-9)
+    calls = fake_spice(monkeypatch, rec, STOPPED)
+    res = cc.run_lanes(tmp_path, "s", Path("h"), Path("c"), 0.665, standin_lanes(3), stop_at_decision=True)
+    assert res.decisions == [[1], [0], [1]]
+    deck = calls[0]["deck"]
+    assert deck.count("\nstop when ") == 1 and "\nbdecided decided 0 " in deck
+    assert "v(xc0.lp) v(xc0.ln) v(xc1.lp) v(xc1.ln) v(xc2.lp) v(xc2.ln)" in deck
+    assert calls[0]["may_fail"]
+
+
+def test_a_stand_in_deck_stopped_with_a_lane_undecided_fails(monkeypatch, tmp_path):
+    t_edge = cc.T_FIRST
+    # the second lane's latch decides only after the record ends
+    rec = lanes_record([1, 1], [t_edge + 0.3e-9, t_edge + 1.5e-9], t_edge + 1.0e-9)
+    fake_spice(monkeypatch, rec, STOPPED)
+    with pytest.raises(cc.cmp.ComparatorError, match="lane 1"):
+        cc.run_lanes(tmp_path, "s", Path("h"), Path("c"), 0.665, standin_lanes(2), stop_at_decision=True)
+
+
+def test_a_search_stops_its_runs_after_round_0_only(monkeypatch, tmp_path):
+    seen = []
+
+    def run(workdir, name, header, cells, vdd, lanes, extra_cells="", probes=None, stop_at_decision=False):
+        seen.append((len(lanes[0].cycles), stop_at_decision))
+        trip = 2e-3
+        dec = [[int(inp - inn > trip) for inp, inn in lane.cycles] for lane in lanes]
+        t = np.linspace(0, 1e-9, 11)
+        d = [np.full_like(t, 0.7 - 0.01 * k) for k in range(2 * len(lanes))]
+        return cc.Result(t, t, [], [], d, probes or [], dec, "", cc.T_FIRST)
+    monkeypatch.setattr(cc, "run_lanes", run)
+    monkeypatch.setattr(cc, "preamp_difference", lambda res, lane, vdd: [-1.0, 1.0])
+    (lo, hi), = cc.search_trips(tmp_path, "x", Path("h"), Path("c"), 0.7, [("comparator", 0, 0.3, "fixed")],
+                                reach=0.07, resolution=0.25e-3, stop_at_decision=True)
+    assert lo < 2e-3 < hi and hi - lo <= 0.25e-3 * (1 + 1e-9)
+    assert seen[0] == (2, False) and all(s == (1, True) for s in seen[1:])

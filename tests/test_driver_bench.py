@@ -208,3 +208,51 @@ def test_lsb_cases_carry_the_error_in_its_sign(corner):
         assert ((up[3] - up[0]) - (lv[3] - lv[0])) / 4 == pytest.approx(2.9e-3, rel=0.2)
     # LSB resistors high weaken the LSB: inner levels spread, the outer span falls short of three inner
     assert spans["plus"] < -4e-3 and spans["minus"] > 4e-3
+
+
+def _level_record(trim, diff, z=50.0):
+    return {"trim": trim, "diff": list(diff), "z": {"p": [z] * 4, "n": [z] * 4}}
+
+
+@pytest.mark.parametrize("trim", [(0, 0), (0, 2)])
+def test_after_calibration_reads_a_neutral_trim_once(monkeypatch, trim):
+    shifted = EVEN + np.array([-1, 0, 0, 1]) * 2 * STEP
+    calls = []
+
+    def levels(workdir, name, header, cells, vdd, codes, trims, seed=None, extra=(), impedance=None):
+        calls.append((list(trims), impedance))
+        return [_level_record(t, EVEN if t == (0, 0) else shifted, 49.0 if t == (0, 0) else 51.0)
+                for t in trims]
+    monkeypatch.setattr(bench.dl, "levels", levels)
+    r = bench.after_calibration(Path("."), "after", None, None, 0.7, {}, trim, "mc1", [])
+    if trim == (0, 0):
+        assert calls == [([(0, 0)], None)]
+        assert r["rlm_before"] == r["rlm_after"] == pytest.approx(dd.rlm(EVEN))
+        assert r["zmin"] == r["zmax"] == 49.0
+    else:
+        assert calls == [([(0, 0), (0, 2)], [False, True])]
+        assert r["rlm_after"] == pytest.approx(dd.rlm(shifted)) and r["rlm_after"] != r["rlm_before"]
+        assert r["zmin"] == r["zmax"] == 51.0
+
+
+def test_ffe_table_reads_each_tap_against_its_full_level(monkeypatch, tmp_path):
+    import driver_levels as dl
+    seen = {}
+
+    def states_run(workdir, name, header, cells, drv, vdd, states, net=None, extra=()):
+        k = int(name[3:])
+        seen[k] = [(s["bits"]["prem"], s["bits"]["postm"]) for s in states]
+        # the full level 0.5 V, post k takes 2k of 56 units off it, pre k k of 56
+        full, post, pre = 0.5, 0.5 * (56 - 2 * k) / 56, 0.5 * (56 - k) / 56
+        d = {(1, 0): post, (0, 1): pre, (1, 1): full}
+        return np.array([d[b] / 2 for b in seen[k]]), np.array([-d[b] / 2 for b in seen[k]])
+    monkeypatch.setattr(dl, "states_run", states_run)
+    monkeypatch.setattr(dl.dc, "netlist", lambda path, **kw: path)
+    codes = {"pu_p": 27, "pd_p": 27, "pu_n": 27, "pd_n": 27}
+    ffe = dl.ffe_table(tmp_path, tmp_path / "h", tmp_path / "c", 0.7, codes, (0, 0))
+    assert all(len(seen[k]) == 3 for k in range(11)) and all(len(seen[k]) == 2 for k in range(11, 19))
+    assert all(seen[k][-1] == (1, 1) for k in seen)
+    assert ffe["post"][18] == pytest.approx(dd.deemphasis_db(0.5, 0.5 * 20 / 56))
+    assert ffe["pre"][10] == pytest.approx(dd.deemphasis_db(0.5, 0.5 * 46 / 56))
+    assert set(ffe["pre"]) == set(range(11)) and set(ffe["post"]) == set(range(19))
+    assert ffe["post"][0] == pytest.approx(0.0)

@@ -333,6 +333,28 @@ def decision_stops(vdd: float) -> list[str]:
                                                    ("outn0", "outp0", "ln", "lp"))]
 
 
+def all_decided_probe(nlanes: int, vdd: float) -> tuple[list[str], list[str]]:
+    """Deck lines and the ngspice breakpoint that end a deck of several lanes and one decision once
+    every lane's decision is final either way (pam4tx.comparator.final_decision).
+
+    ngspice's breakpoints can only AND their conditions, so a behavioural source holds the product of
+    the lanes' final flags on a node of its own. It drives nothing, and its 1 nV full scale stays below
+    vntol, so it never holds back Newton's convergence nor moves a time step.
+    """
+    high, latched, low = cmp.FINAL_OUT * vdd, cmp.FINAL_LATCH * vdd, (1 - cmp.FINAL_OUT) * vdd
+    flags = []
+    for i in range(nlanes):
+        sides = []
+        for up, down, latch_up, latch_down in ((f"outp{i}", f"outn{i}", "lp", "ln"),
+                                               (f"outn{i}", f"outp{i}", "ln", "lp")):
+            sides.append(f"u(v({up})-{high:.6f})*u({low:.6f}-v({down}))"
+                         f"*u(v(xc{i}.{latch_up})-{latched:.6f})*u({low:.6f}-v(xc{i}.{latch_down}))")
+        flags.append(f"({sides[0]}+{sides[1]})")
+    lines = ["* every lane's decision final: a flag for the breakpoint, loading nothing",
+             f"bdecided decided 0 v=1e-9*{'*'.join(flags)}"]
+    return lines, [f"stop when ckcal > {vdd / 2:.6f} when decided > 0.5e-9"]
+
+
 def stopped_on_decision(log: str) -> bool:
     """True when ngspice ended the transient on a breakpoint of decision_stops; fails on an
     interruption without one."""
@@ -349,20 +371,25 @@ def run_lanes(workdir: Path, name: str, header: Path, cells: Path, vdd: float, l
               stop_at_decision: bool = False) -> Result:
     """Run the lanes in one transient; decisions of every lane and cycle (fails on any undecided).
 
-    With stop_at_decision, a deck of one lane and one cycle ends once the latch has decided, and
+    With stop_at_decision, a deck of one decision a lane ends once every latch has decided, and
     the decision that the logic reads at the sample time is read from the record's end.
     """
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     n = len(lanes[0].cycles)
-    if stop_at_decision and (len(lanes) != 1 or n != 1):
-        raise ValueError("only a deck of one lane and one decision stops at its decision")
-    latch = ["v(xc0.lp)", "v(xc0.ln)"] if stop_at_decision else []
+    if stop_at_decision and n != 1:
+        raise ValueError("only a deck of one decision a lane stops at its decisions")
+    latch = [f"v(xc{i}.{side})" for i in range(len(lanes)) for side in ("lp", "ln")] if stop_at_decision else []
     L, vectors = deck_lines(Path(header).resolve(), Path(cells).resolve(), vdd, lanes, extra_cells,
                             list(probes or []) + latch)
     t_first = start_time(lanes)
     t_stop = t_first + (n - 1) * PERIOD + T_SAMPLE + 0.2e-9
-    stops = decision_stops(vdd) if stop_at_decision else []
+    stops = []
+    if stop_at_decision and len(lanes) == 1:
+        stops = decision_stops(vdd)
+    elif stop_at_decision:
+        probe, stops = all_decided_probe(len(lanes), vdd)
+        L += probe
     L += [".control", *stops, f"tran 1p {t_stop:.6e} 0 {STEP_MAX}" + ("" if at_rest(lanes) else " uic"),
           f"wrdata {name}.dat " + " ".join(vectors), "quit", ".endc", ".end"]
     deck = workdir / f"{name}.sp"
@@ -382,7 +409,8 @@ def run_lanes(workdir: Path, name: str, header: Path, cells: Path, vdd: float, l
     for i in range(len(lanes)):
         try:
             if stop_at_decision:
-                dec.append([cmp.final_decision(t, outp[i], outn[i], ys[-2], ys[-1],
+                k = len(ys) - len(latch) + 2 * i
+                dec.append([cmp.final_decision(t, outp[i], outn[i], ys[k], ys[k + 1],
                                                sample_times(1, t_first)[0], t_first, vdd)])
             else:
                 dec.append(cmp.decisions(t, outp[i], outn[i], sample_times(n, t_first), vdd))
@@ -411,7 +439,8 @@ def preamp_difference(res: Result, lane: int, vdd: float) -> list[float]:
 def search_trips(workdir: Path, name: str, header: Path, cells: Path, vdd: float,
                  specs: list[tuple[str, int, float, str]], extra_cells: str = "",
                  reach: float = 0.09, resolution: float = 0.25e-3, max_rounds: int = 14,
-                 resolutions: list[float] | None = None) -> list[tuple[float, float]]:
+                 resolutions: list[float] | None = None,
+                 stop_at_decision: bool = False) -> list[tuple[float, float]]:
     """Brackets (V, on vd = inp - inn) of the trip points of several comparators, side by side.
 
     specs: (subckt, swap, anchor, placement) for each lane (placement as in `levels`).
@@ -419,8 +448,8 @@ def search_trips(workdir: Path, name: str, header: Path, cells: Path, vdd: float
     halves the lane's bracket; the first one splits it at the zero of the preamplifier's d-node
     difference, on a line through the two decisions of round 0 (that guess leaves out the latch's
     own offset). A lane sits out once its bracket is within `resolution` (or its own in
-    `resolutions`). Fails when a trip point lies beyond +-reach, the decisions are not monotonic or
-    the rounds run out.
+    `resolutions`). With stop_at_decision, the runs after round 0 end once every lane has decided.
+    Fails when a trip point lies beyond +-reach, the decisions are not monotonic or the rounds run out.
     """
     known: list[list[tuple[float, int]]] = [[] for _ in specs]
     guesses = [None] * len(specs)
@@ -445,7 +474,8 @@ def search_trips(workdir: Path, name: str, header: Path, cells: Path, vdd: float
         lanes = [Lane([levels(vd, specs[i][2], specs[i][3]) for vd in ins], specs[i][1], specs[i][0])
                  for i, ins in zip(todo, inputs)]
         probes = [f"v(xc{k}.{n})" for k in range(len(lanes)) for n in ("dp", "dn")] if r == 0 else []
-        res = run_lanes(workdir, f"{name}_r{r}", header, cells, vdd, lanes, extra_cells, probes)
+        res = run_lanes(workdir, f"{name}_r{r}", header, cells, vdd, lanes, extra_cells, probes,
+                        stop_at_decision=stop_at_decision and r > 0)
         for k, (i, ins) in enumerate(zip(todo, inputs)):
             known[i] += list(zip(ins, res.decisions[k]))
             _bracket(known[i], specs[i][1])
@@ -633,7 +663,7 @@ OFFSET_CMS = (0.10, 0.23, 0.26, 0.30, 0.33, 0.36, 0.49, 0.62)
 
 def offset_curve(workdir: Path, header: Path, cells: Path, vdd: float, seed: str | None = None,
                  cms=OFFSET_CMS, resolution: float = 0.5e-3, ladder_shift: list[float] | None = None,
-                 detail: bool = False):
+                 detail: bool = False, stop_at_decision: bool = False):
     """Input-referred offset (V) against common mode (V) with inn on the reference ladder, sign as
     in doc/calibration.md.
 
@@ -646,7 +676,8 @@ def offset_curve(workdir: Path, header: Path, cells: Path, vdd: float, seed: str
     inputs at the trip point. With a seed, the cells carry that seed's threshold shifts
     (pam4tx.mismatch), except the ladder's in its decks: with them its operating point failed, and
     they move its taps only through leakage. With detail, also each point's stand-in trip, ladder
-    bracket, tap and shift. Fails on any failed simulation or unresolved trip point.
+    bracket, tap and shift. stop_at_decision ends the stand-in's runs once every lane has decided
+    (search_trips). Fails on any failed simulation or unresolved trip point.
     """
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -660,7 +691,7 @@ def offset_curve(workdir: Path, header: Path, cells: Path, vdd: float, seed: str
     taps = [c * vdd / LADDER_CODES for c in codes]
     specs = [("comparator", 0, tap, "fixed") for tap in taps]
     standin = search_trips(workdir, f"offset_{tag}", header, net, vdd, specs, reach=0.07,
-                           resolution=resolution / 2)
+                           resolution=resolution / 2, stop_at_decision=stop_at_decision)
     ladder_net = net
     if seed is not None and ladder_shift is None:
         ladder_net = workdir / f"cells_{tag}_ladder.spice"

@@ -160,7 +160,8 @@ def ffe_table(workdir: Path, header: Path, cells: Path, vdd: float, codes: dict,
 
     The negative taps carry the inverse of main in the steady state (the logic inverts them), and the
     same level as main at a transition. With k units on post, the pre units (min(k, 10)) follow main,
-    and the other way round, so one netlist serves post k and pre k.
+    and the other way round, so one netlist serves post k and pre k. Past the pre range the deck
+    holds no pre state.
     """
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -171,14 +172,15 @@ def ffe_table(workdir: Path, header: Path, cells: Path, vdd: float, codes: dict,
         drv = dc.netlist(workdir / f"ffe_drv_{k}.sp", kpost=k, kpre=kpre, zpu_p=codes["pu_p"],
                          zpd_p=codes["pd_p"], zpu_n=codes["pu_n"], zpd_n=codes["pd_n"], trim=f"{trim[0]},{trim[1]}")
         main = {"mainm": 1, "mainl": 1}
-        states = [{"bits": {**main, "prem": 1, "prel": 1, "postm": 0, "postl": 0}},
-                  {"bits": {**main, "prem": 0, "prel": 0, "postm": 1, "postl": 1}},
-                  {"bits": {**main, "prem": 1, "prel": 1, "postm": 1, "postl": 1}}]
+        post_inverted = {"bits": {**main, "prem": 1, "prel": 1, "postm": 0, "postl": 0}}
+        pre_inverted = {"bits": {**main, "prem": 0, "prel": 0, "postm": 1, "postl": 1}}
+        full = {"bits": {**main, "prem": 1, "prel": 1, "postm": 1, "postl": 1}}
+        states = [post_inverted, pre_inverted, full] if k <= 10 else [post_inverted, full]
         vp, vn = states_run(workdir, f"ffe{k:02d}", header, cells, drv, vdd, states, extra=extra)
         d = vp - vn
-        post[k] = dd.deemphasis_db(d[2], d[0])
+        post[k] = dd.deemphasis_db(d[-1], d[0])
         if k <= 10:
-            pre[k] = dd.deemphasis_db(d[2], d[1])
+            pre[k] = dd.deemphasis_db(d[-1], d[1])
     return {"post": post, "pre": pre}
 
 

@@ -375,6 +375,8 @@ largest over the seeds of that pair's RLM less the RLM at the found codes, never
 stay within 0.005, about one outer code. RLM does not change with the levels' scale, so pairs along a
 line of about three outer codes to one inner code reach nearly the same RLM. Within 1e-9 of RLM the
 search takes the pair that moves fewest codes in all, then the one that moves the inner code least.
+The runs with doubled wires measure no best pair, because the wire-load study's rows read RLM and
+impedance only.
 
 A level error of the kind the trim exists for is a bench condition of its own. At the first seed the
 bench writes its own copy of the seed's netlist with the resistors of every unit's LSB sub-leg (`Rlb` and

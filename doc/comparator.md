@@ -126,7 +126,7 @@ The driver and lane benches call, in benches/blocks/comparator_common.py:
 
 | function | returns |
 |---|---|
-| `offset_curve(workdir, header, cells, vdd, seed=None, ladder_shift=None, detail=False)` | the common modes at the trip points and the offset at each, V, to within 0.25 mV, with the ladder at the codes nearest 0.10, 0.23, 0.26, 0.30, 0.33, 0.36, 0.49 and 0.62 V; with `ladder_shift` (V, a point each) the stand-in's trip moved by that shift, without the ladder's decks; with `detail` also each point's code, stand-in trip, bracket on the ladder, measured tap and shift |
+| `offset_curve(workdir, header, cells, vdd, seed=None, ladder_shift=None, detail=False, stop_at_decision=False)` | the common modes at the trip points and the offset at each, V, to within 0.25 mV, with the ladder at the codes nearest 0.10, 0.23, 0.26, 0.30, 0.33, 0.36, 0.49 and 0.62 V; with `ladder_shift` (V, a point each) the stand-in's trip moved by that shift, without the ladder's decks; with `detail` also each point's code, stand-in trip, bracket on the ladder, measured tap and shift; with `stop_at_decision` the stand-in's runs of one decision a lane end once every lane has decided |
 | `noise_sigma(workdir, header, cells, vdd)` | input-referred rms noise of one decision, V, the largest of the three common modes |
 | `selector_off_cap(workdir, header, cells, vdd)` | off-state capacitance on each pad, F, the larger pad and frequency |
 
@@ -141,6 +141,13 @@ same codes and moved by that run's shift at each point, the ladder's trip less t
 ss_cold the shift was below the bracket at every point without mismatch, and with seed mc4 the ladder
 put two points 0.5 mV (one bracket step) further from zero than the stand-in and its shift did (Results).
 A seed's curve on the ladder costs about 800 CPU-s at ss_cold against 85 on the stand-in.
+The driver bench ends each of a seed's stand-in runs after the first once every lane's decision is
+final, by the same rule as the ladder's decks. ngspice only ANDs the conditions of one breakpoint, so a
+behavioural source puts the product of the lanes' flags on a node that drives nothing, at 1 nV full
+scale (below `vntol`, so it holds back no Newton step and moves no time point). Every round's inputs,
+and so every decision and offset, were those of the runs to 2.7 ns after the edge (seed mc1 at tt, mc3 at
+ss_cold, by hand, 2026-12-23); the runs ended 0.8 to 1.2 ns after the edge at tt and 1.5 to 2.0 ns at
+ss_cold.
 
 ### Noise
 

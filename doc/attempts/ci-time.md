@@ -34,6 +34,12 @@ comparator's offset on the ladder and of its noise, 35 to 55 CPU-s a deck.
 | 7 | the stand-in decks' first edge 1.5 ns after the supply ramp instead of 2.5 | the same search | the trips moved by up to 4.2 mV (cm 0.62 V): the inputs have not settled | not kept |
 | 8 | the flow with one site of cell padding in global and detailed placement, core utilisation 45 % and 50 % instead of 55 % (the sequencer with LEVELS' repeats, 20040 cells) | flow by hand on commit c16b0fc, two runs of 4 threads each | none: pin access fell from 546 to 35 CPU-s, but detailed route iteration 0 still took 36 CPU-min with 5735 to 5798 violations, as without padding (6289) | not kept |
 | 9 | the global router's capacity on M2 cut by 0.70 (and in a second run M2 by 0.50 and M3 by 0.40) instead of 0.25 on every layer, so that fewer wires are left to M2's pin access | flow by hand on commit c16b0fc, two runs of 4 threads each, stopped after the third detailed-route iteration | detailed route iterations 0 to 2 took 86 CPU-min against 101 at 0.25 (iteration 0 4687 violations against 6289); the second run saved less | not kept: about 15 % of the flow, far from what CI needs, and every flow row would move |
+| 10 | driver: a seed's stand-in offset search ends each run of one decision a lane once every lane has decided (a behavioural flag node at 1 nV full scale, one `stop when` gated on `ckcal`) | driver bench by hand, tt (seed mc1 alone, then whole) and ss_cold (seed mc3 alone), one thread | tt: 66555 to 50005 time points over the five seeds, 508 to 489 CPU-s on a machine about 1.3 times slower than for the 508 (unchanged parts 1.15 to 1.46 times); ss_cold runs end 1.5 to 2.0 ns after the edge against 2.7 | kept: every round's inputs the same, so every decision and offset the same |
+| 11 | driver: with a neutral trim found, the after-calibration deck holds the levels once and reads them as before and after | the same whole tt run | after-calibration decks 5585 to 3772 time points, 104 to 90 CPU-s (slower machine) | kept: figures the same but for seed mc3's lowest impedance, 49.63 to 49.59 ohm (the read follows the supply ramp instead of a data change), and one level's last digit; `rlm_trim_change` prints 0.0000 for -0.0000 |
+| 12 | driver: the FFE decks past the pre range (codes 11 to 18) hold no pre state | the same whole tt run | 7262 to 6374 time points, 214 to 198 CPU-s (slower machine) | kept: post and pre tables the same to 0.001 dB |
+| 13 | driver: held-state decks at a 20 ps step first, then 10, 5 and 2 ps | FFE table by hand, tt | none: 5 of 19 decks stopped on "timestep too small" at node `cal_a` in the supplies' ramp and ran again, 242 CPU-s against 214; 0.15 fF on the calibration path's bench nodes did not move the stop | not kept (reads where it ran within 0.15 uV of 10 ps) |
+| 14 | driver: KLU and `.save` of the read vectors only in the held-state and stand-in decks | one after-calibration deck and one stand-in deck by hand, tt | none measurable: the BSIM-CMG load takes 87 % of a driver deck (2697 Newton iterations, 18.9 of 21.7 s) | not kept |
+| 15 | driver: the doubled-wire runs measure no best trim pair (their rows read RLM and impedance only) | driver bench by hand, tt, wire_scale 2 | two decks of about 9 CPU-s a run; the run 882 CPU-s against 914 in the CI of commit 58458e3 | kept: every other figure the same as in that CI |
 
 From the figures of attempts 2 and 3, about 5800 CPU-s of a CI run were to be saved (arithmetic). The
 landing CI of commit 499f3e7, which holds them, passed in 3604 s: 4 s over the 60 minutes.
