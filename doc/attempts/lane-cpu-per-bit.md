@@ -383,7 +383,7 @@ transient iterations, 2397 CPU-s, no symbol error), and both were measured as th
 | level means at the far end, largest move | 0.398 mV | 0.5 mV |
 | far-end threshold crossings, largest / mean move (160 paired, none unpaired) | 0.750 / 0.606 ps | 0.5 ps |
 | pad level means, largest move | 0.569 mV | |
-| pad threshold crossings, largest / mean move (210 paired, none unpaired) | 2.479 / 0.329 ps | |
+| pad threshold crossings, largest / mean move (210 paired, none unpaired) | 2.479 / 0.605 ps | |
 | eye heights, largest move | 0.526 mV | |
 | eye widths, largest move | 0.0019 UI | |
 | energy | +0.290 % | |
