@@ -133,7 +133,7 @@ module cal_sequencer (
     logic [3:0][13:0] delta_node;
     logic [3:0][14:0] delta_offset;
     logic signed [15:0] inner_gain, outer_gain;
-    logic [7:0][10:0] pad_slope;
+    logic [3:0][10:0] pad_slope;
     logic signed [19:0] rest_error;
 
     // LEVELS' cross pairs: after a pad's first measurement, its swap-0 search runs at trim code +cross
@@ -141,7 +141,7 @@ module cal_sequencer (
     // both searches decide at one common mode and the offset's change with common mode drops out
     logic signed [5:0] cross_code;
     logic [7:0][9:0]  pad_cross;
-    logic [7:0][14:0] pad_move;
+    logic [3:0][14:0] pad_move;
     logic signed [17:0] offset_rest;
 
     // repeat counts as powers of two: each inner and outer pad in LEVELS, each pad at the inner and
@@ -310,8 +310,10 @@ module cal_sequencer (
     wire signed [14:0] gain_offset = 15'(sum_offset) - 15'($signed(low_offset[part]));
     wire [3:0] gain_last = 4'((3'd1 << gain_shift) - 3'd1);
     wire [1:0] part_twin = part + 2'd2;
-    wire [2:0] twin_slot = outer ? {~part_twin[1], ~part_twin[1], part_twin[0] ^ part_twin[1]}
-                                 : {~part_twin[1],  part_twin[1], part_twin[0] ^ part_twin[1]};
+
+    // the slope and the move of parts p and p + 2 are one: pad i shares them with pad 7 - i
+    wire [1:0] trim_pair  = {trim_slot[1] ^ trim_slot[2], trim_slot[0] ^ trim_slot[2]};
+    wire [1:0] index_pair = {index[1] ^ index[2], index[0] ^ index[2]};
     wire signed [14:0] slope_node   = 15'($signed(delta_node[part])) + 15'($signed(delta_node[part_twin]));
     wire signed [15:0] slope_offset = 16'($signed(delta_offset[part])) + 16'($signed(delta_offset[part_twin]));
     wire        [14:0] slope_node_abs   = slope_node[14] ? 15'(-slope_node) : slope_node;
@@ -980,19 +982,15 @@ module cal_sequencer (
                         end else if (arith_wait) begin
                             if (arith_done) begin
                                 arith_wait           <= 1'b0;
-                                pad_slope[trim_slot] <= slope_clamped;
-                                pad_slope[twin_slot] <= slope_clamped;
-                                pad_move[trim_slot]  <= slope_node;
-                                pad_move[twin_slot]  <= slope_node;
+                                pad_slope[trim_pair] <= slope_clamped;
+                                pad_move[trim_pair]  <= slope_node;
                                 part                 <= part + 2'd1;
                                 if (part == 2'd1) calc <= 3'd1;
                             end
                         end else if (calc == 3'd0) begin
                             if (pad_no_slope) begin
-                                pad_slope[trim_slot] <= '0;
-                                pad_slope[twin_slot] <= '0;
-                                pad_move[trim_slot]  <= slope_node;
-                                pad_move[twin_slot]  <= slope_node;
+                                pad_slope[trim_pair] <= '0;
+                                pad_move[trim_pair]  <= slope_node;
                                 part                 <= part + 2'd1;
                                 if (part == 2'd1) calc <= 3'd1;
                             end else begin
@@ -1035,12 +1033,12 @@ module cal_sequencer (
                             end
                         end else if (calc == 3'd0) begin
                             {arith_start, arith_wait, arith_divide} <= 3'b110;
-                            arith_a <= 24'($signed(pad_move[index]));
+                            arith_a <= 24'($signed(pad_move[index_pair]));
                             arith_b <= 16'($signed(pad_cross[index]));
                         end else begin
                             {arith_start, arith_wait, arith_divide} <= 3'b110;
                             arith_a <= 24'(offset_rest);
-                            arith_b <= 16'($signed(pad_slope[index]));
+                            arith_b <= 16'($signed(pad_slope[index_pair]));
                         end
 
                     // code = -error / gain, kept at 0 within its hold and clamped at the rails. The inner code
@@ -1137,7 +1135,7 @@ module cal_sequencer (
                             end else begin
                                 {arith_start, arith_wait, arith_divide} <= 3'b110;
                                 arith_a <= 24'(meas_offset_q);
-                                arith_b <= 16'($signed(pad_slope[index]));
+                                arith_b <= 16'($signed(pad_slope[index_pair]));
                                 step    <= S_CHECK_BIAS;
                             end
                         end
