@@ -33,6 +33,7 @@ module cal_arith (
     wire [10:0] quotient_end = {quotient[9:0], fits};
     wire [9:0]  quotient_sat = quotient_end[10] ? 10'd1023 : quotient_end[9:0];
 
+    // only the control and the result are reset; the working registers are loaded at start
     always_ff @(posedge ck1g or negedge rst_n)
         if (!rst_n) begin
             busy         <= 1'b0;
@@ -40,12 +41,6 @@ module cal_arith (
             dividing     <= 1'b0;
             negative     <= 1'b0;
             count        <= '0;
-            remainder    <= '0;
-            divisor      <= '0;
-            product      <= '0;
-            multiplicand <= '0;
-            multiplier   <= '0;
-            quotient     <= '0;
             result       <= '0;
         end else begin
             done <= 1'b0;

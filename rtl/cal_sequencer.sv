@@ -431,6 +431,9 @@ module cal_sequencer (
         else if (state == RESET) decisions <= '0;
         else if (decision) decisions <= decisions + 32'd1;
 
+    // the working registers (cross codes, slopes and moves, gain sums, the operands) are left without
+    // reset, because each is written before it is read and the kit's reset flop needs a tie cell and
+    // two pins more
     always_ff @(posedge ck1g or negedge rst_n)
         if (!rst_n) begin
             state         <= RESET;
@@ -469,7 +472,6 @@ module cal_sequencer (
             plain_offset  <= '0;
             result        <= '0;
             bit_index     <= '0;
-            error_low     <= '0;
             first_node    <= '0;
             second_node   <= '0;
             first_offset  <= '0;
@@ -477,7 +479,6 @@ module cal_sequencer (
             slope         <= '0;
             first_code    <= '0;
             aim_code      <= '0;
-            aim_abs_q     <= '0;
             aim_negative_q <= 1'b0;
             trip_sum      <= '0;
             outer         <= 1'b0;
@@ -487,28 +488,14 @@ module cal_sequencer (
             pair          <= '0;
             repeat_count  <= '0;
             calc          <= '0;
-            acc_node      <= '0;
-            acc_offset    <= '0;
             rest_error    <= '0;
-            inner_move_q  <= '0;
-            first_search  <= '0;
             cross_code         <= '0;
-            pad_cross     <= '0;
-            pad_move      <= '0;
-            offset_rest   <= '0;
-            low_node      <= '0;
-            low_offset    <= '0;
-            delta_node    <= '0;
-            delta_offset  <= '0;
             inner_gain    <= '0;
             outer_gain    <= '0;
-            pad_slope     <= '0;
             check_level   <= '0;
             arith_start   <= 1'b0;
             arith_divide  <= 1'b0;
             arith_wait    <= 1'b0;
-            arith_a       <= '0;
-            arith_b       <= '0;
         end else begin
             req         <= 1'b0;
             arith_start <= 1'b0;
