@@ -431,7 +431,7 @@ module cal_sequencer (
         else if (state == RESET) decisions <= '0;
         else if (decision) decisions <= decisions + 32'd1;
 
-    // the working registers (cross codes, slopes and moves, gain sums, the operands) are left without
+    // the working registers (cross codes, slopes and moves, gain sums, held results, the operands) have no
     // reset, because each is written before it is read and the kit's reset flop needs a tie cell and
     // two pins more
     always_ff @(posedge ck1g or negedge rst_n)

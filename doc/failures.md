@@ -1084,7 +1084,8 @@ figure moved by more than a tenth of its margin has a sentence below.
   1256) and the lane (1.21 to 1.51 CPU-s a bit against 0.74 to 0.85) cost more too; their causes were
   not isolated (the LSB condition takes 93 CPU-s at tt, a calibration about 15 s).
 - Fix: none yet. Cell padding and the global router's layer capacity saved 0 and about 15 % of the
-  detailed route (attempts record ci-time, 8 and 9); the logic harness and the plant's cache save about
+  detailed route (attempts record ci-time, 8 and 9), and a sequencer with its pad pairs' slopes kept
+  once and its working registers without reset saved 5 % of the flow (attempt 11, 9659 CPU-s); the logic harness and the plant's cache save about
   a quarter of a calibration in the logic bench. The item stays on signoff/pending (`ci-time`) for
   the work that halves CI's CPU.
 

@@ -262,6 +262,13 @@ and one division for the code. TRIM_INNER takes eight multiplications for the ch
 code at its rail two divisions and a multiplication more. They add about 400 `ck1g` cycles to a
 calibration of about 92 000.
 
+The working registers have no reset: the cross codes, the gain sums and their changes, the pad pairs'
+slopes and moves, the results held from one step to the next, the operands of `cal_arith` and its own
+remainder, divisor, product and quotient. Each
+is written before it is read, and the kit's only reset flop needs a tie cell and two pins more than the
+plain one, which the detailed router pays for. A pad pair (pads i and 7 - i, parts p and p + 2 of a span)
+shares one slope and one move, so these are kept once a pair.
+
 ## Registers
 
 The register map, with every field, reset value and legal range, is in the datasheet (Registers).
@@ -425,7 +432,8 @@ registers (`active`, `mode`, `count`, `bit_index`, `discard`, `early`) for `stuc
 gave the same before LEVELS measured the inner pads four times and has not been run since.
 
 `make logic-synth` reads `rtl/*.sv` into Yosys with `read_slang`, runs `synth -top pam4tx_logic` and fails
-on an error or any latch; it gives 17457 generic cells, 2646 more than before LEVELS' repeats, cross
+on an error or any latch; it gives 17067 generic cells. It gave 17457 before the working registers
+lost their reset and the pad pairs' slopes were kept once, 2646 more than before LEVELS' repeats, cross
 pairs and the inner code at the outer rail (14811), and 5603 before that for the trims' gain, the
 slopes and the check after trim (from 9208). Yosys's own `read_verilog -sv` reads the same files
 (15412 cells before these repeats, not run since), for a flow without the slang front end. `tests/test_logic_rtl.py` checks `cal_arith` and

@@ -34,6 +34,13 @@ comparator's offset on the ladder and of its noise, 35 to 55 CPU-s a deck.
 | 7 | the stand-in decks' first edge 1.5 ns after the supply ramp instead of 2.5 | the same search | the trips moved by up to 4.2 mV (cm 0.62 V): the inputs have not settled | not kept |
 | 8 | the flow with one site of cell padding in global and detailed placement, core utilisation 45 % and 50 % instead of 55 % (the sequencer with LEVELS' repeats, 20040 cells) | flow by hand on commit c16b0fc, two runs of 4 threads each | none: pin access fell from 546 to 35 CPU-s, but detailed route iteration 0 still took 36 CPU-min with 5735 to 5798 violations, as without padding (6289) | not kept |
 | 9 | the global router's capacity on M2 cut by 0.70 (and in a second run M2 by 0.50 and M3 by 0.40) instead of 0.25 on every layer, so that fewer wires are left to M2's pin access | flow by hand on commit c16b0fc, two runs of 4 threads each, stopped after the third detailed-route iteration | detailed route iterations 0 to 2 took 86 CPU-min against 101 at 0.25 (iteration 0 4687 violations against 6289); the second run saved less | not kept: about 15 % of the flow, far from what CI needs, and every flow row would move |
+| 10 | flow: the sequencer's pad slopes and moves kept once a pad pair (pads i and 7 - i, written together, share them), four entries instead of eight | flow bench by hand on commit 5c053ad, 4 threads, stopped in detailed route iteration 0 to make room for attempt 11; logic bench by hand on the same commit | the sequencer alone 12715 to 11956 generic cells (Yosys `synth`), the routed design 23027 to 22737 instances; pin access 678 CPU-s against 586 in CI | kept, within attempt 11; all 55 logic cases printed exactly as in the CI run of 58458e3 |
+| 11 | flow: attempt 10, and the working registers of the sequencer and `cal_arith` (cross codes, gain sums and changes, pad pairs' slopes and moves, held results, operands, the divider's and multiplier's registers) without reset, so 715 flops map to the plain flop and need no tie cell | flow bench by hand on commit 5868c5e, 4 threads, the machine shared (load 6 to 11); logic bench by hand on the same RTL | flow 9659 CPU-s against 10216 (5 %); 19680 cells against 20040, 21901 instances in the router; detailed route 7836 CPU-s, iterations 0 to 2 38.5, 39.5 and 29.7 CPU-min against 41.8, 43.9 and 25.2 (6155 violations after iteration 0) | kept: every flow row met, setup slack at slow 20.2 ps against 2.1, hold at fast 5.6 ps against 7.4, d2g 128.7 to 193.7 ps (slow) and 73.0 to 102.1 ps (fast), power at tt 22.1 mW against 21.5; all 55 logic cases printed exactly as in CI (the bench 951 CPU-s against 755 for attempt 10's RTL on the same shared machine, not isolated); far from the 5000 CPU-s aimed at |
+
+Attempts 10 and 11 show that the detailed route does not follow the cell count: 5 % fewer instances
+and 715 fewer reset flops and tie cells left its first three iterations within 3 % of the CI run. In
+their runs at 4 threads global placement took 384 and 210 CPU-s (attempt 10) against 558 in CI at
+8 threads, so part of the flow's CPU in CI is threads that wait for work on a full machine.
 
 From the figures of attempts 2 and 3, about 5800 CPU-s of a CI run were to be saved (arithmetic). The
 landing CI of commit 499f3e7, which holds them, passed in 3604 s: 4 s over the 60 minutes.
