@@ -41,6 +41,13 @@ comparator's offset on the ladder and of its noise, 35 to 55 CPU-s a deck.
 | 14 | driver: held-state decks at a 20 ps step first, then 10, 5 and 2 ps | FFE table by hand, tt | none: 5 of 19 decks stopped on "timestep too small" at node `cal_a` in the supplies' ramp and ran again, 242 CPU-s against 214; 0.15 fF on the calibration path's bench nodes did not move the stop | not kept (reads where it ran within 0.15 uV of 10 ps) |
 | 15 | driver: KLU and `.save` of the read vectors only in the held-state and stand-in decks | one after-calibration deck and one stand-in deck by hand, tt | none measurable: the BSIM-CMG load takes 87 % of a driver deck (2697 Newton iterations, 18.9 of 21.7 s) | not kept |
 | 16 | driver: the doubled-wire runs measure no best trim pair (their rows read RLM and impedance only) | driver bench by hand, tt, wire_scale 2 | two decks of about 9 CPU-s a run; the run 882 CPU-s against 914 in the CI of commit 58458e3 | kept: every other figure the same as in that CI |
+| 17 | flow: the sequencer's pad slopes and moves kept once a pad pair (pads i and 7 - i, written together, share them), four entries instead of eight | flow bench by hand on commit 5c053ad, 4 threads, stopped in detailed route iteration 0 to make room for attempt 11; logic bench by hand on the same commit | the sequencer alone 12715 to 11956 generic cells (Yosys `synth`), the routed design 23027 to 22737 instances; pin access 678 CPU-s against 586 in CI | kept, within attempt 11; all 55 logic cases printed exactly as in the CI run of 58458e3 |
+| 18 | flow: attempt 17, and the working registers of the sequencer and `cal_arith` (cross codes, gain sums and changes, pad pairs' slopes and moves, held results, operands, the divider's and multiplier's registers) without reset, so 715 flops map to the plain flop and need no tie cell | flow bench by hand on commit 5868c5e, 4 threads, the machine shared (load 6 to 11); logic bench by hand on the same RTL | flow 9659 CPU-s against 10216 (5 %); 19680 cells against 20040, 21901 instances in the router; detailed route 7836 CPU-s, iterations 0 to 2 38.5, 39.5 and 29.7 CPU-min against 41.8, 43.9 and 25.2 (6155 violations after iteration 0) | kept: every flow row met, setup slack at slow 20.2 ps against 2.1, hold at fast 5.6 ps against 7.4, d2g 128.7 to 193.7 ps (slow) and 73.0 to 102.1 ps (fast), power at tt 22.1 mW against 21.5; all 55 logic cases printed exactly as in CI (the bench 951 CPU-s against 755 for attempt 10's RTL on the same shared machine, not isolated); far from the 5000 CPU-s aimed at |
+
+Attempts 17 and 18 show that the detailed route does not follow the cell count: 5 % fewer instances
+and 715 fewer reset flops and tie cells left its first three iterations within 3 % of the CI run. In
+their runs at 4 threads global placement took 384 and 210 CPU-s (attempt 17) against 558 in CI at
+8 threads, so part of the flow's CPU in CI is threads that wait for work on a full machine.
 
 From the figures of attempts 2 and 3, about 5800 CPU-s of a CI run were to be saved (arithmetic). The
 landing CI of commit 499f3e7, which holds them, passed in 3604 s: 4 s over the 60 minutes.
