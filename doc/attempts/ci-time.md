@@ -107,3 +107,30 @@ bit), drivers 1733 to 2024, models 344 to 535, comparators 692 to 984, the logic
 and models had ended, and was the last row to end. Against the run of commit 04968fb the flow alone
 adds about 5500 CPU-s, a little over 11 minutes of 8 cores.
 
+
+## The CI run of commit a359c18
+
+On a clean clone with an empty HOME, by hand (`.ci/run`, 2026-12-23, started 17:36, nothing else on the
+machine), with the reduced ladder in the calibration decks (attempt 10), the driver's changes (11 to
+16), the lane's operating point by source stepping (record lane-cpu-per-bit, attempt 6) and the smaller
+sequencer (17, 18). The tests took 102 s. From the run folders (CPU as each bench printed it, wall from
+the files' times, minutes from the rows' start):
+
+| bench runs | CPU-s a run | CI of 58458e3 | start, end |
+|---|---|---|---|
+| flow (8 threads) | 11307 | 10216 | 21, 71 |
+| driver, five corners | 1267 to 1519 | 1733 to 2024 | 0 to 14, 21 to 47 |
+| driver, doubled wires | 585 to 619 | 914 to 1349 | 27 to 41, 42 to 57 |
+| lane, five corners | 860 to 983 | 946 to 1110 | 0, 14 to 16 |
+| lane, doubled wires | 996, 1006 | 998, 1103 | 21, 24; 46, 50 |
+| comparator | 380 to 407 | about 650 to 1000 (wall 1175 to 1528) | 42 to 47, 53 to 58 |
+| model | 295 to 362 | 344 to 535 | 15 to 21, 21 to 28 |
+| timing | 173 to 200 | about 185 to 230 wall | 50 to 56, 55 to 60 |
+| logic | timed out | 817 | 21, 41 |
+
+The rows' CPU came to about 31,200 CPU-s without the logic bench, against about 40,400. Every row but
+the flow had ended 60 minutes into the rows; the flow, started 21 minutes in with 15 threads on the 8
+cores, ran 50 minutes and took 11307 CPU-s, against 9659 CPU-s at 4 threads by hand (attempt 18), so
+the flow alone set the rows' length. The logic bench ran 35 of its 55 cases in its 20-minute time-out
+and the sign-off failed `logic_failures` as unrun; the time-out is now 45 minutes (commit 0aa426d),
+which no CI has run yet.
