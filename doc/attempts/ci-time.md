@@ -133,4 +133,9 @@ the flow had ended 60 minutes into the rows; the flow, started 21 minutes in wit
 cores, ran 50 minutes and took 11307 CPU-s, against 9659 CPU-s at 4 threads by hand (attempt 18), so
 the flow alone set the rows' length. The logic bench ran 35 of its 55 cases in its 20-minute time-out
 and the sign-off failed `logic_failures` as unrun; the time-out is now 45 minutes (commit 0aa426d),
-which no CI has run yet.
+which no CI has run yet. CI took 85 min 47 s (sign-off 5040 s: rows 4294 s, faults 746 s) and ended
+in `SIGNOFF FAIL`: 38 of 41 spec items (the logic bench's three rows gave no value) and 2 of 3 faults
+(`logic_offset_swap_sign` could catch nothing without its row). The same bench with that fault ran
+whole in the faults' phase, on a quieter machine: 55 cases, 10 failed as planted, 718 CPU-s in 719 s.
+The cost table of `.ci/run` could not be read for the same reason (the logic run printed no CPU
+figure), and CI failed on it as it must; the table above is from the run folders.
