@@ -4,6 +4,7 @@
     python3 benches/driver.py [--corner tt] [--wire-scale 2] [--seeds mc1,mc2] [--dir DIR]
     python3 benches/driver.py --corner ss_hot --lsb-only [--cases tests/cases]
     python3 benches/driver.py --corner ff_hot --ac-split 16,16
+    python3 benches/driver.py --corner ss_hot --shipped-only 42,41
 
 Under `signoff run` the corner comes from $SIGNOFF_HEADER and the run folder is $SIGNOFF_DIR.
 """
@@ -59,6 +60,8 @@ def setup(argv):
                     help="the first seed's curves and the LSB resistor condition only (by hand)")
     ap.add_argument("--cases", type=Path, default=None,
                     help="with --lsb-only, also write the condition's curves here as logic-bench cases")
+    ap.add_argument("--shipped-only", default=None, metavar="ZPU,ZPD",
+                    help="only the shipped netlist's FFE deck at these codes and neutral trim (by hand)")
     ap.add_argument("--ac-split", default=None, metavar="ZPU,ZPD",
                     help="only the AC deck at these codes and neutral trim, in full and without each device group")
     a = ap.parse_args(argv)
@@ -74,6 +77,8 @@ def setup(argv):
             sub += "_lsb"
         elif a.ac_split:
             sub += "_ac_split"
+        elif a.shipped_only:
+            sub += "_shipped"
         workdir = Path(a.dir) if a.dir else ROOT / "build/driver" / sub
     workdir = workdir.resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -192,17 +197,40 @@ def lsb_conditions(say, wd, header, cells, env, curves, info, reference, seed, e
     say("lsb_cpu_seconds", f"{cpu_seconds() - t0:.0f}")
 
 
-def ac_split(say, wd, header, cells, env, codes_arg, extra):
+def codes_pair(text, option):
     try:
-        zpu, zpd = (int(x) for x in codes_arg.split(","))
+        zpu, zpd = (int(x) for x in text.split(","))
     except ValueError:
-        raise BenchError(f"--ac-split takes ZPU,ZPD, not {codes_arg!r}") from None
+        raise BenchError(f"{option} takes ZPU,ZPD, not {text!r}") from None
+    return zpu, zpd
+
+
+def ac_split(say, wd, header, cells, env, codes_arg, extra):
+    zpu, zpd = codes_pair(codes_arg, "--ac-split")
     codes = {"pu_p": zpu, "pd_p": zpd, "pu_n": zpu, "pd_n": zpd}
     say("ac_split_codes", f"zpu={zpu} zpd={zpd} trim_inner=0 trim_outer=0")
     for name, r in driver_ac_split.split(wd / "ac_split", header, cells, env["vdd"], codes, (0, 0),
                                          env["cap_scale"], extra).items():
         say(f"ac_split.{name}", f"cap_1g_ff={1e15 * r['pad_node_cap_1g_f']:.1f} "
                                 f"cap_8g_ff={1e15 * r['pad_node_cap_8g_f']:.1f} rl_min_db={r['rl_min_db']:.2f}")
+
+
+def shipped(say, wd, header, cells, vdd, codes, trim, extra):
+    """The shipped driver netlist with the logic's FFE codes on its inputs: swing at FFE codes 0 and the
+    de-emphasis at every code (the project's rows shipped_*)."""
+    sh = dl.shipped_ffe(wd / "shipped", header, cells, vdd, codes, trim, extra)
+    fig = dl.ffe_figures(sh)
+    say("shipped_ffe_inputs", sh["ffe_inputs"])
+    if not sh["ffe_inputs"]:
+        say("shipped_note", "the shipped driver netlist has no FFE inputs: every code held the same deck")
+    say("shipped_swing_ffe_off_vppd", f"{sh['swing']:.4f}")
+    say("shipped_levels_ffe_off_mv", fmt_levels(sh["levels"]))
+    say("shipped_post_range_db", f"{fig['post_range_db']:.3f}")
+    say("shipped_pre_range_db", f"{fig['pre_range_db']:.3f}")
+    say("shipped_ffe_step_max_db", f"{fig['step_max_db']:.3f}")
+    say("shipped_ffe_step_min_db", f"{fig['step_min_db']:.3f}")
+    say("shipped_post_db", " ".join(f"{sh['post'][k]:.3f}" for k in range(19)))
+    say("shipped_pre_db", " ".join(f"{sh['pre'][k]:.3f}" for k in range(11)))
 
 
 def fmt_levels(v) -> str:
@@ -226,6 +254,12 @@ def main(argv=None) -> int:
 
     if opts.ac_split:
         ac_split(say, wd, header, cells, env, opts.ac_split, extra)
+        say("cpu_seconds", f"{cpu_seconds() - t0:.0f}")
+        return 0
+    if opts.shipped_only:
+        zpu, zpd = codes_pair(opts.shipped_only, "--shipped-only")
+        say("shipped_codes", f"zpu={zpu} zpd={zpd} trim_inner=0 trim_outer=0")
+        shipped(say, wd, header, cells, vdd, {"pu_p": zpu, "pd_p": zpd, "pu_n": zpu, "pd_n": zpd}, (0, 0), extra)
         say("cpu_seconds", f"{cpu_seconds() - t0:.0f}")
         return 0
 
@@ -324,6 +358,7 @@ def main(argv=None) -> int:
         say("pre_step_max_db", f"{dd.steps_db(pre):.3f}")
         say("post_db", " ".join(f"{x:.3f}" for x in post))
         say("pre_db", " ".join(f"{x:.3f}" for x in pre))
+        shipped(say, wd, header, cells, vdd, codes, trim, extra)
         # the trim with data running is shown once, at typical
         if corner == "tt":
             run = dl.running_trim(wd / "running", header, cells, vdd, codes, RUNNING_TRIM, extra=extra)

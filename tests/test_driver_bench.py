@@ -256,3 +256,101 @@ def test_ffe_table_reads_each_tap_against_its_full_level(monkeypatch, tmp_path):
     assert ffe["pre"][10] == pytest.approx(dd.deemphasis_db(0.5, 0.5 * 46 / 56))
     assert set(ffe["pre"]) == set(range(11)) and set(ffe["post"]) == set(range(19))
     assert ffe["post"][0] == pytest.approx(0.0)
+
+
+# ---- the shipped netlist with the FFE codes on its inputs -------------------------------------------
+FFE_PORTS = ["ffe_pre3", "ffe_pre2", "ffe_pre1", "ffe_pre0",
+             "ffe_post4", "ffe_post3", "ffe_post2", "ffe_post1", "ffe_post0"]
+
+
+def test_ffe_pin_values_are_the_binary_codes():
+    v = dc.ffe_pin_values(FFE_PORTS, 10, 18)
+    assert [v[p] for p in FFE_PORTS] == [1, 0, 1, 0, 1, 0, 0, 1, 0]
+    # pre and post swapped give other pins: a swapped pair of codes is caught
+    w = dc.ffe_pin_values(FFE_PORTS, 3, 5)
+    assert [w[p] for p in FFE_PORTS] == [0, 0, 1, 1, 0, 0, 1, 0, 1]
+    assert dc.ffe_pin_values([], 3, 5) == {}
+
+
+@pytest.mark.parametrize("pre, post", [(11, 0), (0, 19), (-1, 0)])
+def test_ffe_codes_out_of_range_fail(pre, post):
+    with pytest.raises(ValueError):
+        dc.ffe_pin_values(FFE_PORTS, pre, post)
+
+
+def test_garbled_ffe_pin_fails():
+    with pytest.raises(ValueError):
+        dc.ffe_pin_values(["ffe_mid0"], 0, 0)
+
+
+def _ideal_driver(units_by_state):
+    """states_run stand-in: differential level 0.6 * (on-tap units counted against) / 56 per state."""
+    def states_run(workdir, name, header, cells, drv, vdd, states, net=None, extra=()):
+        d = np.array([units_by_state(s) for s in states])
+        return d / 2, -d / 2
+    return states_run
+
+
+def _ffe_units(state, has_inputs=True):
+    pre, post = state.get("ffe", (0, 0)) if has_inputs else (1, 15)
+    b = state["bits"]
+    sign = lambda bit: 1 if bit else -1  # noqa: E731 (the MSB's sign carries the level here)
+    main = 56 - pre - post
+    return 0.6 * (main * sign(b["mainm"]) + pre * sign(b["prem"]) + post * sign(b["postm"])) / 56
+
+
+def test_shipped_ffe_reads_swing_and_every_code(monkeypatch, tmp_path):
+    import driver_levels as dl
+    seen = []
+
+    def netlist(path, **kw):
+        Path(path).write_text("* ffe ports, in order: " + " ".join(FFE_PORTS) + "\n")
+        return Path(path)
+
+    def run(workdir, name, header, cells, drv, vdd, states, net=None, extra=()):
+        seen.extend(states)
+        return _ideal_driver(_ffe_units)(workdir, name, header, cells, drv, vdd, states)
+    monkeypatch.setattr(dl.dc, "netlist", netlist)
+    monkeypatch.setattr(dl, "states_run", run)
+    sh = dl.shipped_ffe(tmp_path, tmp_path / "h", tmp_path / "c", 0.7, {"pu_p": 27}, (0, 0))
+    # FFE off: every unit on main, the held levels +-0.6 whatever the inverted taps carry
+    assert sh["swing"] == pytest.approx(1.2) and sh["ffe_inputs"] == 9
+    assert seen[0]["ffe"] == seen[1]["ffe"] == (0, 0)
+    assert seen[0]["bits"]["mainm"] == 0 and seen[0]["bits"]["postm"] == 1
+    assert sh["post"][0] == pytest.approx(0.0) and sh["pre"][0] == pytest.approx(0.0)
+    assert sh["post"][18] == pytest.approx(dd.deemphasis_db(0.6, 0.6 * 20 / 56))
+    assert sh["pre"][10] == pytest.approx(dd.deemphasis_db(0.6, 0.6 * 36 / 56))
+    fig = dl.ffe_figures(sh)
+    assert fig["post_range_db"] == pytest.approx(sh["post"][18])
+    assert fig["step_min_db"] == pytest.approx(dd.deemphasis_db(56, 54), rel=0.01)
+    assert 0.8 < fig["step_max_db"] < 0.9
+
+
+def test_shipped_ffe_of_a_netlist_without_inputs_has_no_range(monkeypatch, tmp_path):
+    import driver_levels as dl
+    monkeypatch.setattr(dl.dc, "netlist", lambda path, **kw: Path(path).write_text("* no ffe\n") and Path(path))
+    monkeypatch.setattr(dl, "states_run", _ideal_driver(lambda s: _ffe_units(s, has_inputs=False)))
+    sh = dl.shipped_ffe(tmp_path, tmp_path / "h", tmp_path / "c", 0.7, {"pu_p": 27}, (0, 0))
+    fig = dl.ffe_figures(sh)
+    assert sh["ffe_inputs"] == 0
+    # 16 FFE units held against 40: the de-emphasised level, not the swing of FFE off
+    assert sh["swing"] == pytest.approx(1.2 * (40 - 16) / 56)
+    assert fig["post_range_db"] == pytest.approx(0.0) and fig["step_min_db"] == pytest.approx(0.0)
+
+
+def test_ffe_figures_pick_the_smallest_signed_step_in_both_orders():
+    import driver_levels as dl
+    a = {"post": {k: 0.4 * k for k in range(19)}, "pre": {k: 0.3 * k for k in range(11)}}
+    b = {"post": dict(a["post"]), "pre": dict(a["pre"])}
+    a["post"][7] = a["post"][6] - 0.1          # a post code that lowers the de-emphasis
+    b["pre"][4] = b["pre"][3] - 0.2            # a pre code that lowers it more
+    fa, fb = dl.ffe_figures(a), dl.ffe_figures(b)
+    assert fa["step_min_db"] == pytest.approx(-0.1) and fb["step_min_db"] == pytest.approx(-0.2)
+    assert fa["step_max_db"] == pytest.approx(0.9) and fb["step_max_db"] == pytest.approx(0.8)
+    assert fa["post_range_db"] == pytest.approx(7.2) and fb["pre_range_db"] == pytest.approx(3.0)
+
+
+def test_ffe_figures_of_a_short_table_fail():
+    import driver_levels as dl
+    with pytest.raises(KeyError):
+        dl.ffe_figures({"post": {k: 0.0 for k in range(18)}, "pre": {k: 0.0 for k in range(11)}})

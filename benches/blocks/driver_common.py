@@ -6,6 +6,7 @@ terminated by 50 ohm to a bench node at vdd/2 (equivalent to 100 ohm across for 
 """
 from __future__ import annotations
 
+import re
 import subprocess
 from pathlib import Path
 
@@ -31,6 +32,24 @@ def code_ports(path: Path) -> list[str]:
 
 def trim_ports(path: Path) -> list[str]:
     return _ports(path, "* trim ports, in order:")
+
+
+def ffe_ports(path: Path) -> list[str]:
+    """The FFE code inputs of the driver netlist (ffe_pre3..0, ffe_post4..0), or [] where it has none."""
+    return _ports(path, "* ffe ports, in order:")
+
+
+def ffe_pin_values(ports: list[str], pre: int, post: int) -> dict[str, int]:
+    """Logic levels of the FFE code pins for `pre` units on the pre tap and `post` on the post tap."""
+    if not (0 <= pre <= 10 and 0 <= post <= 18):
+        raise ValueError(f"FFE codes pre {pre} (0..10) and post {post} (0..18) out of range")
+    out = {}
+    for pin in ports:
+        m = re.fullmatch(r"ffe_(pre|post)(\d)", pin)
+        if not m:
+            raise ValueError(f"not an FFE code pin: {pin!r}")
+        out[pin] = ((pre if m.group(1) == "pre" else post) >> int(m.group(2))) & 1
+    return out
 
 
 def _ports(path: Path, tag: str) -> list[str]:
@@ -67,6 +86,7 @@ def deck_head(hdr: Path, cells: Path, drv: Path, title: str, rterm: float = 50.0
     from pam4tx.junction import junction_params
     codes = code_ports(drv)
     trims = trim_ports(drv)
+    ffes = ffe_ports(drv)
     includes = [f".include {netlist}"] if netlist else [f".include {cells}", f".include {drv}"]
     # Code and trim pins are driven through 1 kOhm, about a register flop's output. An ideal source on
     # the gates stops the transient at its first time point, and 10 ohm made Newton take ~27 iterations
@@ -81,8 +101,8 @@ def deck_head(hdr: Path, cells: Path, drv: Path, title: str, rterm: float = 50.0
         ".ends bench_inv",
         "vtx vdd_tx 0 {vdd}", "vbench vdd_bench 0 {vdd}", "vterm vmid 0 {vdd/2}",
         *[f"v_{s} s_{s} 0 0\nr_{s} s_{s} i_{s} 100\nxb_{s} i_{s} {s} vdd_bench 0 bench_inv" for s in STREAMS],
-        *[f"vc_{c} cs_{c} 0 0\nrc_{c} cs_{c} {c} 1k" for c in codes + trims],
-        f"xdrv {' '.join(STREAMS)} padp padn {' '.join(codes + trims)} vdd_tx vdd_tx 0 driver",
+        *[f"vc_{c} cs_{c} 0 0\nrc_{c} cs_{c} {c} 1k" for c in ffes + codes + trims],
+        f"xdrv {' '.join(STREAMS)} padp padn {' '.join(ffes + codes + trims)} vdd_tx vdd_tx 0 driver",
         f"rlp padp vmid {rterm}", f"rln padn vmid {rterm}",
     ]
 
@@ -143,22 +163,30 @@ def states_deck(hdr: Path, cells: Path, drv: Path, states: list[dict], vdd: floa
     """A transient that steps through static states, each held `hold`; writes v(padp) v(padn) to out.
 
     A state: {"bits": {stream: 0|1}, "codes": {"pu_p": c, ...} (code pins), "trim": {"p": (ti, to),
-    "n": (ti, to)} (trim pins), "dvt": termination offset}. Unset bits are 0; codes and trims carry
-    over from the previous state; dvt defaults to 0. With changes_only, each source has breakpoints
-    only where its value changes (see stepped).
+    "n": (ti, to)} (trim pins), "ffe": (pre, post) (FFE code pins), "dvt": termination offset}. Unset
+    bits are 0; codes, trims and FFE codes carry over from the previous state, the FFE codes from
+    (0, 0), FFE off; dvt defaults to 0. A state that sets FFE codes on a netlist without FFE inputs is
+    refused. With changes_only, each source has breakpoints only where its value changes (see stepped).
     """
     codes = code_ports(drv)
     trims = trim_ports(drv)
+    ffes = ffe_ports(drv)
     head = deck_head(hdr, cells, drv, title, netlist=netlist, extra=extra)
     n = len(states)
     src = {}
     for s in STREAMS:
         src[f"v_{s}"] = [0.0 if st.get("bits", {}).get(s, 0) else vdd for st in states]
-    cur, cur_trim = {}, {}
-    pins = {c: [] for c in codes + trims}
+    cur, cur_trim, cur_ffe = {}, {}, (0, 0)
+    pins = {c: [] for c in ffes + codes + trims}
     for st in states:
         cur.update(st.get("codes", {}))
         cur_trim.update(st.get("trim", {}))
+        if "ffe" in st:
+            if not ffes:
+                raise ValueError(f"{drv} has no FFE inputs to set FFE codes {st['ffe']} on")
+            cur_ffe = tuple(st["ffe"])
+        for c, v in ffe_pin_values(ffes, *cur_ffe).items():
+            pins[c].append(vdd * v)
         for c in codes:
             parts = c.split("_")
             d, comp, sb = parts[1], parts[2] == "b", parts[-1]

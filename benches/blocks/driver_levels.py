@@ -184,6 +184,71 @@ def ffe_table(workdir: Path, header: Path, cells: Path, vdd: float, codes: dict,
     return {"post": post, "pre": pre}
 
 
+def shipped_netlist(workdir: Path) -> Path:
+    """The driver netlist that the design ships: the one the lane bench writes (benches/lane.py) with
+    every code on its pins, as the slice's wiring drives it from the logic."""
+    return dc.netlist(Path(workdir) / "driver_shipped.sp", kpre=1, kpost=15, codes="pins", trimnets="pins")
+
+
+def held_level(level: int) -> dict[str, int]:
+    """The stream bits of a level held as the logic sends it: main at the level, pre and post its inverse."""
+    m, l = LEVEL_BITS[level]
+    return {"mainm": m, "mainl": l, "prem": 1 - m, "prel": 1 - l, "postm": 1 - m, "postl": 1 - l}
+
+
+def shipped_ffe(workdir: Path, header: Path, cells: Path, vdd: float, codes: dict, trim: tuple[int, int],
+                extra: list[str] = ()) -> dict:
+    """The shipped netlist with the FFE codes set on its inputs: the DC swing of the held levels -3 and
+    +3 at FFE codes 0 (as the logic holds them outside READY), and the de-emphasis (dB) at every post
+    code 0..18 and pre code 0..10, all in one transient.
+
+    At FFE code k the deck sets post k and pre min(k, 10); it reads the post tap with the post stream
+    inverted and the pre stream following main, the pre tap the other way round, each against the
+    level with every stream at +3. A netlist without FFE inputs gets the same states at every code, so
+    its de-emphasis is the same at every code (its steps are 0).
+    """
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    header, cells = Path(header).resolve(), Path(cells).resolve()
+    drv = shipped_netlist(workdir)
+    inputs = len(dc.ffe_ports(drv))
+    base = {"codes": codes, "trim": {"p": tuple(trim), "n": tuple(trim)}}
+
+    def state(bits, ffe):
+        return {**base, "bits": bits, **({"ffe": ffe} if inputs else {})}
+
+    main = {"mainm": 1, "mainl": 1}
+    post_inverted = {**main, "prem": 1, "prel": 1, "postm": 0, "postl": 0}
+    pre_inverted = {**main, "prem": 0, "prel": 0, "postm": 1, "postl": 1}
+    full = {**main, "prem": 1, "prel": 1, "postm": 1, "postl": 1}
+    states = [state(held_level(-3), (0, 0)), state(held_level(3), (0, 0))]
+    at = {}
+    for k in range(19):
+        ffe = (min(k, 10), k)
+        # past the pre range the deck holds no pre state
+        taps = (("post", post_inverted), ("pre", pre_inverted), ("full", full)) if k <= 10 else \
+            (("post", post_inverted), ("full", full))
+        for tap, bits in taps:
+            at[(tap, k)] = len(states)
+            states.append(state(bits, ffe))
+    vp, vn = states_run(workdir, "shipped", header, cells, drv, vdd, states, extra=extra)
+    d = vp - vn
+    post = {k: dd.deemphasis_db(d[at[("full", k)]], d[at[("post", k)]]) for k in range(19)}
+    pre = {k: dd.deemphasis_db(d[at[("full", k)]], d[at[("pre", k)]]) for k in range(11)}
+    return {"netlist": drv, "ffe_inputs": inputs, "swing": float(d[1] - d[0]), "levels": [float(d[0]), float(d[1])],
+            "post": post, "pre": pre}
+
+
+def ffe_figures(ffe: dict) -> dict:
+    """Range (dB at the top code less at code 0) and the largest and smallest step between neighbouring
+    codes (signed: a step that lowers the de-emphasis is negative) of the post and pre taps."""
+    post = [ffe["post"][k] for k in range(19)]
+    pre = [ffe["pre"][k] for k in range(11)]
+    steps = list(np.diff(post)) + list(np.diff(pre))
+    return {"post_range_db": post[-1] - post[0], "pre_range_db": pre[-1] - pre[0],
+            "step_max_db": float(max(np.abs(steps))), "step_min_db": float(min(steps))}
+
+
 def return_loss(workdir: Path, header: Path, cells: Path, vdd: float, codes: dict, trim: tuple[int, int],
                 cap_scale: float, extra: list[str] = ()) -> dict:
     """Differential return loss at the pads, 10 MHz to 8 GHz, data static at +1, and the pad-node
