@@ -29,7 +29,7 @@ from model.plant import Curves  # noqa: E402
 TRIM_POINTS = [(0, 0), (16, 0), (-16, 0), (0, 16), (0, -16)]
 # enough for the plant's fit, which is linear in the trim code
 FIT_POINTS = [(0, 0), (16, 0), (0, 16)]
-CELLS = ["predrv", "sst_unit", "sst_trim", "pad", "selector", "comparator", "refladder", "replica"]
+CELLS = ["ffe_decode", "predrv", "sst_unit", "sst_trim", "pad", "selector", "comparator", "refladder", "replica"]
 
 
 def corner_parts(workdir: Path, header: Path, cells: Path, vdd: float) -> dict:

@@ -220,6 +220,8 @@ def shipped(say, wd, header, cells, vdd, codes, trim, extra):
     de-emphasis at every code (the project's rows shipped_*)."""
     sh = dl.shipped_ffe(wd / "shipped", header, cells, vdd, codes, trim, extra)
     fig = dl.ffe_figures(sh)
+    post = [sh["post"][k] for k in range(19)]
+    pre = [sh["pre"][k] for k in range(11)]
     say("shipped_ffe_inputs", sh["ffe_inputs"])
     if not sh["ffe_inputs"]:
         say("shipped_note", "the shipped driver netlist has no FFE inputs: every code held the same deck")
@@ -229,8 +231,13 @@ def shipped(say, wd, header, cells, vdd, codes, trim, extra):
     say("shipped_pre_range_db", f"{fig['pre_range_db']:.3f}")
     say("shipped_ffe_step_max_db", f"{fig['step_max_db']:.3f}")
     say("shipped_ffe_step_min_db", f"{fig['step_min_db']:.3f}")
-    say("shipped_post_db", " ".join(f"{sh['post'][k]:.3f}" for k in range(19)))
-    say("shipped_pre_db", " ".join(f"{sh['pre'][k]:.3f}" for k in range(11)))
+    # the specification's FFE rows, from the same deck
+    say("post_max_db", f"{post[-1]:.3f}")
+    say("post_step_max_db", f"{dd.steps_db(post):.3f}")
+    say("pre_max_db", f"{pre[-1]:.3f}")
+    say("pre_step_max_db", f"{dd.steps_db(pre):.3f}")
+    say("post_db", " ".join(f"{x:.3f}" for x in post))
+    say("pre_db", " ".join(f"{x:.3f}" for x in pre))
 
 
 def fmt_levels(v) -> str:
@@ -349,15 +356,6 @@ def main(argv=None) -> int:
                     "running trim and trim shortfall not run (the study covers RLM, impedance and return loss)")
     else:
         say("ffe_codes", f"zpu={codes['pu_p']} zpd={codes['pd_p']} trim_inner={trim[0]} trim_outer={trim[1]}")
-        ffe = dl.ffe_table(wd / "ffe", header, cells, vdd, codes, trim, extra)
-        post = [ffe["post"][k] for k in range(19)]
-        pre = [ffe["pre"][k] for k in range(11)]
-        say("post_max_db", f"{post[-1]:.3f}")
-        say("post_step_max_db", f"{dd.steps_db(post):.3f}")
-        say("pre_max_db", f"{pre[-1]:.3f}")
-        say("pre_step_max_db", f"{dd.steps_db(pre):.3f}")
-        say("post_db", " ".join(f"{x:.3f}" for x in post))
-        say("pre_db", " ".join(f"{x:.3f}" for x in pre))
         shipped(say, wd, header, cells, vdd, codes, trim, extra)
         # the trim with data running is shown once, at typical
         if corner == "tt":

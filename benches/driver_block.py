@@ -33,12 +33,13 @@ class Bench:
         env = spice.signoff_env()
         self.vdd = env["vdd"] if env else spice.corner_params(corner)["vdd"]
         self.hdr, self.cells = (Path(x).resolve() for x in spice.header_and_cells(self.wd, corner, cells=dc.CELLS))
+        self.drv = dc.netlist(self.wd / "driver.sp")
         self.runs = 0
 
-    def states(self, name: str, opts: dict, states: list[dict]):
-        drv = dc.netlist(self.wd / f"{name}_drv.sp", **opts)
+    def states(self, name: str, states: list[dict]):
+        """One transient through the states, each carrying its codes, trim and FFE codes (pins)."""
         deck = self.wd / f"{name}.sp"
-        deck.write_text(dc.states_deck(self.hdr, self.cells, drv, states, self.vdd, HOLD, f"{name}.dat",
+        deck.write_text(dc.states_deck(self.hdr, self.cells, self.drv, states, self.vdd, HOLD, f"{name}.dat",
                                        f"driver block bench, {name}, corner {self.corner}"))
         spice.run(deck, self.wd)
         self.runs += 1
@@ -53,8 +54,10 @@ class Bench:
         z = {}
         for lvl, kp, kn in (("p3", "pu_p", "pd_n"), ("m3", "pd_p", "pu_n")):
             m, l = LEVELS[lvl]
-            st = [{"bits": {"mainm": m, "mainl": l}, "dvt": dvt} for dvt in (0.0, DVT)]
-            vp, vn = self.states(f"z{c:02d}{lvl}", {"zpu": c, "zpd": c}, st)
+            codes = {k: c for k in ("pu_p", "pd_p", "pu_n", "pd_n")}
+            st = [{"bits": {"mainm": m, "mainl": l}, "dvt": dvt, "codes": codes, "ffe": (0, 0)}
+                  for dvt in (0.0, DVT)]
+            vp, vn = self.states(f"z{c:02d}{lvl}", st)
             vt0, vt1 = self.vdd / 2, self.vdd / 2 + DVT
             z[kp] = dd.zout_two_terms(vp[0], vt0, vp[1], vt1, RT)
             z[kn] = dd.zout_two_terms(vn[0], vt0, vn[1], vt1, RT)
@@ -86,41 +89,41 @@ class Bench:
             step[k] = 100 * max(nb)
         return table, found, step
 
-    def levels(self, codes: dict, name="lv", kpost=0, kpre=0, trim: str | None = None):
-        opts = {"zpu_p": codes["pu_p"], "zpd_p": codes["pd_p"], "zpu_n": codes["pu_n"], "zpd_n": codes["pd_n"]}
-        if trim is not None:
-            opts["trim"] = trim
+    def levels(self, codes: dict, name="lv", trim: tuple[int, int] = (0, 0)):
+        """Levels and impedances at the codes, FFE codes 0, the trim code (ti, to) on both sides."""
+        pins = {"codes": codes, "trim": {"p": tuple(trim), "n": tuple(trim)}, "ffe": (0, 0)}
         vt0, vt1 = self.vdd / 2, self.vdd / 2 + DVT
         lv, zp, zn, vps, vns = [], [], [], [], []
         for lvl in ("m3", "m1", "p1", "p3"):
             m, l = LEVELS[lvl]
-            st = [{"bits": {"mainm": m, "mainl": l}, "dvt": dvt} for dvt in (0.0, DVT)]
-            vp, vn = self.states(f"{name}_{lvl}", opts, st)
+            st = [{"bits": {"mainm": m, "mainl": l}, "dvt": dvt, **pins} for dvt in (0.0, DVT)]
+            vp, vn = self.states(f"{name}_{lvl}", st)
             lv.append(vp[0] - vn[0]); vps.append(vp[0]); vns.append(vn[0])
             zp.append(dd.zout_two_terms(vp[0], vt0, vp[1], vt1, RT))
             zn.append(dd.zout_two_terms(vn[0], vt0, vn[1], vt1, RT))
         return np.array(lv), zp, zn, np.array(vps), np.array(vns)
 
     def ffe_row(self, codes: dict, tap: str, k: int):
-        """Steady levels (tap stream = inverted main, the logic's negative tap) and the +3 transition."""
+        """Steady levels (tap stream = inverted main, the logic's negative tap) and the +3 transition, with
+        k units on the tap by the FFE code pins (the other tap's code 0)."""
         tm, tl = ("postm", "postl") if tap == "post" else ("prem", "prel")
+        pins = {"codes": codes, "ffe": (0, k) if tap == "post" else (k, 0)}
         st = []
         for lvl in ("m3", "m1", "p1", "p3"):
             m, l = LEVELS[lvl]
-            st.append({"bits": {"mainm": m, "mainl": l, tm: 1 - m, tl: 1 - l}})
-        st.append({"bits": {"mainm": 1, "mainl": 1, tm: 1, tl: 1}})
-        opts = {"zpu_p": codes["pu_p"], "zpd_p": codes["pd_p"], "zpu_n": codes["pu_n"], "zpd_n": codes["pd_n"],
-                "kpost": k if tap == "post" else 0, "kpre": k if tap == "pre" else 0}
-        vp, vn = self.states(f"{tap}{k:02d}", opts, st)
+            st.append({"bits": {"mainm": m, "mainl": l, tm: 1 - m, tl: 1 - l}, **pins})
+        st.append({"bits": {"mainm": 1, "mainl": 1, tm: 1, tl: 1}, **pins})
+        vp, vn = self.states(f"{tap}{k:02d}", st)
         d = vp - vn
         steady = d[:4]
         return {"deemph_db": dd.deemphasis_db(d[4], steady[3]),
                 "ratio": dd.inner_outer_ratio(steady), "v3_steady": steady[3], "v3_trans": d[4]}
 
     def ac(self, codes: dict):
-        opts = {"zpu_p": codes["pu_p"], "zpd_p": codes["pd_p"], "zpu_n": codes["pu_n"], "zpd_n": codes["pd_n"]}
-        drv = dc.netlist(self.wd / "ac_drv.sp", **opts)
-        head = dc.deck_head(self.hdr, self.cells, drv, f"driver block bench, .ac at the pads, corner {self.corner}")
+        """Pad admittances less the termination, level +1, FFE codes 0, neutral trim."""
+        head = dc.deck_head(self.hdr, self.cells, self.drv,
+                            f"driver block bench, .ac at the pads, corner {self.corner}",
+                            pins=dc.pin_levels(self.drv, self.vdd, codes))
         lines = []
         for line in head:
             name = line.split()[0] if line.strip() else ""
@@ -133,7 +136,7 @@ class Bench:
                 parts[0] = f"{name} s_{name[2:]} 0 {self.vdd}"
                 line = "\n".join(parts)
             lines.append(line)
-        lines += ["iacp 0 padp dc 0 ac 1", "iacn 0 padn dc 0 ac -1", ".options noopiter",
+        lines += ["iacp 0 padp dc 0 ac 1", "iacn 0 padn dc 0 ac -1", ".options noopiter gminsteps=0",
                   ".control", "set noaskquit", "ac dec 40 10meg 8g",
                   "let zpr = real(v(padp))", "let zpi = imag(v(padp))",
                   "let znr = real(-v(padn))", "let zni = imag(-v(padn))",
@@ -245,8 +248,7 @@ def first_cut_codes(corner: str) -> dict:
     if corner not in table:
         raise spice.SimError(f"benches/lane_codes.toml holds no first-cut codes for corner {corner}: "
                              "run without --quick for the code search")
-    entry = table[corner]
-    return {"pu_p": entry["zpu_p"], "pd_p": entry["zpd_p"], "pu_n": entry["zpu_n"], "pd_n": entry["zpd_n"]}
+    return dc.codes_from_options(table[corner])[0]
 
 
 def trim_range(corner: str, zcode: int | None) -> int:
@@ -264,17 +266,17 @@ def trim_range(corner: str, zcode: int | None) -> int:
     try:
         b = Bench(corner, wd)
         if zcode is not None:
-            codes = {k: zcode for k in ("pu_p", "pd_p", "pu_n", "pd_n")}
+            codes = dc.codes_from_options({"zpu": zcode, "zpd": zcode})[0]
         else:
             codes = first_cut_codes(corner)
-        lv0 = b.levels(codes, name="t0", trim="0,0")[0]
+        lv0 = b.levels(codes, name="t0", trim=(0, 0))[0]
         step = (lv0[3] - lv0[0]) / 3
         print(f"corner = {corner}")
         print("codes = " + " ".join(f"{k}={v}" for k, v in codes.items()))
         print(f"level_step_mv = {1e3 * step:.2f}")
         worst, first = [], {}
         for ti, to in ((16, 0), (-16, 0), (0, 16), (0, -16), (1, 0), (0, 1)):
-            lv = b.levels(codes, name=f"t{ti:+d}_{to:+d}", trim=f"{ti},{to}")[0]
+            lv = b.levels(codes, name=f"t{ti:+d}_{to:+d}", trim=(ti, to))[0]
             inner, outer = dd.trim_shift_pct(lv0, lv)
             tag = f"ti{ti:+d}_to{to:+d}".replace("+", "p").replace("-", "m")
             print(f"{tag}_inner_shift_pct = {inner:.3f}")

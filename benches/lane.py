@@ -27,6 +27,8 @@ sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 from pam4tx import crossings, driverdc, eye, prbs, progress, spice, timing  # noqa: E402
 from pam4tx.runname import run_name  # noqa: E402
 
+import driver_common as dc  # noqa: E402
+
 UI = 62.5e-12
 CK2G_PERIOD = 500e-12
 LOGIC_TCQ = 60e-12          # the logic launches d2g on the ck2g fall F, one cycle before the 2:1 stage
@@ -53,7 +55,7 @@ LANE_TCL = ROOT / "circuits/top/lane.tcl"
 CODES = ROOT / "benches/lane_codes.toml"
 STANDINS = ROOT / "tests/cases/standins.sp"
 SER_CELLS = ["clkbuf", "clkdiv", "ser21", "mux4"]
-DRV_CELLS = ["predrv", "sst_unit", "sst_trim", "pad"]
+DRV_CELLS = ["ffe_decode", "predrv", "sst_unit", "sst_trim", "pad"]
 CAL_CELLS = ["selector", "comparator", "refladder", "replica"]
 # the IP's block groups, each on its own supply in the lane deck (supply_<group>.txt); calpath is the
 # calibration path in mission mode, on the pads only when the bench calibrates
@@ -73,7 +75,7 @@ def fmt(x: float) -> str:
 
 
 # ---- stand-ins (tests only: never under signoff) ----------------------------------------------
-def standin_text(names: set[str], npre: int, npost: int) -> str:
+def standin_text(names: set[str]) -> str:
     """The stand-in subcircuits asked for, cut from tests/cases/standins.sp."""
     text = STANDINS.read_text()
     blocks = {m.group(1).lower(): m.group(0)
@@ -83,7 +85,7 @@ def standin_text(names: set[str], npre: int, npost: int) -> str:
         out += re.findall(r"(?im)^\.model\s+sb_.*$", text)
         out += [blocks["sb_ser21"], blocks["sb_mux4"], blocks["serializer"]]
     if "driver" in names:
-        out.append(blocks["driver"].replace("npre=2 npost=6", f"npre={npre} npost={npost}"))
+        out.append(blocks["driver"])
     return "\n".join(out) + "\n"
 
 
@@ -102,37 +104,63 @@ DRIVER_CODE_KEYS = ("zpu", "zpd", "zpu_p", "zpd_p", "zpu_n", "zpd_n", "trim", "t
 
 
 def driver_codes(entry: dict) -> dict:
-    """The driver.tcl options of a lane_codes.toml entry (its other keys are notes of the search)."""
+    """The driver codes of a lane_codes.toml entry (its other keys are notes of the search)."""
     codes = {k: entry[k] for k in DRIVER_CODE_KEYS if k in entry}
     if not any(k.startswith("zpu") for k in codes) or not any(k.startswith("zpd") for k in codes):
         raise BenchError(f"the codes {entry} hold no pull-up or pull-down impedance code")
     return codes
 
 
-def driver_netlist(workdir: Path, codes: dict, npre: int, npost: int) -> Path:
-    """Run circuits/top/driver.tcl for the corner's codes and the lane's FFE setting."""
+def driver_netlist(workdir: Path) -> Path:
+    """The driver netlist of the design (circuits/top/driver.tcl), every control on a pin."""
     if not DRIVER_TCL.is_file():
         raise BenchError(f"driver netlister missing: {DRIVER_TCL}")
-    out = workdir / "driver.sp"
-    args = ["tclsh", str(DRIVER_TCL), "-out", str(out), "-kpre", str(npre), "-kpost", str(npost)]
-    for k, v in sorted(codes.items()):
-        args += [f"-{k}", str(v)]
-    p = subprocess.run(args, capture_output=True, text=True, cwd=ROOT)
-    if p.returncode != 0 or not out.is_file():
-        raise BenchError(f"driver.tcl failed: {p.stderr.strip()}")
-    return out
+    try:
+        return dc.netlist(workdir / "driver.sp")
+    except RuntimeError as err:
+        raise BenchError(str(err)) from err
+
+
+def control_pins(drv: Path) -> list[str]:
+    return dc.ffe_ports(drv) + dc.code_ports(drv) + dc.trim_ports(drv)
+
+
+def pin_levels(drv: Path, vdd: float, codes: dict, pre: int, post: int) -> dict[str, float]:
+    """Every control pin's voltage: the codes (an option dict of lane_codes.toml or of the calibration)
+    and the lane's FFE setting."""
+    try:
+        impedance, trim = dc.codes_from_options(codes)
+        levels = dc.pin_levels(drv, vdd, impedance, trim, ffe=(pre, post))
+    except ValueError as err:
+        raise BenchError(f"driver codes {codes}, FFE pre {pre} post {post}: {err}") from err
+    pins = control_pins(drv)
+    if not pins or set(levels) != set(pins):
+        raise BenchError(f"{drv}: the pin levels do not cover its control pins")
+    return levels
+
+
+def write_pins(path: Path, drv: Path, levels: dict[str, float]) -> Path:
+    """One DC source through 1 kOhm on each control pin, the register flop's output as the driver's
+    benches model it."""
+    out = ["* driver control pins: DC source through 1 kOhm each (written by benches/lane.py)"]
+    for pin in control_pins(drv):
+        out += [f"Vc_{pin} cs_{pin} 0 {levels[pin]:.6g}", f"Rc_{pin} cs_{pin} {pin} 1k"]
+    path.write_text("\n".join(out) + "\n")
+    return path
 
 
 # ---- decks ----------------------------------------------------------------------------------
 def lane_deck(workdir: Path, mode: str, header: Path, cells: Path, ser: Path, drv: Path | None,
               chan: Path | None, stim: Path, stop: float, padload: Path | None = None,
-              accuracy: str = "bench") -> Path:
+              accuracy: str = "bench", pins: Path | None = None) -> Path:
     deck = workdir / f"{mode}.sp"
     args = ["tclsh", str(LANE_TCL), "-out", str(deck), "-mode", mode, "-header", str(header),
             "-cells", str(cells), "-serializer", str(ser), "-stim", str(stim), "-stop", fmt(stop),
             "-rst_release", f"{RST_RELEASE:.6g}", "-accuracy", accuracy]
     if mode == "lane":
-        args += ["-driver", str(drv), "-channel", str(chan)]
+        if pins is None:
+            raise BenchError("the lane deck needs the driver's control pins file")
+        args += ["-driver", str(drv), "-channel", str(chan), "-pins", str(pins)]
         if padload is not None:
             args += ["-padload", str(padload)]
     p = subprocess.run(args, capture_output=True, text=True, cwd=ROOT)
@@ -522,19 +550,16 @@ def main(argv=None) -> int:
     st = {}
     for name in standins:
         st[name] = workdir / f"standin_{name}.sp"
-        st[name].write_text(standin_text({name}, a.pre, a.post))
+        st[name].write_text(standin_text({name}))
     ser = st.get("serializer", SERIALIZER)
     if not ser.is_file():
         raise BenchError(f"serialiser missing: {ser}")
-    if "driver" in standins:
-        codes = {"pre": a.pre, "post": a.post}
-        drv = st["driver"]
-    elif calibrate:
-        codes = dict(model["codes"])
-        drv = driver_netlist(workdir, codes, a.pre, a.post)
-    else:
-        codes = driver_codes(read_codes(corner, Path(a.codes)))
-        drv = driver_netlist(workdir, codes, a.pre, a.post)
+    # the driver netlist's control pins at the codes and the lane's FFE setting; the stand-in driver has
+    # the same pins and takes the corner's first-cut codes
+    codes = dict(model["codes"]) if calibrate else driver_codes(read_codes(corner, Path(a.codes)))
+    net = driver_netlist(workdir)
+    pins = write_pins(workdir / "driver_pins.sp", net, pin_levels(net, vdd, codes, a.pre, a.post))
+    drv = st.get("driver", net)
     if not CHANNEL.is_file():
         raise BenchError(f"channel missing: {CHANNEL}")
 
@@ -571,7 +596,7 @@ def main(argv=None) -> int:
     if a.measure_only and stim.read_text() != (workdir / "stim.sp").read_text():
         raise BenchError("the run folder's stimulus differs from the one this bench would write")
     deck = workdir / "lane.sp" if a.measure_only else \
-        lane_deck(workdir, "lane", header, cellnet, ser, drv, CHANNEL, stim, stop, padload)
+        lane_deck(workdir, "lane", header, cellnet, ser, drv, CHANNEL, stim, stop, padload, pins=pins)
     kind = "stand-ins " + "+".join(sorted(standins)) if standins else "schematic"
     print(f"lane_deck = {deck}")
     print(f"kind = {kind}")
@@ -663,7 +688,8 @@ def main(argv=None) -> int:
         progress.phase("reference transient")
         refdir = workdir / "reference"
         refdir.mkdir(exist_ok=True)
-        rdeck = lane_deck(refdir, "lane", header, cellnet, ser, drv, CHANNEL, stim, stop, padload, "reference")
+        rdeck = lane_deck(refdir, "lane", header, cellnet, ser, drv, CHANNEL, stim, stop, padload, "reference",
+                          pins=pins)
         t_ref = time.time()
         cpu_ref = run_timed(rdeck, refdir)
         for line in reference_figures(run, measure_run(refdir, stream, first, edges, flight, groups, pads=True)):

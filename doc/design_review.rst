@@ -5,7 +5,7 @@ The plan was reviewed by readers who had no part in it. Findings R1 to R11 come 
 the review of the plan, R12 to R16 from the review of the calibration plan after the first lane, R17 to
 R22 from the review of the 25 GBd plan and of the timing budget, R23 to R31 from the review of the landed
 16 GBd design, R32 to R36 from the review of the realism and calibration work, R37 to R40 from the
-review of the trim-resolution plan, and cases 1 to 5 from the second review of the plan. The reviews worked their cases on paper, so the figures
+review of the trim-resolution plan, R41 from a check of the shipped driver netlist, and cases 1 to 5 from the second review of the plan. The reviews worked their cases on paper, so the figures
 under "failing case" are theirs. The figures under "status" come from the runs named there, which are
 schematic (ngspice 45 with the kit's BSIM-CMG models) or model, as marked. "The CI run" is the sign-off
 run of CI on a clean clone of commit 2fc1f3c (2026-12-21), which runs the ``lane``, ``model``,
@@ -430,6 +430,13 @@ that carries its fix, or for its test, and stands on the pending list until that
      - Open. The condition costs 93 CPU-s of the tt driver bench (both signs). The CI of commit 58458e3
        took 92 min 21 s, past the 60 allowed, mostly from the flow of the larger sequencer (10216
        against 4719 CPU-s); on signoff/pending (``ci-time``).
+   * - R41
+     - The driver netlist ties 15 post and 1 pre unit. FFE codes reach nothing, and FFE off gives
+       0.266 Vppd at ss_hot.
+     - binding rows missed
+     - ffe_decode sets the unit groups' selects.
+     - Rows ``shipped_*``.
+     - Done. 0.6187 Vppd at ss_hot by hand.
    * - case 1
      - No path from replica A, replica B, pad P and pad N to the one comparator, so calibration runs on
        the model only. A selector added late loads both pads.

@@ -1,35 +1,24 @@
 # mk/driver.mk: the SST driver's targets (included by the Makefile).
 #   make driver-bench      CORNER=tt: the sign-off's `driver` bench (benches/driver.py): five mismatch seeds,
 #                          each with its own calibration, then levels, RLM, impedance; FFE table, return loss
-#   make blocks-driver     block benches of the driver at typical, first-cut codes: DC levels, impedance, pad-node
+#   make blocks-driver     block benches of the driver at typical: the FFE decode at every code, and at first-cut
+#                          codes DC levels, impedance, pad-node
 #                          capacitance and return loss (driver_block.py), and the 16 GBd transient
 #   make driver-dc-table   the R2 table at typical -> doc/driver_dc_table.md (and build/plots/driver_rl.png)
 #   make driver-codes      impedance code search at the five corners -> benches/lane_codes.toml
 #   make driver-lsb        CORNER=ss_hot: the LSB resistor condition at the first seed, both signs; its
 #                          curves -> tests/cases/curves_lsb_<plus|minus>_<corner>.json
-#   make build/driver/driver.sp   the driver's wiring (KPOST, KPRE, ZPU, ZPD, TRIM), by the Tcl netlister
 PYTHON ?= python3
-KPOST ?= 0
-KPRE ?= 0
-ZPU ?= 28
-ZPD ?= 28
-TRIM ?= 0,0
 
-.PHONY: blocks-driver driver-bench driver-dc-table driver-codes driver-netlist driver-lsb
+.PHONY: blocks-driver driver-bench driver-dc-table driver-codes driver-lsb
 driver-bench:
 	$(PYTHON) benches/driver.py --corner $(CORNER)
 
 driver-lsb:
 	$(PYTHON) benches/driver.py --corner $(CORNER) --lsb-only --cases tests/cases
 
-
-build/driver/driver.sp: circuits/top/driver.tcl
-	@mkdir -p $(dir $@)
-	tclsh circuits/top/driver.tcl -out $@ -kpost $(KPOST) -kpre $(KPRE) -zpu $(ZPU) -zpd $(ZPD) -trim $(TRIM)
-
-driver-netlist: build/driver/driver.sp
-
 blocks-driver:
+	$(PYTHON) benches/blocks/ffe_decode.py --corner tt
 	$(PYTHON) benches/driver_block.py --corner tt --quick
 	$(PYTHON) benches/blocks/driver_tran.py --corner tt
 

@@ -1,7 +1,7 @@
 # mk/model.mk: the model's eyes from the driver's step response (included by the Makefile).
 #   make model-bench  CORNER=tt: the sign-off's `model` bench (benches/lane.py --model-only): curves,
 #                     RTL calibration in Icarus, the driver's step at the found codes, the model's eyes
-#   make model        CORNER=tt: the driver's step at the first-cut codes (one ngspice job, ~50 CPU-s)
+#   make model        CORNER=tt: the driver's step at the first-cut codes (one ngspice job, ~200 CPU-s)
 #                     and the model's eyes
 #   make model-plot   the same at tt with the bathtub estimate -> build/plots/bathtub_tt.png
 #   make model-test   pytest of the model, the step bench's measurements and RLM

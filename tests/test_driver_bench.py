@@ -48,7 +48,7 @@ def mismatched(tmp_path_factory):
     from pam4tx import spice
     wd = tmp_path_factory.mktemp("lsb")
     _, cells = spice.header_and_cells(wd, "tt", cells=dc.CELLS)
-    drv = dc.netlist(wd / "driver.sp", codes="pins", trimnets="pins")
+    drv = dc.netlist(wd / "driver.sp")
     return dc.mismatched_netlist(wd / "m.sp", cells, drv, "mc1").read_text()
 
 
@@ -235,29 +235,6 @@ def test_after_calibration_reads_a_neutral_trim_once(monkeypatch, trim):
         assert r["zmin"] == r["zmax"] == 51.0
 
 
-def test_ffe_table_reads_each_tap_against_its_full_level(monkeypatch, tmp_path):
-    import driver_levels as dl
-    seen = {}
-
-    def states_run(workdir, name, header, cells, drv, vdd, states, net=None, extra=()):
-        k = int(name[3:])
-        seen[k] = [(s["bits"]["prem"], s["bits"]["postm"]) for s in states]
-        # the full level 0.5 V, post k takes 2k of 56 units off it, pre k k of 56
-        full, post, pre = 0.5, 0.5 * (56 - 2 * k) / 56, 0.5 * (56 - k) / 56
-        d = {(1, 0): post, (0, 1): pre, (1, 1): full}
-        return np.array([d[b] / 2 for b in seen[k]]), np.array([-d[b] / 2 for b in seen[k]])
-    monkeypatch.setattr(dl, "states_run", states_run)
-    monkeypatch.setattr(dl.dc, "netlist", lambda path, **kw: path)
-    codes = {"pu_p": 27, "pd_p": 27, "pu_n": 27, "pd_n": 27}
-    ffe = dl.ffe_table(tmp_path, tmp_path / "h", tmp_path / "c", 0.7, codes, (0, 0))
-    assert all(len(seen[k]) == 3 for k in range(11)) and all(len(seen[k]) == 2 for k in range(11, 19))
-    assert all(seen[k][-1] == (1, 1) for k in seen)
-    assert ffe["post"][18] == pytest.approx(dd.deemphasis_db(0.5, 0.5 * 20 / 56))
-    assert ffe["pre"][10] == pytest.approx(dd.deemphasis_db(0.5, 0.5 * 46 / 56))
-    assert set(ffe["pre"]) == set(range(11)) and set(ffe["post"]) == set(range(19))
-    assert ffe["post"][0] == pytest.approx(0.0)
-
-
 # ---- the shipped netlist with the FFE codes on its inputs -------------------------------------------
 FFE_PORTS = ["ffe_pre3", "ffe_pre2", "ffe_pre1", "ffe_pre0",
              "ffe_post4", "ffe_post3", "ffe_post2", "ffe_post1", "ffe_post0"]
@@ -354,3 +331,54 @@ def test_ffe_figures_of_a_short_table_fail():
     import driver_levels as dl
     with pytest.raises(KeyError):
         dl.ffe_figures({"post": {k: 0.0 for k in range(18)}, "pre": {k: 0.0 for k in range(11)}})
+
+
+# ---- control pins of the one driver netlist -----------------------------------------------------------
+@pytest.fixture(scope="module")
+def one_netlist(tmp_path_factory):
+    return dc.netlist(tmp_path_factory.mktemp("drv") / "driver.sp")
+
+
+def test_netlist_lists_every_control_pin(one_netlist):
+    assert dc.ffe_ports(one_netlist) == FFE_PORTS
+    assert len(dc.code_ports(one_netlist)) == 48 and len(dc.trim_ports(one_netlist)) == 48
+    head = next(l for l in one_netlist.read_text().splitlines() if l.startswith(".subckt driver"))
+    assert head.split()[2:] == (list(dc.STREAMS) + ["padp", "padn"] + FFE_PORTS + dc.code_ports(one_netlist)
+                                + dc.trim_ports(one_netlist) + ["vdd_predrv", "vdd_out", "vss"])
+
+
+def test_pin_levels_of_known_codes(one_netlist):
+    codes = {"pu_p": 27, "pd_p": 40, "pu_n": 27, "pd_n": 40}          # 011011 and 101000
+    v = dc.pin_levels(one_netlist, 0.7, codes, {"p": (0, 2), "n": (0, 2)}, ffe=(1, 15))
+    assert set(v) == set(dc.ffe_ports(one_netlist) + dc.code_ports(one_netlist) + dc.trim_ports(one_netlist))
+    assert [v[f"en_pu_p{i}"] for i in range(5, -1, -1)] == [0, 0.7, 0.7, 0, 0.7, 0.7]
+    assert [v[f"en_pd_n{i}"] for i in range(5, -1, -1)] == [0.7, 0, 0.7, 0, 0, 0]
+    assert all(v[f"en_pd_b_n{i}"] == 0.7 - v[f"en_pd_n{i}"] for i in range(6))
+    assert [v[p] for p in FFE_PORTS] == [0, 0, 0, 0.7, 0, 0.7, 0.7, 0.7, 0.7]
+    # the default: neutral trim, FFE off
+    off = dc.pin_levels(one_netlist, 0.7, codes)
+    assert all(off[p] == 0 for p in FFE_PORTS)
+    assert {p: off[p] for p in dc.trim_ports(one_netlist)} == \
+        {p: 0.7 * x for p, x in dc.trim_pin_values({"p": (0, 0), "n": (0, 0)}).items()}
+
+
+def test_pin_levels_without_a_code_fail(one_netlist):
+    with pytest.raises(ValueError):
+        dc.pin_levels(one_netlist, 0.7, {"pu_p": 27, "pd_p": 27, "pu_n": 27})
+
+
+@pytest.mark.parametrize("opts, codes, trim", [
+    ({"zpu": 27, "zpd": 26}, {"pu_p": 27, "pd_p": 26, "pu_n": 27, "pd_n": 26}, {"p": (0, 0), "n": (0, 0)}),
+    ({"zpu_p": 40, "zpd_p": 39, "zpu_n": 41, "zpd_n": 38, "trim_p": "0,1", "trim_n": "-3,2"},
+     {"pu_p": 40, "pd_p": 39, "pu_n": 41, "pd_n": 38}, {"p": (0, 1), "n": (-3, 2)}),
+])
+def test_codes_from_options(opts, codes, trim):
+    assert dc.codes_from_options(opts) == (codes, trim)
+
+
+@pytest.mark.parametrize("opts", [{"zpu": 27}, {"zpu": 64, "zpd": 1}, {"zpu": "27", "zpd": 27},
+                                  {"zpu": 27, "zpd": 27, "trim": "1"}, {"zpu": 27, "zpd": 27, "trim": "0,17"},
+                                  {"zpu": 27, "zpd": 27, "trim": "a,b"}])
+def test_garbled_code_options_fail(opts):
+    with pytest.raises(ValueError):
+        dc.codes_from_options(opts)

@@ -78,7 +78,7 @@ def test_bench_stand_ins_carry_junctions(tmp_path):
     sys.path.insert(0, str(ROOT / "benches" / "blocks"))
     import driver_common as dc
     from pam4tx.junction import read_blocks, rule_misses
-    drv = dc.netlist(tmp_path / "driver.sp", codes="pins", trimnets="pins")
+    drv = dc.netlist(tmp_path / "driver.sp")
     text = "\n".join(dc.deck_head(tmp_path / "header.spice", tmp_path / "cells.spice", drv, "stand-ins"))
     (inverter,) = [b for b in read_blocks(text) if b.name == "bench_inv"]
     assert len(inverter.devices) == 2
@@ -254,7 +254,7 @@ def test_stepped_garbled_fails(values, hold, edge):
 
 def test_states_deck_breakpoints_only_at_changes(tmp_path):
     dc, dl = _blocks()
-    drv = dc.netlist(tmp_path / "driver.sp", codes="pins", trimnets="pins")
+    drv = dc.netlist(tmp_path / "driver.sp")
     codes = {"pu_p": 41, "pd_p": 40, "pu_n": 41, "pd_n": 40}
     states = dl.level_states(codes, (0, 0)) + dl.level_states(codes, (16, 0))
     vdd, hold = 0.7, dl.HOLD
@@ -302,7 +302,7 @@ def _fake_run(dl, calls, fail_first_with):
 
 def test_states_run_reads_after_settling_and_steps_down(tmp_path, monkeypatch):
     dc, dl = _blocks()
-    drv = dc.netlist(tmp_path / "driver.sp", codes="pins", trimnets="pins")
+    drv = dc.netlist(tmp_path / "driver.sp")
     codes = {"pu_p": 41, "pd_p": 40, "pu_n": 41, "pd_n": 40}
     states = dl.level_states(codes, (0, 0))[:3]          # -3 at two terminations, then -1
     calls = []
@@ -317,7 +317,7 @@ def test_states_run_reads_after_settling_and_steps_down(tmp_path, monkeypatch):
 def test_states_run_other_failure_is_not_retried(tmp_path, monkeypatch):
     dc, dl = _blocks()
     from pam4tx import spice
-    drv = dc.netlist(tmp_path / "driver.sp", codes="pins", trimnets="pins")
+    drv = dc.netlist(tmp_path / "driver.sp")
     codes = {"pu_p": 41, "pd_p": 40, "pu_n": 41, "pd_n": 40}
     calls = []
     monkeypatch.setattr(dl.spice, "run", _fake_run(dl, calls, "Error: unknown subckt driver"))

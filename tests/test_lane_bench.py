@@ -108,9 +108,29 @@ def tcl(*args):
                           capture_output=True, text=True)
 
 
+CODES = {"zpu_p": 27, "zpd_p": 5, "zpu_n": 27, "zpd_n": 40, "trim_p": "0,0", "trim_n": "3,-5"}
+
+
+def lane_inputs(tmp_path, *extra):
+    """Placeholder files for the deck's includes, the driver netlist of circuits/top/driver.tcl and its
+    pins file at CODES, FFE pre 1 post 15."""
+    f = {}
+    for n in ("header", "cells", "ser", "chan", "stim", *extra):
+        f[n] = tmp_path / f"{n}.sp"
+        f[n].write_text(f"* {n}\n")
+    f["drv"] = lane.driver_netlist(tmp_path)
+    f["pins"] = lane.write_pins(tmp_path / "driver_pins.sp", f["drv"], lane.pin_levels(f["drv"], 0.7, CODES, 1, 15))
+    return f
+
+
+def lane_args(f):
+    return ["-header", f["header"], "-cells", f["cells"], "-serializer", f["ser"], "-driver", f["drv"],
+            "-pins", f["pins"], "-channel", f["chan"], "-stim", f["stim"], "-stop", "16n"]
+
+
 def test_lane_tcl_wires_the_bench_and_fails_on_missing_files(tmp_path):
     d = lane_deck_text(tmp_path)
-    f = {n: tmp_path / f"{n}.sp" for n in ("header", "cells", "ser", "drv", "chan", "stim")}
+    f = lane_inputs(tmp_path)
     deck = tmp_path / "lane.sp"
     # one supply a block group, each feeding its group only and written to its own file
     for g in lane.SUPPLY_GROUPS:
@@ -118,7 +138,7 @@ def test_lane_tcl_wires_the_bench_and_fails_on_missing_files(tmp_path):
         assert f"wrdata supply_{g}.txt v(vdd_{g}) i(vvdd_{g})" in d
         assert f"i(vvdd_{g})" in re.search(r"^save .*$", d, re.M).group(0)
     assert "ck2g ck1g vdd_clock vdd_ser vdd_mux 0 serializer" in d
-    assert "padp padn vdd_predrv vdd_out 0 driver" in d
+    assert re.search(r"^\+ .*tposb_n5 vdd_predrv vdd_out 0 driver$", d, re.M)
     assert not re.search(r"^[^*].*\bvdd_tx\b", d, re.M)     # no calibration path without -padload
     assert not re.search(r"^wrdata supply\.txt", d, re.M)
     assert len(re.findall(r"^Rd2g\d+ d2g_src\d+ d2g_in\d+ 1k$", d, re.M)) == 48
@@ -137,21 +157,20 @@ def test_lane_tcl_wires_the_bench_and_fails_on_missing_files(tmp_path):
     assert not re.search(r"^[EFGHAS]\S*\s", body, re.M | re.I)
     bsrc = re.findall(r"^B.*$", body, re.M)
     assert len(bsrc) == 4 and not any(re.search(r"\b[vi]\s*\(", b, re.I) for b in bsrc)
-    f["chan"].unlink()
-    r = tcl("-out", deck, "-header", f["header"], "-cells", f["cells"], "-serializer", f["ser"],
-            "-driver", f["drv"], "-channel", f["chan"], "-stim", f["stim"], "-stop", "16n")
-    assert r.returncode != 0 and "no such file" in r.stderr
+    for k in ("chan", "pins"):
+        f[k].unlink()
+        r = tcl("-out", deck, *lane_args(f))
+        assert r.returncode != 0 and "no such file" in r.stderr
+    args = lane_args(f)
+    i = args.index("-pins")
+    r = tcl("-out", deck, *args[:i], *args[i + 2:])
+    assert r.returncode == 1 and "-pins" in r.stderr
 
 
 def test_lane_tcl_puts_the_calibration_path_on_its_own_supply(tmp_path):
-    f = {}
-    for n in ("header", "cells", "ser", "drv", "chan", "stim", "padload"):
-        f[n] = tmp_path / f"{n}.sp"
-        f[n].write_text(f"* {n}\n")
+    f = lane_inputs(tmp_path, "padload")
     deck = tmp_path / "lane.sp"
-    r = tcl("-out", deck, "-header", f["header"], "-cells", f["cells"], "-serializer", f["ser"],
-            "-driver", f["drv"], "-channel", f["chan"], "-stim", f["stim"], "-stop", "16n",
-            "-padload", f["padload"])
+    r = tcl("-out", deck, *lane_args(f), "-padload", f["padload"])
     assert r.returncode == 0, r.stderr
     d = deck.read_text()
     assert "Vvdd_tx vdd_tx 0 PWL(0 0 50p {vdd})" in d
@@ -242,11 +261,7 @@ def test_lane_tcl_clock_mode_loads_each_stream_once(tmp_path):
         # the driver's wire, as circuits/top/driver.tcl writes it, and the predrv inputs' stand-in
         assert sorted(caps) == sorted([f"{{{c}f*cap_scale*wire_scale}}", f"{gates[s]}f"]), (s, caps)
     # the lane mode leaves the stream wires to the driver's netlist
-    f = {n: tmp_path / f"{n}.sp" for n in ("header", "cells", "ser", "drv", "chan", "stim")}
-    for n, path in f.items():
-        path.write_text(f"* {n}\n")
-    r = tcl("-out", tmp_path / "lane.sp", "-header", f["header"], "-cells", f["cells"], "-serializer", f["ser"],
-            "-driver", f["drv"], "-channel", f["chan"], "-stim", f["stim"], "-stop", "16n")
+    r = tcl("-out", tmp_path / "lane.sp", *lane_args(lane_inputs(tmp_path)))
     assert r.returncode == 0, r.stderr
     assert not re.search(r"^C\S* (pre|main|post)[ml] ", (tmp_path / "lane.sp").read_text(), re.M)
 
@@ -326,7 +341,7 @@ def test_standins_refused_under_signoff(monkeypatch, tmp_path):
         lane.main(["--standin", "driver"])
 
 
-def test_driver_codes_keep_only_netlister_options():
+def test_driver_codes_keep_only_the_codes():
     entry = {"zpu_p": 30, "zpd_p": 27, "zpu_n": 31, "zpd_n": 26, "trim_p": "0,0", "trim_n": "1,-1",
              "swing_vppd": 0.61, "levels_mv": [1.0, 2.0]}
     assert lane.driver_codes(entry) == {"zpu_p": 30, "zpd_p": 27, "zpu_n": 31, "zpd_n": 26,
@@ -390,12 +405,7 @@ def test_run_lane_retries_a_timestep_stop_with_gear(tmp_path, monkeypatch):
 
 
 def test_lane_tcl_reference_accuracy(tmp_path):
-    f = {}
-    for n in ("header", "cells", "ser", "drv", "chan", "stim"):
-        f[n] = tmp_path / f"{n}.sp"
-        f[n].write_text(f"* {n}\n")
-    common = ["-header", f["header"], "-cells", f["cells"], "-serializer", f["ser"], "-driver", f["drv"],
-              "-channel", f["chan"], "-stim", f["stim"], "-stop", "16n"]
+    common = lane_args(lane_inputs(tmp_path))
     r = tcl("-out", tmp_path / "ref.sp", "-accuracy", "reference", *common)
     assert r.returncode == 0, r.stderr
     d = (tmp_path / "ref.sp").read_text()
@@ -452,13 +462,8 @@ def test_reference_figures_known_shift_and_offset(tmp_path):
 
 
 def lane_deck_text(tmp_path):
-    f = {}
-    for n in ("header", "cells", "ser", "drv", "chan", "stim"):
-        f[n] = tmp_path / f"{n}.sp"
-        f[n].write_text(f"* {n}\n")
     deck = tmp_path / "lane.sp"
-    r = tcl("-out", deck, "-header", f["header"], "-cells", f["cells"], "-serializer", f["ser"],
-            "-driver", f["drv"], "-channel", f["chan"], "-stim", f["stim"], "-stop", "16n")
+    r = tcl("-out", deck, *lane_args(lane_inputs(tmp_path)))
     assert r.returncode == 0, r.stderr
     return deck.read_text()
 
@@ -611,3 +616,130 @@ def test_trim_choices_from_the_codes():
     assert lane.trim_choices({"pre": 2}, "p") == lane.driverdc.trim_segments(0, 0)
     with pytest.raises(lane.BenchError):
         lane.trim_choices({"trim_p": "3"}, "p")
+
+
+def pins_file(path):
+    """{pin: volts} of the pins file, every source checked to reach its pin through 1 kOhm."""
+    text = Path(path).read_text()
+    volts = {m.group(1): float(m.group(2)) for m in re.finditer(r"^Vc_(\S+) cs_\1 0 (\S+)$", text, re.M)}
+    tied = re.findall(r"^Rc_(\S+) cs_\1 \1 1k$", text, re.M)
+    assert sorted(tied) == sorted(volts)
+    assert len(re.findall(r"^[^*]", text, re.M)) == 2 * len(volts)
+    return volts
+
+
+def test_pins_file_holds_the_codes_and_the_ffe_setting(tmp_path):
+    f = lane_inputs(tmp_path)
+    v = pins_file(f["pins"])
+    ports = lane.dc.ffe_ports(f["drv"]) + lane.dc.code_ports(f["drv"]) + lane.dc.trim_ports(f["drv"])
+    assert len(ports) == 9 + 48 + 48 and sorted(v) == sorted(ports)
+    high = {p for p, x in v.items() if x == pytest.approx(0.7)}
+    assert all(x == pytest.approx(0.7) or x == 0.0 for x in v.values())
+    # pull-up 27 = 011011 on both sides, its complement on the _b pins
+    for side in "pn":
+        assert {p for p in high if p.startswith(f"en_pu_{side}")} == {f"en_pu_{side}{i}" for i in (4, 3, 1, 0)}
+        assert {p for p in high if p.startswith(f"en_pu_b_{side}")} == {f"en_pu_b_{side}{i}" for i in (5, 2)}
+    # pull-down 5 = 000101 on P and 40 = 101000 on N
+    assert {p for p in high if p.startswith("en_pd_p")} == {"en_pd_p2", "en_pd_p0"}
+    assert {p for p in high if p.startswith("en_pd_n")} == {"en_pd_n5", "en_pd_n3"}
+    assert {p for p in high if p.startswith("en_pd_b_n")} == {f"en_pd_b_n{i}" for i in (4, 2, 1, 0)}
+    # FFE pre 1, post 15 = 01111
+    assert {p for p in high if p.startswith("ffe_")} == {"ffe_pre0", "ffe_post3", "ffe_post2", "ffe_post1",
+                                                          "ffe_post0"}
+    # trim: P neutral, N at 3,-5; each segment one tap bit and one sign
+    for side, code in (("p", (0, 0)), ("n", (3, -5))):
+        for i, c in enumerate(lane.driverdc.trim_segments(*code)):
+            assert (f"tselm_{side}{i}" in high) == (c < 2) != (f"tsell_{side}{i}" in high)
+            assert (f"tpos_{side}{i}" in high) != (f"tposb_{side}{i}" in high)
+            assert (f"tpos_{side}{i}" in high) == ((c % 2 == 0) != (side == "n"))
+    assert lane.driverdc.trim_segments(3, -5) != lane.driverdc.trim_segments(0, 0)
+
+
+def test_pins_of_garbled_codes_fail(tmp_path):
+    drv = lane.driver_netlist(tmp_path)
+    for bad in ({**CODES, "zpu_p": "27x"}, {**CODES, "zpd_n": 64}, {**CODES, "trim_n": "3"},
+                {k: v for k, v in CODES.items() if k != "zpd_p"} | {"zpd": None}):
+        with pytest.raises(lane.BenchError):
+            lane.pin_levels(drv, 0.7, bad, 1, 15)
+    for pre, post in ((11, 0), (0, 19), (-1, 4)):
+        with pytest.raises(lane.BenchError):
+            lane.pin_levels(drv, 0.7, CODES, pre, post)
+    with pytest.raises(lane.BenchError):
+        lane.driver_codes({"zpu_p": 27, "zpu_n": 27})                  # no pull-down code
+    (tmp_path / "bare.sp").write_text(".subckt driver prem padp vss\n.ends driver\n")
+    with pytest.raises(lane.BenchError):
+        lane.pin_levels(tmp_path / "bare.sp", 0.7, CODES, 1, 15)     # a netlist without control pins
+
+
+def xdrv_nets(deck_text):
+    text = re.sub(r"\n\+", " ", deck_text)
+    line = re.search(r"^Xdrv (.*) driver$", text, re.M).group(1)
+    return line.split()
+
+
+def test_lane_tcl_wires_every_driver_port_by_name(tmp_path):
+    f = lane_inputs(tmp_path)
+    r = tcl("-out", tmp_path / "lane.sp", *lane_args(f))
+    assert r.returncode == 0, r.stderr
+    d = (tmp_path / "lane.sp").read_text()
+    ports = re.sub(r"\n\+", " ", f["drv"].read_text())
+    ports = re.search(r"^\.subckt driver (.*)$", ports, re.M).group(1).split()
+    nets = xdrv_nets(d)
+    assert len(ports) == 8 + 9 + 48 + 48 + 3
+    assert nets == ports[:-3] + ["vdd_predrv", "vdd_out", "0"]
+    assert f".include {f['pins'].resolve()}" in d
+    # the pin sources stay out of the supply groups and their probes
+    assert not re.search(r"^\S+ .*\bcs_", d.split(".control")[0], re.M)
+    assert "cs_" not in d.split(".control")[1]
+
+
+def test_lane_tcl_refuses_an_undriven_control_pin(tmp_path):
+    f = lane_inputs(tmp_path)
+    good = f["pins"].read_text()
+    cases = {"ffe_post4": re.sub(r"^Vc_ffe_post4 .*\n", "", good, flags=re.M),
+             "en_pu_p0": re.sub(r"^Rc_en_pu_p0 .*\n", "", good, flags=re.M),
+             "tposb_n5": good.replace("Rc_tposb_n5 cs_tposb_n5 tposb_n5 1k", "Rc_tposb_n5 cs_tposb_n5 tpos_n5 1k")}
+    for pin, text in cases.items():
+        f["pins"].write_text(text)
+        r = tcl("-out", tmp_path / "lane.sp", *lane_args(f))
+        assert r.returncode == 1 and pin in r.stderr and "not driven" in r.stderr, (pin, r.stderr)
+    f["pins"].write_text(good)
+    f["drv"].write_text("* no driver here\n")
+    r = tcl("-out", tmp_path / "lane.sp", *lane_args(f))
+    assert r.returncode == 1 and ".subckt driver" in r.stderr
+    f["drv"].write_text(".subckt driver prem prel mainm mainl postm postl padp padn vdd_out vss\n.ends\n")
+    r = tcl("-out", tmp_path / "lane.sp", *lane_args(f))
+    assert r.returncode == 1 and "vdd_predrv" in r.stderr
+
+
+def standin_ports(text):
+    text = re.sub(r"\n\+", " ", text)
+    return re.search(r"^\.subckt driver (.*)$", text, re.M).group(1).split()
+
+
+def test_standin_driver_has_the_driver_ports(tmp_path):
+    text = lane.standin_text({"driver"})
+    assert "test only" in text and "TEST STAND-IN" in lane.STANDINS.read_text()
+    real = re.sub(r"\n\+", " ", lane.driver_netlist(tmp_path).read_text())
+    assert standin_ports(text) == re.search(r"^\.subckt driver (.*)$", real, re.M).group(1).split()
+    assert "npre" not in standin_ports(text) and "params:" not in text
+
+
+@pytest.mark.parametrize("pre,post,want", [(1, 15, 43), (10, 0, 58), (0, 18, 40)])
+def test_standin_driver_takes_its_taps_from_the_ffe_pins(tmp_path, pre, post, want):
+    # streams: main +3, pre +3, post -3; the P side pulls up 2 trim units, main and pre units of 60
+    drv = lane.driver_netlist(tmp_path)
+    pins = lane.write_pins(tmp_path / "pins.sp", drv, lane.pin_levels(drv, 0.7, CODES, pre, post))
+    (tmp_path / "standin.sp").write_text(lane.standin_text({"driver"}))
+    deck = tmp_path / "standin_op.sp"
+    deck.write_text("\n".join([
+        "* stand-in driver at DC", ".param vdd=0.7", f".include {tmp_path / 'standin.sp'}", f".include {pins}",
+        "Vpredrv vdd_predrv 0 0.7", "Vout vdd_out 0 0.7",
+        *[f"V{s} {s} 0 {0.7 if s[:-1] in ('pre', 'main') else 0}" for s in lane.dc.STREAMS],
+        "Xdrv " + " ".join(standin_ports(lane.standin_text({"driver"}))[:-1]) + " 0 driver",
+        ".control", "op", "print v(padp) v(padn)", ".endc", ".end"]) + "\n")
+    log = lane.spice.run(deck, tmp_path)
+    vp = float(re.search(r"v\(padp\) = (\S+)", log).group(1))
+    vn = float(re.search(r"v\(padn\) = (\S+)", log).group(1))
+    assert vp == pytest.approx(0.7 * want / 60, abs=1e-6)
+    assert vn == pytest.approx(0.7 * (60 - want) / 60, abs=1e-6)

@@ -44,12 +44,38 @@ def test_rise_and_fall_of_known_ramps_not_swapped():
 
 
 @pytest.mark.parametrize("bad", [{"zpu_p": 64}, {"zpd_n": -1}, {"zpu_n": 27.0}, {"trim_p": "0"},
-                                 {"trim_n": "a,b"}, {"zpd_p": None}])
-def test_garbled_codes_fail(bad):
+                                 {"trim_n": "a,b"}, {"zpd_p": None}, {"trim_p": "17,0"}, {"trim_n": "0,-17"}])
+def test_garbled_codes_fail(bad, tmp_path):
     with pytest.raises(ds.StepError):
         ds.check_codes(dict(CODES, **bad))
     with pytest.raises(ds.StepError):
         ds.check_codes({k: v for k, v in CODES.items() if k != "trim_n"})
+    with pytest.raises(ds.StepError):
+        ds.control_pins(tmp_path / "driver.sp", 0.7, dict(CODES, **bad))
+
+
+def test_control_pins_hold_the_codes_with_the_ffe_off(tmp_path):
+    drv = ds.dc.netlist(tmp_path / "driver.sp")
+    # 27 = 011011 on P pull-up, 40 = 101000 on N pull-down; trim moved on side P only
+    pins = ds.control_pins(drv, 0.7, dict(CODES, zpu_p=27, zpd_n=40, trim_p="16,0"))
+    assert set(pins) == set(ds.dc.ffe_ports(drv) + ds.dc.code_ports(drv) + ds.dc.trim_ports(drv))
+    assert [pins[f"en_pu_p{b}"] for b in range(5, -1, -1)] == [0, 0.7, 0.7, 0, 0.7, 0.7]
+    assert [pins[f"en_pu_b_p{b}"] for b in range(5, -1, -1)] == [0.7, 0, 0, 0.7, 0, 0]
+    assert [pins[f"en_pd_n{b}"] for b in range(5, -1, -1)] == [0.7, 0, 0.7, 0, 0, 0]
+    assert all(pins[c] == 0 for c in ds.dc.ffe_ports(drv))
+    neutral = ds.control_pins(drv, 0.7, CODES)
+    moved = {c for c in ds.dc.trim_ports(drv) if pins[c] != neutral[c]}
+    assert moved and all(c[-2] == "p" for c in moved)
+
+
+def test_deck_drives_every_control_pin_at_its_level(tmp_path):
+    drv = ds.dc.netlist(tmp_path / "driver.sp")
+    pins = ds.control_pins(drv, 0.7, CODES)
+    deck = ds.deck_text(tmp_path / "header.spice", tmp_path / "cells.spice", drv, 0.7, "tt", pins)
+    assert "vc_en_pu_p0 cs_en_pu_p0 0 0.7\nrc_en_pu_p0 cs_en_pu_p0 en_pu_p0 1k" in deck
+    assert "vc_en_pu_p2 cs_en_pu_p2 0 0\n" in deck and "vc_en_pu_b_p2 cs_en_pu_b_p2 0 0.7\n" in deck
+    assert "vc_ffe_post4 cs_ffe_post4 0 0\n" in deck
+    assert deck.count("\nvc_") == len(pins)
 
 
 def test_schedule_holds_the_steps_and_levels():
@@ -59,3 +85,29 @@ def test_schedule_holds_the_steps_and_levels():
     assert levels[ds.DOWN_STATE - 1] == 3 and levels[ds.DOWN_STATE] == -3
     assert sorted(set(levels)) == [-3, -1, 1, 3]
     assert t0[ds.UP_STATE + 1] - t0[ds.UP_STATE] >= 500e-12
+
+
+def pwl_of(deck, name):
+    (line,) = [x for x in deck.splitlines() if x.startswith(f"{name} ")]
+    pts = [float(x) for x in line[line.index("PWL(") + 4:-1].split()]
+    return list(zip(pts[::2], pts[1::2]))
+
+
+def test_tap_streams_are_the_inverse_of_main_one_ui_either_side(tmp_path):
+    drv = ds.dc.netlist(tmp_path / "driver.sp")
+    deck = ds.deck_text(tmp_path / "header.spice", tmp_path / "cells.spice", drv, 0.7, "tt",
+                        ds.control_pins(drv, 0.7, CODES))
+    t0 = ds.starts()
+    main, post, pre = (pwl_of(deck, f"v_{s}m") for s in ("main", "post", "pre"))
+    # the up step: main's source falls at the state's start (stream to 1), the taps' sources rise
+    assert main[1:3] == [pytest.approx((t0[ds.UP_STATE], 0.7)), pytest.approx((t0[ds.UP_STATE] + ds.EDGE, 0))]
+    assert post[1:3] == [pytest.approx((t0[ds.UP_STATE] + 62.5e-12, 0)),
+                         pytest.approx((t0[ds.UP_STATE] + 62.5e-12 + ds.EDGE, 0.7))]
+    assert pre[1:3] == [pytest.approx((t0[ds.UP_STATE] - 62.5e-12, 0)),
+                        pytest.approx((t0[ds.UP_STATE] - 62.5e-12 + ds.EDGE, 0.7))]
+    assert all(a[1] + b[1] == pytest.approx(0.7) for a, b in zip(main, post))
+    lsb, post_l, pre_l = (pwl_of(deck, f"v_{s}l") for s in ("main", "post", "pre"))
+    assert len(lsb) == len(post_l) == len(pre_l) > 3
+    for (t, v), (tp, vp), (tr, vr) in zip(lsb[1:], post_l[1:], pre_l[1:]):
+        assert (tp, vp) == pytest.approx((t + 62.5e-12, 0.7 - v))
+        assert (tr, vr) == pytest.approx((t - 62.5e-12, 0.7 - v))

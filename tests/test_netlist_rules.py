@@ -127,7 +127,7 @@ def test_garbled_netlist_fails():
 
 def test_blocks_are_present():
     names = {p.stem for p in BLOCKS}
-    assert {"clkbuf", "clkdiv", "ser21", "mux4", "predrv", "sst_unit", "sst_trim", "pad", "selector",
+    assert {"clkbuf", "clkdiv", "ser21", "mux4", "ffe_decode", "predrv", "sst_unit", "sst_trim", "pad", "selector",
             "comparator", "refladder", "replica"} <= names
 
 
@@ -143,18 +143,20 @@ def _all_blocks():
     return blocks
 
 
-@pytest.mark.parametrize("args", [
-    ["-kpost", "0", "-kpre", "0", "-trim", "0,0"],
-    ["-kpost", "9", "-kpre", "5", "-trim", "3,-7"],
-    ["-kpost", "18", "-kpre", "10", "-trim", "-16,16", "-trimnets", "pins", "-codes", "pins"],
-], ids=["neutral", "ffe_trim", "pins"])
-def test_driver_netlister_keeps_the_rules(tmp_path, args):
+def test_driver_netlister_keeps_the_rules(tmp_path):
     out = tmp_path / "driver.sp"
-    subprocess.run(["tclsh", str(ROOT / "circuits/top/driver.tcl"), "-out", str(out)] + args,
+    subprocess.run(["tclsh", str(ROOT / "circuits/top/driver.tcl"), "-out", str(out)],
                    check=True, capture_output=True, text=True)
     text = out.read_text()
     assert rule_misses(text, "driver.sp") == []
     assert instance_misses(text, _all_blocks(), "driver.sp") == []
+
+
+@pytest.mark.parametrize("args", [["-kpost", "15"], ["-codes", "ties"], ["-out"]])
+def test_driver_netlister_refuses_old_options(tmp_path, args):
+    p = subprocess.run(["tclsh", str(ROOT / "circuits/top/driver.tcl"), "-out", str(tmp_path / "d.sp"), *args],
+                       capture_output=True, text=True)
+    assert p.returncode != 0 and not (tmp_path / "d.sp").exists()
 
 
 def test_bench_standins_keep_the_rules(tmp_path):

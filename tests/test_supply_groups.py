@@ -3,12 +3,10 @@ import re
 import subprocess
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parent.parent
 SERIALIZER = {"clkbuf": "vdd_clock", "clkdiv": "vdd_ser", "ser21": "vdd_ser", "mux4": "vdd_mux"}
-DRIVER = {"predrv": ["vdd_predrv"], "sst_unit": ["vdd_out"], "sst_trim": ["vdd_predrv", "vdd_out"],
-          "pad": ["vdd_out"]}
+DRIVER = {"ffe_decode": ["vdd_predrv"], "predrv": ["vdd_predrv"], "sst_unit": ["vdd_out"],
+          "sst_trim": ["vdd_predrv", "vdd_out"], "pad": ["vdd_out"]}
 
 
 def instances(text):
@@ -38,19 +36,20 @@ def test_serializer_groups():
     assert seen == {"clkbuf": 4, "clkdiv": 1, "ser21": 24, "mux4": 6}
 
 
-@pytest.mark.parametrize("opts", [[], ["-codes", "pins", "-trimnets", "pins"],
-                                  ["-kpost", "14", "-kpre", "2", "-trim", "3,-5"]])
-def test_driver_groups(opts):
-    p = subprocess.run(["tclsh", str(ROOT / "circuits/top/driver.tcl"), "-out", "-", *opts],
+def test_driver_groups():
+    p = subprocess.run(["tclsh", str(ROOT / "circuits/top/driver.tcl"), "-out", "-"],
                        capture_output=True, text=True, check=True)
     text = p.stdout
     assert subckt_ports(text, "driver")[-3:] == ["vdd_predrv", "vdd_out", "vss"]
-    cells = set()
+    seen = {}
     for cell, nets in instances(text):
         k = len(DRIVER[cell])
         assert nets[-k - 1:] == DRIVER[cell] + ["vss"], (cell, nets)
-        cells.add(cell)
-    assert cells == set(DRIVER)
+        seen[cell] = seen.get(cell, 0) + 1
+    assert seen == {"ffe_decode": 1, "predrv": 10, "sst_unit": 20, "sst_trim": 12, "pad": 2}
+    # the control pins are inputs only: no supply net of the IP among them
+    controls = subckt_ports(text, "driver")[8:-3]
+    assert len(controls) == 9 + 48 + 48 and not any(c.startswith("vdd") for c in controls)
     # no net of the old single supply is left
     assert not re.search(r"\bvdd\b", text.split(".subckt", 1)[1])
 

@@ -98,24 +98,31 @@ def test_known_codes_and_pin_sense(tmp_path):
 
 @pytest.mark.parametrize("code", [(0, 0), (1, 0), (0, 1), (3, -7), (16, 16), (-16, 16), (-5, -11)])
 def test_netlister_weights_follow_the_map(code):
-    """The wired trim segments' signed conductance, in units, equals the map's sums on M and L."""
-    p = subprocess.run(["tclsh", str(ROOT / "circuits" / "top" / "driver.tcl"), "-out", "-",
-                        "-trim", f"{code[0]},{code[1]}"], capture_output=True, text=True, check=True)
+    """The wired trim segments' signed conductance, in units, with their select pins at the levels the
+    benches give a code, equals the map's sums on M and L."""
+    import sys
+    sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+    import driver_common as dc
+    p = subprocess.run(["tclsh", str(ROOT / "circuits" / "top" / "driver.tcl"), "-out", "-"],
+                       capture_output=True, text=True, check=True)
+    pins = dc.trim_pin_values({"p": code, "n": code})
     a, b = trim_sums(trim_segments(*code))
     for side in ("p", "n"):
-        sums, total = {"m": 0.0, "l": 0.0}, 0.0
+        sums, total, segments = {"m": 0.0, "l": 0.0}, 0.0, 0
         for line in p.stdout.splitlines():
             fields = line.split()
             if not fields or not fields[0].startswith(f"Xt_{side}_"):
                 continue
             params = dict(f.split("=") for f in fields if "=" in f)
             mult, weight = int(params["mult"]), float(params["weight"])
-            assert mult >= 1 and mult == len(fields[0].split("_")[-1])
-            selm, pos = fields[3] == "vdd_predrv", fields[5] == "vdd_predrv"
+            assert mult == 1
+            selm, sell, pos, posb = (pins[n] for n in fields[3:7])
+            assert selm != sell and pos != posb, fields[0]
             plus = pos if side == "p" else not pos
-            sums["m" if selm else "l"] += mult * weight * (1 if plus else -1)
-            total += mult * weight
-        assert total == pytest.approx(4.0)
+            sums["m" if selm else "l"] += weight * (1 if plus else -1)
+            total += weight
+            segments += 1
+        assert segments == 6 and total == pytest.approx(4.0)
         assert (sums["m"], sums["l"]) == pytest.approx((a / 8, b / 8)), side
 
 

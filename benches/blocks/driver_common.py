@@ -12,14 +12,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 STREAMS = ("prem", "prel", "mainm", "mainl", "postm", "postl")
-CELLS = ["predrv", "sst_unit", "sst_trim", "pad"]
+CELLS = ["ffe_decode", "predrv", "sst_unit", "sst_trim", "pad"]
 
 
-def netlist(path: Path, **opts) -> Path:
-    """Run the driver's Tcl netlister; options as keywords (kpost=6, zpu_p=30, trim="0,0", codes="pins")."""
+def netlist(path: Path) -> Path:
+    """The driver netlist of the design (circuits/top/driver.tcl): every code, trim select and FFE code on
+    its pins, which a bench drives (deck_head, pin_levels)."""
     args = ["tclsh", str(ROOT / "circuits/top/driver.tcl"), "-out", str(path)]
-    for k, v in opts.items():
-        args += [f"-{k}", str(v)]
     p = subprocess.run(args, capture_output=True, text=True)
     if p.returncode != 0:
         raise RuntimeError(f"driver netlister failed: {p.stderr.strip()}")
@@ -73,6 +72,59 @@ def trim_pin_values(trim: dict) -> dict[str, int]:
     return out
 
 
+def code_pin_values(ports: list[str], codes: dict[str, int]) -> dict[str, int]:
+    """Logic levels of the impedance code pins (en_pu_p5, en_pu_b_p5, ...) for codes {"pu_p": c, ...}."""
+    out = {}
+    for c in ports:
+        parts = c.split("_")
+        if len(parts) not in (3, 4) or parts[0] != "en" or parts[1] not in ("pu", "pd"):
+            raise ValueError(f"not an impedance code pin: {c!r}")
+        comp, sb = parts[2] == "b", parts[-1]
+        key = f"{parts[1]}_{sb[0]}"
+        if key not in codes:
+            raise ValueError(f"no code for {key}")
+        v = (codes[key] >> int(sb[1:])) & 1
+        out[c] = 1 - v if comp else v
+    return out
+
+
+def pin_levels(drv: Path, vdd: float, codes: dict[str, int], trim: dict | None = None,
+               ffe: tuple[int, int] = (0, 0)) -> dict[str, float]:
+    """The voltage of every control pin of the driver netlist: impedance codes {"pu_p": c, ...}, trim codes
+    {"p": (ti, to), "n": (ti, to)} (neutral when None) and FFE codes (pre, post), FFE off by default."""
+    levels = {**code_pin_values(code_ports(drv), codes), **ffe_pin_values(ffe_ports(drv), *ffe)}
+    trims = trim_ports(drv)
+    if trims:
+        tv = trim_pin_values(trim or {"p": (0, 0), "n": (0, 0)})
+        levels.update({c: tv[c] for c in trims})
+    return {c: vdd * v for c, v in levels.items()}
+
+
+def codes_from_options(opts: dict) -> tuple[dict[str, int], dict[str, tuple[int, int]]]:
+    """Impedance codes {"pu_p": c, ...} and trim codes {"p": (ti, to), "n": (ti, to)} from the codes of a
+    calibration or of benches/lane_codes.toml: zpu/zpd or zpu_p, zpd_p, zpu_n, zpd_n (0..63), and
+    trim or trim_p, trim_n as "TI,TO" (-16..16; neutral where none is given)."""
+    codes, trim = {}, {}
+    for side in ("p", "n"):
+        for d in ("pu", "pd"):
+            v = opts.get(f"z{d}_{side}", opts.get(f"z{d}"))
+            if v is None:
+                raise ValueError(f"no z{d} code for side {side} in {opts}")
+            if isinstance(v, bool) or not isinstance(v, int) or not 0 <= v <= 63:
+                raise ValueError(f"z{d} code of side {side} must be an integer 0..63, not {v!r}")
+            codes[f"{d}_{side}"] = v
+        t = str(opts.get(f"trim_{side}", opts.get("trim", "0,0")))
+        parts = t.split(",")
+        try:
+            ti, to = (int(x) for x in parts)
+        except ValueError:
+            raise ValueError(f"trim code of side {side} must be TI,TO, not {t!r}") from None
+        if len(parts) != 2 or not (-16 <= ti <= 16 and -16 <= to <= 16):
+            raise ValueError(f"trim code of side {side} out of range: {t!r}")
+        trim[side] = (ti, to)
+    return codes, trim
+
+
 def mismatched_netlist(path: Path, cells: Path, drv: Path, seed: str) -> Path:
     """One file with the cells and the driver wiring, each device shifted by the named seed."""
     from pam4tx import mismatch
@@ -81,8 +133,9 @@ def mismatched_netlist(path: Path, cells: Path, drv: Path, seed: str) -> Path:
 
 
 def deck_head(hdr: Path, cells: Path, drv: Path, title: str, rterm: float = 50.0,
-              netlist: Path | None = None, extra: list[str] = ()) -> list[str]:
-    """The bench around the driver; `netlist` replaces the cells and wiring (a mismatched copy)."""
+              netlist: Path | None = None, extra: list[str] = (), pins: dict[str, float] | None = None) -> list[str]:
+    """The bench around the driver; `netlist` replaces the cells and wiring (a mismatched copy). Each
+    control pin's source holds its voltage in `pins` (pin_levels), 0 V where none is given."""
     from pam4tx.junction import junction_params
     codes = code_ports(drv)
     trims = trim_ports(drv)
@@ -101,35 +154,10 @@ def deck_head(hdr: Path, cells: Path, drv: Path, title: str, rterm: float = 50.0
         ".ends bench_inv",
         "vtx vdd_tx 0 {vdd}", "vbench vdd_bench 0 {vdd}", "vterm vmid 0 {vdd/2}",
         *[f"v_{s} s_{s} 0 0\nr_{s} s_{s} i_{s} 100\nxb_{s} i_{s} {s} vdd_bench 0 bench_inv" for s in STREAMS],
-        *[f"vc_{c} cs_{c} 0 0\nrc_{c} cs_{c} {c} 1k" for c in ffes + codes + trims],
+        *[f"vc_{c} cs_{c} 0 {(pins or {}).get(c, 0.0):.6g}\nrc_{c} cs_{c} {c} 1k" for c in ffes + codes + trims],
         f"xdrv {' '.join(STREAMS)} padp padn {' '.join(ffes + codes + trims)} vdd_tx vdd_tx 0 driver",
         f"rlp padp vmid {rterm}", f"rln padn vmid {rterm}",
     ]
-
-
-def stream_alters(bits: dict[str, int], vdd_expr: str) -> list[str]:
-    """alter lines that put stream s at logic bits[s] (the bench inverter inverts the source)."""
-    out = []
-    for s, b in bits.items():
-        out.append(f"alter v_{s} dc = {0 if b else vdd_expr}")
-    return out
-
-
-def code_alters(codes: list[str], values: dict[str, int], vdd: float) -> list[str]:
-    """alter lines for code ports: values maps (pu|pd, p|n) spelled 'pu_p' to a 0..63 code."""
-    out = []
-    for c in codes:
-        # c is en_pu_p5 or en_pu_b_p5
-        parts = c.split("_")
-        d = parts[1]
-        comp = parts[2] == "b"
-        side_bit = parts[-1]
-        side, bit = side_bit[0], int(side_bit[1:])
-        v = (values[f"{d}_{side}"] >> bit) & 1
-        if comp:
-            v = 1 - v
-        out.append(f"alter vc_{c} dc = {vdd if v else 0}")
-    return out
 
 
 def pwl(times_values: list[tuple[float, float]]) -> str:
@@ -164,8 +192,8 @@ def states_deck(hdr: Path, cells: Path, drv: Path, states: list[dict], vdd: floa
 
     A state: {"bits": {stream: 0|1}, "codes": {"pu_p": c, ...} (code pins), "trim": {"p": (ti, to),
     "n": (ti, to)} (trim pins), "ffe": (pre, post) (FFE code pins), "dvt": termination offset}. Unset
-    bits are 0; codes, trims and FFE codes carry over from the previous state, the FFE codes from
-    (0, 0), FFE off; dvt defaults to 0. A state that sets FFE codes on a netlist without FFE inputs is
+    bits are 0; codes, trims and FFE codes carry over from the previous state, the trim from neutral
+    and the FFE codes from (0, 0), FFE off; the first state must give the codes; dvt defaults to 0. A state that sets FFE codes on a netlist without FFE inputs is
     refused. With changes_only, each source has breakpoints only where its value changes (see stepped).
     """
     codes = code_ports(drv)
@@ -185,22 +213,10 @@ def states_deck(hdr: Path, cells: Path, drv: Path, states: list[dict], vdd: floa
             if not ffes:
                 raise ValueError(f"{drv} has no FFE inputs to set FFE codes {st['ffe']} on")
             cur_ffe = tuple(st["ffe"])
-        for c, v in ffe_pin_values(ffes, *cur_ffe).items():
-            pins[c].append(vdd * v)
-        for c in codes:
-            parts = c.split("_")
-            d, comp, sb = parts[1], parts[2] == "b", parts[-1]
-            key = f"{d}_{sb[0]}"
-            if key not in cur:
-                raise ValueError(f"state without a code for {key}")
-            v = (cur[key] >> int(sb[1:])) & 1
-            pins[c].append(vdd * (1 - v if comp else v))
-        if trims:
-            if set(cur_trim) != {"p", "n"}:
-                raise ValueError("state without a trim code for both sides")
-            tv = trim_pin_values(cur_trim)
-            for c in trims:
-                pins[c].append(vdd * tv[c])
+        if cur_trim and set(cur_trim) != {"p", "n"}:
+            raise ValueError("state without a trim code for both sides")
+        for c, v in pin_levels(drv, vdd, cur, cur_trim or None, cur_ffe).items():
+            pins[c].append(v)
     vt = [vdd / 2 + st.get("dvt", 0.0) for st in states]
     lines = []
     for line in head:
@@ -220,14 +236,15 @@ def states_deck(hdr: Path, cells: Path, drv: Path, states: list[dict], vdd: floa
         lines.append(line)
     T = n * hold
     step = f" 0 {maxstep:.4g}" if maxstep else ""
-    # Straight to gmin stepping: the plain first Newton attempt from zero hits a singular matrix.
+    # Straight to source stepping: the plain first Newton attempt from zero hits a singular matrix,
+    # and gmin stepping took 2513 iterations on the driver at tt against 1098 (the same levels to 63 nV).
     # abstol 100 pA and vntol 10 uV (the lane's) stop the "timestep too small" met at data steps with
     # a 10 ps maximum step; the levels read are mA and mV.
     tol = " abstol=1e-10 vntol=1e-5" if maxstep else ""
     # With ramp, the supplies rise from zero in 50 ps and no operating point is solved (uic): the
-    # driver settles to 1 uV within 300 ps, for fewer Newton iterations than gmin stepping takes.
+    # driver settles to 1 uV within 300 ps, for fewer Newton iterations than the operating point takes.
     start = " uic" if ramp else ""
-    lines += [f".options noopiter{tol}", ".control", "set noaskquit", f"tran 1p {T:.4g}{step}{start}",
+    lines += [f".options noopiter gminsteps=0{tol}", ".control", "set noaskquit", f"tran 1p {T:.4g}{step}{start}",
               f"wrdata {out} v(padp) v(padn)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -9,8 +9,8 @@ vdd/2 and vdd/2 + 20 mV, through 50 ohm a side, so each side's Thevenin source f
     k = dv / dvt = Z / (r + Z)          Z = r k / (1 - k)
     V_th = (v (r + Z) - vt Z) / r
 
-The driver's wiring has its impedance codes and trim segments on pins, so one netlist (and one
-mismatch draw) serves every code and trim of a seed.
+The driver's netlist has its impedance codes, trim segments and FFE codes on pins, so one netlist (and
+one mismatch draw) serves every code, trim and FFE setting of a seed.
 """
 from __future__ import annotations
 
@@ -42,10 +42,9 @@ DVT = 0.02
 RTERM = 50.0
 
 
-def wiring(workdir: Path, kpost: int = 0, kpre: int = 0) -> Path:
-    """The driver's wiring with codes and trims on pins."""
-    return dc.netlist(Path(workdir) / f"driver_pins_{kpost}_{kpre}.sp", kpost=kpost, kpre=kpre,
-                      codes="pins", trimnets="pins")
+def wiring(workdir: Path) -> Path:
+    """The driver netlist of the design, with the codes, trims and FFE codes on pins (one for every state)."""
+    return dc.netlist(Path(workdir) / "driver.sp")
 
 
 def netlist_for(workdir: Path, cells: Path, drv: Path, seed: str | None) -> Path | None:
@@ -99,11 +98,12 @@ def _data(state: dict) -> str:
 
 
 def level_states(codes: dict, trim: tuple[int, int], impedance: bool = True) -> list[dict]:
+    """Each level held as the logic holds it while calibrating (FFE codes 0), at vdd/2 and, for the
+    impedance, at vdd/2 + DVT."""
     out = []
     for level in LEVELS:
-        m, l = LEVEL_BITS[level]
         for dvt in ((0.0, DVT) if impedance else (0.0,)):
-            out.append({"bits": {"mainm": m, "mainl": l}, "dvt": dvt, "codes": codes,
+            out.append({"bits": held_level(level), "dvt": dvt, "codes": codes, "ffe": (0, 0),
                         "trim": {"p": trim, "n": trim}})
     return out
 
@@ -154,42 +154,6 @@ def calpath_load() -> list[str]:
             "rcal_r1 vdd_tx cal_ref 20k", "rcal_r0 cal_ref 0 20k"]
 
 
-def ffe_table(workdir: Path, header: Path, cells: Path, vdd: float, codes: dict, trim: tuple[int, int],
-              extra: list[str] = ()) -> dict:
-    """De-emphasis (dB) at every post code 0..18 and pre code 0..10, from DC states.
-
-    The negative taps carry the inverse of main in the steady state (the logic inverts them), and the
-    same level as main at a transition. With k units on post, the pre units (min(k, 10)) follow main,
-    and the other way round, so one netlist serves post k and pre k. Past the pre range the deck
-    holds no pre state.
-    """
-    workdir = Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    header, cells = Path(header).resolve(), Path(cells).resolve()
-    post, pre = {}, {}
-    for k in range(19):
-        kpre = min(k, 10)
-        drv = dc.netlist(workdir / f"ffe_drv_{k}.sp", kpost=k, kpre=kpre, zpu_p=codes["pu_p"],
-                         zpd_p=codes["pd_p"], zpu_n=codes["pu_n"], zpd_n=codes["pd_n"], trim=f"{trim[0]},{trim[1]}")
-        main = {"mainm": 1, "mainl": 1}
-        post_inverted = {"bits": {**main, "prem": 1, "prel": 1, "postm": 0, "postl": 0}}
-        pre_inverted = {"bits": {**main, "prem": 0, "prel": 0, "postm": 1, "postl": 1}}
-        full = {"bits": {**main, "prem": 1, "prel": 1, "postm": 1, "postl": 1}}
-        states = [post_inverted, pre_inverted, full] if k <= 10 else [post_inverted, full]
-        vp, vn = states_run(workdir, f"ffe{k:02d}", header, cells, drv, vdd, states, extra=extra)
-        d = vp - vn
-        post[k] = dd.deemphasis_db(d[-1], d[0])
-        if k <= 10:
-            pre[k] = dd.deemphasis_db(d[-1], d[1])
-    return {"post": post, "pre": pre}
-
-
-def shipped_netlist(workdir: Path) -> Path:
-    """The driver netlist that the design ships: the one the lane bench writes (benches/lane.py) with
-    every code on its pins, as the slice's wiring drives it from the logic."""
-    return dc.netlist(Path(workdir) / "driver_shipped.sp", kpre=1, kpost=15, codes="pins", trimnets="pins")
-
-
 def held_level(level: int) -> dict[str, int]:
     """The stream bits of a level held as the logic sends it: main at the level, pre and post its inverse."""
     m, l = LEVEL_BITS[level]
@@ -198,19 +162,19 @@ def held_level(level: int) -> dict[str, int]:
 
 def shipped_ffe(workdir: Path, header: Path, cells: Path, vdd: float, codes: dict, trim: tuple[int, int],
                 extra: list[str] = ()) -> dict:
-    """The shipped netlist with the FFE codes set on its inputs: the DC swing of the held levels -3 and
+    """The driver netlist with the FFE codes set on its inputs: the DC swing of the held levels -3 and
     +3 at FFE codes 0 (as the logic holds them outside READY), and the de-emphasis (dB) at every post
     code 0..18 and pre code 0..10, all in one transient.
 
     At FFE code k the deck sets post k and pre min(k, 10); it reads the post tap with the post stream
     inverted and the pre stream following main, the pre tap the other way round, each against the
     level with every stream at +3. A netlist without FFE inputs gets the same states at every code, so
-    its de-emphasis is the same at every code (its steps are 0).
+    its de-emphasis is the same at every code (its steps are 0), and its rows fail.
     """
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     header, cells = Path(header).resolve(), Path(cells).resolve()
-    drv = shipped_netlist(workdir)
+    drv = wiring(workdir)
     inputs = len(dc.ffe_ports(drv))
     base = {"codes": codes, "trim": {"p": tuple(trim), "n": tuple(trim)}}
 
@@ -251,14 +215,14 @@ def ffe_figures(ffe: dict) -> dict:
 
 def return_loss(workdir: Path, header: Path, cells: Path, vdd: float, codes: dict, trim: tuple[int, int],
                 cap_scale: float, extra: list[str] = ()) -> dict:
-    """Differential return loss at the pads, 10 MHz to 8 GHz, data static at +1, and the pad-node
-    capacitance beside the 150 fF pad (from each pad's admittance, less 50 ohm and the pad)."""
+    """Differential return loss at the pads, 10 MHz to 8 GHz, data static at +1, FFE codes 0, and the
+    pad-node capacitance beside the 150 fF pad (from each pad's admittance, less 50 ohm and the pad)."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    drv = dc.netlist(workdir / "ac_drv.sp", zpu_p=codes["pu_p"], zpd_p=codes["pd_p"], zpu_n=codes["pu_n"],
-                     zpd_n=codes["pd_n"], trim=f"{trim[0]},{trim[1]}")
+    drv = wiring(workdir)
     head = dc.deck_head(Path(header).resolve(), Path(cells).resolve(), drv, "driver return loss, .ac at the pads",
-                        rterm=RTERM, extra=list(extra))
+                        rterm=RTERM, extra=list(extra),
+                        pins=dc.pin_levels(drv, vdd, codes, {"p": tuple(trim), "n": tuple(trim)}))
     lines = []
     for line in head:
         name = line.split()[0] if line.strip() else ""
@@ -269,7 +233,7 @@ def return_loss(workdir: Path, header: Path, cells: Path, vdd: float, codes: dic
             parts[0] = f"{name} s_{name[2:]} 0 {0.0 if low else vdd}"
             line = "\n".join(parts)
         lines.append(line)
-    lines += ["iacp 0 padp dc 0 ac 1", "iacn 0 padn dc 0 ac -1", ".options noopiter",
+    lines += ["iacp 0 padp dc 0 ac 1", "iacn 0 padn dc 0 ac -1", ".options noopiter gminsteps=0",
               ".control", "set noaskquit", "ac dec 40 10meg 8g",
               "let zpr = real(v(padp))", "let zpi = imag(v(padp))",
               "let znr = real(-v(padn))", "let zni = imag(-v(padn))",
@@ -335,13 +299,9 @@ def running_trim(workdir: Path, header: Path, cells: Path, vdd: float, codes: di
                 tv += [(k * ui, 0.0 if bits[k - 1] else vdd), (k * ui + edge, 0.0 if bits[k] else vdd)]
         return dc.pwl(tv)
 
-    before = dc.trim_pin_values({"p": (0, 0), "n": (0, 0)})
-    after = dc.trim_pin_values({"p": tuple(trim), "n": tuple(trim)})
-    code_levels = {}
-    for c in dc.code_ports(drv):
-        parts = c.split("_")
-        bit = (codes[f"{parts[1]}_{parts[-1][0]}"] >> int(parts[-1][1:])) & 1
-        code_levels[c] = vdd * (1 - bit if parts[2] == "b" else bit)
+    # FFE codes 0 (every unit on main), the impedance codes held, the trim pins switching at t_switch
+    before = dc.pin_levels(drv, vdd, codes)
+    after = dc.pin_levels(drv, vdd, codes, {"p": tuple(trim), "n": tuple(trim)})
     lines = []
     for line in head:
         name = line.split()[0] if line.strip() else ""
@@ -350,15 +310,14 @@ def running_trim(workdir: Path, header: Path, cells: Path, vdd: float, codes: di
             parts[0] = f"v_mainm s_mainm 0 {stream(msb)}"
         elif name == "v_mainl":
             parts[0] = f"v_mainl s_mainl 0 {stream(lsb)}"
-        elif name.startswith("vc_") and name[3:] in code_levels:
-            parts[0] = f"{name} cs_{name[3:]} 0 {code_levels[name[3:]]:.6g}"
         elif name.startswith("vc_"):
             pin = name[3:]
-            v0, v1 = vdd * before[pin], vdd * after[pin]
-            parts[0] = f"{name} cs_{pin} 0 {dc.pwl([(0.0, v0), (t_switch, v0), (t_switch + edge, v1)])}"
+            v0, v1 = before[pin], after[pin]
+            wave = f"{v0:.6g}" if v0 == v1 else dc.pwl([(0.0, v0), (t_switch, v0), (t_switch + edge, v1)])
+            parts[0] = f"{name} cs_{pin} 0 {wave}"
         lines.append("\n".join(parts))
     # a 2 ps step is fine for levels read at the eye's centre, and costs half of 1 ps
-    lines += [".options noopiter", ".control", "set noaskquit", f"tran 1p {stop:.4g} 0 2p",
+    lines += [".options noopiter gminsteps=0", ".control", "set noaskquit", f"tran 1p {stop:.4g} 0 2p",
               "wrdata running.dat v(padp) v(padn)", ".endc", ".end"]
     deck = workdir / "running.sp"
     deck.write_text("\n".join(lines) + "\n")

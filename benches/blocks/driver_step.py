@@ -21,6 +21,7 @@ from pam4tx import spice  # noqa: E402
 import driver_common as dc  # noqa: E402
 
 EDGE = 15e-12
+UI = 62.5e-12
 RTERM = 50.0
 DVT = 0.02
 SAMPLE_BEFORE = 3e-12
@@ -58,18 +59,19 @@ def starts() -> np.ndarray:
     return np.concatenate([[0.0], np.cumsum([d for d, _, _ in SCHEDULE])])
 
 
-def stepped_source(values: list[float]) -> str:
+def stepped_source(values: list[float], shift: float = 0.0) -> str:
+    """A PWL holding values[k] over state k, each change `shift` after the state's start."""
     t0 = starts()
     tv = [(0.0, values[0])]
     for k in range(1, len(values)):
         if values[k] != values[k - 1]:
-            tv += [(t0[k], values[k - 1]), (t0[k] + EDGE, values[k])]
+            tv += [(t0[k] + shift, values[k - 1]), (t0[k] + shift + EDGE, values[k])]
     return dc.pwl(tv)
 
 
-def deck_text(header: Path, cells: Path, drv: Path, vdd: float, corner: str) -> str:
+def deck_text(header: Path, cells: Path, drv: Path, vdd: float, corner: str, pins: dict[str, float]) -> str:
     head = dc.deck_head(header, cells, drv, f"driver step response into 50 ohm per side, corner {corner}",
-                        rterm=RTERM)
+                        rterm=RTERM, pins=pins)
     # a stream bit of 1 is a low source: the bench inverter inverts it
     msb = [0.0 if LEVEL_BITS[lv][0] else vdd for _, lv, _ in SCHEDULE]
     lsb = [0.0 if LEVEL_BITS[lv][1] else vdd for _, lv, _ in SCHEDULE]
@@ -77,6 +79,13 @@ def deck_text(header: Path, cells: Path, drv: Path, vdd: float, corner: str) -> 
     swap = {"v_mainm": f"v_mainm s_mainm 0 {stepped_source(msb)}",
             "v_mainl": f"v_mainl s_mainl 0 {stepped_source(lsb)}",
             "vterm": f"vterm vmid 0 {stepped_source(term)}"}
+    # The tap streams run as the logic sends them with the FFE off, the inverse of main, pre one UI
+    # ahead and post one UI behind: they still reach the tap select of every tap-capable unit, whose
+    # pull-up is weaker while the unselected input is high.
+    for tap, shift in (("pre", -UI), ("post", UI)):
+        for bit, values in (("m", msb), ("l", lsb)):
+            inverse = [vdd - v for v in values]
+            swap[f"v_{tap}{bit}"] = f"v_{tap}{bit} s_{tap}{bit} 0 {stepped_source(inverse, shift)}"
     lines = []
     for line in head:
         name = line.split()[0] if line.strip() else ""
@@ -88,7 +97,7 @@ def deck_text(header: Path, cells: Path, drv: Path, vdd: float, corner: str) -> 
     stop = starts()[-1]
     lines += PAD_LOAD
     lines += ["iacp 0 padp dc 0 ac 1", "iacn 0 padn dc 0 ac -1",
-              ".options noopiter",
+              ".options noopiter gminsteps=0",
               ".control", "set noaskquit",
               f"ac dec 10 {AC_FREQ[0]:.4g} {AC_FREQ[1]:.4g}",
               "let zpr = real(v(padp))", "let zpi = imag(v(padp))",
@@ -125,7 +134,18 @@ def check_codes(codes: dict) -> dict:
         if len(parts) != 2 or not all(p.strip().lstrip("-").isdigit() for p in parts):
             raise StepError(f"trim code {k} must be 'TI,TO', not {codes[k]!r}")
         out[k] = f"{int(parts[0])},{int(parts[1])}"
+    try:
+        dc.codes_from_options(out)
+    except ValueError as e:
+        raise StepError(str(e)) from None
     return out
+
+
+def control_pins(drv: Path, vdd: float, codes: dict) -> dict[str, float]:
+    """The driver's control pins at the codes (check_codes' form), FFE codes 0: the step is taken with the
+    FFE off, and the model adds the taps by superposition."""
+    impedance, trim = dc.codes_from_options(check_codes(codes))
+    return dc.pin_levels(drv, vdd, impedance, trim, ffe=(0, 0))
 
 
 def source_admittance(f, z_total, rterm: float = RTERM):
@@ -188,9 +208,10 @@ def step_response(workdir: Path, header: Path, cells: Path, vdd: float, codes: d
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     c = check_codes(codes)
-    drv = dc.netlist(workdir / "step_drv.sp", **c)
+    drv = dc.netlist(workdir / "step_drv.sp")
     deck = workdir / "step.sp"
-    deck.write_text(deck_text(Path(header).resolve(), Path(cells).resolve(), drv, vdd, corner))
+    deck.write_text(deck_text(Path(header).resolve(), Path(cells).resolve(), drv, vdd, corner,
+                              control_pins(drv, vdd, c)))
     spice.run(deck, workdir)
     out = analyse(workdir, vdd)
     out["codes"] = c

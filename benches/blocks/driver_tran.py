@@ -21,6 +21,22 @@ UI = 62.5e-12
 EDGE = 15e-12
 LEAD = 300e-12
 PATTERN = [-3, -3, 3, 3, -1, -1, 1, 1, 3, -3, 1, -1, -3, 3, -1, 1]
+LEVEL_BITS = {-3: (0, 0), -1: (0, 1), 1: (1, 0), 3: (1, 1)}
+
+
+def stream_bits(pattern: list[int]) -> dict[str, list[int]]:
+    """Each stream's bit a symbol as the logic sends it: main the symbol, post the inverse of the symbol
+    before, pre the inverse of the one after (the first and last symbol held beyond the pattern)."""
+    if not pattern or any(s not in LEVEL_BITS for s in pattern):
+        raise ValueError(f"a pattern of PAM4 levels -3, -1, 1, 3, not {pattern!r}")
+    n = len(pattern)
+    before = [pattern[max(k - 1, 0)] for k in range(n)]
+    after = [pattern[min(k + 1, n - 1)] for k in range(n)]
+    out = {}
+    for tap, symbols, invert in (("main", pattern, 0), ("post", before, 1), ("pre", after, 1)):
+        out[f"{tap}m"] = [LEVEL_BITS[s][0] ^ invert for s in symbols]
+        out[f"{tap}l"] = [LEVEL_BITS[s][1] ^ invert for s in symbols]
+    return out
 
 
 def crossing(t, v, level, t0, rising=True):
@@ -52,12 +68,15 @@ def main(argv=None) -> int:
             from driver_block import first_cut_codes
             first = first_cut_codes(a.corner)
             a.zpu, a.zpd = first["pu_p"], first["pd_p"]
-        drv = dc.netlist(wd / "driver.sp", zpu=a.zpu, zpd=a.zpd)
-        head = dc.deck_head(hdr, cells, drv, f"driver transient, 16 GBd PAM4, corner {a.corner}")
-        msb = [1 if s > 0 else 0 for s in PATTERN]
-        lsb = [1 if s in (-1, 3) else 0 for s in PATTERN]
+        drv = dc.netlist(wd / "driver.sp")
+        codes, trim = dc.codes_from_options({"zpu": a.zpu, "zpd": a.zpd})
+        head = dc.deck_head(hdr, cells, drv, f"driver transient, 16 GBd PAM4, corner {a.corner}",
+                            pins=dc.pin_levels(drv, vdd, codes, trim))
+        # With the FFE off the tap streams still reach the tap select (AOI) in the predrv of every
+        # tap-capable unit, whose pull-up is weaker while the unselected input is high. So they run as
+        # the logic sends them and are not held.
         src = {}
-        for name, bits in (("mainm", msb), ("mainl", lsb)):
+        for name, bits in stream_bits(PATTERN).items():
             tv = [(0.0, 0.0 if bits[0] else vdd)]
             for k in range(1, len(bits)):
                 t = LEAD + k * UI
@@ -66,13 +85,13 @@ def main(argv=None) -> int:
         lines = []
         for line in head:
             name = line.split()[0] if line.strip() else ""
-            if name in ("v_mainm", "v_mainl"):
+            if name.startswith("v_") and name[2:] in src:
                 parts = line.split("\n")
                 parts[0] = f"{name} s_{name[2:]} 0 {src[name[2:]]}"
                 line = "\n".join(parts)
             lines.append(line)
         T = LEAD + len(PATTERN) * UI + 150e-12
-        lines += [".options noopiter", ".control", "set noaskquit", f"tran 1p {T:.4g}",
+        lines += [".options noopiter gminsteps=0", ".control", "set noaskquit", f"tran 1p {T:.4g}",
                   "wrdata tran.dat v(padp) v(padn) v(xdrv.pm_main) v(mainm)", ".endc", ".end"]
         deck = wd / "tran.sp"
         deck.write_text("\n".join(lines) + "\n")

@@ -3,7 +3,6 @@
 
     python3 benches/blocks/mux4.py [--corner tt] [--stream-loads]
 """
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,39 +12,58 @@ from serializer_common import (PRELUDE, PERIOD, ROOT, T_CK0, UI, EDGE, main, pha
                                edge_time, spice, timing)
 from pam4tx.junction import junction_params  # noqa: E402 (serializer_common puts the project on sys.path)
 from pam4tx.prbs import prbs7_bits  # noqa: E402
+import driver_common as dc  # noqa: E402
 
 NSYM = 48
-DRIVER_TCL = ROOT / "circuits" / "top" / "driver.tcl"
 STREAMS = ("prem", "prel", "mainm", "mainl", "postm", "postl")
 # the driver's own stream wires (circuits/top/driver.tcl), fF before cap_scale and wire_scale
 WIRE_FF = {"main": 8.0, "prepost": 6.0}
 # predrv and trim inputs of both sides on one stream, fF (Floorplan and wire loads): gate capacitance,
 # which follows the device models and not cap_scale, so the largest of the five corners
 PREDRV_FF = {"main": 19.0, "prepost": 5.0}
-# driver settings whose selects load each stream most: every unit and trim segment on main MSB, every
-# trim segment on main LSB, every pre and post unit on its tap
-LOAD_CASES = {"msb": ("0", "0", "0,0"), "lsb": ("0", "0", "-16,16"), "taps": ("18", "10", "0,0")}
+# driver settings whose selects load each stream most, as FFE codes (pre, post) and trim (ti, to): every
+# unit and trim segment on main MSB, every trim segment on main LSB, every pre and post unit on its tap
+LOAD_CASES = {"msb": ((0, 0), (0, 0)), "lsb": ((0, 0), (-16, 16)), "taps": ((10, 18), (0, 0))}
+# impedance code of every leg in the load cases
+LOAD_CODE = 28
 LOAD_SPAN = 100e-12
 # clock-to-y is looked for in [25, 87.5) ps: 5 gates take at least 25 ps, and 64 ps at ss_hot
 MUX_DELAY_MIN = 25e-12
 
 
-def stream_load_deck(work: Path, hdr: Path, net: Path) -> tuple[str, dict]:
-    """The driver netlist of each case, its six streams stepped one after another through 100 ohm."""
+def case_pins(drv: Path, vdd: float, case: str) -> dict[str, float]:
+    """The control pins of one load case: its FFE and trim codes (both sides), impedance code LOAD_CODE."""
+    ffe, trim = LOAD_CASES[case]
+    codes = {k: LOAD_CODE for k in ("pu_p", "pd_p", "pu_n", "pd_n")}
+    return dc.pin_levels(drv, vdd, codes, {"p": trim, "n": trim}, ffe)
+
+
+def stream_load_deck(work: Path, hdr: Path, net: Path, vdd: float) -> tuple[str, dict]:
+    """A copy of the driver netlist for each case, its control pins held through 1 kOhm and its six
+    streams stepped one after another through 100 ohm."""
     L = [f".include {hdr}", f".include {net}", "* stream loads of the driver (benches/blocks/mux4.py)",
          "Vtx vdd_tx 0 {vdd}", "Vmid mid 0 {vdd/2}"]
+    try:
+        drv = dc.netlist(work / "driver.sp")
+    except RuntimeError as e:
+        raise spice.SimError(str(e)) from e
+    controls = dc.ffe_ports(drv) + dc.code_ports(drv) + dc.trim_ports(drv)
     times = {}
-    for case, (kpost, kpre, trim) in LOAD_CASES.items():
+    for case in LOAD_CASES:
         out = work / f"driver_{case}.sp"
-        p = subprocess.run(["tclsh", str(DRIVER_TCL), "-out", str(out), "-kpost", kpost, "-kpre", kpre,
-                            "-trim", trim], capture_output=True, text=True)
-        if p.returncode != 0:
-            raise spice.SimError(f"driver.tcl failed: {p.stderr.strip()}")
-        text = out.read_text().replace(".subckt driver ", f".subckt driver_{case} ")
+        text = drv.read_text().replace(".subckt driver ", f".subckt driver_{case} ")
         out.write_text(text.replace(".ends driver", f".ends driver_{case}"))
         L.append(f".include {out}")
+        try:
+            pins = case_pins(drv, vdd, case)
+        except ValueError as e:
+            raise spice.SimError(f"load case {case}: {e}") from e
+        for c in controls:
+            L.append(f"Vc_{c}_{case} cs_{c}_{case} 0 {pins[c]:.6g}")
+            L.append(f"Rc_{c}_{case} cs_{c}_{case} {c}_{case} 1k")
         nets = " ".join(f"{s}_{case}" for s in STREAMS)
-        L.append(f"Xd_{case} {nets} padp_{case} padn_{case} vdd_tx vdd_tx 0 driver_{case}")
+        ctl = " ".join(f"{c}_{case}" for c in controls)
+        L.append(f"Xd_{case} {nets} padp_{case} padn_{case} {ctl} vdd_tx vdd_tx 0 driver_{case}")
         for side in ("p", "n"):
             L.append(f"Rt{side}_{case} pad{side}_{case} mid 50")
         for k, s in enumerate(STREAMS):
@@ -62,9 +80,9 @@ def stream_loads(corner: str) -> dict[str, float]:
     """Largest charge each stream takes from its source on an edge, over the swing, less the driver's
     own wire: the predrv and trim inputs of both sides (fF), the larger of MSB and LSB, pre and post."""
     work = (ROOT / "build" / "blocks" / "mux4" / corner / "loads").resolve()
-    hdr, net = spice.header_and_cells(work, corner, cells=["predrv", "sst_unit", "sst_trim", "pad"])
+    hdr, net = spice.header_and_cells(work, corner, cells=dc.CELLS)
     par = spice.corner_params(corner)
-    text, times = stream_load_deck(work, Path(hdr).resolve(), Path(net).resolve())
+    text, times = stream_load_deck(work, Path(hdr).resolve(), Path(net).resolve(), par["vdd"])
     vec = [f"i(vs_{s}_{case})" for case, s in times]
     t_stop = max(f for _, f in times.values()) + LOAD_SPAN + 50e-12
     deck = work / "loads.sp"

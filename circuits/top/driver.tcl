@@ -1,12 +1,13 @@
 #!/usr/bin/env tclsh
-# driver.tcl: wiring of the SST driver, both sides with their pads
+# driver.tcl: wiring of the SST driver, both sides with their pads, and the FFE decode
 #
-# usage: tclsh driver.tcl -out FILE [-kpost K] [-kpre J] [-zpu C -zpd C | -zpu_p C ...]
-#                         [-trim TI,TO | -trim_p TI,TO -trim_n TI,TO] [-codes ties|pins] [-trimnets ties|pins]
+# usage: tclsh driver.tcl -out FILE
+# It writes the one driver netlist of the design. Every control is a pin, as the slice's wiring drives it
+# from the logic: the FFE codes (ffe_pre[3:0], ffe_post[4:0], decoded here by ffe_decode into the unit
+# groups' tap selects), the impedance codes and their complements, and the trim segments' selects.
 # PAM4TX_TRIMMAP="TI,TO;..." in the environment prints each code's segment choices and exits.
 
-set opts [dict create -out "" -kpost 0 -kpre 0 -zpu 28 -zpd 28 -zpu_p "" -zpd_p "" -zpu_n "" -zpd_n "" \
-              -trim "0,0" -trim_p "" -trim_n "" -codes ties -trimnets ties]
+set opts [dict create -out ""]
 if {[llength $argv] % 2} { puts stderr "driver.tcl: options come in pairs"; exit 2 }
 foreach {k v} $argv {
     if {![dict exists $opts $k]} { puts stderr "driver.tcl: unknown option $k"; exit 2 }
@@ -55,27 +56,6 @@ if {[info exists ::env(PAM4TX_TRIMMAP)]} {
 
 set out [dict get $opts -out]
 if {$out eq ""} { fail "-out FILE is required" }
-set kpost [intin -kpost [dict get $opts -kpost] 0 18]
-set kpre [intin -kpre [dict get $opts -kpre] 0 10]
-foreach s {p n} {
-    foreach d {pu pd} {
-        set v [dict get $opts -z${d}_$s]
-        if {$v eq ""} { set v [dict get $opts -z$d] }
-        set code($d,$s) [intin -z${d}_$s $v 0 63]
-    }
-    set t [dict get $opts -trim_$s]
-    if {$t eq ""} { set t [dict get $opts -trim] }
-    set parts [split $t ,]
-    if {[llength $parts] != 2} { fail "-trim_$s must be TI,TO, not '$t'" }
-    set trim($s) [list [intin "trim inner" [lindex $parts 0] -16 16] [intin "trim outer" [lindex $parts 1] -16 16]]
-}
-set codes [dict get $opts -codes]
-if {$codes ni {ties pins}} { fail "-codes must be ties or pins" }
-set trimnets [dict get $opts -trimnets]
-if {$trimnets ni {ties pins}} { fail "-trimnets must be ties or pins" }
-
-# b-input gate load of one predrv whose stream b is not selected (driver block bench, predrv_cin_b_ff)
-set CIN_B_FF 0.15
 
 set L {}
 proc emit {s} { global L; lappend L $s }
@@ -95,92 +75,69 @@ set trimports {}
 foreach s {p n} {
     for {set i 0} {$i < 6} {incr i} { lappend trimports tselm_$s$i tsell_$s$i tpos_$s$i tposb_$s$i }
 }
+set ffeports {ffe_pre3 ffe_pre2 ffe_pre1 ffe_pre0 ffe_post4 ffe_post3 ffe_post2 ffe_post1 ffe_post0}
 
-emit "* driver: SST driver wiring, both sides (written by circuits/top/driver.tcl)"
-emit "* options: [join $argv { }]"
-emit "* kpost $kpost, kpre $kpre; codes P pu $code(pu,p) pd $code(pd,p), N pu $code(pu,n) pd $code(pd,n);\
- trim P $trim(p), N $trim(n); code nets: $codes; trim nets: $trimnets"
-set ports "prem prel mainm mainl postm postl padp padn"
-if {$codes eq "pins"} {
-    emit "* code ports, in order: [join $codenets { }]"
-    append ports " [join $codenets { }]"
+# Unit groups a side: 28 units always on main, the 18 post-capable units in groups of 1, 2, 4, 8 and 3,
+# the 10 pre-capable units in groups of 1, 2, 4 and 3 (ffe_decode gives each group its select). Units of
+# one group share their select, so each group is one instance with mult = its count.
+# name, units, b streams, select nets
+set groups {
+    main 28 {vss vss} {vdd_predrv vss}
+    po1 1 {postm postl} {sel_po1 selb_po1}
+    po2 2 {postm postl} {sel_po2 selb_po2}
+    po4 4 {postm postl} {sel_po4 selb_po4}
+    po8 8 {postm postl} {sel_po8 selb_po8}
+    po3 3 {postm postl} {sel_po3 selb_po3}
+    pr1 1 {prem prel} {sel_pr1 selb_pr1}
+    pr2 2 {prem prel} {sel_pr2 selb_pr2}
+    pr4 4 {prem prel} {sel_pr4 selb_pr4}
+    pr3 3 {prem prel} {sel_pr3 selb_pr3}
 }
-if {$trimnets eq "pins"} {
-    emit "* trim ports, in order: [join $trimports { }]"
-    append ports " [join $trimports { }]"
-}
-emit "* supplies: vdd_predrv the pre-drivers and the trim segments' front ends, vdd_out the legs and pads\
- (one vdd_tx on chip)"
+set total 0
+foreach {g n b sel} $groups { incr total $n }
+if {$total != 56} { fail "the unit groups hold $total units, not 56" }
+
+emit "* driver: SST driver wiring, both sides, and the FFE decode (written by circuits/top/driver.tcl)"
+emit "* ffe ports, in order: [join $ffeports { }]"
+emit "* code ports, in order: [join $codenets { }]"
+emit "* trim ports, in order: [join $trimports { }]"
+emit "* supplies: vdd_predrv the pre-drivers, the FFE decode and the trim segments' front ends, vdd_out the legs\
+ and pads (one vdd_tx on chip)"
+set ports "prem prel mainm mainl postm postl padp padn [join $ffeports { }] [join $codenets { }] [join $trimports { }]"
 emit ".subckt driver $ports vdd_predrv vdd_out vss"
-
-# code register outputs, static
-if {$codes eq "ties"} {
-    foreach s {p n} {
-        foreach d {pu pd} {
-            for {set i 5} {$i >= 0} {incr i -1} {
-                set bit [expr {($code($d,$s) >> $i) & 1}]
-                set t [expr {$bit ? "vdd_out" : "vss"}]; set tb [expr {$bit ? "vss" : "vdd_out"}]
-                emit "Rtie_en_${d}_$s$i en_${d}_$s$i $t {10*res_scale}"
-                emit "Rtie_en_${d}_b_$s$i en_${d}_b_$s$i $tb {10*res_scale}"
-            }
-        }
-    }
-}
 
 emit "* stream wires from the mux4 outputs"
 foreach {n c} {mainm 8 mainl 8 postm 6 postl 6 prem 6 prel 6} {
     emit "Cw_$n $n vss {${c}f*cap_scale*wire_scale}"
 }
 
-# unselected b inputs of the main-selected post- and pre-capable units, merged into the main instance
-set nmain [expr {28 + (18 - $kpost) + (10 - $kpre)}]
-set cpost [expr {(18 - $kpost) * $CIN_B_FF}]
-set cpre [expr {(10 - $kpre) * $CIN_B_FF}]
-if {$cpost > 0} {
-    emit "* b inputs of [expr {18 - $kpost}] post-capable units on main"
-    emit "Cb_postm postm vss {[format %.4g $cpost]f*cap_scale}"
-    emit "Cb_postl postl vss {[format %.4g $cpost]f*cap_scale}"
-}
-if {$cpre > 0} {
-    emit "* b inputs of [expr {10 - $kpre}] pre-capable units on main"
-    emit "Cb_prem prem vss {[format %.4g $cpre]f*cap_scale}"
-    emit "Cb_prel prel vss {[format %.4g $cpre]f*cap_scale}"
-}
+emit "* FFE code lines from the logic (100 um) and the decode beside the pre-drivers; FFE_PRE 0..10 and"
+emit "* FFE_POST 0..18 units, 0 (every unit on main) outside READY"
+foreach n $ffeports { emit "Cw_$n $n vss {20f*cap_scale}" }
+set selnets {}
+foreach {g n b sel} $groups { if {$g ne "main"} { lappend selnets {*}$sel } }
+emit "Xffe [join $ffeports { }] [join $selnets { }] vdd_predrv vss ffe_decode"
+emit "* select lines along the pre-driver column to each group (20 um)"
+foreach n $selnets { emit "Cw_$n $n vss {4f*cap_scale*wire_scale}" }
 
-# units with the same tap select are one instance, mult = count
-foreach {cls n bm bl sel selb} [list main $nmain vss vss vdd_predrv vss post $kpost postm postl vss vdd_predrv pre $kpre prem prel vss vdd_predrv] {
-    if {$n == 0} { continue }
-    emit "* $cls tap, $n units a side"
-    emit "Xpd_$cls mainm mainl $bm $bl $sel $selb pm_$cls pl_$cls nm_$cls nl_$cls vdd_predrv vss predrv mult=$n"
-    emit "Xu_p_$cls pm_$cls pl_$cls [join [codes_of p] { }] outp vdd_out vss sst_unit mult=$n"
-    emit "Xu_n_$cls nm_$cls nl_$cls [join [codes_of n] { }] outn vdd_out vss sst_unit mult=$n"
-}
-
-# Trim: each segment is an sst_trim of its own weight (its eighths / 8 units). With ties, the two 1/8
-# segments are one instance (mult = 2) when they take the same choice; with pins, each segment has its
-# own select nets. Side N follows the inverted data, so its "+" passes the inverse of the stream.
-foreach s {p n} {
-    if {$trimnets eq "pins"} {
-        emit "* trim side [string toupper $s], six segments on pins"
-        for {set i 0} {$i < 6} {incr i} {
-            set weight [format %g [expr {[lindex $W $i] / 8.0}]]
-            emit "Xt_${s}_$i mainm mainl tselm_$s$i tsell_$s$i tpos_$s$i tposb_$s$i [join [codes_of $s 3] { }] out$s vdd_predrv vdd_out vss sst_trim mult=1 weight=$weight"
-        }
-        continue
+foreach {g n b sel} $groups {
+    if {$g eq "main"} {
+        emit "* main tap, $n units a side, always on main"
+    } else {
+        emit "* [expr {[string match po* $g] ? "post" : "pre"}]-capable group $g, $n units a side: main or its tap by [lindex $sel 0]"
     }
-    lassign $trim($s) ti to
-    set ch [trim_segments $ti $to]
-    emit "* trim side [string toupper $s], code $ti,$to, segment choices $ch"
-    set groups [dict create]
-    for {set i 0} {$i < 6} {incr i} { dict lappend groups "[lindex $ch $i] [lindex $W $i]" $i }
-    dict for {key segs} $groups {
-        lassign $key c w
-        set selm [expr {$c < 2 ? "vdd_predrv" : "vss"}]; set sell [expr {$c < 2 ? "vss" : "vdd_predrv"}]
-        set plus [expr {$c % 2 == 0}]
-        if {$s eq "n"} { set plus [expr {!$plus}] }
-        set pos [expr {$plus ? "vdd_predrv" : "vss"}]; set posb [expr {$plus ? "vss" : "vdd_predrv"}]
-        set weight [format %g [expr {$w / 8.0}]]
-        emit "Xt_${s}_[join $segs {}] mainm mainl $selm $sell $pos $posb [join [codes_of $s 3] { }] out$s vdd_predrv vdd_out vss sst_trim mult=[llength $segs] weight=$weight"
+    emit "Xpd_$g mainm mainl [join $b { }] [join $sel { }] pm_$g pl_$g nm_$g nl_$g vdd_predrv vss predrv mult=$n"
+    emit "Xu_p_$g pm_$g pl_$g [join [codes_of p] { }] outp vdd_out vss sst_unit mult=$n"
+    emit "Xu_n_$g nm_$g nl_$g [join [codes_of n] { }] outn vdd_out vss sst_unit mult=$n"
+}
+
+# Trim: each segment is an sst_trim of its own weight (its eighths / 8 units) with its own select nets.
+# Side N follows the inverted data, so the logic gives it the inverse "+" (trim_pos_n).
+foreach s {p n} {
+    emit "* trim side [string toupper $s], six segments"
+    for {set i 0} {$i < 6} {incr i} {
+        set weight [format %g [expr {[lindex $W $i] / 8.0}]]
+        emit "Xt_${s}_$i mainm mainl tselm_$s$i tsell_$s$i tpos_$s$i tposb_$s$i [join [codes_of $s 3] { }] out$s vdd_predrv vdd_out vss sst_trim mult=1 weight=$weight"
     }
 }
 

@@ -1,13 +1,13 @@
 # lane.tcl: the lane deck -- serialiser, driver, pads and channel, with the bench's sources and loads.
 #
 # Wiring only: it includes the corner header, the cells netlist, circuits/top/serializer.sp, the driver
-# netlist that circuits/top/driver.tcl wrote for the corner's codes, and model/spice/channel_10db.sp,
-# and adds the bench around them:
+# netlist of circuits/top/driver.tcl, its control pins file and model/spice/channel_10db.sp, and adds the
+# bench around them:
 #   - one source for each group of IP blocks (0 -> vdd in 50 ps at start-up, then DC), so that each
 #     group's energy is measured alone: vdd_clock (clkbuf), vdd_ser (clkdiv, ser21), vdd_mux (mux4),
-#     vdd_predrv (predrv, the trim segments' front ends), vdd_out (sst_unit, the trim legs, pads); with
-#     -padload, vdd_tx feeds the calibration path in mission mode; vdd_bench: the logic's launch
-#     drivers and clock pins, the same ramp.
+#     vdd_predrv (predrv, ffe_decode, the trim segments' front ends), vdd_out (sst_unit, the trim legs,
+#     pads); with -padload, vdd_tx feeds the calibration path in mission mode; vdd_bench: the logic's
+#     launch drivers and clock pins, the same ramp.
 #   - four 4 GHz quarter phases CK0/90/180/270, trapezoids (15 ps edges, 50 % duty at their midpoints;
 #     all low at t = 0, CK0's first rise at 100 ps) through 50 ohm into the serialiser;
 #   - rstb: a PWL with a 20 ps edge, released at -rst_release (seconds), through 200 ohm;
@@ -15,6 +15,11 @@
 #     each line's complement), each through 1 kOhm into a transistor inverter on vdd_bench (the logic's
 #     flop output) into the serialiser, whose d2g wires are its own;
 #   - ck2g and ck1g each load one inverter on vdd_bench (the logic's clock pin);
+#   - the driver's control pins (FFE, impedance and trim codes): the -pins file, written by benches/lane.py,
+#     holds a DC source through 1 kOhm on each (the logic's register flop). Every port of the driver
+#     subckt is wired to the net of its name, the supplies to vdd_predrv, vdd_out and 0, and a driver
+#     whose control pins are not all driven by the pins file is refused. These sources are the bench's,
+#     outside the IP's supply groups;
 #   - driver pads into channel_10db per side; far end 50 ohm per side to a common node (100 ohm
 #     differential) and 150 fF per side to ground (bench parts, not scaled with the IP's corners); the
 #     common node held at vdd/2 by the receiver's termination supply through 5 ohm, up from the start;
@@ -28,14 +33,14 @@
 # Mode "flight" (the bench's second short run): a 20 ps step from a 50 ohm source into one side of the
 # channel, with the far end's 50 ohm and 150 fF; writes the source and far-end voltages.
 #
-# usage: tclsh lane.tcl -out deck.sp -header H -cells C -serializer S [-driver D -channel CH]
+# usage: tclsh lane.tcl -out deck.sp -header H -cells C -serializer S [-driver D -pins P -channel CH]
 #                       -stim STIM -stop 18n -rst_release 7.55e-10 [-mode lane|clock]
 #                       [-accuracy bench|reference]
 #        tclsh lane.tcl -out deck.sp -mode flight -header H -channel CH -stop 12n
 
 proc die {msg} { puts stderr "lane.tcl: $msg"; exit 1 }
 
-array set opt {-mode lane -rst_release 7.55e-10 -driver "" -channel "" -padload "" -accuracy bench}
+array set opt {-mode lane -rst_release 7.55e-10 -driver "" -pins "" -channel "" -padload "" -accuracy bench}
 foreach {k v} $argv {
     if {![string match -* $k]} { die "bad argument $k" }
     set opt($k) $v
@@ -69,11 +74,73 @@ foreach k {-out -header -cells -serializer -stim -stop} {
 }
 set files [list $opt(-header) $opt(-cells) $opt(-serializer) $opt(-stim)]
 if {$opt(-mode) eq "lane"} {
-    if {$opt(-driver) eq "" || $opt(-channel) eq ""} { die "lane mode needs -driver and -channel" }
-    lappend files $opt(-driver) $opt(-channel)
+    if {$opt(-driver) eq "" || $opt(-pins) eq "" || $opt(-channel) eq ""} {
+        die "lane mode needs -driver, -pins and -channel"
+    }
+    lappend files $opt(-driver) $opt(-pins) $opt(-channel)
 }
 foreach f $files {
     if {![file isfile $f]} { die "no such file: $f" }
+}
+
+proc read_text {path} {
+    set fh [open $path r]; set t [read $fh]; close $fh
+    return $t
+}
+
+# ports of the driver subckt, continuation lines joined
+proc driver_ports {path} {
+    set text [regsub -all {\n\+} [read_text $path] " "]
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] ne ".subckt" || [string tolower [lindex $words 1]] ne "driver"} {
+            continue
+        }
+        set ports {}
+        foreach p [lrange $words 2 end] {
+            if {[string tolower $p] eq "params:" || [string first = $p] >= 0} { break }
+            lappend ports $p
+        }
+        return $ports
+    }
+    die "no .subckt driver in $path"
+}
+
+# control pins driven by the pins file: a source on cs_<pin> and its 1 kOhm into the pin
+proc driven_pins {path} {
+    set sources {}
+    set driven {}
+    foreach line [split [read_text $path] "\n"] {
+        if {[regexp -nocase {^v\S*\s+cs_(\S+)\s+0\s+\S} $line -> pin]} { lappend sources $pin }
+    }
+    foreach line [split [read_text $path] "\n"] {
+        if {[regexp -nocase {^r\S*\s+cs_(\S+)\s+(\S+)\s+\S} $line -> pin net]
+            && $pin eq $net && $pin in $sources} { lappend driven $pin }
+    }
+    return $driven
+}
+
+if {$opt(-mode) eq "lane"} {
+    set streams {prem prel mainm mainl postm postl padp padn}
+    set supply_map {vdd_predrv vdd_predrv vdd_out vdd_out vss 0}
+    set drvports [driver_ports $opt(-driver)]
+    foreach p [concat $streams [dict keys $supply_map]] {
+        if {$p ni $drvports} { die "the driver in $opt(-driver) has no port $p" }
+    }
+    set driven [driven_pins $opt(-pins)]
+    set undriven {}
+    set drvnets {}
+    foreach p $drvports {
+        if {[dict exists $supply_map $p]} {
+            lappend drvnets [dict get $supply_map $p]
+            continue
+        }
+        if {$p ni $streams && $p ni $driven} { lappend undriven $p }
+        lappend drvnets $p
+    }
+    if {[llength $undriven]} {
+        die "control pins of the driver not driven by $opt(-pins): [join $undriven { }]"
+    }
 }
 
 set d {}
@@ -90,6 +157,7 @@ out ".include [file normalize $opt(-cells)]"
 out ".include [file normalize $opt(-serializer)]"
 if {$opt(-mode) eq "lane"} {
     out ".include [file normalize $opt(-driver)]"
+    out ".include [file normalize $opt(-pins)]"
     if {$opt(-padload) ne ""} {
         if {![file isfile $opt(-padload)]} { die "no such file: $opt(-padload)" }
         out ".include [file normalize $opt(-padload)]"
@@ -105,11 +173,11 @@ if {$opt(-mode) eq "lane"} {
     if {$opt(-padload) ne ""} { lappend supplies calpath vdd_tx }
 }
 out "* supplies, one a group of IP blocks so that each group's energy is measured alone: vdd_clock clkbuf,"
-out "* vdd_ser clkdiv and ser21, vdd_mux mux4, vdd_predrv predrv and the trim segments' front ends, vdd_out"
-out "* sst_unit, the trim legs and the pads, vdd_tx the calibration path in mission mode; vdd_bench the"
-out "* logic's launch drivers and clock pins. All rise from 0 in 50 ps at start-up (an operating point with"
-out "* every node of the IP at 0, as the serialiser's own bench starts), then hold {vdd}; rstb clears the"
-out "* divider afterwards"
+out "* vdd_ser clkdiv and ser21, vdd_mux mux4, vdd_predrv predrv, ffe_decode and the trim segments' front"
+out "* ends, vdd_out sst_unit, the trim legs and the pads, vdd_tx the calibration path in mission mode;"
+out "* vdd_bench the logic's launch drivers and clock pins. All rise from 0 in 50 ps at start-up (an operating"
+out "* point with every node of the IP but the driver's control pins at 0, as the serialiser's own bench"
+out "* starts), then hold {vdd}; rstb clears the divider afterwards"
 foreach {group net} $supplies { out "V$net $net 0 PWL(0 0 50p {vdd})" }
 out "Vvdd_bench vdd_bench 0 PWL(0 0 50p {vdd})"
 out ""
@@ -151,7 +219,10 @@ foreach c {ck2g ck1g} {
 }
 out ""
 if {$opt(-mode) eq "lane"} {
-    out "Xdrv prem prel mainm mainl postm postl padp padn vdd_predrv vdd_out 0 driver"
+    out "* the driver, each port on the net of its name; its control pins driven by the pins file"
+    set rows {}
+    for {set i 0} {$i < [llength $drvnets]} {incr i 16} { lappend rows [join [lrange $drvnets $i [expr {$i + 15}]] " "] }
+    out "Xdrv [join $rows "\n+ "] driver"
     out ""
     out "* channel, one per side, and the far end: 50 ohm per side to a common node, 150 fF per side"
     out "Xchp padp farp channel_10db"

@@ -10,8 +10,9 @@
 * Its contract: d2g launched 0..+200 ps after a ck2g rising edge R leaves as slot j at R + 500 ps +
 * 62.5 j ps (+ a few ps); ck2g rises at the CK0 rise that follows rstb's release.
 * driver: a Thevenin source per side, vdd * (share of 60 units pulled up), behind 50 ohm, 150 fF pad;
-* 56 tap units (npre pre, npost post, the rest main; MSB 2/3 and LSB 1/3 of a unit) and 4 trim units
-* held at mid level.
+* 56 tap units (pre and post units read from the FFE code pins, the rest main; MSB 2/3 and LSB 1/3 of
+* a unit) and 4 trim units held at mid level. Its ports are the driver netlist's; the impedance code and
+* trim pins are left unused.
 * Each supply port draws a known DC current through its own resistor (vdd^2 / R: 15.31 fJ a bit at
 * 32 Gb/s and 0.7 V for 1 kOhm), so the lane's energy by group reads a known figure per group.
 
@@ -113,10 +114,22 @@ Rsup_mux vdd_mux vss 8k
 .ends serializer
 
 * driver stand-in: Thevenin source per side behind 50 ohm, 150 fF pad per side
-.subckt driver prem prel mainm mainl postm postl padp padn vdd_predrv vdd_out vss params: npre=2 npost=6
-Bthp thp vss V = v(vdd_out,vss) * (2 + (56-{npre}-{npost})*(2*v(mainm,vss) + v(mainl,vss))/(3*v(vdd_out,vss))
-+    + ({npre})*(2*v(prem,vss) + v(prel,vss))/(3*v(vdd_out,vss)) + ({npost})*(2*v(postm,vss) + v(postl,vss))/(3*v(vdd_out,vss))) / 60
-* N side: every unit's complement, so the N Thevenin voltage is vdd minus the P one
+.subckt driver prem prel mainm mainl postm postl padp padn ffe_pre3 ffe_pre2 ffe_pre1 ffe_pre0 ffe_post4 ffe_post3 ffe_post2 ffe_post1 ffe_post0
++ en_pu_p5 en_pu_p4 en_pu_p3 en_pu_p2 en_pu_p1 en_pu_p0 en_pu_b_p5 en_pu_b_p4 en_pu_b_p3 en_pu_b_p2 en_pu_b_p1 en_pu_b_p0 en_pd_p5 en_pd_p4 en_pd_p3 en_pd_p2
++ en_pd_p1 en_pd_p0 en_pd_b_p5 en_pd_b_p4 en_pd_b_p3 en_pd_b_p2 en_pd_b_p1 en_pd_b_p0 en_pu_n5 en_pu_n4 en_pu_n3 en_pu_n2 en_pu_n1 en_pu_n0 en_pu_b_n5 en_pu_b_n4
++ en_pu_b_n3 en_pu_b_n2 en_pu_b_n1 en_pu_b_n0 en_pd_n5 en_pd_n4 en_pd_n3 en_pd_n2 en_pd_n1 en_pd_n0 en_pd_b_n5 en_pd_b_n4 en_pd_b_n3 en_pd_b_n2 en_pd_b_n1 en_pd_b_n0
++ tselm_p0 tsell_p0 tpos_p0 tposb_p0 tselm_p1 tsell_p1 tpos_p1 tposb_p1 tselm_p2 tsell_p2 tpos_p2 tposb_p2 tselm_p3 tsell_p3 tpos_p3 tposb_p3
++ tselm_p4 tsell_p4 tpos_p4 tposb_p4 tselm_p5 tsell_p5 tpos_p5 tposb_p5 tselm_n0 tsell_n0 tpos_n0 tposb_n0 tselm_n1 tsell_n1 tpos_n1 tposb_n1
++ tselm_n2 tsell_n2 tpos_n2 tposb_n2 tselm_n3 tsell_n3 tpos_n3 tposb_n3 tselm_n4 tsell_n4 tpos_n4 tposb_n4 tselm_n5 tsell_n5 tpos_n5 tposb_n5
++ vdd_predrv vdd_out vss
+* pre and post unit counts (volts = units) from the FFE code pins, each bit high above vdd/2
+Bnpre npre vss V = (v(ffe_pre3,vss) > {vdd/2} ? 8 : 0) + (v(ffe_pre2,vss) > {vdd/2} ? 4 : 0)
++    + (v(ffe_pre1,vss) > {vdd/2} ? 2 : 0) + (v(ffe_pre0,vss) > {vdd/2} ? 1 : 0)
+Bnpost npost vss V = (v(ffe_post4,vss) > {vdd/2} ? 16 : 0) + (v(ffe_post3,vss) > {vdd/2} ? 8 : 0)
++    + (v(ffe_post2,vss) > {vdd/2} ? 4 : 0) + (v(ffe_post1,vss) > {vdd/2} ? 2 : 0)
++    + (v(ffe_post0,vss) > {vdd/2} ? 1 : 0)
+Bthp thp vss V = v(vdd_out,vss) * (2 + (56-v(npre,vss)-v(npost,vss))*(2*v(mainm,vss) + v(mainl,vss))/(3*v(vdd_out,vss))
++    + v(npre,vss)*(2*v(prem,vss) + v(prel,vss))/(3*v(vdd_out,vss)) + v(npost,vss)*(2*v(postm,vss) + v(postl,vss))/(3*v(vdd_out,vss))) / 60
 Bthn thn vss V = v(vdd_out,vss) - v(thp,vss)
 Rsp thp padp 50
 Rsn thn padn 50

@@ -24,11 +24,11 @@ from sizing.
    regs  <---->[ PRBS, serialiser,  ]---------->[ ser21 x24 ]   |  [ clkdiv ]-> ck2g, sel23, ck1g
                [ taps, registers,   ]            | q[23:0] @4 Gb/s
                [ sequencer          ]            v
-                 ^   |  zpu, zpd, trim      [ mux4 x6 ] pre/main/post x MSB/LSB @16 GBd
+                 ^   |  zpu, zpd, trim, ffe [ mux4 x6 ] pre/main/post x MSB/LSB @16 GBd
                  |   +-------------------+       v
-                 |                       +->[ predrv + sst_unit x56, sst_trim ]--[ pad ]--> channel --> far end
-                 |                                                                 |  P, N
-          cmp_out|   ckcal, swap     ladder_code      cal_sel              +-------+
+                 |                       +->[ ffe_decode, predrv + sst_unit x56, sst_trim ]--[ pad ]--> channel --> far end
+                 |                                                                             |  P, N
+          cmp_out|   ckcal, swap     ladder_code      cal_sel              +-------------------+
                  |      |                 |              |                 v
             [ comparator ]<-- vref --[ refladder ]   [ selector ]<-- node A, node B --[ replica ]--R_ext
                  ^                                        |

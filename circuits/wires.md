@@ -27,6 +27,8 @@ bench that leaves the owner out of its deck carries the same wire itself.
 | q[23:0] | ser21 -> mux4 d | 10 | 2.0 | cap_scale | scripts/serializer.tcl |
 | mux4 y (main) | mux4 -> predrv of all main-capable units, P and N | 40 | 8.0 | cap_scale, wire_scale | circuits/top/driver.tcl |
 | mux4 y (pre, post) | mux4 -> predrv of the pre or post units, P and N | 30 | 6.0 | cap_scale, wire_scale | circuits/top/driver.tcl |
+| ffe_pre[3:0], ffe_post[4:0] | logic -> ffe_decode beside the pre-drivers | 100 | 20.0 | cap_scale | circuits/top/driver.tcl |
+| sel, selb of each FFE group | ffe_decode -> the group's predrv | 20 | 4.0 | cap_scale, wire_scale | circuits/top/driver.tcl |
 | unit out | SST unit -> pad, per side | 20 | 4.0 | cap_scale, wire_scale | circuits/pad.sp |
 | padp, padn (selector tap) | pad -> its selector switch | 10 | 2.0 | cap_scale | circuits/selector.sp |
 | node_a, node_b | replica -> its selector switch | 20 | 4.0 | cap_scale | circuits/selector.sp |

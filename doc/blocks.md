@@ -1,9 +1,9 @@
 # Blocks of the data path
 
-The data path from the logic's d2g lines to the pads is built from eight leaf blocks, each one subcircuit
+The data path from the logic's d2g lines to the pads is built from nine leaf blocks, each one subcircuit
 in `circuits/`. The serialiser (clkbuf, clkdiv, ser21 and mux4) turns 48 d2g lines at 2 GHz into six
-16 GBd streams, the MSB and LSB of the pre, main and post taps. The driver (predrv, sst_unit, sst_trim
-and pad) weights those streams into pad P and pad N. Every port list ends with `vdd vss`, which the
+16 GBd streams, the MSB and LSB of the pre, main and post taps. The driver (ffe_decode, predrv, sst_unit,
+sst_trim and pad) weights those streams into pad P and pad N. Every port list ends with `vdd vss`, which the
 tables below leave out. sst_trim has one supply port more, and the wiring levels have one supply port for
 each group of blocks (Supplies and energy by block). Loads between blocks are those of the floorplan
 (Floorplan and wire loads), and the measured figures of each block are in the datasheet.
@@ -256,10 +256,62 @@ the splitter is alike on both sides.
 
 An MSB data line carries one sst_unit sub-leg, about 37 fins of leg gates behind the gating
 transmission gates, 12 gate nodes of 0.15 fF and 1 fF of wire, about 5 fF in all. An LSB line carries
-about 22 fins (about 4 fF) behind the same inverters and is a little faster. Each stream input loads a
-A main stream loads the predrv of all 56 unit pairs and the 12 trim front ends, 13.7 to 18.7 fF over the
-corners besides its 8 fF of wire, and a post stream 3.6 to 5.0 fF (Floorplan and wire loads). A unit pair
-takes 40 devices.
+about 22 fins (about 4 fF) behind the same inverters and is a little faster. A main stream loads the
+predrv of all 56 unit pairs and the 12 trim front ends, 13.7 to 18.7 fF over the corners besides its 8 fF
+of wire, and a post stream 3.6 to 5.0 fF (Floorplan and wire loads). A unit pair takes 40 devices.
+
+## ffe_decode
+
+ffe_decode turns the logic's FFE codes into the tap selects of the driver's unit groups. Of the 56 unit
+pairs, 28 are always on main. The 18 post-capable pairs form groups of 1, 2, 4, 8 and 3 and the 10
+pre-capable pairs groups of 1, 2, 4 and 3, and each group shares one select pair, so each group is one
+instance of predrv and sst_unit.
+
+| port | direction | function |
+|---|---|---|
+| `pre3` .. `pre0` | input | FFE_PRE, 0..10 units on the pre tap, 0 outside READY |
+| `post4` .. `post0` | input | FFE_POST, 0..18 units on the post tap, 0 outside READY |
+| `sel_po1` `selb_po1` .. `sel_po3` `selb_po3` | output | selects of the post-capable groups of 1, 2, 4, 8 and 3 units |
+| `sel_pr1` `selb_pr1` .. `sel_pr3` `selb_pr3` | output | selects of the pre-capable groups of 1, 2, 4 and 3 units |
+
+A group's `selb` is high when the group is on its tap, and its `sel` is the complement. With the post
+code c, the 3-unit group takes c4, and the binary groups take c below 16 and c - 3 (13 to 15) from 16 to
+18:
+
+| group | on its tap when |
+|---|---|
+| 3 units | c4 |
+| 8 units | c3 or c4 |
+| 4 units | c2 or c4 |
+| 2 units | c1, or c4 and c0 |
+| 1 unit | c0 xor c4 |
+
+The pre groups follow the same rule with the pre code's bit 3 in place of c4 (8 to 10 become 3 + 5 to
+7). A code above the register's range (refused by the register block) gives some other count. The decode
+is static CMOS on `vdd_predrv` (NOR2, AOI21 and AOI22 gates with an inverter for each complement, 66
+devices). The gates have 2 fins so that a select settles within 300 ps at every corner into its group's
+predrv selects (8 fins of gate a unit pair) and 4 fF of line. `benches/blocks/ffe_decode.py` steps FFE_POST
+through 0 to 31 and FFE_PRE through 0 to 15 into those loads and counts the units on each tap at every
+legal code (41 checks, in `make test` at tt; by hand at the other four corners with no error).
+
+## Driver wiring
+
+circuits/top/driver.tcl writes the one driver netlist of the design, both sides with their pads. Every
+control is a pin, as the slice's wiring drives it from the logic and its code register.
+
+| port | direction | function |
+|---|---|---|
+| `prem` `prel` `mainm` `mainl` `postm` `postl` | input | the six 16 GBd streams from mux4 |
+| `padp` `padn` | output | the pads |
+| `ffe_pre3` .. `ffe_pre0`, `ffe_post4` .. `ffe_post0` | input | FFE codes, to ffe_decode |
+| `en_pu_p5` .. `en_pd_b_n0` | input | pull-up and pull-down codes and complements of side P and side N (48) |
+| `tselm_p0` `tsell_p0` `tpos_p0` `tposb_p0` .. `tposb_n5` | input | trim segments' selects, six segments a side (48) |
+| `vdd_predrv` `vdd_out` | supply | pre-drivers, ffe_decode and trim front ends; legs and pads |
+
+The main group (28 units) has its select tied to main. Each FFE group is a predrv with `mult` = its
+units, stream a from main and stream b from its tap, and an sst_unit of the same `mult` on each side.
+Each trim segment is its own sst_trim. The FFE codes are 0 outside READY, so every unit is on main while
+the slice calibrates and the levels are those of 56 units.
 
 ## sst_unit
 
@@ -327,9 +379,8 @@ these segments.
 
 ### Circuit
 
-Each segment is drawn as its own instance at its own `weight`. The netlister gives `mult` = 2 only to
-the two 1/8-unit segments when they take the same choice, and `mult` = 1 otherwise. Every device has
-whole fins at every weight.
+Each segment is drawn as its own instance at its own `weight` with its own select pins. Every device
+has whole fins at every weight.
 
 The front end is an AOI22 select (2 fins), a pass gate or inverter for the polarity (the splitter of
 predrv), a static pick of two pass gates, an inverter of 3 fins and an inverter of 10 fins into the data
@@ -452,8 +503,9 @@ conduction at hot fast is behind it.
 The table gives the capacitance with one device group's capacitance taken out at a time
 (`python3 benches/driver.py --corner <corner> --ac-split ZPU,ZPD`, the driver bench's AC deck at neutral
 trim without mismatch, level +1, run by hand on 2026-12-23 at commit 7e39bd7, schematic). Output stage
-means sst_unit, trim segments sst_trim. There is no ESD device, and the FFE units are in the main
-instance at kpost = kpre = 0, so neither is a group of its own.
+means sst_unit, trim segments sst_trim. There is no ESD device. At that commit the FFE units were part of
+the main instance, because the netlist then tied the taps (Design failures, the FFE codes reached no
+driver).
 
 | group taken out | ff_hot, code 16: 1 / 8 GHz (fF) | ff_hot, code 15 | tt, code 27 | tt, code 16 |
 |---|---|---|---|---|
@@ -487,7 +539,7 @@ alone. Every other bench ties the ports of a level to its one supply node.
 | serializer | `vdd_clock` | clkbuf x4 |
 | serializer | `vdd_ser` | clkdiv, ser21 x24 |
 | serializer | `vdd_mux` | mux4 x6 |
-| driver | `vdd_predrv` | predrv, the front ends of sst_trim (`vdd_front`), the static trim selects |
+| driver | `vdd_predrv` | predrv, ffe_decode, the front ends of sst_trim (`vdd_front`), the static trim selects |
 | driver | `vdd_out` | sst_unit, the legs of sst_trim, pad, the static impedance code |
 
 The gate charge of an enabled calibration leg in sst_unit and sst_trim flows from the data line through
@@ -502,7 +554,7 @@ and their crowbar current.
 | clock buffers | clkbuf x4 | `vdd_clock` | 0.0068 | 2.1 |
 | divider and 2:1 stages | clkdiv, ser21 x24 | `vdd_ser` | 0.0074 | 2.3 |
 | muxes | mux4 x6 | `vdd_mux` | 0.0141 | 4.4 |
-| pre-drivers and trim front ends | predrv, front end of sst_trim | `vdd_predrv` | 0.1297 | 40.7 |
+| pre-drivers and trim front ends | predrv, ffe_decode, front end of sst_trim | `vdd_predrv` | 0.1297 | 40.7 |
 | output stage | sst_unit, legs of sst_trim, pad | `vdd_out` | 0.1604 | 50.4 |
 | sum of the groups | | | 0.3185 | 100 |
 

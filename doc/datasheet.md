@@ -34,12 +34,12 @@ that made it, and limits are those of the specification.
   word[31:0] ->[ logic ]  d2g[47:0] @2 GHz  [ clkbuf x4 ]--+-------------------+
    registers <->[       ]------------------>[ ser21 x24 ]   |  [ clkdiv ]-> ck2g, sel23, ck1g
                   ^   |                          | q[23:0] @4 Gb/s
-                  |   | zpu, zpd, trim           v
+                  |   | zpu, zpd, trim, ffe      v
                   |   |                     [ mux4 x6 ] pre/main/post x MSB/LSB @16 GBd
                   |   +--------------+           v
-                  |                  +->[ predrv, sst_unit x56, sst_trim ]--[ pad ]--> padp, padn
-                  |                                                            |
-           cmp_out|  ckcal, swap    ladder_code     cal_sel            +-------+
+                  |                  +->[ ffe_decode, predrv, sst_unit x56, sst_trim ]--[ pad ]--> padp, padn
+                  |                                                                        |
+           cmp_out|  ckcal, swap    ladder_code     cal_sel            +-------------------+
                   |     |               |              |               v
              [ comparator ]<-- vref --[ refladder ]  [ selector ]<-- node A, node B --[ replica ]-- rext
                   ^                                       |
@@ -48,7 +48,9 @@ that made it, and limits are those of the specification.
 
 The serialiser (clkbuf, clkdiv, ser21, mux4) turns the logic's 48 d2g lines at 2 GHz into six 16 GBd
 streams, the MSB and LSB of the pre, main and post taps. The driver weights them into the two pads:
-per side, 56 tap units (28 always main, 18 main or post, 10 main or pre) and four trim segments. The
+per side, 56 tap units (28 always main, 18 main or post, 10 main or pre) and four trim segments.
+ffe_decode sets the post and pre units from FFE_POST and FFE_PRE, which the logic holds at 0 (every unit
+on main) outside READY. The
 calibration path (replica, selector, comparator, refladder) is idle in mission mode. The blocks are
 described in Blocks of the data path, Calibration path, Comparator and selector, and Logic.
 
@@ -383,7 +385,7 @@ hold the other corners and the runs by hand.
 | driver | trim step | 0.729 mV single-ended (1/8 unit, from the unit count) | tt | same |
 | driver | pad-node capacitance beside the pad | 97.9 fF (1 GHz), 72.3 fF (8 GHz) | tt | same, .ac |
 | driver | differential return loss, 10 MHz-8 GHz | 11.63 dB worst (at 8 GHz); 11.37 dB at 55 ohm | tt | same, .ac |
-| driver | pad rise / fall (20-80 %) at 16 GBd, codes 27 | 12.2 / 15.7 ps | tt | benches/blocks/driver_tran.py |
+| driver | pad rise / fall (20-80 %) at 16 GBd, codes 27, pre and post streams as the logic sends them | 12.4 / 14.8 ps | tt | benches/blocks/driver_tran.py (`make blocks-driver` by hand on 2026-12-24, with the FFE decode; 12.2 / 15.7 ps before it) |
 | channel | 5 m of cable at 2.56 GHz; whole channel at 8 GHz | 17.00 dB; 9.98 dB (14 dB variant 13.97 dB), pulse of model and netlist within 0.19 % | - | `channel` bench, model and ngspice .ac |
 | selector | off-state load on each pad, its 2 fF of wire included | 2.14-2.73 fF | all five | `driver` bench, .ac |
 | refladder | 1024 taps, 5 ohm units | step 0.649-0.718 mV | all five | `driver` bench |

@@ -258,6 +258,36 @@ Entries are in the order they were met.
   search; driver_tran takes the corner's first-cut codes from benches/lane_codes.toml (the same lookup,
   the same failure) unless both codes are given, and prints both.
 
+### The FFE codes reached no driver
+- Symptom: the driver netlist that the lane wrote tied 15 units on post and 1 on pre and had no FFE
+  inputs, so FFE_PRE and FFE_POST changed nothing, and FFE off was never reached. With the logic's
+  held level and FFE codes 0 at ss_hot (codes 42/41, neutral trim) the DC swing was 0.2664 Vppd against
+  0.40, and the de-emphasis was 6.648 dB post and 0.315 dB pre at every code (driver bench
+  `--shipped-only 42,41`, schematic, by hand at commit 5b6df46).
+- Cause: the netlister wrote the tap selects as ties from its `-kpost` and `-kpre` options, and every
+  bench wrote a netlist of its own for each FFE setting (the FFE table one for each code, the swing one
+  with no FFE units). Each netlist met its row, but none carried the logic's codes.
+- Fix: the driver netlister writes one netlist with every control on pins. ffe_decode decodes FFE_PRE
+  and FFE_POST into the selects of unit groups of 1, 2, 4, 8 and 3 (post) and 1, 2, 4 and 3 (pre), and
+  every bench drives that one netlist with the codes on its inputs. The driver bench's rows
+  `shipped_*` set each FFE code on the netlist's own inputs.
+
+### The FFE-capable units on main follow their tap's stream
+- Symptom: with the one netlist the ss_hot lane's smallest eye fell from 53.33 to 49.21 mV and the
+  model's agreement from 0.60 % to 7.46 % (lane bench by hand, schematic, codes 42/40, 127 symbols).
+  At the same FFE setting as before (pre 1, post 16) the eye was 51.23 mV, and every level sat about
+  1.4 mV high.
+- Cause: the groups of FFE-capable units that select main now see the real pre and post streams on
+  their predrv b inputs, where the old netlist tied them to vss. In predrv's AOI22 tap select the
+  unselected input still switches its pull-up device and a stack node, so those units' edges depend on
+  the tap data (about 1.4 mV of the upper eye). The select lines, which the data lines couple into
+  through the predrv select gates, take about 0.9 mV more. With the decode replaced by ties and the b
+  inputs held static the same lane gave 53.47 mV, and the 1 kOhm drive of the control pins cost 0.17 mV
+  (copies of the ss_hot deck, by hand). The model's step holds the taps static, so it sees neither.
+- Fix: none in this change. Every row keeps its margin (eye limit 20 mV, agreement limit 20 %). A tap
+  select whose unselected branch is cut off (two tri-state inverters in place of the AOI22, the same
+  eight devices) and stiffer select lines are the candidates.
+
 ## Lane bench
 
 Runs are by benches/lane.py unless stated otherwise.

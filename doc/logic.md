@@ -44,8 +44,8 @@ impedance and level trim through the one comparator of the calibration path. All
 No complement leaves the logic. The `_b` nets of the selector (`s_b`), comparator (`swap_b`), ladder
 (`code_b`), replica and units (`en_pu_b`, `en_pd_b`) and trim segments (`posb`) are made by inverters in the
 analog wiring beside each block. `trim_sell` is always the inverse of `trim_selm`, but both are given
-because `sst_trim` has both pins. The FFE codes are binary, and their decode into each unit's tap select
-belongs to the driver's wiring.
+because `sst_trim` has both pins. The FFE codes are binary. The driver's ffe_decode turns them into the
+tap selects of its unit groups (Blocks of the data path, ffe_decode).
 
 ## Data path
 
