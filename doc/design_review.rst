@@ -436,7 +436,7 @@ that carries its fix, or for its test, and stands on the pending list until that
      - binding rows missed
      - ffe_decode sets the unit groups' selects.
      - Rows ``shipped_*``.
-     - Done. 0.6187 Vppd at ss_hot by hand.
+     - Met at tt, ss_hot, ff_hot in the CI of 8bf4d97 (0.6187 Vppd at ss_hot); cold corners by hand.
    * - case 1
      - No path from replica A, replica B, pad P and pad N to the one comparator, so calibration runs on
        the model only. A selector added late loads both pads.

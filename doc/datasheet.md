@@ -145,8 +145,9 @@ Logic (Calibration).
    repeats). STATUS `ready` means every code is set. On `fail`,
    CAUSE gives the cause and the state that failed (see Registers).
 5. Write FFE_PRE and FFE_POST for the channel. For the 10 dB channel of the specification the model's
-   choice is pre 1, post 15 at tt and ff_cold, pre 1, post 16 at ss_hot and pre 0, post 16 at ss_cold
-   and ff_hot (`model` bench, CI of commit 58458e3). The FFE codes reach the driver only in READY.
+   choice is pre 1, post 15 at tt and ff_cold, pre 1, post 16 at ss_hot and ss_cold and pre 0, post 16
+   at ff_hot (`model` bench on the driver with its FFE decode: tt, ss_hot and ff_hot in the CI of commit
+   8bf4d97, ss_cold and ff_cold by hand after it). The FFE codes reach the driver only in READY.
 6. For a link test, set CTRL `prbs` (and `run_in`), and check the far end, or loop the checker on the
    generator with `check_loop` to test the logic alone.
 

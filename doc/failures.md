@@ -288,6 +288,23 @@ Entries are in the order they were met.
   select whose unselected branch is cut off (two tri-state inverters in place of the AOI22, the same
   eight devices) and stiffer select lines are the candidates.
 
+### The driver's AC operating point at the cold corners
+- Symptom: in the CI of commit 8bf4d97 ngspice stopped on the operating point of the driver bench's AC
+  deck and of the driver step deck (lane and model benches) at ss_cold and ff_cold ("source stepping
+  failed", then "Transient op failed, timestep too small"), so every driver and lane row gave no value at
+  those corners. The same decks solved at tt, ss_hot and ff_hot, and the driver bench's calibration and
+  level decks solved at every corner.
+- Cause: both decks went straight to source stepping (`noopiter gminsteps=0`), chosen for the lane deck
+  on the driver without its FFE decode. On the driver with ffe_decode and the codes on 1 kOhm pins,
+  source stepping did not converge at the cold corners; why it stalls there was not isolated.
+- Fix: the two decks skip the plain iteration and use gmin stepping (`noopiter`), with source stepping
+  as ngspice's own fallback. Copies of the two failed CI decks at ss_cold solved by gmin stepping (AC
+  deck 61 CPU-s, step deck 278 CPU-s with its transient). By hand after the change (schematic): the
+  model bench ran to its end at ss_cold (501 CPU-s) and ff_cold (565 CPU-s), and the driver bench at
+  ss_cold (1629 CPU-s) gave shipped swing 0.6171 Vppd, post 8.930 dB, pre 3.829 dB, steps 0.315 to
+  0.827 dB, return loss 11.24 dB, Z 50.38 to 51.23 ohm. ff_cold's driver bench and the lane at the
+  cold corners were not run by hand.
+
 ## Lane bench
 
 Runs are by benches/lane.py unless stated otherwise.
