@@ -13,6 +13,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 STREAMS = ("prem", "prel", "mainm", "mainl", "postm", "postl")
 CELLS = ["ffe_decode", "predrv", "sst_unit", "sst_trim", "pad"]
+# Options of the driver decks with an AC analysis: gmin stepping, not source stepping, which failed on
+# their operating point at ss_cold and ff_cold (Design failures, the driver's AC operating point at the
+# cold corners).
+AC_OP_OPTIONS = ".options noopiter"
 
 
 def netlist(path: Path) -> Path:

@@ -233,9 +233,7 @@ def return_loss(workdir: Path, header: Path, cells: Path, vdd: float, codes: dic
             parts[0] = f"{name} s_{name[2:]} 0 {0.0 if low else vdd}"
             line = "\n".join(parts)
         lines.append(line)
-    # Gmin stepping, not source stepping: source stepping failed on this deck at ss_cold and ff_cold
-    # (Design failures, the driver's AC operating point at the cold corners).
-    lines += ["iacp 0 padp dc 0 ac 1", "iacn 0 padn dc 0 ac -1", ".options noopiter",
+    lines += ["iacp 0 padp dc 0 ac 1", "iacn 0 padn dc 0 ac -1", dc.AC_OP_OPTIONS,
               ".control", "set noaskquit", "ac dec 40 10meg 8g",
               "let zpr = real(v(padp))", "let zpi = imag(v(padp))",
               "let znr = real(-v(padn))", "let zni = imag(-v(padn))",

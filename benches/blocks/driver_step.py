@@ -96,10 +96,8 @@ def deck_text(header: Path, cells: Path, drv: Path, vdd: float, corner: str, pin
         lines.append(line)
     stop = starts()[-1]
     lines += PAD_LOAD
-    # Gmin stepping, not source stepping: source stepping failed on this deck at ss_cold and ff_cold
-    # (Design failures, the driver's AC operating point at the cold corners).
     lines += ["iacp 0 padp dc 0 ac 1", "iacn 0 padn dc 0 ac -1",
-              ".options noopiter",
+              dc.AC_OP_OPTIONS,
               ".control", "set noaskquit",
               f"ac dec 10 {AC_FREQ[0]:.4g} {AC_FREQ[1]:.4g}",
               "let zpr = real(v(padp))", "let zpi = imag(v(padp))",
